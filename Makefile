@@ -1,0 +1,34 @@
+# 16x forwarded-clock multiplier: build, main job and tests.
+#   make          netlist every leaf cell (xschem) into build/netlist/
+#   make lock     run the whole loop at the typical corner and plot docs/lock_tt.png
+#   make test     the measurement scripts' tests, then the sign-off run
+SHELL := bash
+CELLS := refgate lsff dstage ocomb lvlup tspc pfd cp cmp ldo
+NETDIR := build/netlist
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+PY ?= python3
+
+.PHONY: all netlists lock test pytest signoff clean range loop
+all: netlists
+
+netlists: $(CELLS:%=$(NETDIR)/%.spice)
+
+# One netlist per leaf; HOME points at a private folder so xschem runs with an empty HOME.
+.SECONDEXPANSION:
+$(NETDIR)/%.spice: cells/$$*/$$*.sch cells/sym/nlvt.sym cells/sym/plvt.sym benches/netcheck.py
+	@mkdir -p $(NETDIR) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o $(CURDIR)/$(NETDIR) $<
+	$(PY) benches/netcheck.py $@
+
+lock: netlists
+	signoff sim signoff/clockmult.toml loop --corner tt
+	$(PY) benches/plot_lock.py build/signoff/clockmult docs/lock_tt.png
+
+pytest:
+	$(PY) -m pytest -q tests
+
+test: netlists pytest
+	signoff run signoff/clockmult.toml
+
+clean:
+	rm -rf build
