@@ -1,0 +1,76 @@
+"""Free-running upper halves, as the band search sees them (frun = 1 holds g_u high).
+
+Shared by the range and loop benches. Each point (band, vctrl) gets its own regulator,
+reference gate and half, with a loaded as in the product: the fb-side level-up into the
+arming counter's clock load, and the output combiner, whose other input is a stopped half's
+a (held at vreg). vctrl is the pump's output, which the pump presets to its span's ends
+(vlo, vhi) or holds; here it is a source at the point's voltage.
+"""
+import math
+
+import numpy as np
+
+import measure
+import simrun
+
+VMID = 0.35
+TSTOP = 2.2e-9   # the regulator starts from its settled level (.ic); 1 ns of settling is skipped
+TSKIP = 0.9e-9
+
+
+def deck_body(points, tstop=TSTOP, step="1p"):
+    """Body of a deck with one free-running half per (band, vctrl) point."""
+    lines = ["Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Ven en 0 {vdd}"]
+    for k, (band, vctrl) in enumerate(points):
+        bits = [(band >> b) & 1 for b in (2, 1, 0)]
+        lines += [
+            f"Xldo{k} en vreg{k} vmid{k} vlo{k} vhi{k} vdd 0 ldo",
+            f"Xrg{k} 0 hi g{k} gl{k} vdd 0 refgate",
+            f"Xh{k} g{k} vc{k} b2_{k} b1_{k} b0_{k} a{k} gi{k} vreg{k} 0 ghalf",
+            f"Vc{k} vc{k} 0 {vctrl:.6f}",
+            *(f"Vb{b}_{k} b{b}_{k} 0 " + ("{vdd}" if bit else "0") for b, bit in zip((2, 1, 0), bits)),
+            f"Xlf{k} a{k} fb{k} vreg{k} vdd 0 lvlup",
+            f"Cfb{k} fb{k} 0 {{2f*kc}}",
+            f"Xoc{k} a{k} vreg{k} ck{k} vreg{k} vdd 0 ocomb",
+            f"Cck{k} ck{k} 0 {{2f*kc}}",
+            f".ic v(vreg{k})=0.55",
+        ]
+    vectors = " ".join(f"v(a{k}) v(vreg{k})" for k in range(len(points)))
+    lines += [f".tran {step} {tstop:.4e}", ".control", "run",
+              f"wrdata free.txt {vectors}", ".endc"]
+    return "\n".join(lines)
+
+
+def periods(corner, points, name, step="1p", behav=()):
+    """Mean full period T (s) of a at each point, and the mean vreg seen there (V).
+    behav: blocks replaced by their spice/behav stand-ins (design work only)."""
+    deck = simrun.write_deck(corner, name, deck_body(points, step=step),
+                             first=[f"spice/behav/{b}.spice" for b in behav],
+                             composites=[c for c in ["ghalf"] if c not in behav])
+    simrun.run(deck, outputs=["free.txt"])
+    names = [f"{kind}{k}" for k in range(len(points)) for kind in ("a", "vreg")]
+    data = measure.read_wrdata(corner.dir / "free.txt", names)
+    result, vregs = [], []
+    for k in range(len(points)):
+        t, v = data[f"a{k}"]
+        _, vr = data[f"vreg{k}"]
+        level = 0.5 * float(np.mean(vr[t > TSKIP]))
+        rises = measure.crossings(t, v, level, "rise")
+        rises = rises[rises > TSKIP]
+        if len(rises) < 3:
+            raise simrun.SimError(f"{name}: point {points[k]} gave {len(rises)} rising edges: the half does not run")
+        result.append(float(np.mean(np.diff(rises))))
+        vregs.append(2 * level)
+    return result, vregs
+
+
+def fit_log_period(volts, periods_s):
+    """Least-squares ln T = a + b*v. Returns (g, a, b) with g = -b = |d ln T / d vctrl| (1/V)."""
+    b, a = np.polyfit(volts, np.log(periods_s), 1)
+    return -b, a, b
+
+
+def nearest_band(periods_at_mid, target):
+    """The band whose period at vmid is nearest the target, on a log scale (ties: lower code)."""
+    errors = [abs(math.log(t / target)) for t in periods_at_mid]
+    return int(np.argmin(errors))

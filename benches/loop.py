@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+"""loop: the whole clock multiplier closed on transistors at one corner.
+
+Run by signoff as a command bench (signoff/clockmult.toml, bench `loop`), or by `make lock`.
+
+1. Band and preset (free-running upper half with the regulator, no loop): each band's period at
+   vmid, the band nearest 16x the reference kept (as the band search keeps the nearer), then
+   three vctrl points in that band to fit ln T against vctrl; vctrl_lock is where T = Tref/16.
+2. The loop: reference 250 MHz, duty 50.05 %, PWL through the kit's BUFx4 with 10 ps edges;
+   ckout drives the kit's BUFx12f on its own supply into 20 fF; band and trims preset; frun
+   holds both loops reset for the first reference cycle; vctrl_u and vctrl_l start so that the
+   upper half is about 30 ps slow and the lower about 30 ps fast. The run lasts SETTLE reference
+   cycles, then LOCKED cycles that are measured.
+3. Prints: locked, dj_pp_ps, spur_fref_dbc, spur_2fref_dbc, power_mw (the IP's supply only),
+   e_u_ps and e_l_ps (mean e of each half over the locked cycles, at the flip-flop pins),
+   edges_min/edges_max (output rising edges per reference cycle), band, vctrl_u_v, vctrl_l_v,
+   g_per_v, k_loop, wall_s (the loop run's wall time), devices (transistors in the loop deck).
+
+Options (for design work; signoff runs the defaults): --settle N, --locked N, --behav a,b
+(blocks replaced by their spice/behav stand-ins, for closing the loop step by step),
+--cycles-only N (a short run of N cycles to measure the cost; prints no lock figures).
+"""
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import freerun  # noqa: E402
+import measure  # noqa: E402
+import simrun  # noqa: E402
+
+FREF = 250e6
+DUTY = 0.5005
+EDGE = 10e-12
+N_MULT = 16
+VMID = 0.35
+VSPAN = (0.225, 0.475)
+ICP = 50e-6
+CLOOP = 600e-15
+E_START = 30e-12  # starting phase error of each half, as the loop bench's stimulus states
+
+
+def choose_band(corner, behav=()):
+    """The band whose period at vmid is nearest Tref/16 (as the band search keeps the nearer),
+    then three vctrl points in it fitted to ln T; vctrl_lock is where T = Tref/16."""
+    target = 1 / (FREF * N_MULT)
+    at_mid, _ = freerun.periods(corner, [(band, VMID) for band in range(8)], "bands", behav=behav)
+    band = freerun.nearest_band(at_mid, target)
+    volts = [VMID - 0.05, VMID, VMID + 0.05]
+    tuned, _ = freerun.periods(corner, [(band, v) for v in volts], "tune", behav=behav)
+    gline, a, b = freerun.fit_log_period(volts, tuned)
+    v_lock = (math.log(target) - a) / b
+    return band, at_mid, gline, v_lock
+
+
+def loop_body(corner, band, vu, vl, cycles, behav_k_load):
+    """The closed-loop deck's body: stimulus, the top level, loads, run and saved vectors."""
+    tref = 1 / FREF
+    start = 1e-9
+    ref = simrun.pwl_clock(tref, DUTY, EDGE, cycles + 1, start, corner.vdd)
+    frun_off = start + DUTY * tref * 0.5  # released while ref is high: the first comparison is clean
+    bits = [(band >> b) & 1 for b in (2, 1, 0)]
+    trim = "Vtu4 tu4 0 {vdd}\nVtu3 tu3 0 0\nVtu2 tu2 0 0\nVtu1 tu1 0 0\nVtu0 tu0 0 0\n" \
+           "Vtl4 tl4 0 {vdd}\nVtl3 tl3 0 0\nVtl2 tl2 0 0\nVtl1 tl1 0 0\nVtl0 tl0 0 0"
+    tstop = start + (cycles + 0.25) * tref
+    return f"""
+* IP supply (measured), the reference driver's and the clock driver's own supplies
+Vdd vdd 0 {{vdd}}
+Vdrv vdrv 0 {{vdd}}
+Vrefsup vrefsup 0 {{vdd}}
+* reference: PWL, 10 ps edges, duty 50.05 %, through the kit's BUFx4 (the divide-by-two's driver)
+Vrefs refs 0 pwl({ref})
+Xrbuf 0 vrefsup refs ref BUFx4_ASAP7_75t_L
+* controls: band preset, trims at code 16 (zero), pump on, no preset, no cal, regulator on
+{''.join(f'Vb{b} band{b} 0 ' + ('{vdd}' if bit else '0') + chr(10) for b, bit in zip((2, 1, 0), bits))}{trim}
+Vfrun frun 0 pwl(0 {{vdd}} {frun_off:.4e} {{vdd}} {frun_off + 10e-12:.4e} 0)
+Vcpen cpen 0 {{vdd}}
+Vpre preset 0 0
+Vcal cal 0 0
+Vcmpclk cmpclk 0 0
+Vldo ldo_en 0 {{vdd}}
+Xdut ref ckout frun cpen preset cal cmpclk band2 band1 band0 tu4 tu3 tu2 tu1 tu0 tl4 tl3 tl2 tl1 tl0
++ ldo_en pclk late_u early_u late_l early_l cmp_u cmp_l vdd 0 clockmult
+* the link's clock driver, on its own supply, into 20 fF
+Xdrv 0 vdrv ckout ckdrv BUFx12f_ASAP7_75t_L
+Cdrv ckdrv 0 20f
+* the logic's inputs
+Cpclk pclk 0 1f
+.ic v(xdut.vreg)=0.55 v(xdut.vctrl_u)={vu:.6f} v(xdut.vctrl_l)={vl:.6f}
+.tran 1p {tstop:.4e}
+.control
+run
+wrdata loop.txt v(ref) v(ckout) v(xdut.a_u) v(xdut.a_l) v(xdut.gi_u) v(xdut.gi_l) v(xdut.vctrl_u) v(xdut.vctrl_l) v(vdd) i(vdd) v(xdut.vreg)
+.endc
+"""
+
+
+def count_devices(path):
+    """Transistors (N... instances) in the files that a deck includes."""
+    text = Path(path).read_text()
+    return sum(1 for line in text.splitlines() if re.match(r"(?i)^n\w*\s", line))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--settle", type=int, default=20)
+    parser.add_argument("--locked", type=int, default=10)
+    parser.add_argument("--behav", default="")
+    parser.add_argument("--cycles-only", type=int, default=0)
+    args = parser.parse_args(argv)
+    corner = simrun.Corner()
+    behav = [name for name in args.behav.split(",") if name]
+
+    band, at_mid, gline, v_lock = choose_band(corner, behav)
+    tref = 1 / FREF
+    t_out = tref / N_MULT
+    k_loop = 8 * gline * t_out * ICP / (CLOOP * corner.kc)
+    dv = E_START / (8 * t_out * gline)  # e = 8 * T * gline * dv
+    vu, vl = v_lock - dv, v_lock + dv   # upper slow (+e), lower fast (-e)
+    print(f"band = {band}")
+    for b, t in enumerate(at_mid):
+        print(f"f_band{b}_vmid_ghz = {1e-9 / t:.4f}")
+    print(f"g_per_v = {gline:.4f}")
+    print(f"k_loop = {k_loop:.4f}")
+    print(f"vctrl_lock_v = {v_lock:.5f}")
+
+    cycles = args.cycles_only or (args.settle + args.locked)
+    body = loop_body(corner, band, vu, vl, cycles, None)
+    deck = simrun.write_deck(corner, "loop", body,
+                             first=[f"spice/behav/{name}.spice" for name in behav],
+                             composites=[c for c in ("ghalf", "div16", "edgecnt", "clockmult") if c not in behav])
+    _, wall = simrun.run(deck, outputs=["loop.txt"], minutes=150)
+    devices = count_devices(corner.netlist) if not behav else 0
+    print(f"wall_s = {wall:.1f}")
+    print(f"cycles_run = {cycles}")
+    if args.cycles_only:
+        return 0
+
+    names = ["ref", "ckout", "a_u", "a_l", "gi_u", "gi_l", "vctrl_u", "vctrl_l", "vdd", "ivdd", "vreg"]
+    data = measure.read_wrdata(corner.dir / "loop.txt", names)
+    vreg = float(np.mean(data["vreg"][1])) if "vreg" in data else 0.55
+    figures = measure.measure_loop(data, args.locked, corner.vdd, vreg, upper=("gi_u", "a_u"),
+                                   lower=("gi_l", "a_l"), supply=("vdd", "ivdd"))
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    # mean e of each half over the locked window, and the edge count per reference cycle
+    ref_r = measure.crossings(*data["ref"], corner.vdd / 2, "rise")
+    t0, t1 = measure.window(ref_r, args.locked)
+    gu = measure.crossings(*data["gi_u"], vreg / 2, "rise")
+    gl = measure.crossings(*data["gi_l"], vreg / 2, "rise")
+    au = measure.crossings(*data["a_u"], vreg / 2, "rise")
+    al = measure.crossings(*data["a_l"], vreg / 2, "rise")
+    e_u = measure.errors_in(*measure.phase_errors(gu, au, gl), t0, t1)
+    e_l = measure.errors_in(*measure.phase_errors(gl, al, gu), t0, t1)
+    counts = measure.edges_per_cycle(measure.crossings(*data["ckout"], corner.vdd / 2, "rise"), ref_r, t0, t1)
+    print(f"e_u_ps = {np.mean(e_u) * 1e12:.4f}")
+    print(f"e_l_ps = {np.mean(e_l) * 1e12:.4f}")
+    print(f"edges_min = {counts.min()}")
+    print(f"edges_max = {counts.max()}")
+    t, vu = data["vctrl_u"]
+    _, vl = data["vctrl_l"]
+    print(f"vctrl_u_v = {np.interp(t1, t, vu):.5f}")
+    print(f"vctrl_l_v = {np.interp(t1, t, vl):.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (simrun.SimError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

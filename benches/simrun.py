@@ -1,0 +1,93 @@
+"""Run one ngspice deck for a command bench, and read back what it wrote.
+
+A command bench (signoff/clockmult.toml) gets the corner's header (models, .temp, .param vdd,
+kr, kc, wire_k) in $SIGNOFF_HEADER, the leaf cells' netlists in $SIGNOFF_NETLIST, and a run
+folder in $SIGNOFF_DIR. Each deck written here includes both, then the composites it needs.
+A simulation that fails (an error line in the log, an abort, a missing output file) raises
+SimError, so that the bench exits non-zero: a check that can't run never passes.
+"""
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ngspice prints these when a run's results are worthless (ASAP7 may abort with exit code 0).
+_FATAL = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                    r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
+                    r"could not be simulated|singular matrix")
+
+
+class SimError(RuntimeError):
+    """A simulation that did not run to its end, or left no usable output."""
+
+
+class Corner:
+    """The corner that signoff hands to a command bench, from the environment."""
+
+    def __init__(self, env=None):
+        env = os.environ if env is None else env
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+                   if not env.get(key)]
+        if missing:
+            raise SimError("not started by signoff: " + ", ".join(missing) + " unset")
+        self.header = Path(env["SIGNOFF_HEADER"])
+        self.netlist = Path(env["SIGNOFF_NETLIST"])
+        self.dir = Path(env["SIGNOFF_DIR"])
+        self.name = env["SIGNOFF_CORNER"]
+        self.vdd = float(env.get("SIGNOFF_VDD", "0.7"))
+        self.temp = float(env.get("SIGNOFF_TEMP", "25"))
+        self.kc = float(env.get("SIGNOFF_KC", "1"))
+        self.kr = float(env.get("SIGNOFF_KR", "1"))
+        self.wire_k = float(env.get("SIGNOFF_WIRE_K", "1"))
+
+
+def write_deck(corner, name, body, composites=(), first=()):
+    """Write DIR/NAME.sp: title, header, `first` files (stand-ins that must win over the cells),
+    the cells, the composites of spice/, then the body. Returns its path."""
+    lines = [f"* {name} at {corner.name}", f'.include "{corner.header}"']
+    lines += [f'.include "{ROOT / path}"' for path in first]
+    lines += [f'.include "{corner.netlist}"']
+    lines += [f'.include "{ROOT / "spice" / (part + ".spice")}"' for part in composites]
+    path = corner.dir / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
+    return path
+
+
+def run(deck, outputs=(), minutes=60):
+    """Run ngspice in batch on a deck; return (log text, wall seconds). Raises SimError on any
+    error line, a non-zero exit, a time-out, or an expected output file that is missing or empty."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    start = time.monotonic()
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{deck.name}: ngspice had not finished after {minutes} minutes") from None
+    wall = time.monotonic() - start
+    text = done.stdout.decode(errors="replace")
+    log.write_text(text)
+    bad = [line.strip() for line in text.splitlines() if _FATAL.search(line)]
+    if done.returncode != 0 or bad:
+        raise SimError(f"{deck.name}: ngspice failed (exit {done.returncode}): "
+                       + "; ".join(bad[:3]) + f"; see {log}")
+    for name in outputs:
+        out = deck.parent / name
+        if not out.is_file() or out.stat().st_size == 0:
+            raise SimError(f"{deck.name}: expected output {name} is missing or empty; see {log}")
+    return text, wall
+
+
+def pwl_clock(period, duty, edge, cycles, start, high, low=0.0):
+    """PWL text of a clock: first rise at `start`, high for duty*period (mid-edge to mid-edge),
+    linear edges of `edge` seconds, `cycles` whole periods."""
+    points = [(0.0, low)]
+    for k in range(cycles):
+        rise = start + k * period
+        fall = rise + duty * period
+        points += [(rise - edge / 2, low), (rise + edge / 2, high), (fall - edge / 2, high), (fall + edge / 2, low)]
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+

@@ -1,0 +1,60 @@
+# ldo: oscillator-domain regulator
+
+Cell `cells/ldo/ldo.sch`, bench `benches/ldo.sp` (bench `ldo`). Ports, supplies last:
+`en vreg vmid vlo vhi vdd vss`, as planned. 12 transistors, 7 ideal R, 2 ideal C (plus 11 wire loads).
+
+## Circuit
+
+- Reference: vref = vdd/2 from 600 kohm / 600 kohm, filtered by 10 pF (53 kHz corner, -51 dB at
+  10 MHz). It is always on (0.6 uA) so that it has settled before en rises; it needs about 15 us
+  (5 time constants) after vdd comes up.
+- Loop: a one-stage OTA (nmos pair, 20 fins l = 40 nm, on vmid and vref; pmos mirror 10 fins;
+  20 uA tail) drives the gate of a 480-fin pmos pass device. The feedback divider
+  3.75k / 6.25k / 6.25k / 11.25k (27.5 kohm, 20 uA) sets vreg = vref / 0.6364 and gives the taps
+  vhi / vmid / vlo = 0.8636 / 0.6364 / 0.4091 of vreg. The output pole (pass ro with 1 nF, about
+  80 kHz) is dominant.
+- Supply rejection: the pass gate is held to vdd by the pmos mirror and by the pass device's own
+  gate-source capacitance, so 10 MHz ripple on vdd leaves its Vgs nearly unchanged and reaches vreg
+  only through the pass device's drain conductance into 1 nF (16 ohm at 10 MHz). The pass device
+  runs subthreshold (0.7 uA/fin at 0.35 mA), saturated at the 0.115 V dropout.
+- en = 0: the bias is cut (N3), the pass gate is tied to vdd (N10) and N12 (8 fins) discharges vreg
+  at about 0.35 V/us (measured, tt), so vreg is near 0 about 2 us after en falls (extrapolated, not
+  run to the end). vmid, vlo and vhi follow vreg down. The reference divider stays on.
+- Line regulation is 1 %/% by construction: vreg = (0.55 / 0.7) vdd. A bandgap is outside this
+  cell. At ss (0.665 V) vreg is 0.5225 V nominal, at ff (0.735 V) 0.5775 V: the band plan must take
+  vreg from this table, not a fixed 0.55 V.
+- Temperature: the ideal resistors carry no temperature coefficient, so vreg moves with temperature
+  only through the OTA's finite gain and offset (not run across temperature at tt).
+
+## Figures (schematic transistors, ideal R and C)
+
+Bench `ldo`, corners tt (0.7 V, 25 C, kr = kc = 1) and ss (0.665 V, 105 C, kr = kc = 1.2), maximum
+step 5 ps. At tt the same run at 10 ps gave start-up 43.5 ns, vreg 0.5495 V and iq 41.6 uA as well
+(psrr_tran_db was read at 5 ps only). Load 0.35 mA dc plus a 4 GHz pulse current (0.43 mA mean).
+ff was not run.
+
+| figure | tt | ss | note |
+|---|---|---|---|
+| vreg_v | 0.5495 V | 0.5209 V | mean, 180-240 ns; ss nominal 0.5225 V (vdd-referenced) |
+| vmid_v / vlo_v / vhi_v | 0.3497 / 0.2248 / 0.4746 V | 0.3315 / 0.2131 / 0.4499 V | |
+| startup_ns | 43.5 ns | 83.2 ns | en rise to vreg within 1 % for good (limit 128 ns) |
+| psrr_10meg_db | -42.4 dB | -39.8 dB | .ac, 0.35 mA load (target -26 dB at ss/0.665 V) |
+| psrr_tran_db | -41.8 dB | -38.6 dB | 20 mV pk-pk 10 MHz ripple, two cycles read from the transient |
+| psrr_1meg_db | -27.4 dB | -30.1 dB | inside the loop; the reference passes vdd at low frequency by design |
+| iq_ua | 41.6 uA | 32.9 uA | regulator's own: bias 4, tail 20, divider 20, reference 0.6 (tt) |
+| power_mw | 0.094 mW | 0.084 mW | own dissipation: dropout loss plus quiescent, at 0.43 mA load |
+| pin_mw | 0.330 mW | 0.308 mW | everything drawn from vdd, load included |
+| ripple_4g_mv | 0.016 mV | 0.013 mV | vreg pk-pk from the 4 GHz load |
+| zmid / zhi / zlo | 23 ohm / 15 ohm / 4.03 kohm | 52 ohm / 32 ohm / 4.84 kohm | at 10 kHz; 2 uA moves vlo by 8-10 mV |
+| line regulation | 793 mV/V, 1.01 %/% | 796 mV/V, 1.02 %/% | op at the corner's vdd -5 % and +5 % |
+| off_v_per_us | 0.35 V/us | 0.20 V/us | vreg discharge with en low |
+
+Loop gain (sizing runs on the same circuit, ac with the loop broken at the vmid input, wire loads
+left out): 50 dB, unity gain 23 MHz, phase margin 74 degrees at tt, 0.35 mA; 42 dB, 16 MHz,
+76 degrees at ss/0.665 V/105 C, 0.5 mA, kr = kc = 1.2. PSRR at 10 MHz in the same runs: -42.4 dB tt,
+-37.7 dB ss.
+
+## Area
+
+Output capacitor 1 nF and reference capacitor 10 pF, ideal: at 10 fF/um2 they would take about
+0.1 mm2, which dwarfs the 12 transistors.
