@@ -173,10 +173,10 @@ end
 echo "clr_ps = $&clrps"
 
 * hold: from rst's rise (6.7 ns) clr stays high through the release (9.5 ns) until the
-* next g rise (12.5 ns), then falls once, within 60 ps.
+* next g rise (12.5 ns), then falls once within L = 125 ps of it (before ck's first fall).
 let wh = (tm gt 6.75n) * (tm lt 12.5n)
 let lowc = vecmax((v(vdd)[0] - v(clr)[1,n-1]) * wh)
-let nfh = mean(fc * (tm gt 12.5n) * (tm lt 12.56n)) * (n-1)
+let nfh = mean(fc * (tm gt 12.5n) * (tm lt 12.625n)) * (n-1)
 let nfx = mean(fc * (tm gt 6.75n) * (tm lt 12.5n)) * (n-1)
 let holdok = (lowc lt vh) and (nfh eq 1) and (nfx eq 0)
 echo "hold: lowest clr dip $&lowc V, clr falls after the g rise $&nfh, before it $&nfx"

@@ -33,7 +33,9 @@ def deck_body(points, tstop=TSTOP, step="1p"):
             f"Cfb{k} fb{k} 0 {{2f*kc}}",
             f"Xoc{k} a{k} vreg{k} ck{k} vreg{k} vdd 0 ocomb",
             f"Cck{k} ck{k} 0 {{2f*kc}}",
-            f".ic v(vreg{k})=0.55",
+            # a held at 1 breaks the ring for the operating point (a running ring has no
+            # stable one); released at t = 0, the half starts from its stopped state.
+            f".ic v(vreg{k})=0.55 v(a{k})=0.55",
         ]
     vectors = " ".join(f"v(a{k}) v(vreg{k})" for k in range(len(points)))
     lines += [f".tran {step} {tstop:.4e}", ".control", "run",

@@ -90,7 +90,7 @@ Xdrv 0 vdrv ckout ckdrv BUFx12f_ASAP7_75t_L
 Cdrv ckdrv 0 20f
 * the logic's inputs
 Cpclk pclk 0 1f
-.ic v(xdut.vreg)=0.55 v(xdut.vctrl_u)={vu:.6f} v(xdut.vctrl_l)={vl:.6f}
+.ic v(xdut.vreg)=0.55 v(xdut.a_u)=0.55 v(xdut.a_l)=0.55 v(xdut.vctrl_u)={vu:.6f} v(xdut.vctrl_l)={vl:.6f}
 .tran 1p {tstop:.4e}
 .control
 run

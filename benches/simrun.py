@@ -15,9 +15,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # ngspice prints these when a run's results are worthless (ASAP7 may abort with exit code 0).
+# "singular matrix" alone is a warning that gmin stepping resolves; a run that it stops
+# ends with "timestep too small" or "could not be simulated", which are caught.
 _FATAL = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
-                    r"could not be simulated|singular matrix")
+                    r"could not be simulated")
 
 
 class SimError(RuntimeError):

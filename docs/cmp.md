@@ -1,0 +1,29 @@
+# cmp: clocked comparator (trim read-out)
+
+Leaf `cells/cmp/cmp.sch`, ports `clk inp inn out vdd vss` (vdd domain). Compares vctrl (inp)
+with vmid (inn) on the rising edge of clk; out = 1 when inp > inn, held until the next strobe.
+StrongARM latch (11 devices) and a NAND set-reset latch (8): 19 transistors, one 600 fF hold
+capacitor on inn (`{600f*kc}`, matching the vctrl capacitor on inp) and nine wire loads.
+
+| figure (bench `cmp`, schematic, tt 0.7 V 25 C) | value | target |
+|---|---|---|
+| decides +2 mV / -2 mV, each against the stored state (`resolves_2mv`) | 1 | 1 |
+| decision time at 10 mV, clk pin to out, worse of rise/fall (`t_decide_ps`) | 192 ps | < 2 ns half cycle |
+| kickback on the 600 fF vctrl capacitor while clk is high (`kick_fc`) | 1.79 fC (3.0 mV) | small |
+| net charge per strobe after the reset (`kick_net_fc`) | 0.0002 fC | ~0 |
+| power at 250 MHz strobes, one decision each (`power_uw`) | 1.14 uW | |
+| vdd current 1.2-1.95 ns after clk fall (`leak_clk_low_na`) | 24 nA | no static path |
+| systematic offset (`offset_sys_mv`), 50 uV search step | 0.23 mV | |
+| input-referred offset sigma (`offset_sigma_mv`) | 2.10 mV | <= 2.5 mV |
+
+Offset sigma is computed in the bench from measured sensitivities: one device of each pair is
+moved by 20 mV (delvtrand), the input offset is found by bisection, and each device's sigma
+comes from its own nfin and l (18 mV*sqrt(60 nm/(nfin*L))): input pair 1.80 mV, latch nmos
+1.00 mV, xp/xn precharge 0.34 mV, latch pmos 0.22 mV, ap/an precharge 0.06 mV. Not seeds.
+
+The clk-low current is the common source node recharging through the input pair after the
+strobe (a few fC), decaying toward leakage; the bench reads it only up to 1.95 ns after the fall.
+The kick is drawn at clk rise and returned at clk fall; with inn held by its own 600 fF it is
+common mode during the decision.
+
+Not run: ss and ff corners, doubled wire loads, seeded Monte Carlo.
