@@ -14,7 +14,7 @@ import measure
 import simrun
 
 VMID = 0.35
-TSTOP = 2.2e-9   # the regulator starts from its settled level (.ic); 1 ns of settling is skipped
+TSTOP = 3.0e-9   # the regulator starts from its settled level (.ic); 0.9 ns of settling is skipped
 TSKIP = 0.9e-9
 
 
@@ -76,3 +76,32 @@ def nearest_band(periods_at_mid, target):
     """The band whose period at vmid is nearest the target, on a log scale (ties: lower code)."""
     errors = [abs(math.log(t / target)) for t in periods_at_mid]
     return int(np.argmin(errors))
+
+
+# ---- starting a deck whose own operating point does not converge --------------------------
+# The whole loop (and the realigned half with the kit's reference buffer) has no operating
+# point that ngspice finds: each block alone converges, together gmin and source stepping
+# fail. Such a deck runs with uic, its analog blocks started from their own operating points.
+
+def ldo_start(corner, under, load=0.1e-3):
+    """.ic lines for the regulator instance `under` (and its output nets, named under the
+    instance's parent) from the regulator's own operating point with a dc load."""
+    body = f"""Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Xldo en vreg vmid vlo vhi vdd 0 ldo
+Iload vreg 0 {load:.4g}"""
+    values = simrun.operating_point(corner, "ldo_op", body)
+    parent = under.rsplit(".", 1)[0] + "." if "." in under else ""
+    nets = " ".join(f"v({parent}{net})={values[net]:.6g}" for net in ("vreg", "vmid", "vlo", "vhi"))
+    return simrun.ic_lines(values, "xldo", under) + f"\n.ic {nets}", values
+
+
+def cp_start(corner, under, vout, vmid):
+    """.ic lines for the pump instance `under` from its operating point with out held at
+    vout, no pulse, pumping enabled (both currents in the dump branch)."""
+    body = f"""Vdd vdd 0 {{vdd}}
+Vout out 0 {vout:.6f}
+Vvp vp 0 {vmid:.6f}
+Xcp 0 0 vdd vdd vdd 0 vp out vdd 0 cp"""
+    values = simrun.operating_point(corner, "cp_op", body)
+    return simrun.ic_lines(values, "xcp", under)

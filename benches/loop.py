@@ -57,7 +57,7 @@ def choose_band(corner, behav=()):
     return band, at_mid, gline, v_lock
 
 
-def loop_body(corner, band, vu, vl, cycles, behav_k_load):
+def loop_body(corner, band, vu, vl, cycles, start_ic):
     """The closed-loop deck's body: stimulus, the top level, loads, run and saved vectors."""
     tref = 1 / FREF
     start = 1e-9
@@ -90,8 +90,11 @@ Xdrv 0 vdrv ckout ckdrv BUFx12f_ASAP7_75t_L
 Cdrv ckdrv 0 20f
 * the logic's inputs
 Cpclk pclk 0 1f
-.ic v(xdut.vreg)=0.55 v(xdut.a_u)=0.55 v(xdut.a_l)=0.55 v(xdut.vctrl_u)={vu:.6f} v(xdut.vctrl_l)={vl:.6f}
-.tran 1p {tstop:.4e}
+* start: the regulator and the pumps from their own operating points, both halves stopped
+* (a = 1), vctrl preset; the digital nodes settle under frun in the first reference cycle
+{start_ic}
+.ic v(xdut.vctrl_u)={vu:.6f} v(xdut.vctrl_l)={vl:.6f}
+.tran 1.25p {tstop:.4e} uic
 .control
 run
 wrdata loop.txt v(ref) v(ckout) v(xdut.a_u) v(xdut.a_l) v(xdut.gi_u) v(xdut.gi_l) v(xdut.vctrl_u) v(xdut.vctrl_l) v(vdd) i(vdd) v(xdut.vreg)
@@ -107,7 +110,7 @@ def count_devices(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--settle", type=int, default=20)
+    parser.add_argument("--settle", type=int, default=10)
     parser.add_argument("--locked", type=int, default=10)
     parser.add_argument("--behav", default="")
     parser.add_argument("--cycles-only", type=int, default=0)
@@ -129,7 +132,14 @@ def main(argv=None):
     print(f"vctrl_lock_v = {v_lock:.5f}")
 
     cycles = args.cycles_only or (args.settle + args.locked)
-    body = loop_body(corner, band, vu, vl, cycles, None)
+    start_ic = ""
+    if "ldo" not in behav:
+        start_ic, levels = freerun.ldo_start(corner, "xdut.xldo")
+        start_ic += f"\n.ic v(xdut.a_u)={levels['vreg']:.6g} v(xdut.a_l)={levels['vreg']:.6g}"
+        if "cp" not in behav:
+            start_ic += "\n" + freerun.cp_start(corner, "xdut.xcpu", vu, levels["vmid"])
+            start_ic += "\n" + freerun.cp_start(corner, "xdut.xcpl", vl, levels["vmid"])
+    body = loop_body(corner, band, vu, vl, cycles, start_ic)
     deck = simrun.write_deck(corner, "loop", body,
                              first=[f"spice/behav/{name}.spice" for name in behav],
                              composites=[c for c in ("ghalf", "div16", "edgecnt", "clockmult") if c not in behav])

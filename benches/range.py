@@ -28,6 +28,7 @@ FREF = 250e6
 ICP = 50e-6
 CLOOP = 600e-15
 DG = 0.025  # half-width of the centre difference for g, V
+T_SETTLE = 0.3e-9  # the realigned deck's first reference rise is at 0.5 ns
 
 
 def regulator_levels(corner):
@@ -62,7 +63,7 @@ def overlap_pct(ranges):
     return worst
 
 
-def realigned_body(corner, band, vctrl, cycles=3):
+def realigned_body(corner, band, vctrl, start_ic, cycles=3):
     """Upper half restarted by a 250 MHz reference, a's level-up clocking the arming counter."""
     tref = 1 / FREF
     ref = simrun.pwl_clock(tref, 0.5, 10e-12, cycles, 0.5e-9, corner.vdd)
@@ -82,8 +83,11 @@ Xec fb g_u 0 arm clr vdd 0 edgecnt
 Carm arm 0 {{1f*kc}}
 Xoc a vreg ck vreg vdd 0 ocomb
 Cck ck 0 {{2f*kc}}
-.ic v(vreg)=0.55
-.tran 1p {0.5e-9 + cycles * tref:.4e}
+* the deck with the kit's reference buffer has no operating point that ngspice finds:
+* uic, the regulator started from its own operating point, the half stopped (a = 1)
+{start_ic}
+.ic v(a)={{0.55*vdd/0.7}}
+.tran 1p {0.5e-9 + cycles * tref:.4e} uic
 .control
 run
 wrdata real.txt v(gi) v(a) v(fb) v(arm) v(vreg)
@@ -99,7 +103,10 @@ def start_latency(data, vdd):
     _, arm = data["arm"]
     _, vreg = data["vreg"]
     half = 0.5 * float(np.mean(vreg))
+    # runs started by the reference only: the deck starts with uic, and gi's first
+    # picoseconds are the start-up of its driver, not a restart
     starts = measure.crossings(t, gi, half, "rise")
+    starts = starts[starts > T_SETTLE]
     a_fall = measure.crossings(t, a, half, "fall")
     a_rise = measure.crossings(t, a, half, "rise")
     fb_rise = measure.crossings(t, fb, vdd / 2, "rise")
@@ -131,7 +138,7 @@ Vck cks 0 pwl({clk})
 Xb 0 vcs cks ck BUFx4_ASAP7_75t_L
 Xdiv ck 0 pclk vdd 0 div16
 Cp pclk 0 {{1f*kc}}
-.tran 0.5p {0.1e-9 + cycles * period:.4e}
+.tran 0.5p {0.1e-9 + cycles * period:.4e} uic
 .control
 run
 wrdata div.txt v(ck) v(pclk)
@@ -165,7 +172,7 @@ def main():
 
     target = 1 / (16 * FREF)
     band = freerun.nearest_band(centres, target)
-    deck = simrun.write_deck(corner, "realigned", realigned_body(corner, band, vmid), composites=["ghalf", "edgecnt"])
+    deck = simrun.write_deck(corner, "realigned", realigned_body(corner, band, vmid, freerun.ldo_start(corner, "xldo")[0]), composites=["ghalf", "edgecnt"])
     simrun.run(deck, outputs=["real.txt"])
     data = measure.read_wrdata(corner.dir / "real.txt", ["gi", "a", "fb", "arm", "vreg"])
     offset, arm = start_latency(data, corner.vdd)

@@ -93,3 +93,32 @@ def pwl_clock(period, duty, edge, cycles, start, high, low=0.0):
         points += [(rise - edge / 2, low), (rise + edge / 2, high), (fall - edge / 2, high), (fall + edge / 2, low)]
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
+
+
+def operating_point(corner, name, body, composites=()):
+    """Node voltages {node: volts} of a small deck's operating point (`op`, then every vector
+    printed). Used to start a large deck whose own operating point does not converge: its
+    blocks' internal nodes are given these values by .ic and the large deck runs with uic."""
+    deck = write_deck(corner, name, body + "\n.control\nop\nprint all\n.endc", composites=composites)
+    text, _ = run(deck)
+    found = {}
+    for line in text.splitlines():
+        m = re.match(r"\s*([\w.#()]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m and "#branch" not in m.group(1):
+            node = m.group(1)
+            node = node[2:-1] if node.lower().startswith("v(") else node
+            found[node.lower()] = float(m.group(2))
+    if not found:
+        raise SimError(f"{name}: the operating point printed no node voltage; see {deck.with_suffix('.log')}")
+    return found
+
+
+def ic_lines(values, inside, under, per_line=8):
+    """.ic lines giving the internal nodes of instance `inside` (as found in an operating point,
+    'inside.node') to the same nodes of instance `under` in another deck."""
+    pairs = [(f"{under}.{node[len(inside) + 1:]}", volts) for node, volts in sorted(values.items())
+             if node.startswith(inside.lower() + ".")]
+    lines = []
+    for k in range(0, len(pairs), per_line):
+        lines.append(".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in pairs[k:k + per_line]))
+    return "\n".join(lines)

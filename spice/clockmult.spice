@@ -14,6 +14,8 @@
 *
 * Ports: ref ckout frun cpen preset cal cmpclk band2 band1 band0 trim_u4..0 trim_l4..0 ldo_en pclk
 *        late_u early_u late_l early_l cmp_u cmp_l vdd vss
+* The arming counter clocks four tspc flops on the fb side (5 fins of gate each, about
+* 0.05 fF a fin: an estimate, not a measurement); the ref side carries that much as a replica.
 .param ck_load=1f
 .subckt clockmult ref ckout frun cpen preset cal cmpclk band2 band1 band0
 + trim_u4 trim_u3 trim_u2 trim_u1 trim_u0 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0
