@@ -22,7 +22,7 @@ $(NETDIR)/%.spice: cells/$$*/$$*.sch cells/sym/nlvt.sym cells/sym/plvt.sym bench
 
 lock: netlists
 	signoff sim signoff/clockmult.toml loop --corner tt
-	$(PY) benches/plot_lock.py build/signoff/clockmult docs/lock_tt.png
+	$(PY) benches/plot_lock.py build/signoff/clockmult.sim.loop/spec/loop/tt docs/lock_tt.png
 
 pytest:
 	$(PY) -m pytest -q tests

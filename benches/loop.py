@@ -57,12 +57,15 @@ def choose_band(corner, behav=()):
     return band, at_mid, gline, v_lock
 
 
-def loop_body(corner, band, vu, vl, cycles, start_ic):
+def loop_body(corner, band, vu, vl, cycles, start_ic, out="loop.txt"):
     """The closed-loop deck's body: stimulus, the top level, loads, run and saved vectors."""
     tref = 1 / FREF
-    start = 1e-9
+    start = 0.5e-9
     ref = simrun.pwl_clock(tref, DUTY, EDGE, cycles + 1, start, corner.vdd)
-    frun_off = start + DUTY * tref * 0.5  # released while ref is high: the first comparison is clean
+    # frun holds both loops reset from the start and is released while ref is still low, so
+    # the upper half's first run (from the first ref rise) is a clean restart, and the lower
+    # half's from the first ref fall; the runs before them are not measured.
+    frun_off = 0.25e-9
     bits = [(band >> b) & 1 for b in (2, 1, 0)]
     trim = "Vtu4 tu4 0 {vdd}\nVtu3 tu3 0 0\nVtu2 tu2 0 0\nVtu1 tu1 0 0\nVtu0 tu0 0 0\n" \
            "Vtl4 tl4 0 {vdd}\nVtl3 tl3 0 0\nVtl2 tl2 0 0\nVtl1 tl1 0 0\nVtl0 tl0 0 0"
@@ -97,7 +100,7 @@ Cpclk pclk 0 1f
 .tran 1.25p {tstop:.4e} uic
 .control
 run
-wrdata loop.txt v(ref) v(ckout) v(xdut.a_u) v(xdut.a_l) v(xdut.gi_u) v(xdut.gi_l) v(xdut.vctrl_u) v(xdut.vctrl_l) v(vdd) i(vdd) v(xdut.vreg)
+wrdata {out} v(ref) v(ckout) v(xdut.a_u) v(xdut.a_l) v(xdut.gi_u) v(xdut.gi_l) v(xdut.vctrl_u) v(xdut.vctrl_l) v(vdd) i(vdd) v(xdut.vreg)
 .endc
 """
 
@@ -108,11 +111,63 @@ def count_devices(path):
     return sum(1 for line in text.splitlines() if re.match(r"(?i)^n\w*\s", line))
 
 
+STAND_INS = ["ldo", "ghalf", "ocomb", "lvlup", "edgecnt", "pfd", "cp", "cmp", "div16"]
+NAMES = ["ref", "ckout", "a_u", "a_l", "gi_u", "gi_l", "vctrl_u", "vctrl_l", "vdd", "ivdd", "vreg"]
+
+
+def fitted_ghalf(corner, gline, v_lock):
+    """The behavioural half with the transistor half's tuning law at this corner: T/2 = Tref/32
+    at v_lock, |d ln T/d vctrl| = gline. Written into the run folder; returns its path."""
+    text = (simrun.ROOT / "spice/behav/ghalf.spice").read_text()
+    th0 = 1 / (2 * FREF * N_MULT)
+    text = re.sub(r"th0=\S+ gline=\S+ v0=\S+", f"th0={th0:.6e} gline={gline:.6f} v0={v_lock:.6f}", text)
+    path = corner.dir / "ghalf_fit.spice"
+    path.write_text("* fitted at this corner by benches/loop.py from the free-running transistor half\n" + text)
+    return path
+
+
+def run_loop(corner, name, band, vu, vl, cycles, behav=(), first=()):
+    """One closed-loop run; returns (wrdata dict, wall seconds)."""
+    start_ic = ""
+    if "ldo" not in behav:
+        start_ic, levels = freerun.ldo_start(corner, "xdut.xldo")
+        start_ic += f"\n.ic v(xdut.a_u)={levels['vreg']:.6g} v(xdut.a_l)={levels['vreg']:.6g}"
+        if "cp" not in behav:
+            start_ic += "\n" + freerun.cp_start(corner, "xdut.xcpu", vu, levels["vmid"])
+            start_ic += "\n" + freerun.cp_start(corner, "xdut.xcpl", vl, levels["vmid"])
+    body = loop_body(corner, band, vu, vl, cycles, start_ic, out=f"{name}.txt")
+    files = list(first) + [f"spice/behav/{b}.spice" for b in behav if not (b == "ghalf" and first)]
+    deck = simrun.write_deck(corner, name, body, first=files,
+                             composites=[c for c in ("ghalf", "div16", "edgecnt", "clockmult") if c not in behav])
+    _, wall = simrun.run(deck, outputs=[f"{name}.txt"], minutes=150)
+    return measure.read_wrdata(corner.dir / f"{name}.txt", NAMES), wall
+
+
+def half_errors(data, vdd, cycles, first=None):
+    """Window (t0, t1), the e of each half per run in it (s), and output edges per cycle."""
+    vreg = float(np.mean(data["vreg"][1]))
+    ref_r = measure.crossings(*data["ref"], vdd / 2, "rise")
+    t0, t1 = measure.window(ref_r, cycles, first)
+    rise = {n: measure.crossings(*data[n], vreg / 2, "rise") for n in ("gi_u", "gi_l", "a_u", "a_l")}
+    e_u = measure.errors_in(*measure.phase_errors(rise["gi_u"], rise["a_u"], rise["gi_l"]), t0, t1)
+    e_l = measure.errors_in(*measure.phase_errors(rise["gi_l"], rise["a_l"], rise["gi_u"]), t0, t1)
+    counts = measure.edges_per_cycle(measure.crossings(*data["ckout"], vdd / 2, "rise"), ref_r, t0, t1)
+    return (t0, t1), e_u, e_l, counts, vreg
+
+
+def print_figures(pairs, suffix=""):
+    for name, value in pairs:
+        print(f"{name}{suffix} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--settle", type=int, default=10)
-    parser.add_argument("--locked", type=int, default=10)
-    parser.add_argument("--behav", default="")
+    parser.add_argument("--settle", type=int, default=8, help="reference cycles to settle")
+    parser.add_argument("--check", type=int, default=3, help="settled cycles judged in the settling run")
+    parser.add_argument("--locked", type=int, default=10, help="locked cycles measured")
+    parser.add_argument("--whole", action="store_true",
+                        help="one run on transistors from the +-30 ps start (settle + locked cycles)")
+    parser.add_argument("--behav", default="", help="stand-ins for a whole run (design work)")
     parser.add_argument("--cycles-only", type=int, default=0)
     args = parser.parse_args(argv)
     corner = simrun.Corner()
@@ -131,51 +186,71 @@ def main(argv=None):
     print(f"k_loop = {k_loop:.4f}")
     print(f"vctrl_lock_v = {v_lock:.5f}")
 
-    cycles = args.cycles_only or (args.settle + args.locked)
-    start_ic = ""
-    if "ldo" not in behav:
-        start_ic, levels = freerun.ldo_start(corner, "xdut.xldo")
-        start_ic += f"\n.ic v(xdut.a_u)={levels['vreg']:.6g} v(xdut.a_l)={levels['vreg']:.6g}"
-        if "cp" not in behav:
-            start_ic += "\n" + freerun.cp_start(corner, "xdut.xcpu", vu, levels["vmid"])
-            start_ic += "\n" + freerun.cp_start(corner, "xdut.xcpl", vl, levels["vmid"])
-    body = loop_body(corner, band, vu, vl, cycles, start_ic)
-    deck = simrun.write_deck(corner, "loop", body,
-                             first=[f"spice/behav/{name}.spice" for name in behav],
-                             composites=[c for c in ("ghalf", "div16", "edgecnt", "clockmult") if c not in behav])
-    _, wall = simrun.run(deck, outputs=["loop.txt"], minutes=150)
-    devices = count_devices(corner.netlist) if not behav else 0
-    print(f"wall_s = {wall:.1f}")
-    print(f"cycles_run = {cycles}")
     if args.cycles_only:
+        _, wall = run_loop(corner, "loop", band, vu, vl, args.cycles_only, behav)
+        print(f"wall_s = {wall:.1f}")
+        print(f"cycles_run = {args.cycles_only}")
         return 0
 
-    names = ["ref", "ckout", "a_u", "a_l", "gi_u", "gi_l", "vctrl_u", "vctrl_l", "vdd", "ivdd", "vreg"]
-    data = measure.read_wrdata(corner.dir / "loop.txt", names)
-    vreg = float(np.mean(data["vreg"][1])) if "vreg" in data else 0.55
-    figures = measure.measure_loop(data, args.locked, corner.vdd, vreg, upper=("gi_u", "a_u"),
-                                   lower=("gi_l", "a_l"), supply=("vdd", "ivdd"))
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    # mean e of each half over the locked window, and the edge count per reference cycle
+    if args.whole or behav:
+        # one run from the +-30 ps start: the settling and the measured cycles together
+        data, wall = run_loop(corner, "loop", band, vu, vl, args.settle + args.locked, behav)
+        print(f"wall_s = {wall:.1f}")
+        figures = measure.measure_loop(data, args.locked, corner.vdd, float(np.mean(data["vreg"][1])),
+                                       upper=("gi_u", "a_u"), lower=("gi_l", "a_l"), supply=("vdd", "ivdd"))
+        print_figures(figures)
+        _, e_u, e_l, counts, _ = half_errors(data, corner.vdd, args.locked)
+        print_figures([("e_u_ps", np.mean(e_u) * 1e12), ("e_l_ps", np.mean(e_l) * 1e12),
+                       ("edges_min", counts.min()), ("edges_max", counts.max())])
+        return 0
+
+    # The two-run path (the whole run costs over 30 minutes a corner).
+    # Run 1, settling: behavioural stand-ins, the half fitted to the transistor half at this
+    # corner; from the +-30 ps start, settle, then `check` cycles judged by the lock rule.
+    fit = fitted_ghalf(corner, gline, v_lock)
+    data, wall_a = run_loop(corner, "settle", band, vu, vl, args.settle + args.check, STAND_INS,
+                            first=[fit])
+    (t0, t1), e_u, e_l, counts, _ = half_errors(data, corner.vdd, args.check)
     ref_r = measure.crossings(*data["ref"], corner.vdd / 2, "rise")
-    t0, t1 = measure.window(ref_r, args.locked)
-    gu = measure.crossings(*data["gi_u"], vreg / 2, "rise")
-    gl = measure.crossings(*data["gi_l"], vreg / 2, "rise")
-    au = measure.crossings(*data["a_u"], vreg / 2, "rise")
-    al = measure.crossings(*data["a_l"], vreg / 2, "rise")
-    e_u = measure.errors_in(*measure.phase_errors(gu, au, gl), t0, t1)
-    e_l = measure.errors_in(*measure.phase_errors(gl, al, gu), t0, t1)
-    counts = measure.edges_per_cycle(measure.crossings(*data["ckout"], corner.vdd / 2, "rise"), ref_r, t0, t1)
-    print(f"e_u_ps = {np.mean(e_u) * 1e12:.4f}")
-    print(f"e_l_ps = {np.mean(e_l) * 1e12:.4f}")
-    print(f"edges_min = {counts.min()}")
-    print(f"edges_max = {counts.max()}")
-    t, vu = data["vctrl_u"]
-    _, vl = data["vctrl_l"]
-    print(f"vctrl_u_v = {np.interp(t1, t, vu):.5f}")
-    print(f"vctrl_l_v = {np.interp(t1, t, vl):.5f}")
+    settled = measure.locked(measure.crossings(*data["ckout"], corner.vdd / 2, "rise"), ref_r,
+                             _errors(data, "u"), _errors(data, "l"), t0, t1, args.check)
+    t, v_u = data["vctrl_u"]
+    _, v_l = data["vctrl_l"]
+    vu1, vl1 = float(np.interp(t1, t, v_u)), float(np.interp(t1, t, v_l))
+    print_figures([("locked_settle", settled), ("e_u_settle_ps", np.mean(e_u) * 1e12),
+                   ("e_l_settle_ps", np.mean(e_l) * 1e12), ("vctrl_u_settled_v", vu1),
+                   ("vctrl_l_settled_v", vl1), ("wall_settle_s", wall_a)])
+
+    # Run 2, transistors alone, started in lock (vctrl from run 1): frun released before the
+    # first reference rise, then `locked` cycles measured: the count, the sign of the correction, DJ, spurs,
+    # power and e at the flip-flop pins.
+    data, wall_b = run_loop(corner, "loop", band, vu1, vl1, args.locked + 1)
+    figures = dict(measure.measure_loop(data, args.locked, corner.vdd, float(np.mean(data["vreg"][1])),
+                                        upper=("gi_u", "a_u"), lower=("gi_l", "a_l"),
+                                        supply=("vdd", "ivdd"), first=0))
+    _, e_u, e_l, counts, _ = half_errors(data, corner.vdd, args.locked, first=0)
+    count_ok = int(counts.size == args.locked and np.all(counts == measure.EDGES_PER_CYCLE))
+    sign_ok = int(measure.corrects(e_u) and measure.corrects(e_l))
+    in_range = int(np.all(np.abs(np.concatenate([e_u, e_l])) <= measure.LOCK_E_MAX))
+    figures.pop("locked", None)
+    print_figures(figures.items())
+    print_figures([("e_u_ps", np.mean(e_u) * 1e12), ("e_l_ps", np.mean(e_l) * 1e12),
+                   ("e_u_first_ps", e_u[0] * 1e12), ("e_u_last_ps", e_u[-1] * 1e12),
+                   ("e_l_first_ps", e_l[0] * 1e12), ("e_l_last_ps", e_l[-1] * 1e12),
+                   ("edges_min", counts.min()), ("edges_max", counts.max()),
+                   ("count_ok", count_ok), ("correction_ok", sign_ok), ("wall_s", wall_b),
+                   ("wall_total_s", wall_a + wall_b)])
+    print(f"locked = {int(settled and count_ok and sign_ok and in_range)}")
     return 0
+
+
+def _errors(data, half):
+    """(t_g, e) of one half over the whole record, from the flip-flop pins."""
+    vreg = float(np.mean(data["vreg"][1]))
+    r = {n: measure.crossings(*data[n], vreg / 2, "rise") for n in ("gi_u", "gi_l", "a_u", "a_l")}
+    if half == "u":
+        return measure.phase_errors(r["gi_u"], r["a_u"], r["gi_l"])
+    return measure.phase_errors(r["gi_l"], r["a_l"], r["gi_u"])
 
 
 if __name__ == "__main__":

@@ -282,6 +282,24 @@ def locked(edges, ref_rises, errs_u, errs_l, t0, t1, cycles):
     return 1
 
 
+def corrects(e, small=1e-12):
+    """True when a half's e per reference cycle (s, in order) is corrected with the right sign
+    in every cycle: where |e_n| >= small the next e lies on the same side of zero's way, moving
+    toward zero and not past it by more than LOCK_E_STEP (0 <= sign(e_n)*(e_n - e_n+1) and
+    |e_n+1| < |e_n|); where |e_n| < small it moves less than LOCK_E_STEP. Needs 2 or more
+    values; nan fails. This is the two-run path's test of a run started in lock."""
+    e = np.asarray(e, float)
+    if e.size < 2 or not np.all(np.isfinite(e)):
+        return False
+    for a, b in zip(e[:-1], e[1:]):
+        if abs(a) >= small:
+            if np.sign(a) * (a - b) < 0 or abs(b) >= abs(a):
+                return False
+        elif abs(b - a) >= LOCK_E_STEP:
+            return False
+    return True
+
+
 # ---- picking the worst ------------------------------------------------------------------
 
 def worst_abs(values):

@@ -3,29 +3,33 @@
 * 250 MHz, one comparison every 4 ns; fb is offset from ref by e, a different e in each period:
 *   k = 1..7: e = -30 -10 -3 0 +3 +10 +30 ps, arm high, cal 0, trim code 16
 *   k = 8   : e = -10 ps with arm low (fb must not set dn; up then holds until rst clears it)
-*   k = 9..13: cal = 1 (fb ignored, e = +20 ps), trim codes 16 0 31 15 17
+*   k = 9..12: cal = 1 (fb ignored, e = +20 ps), trim codes 16 (settling) 16 0 31
+*   k = 13..16: cal = 0, e = 0, trim codes 0 31 15 17 (code 16 is k = 4)
 * arm, rst and cal come through kit BUFx2 cells; the trim bits are static register bits between
 * comparisons and come from sources with 20 ps ramps. Loads as in the product: up dn upb dnb 1 fF
 * each (the pump switches), late early 0.5 fF each (the lock detector samplers).
 * up_minus_dn = integral of (up - dn)/vdd over the comparison, in ps: what the pump integrates.
+* Current tolerance 100 pA: with the default 1 pA the BSIM-CMG devices of this cell
+* made Newton iterate 20-40 times a step on a static circuit (the run stalled).
+.option abstol=1e-10
 .param tr=10p
 Vdd vdd 0 {vdd}
 Vdut vdut 0 {vdd}
-Vrefs refs 0 pwl(0.0000n {vdd} 0.9950n {vdd} 1.0050n 0 2.9950n 0 3.0050n {vdd} 4.9950n {vdd} 5.0050n 0 6.9950n 0 7.0050n {vdd} 8.9950n {vdd} 9.0050n 0 10.9950n 0 11.0050n {vdd} 12.9950n {vdd} 13.0050n 0 14.9950n 0 15.0050n {vdd} 16.9950n {vdd} 17.0050n 0 18.9950n 0 19.0050n {vdd} 20.9950n {vdd} 21.0050n 0 22.9950n 0 23.0050n {vdd} 24.9950n {vdd} 25.0050n 0 26.9950n 0 27.0050n {vdd} 28.9950n {vdd} 29.0050n 0 30.9950n 0 31.0050n {vdd} 32.9950n {vdd} 33.0050n 0 34.9950n 0 35.0050n {vdd} 36.9950n {vdd} 37.0050n 0 38.9950n 0 39.0050n {vdd} 40.9950n {vdd} 41.0050n 0 42.9950n 0 43.0050n {vdd} 44.9950n {vdd} 45.0050n 0 46.9950n 0 47.0050n {vdd} 48.9950n {vdd} 49.0050n 0 50.9950n 0 51.0050n {vdd} 52.9950n {vdd} 53.0050n 0 54.9950n 0 55.0050n {vdd})
-Vfbs fbs 0 pwl(0.0000n {vdd} 0.9950n {vdd} 1.0050n 0 2.9950n 0 3.0050n {vdd} 4.9650n {vdd} 4.9750n 0 6.9650n 0 6.9750n {vdd} 8.9850n {vdd} 8.9950n 0 10.9850n 0 10.9950n {vdd} 12.9920n {vdd} 13.0020n 0 14.9920n 0 15.0020n {vdd} 16.9950n {vdd} 17.0050n 0 18.9950n 0 19.0050n {vdd} 20.9980n {vdd} 21.0080n 0 22.9980n 0 23.0080n {vdd} 25.0050n {vdd} 25.0150n 0 27.0050n 0 27.0150n {vdd} 29.0250n {vdd} 29.0350n 0 31.0250n 0 31.0350n {vdd} 32.9850n {vdd} 32.9950n 0 34.9850n 0 34.9950n {vdd} 37.0150n {vdd} 37.0250n 0 39.0150n 0 39.0250n {vdd} 41.0150n {vdd} 41.0250n 0 43.0150n 0 43.0250n {vdd} 45.0150n {vdd} 45.0250n 0 47.0150n 0 47.0250n {vdd} 49.0150n {vdd} 49.0250n 0 51.0150n 0 51.0250n {vdd} 53.0150n {vdd} 53.0250n 0 55.0150n 0 55.0250n {vdd})
+Vrefs refs 0 pwl(0.0000n {vdd} 0.9950n {vdd} 1.0050n 0 2.9950n 0 3.0050n {vdd} 4.9950n {vdd} 5.0050n 0 6.9950n 0 7.0050n {vdd} 8.9950n {vdd} 9.0050n 0 10.9950n 0 11.0050n {vdd} 12.9950n {vdd} 13.0050n 0 14.9950n 0 15.0050n {vdd} 16.9950n {vdd} 17.0050n 0 18.9950n 0 19.0050n {vdd} 20.9950n {vdd} 21.0050n 0 22.9950n 0 23.0050n {vdd} 24.9950n {vdd} 25.0050n 0 26.9950n 0 27.0050n {vdd} 28.9950n {vdd} 29.0050n 0 30.9950n 0 31.0050n {vdd} 32.9950n {vdd} 33.0050n 0 34.9950n 0 35.0050n {vdd} 36.9950n {vdd} 37.0050n 0 38.9950n 0 39.0050n {vdd} 40.9950n {vdd} 41.0050n 0 42.9950n 0 43.0050n {vdd} 44.9950n {vdd} 45.0050n 0 46.9950n 0 47.0050n {vdd} 48.9950n {vdd} 49.0050n 0 50.9950n 0 51.0050n {vdd} 52.9950n {vdd} 53.0050n 0 54.9950n 0 55.0050n {vdd} 56.9950n {vdd} 57.0050n 0 58.9950n 0 59.0050n {vdd} 60.9950n {vdd} 61.0050n 0 62.9950n 0 63.0050n {vdd} 64.9950n {vdd} 65.0050n 0 66.9950n 0 67.0050n {vdd})
+Vfbs fbs 0 pwl(0.0000n {vdd} 0.9950n {vdd} 1.0050n 0 2.9950n 0 3.0050n {vdd} 4.9650n {vdd} 4.9750n 0 6.9650n 0 6.9750n {vdd} 8.9850n {vdd} 8.9950n 0 10.9850n 0 10.9950n {vdd} 12.9920n {vdd} 13.0020n 0 14.9920n 0 15.0020n {vdd} 16.9950n {vdd} 17.0050n 0 18.9950n 0 19.0050n {vdd} 20.9980n {vdd} 21.0080n 0 22.9980n 0 23.0080n {vdd} 25.0050n {vdd} 25.0150n 0 27.0050n 0 27.0150n {vdd} 29.0250n {vdd} 29.0350n 0 31.0250n 0 31.0350n {vdd} 32.9850n {vdd} 32.9950n 0 34.9850n 0 34.9950n {vdd} 37.0150n {vdd} 37.0250n 0 39.0150n 0 39.0250n {vdd} 41.0150n {vdd} 41.0250n 0 43.0150n 0 43.0250n {vdd} 45.0150n {vdd} 45.0250n 0 47.0150n 0 47.0250n {vdd} 49.0150n {vdd} 49.0250n 0 51.0150n 0 51.0250n {vdd} 52.9950n {vdd} 53.0050n 0 54.9950n 0 55.0050n {vdd} 56.9950n {vdd} 57.0050n 0 58.9950n 0 59.0050n {vdd} 60.9950n {vdd} 61.0050n 0 62.9950n 0 63.0050n {vdd} 64.9950n {vdd} 65.0050n 0 66.9950n 0 67.0050n {vdd})
 Xdr 0 vdd refs ref INVx2_ASAP7_75t_L
 Xdf 0 vdd fbs fb INVx2_ASAP7_75t_L
 Varms arms 0 pwl(0.0000n {vdd} 31.9900n {vdd} 32.0100n 0 33.9900n 0 34.0100n {vdd})
 Vrsts rsts 0 pwl(0.0000n {vdd} 0.4900n {vdd} 0.5100n 0 35.4900n 0 35.5100n {vdd} 35.9900n {vdd} 36.0100n 0)
-Vcals cals 0 pwl(0.0000n 0 36.1900n 0 36.2100n {vdd})
+Vcals cals 0 pwl(0.0000n 0 36.1900n 0 36.2100n {vdd} 51.1900n {vdd} 51.2100n 0)
 Xba 0 vdd arms arm BUFx2_ASAP7_75t_L
 Xbr 0 vdd rsts rst BUFx2_ASAP7_75t_L
 Xbc 0 vdd cals cal BUFx2_ASAP7_75t_L
-Vtrim0 trim0 0 pwl(0.0000n 0 43.4900n 0 43.5100n {vdd})
-Vtrim1 trim1 0 pwl(0.0000n 0 43.4900n 0 43.5100n {vdd} 51.4900n {vdd} 51.5100n 0)
-Vtrim2 trim2 0 pwl(0.0000n 0 43.4900n 0 43.5100n {vdd} 51.4900n {vdd} 51.5100n 0)
-Vtrim3 trim3 0 pwl(0.0000n 0 43.4900n 0 43.5100n {vdd} 51.4900n {vdd} 51.5100n 0)
-Vtrim4 trim4 0 pwl(0.0000n {vdd} 39.4900n {vdd} 39.5100n 0 43.4900n 0 43.5100n {vdd} 47.4900n {vdd} 47.5100n 0 51.4900n 0 51.5100n {vdd})
+Vtrim0 trim0 0 pwl(0.0000n 0 47.4900n 0 47.5100n {vdd} 51.4900n {vdd} 51.5100n 0 55.4900n 0 55.5100n {vdd})
+Vtrim1 trim1 0 pwl(0.0000n 0 47.4900n 0 47.5100n {vdd} 51.4900n {vdd} 51.5100n 0 55.4900n 0 55.5100n {vdd} 63.4900n {vdd} 63.5100n 0)
+Vtrim2 trim2 0 pwl(0.0000n 0 47.4900n 0 47.5100n {vdd} 51.4900n {vdd} 51.5100n 0 55.4900n 0 55.5100n {vdd} 63.4900n {vdd} 63.5100n 0)
+Vtrim3 trim3 0 pwl(0.0000n 0 47.4900n 0 47.5100n {vdd} 51.4900n {vdd} 51.5100n 0 55.4900n 0 55.5100n {vdd} 63.4900n {vdd} 63.5100n 0)
+Vtrim4 trim4 0 pwl(0.0000n {vdd} 43.4900n {vdd} 43.5100n 0 47.4900n 0 47.5100n {vdd} 51.4900n {vdd} 51.5100n 0 55.4900n 0 55.5100n {vdd} 59.4900n {vdd} 59.5100n 0 63.4900n 0 63.5100n {vdd})
 Xdut ref fb arm rst cal trim4 trim3 trim2 trim1 trim0 up dn upb dnb late early vdut 0 pfd
 Cup up 0 {1f*kc}
 Cdn dn 0 {1f*kc}
@@ -33,7 +37,7 @@ Cupb upb 0 {1f*kc}
 Cdnb dnb 0 {1f*kc}
 Clate late 0 {0.5f*kc}
 Cearly early 0 {0.5f*kc}
-.tran 1p 56.5n 0 1p
+.tran 1p 68.5n 0 1p
 * transfer: up minus dn, ps, at each e (normal mode, code 16)
 .meas tran iu1 integ v(up) from=4.7n to=6.2n
 .meas tran id1 integ v(dn) from=4.7n to=6.2n
@@ -99,29 +103,36 @@ Cearly early 0 {0.5f*kc}
 .meas tran up_held_unarmed_frac param='upavg8/vdd'
 .meas tran upavg8r avg v(up) from=36.1n to=36.9n
 .meas tran up_after_rst_frac param='upavg8r/vdd'
-* cal: both clocks from ref; up minus dn at codes 16 0 31 15 17
-.meas tran iu9 integ v(up) from=36.7n to=38.2n
-.meas tran id9 integ v(dn) from=36.7n to=38.2n
-.meas tran c9 param='(iu9-id9)/vdd*1e12'
+* cal: both clocks from ref; up minus dn at codes 16 0 31 (k = 9 lets the mode change settle)
 .meas tran iu10 integ v(up) from=40.7n to=42.2n
 .meas tran id10 integ v(dn) from=40.7n to=42.2n
-.meas tran c10 param='(iu10-id10)/vdd*1e12'
+.meas tran u10 param='(iu10-id10)/vdd*1e12'
 .meas tran iu11 integ v(up) from=44.7n to=46.2n
 .meas tran id11 integ v(dn) from=44.7n to=46.2n
-.meas tran c11 param='(iu11-id11)/vdd*1e12'
+.meas tran u11 param='(iu11-id11)/vdd*1e12'
 .meas tran iu12 integ v(up) from=48.7n to=50.2n
 .meas tran id12 integ v(dn) from=48.7n to=50.2n
-.meas tran c12 param='(iu12-id12)/vdd*1e12'
+.meas tran u12 param='(iu12-id12)/vdd*1e12'
 .meas tran iu13 integ v(up) from=52.7n to=54.2n
 .meas tran id13 integ v(dn) from=52.7n to=54.2n
-.meas tran c13 param='(iu13-id13)/vdd*1e12'
-.meas tran cal_offset_ps param='c9'
-* trim shift s(code) = -(up_minus_dn(code) - up_minus_dn(16)): positive = ref side later
-.meas tran trim_lo_ps param='c9-c10'
-.meas tran trim_hi_ps param='c9-c11'
-.meas tran trim_lsb_ps param='(c10-c11)/31'
-.meas tran trim_step_15_16_ps param='c12-c9'
-.meas tran trim_step_16_17_ps param='c9-c13'
+.meas tran u13 param='(iu13-id13)/vdd*1e12'
+.meas tran iu14 integ v(up) from=56.7n to=58.2n
+.meas tran id14 integ v(dn) from=56.7n to=58.2n
+.meas tran u14 param='(iu14-id14)/vdd*1e12'
+.meas tran iu15 integ v(up) from=60.7n to=62.2n
+.meas tran id15 integ v(dn) from=60.7n to=62.2n
+.meas tran u15 param='(iu15-id15)/vdd*1e12'
+.meas tran iu16 integ v(up) from=64.7n to=66.2n
+.meas tran id16 integ v(dn) from=64.7n to=66.2n
+.meas tran u16 param='(iu16-id16)/vdd*1e12'
+.meas tran cal_offset_ps param='u10'
+.meas tran cal_lsb_ps param='(u11-u12)/31'
+* trim in normal mode at e = 0: shift s(code) = up_minus_dn(16) - up_minus_dn(code), positive = ref side later
+.meas tran trim_lo_ps param='up_minus_dn_0_ps-u13'
+.meas tran trim_hi_ps param='up_minus_dn_0_ps-u14'
+.meas tran trim_lsb_ps param='(u13-u14)/31'
+.meas tran trim_step_15_16_ps param='u15-up_minus_dn_0_ps'
+.meas tran trim_step_16_17_ps param='up_minus_dn_0_ps-u16'
 .meas tran trim_range_ps param='min(-trim_lo_ps,trim_hi_ps)'
 * supply of the cell over the seven normal comparisons (fb at 250 MHz here, not the 4 GHz of the product)
 .meas tran idut avg i(Vdut) from=4.5n to=32.5n

@@ -379,3 +379,18 @@ def test_meas_values_reads_numbers_and_fails_on_a_missing_one():
     assert got == {"vreg_v": 0.5498, "VLO_V": 0.225}
     with pytest.raises(ValueError, match="vhi_v"):
         m.meas_values(log, ["vreg_v", "vhi_v"])
+
+
+# ---- the two-run path's correction test ---------------------------------------------------
+
+def test_corrects_accepts_a_decay_of_either_sign_and_rejects_growth_or_wrong_sign():
+    ps = 1e-12
+    assert m.corrects(np.array([6.0, 4.0, 2.6, 1.7]) * ps)          # slow half corrected
+    assert m.corrects(np.array([-6.0, -4.0, -2.6, -1.7]) * ps)      # fast half corrected
+    assert not m.corrects(np.array([4.0, 6.0]) * ps)                # growing: wrong sign
+    assert not m.corrects(np.array([-4.0, -6.0]) * ps)
+    assert not m.corrects(np.array([4.0, -4.5]) * ps)               # overshoot past zero
+    assert m.corrects(np.array([0.3, 0.1, -0.2]) * ps)              # settled: small moves
+    assert not m.corrects(np.array([0.3, 0.9]) * ps)                # settled but jumping 0.6 ps
+    assert not m.corrects(np.array([2.0]) * ps)                     # one value decides nothing
+    assert not m.corrects(np.array([2.0, np.nan]) * ps)

@@ -1,8 +1,10 @@
 * ghalf (behavioural stand-in): the gated oscillator half as a phase integrator.
 * Used only where a bench says so (the loop's settling run of the two-run path, and the first
 * closing of the loop); the product's ghalf is spice/ghalf.spice on transistors.
-* phi counts half periods from the half's restart: while g is high it grows at 1/Th(vctrl);
-* while g is low (and at the operating point) it is held at 0 (tau 1 ps). a = 1 for 0 <= phi < 1 + dl/Th, then toggles at
+* phi counts half periods from the half's restart: while g is high it grows at 1/Th(vctrl).
+* When g falls while a is low, the half finishes its half period (a rises at its natural
+* time, as the transistor flip-flop's does: its AND only stops the next edge); then, and at
+* the operating point, phi is held at 0 (tau 1 ps). a = 1 for 0 <= phi < 1 + dl/Th, then toggles at
 * every further half period: a falls at phi = 1 (+ the start-latency error), rises at 2, ...
 * Th(vctrl) = th0 * exp(-gline*(vctrl - v0)): the line's tuning law, fitted to the ghalf bench
 * at the corner (th0 at v0, gline = |d ln T/d vctrl|). gi is g buffered into vreg, delay tgi.
@@ -15,7 +17,7 @@ Rgi gi0 gi 1k
 Cgi gi vss {tgi/1k/0.69}
 * phase integrator on a 1 pF node, in half periods (1 V = one half period)
 Cph phi vss 1p
-Bph vss phi I = (v(gi) > 0.5*v(vreg)) && (time > 1p) ? 1p/(th0*exp(-gline*(v(vctrl)-v0))) : -v(phi)*1p/1p
+Bph vss phi I = ((v(gi) > 0.5*v(vreg)) || (v(a0) < 0.5*v(vreg))) && (time > 1p) ? 1p/(th0*exp(-gline*(v(vctrl)-v0))) : -v(phi)*1p/1p
 * a: 1 before the first crossing, then the sign of sin(pi*phi') with phi' shifted by the
 * start-latency error dl (in half periods); tanh makes edges of about 3 ps.
 Ba0 a0 vss V = v(vreg)*(v(phi) < 0.5 ? 1 : 0.5 + 0.5*tanh(20*sin(3.14159265*(v(phi) - dl/th0))))
