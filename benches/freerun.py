@@ -47,7 +47,7 @@ def periods(corner, points, name, step="1p", behav=()):
     """Mean full period T (s) of a at each point, and the mean vreg seen there (V).
     behav: blocks replaced by their spice/behav stand-ins (design work only)."""
     deck = simrun.write_deck(corner, name, deck_body(points, step=step),
-                             first=[f"spice/behav/{b}.spice" for b in behav],
+                             first=[f"spice/behav/{b}.spice" for b in behav], replaced=behav,
                              composites=[c for c in ["ghalf"] if c not in behav])
     simrun.run(deck, outputs=["free.txt"])
     names = [f"{kind}{k}" for k in range(len(points)) for kind in ("a", "vreg")]

@@ -137,7 +137,7 @@ def run_loop(corner, name, band, vu, vl, cycles, behav=(), first=()):
             start_ic += "\n" + freerun.cp_start(corner, "xdut.xcpl", vl, levels["vmid"])
     body = loop_body(corner, band, vu, vl, cycles, start_ic, out=f"{name}.txt")
     files = list(first) + [f"spice/behav/{b}.spice" for b in behav if not (b == "ghalf" and first)]
-    deck = simrun.write_deck(corner, name, body, first=files,
+    deck = simrun.write_deck(corner, name, body, first=files, replaced=behav,
                              composites=[c for c in ("ghalf", "div16", "edgecnt", "clockmult") if c not in behav])
     _, wall = simrun.run(deck, outputs=[f"{name}.txt"], minutes=150)
     return measure.read_wrdata(corner.dir / f"{name}.txt", NAMES), wall

@@ -31,28 +31,37 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folder")
     parser.add_argument("out")
-    parser.add_argument("--title", default="Lock transient, whole loop on schematic transistors, tt")
+    parser.add_argument("--title", default="Lock at tt: settling run on stand-ins, then ten cycles on transistors")
     args = parser.parse_args(argv)
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    data = measure.read_wrdata(Path(args.folder) / "loop.txt", NAMES)
-    t_u, e_u, t_l, e_l = lock_series(data)
+    runs = [(name, label) for name, label in (("settle", "settling run, behavioural stand-ins"),
+                                              ("loop", "transistors, started in lock"))
+            if (Path(args.folder) / f"{name}.txt").is_file()]
+    if not runs:
+        raise ValueError(f"{args.folder} holds neither settle.txt nor loop.txt")
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
-    ax1.plot(t_u * 1e9, e_u * 1e12, "o-", ms=3, label="upper half")
-    ax1.plot(t_l * 1e9, e_l * 1e12, "s-", ms=3, label="lower half")
+    offset = 0.0
+    for name, label in runs:
+        data = measure.read_wrdata(Path(args.folder) / f"{name}.txt", NAMES)
+        t_u, e_u, t_l, e_l = lock_series(data)
+        keep_u, keep_l = t_u > 0.4e-9, t_l > 0.4e-9   # runs before the loops' release
+        ax1.plot((t_u[keep_u] + offset) * 1e9, e_u[keep_u] * 1e12, "o-", ms=3, label=f"upper half, {label}")
+        ax1.plot((t_l[keep_l] + offset) * 1e9, e_l[keep_l] * 1e12, "s-", ms=3, label=f"lower half, {label}")
+        t, vu = data["vctrl_u"]
+        _, vl = data["vctrl_l"]
+        ax2.plot((t + offset) * 1e9, vu * 1e3, lw=0.8, label=f"vctrl_u, {name}")
+        ax2.plot((t + offset) * 1e9, vl * 1e3, lw=0.8, label=f"vctrl_l, {name}")
+        offset += t[-1]
     ax1.axhline(0, color="0.6", lw=0.8)
     ax1.set_ylabel("e at the flip-flop pins (ps)")
-    ax1.legend(loc="best", fontsize=8)
+    ax1.legend(loc="best", fontsize=6)
     ax1.set_title(args.title, fontsize=9)
-    t, vu = data["vctrl_u"]
-    _, vl = data["vctrl_l"]
-    ax2.plot(t * 1e9, vu * 1e3, lw=0.8, label="vctrl_u")
-    ax2.plot(t * 1e9, vl * 1e3, lw=0.8, label="vctrl_l")
-    ax2.set_xlabel("time (ns)")
+    ax2.set_xlabel("time (ns); the transistor run is drawn after the settling run")
     ax2.set_ylabel("vctrl (mV)")
-    ax2.legend(loc="best", fontsize=8)
+    ax2.legend(loc="best", fontsize=6)
     fig.tight_layout()
     fig.savefig(args.out, dpi=90)
     return 0

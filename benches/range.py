@@ -8,7 +8,7 @@ vlo/vhi as the regulator gives them at this corner). Then a realigned run (refer
 prescaler driven at 1.2 times the fastest band's top.
 
 Prints: fmin_ghz (lowest frequency reached: slowest band at vlo), fmax_ghz (highest: fastest
-band at vhi), overlap_pct (least overlap of two adjacent bands, as a share of the narrower),
+band at vhi), overlap_pct (least overlap of two adjacent band codes, as a share of the narrower),
 per band fb<k>_lo_ghz, fb<k>_hi_ghz, g<k>_per_v (|d ln T/d vctrl| at the band centre) and
 k<k> (loop gain per reference cycle 8*g*T*Icp/C), then l_minus_half_ps (start latency L - T/2),
 arm_latency_ps (a's 7th rise at the counter's clock to arm), ftop_ghz, div16_test_ghz and
@@ -48,19 +48,6 @@ Iload vreg 0 0.3m
     text, _ = simrun.run(deck)
     values = measure.meas_values(text, ["vreg_v", "vmid_v", "vlo_v", "vhi_v"])
     return values
-
-
-def overlap_pct(ranges):
-    """Least overlap of adjacent bands, as % of the narrower band. ranges: [(f_lo, f_hi)] in
-    band order. Bands are sorted by centre first, so a swapped pair is judged as it lies."""
-    ordered = sorted(ranges, key=lambda r: (r[0] + r[1]) / 2)
-    worst = float("inf")
-    for (lo1, hi1), (lo2, hi2) in zip(ordered, ordered[1:]):
-        narrower = min(hi1 - lo1, hi2 - lo2)
-        if narrower <= 0:
-            raise ValueError(f"a band does not tune: {(lo1, hi1)}, {(lo2, hi2)}")
-        worst = min(worst, 100.0 * (min(hi1, hi2) - max(lo1, lo2)) / narrower)
-    return worst
 
 
 def realigned_body(corner, band, vctrl, start_ic, cycles=3):
@@ -168,7 +155,8 @@ def main():
         print(f"k{band} = {k:.4f}")
     print(f"fmin_ghz = {min(r[0] for r in ranges):.4f}")
     print(f"fmax_ghz = {max(r[1] for r in ranges):.4f}")
-    print(f"overlap_pct = {overlap_pct(ranges):.3f}")
+    # adjacent codes, as the band search steps them: a band out of order shows as a gap
+    print(f"overlap_pct = {measure.least(measure.band_overlaps_pct(ranges)):.3f}")
 
     target = 1 / (16 * FREF)
     band = freerun.nearest_band(centres, target)

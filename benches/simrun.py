@@ -46,12 +46,32 @@ class Corner:
         self.wire_k = float(env.get("SIGNOFF_WIRE_K", "1"))
 
 
-def write_deck(corner, name, body, composites=(), first=()):
-    """Write DIR/NAME.sp: title, header, `first` files (stand-ins that must win over the cells),
-    the cells, the composites of spice/, then the body. Returns its path."""
+def without_subckts(text, names):
+    """A netlist's text less the .subckt ... .ends blocks of the given names."""
+    names = {n.lower() for n in names}
+    kept, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(kept) + "\n"
+
+
+def write_deck(corner, name, body, composites=(), first=(), replaced=()):
+    """Write DIR/NAME.sp: title, header, `first` files (stand-ins), the cells less those that
+    the stand-ins replace (`replaced`: cell names), the composites of spice/, then the body.
+    Returns its path."""
     lines = [f"* {name} at {corner.name}", f'.include "{corner.header}"']
     lines += [f'.include "{ROOT / path}"' for path in first]
-    lines += [f'.include "{corner.netlist}"']
+    cells = corner.netlist
+    if replaced:
+        cells = corner.dir / f"{name}_cells.spice"
+        cells.write_text(without_subckts(corner.netlist.read_text(), replaced))
+    lines += [f'.include "{cells}"']
     lines += [f'.include "{ROOT / "spice" / (part + ".spice")}"' for part in composites]
     path = corner.dir / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
