@@ -8,7 +8,7 @@ NETDIR := build/netlist
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 PY ?= python3
 
-.PHONY: all netlists lock loop-whole range test pytest clean
+.PHONY: all netlists lock range test pytest clean
 all: netlists
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
@@ -23,11 +23,6 @@ $(NETDIR)/%.spice: cells/$$*/$$*.sch cells/sym/nlvt.sym cells/sym/plvt.sym bench
 lock: netlists
 	signoff sim signoff/clockmult.toml loop --corner tt
 	$(PY) benches/plot_lock.py build/signoff/clockmult.sim.loop/spec/loop/tt docs/lock_tt.png
-
-# The whole loop on transistors from the +-30 ps start, in one run (over 30 minutes a corner):
-# recorded by hand, not part of CI.
-loop-whole: netlists
-	signoff sim signoff/clockmult.toml loop_whole --corner tt
 
 range: netlists
 	signoff sim signoff/clockmult.toml range --corner tt

@@ -1,24 +1,28 @@
 #!/usr/bin/env python3
 """loop: the whole clock multiplier closed on transistors at one corner.
 
-Run by signoff as a command bench (signoff/clockmult.toml, bench `loop`), or by `make lock`.
+Run by signoff as a command bench (signoff/clockmult.toml): bench `loop` is `--whole`, the whole
+run on transistors; `make lock` runs it at tt. Bench `loop_two_run` (no option) is the
+specification's two-run path, for a corner where the whole run would cost over 30 minutes.
 
 1. Band and preset (free-running upper half with the regulator, no loop): each band's period at
    vmid, the band nearest 16x the reference kept (as the band search keeps the nearer), then
    three vctrl points in that band to fit ln T against vctrl; vctrl_lock is where T = Tref/16.
 2. The loop: reference 250 MHz, duty 50.05 %, PWL through the kit's BUFx4 with 10 ps edges;
    ckout drives the kit's BUFx12f on its own supply into 20 fF; band and trims preset; frun
-   holds both loops reset for the first reference cycle; vctrl_u and vctrl_l start so that the
-   upper half is about 30 ps slow and the lower about 30 ps fast. The run lasts SETTLE reference
-   cycles, then LOCKED cycles that are measured.
+   holds both loops reset until just before the first reference rise; vctrl_u and vctrl_l start
+   so that the upper half is about 30 ps slow and the lower about 30 ps fast. The run lasts
+   --settle reference cycles, then --locked cycles that are measured.
 3. Prints: locked, dj_pp_ps, spur_fref_dbc, spur_2fref_dbc, power_mw (the IP's supply only),
-   e_u_ps and e_l_ps (mean e of each half over the locked cycles, at the flip-flop pins),
-   edges_min/edges_max (output rising edges per reference cycle), band, vctrl_u_v, vctrl_l_v,
-   g_per_v, k_loop, wall_s (the loop run's wall time), devices (transistors in the loop deck).
+   e_u_ps and e_l_ps (mean e of each half over the measured cycles, at the flip-flop pins),
+   e_u_worst_ps, e_l_worst_ps, edges_min/edges_max (output rising edges per reference cycle),
+   fref_mhz, fout_ghz, band, g_per_v, k_loop, vctrl_lock_v and wall_s (the run's wall time).
+   The two-run path prints the settling run's figures with _settle and the transistor run's
+   without, and locked = 1 when the settling run locked and the transistor run holds 16 edges
+   a cycle, |e| <= 20 ps, and corrects each half's e with the right sign every cycle.
 
-Options (for design work; signoff runs the defaults): --settle N, --locked N, --behav a,b
-(blocks replaced by their spice/behav stand-ins, for closing the loop step by step),
---cycles-only N (a short run of N cycles to measure the cost; prints no lock figures).
+Design options: --behav a,b (blocks replaced by their spice/behav stand-ins, for closing the
+loop step by step), --cycles-only N (a short run of N cycles to measure the cost).
 """
 import argparse
 import math
@@ -148,9 +152,8 @@ def half_errors(data, vdd, cycles, first=None):
     vreg = float(np.mean(data["vreg"][1]))
     ref_r = measure.crossings(*data["ref"], vdd / 2, "rise")
     t0, t1 = measure.window(ref_r, cycles, first)
-    rise = {n: measure.crossings(*data[n], vreg / 2, "rise") for n in ("gi_u", "gi_l", "a_u", "a_l")}
-    e_u = measure.errors_in(*measure.phase_errors(rise["gi_u"], rise["a_u"], rise["gi_l"]), t0, t1)
-    e_l = measure.errors_in(*measure.phase_errors(rise["gi_l"], rise["a_l"], rise["gi_u"]), t0, t1)
+    e_u = measure.errors_in(*_errors(data, "u"), t0, t1)
+    e_l = measure.errors_in(*_errors(data, "l"), t0, t1)
     counts = measure.edges_per_cycle(measure.crossings(*data["ckout"], vdd / 2, "rise"), ref_r, t0, t1)
     return (t0, t1), e_u, e_l, counts, vreg
 
@@ -204,7 +207,7 @@ def main(argv=None):
                        ("edges_min", counts.min()), ("edges_max", counts.max())])
         return 0
 
-    # The two-run path (the whole run costs over 30 minutes a corner).
+    # The two-run path, for a corner where the whole run would cost over 30 minutes.
     # Run 1, settling: behavioural stand-ins, the half fitted to the transistor half at this
     # corner; from the +-30 ps start, settle, then `check` cycles judged by the lock rule.
     fit = fitted_ghalf(corner, gline, v_lock)

@@ -31,14 +31,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folder")
     parser.add_argument("out")
-    parser.add_argument("--title", default="Lock at tt: settling run on stand-ins, then ten cycles on transistors")
+    parser.add_argument("--title", default="Lock at tt: the whole loop on schematic transistors, from +-30 ps")
     args = parser.parse_args(argv)
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     runs = [(name, label) for name, label in (("settle", "settling run, behavioural stand-ins"),
-                                              ("loop", "transistors, started in lock"))
+                                              ("loop", "whole loop on transistors"))
             if (Path(args.folder) / f"{name}.txt").is_file()]
     if not runs:
         raise ValueError(f"{args.folder} holds neither settle.txt nor loop.txt")
@@ -59,7 +59,7 @@ def main(argv=None):
     ax1.set_ylabel("e at the flip-flop pins (ps)")
     ax1.legend(loc="best", fontsize=6)
     ax1.set_title(args.title, fontsize=9)
-    ax2.set_xlabel("time (ns); the transistor run is drawn after the settling run")
+    ax2.set_xlabel("time (ns)" + ("; the transistor run is drawn after the settling run" if len(runs) > 1 else ""))
     ax2.set_ylabel("vctrl (mV)")
     ax2.legend(loc="best", fontsize=6)
     fig.tight_layout()

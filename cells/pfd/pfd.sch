@@ -17,9 +17,12 @@ the ref side's a dummy that always passes ref, so both clock nodes see one on-ga
 trim[4:0]: offset binary, code 16 = zero; binary caps switched onto the ref side's clock node against a
 fixed code-16 replica on the fb side's. Higher code = ref side later.
 late / early: pulse latches, transparent while the later-edge output (dn / up) is high, sampling the
-other output delayed by W + t_rst (about 38 ps); rst clears both; they hold from the comparison to the next: late = fb after ref by
-more than W, early = fb before ref by more than W, W about 10 ps.
-Every net inside the cell carries one wire load (0.15f*wire_k*kc).} -800 -1000 0 0 0.25 0.25 {}
+other output delayed by W + t_rst (about 38 ps); rst clears both; they hold from the comparison to the
+next: late = fb after ref by more than W, early = fb before ref by more than W, W about 10 ps by design
+(bench pfd at tt: late sets between +15 and +20 ps, early between -3 and -10 ps).
+Every net inside the cell carries one wire load (0.15f*wire_k*kc). 94 transistors.
+Simulation: run decks holding this cell with .option abstol=1e-10; at the default 1 pA Newton took
+20-40 iterations a step on this cell even when nothing moved, and runs stalled.} -800 -1000 0 0 0.25 0.25 {}
 C {ipin.sym} -900 -400 0 0 {name=p1 lab=ref}
 C {ipin.sym} -900 -360 0 0 {name=p2 lab=fb}
 C {ipin.sym} -900 -320 0 0 {name=p3 lab=arm}
@@ -386,7 +389,7 @@ C {lab_pin.sym} 860 1910 0 0 {name=l269 lab=tf4}
 C {lab_pin.sym} 820 1940 0 0 {name=l270 lab=vdd}
 C {lab_pin.sym} 860 1970 0 0 {name=l271 lab=vss}
 C {lab_pin.sym} 860 1940 0 0 {name=l272 lab=vss}
-T {Window flags. late: upb -> inverter (1 fin, 1.5f cap: most of W + t_rst) -> inverter (2 fins, a sharp edge) -> TG (2 fins) open while dn is high -> latch node -> inverter (1 fin) -> late. early: the same from dnb, opened by up. Keeper: a weak inverter (1 fin, l=80n) that the TG overwrites within the 25 ps window.} -700 2190 0 0 0.2 0.2 {}
+T {Window flags. late: upb -> inverter (1 fin, 1.0f cap: most of W + t_rst) -> inverter (2 fins, a sharp edge) -> TG (2 fins) open while dn is high -> latch node -> inverter (1 fin) -> late. early: the same from dnb, opened by up. The latch feedback is a clocked inverter (1 fin), off while the TG is open: a plain keeper won against the TG in the 25 ps window. Its enable devices sit at the rails, so no inner node floats between two off devices.} -700 2190 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -600 2260 0 0 {name=N69 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} -580 2230 0 0 {name=l273 lab=dd_l}
 C {lab_pin.sym} -620 2260 0 0 {name=l274 lab=upb}
@@ -427,255 +430,287 @@ C {lab_pin.sym} 540 2230 0 0 {name=l301 lab=late}
 C {lab_pin.sym} 500 2260 0 0 {name=l302 lab=m_l}
 C {lab_pin.sym} 540 2290 0 0 {name=l303 lab=vss}
 C {lab_pin.sym} 540 2260 0 0 {name=l304 lab=vss}
-C {sym/plvt.sym} 680 2260 0 0 {name=N77 model=pmos_lvt nfin=1 l=80n}
-C {lab_pin.sym} 700 2230 0 0 {name=l305 lab=m_l}
-C {lab_pin.sym} 660 2260 0 0 {name=l306 lab=late}
+C {sym/plvt.sym} 680 2260 0 0 {name=N77 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 700 2230 0 0 {name=l305 lab=kp_l}
+C {lab_pin.sym} 660 2260 0 0 {name=l306 lab=dn}
 C {lab_pin.sym} 700 2290 0 0 {name=l307 lab=vdd}
 C {lab_pin.sym} 700 2260 0 0 {name=l308 lab=vdd}
-C {sym/nlvt.sym} 840 2260 0 0 {name=N78 model=nmos_lvt nfin=1 l=80n}
+C {sym/plvt.sym} 840 2260 0 0 {name=N78 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 860 2230 0 0 {name=l309 lab=m_l}
 C {lab_pin.sym} 820 2260 0 0 {name=l310 lab=late}
-C {lab_pin.sym} 860 2290 0 0 {name=l311 lab=vss}
-C {lab_pin.sym} 860 2260 0 0 {name=l312 lab=vss}
-C {sym/plvt.sym} 1000 2260 0 0 {name=N79 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1020 2230 0 0 {name=l313 lab=dd_e}
-C {lab_pin.sym} 980 2260 0 0 {name=l314 lab=dnb}
-C {lab_pin.sym} 1020 2290 0 0 {name=l315 lab=vdd}
-C {lab_pin.sym} 1020 2260 0 0 {name=l316 lab=vdd}
+C {lab_pin.sym} 860 2290 0 0 {name=l311 lab=kp_l}
+C {lab_pin.sym} 860 2260 0 0 {name=l312 lab=vdd}
+C {sym/nlvt.sym} 1000 2260 0 0 {name=N79 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1020 2230 0 0 {name=l313 lab=m_l}
+C {lab_pin.sym} 980 2260 0 0 {name=l314 lab=late}
+C {lab_pin.sym} 1020 2290 0 0 {name=l315 lab=kn_l}
+C {lab_pin.sym} 1020 2260 0 0 {name=l316 lab=vss}
 C {sym/nlvt.sym} 1160 2260 0 0 {name=N80 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1180 2230 0 0 {name=l317 lab=dd_e}
+C {lab_pin.sym} 1180 2230 0 0 {name=l317 lab=kn_l}
 C {lab_pin.sym} 1140 2260 0 0 {name=l318 lab=dnb}
 C {lab_pin.sym} 1180 2290 0 0 {name=l319 lab=vss}
 C {lab_pin.sym} 1180 2260 0 0 {name=l320 lab=vss}
-C {sym/plvt.sym} -600 2390 0 0 {name=N81 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} -580 2360 0 0 {name=l321 lab=dl_e}
-C {lab_pin.sym} -620 2390 0 0 {name=l322 lab=dd_e}
+C {sym/plvt.sym} -600 2390 0 0 {name=N81 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} -580 2360 0 0 {name=l321 lab=dd_e}
+C {lab_pin.sym} -620 2390 0 0 {name=l322 lab=dnb}
 C {lab_pin.sym} -580 2420 0 0 {name=l323 lab=vdd}
 C {lab_pin.sym} -580 2390 0 0 {name=l324 lab=vdd}
-C {sym/nlvt.sym} -440 2390 0 0 {name=N82 model=nmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} -420 2360 0 0 {name=l325 lab=dl_e}
-C {lab_pin.sym} -460 2390 0 0 {name=l326 lab=dd_e}
+C {sym/nlvt.sym} -440 2390 0 0 {name=N82 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} -420 2360 0 0 {name=l325 lab=dd_e}
+C {lab_pin.sym} -460 2390 0 0 {name=l326 lab=dnb}
 C {lab_pin.sym} -420 2420 0 0 {name=l327 lab=vss}
 C {lab_pin.sym} -420 2390 0 0 {name=l328 lab=vss}
-C {sym/nlvt.sym} -280 2390 0 0 {name=N83 model=nmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} -260 2360 0 0 {name=l329 lab=m_e}
-C {lab_pin.sym} -300 2390 0 0 {name=l330 lab=up}
-C {lab_pin.sym} -260 2420 0 0 {name=l331 lab=dl_e}
-C {lab_pin.sym} -260 2390 0 0 {name=l332 lab=vss}
-C {sym/plvt.sym} -120 2390 0 0 {name=N84 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} -100 2360 0 0 {name=l333 lab=m_e}
-C {lab_pin.sym} -140 2390 0 0 {name=l334 lab=upb}
-C {lab_pin.sym} -100 2420 0 0 {name=l335 lab=dl_e}
-C {lab_pin.sym} -100 2390 0 0 {name=l336 lab=vdd}
-C {sym/plvt.sym} 40 2390 0 0 {name=N85 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 60 2360 0 0 {name=l337 lab=early}
-C {lab_pin.sym} 20 2390 0 0 {name=l338 lab=m_e}
-C {lab_pin.sym} 60 2420 0 0 {name=l339 lab=vdd}
-C {lab_pin.sym} 60 2390 0 0 {name=l340 lab=vdd}
-C {sym/nlvt.sym} 200 2390 0 0 {name=N86 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 220 2360 0 0 {name=l341 lab=early}
-C {lab_pin.sym} 180 2390 0 0 {name=l342 lab=m_e}
-C {lab_pin.sym} 220 2420 0 0 {name=l343 lab=vss}
-C {lab_pin.sym} 220 2390 0 0 {name=l344 lab=vss}
-C {sym/plvt.sym} 360 2390 0 0 {name=N87 model=pmos_lvt nfin=1 l=80n}
-C {lab_pin.sym} 380 2360 0 0 {name=l345 lab=m_e}
-C {lab_pin.sym} 340 2390 0 0 {name=l346 lab=early}
+C {sym/plvt.sym} -280 2390 0 0 {name=N83 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} -260 2360 0 0 {name=l329 lab=dl_e}
+C {lab_pin.sym} -300 2390 0 0 {name=l330 lab=dd_e}
+C {lab_pin.sym} -260 2420 0 0 {name=l331 lab=vdd}
+C {lab_pin.sym} -260 2390 0 0 {name=l332 lab=vdd}
+C {sym/nlvt.sym} -120 2390 0 0 {name=N84 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} -100 2360 0 0 {name=l333 lab=dl_e}
+C {lab_pin.sym} -140 2390 0 0 {name=l334 lab=dd_e}
+C {lab_pin.sym} -100 2420 0 0 {name=l335 lab=vss}
+C {lab_pin.sym} -100 2390 0 0 {name=l336 lab=vss}
+C {sym/nlvt.sym} 40 2390 0 0 {name=N85 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 60 2360 0 0 {name=l337 lab=m_e}
+C {lab_pin.sym} 20 2390 0 0 {name=l338 lab=up}
+C {lab_pin.sym} 60 2420 0 0 {name=l339 lab=dl_e}
+C {lab_pin.sym} 60 2390 0 0 {name=l340 lab=vss}
+C {sym/plvt.sym} 200 2390 0 0 {name=N86 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 220 2360 0 0 {name=l341 lab=m_e}
+C {lab_pin.sym} 180 2390 0 0 {name=l342 lab=upb}
+C {lab_pin.sym} 220 2420 0 0 {name=l343 lab=dl_e}
+C {lab_pin.sym} 220 2390 0 0 {name=l344 lab=vdd}
+C {sym/plvt.sym} 360 2390 0 0 {name=N87 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 380 2360 0 0 {name=l345 lab=early}
+C {lab_pin.sym} 340 2390 0 0 {name=l346 lab=m_e}
 C {lab_pin.sym} 380 2420 0 0 {name=l347 lab=vdd}
 C {lab_pin.sym} 380 2390 0 0 {name=l348 lab=vdd}
-C {sym/nlvt.sym} 520 2390 0 0 {name=N88 model=nmos_lvt nfin=1 l=80n}
-C {lab_pin.sym} 540 2360 0 0 {name=l349 lab=m_e}
-C {lab_pin.sym} 500 2390 0 0 {name=l350 lab=early}
+C {sym/nlvt.sym} 520 2390 0 0 {name=N88 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 540 2360 0 0 {name=l349 lab=early}
+C {lab_pin.sym} 500 2390 0 0 {name=l350 lab=m_e}
 C {lab_pin.sym} 540 2420 0 0 {name=l351 lab=vss}
 C {lab_pin.sym} 540 2390 0 0 {name=l352 lab=vss}
-T {rst clears both flags (one nmos each on the output, stronger than the 1-fin output pmos); it also gives the latches one state at start.} -700 2510 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} -600 2580 0 0 {name=N89 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} -580 2550 0 0 {name=l353 lab=late}
-C {lab_pin.sym} -620 2580 0 0 {name=l354 lab=rst}
-C {lab_pin.sym} -580 2610 0 0 {name=l355 lab=vss}
-C {lab_pin.sym} -580 2580 0 0 {name=l356 lab=vss}
-C {sym/nlvt.sym} -440 2580 0 0 {name=N90 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} -420 2550 0 0 {name=l357 lab=early}
-C {lab_pin.sym} -460 2580 0 0 {name=l358 lab=rst}
-C {lab_pin.sym} -420 2610 0 0 {name=l359 lab=vss}
-C {lab_pin.sym} -420 2580 0 0 {name=l360 lab=vss}
+C {sym/plvt.sym} 680 2390 0 0 {name=N89 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 700 2360 0 0 {name=l353 lab=kp_e}
+C {lab_pin.sym} 660 2390 0 0 {name=l354 lab=up}
+C {lab_pin.sym} 700 2420 0 0 {name=l355 lab=vdd}
+C {lab_pin.sym} 700 2390 0 0 {name=l356 lab=vdd}
+C {sym/plvt.sym} 840 2390 0 0 {name=N90 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 860 2360 0 0 {name=l357 lab=m_e}
+C {lab_pin.sym} 820 2390 0 0 {name=l358 lab=early}
+C {lab_pin.sym} 860 2420 0 0 {name=l359 lab=kp_e}
+C {lab_pin.sym} 860 2390 0 0 {name=l360 lab=vdd}
+C {sym/nlvt.sym} 1000 2390 0 0 {name=N91 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1020 2360 0 0 {name=l361 lab=m_e}
+C {lab_pin.sym} 980 2390 0 0 {name=l362 lab=early}
+C {lab_pin.sym} 1020 2420 0 0 {name=l363 lab=kn_e}
+C {lab_pin.sym} 1020 2390 0 0 {name=l364 lab=vss}
+C {sym/nlvt.sym} 1160 2390 0 0 {name=N92 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1180 2360 0 0 {name=l365 lab=kn_e}
+C {lab_pin.sym} 1140 2390 0 0 {name=l366 lab=upb}
+C {lab_pin.sym} 1180 2420 0 0 {name=l367 lab=vss}
+C {lab_pin.sym} 1180 2390 0 0 {name=l368 lab=vss}
+T {rst clears both flags (one nmos each on the output, stronger than the 1-fin output pmos; the clocked feedback then follows); it also gives the latches one state at start.} -700 2510 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} -600 2580 0 0 {name=N93 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} -580 2550 0 0 {name=l369 lab=late}
+C {lab_pin.sym} -620 2580 0 0 {name=l370 lab=rst}
+C {lab_pin.sym} -580 2610 0 0 {name=l371 lab=vss}
+C {lab_pin.sym} -580 2580 0 0 {name=l372 lab=vss}
+C {sym/nlvt.sym} -440 2580 0 0 {name=N94 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} -420 2550 0 0 {name=l373 lab=early}
+C {lab_pin.sym} -460 2580 0 0 {name=l374 lab=rst}
+C {lab_pin.sym} -420 2610 0 0 {name=l375 lab=vss}
+C {lab_pin.sym} -420 2580 0 0 {name=l376 lab=vss}
 T {Trim caps (ref side C1-C5, fb replica C6-C10), flag delay caps C11-C12; then one wire load on each inner net and output.} -700 2830 0 0 0.2 0.2 {}
 C {capa.sym} -600 2900 0 0 {name=C1 m=1 value="\{1*0.25f*kc\}"}
-C {lab_pin.sym} -600 2870 0 0 {name=l361 lab=ckr}
-C {lab_pin.sym} -600 2930 0 0 {name=l362 lab=tr0}
+C {lab_pin.sym} -600 2870 0 0 {name=l377 lab=ckr}
+C {lab_pin.sym} -600 2930 0 0 {name=l378 lab=tr0}
 C {capa.sym} -500 2900 0 0 {name=C6 m=1 value="\{1*0.25f*kc\}"}
-C {lab_pin.sym} -500 2870 0 0 {name=l363 lab=ckf}
-C {lab_pin.sym} -500 2930 0 0 {name=l364 lab=tf0}
+C {lab_pin.sym} -500 2870 0 0 {name=l379 lab=ckf}
+C {lab_pin.sym} -500 2930 0 0 {name=l380 lab=tf0}
 C {capa.sym} -400 2900 0 0 {name=C2 m=1 value="\{2*0.25f*kc\}"}
-C {lab_pin.sym} -400 2870 0 0 {name=l365 lab=ckr}
-C {lab_pin.sym} -400 2930 0 0 {name=l366 lab=tr1}
+C {lab_pin.sym} -400 2870 0 0 {name=l381 lab=ckr}
+C {lab_pin.sym} -400 2930 0 0 {name=l382 lab=tr1}
 C {capa.sym} -300 2900 0 0 {name=C7 m=1 value="\{2*0.25f*kc\}"}
-C {lab_pin.sym} -300 2870 0 0 {name=l367 lab=ckf}
-C {lab_pin.sym} -300 2930 0 0 {name=l368 lab=tf1}
+C {lab_pin.sym} -300 2870 0 0 {name=l383 lab=ckf}
+C {lab_pin.sym} -300 2930 0 0 {name=l384 lab=tf1}
 C {capa.sym} -200 2900 0 0 {name=C3 m=1 value="\{4*0.25f*kc\}"}
-C {lab_pin.sym} -200 2870 0 0 {name=l369 lab=ckr}
-C {lab_pin.sym} -200 2930 0 0 {name=l370 lab=tr2}
+C {lab_pin.sym} -200 2870 0 0 {name=l385 lab=ckr}
+C {lab_pin.sym} -200 2930 0 0 {name=l386 lab=tr2}
 C {capa.sym} -100 2900 0 0 {name=C8 m=1 value="\{4*0.25f*kc\}"}
-C {lab_pin.sym} -100 2870 0 0 {name=l371 lab=ckf}
-C {lab_pin.sym} -100 2930 0 0 {name=l372 lab=tf2}
+C {lab_pin.sym} -100 2870 0 0 {name=l387 lab=ckf}
+C {lab_pin.sym} -100 2930 0 0 {name=l388 lab=tf2}
 C {capa.sym} 0 2900 0 0 {name=C4 m=1 value="\{8*0.25f*kc\}"}
-C {lab_pin.sym} 0 2870 0 0 {name=l373 lab=ckr}
-C {lab_pin.sym} 0 2930 0 0 {name=l374 lab=tr3}
+C {lab_pin.sym} 0 2870 0 0 {name=l389 lab=ckr}
+C {lab_pin.sym} 0 2930 0 0 {name=l390 lab=tr3}
 C {capa.sym} 100 2900 0 0 {name=C9 m=1 value="\{8*0.25f*kc\}"}
-C {lab_pin.sym} 100 2870 0 0 {name=l375 lab=ckf}
-C {lab_pin.sym} 100 2930 0 0 {name=l376 lab=tf3}
+C {lab_pin.sym} 100 2870 0 0 {name=l391 lab=ckf}
+C {lab_pin.sym} 100 2930 0 0 {name=l392 lab=tf3}
 C {capa.sym} 200 2900 0 0 {name=C5 m=1 value="\{16*0.25f*kc\}"}
-C {lab_pin.sym} 200 2870 0 0 {name=l377 lab=ckr}
-C {lab_pin.sym} 200 2930 0 0 {name=l378 lab=tr4}
+C {lab_pin.sym} 200 2870 0 0 {name=l393 lab=ckr}
+C {lab_pin.sym} 200 2930 0 0 {name=l394 lab=tr4}
 C {capa.sym} 300 2900 0 0 {name=C10 m=1 value="\{16*0.25f*kc\}"}
-C {lab_pin.sym} 300 2870 0 0 {name=l379 lab=ckf}
-C {lab_pin.sym} 300 2930 0 0 {name=l380 lab=tf4}
-C {capa.sym} 400 2900 0 0 {name=C11 m=1 value="\{1.5f*kc\}"}
-C {lab_pin.sym} 400 2870 0 0 {name=l381 lab=dd_l}
-C {lab_pin.sym} 400 2930 0 0 {name=l382 lab=vss}
-C {capa.sym} 500 2900 0 0 {name=C12 m=1 value="\{1.5f*kc\}"}
-C {lab_pin.sym} 500 2870 0 0 {name=l383 lab=dd_e}
-C {lab_pin.sym} 500 2930 0 0 {name=l384 lab=vss}
+C {lab_pin.sym} 300 2870 0 0 {name=l395 lab=ckf}
+C {lab_pin.sym} 300 2930 0 0 {name=l396 lab=tf4}
+C {capa.sym} 400 2900 0 0 {name=C11 m=1 value="\{1.0f*kc\}"}
+C {lab_pin.sym} 400 2870 0 0 {name=l397 lab=dd_l}
+C {lab_pin.sym} 400 2930 0 0 {name=l398 lab=vss}
+C {capa.sym} 500 2900 0 0 {name=C12 m=1 value="\{1.0f*kc\}"}
+C {lab_pin.sym} 500 2870 0 0 {name=l399 lab=dd_e}
+C {lab_pin.sym} 500 2930 0 0 {name=l400 lab=vss}
 C {capa.sym} 600 2900 0 0 {name=C13 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 600 2870 0 0 {name=l385 lab=calb}
-C {lab_pin.sym} 600 2930 0 0 {name=l386 lab=vss}
+C {lab_pin.sym} 600 2870 0 0 {name=l401 lab=calb}
+C {lab_pin.sym} 600 2930 0 0 {name=l402 lab=vss}
 C {capa.sym} 700 2900 0 0 {name=C14 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 700 2870 0 0 {name=l387 lab=ckf}
-C {lab_pin.sym} 700 2930 0 0 {name=l388 lab=vss}
+C {lab_pin.sym} 700 2870 0 0 {name=l403 lab=ckf}
+C {lab_pin.sym} 700 2930 0 0 {name=l404 lab=vss}
 C {capa.sym} 800 2900 0 0 {name=C15 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 800 2870 0 0 {name=l389 lab=ckr}
-C {lab_pin.sym} 800 2930 0 0 {name=l390 lab=vss}
+C {lab_pin.sym} 800 2870 0 0 {name=l405 lab=ckr}
+C {lab_pin.sym} 800 2930 0 0 {name=l406 lab=vss}
 C {capa.sym} 900 2900 0 0 {name=C16 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 900 2870 0 0 {name=l391 lab=sa_f}
-C {lab_pin.sym} 900 2930 0 0 {name=l392 lab=vss}
+C {lab_pin.sym} 900 2870 0 0 {name=l407 lab=sa_f}
+C {lab_pin.sym} 900 2930 0 0 {name=l408 lab=vss}
 C {capa.sym} -600 3020 0 0 {name=C17 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -600 2990 0 0 {name=l393 lab=sb_f}
-C {lab_pin.sym} -600 3050 0 0 {name=l394 lab=vss}
+C {lab_pin.sym} -600 2990 0 0 {name=l409 lab=sb_f}
+C {lab_pin.sym} -600 3050 0 0 {name=l410 lab=vss}
 C {capa.sym} -500 3020 0 0 {name=C18 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -500 2990 0 0 {name=l395 lab=sc_f}
-C {lab_pin.sym} -500 3050 0 0 {name=l396 lab=vss}
+C {lab_pin.sym} -500 2990 0 0 {name=l411 lab=sc_f}
+C {lab_pin.sym} -500 3050 0 0 {name=l412 lab=vss}
 C {capa.sym} -400 3020 0 0 {name=C19 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -400 2990 0 0 {name=l397 lab=dn}
-C {lab_pin.sym} -400 3050 0 0 {name=l398 lab=vss}
+C {lab_pin.sym} -400 2990 0 0 {name=l413 lab=dn}
+C {lab_pin.sym} -400 3050 0 0 {name=l414 lab=vss}
 C {capa.sym} -300 3020 0 0 {name=C20 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -300 2990 0 0 {name=l399 lab=x_f}
-C {lab_pin.sym} -300 3050 0 0 {name=l400 lab=vss}
+C {lab_pin.sym} -300 2990 0 0 {name=l415 lab=x_f}
+C {lab_pin.sym} -300 3050 0 0 {name=l416 lab=vss}
 C {capa.sym} -200 3020 0 0 {name=C21 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -200 2990 0 0 {name=l401 lab=sa_r}
-C {lab_pin.sym} -200 3050 0 0 {name=l402 lab=vss}
+C {lab_pin.sym} -200 2990 0 0 {name=l417 lab=sa_r}
+C {lab_pin.sym} -200 3050 0 0 {name=l418 lab=vss}
 C {capa.sym} -100 3020 0 0 {name=C22 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -100 2990 0 0 {name=l403 lab=sb_r}
-C {lab_pin.sym} -100 3050 0 0 {name=l404 lab=vss}
+C {lab_pin.sym} -100 2990 0 0 {name=l419 lab=sb_r}
+C {lab_pin.sym} -100 3050 0 0 {name=l420 lab=vss}
 C {capa.sym} 0 3020 0 0 {name=C23 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 0 2990 0 0 {name=l405 lab=sc_r}
-C {lab_pin.sym} 0 3050 0 0 {name=l406 lab=vss}
+C {lab_pin.sym} 0 2990 0 0 {name=l421 lab=sc_r}
+C {lab_pin.sym} 0 3050 0 0 {name=l422 lab=vss}
 C {capa.sym} 100 3020 0 0 {name=C24 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 100 2990 0 0 {name=l407 lab=up}
-C {lab_pin.sym} 100 3050 0 0 {name=l408 lab=vss}
+C {lab_pin.sym} 100 2990 0 0 {name=l423 lab=up}
+C {lab_pin.sym} 100 3050 0 0 {name=l424 lab=vss}
 C {capa.sym} 200 3020 0 0 {name=C25 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 200 2990 0 0 {name=l409 lab=x_r}
-C {lab_pin.sym} 200 3050 0 0 {name=l410 lab=vss}
+C {lab_pin.sym} 200 2990 0 0 {name=l425 lab=x_r}
+C {lab_pin.sym} 200 3050 0 0 {name=l426 lab=vss}
 C {capa.sym} 300 3020 0 0 {name=C26 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 300 2990 0 0 {name=l411 lab=py_f}
-C {lab_pin.sym} 300 3050 0 0 {name=l412 lab=vss}
+C {lab_pin.sym} 300 2990 0 0 {name=l427 lab=py_f}
+C {lab_pin.sym} 300 3050 0 0 {name=l428 lab=vss}
 C {capa.sym} 400 3020 0 0 {name=C27 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 400 2990 0 0 {name=l413 lab=rsti}
-C {lab_pin.sym} 400 3050 0 0 {name=l414 lab=vss}
+C {lab_pin.sym} 400 2990 0 0 {name=l429 lab=rsti}
+C {lab_pin.sym} 400 3050 0 0 {name=l430 lab=vss}
 C {capa.sym} 500 3020 0 0 {name=C28 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 500 2990 0 0 {name=l415 lab=y_f}
-C {lab_pin.sym} 500 3050 0 0 {name=l416 lab=vss}
+C {lab_pin.sym} 500 2990 0 0 {name=l431 lab=y_f}
+C {lab_pin.sym} 500 3050 0 0 {name=l432 lab=vss}
 C {capa.sym} 600 3020 0 0 {name=C29 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 600 2990 0 0 {name=l417 lab=ny_f}
-C {lab_pin.sym} 600 3050 0 0 {name=l418 lab=vss}
+C {lab_pin.sym} 600 2990 0 0 {name=l433 lab=ny_f}
+C {lab_pin.sym} 600 3050 0 0 {name=l434 lab=vss}
 C {capa.sym} 700 3020 0 0 {name=C30 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 700 2990 0 0 {name=l419 lab=py_r}
-C {lab_pin.sym} 700 3050 0 0 {name=l420 lab=vss}
+C {lab_pin.sym} 700 2990 0 0 {name=l435 lab=py_r}
+C {lab_pin.sym} 700 3050 0 0 {name=l436 lab=vss}
 C {capa.sym} 800 3020 0 0 {name=C31 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 800 2990 0 0 {name=l421 lab=y_r}
-C {lab_pin.sym} 800 3050 0 0 {name=l422 lab=vss}
+C {lab_pin.sym} 800 2990 0 0 {name=l437 lab=y_r}
+C {lab_pin.sym} 800 3050 0 0 {name=l438 lab=vss}
 C {capa.sym} 900 3020 0 0 {name=C32 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 900 2990 0 0 {name=l423 lab=ny_r}
-C {lab_pin.sym} 900 3050 0 0 {name=l424 lab=vss}
+C {lab_pin.sym} 900 2990 0 0 {name=l439 lab=ny_r}
+C {lab_pin.sym} 900 3050 0 0 {name=l440 lab=vss}
 C {capa.sym} -600 3140 0 0 {name=C33 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -600 3110 0 0 {name=l425 lab=qb_f}
-C {lab_pin.sym} -600 3170 0 0 {name=l426 lab=vss}
+C {lab_pin.sym} -600 3110 0 0 {name=l441 lab=qb_f}
+C {lab_pin.sym} -600 3170 0 0 {name=l442 lab=vss}
 C {capa.sym} -500 3140 0 0 {name=C34 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -500 3110 0 0 {name=l427 lab=nq_f}
-C {lab_pin.sym} -500 3170 0 0 {name=l428 lab=vss}
+C {lab_pin.sym} -500 3110 0 0 {name=l443 lab=nq_f}
+C {lab_pin.sym} -500 3170 0 0 {name=l444 lab=vss}
 C {capa.sym} -400 3140 0 0 {name=C35 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -400 3110 0 0 {name=l429 lab=qb_r}
-C {lab_pin.sym} -400 3170 0 0 {name=l430 lab=vss}
+C {lab_pin.sym} -400 3110 0 0 {name=l445 lab=qb_r}
+C {lab_pin.sym} -400 3170 0 0 {name=l446 lab=vss}
 C {capa.sym} -300 3140 0 0 {name=C36 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -300 3110 0 0 {name=l431 lab=nq_r}
-C {lab_pin.sym} -300 3170 0 0 {name=l432 lab=vss}
+C {lab_pin.sym} -300 3110 0 0 {name=l447 lab=nq_r}
+C {lab_pin.sym} -300 3170 0 0 {name=l448 lab=vss}
 C {capa.sym} -200 3140 0 0 {name=C37 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -200 3110 0 0 {name=l433 lab=dnb}
-C {lab_pin.sym} -200 3170 0 0 {name=l434 lab=vss}
+C {lab_pin.sym} -200 3110 0 0 {name=l449 lab=dnb}
+C {lab_pin.sym} -200 3170 0 0 {name=l450 lab=vss}
 C {capa.sym} -100 3140 0 0 {name=C38 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -100 3110 0 0 {name=l435 lab=upb}
-C {lab_pin.sym} -100 3170 0 0 {name=l436 lab=vss}
+C {lab_pin.sym} -100 3110 0 0 {name=l451 lab=upb}
+C {lab_pin.sym} -100 3170 0 0 {name=l452 lab=vss}
 C {capa.sym} 0 3140 0 0 {name=C39 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 0 3110 0 0 {name=l437 lab=nd}
-C {lab_pin.sym} 0 3170 0 0 {name=l438 lab=vss}
+C {lab_pin.sym} 0 3110 0 0 {name=l453 lab=nd}
+C {lab_pin.sym} 0 3170 0 0 {name=l454 lab=vss}
 C {capa.sym} 100 3140 0 0 {name=C40 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 100 3110 0 0 {name=l439 lab=nd_m}
-C {lab_pin.sym} 100 3170 0 0 {name=l440 lab=vss}
+C {lab_pin.sym} 100 3110 0 0 {name=l455 lab=nd_m}
+C {lab_pin.sym} 100 3170 0 0 {name=l456 lab=vss}
 C {capa.sym} 200 3140 0 0 {name=C41 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 200 3110 0 0 {name=l441 lab=rstb}
-C {lab_pin.sym} 200 3170 0 0 {name=l442 lab=vss}
+C {lab_pin.sym} 200 3110 0 0 {name=l457 lab=rstb}
+C {lab_pin.sym} 200 3170 0 0 {name=l458 lab=vss}
 C {capa.sym} 300 3140 0 0 {name=C42 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 300 3110 0 0 {name=l443 lab=rs_m}
-C {lab_pin.sym} 300 3170 0 0 {name=l444 lab=vss}
+C {lab_pin.sym} 300 3110 0 0 {name=l459 lab=rs_m}
+C {lab_pin.sym} 300 3170 0 0 {name=l460 lab=vss}
 C {capa.sym} 400 3140 0 0 {name=C43 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 400 3110 0 0 {name=l445 lab=tr0}
-C {lab_pin.sym} 400 3170 0 0 {name=l446 lab=vss}
+C {lab_pin.sym} 400 3110 0 0 {name=l461 lab=tr0}
+C {lab_pin.sym} 400 3170 0 0 {name=l462 lab=vss}
 C {capa.sym} 500 3140 0 0 {name=C44 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 500 3110 0 0 {name=l447 lab=tf0}
-C {lab_pin.sym} 500 3170 0 0 {name=l448 lab=vss}
+C {lab_pin.sym} 500 3110 0 0 {name=l463 lab=tf0}
+C {lab_pin.sym} 500 3170 0 0 {name=l464 lab=vss}
 C {capa.sym} 600 3140 0 0 {name=C45 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 600 3110 0 0 {name=l449 lab=tr1}
-C {lab_pin.sym} 600 3170 0 0 {name=l450 lab=vss}
+C {lab_pin.sym} 600 3110 0 0 {name=l465 lab=tr1}
+C {lab_pin.sym} 600 3170 0 0 {name=l466 lab=vss}
 C {capa.sym} 700 3140 0 0 {name=C46 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 700 3110 0 0 {name=l451 lab=tf1}
-C {lab_pin.sym} 700 3170 0 0 {name=l452 lab=vss}
+C {lab_pin.sym} 700 3110 0 0 {name=l467 lab=tf1}
+C {lab_pin.sym} 700 3170 0 0 {name=l468 lab=vss}
 C {capa.sym} 800 3140 0 0 {name=C47 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 800 3110 0 0 {name=l453 lab=tr2}
-C {lab_pin.sym} 800 3170 0 0 {name=l454 lab=vss}
+C {lab_pin.sym} 800 3110 0 0 {name=l469 lab=tr2}
+C {lab_pin.sym} 800 3170 0 0 {name=l470 lab=vss}
 C {capa.sym} 900 3140 0 0 {name=C48 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 900 3110 0 0 {name=l455 lab=tf2}
-C {lab_pin.sym} 900 3170 0 0 {name=l456 lab=vss}
+C {lab_pin.sym} 900 3110 0 0 {name=l471 lab=tf2}
+C {lab_pin.sym} 900 3170 0 0 {name=l472 lab=vss}
 C {capa.sym} -600 3260 0 0 {name=C49 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -600 3230 0 0 {name=l457 lab=tr3}
-C {lab_pin.sym} -600 3290 0 0 {name=l458 lab=vss}
+C {lab_pin.sym} -600 3230 0 0 {name=l473 lab=tr3}
+C {lab_pin.sym} -600 3290 0 0 {name=l474 lab=vss}
 C {capa.sym} -500 3260 0 0 {name=C50 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -500 3230 0 0 {name=l459 lab=tf3}
-C {lab_pin.sym} -500 3290 0 0 {name=l460 lab=vss}
+C {lab_pin.sym} -500 3230 0 0 {name=l475 lab=tf3}
+C {lab_pin.sym} -500 3290 0 0 {name=l476 lab=vss}
 C {capa.sym} -400 3260 0 0 {name=C51 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -400 3230 0 0 {name=l461 lab=tr4}
-C {lab_pin.sym} -400 3290 0 0 {name=l462 lab=vss}
+C {lab_pin.sym} -400 3230 0 0 {name=l477 lab=tr4}
+C {lab_pin.sym} -400 3290 0 0 {name=l478 lab=vss}
 C {capa.sym} -300 3260 0 0 {name=C52 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -300 3230 0 0 {name=l463 lab=tf4}
-C {lab_pin.sym} -300 3290 0 0 {name=l464 lab=vss}
+C {lab_pin.sym} -300 3230 0 0 {name=l479 lab=tf4}
+C {lab_pin.sym} -300 3290 0 0 {name=l480 lab=vss}
 C {capa.sym} -200 3260 0 0 {name=C53 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -200 3230 0 0 {name=l465 lab=dd_l}
-C {lab_pin.sym} -200 3290 0 0 {name=l466 lab=vss}
+C {lab_pin.sym} -200 3230 0 0 {name=l481 lab=dd_l}
+C {lab_pin.sym} -200 3290 0 0 {name=l482 lab=vss}
 C {capa.sym} -100 3260 0 0 {name=C54 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -100 3230 0 0 {name=l467 lab=dl_l}
-C {lab_pin.sym} -100 3290 0 0 {name=l468 lab=vss}
+C {lab_pin.sym} -100 3230 0 0 {name=l483 lab=dl_l}
+C {lab_pin.sym} -100 3290 0 0 {name=l484 lab=vss}
 C {capa.sym} 0 3260 0 0 {name=C55 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 0 3230 0 0 {name=l469 lab=m_l}
-C {lab_pin.sym} 0 3290 0 0 {name=l470 lab=vss}
+C {lab_pin.sym} 0 3230 0 0 {name=l485 lab=m_l}
+C {lab_pin.sym} 0 3290 0 0 {name=l486 lab=vss}
 C {capa.sym} 100 3260 0 0 {name=C56 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 100 3230 0 0 {name=l471 lab=late}
-C {lab_pin.sym} 100 3290 0 0 {name=l472 lab=vss}
+C {lab_pin.sym} 100 3230 0 0 {name=l487 lab=late}
+C {lab_pin.sym} 100 3290 0 0 {name=l488 lab=vss}
 C {capa.sym} 200 3260 0 0 {name=C57 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 200 3230 0 0 {name=l473 lab=dd_e}
-C {lab_pin.sym} 200 3290 0 0 {name=l474 lab=vss}
+C {lab_pin.sym} 200 3230 0 0 {name=l489 lab=kp_l}
+C {lab_pin.sym} 200 3290 0 0 {name=l490 lab=vss}
 C {capa.sym} 300 3260 0 0 {name=C58 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 300 3230 0 0 {name=l475 lab=dl_e}
-C {lab_pin.sym} 300 3290 0 0 {name=l476 lab=vss}
+C {lab_pin.sym} 300 3230 0 0 {name=l491 lab=kn_l}
+C {lab_pin.sym} 300 3290 0 0 {name=l492 lab=vss}
 C {capa.sym} 400 3260 0 0 {name=C59 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 400 3230 0 0 {name=l477 lab=m_e}
-C {lab_pin.sym} 400 3290 0 0 {name=l478 lab=vss}
+C {lab_pin.sym} 400 3230 0 0 {name=l493 lab=dd_e}
+C {lab_pin.sym} 400 3290 0 0 {name=l494 lab=vss}
 C {capa.sym} 500 3260 0 0 {name=C60 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 500 3230 0 0 {name=l479 lab=early}
-C {lab_pin.sym} 500 3290 0 0 {name=l480 lab=vss}
+C {lab_pin.sym} 500 3230 0 0 {name=l495 lab=dl_e}
+C {lab_pin.sym} 500 3290 0 0 {name=l496 lab=vss}
+C {capa.sym} 600 3260 0 0 {name=C61 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} 600 3230 0 0 {name=l497 lab=m_e}
+C {lab_pin.sym} 600 3290 0 0 {name=l498 lab=vss}
+C {capa.sym} 700 3260 0 0 {name=C62 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} 700 3230 0 0 {name=l499 lab=early}
+C {lab_pin.sym} 700 3290 0 0 {name=l500 lab=vss}
+C {capa.sym} 800 3260 0 0 {name=C63 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} 800 3230 0 0 {name=l501 lab=kp_e}
+C {lab_pin.sym} 800 3290 0 0 {name=l502 lab=vss}
+C {capa.sym} 900 3260 0 0 {name=C64 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} 900 3230 0 0 {name=l503 lab=kn_e}
+C {lab_pin.sym} 900 3290 0 0 {name=l504 lab=vss}

@@ -12,6 +12,26 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   part converges alone; together gmin and source stepping both fail. Fix: the ghalf bench runs
   with `uic` and lets the half settle for 0.3 ns with g low before measuring.
 
+- **The whole loop has no operating point that ngspice finds** (loop and range benches, tt):
+  each block alone converges; together gmin stepping, source stepping, pseudo-transient
+  (`optran`), relaxed gmin and gear all fail, with a stand-in resistor in place of the kit's
+  reference buffer too. Fix: such decks run with `uic`, the regulator and both pumps started
+  from their own operating points (benches/freerun.py ldo_start, cp_start), both halves
+  stopped (a = 1), frun holding the loops reset until the first reference edge.
+- **A free-running half has no stable operating point** (range bench). Fix: `.ic` holds a at 1
+  for the operating point; released at t = 0 the half starts from its stopped state.
+- **The whole-loop deck cost 10 Newton iterations a time point with reltol = 1e-4** (115 s for
+  1.5 ns at tt). Fix: ngspice's default reltol (1e-3): 3.4 iterations a point, 35 s; the
+  timing figures rest on the step limit (1.25 ps, 200 steps a cycle), not on reltol.
+- **The whole loop on transistors takes over an hour at tt** (bench loop_whole, 8 cycles to
+  settle and 10 measured, 1.25 ps steps; it had not finished after 64 minutes), against the
+  30 minutes a corner that the specification allows. Fix: the specification's two-run path
+  (bench loop): settling on behavioural stand-ins fitted at the corner, then ten reference
+  cycles on transistors alone, started in lock.
+- **Kit cells' extracted nets rang under trap** (counters bench): a kit BUFx2 driver cost
+  about 18 Newton iterations a time point (3 ns in 200 s). Fix: the counters bench drives with
+  kit INVx2 cells.
+
 ## refgate
 - **g_l rose 2.4 ps after g_u** (refgate bench, tt): g_l's path has three stages against g_u's two.
   Fix: a 0.65 fF balancing load on g_u's inner node y; skew -0.04 ps at tt, +0.82 ps at ss,
@@ -37,6 +57,16 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   with the last inverter's nmos (6 fins): 50.06 % at tt.
 - **Level-up fall 1.15 ps slower than rise**: weak output nmos. Fix: 4 to 5 fins, -0.40 ps.
 
+## tspc, div16, edgecnt
+- **No starting solution** with the clock starting high and the flops' dynamic nodes undefined.
+  Fix: the counters bench starts with `uic`, every block held in reset for 150-200 ps.
+- **Arming too slow at ss** in the first sizing: 31.4 ps arming latency, 43 ps clear pulse.
+  Fix: the decode NAND's nmos and the arm inverter's pmos to 3 fins, one delay inverter at
+  l = 40 nm: 30.3 ps and 32.5 ps at ss (counters bench).
+- **Bench slips**: ngspice read `$f.q` as one variable (fix: `{$f}`); the driver's start-up
+  edge under `uic` shifted the count (fix: measures from 100 ps); `arm_ok` defaulted to 1 when
+  its measures failed (fix: it needs three windows that each pass).
+
 ## cp
 - **Plain mirrored sources mismatched by about 20 % at the span's ends**: the LVT devices' current
   still moves 9-12 % over 0.25 V of drain voltage, even at L = 200 nm, with no headroom for a
@@ -49,6 +79,24 @@ schematic transistors at tt unless a line says otherwise; the run is named.
 - **Bench artefact**: presetting 30 mV away from the timing window made the loop trim at the
   wrong point. Fix: preset to the window's start.
 
+## cmp
+- **1.6 mV of hysteresis from the output latch**: with the latch's inputs on the top nmos of
+  each NAND, their channel charge depended on the stored state. Fix: the inputs drive the
+  pmos and the bottom nmos, whose sources sit on the rails: about 10 uV.
+- **Offset over 20 mV from unequal input impedances**: the tail's fall at the strobe pulled
+  charge from both gates; inp sits on 600 fF but inn (through 10 kohm) followed the kick. Fix:
+  a 600 fF hold capacitor on inn inside the cell, so the kick is common mode (15 uV).
+- **The xp/xn precharge added 1.5 mV of sigma** at 2 fins, 20 nm. Fix: 1 fin at 100 nm (0.34 mV).
+
+## ldo
+- **The bench's operating point failed with vreg-powered kit inverters as load** while en was
+  low (their nodes held only by the 1 Tohm shunt). Fix: the switching load is a gated 4 GHz
+  pulse current.
+- **Discharge far slower than intended**: a 2-fin discharge device sinks about 0.1 mA, so 1 nF
+  takes microseconds. Fix: 8 fins, and the real rate stated (about 2 us to near 0).
+- **A 400-fin pass device started up in 105 ns at ss** (budget 128 ns, too little margin).
+  Fix: 480 fins (83 ns at ss).
+
 ## Measurement code
 - **A file's layout was guessed from its column count**: a two-vector file read with three names
   was taken as a single-time-column file. Fix: that layout is read only under a header that
@@ -60,6 +108,15 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   reason in the test.
 
 ## Behavioural stand-ins
+- **Stand-ins and cells of one name in one deck**: ngspice's parameter pass read the second
+  definition of `cp` (the transistor cell) with the stand-in's parameter and stopped
+  ("Undefined parameter [icp]"). Fix: a run with stand-ins includes a copy of the cells'
+  netlist without the cells that they replace.
+- **The stand-in half was stopped at once when g fell** (a forced to 1), so a slow half showed
+  only its stop latency (+5.7 ps) instead of its error (about +30 ps), and the settling run
+  pumped 0.4 mV a cycle without converging. The transistor flip-flop does not do that: its AND
+  only stops the next edge, and a late 8th rise still comes at its natural time. Fix: the
+  stand-in finishes its half period when g falls while a is low.
 - **The phase integrator of the behavioural half ran away at the operating point** (8e9 V on a
   1 pF node: with g high at t = 0, a current source charged a capacitor with no DC path but
   the 1 Tohm shunt). Fix: the integrator is held at zero at the operating point.
