@@ -115,6 +115,16 @@ def start_latency(data, vdd):
     return float(np.mean(offsets)), float(max(arms))
 
 
+def divides_by(ck_rises, out_rises, n):
+    """1 when every whole period of the divided clock holds exactly n input rises (and there
+    are at least two such periods), else 0."""
+    ck_rises, out_rises = np.asarray(ck_rises, float), np.asarray(out_rises, float)
+    if out_rises.size < 3:
+        return 0
+    counts = [np.sum((ck_rises > a) & (ck_rises <= b)) for a, b in zip(out_rises, out_rises[1:])]
+    return int(all(c == n for c in counts))
+
+
 def div16_body(corner, freq, cycles=40):
     """The prescaler driven by the kit's BUFx4 at freq."""
     period = 1 / freq
@@ -177,10 +187,7 @@ def main():
     _, pclk = data["pclk"]
     ck_rise = measure.crossings(t, ck, corner.vdd / 2, "rise")
     p_rise = measure.crossings(t, pclk, corner.vdd / 2, "rise")
-    ok = 0
-    if len(p_rise) >= 2:
-        counts = [np.sum((ck_rise > a) & (ck_rise <= b)) for a, b in zip(p_rise, p_rise[1:])]
-        ok = int(len(counts) > 0 and all(c == 16 for c in counts))
+    ok = divides_by(ck_rise, p_rise, 16)
     print(f"ftop_ghz = {ftop * 1e-9:.4f}")
     print(f"div16_test_ghz = {ftest * 1e-9:.4f}")
     print(f"div16_ok = {ok}")

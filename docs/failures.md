@@ -79,6 +79,21 @@ schematic transistors at tt unless a line says otherwise; the run is named.
 - **Bench artefact**: presetting 30 mV away from the timing window made the loop trim at the
   wrong point. Fix: preset to the window's start.
 
+## pfd
+- **The time step collapsed to 1e-17 s**: in the flop's last stage the middle node floated
+  and followed the slowly rising clock. Fix: that stack reordered so the node is tied to vss
+  while the clock is high.
+- **Newton took 20-40 iterations a step with nothing moving** (pfd bench; the whole loop ran
+  over an hour for 18 cycles): the default 1 pA current tolerance with these devices. Fix:
+  `abstol=1e-10` for every deck (about 2-3 iterations a step; the whole loop at tt in about
+  15 minutes). The pump's 20 nA leakage is 200 times that tolerance.
+- **The flag latches could not be overwritten**: a plain keeper beat the pass gate within the
+  28 ps window. Fix: a clocked feedback inverter, off while the gate is open.
+- **The flag delay was wrong both ways**: one inverter with a capacitor gave 13 ps, or a ramp the
+  latch could not decide on. Fix: a 1-fin inverter with 1.0 fF, then a 2-fin inverter.
+- **A plain D flop on the fb side would clear dn at the next unarmed edge** of a fast half,
+  where DN must hold until the other half's start. Fix: the set is sticky (D = arm + cal + Q).
+
 ## cmp
 - **1.6 mV of hysteresis from the output latch**: with the latch's inputs on the top nmos of
   each NAND, their channel charge depended on the stored state. Fix: the inputs drive the
