@@ -66,10 +66,12 @@ def loop_body(corner, band, vu, vl, cycles, start_ic, out="loop.txt"):
     tref = 1 / FREF
     start = 0.5e-9
     ref = simrun.pwl_clock(tref, DUTY, EDGE, cycles + 1, start, corner.vdd)
-    # frun holds both loops reset from the start and is released while ref is still low, so
-    # the upper half's first run (from the first ref rise) is a clean restart, and the lower
-    # half's from the first ref fall; the runs before them are not measured.
-    frun_off = 0.25e-9
+    # frun holds both loops reset from the start and is released while ref is high, so that
+    # the lower half's first run starts whole at the first ref fall and the upper half's at the
+    # second ref rise (each arming block holds its pfd cleared until its own g rises). Released
+    # while ref is low, the lower half would start mid-cycle: a 250 ps run compared as if whole
+    # pumped its vctrl by about 130 mV (seen at tt).
+    frun_off = start + 0.5 * DUTY * tref
     bits = [(band >> b) & 1 for b in (2, 1, 0)]
     trim = "Vtu4 tu4 0 {vdd}\nVtu3 tu3 0 0\nVtu2 tu2 0 0\nVtu1 tu1 0 0\nVtu0 tu0 0 0\n" \
            "Vtl4 tl4 0 {vdd}\nVtl3 tl3 0 0\nVtl2 tl2 0 0\nVtl1 tl1 0 0\nVtl0 tl0 0 0"
@@ -144,7 +146,22 @@ def run_loop(corner, name, band, vu, vl, cycles, behav=(), first=()):
     deck = simrun.write_deck(corner, name, body, first=files, replaced=behav,
                              composites=[c for c in ("ghalf", "div16", "edgecnt", "clockmult") if c not in behav])
     _, wall = simrun.run(deck, outputs=[f"{name}.txt"], minutes=150)
-    return measure.read_wrdata(corner.dir / f"{name}.txt", NAMES), wall
+    return settled_part(measure.read_wrdata(corner.dir / f"{name}.txt", NAMES)), wall
+
+
+T_SKIP = 0.3e-9  # the deck starts with uic: the drivers' first picoseconds are their start-up
+
+
+def settled_part(data):
+    """The record from T_SKIP on (before the first reference edge at 0.5 ns), so that the
+    start-up glitches of the kit's buffers under uic are not taken for edges."""
+    out = {}
+    for name, (t, v) in data.items():
+        keep = t >= T_SKIP
+        if keep.sum() < 2:
+            raise ValueError(f"{name}: the record ends before {T_SKIP:.3g} s")
+        out[name] = (t[keep], v[keep])
+    return out
 
 
 def half_errors(data, vdd, cycles, first=None):
@@ -165,7 +182,7 @@ def print_figures(pairs, suffix=""):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--settle", type=int, default=8, help="reference cycles to settle")
+    parser.add_argument("--settle", type=int, default=10, help="reference cycles to settle")
     parser.add_argument("--check", type=int, default=3, help="settled cycles judged in the settling run")
     parser.add_argument("--locked", type=int, default=10, help="locked cycles measured")
     parser.add_argument("--whole", action="store_true",
@@ -196,6 +213,15 @@ def main(argv=None):
         return 0
 
     if args.whole or behav:
+        # The half restarted in the loop runs slower than the free-running half at the same
+        # vctrl (about 2 % at tt), so the presets are set from a 2-cycle run of the loop itself:
+        # the first whole run of each half gives its e, and vctrl moves by the fitted law.
+        data, wall0 = run_loop(corner, "start", band, vu, vl, 2, behav)
+        e_u0, e_l0 = first_errors(data, corner.vdd)
+        vu += (e_u0 - E_START) / (8 * t_out * gline)
+        vl += (e_l0 + E_START) / (8 * t_out * gline)
+        print_figures([("e_u_preset1_ps", e_u0 * 1e12), ("e_l_preset1_ps", e_l0 * 1e12),
+                       ("vctrl_u_start_v", vu), ("vctrl_l_start_v", vl), ("wall_start_s", wall0)])
         # one run from the +-30 ps start: the settling and the measured cycles together
         data, wall = run_loop(corner, "loop", band, vu, vl, args.settle + args.locked, behav)
         print(f"wall_s = {wall:.1f}")
@@ -224,14 +250,14 @@ def main(argv=None):
                    ("e_l_settle_ps", np.mean(e_l) * 1e12), ("vctrl_u_settled_v", vu1),
                    ("vctrl_l_settled_v", vl1), ("wall_settle_s", wall_a)])
 
-    # Run 2, transistors alone, started in lock (vctrl from run 1): frun released before the
-    # first reference rise, then `locked` cycles measured: the count, the sign of the correction, DJ, spurs,
+    # Run 2, transistors alone, started in lock (vctrl from run 1): one reference cycle under
+    # frun, then `locked` cycles measured: the count, the sign of the correction, DJ, spurs,
     # power and e at the flip-flop pins.
-    data, wall_b = run_loop(corner, "loop", band, vu1, vl1, args.locked + 1)
+    data, wall_b = run_loop(corner, "loop", band, vu1, vl1, args.locked + 2)
     figures = dict(measure.measure_loop(data, args.locked, corner.vdd, float(np.mean(data["vreg"][1])),
                                         upper=("gi_u", "a_u"), lower=("gi_l", "a_l"),
-                                        supply=("vdd", "ivdd"), first=0))
-    _, e_u, e_l, counts, _ = half_errors(data, corner.vdd, args.locked, first=0)
+                                        supply=("vdd", "ivdd"), first=1))
+    _, e_u, e_l, counts, _ = half_errors(data, corner.vdd, args.locked, first=1)
     count_ok = int(counts.size == args.locked and np.all(counts == measure.EDGES_PER_CYCLE))
     sign_ok = int(measure.corrects(e_u) and measure.corrects(e_l))
     in_range = int(np.all(np.abs(np.concatenate([e_u, e_l])) <= measure.LOCK_E_MAX))
@@ -245,6 +271,23 @@ def main(argv=None):
                    ("wall_total_s", wall_a + wall_b)])
     print(f"locked = {int(settled and count_ok and sign_ok and in_range)}")
     return 0
+
+
+def first_errors(data, vdd):
+    """e (s) of each half's first whole run: the lower half's from the first reference fall,
+    the upper half's from the second reference rise (frun is released while ref is high)."""
+    ref_r = measure.crossings(*data["ref"], vdd / 2, "rise")
+    ref_f = measure.crossings(*data["ref"], vdd / 2, "fall")
+    if len(ref_r) < 2 or len(ref_f) < 1:
+        raise ValueError("the start run holds too few reference edges")
+    found = []
+    for half, start in (("u", ref_r[1]), ("l", ref_f[0])):
+        t_g, e = _errors(data, half)
+        k = int(np.argmin(np.abs(t_g - start)))
+        if abs(t_g[k] - start) > 0.1e-9 or not np.isfinite(e[k]):
+            raise ValueError(f"the start run shows no whole first run of the {half} half")
+        found.append(float(e[k]))
+    return found
 
 
 def _errors(data, half):

@@ -24,7 +24,27 @@ Every figure below comes from **schematic transistors** (xschem leaf netlists wi
 loads; nothing is laid out on ASAP7). Each one names the run that made it. No figure here comes
 from the model, which is not built yet.
 
-RESULTS_TABLE
+| figure | limit | result | corner | run | source |
+|---|---|---|---|---|---|
+| locked (whole loop, +-30 ps start, 10 settle + 10 measured cycles) | 1 | LOCKED_TT | tt | bench loop | schematic |
+| DJ, pk-pk period spread over 10 locked cycles | <= 10 ps | DJ_TT | tt | bench loop | schematic |
+| spur at 250 MHz / 500 MHz | <= -28 dBc | SPUR_TT | tt | bench loop | schematic |
+| power, the IP's supply (clock driver and reference buffer on their own) | <= 8 mW | POWER_TT | tt | bench loop | schematic |
+| mean e at the flip-flop pins, upper / lower half | (trim target 1.5 ps) | E_TT | tt | bench loop | schematic |
+| output rising edges per reference cycle | 16 | EDGES_TT | tt | bench loop | schematic |
+| wall time of the whole loop run | 30 min a corner | WALL_TT | tt | bench loop | ngspice, one thread |
+| fmin (slowest band, vctrl at vlo) | <= 3.6 GHz | 2.11 / 1.93 / 2.27 GHz | tt / ss / ff | bench range | schematic |
+| fmax (fastest band, vctrl at vhi) | >= 4.4 GHz | 8.43 / 6.57 / 11.21 GHz | tt / ss / ff | bench range | schematic |
+| least band overlap | >= 10 % | 28.2 / 35.0 / **7.9** % | tt / ss / ff | bench range | schematic |
+| the same with every wire load doubled: fmin, fmax, overlap | as above | tt 1.96, 6.85 GHz, 40.2 %; ss 1.75, 5.14 GHz, 47.6 %; ff 2.16, 9.52 GHz, 20.4 % | tt / ss / ff, wire_k 2 | bench range | schematic |
+| g = d ln T / d vctrl, K = 8 g T Icp / C in the loop's band | g 1.5 /V +-30 %, K 0.12-0.5 | 2.07 /V, 0.34 (band 4) | tt | bench loop (band fit) | schematic |
+| start latency L - T/2 | <= 1 ps | -1.03 / -1.09 / -1.17 ps | tt / ss / ff | bench range | schematic |
+| arming latency (a's 7th rise to arm) | < T/4 = 57 ps | 24.1 / 36.6 / 16.9 ps | tt / ss / ff | bench range | schematic |
+| prescaler at 1.2 x the fastest band's top | counts | yes / yes / **no** (13.5 GHz) | tt / ss / ff | bench range | schematic |
+| static phase error after trim; RJ; supply jitter; lock time; model agreement | spec | not built | | | |
+
+The rows not met, and every part not built yet (the logic, the model, the flow, the spe
+benches, the four faults), are listed with their reasons in `signoff/pending`, which CI prints.
 
 The sign-off table that CI prints, and the list of what is not met or not built yet
 (`signoff/pending`), are the full account. The per-block figures are in

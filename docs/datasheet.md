@@ -55,7 +55,7 @@ the input at vreg. ocomb delay 23.4 ps from either input, match < 0.001 ps, ckou
 
 ### tspc, div16, edgecnt (bench `counters`)
 tspc toggles to 40 GHz at tt (25 GHz at ss); div16 counts at 4 and 9 GHz; edgecnt arms between
-the 7th and 8th rise, arming latency 20.6 ps at tt, 30.3 ps at ss (T/4 = 31 ps at 4 GHz), clear
+the 7th and 8th rise, arming latency 20.6 ps at tt, 30.3 ps at ss (T/4 = 57 ps at 4.4 GHz; the 8th rise comes a whole period after the 7th), clear
 pulse 21.3 ps at tt, hold after reset released mid-cycle until the next g rise. tspc 13 devices,
 div16 52 plus two kit inverters, edgecnt 82.
 

@@ -23,11 +23,17 @@ schematic transistors at tt unless a line says otherwise; the run is named.
 - **The whole-loop deck cost 10 Newton iterations a time point with reltol = 1e-4** (115 s for
   1.5 ns at tt). Fix: ngspice's default reltol (1e-3): 3.4 iterations a point, 35 s; the
   timing figures rest on the step limit (1.25 ps, 200 steps a cycle), not on reltol.
-- **The whole loop on transistors takes over an hour at tt** (bench loop_whole, 8 cycles to
-  settle and 10 measured, 1.25 ps steps; it had not finished after 64 minutes), against the
-  30 minutes a corner that the specification allows. Fix: the specification's two-run path
-  (bench loop): settling on behavioural stand-ins fitted at the corner, then ten reference
-  cycles on transistors alone, started in lock.
+- **The whole loop on transistors took over an hour at tt** (8 cycles to settle and 10
+  measured, 1.25 ps steps; stopped unfinished after 64 minutes), against the 30 minutes a
+  corner that the specification allows. The two-run path was built (bench loop_two_run). The
+  cause was the pfd's slow Newton convergence at the default abstol (below); with abstol
+  1e-10 the same whole run took 17.5 minutes, so the whole run stands (bench loop).
+- **The lower loop was thrown 130 mV at the start of the whole run** (loop bench, tt, first
+  whole run): frun was released while ref was low, so the lower half started mid-cycle; its
+  arming block released the pfd at that start, and a 250 ps run was compared as if whole (UP
+  for about 1.75 ns). The loop recovered (K about 0.3 a cycle) but had not settled after 18
+  cycles (lower e -3.7 ps, moving 1 ps a cycle). Fix: the bench releases frun while ref is
+  high, so each half's first compared run starts at its own g rise, and settles 10 cycles.
 - **Kit cells' extracted nets rang under trap** (counters bench): a kit BUFx2 driver cost
   about 18 Newton iterations a time point (3 ns in 200 s). Fix: the counters bench drives with
   kit INVx2 cells.
