@@ -26,22 +26,29 @@ from the model, which is not built yet.
 
 | figure | limit | result | corner | run | source |
 |---|---|---|---|---|---|
-| locked (whole loop, +-30 ps start, 10 settle + 10 measured cycles) | 1 | LOCKED_TT | tt | bench loop | schematic |
-| DJ, pk-pk period spread over 10 locked cycles | <= 10 ps | DJ_TT | tt | bench loop | schematic |
-| spur at 250 MHz / 500 MHz | <= -28 dBc | SPUR_TT | tt | bench loop | schematic |
-| power, the IP's supply (clock driver and reference buffer on their own) | <= 8 mW | POWER_TT | tt | bench loop | schematic |
-| mean e at the flip-flop pins, upper / lower half | (trim target 1.5 ps) | E_TT | tt | bench loop | schematic |
-| output rising edges per reference cycle | 16 | EDGES_TT | tt | bench loop | schematic |
-| wall time of the whole loop run | 30 min a corner | WALL_TT | tt | bench loop | ngspice, one thread |
+| locked (whole loop from +27 / -32 ps, 10 cycles to settle, 10 measured) | 1 | **1** at tt and ff; not at ss (141 edges in 10 cycles) | tt / ff / ss | bench loop | schematic |
+| DJ, pk-pk period spread over 10 locked cycles | <= 10 ps | 4.13 / 5.09 ps | tt / ff | bench loop | schematic |
+| spur at 250 MHz / 500 MHz | <= -28 dBc | -34.6 / -41.5 dBc (tt); -35.3 / -35.0 dBc (ff) | tt / ff | bench loop | schematic |
+| power, the IP's supply (clock driver and reference buffer on their own) | <= 8 mW | 0.229 / 0.298 mW | tt / ff | bench loop | schematic |
+| mean e at the flip-flop pins, upper / lower half (trims at code 16, untrimmed) | trim target 1.5 ps | -2.50 / -2.80 ps (tt); -4.78 / -4.81 ps (ff) | tt / ff | bench loop | schematic |
+| output rising edges per reference cycle | 16 | 16 in every measured cycle | tt / ff | bench loop | schematic |
+| wall time of the whole loop run (plus a 2-cycle preset run of 113 s) | 30 min a corner | 949 s / 998 s | tt / ff | bench loop | ngspice, one thread |
 | fmin (slowest band, vctrl at vlo) | <= 3.6 GHz | 2.11 / 1.93 / 2.27 GHz | tt / ss / ff | bench range | schematic |
 | fmax (fastest band, vctrl at vhi) | >= 4.4 GHz | 8.43 / 6.57 / 11.21 GHz | tt / ss / ff | bench range | schematic |
 | least band overlap | >= 10 % | 28.2 / 35.0 / **7.9** % | tt / ss / ff | bench range | schematic |
 | the same with every wire load doubled: fmin, fmax, overlap | as above | tt 1.96, 6.85 GHz, 40.2 %; ss 1.75, 5.14 GHz, 47.6 %; ff 2.16, 9.52 GHz, 20.4 % | tt / ss / ff, wire_k 2 | bench range | schematic |
-| g = d ln T / d vctrl, K = 8 g T Icp / C in the loop's band | g 1.5 /V +-30 %, K 0.12-0.5 | 2.07 /V, 0.34 (band 4) | tt | bench loop (band fit) | schematic |
+| g = d ln T / d vctrl, K = 8 g T Icp / C in the loop's band | g 1.5 /V +-30 %, K 0.12-0.5 | 2.07 /V, 0.34 (band 4, tt); 2.22 /V, 0.46 (band 3, ff); 1.66 /V, 0.23 (band 5, ss) | tt / ff / ss | bench loop (band fit) | schematic |
 | start latency L - T/2 | <= 1 ps | -1.03 / -1.09 / -1.17 ps | tt / ss / ff | bench range | schematic |
 | arming latency (a's 7th rise to arm) | < T/4 = 57 ps | 24.1 / 36.6 / 16.9 ps | tt / ss / ff | bench range | schematic |
 | prescaler at 1.2 x the fastest band's top | counts | yes / yes / **no** (13.5 GHz) | tt / ss / ff | bench range | schematic |
 | static phase error after trim; RJ; supply jitter; lock time; model agreement | spec | not built | | | |
+
+All figures above are from the sign-off run of CI (`signoff run signoff/clockmult.toml`, bench
+loop and bench range at each corner) on schematic transistors. The lock transient at tt is in
+[docs/lock_tt.png](docs/lock_tt.png) and the bands' spans in [docs/range_bands.png](docs/range_bands.png)
+(both made by `benches/plot_lock.py` and `benches/plot_range.py` from those runs). The loop runs
+as one whole run on transistors, since it takes under 30 minutes a corner (about 18 minutes
+at tt on one thread); the two-run path stands ready as bench `loop_two_run`.
 
 The rows not met, and every part not built yet (the logic, the model, the flow, the spe
 benches, the four faults), are listed with their reasons in `signoff/pending`, which CI prints.

@@ -69,5 +69,13 @@ of static phase error), preset settles in 3.0 ns. At ss the up current fails (op
 Resolves +-2 mV, decision 192 ps at 10 mV, kickback 1.8 fC, offset sigma 2.10 mV computed from
 each device's sensitivity and the stated mismatch (plan: 2.5 mV), 1.1 uW at 250 MHz. 19 devices.
 
-### pfd (bench `pfd`)
-See the README's table and docs/review.md; the pfd's own figures are printed by bench `pfd`.
+### pfd (bench `pfd`; also docs/pfd.md)
+Reset width 28.0 / 28.6 ps, transfer slope 1.008 over +-30 ps (1.021 over +-3 ps, no dead zone),
+offset -0.61 ps at e = 0, trim LSB 0.90 ps with a 3.1 ps step at code 15 -> 16 and a range of
+-16.0 to +12.0 ps (plan: +-16 ps), late/early trip at about +17 / -7 ps (plan: 10 ps), no dn
+from an unarmed fb edge (4.5 % of vdd glitch), 1.8 uW at 250 MHz. 94 devices. The cal mux sits
+after the level-ups (stated in the cell's header).
+
+### The loop (bench loop)
+See the README's table: locked at tt and ff from +-30 ps, DJ 4.1 / 5.1 ps, spurs below -34 dBc,
+0.23 / 0.30 mW; not locked at ss (pending).
