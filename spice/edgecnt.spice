@@ -1,6 +1,6 @@
 * edgecnt: arming counter of one half (vdd domain).
-* Ports: ck g rst arm clr vdd vss, as the brief of the block gives them (the plan's table
-* lists "ck rst q..."): ck = lvlup(a), g = the half's own reference gate, rst = preset OR
+* Ports: ck g rst arm clr vdd vss (added against the plan's table, which
+* lists "ck rst q...", for the clear at g and the arm output): ck = lvlup(a), g = the half's own reference gate, rst = preset OR
 * free run (level, active high), arm to the feedback side's phase-detector flop (D input),
 * clr to this counter's reset and to the phase detector's rst.
 *
