@@ -6,7 +6,11 @@ SHELL := bash
 CELLS := refgate lsff dstage ocomb lvlup tspc pfd cp cmp ldo
 NETDIR := build/netlist
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
-PY ?= python3
+# The Python packages the project imports (requirements.txt) live in a venv of the build; its
+# bin comes first on PATH, so the benches that signoff starts (python3 benches/...) find them.
+VENV := $(CURDIR)/build/venv
+PY := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all netlists lock range test pytest clean
 all: netlists
@@ -18,16 +22,21 @@ netlists: $(CELLS:%=$(NETDIR)/%.spice)
 $(NETDIR)/%.spice: cells/$$*/$$*.sch cells/sym/nlvt.sym cells/sym/plvt.sym benches/netcheck.py
 	@mkdir -p $(NETDIR) $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o $(CURDIR)/$(NETDIR) $<
-	$(PY) benches/netcheck.py $@
+	python3 benches/netcheck.py $@
 
-lock: netlists
+$(PY): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $(PY)
+
+lock: netlists $(PY)
 	signoff sim signoff/clockmult.toml loop --corner tt
 	$(PY) benches/plot_lock.py build/signoff/clockmult.sim.loop/spec/loop/tt docs/lock_tt.png
 
-range: netlists
+range: netlists $(PY)
 	signoff sim signoff/clockmult.toml range --corner tt
 
-pytest:
+pytest: $(PY)
 	$(PY) -m pytest -q tests
 
 test: netlists pytest

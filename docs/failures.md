@@ -34,6 +34,12 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   for about 1.75 ns). The loop recovered (K about 0.3 a cycle) but had not settled after 18
   cycles (lower e -3.7 ps, moving 1 ps a cycle). Fix: the bench releases frun while ref is
   high, so each half's first compared run starts at its own g rise, and settles 10 cycles.
+- **The restarted half runs slower than the free-running half at the same vctrl** (about 2 %
+  at tt: the loop settled 8-10 mV above the free-run fit's lock point, so the presets gave
+  +57 / -1 ps instead of +30 / -30 ps). Cause not found (vreg in the loop is no lower).
+  Fix for the bench: the presets come from a 2-cycle run of the loop itself (+27 / -32 ps at
+  tt). Open at ss, where that run starts 127-152 ps slow and the loop then miscounts (141
+  edges in 10 cycles; sign-off run, ss).
 - **Kit cells' extracted nets rang under trap** (counters bench): a kit BUFx2 driver cost
   about 18 Newton iterations a time point (3 ns in 200 s). Fix: the counters bench drives with
   kit INVx2 cells.
