@@ -32,7 +32,7 @@ from the model, which is not built yet.
 | power, the IP's supply (clock driver and reference buffer on their own) | <= 8 mW | 0.229 / 0.298 mW | tt / ff | bench loop | schematic |
 | mean e at the flip-flop pins, upper / lower half (trims at code 16, untrimmed) | trim target 1.5 ps | -2.50 / -2.80 ps (tt); -4.78 / -4.81 ps (ff) | tt / ff | bench loop | schematic |
 | output rising edges per reference cycle | 16 | 16 in every measured cycle | tt / ff | bench loop | schematic |
-| wall time of the whole loop run (plus a 2-cycle preset run of 113 s) | 30 min a corner | 949 s / 998 s | tt / ff | bench loop | ngspice, one thread |
+| wall time of the whole loop run (plus a 2-cycle preset run of 113 s) | 30 min a corner | 949-1072 s / 998-1116 s (two sign-off runs, 8 cores shared) | tt / ff | bench loop | ngspice, one thread |
 | fmin (slowest band, vctrl at vlo) | <= 3.6 GHz | 2.11 / 1.93 / 2.27 GHz | tt / ss / ff | bench range | schematic |
 | fmax (fastest band, vctrl at vhi) | >= 4.4 GHz | 8.43 / 6.57 / 11.21 GHz | tt / ss / ff | bench range | schematic |
 | least band overlap | >= 10 % | 28.2 / 35.0 / **7.9** % | tt / ss / ff | bench range | schematic |
@@ -48,7 +48,8 @@ loop and bench range at each corner) on schematic transistors. The lock transien
 [docs/lock_tt.png](docs/lock_tt.png) and the bands' spans in [docs/range_bands.png](docs/range_bands.png)
 (both made by `benches/plot_lock.py` and `benches/plot_range.py` from those runs). The loop runs
 as one whole run on transistors, since it takes under 30 minutes a corner (about 18 minutes
-at tt on one thread); the two-run path stands ready as bench `loop_two_run`.
+at tt on one thread). The two-run path is written as bench `loop_two_run` for a corner that
+needs it; its settling run was tried at tt, but it has not been run whole.
 
 The rows not met, and every part not built yet (the logic, the model, the flow, the spe
 benches, the four faults), are listed with their reasons in `signoff/pending`, which CI prints.

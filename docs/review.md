@@ -17,7 +17,7 @@ transistors unless a row says otherwise; the bench and corner are named.
 | R7 | lower trim can't run during the band search | the trim logic is not built | open |
 | R8 | stale PFD and counter state at the mode change | preset + frun (rstp) hold both arming counters and both pfds in reset; after release, clr holds until the half's own g rise (spice/edgecnt.spice); bench counters prints hold_ok | answered (bench counters, tt and ss) |
 | R9 | rippling arming counter arms late | Johnson counter of tspc flops all clocked by lvlup(a); arm = its 7th state, so the 8th rise comes a whole period after arm's trigger; bench counters prints arm_latency_ps (tt 20.6, ss 30.3); bench range prints it in the product's loading (tt 24.1, ss 36.6, ss with doubled wires 52.0 ps, against T/4 = 57 ps at 4.4 GHz); the loop run prints 16 edges per reference cycle | answered (range at all three corners; 16 edges a cycle in the loop at tt and ff) |
-| R10 | CI run time of the whole loop | measured: the whole loop deck (about 700 transistors and the kit's buffers) ran 18 cycles in 950 s at tt with abstol 1e-10 (over an hour without it); bench loop_cost times a 2-cycle run. Under 30 minutes a corner, so the whole run on transistors stands (bench loop); the two-run path is built as bench loop_two_run for a corner that needs it. The wall time is printed (wall_s) and in the README | answered at tt |
+| R10 | CI run time of the whole loop | measured: the whole loop deck (about 700 transistors and the kit's buffers) ran 20 cycles in 949 s at tt and 998 s at ff with abstol 1e-10 (over an hour for 18 cycles without it); bench loop_cost times a 2-cycle run. Under 30 minutes a corner, so the whole run on transistors stands (bench loop); the two-run path is written as bench loop_two_run for a corner that needs it (not yet run whole). The wall time is printed (wall_s) and in the README | answered at tt |
 | R11 | a stopped reference freezes the logic | the watchdog is in the logic, not built | open |
 | R12 | prescaler must count every band | bench range drives div16 at 1.2 times the fastest band's top and prints div16_ok | partly: 1 at tt and ss (and ff with doubled wires); 0 at ff, where the top is 11.2 GHz (pending) |
 | R13 | comparator offset | cmp: input pair 24 fins at L = 500 nm, sigma computed from each device's sensitivity: 2.10 mV (bench cmp, tt) | answered at tt |
