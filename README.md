@@ -32,7 +32,7 @@ from the model, which is not built yet.
 | power, the IP's supply (clock driver and reference buffer on their own) | <= 8 mW | 0.229 / 0.298 mW | tt / ff | bench loop | schematic |
 | mean e at the flip-flop pins, upper / lower half (trims at code 16, untrimmed) | trim target 1.5 ps | -2.50 / -2.80 ps (tt); -4.78 / -4.81 ps (ff) | tt / ff | bench loop | schematic |
 | output rising edges per reference cycle | 16 | 16 in every measured cycle | tt / ff | bench loop | schematic |
-| wall time of the whole loop run (plus a 2-cycle preset run of 113 s) | 30 min a corner | 949-1072 s / 998-1116 s (two sign-off runs, 8 cores shared) | tt / ff | bench loop | ngspice, one thread |
+| wall time of the whole loop run (plus a 2-cycle preset run of 113-150 s) | 30 min a corner | 949-1072 s / 998-1116 s (two sign-off runs, 8 cores shared) | tt / ff | bench loop | ngspice, one thread |
 | fmin (slowest band, vctrl at vlo) | <= 3.6 GHz | 2.11 / 1.93 / 2.27 GHz | tt / ss / ff | bench range | schematic |
 | fmax (fastest band, vctrl at vhi) | >= 4.4 GHz | 8.43 / 6.57 / 11.21 GHz | tt / ss / ff | bench range | schematic |
 | least band overlap | >= 10 % | 28.2 / 35.0 / **7.9** % | tt / ss / ff | bench range | schematic |
