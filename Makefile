@@ -1,9 +1,9 @@
 # 16x forwarded-clock multiplier: build, main job and tests.
 #   make          netlist every leaf cell (xschem) into build/netlist/
-#   make lock     run the whole loop at the typical corner and plot docs/lock_tt.png
+#   make lock     run the whole loop at the typical corner and plot doc/lock_tt.png
 #   make test     the measurement scripts' tests, then the sign-off run
 SHELL := bash
-CELLS := refgate lsff dstage ocomb lvlup tspc pfd cp cmp ldo
+CELLS := refgate lsff dstage ocomb lvlup tspc pfd cp cmp ldo vpsel
 NETDIR := build/netlist
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 # The Python packages the project imports (requirements.txt) live in a venv of the build; its
@@ -31,7 +31,7 @@ $(PY): requirements.txt
 
 lock: netlists $(PY)
 	signoff sim signoff/clockmult.toml loop --corner tt
-	$(PY) benches/plot_lock.py build/signoff/clockmult.sim.loop/spec/loop/tt docs/lock_tt.png
+	$(PY) benches/plot_lock.py build/signoff/clockmult.sim.loop/spec/loop/tt doc/lock_tt.png
 
 range: netlists $(PY)
 	signoff sim signoff/clockmult.toml range --corner tt

@@ -89,10 +89,12 @@ Xrbuf 0 vrefsup refs ref BUFx4_ASAP7_75t_L
 Vfrun frun 0 pwl(0 {{vdd}} {frun_off:.4e} {{vdd}} {frun_off + 10e-12:.4e} 0)
 Vcpen cpen 0 {{vdd}}
 Vpre preset 0 0
+Vplo prelo 0 0
+Vphi prehi 0 0
 Vcal cal 0 0
 Vcmpclk cmpclk 0 0
 Vldo ldo_en 0 {{vdd}}
-Xdut ref ckout frun cpen preset cal cmpclk band2 band1 band0 tu4 tu3 tu2 tu1 tu0 tl4 tl3 tl2 tl1 tl0
+Xdut ref ckout frun cpen preset prelo prehi cal cmpclk band2 band1 band0 tu4 tu3 tu2 tu1 tu0 tl4 tl3 tl2 tl1 tl0
 + ldo_en pclk late_u early_u late_l early_l cmp_u cmp_l vdd 0 clockmult
 * the link's clock driver, on its own supply, into 20 fF
 Xdrv 0 vdrv ckout ckdrv BUFx12f_ASAP7_75t_L

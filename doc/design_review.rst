@@ -3,7 +3,7 @@ Second review of the plan: cases that held
 
 Cases found by reading the plan and the specification (no simulation behind them), kept
 where they held for the plan as written. Each one's state and the run that answers it are
-in the project's review table, ``docs/review.md`` (rows C1 and C2).
+in the project's review table, ``doc/review.md`` (rows C1 and C2).
 
 C1. A missed arm leaves a phase detector mispaired
 --------------------------------------------------

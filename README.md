@@ -45,7 +45,7 @@ from the model, which is not built yet.
 
 All figures above are from the sign-off run of CI (`signoff run signoff/clockmult.toml`, bench
 loop and bench range at each corner) on schematic transistors. The lock transient at tt is in
-[docs/lock_tt.png](docs/lock_tt.png) and the bands' spans in [docs/range_bands.png](docs/range_bands.png)
+[doc/lock_tt.png](doc/lock_tt.png) and the bands' spans in [doc/range_bands.png](doc/range_bands.png)
 (both made by `benches/plot_lock.py` and `benches/plot_range.py` from those runs). The loop runs
 as one whole run on transistors, since it takes under 30 minutes a corner (about 18 minutes
 at tt on one thread). The two-run path is written as bench `loop_two_run` for a corner that
@@ -56,8 +56,8 @@ benches, the four faults), are listed with their reasons in `signoff/pending`, w
 
 The sign-off table that CI prints, and the list of what is not met or not built yet
 (`signoff/pending`), are the full account. The per-block figures are in
-[docs/datasheet.md](docs/datasheet.md), the design-review answers in [docs/review.md](docs/review.md),
-and the design failures met on the way in [docs/failures.md](docs/failures.md).
+[doc/datasheet.md](doc/datasheet.md), the design-review answers in [doc/review.md](doc/review.md),
+and the design failures met on the way in [doc/failures.md](doc/failures.md).
 
 ## Set up and run
 
@@ -65,7 +65,7 @@ On a fresh machine of this kind (Debian with ngspice, xschem, the ASAP7 kit unde
 the `signoff` command), from the project's root:
 
 ```
-make lock      # main job: build the leaves, run the whole loop at tt, plot docs/lock_tt.png
+make lock      # main job: build the leaves, run the whole loop at tt, plot doc/lock_tt.png
 make test      # the measurement scripts' tests, then `signoff run signoff/clockmult.toml`
 ```
 
@@ -89,5 +89,5 @@ failed stands in `signoff/pending` with its reason; it is not a sign-off.
 | `benches/` | ngspice decks and command benches (range, loop, loop_cost, block benches) and their measurement code (`measure.py`, `freerun.py`, `simrun.py`) |
 | `signoff/` | `clockmult.toml` (benches), `clockmult.limits.toml` (the locked limits, unchanged), `pending` |
 | `tests/` | pytest tests of the measurement code; `cases/` inputs the project writes |
-| `docs/` | datasheet, review table, failure notes, plots |
+| `doc/` | datasheet, review table, failure notes, plots |
 | `doc/` | the second review of the plan (cases that held) |

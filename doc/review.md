@@ -12,7 +12,7 @@ transistors unless a row says otherwise; the bench and corner are named.
 | R2 | start latency L - T/2 not seen by the loops | the g and a inputs of the AND are matched split stacks, g buffered into vreg by a copy of a's driver (cells/lsff); bench range prints l_minus_half_ps at each corner: -1.03 ps tt, -1.09 ps ss, -1.17 ps ff (-0.10 to -1.35 ps with doubled wires), against the 1 ps budget | answered; 0.03-0.35 ps over the budget |
 | R3 | band plan misses the corners | bench range rows fmin/fmax/band_overlap, plain and with wire_k = 2 | partly: every range row met at tt, ss and ff, plain and with doubled wires, but band_overlap at ff (7.9 %, pending) |
 | R4 | band search lands on one side | the band search logic is not built (pending); the loop bench keeps the band nearest 16x at vmid, as the plan's search would | open |
-| R5 | a fully starved line makes K too large | dstage starves only part of the current (a fixed foot at vreg); bench range prints g and K per band | partly: K 0.13-0.72 over bands and corners (range), above 0.5 in the slowest bands; in the bands that reach 4 GHz 0.23-0.40; the loop run at tt settles at about 0.35 a cycle (docs/lock_tt.png) |
+| R5 | a fully starved line makes K too large | dstage starves only part of the current (a fixed foot at vreg); bench range prints g and K per band | partly: K 0.13-0.72 over bands and corners (range), above 0.5 in the slowest bands; in the bands that reach 4 GHz 0.23-0.40; the loop run at tt settles at about 0.35 a cycle (doc/lock_tt.png) |
 | R6 | 34 dB PSRR not credible | ldo: pass gate held to vdd by the mirror; bench ldo prints psrr_10meg_db; the model row supply_jitter is not built | partly |
 | R7 | lower trim can't run during the band search | the trim logic is not built | open |
 | R8 | stale PFD and counter state at the mode change | preset + frun (rstp) hold both arming counters and both pfds in reset; after release, clr holds until the half's own g rise (spice/edgecnt.spice); bench counters prints hold_ok | answered (bench counters, tt and ss) |

@@ -42,7 +42,7 @@ g_u/g_l rising-edge skew: -0.04 ps at tt, +0.82 ps at ss, -0.72 ps at ff (budget
   loads); -0.53 ps with the ghalf bench's lighter loads.
 - Current from vreg at 4 GHz: 0.043 mA per half (bench `ghalf`).
 
-### ldo (bench `ldo`; also docs/ldo.md)
+### ldo (bench `ldo`; also doc/ldo.md)
 vreg 0.5495 V at tt (0.5209 V at ss/0.665 V), PSRR at 10 MHz -42.4 dB at tt, -39.8 dB at ss
 (limit of the plan: -26 dB at ss), start-up 43.5 ns at tt, 83.2 ns at ss (32 reference cycles:
 128 ns), quiescent 41.6 uA. vreg follows vdd (1.01 %/%): its reference is a filtered vdd/2.
@@ -65,11 +65,11 @@ the untried cure), mismatch 0.06 % at 0.35 V, worst 2.54 % at 0.225 V (plan: 2 %
 0.008 nA at tt and 0.063 nA at ss, net charge with 25 ps up and dn together 0.0065 fC (0.14 ps
 of static phase error), preset settles in 3.0 ns. At ss the up current fails (open). 22 devices.
 
-### cmp (bench `cmp`; also docs/cmp.md)
+### cmp (bench `cmp`; also doc/cmp.md)
 Resolves +-2 mV, decision 192 ps at 10 mV, kickback 1.8 fC, offset sigma 2.10 mV computed from
 each device's sensitivity and the stated mismatch (plan: 2.5 mV), 1.1 uW at 250 MHz. 19 devices.
 
-### pfd (bench `pfd`; also docs/pfd.md)
+### pfd (bench `pfd`; also doc/pfd.md)
 Reset width 28.0 / 28.6 ps, transfer slope 1.008 over +-30 ps (1.021 over +-3 ps, no dead zone),
 offset -0.61 ps at e = 0, trim LSB 0.90 ps with a 3.1 ps step at code 15 -> 16 and a range of
 -16.0 to +12.0 ps (plan: +-16 ps), late/early trip at about +17 / -7 ps (plan: 10 ps), no dn
