@@ -1,7 +1,5 @@
-* counters: tspc toggle limit, div16 at 4 and 9 GHz, edgecnt arming, clear pulse and hold
-* Every clock, gate and reset enters through a kit INVx2 on vdd fed by an ideal source with
-* 10 ps edges. Figures: tspc_fmax_ghz, div16_ok_4g, div16_ok_9g, div16_power_uw, arm_ok,
-* arm_latency_ps, arm_glitch_mv, clr_ps, hold_ok.
+* counters: tspc toggle limit, div16, edgecnt arming, clear and hold
+* clocks, gates and resets through kit INVx2 cells
 .param tr=10p
 Vdd vdd 0 {vdd}
 

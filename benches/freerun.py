@@ -43,10 +43,10 @@ def deck_body(points, tstop=TSTOP, step="1p"):
     return "\n".join(lines)
 
 
-def periods(corner, points, name, step="1p", behav=()):
+def periods(corner, points, name, step="1p", behav=(), tstop=TSTOP, tskip=TSKIP):
     """Mean full period T (s) of a at each point, and the mean vreg seen there (V).
     behav: blocks replaced by their spice/behav stand-ins (design work only)."""
-    deck = simrun.write_deck(corner, name, deck_body(points, step=step),
+    deck = simrun.write_deck(corner, name, deck_body(points, tstop=tstop, step=step),
                              first=[f"spice/behav/{b}.spice" for b in behav], replaced=behav,
                              composites=[c for c in ["ghalf"] if c not in behav])
     simrun.run(deck, outputs=["free.txt"])
@@ -56,9 +56,9 @@ def periods(corner, points, name, step="1p", behav=()):
     for k in range(len(points)):
         t, v = data[f"a{k}"]
         _, vr = data[f"vreg{k}"]
-        level = 0.5 * float(np.mean(vr[t > TSKIP]))
+        level = 0.5 * float(np.mean(vr[t > tskip]))
         rises = measure.crossings(t, v, level, "rise")
-        rises = rises[rises > TSKIP]
+        rises = rises[rises > tskip]
         if len(rises) < 3:
             raise simrun.SimError(f"{name}: point {points[k]} gave {len(rises)} rising edges: the half does not run")
         result.append(float(np.mean(np.diff(rises))))

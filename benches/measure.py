@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Measurements of the 16x clock multiplier from ngspice transient data.
-
-Edge times, output periods, deterministic jitter, spurs at fref and 2*fref, the phase
-error e of each half at the flip-flop pins, the lock test, supply power, the model's
-agreement, and the band overlap of the range bench. The loop and range benches call it.
-
-Units: seconds, volts, amperes, hertz and watts inside; ps, dBc, mW and GHz only where
-figures are printed (`name = number`, the form that signoff reads).
-
-Input: the text that ngspice's `wrdata FILE v(a) v(b) ...` writes, one row per time point
-holding a time column and a value column per vector (time v1 time v2 ...). A file written
-with `set wr_singlescale` (one time column, then the values) and a first line of vector
-names (`set wr_vecnames`) are accepted too. ngspice writes 9 significant digits unless the
-deck sets `numdgt`: 1 fs at 100 ns, enough for sub-picosecond figures.
-"""
+"""Measurements of the clock multiplier from ngspice's wrdata output."""
 import argparse
 import math
 import re

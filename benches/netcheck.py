@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Check a leaf netlist that xschem wrote: one .subckt, every device on named nets.
-
-A pin that misses its label by a grid step lands on an unnamed net (netN); a device
-left unsized or with no model is a drawing slip. Exits non-zero with the reason.
-"""
+"""Check a leaf netlist that xschem wrote."""
 import re
 import sys
 from pathlib import Path

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the bands' tuning spans from the range bench's printed figures (fb<k>_lo_ghz at vlo,
-fb<k>_hi_ghz at vhi), one column of bars per corner, with the 3.6-4.4 GHz target shaded.
-
-usage: plot_range.py OUT.png LABEL=RANGE_FOLDER [LABEL=RANGE_FOLDER ...]
-Each RANGE_FOLDER is one run of the range bench (it holds command.log).
-"""
+"""Band spans from the range bench's printed figures."""
 import re
 import sys
 from pathlib import Path

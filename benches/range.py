@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""range: the oscillator and regulator bench (transistors), run by signoff as a command bench.
-
-Free-running upper half with its regulator, reference gate, level-up and output combiner, each
-band at four vctrl points across the pump's span (vlo, vmid - 25 mV, vmid + 25 mV, vhi, with
-vlo/vhi as the regulator gives them at this corner). Then a realigned run (reference at
-250 MHz) in the band nearest 4 GHz for the start latency and the arming latency, and the
-prescaler driven at 1.2 times the fastest band's top.
-
-Prints: fmin_ghz (lowest frequency reached: slowest band at vlo), fmax_ghz (highest: fastest
-band at vhi), overlap_pct (least overlap of two adjacent band codes, as a share of the narrower),
-per band fb<k>_lo_ghz, fb<k>_hi_ghz, g<k>_per_v (|d ln T/d vctrl| at the band centre) and
-k<k> (loop gain per reference cycle 8*g*T*Icp/C), then l_minus_half_ps (start latency L - T/2),
-arm_latency_ps (a's 7th rise at the counter's clock to arm), ftop_ghz, div16_test_ghz and
-div16_ok (1 when pclk's period is 16 input periods at 1.2 times the top).
-"""
+"""range: the oscillator and regulator bench."""
 import sys
 from pathlib import Path
 
@@ -28,6 +14,8 @@ FREF = 250e6
 ICP = 50e-6
 CLOOP = 600e-15
 DG = 0.025  # half-width of the centre difference for g, V
+# 2 ps steps (1 ps moved the top band's frequency by 0.3 %), 1.8 ns measured
+STEP, TSTOP, TSKIP = "2p", 2.2e-9, 0.4e-9
 T_SETTLE = 0.3e-9  # the realigned deck's first reference rise is at 0.5 ns
 
 
@@ -152,7 +140,8 @@ def main():
     volts = [vlo, vmid - DG, vmid + DG, vhi]
     ranges, centres = [], []
     for band in range(8):
-        per, _ = freerun.periods(corner, [(band, v) for v in volts], f"band{band}")
+        per, _ = freerun.periods(corner, [(band, v) for v in volts], f"band{band}",
+                                 step=STEP, tstop=TSTOP, tskip=TSKIP)
         f_lo, f_hi = 1e-9 / per[0], 1e-9 / per[3]
         g = -(np.log(per[2]) - np.log(per[1])) / (2 * DG)
         t_c = float(np.exp(np.mean(np.log(per[1:3]))))

@@ -1,11 +1,4 @@
-"""Run one ngspice deck for a command bench, and read back what it wrote.
-
-A command bench (signoff/clockmult.toml) gets the corner's header (models, .temp, .param vdd,
-kr, kc, wire_k) in $SIGNOFF_HEADER, the leaf cells' netlists in $SIGNOFF_NETLIST, and a run
-folder in $SIGNOFF_DIR. Each deck written here includes both, then the composites it needs.
-A simulation that fails (an error line in the log, an abort, a missing output file) raises
-SimError, so that the bench exits non-zero: a check that can't run never passes.
-"""
+"""One ngspice run of a command bench, and what it wrote."""
 import os
 import re
 import subprocess

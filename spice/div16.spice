@@ -1,10 +1,5 @@
-* div16: prescaler, ck/16 for the band-search counter (vdd domain).
-* Ports: ck rst pclk vdd vss. rst = 1 holds every stage at q = 0.
-* Four tspc in a ripple divide-by-2 chain: each stage toggles (d = qb) and its q clocks the
-* next stage. Only the first stage runs at the full rate (up to 1.2 x the fastest band's top
-* at ff); each later stage has twice the time. The chain's delay does not matter: pclk is
-* counted, not compared. pclk = q3 through two kit inverters (INVx1 then INVx2) to drive the
-* logic's counter and the pclk-domain watchdog. 52 + 4 kit inverter devices.
+* div16: prescaler for the band search
+* ripple chain: only the first stage sees the full rate; pclk is counted, never compared
 .subckt div16 ck rst pclk vdd vss
 X0 ck rst qb0 q0 qb0 vdd vss tspc
 X1 q0 rst qb1 q1 qb1 vdd vss tspc

@@ -1,5 +1,4 @@
-"""Tests of benches/measure.py: signals with known answers, worst-pickers in both orders,
-and missing or garbled input. Quick, numpy only, no simulator."""
+"""Tests of benches/measure.py."""
 import math
 import subprocess
 import sys
