@@ -1,7 +1,4 @@
-# 16x forwarded-clock multiplier: build, main job and tests.
-#   make          netlist every leaf cell (xschem) into build/netlist/
-#   make lock     run the whole loop at the typical corner and plot doc/lock_tt.png
-#   make test     the measurement scripts' tests, then the sign-off run
+# clockmult
 SHELL := bash
 CELLS := refgate lsff dstage ocomb lvlup tspc pfd cp cmp ldo vpsel
 NETDIR := build/netlist
@@ -29,9 +26,18 @@ $(PY): requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $(PY)
 
+# the whole loop at tt: runs to its end, plots, prints its rows and names those not met;
+# exits non-zero when a row is not met or the run fails
+LOOPRUN := build/signoff/clockmult.sim.loop/spec
 lock: netlists $(PY)
-	signoff sim signoff/clockmult.toml loop --corner tt
-	$(PY) benches/plot_lock.py build/signoff/clockmult.sim.loop/spec/loop/tt doc/lock_tt.png
+	@set -o pipefail; rc=0; mkdir -p build; \
+	signoff sim signoff/clockmult.toml loop --corner tt 2>&1 | tee build/lock.log || rc=$$?; \
+	$(PY) benches/plot_lock.py $(LOOPRUN)/loop/tt doc/lock_tt.png || rc=1; \
+	echo "---- rows at tt"; \
+	grep '^row ' build/lock.log || { echo "lock: the run printed no rows"; rc=1; }; \
+	if grep '^row ' build/lock.log | grep -qv ', met '; then \
+	  echo "---- not met"; grep '^row ' build/lock.log | grep -v ', met '; rc=1; fi; \
+	exit $$rc
 
 range: netlists $(PY)
 	signoff sim signoff/clockmult.toml range --corner tt
