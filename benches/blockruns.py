@@ -133,6 +133,15 @@ def bands_for(fref_list, t_free_mid):
     return [freerun.nearest_band(t_free_mid, 1 / (N_MULT * f)) for f in fref_list]
 
 
+def threshold_or_bound(e, flag):
+    """threshold(), or, for a flag that never sets over the e points, the last e point as
+    a bound: returns (value, found)."""
+    f = np.asarray(flag, int)
+    if not f.any():
+        return float(np.max(e)), False
+    return threshold(e, flag), True
+
+
 # ---- the regulator --------------------------------------------------------------------------
 
 def regulator(corner):
@@ -390,7 +399,7 @@ def pump(corner, reg):
 
 # ---- detector -------------------------------------------------------------------------------
 
-SWEEP = (-25e-12, -10e-12, -7e-12, -5e-12, -4e-12, -3e-12, 3e-12, 10e-12, 15e-12, 20e-12, 25e-12)
+SWEEP = tuple(x * 1e-12 for x in (-40, -25, -10, -7, -5, -3, 3, 10, 15, 20, 25, 40))
 TRIMS = (0, 17, 18, 20, 24)
 SLOT = 0.25e-9
 FIRST = 0.5e-9
@@ -499,7 +508,7 @@ def detector_params(slots, iup, idn):
     """The detector's model parameters from its slots and the pump's currents at vmid:
     G, E0, T_RST, DZ, W0..W4, ECAL, WL, WE (see model/pfd.sv)."""
     normal = [s for s in slots if s["code"] == 16 and not s["cal"]]
-    big = [s for s in normal if abs(s["e"]) > 5e-12]
+    big = [s for s in normal if 3.5e-12 < abs(s["e"]) <= 20.5e-12]   # the loop's range after a step
     kq, e0 = line_fit([s["e"] for s in big], [s["q"] for s in big])
     icp = (iup + idn) / 2
     t_rst = float(np.mean([min(s["w_up"], s["w_dn"]) for s in big]))
@@ -515,13 +524,15 @@ def detector_params(slots, iup, idn):
         if code not in shift:
             raise ValueError(f"detector: no slot at trim code {code}")
     cal = [s for s in slots if s["cal"]][-1]
-    late = threshold([s["e"] for s in normal], [s["late"] for s in normal])
-    early = -threshold([-s["e"] for s in normal], [s["early"] for s in normal])
+    late, late_found = threshold_or_bound([s["e"] for s in normal], [s["late"] for s in normal])
+    early, early_found = threshold_or_bound([-s["e"] for s in normal], [s["early"] for s in normal])
+    early = -early
     e0m = e0 + bias
     return {"PFD_G": kq / icp, "PFD_E0": e0m, "PFD_TRST": t_rst, "PFD_DZ": dz,
             "PFD_W0": shift[17], "PFD_W1": shift[18], "PFD_W2": shift[20], "PFD_W3": shift[24],
             "PFD_W4": -shift[0], "PFD_ECAL": (cal["q"] - (iup - idn) * t_rst) / kq,
-            "PFD_WL": late - e0m, "PFD_WE": e0m - early, "kq": kq, "e0": e0}
+            "PFD_WL": late - e0m, "PFD_WE": e0m - early, "kq": kq, "e0": e0,
+            "late_found": late_found, "early_found": early_found}
 
 
 # ---- comparator -----------------------------------------------------------------------------

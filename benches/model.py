@@ -91,6 +91,10 @@ def block_runs(corner):
     walls["pump"] = cp["wall"]
     slots, walls["detector"] = blockruns.detector(corner, reg)
     det = blockruns.detector_params(slots, cp["iup_mid"], cp["idn_mid"])
+    for flag in ("late", "early"):
+        if not det[f"{flag}_found"]:
+            print(f"model: the detector's {flag} flag never set over +-40 ps; the model takes its "
+                  f"window at the sweep's end", file=sys.stderr)
     cmp = blockruns.comparator(corner, reg)
     walls["comparator"] = cmp["wall"]
 
@@ -131,6 +135,7 @@ def block_runs(corner):
              ("pfd_trst_ps", p["PFD_TRST"] * 1e12), ("pfd_deadzone_ps", p["PFD_DZ"] * 1e12),
              ("pfd_cal_e_ps", p["PFD_ECAL"] * 1e12), ("pfd_late_e_ps", (p["PFD_WL"] + p["PFD_E0"]) * 1e12),
              ("pfd_early_e_ps", (p["PFD_E0"] - p["PFD_WE"]) * 1e12),
+             ("pfd_late_found", int(det["late_found"])), ("pfd_early_found", int(det["early_found"])),
              ("trim_lsb_ps", (p["PFD_W4"] + sum(p[f"PFD_W{i}"] for i in range(4))) / 31 * 1e12)]
     figs += [(f"trim_w{i}_ps", p[f"PFD_W{i}"] * 1e12) for i in range(5)]
     figs += [("cmp_offset_mv", p["CMP_OFF"] * 1e3), ("cmp_decision_ps", p["CMP_TDEC"] * 1e12)]

@@ -3,12 +3,13 @@
 // (band and trims held, pumps on, regulator settled, frun released while ref is high), the
 // loop started from given vctrl. Rising reference edges at or after +step_t move by +step.
 // Prints "E u|l <run start, ps> <e, ps>" for each run, "C <t, ps>" for each ckout rise after
-// +print_t, and "F <failures>" at the end.
+// +print_t, and "F <failures>" at the end. +lock_seen=1 holds the model's lock assertions
+// active from the start (a test of them); +frun_hold=1 keeps frun high (the free-running half).
 module model_tb;
   parameter real RIP_PP = 0.0, RIP_F = 10.0e6;
   real fref = 250.0e6, duty = 0.5005, tstop = 200.0e-9, step_t = 1.0, step = 0.0, print_t = 0.0;
   real vu0 = 0.35, vl0 = 0.35, tref, t0;
-  int band = 4, trim_u = 16, trim_l = 16;
+  int band = 4, trim_u = 16, trim_l = 16, lock_seen = 0, frun_hold = 0;
 
   logic ref_clk = 1'b0, frun = 1'b1, cpen = 1'b1, preset = 1'b0, prelo = 1'b0, prehi = 1'b0;
   logic cal = 1'b0, cmpclk = 1'b0, ldo_en = 1'b1;
@@ -34,6 +35,8 @@ module model_tb;
     void'($value$plusargs("band=%d", band));
     void'($value$plusargs("trim_u=%d", trim_u));
     void'($value$plusargs("trim_l=%d", trim_l));
+    void'($value$plusargs("lock_seen=%d", lock_seen));
+    void'($value$plusargs("frun_hold=%d", frun_hold));
     bandv = band;
     tu = trim_u;
     tl = trim_l;
@@ -43,6 +46,7 @@ module model_tb;
     #1 dut.u_ldo.t_en = -1.0e9;
     dut.u_cpu.vctrl = vu0;
     dut.u_cpl.vctrl = vl0;
+    dut.lock_seen = lock_seen != 0;
   end
 
   // reference: first rise at t0; frun released while ref is high, in the first cycle
@@ -55,7 +59,7 @@ module model_tb;
       tr = t0 + k * tref;
       if (tr >= step_t * 1.0e12) tr = tr + step * 1.0e12;
       #(tr - $realtime) ref_clk = 1'b1;
-      if (k == 0) fork begin #(0.5 * duty * tref) frun = 1'b0; end join_none
+      if (k == 0 && frun_hold == 0) fork begin #(0.5 * duty * tref) frun = 1'b0; end join_none
       #(t0 + k * tref + duty * tref - $realtime) ref_clk = 1'b0;
       k = k + 1;
     end

@@ -156,18 +156,19 @@ class Model:
         return self._vvp[key]
 
     def loop(self, fref, duty=0.5005, cycles=60, band=None, trims=(16, 16), step_at=None, step=0.0,
-             print_from=0.0, rip_pp=0.0, rip_f=10e6, name="loop"):
-        """The loop from its lock point for `cycles` reference cycles; rising reference edges
-        from cycle `step_at` on move by `step`. Returns parse()'s dict plus band, tref and the
-        reference rise times (s)."""
+             print_from=0.0, rip_pp=0.0, rip_f=10e6, name="loop", vctrl0=None, extra=None):
+        """The loop from its lock point (or from vctrl0) for `cycles` reference cycles; rising
+        reference edges from cycle `step_at` on move by `step`; extra: more plusargs. Returns
+        parse()'s dict plus band, tref and the reference rise times (s)."""
         band = choose_band(self.p, fref) if band is None else band
-        vu, vl = lock_point(self.p, band, fref, duty, *trims)
+        vu, vl = lock_point(self.p, band, fref, duty, *trims) if vctrl0 is None else vctrl0
         tref = 1 / fref
         args = {"fref": fref, "duty": duty, "tstop": T0 + (cycles + 0.5) * tref, "band": band,
                 "trim_u": trims[0], "trim_l": trims[1], "vu0": f"{vu:.6f}", "vl0": f"{vl:.6f}",
                 "print_t": print_from}
         if step_at is not None:
             args.update(step_t=T0 + (step_at - 0.5) * tref, step=step)
+        args.update(extra or {})
         text = run_vvp(self.vvp(rip_pp, rip_f), args, log=self.workdir / f"{name}.log")
         out = parse(text)
         self.collect(out, name)

@@ -92,19 +92,22 @@ module clockmult_model #(parameter real VDD_DC = -1.0, RIP_PP = 0.0, RIP_F = 10.
   endtask
 
   // a run of a half ends at its next gi rise: one armed edge at most, and with lock flagged
-  // a phase error must have been measured
+  // a compared run (one started with the loops released) must have given its phase error
   int na_u0 = 0, na_l0 = 0;
+  bit run_u = 0, run_l = 0;
   always @(posedge gi_u) begin
     if (u_pfu.n_armed - na_u0 > 1 && !rstp && !cal)
       fail(3, $sformatf("upper half: %0d armed edges in one run", u_pfu.n_armed - na_u0));
-    if (lock_seen && !(h8_u && ho_u)) fail(2, "upper half: no phase error in a run while lock is flagged");
+    if (lock_seen && run_u && !(h8_u && ho_u)) fail(2, "upper half: no phase error in a run while lock is flagged");
+    run_u = !rstp && !cal && !u_ecu.hold;
     na_u0 = u_pfu.n_armed;
     ts_u = $realtime; nr_u = 0; h8_u = 0; ho_u = 0;
   end
   always @(posedge gi_l) begin
     if (u_pfl.n_armed - na_l0 > 1 && !rstp && !cal)
       fail(3, $sformatf("lower half: %0d armed edges in one run", u_pfl.n_armed - na_l0));
-    if (lock_seen && !(h8_l && ho_l)) fail(2, "lower half: no phase error in a run while lock is flagged");
+    if (lock_seen && run_l && !(h8_l && ho_l)) fail(2, "lower half: no phase error in a run while lock is flagged");
+    run_l = !rstp && !cal && !u_ecl.hold;
     na_l0 = u_pfl.n_armed;
     ts_l = $realtime; nr_l = 0; h8_l = 0; ho_l = 0;
   end

@@ -4,8 +4,9 @@
 //   T = T_band * exp(-g_band (vctrl - vc0) + s_vreg (vreg - vreg0)),
 // the restarted law for a run's first eight periods, the free-running law after them.
 // gi falling ends the half period under way (a late rise still comes) and a stops at 1.
-// If gi falls while a is high, the line holds a pulse as wide as the time since a rose: one
-// wider than a quarter of T/2 comes out of the line as a runt on a, a narrower one dies.
+// If gi falls while a is high, the line holds a pulse of d = AND(gi, a) as wide as the time
+// since d rose: one wider than a quarter of T/2 comes out of the line as a runt on a, a
+// narrower one dies.
 module ghalf (input logic g, input real vctrl, vreg, vdd, input logic [2:0] band,
               output logic gi = 1'b0, a = 1'b1);
   `include "model_params.svh"
@@ -36,26 +37,29 @@ module ghalf (input logic g, input real vctrl, vreg, vdd, input logic [2:0] band
   end
 
   real t_next;    // ps: a's next toggle; negative: none
-  real t_rise;    // ps: a's last rise
+  real t_d;       // ps: d's last rise (gi rising with a high, or a rising with gi high)
   real runt;      // ps: width of the pulse left in the line when gi fell; 0: none
   int nh;         // half periods of this run
   logic gi_seen = 1'b0;
   initial begin
-    t_next = -1.0; t_rise = 0.0; runt = 0.0; nh = 0;
+    t_next = -1.0; t_d = 0.0; runt = 0.0; nh = 0;
   end
 
   task start;
     nh = 0;
     runt = 0.0;
     if (vreg < VREG_RUN * VREG0) t_next = -1.0;
-    else if (a) t_next = $realtime + (0.5 * period(1) + HALF_DL) * 1.0e12;
+    else if (a) begin
+      t_d = $realtime;
+      t_next = $realtime + (0.5 * period(1) + HALF_DL) * 1.0e12;
+    end
     // a still low: its rise is due, and the run goes on from it
   endtask
 
   task stop;
     if (a && t_next >= 0.0) begin
-      runt = $realtime - t_rise;
-      if (runt < RUNT_PASS * (t_next - t_rise)) begin
+      runt = $realtime - t_d;
+      if (runt < RUNT_PASS * (t_next - t_d)) begin
         t_next = -1.0;
         runt = 0.0;
       end
@@ -73,7 +77,7 @@ module ghalf (input logic g, input real vctrl, vreg, vdd, input logic [2:0] band
       end
     end else begin
       a = 1'b1;
-      t_rise = $realtime;
+      t_d = $realtime;
       t_next = gi ? $realtime + 0.5 * period(nh < 16) * 1.0e12 : -1.0;
     end
   endtask
