@@ -2,6 +2,8 @@
 #   make          netlist every leaf cell (xschem) into build/netlist/
 #   make lock     run the whole loop at the typical corner and plot doc/lock_tt.png
 #   make test     the measurement scripts' tests, then the sign-off run
+#   make model    the model bench at tt (block runs, parameters, model figures)
+#   make model-params  the model bench at tt, ss, ff, then tests/cases/model_*.svh from its runs
 SHELL := bash
 CELLS := refgate lsff dstage ocomb lvlup tspc pfd cp cmp ldo vpsel
 NETDIR := build/netlist
@@ -12,7 +14,7 @@ VENV := $(CURDIR)/build/venv
 PY := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all netlists lock range test pytest clean
+.PHONY: all netlists lock range model model-params test pytest clean
 all: netlists
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
@@ -35,6 +37,13 @@ lock: netlists $(PY)
 
 range: netlists $(PY)
 	signoff sim signoff/clockmult.toml range --corner tt
+
+model: netlists $(PY)
+	signoff sim signoff/clockmult.toml model --corner tt
+
+model-params: netlists $(PY)
+	signoff sim signoff/clockmult.toml model --corner tt,ss,ff -j 1 --out build/signoff/model3
+	$(PY) tests/cases/gen_model_params.py build/signoff/model3/spec/model
 
 pytest: $(PY)
 	$(PY) -m pytest -q tests
