@@ -32,6 +32,9 @@ N_MULT = 16
 REF_RISE = 0.35e-9      # realigned decks: first reference rise, after the uic start settles
 STEP_OSC = "2p"         # oscillator decks; halving to 1 ps moved T by 0.1 % (doc/model.md)
 STEP_EDGE = "1p"        # detector deck: its figures are edge-time differences
+# decks started with uic: a capacitor to a supply starts charged to that supply's voltage
+# (under uic a node without .ic starts at 0, whatever source drives it)
+UIC_SUPPLY = ".ic v(vdd)={vdd}"
 
 
 CTOT = "{(602f + 0.6f*wire_k)*kc}"
@@ -260,7 +263,7 @@ def freerun_sweep(corner, reg, points, name):
     own regulator (started from its op); g held high by one reference gate (frun = 1)."""
     slowest = max(1 / (1.9e9 * 1.15 ** b) for b, _ in points)   # a slow-corner guess
     tstop = 0.5e-9 + 3.3 * slowest
-    lines = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Xrg 0 vdd g gl vdd 0 refgate", ".ic v(g)={vdd}"]
+    lines = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Xrg 0 vdd g gl vdd 0 refgate", ".ic v(g)={vdd}", UIC_SUPPLY]
     vec = []
     for k, (band, vctrl) in enumerate(points):
         lines += [f"Xldo{k} en vreg{k} vmid{k} vlo{k} vhi{k} vdd 0 ldo", simrun.ic_lines(reg["op"], "xdut", f"xldo{k}"),
@@ -295,15 +298,17 @@ def realigned(corner, reg, instances):
     t_fall = REF_RISE + 8.6 * longest
     tstop = t_fall + 0.05e-9
     ref = f"pwl(0 0 {REF_RISE - 5e-12:.4e} 0 {REF_RISE + 5e-12:.4e} {{vdd}} {t_fall - 5e-12:.4e} {{vdd}} {t_fall + 5e-12:.4e} 0)"
-    lines = ["Vdd vdd 0 {vdd}", "Vrs vrs 0 {vdd}", "Ven en 0 {vdd}", f"Vrefs refs 0 {ref}"]
+    lines = ["Vdd vdd 0 {vdd}", "Vrs vrs 0 {vdd}", "Ven en 0 {vdd}", f"Vrefs refs 0 {ref}", UIC_SUPPLY]
     vec = []
     for k, inst in enumerate(instances):
         side = f"vs{k}" if inst.get("dvdd_side") else "vdd"
         lsup = f"vl{k}" if inst.get("dvdd_ldo") else "vdd"
         if inst.get("dvdd_side"):
-            lines.append(f"V{side} {side} 0 {corner.vdd + inst['dvdd_side']:.6f}")
+            lines += [f"V{side} {side} 0 {corner.vdd + inst['dvdd_side']:.6f}",
+                      f".ic v({side})={corner.vdd + inst['dvdd_side']:.6f}"]
         if inst.get("dvdd_ldo"):
-            lines.append(f"V{lsup} {lsup} 0 {corner.vdd + inst['dvdd_ldo']:.6f}")
+            lines += [f"V{lsup} {lsup} 0 {corner.vdd + inst['dvdd_ldo']:.6f}",
+                      f".ic v({lsup})={corner.vdd + inst['dvdd_ldo']:.6f}"]
         vreg0 = reg["vreg0"] + reg["k"] * inst.get("dvdd_ldo", 0.0)
         lines += [f"Xrb{k} 0 vrs refs ref{k} BUFx4_ASAP7_75t_L",
                   f"Xldo{k} en vreg{k} vmid{k} vlo{k} vhi{k} {lsup} 0 ldo",
@@ -367,7 +372,7 @@ def pump(corner, reg):
     pulse = f"pwl(0 {{vdd}} {on - 5e-12:.4e} {{vdd}} {on + 5e-12:.4e} 0 {off - 5e-12:.4e} 0 {off + 5e-12:.4e} {{vdd}})"
     pulse_b = f"pwl(0 0 {on - 5e-12:.4e} 0 {on + 5e-12:.4e} {{vdd}} {off - 5e-12:.4e} {{vdd}} {off + 5e-12:.4e} 0)"
     lines = ["Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", f"Vp1 p1 0 {pulse}", f"Vp0 p0 0 {pulse_b}",
-             "Vzero zero 0 0", "Vone one 0 {vdd}"]
+             "Vzero zero 0 0", "Vone one 0 {vdd}", UIC_SUPPLY]
     vec, k = [], 0
     for name, v in levels:
         for d in ("up", "dn"):
@@ -438,7 +443,7 @@ def detector(corner, reg):
                 pts += [f"{t:.5e} {prev}", f"{t + 20e-12:.5e} {lvl}"]
             last = val
         return f"V{name} {name} 0 pwl({' '.join(pts)})"
-    lines = ["Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", "Ven en 0 {vdd}",
+    lines = ["Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", "Ven en 0 {vdd}", UIC_SUPPLY,
              "Xldo en vreg vmid vlo vhi vdd 0 ldo", simrun.ic_lines(reg["op"], "xdut", "xldo"),
              f".ic v(vreg)={reg['vreg0']:.6g}",
              f"Vgis gis 0 pwl({' '.join(gi_pts)})", f"Vas as 0 pwl({' '.join(a_pts)})",
@@ -556,6 +561,7 @@ Vn inns 0 {vmid:.6f}
 Rn inns inn {{100*kr}}
 Xdut clk inp inn out vdd 0 cmp
 Cl out 0 {{1f*kc}}
+{UIC_SUPPLY}
 .ic v(out)=0 v(xdut.outb)={{vdd}} v(inp)={vmid:.6f} v(inn)={vmid:.6f} v(clk)=0
 + v(xdut.xp)={{vdd}} v(xdut.xn)={{vdd}} v(xdut.ap)={{vdd}} v(xdut.an)={{vdd}} v(xdut.sc)=0.25
 .control

@@ -147,3 +147,42 @@ schematic transistors at tt unless a line says otherwise; the run is named.
 - **The phase integrator of the behavioural half ran away at the operating point** (8e9 V on a
   1 pF node: with g high at t = 0, a current source charged a capacitor with no DC path but
   the 1 Tohm shunt). Fix: the integrator is held at zero at the operating point.
+
+## model
+- **Icarus 13 refused parts of the first model**: a `case` on strings ran with "operand width
+  mismatch" errors, an unpacked array parameter of names was "not supported yet", and a
+  package variable could not be assigned. Fix: assertion kinds as integers with a function for
+  their names; the logic's lock reaches the model by a hierarchical assignment (`lock_seen`).
+- **The arming counter counted a rise at time 0**: a's initial value (x to 1) was an edge.
+  Fix: every model state is set in its declaration, and a counter starts cleared.
+- **The free-running upper half did not start under frun**: the reference gate's outputs only
+  followed a change of its inputs. Fix: they are evaluated once at time 0.
+- **A runt as wide as a whole stop**: with gi falling during the start latency, the pulse in the
+  line was timed from a's last rise of the previous run. Fix: it is timed from d's last rise
+  (gi rising with a high, or a rising with gi high).
+- **The assertion "a compared run gives its e" never ran**: it asked for clr low at gi's rise,
+  and clr pulses at every g rise. Fix: it asks that the counter's hold (preset, frun) is clear.
+- **Trim weights from the pump's charge scattered by about 0.3 ps a comparison** (detector
+  deck, tt): the pump's switches inject about 0.24 fC a comparison, not quite the same each
+  time. Fix: the weights come from the detector's up and dn pulse widths; the charge gives the
+  gain and the zero-charge e.
+- **The window flags never set at ss within +-25 ps** (detector deck, ss: reset width 38.7 ps);
+  the bench stopped. Fix: the sweep reaches +-40 ps, and a flag that still never sets takes the
+  sweep's end as its window, with a printed pfd_late_found = 0 and a note. At ss late never
+  sets within +40 ps: open for the detector (its window is meant to be about 10 ps).
+- **Under uic a capacitor to vdd started as if vdd were 0**: with the regulator's output
+  capacitor on vdd (the planted fault), vreg started at 1.25 V in every oscillator deck, and the
+  bench fitted halves running at 1.25 V. Fix: the decks started with uic give each supply node
+  its voltage (.ic v(vdd)).
+- **A command bench that exits non-zero loses every figure** (signoff sim): while the logic and
+  model/noise.py are missing, exiting 1 hid the supply figure too. Fix: a figure that a missing
+  part of the project leaves unmeasured is not printed (its row fails as not measured) and the
+  reason goes to stderr; a failed simulation still exits 1.
+- **Seen in the model's parameters, open for the detector**: the loop settles where the
+  comparison's charge is zero, and the pump's switches inject about +0.24 fC a comparison (about
+  5 ps of the pump's current), so in lock DN is about 4-5 ps wider than UP; the early flag sets
+  at a width difference of only about 3.5 ps (at e = -3.5 ps at tt, where the loop locks at
+  e = -4.3 ps, untrimmed; at e = 0 at ff; at e = -6 ps at ss). With trims the loop still
+  locks at zero charge, so early stays set in lock at tt and ff, and the logic would never see
+  the 32 clean cycles it needs to flag lock. Fix (not made here): an early window of about
+  10 ps as the plan has it, or a pump whose injection cancels.

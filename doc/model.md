@@ -1,0 +1,140 @@
+# The model
+
+Real-number SystemVerilog of the clock multiplier, one block a file in `model/`, pin for pin
+with the analog top (`model/clockmult_model.sv`; `ref` is `ref_clk`, no vdd or vss). It runs
+in Icarus Verilog 13 (`iverilog -g2012`). Its numbers are the `localparam real` lines of
+`model_params.svh`, found by `-I`, which bench `model` writes at each corner from block runs
+on schematic transistors at that corner. Three uses:
+
+- bench `model` (`benches/model.py`): block runs, parameters, then the model's figures;
+- bench `loop`: the model's side of the step comparison (`model.step_comparison`, below);
+- the logic bench: the three committed sets `tests/cases/model_{tt,ss,ff}.svh`, written by
+  `tests/cases/gen_model_params.py` from the bench's run folders (`make model-params`).
+
+## Equations
+
+Times in the parameters are seconds; inside the model, ps (timescale 1 ps / 1 fs).
+
+**Supply.** vdd(t) = VDD_DC + (RIP_PP/2) sin(2 pi RIP_F t), the top's parameters (VDD_DC
+defaults to the corner's VDD0, RIP_PP to 0).
+
+**Regulator** (`ldo.sv`). vreg = env(t) [VREG0 + LDO_K (VDD_DC - VDD0) + (RIP_PP/2) |H(f)|
+sin(2 pi f t + arg H(f))], with |H| and arg H measured at 10 kHz, 100 kHz, 1, 10 and 100 MHz and
+interpolated (dB and phase linear in log f). After ldo_en rises, env = 1 - exp(-t/tau), tau =
+LDO_TSU / ln 100 (LDO_TSU: en to within 1 %). vmid, vlo, vhi = LDO_RMID, LDO_RLO, LDO_RHI times
+vreg. With en low vreg is 0 at once (the discharge is not modelled).
+
+**Reference gate** (`refgate.sv`). g_u = ref + frun, g_l = !ref . !frun, after RG_T0 + RG_DVDD
+(vdd - VDD0).
+
+**Half** (`ghalf.sv`). gi = g after GI_T0 + GI_DVREG (vreg - VREG0) + GI_DVDD (vdd - VDD0).
+When gi rises (and a is high), a falls L = T/2 + HALF_DL later, then toggles every T/2; each
+half period is timed at its start by
+
+    T = T_b exp(-g_b (vctrl - VC0) + HALF_SVREG (vreg - VREG0))
+
+with (T_b, g_b) = (TR_Bb, GR_Bb), the restarted law, for a run's first eight periods, and
+(TF_Bb, GF_Bb), the free-running law, after them (a half held running by frun). So the period
+modulation of a supply ripple accumulates over a run and the restart clears it. When gi falls,
+a half period under way ends (a late 8th rise still comes) and a stops at 1. If gi falls
+while a is high, d = AND(gi, a) leaves a pulse in the line as wide as the time since d rose: a
+pulse wider than a quarter of T/2 comes out as a runt on a (a falls when due and rises that
+width later), a narrower one dies. Below half of VREG0 the line does not run. The last two
+rules are estimates, not measured.
+
+**Combiner** (`ocomb.sv`). ckout = NOT(a_u AND a_l), after OC_T0 + OC_DVDD (vdd - VDD0) +
+OC_DVREG (vreg - VREG0). **Prescaler** (`div16.sv`): pclk toggles at every 8th rise of ckout,
+never reset. **Preset level** (`vpsel.sv`): vp = vhi if prehi, else vlo if prelo, else vmid.
+
+**Arming counter** (`edgecnt.sv`). Counts a's rises (its level-up's); arm rises ARM_LAT after
+the 7th and falls ARM_LAT after the 8th, so the detector's fb side takes the 8th rise alone.
+clr is a 25 ps pulse at the half's own g rise, or held from rst = preset + frun until that
+pulse (as `spice/edgecnt.spice`; cal does not clear it, as on the transistors). clr clears the
+count and the half's detector.
+
+**Detector** (`pfd.sv`), as charge per comparison. The ref side is the other half's gi, the fb
+side this half's a (both level-ups are in the measured offset). UP opens when the ref side
+arrives, DN when an armed fb edge arrives; each stays set until the other comes (a missed arm
+leaves UP open until rst), and both reset PFD_TRST after the later. With
+
+    e_eff = t_fb - (t_ref + PFD_E0 + s(trim)),   s(trim) = sum_i trim_i PFD_Wi - PFD_W4
+
+the pump sees w_up = PFD_TRST + PFD_G max(0, e_eff - PFD_DZ) and w_dn = PFD_TRST + PFD_G
+max(0, -e_eff - PFD_DZ). cal = 1: both sides take the ref edge, e_eff = PFD_ECAL - s(trim).
+rst ends a set side (it has pumped until then) and clears the flags. Flags, set at the reset
+and held until rst: late when e_eff > PFD_WL, early when e_eff < -PFD_WE.
+
+**Pump** (`cp.sv`). Each comparison moves vctrl by (I_up(v) w_up - I_dn(v) w_dn) / CP_C, the
+currents linear between vlo, vmid and vhi (where they were measured), extended past them and
+never below 0; vctrl stays in 0..VDD0. preset holds vctrl at vp; cpen = 0 pumps nothing.
+The loop gain per reference cycle is K = 8 g_b T PFD_G I_cp / CP_C.
+
+**Comparator** (`cmp.sv`). On cmpclk's rise, cmp = (vctrl - vmid > CMP_OFF), after CMP_TDEC.
+
+**Phase error and assertions** (`clockmult_model.sv`). e of a half = its 8th a rise after its
+gi rise minus the other half's next gi rise (at the flip-flop pins), kept in e_u / e_l with
+their count ne_u / ne_l. The bench around the model sets `lock_seen` from the logic's lock flag
+(a hierarchical assignment, `always @* dut.lock_seen = lock;`). Each failed assertion prints
+`MODEL ASSERT name: ...` (the first five of each name) and counts in `failures`:
+
+| name | fails when |
+|---|---|
+| runt_in_lock | lock_seen and a ckout pulse (high or low) shorter than 30 ps |
+| vctrl_in_span | cpen, no preset, vreg settled, and a vctrl outside vlo..vhi (+-1 mV), checked every ns |
+| lock_with_large_e | lock_seen and a half's e of 10 ps or more, or a compared run with no e |
+| one_armed_edge | more than one armed fb edge in one run of a half (frun, preset and cal aside) |
+
+## Parameters and their block runs
+
+Every parameter comes from a block run on schematic transistors at the same corner, in the same
+bench (`benches/blockruns.py`); no result is shared with another bench. Each deck includes
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST; clocks come from kit cells (BUFx4 for the reference, INVx2
+elsewhere) fed by PWL sources with 10 ps edges; every block carries its next stage as load.
+Decks of oscillators start with uic from the regulator's own operating point.
+
+| parameters | run | how |
+|---|---|---|
+| VREG0, LDO_RMID/RLO/RHI, LDO_K, LDO_F/M/Pk, LDO_TSU | `regulator`: the ldo alone, 0.1 mA load stepped on with en (from a kit inverter) | op at the corner's vdd; d vreg/d vdd from ops at vdd +-1 %; .ac of vdd to vreg at five frequencies; start-up = en's rise to the last exit from +-1 % of the final vreg (transient to 250 ns, 50 ps steps) |
+| TF_Bb, GF_B0, GF_B7 | `free_slow`, `free_fast`: free-running upper halves (frun holds g high), each with its regulator, level-up and combiner; every band at vmid, band 0 at vlo, band 7 at vhi | mean period of a after 0.45 ns (2 ps steps) |
+| TR_Bb, GR_Bb (bands the loop keeps at 225, 250, 275 MHz) | `realigned`: halves stopped 0.35 ns, then restarted by a reference edge through the kit's BUFx4 and held running 8.6 periods, one run each; vctrl on the 600 fF loop capacitor (floating, as between pump pulses); two vctrl points per band spanning the lock points, one more at the 250 MHz lock point | T_run = (8th rise - 1st fall) / 7.5; least squares ln T against vctrl; other bands: the free-running period times the mean restarted/free ratio, g interpolated over the band code |
+| HALF_DL, GI_T0, RG_T0, ARM_LAT | the same run, the 250 MHz point with the arming counter itself as the level-up's load | L - T/2 = 1st fall - gi rise - T/2; ref to g, g to gi; a's 7th level-up rise to arm |
+| HALF_SVREG, GI_DVREG, OC_DVREG | the 250 MHz point with the regulator's vdd alone raised 20 mV (vreg +16 mV) | differences against the nominal point, over the measured vreg step |
+| RG_DVDD, GI_DVDD, OC_DVDD, OC_T0 | the 250 MHz point with the vdd-side cells' vdd (refgate, level-up, combiner) alone raised 10 mV | differences over 10 mV; OC_T0 = a's fall to ckout's rise |
+| CP_IUP/IDN_LO/MID/HI, CP_C | `pump`: six pumps, each from its op at vlo, vmid or vhi, one 300 ps up or down pulse from kit inverters into (602 fF + wire) kc | C dV/dt over the pulse's middle 200 ps |
+| PFD_G, PFD_E0, PFD_TRST, PFD_DZ, PFD_Wi, PFD_ECAL, PFD_WL, PFD_WE | `detector`: the detector driven from the flip-flop pins (kit inverters on the regulator's vreg, each pin loaded by a combiner input as in the top), both level-ups, the pump and the loop capacitor; 19 comparisons 250 ps apart: e = -40 ... +40 ps at code 16, e = 0 at codes 0, 17, 18, 20, 24, two in cal | charge = C dV over each slot; PFD_G and the zero-charge e from a line through the slots with 3.5 < abs(e) <= 20.5 ps (the range after a step); trim weights from the up and dn pulse widths (the charge carries about 0.3 ps of scatter a comparison); flags read at each slot's end, threshold at the midpoint of the e points where they change (the sweep's end where one never sets) |
+| CMP_OFF, CMP_TDEC | `comparator`: the comparator, inp on the loop capacitor preset until 0.3 ns before one strobe | offset by 7 halvings over +-8 mV (0.125 mV); decision time at +10 mV, clk to out |
+
+The free-running and restarted decks run at 2 ps steps, the detector at 1 ps; the step
+halved once at tt (free, restarted and detector decks together) moved T by 0.1 % (0.25 ps),
+g by 0.4 %, HALF_SVREG by 0.5 %, L - T/2 by 0.12 ps, the zero-charge e by 0.14 ps and the
+cal-mode e by 0.39 ps; the vdd-side sensitivities, differences of about 0.05 ps over 10 mV,
+moved by up to 25 %, which moves the supply figure by under 0.05 ps.
+
+## Figures
+
+FIGURES
+
+## The step comparison (for bench loop)
+
+`benches/model.py` gives bench loop its model side in one call, which makes the block runs
+and parameters at the corner itself (in the run folder's `model/`) and runs the model:
+
+    import model as modelbench
+    res = modelbench.step_comparison(corner, band=band)     # corner: simrun.Corner()
+    # res["e_u"], res["e_l"]: each half's e (s) in 8 runs; res["e_u_before"], res["e_l_before"]
+
+The model starts at its lock point with trims at code 16 (as the loop deck), settles 30
+reference cycles at 250 MHz and duty 50.05 %, then moves every rising reference edge from the
+31st on by +20 ps (falling edges stay). Cycle 0 of a half is its first run that starts at or
+after the first moved rising edge: the upper half's run started by that edge (e about the
+locked e + 20 ps) and the lower half's run started by the falling edge after it (one
+correction already made; the run before it, compared with the moved edge, is e_l_before, about
+the locked e - 20 ps). The transistor side must use the same runs; agreement is then
+`max(measure.agreement_pct(res["e_u"], e_u_tran, 20e-12), measure.agreement_pct(res["e_l"],
+e_l_tran, 20e-12))`. The call costs the block runs (about 2.5 to 3 minutes a corner).
+
+## Not modelled
+
+The regulator's discharge, the comparator's hysteresis and kickback, the prescaler's speed
+limit, random noise (model/noise.py is its own estimate), mismatch, and the reference's own
+jitter. The runt and vreg-collapse rules of the half are stated estimates.
