@@ -41,8 +41,10 @@ range: netlists $(PY)
 model: netlists $(PY)
 	signoff sim signoff/clockmult.toml model --corner tt
 
+# signoff sim exits 1 while rows stay unmet (rj, lock_time); the script checks that each
+# corner's bench ran to its end
 model-params: netlists $(PY)
-	signoff sim signoff/clockmult.toml model --corner tt,ss,ff -j 1 --out build/signoff/model3
+	-signoff sim signoff/clockmult.toml model --corner tt,ss,ff -j 1 --out build/signoff/model3
 	$(PY) tests/cases/gen_model_params.py build/signoff/model3/spec/model
 
 pytest: $(PY)

@@ -405,80 +405,92 @@ def pump(corner, reg):
 # ---- detector -------------------------------------------------------------------------------
 
 SWEEP = tuple(x * 1e-12 for x in (-40, -25, -10, -7, -5, -3, 3, 10, 15, 20, 25, 40))
-TRIMS = (0, 17, 18, 20, 24)
+TRIMS = (16, 0, 17, 18, 20, 24)
 SLOT = 0.25e-9
 FIRST = 0.5e-9
 
 
 def detector_plan():
-    """The comparisons of the detector deck, one per slot: (e, trim code, cal)."""
-    plan = [(e, 16, 0) for e in SWEEP]
-    plan += [(0.0, code, 0) for code in TRIMS]
-    plan += [(0.0, 16, 1), (0.0, 16, 1)]   # the first cal slot lets the mode change settle
+    """The detector's instances, each a list of comparisons (e, trim code, cal) one slot
+    apart: the e sweep at code 16 in one; then one instance per trim code and one in cal mode,
+    each with its code and mode static from the start and one comparison at e = 0, the first
+    after the reset. (Trim bits switched between comparisons left at ss a trace of the code
+    before of up to 15 ps; and at ss code 24 and cal mode drift from one comparison to the
+    next, by -12 and +10 ps in the second: the first is the one defined state.)"""
+    plan = [("sweep", [(e, 16, 0) for e in SWEEP])]
+    plan += [(f"code{code}", [(0.0, code, 0)]) for code in TRIMS]
+    plan += [("cal", [(0.0, 16, 1)])]
     return plan
+
+
+def _detector_lines(k, comps, reg):
+    """One detector instance (suffix k) with its pin drivers, level-ups, loads and pump."""
+    # inverter inputs (high = pin low): each pin high 60 ps from its edge, so that before every
+    # compared edge each side has been low at least 150 ps (the detector's flops recharge then;
+    # at ss 110 ps left a trace of the slot before of up to 2.5 ps)
+    gi_pts, a_pts = ["0 {vdd}"], ["0 {vdd}"]
+    for j, (e, _, _) in enumerate(comps):
+        t = FIRST + j * SLOT
+        gi_pts += [f"{t - 5e-12:.5e} {{vdd}}", f"{t + 5e-12:.5e} 0", f"{t + 55e-12:.5e} 0", f"{t + 65e-12:.5e} {{vdd}}"]
+        ta = t + e
+        a_pts += [f"{ta - 5e-12:.5e} {{vdd}}", f"{ta + 5e-12:.5e} 0", f"{ta + 55e-12:.5e} 0", f"{ta + 65e-12:.5e} {{vdd}}"]
+    _, code, cal = comps[0]
+    bits = " ".join("one" if (code >> i) & 1 else "zero" for i in (4, 3, 2, 1, 0))
+    return [f"Vgis{k} gis{k} 0 pwl({' '.join(gi_pts)})", f"Vas{k} as{k} 0 pwl({' '.join(a_pts)})",
+            f"Xdg{k} 0 vreg gis{k} gi{k} INVx2_ASAP7_75t_L", f"Xda{k} 0 vreg as{k} a{k} INVx2_ASAP7_75t_L",
+            f"Xocr{k} gi{k} vreg ocr{k} vreg vdd 0 ocomb", f"Xoca{k} a{k} vreg oca{k} vreg vdd 0 ocomb",
+            f"Cocr{k} ocr{k} 0 {{2f*kc}}", f"Coca{k} oca{k} 0 {{2f*kc}}",
+            f"Cwgi{k} gi{k} 0 {{0.6f*wire_k*kc}}", f"Cwa{k} a{k} 0 {{0.6f*wire_k*kc}}",
+            f"Xlr{k} gi{k} rf{k} vreg vdd 0 lvlup", f"Xlf{k} a{k} fb{k} vreg vdd 0 lvlup",
+            f"Cckf{k} fb{k} 0 {{1f*kc}}", f"Cckr{k} rf{k} 0 {{1f*kc}}",
+            f"Cwrf{k} rf{k} 0 {{0.6f*wire_k*kc}}", f"Cwfb{k} fb{k} 0 {{0.6f*wire_k*kc}}",
+            f"Xcal{k} 0 vdrv {'zero' if cal else 'one'} cal{k} INVx2_ASAP7_75t_L",
+            f"Xpfd{k} rf{k} fb{k} arm rst cal{k} {bits} up{k} dn{k} upb{k} dnb{k} late{k} early{k} vdd 0 pfd",
+            f"Clate{k} late{k} 0 {{0.5f*kc}}", f"Cearly{k} early{k} 0 {{0.5f*kc}}",
+            *(f"Cw{n}{k} {n}{k} 0 {{0.6f*wire_k*kc}}" for n in ("up", "dn", "upb", "dnb", "late", "early")),
+            f"Xcp{k} up{k} dn{k} upb{k} dnb{k} vdd 0 vp out{k} vdd 0 cp", f"Cl{k} out{k} 0 {CTOT}",
+            f".ic v(out{k})={reg['vmid0']:.6f}"]
 
 
 def detector(corner, reg):
     """Charge per comparison (C) and up/dn widths (s) of the detector and pump, driven from
     the flip-flop pins (a and gi, vreg domain, kit inverters on the regulator) through the
-    level-ups; one comparison per slot, as detector_plan()."""
+    level-ups, for each comparison of detector_plan(); two decks: the sweep, and the
+    instances of the trim codes and cal mode. Returns (slots, wall)."""
     plan = detector_plan()
-    tstop = FIRST + len(plan) * SLOT
-    gi_pts, a_pts = ["0 {vdd}"], ["0 {vdd}"]   # inverter inputs: high = output low
-    for k, (e, _, _) in enumerate(plan):
-        t = FIRST + k * SLOT
-        gi_pts += [f"{t - 5e-12:.5e} {{vdd}}", f"{t + 5e-12:.5e} 0", f"{t + 95e-12:.5e} 0", f"{t + 105e-12:.5e} {{vdd}}"]
-        ta = t + e
-        a_pts += [f"{ta - 5e-12:.5e} {{vdd}}", f"{ta + 5e-12:.5e} 0", f"{ta + 95e-12:.5e} 0", f"{ta + 105e-12:.5e} {{vdd}}"]
-    # static controls: trim bits change and cal switches 60 ps after each slot's edges
-    def bitsrc(name, values):
-        pts, last = [], None
-        for k, val in enumerate(values):
-            t = FIRST + (k - 1) * SLOT + 0.16e-9 if k else 0.0
-            lvl = "{vdd}" if val else "0"
-            if last is None:
-                pts.append(f"0 {lvl}")
-            elif val != last:
-                prev = "{vdd}" if last else "0"
-                pts += [f"{t:.5e} {prev}", f"{t + 20e-12:.5e} {lvl}"]
-            last = val
-        return f"V{name} {name} 0 pwl({' '.join(pts)})"
-    lines = ["Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", "Ven en 0 {vdd}", UIC_SUPPLY,
-             "Xldo en vreg vmid vlo vhi vdd 0 ldo", simrun.ic_lines(reg["op"], "xdut", "xldo"),
-             f".ic v(vreg)={reg['vreg0']:.6g}",
-             f"Vgis gis 0 pwl({' '.join(gi_pts)})", f"Vas as 0 pwl({' '.join(a_pts)})",
-             "* the flip-flop pins: kit inverters on vreg, each loaded as in the product",
-             "Xdg 0 vreg gis gi INVx2_ASAP7_75t_L", "Xda 0 vreg as a INVx2_ASAP7_75t_L",
-             "Xocr gi vreg ocr vreg vdd 0 ocomb", "Xoca a vreg oca vreg vdd 0 ocomb",
-             "Cocr ocr 0 {2f*kc}", "Coca oca 0 {2f*kc}",
-             "Cwgi gi 0 {0.6f*wire_k*kc}", "Cwa a 0 {0.6f*wire_k*kc}",
-             "Xlr gi rf vreg vdd 0 lvlup", "Xlf a fb vreg vdd 0 lvlup",
-             "* the arming counter's clock load on fb, and its replica on the ref side",
-             "Cckf fb 0 {1f*kc}", "Cckr rf 0 {1f*kc}", "Cwrf rf 0 {0.6f*wire_k*kc}", "Cwfb fb 0 {0.6f*wire_k*kc}",
-             "* arm held high (armed), rst pulsed at the start; through kit inverters",
-             "Vlo lo 0 0", "Xarm 0 vdrv lo arm INVx2_ASAP7_75t_L",
-             "Vrsts rsts 0 pwl(0 0 0.2n 0 0.21n {vdd})", "Xrst 0 vdrv rsts rst INVx2_ASAP7_75t_L",
-             bitsrc("cals", [1 - c for _, _, c in plan]), "Xcal 0 vdrv cals cal INVx2_ASAP7_75t_L"]
-    for i in range(5):
-        lines.append(bitsrc(f"t{i}", [(code >> i) & 1 for _, code, _ in plan]))
-    lines += ["Xpfd rf fb arm rst cal t4 t3 t2 t1 t0 up dn upb dnb late early vdd 0 pfd",
-              "Clate late 0 {0.5f*kc}", "Cearly early 0 {0.5f*kc}",
-              *(f"Cw{n} {n} 0 {{0.6f*wire_k*kc}}" for n in ("up", "dn", "upb", "dnb", "late", "early")),
-              f"Vvp vp 0 {reg['vmid0']:.6f}",
-              "Xcp up dn upb dnb vdd 0 vp out vdd 0 cp", f"Cl out 0 {CTOT}",
-              freerun.cp_start(corner, "xcp", reg["vmid0"], reg["vmid0"]),
-              f".ic v(out)={reg['vmid0']:.6f}",
-              f".tran {STEP_EDGE} {tstop:.4e} uic", ".control", "run",
-              "wrdata det.txt v(gi) v(a) v(up) v(dn) v(late) v(early) v(out) v(vreg)", ".endc"]
-    deck = simrun.write_deck(corner, "detector", "\n".join(lines))
-    _, wall = simrun.run(deck, outputs=["det.txt"])
-    data = measure.read_wrdata(corner.dir / "det.txt", ["gi", "a", "up", "dn", "late", "early", "out", "vreg"])
-    return detector_slots(data, plan, corner.vdd, ctot(corner)), wall
+    slots, wall = [], 0.0
+    for name, group in (("detector", plan[:1]), ("trims", plan[1:])):
+        tstop = FIRST + max(len(c) for _, c in group) * SLOT
+        lines = ["Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", "Ven en 0 {vdd}", UIC_SUPPLY,
+                 "Vzero zero 0 0", "Vone one 0 {vdd}",
+                 "Xldo en vreg vmid vlo vhi vdd 0 ldo", simrun.ic_lines(reg["op"], "xdut", "xldo"),
+                 f".ic v(vreg)={reg['vreg0']:.6g}", f"Vvp vp 0 {reg['vmid0']:.6f}",
+                 "* arm held high (armed), rst pulsed at the start, through kit inverters; trim bits",
+                 "* and cal static, as the logic holds them through a comparison",
+                 "Xarm 0 vdrv zero arm INVx2_ASAP7_75t_L",
+                 "Vrsts rsts 0 pwl(0 0 0.2n 0 0.21n {vdd})", "Xrst 0 vdrv rsts rst INVx2_ASAP7_75t_L"]
+        vec = []
+        for k, (_, comps) in enumerate(group):
+            lines += _detector_lines(k, comps, reg)
+            lines.append(freerun.cp_start(corner, f"xcp{k}", reg["vmid0"], reg["vmid0"]))
+            vec.append(f"v(gi{k}) v(a{k}) v(up{k}) v(dn{k}) v(late{k}) v(early{k}) v(out{k})")
+        lines += [f".tran {STEP_EDGE} {tstop:.4e} uic", ".control", "run",
+                  f"wrdata {name}.txt v(vreg) " + " ".join(vec), ".endc"]
+        deck = simrun.write_deck(corner, name, "\n".join(lines))
+        _, w = simrun.run(deck, outputs=[f"{name}.txt"])
+        wall += w
+        names = ["vreg"] + [f"{x}{k}" for k in range(len(group)) for x in ("gi", "a", "up", "dn", "late", "early", "out")]
+        data = measure.read_wrdata(corner.dir / f"{name}.txt", names)
+        for k, (inst, comps) in enumerate(group):
+            mine = {x: data[f"{x}{k}"] for x in ("gi", "a", "up", "dn", "late", "early", "out")}
+            mine["vreg"] = data["vreg"]
+            slots += [dict(x, inst=inst) for x in detector_slots(mine, comps, corner.vdd, ctot(corner))]
+    return slots, wall
 
 
 def detector_slots(data, plan, vdd, c):
-    """Per slot of the detector deck: e at the pins (s), charge (C), up and dn widths (s),
-    late and early (1/0) read at the slot's end."""
+    """Per slot of one detector instance: e at the pins (s), charge (C), up and dn widths
+    (s), late and early (1/0) read at the slot's end."""
     t = data["out"][0]
     vreg = float(np.mean(data["vreg"][1][t > FIRST - 0.1e-9]))
     gi_f = measure.crossings(*data["gi"], vreg / 2, "rise")
@@ -512,7 +524,7 @@ def _integral(t, v, t0, t1):
 def detector_params(slots, iup, idn):
     """The detector's model parameters from its slots and the pump's currents at vmid:
     G, E0, T_RST, DZ, W0..W4, ECAL, WL, WE (see model/pfd.sv)."""
-    normal = [s for s in slots if s["code"] == 16 and not s["cal"]]
+    normal = [s for s in slots if s.get("inst") == "sweep"]
     big = [s for s in normal if 3.5e-12 < abs(s["e"]) <= 20.5e-12]   # the loop's range after a step
     kq, e0 = line_fit([s["e"] for s in big], [s["q"] for s in big])
     icp = (iup + idn) / 2
@@ -520,15 +532,20 @@ def detector_params(slots, iup, idn):
     bias = (iup - idn) * t_rst / kq     # the model's zero-charge e stays at the measured e0
     small = [s for s in normal if abs(s["e"]) <= 5e-12]
     dz = max(0.0, float(np.mean([abs(s["e"] - e0) - abs(s["q"]) / abs(kq) for s in small]))) if small else 0.0
-    # trim shifts from the pulse widths: the pump's charge carries about 0.3 ps of scatter a
-    # comparison (its switches' injection), the widths do not
-    gw, ew0 = line_fit([s["e"] for s in big], [s["w_up"] - s["w_dn"] for s in big])
-    shift = {s["code"]: s["e"] - ew0 - (s["w_up"] - s["w_dn"]) / gw
-             for s in slots if not s["cal"] and s["code"] != 16}
+    # trim shifts from the pulse widths against the code-16 instance: the pump's charge carries
+    # about 0.3 ps of scatter a comparison (its switches' injection), the widths do not
+    gw, _ = line_fit([s["e"] for s in big], [s["w_up"] - s["w_dn"] for s in big])
+    codes = {s["code"]: s for s in slots if s.get("inst", "").startswith("code")}
     for code in TRIMS:
-        if code not in shift:
-            raise ValueError(f"detector: no slot at trim code {code}")
-    cal = [s for s in slots if s["cal"]][-1]
+        if code not in codes:
+            raise ValueError(f"detector: no instance at trim code {code}")
+    ref = codes[16]
+    shift = {c: (s["e"] - ref["e"]) - ((s["w_up"] - s["w_dn"]) - (ref["w_up"] - ref["w_dn"])) / gw
+             for c, s in codes.items()}
+    cals = [s for s in slots if s["cal"]]
+    if not cals:
+        raise ValueError("detector: no cal-mode comparison")
+    cal = cals[-1]
     late, late_found = threshold_or_bound([s["e"] for s in normal], [s["late"] for s in normal])
     early, early_found = threshold_or_bound([-s["e"] for s in normal], [s["early"] for s in normal])
     early = -early

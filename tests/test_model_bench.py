@@ -109,10 +109,12 @@ def synthetic_slots(kq=47e-6, e0=-4.4 * PS, w=(1.0, 1.4, 3.1, 6.5, 15.1), ecal=4
         return sum(((code >> i) & 1) * w[i] for i in range(5)) * PS - w[4] * PS
 
     out = []
-    for e, code, cal in blockruns.detector_plan():
-        x = ecal - s(code) if cal else e - e0 - s(code)
-        out.append({"e": e, "code": code, "cal": cal, "q": kq * x, "w_up": t_rst + max(x, 0),
-                    "w_dn": t_rst + max(-x, 0), "late": int(e > late), "early": int(e < early)})
+    for inst, comps in blockruns.detector_plan():
+        for e, code, cal in comps:
+            x = ecal - s(code) if cal else e - e0 - s(code)
+            out.append({"e": e, "code": code, "cal": cal, "q": kq * x, "w_up": t_rst + max(x, 0),
+                        "w_dn": t_rst + max(-x, 0), "late": int(e > late), "early": int(e < early),
+                        "inst": inst})
     return out
 
 
@@ -320,6 +322,7 @@ def test_gen_model_params_copies_three_checked_sets(tmp_path):
     for c in ("tt", "ss", "ff"):
         (runs / c).mkdir(parents=True)
         (runs / c / "model_params.svh").write_text(modelparams.svh_text(full_params(), [f"corner {c}"]))
+        (runs / c / "command.log").write_text("vreg_v = 0.55\nwall_s = 150\n")
     written = gen_model_params.generate(runs, out)
     assert [p.name for p in written] == ["model_tt.svh", "model_ss.svh", "model_ff.svh"]
     text = (out / "model_ss.svh").read_text()
@@ -333,9 +336,15 @@ def test_gen_model_params_writes_nothing_when_a_corner_is_missing_or_garbled(tmp
     for c in ("tt", "ss"):
         (runs / c).mkdir(parents=True)
         (runs / c / "model_params.svh").write_text(modelparams.svh_text(full_params(), []))
+        (runs / c / "command.log").write_text("wall_s = 150\n")
     with pytest.raises(FileNotFoundError):
         gen_model_params.generate(runs, out)
     (runs / "ff").mkdir()
+    (runs / "ff" / "model_params.svh").write_text(modelparams.svh_text(full_params(), []))
+    (runs / "ff" / "command.log").write_text("vreg_v = 0.55\n")     # the bench stopped early
+    with pytest.raises(ValueError):
+        gen_model_params.generate(runs, out)
+    (runs / "ff" / "command.log").write_text("wall_s = 150\n")
     (runs / "ff" / "model_params.svh").write_text("localparam real VDD0 = ;\n")
     with pytest.raises(ValueError):
         gen_model_params.generate(runs, out)

@@ -8,6 +8,7 @@ bench wrote from its block runs on schematic transistors at that corner).
 RUNS is the bench's folder of corner folders, build/signoff/model3/spec/model by default
 (make model-params); a whole sign-off run leaves them in build/signoff/clockmult/spec/model.
 """
+import re
 import sys
 from pathlib import Path
 
@@ -19,14 +20,17 @@ CORNERS = ("tt", "ss", "ff")
 
 
 def generate(runs, out_dir=HERE):
-    """Check each corner's model_params.svh and copy it under a first line that names its
-    origin. A corner that is missing, or whose file lacks a parameter, stops the whole set:
+    """Check each corner's model_params.svh (and that the bench ran to its end, its last
+    figure wall_s in command.log) and copy it under a first line that names its origin. A corner that is missing, or whose file lacks a parameter, stops the whole set:
     nothing is written unless all three are there."""
     texts = {}
     for corner in CORNERS:
         src = Path(runs) / corner / "model_params.svh"
         if not src.is_file():
             raise FileNotFoundError(f"{src}: no parameter set for corner {corner}; run the model bench there")
+        log = Path(runs) / corner / "command.log"
+        if not log.is_file() or not re.search(r"(?m)^wall_s = ", log.read_text()):
+            raise ValueError(f"{log}: the model bench did not run to its end at corner {corner}")
         modelparams.read_svh(src)
         texts[corner] = src.read_text()
     written = []
