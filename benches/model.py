@@ -148,6 +148,11 @@ def block_runs(corner):
 def model_runs(corner, model):
     """The model's figures, as (name, value) pairs; the runs' assertions collect in `model`."""
     out = []
+    # the trim as a search that nulls the cal-mode charge would leave it, and the locked e then
+    p = model.p
+    code = min(range(32), key=lambda c: abs(p["PFD_ECAL"] - modelsim.trim_shift(p, c)))
+    out += [("trim_code_model", code), ("e_after_trim_ps", modelsim.e_lock(p, code) * 1e12),
+            ("e_untrimmed_ps", modelsim.e_lock(p, 16) * 1e12)]
     pps = {}
     for f in FREFS:
         pps[f] = modelsim.supply_pp(model, f)
