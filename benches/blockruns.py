@@ -1,23 +1,10 @@
 """Block runs on schematic transistors that give the model its parameters at one corner.
 
-Each run is its own ngspice deck in the corner's run folder (simrun.write_deck: the corner's
-header, the leaf netlists, the composites). A run that fails raises simrun.SimError; a figure
-that can't be read from its run raises ValueError. Units are SI throughout.
-
-  regulator   the regulator alone at 0.1 mA: start-up after en, dc levels and taps, the dc
-              line transfer d vreg / d vdd, |vreg/vdd| and its phase from .ac
-  freerun     free-running upper halves (frun: g held high), every band at vmid, band 0 at
-              vlo and band 7 at vhi
-  realigned   halves restarted by a 250 MHz reference (one run each) at two vctrl points in
-              each band that the loop uses at 225, 250 and 275 MHz; at the 250 MHz band's
-              first point three more: vdd raised on the vdd-side cells alone, vdd raised on
-              the regulator alone, and the arming counter as the level-up's load
-  pump        the pump at vlo, vmid, vhi: up and down currents from 300 ps pulses
-  detector    the detector with its level-ups and the pump, driven from the flip-flop pins:
-              charge per comparison over e, trim codes, cal mode; window flags
-  comparator  the comparator's offset by bisection, and its decision time at 10 mV
+A run that fails raises simrun.SimError; a figure that can't be read from its run raises
+ValueError. Units are SI throughout.
 """
-import math
+
+import re
 
 import numpy as np
 
@@ -217,7 +204,6 @@ ac dec 10 1e4 1e8
 
 def _op_values(text):
     """Node voltages printed by `print all` after an op (node = value lines)."""
-    import re
     found = {}
     for line in text.splitlines():
         m = re.match(r"\s*([\w.#()]+)\s*=\s*([-+0-9.eE]+)\s*$", line)

@@ -1,30 +1,17 @@
 #!/usr/bin/env python3
 """model: the real-number model of the clock multiplier at one corner (command bench).
 
-1. Block runs on schematic transistors at the corner (benches/blockruns.py): the regulator,
-   free-running halves of every band, halves restarted by the reference in the bands that the
-   loop keeps at 225, 250 and 275 MHz (with the supply sensitivities and the arming latency),
-   the pump, the detector driven from the flip-flop pins, the comparator.
-2. Their figures become the model's parameters, model_params.svh in the run folder.
-3. Icarus runs of the model (model/*.sv) give, labelled model:
-   supply_pp_ps    20 mV pk-pk at 10 MHz on vdd: pk-pk deviation of the output's rising edges
-                   against the same run without ripple, loop locked, worst of 225/250/275 MHz
-   lock_us         reset to lock with the logic (rtl/) around the model, worst of the three
-   dj_per_duty_ps  DJ per percent of reference duty error (duty 50 % and 51 %, 250 MHz)
-   dj_lock_ps      DJ in lock at duty 50.05 %, 250 MHz; dj_lock_skew_ps with the combiner's
-                   skew (6 sigma: 3 sigma on each of the two handovers)
-   rj_ps           random jitter from model/noise.py (an estimate)
-   area_um2        devices and ideal capacitors (benches/area.py), reported only
-   and the step response of each half to a +20 ps step of the rising reference edges.
-A part of the project that is not there yet (the logic, model/noise.py, benches/spe.py) leaves
-its figure unprinted, with the reason on stderr; a failed simulation exits non-zero.
+Block runs on schematic transistors at the corner give the model its parameters, written as
+model_params.svh in the run folder; Icarus runs of the model then give the figures of the
+rows supply_jitter, lock_time, dj_per_duty, rj and area (doc/model.md). A figure that waits
+for a part of the project not there yet (the logic, model/noise.py, benches/spe.py) is not
+printed and its reason goes to stderr; a failed simulation exits non-zero.
 """
 import math
 import sys
 import time
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import area  # noqa: E402

@@ -1,9 +1,5 @@
 `timescale 1ps/1fs
-// Lock from reset: the logic (cmu_ctrl) closes its loops around the model. The reference runs
-// from 1 ns; rst_n is released a quarter reference cycle after its fourth rise. Prints
-// "R <t>" at the release, "L <t>" when lock first rises, "U <t>" if it falls again, "X <t>"
-// if lol rises, "K <t>" if cal_fail rises (t in ps), then "F <model failures>" after lock
-// has held +hold reference cycles, or at +tstop.
+// lock from reset: the logic around the model
 module model_lock_tb;
   real fref = 250.0e6, tstop = 6.0e-6, tref, t0 = 1000.0, t_lock = -1.0;
   int hold = 32;
@@ -29,11 +25,15 @@ module model_lock_tb;
 
   always @* dut.lock_seen = lock;
 
+  // R reset released, L lock rose, U lock fell again, X lol rose, K cal_fail rose (ps);
+  // F the model's failures, after lock has held +hold cycles or at +tstop
+
   initial begin
     void'($value$plusargs("fref=%f", fref));
     void'($value$plusargs("tstop=%f", tstop));
     void'($value$plusargs("hold=%d", hold));
     tref = 1.0e12 / fref;
+    // released a quarter reference cycle after the fourth rise
     #(t0 + 3.0 * tref + 0.25 * tref) rst_n = 1'b1;
     $display("R %0.3f", $realtime);
   end

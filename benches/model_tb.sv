@@ -1,10 +1,5 @@
 `timescale 1ps/1fs
-// The model's loop run: the analog pins driven as the loop bench drives the transistors
-// (band and trims held, pumps on, regulator settled, frun released while ref is high), the
-// loop started from given vctrl. Rising reference edges at or after +step_t move by +step.
-// Prints "E u|l <run start, ps> <e, ps>" for each run, "C <t, ps>" for each ckout rise after
-// +print_t, and "F <failures>" at the end. +lock_seen=1 holds the model's lock assertions
-// active from the start (a test of them); +frun_hold=1 keeps frun high (the free-running half).
+// the model's loop, driven as the loop bench drives the transistors
 module model_tb;
   parameter real RIP_PP = 0.0, RIP_F = 10.0e6;
   real fref = 250.0e6, duty = 0.5005, tstop = 200.0e-9, step_t = 1.0, step = 0.0, print_t = 0.0;
@@ -23,6 +18,7 @@ module model_tb;
     .ldo_en(ldo_en), .pclk(pclk), .late_u(late_u), .early_u(early_u), .late_l(late_l),
     .early_l(early_l), .cmp_u(cmp_u), .cmp_l(cmp_l));
 
+  // +lock_seen=1 holds the lock assertions active (their test); +frun_hold=1 keeps frun high
   initial begin
     void'($value$plusargs("fref=%f", fref));
     void'($value$plusargs("duty=%f", duty));
@@ -49,7 +45,8 @@ module model_tb;
     dut.lock_seen = lock_seen != 0;
   end
 
-  // reference: first rise at t0; frun released while ref is high, in the first cycle
+  // reference: first rise at t0, rises from +step_t on moved by +step; frun released while
+  // ref is high, in the first cycle
   initial begin : refgen
     real t, tr;
     int k;
@@ -65,6 +62,7 @@ module model_tb;
     end
   end
 
+  // E half run-start e, C ckout rise (ps); F the model's failures at the end
   always @(dut.ne_u) $display("E u %0.4f %0.5f", dut.ts_u, dut.e_u);
   always @(dut.ne_l) $display("E l %0.4f %0.5f", dut.ts_l, dut.e_l);
   always @(posedge ckout) if ($realtime >= print_t * 1.0e12) $display("C %0.5f", $realtime);

@@ -178,11 +178,24 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   model/noise.py are missing, exiting 1 hid the supply figure too. Fix: a figure that a missing
   part of the project leaves unmeasured is not printed (its row fails as not measured) and the
   reason goes to stderr; a failed simulation still exits 1.
-- **Seen in the model's parameters, open for the detector**: the loop settles where the
-  comparison's charge is zero, and the pump's switches inject about +0.24 fC a comparison (about
-  5 ps of the pump's current), so in lock DN is about 4-5 ps wider than UP; the early flag sets
-  at a width difference of only about 3.5 ps (at e = -3.5 ps at tt, where the loop locks at
-  e = -4.3 ps, untrimmed; at e = 0 at ff; at e = -6 ps at ss). With trims the loop still
-  locks at zero charge, so early stays set in lock at tt and ff, and the logic would never see
-  the 32 clean cycles it needs to flag lock. Fix (not made here): an early window of about
-  10 ps as the plan has it, or a pump whose injection cancels.
+- **Detector runs with comparisons 250 ps apart carried a trace of the comparison before**
+  (detector deck, ss): after a 40 ps UP pulse the pin had been low only 110 ps before the next
+  edge, and trim bits switched 90 ps before a comparison left the code before in it (code 24's
+  width difference read from -10.8 to -27.5 ps with the order of the codes and the pulses'
+  width). Fix: pin pulses 60 ps wide (150 ps
+  low before every compared edge), and each trim code and cal mode in its own instance with
+  static bits, measured at its first comparison after the reset.
+- **Seen in the model's block runs, open for the detector** (bench model, runs of tt, ss, ff):
+  - The loop settles where a comparison's charge is zero, and the pump's switches add about
+    +0.24 fC a comparison (about 5 ps of the pump's current, tt), so in lock DN is about 4 ps
+    wider than UP. The early flag sets at e = -4.0 ps at tt and at e = 0 at ff, while the loop
+    locks untrimmed at e = -4.4 and -3.4 ps: early is set in lock, and with the trim too, since
+    the loop still settles at zero charge. The planned lock detector (32 clean cycles of both
+    halves' flags) would then not flag lock at tt or ff. Fix (not made here): an early window
+    of about 10 ps beyond the locked width difference, or a pump whose injection cancels.
+  - At ss the late flag never sets within +40 ps (reset width 39.8 ps).
+  - At ss the trim is not monotonic: bit 3 weighs 26.7 ps against 25.9 ps for bit 4, so code
+    15 lies 14.6 ps from code 16; and cal mode and code 24 move from one comparison to the
+    next (cal mode by +10 ps in the second comparison, 250 ps or 1 ns apart). The cal-mode e
+    at ss (-3.1 ps, first comparison) leaves the trim at code 16 and the locked e at -5.0 ps,
+    at the 5 ps limit of the static phase error.
