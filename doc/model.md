@@ -9,7 +9,9 @@ on schematic transistors at that corner. Three uses:
 - bench `model` (`benches/model.py`): block runs, parameters, then the model's figures;
 - bench `loop`: the model's side of the step comparison (`model.step_comparison`, below);
 - the logic bench: the three committed sets `tests/cases/model_{tt,ss,ff}.svh`, written by
-  `tests/cases/gen_model_params.py` from the bench's run folders (`make model-params`).
+  `tests/cases/gen_model_params.py` from the bench's run folders (`make model-params`). The
+  model includes its file by the name `model_params.svh`: copy the chosen set to that name in a
+  folder of the build and give that folder to `-I`.
 
 ## Equations
 
@@ -154,7 +156,8 @@ from the first after the step (ps):
 
 Each decays toward the locked e by 1 - K a cycle (0.69 at tt, 0.84 at ss, 0.49 at ff). The
 regulator fault (tests/faults/ldo_comp_wrong_node.patch, run on a patched copy at tt) moved
-the PSRR at 10 MHz to -2.5 dB and supply_pp_ps to 31.9 ps; every other parameter stayed.
+the PSRR at 10 MHz to -2.5 dB and supply_pp_ps to 31.5 ps (limit 6); no other parameter or
+figure moved.
 
 ## The step comparison (for bench loop)
 
