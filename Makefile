@@ -9,7 +9,7 @@ VENV := $(CURDIR)/build/venv
 PY := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all netlists lock range test pytest clean
+.PHONY: all netlists lock range model model-params test pytest clean
 all: netlists
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
@@ -41,6 +41,15 @@ lock: netlists $(PY)
 
 range: netlists $(PY)
 	signoff sim signoff/clockmult.toml range --corner tt
+
+model: netlists $(PY)
+	signoff sim signoff/clockmult.toml model --corner tt
+
+# signoff sim exits 1 while rows stay unmet (rj, lock_time); the script checks that each
+# corner's bench ran to its end
+model-params: netlists $(PY)
+	-signoff sim signoff/clockmult.toml model --corner tt,ss,ff -j 1 --out build/signoff/model3
+	$(PY) tests/cases/gen_model_params.py build/signoff/model3/spec/model
 
 pytest: $(PY)
 	$(PY) -m pytest -q tests
