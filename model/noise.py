@@ -1,0 +1,1069 @@
+#!/usr/bin/env python3
+"""Random jitter of the clock multiplier by source, at one corner: an estimate.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
+here is an estimate from simulated sensitivities (charge kicks in a transient) and device noise
+(.noise at bias points) on schematic transistors. The kit's model cards carry an empty noise
+section: BSIM-CMG's default flicker and thermal parameters apply to every figure.
+"""
+import math
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import freerun  # noqa: E402
+import measure  # noqa: E402
+import simrun  # noqa: E402
+
+FREF = 250e6
+N_MULT = 16
+T_REF = 1 / FREF
+T_OUT = T_REF / N_MULT
+F_LO, F_HI = 1e6, 2e9            # integration band of the output's phase noise
+CLOOP = 600e-15                  # each half's loop capacitor, times kc
+T_ON = 30e-12                    # pump on-time at lock: the pfd's reset width (plan: 20-30 ps)
+REF_RJ = 1e-12                   # assumed reference jitter, rms, white per reference edge
+Q_KICK = 0.1e-15                 # kick charge: a shift of about 1-2 ps
+KICK_BASE = 2e-12                # triangular kick, this wide at its base
+SETTLE = 45e-12                  # a kick's shift has settled this long after it
+N_PHASES = 48                    # bias points per oscillator period for .noise
+N_BUF_PHASES = 16                # bias points over a buffer's edge
+DV_CTRL = 0.02                   # half-steps of the sensitivity runs (V)
+DV_REG = 0.01
+
+# the line's nodes: name -> (net in a ghalf instance X, net in the held .noise deck)
+RING = ("d", "n1", "n2", "n3", "d2", "a", "nd")
+STAGES = ("n1", "n2", "n3", "d2")          # dstage outputs, one ISF shape pooled over them
+FLIP = ("a", "nd", "d")                    # the flip-flop's nodes, each its own ISF
+# buffers on the edges that matter: ckout rises when a falls; the pfd compares fb's rise
+OCOMB = ("nd", "nh", "ny", "nz", "ckout")
+LVLUP = ("inb", "out")
+
+
+class NoiseError(ValueError):
+    """An input that can't give a noise figure: missing, garbled or out of range."""
+
+
+# ---- reading ngspice's output -----------------------------------------------------------
+
+def read_raw_ascii(path):
+    """An ngspice ASCII raw file (`set filetype=ascii`, `write`): {name: values array}.
+    A name given twice keeps its first vector (ngspice repeats some per-device noise names).
+    Raises NoiseError for a missing file, a bad header, a short or non-numeric value block."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as err:
+        raise NoiseError(f"{path}: cannot read ({err.strerror})") from None
+    head = {}
+    for k, line in enumerate(lines):
+        if line.startswith(("No. Variables:", "No. Points:", "Variables:", "Values:")):
+            head[line.split(":")[0]] = k
+    for key in ("No. Variables", "No. Points", "Variables", "Values"):
+        if key not in head:
+            raise NoiseError(f"{path}: no '{key}:' line")
+    try:
+        nvar = int(lines[head["No. Variables"]].split(":")[1])
+        npts = int(lines[head["No. Points"]].split(":")[1])
+    except ValueError:
+        raise NoiseError(f"{path}: unreadable variable or point count") from None
+    names = []
+    for k in range(nvar):
+        words = lines[head["Variables"] + 1 + k].split() if head["Variables"] + 1 + k < len(lines) else []
+        if len(words) < 2 or words[0] != str(k):
+            raise NoiseError(f"{path}: variable line {k} garbled")
+        names.append(words[1])
+    words = " ".join(lines[head["Values"] + 1:]).split()
+    if len(words) != npts * (nvar + 1):
+        raise NoiseError(f"{path}: {len(words)} values, expected {npts * (nvar + 1)}")
+    try:
+        values = np.array([float(w) for w in words]).reshape(npts, nvar + 1)
+    except ValueError:
+        raise NoiseError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise NoiseError(f"{path}: a value is not finite")
+    if np.any(values[:, 0] != np.arange(npts)):
+        raise NoiseError(f"{path}: point indices out of order")
+    out = {}
+    for k, name in enumerate(names):
+        name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        out.setdefault(name, values[:, k + 1])
+    return out
+
+
+def device_noise(raw, f_white, f_flicker):
+    """Each device's noise at its own node from a .noise run's spectra (onoise_<dev> and
+    onoise_<dev>_1overf, densities in A/sqrt(Hz) through a unit transresistance):
+    {dev: (white A^2/Hz, flicker coefficient A^2)}, the white part at f_white, the flicker
+    coefficient S(f)*f at f_flicker."""
+    if "frequency" not in raw:
+        raise NoiseError("noise spectra without a frequency vector")
+    freq = raw["frequency"]
+    iw = int(np.argmin(abs(freq - f_white)))
+    ifl = int(np.argmin(abs(freq - f_flicker)))
+    if abs(freq[iw] / f_white - 1) > 1e-6 or abs(freq[ifl] / f_flicker - 1) > 1e-6:
+        raise NoiseError(f"noise spectra lack {f_white:g} Hz or {f_flicker:g} Hz")
+    out = {}
+    for name, dens in raw.items():
+        if not name.startswith("onoise_") or name == "onoise_spectrum" or "_" in name[7:].split(".")[-1]:
+            continue
+        dev = name[7:]
+        flick = raw.get(f"{name}_1overf")
+        if flick is None:
+            raise NoiseError(f"device {dev}: no flicker part in the spectra")
+        white = max(dens[iw] ** 2 - flick[iw] ** 2, 0.0)
+        out[dev] = (white, flick[ifl] ** 2 * freq[ifl])
+    if not out:
+        raise NoiseError("noise spectra hold no device contribution")
+    return out
+
+
+# ---- the netlist: which node each device's noise current reaches ----------------------------
+
+def subckt(text, name):
+    """Ports and devices [(name, drain, gate, source)] of one .subckt in a netlist's text."""
+    ports, devices, inside = None, [], False
+    for line in text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt" and len(w) > 1 and w[1].lower() == name.lower():
+            ports, inside = [x.lower() for x in w[2:]], True
+            continue
+        if inside and w[0].lower() == ".ends":
+            return ports, devices
+        if inside and w[0][0] in "Nn" and len(w) >= 5:
+            devices.append((w[0].lower(), w[1].lower(), w[2].lower(), w[3].lower()))
+    raise NoiseError(f"subcircuit {name} not found in the netlist")
+
+
+def node_of_devices(devices, nodes, fixed):
+    """{device: node} for the nodes of interest: the node its channel current reaches (through
+    other channels, never through a fixed net: a supply, a held input), else its gate's node
+    when that is one (a gate-capacitor load), else None (a device that feeds none of them)."""
+    on_net = {}
+    for dev, d, _, s in devices:
+        for net in (d, s):
+            on_net.setdefault(net, []).append(dev)
+    chan = {dev: (d, s) for dev, d, _, s in devices}
+    gate = {dev: g for dev, _, g, _ in devices}
+    out = {}
+    for dev in chan:
+        seen, todo, hit = {dev}, [dev], None
+        while todo and hit is None:
+            for net in chan[todo.pop(0)]:
+                if net in nodes:
+                    hit = net
+                    break
+                if net in fixed:
+                    continue
+                for other in on_net.get(net, []):
+                    if other not in seen:
+                        seen.add(other)
+                        todo.append(other)
+        out[dev] = hit if hit is not None else (gate[dev] if gate[dev] in nodes else None)
+    return out
+
+
+# ---- the ISF from charge kicks -------------------------------------------------------------
+
+def twin_shift(kicked, clean, level):
+    """Edge times (s) of the clean copy and the kicked copy's delay against it, D = t_kicked -
+    t_clean, over both edges of every node given: kicked and clean are lists of (t, v) of the
+    same nodes in the same order. Raises NoiseError when a node's copies differ in edge count
+    by more than one (a kick that stopped or doubled an edge)."""
+    times, shifts = [], []
+    for (tk, vk), (tc, vc) in zip(kicked, clean):
+        for edge in ("rise", "fall"):
+            ek = measure.crossings(tk, vk, level, edge)
+            ec = measure.crossings(tc, vc, level, edge)
+            if abs(ek.size - ec.size) > 1:
+                raise NoiseError(f"{ek.size} kicked against {ec.size} clean {edge} edges")
+            n = min(ek.size, ec.size)
+            times.append(ec[:n])
+            shifts.append(ek[:n] - ec[:n])
+    if not times:
+        raise NoiseError("no nodes to compare")
+    t = np.concatenate(times)
+    order = np.argsort(t)
+    return t[order], np.concatenate(shifts)[order]
+
+
+def kick_shifts(times, shifts, kick_times, settle=SETTLE):
+    """The shift (s) that each kick adds: the median of D over the edges between settle after
+    the kick and the next kick, less the median between settle after the previous kick and
+    this one. Raises NoiseError where either window holds no edge."""
+    kick_times = np.asarray(kick_times, float)
+    if kick_times.size == 0 or np.any(np.diff(kick_times) <= 0):
+        raise NoiseError("kick times must be given in increasing order")
+    bounds = np.concatenate(([-np.inf], kick_times, [np.inf]))
+    medians = []
+    for lo, hi in zip(bounds[:-1], bounds[1:]):
+        sel = (times > lo + settle) & (times < hi)
+        if not np.any(sel):
+            raise NoiseError(f"no settled edge between {lo:.4g} s and {hi:.4g} s")
+        medians.append(float(np.median(shifts[sel])))
+    return np.diff(medians)
+
+
+def phase_of(t, crossings, period):
+    """Phase (fraction of a period, 0-1) of each time after the latest crossing before it."""
+    crossings = np.asarray(crossings, float)
+    out = []
+    for x in np.atleast_1d(t):
+        before = crossings[crossings <= x]
+        if before.size == 0:
+            raise NoiseError(f"no reference crossing before {x:.4g} s")
+        out.append(((x - before[-1]) / period) % 1.0)
+    return np.array(out)
+
+
+def periodic_interp(phases, values, grid):
+    """Linear interpolation of samples at phases (0-1) of a periodic function, on grid."""
+    phases = np.asarray(phases, float) % 1.0
+    order = np.argsort(phases)
+    p, v = phases[order], np.asarray(values, float)[order]
+    if p.size < 2:
+        raise NoiseError("a periodic function needs two samples or more")
+    return np.interp(np.asarray(grid, float) % 1.0, np.concatenate(([p[-1] - 1], p, [p[0] + 1])),
+                     np.concatenate(([v[-1]], v, [v[0]])))
+
+
+def warp(phase, rise):
+    """A node's phase (0-1 from its falling edge) on a common scale where its rising edge, at
+    phase `rise`, falls at 0.5: the dstage outputs alternate in duty, so their ISFs line up
+    edge by edge only on this scale."""
+    if not 0 < rise < 1:
+        raise NoiseError(f"rising edge at phase {rise:.3g} of the falling one: not a clock")
+    p = np.asarray(phase, float) % 1.0
+    return np.where(p < rise, 0.5 * p / rise, 0.5 + 0.5 * (p - rise) / (1 - rise))
+
+
+def window_interp(offsets, values, grid):
+    """Linear interpolation of an ISF sampled at offsets (s) over one edge, taken to zero one
+    sample spacing beyond its outer samples (a buffer's node is held before and after)."""
+    offsets = np.asarray(offsets, float)
+    order = np.argsort(offsets)
+    o, v = offsets[order], np.asarray(values, float)[order]
+    if o.size < 2:
+        raise NoiseError("an edge's ISF needs two samples or more")
+    lo, hi = o[0] - (o[1] - o[0]), o[-1] + (o[-1] - o[-2])
+    return np.interp(grid, np.concatenate(([lo], o, [hi])), np.concatenate(([0.0], v, [0.0])),
+                     left=0.0, right=0.0)
+
+
+# ---- device noise through the ISF --------------------------------------------------------
+
+def line_rates(isf, white, flicker):
+    """The line's fractional-frequency noise from its ISF and device noise over one period, on
+    a common phase grid: isf {node: h (s/C)}, white {node: S (A^2/Hz)}, flicker {node: {device:
+    A (A^2)}} with the device noise S = A/f. Returns (S_white, {(node, device): c}) where the
+    one-sided spectrum of dx/dt is S_white + sum(c^2)/f: S_white = <sum h^2 S>, and for each
+    device c = <h sqrt(A)> (its flicker is slow, so only the ISF's mean over the cycle acts)."""
+    s_white = float(sum(np.mean(isf[n] ** 2 * white[n]) for n in isf))
+    coeffs = {}
+    for n in isf:
+        for dev, a in flicker[n].items():
+            coeffs[(n, dev)] = float(np.mean(isf[n] * np.sqrt(np.maximum(a, 0.0))))
+    return s_white, coeffs
+
+
+def edge_jitter(isf, white, flicker, dt):
+    """One edge's jitter through a chain of buffers, from the ISF of each node over the edge
+    (s/C) and its device noise, on a grid of spacing dt: (white variance s^2, flicker coefficient
+    A_x s^2 of the edge's slow delay wander S_x = A_x/f). Each edge's white noise is its own."""
+    var = float(sum(np.sum(isf[n] ** 2 * white[n]) * dt / 2 for n in isf))
+    a_x = 0.0
+    for n in isf:
+        for dev, a in flicker[n].items():
+            a_x += float(np.sum(isf[n] * np.sqrt(np.maximum(a, 0.0))) * dt) ** 2
+    return var, a_x
+
+
+# ---- accumulation over a half reference cycle, and the loop -------------------------------
+# Each half restarts at its own reference edge with no phase error, so its noise accumulates
+# from zero over its run: edge m of the run (ckout's rise at tau_m = (m + 1/2) T after the
+# restart) carries X_m = integral of dx/dt over [0, tau_m]. Its loop compares the 8th rise
+# (tau_e = 8 T) and corrects the next run's period: c_n+1 = c_n - (K/tau_e) e_n, each edge
+# then moves by tau_m c_n. A tone z^n (z = exp(j 2 pi f Tref)) at the input gives edge m of
+# run n the response z^n B_m(f).
+
+class Loop:
+    """A half's timing at lock: output period t_out, loop gain k a reference cycle."""
+
+    def __init__(self, k, t_out=T_OUT, t_ref=T_REF):
+        if not 0 < k < 2:
+            raise NoiseError(f"loop gain {k:.3g} a cycle: the sampled loop is unstable or open")
+        self.k, self.t_out, self.t_ref = k, t_out, t_ref
+        self.tau = (np.arange(8) + 0.5) * t_out
+        self.tau_e = 8 * t_out
+        self.slots = np.concatenate((self.tau, t_ref / 2 + self.tau))
+
+    def z(self, f):
+        return np.exp(2j * np.pi * np.asarray(f, float) * self.t_ref)
+
+    def c_per_e(self, f):
+        """The period correction's response to an error of the compared edge (per second)."""
+        return -(self.k / self.tau_e) / (self.z(f) - 1 + self.k)
+
+
+def integral_window(tau, f):
+    """W(tau, f) = integral of exp(j 2 pi f t) over [0, tau] (s); tau at f = 0."""
+    f = np.asarray(f, float)[..., None]
+    tau = np.asarray(tau, float)
+    w = 2j * np.pi * f
+    with np.errstate(invalid="ignore", divide="ignore"):
+        out = (np.exp(w * tau) - 1) / w
+    return np.where(f == 0, tau + 0j, out)
+
+
+def response_y(loop, f):
+    """Edges' response B_m (s per unit) to a fractional-frequency tone exp(j 2 pi f t) of the
+    line, for a half that restarts at t = 0: its own accumulation and the loop's correction."""
+    c = loop.c_per_e(f)[:, None] * integral_window(loop.tau_e, f)
+    return loop.tau * c + integral_window(loop.tau, f)
+
+
+def response_c(loop, f):
+    """Edges' response to a per-cycle step of the period correction (the pump's charge)."""
+    return loop.tau * (1 / (loop.z(f) - 1 + loop.k))[:, None]
+
+
+def response_e(loop, f):
+    """Edges' response to a per-cycle error in the compared edge (a level-up's jitter)."""
+    return loop.tau * loop.c_per_e(f)[:, None]
+
+
+def response_restart(loop, f):
+    """Responses (upper, lower) of both halves to a per-cycle jitter of the upper half's
+    restart edge (the reference's rise and the gate path after it): the upper half's edges all
+    move with it, its own compared error does, and the lower half's next compared error moves
+    the other way (that edge is the lower half's reference, one cycle later)."""
+    c = loop.c_per_e(f)[:, None]
+    upper = 1 + loop.tau * c
+    lower = -loop.z(f)[:, None] * loop.tau * c
+    return upper, lower
+
+
+def bin_edges(n=120):
+    """Log-spaced output frequency bins over the integration band."""
+    return np.geomspace(F_LO, F_HI, n + 1)
+
+
+def spread(loop, f, df, s_in, b_upper, b_lower, edges):
+    """Output phase-noise power (s^2) of an input spectrum s_in (one-sided, at frequencies f
+    with widths df) whose responses at the upper and lower halves' edges are b_upper and
+    b_lower (len(f) x 8; b_lower None: the halves' inputs are independent and alike). Each
+    input tone lands at f + p fref (p = 0..15), folded into 0..fout/2. Returns (power in each
+    bin of edges, power below the band)."""
+    fout = 1 / loop.t_out
+    fref = 1 / loop.t_ref
+    if b_lower is None:
+        full = np.concatenate((b_upper, np.zeros_like(b_upper)), axis=1)
+        mult = 2.0
+    else:
+        full = np.concatenate((b_upper, b_lower), axis=1)
+        mult = 1.0
+    d = np.fft.fft(full * np.exp(-2j * np.pi * np.asarray(f)[:, None] * loop.slots), axis=1) / 16
+    power = mult * np.abs(d) ** 2 * (np.asarray(s_in) * np.asarray(df))[:, None]
+    out_f = (np.asarray(f)[:, None] + np.arange(16) * fref) % fout
+    out_f = np.minimum(out_f, fout - out_f)
+    hist, _ = np.histogram(out_f.ravel(), bins=edges, weights=power.ravel())
+    below = float(power[out_f < edges[0]].sum())
+    return hist, below
+
+
+def grid(f_max, step):
+    """Midpoints and widths of a uniform grid over (0, f_max]."""
+    n = int(round(f_max / step))
+    return (np.arange(n) + 0.5) * step, np.full(n, step)
+
+
+def grid_y(fine=0.25e6, f_split=16e9, coarse=20e6, f_max=2e12):
+    """Frequency grid for continuous inputs: fine up to f_split (the loop's features near each
+    multiple of fref), coarse above."""
+    f1, d1 = grid(f_split, fine)
+    f2, d2 = grid(f_max - f_split, coarse)
+    return np.concatenate((f1, f_split + f2)), np.concatenate((d1, d2))
+
+
+# ---- decks ---------------------------------------------------------------------------------
+
+def band_lines(band, suffix=""):
+    bits = [(band >> b) & 1 for b in (2, 1, 0)]
+    return [f"Vb{b}{suffix} b{b}{suffix} 0 " + ("{vdd}" if bit else "0") for b, bit in zip((2, 1, 0), bits)]
+
+
+def ring_net(node, inst, a_net):
+    """The net of a ring node in a ghalf instance whose a port is a_net."""
+    return {"a": a_net, "nd": f"{inst}.xff.nd"}.get(node, f"{inst}.{node}")
+
+
+def held_line_body(volts, vreg, vctrl, band, vdd_g=True):
+    """The line (lsff and four dstages, as in ghalf) with every ring node held at its voltage
+    at one bias point of the cycle, and one noise analysis whose output is the sum of the
+    holding sources' currents (a unit transresistance each): each device's contribution is its
+    noise current into the node it drives."""
+    lines = [f"Vreg vreg 0 {vreg:.6f}", "Vg g 0 {vdd}", f"Vc vc 0 dc {vctrl:.6f} ac 1", *band_lines(band),
+             "Xff g d2 a d gi vreg 0 lsff",
+             "Xs1 d n1 vc b2 b1 b0 vreg 0 dstage", "Xs2 n1 n2 vc b2 b1 b0 vreg 0 dstage",
+             "Xs3 n2 n3 vc b2 b1 b0 vreg 0 dstage", "Xs4 n3 d2 vc b2 b1 b0 vreg 0 dstage"]
+    prev = "0"
+    for k, node in enumerate(RING):
+        net = "xff.nd" if node == "nd" else node
+        lines += [f"Vh{k} {net} 0 {volts[node]:.6f}", f"Hs{k} s{k} {prev} Vh{k} 1"]
+        prev = f"s{k}"
+    lines += [f".nodeset v(xff.gi)={vreg:.4f} v(xff.gb)=0", ".options sparse",
+              ".control", "set filetype=ascii",
+              f"noise v({prev}) Vc lin 2 1e6 1e9 1", "setplot noise1", "write noise.raw", ".endc"]
+    return "\n".join(lines)
+
+
+def line_device_nodes(netlist_text):
+    """{device name as .noise prints it (n.xs1.n2): ring node} for the held line deck."""
+    out = {}
+    ports, devs = subckt(netlist_text, "lsff")
+    fixed = {"vreg", "vss", "g", "d2"}
+    for dev, node in node_of_devices(devs, {"a", "nd", "d"}, fixed).items():
+        if node:
+            out[f"n.xff.{dev}"] = node
+    ports, devs = subckt(netlist_text, "dstage")
+    fixed = {"vreg", "vss", "in", "vctrl", "b2", "b1", "b0"}
+    for dev, node in node_of_devices(devs, {"out"}, fixed).items():
+        if node:
+            for k, stage in enumerate(STAGES, start=1):
+                out[f"n.xs{k}.{dev}"] = stage
+    return out
+
+
+def buffer_net(block, node, suffix):
+    """The net of a buffer node in the twin deck: the combiner xoc<s>, the level-up xlf<s>."""
+    if block == "ocomb":
+        return f"ck{suffix}" if node == "ckout" else f"xoc{suffix}.{node}"
+    return f"fb{suffix}" if node == "out" else f"xlf{suffix}.{node}"
+
+
+def twin_nodes(suffix):
+    """The recorded nets of one copy in the twin deck: ring, combiner, level-up."""
+    inst = f"xh{suffix}"
+    return ([ring_net(n, inst, f"a{suffix}") for n in RING]
+            + [buffer_net("ocomb", n, suffix) for n in OCOMB]
+            + [buffer_net("lvlup", n, suffix) for n in LVLUP])
+
+
+def kick_source(name, net, kicks):
+    """A current source of triangular kicks (time of the peak, charge) into a net."""
+    points = ["0 0"]
+    for t, q in sorted(kicks):
+        peak = 2 * q / KICK_BASE
+        points += [f"{t - KICK_BASE / 2:.6e} 0", f"{t:.6e} {peak:.6e}", f"{t + KICK_BASE / 2:.6e} 0"]
+    return f"{name} 0 {net} pwl({' '.join(points)})"
+
+
+def twin_body(band, vctrl, tstop, kicks, out, start_ic, step="1p"):
+    """Two copies of the free-running upper half on one regulator, with the reference gate
+    (frun high: g held high), the fb-side level-up and the output combiner as in the range
+    bench: copy k takes the kicks [(time, net, charge)], copy c is the clean reference."""
+    lines = ["Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Ven en 0 {vdd}",
+             "Xldo en vreg vmid vlo vhi vdd 0 ldo",
+             "* g is static here: one reference gate serves both copies",
+             "Xrg 0 hi g gl vdd 0 refgate", f"Vc vc 0 {vctrl:.6f}", *band_lines(band)]
+    for s in ("k", "c"):
+        lines += [f"Xh{s} g vc b2 b1 b0 a{s} gi{s} vreg 0 ghalf",
+                  f"Xlf{s} a{s} fb{s} vreg vdd 0 lvlup", f"Cfb{s} fb{s} 0 {{2f*kc}}",
+                  f"Xoc{s} a{s} vreg ck{s} vreg vdd 0 ocomb", f"Cck{s} ck{s} 0 {{2f*kc}}"]
+    by_net = {}
+    for t, net, q in kicks:
+        by_net.setdefault(net, []).append((t, q))
+    for k, (net, ks) in enumerate(sorted(by_net.items())):
+        lines.append(kick_source(f"Ik{k}", net, ks))
+    # the regulator starts loaded as it will be; a held at 1 for the operating point (a
+    # running ring has none), released at t = 0
+    lines += [start_ic, f".ic v(ak)={{0.55*vdd/0.7}} v(ac)={{0.55*vdd/0.7}}"]
+    vectors = " ".join(f"v({n})" for n in twin_nodes("k") + twin_nodes("c"))
+    lines += [f".tran {step} {tstop:.5e}", ".control", "run", f"wrdata {out} {vectors} v(vreg)", ".endc"]
+    return "\n".join(lines)
+
+
+def run_twin(corner, name, band, vctrl, tstop, kicks, start_ic, step="1p"):
+    """Run the twin deck; returns {net: (t, v)} of both copies' nodes and vreg."""
+    deck = simrun.write_deck(corner, name, twin_body(band, vctrl, tstop, kicks, f"{name}.txt", start_ic, step),
+                             composites=["ghalf"])
+    simrun.run(deck, outputs=[f"{name}.txt"])
+    names = twin_nodes("k") + twin_nodes("c") + ["vreg"]
+    return measure.read_wrdata(corner.dir / f"{name}.txt", names)
+
+
+def held_buffer_body(block, volts, vreg, a_net_volts):
+    """A buffer held at one bias point of its edge (input a and every node of interest held),
+    one noise analysis whose output sums the holding sources' currents."""
+    if block == "ocomb":
+        nodes, inst = OCOMB, "Xb a vreg ckout vreg vdd 0 ocomb"
+        nets = {n: (n if n == "ckout" else f"xb.{n}") for n in nodes}
+    else:
+        nodes, inst = LVLUP, "Xb a out vreg vdd 0 lvlup"
+        nets = {n: (n if n == "out" else f"xb.{n}") for n in nodes}
+    lines = ["Vdd vdd 0 {vdd}", f"Vreg vreg 0 {vreg:.6f}", f"Va a 0 dc {a_net_volts:.6f} ac 1", inst]
+    prev = "0"
+    for k, node in enumerate(nodes):
+        lines += [f"Vh{k} {nets[node]} 0 {volts[node]:.6f}", f"Hs{k} s{k} {prev} Vh{k} 1"]
+        prev = f"s{k}"
+    lines += [".options sparse", ".control", "set filetype=ascii",
+              f"noise v({prev}) Va lin 2 1e6 1e9 1", "setplot noise1", "write noise.raw", ".endc"]
+    return "\n".join(lines)
+
+
+def buffer_device_nodes(netlist_text, block):
+    """{device as .noise prints it (n.xb.n3): node} for a held buffer deck."""
+    if block == "ocomb":
+        _, devs = subckt(netlist_text, "ocomb")
+        mapping = node_of_devices(devs, set(OCOMB), {"vreg", "vdd", "vss", "a_u", "a_l"})
+    else:
+        _, devs = subckt(netlist_text, "lvlup")
+        mapping = node_of_devices(devs, set(LVLUP), {"vreg", "vdd", "vss", "in"})
+    return {f"n.xb.{dev}": node for dev, node in mapping.items() if node}
+
+
+def free_body(points, tstop, out, loads=True):
+    """Free-running upper halves on ideal vreg sources, one per point (band, vctrl, vreg), each
+    with its level-up and combiner loads (unless loads is False: a band's choice only); g held
+    high by one reference gate."""
+    lines = ["Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Xrg 0 hi g gl vdd 0 refgate"]
+    for k, (band, vctrl, vreg) in enumerate(points):
+        lines += [f"Vreg{k} vreg{k} 0 {vreg:.6f}", f"Vc{k} vc{k} 0 {vctrl:.6f}",
+                  *band_lines(band, f"_{k}"),
+                  f"Xh{k} g vc{k} b2_{k} b1_{k} b0_{k} a{k} gi{k} vreg{k} 0 ghalf",
+                  f".ic v(a{k})={vreg:.6f}"]
+        if loads:
+            lines += [f"Xlf{k} a{k} fb{k} vreg{k} vdd 0 lvlup", f"Cfb{k} fb{k} 0 {{2f*kc}}",
+                      f"Xoc{k} a{k} vreg{k} ck{k} vreg{k} vdd 0 ocomb", f"Cck{k} ck{k} 0 {{2f*kc}}"]
+    vectors = " ".join(f"v(a{k}) i(vreg{k})" for k in range(len(points)))
+    lines += [f".tran 1p {tstop:.4e}", ".control", "run", f"wrdata {out} {vectors}", ".endc"]
+    return "\n".join(lines)
+
+
+def free_periods(corner, name, points, tstop=1.3e-9, skip=0.3e-9, loads=True):
+    """Mean period (s) and mean vreg current (A) of each free-running point."""
+    deck = simrun.write_deck(corner, name, free_body(points, tstop, f"{name}.txt", loads), composites=["ghalf"])
+    simrun.run(deck, outputs=[f"{name}.txt"])
+    names = [x for k in range(len(points)) for x in (f"a{k}", f"i{k}")]
+    data = measure.read_wrdata(corner.dir / f"{name}.txt", names)
+    periods, currents = [], []
+    for k, (_, _, vreg) in enumerate(points):
+        t, v = data[f"a{k}"]
+        rises = measure.crossings(t, v, vreg / 2, "rise")
+        rises = rises[rises > skip]
+        if rises.size < 3:
+            raise NoiseError(f"{name}: point {points[k]} gave {rises.size} rising edges: the half does not run")
+        periods.append(float(np.mean(np.diff(rises))))
+        ti, i = data[f"i{k}"]
+        w = (ti >= rises[0]) & (ti <= rises[-1])
+        tw, iw = ti[w], i[w]
+        currents.append(float(-np.sum((iw[1:] + iw[:-1]) * np.diff(tw)) / 2 / (tw[-1] - tw[0])))
+    return periods, currents
+
+
+def cp_bias_body(vdd, vout, vmid):
+    """The pump at the lock point: both currents in the dump branch (its servo sets ng as
+    between pulses), then up alone into out held at vout (the pump's current)."""
+    return f"""Vdd vdd 0 {{vdd}}
+Vup up 0 0
+Vupb upb 0 {vdd:.4f}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd:.4f}
+Ven en 0 {{vdd}}
+Vpre preset 0 0
+Vvp vp 0 {vmid:.6f}
+Vh out 0 {vout:.6f}
+Xcp up dn upb dnb en preset vp out vdd 0 cp
+.control
+op
+print v(xcp.ng)
+alter vup dc = {vdd:.4f}
+alter vupb dc = 0
+op
+print i(vh)
+.endc"""
+
+
+def cp_body(vdd, vout, vmid, vng):
+    """The pump with up and dn both on, as for the pfd's reset width at lock, out held at the
+    lock point and ng held where the servo left it between pulses (its 1 pF holds it through
+    a pulse): the noise of the output current."""
+    return f"""Vdd vdd 0 {{vdd}}
+Vup up 0 {vdd:.4f}
+Vupb upb 0 0
+Vdn dn 0 {vdd:.4f}
+Vdnb dnb 0 0
+Ven en 0 {{vdd}}
+Vpre preset 0 0
+Vvp vp 0 {vmid:.6f}
+Vh out 0 dc {vout:.6f} ac 1
+Vng xcp.ng 0 {vng:.6f}
+Hs s 0 Vh 1
+Xcp up dn upb dnb en preset vp out vdd 0 cp
+.options sparse
+.control
+set filetype=ascii
+noise v(s) Vh lin 2 1e6 1e9 1
+setplot noise1
+write noise.raw
+.endc"""
+
+
+def ldo_body(load):
+    """The regulator with its line's load (a noiseless dc current): noise of vreg."""
+    return f"""Vdd vdd 0 dc {{vdd}} ac 1
+Ven en 0 {{vdd}}
+Xldo en vreg vmid vlo vhi vdd 0 ldo
+Iload vreg 0 {load:.6e}
+.options sparse
+.control
+set filetype=ascii
+noise v(vreg) Vdd dec 10 1e3 1e11
+setplot noise1
+write noise.raw
+.endc"""
+
+
+# ---- the kick plan -------------------------------------------------------------------------
+GAP = 80e-12                     # least spacing of the line's kicks
+G_GUESS = 2.0                    # |d ln T/d vctrl| (1/V) to aim the first sensitivity run
+LINE_TARGETS = (
+    # one ISF shape pooled over the four dstage outputs, 32 phases of its own falling edge
+    [(STAGES[j % 4], "fall", (j + 0.5) / 32, "phase", 1.0) for j in range(32)]
+    # the flip-flop's nodes: narrow peaks on each edge, two kicks in each
+    + [(n, edge, off, "s", 1.0) for n in FLIP for edge in ("fall", "rise") for off in (-7e-12, 3e-12)]
+    # the linearity check: half kicks on the plateau before each falling edge, where the
+    # shifts are largest
+    + [(n, "fall", ph, "phase", 0.5) for n, ph in zip(STAGES + STAGES[:2], (0.92, 0.95, 0.93, 0.96, 0.94, 0.91))])
+FLIP_WINDOW = (-17e-12, 13e-12)  # a flip-flop node's ISF is zero outside this, about each edge
+BUFFER_TARGETS = ([("ocomb", n, off) for n in OCOMB[:-1] for off in (-8e-12, -4e-12, 0.0, 4e-12)]
+                  + [("ocomb", "ckout", off) for off in (-4e-12, 0.0)]
+                  + [("lvlup", n, off) for n in LVLUP for off in (-8e-12, -4e-12, 0.0, 4e-12)])
+# the edge of each buffer node that leads to the edge that matters (ckout's rise, fb's rise)
+BUFFER_EDGE = {("ocomb", "nd"): "rise", ("ocomb", "nh"): "fall", ("ocomb", "ny"): "rise",
+               ("ocomb", "nz"): "fall", ("ocomb", "ckout"): "rise",
+               ("lvlup", "inb"): "fall", ("lvlup", "out"): "rise"}
+VDD_DOMAIN = {("ocomb", "nh"), ("ocomb", "ny"), ("ocomb", "nz"), ("ocomb", "ckout"),
+              ("lvlup", "inb"), ("lvlup", "out")}
+
+
+def last_crossings(data, nets, level, t_max=np.inf):
+    """{(net, edge): the last crossing before t_max} of each net."""
+    out = {}
+    for net, lev in nets:
+        for edge in ("rise", "fall"):
+            c = measure.crossings(*data[net], level if lev is None else lev, edge)
+            c = c[c < t_max]
+            if c.size == 0:
+                raise NoiseError(f"{net} has no {edge} edge: the half does not run")
+            out[(net, edge)] = float(c[-1])
+    return out
+
+
+def plan_line_kicks(last, period, t_start, inst="xhk", a_net="ak"):
+    """Kick times, nets and charges for LINE_TARGETS from the last edges of a clean run: each
+    target at its phase in the earliest period that keeps GAP from the kick before (greedy,
+    the soonest target first). Charges alternate the expected shift's sign, so the kicked
+    copy drifts little from the plan."""
+    remaining = list(range(len(LINE_TARGETS)))
+    t_prev, plan = t_start - GAP, []
+    while remaining:
+        best = None
+        for i in remaining:
+            node, edge, off, unit, _ = LINE_TARGETS[i]
+            base = last[(ring_net(node, inst, a_net), edge)] + (off * period if unit == "phase" else off)
+            t = base + math.ceil((t_prev + GAP - base) / period) * period
+            if best is None or t < best[0]:
+                best = (t, i)
+        t, i = best
+        remaining.remove(i)
+        node, edge, off, unit, factor = LINE_TARGETS[i]
+        fall = last[(ring_net(node, inst, a_net), "fall")]
+        phase = ((t - fall) / period) % 1.0
+        guess = 1 if (phase > 0.7 or phase < 0.2) else -1   # delay before a fall, advance before a rise
+        sign = guess * (1 if len(plan) % 2 == 0 else -1)
+        plan.append((t, ring_net(node, inst, a_net), sign * factor * Q_KICK, i))
+        t_prev = t
+    return plan
+
+
+def plan_buffer_kicks(last, period, t_start, vdd):
+    """Buffer kicks after the line's: one combiner kick on a's fall and one level-up kick on
+    a's rise in each period, each at its offset from its node's own edge. Returns
+    [(time, net, charge, target index, time of the driving edge of a)]."""
+    oc = [i for i, tg in enumerate(BUFFER_TARGETS) if tg[0] == "ocomb"]
+    lv = [i for i, tg in enumerate(BUFFER_TARGETS) if tg[0] == "lvlup"]
+    plan = []
+    a_fall, a_rise = last[("ak", "fall")], last[("ak", "rise")]
+    k0 = math.ceil((t_start - a_fall) / period) + 1
+    for j in range(max(len(oc), len(lv))):
+        for group, a_last in ((oc, a_fall), (lv, a_rise)):
+            if j >= len(group):
+                continue
+            i = group[j]
+            block, node, off = BUFFER_TARGETS[i]
+            net = buffer_net(block, node, "k")
+            delay = (last[(net, BUFFER_EDGE[(block, node)])] - a_last) % period
+            a_edge = a_last + (k0 + j) * period
+            plan.append((a_edge + delay + off, net, Q_KICK, i, a_edge))
+    return sorted(plan)
+
+
+# ---- the budget from the measured quantities ------------------------------------------------
+
+def budget(m, edges=None):
+    """Jitter by source (s^2 in the band) and the output spectrum of each (s^2 in each bin),
+    from the measured quantities m:
+      k                loop gain a reference cycle
+      osc_white, osc_flicker   the line's dx/dt spectrum S = osc_white + osc_flicker/f
+      s_reg, f_vreg, s_vreg    |d ln T/d vreg| (1/V) and vreg's noise spectrum (V^2/Hz at Hz)
+      g, c_loop, cp_white, cp_flicker   |d ln T/d vctrl| (1/V), the loop capacitor (F), and the
+                       pump's output noise with up and dn on, S = cp_white + cp_flicker/f (A^2/Hz)
+      t_on             the pump's on-time a cycle at lock (s)
+      comb_var, comb_flicker   the combiner's white jitter an edge (s^2) and its delay wander
+                       coefficient (s^2; S = comb_flicker/f)
+      lvl_var, lvl_flicker     the same for one level-up (the pfd has two a half)
+      ref_rms          the reference's jitter a reference edge (s rms)
+    Returns ({source: variance in F_LO..F_HI}, {source: power per bin}, bin edges)."""
+    loop = Loop(m["k"])
+    edges = bin_edges() if edges is None else edges
+    fout, fref = 1 / loop.t_out, 1 / loop.t_ref
+    hist, var = {}, {}
+
+    f, df = grid_y()
+    by = response_y(loop, f)
+    s_osc = m["osc_white"] + m["osc_flicker"] / f
+    h_osc, _ = spread(loop, f, df, s_osc, by, None, edges)
+    # white dx/dt above the grid: each edge's share S/(2 pi^2 f_max), spread evenly over 0..fout/2
+    tail = m["osc_white"] / (2 * np.pi ** 2 * (f[-1] + df[-1] / 2))
+    h_osc += tail * np.diff(edges) / (fout / 2)
+    hist["osc"] = h_osc
+
+    f_v, s_v = np.asarray(m["f_vreg"], float), np.asarray(m["s_vreg"], float)
+    if f_v.size < 2 or np.any(np.diff(f_v) <= 0) or np.any(s_v <= 0):
+        raise NoiseError("vreg noise spectrum missing or garbled")
+    slope = np.log(s_v[-1] / s_v[-2]) / np.log(f_v[-1] / f_v[-2])
+    log_s = np.interp(np.log(f), np.log(f_v), np.log(s_v))
+    log_s = np.where(f > f_v[-1], np.log(s_v[-1]) + slope * np.log(f / f_v[-1]), log_s)
+    s_ldo = m["s_reg"] ** 2 * np.exp(log_s)
+    hist["ldo"], _ = spread(loop, f, df, s_ldo, by, by * np.exp(1j * np.pi * f * loop.t_ref)[:, None], edges)
+
+    fc, dfc = grid(fref / 2, 0.25e6)
+    gain = m["g"] / m["c_loop"]
+    s_cp = gain ** 2 * (m["cp_white"] * m["t_on"] / fref + m["t_on"] ** 2 * m["cp_flicker"] / fc)
+    hist["cp"], _ = spread(loop, fc, dfc, s_cp, response_c(loop, fc), None, edges)
+
+    s_lvl = 2 * (2 * m["lvl_var"] / fref + m["lvl_flicker"] / fc)
+    h_lvl, _ = spread(loop, fc, dfc, s_lvl, response_e(loop, fc), None, edges)
+    h_comb = m["comb_var"] * 2 / fout * np.diff(edges) + m["comb_flicker"] * np.log(edges[1:] / edges[:-1])
+    hist["buf"] = h_lvl + h_comb
+    hist["lvlup"], hist["comb"] = h_lvl, h_comb
+
+    s_ref = 2 * m["ref_rms"] ** 2 / fref * np.ones_like(fc)
+    up, low = response_restart(loop, fc)
+    h_r, _ = spread(loop, fc, dfc, s_ref, up, low, edges)
+    # the lower half's restart: the lower half's own edges move with it, the upper half's
+    # compared error of the same cycle moves the other way
+    c = loop.c_per_e(fc)[:, None]
+    h_f, _ = spread(loop, fc, dfc, s_ref, -loop.tau * c, 1 + loop.tau * c, edges)
+    hist["ref"] = h_r + h_f
+
+    for name, h in hist.items():
+        var[name] = float(h.sum())
+    return var, hist, edges
+
+
+def figures(var):
+    """The printed figures (ps rms) from the variances by source."""
+    own = var["osc"] + var["ldo"] + var["cp"] + var["buf"]
+    return {"rj_ps": math.sqrt(own) * 1e12,
+            "rj_osc_ps": math.sqrt(var["osc"]) * 1e12,
+            "rj_ldo_ps": math.sqrt(var["ldo"]) * 1e12,
+            "rj_cp_ps": math.sqrt(var["cp"]) * 1e12,
+            "rj_buf_ps": math.sqrt(var["buf"]) * 1e12,
+            "rj_comb_ps": math.sqrt(var["comb"]) * 1e12,
+            "rj_lvlup_ps": math.sqrt(var["lvlup"]) * 1e12,
+            "rj_ref_ps": math.sqrt(var["ref"]) * 1e12,
+            "rj_with_ref_ps": math.sqrt(own + var["ref"]) * 1e12}
+
+
+# ---- the runs -----------------------------------------------------------------------------
+
+def run_noise_deck(corner, name, body):
+    """Run a .noise deck (one analysis writing noise.raw) and read its spectra back."""
+    deck = simrun.write_deck(corner, name, body)
+    text, _ = simrun.run(deck, outputs=["noise.raw"])
+    return read_raw_ascii(corner.dir / "noise.raw"), text
+
+
+def regulator_levels(corner, load):
+    body = f"Vdd vdd 0 {{vdd}}\nVen en 0 {{vdd}}\nXldo en vreg vmid vlo vhi vdd 0 ldo\nIload vreg 0 {load:.6e}"
+    values = simrun.operating_point(corner, "noise_levels", body)
+    try:
+        return {k: values[k] for k in ("vreg", "vmid", "vlo", "vhi")}
+    except KeyError as err:
+        raise NoiseError(f"the regulator's operating point lacks {err}") from None
+
+
+def operating_point(corner, band, vctrl, lv):
+    """Band, lock vctrl, the line's sensitivities and its current, from free-running halves on
+    ideal vreg (the regulator's level): the band nearest Tref/16 at vmid unless given, then
+    +-DV_CTRL and +-DV_REG about the lock point."""
+    out = {}
+    if band is None:
+        per, _ = free_periods(corner, "noise_bands", [(b, lv["vmid"], lv["vreg"]) for b in range(8)],
+                              tstop=2.0e-9, skip=0.2e-9, loads=False)
+        errors = [abs(math.log(t / T_OUT)) for t in per]
+        band = int(np.argmin(errors))
+        out["bands_ps"] = [t * 1e12 for t in per]
+        vctrl = lv["vmid"] + math.log(per[band] / T_OUT) / G_GUESS if vctrl is None else vctrl
+    vctrl = lv["vmid"] if vctrl is None else vctrl
+    vctrl = min(max(vctrl, lv["vlo"]), lv["vhi"])
+    pts = [(band, vctrl - DV_CTRL, lv["vreg"]), (band, vctrl + DV_CTRL, lv["vreg"]),
+           (band, vctrl, lv["vreg"] - DV_REG), (band, vctrl, lv["vreg"] + DV_REG), (band, vctrl, lv["vreg"])]
+    per, cur = free_periods(corner, "noise_sens", pts)
+    g = -(math.log(per[1]) - math.log(per[0])) / (2 * DV_CTRL)
+    s_reg = -(math.log(per[3]) - math.log(per[2])) / (2 * DV_REG)
+    if g <= 0 or s_reg <= 0:
+        raise NoiseError(f"the line's period does not fall with vctrl or vreg (g {g:.3g}, s_reg {s_reg:.3g} 1/V)")
+    v_lock = min(max(vctrl + math.log(per[4] / T_OUT) / g, lv["vlo"]), lv["vhi"])
+    out.update(band=band, vctrl=vctrl, v_lock=v_lock, g=g, s_reg=s_reg, t_free=per[4], i_half=cur[4])
+    return out
+
+
+def pump(corner, v_lock, vmid):
+    """The pump's output noise with up and dn on (white A^2/Hz, flicker A^2) and its current."""
+    deck = simrun.write_deck(corner, "noise_cp_bias", cp_bias_body(corner.vdd, v_lock, vmid))
+    text, _ = simrun.run(deck)
+    ng = re.findall(r"(?im)^\s*v\(xcp\.ng\)\s*=\s*(\S+)", text)
+    icp = re.findall(r"(?im)^\s*i\(vh\)\s*=\s*(\S+)", text)
+    if len(ng) != 1 or len(icp) != 1:
+        raise NoiseError("the pump's bias run printed no ng or no up current")
+    raw, _ = run_noise_deck(corner, "noise_cp", cp_body(corner.vdd, v_lock, vmid, float(ng[0])))
+    parts = device_noise(raw, 1e9, 1e6).values()
+    return sum(w for w, _ in parts), sum(a for _, a in parts), abs(float(icp[0]))
+
+
+def regulator_noise(corner, load):
+    raw, _ = run_noise_deck(corner, "noise_ldo", ldo_body(load))
+    if "onoise_spectrum" not in raw or "frequency" not in raw:
+        raise NoiseError("the regulator's noise run wrote no output spectrum")
+    return raw["frequency"], raw["onoise_spectrum"] ** 2
+
+
+def line_isf(data, plan, stop, period, level):
+    """ISF samples of the line's nodes from the twin run: {node: (phases of its own falling
+    edge, h s/C)} for full kicks, and the half kicks as (node, phase, h)."""
+    kicked = [data[ring_net(n, "xhk", "ak")] for n in RING]
+    clean = [data[ring_net(n, "xhc", "ac")] for n in RING]
+    times, shifts = twin_shift(kicked, clean, level)
+    kick_t = [k[0] for k in plan] + [stop]
+    steps = kick_shifts(times, shifts, kick_t)[:-1]
+    samples, halves = {}, []
+    for (t, net, q, i), step in zip(plan, steps):
+        node, _, _, _, factor = LINE_TARGETS[i]
+        phase = float(phase_of(t, measure.crossings(*data[net], level, "fall"), period)[0])
+        if factor == 1.0:
+            samples.setdefault(node, []).append((phase, step / q))
+        else:
+            halves.append((node, phase, step / q))
+    return samples, halves
+
+
+def buffer_isf(data, plan, level, vdd):
+    """ISF samples of the buffers' nodes: {(block, node): [(offset from its own edge s, h)]},
+    each kick's shift being that of the buffer's output edge less that of a's edge before it."""
+    out = {}
+    for t, net, q, i, a_plan in plan:
+        block, node, _ = BUFFER_TARGETS[i]
+        a_edge = "fall" if block == "ocomb" else "rise"
+        out_net = "ck" if block == "ocomb" else "fb"
+        ak = measure.crossings(*data["ak"], level, a_edge)
+        ac = measure.crossings(*data["ac"], level, a_edge)
+        j = int(np.argmin(abs(ak - a_plan)))
+        ok = measure.crossings(*data[out_net + "k"], vdd / 2, "rise")
+        oc = measure.crossings(*data[out_net + "c"], vdd / 2, "rise")
+        jo = np.nonzero(oc > ac[j])[0]
+        if j >= ac.size or not jo.size or jo[0] >= ok.size:
+            raise NoiseError(f"buffer kick at {t:.4g} s: no output edge after its edge of a")
+        step = (ok[jo[0]] - oc[jo[0]]) - (ak[j] - ac[j])
+        lev = vdd / 2 if (block, node) in VDD_DOMAIN else level
+        cross = measure.crossings(*data[net], lev, BUFFER_EDGE[(block, node)])
+        offset = t - cross[int(np.argmin(abs(cross - t)))]
+        out.setdefault((block, node), []).append((offset, step / q))
+    return out
+
+
+def line_noise(corner, data, band, vctrl, period, level, samples):
+    """ISF and device noise of the line's nodes over one period of the clean copy, at
+    N_PHASES bias points: (isf, white, flicker) as line_rates takes them."""
+    falls = {n: measure.crossings(*data[ring_net(n, "xhc", "ac")], level, "fall") for n in RING}
+    rises = {n: measure.crossings(*data[ring_net(n, "xhc", "ac")], level, "rise") for n in RING}
+    t0 = falls["a"][-2]
+    tp = t0 + np.arange(N_PHASES) * period / N_PHASES
+    vreg = float(np.mean(data["vreg"][1]))
+    duty = {n: ((rises[n][rises[n] > falls[n][-3]][0] - falls[n][-3]) / period) % 1.0 for n in RING}
+    pool = [(float(warp(p, duty[n])), h) for n in STAGES for p, h in samples.get(n, [])]
+    if len(pool) < 8:
+        raise NoiseError(f"{len(pool)} kicks on the dstage nodes: too few for their ISF")
+    isf = {}
+    for n in RING:
+        phase = phase_of(tp, falls[n], period)
+        if n in STAGES:
+            p, h = np.array(pool).T
+            phase = warp(phase, duty[n])
+        else:
+            if len(samples.get(n, [])) < 2:
+                raise NoiseError(f"node {n}: too few kicks for its ISF")
+            p, h = np.array(samples[n]).T
+            zeros = [c + w / period for c in (0.0, duty[n]) for w in FLIP_WINDOW]
+            p, h = np.concatenate((p, zeros)), np.concatenate((h, np.zeros(len(zeros))))
+        isf[n] = periodic_interp(p, h, phase)
+    dmap = line_device_nodes(corner.netlist.read_text())
+    white = {n: np.zeros(N_PHASES) for n in RING}
+    flicker = {n: {} for n in RING}
+    for k, t in enumerate(tp):
+        volts = {n: float(np.interp(t, *data[ring_net(n, "xhc", "ac")])) for n in RING}
+        raw, _ = run_noise_deck(corner, "noise_line", held_line_body(volts, vreg, vctrl, band))
+        for dev, (w, a) in device_noise(raw, 1e9, 1e6).items():
+            node = dmap.get(dev)
+            if node is not None:
+                white[node][k] += w
+                flicker[node].setdefault(dev, np.zeros(N_PHASES))[k] += a
+    return isf, white, flicker, pool, duty
+
+
+def buffer_noise(corner, data, block, samples, level, vdd):
+    """White variance (s^2) and delay-wander coefficient (s^2) of one buffer's edge."""
+    nodes = OCOMB if block == "ocomb" else LVLUP
+    a_edge = "fall" if block == "ocomb" else "rise"
+    out_net = "ckc" if block == "ocomb" else "fbc"
+    a_t = measure.crossings(*data["ac"], level, a_edge)[-2]
+    o_t = measure.crossings(*data[out_net], vdd / 2, "rise")
+    o_t = o_t[o_t > a_t][0]
+    tp = np.linspace(a_t - 12e-12, o_t + 8e-12, N_BUF_PHASES)
+    dt = tp[1] - tp[0]
+    vreg = float(np.mean(data["vreg"][1]))
+    dmap = buffer_device_nodes(corner.netlist.read_text(), block)
+    isf, white, flicker = {}, {}, {}
+    for n in nodes:
+        net = buffer_net(block, n, "c")
+        lev = vdd / 2 if (block, n) in VDD_DOMAIN else level
+        cross = measure.crossings(*data[net], lev, BUFFER_EDGE[(block, n)])
+        c = cross[int(np.argmin(abs(cross - a_t - 15e-12)))]
+        if len(samples.get((block, n), [])) < 2:
+            raise NoiseError(f"{block} node {n}: too few kicks for its ISF")
+        o, h = np.array(samples[(block, n)]).T
+        isf[n] = window_interp(o, h, tp - c)
+        white[n], flicker[n] = np.zeros(N_BUF_PHASES), {}
+    for k, t in enumerate(tp):
+        volts = {n: float(np.interp(t, *data[buffer_net(block, n, "c")])) for n in nodes}
+        a_v = float(np.interp(t, *data["ac"]))
+        raw, _ = run_noise_deck(corner, f"noise_{block}", held_buffer_body(block, volts, vreg, a_v))
+        for dev, (w, a) in device_noise(raw, 1e9, 1e6).items():
+            node = dmap.get(dev)
+            if node is not None:
+                white[node][k] += w
+                flicker[node].setdefault(dev, np.zeros(N_BUF_PHASES))[k] += a
+    return edge_jitter(isf, white, flicker, dt)
+
+
+T_PRE = 0.8e-9                   # clean start of the twin deck (its period has settled by then)
+
+
+def rj_budget(corner, band=None, vctrl=None, step="1p", spectrum="noise_spectrum.txt"):
+    """Random jitter of the IP by source at the corner (benches/simrun.Corner; runs in
+    corner.dir): an estimate from the ISF by charge kicks and .noise at the bias points, with
+    the kit's empty noise cards (BSIM-CMG defaults). band and vctrl: the lock point, when the
+    caller knows it (else found here). Returns {figure: value}; writes the spectra by source."""
+    start = time.monotonic()
+    lv = regulator_levels(corner, 50e-6)
+    op = operating_point(corner, band, vctrl, lv)
+    cp_white, cp_flicker, icp = pump(corner, op["v_lock"], lv["vmid"])
+    k = 8 * op["g"] * T_OUT * icp / (CLOOP * corner.kc)
+    f_vreg, s_vreg = regulator_noise(corner, op["i_half"])
+
+    start_ic, _ = freerun.ldo_start(corner, "xldo", load=2 * op["i_half"])
+    pre = run_twin(corner, "noise_pre", op["band"], op["v_lock"], T_PRE, [], start_ic, step)
+    level = float(np.mean(pre["vreg"][1])) / 2
+    a_falls = measure.crossings(*pre["ac"], level, "fall")
+    if a_falls.size < 3:
+        raise NoiseError("the twin's clean run holds fewer than three falls of a")
+    period = float(np.mean(np.diff(a_falls[-3:])))
+    nets = ([(ring_net(n, "xhk", "ak"), None) for n in RING]
+            + [(buffer_net(b, n, "k"), corner.vdd / 2 if (b, n) in VDD_DOMAIN else None)
+               for b, n in BUFFER_EDGE])
+    last = last_crossings(pre, nets, level)
+    ring_plan = plan_line_kicks(last, period, T_PRE + 0.05e-9)
+    t_buf = ring_plan[-1][0] + 2 * period
+    buf_plan = plan_buffer_kicks(last, period, t_buf, corner.vdd)
+    kicks = [(t, net, q) for t, net, q, _ in ring_plan] + [(t, net, q) for t, net, q, _, _ in buf_plan]
+    data = run_twin(corner, "noise_kicks", op["band"], op["v_lock"], buf_plan[-1][0] + period, kicks,
+                    start_ic, step)
+    level = float(np.mean(data["vreg"][1])) / 2
+
+    samples, halves = line_isf(data, ring_plan, buf_plan[0][0] - 5e-12, period, level)
+    isf, white, flicker, pool, duty = line_noise(corner, data, op["band"], op["v_lock"], period, level, samples)
+    osc_white, coeffs = line_rates(isf, white, flicker)
+    pool_p, pool_h = np.array(pool).T
+    nonlin = max(abs(h / periodic_interp(pool_p, pool_h, warp([p], duty[n]))[0] - 1) for n, p, h in halves)
+    bsamples = buffer_isf(data, buf_plan, level, corner.vdd)
+    comb_var, comb_flicker = buffer_noise(corner, data, "ocomb", bsamples, level, corner.vdd)
+    lvl_var, lvl_flicker = buffer_noise(corner, data, "lvlup", bsamples, level, corner.vdd)
+
+    m = dict(k=k, osc_white=osc_white, osc_flicker=sum(c ** 2 for c in coeffs.values()),
+             s_reg=op["s_reg"], f_vreg=f_vreg, s_vreg=s_vreg, g=op["g"], c_loop=CLOOP * corner.kc,
+             cp_white=cp_white, cp_flicker=cp_flicker, t_on=T_ON, comb_var=comb_var,
+             comb_flicker=comb_flicker, lvl_var=lvl_var, lvl_flicker=lvl_flicker, ref_rms=REF_RJ)
+    var, hist, edges = budget(m)
+    write_spectrum(corner.dir / spectrum, hist, edges)
+    out = figures(var)
+    out.update(ref_assumed_ps=REF_RJ * 1e12, band=op["band"], vctrl_v=op["v_lock"], g_per_v=op["g"],
+               sreg_per_v=op["s_reg"], k_loop=k, icp_ua=icp * 1e6, period_free_ps=op["t_free"] * 1e12,
+               period_twin_ps=period * 1e12, i_half_ua=op["i_half"] * 1e6,
+               period_jitter_fs=math.sqrt(osc_white * period / 2) * 1e15,
+               osc_flicker_corner_hz=m["osc_flicker"] / osc_white, line_kicks=len(ring_plan),
+               buffer_kicks=len(buf_plan), kick_nonlin_pct=100 * nonlin,
+               comb_edge_fs=math.sqrt(comb_var) * 1e15, lvlup_edge_fs=math.sqrt(lvl_var) * 1e15,
+               wall_s=time.monotonic() - start)
+    if nonlin > 0.1:
+        raise NoiseError(f"a half kick's shift is {100 * nonlin:.1f} % off half the full kick's: not linear")
+    return out
+
+
+def write_spectrum(path, hist, edges):
+    """The output's timing-noise spectrum by source (s^2/Hz in each bin), for the plot."""
+    names = ["osc", "ldo", "cp", "comb", "lvlup", "ref"]
+    width = np.diff(edges)
+    rows = [f"{lo:.6e} {hi:.6e} " + " ".join(f"{hist[n][k] / width[k]:.6e}" for n in names)
+            for k, (lo, hi) in enumerate(zip(edges[:-1], edges[1:]))]
+    Path(path).write_text("# f_lo_hz f_hi_hz " + " ".join(f"{n}_s2_per_hz" for n in names) + "\n"
+                          + "\n".join(rows) + "\n")
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description="Random jitter by source at the corner (an estimate).")
+    ap.add_argument("--band", type=int, default=None, help="band code at lock (found when omitted)")
+    ap.add_argument("--vctrl", type=float, default=None, help="vctrl at lock (V; found when omitted)")
+    ap.add_argument("--step", default="1p", help="the twin run's step limit (1p; 0.5p to check)")
+    args = ap.parse_args(argv)
+    corner = simrun.Corner()
+    out = rj_budget(corner, args.band, args.vctrl, args.step)
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (simrun.SimError, ValueError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)
