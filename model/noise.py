@@ -171,21 +171,35 @@ def node_of_devices(devices, nodes, fixed):
 
 # ---- the ISF from charge kicks -------------------------------------------------------------
 
-def twin_shift(kicked, clean, level):
+def pair_edges(kicked, clean, max_shift):
+    """Pairs (clean, kicked) of edge times (s): each clean edge with the kicked edge nearest
+    it, where that lies within max_shift (less than half the spacing of the edges)."""
+    kicked, clean = np.asarray(kicked, float), np.asarray(clean, float)
+    if kicked.size == 0 or clean.size == 0:
+        return np.zeros(0), np.zeros(0)
+    j = np.searchsorted(kicked, clean)
+    lo, hi = np.clip(j - 1, 0, kicked.size - 1), np.clip(j, 0, kicked.size - 1)
+    j = np.where(abs(kicked[lo] - clean) <= abs(kicked[hi] - clean), lo, hi)
+    ok = abs(kicked[j] - clean) < max_shift
+    return clean[ok], kicked[j[ok]]
+
+
+def twin_shift(kicked, clean, level, max_shift=50e-12):
     """Edge times (s) of the clean copy and the kicked copy's delay against it, D = t_kicked -
     t_clean, over both edges of every node given: kicked and clean are lists of (t, v) of the
-    same nodes in the same order. Raises NoiseError when a node's copies differ in edge count
-    by more than one (a kick that stopped or doubled an edge)."""
+    same nodes in the same order; each clean edge is paired with the kicked edge nearest it.
+    Raises NoiseError when a node's edges pair up short by more than two (a kick that stopped
+    or doubled an edge, or a drift past max_shift)."""
     times, shifts = [], []
     for (tk, vk), (tc, vc) in zip(kicked, clean):
         for edge in ("rise", "fall"):
             ek = measure.crossings(tk, vk, level, edge)
             ec = measure.crossings(tc, vc, level, edge)
-            if abs(ek.size - ec.size) > 1:
-                raise NoiseError(f"{ek.size} kicked against {ec.size} clean {edge} edges")
-            n = min(ek.size, ec.size)
-            times.append(ec[:n])
-            shifts.append(ek[:n] - ec[:n])
+            c, k = pair_edges(ek, ec, max_shift)
+            if ec.size - c.size > 2 or c.size == 0:
+                raise NoiseError(f"{c.size} of {ec.size} clean {edge} edges pair with a kicked one")
+            times.append(c)
+            shifts.append(k - c)
     if not times:
         raise NoiseError("no nodes to compare")
     t = np.concatenate(times)
@@ -193,10 +207,11 @@ def twin_shift(kicked, clean, level):
     return t[order], np.concatenate(shifts)[order]
 
 
-def kick_shifts(times, shifts, kick_times, settle=SETTLE):
+def kick_shifts(times, shifts, kick_times, settle=SETTLE, before=False):
     """The shift (s) that each kick adds: the median of D over the edges between settle after
     the kick and the next kick, less the median between settle after the previous kick and
-    this one. Raises NoiseError where either window holds no edge."""
+    this one (with before, also that earlier median: the kicked copy's lag at the kick).
+    Raises NoiseError where either window holds no edge."""
     kick_times = np.asarray(kick_times, float)
     if kick_times.size == 0 or np.any(np.diff(kick_times) <= 0):
         raise NoiseError("kick times must be given in increasing order")
@@ -207,7 +222,7 @@ def kick_shifts(times, shifts, kick_times, settle=SETTLE):
         if not np.any(sel):
             raise NoiseError(f"no settled edge between {lo:.4g} s and {hi:.4g} s")
         medians.append(float(np.median(shifts[sel])))
-    return np.diff(medians)
+    return (np.diff(medians), np.array(medians[:-1])) if before else np.diff(medians)
 
 
 def phase_of(t, crossings, period):
@@ -640,7 +655,7 @@ LINE_TARGETS = (
     + [(n, edge, off, "s", 1.0) for n in FLIP for edge in ("fall", "rise") for off in (-7e-12, 3e-12)]
     # the linearity check: half kicks on the plateau before each falling edge, where the
     # shifts are largest
-    + [(n, "fall", ph, "phase", 0.5) for n, ph in zip(STAGES + STAGES[:2], (0.92, 0.95, 0.93, 0.96, 0.94, 0.91))])
+    + [(n, "fall", ph, "phase", 0.5) for n, ph in zip(STAGES + STAGES[:2], (0.94, 0.95, 0.93, 0.96, 0.945, 0.935))])
 FLIP_WINDOW = (-17e-12, 13e-12)  # a flip-flop node's ISF is zero outside this, about each edge
 BUFFER_TARGETS = ([("ocomb", n, off) for n in OCOMB[:-1] for off in (-8e-12, -4e-12, 0.0, 4e-12)]
                   + [("ocomb", "ckout", off) for off in (-4e-12, 0.0)]
@@ -819,8 +834,7 @@ def operating_point(corner, band, vctrl, lv):
     if band is None:
         per, _ = free_periods(corner, "noise_bands", [(b, lv["vmid"], lv["vreg"]) for b in range(8)],
                               tstop=2.0e-9, skip=0.2e-9, loads=False)
-        errors = [abs(math.log(t / T_OUT)) for t in per]
-        band = int(np.argmin(errors))
+        band = freerun.nearest_band(per, T_OUT)
         out["bands_ps"] = [t * 1e12 for t in per]
         vctrl = lv["vmid"] + math.log(per[band] / T_OUT) / G_GUESS if vctrl is None else vctrl
     vctrl = lv["vmid"] if vctrl is None else vctrl
@@ -864,11 +878,14 @@ def line_isf(data, plan, stop, period, level):
     clean = [data[ring_net(n, "xhc", "ac")] for n in RING]
     times, shifts = twin_shift(kicked, clean, level)
     kick_t = [k[0] for k in plan] + [stop]
-    steps = kick_shifts(times, shifts, kick_t)[:-1]
+    steps, lag = kick_shifts(times, shifts, kick_t, before=True)
     samples, halves = {}, []
-    for (t, net, q, i), step in zip(plan, steps):
+    for (t, net, q, i), step, d in zip(plan, steps[:-1], lag[:-1]):
         node, _, _, _, factor = LINE_TARGETS[i]
-        phase = float(phase_of(t, measure.crossings(*data[net], level, "fall"), period)[0])
+        # the phase from the clean copy's edges, moved by the kicked copy's lag: a kick at an
+        # edge can make the kicked node cross again
+        clean_net = ring_net(node, "xhc", "ac")
+        phase = float(phase_of(t - d, measure.crossings(*data[clean_net], level, "fall"), period)[0])
         if factor == 1.0:
             samples.setdefault(node, []).append((phase, step / q))
         else:
@@ -878,26 +895,38 @@ def line_isf(data, plan, stop, period, level):
 
 def buffer_isf(data, plan, level, vdd):
     """ISF samples of the buffers' nodes: {(block, node): [(offset from its own edge s, h)]},
-    each kick's shift being that of the buffer's output edge less that of a's edge before it."""
+    each kick's shift being the change of the buffer's delay from a's edge to its output's
+    edge in the kicked copy against the clean one."""
     out = {}
     for t, net, q, i, a_plan in plan:
         block, node, _ = BUFFER_TARGETS[i]
         a_edge = "fall" if block == "ocomb" else "rise"
         out_net = "ck" if block == "ocomb" else "fb"
-        ak = measure.crossings(*data["ak"], level, a_edge)
-        ac = measure.crossings(*data["ac"], level, a_edge)
-        j = int(np.argmin(abs(ak - a_plan)))
-        ok = measure.crossings(*data[out_net + "k"], vdd / 2, "rise")
-        oc = measure.crossings(*data[out_net + "c"], vdd / 2, "rise")
-        jo = np.nonzero(oc > ac[j])[0]
-        if j >= ac.size or not jo.size or jo[0] >= ok.size:
-            raise NoiseError(f"buffer kick at {t:.4g} s: no output edge after its edge of a")
-        step = (ok[jo[0]] - oc[jo[0]]) - (ak[j] - ac[j])
+        delays, a_edges = [], []
+        for s in ("k", "c"):
+            a = measure.crossings(*data["a" + s], level, a_edge)
+            a = a[int(np.argmin(abs(a - a_plan)))]
+            o = measure.crossings(*data[out_net + s], vdd / 2, "rise")
+            o = o[o > a]
+            if abs(a - a_plan) > 50e-12 or not o.size:
+                raise NoiseError(f"buffer kick at {t:.4g} s: no edge of a near its plan, or no output edge after it")
+            delays.append(o[0] - a)
+            a_edges.append(a)
         lev = vdd / 2 if (block, node) in VDD_DOMAIN else level
-        cross = measure.crossings(*data[net], lev, BUFFER_EDGE[(block, node)])
+        clean_net = buffer_net(block, node, "c")
+        cross = measure.crossings(*data[clean_net], lev, BUFFER_EDGE[(block, node)]) + a_edges[0] - a_edges[1]
         offset = t - cross[int(np.argmin(abs(cross - t)))]
-        out.setdefault((block, node), []).append((offset, step / q))
+        out.setdefault((block, node), []).append((offset, (delays[0] - delays[1]) / q))
     return out
+
+
+def nonlinearity(halves, pool, duty):
+    """The worst departure (a share) of a half kick's ISF from the full kicks' ISF at its
+    phase: halves [(node, phase, h)], pool [(warped phase, h)] of the full kicks."""
+    if not halves:
+        raise NoiseError("no half kicks: linearity not checked")
+    p, h = np.array(pool).T
+    return max(abs(hh / periodic_interp(p, h, warp([ph], duty[n]))[0] - 1) for n, ph, hh in halves)
 
 
 def line_noise(corner, data, band, vctrl, period, level, samples):
@@ -1011,8 +1040,7 @@ def rj_budget(corner, band=None, vctrl=None, step="1p", spectrum="noise_spectrum
     samples, halves = line_isf(data, ring_plan, buf_plan[0][0] - 5e-12, period, level)
     isf, white, flicker, pool, duty = line_noise(corner, data, op["band"], op["v_lock"], period, level, samples)
     osc_white, coeffs = line_rates(isf, white, flicker)
-    pool_p, pool_h = np.array(pool).T
-    nonlin = max(abs(h / periodic_interp(pool_p, pool_h, warp([p], duty[n]))[0] - 1) for n, p, h in halves)
+    nonlin = nonlinearity(halves, pool, duty)
     bsamples = buffer_isf(data, buf_plan, level, corner.vdd)
     comb_var, comb_flicker = buffer_noise(corner, data, "ocomb", bsamples, level, corner.vdd)
     lvl_var, lvl_flicker = buffer_noise(corner, data, "lvlup", bsamples, level, corner.vdd)
