@@ -185,7 +185,7 @@ def pair_edges(kicked, clean, max_shift):
 
 
 def twin_shift(kicked, clean, level, max_shift=50e-12):
-    """Edge times (s) of the clean copy and the kicked copy's delay against it, D = t_kicked -
+    """Edge times (s) of the kicked copy and its delay against the clean one, D = t_kicked -
     t_clean, over both edges of every node given: kicked and clean are lists of (t, v) of the
     same nodes in the same order; each clean edge is paired with the kicked edge nearest it.
     Raises NoiseError when a node's edges pair up short by more than two (a kick that stopped
@@ -198,7 +198,7 @@ def twin_shift(kicked, clean, level, max_shift=50e-12):
             c, k = pair_edges(ek, ec, max_shift)
             if ec.size - c.size > 2 or c.size == 0:
                 raise NoiseError(f"{c.size} of {ec.size} clean {edge} edges pair with a kicked one")
-            times.append(c)
+            times.append(k)
             shifts.append(k - c)
     if not times:
         raise NoiseError("no nodes to compare")
@@ -681,29 +681,44 @@ def last_crossings(data, nets, level, t_max=np.inf):
     return out
 
 
+def expected_isf(phase, rise, flip):
+    """A rough ISF (s/C) by phase from a node's falling edge, for planning alone: the dstage
+    outputs' plateau before each fall and dip at each rise, the flip-flop's peaks at both."""
+    near = lambda p, c, w: abs((p - c + 0.5) % 1.0 - 0.5) < w
+    if flip:
+        return 1.5e4 if near(phase, 0.0, 0.06) else (-1.5e4 if near(phase, rise, 0.06) else 0.0)
+    if phase > 0.8 or phase < 0.05:
+        return 3e4
+    return -1e4 if near(phase, rise, 0.1) else 0.0
+
+
 def plan_line_kicks(last, period, t_start, inst="xhk", a_net="ak"):
     """Kick times, nets and charges for LINE_TARGETS from the last edges of a clean run: each
     target at its phase in the earliest period that keeps GAP from the kick before (greedy,
-    the soonest target first). Charges alternate the expected shift's sign, so the kicked
-    copy drifts little from the plan."""
+    the soonest target first). The kicked copy drifts by each kick's shift: a rough ISF
+    predicts the drift, each kick's sign is chosen to pull it back toward zero, and each
+    kick's time follows the drift, so the kicks land near their phases."""
     remaining = list(range(len(LINE_TARGETS)))
-    t_prev, plan = t_start - GAP, []
+    t_prev, plan, drift = t_start - GAP, [], 0.0
     while remaining:
         best = None
         for i in remaining:
             node, edge, off, unit, _ = LINE_TARGETS[i]
-            base = last[(ring_net(node, inst, a_net), edge)] + (off * period if unit == "phase" else off)
+            base = last[(ring_net(node, inst, a_net), edge)] + drift + (off * period if unit == "phase" else off)
             t = base + math.ceil((t_prev + GAP - base) / period) * period
             if best is None or t < best[0]:
                 best = (t, i)
         t, i = best
         remaining.remove(i)
         node, edge, off, unit, factor = LINE_TARGETS[i]
-        fall = last[(ring_net(node, inst, a_net), "fall")]
-        phase = ((t - fall) / period) % 1.0
-        guess = 1 if (phase > 0.7 or phase < 0.2) else -1   # delay before a fall, advance before a rise
-        sign = guess * (1 if len(plan) % 2 == 0 else -1)
-        plan.append((t, ring_net(node, inst, a_net), sign * factor * Q_KICK, i))
+        net = ring_net(node, inst, a_net)
+        fall = last[(net, "fall")] + drift
+        rise = ((last[(net, "rise")] - last[(net, "fall")]) / period) % 1.0
+        h = expected_isf(((t - fall) / period) % 1.0, rise, node in FLIP)
+        sign = -1.0 if (drift * h > 0 or (h == 0 and len(plan) % 2)) else 1.0
+        q = sign * factor * Q_KICK
+        plan.append((t, net, q, i))
+        drift += h * q
         t_prev = t
     return plan
 
