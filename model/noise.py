@@ -32,7 +32,7 @@ Q_KICK = 0.1e-15                 # kick charge: a shift of about 1-2 ps
 KICK_BASE = 2e-12                # triangular kick, this wide at its base
 SETTLE = 45e-12                  # a kick's shift has settled this long after it
 N_PHASES = 48                    # bias points per oscillator period for .noise
-N_BUF_PHASES = 16                # bias points over a buffer's edge
+N_BUF_PHASES = 20                # bias points over a buffer's edge
 DV_CTRL = 0.02                   # half-steps of the sensitivity runs (V)
 DV_REG = 0.01
 
@@ -165,7 +165,9 @@ def node_of_devices(devices, nodes, fixed):
                     if other not in seen:
                         seen.add(other)
                         todo.append(other)
-        out[dev] = hit if hit is not None else (gate[dev] if gate[dev] in nodes else None)
+        # a device with its drain on its source is a gate capacitor: its noise is its gate's
+        cap = chan[dev][0] == chan[dev][1]
+        out[dev] = hit if hit is not None else (gate[dev] if cap and gate[dev] in nodes else None)
     return out
 
 
@@ -364,31 +366,34 @@ def response_restart(loop, f):
     return upper, lower
 
 
-def bin_edges(n=120):
-    """Log-spaced output frequency bins over the integration band."""
-    return np.geomspace(F_LO, F_HI, n + 1)
+def bin_edges(n=100, f_log=5e6, step=0.25e6):
+    """Output frequency bins over the integration band: uniform up to f_log (a log bin there
+    would be narrower than the input grid), log-spaced above."""
+    return np.concatenate((np.arange(F_LO, f_log, step), np.geomspace(f_log, F_HI, n + 1)))
 
 
-def spread(loop, f, df, s_in, b_upper, b_lower, edges):
+def spread(loop, f, df, s_in, b_upper, b_lower, edges, chunk=20000):
     """Output phase-noise power (s^2) of an input spectrum s_in (one-sided, at frequencies f
     with widths df) whose responses at the upper and lower halves' edges are b_upper and
     b_lower (len(f) x 8; b_lower None: the halves' inputs are independent and alike). Each
     input tone lands at f + p fref (p = 0..15), folded into 0..fout/2. Returns (power in each
     bin of edges, power below the band)."""
-    fout = 1 / loop.t_out
-    fref = 1 / loop.t_ref
-    if b_lower is None:
-        full = np.concatenate((b_upper, np.zeros_like(b_upper)), axis=1)
-        mult = 2.0
-    else:
-        full = np.concatenate((b_upper, b_lower), axis=1)
-        mult = 1.0
-    d = np.fft.fft(full * np.exp(-2j * np.pi * np.asarray(f)[:, None] * loop.slots), axis=1) / 16
-    power = mult * np.abs(d) ** 2 * (np.asarray(s_in) * np.asarray(df))[:, None]
-    out_f = (np.asarray(f)[:, None] + np.arange(16) * fref) % fout
-    out_f = np.minimum(out_f, fout - out_f)
-    hist, _ = np.histogram(out_f.ravel(), bins=edges, weights=power.ravel())
-    below = float(power[out_f < edges[0]].sum())
+    fout, fref = 1 / loop.t_out, 1 / loop.t_ref
+    f, df, s_in = np.asarray(f, float), np.asarray(df, float), np.broadcast_to(np.asarray(s_in, float), np.shape(f))
+    hist, below = np.zeros(len(edges) - 1), 0.0
+    for a in range(0, f.size, chunk):
+        sl = slice(a, a + chunk)
+        up = b_upper[sl]
+        if b_lower is None:
+            full, mult = np.concatenate((up, np.zeros_like(up)), axis=1), 2.0
+        else:
+            full, mult = np.concatenate((up, b_lower[sl]), axis=1), 1.0
+        d = np.fft.fft(full * np.exp(-2j * np.pi * f[sl, None] * loop.slots), axis=1) / 16
+        power = mult * np.abs(d) ** 2 * (s_in[sl] * df[sl])[:, None]
+        out_f = (f[sl, None] + np.arange(16) * fref) % fout
+        out_f = np.minimum(out_f, fout - out_f)
+        hist += np.histogram(out_f.ravel(), bins=edges, weights=power.ravel())[0]
+        below += float(power[out_f < edges[0]].sum())
     return hist, below
 
 
@@ -398,7 +403,7 @@ def grid(f_max, step):
     return (np.arange(n) + 0.5) * step, np.full(n, step)
 
 
-def grid_y(fine=0.25e6, f_split=16e9, coarse=20e6, f_max=2e12):
+def grid_y(fine=0.1e6, f_split=16e9, coarse=20e6, f_max=2e12):
     """Frequency grid for continuous inputs: fine up to f_split (the loop's features near each
     multiple of fref), coarse above."""
     f1, d1 = grid(f_split, fine)
@@ -582,6 +587,147 @@ def free_periods(corner, name, points, tstop=1.3e-9, skip=0.3e-9, loads=True):
     return periods, currents
 
 
+def gate_net(block, node, suffix):
+    """The net of a gate-path node in the gate deck."""
+    if block == "refgate":
+        return {"g_u": f"gu{suffix}", "g_l": f"gl{suffix}"}.get(node, f"xrg{suffix}.{node}")
+    return {"gi": f"gi{suffix}"}.get(node, f"xff{suffix}.{node}")
+
+
+def gate_nodes(suffix):
+    return [gate_net(b, n, suffix) for b, n, _ in GATE_UP + GATE_LOW]
+
+
+def gate_body(vreg, vdd, tstop, kicks, out, step="1p"):
+    """Two copies of the gate path (the reference gate, the upper flip-flop stopped with its
+    line drained, gi loaded by the other half's detector level-up and the combiner replica as
+    at the top level, g_l by the lower flip-flop's g input) from one reference with 10 ps
+    edges: copy k takes the kicks, copy c is the clean reference."""
+    n = int(tstop / GATE_PERIOD) + 1
+    ref = simrun.pwl_clock(GATE_PERIOD, 0.5, 10e-12, n, 0.2e-9, vdd)
+    lines = ["Vdd vdd 0 {vdd}", f"Vreg vreg 0 {vreg:.6f}", f"Vref ref 0 pwl({ref})"]
+    for s in ("k", "c"):
+        lines += [f"Xrg{s} ref 0 gu{s} gl{s} vdd 0 refgate", f"Cgl{s} gl{s} 0 {{0.8f*kc}}",
+                  f"Cgu{s} gu{s} 0 {{0.6f*wire_k*kc}}",
+                  f"Xff{s} gu{s} 0 af{s} df{s} gi{s} vreg 0 lsff", f"Cgi{s} gi{s} 0 {{0.6f*wire_k*kc}}",
+                  f"Xlr{s} gi{s} rf{s} vreg vdd 0 lvlup", f"Crf{s} rf{s} 0 {{1.6f*kc}}",
+                  f"Xocr{s} gi{s} vreg ocr{s} vreg vdd 0 ocomb", f"Cocr{s} ocr{s} 0 {{0.6f*wire_k*kc}}"]
+    by_net = {}
+    for t, net, q in kicks:
+        by_net.setdefault(net, []).append((t, q))
+    for k, (net, ks) in enumerate(sorted(by_net.items())):
+        lines.append(kick_source(f"Ik{k}", net, ks))
+    vectors = " ".join(f"v({x})" for x in gate_nodes("k") + gate_nodes("c")) + " v(ref)"
+    lines += [f".tran {step} {tstop:.5e}", ".control", "run", f"wrdata {out} {vectors}", ".endc"]
+    return "\n".join(lines)
+
+
+def held_gate_body(volts, vreg, ref_volts):
+    """The gate path held at one bias point of an edge: ref and every node held, one noise
+    analysis whose output sums the holding sources' currents."""
+    lines = ["Vdd vdd 0 {vdd}", f"Vreg vreg 0 {vreg:.6f}", f"Vref ref 0 dc {ref_volts:.6f} ac 1",
+             "Xrg ref 0 g_u g_l vdd 0 refgate", "Xff g_u 0 af df gi vreg 0 lsff"]
+    prev = "0"
+    for k, (block, node, _) in enumerate(GATE_UP + GATE_LOW):
+        net = node if node in ("g_u", "g_l", "gi") else f"{'xrg' if block == 'refgate' else 'xff'}.{node}"
+        lines += [f"Vh{k} {net} 0 {volts[(block, node)]:.6f}", f"Hs{k} s{k} {prev} Vh{k} 1"]
+        prev = f"s{k}"
+    lines += [".options sparse", ".control", "set filetype=ascii",
+              f"noise v({prev}) Vref lin 2 1e6 1e9 1", "setplot noise1", "write noise.raw", ".endc"]
+    return "\n".join(lines)
+
+
+def gate_device_nodes(netlist_text):
+    """{device as .noise prints it: (block, node)} for the held gate deck."""
+    out = {}
+    _, devs = subckt(netlist_text, "refgate")
+    for dev, node in node_of_devices(devs, {"y", "g_u", "rb", "z", "g_l"}, {"vdd", "vss", "ref", "frun"}).items():
+        if node:
+            out[f"n.xrg.{dev}"] = ("refgate", node)
+    _, devs = subckt(netlist_text, "lsff")
+    for dev, node in node_of_devices(devs, {"gb", "gi"}, {"vreg", "vss", "g", "d2"}).items():
+        if node:
+            out[f"n.xff.{dev}"] = ("lsff", node)
+    return out
+
+
+def gate_jitter(corner, vreg, step="1p"):
+    """The gate path's white jitter (s^2) and delay-wander coefficient (s^2) on the upper
+    half's restart edge (ref rise to gi) and on the lower's (ref fall to g_l, then the lower
+    flip-flop's g buffer, the same cell as the upper's), from kicks and .noise at the bias
+    points of each edge."""
+    vdd = corner.vdd
+    kicks, plan = [], []
+    targets = [(tg, "rise") for tg in GATE_UP] + [(tg, "fall") for tg in GATE_LOW]
+    pre = run_gate(corner, "noise_gate_pre", vreg, 1.1e-9, [], step)
+    ref_r = measure.crossings(*pre["ref"], vdd / 2, "rise")[-1]
+    ref_f = measure.crossings(*pre["ref"], vdd / 2, "fall")[-1]
+    k_up, k_low = 0, 0
+    for (block, node, edge), ref_edge in targets:
+        lev = vdd / 2 if block == "refgate" else vreg / 2
+        c = measure.crossings(*pre[gate_net(block, node, "c")], lev, edge)
+        for off in EDGE_OFFSETS:
+            if ref_edge == "rise":
+                k_up += 1
+                r = ref_r + k_up * GATE_PERIOD
+            else:
+                k_low += 1
+                r = ref_f + k_low * GATE_PERIOD
+            base = c[c > (ref_r if ref_edge == "rise" else ref_f) - 5e-12][0] - (ref_r if ref_edge == "rise" else ref_f)
+            t = r + base + off
+            kicks.append((t, gate_net(block, node, "k"), Q_KICK))
+            plan.append((t, block, node, edge, ref_edge, r))
+    tstop = max(p[0] for p in plan) + GATE_PERIOD
+    data = run_gate(corner, "noise_gate", vreg, tstop, sorted(kicks), step)
+    samples = {}
+    for t, block, node, edge, ref_edge, r in plan:
+        out_net, out_lev = ("gik", vreg / 2) if ref_edge == "rise" else ("glk", vdd / 2)
+        ok = measure.crossings(*data[out_net], out_lev, "rise")
+        oc = measure.crossings(*data[out_net[:-1] + "c"], out_lev, "rise")
+        ok, oc = ok[ok > r - 5e-12], oc[oc > r - 5e-12]
+        if not ok.size or not oc.size or ok[0] - r > GATE_PERIOD / 2:
+            raise NoiseError(f"gate kick at {t:.4g} s: no output edge after its reference edge")
+        lev = vdd / 2 if block == "refgate" else vreg / 2
+        cross = measure.crossings(*data[gate_net(block, node, "c")], lev, edge)
+        offset = t - cross[int(np.argmin(abs(cross - t)))]
+        samples.setdefault((block, node), []).append((offset, (ok[0] - oc[0]) / Q_KICK))
+    dmap = gate_device_nodes(corner.netlist.read_text())
+    parts = {}
+    for name, group, ref_edge in (("up", GATE_UP, "rise"), ("low", GATE_LOW, "fall")):
+        r = measure.crossings(*data["ref"], vdd / 2, ref_edge)[-2]
+        out_net, out_lev = ("gic", vreg / 2) if ref_edge == "rise" else ("glc", vdd / 2)
+        o = measure.crossings(*data[out_net], out_lev, "rise")
+        tp = np.linspace(r - 15e-12, o[o > r][0] + 15e-12, N_BUF_PHASES)
+        isf, white, flicker = {}, {}, {}
+        for block, node, edge in group:
+            lev = vdd / 2 if block == "refgate" else vreg / 2
+            cross = measure.crossings(*data[gate_net(block, node, "c")], lev, edge)
+            c = cross[int(np.argmin(abs(cross - r - 10e-12)))]
+            o_, h = np.array(samples[(block, node)]).T
+            isf[(block, node)] = window_interp(o_, h, tp - c)
+            white[(block, node)], flicker[(block, node)] = np.zeros(tp.size), {}
+        for k, t in enumerate(tp):
+            volts = {(b, n): float(np.interp(t, *data[gate_net(b, n, "c")])) for b, n, _ in GATE_UP + GATE_LOW}
+            raw, _ = run_noise_deck(corner, "noise_gate_held", held_gate_body(volts, vreg, float(np.interp(t, *data["ref"]))))
+            for dev, (w, a) in device_noise(raw, 1e9, 1e6).items():
+                node = dmap.get(dev)
+                if node in isf:
+                    white[node][k] += w
+                    flicker[node].setdefault(dev, np.zeros(tp.size))[k] += a
+        parts[name] = edge_jitter(isf, white, flicker, tp[1] - tp[0])
+        parts[name + "_lsff"] = edge_jitter({n: v for n, v in isf.items() if n[0] == "lsff"},
+                                            white, flicker, tp[1] - tp[0]) if name == "up" else (0.0, 0.0)
+    # the lower half's flip-flop buffers its g as the upper one does
+    up, low, ff = parts["up"], parts["low"], parts["up_lsff"]
+    return up, (low[0] + ff[0], low[1] + ff[1])
+
+
+def run_gate(corner, name, vreg, tstop, kicks, step):
+    deck = simrun.write_deck(corner, name, gate_body(vreg, corner.vdd, tstop, kicks, f"{name}.txt", step))
+    simrun.run(deck, outputs=[f"{name}.txt"])
+    return measure.read_wrdata(corner.dir / f"{name}.txt", gate_nodes("k") + gate_nodes("c") + ["ref"])
+
+
 def cp_bias_body(vdd, vout, vmid):
     """The pump at the lock point: both currents in the dump branch (its servo sets ng as
     between pulses), then up alone into out held at vout (the pump's current)."""
@@ -657,13 +803,18 @@ LINE_TARGETS = (
     # shifts are largest
     + [(n, "fall", ph, "phase", 0.5) for n, ph in zip(STAGES + STAGES[:2], (0.94, 0.95, 0.93, 0.96, 0.945, 0.935))])
 FLIP_WINDOW = (-17e-12, 13e-12)  # a flip-flop node's ISF is zero outside this, about each edge
-BUFFER_TARGETS = ([("ocomb", n, off) for n in OCOMB[:-1] for off in (-8e-12, -4e-12, 0.0, 4e-12)]
+EDGE_OFFSETS = (-12e-12, -6e-12, 0.0, 6e-12, 12e-12)   # kicks about a buffer node's own edge
+BUFFER_TARGETS = ([("ocomb", n, off) for n in OCOMB[:-1] for off in EDGE_OFFSETS]
                   + [("ocomb", "ckout", off) for off in (-4e-12, 0.0)]
-                  + [("lvlup", n, off) for n in LVLUP for off in (-8e-12, -4e-12, 0.0, 4e-12)])
+                  + [("lvlup", n, off) for n in LVLUP for off in EDGE_OFFSETS])
 # the edge of each buffer node that leads to the edge that matters (ckout's rise, fb's rise)
 BUFFER_EDGE = {("ocomb", "nd"): "rise", ("ocomb", "nh"): "fall", ("ocomb", "ny"): "rise",
                ("ocomb", "nz"): "fall", ("ocomb", "ckout"): "rise",
                ("lvlup", "inb"): "fall", ("lvlup", "out"): "rise"}
+# the gate path: reference gate and the flip-flop's g buffer, on each reference edge
+GATE_UP = (("refgate", "y", "fall"), ("refgate", "g_u", "rise"), ("lsff", "gb", "fall"), ("lsff", "gi", "rise"))
+GATE_LOW = (("refgate", "rb", "rise"), ("refgate", "z", "fall"), ("refgate", "g_l", "rise"))
+GATE_PERIOD = 500e-12            # the gate deck's reference: the path settles well within it
 VDD_DOMAIN = {("ocomb", "nh"), ("ocomb", "ny"), ("ocomb", "nz"), ("ocomb", "ckout"),
               ("lvlup", "inb"), ("lvlup", "out")}
 
@@ -759,6 +910,8 @@ def budget(m, edges=None):
       comb_var, comb_flicker   the combiner's white jitter an edge (s^2) and its delay wander
                        coefficient (s^2; S = comb_flicker/f)
       lvl_var, lvl_flicker     the same for one level-up (the pfd has two a half)
+      gate_up, gate_low        (white s^2, delay wander s^2) of the gate path to each half's
+                       restart: the reference gate and the flip-flop's g buffer
       ref_rms          the reference's jitter a reference edge (s rms)
     Returns ({source: variance in F_LO..F_HI}, {source: power per bin}, bin edges)."""
     loop = Loop(m["k"])
@@ -795,14 +948,20 @@ def budget(m, edges=None):
     hist["buf"] = h_lvl + h_comb
     hist["lvlup"], hist["comb"] = h_lvl, h_comb
 
+    def restarts(s_up, s_low):
+        """Both halves' restart edges jittered: each half's own edges move with its restart,
+        and the other half's compared error moves the other way (its reference edge)."""
+        up, low = response_restart(loop, fc)
+        h_u, _ = spread(loop, fc, dfc, s_up, up, low, edges)
+        c = loop.c_per_e(fc)[:, None]
+        h_l, _ = spread(loop, fc, dfc, s_low, -loop.tau * c, 1 + loop.tau * c, edges)
+        return h_u + h_l
+
+    hist["gate"] = restarts(2 * m["gate_up"][0] / fref + m["gate_up"][1] / fc,
+                            2 * m["gate_low"][0] / fref + m["gate_low"][1] / fc)
+    hist["buf"] = hist["buf"] + hist["gate"]
     s_ref = 2 * m["ref_rms"] ** 2 / fref * np.ones_like(fc)
-    up, low = response_restart(loop, fc)
-    h_r, _ = spread(loop, fc, dfc, s_ref, up, low, edges)
-    # the lower half's restart: the lower half's own edges move with it, the upper half's
-    # compared error of the same cycle moves the other way
-    c = loop.c_per_e(fc)[:, None]
-    h_f, _ = spread(loop, fc, dfc, s_ref, -loop.tau * c, 1 + loop.tau * c, edges)
-    hist["ref"] = h_r + h_f
+    hist["ref"] = restarts(s_ref, s_ref)
 
     for name, h in hist.items():
         var[name] = float(h.sum())
@@ -819,6 +978,7 @@ def figures(var):
             "rj_buf_ps": math.sqrt(var["buf"]) * 1e12,
             "rj_comb_ps": math.sqrt(var["comb"]) * 1e12,
             "rj_lvlup_ps": math.sqrt(var["lvlup"]) * 1e12,
+            "rj_gate_ps": math.sqrt(var["gate"]) * 1e12,
             "rj_ref_ps": math.sqrt(var["ref"]) * 1e12,
             "rj_with_ref_ps": math.sqrt(own + var["ref"]) * 1e12}
 
@@ -845,7 +1005,7 @@ def operating_point(corner, band, vctrl, lv):
     """Band, lock vctrl, the line's sensitivities and its current, from free-running halves on
     ideal vreg (the regulator's level): the band nearest Tref/16 at vmid unless given, then
     +-DV_CTRL and +-DV_REG about the lock point."""
-    out = {}
+    out, given = {}, vctrl is not None
     if band is None:
         per, _ = free_periods(corner, "noise_bands", [(b, lv["vmid"], lv["vreg"]) for b in range(8)],
                               tstop=2.0e-9, skip=0.2e-9, loads=False)
@@ -861,7 +1021,7 @@ def operating_point(corner, band, vctrl, lv):
     s_reg = -(math.log(per[3]) - math.log(per[2])) / (2 * DV_REG)
     if g <= 0 or s_reg <= 0:
         raise NoiseError(f"the line's period does not fall with vctrl or vreg (g {g:.3g}, s_reg {s_reg:.3g} 1/V)")
-    v_lock = min(max(vctrl + math.log(per[4] / T_OUT) / g, lv["vlo"]), lv["vhi"])
+    v_lock = vctrl if given else min(max(vctrl + math.log(per[4] / T_OUT) / g, lv["vlo"]), lv["vhi"])
     out.update(band=band, vctrl=vctrl, v_lock=v_lock, g=g, s_reg=s_reg, t_free=per[4], i_half=cur[4])
     return out
 
@@ -991,7 +1151,7 @@ def buffer_noise(corner, data, block, samples, level, vdd):
     a_t = measure.crossings(*data["ac"], level, a_edge)[-2]
     o_t = measure.crossings(*data[out_net], vdd / 2, "rise")
     o_t = o_t[o_t > a_t][0]
-    tp = np.linspace(a_t - 12e-12, o_t + 8e-12, N_BUF_PHASES)
+    tp = np.linspace(a_t - 15e-12, o_t + 15e-12, N_BUF_PHASES)
     dt = tp[1] - tp[0]
     vreg = float(np.mean(data["vreg"][1]))
     dmap = buffer_device_nodes(corner.netlist.read_text(), block)
@@ -1059,11 +1219,13 @@ def rj_budget(corner, band=None, vctrl=None, step="1p", spectrum="noise_spectrum
     bsamples = buffer_isf(data, buf_plan, level, corner.vdd)
     comb_var, comb_flicker = buffer_noise(corner, data, "ocomb", bsamples, level, corner.vdd)
     lvl_var, lvl_flicker = buffer_noise(corner, data, "lvlup", bsamples, level, corner.vdd)
+    gate_up, gate_low = gate_jitter(corner, 2 * level, step)
 
     m = dict(k=k, osc_white=osc_white, osc_flicker=sum(c ** 2 for c in coeffs.values()),
              s_reg=op["s_reg"], f_vreg=f_vreg, s_vreg=s_vreg, g=op["g"], c_loop=CLOOP * corner.kc,
              cp_white=cp_white, cp_flicker=cp_flicker, t_on=T_ON, comb_var=comb_var,
-             comb_flicker=comb_flicker, lvl_var=lvl_var, lvl_flicker=lvl_flicker, ref_rms=REF_RJ)
+             comb_flicker=comb_flicker, lvl_var=lvl_var, lvl_flicker=lvl_flicker, gate_up=gate_up,
+             gate_low=gate_low, ref_rms=REF_RJ)
     var, hist, edges = budget(m)
     write_spectrum(corner.dir / spectrum, hist, edges)
     out = figures(var)
@@ -1074,6 +1236,7 @@ def rj_budget(corner, band=None, vctrl=None, step="1p", spectrum="noise_spectrum
                osc_flicker_corner_hz=m["osc_flicker"] / osc_white, line_kicks=len(ring_plan),
                buffer_kicks=len(buf_plan), kick_nonlin_pct=100 * nonlin,
                comb_edge_fs=math.sqrt(comb_var) * 1e15, lvlup_edge_fs=math.sqrt(lvl_var) * 1e15,
+               gate_up_edge_fs=math.sqrt(gate_up[0]) * 1e15, gate_low_edge_fs=math.sqrt(gate_low[0]) * 1e15,
                wall_s=time.monotonic() - start)
     if nonlin > 0.1:
         raise NoiseError(f"a half kick's shift is {100 * nonlin:.1f} % off half the full kick's: not linear")
@@ -1082,7 +1245,7 @@ def rj_budget(corner, band=None, vctrl=None, step="1p", spectrum="noise_spectrum
 
 def write_spectrum(path, hist, edges):
     """The output's timing-noise spectrum by source (s^2/Hz in each bin), for the plot."""
-    names = ["osc", "ldo", "cp", "comb", "lvlup", "ref"]
+    names = ["osc", "ldo", "cp", "comb", "lvlup", "gate", "ref"]
     width = np.diff(edges)
     rows = [f"{lo:.6e} {hi:.6e} " + " ".join(f"{hist[n][k] / width[k]:.6e}" for n in names)
             for k, (lo, hi) in enumerate(zip(edges[:-1], edges[1:]))]

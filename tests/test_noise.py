@@ -16,7 +16,8 @@ def quiet(**changes):
     """Measured quantities with every source silent but for the changes."""
     m = dict(k=0.3, osc_white=0.0, osc_flicker=0.0, s_reg=0.0, f_vreg=[1e3, 1e11], s_vreg=[1e-40, 1e-40],
              g=2.0, c_loop=600e-15, cp_white=0.0, cp_flicker=0.0, t_on=30e-12, comb_var=0.0,
-             comb_flicker=0.0, lvl_var=0.0, lvl_flicker=0.0, ref_rms=0.0)
+             comb_flicker=0.0, lvl_var=0.0, lvl_flicker=0.0, gate_up=(0.0, 0.0), gate_low=(0.0, 0.0),
+             ref_rms=0.0)
     m.update(changes)
     return m
 
@@ -263,6 +264,14 @@ def test_reference_jitter_moves_every_edge_of_its_half():
     assert math.sqrt(var["ref"]) == pytest.approx(1e-12, rel=0.01)
 
 
+@pytest.mark.parametrize("up, low", [(4e-26, 1e-26), (1e-26, 4e-26)])
+def test_gate_path_jitter_moves_its_own_half(up, low):
+    # with no loop to speak of, half the edges carry each restart's jitter
+    var, _, _ = nz.budget(quiet(k=1e-4, gate_up=(up, 0.0), gate_low=(low, 0.0)))
+    assert var["gate"] == pytest.approx((up + low) / 2, rel=0.01)
+    assert var["buf"] == pytest.approx(var["gate"], rel=1e-9)
+
+
 def test_slow_vreg_noise_is_tracked_and_fast_is_not():
     slow = quiet(s_reg=2.0, f_vreg=[1e3, 1e5, 2e5, 1e11], s_vreg=[1e-12, 1e-12, 1e-40, 1e-40])
     fast = quiet(s_reg=2.0, f_vreg=[1e3, 1e9, 2e9, 1e11], s_vreg=[1e-40, 1e-40, 1e-12, 1e-12])
@@ -299,7 +308,7 @@ def test_missing_vreg_spectrum_fails():
 
 
 def test_figures_add_the_parts_in_power():
-    var = {"osc": 9e-26, "ldo": 16e-26, "cp": 0.0, "buf": 0.0, "comb": 0.0, "lvlup": 0.0, "ref": 144e-26}
+    var = {"osc": 9e-26, "ldo": 16e-26, "cp": 0.0, "buf": 0.0, "comb": 0.0, "lvlup": 0.0, "gate": 0.0, "ref": 144e-26}
     got = nz.figures(var)
     assert got["rj_ps"] == pytest.approx(0.5)
     assert got["rj_with_ref_ps"] == pytest.approx(1.3)
