@@ -1228,6 +1228,7 @@ def rj_budget(corner, band=None, vctrl=None, step="1p", spectrum="noise_spectrum
              gate_low=gate_low, ref_rms=REF_RJ)
     var, hist, edges = budget(m)
     write_spectrum(corner.dir / spectrum, hist, edges)
+    write_parts(corner.dir / "noise_parts.txt", m)
     out = figures(var)
     out.update(ref_assumed_ps=REF_RJ * 1e12, band=op["band"], vctrl_v=op["v_lock"], g_per_v=op["g"],
                sreg_per_v=op["s_reg"], k_loop=k, icp_ua=icp * 1e6, period_free_ps=op["t_free"] * 1e12,
@@ -1241,6 +1242,16 @@ def rj_budget(corner, band=None, vctrl=None, step="1p", spectrum="noise_spectrum
     if nonlin > 0.1:
         raise NoiseError(f"a half kick's shift is {100 * nonlin:.1f} % off half the full kick's: not linear")
     return out
+
+
+def write_parts(path, m):
+    """The measured quantities that the budget took, as `name = value` lines (SI units); the
+    vreg spectrum as its level at 1 MHz."""
+    parts = {k: v for k, v in m.items() if np.isscalar(v)}
+    for k in ("gate_up", "gate_low"):
+        parts[f"{k}_white"], parts[f"{k}_flicker"] = m[k]
+    parts["s_vreg_1mhz"] = float(np.exp(np.interp(np.log(1e6), np.log(m["f_vreg"]), np.log(m["s_vreg"]))))
+    Path(path).write_text("".join(f"{k} = {v:.6g}\n" for k, v in parts.items()))
 
 
 def write_spectrum(path, hist, edges):

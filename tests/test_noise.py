@@ -350,3 +350,30 @@ def test_edges_pair_by_time_not_by_count():
     c, k = nz.pair_edges(kicked, clean, 5e-12)
     assert c == pytest.approx(clean)
     assert k - c == pytest.approx([1e-12, 1e-12, 2e-12, 2e-12])
+
+
+def test_parts_and_spectrum_files_hold_what_the_budget_took(tmp_path):
+    m = quiet(k=0.3, osc_white=1e-15, comb_var=1e-26, gate_up=(2e-26, 1e-31))
+    nz.write_parts(tmp_path / "parts.txt", m)
+    text = (tmp_path / "parts.txt").read_text()
+    assert "osc_white = 1e-15" in text and "gate_up_white = 2e-26" in text and "k = 0.3" in text
+    var, hist, edges = nz.budget(m)
+    nz.write_spectrum(tmp_path / "spectrum.txt", hist, edges)
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import noise_plot
+    f_lo, f_hi, psd = noise_plot.read_spectrum(tmp_path / "spectrum.txt")
+    assert float(np.sum(psd["osc"] * (f_hi - f_lo))) == pytest.approx(var["osc"], rel=1e-5)
+    assert float(np.sum(psd["gate"] * (f_hi - f_lo))) == pytest.approx(var["gate"], rel=1e-5)
+
+
+def test_garbled_spectrum_file_fails(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import noise_plot
+    path = tmp_path / "spectrum.txt"
+    head = "# f_lo_hz f_hi_hz " + " ".join(f"{s}_s2_per_hz" for s in noise_plot.SOURCES) + "\n"
+    for body in ("", "1 2 3\n", "1e6 2e6 " + " ".join(["x"] * len(noise_plot.SOURCES)) + "\n"):
+        path.write_text(head + body)
+        with pytest.raises(ValueError):
+            noise_plot.read_spectrum(path)
+    with pytest.raises(ValueError):
+        noise_plot.read_spectrum(tmp_path / "none.txt")
