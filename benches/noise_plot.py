@@ -63,7 +63,7 @@ def main(argv):
     import matplotlib.pyplot as plt
 
     runs = [arg.split("=", 1) for arg in argv[2:]]
-    fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    fig, ax = plt.subplots(figsize=(6.4, 4.8))
     for i, (label, folder) in enumerate(runs):
         f_lo, f_hi, psd = read_spectrum(Path(folder) / "noise_spectrum.txt")
         f = np.sqrt(f_lo * f_hi)
@@ -80,10 +80,11 @@ def main(argv):
     ax.set_ylim(-160, -80)
     ax.set_xlabel("offset from 4 GHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
-    ax.set_title("Phase noise by source, rms 1 MHz-2 GHz; bench noise, estimate on schematic transistors\n"
-                 "(ISF from charge kicks, .noise at bias points; BSIM-CMG default noise parameters)", fontsize=7)
+    ax.set_title(f"Phase noise by source at {runs[0][0]}, rms 1 MHz-2 GHz; bench noise, an estimate on schematic\n"
+                 "transistors (ISF from charge kicks, .noise at bias points; BSIM-CMG default noise parameters)",
+                 fontsize=7)
     ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=6, loc="lower left")
+    ax.legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.13), ncol=2, frameon=False)
     fig.tight_layout()
     fig.savefig(argv[1], dpi=90)
     return 0

@@ -147,3 +147,33 @@ schematic transistors at tt unless a line says otherwise; the run is named.
 - **The phase integrator of the behavioural half ran away at the operating point** (8e9 V on a
   1 pF node: with g high at t = 0, a current source charged a capacitor with no DC path but
   the 1 Tohm shunt). Fix: the integrator is held at zero at the operating point.
+
+## noise
+- **The line misses its random-jitter target** (bench noise, an estimate: 1.16 ps at tt, 1.33 at
+  ss against 0.8). Cause: a starved line at 34-43 uA; its slow falling edges integrate the foot's
+  noise. Open: about twice the line's current at tt, scaled as a whole, would meet it. The
+  buffers miss their 0.2 ps at ss (0.27: combiner and gate path, slow edges at 0.665 V): open.
+- **An ISF shaped on the nodes' slopes did not fit the kicks** (a dense scan of 42 kicks on n2 at
+  tt): the ratio of kick to model moved by 5x across the period, the dstage outputs' ISF being a
+  wide plateau before each starved fall. Fix: the ISF is the kicks themselves, interpolated.
+- **The pooled ISF of the dstage outputs came out ragged** near each rising edge (bench noise,
+  tt): the stages alternate in duty (0.41 / 0.49 of a period), so a phase counted from the fall
+  misplaces the rise. Fix: each node's phase on a scale where its rising edge sits at 0.5.
+- **Edges of the twin copies paired by count** went one off when a kick made a node cross twice
+  (ss): D read -139 ps. Fix: edges paired by time, within 50 ps; the kick's phase taken on the
+  clean copy moved by the kicked copy's lag.
+- **A kick's window took the next kick's shift** (ss, 2 ps): windows were in the clean copy's time
+  while the kicked copy lagged 10 ps. Fix: windows in the kicked copy's time.
+- **The kicked copy drifted 16 ps over the line's kicks** (ss) with signs simply alternated, and the
+  half kicks landed off the ISF's plateau (32 % off). Fix: a rough ISF predicts each kick's shift;
+  signs hold the drift within 3 ps and kick times follow it.
+- **The twin's period drifted 0.35 ps a period** after vreg was forced to 0.55 V at the start: the
+  regulator settles through its 1 nF. Fix: the regulator starts from its own operating point with
+  the twin's load (benches/freerun.py ldo_start).
+- **One .noise deck of 48 held copies took 121 s** (Sparse reordering 5800 equations under gmin
+  stepping; KLU is not an option for .noise). Fix: a deck a bias point, one analysis summing the
+  holding currents, per-device parts read back: 48 points in 5-7 s.
+- **The pump's down current read 123 uA** in a dc run with dn alone on: its dump node floats at dc
+  and its servo drives ng to the rail. Fix: ng from the state between pulses (both currents in
+  the dump branch), held for the noise run; Icp from the up current (46.8 uA at tt).
+- **Bench slip**: a band scan of 1.3 ns gave band 0 two rising edges. Fix: 2 ns without loads.
