@@ -36,7 +36,7 @@ N_BUF_PHASES = 20                # bias points over a buffer's edge
 DV_CTRL = 0.02                   # half-steps of the sensitivity runs (V)
 DV_REG = 0.01
 
-# the line's nodes: name -> (net in a ghalf instance X, net in the held .noise deck)
+# the line's ring nodes (seven inversions)
 RING = ("d", "n1", "n2", "n3", "d2", "a", "nd")
 STAGES = ("n1", "n2", "n3", "d2")          # dstage outputs, one ISF shape pooled over them
 FLIP = ("a", "nd", "d")                    # the flip-flop's nodes, each its own ISF
@@ -423,7 +423,7 @@ def ring_net(node, inst, a_net):
     return {"a": a_net, "nd": f"{inst}.xff.nd"}.get(node, f"{inst}.{node}")
 
 
-def held_line_body(volts, vreg, vctrl, band, vdd_g=True):
+def held_line_body(volts, vreg, vctrl, band):
     """The line (lsff and four dstages, as in ghalf) with every ring node held at its voltage
     at one bias point of the cycle, and one noise analysis whose output is the sum of the
     holding sources' currents (a unit transresistance each): each device's contribution is its
@@ -666,6 +666,8 @@ def gate_jitter(corner, vreg, step="1p"):
     for (block, node, edge), ref_edge in targets:
         lev = vdd / 2 if block == "refgate" else vreg / 2
         c = measure.crossings(*pre[gate_net(block, node, "c")], lev, edge)
+        ref0 = ref_r if ref_edge == "rise" else ref_f
+        delay = c[c > ref0 - 5e-12][0] - ref0
         for off in EDGE_OFFSETS:
             if ref_edge == "rise":
                 k_up += 1
@@ -673,8 +675,7 @@ def gate_jitter(corner, vreg, step="1p"):
             else:
                 k_low += 1
                 r = ref_f + k_low * GATE_PERIOD
-            base = c[c > (ref_r if ref_edge == "rise" else ref_f) - 5e-12][0] - (ref_r if ref_edge == "rise" else ref_f)
-            t = r + base + off
+            t = r + delay + off
             kicks.append((t, gate_net(block, node, "k"), Q_KICK))
             plan.append((t, block, node, edge, ref_edge, r))
     tstop = max(p[0] for p in plan) + GATE_PERIOD
