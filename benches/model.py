@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""model: the real-number model of the clock multiplier at one corner (command bench).
-
-Block runs on schematic transistors at the corner give the model its parameters, written as
-model_params.svh in the run folder; Icarus runs of the model then give the figures of the
-rows supply_jitter, lock_time, dj_per_duty, rj and area (doc/model.md). A figure that waits
-for a part of the project not there yet (the logic, model/noise.py, benches/spe.py) is not
-printed and its reason goes to stderr; a failed simulation exits non-zero.
-"""
+"""model: the real-number model at one corner, its parameters from block runs."""
 import math
 import sys
 import time
@@ -128,6 +121,8 @@ def block_runs(corner):
     figs += [("cmp_offset_mv", p["CMP_OFF"] * 1e3), ("cmp_decision_ps", p["CMP_TDEC"] * 1e12)]
     t250 = 1 / (N_MULT * 250e6)
     figs.append(("k_loop_250", 8 * p[f"GR_B{b250}"] * t250 * det["kq"] / p["CP_C"]))
+    t0, g = fits[b250]
+    figs.append(("vctrl_lock_250_v", vmid + math.log(t0 / t250) / g))
     return p, figs, walls
 
 
@@ -181,19 +176,13 @@ def model_runs(corner, model):
     return out
 
 
-def rj_figures(corner):
-    """rj_ps and its parts from model/noise.py, or nothing (with the reason) until it exists."""
+def rj_figures(corner, band, vctrl):
+    """rj_ps and its parts from model/noise.py at the 250 MHz lock point."""
     sys.path.insert(0, str(ROOT / "model"))
-    try:
-        import noise
-    except ImportError:
-        missing("rj_ps", "model/noise.py is not in the project")
-        return []
-    if not hasattr(noise, "rj"):
-        missing("rj_ps", "model/noise.py has no rj(corner)")
-        return []
-    rj, parts = noise.rj(corner)
-    return [("rj_ps", rj)] + [(f"rj_{name}_ps", value) for name, value in parts.items()]
+    import noise
+    parts = noise.rj_budget(corner, band=band, vctrl=vctrl)
+    keys = ("rj_ps", "rj_osc_ps", "rj_cp_ps", "rj_ldo_ps", "rj_buf_ps", "rj_with_ref_ps", "ref_assumed_ps")
+    return [(key, parts[key]) for key in keys]
 
 
 def parameters(corner, folder=None):
@@ -245,7 +234,8 @@ def main():
     fig("area_caps_um2", est["cap_um2"])
     fig("area_um2", est["area_um2"])
 
-    for name, value in rj_figures(corner):
+    lock = dict(figs)
+    for name, value in rj_figures(corner, int(lock["band_250mhz"]), lock["vctrl_lock_250_v"]):
         fig(name, value)
     fig("wall_blocks_s", t_blocks)
     fig("wall_s", time.monotonic() - start)
