@@ -1,0 +1,17 @@
+module cmu_rsync (
+  input  logic clk,
+  input  logic rst_n,
+  output logic rst_sync_n
+);
+  logic meta;
+
+  // asserts at once, releases on the second clock edge
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      meta       <= 1'b0;
+      rst_sync_n <= 1'b0;
+    end else begin
+      meta       <= 1'b1;
+      rst_sync_n <= meta;
+    end
+endmodule

@@ -1,0 +1,76 @@
+module cmu_seq (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       restart,
+  input  logic       auto_recal,
+  input  logic       band_done,
+  input  logic       band_fail,
+  input  logic       trim_done,
+  input  logic       trim_pre_nxt,
+  input  logic       lol_evt,
+  input  logic       lost_evt,
+  output logic       ldo_en,
+  output logic       frun,
+  output logic       preset,
+  output logic       cpen,
+  output logic       band_en,
+  output logic       trim_en,
+  output logic       lock_en,
+  output logic [2:0] phase
+);
+  localparam logic [4:0] N_LDO = 5'd31;
+
+  typedef enum logic [2:0] {
+    P_RST, P_LDO, P_BAND, P_TRIM, P_LOCK, P_RUN, P_FAIL, P_AGAIN
+  } ph_t;
+
+  ph_t        ph, nxt;
+  logic [4:0] tmr;
+  logic       redo;
+
+  assign phase = ph;
+
+  // a restart, a lost reference, or a loss of lock with recalibration set
+  assign redo = restart || lost_evt || (lol_evt && auto_recal);
+
+  always_comb begin
+    nxt = ph;
+    case (ph)
+      P_RST:   nxt = P_LDO;
+      P_LDO:   nxt = (tmr == 5'd0) ? P_BAND : P_LDO;
+      P_BAND:  nxt = redo ? P_AGAIN : !band_done ? P_BAND : band_fail ? P_FAIL : P_TRIM;
+      P_TRIM:  nxt = redo ? P_AGAIN : trim_done ? P_LOCK : P_TRIM;
+      P_LOCK:  nxt = redo ? P_AGAIN : P_RUN;
+      P_RUN:   nxt = redo ? P_AGAIN : P_RUN;
+      P_FAIL:  nxt = (restart || lost_evt) ? P_AGAIN : P_FAIL;
+      default: nxt = P_BAND;
+    endcase
+  end
+
+  // every control to the analog top is a flop, so it changes only just after a reference
+  // rise; preset, frun and cal are released there, while ref is high, so the lower half's
+  // first compared run starts at the next fall and the upper half's detector waits for
+  // its own g rise (the arming block's clr)
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ph      <= P_RST;
+      tmr     <= N_LDO;
+      ldo_en  <= 1'b0;
+      frun    <= 1'b1;
+      preset  <= 1'b1;
+      cpen    <= 1'b0;
+      band_en <= 1'b0;
+      trim_en <= 1'b0;
+      lock_en <= 1'b0;
+    end else begin
+      ph      <= nxt;
+      ldo_en  <= 1'b1;
+      tmr     <= (ph == P_LDO && tmr != 5'd0) ? tmr - 5'd1 : tmr;
+      frun    <= !(nxt == P_TRIM || nxt == P_LOCK || nxt == P_RUN);
+      cpen    <= (nxt == P_TRIM || nxt == P_LOCK || nxt == P_RUN);
+      preset  <= (nxt == P_TRIM) ? trim_pre_nxt : (nxt != P_RUN);
+      band_en <= (nxt == P_BAND) || (nxt == P_FAIL);
+      trim_en <= (nxt == P_TRIM);
+      lock_en <= (nxt == P_RUN);
+    end
+endmodule

@@ -1,0 +1,19 @@
+module cmu_sync #(
+  parameter logic INIT = 1'b0
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic d,
+  output logic q
+);
+  logic meta;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      meta <= INIT;
+      q    <= INIT;
+    end else begin
+      meta <= d;
+      q    <= meta;
+    end
+endmodule
