@@ -12,7 +12,7 @@ VENV := $(CURDIR)/build/venv
 PY := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all netlists lock range test pytest clean
+.PHONY: all netlists lock range test pytest clean rtl-lint logic
 all: netlists
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
@@ -41,6 +41,21 @@ pytest: $(PY)
 
 test: netlists pytest
 	signoff run signoff/clockmult.toml
+
+# The logic: synthesis with yosys (every flop with its asynchronous reset, no latch), no
+# initial block or delay in rtl/, then the self-checking Icarus bench around the model.
+RTL := $(wildcard rtl/*.sv)
+NORESET := t:\$$_DFF_P_ t:\$$_DFF_N_ t:\$$_DFFE_PP_ t:\$$_DFFE_PN_ t:\$$_DFFE_NP_ t:\$$_DFFE_NN_ t:\$$_SDFF* t:\$$_DLATCH*
+
+rtl-lint:
+	@mkdir -p build/logic
+	@! grep -nE '^\s*initial\b|#\s*[0-9.]|#\s*\(\s*[0-9.]' $(RTL)
+	iverilog -g2012 -Wall -o /dev/null $(RTL)
+	yosys -q -p "read_slang $(RTL) --top cmu_ctrl; synth -top cmu_ctrl; check -assert; select -assert-none $(NORESET); tee -q -o build/logic/synth_stat.txt stat"
+	@grep -E '^ +[0-9]+ +cells' build/logic/synth_stat.txt
+
+logic: rtl-lint
+	python3 benches/logic.py
 
 clean:
 	rm -rf build

@@ -27,53 +27,47 @@ module cmu_band (
   logic [7:0] n_lo;
 
   // ---- count engine: req high for N reference cycles, pclk edges counted in pclk's domain
-  logic       req, ack, ack_s, seen, c_wait, cdone, go;
+  logic       req, ack, ack_s, seen, c_wait, go, got, cdone;
   logic [4:0] win, wt;
-  logic [7:0] pcount;
+  logic [7:0] pcount, val;
 
   cmu_pcount u_pc  (.pclk(pclk), .rst_n(prst_n), .req(req), .ack(ack), .count(pcount));
   cmu_sync   u_ack (.clk(clk), .rst_n(rst_n), .d(ack), .q(ack_s));
 
-  assign go = (st == B_SET) && (settle == 2'd0) && !req && !c_wait;
+  assign go    = (st == B_SET) && (settle == 2'd0) && !req && !c_wait;
+  // pcount is used only once ack has come back low: it has then been still for a cycle;
+  // no ack, or one that never falls, reads as no pclk edges
+  assign got   = c_wait && seen && !ack_s;
+  assign cdone = got || (c_wait && wt == 5'd0);
+  assign val   = got ? pcount : 8'd0;
 
-  // pcount is read only once ack has fallen: it is then still
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       req    <= 1'b0;
       seen   <= 1'b0;
       c_wait <= 1'b0;
-      cdone  <= 1'b0;
       win    <= 5'd0;
       wt     <= 5'd0;
       count  <= 8'd0;
-    end else begin
-      cdone <= 1'b0;
-      if (req) begin
-        seen <= seen | ack_s;
-        if (win == 5'd0) begin
-          req    <= 1'b0;
-          c_wait <= 1'b1;
-          wt     <= 5'd31;
-        end else
-          win <= win - 5'd1;
-      end else if (c_wait) begin
-        seen <= seen | ack_s;
-        if (seen && !ack_s) begin
-          count  <= pcount;
-          cdone  <= 1'b1;
-          c_wait <= 1'b0;
-        end else if (wt == 5'd0) begin
-          // no pclk, or it stopped mid-count: read as no edges
-          count  <= 8'd0;
-          cdone  <= 1'b1;
-          c_wait <= 1'b0;
-        end else
-          wt <= wt - 5'd1;
-      end else if (go) begin
-        req  <= 1'b1;
-        seen <= 1'b0;
-        win  <= (kind == K_SAR) ? N_SAR[4:0] - 5'd1 : N_BR[4:0] - 5'd1;
+    end else if (req) begin
+      seen <= seen | ack_s;
+      if (win == 5'd0) begin
+        req    <= 1'b0;
+        c_wait <= 1'b1;
+        wt     <= 5'd31;
+      end else
+        win <= win - 5'd1;
+    end else if (c_wait) begin
+      seen <= seen | ack_s;
+      wt   <= wt - 5'd1;
+      if (cdone) begin
+        c_wait <= 1'b0;
+        count  <= val;
       end
+    end else if (go) begin
+      req  <= 1'b1;
+      seen <= 1'b0;
+      win  <= (kind == K_SAR) ? N_SAR[4:0] - 5'd1 : N_BR[4:0] - 5'd1;
     end
 
   // ---- decisions
@@ -89,14 +83,14 @@ module cmu_band (
 
   always_comb begin
     sar_dec = band;
-    if (count >= N_SAR)
+    if (val >= N_SAR)
       sar_dec[bitn] = 1'b0;
     sar_lo    = (sar_dec == 3'd7) ? 3'd6 : sar_dec;
     d_lo      = off32(n_lo);
-    d_hi      = off32(count);
+    d_hi      = off32(val);
     hi_nearer = d_hi < d_lo;
     ch        = hi_nearer ? band : band - 3'd1;
-    n_ch      = hi_nearer ? count : n_lo;
+    n_ch      = hi_nearer ? val : n_lo;
   end
 
   // ---- search: 3-step SAR at vmid, both brackets, end band at the end of its span
@@ -152,7 +146,7 @@ module cmu_band (
                   st   <= B_SET;
                 end
               K_LO: begin
-                n_lo <= count;
+                n_lo <= val;
                 band <= band + 3'd1;
                 kind <= K_HI;
                 st   <= B_SET;
@@ -177,7 +171,7 @@ module cmu_band (
                 end
               default: begin
                 // end band at the end of its span: still on the wrong side is out of reach
-                if (prehi ? (count < N_BR) : (count > N_BR))
+                if (prehi ? (val < N_BR) : (val > N_BR))
                   fail <= 1'b1;
                 else begin
                   prelo <= 1'b0;

@@ -46,9 +46,9 @@ module cmu_regs (
       band_val   <= 3'd4;
       trim_u_val <= 5'd16;
       trim_l_val <= 5'd16;
-      lol_sticky <= 1'b0;
+      lol_sticky  <= 1'b0;
       lost_sticky <= 1'b0;
-      rdata      <= 8'd0;
+      rdata       <= 8'd0;
     end else begin
       restart <= we && addr == A_CTRL && wdata[0];
       if (we && addr == A_CTRL) begin
@@ -71,7 +71,6 @@ module cmu_regs (
         lost_sticky <= 1'b1;
       else if (we && addr == A_STATUS && wdata[3])
         lost_sticky <= 1'b0;
-      lost_sticky <= 1'b0;
       rdata <= rd_nxt;
     end
 

@@ -36,14 +36,26 @@ module cmu_seq (
   always_comb begin
     nxt = ph;
     case (ph)
-      P_RST:   nxt = P_LDO;
-      P_LDO:   nxt = (tmr == 5'd0) ? P_BAND : P_LDO;
-      P_BAND:  nxt = redo ? P_AGAIN : !band_done ? P_BAND : band_fail ? P_FAIL : P_TRIM;
-      P_TRIM:  nxt = redo ? P_AGAIN : trim_done ? P_LOCK : P_TRIM;
-      P_LOCK:  nxt = redo ? P_AGAIN : P_RUN;
-      P_RUN:   nxt = redo ? P_AGAIN : P_RUN;
-      P_FAIL:  nxt = (restart || lost_evt) ? P_AGAIN : P_FAIL;
-      default: nxt = P_BAND;
+      P_RST:
+        nxt = P_LDO;
+      P_LDO:
+        if (tmr == 5'd0) nxt = P_BAND;
+      P_BAND:
+        if (redo)           nxt = P_AGAIN;
+        else if (band_done && band_fail)
+          nxt = P_FAIL;
+        else if (band_done)
+          nxt = P_TRIM;
+      P_TRIM:
+        if (redo)           nxt = P_AGAIN;
+        else if (trim_done) nxt = P_LOCK;
+      P_LOCK, P_RUN:
+        if (redo) nxt = P_AGAIN;
+        else      nxt = P_RUN;
+      P_FAIL:
+        if (restart || lost_evt) nxt = P_AGAIN;
+      default:
+        nxt = P_BAND;
     endcase
   end
 

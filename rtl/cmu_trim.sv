@@ -30,12 +30,18 @@ module cmu_trim (
       nxt = T_IDLE;
     else
       case (st)
-        T_IDLE: nxt = force_en ? T_FIN : T_PRE;
-        T_PRE:  nxt = T_PUMP;
-        T_PUMP: nxt = (cnt == 6'd0) ? T_STB : T_PUMP;
-        T_STB:  nxt = (bitn == 3'd0) ? T_FIN : T_PRE;
-        T_FIN:  nxt = T_DONE;
-        default: nxt = T_DONE;
+        T_IDLE:
+          if (force_en) nxt = T_FIN;
+          else          nxt = T_PRE;
+        T_PRE:
+          nxt = T_PUMP;
+        T_PUMP:
+          if (cnt == 6'd0) nxt = T_STB;
+        T_STB:
+          if (bitn == 3'd0) nxt = T_FIN;
+          else              nxt = T_PRE;
+        default:
+          nxt = T_DONE;
       endcase
   end
 

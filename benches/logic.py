@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ff")
+MODEL = "tb/standin/clockmult_model.sv"
+PARAMS = "tb/standin/{corner}"
+TIMEOUT_S = 600
+
+ALL = CORNERS
+TT = ("tt",)
+# name, plusargs, corners
+CASES = [
+    ("cold_225", "+case=cold +fref_mhz=225", ALL),
+    ("cold_250", "+case=cold +fref_mhz=250", ALL),
+    ("cold_275", "+case=cold +fref_mhz=275", ALL),
+    ("sweep", "+case=sweep", ALL),
+    ("reach_ends", "+case=reach_ends", ALL),
+    ("out_of_band", "+case=out_of_band", ALL),
+    ("trim_0_31", "+case=trim_0_31 +off_u=-15 +off_l=14.5", ALL),
+    ("trim_31_0", "+case=trim_31_0 +off_u=14.5 +off_l=-15", ALL),
+    ("stop_high", "+case=stop_high", TT),
+    ("stop_low", "+case=stop_low", TT),
+    ("short_half", "+case=short_half", TT),
+    ("lol_recal", "+case=lol_recal", TT),
+    ("lol_norecal", "+case=lol_norecal", TT),
+    ("regs", "+case=regs", TT),
+]
+
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+RESULT = re.compile(r"^result (\S+) (pass|miss)$")
+# $error and $fatal in Icarus, and vvp's own run-time errors
+ERROR = re.compile(r"^(ERROR|FATAL|VVP ERROR|Error)\b|%Error")
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse_run(text, case):
+    """Figures, verdict and error lines of one run of tb/logic_tb.sv; a run that did not
+    finish its case, or printed a figure that is not a number, is an error."""
+    figures, errors, result = {}, [], None
+    for n, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        m = RESULT.match(line)
+        if m:
+            if m.group(1) != case:
+                raise BenchError(f"line {n}: result of case {m.group(1)}, expected {case}")
+            result = m.group(2)
+            continue
+        if ERROR.search(line):
+            errors.append(line)
+            continue
+        m = FIGURE.match(line)
+        if m:
+            try:
+                value = float(m.group(2))
+            except ValueError:
+                raise BenchError(f"line {n}: {m.group(1)} is not a number: {m.group(2)}")
+            figures.setdefault(m.group(1), []).append(value)
+    if result is None:
+        raise BenchError(f"case {case} printed no result line")
+    if "checks_failed" not in figures:
+        raise BenchError(f"case {case} printed no checks_failed")
+    passed = result == "pass" and figures["checks_failed"] == [0.0] and not errors
+    return {"passed": passed, "figures": figures, "errors": errors}
+
+
+def parse_reset(text):
+    """x_after_reset from tb/reset_tb.sv."""
+    found = [FIGURE.match(line.strip()) for line in text.splitlines()]
+    values = [m.group(2) for m in found if m and m.group(1) == "x_after_reset"]
+    if len(values) != 1:
+        raise BenchError("the reset test printed no single x_after_reset")
+    try:
+        return int(values[0])
+    except ValueError:
+        raise BenchError(f"x_after_reset is not a count: {values[0]}")
+
+
+def summary(runs, x_after_reset):
+    """The bench's figures from every run: runs is a list of (name, corner, parsed)."""
+    out = {
+        "failures": sum(1 for _, _, r in runs if not r["passed"]),
+        "cases": len(runs) + 1,
+        "x_after_reset": x_after_reset,
+    }
+    if x_after_reset != 0:
+        out["failures"] += 1
+    oob = [r for name, _, r in runs if name == "out_of_band"]
+    flags = [v for r in oob for v in r["figures"].get("calfail_flagged", [])]
+    out["calfail_flagged"] = int(bool(oob) and len(flags) == len(oob) and all(v == 1 for v in flags))
+    worst = None
+    for name, corner, r in runs:
+        if name.startswith("cold_") and "lock_us" in r["figures"]:
+            mhz = name.split("_")[1]
+            out[f"lock_cycles_{corner}_{mhz}"] = int(r["figures"]["lock_cycles"][0])
+            us = r["figures"]["lock_us"][0]
+            out[f"lock_us_{corner}_{mhz}"] = us
+            worst = us if worst is None else max(worst, us)
+    if worst is not None:
+        out["lock_us_worst"] = worst
+    return out
+
+
+def run(cmd, cwd):
+    try:
+        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"timed out: {' '.join(cmd)}")
+    if p.returncode != 0:
+        raise BenchError(f"exit {p.returncode}: {' '.join(cmd)}\n{p.stdout}{p.stderr}")
+    return p.stdout + p.stderr
+
+
+def main():
+    t0 = time.time()
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    work.mkdir(parents=True, exist_ok=True)
+    rtl = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    if not rtl:
+        raise BenchError("no rtl/*.sv")
+
+    reset_vvp = work / "reset_tb.vvp"
+    run(["iverilog", "-g2012", "-o", str(reset_vvp), str(ROOT / "tb/reset_tb.sv"), *rtl], work)
+    text = run(["vvp", "-n", str(reset_vvp)], work)
+    (work / "reset.log").write_text(text)
+    x_after_reset = parse_reset(text)
+    print(f"case reset_x: {'pass' if x_after_reset == 0 else 'miss'} ({x_after_reset} unknown output bits)")
+
+    runs = []
+    for corner in CORNERS:
+        params = ROOT / PARAMS.format(corner=corner)
+        if not (params / "model_params.svh").is_file():
+            raise BenchError(f"no model parameters at {params}")
+        vvp = work / f"logic_tb_{corner}.vvp"
+        run(["iverilog", "-g2012", "-I", str(params), "-o", str(vvp),
+             str(ROOT / "tb/logic_tb.sv"), str(ROOT / MODEL), *rtl], work)
+        for name, args, corners in CASES:
+            if corner not in corners:
+                continue
+            text = run(["vvp", "-n", str(vvp), *args.split()], work)
+            (work / f"{name}_{corner}.log").write_text(text)
+            case = args.split()[0].split("=", 1)[1]
+            r = parse_run(text, case)
+            runs.append((name, corner, r))
+            fig = r["figures"]
+            note = ", ".join(f"{k} {v[0]:g}" for k, v in fig.items()
+                             if k in ("lock_cycles", "sweep_points", "relock_cycles", "lol_ns"))
+            print(f"case {name} at {corner}: {'pass' if r['passed'] else 'miss'}"
+                  + (f" ({note})" if note else ""))
+            for line in r["errors"][:3]:
+                print(f"  {line}")
+
+    for name, corner, r in runs:
+        if not r["passed"]:
+            print(f"listed miss: {name} at {corner}")
+    for k, v in summary(runs, x_after_reset).items():
+        print(f"{k} = {v:.3f}" if isinstance(v, float) else f"{k} = {v}")
+    print(f"wall_s = {time.time() - t0:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError) as e:
+        print(f"logic bench: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,12 @@
+localparam real P_F0_GHZ = 2.40;
+localparam real P_S = 1.18;
+localparam real P_G = 1.5;
+localparam real P_VREG = 0.55;
+localparam real P_ICP = 50.0e-6;
+localparam real P_C = 600.0e-15;
+localparam real P_OFF_U = 2.3;
+localparam real P_OFF_L = -3.1;
+localparam real P_LSB_PS = 0.9;
+localparam real P_W_PS = 10.0;
+localparam real P_TLDO_PS = 45000;
+localparam real P_CMP_OFF = 0.001;

@@ -1,0 +1,80 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import logic  # noqa: E402
+
+GOOD = """case cold at 225.0 MHz
+probe_bot_ghz = 1.990
+lock_cycles = 398
+lock_us = 1.769
+band = 2
+checks_failed = 0
+result cold pass
+tb/logic_tb.sv:420: $finish called at 2700000000 (1fs)
+"""
+
+
+def test_run_figures_read_as_printed():
+    r = logic.parse_run(GOOD, "cold")
+    assert r["passed"]
+    assert r["figures"]["lock_cycles"] == [398.0]
+    assert r["figures"]["lock_us"] == [pytest.approx(1.769)]
+    assert r["figures"]["band"] == [2.0]
+
+
+def test_a_miss_or_a_model_error_fails_the_case():
+    assert not logic.parse_run(GOOD.replace("pass", "miss"), "cold")["passed"]
+    assert not logic.parse_run(GOOD.replace("checks_failed = 0", "checks_failed = 2"), "cold")["passed"]
+    err = GOOD.replace("band = 2\n", "band = 2\nERROR: model.sv:90: vctrl outside the pump span\n")
+    r = logic.parse_run(err, "cold")
+    assert not r["passed"] and len(r["errors"]) == 1
+
+
+def test_an_unfinished_or_garbled_run_is_an_error():
+    with pytest.raises(logic.BenchError):
+        logic.parse_run(GOOD.replace("result cold pass\n", ""), "cold")
+    with pytest.raises(logic.BenchError):
+        logic.parse_run(GOOD.replace("lock_cycles = 398", "lock_cycles = 39x"), "cold")
+    with pytest.raises(logic.BenchError):
+        logic.parse_run(GOOD, "sweep")
+    with pytest.raises(logic.BenchError):
+        logic.parse_run("", "cold")
+
+
+def test_reset_count_read_and_checked():
+    assert logic.parse_reset("in reset: 0 unknown output bits\nx_after_reset = 3\n") == 3
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset("in reset: 0 unknown output bits\n")
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset("x_after_reset = x\n")
+
+
+def cold(us, cycles):
+    return {"passed": True, "errors": [],
+            "figures": {"lock_us": [us], "lock_cycles": [cycles], "checks_failed": [0.0]}}
+
+
+def oob(flag, passed=True):
+    return {"passed": passed, "errors": [],
+            "figures": {"calfail_flagged": [flag], "checks_failed": [0.0]}}
+
+
+@pytest.mark.parametrize("order", [(1.2, 1.8), (1.8, 1.2)])
+def test_summary_keeps_the_slowest_lock_in_either_order(order):
+    runs = [("cold_225", "tt", cold(order[0], 300)), ("cold_225", "ss", cold(order[1], 400))]
+    s = logic.summary(runs, 0)
+    assert s["lock_us_worst"] == pytest.approx(1.8)
+    assert s["lock_cycles_tt_225"] == 300 and s["lock_cycles_ss_225"] == 400
+    assert s["cases"] == 3 and s["failures"] == 0
+
+
+def test_summary_counts_misses_and_unflagged_out_of_band():
+    runs = [("out_of_band", "tt", oob(1.0)), ("out_of_band", "ss", oob(0.0, passed=False))]
+    s = logic.summary(runs, 2)
+    assert s["failures"] == 2          # one missed case and the reset test
+    assert s["calfail_flagged"] == 0
+    assert logic.summary([("out_of_band", "tt", oob(1.0))], 0)["calfail_flagged"] == 1
+    assert logic.summary([], 0)["calfail_flagged"] == 0
