@@ -58,7 +58,8 @@ module cmu_lock (
       lol_evt <= 1'b0;
     end else begin
       lol_evt <= 1'b0;
-      if (!en) begin
+      // a stopped reference froze the loop: acquire again
+      if (!en || lost_evt) begin
         guard <= 3'd0;
         clean <= 6'd0;
         hist  <= 16'd0;

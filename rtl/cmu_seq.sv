@@ -26,12 +26,14 @@ module cmu_seq (
 
   ph_t        ph, nxt;
   logic [4:0] tmr;
-  logic       redo;
+  logic       redo_cal, redo_run;
 
   assign phase = ph;
 
-  // a restart, a lost reference, or a loss of lock with recalibration set
-  assign redo = restart || lost_evt || (lol_evt && auto_recal);
+  // a lost reference spoils a calibration under way; in lock it, or a loss of lock, starts
+  // a new one only with auto-recalibration set
+  assign redo_cal = restart || lost_evt;
+  assign redo_run = restart || ((lol_evt || lost_evt) && auto_recal);
 
   always_comb begin
     nxt = ph;
@@ -41,19 +43,19 @@ module cmu_seq (
       P_LDO:
         if (tmr == 5'd0) nxt = P_BAND;
       P_BAND:
-        if (redo)           nxt = P_AGAIN;
+        if (redo_cal)       nxt = P_AGAIN;
         else if (band_done && band_fail)
           nxt = P_FAIL;
         else if (band_done)
           nxt = P_TRIM;
       P_TRIM:
-        if (redo)           nxt = P_AGAIN;
+        if (redo_cal)       nxt = P_AGAIN;
         else if (trim_done) nxt = P_LOCK;
       P_LOCK, P_RUN:
-        if (redo) nxt = P_AGAIN;
+        if (redo_run) nxt = P_AGAIN;
         else      nxt = P_RUN;
       P_FAIL:
-        if (restart || lost_evt) nxt = P_AGAIN;
+        if (redo_cal) nxt = P_AGAIN;
       default:
         nxt = P_BAND;
     endcase

@@ -211,10 +211,24 @@ module logic_tb;
   logic   ok;
   logic [7:0] d;
 
+  // cycle from reset at which each phase of the sequence first starts
+  integer at_band, at_trim, at_run;
+  always @(posedge ref_clk) begin
+    if (rst_n !== 1'b1) begin at_band = -1; at_trim = -1; at_run = -1; end
+    else begin
+      if (at_band < 0 && dut.u_seq.ph == dut.u_seq.P_BAND) at_band = ncyc;
+      if (at_trim < 0 && dut.u_seq.ph == dut.u_seq.P_TRIM) at_trim = ncyc;
+      if (at_run < 0 && dut.u_seq.ph == dut.u_seq.P_RUN) at_run = ncyc;
+    end
+  end
+
   task automatic cold_start();
     probe_bands();
     do_reset();
     wait_lock(1200, nlock);
+    $display("band_search_from = %0d", at_band);
+    $display("trim_from = %0d", at_trim);
+    $display("loop_from = %0d", at_run);
     check(nlock > 0, "lock from reset");
     $display("lock_cycles = %0d", nlock);
     $display("lock_us = %0.3f", nlock * per / 1.0e6);
@@ -300,9 +314,12 @@ module logic_tb;
     $display("calfail_flagged = %0d", flagged == 4);
   endtask
 
-  task automatic ref_stop(input integer how);
+  task automatic ref_stop(input integer how, input logic recal);
     real t0;
+    logic saw_band;
     do_reset();
+    after_reset();
+    if (!recal) reg_write(4'h0, 8'h00);
     wait_lock(1200, nlock);
     check(nlock > 0, "lock before the stop");
     repeat (20) @(posedge ref_clk);
@@ -319,8 +336,15 @@ module logic_tb;
     #(500000.0 - ($realtime - t0));
     check(lol === 1'b1 && lock === 1'b0, "still flagged after 500 ns stopped");
     stop = 0;
-    wait_lock(1500, n);
-    check(n > 0, "lock again after the reference returns");
+    saw_band = 1'b0;
+    n = 0;
+    while (n < 1500 && !(n > 2 && lock === 1'b1)) begin
+      @(posedge ref_clk);
+      n = n + 1;
+      if (dut.u_seq.ph == dut.u_seq.P_BAND) saw_band = 1'b1;
+    end
+    check(lock === 1'b1, "lock again after the reference returns");
+    check(saw_band === recal, recal ? "band search again" : "no band search without auto-recalibration");
     $display("relock_cycles = %0d", n);
     check(lol === 1'b1, "lol sticky");
     reg_read(4'h4, d);
@@ -435,8 +459,8 @@ module logic_tb;
     else if (cname == "sweep")       sweep();
     else if (cname == "reach_ends")  reach_ends();
     else if (cname == "out_of_band") out_of_band();
-    else if (cname == "stop_high")   ref_stop(1);
-    else if (cname == "stop_low")    ref_stop(2);
+    else if (cname == "stop_high")   ref_stop(1, 1'b1);
+    else if (cname == "stop_low")    ref_stop(2, 1'b0);
     else if (cname == "short_half")  short_half();
     else if (cname == "lol_recal")   lol_recal(1'b1);
     else if (cname == "lol_norecal") lol_recal(1'b0);
