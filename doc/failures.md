@@ -147,3 +147,23 @@ schematic transistors at tt unless a line says otherwise; the run is named.
 - **The phase integrator of the behavioural half ran away at the operating point** (8e9 V on a
   1 pF node: with g high at t = 0, a current source charged a capacitor with no DC path but
   the 1 Tohm shunt). Fix: the integrator is held at zero at the operating point.
+
+## logic
+Runs of bench `logic` (Icarus, around the stand-in model tb/standin, tt set unless named).
+- **Lock took 404 cycles at 250 MHz** (first cold start): each pclk count cost about 9 cycles
+  of handshake (ack one pclk after the synchronised req, the count captured a cycle before the
+  search used it). Fix: ack is the synchronised req itself (the count's last change is on the
+  same pclk edge, and the reference side's two flops hold it a cycle before it is read), and
+  the search decides on the count in the cycle it is read: 392 cycles.
+- **The pclk domain came up unknown** (first cold start): the bench held rst_n at 0 from time
+  0, so no falling edge reached the asynchronous resets, and pclk does not run before the
+  regulator starts. Hardware sees the reset level; Icarus needs the edge. Fix: the bench starts
+  rst_n unknown, then low (as the reset test does); the reset test keeps pclk still throughout.
+- **STATUS[3] never set** (cases stop_high, stop_low): an edit left an unconditional clear after
+  the sticky set. Fix: removed; both stop cases check the bit.
+- **Register writes in the first cycles after reset were lost** (cases regs, lol_norecal): the
+  reset synchroniser holds the logic two reference rises after rst_n rises. Fix: the bench
+  waits; doc/logic.md says so.
+- **The lower trim ended at code 0 with a -3.1 ps offset** (first cold start): the stand-in
+  model took (code - 16) in unsigned arithmetic, so any code below 16 read as a huge delay.
+  Fix in the stand-in: real arithmetic; the trim cases check codes 0 and 31 exactly.
