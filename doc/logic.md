@@ -38,7 +38,7 @@ the logic for the first two reference rises after `rst_n` rises, so accesses sta
 | | | [1] lol: loss of lock since last cleared (sticky; write 1 to clear) | 0 | R/W1C |
 | | | [2] cal_fail: the reference is outside every band | 0 | R |
 | | | [3] the reference stopped since last cleared (sticky; write 1 to clear) | 0 | R/W1C |
-| | | [6:4] phase: 0 reset, 1 ldo, 2 band search, 3 trim, 4 loop released, 5 loop running, 6 cal_fail parked, 7 restarting | 0 | R |
+| | | [6:4] phase: 0 reset, 1 ldo, 2 band search, 3 trim, 4 loop about to be released (one cycle), 5 loop running, 6 cal_fail parked, 7 restarting | 0 | R |
 | 0x5 | COUNT | [7:0] last pclk count of the band search (32 cycles = 32 at 16x) | 0 | R |
 | 0x6 | ID | 0x16 | 0x16 | R |
 
