@@ -42,8 +42,8 @@ pytest: $(PY)
 test: netlists pytest
 	signoff run signoff/clockmult.toml
 
-# The logic: synthesis with yosys (every flop with its asynchronous reset, no latch), no
-# initial block or delay in rtl/, then the self-checking Icarus bench around the model.
+# the logic: no initial block or delay in rtl/, yosys synthesis with every flop reset and no
+# latch, then the self-checking Icarus bench around the model
 RTL := $(wildcard rtl/*.sv)
 NORESET := t:\$$_DFF_P_ t:\$$_DFF_N_ t:\$$_DFFE_PP_ t:\$$_DFFE_PN_ t:\$$_DFFE_NP_ t:\$$_DFFE_NN_ t:\$$_SDFF* t:\$$_DLATCH*
 

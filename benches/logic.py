@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+"""logic: the logic's self-checking bench around the model, and its reset test."""
 import os
 import re
 import subprocess

@@ -1,3 +1,4 @@
+"""Tests of the logic bench's reading of its runs."""
 import sys
 from pathlib import Path
 
