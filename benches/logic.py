@@ -31,6 +31,7 @@ CASES = [
     ("lol_recal", "+case=lol_recal", TT),
     ("lol_norecal", "+case=lol_norecal", TT),
     ("regs", "+case=regs", TT),
+    ("acq_timeout", "+case=acq_timeout", TT),
 ]
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")

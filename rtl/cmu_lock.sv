@@ -16,6 +16,8 @@ module cmu_lock (
   localparam logic [2:0] N_GUARD = 3'd4;
   localparam logic [5:0] N_LOCK  = 6'd32;
   localparam logic [4:0] N_LOL   = 5'd4;
+  // no lock this long after the release is a loss of lock too (acquisition takes about 40)
+  localparam logic [7:0] N_ACQ   = 8'd255;
 
   // upper flags change after ref falls: sampled at the rise; lower flags change after ref
   // rises: sampled at the fall, then brought to the rise
@@ -45,6 +47,7 @@ module cmu_lock (
   logic [5:0]  clean;
   logic [15:0] hist;
   logic [4:0]  nflag, nflag_nxt;
+  logic [7:0]  acq;
 
   assign nflag_nxt = nflag + {4'd0, flagged} - {4'd0, hist[15]};
 
@@ -54,6 +57,7 @@ module cmu_lock (
       clean   <= 6'd0;
       hist    <= 16'd0;
       nflag   <= 5'd0;
+      acq     <= 8'd0;
       lock    <= 1'b0;
       lol_evt <= 1'b0;
     end else begin
@@ -64,15 +68,22 @@ module cmu_lock (
         clean <= 6'd0;
         hist  <= 16'd0;
         nflag <= 5'd0;
+        acq   <= 8'd0;
         lock  <= 1'b0;
       end else if (guard != N_GUARD)
         // the first compared runs have not reached the flags yet
         guard <= guard + 3'd1;
       else if (!lock) begin
-        if (flagged)
+        acq <= acq + 8'd1;
+        if (acq == N_ACQ) begin
+          clean   <= 6'd0;
+          acq     <= 8'd0;
+          lol_evt <= 1'b1;
+        end else if (flagged)
           clean <= 6'd0;
         else if (clean == N_LOCK - 6'd1) begin
           clean <= 6'd0;
+          acq   <= 8'd0;
           lock  <= 1'b1;
         end else
           clean <= clean + 6'd1;

@@ -7,6 +7,8 @@ module logic_tb;
   integer stop = 0;            // 1 stopped high, 2 stopped low
   integer short_hi = 0, short_lo = 0;
   real    short_frac = 0.4;
+  real    wobble = 0.0;            // duty swing, every other cycle
+  logic   odd = 1'b0;
   logic   ref_clk = 1'b0;
   logic   rst_n = 1'bx;
   integer ncyc = 0;
@@ -52,12 +54,13 @@ module logic_tb;
     // the logic releases at this rise: a short high half tests that the release lands in it
     if (short_hi == 2 && release_next()) short_hi = 1;
     if (stop == 1) wait (stop == 0);
+    odd = !odd;
     if (short_hi == 1) begin #(per / 2.0 * short_frac); short_hi = 0; end
-    else #(per / 2.0);
+    else #(per / 2.0 * (odd ? 1.0 + wobble : 1.0 - wobble));
     ref_clk = 1'b0;
     if (stop == 2) wait (stop == 0);
     if (short_lo == 1) begin #(per / 2.0 * short_frac); short_lo = 0; end
-    else #(per / 2.0);
+    else #(per / 2.0 * (odd ? 1.0 - wobble : 1.0 + wobble));
   end
 
   always @(posedge ref_clk) ncyc = ncyc + 1;
@@ -403,6 +406,27 @@ module logic_tb;
     check(d[1] === 1'b0 && lol === 1'b0, "lol cleared by writing 1");
   endtask
 
+  // a reference whose duty swings 45 / 55 % every other cycle: each half's phase error is
+  // about 100 ps either way, so the flags never clear and lock never comes (the loop does
+  // not rail: the errors average out); the acquisition timeout flags loss of lock and
+  // auto-recalibration starts again
+  task automatic acq_timeout();
+    logic saw_band;
+    wobble = 0.05;
+    do_reset();
+    n = 0;
+    saw_band = 1'b0;
+    while (n < 1200) begin
+      @(posedge ref_clk);
+      n = n + 1;
+      check(lock !== 1'b1, "no lock with a swinging duty");
+      if (lol === 1'b1 && dut.u_seq.ph == dut.u_seq.P_BAND) saw_band = 1'b1;
+    end
+    check(lol === 1'b1, "loss of lock flagged when lock never comes");
+    check(saw_band, "a new calibration after the timeout");
+    wobble = 0.0;
+  endtask
+
   task automatic trim_case(input integer want_u, input integer want_l);
     do_reset();
     wait_lock(1200, nlock);
@@ -467,6 +491,7 @@ module logic_tb;
     else if (cname == "trim_0_31")   trim_case(0, 31);
     else if (cname == "trim_31_0")   trim_case(31, 0);
     else if (cname == "regs")        regs();
+    else if (cname == "acq_timeout") acq_timeout();
     else check(1'b0, {"unknown case ", cname});
     check(bad_release == 0, "every release lands while ref is high");
     check(bad_mode == 0, "every mode change under preset or free run");
