@@ -100,7 +100,9 @@ The plan's estimate was 406 cycles (1.80 us at 225 MHz); the limit is 2 us.
   rise (R14). A cycle is flagged when any of late_u, early_u, late_l, early_l is set.
 - Lock: 32 clean cycles in a row, counted from 4 cycles after the loop's release.
 - Loss of lock: 4 flagged cycles in the last 16 (a 16-cycle window kept as a shift register
-  and a running count). lol is sticky. With auto_recal set the sequencer goes back to the band
+  and a running count), or no lock 255 cycles after the release (acquisition takes about 40:
+  a loop that cannot reach, or flags that never clear, would otherwise wait with lock low and
+  lol low for ever). lol is sticky. With auto_recal set the sequencer goes back to the band
   search; without it the loop keeps running and lock returns after 32 clean cycles.
 - Watchdog (R11): a reference-domain flop toggles at every rise; pclk's domain synchronises it
   and counts pclk cycles with no change. 15 in a row (4 times the most pclk cycles a reference
@@ -146,12 +148,13 @@ preset or free run (R8).
 | stop_high, stop_low | tt | reference stopped high (auto_recal on) and low (off) for 500 ns: lol and no lock while stopped; lock again, with a new search only when auto_recal is set; lol sticky; STATUS[3] |
 | short_half | tt | a high half of 40 % at every release edge: releases in the high half, lock; then one short low and one short high half in lock: lock again |
 | lol_recal, lol_norecal | tt | a 12 % reference step in lock: lol; lock again, with a new search only when auto_recal is set; lol cleared by writing 1 |
+| acq_timeout | tt | a reference whose duty swings 45/55 % every other cycle (about 100 ps of phase error each way, the loop does not rail): no lock, lol from the acquisition timeout, a new calibration |
 | regs | tt | ID, CTRL reset value, unmapped address, STATUS, BAND/TRIM_U/TRIM_L read the codes in use, COUNT, forced band and trims applied at a restart (lock without a search), a restart without forcing searches again |
 | reset_x | - | x_after_reset = 0 |
 
-Results, with the stand-in model: 31 case runs, no miss, calfail_flagged = 1,
+Results, with the stand-in model: 32 case runs, no miss, calfail_flagged = 1,
 x_after_reset = 0; about 40 s. The fault `logic_sar_wrong_half` (the SAR keeps the wrong half)
 misses every case that runs a band search. Not run yet: the bench around
 `model/clockmult_model.sv` and its committed parameter sets; the flow.
 
-Synthesis (yosys `synth`, generic cells, `make rtl-lint`): 867 cells, 181 of them flops.
+Synthesis (yosys `synth`, generic cells, `make rtl-lint`): 885 cells, 189 of them flops.
