@@ -15,29 +15,32 @@ TIMEOUT_S = 600
 
 ALL = CORNERS
 TT = ("tt",)
-# name, plusargs, corners
+# a detector offset in calibration beyond the trim's reach at either end: codes 0 and 31
+TRIM_LOW = {"PFD_ECAL": -20e-12}
+TRIM_HIGH = {"PFD_ECAL": 20e-12}
+# name, plusargs, corner sets, parameters changed from the set's
 CASES = [
-    ("cold_225", "+case=cold +fref_mhz=225", ALL),
-    ("cold_250", "+case=cold +fref_mhz=250", ALL),
-    ("cold_275", "+case=cold +fref_mhz=275", ALL),
-    ("sweep", "+case=sweep", ALL),
-    ("reach_ends", "+case=reach_ends", ALL),
-    ("out_of_band", "+case=out_of_band", ALL),
-    ("trim_0_31", "+case=trim_0_31 +off_u=-15 +off_l=14.5", ALL),
-    ("trim_31_0", "+case=trim_31_0 +off_u=14.5 +off_l=-15", ALL),
-    ("stop_high", "+case=stop_high", TT),
-    ("stop_low", "+case=stop_low", TT),
-    ("short_half", "+case=short_half", TT),
-    ("lol_recal", "+case=lol_recal", TT),
-    ("lol_norecal", "+case=lol_norecal", TT),
-    ("regs", "+case=regs", TT),
-    ("acq_timeout", "+case=acq_timeout", TT),
+    ("cold_225", "+case=cold +fref_mhz=225", ALL, {}),
+    ("cold_250", "+case=cold +fref_mhz=250", ALL, {}),
+    ("cold_275", "+case=cold +fref_mhz=275", ALL, {}),
+    ("sweep", "+case=sweep", ALL, {}),
+    ("reach_ends", "+case=reach_ends", ALL, {}),
+    ("out_of_band", "+case=out_of_band", ALL, {}),
+    ("trim_0", "+case=trim +want_u=0 +want_l=0", ALL, TRIM_LOW),
+    ("trim_31", "+case=trim +want_u=31 +want_l=31", ALL, TRIM_HIGH),
+    ("stop_high", "+case=stop_high", TT, {}),
+    ("stop_low", "+case=stop_low", TT, {}),
+    ("short_half", "+case=short_half", TT, {}),
+    ("lol_recal", "+case=lol_recal", TT, {}),
+    ("lol_norecal", "+case=lol_norecal", TT, {}),
+    ("regs", "+case=regs", TT, {}),
+    ("acq_timeout", "+case=acq_timeout", TT, {}),
 ]
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 RESULT = re.compile(r"^result (\S+) (pass|miss)$")
 # $error and $fatal in Icarus, and vvp's own run-time errors
-ERROR = re.compile(r"^(ERROR|FATAL|VVP ERROR|Error)\b|%Error")
+ERROR = re.compile(r"^(ERROR|FATAL|VVP ERROR|Error|MODEL ASSERT)\b|%Error")
 
 
 class BenchError(Exception):
@@ -72,6 +75,17 @@ def parse_run(text, case):
         raise BenchError(f"case {case} printed no checks_failed")
     passed = result == "pass" and figures["checks_failed"] == [0.0] and not errors
     return {"passed": passed, "figures": figures, "errors": errors}
+
+
+def override(text, values):
+    """A parameter set's text with the named `localparam real` lines given new values; each
+    name must stand on exactly one line."""
+    for name, value in values.items():
+        pat = re.compile(rf"^(\s*localparam\s+real\s+{name}\s*=\s*)[^;]+;", re.M)
+        text, n = pat.subn(lambda m: f"{m.group(1)}{value:.9e};", text)
+        if n != 1:
+            raise BenchError(f"{name} is on {n} lines of the parameter set, not one")
+    return text
 
 
 def parse_reset(text):
@@ -139,15 +153,25 @@ def main():
     runs = []
     for corner in CORNERS:
         params = ROOT / PARAMS.format(corner=corner)
-        if not (params / "model_params.svh").is_file():
+        svh = params / "model_params.svh"
+        if not svh.is_file():
             raise BenchError(f"no model parameters at {params}")
-        vvp = work / f"logic_tb_{corner}.vvp"
-        run(["iverilog", "-g2012", "-I", str(params), "-o", str(vvp),
-             str(ROOT / "tb/logic_tb.sv"), str(ROOT / MODEL), *rtl], work)
-        for name, args, corners in CASES:
+        built = {}
+        for name, args, corners, changed in CASES:
             if corner not in corners:
                 continue
-            text = run(["vvp", "-n", str(vvp), *args.split()], work)
+            key = tuple(sorted(changed.items()))
+            if key not in built:
+                inc = params
+                if changed:
+                    inc = work / f"params_{corner}_{name}"
+                    inc.mkdir(exist_ok=True)
+                    (inc / "model_params.svh").write_text(override(svh.read_text(), changed))
+                vvp = work / f"logic_tb_{corner}_{len(built)}.vvp"
+                run(["iverilog", "-g2012", "-I", str(inc), "-o", str(vvp),
+                     str(ROOT / "tb/logic_tb.sv"), str(ROOT / MODEL), *rtl], work)
+                built[key] = vvp
+            text = run(["vvp", "-n", str(built[key]), *args.split()], work)
             (work / f"{name}_{corner}.log").write_text(text)
             case = args.split()[0].split("=", 1)[1]
             r = parse_run(text, case)

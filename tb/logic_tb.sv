@@ -65,6 +65,13 @@ module logic_tb;
 
   always @(posedge ref_clk) ncyc = ncyc + 1;
 
+  // the model asserts |e| < 10 ps in every run while lock is flagged; after a disturbance the
+  // bench makes on purpose, lock stays flagged until the detector sees 4 flagged cycles in 16,
+  // so the assertion waits for the next lock
+  logic trust = 1'b1;
+  always @(posedge lock) trust = 1'b1;
+  always @* m.lock_seen = lock && trust;
+
   // the sequencer or the trim is about to release preset, frun or cal at this edge
   function automatic logic release_next();
     return (dut.u_seq.preset && dut.u_seq.nxt != dut.u_seq.P_TRIM && dut.u_seq.nxt == dut.u_seq.P_RUN)
@@ -327,6 +334,7 @@ module logic_tb;
     check(nlock > 0, "lock before the stop");
     repeat (20) @(posedge ref_clk);
     if (how == 1) @(posedge ref_clk); else @(negedge ref_clk);
+    trust = 1'b0;
     stop = how;
     t0 = $realtime;
     fork : watch
@@ -366,8 +374,10 @@ module logic_tb;
     check(nlock > 0, "lock with a short high half at every release");
     $display("lock_cycles = %0d", nlock);
     repeat (10) @(posedge ref_clk);
+    trust = 1'b0;
     short_lo = 1;
     repeat (60) @(posedge ref_clk);
+    trust = 1'b0;
     short_hi = 1;
     repeat (5) @(posedge ref_clk);
     $display("lol_after_short = %0d", lol);
@@ -387,6 +397,7 @@ module logic_tb;
     check(nlock > 0, "lock at the first frequency");
     b0 = band;
     repeat (20) @(posedge ref_clk);
+    trust = 1'b0;
     per = per / 1.12;
     saw_band = 1'b0;
     n = 0;
@@ -427,7 +438,10 @@ module logic_tb;
     wobble = 0.0;
   endtask
 
-  task automatic trim_case(input integer want_u, input integer want_l);
+  task automatic trim_case();
+    integer want_u, want_l;
+    if (!$value$plusargs("want_u=%d", want_u)) want_u = -1;
+    if (!$value$plusargs("want_l=%d", want_l)) want_l = -1;
     do_reset();
     wait_lock(1200, nlock);
     check(nlock > 0, "lock");
@@ -439,6 +453,7 @@ module logic_tb;
 
   task automatic regs();
     logic [2:0] b0;
+    logic [4:0] tu, tl;
     do_reset();
     after_reset();
     reg_read(4'h6, d); check(d == 8'h16, "ID");
@@ -452,25 +467,27 @@ module logic_tb;
     reg_read(4'h3, d); check(d == {3'd0, trim_l}, "TRIM_L reads the code in use");
     reg_read(4'h5, d); check(d > 8'd20 && d < 8'd44, "COUNT near 32");
     b0 = band;
-    // overrides, applied at the restart
+    tu = trim_u + 5'd2;
+    tl = trim_l - 5'd2;
+    // overrides, applied at the restart: the band kept and trims 2 codes off the searched
     reg_write(4'h1, {5'd0, b0});
-    reg_write(4'h2, 8'd7);
-    reg_write(4'h3, 8'd25);
+    reg_write(4'h2, {3'd0, tu});
+    reg_write(4'h3, {3'd0, tl});
     reg_write(4'h0, 8'h0e);
     reg_read(4'h0, d); check(d == 8'h0e, "CTRL reads back, restart bit reads 0");
-    check(trim_u != 5'd7 && lock === 1'b1, "no change before the restart");
+    check(trim_u != tu && lock === 1'b1, "no change before the restart");
     reg_write(4'h0, 8'h0f);
     repeat (4) @(posedge ref_clk);
     check(lock === 1'b0, "the restart drops lock");
     wait_lock(600, n);
     check(n > 0 && n < 150, "lock after a restart with band and trims forced (no search)");
-    check(band == b0 && trim_u == 5'd7 && trim_l == 5'd25, "forced values in use");
-    reg_read(4'h2, d); check(d == 8'd7, "TRIM_U reads the forced code");
+    check(band == b0 && trim_u == tu && trim_l == tl, "forced values in use");
+    reg_read(4'h2, d); check(d == {3'd0, tu}, "TRIM_U reads the forced code");
     reg_write(4'h0, 8'h03);
     repeat (4) @(posedge ref_clk);
     wait_lock(1200, n);
     check(n > 100, "restart without forcing searches again");
-    check(trim_u != 5'd7 || trim_l != 5'd25, "trims searched again");
+    check(trim_u == tu - 5'd2 && trim_l == tl + 5'd2, "trims searched again");
   endtask
 
   initial begin
@@ -488,13 +505,13 @@ module logic_tb;
     else if (cname == "short_half")  short_half();
     else if (cname == "lol_recal")   lol_recal(1'b1);
     else if (cname == "lol_norecal") lol_recal(1'b0);
-    else if (cname == "trim_0_31")   trim_case(0, 31);
-    else if (cname == "trim_31_0")   trim_case(31, 0);
+    else if (cname == "trim")        trim_case();
     else if (cname == "regs")        regs();
     else if (cname == "acq_timeout") acq_timeout();
     else check(1'b0, {"unknown case ", cname});
     check(bad_release == 0, "every release lands while ref is high");
     check(bad_mode == 0, "every mode change under preset or free run");
+    check(m.failures == 0, $sformatf("no model assertion (%0d)", m.failures));
     $display("checks_failed = %0d", fails);
     if (fails == 0) $display("result %s pass", cname);
     else            $display("result %s miss", cname);

@@ -79,3 +79,24 @@ def test_summary_counts_misses_and_unflagged_out_of_band():
     assert s["calfail_flagged"] == 0
     assert logic.summary([("out_of_band", "tt", oob(1.0))], 0)["calfail_flagged"] == 1
     assert logic.summary([], 0)["calfail_flagged"] == 0
+
+
+SET = """// tt
+localparam real PFD_E0 = 1.2e-12;
+localparam real PFD_ECAL = -3.000000000e-12;
+localparam real PFD_ECAL2 = 5e-12;
+"""
+
+
+def test_override_changes_only_the_named_line():
+    out = logic.override(SET, {"PFD_ECAL": 2e-11})
+    assert "localparam real PFD_ECAL = 2.000000000e-11;" in out
+    assert "PFD_ECAL2 = 5e-12;" in out and "PFD_E0 = 1.2e-12;" in out
+    assert logic.override(SET, {}) == SET
+
+
+def test_override_of_a_missing_or_repeated_name_fails():
+    with pytest.raises(logic.BenchError):
+        logic.override(SET, {"PFD_OFF": 1e-12})
+    with pytest.raises(logic.BenchError):
+        logic.override(SET + "localparam real PFD_E0 = 0.0;\n", {"PFD_E0": 1e-12})

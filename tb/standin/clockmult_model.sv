@@ -25,12 +25,13 @@ module clockmult_model (
   `include "model_params.svh"
 
   real vmid, vlo, vhi, vp, vctrl_u, vctrl_l, off_u, off_l;
+  logic lock_seen = 1'b0;
   logic vreg_ok = 1'b0;
   logic a_u = 1'b1, a_l = 1'b1;
   logic hold_u = 1'b1, hold_l = 1'b1;
   real t0_u = 0.0, t0_l = 0.0, tr_u = 0.0, tr_l = 0.0;
   integer nck = 0;
-  integer errors = 0;
+  integer failures = 0;
 
   wire g_u  = ref_clk | frun;
   wire g_l  = !ref_clk && !frun;
@@ -40,9 +41,7 @@ module clockmult_model (
   initial begin
     vmid = 0.636 * P_VREG; vlo = 0.409 * P_VREG; vhi = 0.864 * P_VREG;
     vctrl_u = vmid; vctrl_l = vmid;
-    off_u = P_OFF_U; off_l = P_OFF_L;
-    if ($value$plusargs("off_u=%f", off_u)) ;
-    if ($value$plusargs("off_l=%f", off_l)) ;
+    off_u = PFD_ECAL * 1.0e12; off_l = PFD_ECAL * 1.0e12 - 5.4;
     pclk = 1'b0; late_u = 0; early_u = 0; late_l = 0; early_l = 0; cmp_u = 0; cmp_l = 0;
   end
 
@@ -104,9 +103,13 @@ module clockmult_model (
     if (vc > P_VREG) vc = P_VREG;
     late  = em > P_W_PS;
     early = em < -P_W_PS;
+    if (lock_seen && (e > 10.0 || e < -10.0)) begin
+      failures = failures + 1;
+      if (failures <= 3) $display("MODEL ASSERT lock_with_large_e: %0.1f ps at %0.1f ns", e, $realtime / 1000.0);
+    end
     if (vc < vlo - 0.05 || vc > vhi + 0.05) begin
-      errors = errors + 1;
-      if (errors <= 3) $error("model: vctrl %0.3f V outside the pump span at %0.1f ns", vc, $realtime / 1000.0);
+      failures = failures + 1;
+      if (failures <= 3) $display("MODEL ASSERT vctrl_in_span: %0.3f V at %0.1f ns", vc, $realtime / 1000.0);
     end
   endtask
 
