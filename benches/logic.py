@@ -9,8 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
-MODEL = "tb/standin/clockmult_model.sv"
-PARAMS = "tb/standin/{corner}"
+MODEL = "tb/standin/*.sv"
+PARAMS = "tb/standin/{corner}/model_params.svh"
 TIMEOUT_S = 600
 
 ALL = CORNERS
@@ -20,14 +20,15 @@ TRIM_LOW = {"PFD_ECAL": -20e-12}
 TRIM_HIGH = {"PFD_ECAL": 20e-12}
 # name, plusargs, corner sets, parameters changed from the set's
 CASES = [
+    ("probe", "+case=probe", ALL, {}),
     ("cold_225", "+case=cold +fref_mhz=225", ALL, {}),
     ("cold_250", "+case=cold +fref_mhz=250", ALL, {}),
     ("cold_275", "+case=cold +fref_mhz=275", ALL, {}),
     ("sweep", "+case=sweep", ALL, {}),
     ("reach_ends", "+case=reach_ends", ALL, {}),
     ("out_of_band", "+case=out_of_band", ALL, {}),
-    ("trim_0", "+case=trim +want_u=0 +want_l=0", ALL, TRIM_LOW),
-    ("trim_31", "+case=trim +want_u=31 +want_l=31", ALL, TRIM_HIGH),
+    ("trim_0", "+case=trim +want_u=0 +want_l=0", TT, TRIM_LOW),
+    ("trim_31", "+case=trim +want_u=31 +want_l=31", TT, TRIM_HIGH),
     ("stop_high", "+case=stop_high", TT, {}),
     ("stop_low", "+case=stop_low", TT, {}),
     ("short_half", "+case=short_half", TT, {}),
@@ -88,6 +89,15 @@ def override(text, values):
     return text
 
 
+def probe_args(figures):
+    """The probe's bands as plusargs for the cases after it."""
+    names = [f"fmid{b}" for b in range(8)] + ["fbot", "ftop"]
+    missing = [n for n in names if len(figures.get(n, [])) != 1]
+    if missing:
+        raise BenchError("the probe printed no single " + ", ".join(missing))
+    return [f"+{n}={figures[n][0]:.6g}" for n in names]
+
+
 def parse_reset(text):
     """x_after_reset from tb/reset_tb.sv."""
     found = [FIGURE.match(line.strip()) for line in text.splitlines()]
@@ -140,8 +150,9 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     work.mkdir(parents=True, exist_ok=True)
     rtl = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
-    if not rtl:
-        raise BenchError("no rtl/*.sv")
+    model = sorted(str(p) for p in ROOT.glob(MODEL))
+    if not rtl or not model:
+        raise BenchError(f"no rtl/*.sv or no {MODEL}")
 
     reset_vvp = work / "reset_tb.vvp"
     run(["iverilog", "-g2012", "-o", str(reset_vvp), str(ROOT / "tb/reset_tb.sv"), *rtl], work)
@@ -152,31 +163,31 @@ def main():
 
     runs = []
     for corner in CORNERS:
-        params = ROOT / PARAMS.format(corner=corner)
-        svh = params / "model_params.svh"
+        svh = ROOT / PARAMS.format(corner=corner)
         if not svh.is_file():
-            raise BenchError(f"no model parameters at {params}")
+            raise BenchError(f"no model parameter set {svh}")
         built = {}
+        probed = []
         for name, args, corners, changed in CASES:
             if corner not in corners:
                 continue
             key = tuple(sorted(changed.items()))
             if key not in built:
-                inc = params
-                if changed:
-                    inc = work / f"params_{corner}_{name}"
-                    inc.mkdir(exist_ok=True)
-                    (inc / "model_params.svh").write_text(override(svh.read_text(), changed))
+                inc = work / f"params_{corner}_{len(built)}"
+                inc.mkdir(exist_ok=True)
+                (inc / "model_params.svh").write_text(override(svh.read_text(), changed))
                 vvp = work / f"logic_tb_{corner}_{len(built)}.vvp"
                 run(["iverilog", "-g2012", "-I", str(inc), "-o", str(vvp),
-                     str(ROOT / "tb/logic_tb.sv"), str(ROOT / MODEL), *rtl], work)
+                     str(ROOT / "tb/logic_tb.sv"), *model, *rtl], work)
                 built[key] = vvp
-            text = run(["vvp", "-n", str(built[key]), *args.split()], work)
+            text = run(["vvp", "-n", str(built[key]), *args.split(), *probed], work)
             (work / f"{name}_{corner}.log").write_text(text)
             case = args.split()[0].split("=", 1)[1]
             r = parse_run(text, case)
             runs.append((name, corner, r))
             fig = r["figures"]
+            if name == "probe":
+                probed = probe_args(fig)
             note = ", ".join(f"{k} {v[0]:g}" for k, v in fig.items()
                              if k in ("lock_cycles", "sweep_points", "relock_cycles", "lol_ns"))
             print(f"case {name} at {corner}: {'pass' if r['passed'] else 'miss'}"

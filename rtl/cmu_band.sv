@@ -72,23 +72,18 @@ module cmu_band (
 
   // ---- decisions
   logic [2:0] sar_dec, sar_lo;
-  logic [7:0] d_lo, d_hi;
   logic       hi_nearer;
   logic [2:0] ch;
   logic [7:0] n_ch;
-
-  function automatic logic [7:0] off32(input logic [7:0] n);
-    return (n >= N_BR) ? n - N_BR : N_BR - n;
-  endfunction
 
   always_comb begin
     sar_dec = band;
     if (val >= N_SAR)
       sar_dec[bitn] = 1'b0;
     sar_lo    = (sar_dec == 3'd7) ? 3'd6 : sar_dec;
-    d_lo      = off32(n_lo);
-    d_hi      = off32(val);
-    hi_nearer = d_hi < d_lo;
+    // nearer in frequency ratio, as the loop tunes ln T: with n_lo < 32 < n_hi the upper
+    // band is nearer when n_hi / 32 < 32 / n_lo
+    hi_nearer = (n_lo < N_BR) && (13'(n_lo[4:0]) * 13'(val) <= 13'd1024);
     ch        = hi_nearer ? band : band - 3'd1;
     n_ch      = hi_nearer ? val : n_lo;
   end

@@ -61,6 +61,8 @@ module cmu_seq (
     endcase
   end
 
+  // while the regulator starts, the halves are restarted at every reference edge (frun = 0,
+  // detectors held by preset): a half whose g was high all along might not start
   // every control to the analog top is a flop, so it changes only just after a reference
   // rise; preset, frun and cal are released there, while ref is high, so the lower half's
   // first compared run starts at the next fall and the upper half's detector waits for
@@ -70,7 +72,7 @@ module cmu_seq (
       ph      <= P_RST;
       tmr     <= N_LDO;
       ldo_en  <= 1'b0;
-      frun    <= 1'b1;
+      frun    <= 1'b0;
       preset  <= 1'b1;
       cpen    <= 1'b0;
       band_en <= 1'b0;
@@ -80,7 +82,7 @@ module cmu_seq (
       ph      <= nxt;
       ldo_en  <= 1'b1;
       tmr     <= (ph == P_LDO && tmr != 5'd0) ? tmr - 5'd1 : tmr;
-      frun    <= !(nxt == P_TRIM || nxt == P_LOCK || nxt == P_RUN);
+      frun    <= (nxt == P_BAND || nxt == P_FAIL || nxt == P_AGAIN);
       cpen    <= (nxt == P_TRIM || nxt == P_LOCK || nxt == P_RUN);
       preset  <= (nxt == P_TRIM) ? trim_pre_nxt : (nxt != P_RUN);
       band_en <= (nxt == P_BAND) || (nxt == P_FAIL);

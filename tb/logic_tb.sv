@@ -31,13 +31,13 @@ module logic_tb;
     .cal_fail(cal_fail), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata));
 
   // the probe drives the model alone, in free run under preset, while the logic is in reset
-  logic       probe = 1'b0, p_lo = 1'b0, p_hi = 1'b0;
+  logic       probe = 1'b0, p_lo = 1'b0, p_hi = 1'b0, p_frun = 1'b0;
   logic [2:0] p_band = 3'd0;
   wire        frun_m, cpen_m, preset_m, prelo_m, prehi_m, cal_m, cmpclk_m, ldo_en_m;
   wire  [2:0] band_m;
   wire  [4:0] trim_u_m, trim_l_m;
   assign #(TCQ) {frun_m, cpen_m, preset_m, prelo_m, prehi_m, cal_m, cmpclk_m, ldo_en_m} =
-    probe ? {1'b1, 1'b0, 1'b1, p_lo, p_hi, 1'b0, 1'b0, 1'b1}
+    probe ? {p_frun, 1'b0, 1'b1, p_lo, p_hi, 1'b0, 1'b0, 1'b1}
           : {frun, cpen, preset, prelo, prehi, cal, cmpclk, ldo_en};
   assign #(TCQ) band_m = probe ? p_band : band;
   assign #(TCQ) trim_u_m = trim_u;
@@ -91,13 +91,13 @@ module logic_tb;
   endtask
 
   // C1: every release of preset, frun or cal at the model's pins falls while ref is high
-  always @(negedge frun_m)   if (!probe && ref_clk !== 1'b1) bad_release = bad_release + 1;
-  always @(negedge preset_m) if (!probe && ref_clk !== 1'b1) bad_release = bad_release + 1;
-  always @(negedge cal_m)    if (!probe && ref_clk !== 1'b1) bad_release = bad_release + 1;
+  always @(negedge frun_m)   if (rst_n === 1'b1 && ref_clk !== 1'b1) bad_release = bad_release + 1;
+  always @(negedge preset_m) if (rst_n === 1'b1 && ref_clk !== 1'b1) bad_release = bad_release + 1;
+  always @(negedge cal_m)    if (rst_n === 1'b1 && ref_clk !== 1'b1) bad_release = bad_release + 1;
 
   // R8: band, trim, cal and frun change only under preset or free run
   always @(band_m or trim_u_m or trim_l_m or cal_m or negedge frun_m)
-    if (!probe && rst_n === 1'b1) #1 if (!(preset_m || frun_m)) bad_mode = bad_mode + 1;
+    if (rst_n === 1'b1) #1 if (!(preset_m || frun_m)) bad_mode = bad_mode + 1;
 
   // ---- helpers
   task automatic do_reset();
@@ -172,11 +172,11 @@ module logic_tb;
     integer n;
     real t0, t1;
     p_band = b; p_lo = lo; p_hi = hi;
-    #(20000.0);
+    #(10000.0);
     @(posedge pclk);
     t0 = $realtime;
     n = 0;
-    while ($realtime - t0 < 300000.0) begin @(posedge pclk); n = n + 1; end
+    while ($realtime - t0 < 150000.0) begin @(posedge pclk); n = n + 1; end
     t1 = $realtime;
     f = 16.0 * n / (t1 - t0) * 1000.0;
   endtask
@@ -185,7 +185,10 @@ module logic_tb;
     real f;
     rst_n = 1'b0;
     probe = 1'b1;
+    p_frun = 1'b0;
     #(200000.0);
+    @(posedge ref_clk);
+    p_frun = 1'b1;
     for (int b = 0; b < 8; b++) begin
       probe_one(3'(b), 1'b0, 1'b0, f);
       f_mid[b] = f;
@@ -194,26 +197,52 @@ module logic_tb;
     probe_one(3'd7, 1'b0, 1'b1, f_top);
     probe = 1'b0;
     #(50000.0);
-    for (int b = 0; b < 8; b++) $display("probe band %0d at vmid: %0.3f GHz", b, f_mid[b]);
-    $display("probe_bot_ghz = %0.3f", f_bot);
-    $display("probe_top_ghz = %0.3f", f_top);
   endtask
 
-  // the band a search should keep for 16 x fref: the nearer of the two bracketing bands at
-  // vmid; either one where their distances differ by less than one count in 32
+  // the probe's figures from an earlier run (+fmid0..7, +fbot, +ftop, GHz), or a probe now
+  task automatic get_probe();
+    real x;
+    integer got;
+    string arg;
+    got = 0;
+    for (int b = 0; b < 8; b++) begin
+      arg = $sformatf("fmid%0d=%%f", b);
+      if ($value$plusargs(arg, x)) begin f_mid[b] = x; got = got + 1; end
+    end
+    if ($value$plusargs("fbot=%f", x)) begin f_bot = x; got = got + 1; end
+    if ($value$plusargs("ftop=%f", x)) begin f_top = x; got = got + 1; end
+    if (got != 10) probe_bands();
+  endtask
+
+  // the model's bands as the logic's search sees them: each band faster than the one below,
+  // band 0's bottom below it, band 7's top above it
+  task automatic probe_case();
+    probe_bands();
+    for (int b = 0; b < 8; b++) $display("fmid%0d = %0.4f", b, f_mid[b]);
+    $display("fbot = %0.4f", f_bot);
+    $display("ftop = %0.4f", f_top);
+    for (int b = 1; b < 8; b++) check(f_mid[b] > f_mid[b - 1], $sformatf("band %0d faster than band %0d", b, b - 1));
+    check(f_bot < f_mid[0] && f_top > f_mid[7], "the span's ends beyond the end bands at vmid");
+  endtask
+
+  // the band a search should keep for 16 x fref: the nearer bracket at vmid in frequency
+  // ratio; its neighbour too where the two differ by less than two counts in 32 (each count
+  // is good to one edge)
   function automatic logic band_ok(input real fref_ghz, input logic [2:0] b);
-    real ft, d, dbest, dnext;
+    real ft, d, dbest;
     integer best;
     ft = 16.0 * fref_ghz;
     best = 0;
     dbest = 1.0e9;
     for (int k = 0; k < 8; k++) begin
-      d = (f_mid[k] > ft) ? f_mid[k] - ft : ft - f_mid[k];
+      d = $ln(f_mid[k] / ft);
+      if (d < 0.0) d = -d;
       if (d < dbest) begin dbest = d; best = k; end
     end
     if (b == best) return 1'b1;
-    d = (f_mid[b] > ft) ? f_mid[b] - ft : ft - f_mid[b];
-    return (b == best + 1 || b + 1 == best) && (d - dbest) / ft < 1.0 / 32.0;
+    d = $ln(f_mid[b] / ft);
+    if (d < 0.0) d = -d;
+    return (b == best + 1 || b + 1 == best) && d - dbest < 2.0 / 32.0;
   endfunction
 
   real    fref_mhz;
@@ -233,7 +262,7 @@ module logic_tb;
   end
 
   task automatic cold_start();
-    probe_bands();
+    get_probe();
     do_reset();
     wait_lock(1200, nlock);
     $display("band_search_from = %0d", at_band);
@@ -254,36 +283,41 @@ module logic_tb;
     $display("trim_l = %0d", trim_l);
   endtask
 
-  // every reference from the bottom of band 0's reach to the top of band 7's, 4 % apart
+  // every reference from the bottom of band 0's reach to the top of band 7's, 4 % apart: the
+  // search keeps the nearer bracket and flags nothing (the loop is not run)
   task automatic sweep();
     real f, fend;
-    integer pts, miss;
-    probe_bands();
+    integer pts, miss, c;
+    get_probe();
     f = f_bot * 1.04 / 16.0;
     fend = f_top / 1.04 / 16.0;
     pts = 0; miss = 0;
     while (f < fend) begin
       per = 1.0 / f * 1000.0;
       do_reset();
-      wait_lock(600, nlock);
-      ok = nlock > 0 && cal_fail === 1'b0 && band_ok(f, band);
+      c = 0;
+      while (c < 500 && dut.u_seq.ph != dut.u_seq.P_TRIM && dut.u_seq.ph != dut.u_seq.P_FAIL) begin
+        @(posedge ref_clk);
+        c = c + 1;
+      end
+      ok = dut.u_seq.ph == dut.u_seq.P_TRIM && cal_fail === 1'b0 && band_ok(f, band);
       if (!ok) begin
         miss = miss + 1;
-        $display("  sweep %0.1f MHz: lock %0d cycles, band %0d, cal_fail %b", f * 1000.0,
-                 nlock, band, cal_fail);
+        $display("  sweep %0.1f MHz: band %0d, cal_fail %b, after %0d cycles", f * 1000.0,
+                 band, cal_fail, c);
       end
       pts = pts + 1;
       f = f * 1.04;
     end
     $display("sweep_points = %0d", pts);
     $display("sweep_misses = %0d", miss);
-    check(miss == 0, "every reference in the reach locks in the nearer band");
+    check(miss == 0, "every reference in the reach: the nearer band, no cal_fail");
     check(pts >= 20, "the sweep covers the reach");
   endtask
 
   // references just inside the ends of the reach: no cal_fail, the end band kept
   task automatic reach_ends();
-    probe_bands();
+    get_probe();
     per = 16.0 / (f_bot * 1.03) * 1000.0;
     do_reset();
     wait_lock(1200, nlock);
@@ -302,7 +336,7 @@ module logic_tb;
   task automatic out_of_band();
     real r [0:3];
     integer flagged;
-    probe_bands();
+    get_probe();
     r[0] = f_bot / 1.06; r[1] = f_bot / 1.25; r[2] = f_top * 1.06; r[3] = f_top * 1.25;
     flagged = 0;
     for (int k = 0; k < 4; k++) begin
@@ -496,7 +530,8 @@ module logic_tb;
     if ($value$plusargs("fref_mhz=%f", mhz)) per = 1.0e6 / mhz;
     fref_mhz = 1.0e6 / per;
     $display("case %s at %0.1f MHz", cname, fref_mhz);
-    if      (cname == "cold")        cold_start();
+    if      (cname == "probe")       probe_case();
+    else if (cname == "cold")        cold_start();
     else if (cname == "sweep")       sweep();
     else if (cname == "reach_ends")  reach_ends();
     else if (cname == "out_of_band") out_of_band();

@@ -100,3 +100,13 @@ def test_override_of_a_missing_or_repeated_name_fails():
         logic.override(SET, {"PFD_OFF": 1e-12})
     with pytest.raises(logic.BenchError):
         logic.override(SET + "localparam real PFD_E0 = 0.0;\n", {"PFD_E0": 1e-12})
+
+
+def test_probe_becomes_plusargs_and_must_be_whole():
+    fig = {f"fmid{b}": [2.0 + 0.5 * b] for b in range(8)}
+    fig.update({"fbot": [1.7], "ftop": [7.9], "checks_failed": [0.0]})
+    args = logic.probe_args(fig)
+    assert args[0] == "+fmid0=2" and args[7] == "+fmid7=5.5" and args[-1] == "+ftop=7.9"
+    del fig["fmid3"]
+    with pytest.raises(logic.BenchError):
+        logic.probe_args(fig)
