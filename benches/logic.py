@@ -15,9 +15,10 @@ TIMEOUT_S = 600
 
 ALL = CORNERS
 TT = ("tt",)
-# a detector offset in calibration beyond the trim's reach at either end: codes 0 and 31
-TRIM_LOW = {"PFD_ECAL": -20e-12}
-TRIM_HIGH = {"PFD_ECAL": 20e-12}
+# a detector offset beyond the trim's reach at either end (-16 and +12 ps): codes 0 and 31;
+# calibration sees it with the opposite sign to the loop's
+TRIM_LOW = {"PFD_ECAL": -18e-12, "PFD_E0": 18e-12}
+TRIM_HIGH = {"PFD_ECAL": 18e-12, "PFD_E0": -18e-12}
 # name, plusargs, corner sets, parameters changed from the set's
 CASES = [
     ("probe", "+case=probe", ALL, {}),
@@ -40,8 +41,9 @@ CASES = [
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 RESULT = re.compile(r"^result (\S+) (pass|miss)$")
-# $error and $fatal in Icarus, and vvp's own run-time errors
-ERROR = re.compile(r"^(ERROR|FATAL|VVP ERROR|Error|MODEL ASSERT)\b|%Error")
+# $error and $fatal in Icarus, and vvp's own run-time errors; the model's assertions are
+# counted by the bench itself, which excuses those during a disturbance it makes on purpose
+ERROR = re.compile(r"^(ERROR|FATAL|VVP ERROR|Error)\b|%Error")
 
 
 class BenchError(Exception):

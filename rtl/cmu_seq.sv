@@ -31,7 +31,9 @@ module cmu_seq (
   assign phase = ph;
 
   // a lost reference spoils a calibration under way; in lock it, or a loss of lock, starts
-  // a new one only with auto-recalibration set
+  // a new one only with auto-recalibration set. Without, a lost reference releases the loop
+  // again from preset: with no reference edges the detectors held the pumps on, so vctrl
+  // went to a rail
   assign redo_cal = restart || lost_evt;
   assign redo_run = restart || ((lol_evt || lost_evt) && auto_recal);
 
@@ -52,8 +54,9 @@ module cmu_seq (
         if (redo_cal)       nxt = P_AGAIN;
         else if (trim_done) nxt = P_LOCK;
       P_LOCK, P_RUN:
-        if (redo_run) nxt = P_AGAIN;
-        else      nxt = P_RUN;
+        if (redo_run)      nxt = P_AGAIN;
+        else if (lost_evt) nxt = P_LOCK;
+        else               nxt = P_RUN;
       P_FAIL:
         if (redo_cal) nxt = P_AGAIN;
       default:

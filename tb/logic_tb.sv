@@ -69,8 +69,18 @@ module logic_tb;
   // bench makes on purpose, lock stays flagged until the detector sees 4 flagged cycles in 16,
   // so the assertion waits for the next lock
   logic trust = 1'b1;
-  always @(posedge lock) trust = 1'b1;
+  integer base = 0, excused = 0;
+  always @(posedge lock) if (!trust) begin
+    excused = excused + m.failures - base;
+    trust = 1'b1;
+  end
   always @* m.lock_seen = lock && trust;
+
+  // a disturbance made on purpose: the model's assertions are excused until lock returns
+  task automatic disturb();
+    if (trust) base = m.failures;
+    trust = 1'b0;
+  endtask
 
   // the sequencer or the trim is about to release preset, frun or cal at this edge
   function automatic logic release_next();
@@ -368,7 +378,7 @@ module logic_tb;
     check(nlock > 0, "lock before the stop");
     repeat (20) @(posedge ref_clk);
     if (how == 1) @(posedge ref_clk); else @(negedge ref_clk);
-    trust = 1'b0;
+    disturb();
     stop = how;
     t0 = $realtime;
     fork : watch
@@ -408,10 +418,10 @@ module logic_tb;
     check(nlock > 0, "lock with a short high half at every release");
     $display("lock_cycles = %0d", nlock);
     repeat (10) @(posedge ref_clk);
-    trust = 1'b0;
+    disturb();
     short_lo = 1;
     repeat (60) @(posedge ref_clk);
-    trust = 1'b0;
+    disturb();
     short_hi = 1;
     repeat (5) @(posedge ref_clk);
     $display("lol_after_short = %0d", lol);
@@ -431,7 +441,7 @@ module logic_tb;
     check(nlock > 0, "lock at the first frequency");
     b0 = band;
     repeat (20) @(posedge ref_clk);
-    trust = 1'b0;
+    disturb();
     per = per / 1.12;
     saw_band = 1'b0;
     n = 0;
@@ -457,6 +467,7 @@ module logic_tb;
   // auto-recalibration starts again
   task automatic acq_timeout();
     logic saw_band;
+    disturb();
     wobble = 0.05;
     do_reset();
     n = 0;
@@ -546,7 +557,10 @@ module logic_tb;
     else check(1'b0, {"unknown case ", cname});
     check(bad_release == 0, "every release lands while ref is high");
     check(bad_mode == 0, "every mode change under preset or free run");
-    check(m.failures == 0, $sformatf("no model assertion (%0d)", m.failures));
+    if (!trust) excused = excused + m.failures - base;
+    $display("model_asserts_excused = %0d", excused);
+    check(m.failures == excused, $sformatf("no model assertion outside a disturbance (%0d)",
+                                           m.failures - excused));
     $display("checks_failed = %0d", fails);
     if (fails == 0) $display("result %s pass", cname);
     else            $display("result %s miss", cname);

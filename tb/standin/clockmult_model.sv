@@ -41,7 +41,7 @@ module clockmult_model (
   initial begin
     vmid = 0.636 * P_VREG; vlo = 0.409 * P_VREG; vhi = 0.864 * P_VREG;
     vctrl_u = vmid; vctrl_l = vmid;
-    off_u = PFD_ECAL * 1.0e12; off_l = PFD_ECAL * 1.0e12 - 5.4;
+    off_u = PFD_ECAL * 1.0e12; off_l = PFD_ECAL * 1.0e12;
     pclk = 1'b0; late_u = 0; early_u = 0; late_l = 0; early_l = 0; cmp_u = 0; cmp_l = 0;
   end
 

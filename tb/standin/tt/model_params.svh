@@ -5,6 +5,7 @@ localparam real P_VREG = 0.55;
 localparam real P_ICP = 50.0e-6;
 localparam real P_C = 600.0e-15;
 localparam real PFD_ECAL = 2.3e-12;
+localparam real PFD_E0 = -2.3e-12;
 localparam real P_LSB_PS = 0.9;
 localparam real P_W_PS = 10.0;
 localparam real P_TLDO_PS = 45000;
