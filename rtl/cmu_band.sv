@@ -76,14 +76,15 @@ module cmu_band (
   logic [2:0] ch;
   logic [7:0] n_ch;
 
+  // nearer in frequency ratio, as the loop tunes ln T: with n_lo < 32 < n_hi the upper band
+  // is nearer when n_hi / 32 < 32 / n_lo
+  assign hi_nearer = (n_lo < N_BR) && (13'(n_lo[4:0]) * 13'(val) <= 13'd1024);
+
   always_comb begin
     sar_dec = band;
     if (val >= N_SAR)
       sar_dec[bitn] = 1'b0;
     sar_lo    = (sar_dec == 3'd7) ? 3'd6 : sar_dec;
-    // nearer in frequency ratio, as the loop tunes ln T: with n_lo < 32 < n_hi the upper
-    // band is nearer when n_hi / 32 < 32 / n_lo
-    hi_nearer = (n_lo < N_BR) && (13'(n_lo[4:0]) * 13'(val) <= 13'd1024);
     ch        = hi_nearer ? band : band - 3'd1;
     n_ch      = hi_nearer ? val : n_lo;
   end
