@@ -61,9 +61,9 @@ high, so both detectors and arming counters are reset at every mode change (R8).
 | step | what | cycles |
 |---|---|---|
 | reset release | two-flop reset synchroniser, then one cycle in reset state | 3 |
-| ldo | ldo_en = 1; frun = 1, preset = 1 (vmid) | 32 |
-| band search, SAR | frun = 1 (upper half free), preset = 1 at vmid: band 4, then 2 or 6, then the last bit; each band counted for 16 reference cycles; a count below 16 keeps the bit | 3 x about 21 |
-| band search, brackets | the SAR's result c and c + 1 (6 and 7 when c = 7) counted for 32 cycles each; the one whose count is nearer 32 is kept | 2 x about 37 |
+| ldo | ldo_en = 1; frun = 0, preset = 1 (vmid): once vreg is up the halves restart at every reference edge, detectors held; a half whose g stayed high since power-up might never start | 32 |
+| band search, SAR | frun = 1 (raised at a rise: the upper half runs on free from it), preset = 1 at vmid: band 4, then 2 or 6, then the last bit; each band counted for 16 reference cycles; a count below 16 keeps the bit | 3 x about 21 |
+| band search, brackets | the SAR's result c and c + 1 (6 and 7 when c = 7) counted for 32 cycles each; the nearer is kept, nearer in frequency ratio since the loop tunes ln T: with n_c < 32 < n_c+1, c + 1 when n_c n_c+1 <= 32 x 32 | 2 x about 37 |
 | band search, end band | only when the kept band is 0 and still counts above 32, or 7 and below 32: that band preset to vlo (prelo) or vhi (prehi), 3 cycles to settle, counted for 32: still on the wrong side is cal_fail, parked in free run under preset | 0 (or about 40) |
 | trim | frun = 0 under preset; cal = 1; per bit, both halves at once: preset 1 cycle, release, 33 cycles of pumping (32 comparisons of each half), cmpclk strobe for 1 cycle, then cmp_u/cmp_l read: 1 keeps the bit (net up charge: the reference side is early, more trim delay); codes start at 16 | 5 x 35 + 3 |
 | loop | cal = 0 under preset, preset released, cpen = 1 | 1 |
@@ -108,8 +108,10 @@ The plan's estimate was 406 cycles (1.80 us at 225 MHz); the limit is 2 us.
   and counts pclk cycles with no change. 15 in a row (4 times the most pclk cycles a reference
   cycle can hold, 0.8 GHz against 225 MHz) sets its flag, which drops `lock` and raises `lol`
   at once, with the reference domain frozen. When the reference returns, its domain sees the
-  flag (two flops), makes lol sticky and STATUS[3] set, hands back a clear (two flops), and
-  acquires lock again; during a calibration, or with auto_recal set, it starts a new one.
+  flag (two flops), makes lol sticky and STATUS[3] set, and hands back a clear (two flops).
+  During a calibration, or with auto_recal set, it starts a new one; otherwise it releases the
+  loop again from preset (with no reference edges the detectors held a pump on, so vctrl went
+  to a rail within a few ns, long before the watchdog could act) and acquires lock again.
 - A stopped reference leaves one half running free, so pclk runs on. Below about 60 MHz at the
   fastest band the watchdog would fire on a running reference; the product's range is
   225-275 MHz.
@@ -131,20 +133,26 @@ domain through its own reset synchroniser.
 `vvp`, and runs `tb/reset_tb.sv` (the reset test: every input unknown and pclk still while
 reset is held, then the outputs checked in reset and for four cycles after; any unknown or
 high-impedance output bit counts). The bench drives the model through a 50 ps clock-to-output
-delay on every logic output. Before a case it probes the model alone (logic held in reset) in
-free run under preset: each band at vmid, band 0 at vlo and band 7 at vhi; the case frequencies
-and the expected bands come from that probe, not from the model's parameters. Any `$error` of
-the model fails the case. Every case also checks that each release of preset, frun or cal
-lands while the reference is high (C1) and that band, trims, cal and frun change only under
-preset or free run (R8).
+delay on every logic output. Case `probe` drives the model alone (logic held in reset) in free
+run under preset and measures pclk: each band at vmid, band 0 at vlo and band 7 at vhi; the
+other cases of that corner take its figures, so their frequencies and expected bands come from
+the model's behaviour, not from its parameters' names. The bench sets the model's `lock_seen`
+from `lock`, so the model asserts |e| < 10 ps in every run while lock is flagged. After a
+disturbance the bench makes on purpose (a stopped reference, a short half, a step, a swinging
+duty), the model's assertions are excused until lock rises again, and counted
+(`model_asserts_excused` in each case's log); any other assertion, or any `$error`, fails the
+case. Every case also checks that each release of preset, frun or cal lands while the
+reference is high (C1) and that band, trims, cal and frun change only under preset or free run
+(R8).
 
 | case | corner sets | checks |
 |---|---|---|
-| cold_225, cold_250, cold_275 | tt ss ff | lock from reset within 2 us, no cal_fail, the kept band is the nearer bracket by the probe, lock held 200 cycles, 16 output edges every reference cycle |
-| sweep | tt ss ff | references 4 % apart from 4 % above band 0's bottom to 4 % below band 7's top (35-41 points): each locks within 600 cycles in the nearer band, no cal_fail (R4: both ends of every band) |
+| probe | tt ss ff | the bands as the search sees them: each faster than the one below, the span's ends beyond the end bands |
+| cold_225, cold_250, cold_275 | tt ss ff | lock from reset within 2 us, no cal_fail, the kept band the nearer bracket by the probe (in frequency ratio; its neighbour too where the two differ by less than two counts in 32, the counts' resolution), lock held 200 cycles, 16 output edges every reference cycle |
+| sweep | tt ss ff | references 4 % apart from 4 % above band 0's bottom to 4 % below band 7's top (about 36 points): the search ends in the nearer band (as above) with no cal_fail (R4: both ends of every band); the loop is not run |
 | reach_ends | tt ss ff | 3 % inside band 0's bottom and band 7's top: the end band kept, no cal_fail, lock |
 | out_of_band | tt ss ff | 6 % and 25 % beyond each end: cal_fail, no lock, parked in free run under preset on the end band |
-| trim_0_31, trim_31_0 | tt ss ff | detector offsets of -15 and +14.5 ps: codes 0 and 31 exactly |
+| trim_0, trim_31 | tt | the parameter set with the detector's offset beyond the trim's reach (calibration -18 and +18 ps, the loop's the opposite): codes 0 and 31 exactly in both halves, lock |
 | stop_high, stop_low | tt | reference stopped high (auto_recal on) and low (off) for 500 ns: lol and no lock while stopped; lock again, with a new search only when auto_recal is set; lol sticky; STATUS[3] |
 | short_half | tt | a high half of 40 % at every release edge: releases in the high half, lock; then one short low and one short high half in lock: lock again |
 | lol_recal, lol_norecal | tt | a 12 % reference step in lock: lol; lock again, with a new search only when auto_recal is set; lol cleared by writing 1 |
@@ -152,9 +160,9 @@ preset or free run (R8).
 | regs | tt | ID, CTRL reset value, unmapped address, STATUS, BAND/TRIM_U/TRIM_L read the codes in use, COUNT, forced band and trims applied at a restart (lock without a search), a restart without forcing searches again |
 | reset_x | - | x_after_reset = 0 |
 
-Results, with the stand-in model: 32 case runs, no miss, calfail_flagged = 1,
+Results, with the stand-in model: 31 case runs, no miss, calfail_flagged = 1,
 x_after_reset = 0; about 40 s. The fault `logic_sar_wrong_half` (the SAR keeps the wrong half)
 misses every case that runs a band search. Not run yet: the bench around
 `model/clockmult_model.sv` and its committed parameter sets; the flow.
 
-Synthesis (yosys `synth`, generic cells, `make rtl-lint`): 885 cells, 189 of them flops.
+Synthesis (yosys `synth`, generic cells, `make rtl-lint`): 1028 cells, 189 of them flops (the bracket comparison's 5 x 8 bit product about 140 of them).
