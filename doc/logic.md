@@ -165,4 +165,4 @@ x_after_reset = 0; about 40 s. The fault `logic_sar_wrong_half` (the SAR keeps t
 misses every case that runs a band search. Not run yet: the bench around
 `model/clockmult_model.sv` and its committed parameter sets; the flow.
 
-Synthesis (yosys `synth`, generic cells, `make rtl-lint`): 1028 cells, 189 of them flops (the bracket comparison's 5 x 8 bit product about 140 of them).
+Synthesis (yosys `synth`, generic cells, `make rtl-lint`): 1028 cells, 189 of them flops.
