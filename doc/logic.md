@@ -27,7 +27,7 @@ the logic for the first two reference rises after `rst_n` rises, so accesses sta
 
 | addr | name | bits | reset | access |
 |---|---|---|---|---|
-| 0x0 | CTRL | [0] restart: writing 1 starts a new band search and trim (reads 0) | 0 | W |
+| 0x0 | CTRL | [0] restart: writing 1 starts a new band search and trim (reads 0); the same write sets bits 1-3, so write them as they are to stay | 0 | W |
 | | | [1] auto_recal: a loss of lock, or a stopped reference, starts a new calibration | 1 | RW |
 | | | [2] band_force: the band search is skipped and BAND's written value used | 0 | RW |
 | | | [3] trim_force: the trim search is skipped and TRIM_U/TRIM_L's written values used | 0 | RW |
