@@ -9,8 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
-MODEL = "tb/standin/*.sv"
-PARAMS = "tb/standin/{corner}/model_params.svh"
+MODEL = "model/*.sv"
+PARAMS = "tests/cases/model_{corner}.svh"
 TIMEOUT_S = 600
 
 ALL = CORNERS
@@ -19,6 +19,10 @@ TT = ("tt",)
 # calibration sees it with the opposite sign to the loop's
 TRIM_LOW = {"PFD_ECAL": -18e-12, "PFD_E0": 18e-12}
 TRIM_HIGH = {"PFD_ECAL": 18e-12, "PFD_E0": -18e-12}
+# the detector's window flags as specified (about 10 ps each way), for the w10_ cases: the
+# committed sets' early window lies at or inside the locked phase error (doc/failures.md,
+# model), so with them the flags never clear in lock
+W10 = {"PFD_WL": 10e-12, "PFD_WE": 10e-12}
 # name, plusargs, corner sets, parameters changed from the set's
 CASES = [
     ("probe", "+case=probe", ALL, {}),
@@ -37,6 +41,18 @@ CASES = [
     ("lol_norecal", "+case=lol_norecal", TT, {}),
     ("regs", "+case=regs", TT, {}),
     ("acq_timeout", "+case=acq_timeout", TT, {}),
+    ("w10_cold_225", "+case=cold +fref_mhz=225", ALL, W10),
+    ("w10_cold_250", "+case=cold +fref_mhz=250", ALL, W10),
+    ("w10_cold_275", "+case=cold +fref_mhz=275", ALL, W10),
+    ("w10_reach_ends", "+case=reach_ends", ALL, W10),
+    ("w10_trim_0", "+case=trim +want_u=0 +want_l=0", TT, {**TRIM_LOW, **W10}),
+    ("w10_trim_31", "+case=trim +want_u=31 +want_l=31", TT, {**TRIM_HIGH, **W10}),
+    ("w10_stop_high", "+case=stop_high", TT, W10),
+    ("w10_stop_low", "+case=stop_low", TT, W10),
+    ("w10_short_half", "+case=short_half", TT, W10),
+    ("w10_lol_recal", "+case=lol_recal", TT, W10),
+    ("w10_lol_norecal", "+case=lol_norecal", TT, W10),
+    ("w10_regs", "+case=regs", TT, W10),
 ]
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
@@ -124,16 +140,19 @@ def summary(runs, x_after_reset):
     oob = [r for name, _, r in runs if name == "out_of_band"]
     flags = [v for r in oob for v in r["figures"].get("calfail_flagged", [])]
     out["calfail_flagged"] = int(bool(oob) and len(flags) == len(oob) and all(v == 1 for v in flags))
-    worst = None
-    for name, corner, r in runs:
-        if name.startswith("cold_") and "lock_us" in r["figures"]:
-            mhz = name.split("_")[1]
-            out[f"lock_cycles_{corner}_{mhz}"] = int(r["figures"]["lock_cycles"][0])
-            us = r["figures"]["lock_us"][0]
-            out[f"lock_us_{corner}_{mhz}"] = us
-            worst = us if worst is None else max(worst, us)
-    if worst is not None:
-        out["lock_us_worst"] = worst
+    # lock from reset of each cold start that locked; the worst only when every one did
+    for prefix in ("", "w10_"):
+        colds = [(n, c, r) for n, c, r in runs if n.startswith(prefix + "cold_")]
+        times = []
+        for name, corner, r in colds:
+            mhz = name.split("_")[-1]
+            cycles = r["figures"].get("lock_cycles", [-1])[0]
+            if cycles > 0 and "lock_us" in r["figures"]:
+                out[f"{prefix}lock_cycles_{corner}_{mhz}"] = int(cycles)
+                out[f"{prefix}lock_us_{corner}_{mhz}"] = r["figures"]["lock_us"][0]
+                times.append(r["figures"]["lock_us"][0])
+        if colds and len(times) == len(colds):
+            out[f"{prefix}lock_us_worst"] = max(times)
     return out
 
 

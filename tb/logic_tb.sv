@@ -178,17 +178,29 @@ module logic_tb;
   real f_mid [0:7];
   real f_bot, f_top;
 
+  // a pclk edge, or none within 200 ns
+  task automatic pclk_edge(output logic got);
+    got = 1'b0;
+    fork : wait_edge
+      begin @(posedge pclk); got = 1'b1; end
+      #(200000.0);
+    join_any
+    disable wait_edge;
+  endtask
+
   task automatic probe_one(input logic [2:0] b, input logic lo, input logic hi, output real f);
     integer n;
     real t0, t1;
+    logic got;
     p_band = b; p_lo = lo; p_hi = hi;
     #(10000.0);
-    @(posedge pclk);
+    pclk_edge(got);
     t0 = $realtime;
     n = 0;
-    while ($realtime - t0 < 150000.0) begin @(posedge pclk); n = n + 1; end
+    while (got && $realtime - t0 < 150000.0) begin pclk_edge(got); n = n + 1; end
     t1 = $realtime;
-    f = 16.0 * n / (t1 - t0) * 1000.0;
+    f = got ? 16.0 * n / (t1 - t0) * 1000.0 : 0.0;
+    check(got, $sformatf("pclk runs in band %0d", b));
   endtask
 
   task automatic probe_bands();
@@ -274,7 +286,7 @@ module logic_tb;
   task automatic cold_start();
     get_probe();
     do_reset();
-    wait_lock(1200, nlock);
+    wait_lock(800, nlock);
     $display("band_search_from = %0d", at_band);
     $display("trim_from = %0d", at_trim);
     $display("loop_from = %0d", at_run);
@@ -284,10 +296,12 @@ module logic_tb;
     check(nlock * per < 2.0e6, "lock within 2 us of reset");
     check(cal_fail === 1'b0, "no cal_fail");
     check(band_ok(1.0 / per * 1000.0, band), $sformatf("band %0d is the nearer bracket", band));
-    holds(200, ok);
-    check(ok, "lock held 200 cycles");
-    edges_per_cycle(16, nbad);
-    check(nbad == 0, "16 output edges every reference cycle");
+    if (nlock > 0) begin
+      holds(200, ok);
+      check(ok, "lock held 200 cycles");
+      edges_per_cycle(16, nbad);
+      check(nbad == 0, "16 output edges every reference cycle");
+    end
     $display("band = %0d", band);
     $display("trim_u = %0d", trim_u);
     $display("trim_l = %0d", trim_l);
@@ -330,13 +344,13 @@ module logic_tb;
     get_probe();
     per = 16.0 / (f_bot * 1.03) * 1000.0;
     do_reset();
-    wait_lock(1200, nlock);
+    wait_lock(800, nlock);
     check(cal_fail === 1'b0 && band == 3'd0, "3 % above the bottom: band 0, no cal_fail");
     check(nlock > 0, "3 % above the bottom: lock");
     $display("bottom_band = %0d", band);
     per = 16.0 / (f_top / 1.03) * 1000.0;
     do_reset();
-    wait_lock(1200, nlock);
+    wait_lock(800, nlock);
     check(cal_fail === 1'b0 && band == 3'd7, "3 % below the top: band 7, no cal_fail");
     check(nlock > 0, "3 % below the top: lock");
     $display("top_band = %0d", band);
@@ -374,8 +388,9 @@ module logic_tb;
     do_reset();
     after_reset();
     if (!recal) reg_write(4'h0, 8'h00);
-    wait_lock(1200, nlock);
+    wait_lock(800, nlock);
     check(nlock > 0, "lock before the stop");
+    if (nlock < 0) return;
     repeat (20) @(posedge ref_clk);
     if (how == 1) @(posedge ref_clk); else @(negedge ref_clk);
     disturb();
@@ -411,11 +426,12 @@ module logic_tb;
     do_reset();
     fork
       forever @(posedge ref_clk) if (short_hi == 0) short_hi = 2;
-      wait_lock(1200, nlock);
+      wait_lock(800, nlock);
     join_any
     disable fork;
     short_hi = 0;
     check(nlock > 0, "lock with a short high half at every release");
+    if (nlock < 0) return;
     $display("lock_cycles = %0d", nlock);
     repeat (10) @(posedge ref_clk);
     disturb();
@@ -437,8 +453,9 @@ module logic_tb;
     do_reset();
     after_reset();
     if (!recal) reg_write(4'h0, 8'h00);
-    wait_lock(1200, nlock);
+    wait_lock(800, nlock);
     check(nlock > 0, "lock at the first frequency");
+    if (nlock < 0) return;
     b0 = band;
     repeat (20) @(posedge ref_clk);
     disturb();
@@ -488,7 +505,7 @@ module logic_tb;
     if (!$value$plusargs("want_u=%d", want_u)) want_u = -1;
     if (!$value$plusargs("want_l=%d", want_l)) want_l = -1;
     do_reset();
-    wait_lock(1200, nlock);
+    wait_lock(800, nlock);
     check(nlock > 0, "lock");
     check(trim_u == want_u, $sformatf("trim_u %0d, wanted %0d", trim_u, want_u));
     check(trim_l == want_l, $sformatf("trim_l %0d, wanted %0d", trim_l, want_l));
@@ -504,8 +521,9 @@ module logic_tb;
     reg_read(4'h6, d); check(d == 8'h16, "ID");
     reg_read(4'h0, d); check(d == 8'h02, "CTRL after reset: auto-recalibration on");
     reg_read(4'hf, d); check(d == 8'h00, "unmapped address reads 0");
-    wait_lock(1200, nlock);
+    wait_lock(800, nlock);
     check(nlock > 0, "lock");
+    if (nlock < 0) return;
     reg_read(4'h4, d); check(d[0] === 1'b1 && d[6:4] == 3'd5, "STATUS locked, phase run");
     reg_read(4'h1, d); check(d == {5'd0, band}, "BAND reads the band in use");
     reg_read(4'h2, d); check(d == {3'd0, trim_u}, "TRIM_U reads the code in use");
@@ -530,7 +548,7 @@ module logic_tb;
     reg_read(4'h2, d); check(d == {3'd0, tu}, "TRIM_U reads the forced code");
     reg_write(4'h0, 8'h03);
     repeat (4) @(posedge ref_clk);
-    wait_lock(1200, n);
+    wait_lock(800, n);
     check(n > 100, "restart without forcing searches again");
     check(trim_u == tu - 5'd2 && trim_l == tl + 5'd2, "trims searched again");
   endtask

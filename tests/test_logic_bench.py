@@ -72,6 +72,15 @@ def test_summary_keeps_the_slowest_lock_in_either_order(order):
     assert s["cases"] == 3 and s["failures"] == 0
 
 
+def test_summary_leaves_out_a_start_that_never_locked():
+    runs = [("cold_225", "tt", cold(1.7, 390)), ("cold_250", "tt", cold(-0.004, -1)),
+            ("w10_cold_225", "tt", cold(1.6, 380))]
+    s = logic.summary(runs, 0)
+    assert s["lock_cycles_tt_225"] == 390 and "lock_us_tt_250" not in s
+    assert "lock_us_worst" not in s
+    assert s["w10_lock_us_worst"] == pytest.approx(1.6) and s["w10_lock_cycles_tt_225"] == 380
+
+
 def test_summary_counts_misses_and_unflagged_out_of_band():
     runs = [("out_of_band", "tt", oob(1.0)), ("out_of_band", "ss", oob(0.0, passed=False))]
     s = logic.summary(runs, 2)

@@ -201,7 +201,9 @@ schematic transistors at tt unless a line says otherwise; the run is named.
     at the 5 ps limit of the static phase error.
 
 ## logic
-Runs of bench `logic` (Icarus, around the stand-in model tb/standin, tt set unless named).
+Runs of bench `logic` in Icarus, tt unless named: the first ones around a stand-in of the
+model with the same ports (removed when model/ landed), the later ones around model/ with the
+committed sets tests/cases/model_{tt,ss,ff}.svh.
 - **Lock took 404 cycles at 250 MHz** (first cold start): each pclk count cost about 9 cycles
   of handshake (ack one pclk after the synchronised req, the count captured a cycle before the
   search used it). Fix: ack is the synchronised req itself (the count's last change is on the
@@ -219,3 +221,24 @@ Runs of bench `logic` (Icarus, around the stand-in model tb/standin, tt set unle
 - **The lower trim ended at code 0 with a -3.1 ps offset** (first cold start): the stand-in
   model took (code - 16) in unsigned arithmetic, so any code below 16 read as a huge delay.
   Fix in the stand-in: real arithmetic; the trim cases check codes 0 and 31 exactly.
+- **The probe waited for ever around model/** (first run with the model): the logic held frun
+  high from reset, so the upper half's g was high before vreg came up; the model's half starts
+  only at a g rise, pclk never ran, and the count would have read no edges. A transistor half
+  powered up with g high may not start either. Fix: frun is low while the regulator starts
+  (the halves restart at every reference edge, detectors held by preset) and rises at the band
+  search's first rise; the bench's probe gives up on pclk after 200 ns and fails the case.
+- **Two kept bands off by one near a bracket's midpoint** (stand-in, ff, 225 MHz): counts of
+  29 and 35 (true 28.8 and 34.0) tied on distance from 32 and the lower band was kept. Fix:
+  the nearer bracket by frequency ratio, n_lo n_hi against 32 x 32, as the loop tunes ln T;
+  the bench accepts either bracket only where they differ by under two counts (the counts'
+  resolution).
+- **No lock at tt and ff with the committed sets** (cases cold_*, and every case that needs
+  lock): the detector's early window (PFD_WE -0.42 ps at tt, -3.4 ps at ff) lies inside the
+  phase error where the loop settles (zero charge), so early is set in every locked cycle and
+  32 clean cycles never come. Open for the detector (doc/failures.md, model); the cases stay as
+  listed misses. The w10_ cases rerun them with both windows at the specified 10 ps: they lock
+  in 390-396 cycles and pass.
+- **At ss the loop locks at e = -17 ps** (cases cold_* and w10_cold_* at ss; the model's
+  lock_with_large_e): the trim ends at code 7, as a 5-bit SAR must on that set: its bit 3
+  weighs 26.7 ps against 25.9 ps for bit 4 (not monotonic), and calibration sees -3.1 ps where
+  the loop's offset is -5.1 ps. Open for the detector; listed misses.
