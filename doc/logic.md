@@ -78,20 +78,31 @@ number of pclk edges in the N reference cycles (within one). No ack, or one that
 within 31 cycles, reads as 0 (no oscillator: the search climbs to band 7 and flags cal_fail).
 Each count costs about 5 cycles of handshake at pclk near the reference.
 
-Cycles from the release of `rst_n` to `lock` (bench `logic`, case `cold`, run with
-`signoff sim signoff/clockmult.toml logic`; the loop closed around the **stand-in model**
-`tb/standin/clockmult_model.sv` with its tt, ss and ff sets `tb/standin/*/model_params.svh`,
-not yet around model/clockmult_model.sv):
+Cycles from the release of `rst_n` to `lock`, from the **model** (`model/`, real-number block
+models) with the committed parameter sets `tests/cases/model_{tt,ss,ff}.svh` (bench `logic`,
+cases `cold_*` and `w10_cold_*`, run with `signoff sim signoff/clockmult.toml logic`):
 
-| corner set | 225 MHz | 250 MHz | 275 MHz |
+| parameter set | 225 MHz | 250 MHz | 275 MHz |
 |---|---|---|---|
-| tt | 398 cycles, 1.769 us | 392, 1.568 us | 398, 1.447 us |
-| ss | 398, 1.769 us | 394, 1.576 us | 402, 1.462 us |
-| ff | 396, 1.760 us | 394, 1.576 us | 394, 1.433 us |
+| tt | no lock | no lock | no lock |
+| ss | 414 cycles, 1.840 us (e = -17 ps) | 394, 1.576 us (e = -17 ps) | 392, 1.425 us (e = -17 ps) |
+| ff | no lock | no lock | no lock |
+| tt, windows 10 ps (w10_) | 390, 1.733 us | 394, 1.576 us | 396, 1.440 us |
+| ss, windows 10 ps | 402, 1.787 us (e = -17 ps) | 404, 1.616 us (e = -17 ps) | 392, 1.425 us (e = -17 ps) |
+| ff, windows 10 ps | 390, 1.733 us | 392, 1.568 us | 392, 1.425 us |
 
-Phase starts in the tt run at 225 MHz: band search at cycle 36, trim at 174, loop released at
-354, lock at 398 (so band search 138 cycles, trim 180, acquisition and the 32 clean cycles 44).
-The plan's estimate was 406 cycles (1.80 us at 225 MHz); the limit is 2 us.
+With the committed tt and ff sets the detector's early flag is set in every locked cycle (its
+window, PFD_WE, lies at -0.42 and -3.4 ps, inside the phase error where the loop settles), so
+32 clean cycles never come; the acquisition timeout then starts a new calibration every 255
+cycles. At ss the trim lands on code 7 (the set's trim is not monotonic: bit 3 weighs more
+than bit 4), so the loop locks with e = -17 ps at the flip-flop pins and the model's
+assertion fires. Both are open for the detector (doc/failures.md). The w10_ rows rerun the
+same starts with both windows at the specified 10 ps, all else the committed set's.
+
+Phase starts in the w10_ tt run at 225 MHz: band search at cycle 36, trim at 174, loop
+released at 354, lock at 390 (band search 138 cycles, trim 180, acquisition and the 32 clean
+cycles 36): 1.733 us. The plan's estimate was 406 cycles (1.80 us at 225 MHz); the limit is
+2 us.
 
 ## Lock, loss of lock and the watchdog
 
@@ -151,6 +162,8 @@ reference is high (C1) and that band, trims, cal and frun change only under pres
 | cold_225, cold_250, cold_275 | tt ss ff | lock from reset within 2 us, no cal_fail, the kept band the nearer bracket by the probe (in frequency ratio; its neighbour too where the two differ by less than two counts in 32, the counts' resolution), lock held 200 cycles, 16 output edges every reference cycle |
 | sweep | tt ss ff | references 4 % apart from 4 % above band 0's bottom to 4 % below band 7's top (about 36 points): the search ends in the nearer band (as above) with no cal_fail (R4: both ends of every band); the loop is not run |
 | reach_ends | tt ss ff | 3 % inside band 0's bottom and band 7's top: the end band kept, no cal_fail, lock |
+| w10_cold_*, w10_reach_ends | tt ss ff | as cold_* and reach_ends, windows 10 ps |
+| w10_trim_*, w10_stop_*, w10_short_half, w10_lol_*, w10_regs | tt | as the cases without w10_, windows 10 ps |
 | out_of_band | tt ss ff | 6 % and 25 % beyond each end: cal_fail, no lock, parked in free run under preset on the end band |
 | trim_0, trim_31 | tt | the parameter set with the detector's offset beyond the trim's reach (calibration -18 and +18 ps, the loop's the opposite): codes 0 and 31 exactly in both halves, lock |
 | stop_high, stop_low | tt | reference stopped high (auto_recal on) and low (off) for 500 ns: lol and no lock while stopped; lock again, with a new search only when auto_recal is set; lol sticky; STATUS[3] |
@@ -160,9 +173,16 @@ reference is high (C1) and that band, trims, cal and frun change only under pres
 | regs | tt | ID, CTRL reset value, unmapped address, STATUS, BAND/TRIM_U/TRIM_L read the codes in use, COUNT, forced band and trims applied at a restart (lock without a search), a restart without forcing searches again |
 | reset_x | - | x_after_reset = 0 |
 
-Results, with the stand-in model: 31 case runs, no miss, calfail_flagged = 1,
-x_after_reset = 0; about 40 s. The fault `logic_sar_wrong_half` (the SAR keeps the wrong half)
-misses every case that runs a band search. Not run yet: the bench around
-`model/clockmult_model.sv` and its committed parameter sets; the flow.
+The `w10_` cases (cold starts at the three sets; reach_ends at the three; trim, stop,
+short-half, loss-of-lock and register cases at tt) run the same checks with the detector's
+late and early windows set to the specified 10 ps, all else the committed set's.
+
+Results (`signoff sim signoff/clockmult.toml logic`, model with the committed sets): 51 case
+runs, 24 listed misses, calfail_flagged = 1, x_after_reset = 0; 132 s. The misses: at tt and
+ff every case that needs lock (no lock: the early window); at ss every case that locks,
+w10_ included (e = -17 ps from the trim). Every w10_ case at tt and ff passes; probe, sweep,
+out_of_band and acq_timeout pass at every set they run at. With the fault
+`logic_sar_wrong_half` applied (the SAR keeps the wrong half): 46 misses and calfail_flagged
+= 0 (a reference below every band climbs to band 6 and is not flagged), 197 s.
 
 Synthesis (yosys `synth`, generic cells, `make rtl-lint`): 1028 cells, 189 of them flops.
