@@ -64,12 +64,11 @@ module cmu_seq (
     endcase
   end
 
-  // while the regulator starts, the halves are restarted at every reference edge (frun = 0,
-  // detectors held by preset): a half whose g was high all along might not start
-  // every control to the analog top is a flop, so it changes only just after a reference
-  // rise; preset, frun and cal are released there, while ref is high, so the lower half's
-  // first compared run starts at the next fall and the upper half's detector waits for
-  // its own g rise (the arming block's clr)
+  // Every control to the analog top is a flop, so it changes just after a reference rise:
+  // preset, frun and cal are released while ref is high, the lower half's first compared
+  // run starts whole at the next fall, and the upper half's detector waits for its own g
+  // rise (the arming block's clr). frun stays low while the regulator starts, so the halves
+  // restart at reference edges: a half whose g was high since power-up might not start.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       ph      <= P_RST;
