@@ -1,69 +1,152 @@
-* cp: charge pump block bench (Icp up/down, mismatch over the span, net charge at lock, leakage, preset)
-* Schedule (ns): 0.2-4.2 preset from out = 0.475 V to vp = 0.35 V (settle time, release step);
-* six 23 ns phases from 6 ns: preset out to L for 3 ns, 17 ns for the matching loop to settle at L, then a
-* 0.6 ns up (or dn) pulse; the slope is timed from L +/- 3 mV to L +/- 23 mV, L = 0.225, 0.35, 0.475 V;
-* 144-164 preset to 0.35 V and settle; then 10 cycles of 4 ns with 25 ps up and dn together;
-* 205-225 quiet: vp moved to 0.475 V (worst preset-gate drop), out drifts on C: leakage.
-* up/dn/upb/dnb/preset come from kit INVx2 cells on their own 0.7 V source (vddd), PWL inputs with 10 ps edges.
-* out carries the loop capacitor 600 fF*kc plus 2 fF of delay-line gates; the cell's own out load (about
-* 1 fF) is not counted in ctot, so Icp reads about 0.2 % low.
-.param ctot={602f*kc}
+* cp: charge pump and its preset path at the corner's own regulator levels
+.param ctot={600f*kc+2f+0.6f*wire_k*kc+3.5f}
+.csparam ctot={600f*kc+2f+0.6f*wire_k*kc+3.5f}
+.csparam vsup={vdd}
+* supplies: the pump under test alone on Vdd
 Vdd vdd 0 {vdd}
+Vda vdda 0 {vdd}
 Vdrv vddd 0 {vdd}
 Ven en 0 {vdd}
-Vua ua 0 pwl(0 {vdd} 26.0000n {vdd} 26.0100n 0 26.6000n 0 26.6100n {vdd} 72.0000n {vdd} 72.0100n 0 72.6000n 0 72.6100n {vdd} 118.0000n {vdd} 118.0100n 0 118.6000n 0 118.6100n {vdd} 165.0000n {vdd} 165.0100n 0 165.0250n 0 165.0350n {vdd} 169.0000n {vdd} 169.0100n 0 169.0250n 0 169.0350n {vdd} 173.0000n {vdd} 173.0100n 0 173.0250n 0 173.0350n {vdd} 177.0000n {vdd} 177.0100n 0 177.0250n 0 177.0350n {vdd} 181.0000n {vdd} 181.0100n 0 181.0250n 0 181.0350n {vdd} 185.0000n {vdd} 185.0100n 0 185.0250n 0 185.0350n {vdd} 189.0000n {vdd} 189.0100n 0 189.0250n 0 189.0350n {vdd} 193.0000n {vdd} 193.0100n 0 193.0250n 0 193.0350n {vdd} 197.0000n {vdd} 197.0100n 0 197.0250n 0 197.0350n {vdd} 201.0000n {vdd} 201.0100n 0 201.0250n 0 201.0350n {vdd})
-Vub ub 0 pwl(0 0 26.0000n 0 26.0100n {vdd} 26.6000n {vdd} 26.6100n 0 72.0000n 0 72.0100n {vdd} 72.6000n {vdd} 72.6100n 0 118.0000n 0 118.0100n {vdd} 118.6000n {vdd} 118.6100n 0 165.0000n 0 165.0100n {vdd} 165.0250n {vdd} 165.0350n 0 169.0000n 0 169.0100n {vdd} 169.0250n {vdd} 169.0350n 0 173.0000n 0 173.0100n {vdd} 173.0250n {vdd} 173.0350n 0 177.0000n 0 177.0100n {vdd} 177.0250n {vdd} 177.0350n 0 181.0000n 0 181.0100n {vdd} 181.0250n {vdd} 181.0350n 0 185.0000n 0 185.0100n {vdd} 185.0250n {vdd} 185.0350n 0 189.0000n 0 189.0100n {vdd} 189.0250n {vdd} 189.0350n 0 193.0000n 0 193.0100n {vdd} 193.0250n {vdd} 193.0350n 0 197.0000n 0 197.0100n {vdd} 197.0250n {vdd} 197.0350n 0 201.0000n 0 201.0100n {vdd} 201.0250n {vdd} 201.0350n 0)
-Vda da 0 pwl(0 {vdd} 49.0000n {vdd} 49.0100n 0 49.6000n 0 49.6100n {vdd} 95.0000n {vdd} 95.0100n 0 95.6000n 0 95.6100n {vdd} 141.0000n {vdd} 141.0100n 0 141.6000n 0 141.6100n {vdd} 165.0000n {vdd} 165.0100n 0 165.0250n 0 165.0350n {vdd} 169.0000n {vdd} 169.0100n 0 169.0250n 0 169.0350n {vdd} 173.0000n {vdd} 173.0100n 0 173.0250n 0 173.0350n {vdd} 177.0000n {vdd} 177.0100n 0 177.0250n 0 177.0350n {vdd} 181.0000n {vdd} 181.0100n 0 181.0250n 0 181.0350n {vdd} 185.0000n {vdd} 185.0100n 0 185.0250n 0 185.0350n {vdd} 189.0000n {vdd} 189.0100n 0 189.0250n 0 189.0350n {vdd} 193.0000n {vdd} 193.0100n 0 193.0250n 0 193.0350n {vdd} 197.0000n {vdd} 197.0100n 0 197.0250n 0 197.0350n {vdd} 201.0000n {vdd} 201.0100n 0 201.0250n 0 201.0350n {vdd})
-Vdb db 0 pwl(0 0 49.0000n 0 49.0100n {vdd} 49.6000n {vdd} 49.6100n 0 95.0000n 0 95.0100n {vdd} 95.6000n {vdd} 95.6100n 0 141.0000n 0 141.0100n {vdd} 141.6000n {vdd} 141.6100n 0 165.0000n 0 165.0100n {vdd} 165.0250n {vdd} 165.0350n 0 169.0000n 0 169.0100n {vdd} 169.0250n {vdd} 169.0350n 0 173.0000n 0 173.0100n {vdd} 173.0250n {vdd} 173.0350n 0 177.0000n 0 177.0100n {vdd} 177.0250n {vdd} 177.0350n 0 181.0000n 0 181.0100n {vdd} 181.0250n {vdd} 181.0350n 0 185.0000n 0 185.0100n {vdd} 185.0250n {vdd} 185.0350n 0 189.0000n 0 189.0100n {vdd} 189.0250n {vdd} 189.0350n 0 193.0000n 0 193.0100n {vdd} 193.0250n {vdd} 193.0350n 0 197.0000n 0 197.0100n {vdd} 197.0250n {vdd} 197.0350n 0 201.0000n 0 201.0100n {vdd} 201.0250n {vdd} 201.0350n 0)
-Vpre prea 0 pwl(0 {vdd} 0.2000n {vdd} 0.2100n 0 4.2000n 0 4.2100n {vdd} 6.0000n {vdd} 6.0100n 0 9.0000n 0 9.0100n {vdd} 29.0000n {vdd} 29.0100n 0 32.0000n 0 32.0100n {vdd} 52.0000n {vdd} 52.0100n 0 55.0000n 0 55.0100n {vdd} 75.0000n {vdd} 75.0100n 0 78.0000n 0 78.0100n {vdd} 98.0000n {vdd} 98.0100n 0 101.0000n 0 101.0100n {vdd} 121.0000n {vdd} 121.0100n 0 124.0000n 0 124.0100n {vdd} 144.0000n {vdd} 144.0100n 0 147.0000n 0 147.0100n {vdd})
-Vvp vp 0 pwl(0 0.35 5.800n 0.350 5.900n 0.225 51.800n 0.225 51.900n 0.350 97.800n 0.350 97.900n 0.475 143.800n 0.475 143.900n 0.350 204.000n 0.350 204.100n 0.475)
+* levels: the regulator with the lines' dc load, the selector, wire loads
+X8 0 vddd lea ldoen INVx2_ASAP7_75t_L
+Vlea lea 0 0
+Xldo ldoen vreg vmid vlo vhi vdda 0 ldo
+Iline vreg 0 0.35m
+Xvps vlo vmid vhi prelo prehi vp vdda 0 vpsel
+Cwm vmid 0 {0.6f*wire_k*kc}
+Cwl vlo 0 {0.6f*wire_k*kc}
+Cwh vhi 0 {0.6f*wire_k*kc}
+Cwp vp 0 {0.6f*wire_k*kc}
+* drivers: kit inverters from PWL with 10 ps edges
 X1 0 vddd ua up INVx2_ASAP7_75t_L
 X2 0 vddd ub upb INVx2_ASAP7_75t_L
 X3 0 vddd da dn INVx2_ASAP7_75t_L
 X4 0 vddd db dnb INVx2_ASAP7_75t_L
-X5 0 vddd prea preset INVx2_ASAP7_75t_L
+X5 0 vddd pa preset INVx2_ASAP7_75t_L
+X6 0 vddd la prelo INVx2_ASAP7_75t_L
+X7 0 vddd ha prehi INVx2_ASAP7_75t_L
+* the pump under test, its loop capacitor, line gates and wire (cell's own out: about 3.5 fF)
 Xdut up dn upb dnb en preset vp out vdd 0 cp
 Cl out 0 {600f*kc}
 Cg out 0 2f
-.ic v(out)=0.475
-.tran 1p 225n
-* preset: settle to 1 mV of vp, and the step left on out 1.3 ns after release
-.meas tran tset when v(out)=0.351 fall=1
-.meas tran preset_settle_ns param='(tset-0.205n)*1e9'
-.meas tran vrel find v(out) at=5.5n
-.meas tran preset_release_mv param='(vrel-0.35)*1e3'
-.meas tran ta_up225 when v(out)=0.228 rise=1 from=26.00n
-.meas tran tb_up225 when v(out)=0.248 rise=1 from=26.00n
-.meas tran i_up225 param='ctot*0.02/(tb_up225-ta_up225)*1e6'
-.meas tran ta_dn225 when v(out)=0.222 fall=1 from=49.00n
-.meas tran tb_dn225 when v(out)=0.202 fall=1 from=49.00n
-.meas tran i_dn225 param='ctot*0.02/(tb_dn225-ta_dn225)*1e6'
-.meas tran ta_up350 when v(out)=0.353 rise=1 from=72.00n
-.meas tran tb_up350 when v(out)=0.373 rise=1 from=72.00n
-.meas tran i_up350 param='ctot*0.02/(tb_up350-ta_up350)*1e6'
-.meas tran ta_dn350 when v(out)=0.347 fall=1 from=95.00n
-.meas tran tb_dn350 when v(out)=0.327 fall=1 from=95.00n
-.meas tran i_dn350 param='ctot*0.02/(tb_dn350-ta_dn350)*1e6'
-.meas tran ta_up475 when v(out)=0.478 rise=1 from=118.00n
-.meas tran tb_up475 when v(out)=0.498 rise=1 from=118.00n
-.meas tran i_up475 param='ctot*0.02/(tb_up475-ta_up475)*1e6'
-.meas tran ta_dn475 when v(out)=0.472 fall=1 from=141.00n
-.meas tran tb_dn475 when v(out)=0.452 fall=1 from=141.00n
-.meas tran i_dn475 param='ctot*0.02/(tb_dn475-ta_dn475)*1e6'
-.meas tran icp_up_ua param='i_up350'
-.meas tran icp_dn_ua param='i_dn350'
-.meas tran mm225 param='200*abs(i_up225-i_dn225)/(i_up225+i_dn225)'
-.meas tran mm350 param='200*abs(i_up350-i_dn350)/(i_up350+i_dn350)'
-.meas tran mm475 param='200*abs(i_up475-i_dn475)/(i_up475+i_dn475)'
-.meas tran mismatch_pct param='max(mm225,max(mm350,mm475))'
-* net charge: out sampled mid-cycle after cycle 1 and cycle 9; Qnet per cycle over 8 cycles
-.meas tran vq1 find v(out) at=171.000n
-.meas tran vq2 find v(out) at=203.000n
-.meas tran qnet_fc param='ctot*(vq2-vq1)/8*1e15'
-.meas tran spe_equiv_ps param='qnet_fc/icp_dn_ua*1e3'
-.meas tran ivdd avg i(Vdd) from=168.000n to=204.000n
-.meas tran power_uw param='-ivdd*vdd*1e6'
-.meas tran vl1 find v(out) at=205.000n
-.meas tran vl2 find v(out) at=225.000n
-.meas tran leak_na param='abs(ctot*(vl2-vl1)/20n)*1e9'
-.end
+Cwo out 0 {0.6f*wire_k*kc}
+* the other half's pump, idle: vp's second load
+Xcp2 0 0 vddd vddd en preset vp out2 vdda 0 cp
+Cl2 out2 0 {600f*kc}
+Cg2 out2 0 2f
+Cwo2 out2 0 {0.6f*wire_k*kc}
+* schedule (ns): presets to vlo 0-16 (vp from vhi at 1), vhi 23-38, vmid 45-60; after each release
+* up+dn 1.2 ns, up+dn 0.2 ns, dn 0.4 ns, up 0.8 ns; preset vmid 67-75; 25 ps up+dn every 4 ns from 77;
+* quiet 114-136
+Vua ua 0 pwl(0 {vdd} 17n {vdd} 17.01n 0 18.2n 0 18.21n {vdd} 19n {vdd} 19.01n 0 19.2n 0 19.21n {vdd} 21n {vdd}
++ 21.01n 0 21.8n 0 21.81n {vdd} 39n {vdd} 39.01n 0 40.2n 0 40.21n {vdd} 41n {vdd} 41.01n 0 41.2n 0 41.21n {vdd}
++ 43n {vdd} 43.01n 0 43.8n 0 43.81n {vdd} 61n {vdd} 61.01n 0 62.2n 0 62.21n {vdd} 63n {vdd} 63.01n 0 63.2n 0
++ 63.21n {vdd} 65n {vdd} 65.01n 0 65.8n 0 65.81n {vdd} 77n {vdd} 77.01n 0 77.025n 0 77.035n {vdd} 81n {vdd}
++ 81.01n 0 81.025n 0 81.035n {vdd} 85n {vdd} 85.01n 0 85.025n 0 85.035n {vdd} 89n {vdd} 89.01n 0 89.025n 0
++ 89.035n {vdd} 93n {vdd} 93.01n 0 93.025n 0 93.035n {vdd} 97n {vdd} 97.01n 0 97.025n 0 97.035n {vdd}
++ 101n {vdd} 101.01n 0 101.025n 0 101.035n {vdd} 105n {vdd} 105.01n 0 105.025n 0 105.035n {vdd} 109n {vdd}
++ 109.01n 0 109.025n 0 109.035n {vdd} 113n {vdd} 113.01n 0 113.025n 0 113.035n {vdd})
+Vub ub 0 pwl(0 0 17n 0 17.01n {vdd} 18.2n {vdd} 18.21n 0 19n 0 19.01n {vdd} 19.2n {vdd} 19.21n 0 21n 0
++ 21.01n {vdd} 21.8n {vdd} 21.81n 0 39n 0 39.01n {vdd} 40.2n {vdd} 40.21n 0 41n 0 41.01n {vdd} 41.2n {vdd}
++ 41.21n 0 43n 0 43.01n {vdd} 43.8n {vdd} 43.81n 0 61n 0 61.01n {vdd} 62.2n {vdd} 62.21n 0 63n 0 63.01n {vdd}
++ 63.2n {vdd} 63.21n 0 65n 0 65.01n {vdd} 65.8n {vdd} 65.81n 0 77n 0 77.01n {vdd} 77.025n {vdd} 77.035n 0 81n 0
++ 81.01n {vdd} 81.025n {vdd} 81.035n 0 85n 0 85.01n {vdd} 85.025n {vdd} 85.035n 0 89n 0 89.01n {vdd}
++ 89.025n {vdd} 89.035n 0 93n 0 93.01n {vdd} 93.025n {vdd} 93.035n 0 97n 0 97.01n {vdd} 97.025n {vdd} 97.035n 0
++ 101n 0 101.01n {vdd} 101.025n {vdd} 101.035n 0 105n 0 105.01n {vdd} 105.025n {vdd} 105.035n 0 109n 0
++ 109.01n {vdd} 109.025n {vdd} 109.035n 0 113n 0 113.01n {vdd} 113.025n {vdd} 113.035n 0)
+Vdz da 0 pwl(0 {vdd} 17n {vdd} 17.01n 0 18.2n 0 18.21n {vdd} 19n {vdd} 19.01n 0 19.2n 0 19.21n {vdd} 20n {vdd}
++ 20.01n 0 20.4n 0 20.41n {vdd} 39n {vdd} 39.01n 0 40.2n 0 40.21n {vdd} 41n {vdd} 41.01n 0 41.2n 0 41.21n {vdd}
++ 42n {vdd} 42.01n 0 42.4n 0 42.41n {vdd} 61n {vdd} 61.01n 0 62.2n 0 62.21n {vdd} 63n {vdd} 63.01n 0 63.2n 0
++ 63.21n {vdd} 64n {vdd} 64.01n 0 64.4n 0 64.41n {vdd} 77n {vdd} 77.01n 0 77.025n 0 77.035n {vdd} 81n {vdd}
++ 81.01n 0 81.025n 0 81.035n {vdd} 85n {vdd} 85.01n 0 85.025n 0 85.035n {vdd} 89n {vdd} 89.01n 0 89.025n 0
++ 89.035n {vdd} 93n {vdd} 93.01n 0 93.025n 0 93.035n {vdd} 97n {vdd} 97.01n 0 97.025n 0 97.035n {vdd}
++ 101n {vdd} 101.01n 0 101.025n 0 101.035n {vdd} 105n {vdd} 105.01n 0 105.025n 0 105.035n {vdd} 109n {vdd}
++ 109.01n 0 109.025n 0 109.035n {vdd} 113n {vdd} 113.01n 0 113.025n 0 113.035n {vdd})
+Vdb db 0 pwl(0 0 17n 0 17.01n {vdd} 18.2n {vdd} 18.21n 0 19n 0 19.01n {vdd} 19.2n {vdd} 19.21n 0 20n 0
++ 20.01n {vdd} 20.4n {vdd} 20.41n 0 39n 0 39.01n {vdd} 40.2n {vdd} 40.21n 0 41n 0 41.01n {vdd} 41.2n {vdd}
++ 41.21n 0 42n 0 42.01n {vdd} 42.4n {vdd} 42.41n 0 61n 0 61.01n {vdd} 62.2n {vdd} 62.21n 0 63n 0 63.01n {vdd}
++ 63.2n {vdd} 63.21n 0 64n 0 64.01n {vdd} 64.4n {vdd} 64.41n 0 77n 0 77.01n {vdd} 77.025n {vdd} 77.035n 0 81n 0
++ 81.01n {vdd} 81.025n {vdd} 81.035n 0 85n 0 85.01n {vdd} 85.025n {vdd} 85.035n 0 89n 0 89.01n {vdd}
++ 89.025n {vdd} 89.035n 0 93n 0 93.01n {vdd} 93.025n {vdd} 93.035n 0 97n 0 97.01n {vdd} 97.025n {vdd} 97.035n 0
++ 101n 0 101.01n {vdd} 101.025n {vdd} 101.035n 0 105n 0 105.01n {vdd} 105.025n {vdd} 105.035n 0 109n 0
++ 109.01n {vdd} 109.025n {vdd} 109.035n 0 113n 0 113.01n {vdd} 113.025n {vdd} 113.035n 0)
+Vpa pa 0 pwl(0 0 16n 0 16.01n {vdd} 23n {vdd} 23.01n 0 38n 0 38.01n {vdd} 45n {vdd} 45.01n 0 60n 0 60.01n {vdd}
++ 67n {vdd} 67.01n 0 75n 0 75.01n {vdd})
+Vla la 0 pwl(0 {vdd} 1n {vdd} 1.01n 0 23n 0 23.01n {vdd})
+Vha ha 0 pwl(0 0 1n 0 1.01n {vdd} 23n {vdd} 23.01n 0 45n 0 45.01n {vdd})
+
+.control
+tran 1p 136n 0 5p
+* the corner's own levels
+meas tran vlo_v avg v(vlo) from=5n to=15n
+meas tran vmid_v avg v(vmid) from=5n to=15n
+meas tran vhi_v avg v(vhi) from=5n to=15n
+* vlo: preset 1-16 ns
+let ex_lo = abs(v(out) - vlo_v) - 2e-3
+meas tran ts_lo when ex_lo=0 cross=last from=1n to=16n
+meas tran o1_lo find v(out) at=16.9n
+meas tran o2_lo find v(out) at=18.6n
+meas tran o3_lo find v(out) at=19.6n
+meas tran tc_lo when v(out)=$&vlo_v rise=1 from=21n to=21.8n
+let ta_lo = tc_lo - 0.15n
+let tb_lo = tc_lo + 0.15n
+meas tran ua_lo find v(out) at=$&ta_lo
+meas tran ub_lo find v(out) at=$&tb_lo
+let preset_lo_err_mv = (o1_lo - vlo_v)*1e3
+let i_up_vlo_ua = ctot*(ub_lo - ua_lo)/0.3n*1e6
+let dq_lo = ctot*((o2_lo - o1_lo) - (o3_lo - o2_lo))/1n*1e6
+let i_dn_vlo_ua = i_up_vlo_ua - dq_lo
+let mm_vlo_pct = 200*dq_lo/(i_up_vlo_ua + i_dn_vlo_ua)
+* vhi: preset 23-38 ns
+let ex_hi = abs(v(out) - vhi_v) - 2e-3
+meas tran ts_hi when ex_hi=0 cross=last from=23n to=38n
+meas tran o1_hi find v(out) at=38.9n
+meas tran o2_hi find v(out) at=40.6n
+meas tran o3_hi find v(out) at=41.6n
+meas tran tc_hi when v(out)=$&vhi_v rise=1 from=43n to=43.8n
+let ta_hi = tc_hi - 0.15n
+let tb_hi = tc_hi + 0.15n
+meas tran ua_hi find v(out) at=$&ta_hi
+meas tran ub_hi find v(out) at=$&tb_hi
+let preset_hi_err_mv = (o1_hi - vhi_v)*1e3
+let i_up_vhi_ua = ctot*(ub_hi - ua_hi)/0.3n*1e6
+let dq_hi = ctot*((o2_hi - o1_hi) - (o3_hi - o2_hi))/1n*1e6
+let i_dn_vhi_ua = i_up_vhi_ua - dq_hi
+let mm_vhi_pct = 200*dq_hi/(i_up_vhi_ua + i_dn_vhi_ua)
+* vmid: preset 45-60 ns
+let ex_mid = abs(v(out) - vmid_v) - 2e-3
+meas tran ts_mid when ex_mid=0 cross=last from=45n to=60n
+meas tran o1_mid find v(out) at=60.9n
+meas tran o2_mid find v(out) at=62.6n
+meas tran o3_mid find v(out) at=63.6n
+meas tran tc_mid when v(out)=$&vmid_v rise=1 from=65n to=65.8n
+let ta_mid = tc_mid - 0.15n
+let tb_mid = tc_mid + 0.15n
+meas tran ua_mid find v(out) at=$&ta_mid
+meas tran ub_mid find v(out) at=$&tb_mid
+let preset_mid_err_mv = (o1_mid - vmid_v)*1e3
+let i_up_vmid_ua = ctot*(ub_mid - ua_mid)/0.3n*1e6
+let dq_mid = ctot*((o2_mid - o1_mid) - (o3_mid - o2_mid))/1n*1e6
+let i_dn_vmid_ua = i_up_vmid_ua - dq_mid
+let mm_vmid_pct = 200*dq_mid/(i_up_vmid_ua + i_dn_vmid_ua)
+* worst time from the level change to within 2 mV
+let preset_settle_ns = max(ts_lo - 1n, max(ts_hi - 23n, ts_mid - 45n))*1e9
+let mismatch_pct = max(abs(mm_vlo_pct), max(abs(mm_vmid_pct), abs(mm_vhi_pct)))
+let icp_up_ua = i_up_vmid_ua
+let icp_dn_ua = i_dn_vmid_ua
+* net charge of 25 ps up and dn together, cycles 3-10, and its phase equivalent
+meas tran q1 find v(out) at=83n
+meas tran q2 find v(out) at=115n
+let qnet_fc = ctot*(q2 - q1)/8*1e15
+let spe_equiv_ps = qnet_fc/icp_up_ua*1e3
+* the pump's own supply while pumping
+meas tran ivdd avg i(Vdd) from=79n to=115n
+let power_uw = -ivdd*vsup*1e6
+* leakage: drift of out with no pulse
+meas tran l1 find v(out) at=118n
+meas tran l2 find v(out) at=136n
+let leak_na = abs(ctot*(l2 - l1)/18n)*1e9
+print vlo_v vmid_v vhi_v preset_lo_err_mv preset_mid_err_mv preset_hi_err_mv preset_settle_ns
+print i_up_vlo_ua i_dn_vlo_ua mm_vlo_pct i_up_vmid_ua i_dn_vmid_ua mm_vmid_pct i_up_vhi_ua i_dn_vhi_ua mm_vhi_pct
+print mismatch_pct icp_up_ua icp_dn_ua qnet_fc spe_equiv_ps power_uw leak_na
+.endc

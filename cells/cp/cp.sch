@@ -4,204 +4,377 @@ K {}
 V {}
 S {}
 E {}
-T {cp: charge pump of one loop half (vdd domain), current-steering with a self-matching loop.
-Ports: up dn upb dnb en preset vp out vdd vss, as planned.
-Both sources always run: up (dn) steers its current to out, upb (dnb) to the dump node vd.
-With no pulse both currents meet at vd; an amplifier holds vd at out by trimming the dn source's gate ng,
-so Iup = Idn is enforced on the very devices that pump, at the pump's own drain voltages (no replica,
-immune to source mismatch). en = 0 opens both source rails and the amplifier tail: ng holds on Cc.
-preset = 1 ties out to vp through a transmission gate. Icp = k/kr (resistor-set reference, mirrored).
-Wire loads: one unit on every internal net and on out.} -560 -900 0 0 0.25 0.25 {}
-C {ipin.sym} -900 -400 0 0 {name=p1 lab=up}
-C {ipin.sym} -900 -360 0 0 {name=p2 lab=dn}
-C {ipin.sym} -900 -320 0 0 {name=p3 lab=upb}
-C {ipin.sym} -900 -280 0 0 {name=p4 lab=dnb}
-C {ipin.sym} -900 -240 0 0 {name=p5 lab=en}
-C {ipin.sym} -900 -200 0 0 {name=p6 lab=preset}
-C {ipin.sym} -900 -160 0 0 {name=p7 lab=vp}
-C {opin.sym} -900 -120 0 0 {name=p8 lab=out}
-C {iopin.sym} -900 -80 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -900 -40 0 0 {name=p10 lab=vss}
-T {Reference: R1 sets about 15 uA into the diode N1 (Icp scales as 1/kr and with vdd - Vgs).} -560 -420 0 0 0.2 0.2 {}
-C {res.sym} -500 -300 0 0 {name=R1 m=1 value="\{20k*kr\}"}
-C {lab_pin.sym} -500 -330 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -500 -270 0 0 {name=l2 lab=nb}
-C {sym/nlvt.sym} -500 -180 0 0 {name=N1 model=nmos_lvt nfin=2 l=40n}
-C {lab_pin.sym} -480 -210 0 0 {name=l3 lab=nb}
-C {lab_pin.sym} -520 -180 0 0 {name=l4 lab=nb}
-C {lab_pin.sym} -480 -150 0 0 {name=l5 lab=vss}
-C {lab_pin.sym} -480 -180 0 0 {name=l6 lab=vss}
-T {N1: 2 fins, L 40n (mirror reference; long for matching)} -470 -200 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} -500 -60 0 0 {name=N21 model=nmos_lvt nfin=2 l=40n}
-C {lab_pin.sym} -480 -90 0 0 {name=l7 lab=pb}
-C {lab_pin.sym} -520 -60 0 0 {name=l8 lab=nb}
-C {lab_pin.sym} -480 -30 0 0 {name=l9 lab=vss}
-C {lab_pin.sym} -480 -60 0 0 {name=l10 lab=vss}
-T {N21: copy of N1 feeding the pmos diode} -470 -80 0 0 0.2 0.2 {}
-C {sym/plvt.sym} -500 60 0 0 {name=N22 model=pmos_lvt nfin=4 l=40n}
-C {lab_pin.sym} -480 30 0 0 {name=l11 lab=pb}
-C {lab_pin.sym} -520 60 0 0 {name=l12 lab=pb}
-C {lab_pin.sym} -480 90 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} -480 60 0 0 {name=l14 lab=vdd}
-T {N22: pmos diode 4 fins; N4/N22 = 6 sets Icp about 50 uA} -470 40 0 0 0.2 0.2 {}
-T {UP side: N5 rail switch (en), N4 source, N6/N7 steering pair (out or vd).} -100 -420 0 0 0.2 0.2 {}
-C {sym/plvt.sym} -100 -300 0 0 {name=N5 model=pmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} -80 -330 0 0 {name=l15 lab=su}
-C {lab_pin.sym} -120 -300 0 0 {name=l16 lab=enb}
-C {lab_pin.sym} -80 -270 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} -80 -300 0 0 {name=l18 lab=vdd}
-T {N5: 8 fins, a few mV drop; opens the source when en = 0} -70 -320 0 0 0.2 0.2 {}
-C {sym/plvt.sym} -100 -180 0 0 {name=N4 model=pmos_lvt nfin=24 l=40n}
-C {lab_pin.sym} -80 -210 0 0 {name=l19 lab=xu}
-C {lab_pin.sym} -120 -180 0 0 {name=l20 lab=pb}
-C {lab_pin.sym} -80 -150 0 0 {name=l21 lab=su}
-C {lab_pin.sym} -80 -180 0 0 {name=l22 lab=vdd}
-T {N4: up source 24 fins L 40n, Vsg about 0.35 V} -70 -200 0 0 0.2 0.2 {}
-C {sym/plvt.sym} -100 -60 0 0 {name=N6 model=pmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} -80 -90 0 0 {name=l23 lab=xu}
-C {lab_pin.sym} -120 -60 0 0 {name=l24 lab=upb}
-C {lab_pin.sym} -80 -30 0 0 {name=l25 lab=out}
-C {lab_pin.sym} -80 -60 0 0 {name=l26 lab=vdd}
-T {N6: 8 fins; weakest at out = 0.225 V, where xu rises to keep it on} -70 -80 0 0 0.2 0.2 {}
-C {sym/plvt.sym} -100 60 0 0 {name=N7 model=pmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} -80 30 0 0 {name=l27 lab=xu}
-C {lab_pin.sym} -120 60 0 0 {name=l28 lab=up}
-C {lab_pin.sym} -80 90 0 0 {name=l29 lab=vd}
-C {lab_pin.sym} -80 60 0 0 {name=l30 lab=vdd}
-T {N7: the same size as N6, so xu does not move as the current changes path} -70 40 0 0 0.2 0.2 {}
-T {DN side: N8/N9 steering pair, N2 source on ng, N3 rail switch (en).} 300 -420 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 300 -300 0 0 {name=N8 model=nmos_lvt nfin=6 l=20n}
-C {lab_pin.sym} 320 -330 0 0 {name=l31 lab=out}
-C {lab_pin.sym} 280 -300 0 0 {name=l32 lab=dn}
-C {lab_pin.sym} 320 -270 0 0 {name=l33 lab=xd}
-C {lab_pin.sym} 320 -300 0 0 {name=l34 lab=vss}
-T {N8: 6 fins; weakest at out = 0.475 V} 330 -320 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 300 -180 0 0 {name=N9 model=nmos_lvt nfin=6 l=20n}
-C {lab_pin.sym} 320 -210 0 0 {name=l35 lab=vd}
-C {lab_pin.sym} 280 -180 0 0 {name=l36 lab=dnb}
-C {lab_pin.sym} 320 -150 0 0 {name=l37 lab=xd}
-C {lab_pin.sym} 320 -180 0 0 {name=l38 lab=vss}
-T {N9: the same size as N8} 330 -200 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 300 -60 0 0 {name=N2 model=nmos_lvt nfin=16 l=40n}
-C {lab_pin.sym} 320 -90 0 0 {name=l39 lab=xd}
-C {lab_pin.sym} 280 -60 0 0 {name=l40 lab=ng}
-C {lab_pin.sym} 320 -30 0 0 {name=l41 lab=sd}
-C {lab_pin.sym} 320 -60 0 0 {name=l42 lab=vss}
-T {N2: dn source 16 fins L 40n; its gate ng is the loop's actuator} 330 -80 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 300 60 0 0 {name=N3 model=nmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 320 30 0 0 {name=l43 lab=sd}
-C {lab_pin.sym} 280 60 0 0 {name=l44 lab=en}
-C {lab_pin.sym} 320 90 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} 320 60 0 0 {name=l46 lab=vss}
-T {N3: 8 fins; opens N2 and the amplifier tail when en = 0} 330 40 0 0 0.2 0.2 {}
-T {Matching amplifier: vd (+) against out (-), output ng. NMOS pair, pmos mirror, tail from nb.} 700 -420 0 0 0.2 0.2 {}
-C {sym/plvt.sym} 700 -300 0 0 {name=N13 model=pmos_lvt nfin=1 l=40n}
-C {lab_pin.sym} 720 -330 0 0 {name=l47 lab=am}
-C {lab_pin.sym} 680 -300 0 0 {name=l48 lab=am}
-C {lab_pin.sym} 720 -270 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 720 -300 0 0 {name=l50 lab=vdd}
-T {N13/N14: 1 fin L 40n mirror load} 730 -320 0 0 0.2 0.2 {}
-C {sym/plvt.sym} 820 -300 0 0 {name=N14 model=pmos_lvt nfin=1 l=40n}
-C {lab_pin.sym} 840 -330 0 0 {name=l51 lab=ng}
-C {lab_pin.sym} 800 -300 0 0 {name=l52 lab=am}
-C {lab_pin.sym} 840 -270 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 840 -300 0 0 {name=l54 lab=vdd}
-C {sym/nlvt.sym} 700 -180 0 0 {name=N10 model=nmos_lvt nfin=4 l=40n}
-C {lab_pin.sym} 720 -210 0 0 {name=l55 lab=am}
-C {lab_pin.sym} 680 -180 0 0 {name=l56 lab=vd}
-C {lab_pin.sym} 720 -150 0 0 {name=l57 lab=at}
-C {lab_pin.sym} 720 -180 0 0 {name=l58 lab=vss}
-T {N10/N11: 4 fins L 40n pair: low Vgs keeps the tail alive at out = 0.225 V; pair offset sigma about 16 mV (about 1 % on Iup/Idn)} 730 -200 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 820 -180 0 0 {name=N11 model=nmos_lvt nfin=4 l=40n}
-C {lab_pin.sym} 840 -210 0 0 {name=l59 lab=ng}
-C {lab_pin.sym} 800 -180 0 0 {name=l60 lab=out}
-C {lab_pin.sym} 840 -150 0 0 {name=l61 lab=at}
-C {lab_pin.sym} 840 -180 0 0 {name=l62 lab=vss}
-C {sym/nlvt.sym} 700 -60 0 0 {name=N12 model=nmos_lvt nfin=1 l=100n}
-C {lab_pin.sym} 720 -90 0 0 {name=l63 lab=at}
-C {lab_pin.sym} 680 -60 0 0 {name=l64 lab=nb}
-C {lab_pin.sym} 720 -30 0 0 {name=l65 lab=sd}
-C {lab_pin.sym} 720 -60 0 0 {name=l66 lab=vss}
-T {N12: tail, 1 fin L 100n: a few uA, slow on purpose} 730 -80 0 0 0.2 0.2 {}
-C {capa.sym} 700 60 0 0 {name=Cc m=1 value="\{1p*kc\}"}
-C {lab_pin.sym} 700 30 0 0 {name=l67 lab=ng}
-C {lab_pin.sym} 700 90 0 0 {name=l68 lab=vss}
-T {Cc 1p: dominant pole of the matching loop; holds ng while en = 0} 730 40 0 0 0.2 0.2 {}
-C {capa.sym} 820 60 0 0 {name=Cd m=1 value="\{30f*kc\}"}
-C {lab_pin.sym} 820 30 0 0 {name=l69 lab=vd}
-C {lab_pin.sym} 820 90 0 0 {name=l70 lab=vss}
-T {Cd 30f: holds vd through one-sided pulses} 850 40 0 0 0.2 0.2 {}
-T {Preset: transmission gate vp to out, equal halves so the release charges cancel.} 1100 -420 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 1100 -300 0 0 {name=N15 model=nmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 1120 -330 0 0 {name=l71 lab=vp}
-C {lab_pin.sym} 1080 -300 0 0 {name=l72 lab=preset}
-C {lab_pin.sym} 1120 -270 0 0 {name=l73 lab=out}
-C {lab_pin.sym} 1120 -300 0 0 {name=l74 lab=vss}
-T {N15/N16: 8 fins each; settles 600 fF in a few ns} 1130 -320 0 0 0.2 0.2 {}
-C {sym/plvt.sym} 1100 -180 0 0 {name=N16 model=pmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 1120 -210 0 0 {name=l75 lab=vp}
-C {lab_pin.sym} 1080 -180 0 0 {name=l76 lab=presetb}
-C {lab_pin.sym} 1120 -150 0 0 {name=l77 lab=out}
-C {lab_pin.sym} 1120 -180 0 0 {name=l78 lab=vdd}
-C {sym/plvt.sym} 1100 -60 0 0 {name=N17 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1120 -90 0 0 {name=l79 lab=presetb}
-C {lab_pin.sym} 1080 -60 0 0 {name=l80 lab=preset}
-C {lab_pin.sym} 1120 -30 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 1120 -60 0 0 {name=l82 lab=vdd}
-T {N17/N18: 2 fins inverter for presetb} 1130 -80 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 1100 60 0 0 {name=N18 model=nmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1120 30 0 0 {name=l83 lab=presetb}
-C {lab_pin.sym} 1080 60 0 0 {name=l84 lab=preset}
-C {lab_pin.sym} 1120 90 0 0 {name=l85 lab=vss}
-C {lab_pin.sym} 1120 60 0 0 {name=l86 lab=vss}
-C {sym/plvt.sym} 1300 -60 0 0 {name=N19 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1320 -90 0 0 {name=l87 lab=enb}
-C {lab_pin.sym} 1280 -60 0 0 {name=l88 lab=en}
-C {lab_pin.sym} 1320 -30 0 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 1320 -60 0 0 {name=l90 lab=vdd}
-T {N19/N20: 1 fin inverter for enb (static)} 1330 -80 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 1300 60 0 0 {name=N20 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1320 30 0 0 {name=l91 lab=enb}
-C {lab_pin.sym} 1280 60 0 0 {name=l92 lab=en}
-C {lab_pin.sym} 1320 90 0 0 {name=l93 lab=vss}
-C {lab_pin.sym} 1320 60 0 0 {name=l94 lab=vss}
-T {Wire loads: one unit per net.} -560 200 0 0 0.2 0.2 {}
-C {capa.sym} -500 300 0 0 {name=C1 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -500 270 0 0 {name=l95 lab=out}
-C {lab_pin.sym} -500 330 0 0 {name=l96 lab=vss}
-C {capa.sym} -420 300 0 0 {name=C2 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -420 270 0 0 {name=l97 lab=nb}
-C {lab_pin.sym} -420 330 0 0 {name=l98 lab=vss}
-C {capa.sym} -340 300 0 0 {name=C3 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -340 270 0 0 {name=l99 lab=pb}
-C {lab_pin.sym} -340 330 0 0 {name=l100 lab=vss}
-C {capa.sym} -260 300 0 0 {name=C4 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -260 270 0 0 {name=l101 lab=xu}
-C {lab_pin.sym} -260 330 0 0 {name=l102 lab=vss}
-C {capa.sym} -180 300 0 0 {name=C5 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -180 270 0 0 {name=l103 lab=xd}
-C {lab_pin.sym} -180 330 0 0 {name=l104 lab=vss}
-C {capa.sym} -100 300 0 0 {name=C6 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -100 270 0 0 {name=l105 lab=vd}
-C {lab_pin.sym} -100 330 0 0 {name=l106 lab=vss}
-C {capa.sym} -20 300 0 0 {name=C7 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -20 270 0 0 {name=l107 lab=am}
-C {lab_pin.sym} -20 330 0 0 {name=l108 lab=vss}
-C {capa.sym} 60 300 0 0 {name=C8 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 60 270 0 0 {name=l109 lab=at}
-C {lab_pin.sym} 60 330 0 0 {name=l110 lab=vss}
-C {capa.sym} 140 300 0 0 {name=C9 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 140 270 0 0 {name=l111 lab=su}
-C {lab_pin.sym} 140 330 0 0 {name=l112 lab=vss}
-C {capa.sym} 220 300 0 0 {name=C10 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 220 270 0 0 {name=l113 lab=sd}
-C {lab_pin.sym} 220 330 0 0 {name=l114 lab=vss}
-C {capa.sym} 300 300 0 0 {name=C11 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 300 270 0 0 {name=l115 lab=enb}
-C {lab_pin.sym} 300 330 0 0 {name=l116 lab=vss}
-C {capa.sym} 380 300 0 0 {name=C12 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 380 270 0 0 {name=l117 lab=presetb}
-C {lab_pin.sym} 380 330 0 0 {name=l118 lab=vss}
-C {capa.sym} 460 300 0 0 {name=C13 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} 460 270 0 0 {name=l119 lab=ng}
-C {lab_pin.sym} 460 330 0 0 {name=l120 lab=vss}
+T {cp: charge pump} -1100 -1020 0 0 0.3 0.3 {}
+T {Both sources always run. With no pulse their currents meet at vd, and an amplifier that holds vd at out trims the down
+source, so up and down match on the pumping devices themselves. preset drives out from a buffer that runs only while
+preset is high (and needs en); vp feeds two gates, so the regulator's taps carry no preset current.} -1100 -980 0 0 0.2 0.2 {}
+C {ipin.sym} -1100 -860 0 0 {name=p1 lab=up}
+C {ipin.sym} -1100 -820 0 0 {name=p2 lab=dn}
+C {ipin.sym} -1100 -780 0 0 {name=p3 lab=upb}
+C {ipin.sym} -1100 -740 0 0 {name=p4 lab=dnb}
+C {ipin.sym} -1100 -700 0 0 {name=p5 lab=en}
+C {ipin.sym} -1100 -660 0 0 {name=p6 lab=preset}
+C {ipin.sym} -1100 -620 0 0 {name=p7 lab=vp}
+C {opin.sym} -1100 -580 0 0 {name=p8 lab=out}
+C {iopin.sym} -1100 -540 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -1100 -500 0 0 {name=p10 lab=vss}
+T {reference: icp = 5 vr/R1} -600 -900 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} -600 -780 0 0 {name=N1 model=nmos_lvt nfin=4 l=40n}
+C {lab_pin.sym} -580 -810 0 0 {name=l1 lab=nf}
+C {lab_pin.sym} -620 -780 0 0 {name=l2 lab=vr}
+C {lab_pin.sym} -580 -750 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} -580 -780 0 0 {name=l4 lab=vss}
+T {vr is its vgs at 5 uA} -570 -800 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} -600 -660 0 0 {name=N2 model=nmos_lvt nfin=16 l=40n}
+C {lab_pin.sym} -580 -690 0 0 {name=l5 lab=pb}
+C {lab_pin.sym} -620 -660 0 0 {name=l6 lab=nf}
+C {lab_pin.sym} -580 -630 0 0 {name=l7 lab=vr}
+C {lab_pin.sym} -580 -660 0 0 {name=l8 lab=vss}
+T {follower: vr/R1 flows into N3} -570 -680 0 0 0.2 0.2 {}
+C {res.sym} -600 -540 0 0 {name=R1 m=1 value="\{28k*kr\}"}
+C {lab_pin.sym} -600 -570 0 0 {name=l9 lab=vr}
+C {lab_pin.sym} -600 -510 0 0 {name=l10 lab=vss}
+T {R1: 10 uA at tt; icp scales 1/kr} -570 -560 0 0 0.2 0.2 {}
+C {sym/plvt.sym} -600 -420 0 0 {name=N3 model=pmos_lvt nfin=10 l=40n}
+C {lab_pin.sym} -580 -450 0 0 {name=l11 lab=pb}
+C {lab_pin.sym} -620 -420 0 0 {name=l12 lab=pb}
+C {lab_pin.sym} -580 -390 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} -580 -420 0 0 {name=l14 lab=vdd}
+T {reference of the up source} -570 -440 0 0 0.2 0.2 {}
+C {sym/plvt.sym} -600 -300 0 0 {name=N4 model=pmos_lvt nfin=5 l=40n}
+C {lab_pin.sym} -580 -330 0 0 {name=l15 lab=nf}
+C {lab_pin.sym} -620 -300 0 0 {name=l16 lab=pb}
+C {lab_pin.sym} -580 -270 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} -580 -300 0 0 {name=l18 lab=vdd}
+T {half of N3: 5 uA into N1} -570 -320 0 0 0.2 0.2 {}
+C {res.sym} -600 -180 0 0 {name=R2 m=1 value="\{1meg*kr\}"}
+C {lab_pin.sym} -600 -210 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} -600 -150 0 0 {name=l20 lab=nf}
+T {R2: start-up, about 0.2 uA} -570 -200 0 0 0.2 0.2 {}
+C {sym/plvt.sym} -600 -60 0 0 {name=N5 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} -580 -90 0 0 {name=l21 lab=pb}
+C {lab_pin.sym} -620 -60 0 0 {name=l22 lab=en}
+C {lab_pin.sym} -580 -30 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} -580 -60 0 0 {name=l24 lab=vdd}
+T {en low: reference off} -570 -80 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} -600 60 0 0 {name=N6 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} -580 30 0 0 {name=l25 lab=nf}
+C {lab_pin.sym} -620 60 0 0 {name=l26 lab=enb}
+C {lab_pin.sym} -580 90 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} -580 60 0 0 {name=l28 lab=vss}
+C {sym/plvt.sym} -600 180 0 0 {name=N7 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} -580 150 0 0 {name=l29 lab=enb}
+C {lab_pin.sym} -620 180 0 0 {name=l30 lab=en}
+C {lab_pin.sym} -580 210 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} -580 180 0 0 {name=l32 lab=vdd}
+T {en inverter} -570 160 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} -600 300 0 0 {name=N8 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} -580 270 0 0 {name=l33 lab=enb}
+C {lab_pin.sym} -620 300 0 0 {name=l34 lab=en}
+C {lab_pin.sym} -580 330 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} -580 300 0 0 {name=l36 lab=vss}
+T {up and down paths, steered} -150 -900 0 0 0.2 0.2 {}
+C {sym/plvt.sym} -150 -780 0 0 {name=N9 model=pmos_lvt nfin=50 l=40n}
+C {lab_pin.sym} -130 -810 0 0 {name=l37 lab=xu}
+C {lab_pin.sym} -170 -780 0 0 {name=l38 lab=pb}
+C {lab_pin.sym} -130 -750 0 0 {name=l39 lab=vdd}
+C {lab_pin.sym} -130 -780 0 0 {name=l40 lab=vdd}
+T {5x N3, 1 uA/fin: saturated to 0.17 V} -120 -800 0 0 0.2 0.2 {}
+C {sym/plvt.sym} -150 -660 0 0 {name=N10 model=pmos_lvt nfin=24 l=20n}
+C {lab_pin.sym} -130 -690 0 0 {name=l41 lab=out}
+C {lab_pin.sym} -170 -660 0 0 {name=l42 lab=upb}
+C {lab_pin.sym} -130 -630 0 0 {name=l43 lab=xu}
+C {lab_pin.sym} -130 -660 0 0 {name=l44 lab=vdd}
+T {24 fins: 30 mV at vhi} -120 -680 0 0 0.2 0.2 {}
+C {sym/plvt.sym} -150 -540 0 0 {name=N11 model=pmos_lvt nfin=24 l=20n}
+C {lab_pin.sym} -130 -570 0 0 {name=l45 lab=vd}
+C {lab_pin.sym} -170 -540 0 0 {name=l46 lab=up}
+C {lab_pin.sym} -130 -510 0 0 {name=l47 lab=xu}
+C {lab_pin.sym} -130 -540 0 0 {name=l48 lab=vdd}
+T {as N10: xu the same either way} -120 -560 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} -150 -420 0 0 {name=N12 model=nmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} -130 -450 0 0 {name=l49 lab=out}
+C {lab_pin.sym} -170 -420 0 0 {name=l50 lab=dn}
+C {lab_pin.sym} -130 -390 0 0 {name=l51 lab=xd}
+C {lab_pin.sym} -130 -420 0 0 {name=l52 lab=vss}
+T {16 fins: 25 mV at vlo} -120 -440 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} -150 -300 0 0 {name=N13 model=nmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} -130 -330 0 0 {name=l53 lab=vd}
+C {lab_pin.sym} -170 -300 0 0 {name=l54 lab=dnb}
+C {lab_pin.sym} -130 -270 0 0 {name=l55 lab=xd}
+C {lab_pin.sym} -130 -300 0 0 {name=l56 lab=vss}
+T {as N12} -120 -320 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} -150 -180 0 0 {name=N14 model=nmos_lvt nfin=24 l=40n}
+C {lab_pin.sym} -130 -210 0 0 {name=l57 lab=xd}
+C {lab_pin.sym} -170 -180 0 0 {name=l58 lab=ngs}
+C {lab_pin.sym} -130 -150 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} -130 -180 0 0 {name=l60 lab=vss}
+T {2 uA/fin: saturated to 0.17 V} -120 -200 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} -150 -60 0 0 {name=N15 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} -130 -90 0 0 {name=l61 lab=ng}
+C {lab_pin.sym} -170 -60 0 0 {name=l62 lab=en}
+C {lab_pin.sym} -130 -30 0 0 {name=l63 lab=ngs}
+C {lab_pin.sym} -130 -60 0 0 {name=l64 lab=vss}
+T {passes ng while en} -120 -80 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} -150 60 0 0 {name=N16 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} -130 30 0 0 {name=l65 lab=ngs}
+C {lab_pin.sym} -170 60 0 0 {name=l66 lab=enb}
+C {lab_pin.sym} -130 90 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} -130 60 0 0 {name=l68 lab=vss}
+T {en low: N14 off, ng kept on C1} -120 40 0 0 0.2 0.2 {}
+T {matching amplifier: vd against out, output ng} 300 -900 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} 300 -780 0 0 {name=N17 model=nmos_lvt nfin=16 l=40n}
+C {lab_pin.sym} 320 -810 0 0 {name=l69 lab=ma}
+C {lab_pin.sym} 280 -780 0 0 {name=l70 lab=vd}
+C {lab_pin.sym} 320 -750 0 0 {name=l71 lab=at}
+C {lab_pin.sym} 320 -780 0 0 {name=l72 lab=vss}
+T {16 fins: gain left at 0.21 V in} 330 -800 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} 300 -660 0 0 {name=N18 model=nmos_lvt nfin=16 l=40n}
+C {lab_pin.sym} 320 -690 0 0 {name=l73 lab=mb}
+C {lab_pin.sym} 280 -660 0 0 {name=l74 lab=out}
+C {lab_pin.sym} 320 -630 0 0 {name=l75 lab=at}
+C {lab_pin.sym} 320 -660 0 0 {name=l76 lab=vss}
+C {sym/nlvt.sym} 300 -540 0 0 {name=N19 model=nmos_lvt nfin=2 l=40n}
+C {lab_pin.sym} 320 -570 0 0 {name=l77 lab=at}
+C {lab_pin.sym} 280 -540 0 0 {name=l78 lab=vr}
+C {lab_pin.sym} 320 -510 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 320 -540 0 0 {name=l80 lab=vss}
+T {2.5 uA tail} 330 -560 0 0 0.2 0.2 {}
+C {sym/plvt.sym} 300 -420 0 0 {name=N20 model=pmos_lvt nfin=2 l=40n}
+C {lab_pin.sym} 320 -450 0 0 {name=l81 lab=ma}
+C {lab_pin.sym} 280 -420 0 0 {name=l82 lab=ma}
+C {lab_pin.sym} 320 -390 0 0 {name=l83 lab=vdd}
+C {lab_pin.sym} 320 -420 0 0 {name=l84 lab=vdd}
+T {both drains on diodes: no systematic offset} 330 -440 0 0 0.2 0.2 {}
+C {sym/plvt.sym} 300 -300 0 0 {name=N21 model=pmos_lvt nfin=2 l=40n}
+C {lab_pin.sym} 320 -330 0 0 {name=l85 lab=mb}
+C {lab_pin.sym} 280 -300 0 0 {name=l86 lab=mb}
+C {lab_pin.sym} 320 -270 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 320 -300 0 0 {name=l88 lab=vdd}
+C {sym/plvt.sym} 300 -180 0 0 {name=N22 model=pmos_lvt nfin=2 l=40n}
+C {lab_pin.sym} 320 -210 0 0 {name=l89 lab=ng}
+C {lab_pin.sym} 280 -180 0 0 {name=l90 lab=ma}
+C {lab_pin.sym} 320 -150 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 320 -180 0 0 {name=l92 lab=vdd}
+C {sym/plvt.sym} 300 -60 0 0 {name=N23 model=pmos_lvt nfin=2 l=40n}
+C {lab_pin.sym} 320 -90 0 0 {name=l93 lab=mx}
+C {lab_pin.sym} 280 -60 0 0 {name=l94 lab=mb}
+C {lab_pin.sym} 320 -30 0 0 {name=l95 lab=vdd}
+C {lab_pin.sym} 320 -60 0 0 {name=l96 lab=vdd}
+C {sym/nlvt.sym} 300 60 0 0 {name=N24 model=nmos_lvt nfin=2 l=40n}
+C {lab_pin.sym} 320 30 0 0 {name=l97 lab=mx}
+C {lab_pin.sym} 280 60 0 0 {name=l98 lab=mx}
+C {lab_pin.sym} 320 90 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 320 60 0 0 {name=l100 lab=vss}
+C {sym/nlvt.sym} 300 180 0 0 {name=N25 model=nmos_lvt nfin=2 l=40n}
+C {lab_pin.sym} 320 150 0 0 {name=l101 lab=ng}
+C {lab_pin.sym} 280 180 0 0 {name=l102 lab=mx}
+C {lab_pin.sym} 320 210 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 320 180 0 0 {name=l104 lab=vss}
+C {capa.sym} 300 300 0 0 {name=C1 m=1 value="\{1p*kc\}"}
+C {lab_pin.sym} 300 270 0 0 {name=l105 lab=ng}
+C {lab_pin.sym} 300 330 0 0 {name=l106 lab=vss}
+T {C1: integrator; small kick from one-sided pulses} 330 280 0 0 0.2 0.2 {}
+C {capa.sym} 300 420 0 0 {name=C2 m=1 value="\{30f*kc\}"}
+C {lab_pin.sym} 300 390 0 0 {name=l107 lab=vd}
+C {lab_pin.sym} 300 450 0 0 {name=l108 lab=vss}
+T {C2: holds vd through short pulses} 330 400 0 0 0.2 0.2 {}
+T {preset buffer, on while preset: preamplifier} 750 -900 0 0 0.2 0.2 {}
+C {sym/plvt.sym} 750 -780 0 0 {name=N26 model=pmos_lvt nfin=2 l=40n}
+C {lab_pin.sym} 770 -810 0 0 {name=l109 lab=vq}
+C {lab_pin.sym} 730 -780 0 0 {name=l110 lab=pb}
+C {lab_pin.sym} 770 -750 0 0 {name=l111 lab=vdd}
+C {lab_pin.sym} 770 -780 0 0 {name=l112 lab=vdd}
+T {own bias: its switching stays off vr} 780 -800 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} 750 -660 0 0 {name=N27 model=nmos_lvt nfin=2 l=40n}
+C {lab_pin.sym} 770 -690 0 0 {name=l113 lab=vq}
+C {lab_pin.sym} 730 -660 0 0 {name=l114 lab=vq}
+C {lab_pin.sym} 770 -630 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 770 -660 0 0 {name=l116 lab=vss}
+C {sym/nlvt.sym} 750 -540 0 0 {name=N28 model=nmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 770 -570 0 0 {name=l117 lab=ks}
+C {lab_pin.sym} 730 -540 0 0 {name=l118 lab=preset}
+C {lab_pin.sym} 770 -510 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 770 -540 0 0 {name=l120 lab=vss}
+T {on with preset} 780 -560 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} 750 -420 0 0 {name=N29 model=nmos_lvt nfin=40 l=40n}
+C {lab_pin.sym} 770 -450 0 0 {name=l121 lab=kt}
+C {lab_pin.sym} 730 -420 0 0 {name=l122 lab=vq}
+C {lab_pin.sym} 770 -390 0 0 {name=l123 lab=ks}
+C {lab_pin.sym} 770 -420 0 0 {name=l124 lab=vss}
+T {40 uA} 780 -440 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} 750 -300 0 0 {name=N30 model=nmos_lvt nfin=128 l=80n}
+C {lab_pin.sym} 770 -330 0 0 {name=l125 lab=ka}
+C {lab_pin.sym} 730 -300 0 0 {name=l126 lab=vp}
+C {lab_pin.sym} 770 -270 0 0 {name=l127 lab=kt}
+C {lab_pin.sym} 770 -300 0 0 {name=l128 lab=vss}
+T {sigma 1.4 mV a device; works at 0.21 V} 780 -320 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} 750 -180 0 0 {name=N31 model=nmos_lvt nfin=128 l=80n}
+C {lab_pin.sym} 770 -210 0 0 {name=l129 lab=kb}
+C {lab_pin.sym} 730 -180 0 0 {name=l130 lab=out}
+C {lab_pin.sym} 770 -150 0 0 {name=l131 lab=kt}
+C {lab_pin.sym} 770 -180 0 0 {name=l132 lab=vss}
+C {res.sym} 750 -60 0 0 {name=R3 m=1 value="\{17k*kr\}"}
+C {lab_pin.sym} 750 -90 0 0 {name=l133 lab=vdd}
+C {lab_pin.sym} 750 -30 0 0 {name=l134 lab=ka}
+T {R3: gain about 4, ka near 0.5 V} 780 -80 0 0 0.2 0.2 {}
+C {res.sym} 750 60 0 0 {name=R4 m=1 value="\{17k*kr\}"}
+C {lab_pin.sym} 750 30 0 0 {name=l135 lab=vdd}
+C {lab_pin.sym} 750 90 0 0 {name=l136 lab=kb}
+T {preset buffer: symmetrical stage into out} 1200 -900 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} 1200 -780 0 0 {name=N32 model=nmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 1220 -810 0 0 {name=l137 lab=qs}
+C {lab_pin.sym} 1180 -780 0 0 {name=l138 lab=preset}
+C {lab_pin.sym} 1220 -750 0 0 {name=l139 lab=vss}
+C {lab_pin.sym} 1220 -780 0 0 {name=l140 lab=vss}
+T {on with preset} 1230 -800 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} 1200 -660 0 0 {name=N33 model=nmos_lvt nfin=40 l=40n}
+C {lab_pin.sym} 1220 -690 0 0 {name=l141 lab=qt}
+C {lab_pin.sym} 1180 -660 0 0 {name=l142 lab=vq}
+C {lab_pin.sym} 1220 -630 0 0 {name=l143 lab=qs}
+C {lab_pin.sym} 1220 -660 0 0 {name=l144 lab=vss}
+T {40 uA} 1230 -680 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} 1200 -540 0 0 {name=N34 model=nmos_lvt nfin=16 l=80n}
+C {lab_pin.sym} 1220 -570 0 0 {name=l145 lab=qa}
+C {lab_pin.sym} 1180 -540 0 0 {name=l146 lab=kb}
+C {lab_pin.sym} 1220 -510 0 0 {name=l147 lab=qt}
+C {lab_pin.sym} 1220 -540 0 0 {name=l148 lab=vss}
+C {sym/nlvt.sym} 1200 -420 0 0 {name=N35 model=nmos_lvt nfin=16 l=80n}
+C {lab_pin.sym} 1220 -450 0 0 {name=l149 lab=qb}
+C {lab_pin.sym} 1180 -420 0 0 {name=l150 lab=ka}
+C {lab_pin.sym} 1220 -390 0 0 {name=l151 lab=qt}
+C {lab_pin.sym} 1220 -420 0 0 {name=l152 lab=vss}
+C {sym/plvt.sym} 1200 -300 0 0 {name=N36 model=pmos_lvt nfin=10 l=40n}
+C {lab_pin.sym} 1220 -330 0 0 {name=l153 lab=qa}
+C {lab_pin.sym} 1180 -300 0 0 {name=l154 lab=qa}
+C {lab_pin.sym} 1220 -270 0 0 {name=l155 lab=vdd}
+C {lab_pin.sym} 1220 -300 0 0 {name=l156 lab=vdd}
+C {sym/plvt.sym} 1200 -180 0 0 {name=N37 model=pmos_lvt nfin=10 l=40n}
+C {lab_pin.sym} 1220 -210 0 0 {name=l157 lab=qb}
+C {lab_pin.sym} 1180 -180 0 0 {name=l158 lab=qb}
+C {lab_pin.sym} 1220 -150 0 0 {name=l159 lab=vdd}
+C {lab_pin.sym} 1220 -180 0 0 {name=l160 lab=vdd}
+C {sym/plvt.sym} 1200 -60 0 0 {name=N38 model=pmos_lvt nfin=40 l=40n}
+C {lab_pin.sym} 1220 -90 0 0 {name=l161 lab=vb}
+C {lab_pin.sym} 1180 -60 0 0 {name=l162 lab=qa}
+C {lab_pin.sym} 1220 -30 0 0 {name=l163 lab=vdd}
+C {lab_pin.sym} 1220 -60 0 0 {name=l164 lab=vdd}
+T {4x: 80 uA idle, 160 uA slewing} 1230 -80 0 0 0.2 0.2 {}
+C {sym/plvt.sym} 1200 60 0 0 {name=N39 model=pmos_lvt nfin=10 l=40n}
+C {lab_pin.sym} 1220 30 0 0 {name=l165 lab=qm}
+C {lab_pin.sym} 1180 60 0 0 {name=l166 lab=qb}
+C {lab_pin.sym} 1220 90 0 0 {name=l167 lab=vdd}
+C {lab_pin.sym} 1220 60 0 0 {name=l168 lab=vdd}
+C {sym/nlvt.sym} 1200 180 0 0 {name=N40 model=nmos_lvt nfin=10 l=40n}
+C {lab_pin.sym} 1220 150 0 0 {name=l169 lab=qm}
+C {lab_pin.sym} 1180 180 0 0 {name=l170 lab=qm}
+C {lab_pin.sym} 1220 210 0 0 {name=l171 lab=vss}
+C {lab_pin.sym} 1220 180 0 0 {name=l172 lab=vss}
+C {sym/nlvt.sym} 1200 300 0 0 {name=N41 model=nmos_lvt nfin=40 l=40n}
+C {lab_pin.sym} 1220 270 0 0 {name=l173 lab=vb}
+C {lab_pin.sym} 1180 300 0 0 {name=l174 lab=qm}
+C {lab_pin.sym} 1220 330 0 0 {name=l175 lab=vss}
+C {lab_pin.sym} 1220 300 0 0 {name=l176 lab=vss}
+T {as N38} 1230 280 0 0 0.2 0.2 {}
+T {preset gate} 1650 -900 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} 1650 -780 0 0 {name=N42 model=nmos_lvt nfin=8 l=20n}
+C {lab_pin.sym} 1670 -810 0 0 {name=l177 lab=out}
+C {lab_pin.sym} 1630 -780 0 0 {name=l178 lab=preset}
+C {lab_pin.sym} 1670 -750 0 0 {name=l179 lab=vb}
+C {lab_pin.sym} 1670 -780 0 0 {name=l180 lab=vss}
+T {equal halves: release charges cancel} 1680 -800 0 0 0.2 0.2 {}
+C {sym/plvt.sym} 1650 -660 0 0 {name=N43 model=pmos_lvt nfin=8 l=20n}
+C {lab_pin.sym} 1670 -690 0 0 {name=l181 lab=out}
+C {lab_pin.sym} 1630 -660 0 0 {name=l182 lab=presetb}
+C {lab_pin.sym} 1670 -630 0 0 {name=l183 lab=vb}
+C {lab_pin.sym} 1670 -660 0 0 {name=l184 lab=vdd}
+C {sym/plvt.sym} 1650 -540 0 0 {name=N44 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1670 -570 0 0 {name=l185 lab=presetb}
+C {lab_pin.sym} 1630 -540 0 0 {name=l186 lab=preset}
+C {lab_pin.sym} 1670 -510 0 0 {name=l187 lab=vdd}
+C {lab_pin.sym} 1670 -540 0 0 {name=l188 lab=vdd}
+T {preset inverter} 1680 -560 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} 1650 -420 0 0 {name=N45 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1670 -450 0 0 {name=l189 lab=presetb}
+C {lab_pin.sym} 1630 -420 0 0 {name=l190 lab=preset}
+C {lab_pin.sym} 1670 -390 0 0 {name=l191 lab=vss}
+C {lab_pin.sym} 1670 -420 0 0 {name=l192 lab=vss}
+T {wire loads, one unit a net} -1100 620 0 0 0.2 0.2 {}
+C {capa.sym} -1100 720 0 0 {name=C3 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1100 690 0 0 {name=l193 lab=out}
+C {lab_pin.sym} -1100 750 0 0 {name=l194 lab=vss}
+C {capa.sym} -1020 720 0 0 {name=C4 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1020 690 0 0 {name=l195 lab=nf}
+C {lab_pin.sym} -1020 750 0 0 {name=l196 lab=vss}
+C {capa.sym} -940 720 0 0 {name=C5 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -940 690 0 0 {name=l197 lab=vr}
+C {lab_pin.sym} -940 750 0 0 {name=l198 lab=vss}
+C {capa.sym} -860 720 0 0 {name=C6 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -860 690 0 0 {name=l199 lab=pb}
+C {lab_pin.sym} -860 750 0 0 {name=l200 lab=vss}
+C {capa.sym} -780 720 0 0 {name=C7 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -780 690 0 0 {name=l201 lab=enb}
+C {lab_pin.sym} -780 750 0 0 {name=l202 lab=vss}
+C {capa.sym} -700 720 0 0 {name=C8 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -700 690 0 0 {name=l203 lab=xu}
+C {lab_pin.sym} -700 750 0 0 {name=l204 lab=vss}
+C {capa.sym} -620 720 0 0 {name=C9 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -620 690 0 0 {name=l205 lab=vd}
+C {lab_pin.sym} -620 750 0 0 {name=l206 lab=vss}
+C {capa.sym} -540 720 0 0 {name=C10 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -540 690 0 0 {name=l207 lab=xd}
+C {lab_pin.sym} -540 750 0 0 {name=l208 lab=vss}
+C {capa.sym} -460 720 0 0 {name=C11 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -460 690 0 0 {name=l209 lab=ngs}
+C {lab_pin.sym} -460 750 0 0 {name=l210 lab=vss}
+C {capa.sym} -380 720 0 0 {name=C12 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -380 690 0 0 {name=l211 lab=ng}
+C {lab_pin.sym} -380 750 0 0 {name=l212 lab=vss}
+C {capa.sym} -300 720 0 0 {name=C13 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -300 690 0 0 {name=l213 lab=ma}
+C {lab_pin.sym} -300 750 0 0 {name=l214 lab=vss}
+C {capa.sym} -220 720 0 0 {name=C14 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -220 690 0 0 {name=l215 lab=mb}
+C {lab_pin.sym} -220 750 0 0 {name=l216 lab=vss}
+C {capa.sym} -140 720 0 0 {name=C15 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -140 690 0 0 {name=l217 lab=at}
+C {lab_pin.sym} -140 750 0 0 {name=l218 lab=vss}
+C {capa.sym} -1100 840 0 0 {name=C16 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1100 810 0 0 {name=l219 lab=mx}
+C {lab_pin.sym} -1100 870 0 0 {name=l220 lab=vss}
+C {capa.sym} -1020 840 0 0 {name=C17 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1020 810 0 0 {name=l221 lab=vq}
+C {lab_pin.sym} -1020 870 0 0 {name=l222 lab=vss}
+C {capa.sym} -940 840 0 0 {name=C18 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -940 810 0 0 {name=l223 lab=ks}
+C {lab_pin.sym} -940 870 0 0 {name=l224 lab=vss}
+C {capa.sym} -860 840 0 0 {name=C19 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -860 810 0 0 {name=l225 lab=kt}
+C {lab_pin.sym} -860 870 0 0 {name=l226 lab=vss}
+C {capa.sym} -780 840 0 0 {name=C20 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -780 810 0 0 {name=l227 lab=ka}
+C {lab_pin.sym} -780 870 0 0 {name=l228 lab=vss}
+C {capa.sym} -700 840 0 0 {name=C21 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -700 810 0 0 {name=l229 lab=kb}
+C {lab_pin.sym} -700 870 0 0 {name=l230 lab=vss}
+C {capa.sym} -620 840 0 0 {name=C22 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -620 810 0 0 {name=l231 lab=qs}
+C {lab_pin.sym} -620 870 0 0 {name=l232 lab=vss}
+C {capa.sym} -540 840 0 0 {name=C23 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -540 810 0 0 {name=l233 lab=qt}
+C {lab_pin.sym} -540 870 0 0 {name=l234 lab=vss}
+C {capa.sym} -460 840 0 0 {name=C24 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -460 810 0 0 {name=l235 lab=qa}
+C {lab_pin.sym} -460 870 0 0 {name=l236 lab=vss}
+C {capa.sym} -380 840 0 0 {name=C25 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -380 810 0 0 {name=l237 lab=qb}
+C {lab_pin.sym} -380 870 0 0 {name=l238 lab=vss}
+C {capa.sym} -300 840 0 0 {name=C26 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -300 810 0 0 {name=l239 lab=qm}
+C {lab_pin.sym} -300 870 0 0 {name=l240 lab=vss}
+C {capa.sym} -220 840 0 0 {name=C27 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -220 810 0 0 {name=l241 lab=vb}
+C {lab_pin.sym} -220 870 0 0 {name=l242 lab=vss}
+C {capa.sym} -140 840 0 0 {name=C28 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -140 810 0 0 {name=l243 lab=presetb}
+C {lab_pin.sym} -140 870 0 0 {name=l244 lab=vss}
