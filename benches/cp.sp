@@ -1,6 +1,6 @@
 * cp: charge pump and its preset path at the corner's own regulator levels
-.param ctot={600f*kc+2f+0.6f*wire_k*kc+3.5f}
-.csparam ctot={600f*kc+2f+0.6f*wire_k*kc+3.5f}
+.param ctot={600f*kc+2f+0.6f*wire_k*kc+1.3f}
+.csparam ctot={600f*kc+2f+0.6f*wire_k*kc+1.3f}
 .csparam vsup={vdd}
 * supplies: the pump under test alone on Vdd
 Vdd vdd 0 {vdd}
@@ -25,7 +25,7 @@ X4 0 vddd db dnb INVx2_ASAP7_75t_L
 X5 0 vddd pa preset INVx2_ASAP7_75t_L
 X6 0 vddd la prelo INVx2_ASAP7_75t_L
 X7 0 vddd ha prehi INVx2_ASAP7_75t_L
-* the pump under test, its loop capacitor, line gates and wire (cell's own out: about 3.5 fF)
+* the pump under test, its loop capacitor, line gates and wire (the cell's own out: about 1.3 fF)
 Xdut up dn upb dnb en preset vp out vdd 0 cp
 Cl out 0 {600f*kc}
 Cg out 0 2f

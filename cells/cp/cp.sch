@@ -31,10 +31,10 @@ C {lab_pin.sym} -620 -660 0 0 {name=l6 lab=nf}
 C {lab_pin.sym} -580 -630 0 0 {name=l7 lab=vr}
 C {lab_pin.sym} -580 -660 0 0 {name=l8 lab=vss}
 T {follower: vr/R1 flows into N3} -570 -680 0 0 0.2 0.2 {}
-C {res.sym} -600 -540 0 0 {name=R1 m=1 value="\{28k*kr\}"}
+C {res.sym} -600 -540 0 0 {name=R1 m=1 value="\{28.6k*kr\}"}
 C {lab_pin.sym} -600 -570 0 0 {name=l9 lab=vr}
 C {lab_pin.sym} -600 -510 0 0 {name=l10 lab=vss}
-T {R1: 10 uA at tt; icp scales 1/kr} -570 -560 0 0 0.2 0.2 {}
+T {R1: 10 uA at tt; icp scales as 1/kr} -570 -560 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -600 -420 0 0 {name=N3 model=pmos_lvt nfin=10 l=40n}
 C {lab_pin.sym} -580 -450 0 0 {name=l11 lab=pb}
 C {lab_pin.sym} -620 -420 0 0 {name=l12 lab=pb}
@@ -186,40 +186,41 @@ C {lab_pin.sym} 730 -780 0 0 {name=l110 lab=pb}
 C {lab_pin.sym} 770 -750 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 770 -780 0 0 {name=l112 lab=vdd}
 T {own bias: its switching stays off vr} 780 -800 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 750 -660 0 0 {name=N27 model=nmos_lvt nfin=2 l=40n}
+C {sym/nlvt.sym} 750 -660 0 0 {name=N27 model=nmos_lvt nfin=8 l=40n}
 C {lab_pin.sym} 770 -690 0 0 {name=l113 lab=vq}
 C {lab_pin.sym} 730 -660 0 0 {name=l114 lab=vq}
 C {lab_pin.sym} 770 -630 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 770 -660 0 0 {name=l116 lab=vss}
-C {sym/nlvt.sym} 750 -540 0 0 {name=N28 model=nmos_lvt nfin=16 l=20n}
-C {lab_pin.sym} 770 -570 0 0 {name=l117 lab=ks}
-C {lab_pin.sym} 730 -540 0 0 {name=l118 lab=preset}
-C {lab_pin.sym} 770 -510 0 0 {name=l119 lab=vss}
-C {lab_pin.sym} 770 -540 0 0 {name=l120 lab=vss}
-T {on with preset} 780 -560 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 750 -420 0 0 {name=N29 model=nmos_lvt nfin=40 l=40n}
+T {0.25 uA/fin, as the tails} 780 -680 0 0 0.2 0.2 {}
+C {sym/plvt.sym} 750 -540 0 0 {name=N28 model=pmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 770 -570 0 0 {name=l117 lab=kv}
+C {lab_pin.sym} 730 -540 0 0 {name=l118 lab=presetb}
+C {lab_pin.sym} 770 -510 0 0 {name=l119 lab=vdd}
+C {lab_pin.sym} 770 -540 0 0 {name=l120 lab=vdd}
+T {on with preset; on top, so the tail keeps its headroom} 780 -560 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} 750 -420 0 0 {name=N29 model=nmos_lvt nfin=160 l=40n}
 C {lab_pin.sym} 770 -450 0 0 {name=l121 lab=kt}
 C {lab_pin.sym} 730 -420 0 0 {name=l122 lab=vq}
-C {lab_pin.sym} 770 -390 0 0 {name=l123 lab=ks}
+C {lab_pin.sym} 770 -390 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 770 -420 0 0 {name=l124 lab=vss}
-T {40 uA} 780 -440 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 750 -300 0 0 {name=N30 model=nmos_lvt nfin=128 l=80n}
+T {40 uA, subthreshold: full current at 0.05 V} 780 -440 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} 750 -300 0 0 {name=N30 model=nmos_lvt nfin=128 l=40n}
 C {lab_pin.sym} 770 -330 0 0 {name=l125 lab=ka}
 C {lab_pin.sym} 730 -300 0 0 {name=l126 lab=vp}
 C {lab_pin.sym} 770 -270 0 0 {name=l127 lab=kt}
 C {lab_pin.sym} 770 -300 0 0 {name=l128 lab=vss}
-T {sigma 1.4 mV a device; works at 0.21 V} 780 -320 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 750 -180 0 0 {name=N31 model=nmos_lvt nfin=128 l=80n}
+T {low vgs: gain left at 0.21 V in, 0 C} 780 -320 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} 750 -180 0 0 {name=N31 model=nmos_lvt nfin=128 l=40n}
 C {lab_pin.sym} 770 -210 0 0 {name=l129 lab=kb}
-C {lab_pin.sym} 730 -180 0 0 {name=l130 lab=out}
+C {lab_pin.sym} 730 -180 0 0 {name=l130 lab=fb}
 C {lab_pin.sym} 770 -150 0 0 {name=l131 lab=kt}
 C {lab_pin.sym} 770 -180 0 0 {name=l132 lab=vss}
-C {res.sym} 750 -60 0 0 {name=R3 m=1 value="\{17k*kr\}"}
-C {lab_pin.sym} 750 -90 0 0 {name=l133 lab=vdd}
+C {res.sym} 750 -60 0 0 {name=R3 m=1 value="\{12k*kr\}"}
+C {lab_pin.sym} 750 -90 0 0 {name=l133 lab=kv}
 C {lab_pin.sym} 750 -30 0 0 {name=l134 lab=ka}
-T {R3: gain about 4, ka near 0.5 V} 780 -80 0 0 0.2 0.2 {}
-C {res.sym} 750 60 0 0 {name=R4 m=1 value="\{17k*kr\}"}
-C {lab_pin.sym} 750 30 0 0 {name=l135 lab=vdd}
+T {R3: gain about 3; ka above 0.4 V at vhi, 105 C} 780 -80 0 0 0.2 0.2 {}
+C {res.sym} 750 60 0 0 {name=R4 m=1 value="\{12k*kr\}"}
+C {lab_pin.sym} 750 30 0 0 {name=l135 lab=kv}
 C {lab_pin.sym} 750 90 0 0 {name=l136 lab=kb}
 T {preset buffer: symmetrical stage into out} 1200 -900 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} 1200 -780 0 0 {name=N32 model=nmos_lvt nfin=16 l=20n}
@@ -228,12 +229,12 @@ C {lab_pin.sym} 1180 -780 0 0 {name=l138 lab=preset}
 C {lab_pin.sym} 1220 -750 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 1220 -780 0 0 {name=l140 lab=vss}
 T {on with preset} 1230 -800 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 1200 -660 0 0 {name=N33 model=nmos_lvt nfin=40 l=40n}
+C {sym/nlvt.sym} 1200 -660 0 0 {name=N33 model=nmos_lvt nfin=160 l=40n}
 C {lab_pin.sym} 1220 -690 0 0 {name=l141 lab=qt}
 C {lab_pin.sym} 1180 -660 0 0 {name=l142 lab=vq}
 C {lab_pin.sym} 1220 -630 0 0 {name=l143 lab=qs}
 C {lab_pin.sym} 1220 -660 0 0 {name=l144 lab=vss}
-T {40 uA} 1230 -680 0 0 0.2 0.2 {}
+T {40 uA, as N29} 1230 -680 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} 1200 -540 0 0 {name=N34 model=nmos_lvt nfin=16 l=80n}
 C {lab_pin.sym} 1220 -570 0 0 {name=l145 lab=qa}
 C {lab_pin.sym} 1180 -540 0 0 {name=l146 lab=kb}
@@ -299,82 +300,96 @@ C {lab_pin.sym} 1670 -450 0 0 {name=l189 lab=presetb}
 C {lab_pin.sym} 1630 -420 0 0 {name=l190 lab=preset}
 C {lab_pin.sym} 1670 -390 0 0 {name=l191 lab=vss}
 C {lab_pin.sym} 1670 -420 0 0 {name=l192 lab=vss}
+C {sym/nlvt.sym} 1650 -300 0 0 {name=N46 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1670 -330 0 0 {name=l193 lab=out}
+C {lab_pin.sym} 1630 -300 0 0 {name=l194 lab=preset}
+C {lab_pin.sym} 1670 -270 0 0 {name=l195 lab=fb}
+C {lab_pin.sym} 1670 -300 0 0 {name=l196 lab=vss}
+T {sense gate: N31's charge stays off out at release} 1680 -320 0 0 0.2 0.2 {}
+C {sym/plvt.sym} 1650 -180 0 0 {name=N47 model=pmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1670 -210 0 0 {name=l197 lab=out}
+C {lab_pin.sym} 1630 -180 0 0 {name=l198 lab=presetb}
+C {lab_pin.sym} 1670 -150 0 0 {name=l199 lab=fb}
+C {lab_pin.sym} 1670 -180 0 0 {name=l200 lab=vdd}
 T {wire loads, one unit a net} -1100 620 0 0 0.2 0.2 {}
 C {capa.sym} -1100 720 0 0 {name=C3 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1100 690 0 0 {name=l193 lab=out}
-C {lab_pin.sym} -1100 750 0 0 {name=l194 lab=vss}
+C {lab_pin.sym} -1100 690 0 0 {name=l201 lab=out}
+C {lab_pin.sym} -1100 750 0 0 {name=l202 lab=vss}
 C {capa.sym} -1020 720 0 0 {name=C4 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1020 690 0 0 {name=l195 lab=nf}
-C {lab_pin.sym} -1020 750 0 0 {name=l196 lab=vss}
+C {lab_pin.sym} -1020 690 0 0 {name=l203 lab=nf}
+C {lab_pin.sym} -1020 750 0 0 {name=l204 lab=vss}
 C {capa.sym} -940 720 0 0 {name=C5 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -940 690 0 0 {name=l197 lab=vr}
-C {lab_pin.sym} -940 750 0 0 {name=l198 lab=vss}
+C {lab_pin.sym} -940 690 0 0 {name=l205 lab=vr}
+C {lab_pin.sym} -940 750 0 0 {name=l206 lab=vss}
 C {capa.sym} -860 720 0 0 {name=C6 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -860 690 0 0 {name=l199 lab=pb}
-C {lab_pin.sym} -860 750 0 0 {name=l200 lab=vss}
+C {lab_pin.sym} -860 690 0 0 {name=l207 lab=pb}
+C {lab_pin.sym} -860 750 0 0 {name=l208 lab=vss}
 C {capa.sym} -780 720 0 0 {name=C7 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -780 690 0 0 {name=l201 lab=enb}
-C {lab_pin.sym} -780 750 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} -780 690 0 0 {name=l209 lab=enb}
+C {lab_pin.sym} -780 750 0 0 {name=l210 lab=vss}
 C {capa.sym} -700 720 0 0 {name=C8 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -700 690 0 0 {name=l203 lab=xu}
-C {lab_pin.sym} -700 750 0 0 {name=l204 lab=vss}
+C {lab_pin.sym} -700 690 0 0 {name=l211 lab=xu}
+C {lab_pin.sym} -700 750 0 0 {name=l212 lab=vss}
 C {capa.sym} -620 720 0 0 {name=C9 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -620 690 0 0 {name=l205 lab=vd}
-C {lab_pin.sym} -620 750 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} -620 690 0 0 {name=l213 lab=vd}
+C {lab_pin.sym} -620 750 0 0 {name=l214 lab=vss}
 C {capa.sym} -540 720 0 0 {name=C10 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -540 690 0 0 {name=l207 lab=xd}
-C {lab_pin.sym} -540 750 0 0 {name=l208 lab=vss}
+C {lab_pin.sym} -540 690 0 0 {name=l215 lab=xd}
+C {lab_pin.sym} -540 750 0 0 {name=l216 lab=vss}
 C {capa.sym} -460 720 0 0 {name=C11 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -460 690 0 0 {name=l209 lab=ngs}
-C {lab_pin.sym} -460 750 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} -460 690 0 0 {name=l217 lab=ngs}
+C {lab_pin.sym} -460 750 0 0 {name=l218 lab=vss}
 C {capa.sym} -380 720 0 0 {name=C12 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -380 690 0 0 {name=l211 lab=ng}
-C {lab_pin.sym} -380 750 0 0 {name=l212 lab=vss}
+C {lab_pin.sym} -380 690 0 0 {name=l219 lab=ng}
+C {lab_pin.sym} -380 750 0 0 {name=l220 lab=vss}
 C {capa.sym} -300 720 0 0 {name=C13 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -300 690 0 0 {name=l213 lab=ma}
-C {lab_pin.sym} -300 750 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} -300 690 0 0 {name=l221 lab=ma}
+C {lab_pin.sym} -300 750 0 0 {name=l222 lab=vss}
 C {capa.sym} -220 720 0 0 {name=C14 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -220 690 0 0 {name=l215 lab=mb}
-C {lab_pin.sym} -220 750 0 0 {name=l216 lab=vss}
+C {lab_pin.sym} -220 690 0 0 {name=l223 lab=mb}
+C {lab_pin.sym} -220 750 0 0 {name=l224 lab=vss}
 C {capa.sym} -140 720 0 0 {name=C15 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -140 690 0 0 {name=l217 lab=at}
-C {lab_pin.sym} -140 750 0 0 {name=l218 lab=vss}
+C {lab_pin.sym} -140 690 0 0 {name=l225 lab=at}
+C {lab_pin.sym} -140 750 0 0 {name=l226 lab=vss}
 C {capa.sym} -1100 840 0 0 {name=C16 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1100 810 0 0 {name=l219 lab=mx}
-C {lab_pin.sym} -1100 870 0 0 {name=l220 lab=vss}
+C {lab_pin.sym} -1100 810 0 0 {name=l227 lab=mx}
+C {lab_pin.sym} -1100 870 0 0 {name=l228 lab=vss}
 C {capa.sym} -1020 840 0 0 {name=C17 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1020 810 0 0 {name=l221 lab=vq}
-C {lab_pin.sym} -1020 870 0 0 {name=l222 lab=vss}
+C {lab_pin.sym} -1020 810 0 0 {name=l229 lab=vq}
+C {lab_pin.sym} -1020 870 0 0 {name=l230 lab=vss}
 C {capa.sym} -940 840 0 0 {name=C18 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -940 810 0 0 {name=l223 lab=ks}
-C {lab_pin.sym} -940 870 0 0 {name=l224 lab=vss}
+C {lab_pin.sym} -940 810 0 0 {name=l231 lab=kv}
+C {lab_pin.sym} -940 870 0 0 {name=l232 lab=vss}
 C {capa.sym} -860 840 0 0 {name=C19 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -860 810 0 0 {name=l225 lab=kt}
-C {lab_pin.sym} -860 870 0 0 {name=l226 lab=vss}
+C {lab_pin.sym} -860 810 0 0 {name=l233 lab=kt}
+C {lab_pin.sym} -860 870 0 0 {name=l234 lab=vss}
 C {capa.sym} -780 840 0 0 {name=C20 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -780 810 0 0 {name=l227 lab=ka}
-C {lab_pin.sym} -780 870 0 0 {name=l228 lab=vss}
+C {lab_pin.sym} -780 810 0 0 {name=l235 lab=ka}
+C {lab_pin.sym} -780 870 0 0 {name=l236 lab=vss}
 C {capa.sym} -700 840 0 0 {name=C21 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -700 810 0 0 {name=l229 lab=kb}
-C {lab_pin.sym} -700 870 0 0 {name=l230 lab=vss}
+C {lab_pin.sym} -700 810 0 0 {name=l237 lab=kb}
+C {lab_pin.sym} -700 870 0 0 {name=l238 lab=vss}
 C {capa.sym} -620 840 0 0 {name=C22 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -620 810 0 0 {name=l231 lab=qs}
-C {lab_pin.sym} -620 870 0 0 {name=l232 lab=vss}
+C {lab_pin.sym} -620 810 0 0 {name=l239 lab=qs}
+C {lab_pin.sym} -620 870 0 0 {name=l240 lab=vss}
 C {capa.sym} -540 840 0 0 {name=C23 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -540 810 0 0 {name=l233 lab=qt}
-C {lab_pin.sym} -540 870 0 0 {name=l234 lab=vss}
+C {lab_pin.sym} -540 810 0 0 {name=l241 lab=qt}
+C {lab_pin.sym} -540 870 0 0 {name=l242 lab=vss}
 C {capa.sym} -460 840 0 0 {name=C24 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -460 810 0 0 {name=l235 lab=qa}
-C {lab_pin.sym} -460 870 0 0 {name=l236 lab=vss}
+C {lab_pin.sym} -460 810 0 0 {name=l243 lab=qa}
+C {lab_pin.sym} -460 870 0 0 {name=l244 lab=vss}
 C {capa.sym} -380 840 0 0 {name=C25 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -380 810 0 0 {name=l237 lab=qb}
-C {lab_pin.sym} -380 870 0 0 {name=l238 lab=vss}
+C {lab_pin.sym} -380 810 0 0 {name=l245 lab=qb}
+C {lab_pin.sym} -380 870 0 0 {name=l246 lab=vss}
 C {capa.sym} -300 840 0 0 {name=C26 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -300 810 0 0 {name=l239 lab=qm}
-C {lab_pin.sym} -300 870 0 0 {name=l240 lab=vss}
+C {lab_pin.sym} -300 810 0 0 {name=l247 lab=qm}
+C {lab_pin.sym} -300 870 0 0 {name=l248 lab=vss}
 C {capa.sym} -220 840 0 0 {name=C27 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -220 810 0 0 {name=l241 lab=vb}
-C {lab_pin.sym} -220 870 0 0 {name=l242 lab=vss}
+C {lab_pin.sym} -220 810 0 0 {name=l249 lab=vb}
+C {lab_pin.sym} -220 870 0 0 {name=l250 lab=vss}
 C {capa.sym} -140 840 0 0 {name=C28 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -140 810 0 0 {name=l243 lab=presetb}
-C {lab_pin.sym} -140 870 0 0 {name=l244 lab=vss}
+C {lab_pin.sym} -140 810 0 0 {name=l251 lab=presetb}
+C {lab_pin.sym} -140 870 0 0 {name=l252 lab=vss}
+C {capa.sym} -1100 960 0 0 {name=C29 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1100 930 0 0 {name=l253 lab=fb}
+C {lab_pin.sym} -1100 990 0 0 {name=l254 lab=vss}

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {vpsel: pump preset level} -560 -620 0 0 0.3 0.3 {}
-T {m = prelo ? vlo : vmid, then vp = prehi ? vhi : m; dc levels, so 4-fin gates settle 1.2 pF in well under a ns} -560 -580 0 0 0.2 0.2 {}
+T {m = prelo ? vlo : vmid, then vp = prehi ? vhi : m. vp drives only the gates of the two pumps' preset buffers,
+so the regulator's taps carry no preset current; 4-fin gates settle vp in well under a ns.} -560 -580 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -500 0 0 {name=p1 lab=vlo}
 C {ipin.sym} -600 -460 0 0 {name=p2 lab=vmid}
 C {ipin.sym} -600 -420 0 0 {name=p3 lab=vhi}
