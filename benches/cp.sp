@@ -35,55 +35,50 @@ Xcp2 0 0 vddd vddd en preset vp out2 vdda 0 cp
 Cl2 out2 0 {600f*kc}
 Cg2 out2 0 2f
 Cwo2 out2 0 {0.6f*wire_k*kc}
-* schedule (ns): presets to vlo 0-16 (vp from vhi at 1), vhi 23-38, vmid 45-60; after each release
-* up+dn 1.2 ns, up+dn 0.2 ns, dn 0.4 ns, up 0.8 ns; preset vmid 67-75; 25 ps up+dn every 4 ns from 77;
-* quiet 114-136
+* schedule (ns): presets to vlo 0-16 (vp from vhi at 1) and vhi 23-38, each released into up+dn
+* 1.2 ns, up+dn 0.2 ns, dn 0.4 ns, up 0.8 ns; preset to vmid 45-60, six 25 ps up+dn cycles from 61,
+* the same four pulses from 84 with a quiet 87-97 before the last two
 Vua ua 0 pwl(0 {vdd} 17n {vdd} 17.01n 0 18.2n 0 18.21n {vdd} 19n {vdd} 19.01n 0 19.2n 0 19.21n {vdd} 21n {vdd}
 + 21.01n 0 21.8n 0 21.81n {vdd} 39n {vdd} 39.01n 0 40.2n 0 40.21n {vdd} 41n {vdd} 41.01n 0 41.2n 0 41.21n {vdd}
-+ 43n {vdd} 43.01n 0 43.8n 0 43.81n {vdd} 61n {vdd} 61.01n 0 62.2n 0 62.21n {vdd} 63n {vdd} 63.01n 0 63.2n 0
-+ 63.21n {vdd} 65n {vdd} 65.01n 0 65.8n 0 65.81n {vdd} 77n {vdd} 77.01n 0 77.025n 0 77.035n {vdd} 81n {vdd}
-+ 81.01n 0 81.025n 0 81.035n {vdd} 85n {vdd} 85.01n 0 85.025n 0 85.035n {vdd} 89n {vdd} 89.01n 0 89.025n 0
-+ 89.035n {vdd} 93n {vdd} 93.01n 0 93.025n 0 93.035n {vdd} 97n {vdd} 97.01n 0 97.025n 0 97.035n {vdd}
-+ 101n {vdd} 101.01n 0 101.025n 0 101.035n {vdd} 105n {vdd} 105.01n 0 105.025n 0 105.035n {vdd} 109n {vdd}
-+ 109.01n 0 109.025n 0 109.035n {vdd} 113n {vdd} 113.01n 0 113.025n 0 113.035n {vdd})
++ 43n {vdd} 43.01n 0 43.8n 0 43.81n {vdd} 61n {vdd} 61.01n 0 61.025n 0 61.035n {vdd} 65n {vdd} 65.01n 0
++ 65.025n 0 65.035n {vdd} 69n {vdd} 69.01n 0 69.025n 0 69.035n {vdd} 73n {vdd} 73.01n 0 73.025n 0 73.035n {vdd}
++ 77n {vdd} 77.01n 0 77.025n 0 77.035n {vdd} 81n {vdd} 81.01n 0 81.025n 0 81.035n {vdd} 84n {vdd} 84.01n 0
++ 85.2n 0 85.21n {vdd} 86n {vdd} 86.01n 0 86.2n 0 86.21n {vdd} 98n {vdd} 98.01n 0 98.8n 0 98.81n {vdd})
 Vub ub 0 pwl(0 0 17n 0 17.01n {vdd} 18.2n {vdd} 18.21n 0 19n 0 19.01n {vdd} 19.2n {vdd} 19.21n 0 21n 0
 + 21.01n {vdd} 21.8n {vdd} 21.81n 0 39n 0 39.01n {vdd} 40.2n {vdd} 40.21n 0 41n 0 41.01n {vdd} 41.2n {vdd}
-+ 41.21n 0 43n 0 43.01n {vdd} 43.8n {vdd} 43.81n 0 61n 0 61.01n {vdd} 62.2n {vdd} 62.21n 0 63n 0 63.01n {vdd}
-+ 63.2n {vdd} 63.21n 0 65n 0 65.01n {vdd} 65.8n {vdd} 65.81n 0 77n 0 77.01n {vdd} 77.025n {vdd} 77.035n 0 81n 0
-+ 81.01n {vdd} 81.025n {vdd} 81.035n 0 85n 0 85.01n {vdd} 85.025n {vdd} 85.035n 0 89n 0 89.01n {vdd}
-+ 89.025n {vdd} 89.035n 0 93n 0 93.01n {vdd} 93.025n {vdd} 93.035n 0 97n 0 97.01n {vdd} 97.025n {vdd} 97.035n 0
-+ 101n 0 101.01n {vdd} 101.025n {vdd} 101.035n 0 105n 0 105.01n {vdd} 105.025n {vdd} 105.035n 0 109n 0
-+ 109.01n {vdd} 109.025n {vdd} 109.035n 0 113n 0 113.01n {vdd} 113.025n {vdd} 113.035n 0)
++ 41.21n 0 43n 0 43.01n {vdd} 43.8n {vdd} 43.81n 0 61n 0 61.01n {vdd} 61.025n {vdd} 61.035n 0 65n 0
++ 65.01n {vdd} 65.025n {vdd} 65.035n 0 69n 0 69.01n {vdd} 69.025n {vdd} 69.035n 0 73n 0 73.01n {vdd}
++ 73.025n {vdd} 73.035n 0 77n 0 77.01n {vdd} 77.025n {vdd} 77.035n 0 81n 0 81.01n {vdd} 81.025n {vdd} 81.035n 0
++ 84n 0 84.01n {vdd} 85.2n {vdd} 85.21n 0 86n 0 86.01n {vdd} 86.2n {vdd} 86.21n 0 98n 0 98.01n {vdd}
++ 98.8n {vdd} 98.81n 0)
 Vdz da 0 pwl(0 {vdd} 17n {vdd} 17.01n 0 18.2n 0 18.21n {vdd} 19n {vdd} 19.01n 0 19.2n 0 19.21n {vdd} 20n {vdd}
 + 20.01n 0 20.4n 0 20.41n {vdd} 39n {vdd} 39.01n 0 40.2n 0 40.21n {vdd} 41n {vdd} 41.01n 0 41.2n 0 41.21n {vdd}
-+ 42n {vdd} 42.01n 0 42.4n 0 42.41n {vdd} 61n {vdd} 61.01n 0 62.2n 0 62.21n {vdd} 63n {vdd} 63.01n 0 63.2n 0
-+ 63.21n {vdd} 64n {vdd} 64.01n 0 64.4n 0 64.41n {vdd} 77n {vdd} 77.01n 0 77.025n 0 77.035n {vdd} 81n {vdd}
-+ 81.01n 0 81.025n 0 81.035n {vdd} 85n {vdd} 85.01n 0 85.025n 0 85.035n {vdd} 89n {vdd} 89.01n 0 89.025n 0
-+ 89.035n {vdd} 93n {vdd} 93.01n 0 93.025n 0 93.035n {vdd} 97n {vdd} 97.01n 0 97.025n 0 97.035n {vdd}
-+ 101n {vdd} 101.01n 0 101.025n 0 101.035n {vdd} 105n {vdd} 105.01n 0 105.025n 0 105.035n {vdd} 109n {vdd}
-+ 109.01n 0 109.025n 0 109.035n {vdd} 113n {vdd} 113.01n 0 113.025n 0 113.035n {vdd})
++ 42n {vdd} 42.01n 0 42.4n 0 42.41n {vdd} 61n {vdd} 61.01n 0 61.025n 0 61.035n {vdd} 65n {vdd} 65.01n 0
++ 65.025n 0 65.035n {vdd} 69n {vdd} 69.01n 0 69.025n 0 69.035n {vdd} 73n {vdd} 73.01n 0 73.025n 0 73.035n {vdd}
++ 77n {vdd} 77.01n 0 77.025n 0 77.035n {vdd} 81n {vdd} 81.01n 0 81.025n 0 81.035n {vdd} 84n {vdd} 84.01n 0
++ 85.2n 0 85.21n {vdd} 86n {vdd} 86.01n 0 86.2n 0 86.21n {vdd} 97n {vdd} 97.01n 0 97.4n 0 97.41n {vdd})
 Vdb db 0 pwl(0 0 17n 0 17.01n {vdd} 18.2n {vdd} 18.21n 0 19n 0 19.01n {vdd} 19.2n {vdd} 19.21n 0 20n 0
 + 20.01n {vdd} 20.4n {vdd} 20.41n 0 39n 0 39.01n {vdd} 40.2n {vdd} 40.21n 0 41n 0 41.01n {vdd} 41.2n {vdd}
-+ 41.21n 0 42n 0 42.01n {vdd} 42.4n {vdd} 42.41n 0 61n 0 61.01n {vdd} 62.2n {vdd} 62.21n 0 63n 0 63.01n {vdd}
-+ 63.2n {vdd} 63.21n 0 64n 0 64.01n {vdd} 64.4n {vdd} 64.41n 0 77n 0 77.01n {vdd} 77.025n {vdd} 77.035n 0 81n 0
-+ 81.01n {vdd} 81.025n {vdd} 81.035n 0 85n 0 85.01n {vdd} 85.025n {vdd} 85.035n 0 89n 0 89.01n {vdd}
-+ 89.025n {vdd} 89.035n 0 93n 0 93.01n {vdd} 93.025n {vdd} 93.035n 0 97n 0 97.01n {vdd} 97.025n {vdd} 97.035n 0
-+ 101n 0 101.01n {vdd} 101.025n {vdd} 101.035n 0 105n 0 105.01n {vdd} 105.025n {vdd} 105.035n 0 109n 0
-+ 109.01n {vdd} 109.025n {vdd} 109.035n 0 113n 0 113.01n {vdd} 113.025n {vdd} 113.035n 0)
-Vpa pa 0 pwl(0 0 16n 0 16.01n {vdd} 23n {vdd} 23.01n 0 38n 0 38.01n {vdd} 45n {vdd} 45.01n 0 60n 0 60.01n {vdd}
-+ 67n {vdd} 67.01n 0 75n 0 75.01n {vdd})
++ 41.21n 0 42n 0 42.01n {vdd} 42.4n {vdd} 42.41n 0 61n 0 61.01n {vdd} 61.025n {vdd} 61.035n 0 65n 0
++ 65.01n {vdd} 65.025n {vdd} 65.035n 0 69n 0 69.01n {vdd} 69.025n {vdd} 69.035n 0 73n 0 73.01n {vdd}
++ 73.025n {vdd} 73.035n 0 77n 0 77.01n {vdd} 77.025n {vdd} 77.035n 0 81n 0 81.01n {vdd} 81.025n {vdd} 81.035n 0
++ 84n 0 84.01n {vdd} 85.2n {vdd} 85.21n 0 86n 0 86.01n {vdd} 86.2n {vdd} 86.21n 0 97n 0 97.01n {vdd}
++ 97.4n {vdd} 97.41n 0)
+Vpa pa 0 pwl(0 0 16n 0 16.01n {vdd} 23n {vdd} 23.01n 0 38n 0 38.01n {vdd} 45n {vdd} 45.01n 0 60n 0 60.01n {vdd})
 Vla la 0 pwl(0 {vdd} 1n {vdd} 1.01n 0 23n 0 23.01n {vdd})
 Vha ha 0 pwl(0 0 1n 0 1.01n {vdd} 23n {vdd} 23.01n 0 45n 0 45.01n {vdd})
 
 .control
-tran 1p 136n 0 5p
+tran 1p 99n 0 5p
 * the corner's own levels
 meas tran vlo_v avg v(vlo) from=5n to=15n
 meas tran vmid_v avg v(vmid) from=5n to=15n
 meas tran vhi_v avg v(vhi) from=5n to=15n
-* vlo: preset 1-16 ns
+* each level: error 0.9 ns after release; up+dn 1.2 ns less up+dn 0.2 ns gives up - dn; up centred
+* vlo: preset from 1 ns, released at 16 ns
 let ex_lo = abs(v(out) - vlo_v) - 2e-3
 meas tran ts_lo when ex_lo=0 cross=last from=1n to=16n
+meas tran p_lo find v(out) at=16.9n
 meas tran o1_lo find v(out) at=16.9n
 meas tran o2_lo find v(out) at=18.6n
 meas tran o3_lo find v(out) at=19.6n
@@ -92,14 +87,15 @@ let ta_lo = tc_lo - 0.15n
 let tb_lo = tc_lo + 0.15n
 meas tran ua_lo find v(out) at=$&ta_lo
 meas tran ub_lo find v(out) at=$&tb_lo
-let preset_lo_err_mv = (o1_lo - vlo_v)*1e3
+let preset_lo_err_mv = (p_lo - vlo_v)*1e3
 let i_up_vlo_ua = ctot*(ub_lo - ua_lo)/0.3n*1e6
 let dq_lo = ctot*((o2_lo - o1_lo) - (o3_lo - o2_lo))/1n*1e6
 let i_dn_vlo_ua = i_up_vlo_ua - dq_lo
 let mm_vlo_pct = 200*dq_lo/(i_up_vlo_ua + i_dn_vlo_ua)
-* vhi: preset 23-38 ns
+* vhi: preset from 23 ns, released at 38 ns
 let ex_hi = abs(v(out) - vhi_v) - 2e-3
 meas tran ts_hi when ex_hi=0 cross=last from=23n to=38n
+meas tran p_hi find v(out) at=38.9n
 meas tran o1_hi find v(out) at=38.9n
 meas tran o2_hi find v(out) at=40.6n
 meas tran o3_hi find v(out) at=41.6n
@@ -108,23 +104,24 @@ let ta_hi = tc_hi - 0.15n
 let tb_hi = tc_hi + 0.15n
 meas tran ua_hi find v(out) at=$&ta_hi
 meas tran ub_hi find v(out) at=$&tb_hi
-let preset_hi_err_mv = (o1_hi - vhi_v)*1e3
+let preset_hi_err_mv = (p_hi - vhi_v)*1e3
 let i_up_vhi_ua = ctot*(ub_hi - ua_hi)/0.3n*1e6
 let dq_hi = ctot*((o2_hi - o1_hi) - (o3_hi - o2_hi))/1n*1e6
 let i_dn_vhi_ua = i_up_vhi_ua - dq_hi
 let mm_vhi_pct = 200*dq_hi/(i_up_vhi_ua + i_dn_vhi_ua)
-* vmid: preset 45-60 ns
+* vmid: preset from 45 ns, released at 60 ns
 let ex_mid = abs(v(out) - vmid_v) - 2e-3
 meas tran ts_mid when ex_mid=0 cross=last from=45n to=60n
-meas tran o1_mid find v(out) at=60.9n
-meas tran o2_mid find v(out) at=62.6n
-meas tran o3_mid find v(out) at=63.6n
-meas tran tc_mid when v(out)=$&vmid_v rise=1 from=65n to=65.8n
+meas tran p_mid find v(out) at=60.9n
+meas tran o1_mid find v(out) at=83.9n
+meas tran o2_mid find v(out) at=85.6n
+meas tran o3_mid find v(out) at=86.6n
+meas tran tc_mid when v(out)=$&vmid_v rise=1 from=98n to=98.8n
 let ta_mid = tc_mid - 0.15n
 let tb_mid = tc_mid + 0.15n
 meas tran ua_mid find v(out) at=$&ta_mid
 meas tran ub_mid find v(out) at=$&tb_mid
-let preset_mid_err_mv = (o1_mid - vmid_v)*1e3
+let preset_mid_err_mv = (p_mid - vmid_v)*1e3
 let i_up_vmid_ua = ctot*(ub_mid - ua_mid)/0.3n*1e6
 let dq_mid = ctot*((o2_mid - o1_mid) - (o3_mid - o2_mid))/1n*1e6
 let i_dn_vmid_ua = i_up_vmid_ua - dq_mid
@@ -134,18 +131,18 @@ let preset_settle_ns = max(ts_lo - 1n, max(ts_hi - 23n, ts_mid - 45n))*1e9
 let mismatch_pct = max(abs(mm_vlo_pct), max(abs(mm_vmid_pct), abs(mm_vhi_pct)))
 let icp_up_ua = i_up_vmid_ua
 let icp_dn_ua = i_dn_vmid_ua
-* net charge of 25 ps up and dn together, cycles 3-10, and its phase equivalent
-meas tran q1 find v(out) at=83n
-meas tran q2 find v(out) at=115n
-let qnet_fc = ctot*(q2 - q1)/8*1e15
+* net charge a cycle of 25 ps up and dn together (cycles 3-6), and its phase equivalent
+meas tran q1 find v(out) at=67n
+meas tran q2 find v(out) at=83n
+let qnet_fc = ctot*(q2 - q1)/4*1e15
 let spe_equiv_ps = qnet_fc/icp_up_ua*1e3
 * the pump's own supply while pumping
-meas tran ivdd avg i(Vdd) from=79n to=115n
+meas tran ivdd avg i(Vdd) from=63n to=83n
 let power_uw = -ivdd*vsup*1e6
 * leakage: drift of out with no pulse
-meas tran l1 find v(out) at=118n
-meas tran l2 find v(out) at=136n
-let leak_na = abs(ctot*(l2 - l1)/18n)*1e9
+meas tran l1 find v(out) at=87.5n
+meas tran l2 find v(out) at=96.5n
+let leak_na = abs(ctot*(l2 - l1)/9n)*1e9
 print vlo_v vmid_v vhi_v preset_lo_err_mv preset_mid_err_mv preset_hi_err_mv preset_settle_ns
 print i_up_vlo_ua i_dn_vlo_ua mm_vlo_pct i_up_vmid_ua i_dn_vmid_ua mm_vmid_pct i_up_vhi_ua i_dn_vhi_ua mm_vhi_pct
 print mismatch_pct icp_up_ua icp_dn_ua qnet_fc spe_equiv_ps power_uw leak_na
