@@ -6,7 +6,7 @@ S {}
 E {}
 T {vpsel: pump preset level} -560 -620 0 0 0.3 0.3 {}
 T {m = prelo ? vlo : vmid, then vp = prehi ? vhi : m. vp drives only the gates of the two pumps' preset buffers,
-so the regulator's taps carry no preset current; 4-fin gates settle vp in well under a ns.} -560 -580 0 0 0.2 0.2 {}
+so the regulator's taps carry no preset current. 16-fin gates: the buffers' kickback on vp dies within the preset.} -560 -580 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -500 0 0 {name=p1 lab=vlo}
 C {ipin.sym} -600 -460 0 0 {name=p2 lab=vmid}
 C {ipin.sym} -600 -420 0 0 {name=p3 lab=vhi}
@@ -37,45 +37,45 @@ C {lab_pin.sym} 480 -250 0 0 {name=l14 lab=prehi}
 C {lab_pin.sym} 520 -220 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 520 -250 0 0 {name=l16 lab=vss}
 T {vlo gate: nmos carries the low level} -460 -120 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} -400 -50 0 0 {name=N5 model=nmos_lvt nfin=4 l=20n}
+C {sym/nlvt.sym} -400 -50 0 0 {name=N5 model=nmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} -380 -80 0 0 {name=l17 lab=m}
 C {lab_pin.sym} -420 -50 0 0 {name=l18 lab=prelo}
 C {lab_pin.sym} -380 -20 0 0 {name=l19 lab=vlo}
 C {lab_pin.sym} -380 -50 0 0 {name=l20 lab=vss}
-C {sym/plvt.sym} -100 -50 0 0 {name=N6 model=pmos_lvt nfin=4 l=20n}
+C {sym/plvt.sym} -100 -50 0 0 {name=N6 model=pmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} -80 -80 0 0 {name=l21 lab=m}
 C {lab_pin.sym} -120 -50 0 0 {name=l22 lab=lob}
 C {lab_pin.sym} -80 -20 0 0 {name=l23 lab=vlo}
 C {lab_pin.sym} -80 -50 0 0 {name=l24 lab=vdd}
 T {vmid gate} 140 -120 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 200 -50 0 0 {name=N7 model=nmos_lvt nfin=4 l=20n}
+C {sym/nlvt.sym} 200 -50 0 0 {name=N7 model=nmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 220 -80 0 0 {name=l25 lab=m}
 C {lab_pin.sym} 180 -50 0 0 {name=l26 lab=lob}
 C {lab_pin.sym} 220 -20 0 0 {name=l27 lab=vmid}
 C {lab_pin.sym} 220 -50 0 0 {name=l28 lab=vss}
-C {sym/plvt.sym} 500 -50 0 0 {name=N8 model=pmos_lvt nfin=4 l=20n}
+C {sym/plvt.sym} 500 -50 0 0 {name=N8 model=pmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 520 -80 0 0 {name=l29 lab=m}
 C {lab_pin.sym} 480 -50 0 0 {name=l30 lab=prelo}
 C {lab_pin.sym} 520 -20 0 0 {name=l31 lab=vmid}
 C {lab_pin.sym} 520 -50 0 0 {name=l32 lab=vdd}
 T {vhi gate: pmos carries the high level} -460 80 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} -400 150 0 0 {name=N9 model=nmos_lvt nfin=4 l=20n}
+C {sym/nlvt.sym} -400 150 0 0 {name=N9 model=nmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} -380 120 0 0 {name=l33 lab=vp}
 C {lab_pin.sym} -420 150 0 0 {name=l34 lab=prehi}
 C {lab_pin.sym} -380 180 0 0 {name=l35 lab=vhi}
 C {lab_pin.sym} -380 150 0 0 {name=l36 lab=vss}
-C {sym/plvt.sym} -100 150 0 0 {name=N10 model=pmos_lvt nfin=4 l=20n}
+C {sym/plvt.sym} -100 150 0 0 {name=N10 model=pmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} -80 120 0 0 {name=l37 lab=vp}
 C {lab_pin.sym} -120 150 0 0 {name=l38 lab=hib}
 C {lab_pin.sym} -80 180 0 0 {name=l39 lab=vhi}
 C {lab_pin.sym} -80 150 0 0 {name=l40 lab=vdd}
 T {pass from the first mux} 140 80 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 200 150 0 0 {name=N11 model=nmos_lvt nfin=4 l=20n}
+C {sym/nlvt.sym} 200 150 0 0 {name=N11 model=nmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 220 120 0 0 {name=l41 lab=vp}
 C {lab_pin.sym} 180 150 0 0 {name=l42 lab=hib}
 C {lab_pin.sym} 220 180 0 0 {name=l43 lab=m}
 C {lab_pin.sym} 220 150 0 0 {name=l44 lab=vss}
-C {sym/plvt.sym} 500 150 0 0 {name=N12 model=pmos_lvt nfin=4 l=20n}
+C {sym/plvt.sym} 500 150 0 0 {name=N12 model=pmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 520 120 0 0 {name=l45 lab=vp}
 C {lab_pin.sym} 480 150 0 0 {name=l46 lab=prehi}
 C {lab_pin.sym} 520 180 0 0 {name=l47 lab=m}
