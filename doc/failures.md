@@ -90,6 +90,35 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   Cd 30 fF.
 - **Bench artefact**: presetting 30 mV away from the timing window made the loop trim at the
   wrong point. Fix: preset to the window's start.
+- **No up current at ss** (bench cp, ss, first design: 0.5 uA up against 34 uA down at 0.225 and
+  0.35 V; in the whole loop vctrl parked at 0.317 V). Cause: the up stack held an enable switch,
+  the source and a steering switch in 0.215 V (0.665 V less vhi), and the reference,
+  (vdd - Vgs)/R, fell with the supply. Fix: en switches the sources' gates, not their rails; the
+  up source runs at 1 uA/fin; the reference is Vgs/R (icp 50 uA at tt, 40 at ss, 64 at ff: 1/kr).
+- **Presetting from the regulator's taps** would draw about 0.1 pC per pump through 3-7 kohm tap
+  impedance, and vmid is the regulator's sense node (about 8 ns time constant: no 3 ns preset).
+  Fix: a buffer in each pump, on only while preset; vp feeds two gates.
+- **The 5-transistor matching amplifier lost its gain at vhi** (vd 5-10 mV off out at 0.45-0.5 V,
+  scratch run): its output ng sits near 0.3 V, below the input common mode, so the output-side
+  input device ran in triode. Fix: a symmetrical amplifier, both input drains on diodes.
+- **One-sided pulses read as 2.5-8 % mismatch** (scratch runs, pulses 2 ns apart): each one-sided
+  pulse swings the dump node to a rail and the matching amplifier moves ng, so the next pulse
+  measured a disturbed down current. Fix: the bench takes the mismatch from two pulses with up
+  and dn together (vd isolated), and the up current centred on the level; the down current is
+  the up current less that difference.
+- **4 % mismatch just after each preset** (bench cp, ff): the preset buffer's tail switching
+  kicked the shared bias vr, moving ng by 2.3 mV at every release. Fix: the buffer has its own
+  bias branch (vq).
+- **1-2.6 mV step on out at preset release** (bench cp, tt and ff): the preamplifier's input gate
+  on out changed its charge as the buffer turned off. Fix: a 4-fin sense gate between out and
+  that input, opened with the preset gate.
+- **Preset missed 2 mV at the crossings**: 3.1 mV at vlo at ss/0 C (bench cp, --at temp=0: the
+  preamplifier's input pair starved at 0.21 V in the cold); in scratch runs of other sizings,
+  vhi at ff/0.665 V/105 C missed by 2 mV or did not settle (the pair's drains squeezed). Fix: subthreshold tails at 0.25 uA/fin (full current at 0.05 V), the enable
+  switch moved to the top of the preamplifier, a 128-fin 40 nm pair and 12 kohm loads.
+- **Timestep too small at 10 ps maximum step** (bench cp, tt and ff: in a kit inverter's
+  extracted nodes at a pulse edge). Fix: 5 ps; 10 ps and 2.5 ps give the same figures where
+  they run.
 
 ## pfd
 - **The time step collapsed to 1e-17 s**: in the flop's last stage the middle node floated

@@ -1,0 +1,94 @@
+# cp: charge pump, and vpsel: its preset level
+
+Leaf `cells/cp/cp.sch`, ports `up dn upb dnb en preset vp out vdd vss` (vdd domain): 49 transistors,
+4 resistors, 2 capacitors and 27 wire loads. Leaf `cells/vpsel/vpsel.sch`, ports
+`vlo vmid vhi prelo prehi vp vdd vss`: 12 transistors, two transmission-gate muxes
+(vp = vhi when prehi, else vlo when prelo, else vmid).
+
+- Reference: vr is the gate voltage of N1 at 5 uA, and vr/R1 (R1 = 28.6 kohm * kr) flows through
+  the follower N2 into the diode N3. It does not follow the supply; it scales as 1/kr.
+- Both sources run always and are steered: the up source N9 (50 fins, 1 uA/fin, 5 times N3) and
+  the down source N14 feed out or the dump node vd. No switch sits in series with a source, so the
+  up path is the source and one 24-fin switch in the 0.215 V between vhi and vdd at ss.
+- Matching: with no pulse both currents meet at vd, and a symmetrical amplifier (N17-N25, both
+  input drains on diodes) holds vd at out by setting the down source's gate ng on C1 (1 pF). The
+  down current thus equals the up current on the pumping devices, at out's own voltage.
+- en low stops the reference (N5, N6), turns the down source off (N16) and keeps ng on C1 (N15).
+- Preset: a buffer drives out through N42/N43 only while preset is high: a preamplifier (N28-N31,
+  12 kohm loads clamped by N48/N49, gain about 5) and a symmetrical stage with a 4-times output
+  (N32-N41). It reads out through its own gate N46/N47, so its input's charge stays off out at
+  release, and it has its own bias branch vq, so its switching does not disturb vr. Its tails run at 0.25 uA/fin
+  (subthreshold, full current at 0.05 V), which keeps it working with vp at 0.21 V in the cold.
+  vp feeds only gates: the regulator's taps (vmid is its sense node) carry no preset current.
+- Preset needs en = 1: the buffer's bias comes from the reference.
+
+## Figures (bench `cp`, schematic transistors)
+
+The bench holds the regulator (`ldo`, with a 0.35 mA line load), `vpsel`, the pump under test and
+the other half's pump as vp's second load; vlo, vmid and vhi are the regulator's at that corner.
+Each pump's out carries 600 fF * kc, 2 fF of line gates and 4 units of wire.
+
+| figure | tt 0.7 V 25 C | ss 0.665 V 105 C | ff 0.735 V 0 C | ss 0.665 V 0 C | ff 0.665 V 105 C |
+|---|---|---|---|---|---|
+| vlo / vmid / vhi (V) | 0.225 / 0.350 / 0.475 | 0.213 / 0.332 / 0.450 | 0.236 / 0.368 / 0.499 | 0.213 / 0.332 / 0.450 | 0.214 / 0.333 / 0.452 |
+| up at vlo / vmid / vhi (uA) | 50.77 / 49.67 / 47.55 | 40.17 / 39.23 / 37.19 | 64.28 / 62.68 / 60.04 | 43.23 / 42.54 / 40.82 | 56.97 / 55.42 / 52.56 |
+| down at vlo / vmid / vhi (uA) | 50.74 / 49.71 / 47.67 | 40.16 / 39.20 / 37.24 | 64.08 / 62.98 / 60.59 | 43.19 / 42.53 / 40.75 | 56.88 / 55.49 / 52.70 |
+| mismatch at vlo / vmid / vhi (%) | 0.07 / -0.07 / -0.25 | 0.03 / 0.06 / -0.11 | 0.31 / -0.47 / -0.92 | 0.10 / 0.03 / 0.17 | 0.17 / -0.11 / -0.27 |
+| net charge, 25 ps up and dn together (fC a cycle) | 0.0066 | 0.0114 | -0.0084 | 0.0229 | 0.0025 |
+| its static phase error equivalent (ps) | 0.13 | 0.29 | -0.13 | 0.54 | 0.04 |
+| leakage, out drift with no pulse (nA) | 0.06 | 0.69 | 0.06 | 0.02 | 4.6 |
+| supply power of one pump, pumping (uW) | 51.2 | 38.5 | 68.3 | 40.8 | 55.0 |
+| preset error at vlo / vmid / vhi, 0.9 ns after release (mV) | 0.49 / 0.02 / -0.42 | 0.72 / -0.03 / -0.90 | 0.17 / -0.14 / -0.47 | 1.66 / 0.22 / 0.08 | 0.37 / -0.27 / -1.23 |
+| preset settling to 2 mV, worst of the three (ns) | 1.78 | 2.08 | 1.26 | 2.36 | 1.30 |
+
+Targets: currents within a few % of 50 uA, mismatch 2 %, leakage 20 nA at 105 C, preset within
+2 mV in 3 ns. The last two columns are the crossings, run once outside CI (`signoff sim
+signoff/clockmult.toml cp --corner ss --at temp=0`, and `--corner ff --at vdd=0.665 --at
+temp=105`). Mismatch, leakage and the preset hold their targets in every column; the currents are
+within a few % of 50 uA at tt only (see the limits: they follow 1/kr). The two pumps draw about
+0.1 mW at tt.
+
+How the bench measures:
+- up: the slope of out over +-0.15 ns around its crossing of the level, during a 0.8 ns up pulse
+  that starts below the level; the capacitance is 600 fF * kc + 2 fF + wire + 1.3 fF of the
+  cell's own (an ac run of the cell at tt, ss and ff: 1.26-1.41 fF).
+- up - down: two pulses with up and dn together, 1.2 ns and 0.2 ns, taken just after the preset;
+  the difference of their charges over 1 ns cancels the edges. down = up - (up - down), at the
+  level itself; mismatch = (up - down) over their mean.
+- One-sided pulses are not used for the down current: each swings vd to a rail and moves ng, so a
+  second pulse measures a disturbed current (seen: 2.5-8 % apparent mismatch).
+- leakage: 9 ns of drift, which resolves about 0.05 nA at tt. An operating-point check with out
+  held (scratch deck) gives 1.5-1.7 nA at ss and 4.2-5.0 nA at ff/0.665 V/105 C, at vlo to vhi.
+- 5 ps maximum step, trap. The tt run with 2.5 ps moves every current by at most 0.02 uA, the
+  mismatch by 0.04 %, the preset figures by 0.01 mV and 0.001 ns, and the net charge by 0.005 fC
+  (0.1 ps); 10 ps steps collapse in a kit inverter at tt. About 90 s a corner on this machine.
+
+## Mismatch (scratch run, not a bench)
+
+Ten seeds at tt, each transistor of the pump under test given delvtrand with sigma
+18 mV * sqrt(60 nm / (nfin * l)): preset error sigma 3.0, 3.1 and 3.2 mV at vlo, vmid and vhi;
+up - down sigma 0.48 uA at vlo and 0.33 uA at vhi (1.0 and 0.7 %).
+The preset error goes straight into the trim: with 600 fF, 50 uA and 32 compared cycles, 3 mV is
+about 1.1 ps of trim error. A 256-fin preamplifier input gave 2.3 mV but 4.1 ns settling at
+ss/0 C; the 128-fin input is kept. The pump's own up - down is inside the trim.
+
+## Limits, and what was not run
+
+- Icp follows 1/kr: 39.2 uA at ss and 62.7 uA at ff at vmid (-21 % and +26 % from tt; -5.9 % and
+  +0.3 % from 50 uA / kr, vr being 6 % lower hot). Any reference set by a resistor follows kr; a
+  reference of transistors alone would move with process and temperature instead (not tried).
+  With C = 600 fF * kc the loop gain K moves by 0.66 at ss and 1.58 at ff against tt; the range
+  bench's K per band and corner must carry it.
+- The up current falls about 4 % from vmid to vhi (the source near 0.19 V) and the down current
+  mirrors it through the matching loop: 2-5 % from vmid at every corner.
+- After a preset that changes the level by 0.12-0.25 V the matching loop needs 10-15 ns (scratch
+  runs; the bench holds each preset 15 ns); from a discharged C1 (first power-up) 0.1-0.2 us.
+- A one-sided pulse longer than about 40 ps swings vd to a rail, and the amplifier then moves ng
+  by about 2.5 mV a ns (its current over C1), some 2 % of the down current a ns (estimate); in
+  lock the pulses overlap and vd floats.
+- With en = 0 after pumping, xu and vd float near vdd and leak about 50 nA into out (scratch run
+  at ss).
+- While preset, the buffer adds about 0.14 mA a pump at tt (0.12 at ss, 0.18 at ff; scratch
+  runs of the bench to 60 ns).
+- Not run: the pump inside the whole loop at ss since this change; the seeded run as a bench; the
+  crossings with kc 0.8 at ss and 1.2 at ff; doubled wire loads.
