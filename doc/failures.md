@@ -94,7 +94,8 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   0.35 V; in the whole loop vctrl parked at 0.317 V). Cause: the up stack held an enable switch,
   the source and a steering switch in 0.215 V (0.665 V less vhi), and the reference,
   (vdd - Vgs)/R, fell with the supply. Fix: en switches the sources' gates, not their rails; the
-  up source runs at 1 uA/fin; the reference is Vgs/R (icp 50 uA at tt, 40 at ss, 64 at ff: 1/kr).
+  up source runs at 1 uA/fin; the reference is Vgs/R (icp at vmid 49.7 uA at tt, 39.2 at ss,
+  62.7 at ff: 1/kr).
 - **Presetting from the regulator's taps** would draw about 0.1 pC per pump through 3-7 kohm tap
   impedance, and vmid is the regulator's sense node (about 8 ns time constant: no 3 ns preset).
   Fix: a buffer in each pump, on only while preset; vp feeds two gates.
@@ -116,6 +117,11 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   preamplifier's input pair starved at 0.21 V in the cold); in scratch runs of other sizings,
   vhi at ff/0.665 V/105 C missed by 2 mV or did not settle (the pair's drains squeezed). Fix: subthreshold tails at 0.25 uA/fin (full current at 0.05 V), the enable
   switch moved to the top of the preamplifier, a 128-fin 40 nm pair and 12 kohm loads.
+- **A seeded mismatch run left out 37 mV below vhi** (scratch, tt, one seed of ten): the preset
+  tails mirrored a 2-fin bias device in subthreshold, the tail current about doubled and the
+  preamplifier's loads pulled its outputs to 0.2 V. Fix: bias devices 4 and 16 fins, pmos clamps
+  on the loads; the matching amplifier's mirrors to 4 fins 80 nm as well (up - down sigma from
+  1-2.5 % to 0.7-1.0 %).
 - **Timestep too small at 10 ps maximum step** (bench cp, tt and ff: in a kit inverter's
   extracted nodes at a pulse edge). Fix: 5 ps; 10 ps and 2.5 ps give the same figures where
   they run.
