@@ -121,7 +121,7 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   tails mirrored a 2-fin bias device in subthreshold, the tail current about doubled and the
   preamplifier's loads pulled its outputs to 0.2 V. Fix: bias devices 4 and 16 fins, pmos clamps
   on the loads; the matching amplifier's mirrors to 4 fins 80 nm as well (up - down sigma from
-  1-2.5 % to 0.7-1.0 %).
+  1.8-2.5 % to 0.7-1.0 %).
 - **Timestep too small at 10 ps maximum step** (bench cp, tt and ff: in a kit inverter's
   extracted nodes at a pulse edge). Fix: 5 ps; 10 ps and 2.5 ps give the same figures where
   they run.
