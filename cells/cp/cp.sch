@@ -218,7 +218,7 @@ C {lab_pin.sym} 770 -180 0 0 {name=l132 lab=vss}
 C {res.sym} 750 -60 0 0 {name=R3 m=1 value="\{12k*kr\}"}
 C {lab_pin.sym} 750 -90 0 0 {name=l133 lab=kv}
 C {lab_pin.sym} 750 -30 0 0 {name=l134 lab=ka}
-T {R3: gain about 3; ka above 0.4 V at vhi, 105 C} 780 -80 0 0 0.2 0.2 {}
+T {R3: gain about 5-7; ka above 0.4 V at vhi, 105 C} 780 -80 0 0 0.2 0.2 {}
 C {res.sym} 750 60 0 0 {name=R4 m=1 value="\{12k*kr\}"}
 C {lab_pin.sym} 750 30 0 0 {name=l135 lab=kv}
 C {lab_pin.sym} 750 90 0 0 {name=l136 lab=kb}

@@ -15,7 +15,7 @@ Leaf `cells/cp/cp.sch`, ports `up dn upb dnb en preset vp out vdd vss` (vdd doma
   down current thus equals the up current on the pumping devices, at out's own voltage.
 - en low stops the reference (N5, N6), turns the down source off (N16) and keeps ng on C1 (N15).
 - Preset: a buffer drives out through N42/N43 only while preset is high: a preamplifier (N28-N31,
-  12 kohm loads clamped by N48/N49, gain about 5) and a symmetrical stage with a 4-times output
+  12 kohm loads clamped by N48/N49, gain about 5-7) and a symmetrical stage with a 4-times output
   (N32-N41). It reads out through its own gate N46/N47, so its input's charge stays off out at
   release, and it has its own bias branch vq, so its switching does not disturb vr. Its tails run
   at 0.25 uA/fin (subthreshold, full current at 0.05 V), which keeps it working with vp at 0.21 V
