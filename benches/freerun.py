@@ -1,11 +1,4 @@
-"""Free-running upper halves, as the band search sees them (frun = 1 holds g_u high).
-
-Shared by the range and loop benches. Each point (band, vctrl) gets its own regulator,
-reference gate and half, with a loaded as in the product: the fb-side level-up into the
-arming counter's clock load, and the output combiner, whose other input is a stopped half's
-a (held at vreg). vctrl is the pump's output, which the pump presets to its span's ends
-(vlo, vhi) or holds; here it is a source at the point's voltage.
-"""
+"""Free-running and restarted upper halves at one corner, for the range and loop benches."""
 import math
 
 import numpy as np
@@ -14,48 +7,88 @@ import measure
 import simrun
 
 VMID = 0.35
-TSTOP = 3.0e-9   # the regulator starts from its settled level (.ic); 0.9 ns of settling is skipped
-TSKIP = 0.9e-9
+TSTOP = 3.0e-9
+TSKIP = 0.5e-9
+T_FRUN = 0.2e-9      # the halves start stopped (a = 1) and frun starts them
+# regulator load at the start: a running half's vreg current, 46 uA in the 4 GHz band at tt
+I_HALF = 0.05e-3
+T_RESTART = 0.5e-9   # the restarted deck's reference rise
+T_HIGH = 2.7e-9      # long enough for 8 periods 30 % slower than the target
 
 
-def deck_body(points, tstop=TSTOP, step="1p"):
-    """Body of a deck with one free-running half per (band, vctrl) point."""
-    lines = ["Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Ven en 0 {vdd}"]
+def half_lines(k, g, band, vctrl, vdd_net="vdd"):
+    """A regulator (with an ammeter on its output), the half and its product loads for point
+    k: a and gi each carry a level-up, a combiner input and a 4-unit top wire, as at the top
+    level; the level-up's output the arming counter's clock load."""
+    bits = [(band >> b) & 1 for b in (2, 1, 0)]
+    return [
+        f"Xldo{k} en vr{k} vmid{k} vlo{k} vhi{k} {vdd_net} 0 ldo",
+        f"Vim{k} vr{k} vreg{k} 0",
+        f"Xh{k} {g} vc{k} b2_{k} b1_{k} b0_{k} a{k} gi{k} vreg{k} 0 ghalf",
+        f"Vc{k} vc{k} 0 {vctrl:.6f}",
+        *(f"Vb{b}_{k} b{b}_{k} 0 " + ("{vdd}" if bit else "0") for b, bit in zip((2, 1, 0), bits)),
+        f"Xlf{k} a{k} fb{k} vreg{k} vdd 0 lvlup",
+        f"Cfb{k} fb{k} 0 {{2f*kc}}",
+        f"Xoc{k} a{k} vreg{k} ck{k} vreg{k} vdd 0 ocomb",
+        f"Cck{k} ck{k} 0 {{2f*kc}}",
+        f"Cwa{k} a{k} 0 {{0.6f*wire_k*kc}}",
+        f"Xlg{k} gi{k} rf{k} vreg{k} vdd 0 lvlup",
+        f"Crf{k} rf{k} 0 {{2f*kc}}",
+        f"Xog{k} gi{k} vreg{k} cg{k} vreg{k} vdd 0 ocomb",
+        f"Cwg{k} gi{k} 0 {{0.6f*wire_k*kc}}",
+        f"Cwgg{k} {g} 0 {{0.6f*wire_k*kc}}",
+    ]
+
+
+def deck_body(points, start_ic, tstop=TSTOP, step="1p"):
+    """Free-running halves, one per (band, vctrl) point, from their regulators' loaded
+    operating point (start_ic); frun rises at T_FRUN and holds g high."""
+    lines = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
+             f"Vfr fr 0 pwl(0 0 {T_FRUN:.4e} 0 {T_FRUN + 10e-12:.4e} {{vdd}})"]
     for k, (band, vctrl) in enumerate(points):
-        bits = [(band >> b) & 1 for b in (2, 1, 0)]
-        lines += [
-            f"Xldo{k} en vreg{k} vmid{k} vlo{k} vhi{k} vdd 0 ldo",
-            f"Xrg{k} 0 hi g{k} gl{k} vdd 0 refgate",
-            f"Xh{k} g{k} vc{k} b2_{k} b1_{k} b0_{k} a{k} gi{k} vreg{k} 0 ghalf",
-            f"Vc{k} vc{k} 0 {vctrl:.6f}",
-            *(f"Vb{b}_{k} b{b}_{k} 0 " + ("{vdd}" if bit else "0") for b, bit in zip((2, 1, 0), bits)),
-            f"Xlf{k} a{k} fb{k} vreg{k} vdd 0 lvlup",
-            f"Cfb{k} fb{k} 0 {{2f*kc}}",
-            f"Xoc{k} a{k} vreg{k} ck{k} vreg{k} vdd 0 ocomb",
-            f"Cck{k} ck{k} 0 {{2f*kc}}",
-            # a held at 1 breaks the ring for the operating point (a running ring has no
-            # stable one); released at t = 0, the half starts from its stopped state.
-            f".ic v(vreg{k})=0.55 v(a{k})=0.55",
-        ]
-    vectors = " ".join(f"v(a{k}) v(vreg{k})" for k in range(len(points)))
-    lines += [f".tran {step} {tstop:.4e}", ".control", "run",
+        lines += [f"Xrg{k} 0 fr g{k} gl{k} vdd 0 refgate", *half_lines(k, f"g{k}", band, vctrl)]
+    vectors = " ".join(f"v(a{k}) v(vreg{k}) i(vim{k})" for k in range(len(points)))
+    lines += [start_ic, OPTIONS, f".tran {step} {tstop:.4e}", ".control", f"save {vectors}", "run",
               f"wrdata free.txt {vectors}", ".endc"]
     return "\n".join(lines)
 
 
-def periods(corner, points, name, step="1p", behav=()):
+def start_all(corner, n, load=I_HALF, behav=()):
+    """.ic lines holding n regulators (xldo0.., output vr0..) at their operating point with a
+    dc load and each half stopped (a = 1); and the regulator's levels."""
+    if "ldo" in behav:
+        return "\n".join(f".ic v(a{k})={{0.55*vdd/0.7}}" for k in range(n)), None
+    _, levels = ldo_start(corner, "xldo", load)
+    lines = []
+    for k in range(n):
+        lines.append(simrun.ic_lines(levels, "xldo", f"xldo{k}"))
+        lines.append(f".ic v(vr{k})={levels['vreg']:.6g} v(vreg{k})={levels['vreg']:.6g} "
+                     f"v(vmid{k})={levels['vmid']:.6g} v(vlo{k})={levels['vlo']:.6g} "
+                     f"v(vhi{k})={levels['vhi']:.6g} v(a{k})={levels['vreg']:.6g}")
+    return "\n".join(lines), levels
+
+
+def periods(corner, points, name, step="1p", behav=(), load=I_HALF):
     """Mean full period T (s) of a at each point, and the mean vreg seen there (V).
     behav: blocks replaced by their spice/behav stand-ins (design work only)."""
-    deck = simrun.write_deck(corner, name, deck_body(points, step=step),
+    result, vregs, _ = periods_currents(corner, points, name, step, behav, load)
+    return result, vregs
+
+
+def periods_currents(corner, points, name, step="1p", behav=(), load=I_HALF, tstop=TSTOP):
+    """periods(), and each point's mean regulator output current (A)."""
+    start_ic, _ = start_all(corner, len(points), load, behav)
+    deck = simrun.write_deck(corner, name, deck_body(points, start_ic, tstop=tstop, step=step),
                              first=[f"spice/behav/{b}.spice" for b in behav], replaced=behav,
                              composites=[c for c in ["ghalf"] if c not in behav])
     simrun.run(deck, outputs=["free.txt"])
-    names = [f"{kind}{k}" for k in range(len(points)) for kind in ("a", "vreg")]
+    names = [f"{kind}{k}" for k in range(len(points)) for kind in ("a", "vreg", "i")]
     data = measure.read_wrdata(corner.dir / "free.txt", names)
-    result, vregs = [], []
+    result, vregs, amps = [], [], []
     for k in range(len(points)):
         t, v = data[f"a{k}"]
         _, vr = data[f"vreg{k}"]
+        _, i = data[f"i{k}"]
         level = 0.5 * float(np.mean(vr[t > TSKIP]))
         rises = measure.crossings(t, v, level, "rise")
         rises = rises[rises > TSKIP]
@@ -63,7 +96,66 @@ def periods(corner, points, name, step="1p", behav=()):
             raise simrun.SimError(f"{name}: point {points[k]} gave {len(rises)} rising edges: the half does not run")
         result.append(float(np.mean(np.diff(rises))))
         vregs.append(2 * level)
-    return result, vregs
+        amps.append(measure.power(t, np.ones_like(t), -i, rises[0], rises[-1]))
+    return result, vregs, amps
+
+
+def restart_body(corner, band, volts, start_ic, vdd):
+    """Upper halves restarted once by a reference rise through the kit's buffer and the
+    reference gate, one per vctrl point, each on its own regulator."""
+    ref = (f"0 0 {T_RESTART - 5e-12:.4e} 0 {T_RESTART + 5e-12:.4e} {vdd:.4g} "
+           f"{T_RESTART + T_HIGH:.4e} {vdd:.4g}")
+    lines = ["Vdd vdd 0 {vdd}", "Vrs vrs 0 {vdd}", "Ven en 0 {vdd}", f"Vrefs refs 0 pwl({ref})"]
+    for k, v in enumerate(volts):
+        lines += [f"Xrb{k} 0 vrs refs ref{k} BUFx4_ASAP7_75t_L",
+                  f"Xrg{k} ref{k} 0 g{k} gl{k} vdd 0 refgate",
+                  *half_lines(k, f"g{k}", band, v)]
+    vectors = " ".join(f"v(gi{k}) v(a{k}) v(vreg{k}) i(vim{k})" for k in range(len(volts)))
+    lines += [start_ic, OPTIONS, f".tran 1p {T_RESTART + T_HIGH - 0.1e-9:.4e}", ".control",
+              f"save {vectors}", "run", f"wrdata restart.txt {vectors}", ".endc"]
+    return "\n".join(lines)
+
+
+def restarted(corner, band, volts, load=I_HALF):
+    """Restarted halves in one band: for each vctrl, the time from gi's rise to a's 8th rise
+    t8 (s), the mean regulator current while running and while stopped (A), and vreg (V)."""
+    start_ic, _ = start_all(corner, len(volts), load)
+    kit = kit_start(corner, "BUFx4_ASAP7_75t_L", "xrb0", 0)
+    start_ic += "".join("\n" + kit.replace("xrb0.", f"xrb{k}.") for k in range(len(volts)))
+    deck = simrun.write_deck(corner, "restart", restart_body(corner, band, volts, start_ic, corner.vdd),
+                             composites=["ghalf"])
+    simrun.run(deck, outputs=["restart.txt"])
+    names = [f"{kind}{k}" for k in range(len(volts)) for kind in ("gi", "a", "vreg", "i")]
+    return restart_times(measure.read_wrdata(corner.dir / "restart.txt", names), len(volts))
+
+
+def restart_times(data, n, nth=measure.NTH_EDGE):
+    """t8, running and stopped regulator current, vreg and the start latency against a's high
+    phase L - H2 of each restarted point k < n from the restart deck's record (vectors gi<k>,
+    a<k>, vreg<k>, i<k>)."""
+    t8, i_run, i_stop, vregs, lmh = [], [], [], [], []
+    for k in range(n):
+        t, vr = data[f"vreg{k}"]
+        level = 0.5 * float(np.mean(vr))
+        gi = measure.crossings(*data[f"gi{k}"], level, "rise")
+        gi = gi[gi > 0.5 * T_RESTART]
+        rises = measure.crossings(*data[f"a{k}"], level, "rise")
+        falls = measure.crossings(*data[f"a{k}"], level, "fall")
+        if gi.size != 1:
+            raise ValueError(f"restart point {k}: {gi.size} rises of gi, expected 1")
+        rises = rises[rises > gi[0]]
+        falls = falls[falls > gi[0]]
+        if rises.size < nth or falls.size < nth:
+            raise ValueError(f"restart point {k}: {rises.size} rises of a after the restart, expected {nth}")
+        _, i = data[f"i{k}"]
+        t8.append(float(rises[nth - 1] - gi[0]))
+        i_run.append(measure.power(t, np.ones_like(t), -i, gi[0], rises[nth - 1]))
+        i_stop.append(measure.power(t, np.ones_like(t), -i, 0.6 * gi[0], 0.9 * gi[0]))
+        vregs.append(2 * level)
+        # the start replaces a high phase of a (rise to fall): L - H2 lands on the handover
+        high = falls[1:nth] - rises[:nth - 1]
+        lmh.append(float(falls[0] - gi[0] - np.mean(high)))
+    return np.array(t8), np.array(i_run), np.array(i_stop), np.array(vregs), np.array(lmh)
 
 
 def fit_log_period(volts, periods_s):
@@ -78,12 +170,25 @@ def nearest_band(periods_at_mid, target):
     return int(np.argmin(errors))
 
 
-# ---- starting a deck whose own operating point does not converge --------------------------
-# The whole loop (and the realigned half with the kit's reference buffer) has no operating
-# point that ngspice finds: each block alone converges, together gmin and source stepping
-# fail. Such a deck runs with uic, its analog blocks started from their own operating points.
+# ---- starting a deck from its operating point ------------------------------------------
+# Each deck starts from its operating point with the analog blocks held (.ic) at their own
+# loaded operating points and the halves stopped. Under uic instead, the devices' internal
+# nodes start at 0 V and kick the regulator's pass gate by 0.6 V, the pumps' dump nodes by
+# 30 mV and vctrl by 3 mV, which take 30-100 ns to settle. The operating point converges
+# with the kit buffers held too and a 1 Gohm shunt on every node (1e12 leaves the dynamic
+# nodes floating and fails at ff); the shunt draws under 0.7 nA a node.
+OPTIONS = ".options rshunt=1e9"
 
-def ldo_start(corner, under, load=0.1e-3):
+
+def kit_start(corner, cell, under, level):
+    """.ic lines holding the kit cell instance `under` (pins VSS VDD A Y) at its own operating
+    point with its input at `level` (V)."""
+    body = f"Vdd vdd 0 {{vdd}}\nVin in 0 {level:.6g}\nXk 0 vdd in out {cell}\nCout out 0 1f"
+    values = simrun.operating_point(corner, f"op_{under.replace('.', '_')}", body)
+    return simrun.ic_lines(values, "xk", under)
+
+
+def ldo_start(corner, under, load=I_HALF):
     """.ic lines for the regulator instance `under` (and its output nets, named under the
     instance's parent) from the regulator's own operating point with a dc load."""
     body = f"""Vdd vdd 0 {{vdd}}

@@ -57,3 +57,141 @@ def test_divides_by_counts_input_rises_per_output_period():
     assert rangebench.divides_by(ck, np.arange(0.5, 200, 15.0), 16) == 0   # a divide by 15
     assert rangebench.divides_by(ck, np.arange(0.5, 200, 32.0), 16) == 0   # a divide by 32
     assert rangebench.divides_by(ck, np.array([0.5, 16.5]), 16) == 0      # one period decides nothing
+
+
+# ---- loop bench -------------------------------------------------------------------------
+
+import freerun  # noqa: E402
+import loop  # noqa: E402
+
+TREF = 4e-9
+
+
+def waves(edges, v0, high, t):
+    """A waveform on the grid t that starts at v0 and toggles between 0 and high at each edge
+    time (linear 1 ps edges)."""
+    pts, level = [(t[0], v0)], v0
+    for e in sorted(edges):
+        pts += [(e - 0.5e-12, level), (e + 0.5e-12, high - level)]
+        level = high - level
+    pts.append((t[-1], level))
+    x, y = zip(*pts)
+    return np.interp(t, x, y)
+
+
+def loop_record(e_u, e_l, stepped, step=20e-12, duty=0.5):
+    """A run of len(e_u) reference cycles: rises every 4 ns from 1 ns, shifted by `step` from
+    rise `stepped` on; gi 20 ps after its reference edge; each half's run of cycle k ends
+    with a's 8th rise e_u[k] (e_l[k]) after the other half's next gi rise."""
+    vdd, vreg, n = 0.7, 0.55, len(e_u)
+    rise = [1e-9 + k * TREF + (step if k >= stepped else 0) for k in range(n + 1)]
+    fall = [1e-9 + k * TREF + duty * TREF for k in range(n)]
+    g_u = [r + 20e-12 for r in rise]
+    g_l = [f + 20e-12 for f in fall]
+    t = np.arange(0, rise[-1] + 1e-9, 0.5e-12)
+    a = {"u": [], "l": []}
+    for k in range(n):
+        for half, start, end in (("u", g_u[k], g_l[k] + e_u[k]), ("l", g_l[k], g_u[k + 1] + e_l[k])):
+            period = (end - start) / 8
+            for m in range(8):
+                a[half] += [start + period / 2 + m * period, start + (m + 1) * period]
+    return {"ref": (t, waves(rise + fall, 0, vdd, t)),
+            "gi_u": (t, waves(g_u + g_l[:n], 0, vreg, t)),
+            "gi_l": (t, waves(g_l + g_u[1:], 0, vreg, t)),
+            "a_u": (t, waves(a["u"], vreg, vreg, t)),
+            "a_l": (t, waves(a["l"], vreg, vreg, t)),
+            "vreg": (t, np.full(t.shape, vreg))}
+
+
+def test_step_errors_reads_each_cycle_in_its_place():
+    e_u = [(0.1 * k + 0.05) * 1e-12 for k in range(14)]
+    e_l = [-(0.2 * k + 0.1) * 1e-12 for k in range(14)]
+    n, su, sl = loop.step_errors(loop_record(e_u, e_l, stepped=4), 0.7, stepped=4)
+    assert list(n) == list(range(-2, 8))
+    assert su == pytest.approx(e_u[2:12], abs=0.02e-12)
+    assert sl == pytest.approx(e_l[2:12], abs=0.02e-12)
+
+
+def test_step_errors_fails_on_a_short_record_or_a_stopped_half():
+    data = loop_record([1e-12] * 8, [-1e-12] * 8, stepped=4)
+    with pytest.raises(ValueError):
+        loop.step_errors(data, 0.7, stepped=4)          # cycles 4 to 11 are not in the record
+    data = loop_record([1e-12] * 14, [-1e-12] * 14, stepped=4)
+    t, _ = data["a_l"]
+    data["a_l"] = (t, np.full(t.shape, 0.55))
+    with pytest.raises(ValueError):
+        loop.step_errors(data, 0.7, stepped=4)
+
+
+def test_write_step_e_columns(tmp_path):
+    path = tmp_path / "step_e.txt"
+    loop.write_step_e(path, np.array([-1, 0]), np.array([1e-12, 20.5e-12]), np.array([-20e-12, -3e-12]))
+    assert path.read_text().splitlines() == ["cycle e_u_ps e_l_ps", "-1 1.0000 -20.0000", "0 20.5000 -3.0000"]
+
+
+def test_ref_pwl_steps_the_rising_edges_only():
+    pts = np.array(loop.ref_pwl(4, 0.7, step_from=2).split(), float).reshape(-1, 2)
+    t, v = pts[:, 0], pts[:, 1]
+    rises = measure_crossings(t, v, 0.35, "rise")
+    falls = measure_crossings(t, v, 0.35, "fall")
+    base = loop.T_START + TREF * np.arange(4)
+    assert rises == pytest.approx(base + np.array([0, 0, 1, 1]) * loop.STEP, abs=1e-15)
+    assert falls == pytest.approx(base + loop.DUTY * TREF, abs=1e-15)
+
+
+def measure_crossings(t, v, level, edge):
+    import measure
+    return measure.crossings(t, v, level, edge)
+
+
+def test_presets_from_a_known_restart_law():
+    volts = [0.32, 0.35, 0.38]
+    t8 = [2e-9 * np.exp(-2.0 * (v - 0.35)) for v in volts]     # g = 2 /V, Tref/2 at 0.35 V
+    g, v_lock, vu, vl = loop.presets(volts, t8)
+    assert g == pytest.approx(2.0, rel=1e-6)
+    assert v_lock == pytest.approx(0.35, abs=1e-6)
+    # the upper half starts slow (lower vctrl), the lower fast
+    assert vu == pytest.approx(0.35 - np.log(2032 / 2000) / 2, abs=1e-6)
+    assert vl == pytest.approx(0.35 - np.log(1968 / 2000) / 2, abs=1e-6)
+    with pytest.raises(ValueError):
+        loop.presets(volts, t8[::-1])                             # slower at higher vctrl
+
+
+@pytest.mark.parametrize("k, cycles", [(0.34, 9), (0.46, 7), (0.1, loop.SETTLE_MAX), (0.9, loop.SETTLE_MIN)])
+def test_settle_cycles_from_the_loop_gain(k, cycles):
+    assert loop.settle_cycles(k) == cycles
+
+
+@pytest.mark.parametrize("k", [0.0, 1.0, float("nan")])
+def test_settle_cycles_refuses_a_gain_that_does_not_settle(k):
+    with pytest.raises(ValueError):
+        loop.settle_cycles(k)
+
+
+def restart_record(lat, h1, h2, amps=50e-6):
+    """One restarted half: gi rises at 0.6 ns, a falls lat later, then stays low h1 and
+    high h2 in turn; the regulator delivers amps."""
+    t = np.arange(0, 3.1e-9, 0.25e-12)
+    g0 = 0.6e-9
+    edges, e = [], g0 + lat
+    for m in range(8):
+        edges += [e, e + h1]
+        e += h1 + h2
+    return {"gi0": (t, waves([g0], 0, 0.55, t)), "a0": (t, waves(edges, 0.55, 0.55, t)),
+            "vreg0": (t, np.full(t.shape, 0.55)), "i0": (t, np.full(t.shape, amps))}
+
+
+@pytest.mark.parametrize("lat", [124e-12, 126e-12])
+def test_restart_times_known_law(lat):
+    t8, i_run, _, _, lmh = freerun.restart_times(restart_record(lat, 124e-12, 125e-12), 1)
+    assert t8[0] == pytest.approx(lat + 8 * 124e-12 + 7 * 125e-12, abs=0.05e-12)
+    assert lmh[0] == pytest.approx(lat - 125e-12, abs=0.05e-12)     # against the high phase
+    assert i_run[0] == pytest.approx(50e-6, rel=1e-6)
+
+
+def test_restart_times_fails_without_eight_periods():
+    data = restart_record(125e-12, 125e-12, 125e-12)
+    t, _ = data["a0"]
+    data["a0"] = (t, waves([0.7e-9, 0.8e-9], 0.55, 0.55, t))
+    with pytest.raises(ValueError):
+        freerun.restart_times(data, 1)

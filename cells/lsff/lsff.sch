@@ -22,13 +22,13 @@ C {opin.sym} 900 -80 0 0 {name=p4 lab=d}
 C {opin.sym} 900 -40 0 0 {name=p5 lab=gi}
 C {iopin.sym} 900 0 0 0 {name=p6 lab=vreg}
 C {iopin.sym} 900 40 0 0 {name=p7 lab=vss}
-T {g buffer g -> gb (vreg supply, 0.7 V input: the pmos is off at g high). 2 fins each: it drives only the gi replica; its own delay is outside L, which starts at gi.} -500 -60 0 0 0.2 0.2 {}
+T {g buffer g -> gb (vreg supply, 0.7 V input: the pmos is off at g high). Its delay is outside L, which starts at gi, but its fall sets gi's rise: a's driver is fed by d2's starved fall, so gb's pull-down is slow too (1 fin, l 50n; 2 fins l 20n gave L - H2 = -0.36 / -0.60 / -0.28 ps at tt / ss / ff).} -500 -60 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -400 40 0 0 {name=N1 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} -380 10 0 0 {name=l1 lab=gb}
 C {lab_pin.sym} -420 40 0 0 {name=l2 lab=g}
 C {lab_pin.sym} -380 70 0 0 {name=l3 lab=vreg}
 C {lab_pin.sym} -380 40 0 0 {name=l4 lab=vreg}
-C {sym/nlvt.sym} -240 40 0 0 {name=N2 model=nmos_lvt nfin=2 l=20n}
+C {sym/nlvt.sym} -240 40 0 0 {name=N2 model=nmos_lvt nfin=1 l=50n}
 C {lab_pin.sym} -220 10 0 0 {name=l5 lab=gb}
 C {lab_pin.sym} -260 40 0 0 {name=l6 lab=g}
 C {lab_pin.sym} -220 70 0 0 {name=l7 lab=vss}
