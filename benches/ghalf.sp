@@ -1,21 +1,5 @@
-* ghalf: band plan, line gain, start latency and vreg current of one oscillator half
-*
-* Held: refgate (g from the reference through the kit's reference buffer) and ghalf
-* (lsff + 4 dstage). vreg is an ideal 0.55 V source (block bench, not in the loop).
-* Every run starts from zero state (uic): the operating point of this deck with the kit's
-* extracted buffers does not converge in ngspice (gmin and source stepping fail); 0.3 ns
-* with g low settles the half to its stopped state (a = 1) first.
-* Free run: frun rises at 0.3 ns with ref low, so g_u rises once and stays high; the period
-* is read from a's 2nd to 4th fall. Each band (code 0 = slowest, 7 = fastest) is run at
-* vctrl = 0.225 (vlo), 0.30, 0.35 (vmid), 0.40 and 0.475 V (vhi).
-* Restart: frun = 0 and a 250 MHz reference that starts high: it falls at 0.4 ns (the half
-* stops for a whole low half period) and rises at 2.4 ns; L runs from that rise of gi to a's next
-* fall, T/2 from the toggles that follow. Run in the band nearest 4 GHz at the vctrl that
-* gives 4 GHz there, at 1 ps and again at 0.5 ps steps (convergence).
-* Printed: per band fmin/fmax (GHz), f at vmid, g = -d ln T / d vctrl at vmid (1/V) and
-* K = 8 g T Icp / C (T 250 ps, Icp 50 uA, C 600 fF); least overlap of adjacent bands;
-* L - T/2 and L - H2 (H2: a rise to a fall, the half period the start replaces; the
-* loop's error at the 8th rise is L - H2); vreg current while running at 4 GHz.
+* ghalf: band plan, line gain, start latency and vreg current of one half (vreg ideal, 0.55 V)
+* every run from zero state (uic): this deck's operating point with the kit buffers does not converge
 .param tr=10p
 Vdd vdd 0 {vdd}
 Vreg vreg 0 0.55

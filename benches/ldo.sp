@@ -1,9 +1,5 @@
-* ldo: start-up from en, regulation, 10 MHz supply rejection, tap levels and impedance, quiescent current
-* Timeline: en rises at 5 ns; steady window 180-240 ns; 20 mV pk-pk 10 MHz ripple on vdd from 250 ns
-* (rip = 1), its 10 MHz component read over 300-500 ns; en falls at 500 ns. Then .ac and .op runs at the corner's
-* temperature: rejection, tap impedances, dc line regulation.
-* No edge is timed here (start-up is tens of ns; the rest are means and a 10 MHz component): the maximum
-* step is 5 ps, checked against 10 ps; the 4 GHz load's edges are the source's breakpoints.
+* ldo: start-up, regulation, 10 MHz supply rejection, tap levels and impedance, quiescent current
+* en at 5 ns, steady 180-240 ns, ripple from 250 ns read over 300-500 ns, en off at 500 ns; then .ac and .op
 .param rip=1
 .csparam ripon={rip}
 .param tr=10p
@@ -16,20 +12,17 @@ Ven ens enx pwl(0 0 5n 0 {5n+tr} {vdd} 500n {vdd} {500n+tr} 0)
 Venon enx 0 dc 0
 Xen 0 vdrv ens en BUFx2_ASAP7_75t_L
 Xdut en vreg vmid vlo vhi vdd 0 ldo
-* Load, through an ammeter: the two delay lines and flip-flops. The dc part, 0.35 mA, steps on with en
-* and off with it (an oscillator enabled with the regulator: the harsher start). The switching part: a
-* 4 GHz pulse current, 0.4 mA for 50 ps of each 250 ps (0.08 mA mean), gated off while en is low so that
-* nothing pulls a discharged vreg below ground. Iacl adds the dc part for the .ac and .op runs (the PWL
-* is 0 at t = 0). (Kit inverters on vreg were tried as the switching load: unpowered at t = 0 they leave
-* nodes held only by the solver's shunt, and the operating point fails.)
+* load: the running half and the combiner, about 45 uA (46 / 33 / 65 uA at tt / ss / ff in the loop bench's
+* restart fit): 25 uA dc, stepped with en, and a 4 GHz pulse current, 0.1 mA for 50 ps of each 250 ps
+.param idc=25u ipk=0.1m
 Vim vreg vload 0
-Iload vload 0 pwl(0 0 5n 0 {5n+tr} 0.35m 500n 0.35m {500n+tr} 0)
+Iload vload 0 pwl(0 0 5n 0 {5n+tr} {idc} 500n {idc} {500n+tr} 0)
 Iacl vload 0 dc 0
 Vclk clk 0 pulse(0 1 5n {tr} {tr} 40p 250p)
 Rclk clk clkg 1k
 Sclk clkg 0 0 en swoff
 .model swoff sw vt=-0.35 vh=0.05 ron=1 roff=1e12
-Gsw vload 0 clkg 0 0.4m
+Gsw vload 0 clkg 0 {ipk}
 * Tap loads: a preset switch and a comparator gate on each, 2 fF; Iz* inject 1 A ac for the impedance runs.
 Cmid vmid 0 {2f*kc}
 Clo vlo 0 {2f*kc}
@@ -82,8 +75,8 @@ if ripon > 0
   print psrr_tran_db
 end
 alter venon dc = $vsetv
-alter iacl dc = 0.35m
-* rejection of vdd from its ac source, en held high, 0.35 mA load
+alter iacl dc = 45u
+* rejection of vdd from its ac source, en held high, 45 uA load
 ac dec 10 100k 100meg
 meas ac psrr_10meg_db find vdb(vreg) at=10meg
 meas ac psrr_1meg_db find vdb(vreg) at=1meg
@@ -121,5 +114,18 @@ let vreg_hi_v = $vrhi
 let line_mv_per_v = ($vrhi - $vrlo)/($vhigs - $vlows)*1e3
 let line_pct_per_pct = ($vrhi - $vrlo)/($vrhi + $vrlo)*2/0.1
 print vreg_lo_v vreg_hi_v line_mv_per_v line_pct_per_pct
+* load step: en high from the start, the dc part alone at the operating point, the 4 GHz part
+* (20 uA mean) from 5 ns; settling to within 10 % of the shift, the time a restart would wait
+alter vdd dc = $vsetv
+alter @ven[pwl] = [ 0 0 1e-6 0 ]
+alter @iload[pwl] = [ 0 0 1e-6 0 ]
+alter iacl dc = 25u
+tran 20p 300n
+meas tran vstep0 avg v(vreg) from=3n to=4.9n
+meas tran vstep1 avg v(vreg) from=250n to=300n
+let far = (abs(v(vreg) - vstep1) gt 0.1*abs(vstep1 - vstep0)) * (time lt 250n)
+let load_step_settle_ns = (vecmax(time*far) - 5n)*1e9
+let load_step_mv = (vstep1 - vstep0)*1e3
+print load_step_mv load_step_settle_ns
 .endc
 .end

@@ -212,6 +212,52 @@ def step_errors(data, vdd, stepped, before=STEP_BEFORE, after=STEP_AFTER):
     return n, e["u"], e["l"]
 
 
+def start_excess(g_own, a_rise, a_fall, t0, t1, nth=measure.NTH_EDGE):
+    """L - H2 (s) of each run of one half that starts in [t0, t1): the start latency (own g
+    rise to a's first fall) less the mean high phase of a (rise to fall) in that run, all at
+    the flip-flop pins. With e = 0 the handover period exceeds the others by L - H2."""
+    g_own, a_rise, a_fall = (np.asarray(x, float) for x in (g_own, a_rise, a_fall))
+    out = []
+    for i, g in enumerate(g_own):
+        if not t0 <= g < t1:
+            continue
+        stop = g_own[i + 1] if i + 1 < g_own.size else np.inf
+        r = a_rise[(a_rise > g) & (a_rise < stop)]
+        f = a_fall[(a_fall > g) & (a_fall < stop)]
+        if r.size < nth or f.size < nth or not np.all(f[:nth] < r[:nth]):
+            raise ValueError(f"the run from {g:.4g} s holds no {nth} whole periods of a")
+        out.append(f[0] - g - np.mean(f[1:nth] - r[:nth - 1]))
+    if not out:
+        raise ValueError("no run starts in the window")
+    return np.array(out)
+
+
+def settling(e, floor=0.1e-12):
+    """A half's e per cycle (s) from its first run, against one exponential settling to a
+    static error, e_n = e_inf + A*r**n. The steps e_n+1 - e_n down to the first under `floor`
+    give the ratio a cycle over their first half (r_early) and their second (r_late): equal
+    for one time constant, apart when a slower state follows. Returns (r_early, r_late,
+    e_inf, the largest departure of any cycle from the law with r_early). Needs 4 steps above
+    the floor, all of one sign."""
+    e = np.asarray(e, float)
+    if e.size < 5 or not np.all(np.isfinite(e)):
+        raise ValueError("settling: fewer than 5 cycles, or a cycle with no e")
+    d = np.diff(e)
+    below = np.nonzero(np.abs(d) < floor)[0]
+    n_fit = below[0] if below.size else d.size
+    if n_fit < 4 or np.any(np.sign(d[:n_fit]) != np.sign(d[0])):
+        raise ValueError("settling: the start error does not decay monotonically")
+    half = n_fit // 2
+
+    def ratio(part, at):
+        return float(np.exp(np.polyfit(at, np.log(np.abs(part)), 1)[0]))
+    r_early = ratio(d[:half], np.arange(half))
+    r_late = ratio(d[half:n_fit], np.arange(half, n_fit))
+    basis = np.vstack([np.ones(e.size), r_early ** np.arange(e.size)]).T
+    (e_inf, amp), *_ = np.linalg.lstsq(basis, e, rcond=None)
+    return r_early, r_late, float(e_inf), float(np.max(np.abs(e - basis @ [e_inf, amp])))
+
+
 def write_step_e(path, n, e_u, e_l):
     """step_e.txt: cycle, e_u_ps, e_l_ps, one cycle a line under a header of those names."""
     with open(path, "w") as f:
@@ -279,9 +325,20 @@ def main(argv=None):
         figures = measure.measure_loop(data, args.locked, corner.vdd, vreg, upper=("gi_u", "a_u"),
                                        lower=("gi_l", "a_l"), supply=("vdd", "ivdd"), first=first)
         print_figures(figures)
-        _, e_u, e_l, counts = half_errors(data, corner.vdd, args.locked, first=first)
+        (t0, t1), e_u, e_l, counts = half_errors(data, corner.vdd, args.locked, first=first)
         print_figures([("e_u_ps", np.mean(e_u) * 1e12), ("e_l_ps", np.mean(e_l) * 1e12),
                        ("edges_min", counts.min()), ("edges_max", counts.max())])
+        vreg = float(np.mean(data["vreg"][1]))
+        for half in ("u", "l"):
+            pins = [measure.crossings(*data[n], vreg / 2, edge) for n, edge in
+                    ((f"gi_{half}", "rise"), (f"a_{half}", "rise"), (f"a_{half}", "fall"))]
+            print_figures([(f"l_minus_h2_{half}_ps", np.mean(start_excess(*pins, t0, t1)) * 1e12)])
+        # the settling from the start to the end of the measured cycles, against one exponential
+        for half in ("u", "l"):
+            t_g, e = _errors(data, half)
+            r_early, r_late, e_inf, resid = settling(e[(t_g > T_START) & (t_g < t1)])
+            print_figures([(f"settle_ratio_early_{half}", r_early), (f"settle_ratio_late_{half}", r_late),
+                           (f"settle_e_inf_{half}_ps", e_inf * 1e12), (f"settle_resid_{half}_ps", resid * 1e12)])
         n, s_u, s_l = step_errors(data, corner.vdd, stepped)
         write_step_e(corner.dir / "step_e.txt", n, s_u, s_l)
         at0 = int(np.nonzero(n == 0)[0][0])

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the loop run's lock transient: e of each half per reference cycle (at the flip-flop
-pins) and both vctrl against time, from the loop bench's wrdata file.
-
-usage: plot_lock.py RUN_FOLDER OUT.png [--title TEXT]
-RUN_FOLDER is the loop bench's folder of one corner (it holds loop.txt).
-"""
+"""plot_lock: the loop run's e per half and vctrl against time (usage: plot_lock.py RUN_FOLDER OUT.png)."""
 import argparse
 import sys
 from pathlib import Path
@@ -31,7 +26,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folder")
     parser.add_argument("out")
-    parser.add_argument("--title", default="Lock at tt: the whole loop on schematic transistors, from +-30 ps")
+    parser.add_argument("--title", default="Bench loop at tt, schematic transistors: from +-30 ps, "
+                                            "then the rising reference edges +20 ps")
     args = parser.parse_args(argv)
     import matplotlib
     matplotlib.use("Agg")

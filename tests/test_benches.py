@@ -195,3 +195,43 @@ def test_restart_times_fails_without_eight_periods():
     data["a0"] = (t, waves([0.7e-9, 0.8e-9], 0.55, 0.55, t))
     with pytest.raises(ValueError):
         freerun.restart_times(data, 1)
+
+
+def test_settling_finds_one_exponential():
+    n = np.arange(20)
+    one = 1e-12 + 29e-12 * 0.65 ** n               # to a static error of +1 ps
+    r_early, r_late, e_inf, resid = loop.settling(one)
+    assert r_early == pytest.approx(0.65, abs=1e-3)
+    assert r_late == pytest.approx(0.65, abs=1e-3)
+    assert e_inf == pytest.approx(1e-12, abs=0.01e-12)
+    assert resid < 0.01e-12
+    r_early, r_late, e_inf, _ = loop.settling(-one)   # the sign of the start does not matter
+    assert (r_early, r_late, e_inf) == pytest.approx((0.65, 0.65, -1e-12), abs=1e-3)
+
+
+@pytest.mark.parametrize("tail", [2e-12, -2e-12])
+def test_settling_parts_the_ratios_under_a_slow_tail(tail):
+    n = np.arange(20)
+    r_early, r_late, _, _ = loop.settling(1e-12 + 29e-12 * 0.65 ** n + tail * 0.87 ** n)
+    assert abs(r_late - r_early) > 0.03
+
+
+def test_settling_fails_on_too_few_cycles_or_a_gap():
+    with pytest.raises(ValueError):
+        loop.settling([30e-12, 20e-12, 15e-12, 12e-12])
+    with pytest.raises(ValueError):
+        loop.settling([30e-12, float("nan"), 10e-12, 5e-12, 2e-12, 1e-12])
+    with pytest.raises(ValueError):
+        loop.settling([30e-12, 20e-12, 25e-12, 10e-12, 5e-12, 2e-12])    # not monotonic
+
+
+@pytest.mark.parametrize("lat", [123.5e-12, 126e-12])
+def test_start_excess_against_the_high_phase(lat):
+    data = restart_record(lat, 124e-12, 125e-12)
+    t, gi = data["gi0"]
+    _, a = data["a0"]
+    g = measure_crossings(t, gi, 0.275, "rise")
+    got = loop.start_excess(g, measure_crossings(t, a, 0.275, "rise"), measure_crossings(t, a, 0.275, "fall"), 0, 3e-9)
+    assert got == pytest.approx([lat - 125e-12], abs=0.05e-12)
+    with pytest.raises(ValueError):
+        loop.start_excess(g, measure_crossings(t, a, 0.275, "rise")[:5], measure_crossings(t, a, 0.275, "fall"), 0, 3e-9)

@@ -4,19 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ldo: PMOS-pass low-dropout regulator of the oscillator domain, vreg = 0.55 V at vdd = 0.7 V.
-Ports: en vreg vmid vlo vhi vdd vss, as planned.
-  en   (vdd domain) 1 = on. 0 = off: pass gate pulled to vdd, bias cut, vreg discharged to vss.
-  vreg regulated output, 1 nF ideal capacitor inside, load 0.2-0.5 mA.
-  vhi / vmid / vlo = 0.475 / 0.35 / 0.225 V: taps of the 27.5 kohm feedback divider on vreg.
-  vmid is the feedback node, held by the loop (~23 ohm at 10 kHz); the loop also fixes the current in R5,
-  so vhi is held as well (~15 ohm); vlo sits on R6 || R7 (~4.0 kohm): 2 uA moves it 8 mV.
-Reference: vdd/2 through 600k/600k, filtered by 10 pF (53 kHz); always on (0.6 uA), so it is settled
-before en rises. vreg = (0.55/0.7)*vdd: line regulation is 1 %/% by construction (no bandgap here).
-Loop: one-stage OTA (nmos pair on vmid/vref, pmos mirror) drives the pass gate directly; the output
-pole (pass ro x 1 nF, ~80 kHz) is dominant, unity gain ~20 MHz, gate pole well above it.
-The pass gate is held to vdd by the pmos mirror and the pass device's own 480-fin Cgs, so 10 MHz ripple
-on vdd leaves Vgs unchanged and reaches vreg only through the pass device's gds into 1 nF.} -900 -900 0 0 0.25 0.25 {}
+T {ldo: PMOS-pass regulator of the oscillator domain, vreg = 0.55 V at vdd = 0.7 V} -900 -900 0 0 0.25 0.25 {}
 C {ipin.sym} -900 -480 0 0 {name=p1 lab=en}
 C {opin.sym} 1500 -480 0 0 {name=p2 lab=vreg}
 C {opin.sym} 1500 -440 0 0 {name=p3 lab=vmid}
@@ -24,7 +12,7 @@ C {opin.sym} 1500 -400 0 0 {name=p4 lab=vlo}
 C {opin.sym} 1500 -360 0 0 {name=p5 lab=vhi}
 C {iopin.sym} 1500 -320 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 1500 -280 0 0 {name=p7 lab=vss}
-T {Enable inverter en -> enb: 1 fin each, drives two small gates.} -900 -300 0 0 0.2 0.2 {}
+T {enable inverter} -900 -300 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -850 -200 0 0 {name=N1 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} -830 -230 0 0 {name=l1 lab=enb}
 C {lab_pin.sym} -870 -200 0 0 {name=l2 lab=en}
@@ -35,7 +23,7 @@ C {lab_pin.sym} -830 -130 0 0 {name=l5 lab=enb}
 C {lab_pin.sym} -870 -100 0 0 {name=l6 lab=en}
 C {lab_pin.sym} -830 -70 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -830 -100 0 0 {name=l8 lab=vss}
-T {Reference vref = vdd/2: 600k/600k (0.6 uA, always on); 10 pF gives 53 kHz, -51 dB at 10 MHz.} -650 -300 0 0 0.2 0.2 {}
+T {reference vdd/2, 53 kHz filter} -650 -300 0 0 0.2 0.2 {}
 C {res.sym} -600 -200 0 0 {name=R1 value="\{600k*kr\}" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} -600 -230 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -600 -170 0 0 {name=l10 lab=vref}
@@ -45,7 +33,7 @@ C {lab_pin.sym} -600 -70 0 0 {name=l12 lab=vss}
 C {capa.sym} -520 -100 0 0 {name=C1 m=1 value="\{10p*kc\}"}
 C {lab_pin.sym} -520 -130 0 0 {name=l13 lab=vref}
 C {lab_pin.sym} -520 -70 0 0 {name=l14 lab=vss}
-T {Bias: 100k from vdd (switched by N3, on with en) into a 2-fin diode: 4 uA; the tail mirrors it 5x to 20 uA.} -400 -300 0 0 0.2 0.2 {}
+T {bias 4 uA, switched by en} -400 -300 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -350 -200 0 0 {name=N3 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} -330 -230 0 0 {name=l15 lab=rt}
 C {lab_pin.sym} -370 -200 0 0 {name=l16 lab=enb}
@@ -64,9 +52,9 @@ C {lab_pin.sym} -180 -30 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} -220 0 0 0 {name=l26 lab=nb}
 C {lab_pin.sym} -180 30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} -180 0 0 0 {name=l28 lab=vss}
-T {Tail 10 fins at 2 uA/fin, the diode's density; its drain sits at ~0.1 V, still saturated.} -250 60 0 0 0.2 0.2 {}
-T {Input pair 20 fins l=40n: ~0.5 uA/fin keeps vgs low (tail > 0.1 V at ss); l=40n for lower flicker and offset (sigma ~4.9 mV a device).} 0 -420 0 0 0.2 0.2 {}
-T {N6 senses vmid (diode side), N7 the reference (output side): vreg up -> pg up -> less pass current.} 0 -390 0 0 0.2 0.2 {}
+T {tail 20 uA} -250 60 0 0 0.2 0.2 {}
+T {input pair, l 40n for offset} 0 -420 0 0 0.2 0.2 {}
+T {N6 senses vmid, N7 vref} 0 -390 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} 50 -100 0 0 {name=N6 model=nmos_lvt nfin=20 l=40n}
 C {lab_pin.sym} 70 -130 0 0 {name=l29 lab=d1}
 C {lab_pin.sym} 30 -100 0 0 {name=l30 lab=vmid}
@@ -77,7 +65,7 @@ C {lab_pin.sym} 220 -130 0 0 {name=l33 lab=pg}
 C {lab_pin.sym} 180 -100 0 0 {name=l34 lab=vref}
 C {lab_pin.sym} 220 -70 0 0 {name=l35 lab=tail}
 C {lab_pin.sym} 220 -100 0 0 {name=l36 lab=vss}
-T {Mirror 10 fins l=20n, 1 uA/fin: the pass device's current density, so d1 and pg match and the offset is small.} 0 -330 0 0 0.2 0.2 {}
+T {mirror at the pass device's density} 0 -330 0 0 0.2 0.2 {}
 C {sym/plvt.sym} 50 -230 0 0 {name=N8 model=pmos_lvt nfin=10 l=20n}
 C {lab_pin.sym} 70 -260 0 0 {name=l37 lab=d1}
 C {lab_pin.sym} 30 -230 0 0 {name=l38 lab=d1}
@@ -88,30 +76,30 @@ C {lab_pin.sym} 220 -260 0 0 {name=l41 lab=pg}
 C {lab_pin.sym} 180 -230 0 0 {name=l42 lab=d1}
 C {lab_pin.sym} 220 -200 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 220 -230 0 0 {name=l44 lab=vdd}
-T {Off: N10 ties pg to vdd while en = 0 (2 fins, fights nothing: the tail is off).} 350 -330 0 0 0.2 0.2 {}
+T {pass gate off while en = 0} 350 -330 0 0 0.2 0.2 {}
 C {sym/plvt.sym} 380 -230 0 0 {name=N10 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 400 -260 0 0 {name=l45 lab=pg}
 C {lab_pin.sym} 360 -230 0 0 {name=l46 lab=en}
 C {lab_pin.sym} 400 -200 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 400 -230 0 0 {name=l48 lab=vdd}
-T {Pass device 480 fins l=20n: at start-up pg falls to ~0 and 20-39 uA/fin (tt, vreg 0.5 to 0 V) charges 1 nF; 400 fins took 105 ns to 1 % at ss (1.2 nF),} 550 -420 0 0 0.2 0.2 {}
-T {480 leave margin to 128 ns. At 0.35 mA it runs at 0.7 uA/fin, subthreshold: saturated at 0.115 V dropout, ro ~1.7 kohm.} 550 -390 0 0 0.2 0.2 {}
+T {pass device 480 fins: start-up current into 1 nF within 128 ns at ss} 550 -420 0 0 0.2 0.2 {}
+T {subthreshold at the line's 35-65 uA: the loop settles in 20-40 ns, not 7} 550 -390 0 0 0.2 0.2 {}
 C {sym/plvt.sym} 600 -230 0 0 {name=N11 model=pmos_lvt nfin=480 l=20n}
 C {lab_pin.sym} 620 -260 0 0 {name=l49 lab=vreg}
 C {lab_pin.sym} 580 -230 0 0 {name=l50 lab=pg}
 C {lab_pin.sym} 620 -200 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 620 -230 0 0 {name=l52 lab=vdd}
-T {Output capacitor 1 nF (ideal; area reported): 16 ohm at 10 MHz against the pass ro.} 550 -120 0 0 0.2 0.2 {}
+T {output capacitor 1 nF (ideal)} 550 -120 0 0 0.2 0.2 {}
 C {capa.sym} 600 -50 0 0 {name=C2 m=1 value="\{1n*kc\}"}
 C {lab_pin.sym} 600 -80 0 0 {name=l53 lab=vreg}
 C {lab_pin.sym} 600 -20 0 0 {name=l54 lab=vss}
-T {Discharge: N12 (8 fins) pulls vreg to vss while en = 0: 1 nF falls at ~0.35 V/us, near 0 about 2 us after en falls.} 750 -120 0 0 0.2 0.2 {}
+T {discharge while en = 0} 750 -120 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} 780 -50 0 0 {name=N12 model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 800 -80 0 0 {name=l55 lab=vreg}
 C {lab_pin.sym} 760 -50 0 0 {name=l56 lab=enb}
 C {lab_pin.sym} 800 -20 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 800 -50 0 0 {name=l58 lab=vss}
-T {Feedback divider 3.75k/6.25k/6.25k/11.25k = 27.5 kohm (20 uA): vhi 0.8636, vmid 0.6364, vlo 0.4091 of vreg.} 950 -420 0 0 0.2 0.2 {}
+T {feedback divider 27.5 kohm: taps 0.8636 / 0.6364 / 0.4091 of vreg} 950 -420 0 0 0.2 0.2 {}
 C {res.sym} 1000 -300 0 0 {name=R4 value="\{3.75k*kr\}" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1000 -330 0 0 {name=l59 lab=vreg}
 C {lab_pin.sym} 1000 -270 0 0 {name=l60 lab=vhi}
@@ -124,7 +112,7 @@ C {lab_pin.sym} 1000 -70 0 0 {name=l64 lab=vlo}
 C {res.sym} 1000 0 0 0 {name=R7 value="\{11.25k*kr\}" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l65 lab=vlo}
 C {lab_pin.sym} 1000 30 0 0 {name=l66 lab=vss}
-T {Wire loads, one unit on each net of the cell (outputs and internal nodes).} -900 200 0 0 0.2 0.2 {}
+T {wire loads, one unit a net} -900 200 0 0 0.2 0.2 {}
 C {capa.sym} -900 300 0 0 {name=C3 m=1 value="\{0.15f*wire_k*kc\}"}
 C {lab_pin.sym} -900 270 0 0 {name=l67 lab=enb}
 C {lab_pin.sym} -900 330 0 0 {name=l68 lab=vss}

@@ -4,17 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lsff: level-sensitive NAND/AND flip-flop of one oscillator half (vreg domain, 0.55 V).
-a = NAND(d2, b) with b tied high (the half runs while g = 1): NAND(d2, 1) is built as an inverter.
-d = AND(gi, a) = INV(NAND(gi, a)); d drives the delay line, whose output d2 closes the loop.
-While g = 0: d = 0, the line drains, d2 = 0 and the half stops with a = 1. On g rise the first
-d rise is timed by gi, later ones by a: L - T/2 = t(gi->d) - t(a->d), held to 1 ps by
-(1) gi driven by a replica of the a driver from the same kind of input, loaded like a, and
-(2) a NAND whose gi and a inputs each own one top and one bottom device of two split stacks.
-Ports: g d2 a d gi vreg vss. g is a vdd-domain (0.7 V) input from refgate, buffered into vreg here.
-gi is an ADDED output: the buffered g at the AND input (vreg domain), the flip-flop pin whose rising
-edge the other half's phase detector uses as its reference; load it like a (lvlup plus a dummy equal
-to the ocomb input) so that both AND inputs keep the same edge. 14 devices.} -560 -600 0 0 0.25 0.25 {}
+T {lsff: level-sensitive NAND/AND flip-flop of one half (vreg domain)} -560 -600 0 0 0.25 0.25 {}
 C {ipin.sym} -700 -200 0 0 {name=p1 lab=g}
 C {ipin.sym} -700 -160 0 0 {name=p2 lab=d2}
 C {opin.sym} 900 -120 0 0 {name=p3 lab=a}
@@ -22,7 +12,7 @@ C {opin.sym} 900 -80 0 0 {name=p4 lab=d}
 C {opin.sym} 900 -40 0 0 {name=p5 lab=gi}
 C {iopin.sym} 900 0 0 0 {name=p6 lab=vreg}
 C {iopin.sym} 900 40 0 0 {name=p7 lab=vss}
-T {g buffer g -> gb (vreg supply, 0.7 V input: the pmos is off at g high). Its delay is outside L, which starts at gi, but its fall sets gi's rise: a's driver is fed by d2's starved fall, so gb's pull-down is slow too (1 fin, l 50n; 2 fins l 20n gave L - H2 = -0.36 / -0.60 / -0.28 ps at tt / ss / ff).} -500 -60 0 0 0.2 0.2 {}
+T {g buffer into vreg; slow pull-down: a's driver is fed by d2's starved fall, so gb falls slowly too (2 fins l 20n: L - H2 = -0.4 / -0.6 / -0.3 ps tt / ss / ff)} -500 -60 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -400 40 0 0 {name=N1 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} -380 10 0 0 {name=l1 lab=gb}
 C {lab_pin.sym} -420 40 0 0 {name=l2 lab=g}
@@ -33,7 +23,7 @@ C {lab_pin.sym} -220 10 0 0 {name=l5 lab=gb}
 C {lab_pin.sym} -260 40 0 0 {name=l6 lab=g}
 C {lab_pin.sym} -220 70 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -220 40 0 0 {name=l8 lab=vss}
-T {gi driver: replica of the a driver (pmos 6, nmos 4), so gi rises into the AND exactly as a does.} -500 140 0 0 0.2 0.2 {}
+T {gi driver, replica of a's} -500 140 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -400 240 0 0 {name=N3 model=pmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} -380 210 0 0 {name=l9 lab=gi}
 C {lab_pin.sym} -420 240 0 0 {name=l10 lab=gb}
@@ -44,7 +34,7 @@ C {lab_pin.sym} -220 210 0 0 {name=l13 lab=gi}
 C {lab_pin.sym} -260 240 0 0 {name=l14 lab=gb}
 C {lab_pin.sym} -220 270 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} -220 240 0 0 {name=l16 lab=vss}
-T {a driver = NAND(d2, b = vreg): the always-on b device is left out here and in the replica. pmos 6 / nmos 4: balanced edges into 1 fF of product load plus the AND input.} -500 340 0 0 0.2 0.2 {}
+T {a driver, NAND(d2, 1)} -500 340 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -400 440 0 0 {name=N5 model=pmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} -380 410 0 0 {name=l17 lab=a}
 C {lab_pin.sym} -420 440 0 0 {name=l18 lab=d2}
@@ -55,7 +45,7 @@ C {lab_pin.sym} -220 410 0 0 {name=l21 lab=a}
 C {lab_pin.sym} -260 440 0 0 {name=l22 lab=d2}
 C {lab_pin.sym} -220 470 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} -220 440 0 0 {name=l24 lab=vss}
-T {Matched NAND(gi, a) -> nd: parallel pmos 6 fins; two series stacks of 6 fins, gi on top in one (N9/N10) and at the bottom in the other (N11/N12), so each input has the same devices and the same stack position.} -500 540 0 0 0.2 0.2 {}
+T {matched NAND(gi, a): split stacks, each input once on top} -500 540 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -400 640 0 0 {name=N7 model=pmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} -380 610 0 0 {name=l25 lab=nd}
 C {lab_pin.sym} -420 640 0 0 {name=l26 lab=gi}
@@ -86,7 +76,7 @@ C {lab_pin.sym} 420 610 0 0 {name=l45 lab=m2}
 C {lab_pin.sym} 380 640 0 0 {name=l46 lab=gi}
 C {lab_pin.sym} 420 670 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 420 640 0 0 {name=l48 lab=vss}
-T {AND output inverter nd -> d: pmos 6 / nmos 4, drives the first dstage (12 fins of gate) and a 2-unit wire.} -500 740 0 0 0.2 0.2 {}
+T {AND output, drives the line} -500 740 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -400 840 0 0 {name=N13 model=pmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} -380 810 0 0 {name=l49 lab=d}
 C {lab_pin.sym} -420 840 0 0 {name=l50 lab=nd}
@@ -97,7 +87,7 @@ C {lab_pin.sym} -220 810 0 0 {name=l53 lab=d}
 C {lab_pin.sym} -260 840 0 0 {name=l54 lab=nd}
 C {lab_pin.sym} -220 870 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} -220 840 0 0 {name=l56 lab=vss}
-T {Wire loads: one unit (0.15 fF x wire_k x kc) on each net of the cell that is not a supply or an input.} -500 940 0 0 0.2 0.2 {}
+T {wire loads, one unit a net} -500 940 0 0 0.2 0.2 {}
 C {capa.sym} -400 1040 0 0 {name=C1 m=1 value="\{0.15f*wire_k*kc\}"}
 C {lab_pin.sym} -400 1010 0 0 {name=l57 lab=gb}
 C {lab_pin.sym} -400 1070 0 0 {name=l58 lab=vss}

@@ -4,20 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {refgate: reference gate of the two halves (vdd domain).
-g_u = ref + frun  : ref -> NOR(ref,frun) -> INV -> g_u        (2 stages)
-g_l = !ref & !frun: ref -> INV -> NAND(rb,fb) -> INV -> g_l   (3 stages)
-The edges that time the halves are g_u rise (at ref rise) and g_l rise (at ref fall).
-The 2-stage path carries a balancing load on y so both rising delays match (skew budget 2 ps).
-frun = 1 holds g_u high and g_l low (free run for the band search).
-Ports: ref frun g_u g_l vdd vss, as planned. Every internal net carries one wire load.} -560 -560 0 0 0.25 0.25 {}
+T {refgate: reference gate of the two halves (vdd domain)} -560 -560 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -200 0 0 {name=p1 lab=ref}
 C {ipin.sym} -600 -160 0 0 {name=p2 lab=frun}
 C {opin.sym} 700 -200 0 0 {name=p3 lab=g_u}
 C {opin.sym} 700 -160 0 0 {name=p4 lab=g_l}
 C {iopin.sym} 700 -120 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 700 -80 0 0 {name=p6 lab=vss}
-T {NOR(ref,frun) -> y. Series pmos 3 fins each; nmos 2 fins: y falls fast on ref rise.} -500 -40 0 0 0.2 0.2 {}
+T {NOR(ref, frun)} -500 -40 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -400 40 0 0 {name=N1 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} -380 10 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -420 40 0 0 {name=l2 lab=frun}
@@ -38,7 +32,7 @@ C {lab_pin.sym} -280 210 0 0 {name=l13 lab=y}
 C {lab_pin.sym} -320 240 0 0 {name=l14 lab=frun}
 C {lab_pin.sym} -280 270 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} -280 240 0 0 {name=l16 lab=vss}
-T {Output inverter y -> g_u: 3 fins, drives the half's g buffer and the arming clear.} -100 -40 0 0 0.2 0.2 {}
+T {g_u driver} -100 -40 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -50 40 0 0 {name=N5 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} -30 10 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -70 40 0 0 {name=l18 lab=y}
@@ -49,7 +43,7 @@ C {lab_pin.sym} -30 110 0 0 {name=l21 lab=g_u}
 C {lab_pin.sym} -70 140 0 0 {name=l22 lab=y}
 C {lab_pin.sym} -30 170 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} -30 140 0 0 {name=l24 lab=vss}
-T {Input inverters ref -> rb, frun -> fb: 2 fins, fanout of one NAND input.} -500 360 0 0 0.2 0.2 {}
+T {input inverters} -500 360 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -400 440 0 0 {name=N7 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} -380 410 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} -420 440 0 0 {name=l26 lab=ref}
@@ -70,7 +64,7 @@ C {lab_pin.sym} -230 510 0 0 {name=l37 lab=fb}
 C {lab_pin.sym} -270 540 0 0 {name=l38 lab=frun}
 C {lab_pin.sym} -230 570 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} -230 540 0 0 {name=l40 lab=vss}
-T {NAND(rb,fb) -> z: parallel pmos 2 fins, series nmos 3 fins each (z falls on ref fall).} -100 360 0 0 0.2 0.2 {}
+T {NAND(rb, fb)} -100 360 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -50 440 0 0 {name=N11 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} -30 410 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} -70 440 0 0 {name=l42 lab=rb}
@@ -91,7 +85,7 @@ C {lab_pin.sym} -30 610 0 0 {name=l53 lab=nz}
 C {lab_pin.sym} -70 640 0 0 {name=l54 lab=fb}
 C {lab_pin.sym} -30 670 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} -30 640 0 0 {name=l56 lab=vss}
-T {Output inverter z -> g_l: 3 fins, the same as g_u's.} 200 360 0 0 0.2 0.2 {}
+T {g_l driver, as g_u's} 200 360 0 0 0.2 0.2 {}
 C {sym/plvt.sym} 250 440 0 0 {name=N15 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 270 410 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 230 440 0 0 {name=l58 lab=z}
@@ -102,7 +96,7 @@ C {lab_pin.sym} 270 510 0 0 {name=l61 lab=g_l}
 C {lab_pin.sym} 230 540 0 0 {name=l62 lab=z}
 C {lab_pin.sym} 270 570 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 270 540 0 0 {name=l64 lab=vss}
-T {Wire loads, one unit on each net of the cell; C9 on y balances the 2-stage path against the 3-stage one.} 400 -40 0 0 0.2 0.2 {}
+T {wire loads; C9 balances y's two stages against z's three} 400 -40 0 0 0.2 0.2 {}
 C {capa.sym} 400 60 0 0 {name=C1 m=1 value="\{0.15f*wire_k*kc\}"}
 C {lab_pin.sym} 400 30 0 0 {name=l65 lab=y}
 C {lab_pin.sym} 400 90 0 0 {name=l66 lab=vss}

@@ -1,5 +1,4 @@
-* edgecnt (behavioural stand-in): 4-flop Johnson counter on ck's rises, arm = q3 & !q2 (7th state),
-* clr = rst + a 25 ps pulse at g's rise + a hold from rst's fall to the next g rise.
+* edgecnt (behavioural stand-in): Johnson counter on ck's rises, arm at the 7th state
 .subckt edgecnt ck g rst arm clr vdd vss
 .model ec_adc adc_bridge(in_low=0.3 in_high=0.4 rise_delay=1e-13 fall_delay=1e-13)
 .model ec_dac dac_bridge(out_low=0 out_high=0.7 t_rise=5p t_fall=5p)

@@ -1,6 +1,4 @@
-* pfd (behavioural stand-in): tri-state PFD of XSPICE flops with a 25 ps reset delay.
-* The fb flop's D is arm; the ref flop's D is 1. rst clears both. trim, cal, late and early
-* are not modelled (late = early = 0; trim fixed at zero offset).
+* pfd (behavioural stand-in): tri-state detector of XSPICE flops, 25 ps reset delay; no trim or window flags
 .subckt pfd ref fb arm rst cal trim4 trim3 trim2 trim1 trim0 up dn upb dnb late early vdd vss
 .model pfd_adc adc_bridge(in_low=0.3 in_high=0.4 rise_delay=1e-13 fall_delay=1e-13)
 .model pfd_dac dac_bridge(out_low=0 out_high=0.7 t_rise=5p t_fall=5p)
