@@ -61,6 +61,15 @@ schematic transistors at tt unless a line says otherwise; the run is named.
 - **A 3-fin fixed foot overshot**: the 4 GHz band no longer held 4 GHz at vmid (4.06-5.19 GHz,
   g about 1.0/V). Fix: 2 fins kept; g is 2.05/V in that band (open: above 1.5/V +-30 %).
 
+- **L - T/2 = -1.03 / -1.09 / -1.17 ps in the range bench** (tt / ss / ff). Two causes. The
+  range bench's realigned deck leaves gi unloaded while a carries a level-up and the combiner
+  (the top level loads both alike), so gi rises faster: about -0.8 ps. With the top level's
+  loads on both (the restart fit of bench loop) L - H2 was still -0.3 to -0.7 ps: gi's driver
+  was fed by a fast fall of gb while a's is fed by d2's starved fall. Fix: gb's pull-down at
+  1 fin, l 50 nm: L - H2 +0.12 / +0.04 / +0.08 ps at the lock point (bench loop's restart fit,
+  tt / ss / ff). L - H2, not L - T/2, is the handover's excess: a's duty is up to 1 ps off
+  50 %, and the start replaces a high phase.
+
 ## lvlup, ocomb
 - **A feedback level-up was slow and load-sensitive** (16 ps into 1 fF, 3.6 ps/fF at tt): the
   input nmos fought the keeper. Fix: a plain two-inverter chain on vdd (11 ps, 2.1 ps/fF), its
@@ -123,6 +132,13 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   takes microseconds. Fix: 8 fins, and the real rate stated (about 2 us to near 0).
 - **A 400-fin pass device started up in 105 ns at ss** (budget 128 ns, too little margin).
   Fix: 480 fins (83 ns at ss).
+- **The regulator runs at a sixth of the load it was designed for**: one running half and the
+  combiner draw 46 / 33 / 65 uA (tt / ss / ff, bench loop's restart fit), not 0.2-0.5 mA.
+  There its pass device runs at 0.1 uA a fin, and a 20 uA load step settles to 10 % in 56 ns
+  at tt and 173 ns at ss (bench ldo, now loaded with 45 uA).
+  Started at the operating point for 0.1 mA, vreg crept up 1.5 mV over 80 ns and dragged both
+  halves' e (the slow tail of the lock transient). Fix for the loop bench: the regulator
+  starts at the line's measured current. Open: a loop sized for this load.
 
 ## Measurement code
 - **A file's layout was guessed from its column count**: a two-vector file read with three names
@@ -147,3 +163,30 @@ schematic transistors at tt unless a line says otherwise; the run is named.
 - **The phase integrator of the behavioural half ran away at the operating point** (8e9 V on a
   1 pF node: with g high at t = 0, a current source charged a capacitor with no DC path but
   the 1 Tohm shunt). Fix: the integrator is held at zero at the operating point.
+
+## loop
+- **The restarted half ran 127-152 ps a half slow against the free-run fit at ss** (sign-off
+  run, ss; about 2 % at tt), so the presets were wrong and the loop miscounted. A restarted and
+  a free-running half on one regulator at one vctrl differ by under 0.05 % a period (scratch
+  decks, tt and ss): the restart itself costs nothing. Causes, both in the free-run deck: its
+  `.ic` held vreg at 0.55 V and its 3 ns run left the 1 nF far from the corner's level
+  (0.526 V at ss), so the free half ran at a vreg 4.5 % high, 9 % fast; and a carried no
+  top-level wire (0.6 fF), 2.3 % fast at tt. Fix: each regulator starts at its loaded
+  operating point, the halves carry the top level's loads, and the loop's presets come from
+  three restarted halves (the restart fit, about 40 s). At ss the band search's nearest band
+  is then 6, locking at 0.289 V, clear of the pump's failing up current above 0.32 V.
+- **The settling crept at about 0.87 a cycle after a first K of 0.35** (lock transient at tt).
+  Causes (tail run, tt, 20 cycles, internal nodes saved): vreg crept up 1.5 mV over 80 ns (the
+  regulator started at 0.1 mA, ldo above); and the uic start kicked the pass gate by +0.58 V,
+  the pumps' dump nodes by 30 mV and vctrl by +2.7 mV, because the devices' internal nodes
+  start at 0 V. Fix: the deck starts from its operating point, not uic, with the regulator
+  at the line's current and the pumps, both kit buffers and the halves held at their own
+  operating points; e then settles with one ratio a cycle (bench loop at tt: 0.64 early and
+  late for the upper half, 0.68 / 0.66 for the lower).
+- **That operating point failed at ff** (NaN through gmin and source stepping, with or without
+  the kit buffers): nodes that only capacitors and the 1 Tohm shunt reach. Fix: a 1 Gohm shunt
+  (`rshunt=1e9`) in these decks; it draws under 0.7 nA a node, 30 times under the pump's
+  leakage budget.
+- **Three whole runs at once on a shared machine cost 90 s a reference cycle** (bench loop,
+  tt, 29 cycles in 2660 s), against about 50 s on an idle core. The settling cycles now follow
+  the fitted loop gain (9 at tt, 12 at ss, 7 at ff) and 8 cycles follow the reference step.

@@ -16,7 +16,7 @@ Cell `cells/ldo/ldo.sch`, bench `benches/ldo.sp` (bench `ldo`). Ports, supplies 
 - Supply rejection: the pass gate is held to vdd by the pmos mirror and by the pass device's own
   gate-source capacitance, so 10 MHz ripple on vdd leaves its Vgs nearly unchanged and reaches vreg
   only through the pass device's drain conductance into 1 nF (16 ohm at 10 MHz). The pass device
-  runs subthreshold (0.7 uA/fin at 0.35 mA), saturated at the 0.115 V dropout.
+  runs subthreshold (0.1 uA/fin at the line's 45 uA), saturated at the 0.115 V dropout.
 - en = 0: the bias is cut (N3), the pass gate is tied to vdd (N10) and N12 (8 fins) discharges vreg
   at about 0.35 V/us (measured, tt), so vreg is near 0 about 2 us after en falls (extrapolated, not
   run to the end). vmid, vlo and vhi follow vreg down. The reference divider stays on.
@@ -29,30 +29,37 @@ Cell `cells/ldo/ldo.sch`, bench `benches/ldo.sp` (bench `ldo`). Ports, supplies 
 ## Figures (schematic transistors, ideal R and C)
 
 Bench `ldo`, corners tt (0.7 V, 25 C, kr = kc = 1) and ss (0.665 V, 105 C, kr = kc = 1.2), maximum
-step 5 ps. At tt the same run at 10 ps gave start-up 43.5 ns, vreg 0.5495 V and iq 41.6 uA as well
-(psrr_tran_db was read at 5 ps only). Load 0.35 mA dc plus a 4 GHz pulse current (0.43 mA mean).
-ff was not run.
+step 5 ps (20 ps in the load-step run). Load: 25 uA dc plus a 4 GHz pulse current (20 uA mean),
+45 uA in all, the current that one running half and the output combiner draw (46 / 33 / 65 uA at
+tt / ss / ff in bench loop's restart fit). ff was not run.
 
 | figure | tt | ss | note |
 |---|---|---|---|
-| vreg_v | 0.5495 V | 0.5209 V | mean, 180-240 ns; ss nominal 0.5225 V (vdd-referenced) |
-| vmid_v / vlo_v / vhi_v | 0.3497 / 0.2248 / 0.4746 V | 0.3315 / 0.2131 / 0.4499 V | |
-| startup_ns | 43.5 ns | 83.2 ns | en rise to vreg within 1 % for good (limit 128 ns) |
-| psrr_10meg_db | -42.4 dB | -39.8 dB | .ac, 0.35 mA load (target -26 dB at ss/0.665 V) |
-| psrr_tran_db | -41.8 dB | -38.6 dB | 20 mV pk-pk 10 MHz ripple, two cycles read from the transient |
-| psrr_1meg_db | -27.4 dB | -30.1 dB | inside the loop; the reference passes vdd at low frequency by design |
-| iq_ua | 41.6 uA | 32.9 uA | regulator's own: bias 4, tail 20, divider 20, reference 0.6 (tt) |
-| power_mw | 0.094 mW | 0.084 mW | own dissipation: dropout loss plus quiescent, at 0.43 mA load |
-| pin_mw | 0.330 mW | 0.308 mW | everything drawn from vdd, load included |
-| ripple_4g_mv | 0.016 mV | 0.013 mV | vreg pk-pk from the 4 GHz load |
-| zmid / zhi / zlo | 23 ohm / 15 ohm / 4.03 kohm | 52 ohm / 32 ohm / 4.84 kohm | at 10 kHz; 2 uA moves vlo by 8-10 mV |
-| line regulation | 793 mV/V, 1.01 %/% | 796 mV/V, 1.02 %/% | op at the corner's vdd -5 % and +5 % |
+| vreg_v | 0.5536 V | 0.5277 V | mean, 180-240 ns |
+| vmid_v / vlo_v / vhi_v | 0.3523 / 0.2265 / 0.4781 V | 0.3358 / 0.2159 / 0.4558 V | |
+| startup_ns | 43.1 ns | 85.6 ns | en rise to vreg within 1 % for good (limit 128 ns) |
+| psrr_10meg_db | -50.2 dB | -52.9 dB | .ac, 45 uA load (target -26 dB at ss/0.665 V) |
+| psrr_tran_db | -50.2 dB | -48.6 dB | 20 mV pk-pk 10 MHz ripple, two cycles read from the transient |
+| psrr_1meg_db | -27.6 dB | -31.1 dB | inside the loop; the reference passes vdd at low frequency by design |
+| iq_ua | 41.8 uA | 44.3 uA | regulator's own: bias 4, tail 20, divider 20, reference 0.6 (tt) |
+| pin_mw | 0.061 mW | 0.059 mW | everything drawn from vdd, load included |
+| ripple_4g_mv | 0.005 mV | 0.56 mV | vreg pk-pk over 180-240 ns; at ss that window still holds the start-up's tail |
+| load_step_mv | -0.64 mV | -1.70 mV | the 4 GHz part (20 uA) switched on at 5 ns, en high throughout |
+| load_step_settle_ns | 56 ns | 173 ns | to within 10 % of that shift |
+| zmid / zhi / zlo | 35 ohm / 33 ohm / 4.03 kohm | 95 ohm / 84 ohm / 4.86 kohm | at 10 kHz; 2 uA moves vlo by 8-10 mV |
+| line regulation | 793 mV/V, 1.00 %/% | 799 mV/V, 1.01 %/% | op at the corner's vdd -5 % and +5 % |
 | off_v_per_us | 0.35 V/us | 0.20 V/us | vreg discharge with en low |
 
-Loop gain (sizing runs on the same circuit, ac with the loop broken at the vmid input, wire loads
-left out): 50 dB, unity gain 23 MHz, phase margin 74 degrees at tt, 0.35 mA; 42 dB, 16 MHz,
-76 degrees at ss/0.665 V/105 C, 0.5 mA, kr = kc = 1.2. PSRR at 10 MHz in the same runs: -42.4 dB tt,
--37.7 dB ss.
+The load is a sixth of the 0.2-0.5 mA the regulator was sized for. The pass device then runs at
+0.1 uA a fin and the loop's gain-bandwidth falls with its transconductance: a change of load
+settles in 56 ns at tt and 173 ns at ss (14 and 43 reference cycles), and load regulation is
+32 mV/mA at tt and 85 mV/mA at ss. A locked loop holds the load steady, so this costs nothing
+in lock, but a deck must start the regulator at its real load (bench loop does, from its restart
+fit) or vreg creeps for tens of cycles. Sizing the loop for this load is open.
+
+Loop gain at the planned 0.35 mA (sizing runs on the same circuit, ac with the loop broken at the
+vmid input, wire loads left out): 50 dB, unity gain 23 MHz, phase margin 74 degrees at tt;
+42 dB, 16 MHz, 76 degrees at ss/0.665 V/105 C, 0.5 mA, kr = kc = 1.2. Not rerun at 45 uA.
 
 ## Area
 
