@@ -26,8 +26,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folder")
     parser.add_argument("out")
-    parser.add_argument("--title", default="Bench loop at tt, schematic transistors: from +-30 ps, "
-                                            "then the rising reference edges +20 ps")
+    parser.add_argument("--title", default="Bench loop at tt, schematic transistors: +-30 ps start, "
+                                            "+20 ps step of the rising reference edges")
     args = parser.parse_args(argv)
     import matplotlib
     matplotlib.use("Agg")
@@ -54,7 +54,7 @@ def main(argv=None):
     ax1.axhline(0, color="0.6", lw=0.8)
     ax1.set_ylabel("e at the flip-flop pins (ps)")
     ax1.legend(loc="best", fontsize=6)
-    ax1.set_title(args.title, fontsize=9)
+    ax1.set_title(args.title, fontsize=8)
     ax2.set_xlabel("time (ns)" + ("; the transistor run is drawn after the settling run" if len(runs) > 1 else ""))
     ax2.set_ylabel("vctrl (mV)")
     ax2.legend(loc="best", fontsize=6)
