@@ -322,13 +322,16 @@ def main(argv=None):
         data, wall = run_loop(corner, "loop", band, vu, vl, cycles, behav, load=i_load, step_from=stepped)
         print(f"wall_s = {wall:.1f}")
         vreg = float(np.mean(data["vreg"][1]))
-        figures = measure.measure_loop(data, args.locked, corner.vdd, vreg, upper=("gi_u", "a_u"),
-                                       lower=("gi_l", "a_l"), supply=("vdd", "ivdd"), first=first)
+        try:
+            figures = measure.measure_loop(data, args.locked, corner.vdd, vreg, upper=("gi_u", "a_u"),
+                                           lower=("gi_l", "a_l"), supply=("vdd", "ivdd"), first=first)
+        except ValueError as error:
+            print_figures(getattr(error, "figures", []))   # locked = 0 and what was measured before
+            raise
         print_figures(figures)
         (t0, t1), e_u, e_l, counts = half_errors(data, corner.vdd, args.locked, first=first)
         print_figures([("e_u_ps", np.mean(e_u) * 1e12), ("e_l_ps", np.mean(e_l) * 1e12),
                        ("edges_min", counts.min()), ("edges_max", counts.max())])
-        vreg = float(np.mean(data["vreg"][1]))
         for half in ("u", "l"):
             pins = [measure.crossings(*data[n], vreg / 2, edge) for n, edge in
                     ((f"gi_{half}", "rise"), (f"a_{half}", "rise"), (f"a_{half}", "fall"))]
