@@ -25,7 +25,7 @@ STEP_BEFORE, STEP_AFTER = 2, 8
 T_START = 0.5e-9     # first reference rise
 G_GUESS = 2.0        # 1/V: centres the restart fit before the fit gives g
 FIT_DV = 0.03        # V either side of the restart fit's centre
-SETTLE_MIN, SETTLE_MAX = 4, 12
+SETTLE_MIN, SETTLE_MAX = 4, 20
 NAMES = ["ref", "ckout", "a_u", "a_l", "gi_u", "gi_l", "vctrl_u", "vctrl_l", "vdd", "ivdd", "vreg"]
 VECTORS = ("v(ref) v(ckout) v(xdut.a_u) v(xdut.a_l) v(xdut.gi_u) v(xdut.gi_l) v(xdut.vctrl_u) "
            "v(xdut.vctrl_l) v(vdd) i(vdd) v(xdut.vreg)")
@@ -55,6 +55,35 @@ def presets(volts, t8, duty=DUTY, e_start=E_START):
     def at(t):
         return (math.log(t) - a) / b
     return g, at(tref / 2), at(duty * tref + e_start), at((1 - duty) * tref - e_start)
+
+
+def pump_current(corner, vout, vmid, width=300e-12):
+    """The pump's up and down currents (A) at out = vout into the loop capacitor: one pulse of
+    each, `width` long, from the pump's operating point with out held at vout."""
+    t1, t2 = 0.2e-9, 0.9e-9
+    on = [(t1, t1 + width), (t2, t2 + width)]
+
+    def pulse(k, high, low):
+        a, b = on[k]
+        return f"pwl(0 {low} {a:.4e} {low} {a + 10e-12:.4e} {high} {b:.4e} {high} {b + 10e-12:.4e} {low})"
+    body = f"""Vdd vdd 0 {{vdd}}
+Vvp vp 0 {vmid:.6f}
+Vup up 0 {pulse(0, '{vdd}', 0)}
+Vupb upb 0 {pulse(0, 0, '{vdd}')}
+Vdn dn 0 {pulse(1, '{vdd}', 0)}
+Vdnb dnb 0 {pulse(1, 0, '{vdd}')}
+Xcp up dn upb dnb vdd 0 vp out vdd 0 cp
+Cl out 0 {{600f*kc}}
+.ic v(out)={vout:.6f}
+.tran 1p 1.4n
+.meas tran v0 avg v(out) from=0.10n to=0.18n
+.meas tran v1 avg v(out) from=0.70n to=0.80n
+.meas tran v2 avg v(out) from=1.30n to=1.40n
+"""
+    text, _ = simrun.run(simrun.write_deck(corner, "pump", body))
+    v = measure.meas_values(text, ["v0", "v1", "v2"])
+    c = 600e-15 * corner.kc
+    return (v["v1"] - v["v0"]) * c / width, (v["v1"] - v["v2"]) * c / width
 
 
 def settle_cycles(k_loop, e_start=E_START):
@@ -301,7 +330,12 @@ def main(argv=None):
         print(f"l_minus_h2_fit_ps = {lmh[1] * 1e12:.4g}")
     gline, v_lock, vu, vl = presets(volts, t8)
     i_load = float(np.interp(v_lock, volts, i_run))
-    k_loop = 8 * gline * t_out * ICP / (CLOOP * corner.kc)
+    icp = ICP
+    if "cp" not in behav:
+        i_up, i_dn = pump_current(corner, v_lock, vmid)
+        icp = 0.5 * (i_up + i_dn)
+        print_figures([("icp_up_ua", i_up * 1e6), ("icp_dn_ua", i_dn * 1e6)])
+    k_loop = 8 * gline * t_out * icp / (CLOOP * corner.kc)
     settle = args.settle or settle_cycles(k_loop)
     print_figures([("g_per_v", gline), ("k_loop", k_loop), ("vctrl_lock_v", v_lock),
                    ("vctrl_u_start_v", vu), ("vctrl_l_start_v", vl), ("ivreg_ma", i_load * 1e3),
