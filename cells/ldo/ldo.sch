@@ -83,7 +83,7 @@ C {lab_pin.sym} 360 -230 0 0 {name=l46 lab=en}
 C {lab_pin.sym} 400 -200 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 400 -230 0 0 {name=l48 lab=vdd}
 T {pass device 480 fins: start-up current into 1 nF within 128 ns at ss} 550 -420 0 0 0.2 0.2 {}
-T {subthreshold at the line's 35-65 uA: the loop settles in 20-40 ns, not 7} 550 -390 0 0 0.2 0.2 {}
+T {subthreshold at the line's 35-65 uA: a load step settles in 56 / 173 ns at tt / ss} 550 -390 0 0 0.2 0.2 {}
 C {sym/plvt.sym} 600 -230 0 0 {name=N11 model=pmos_lvt nfin=480 l=20n}
 C {lab_pin.sym} 620 -260 0 0 {name=l49 lab=vreg}
 C {lab_pin.sym} 580 -230 0 0 {name=l50 lab=pg}
