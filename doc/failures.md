@@ -187,6 +187,19 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   the kit buffers): nodes that only capacitors and the 1 Tohm shunt reach. Fix: a 1 Gohm shunt
   (`rshunt=1e9`) in these decks; it draws under 0.7 nA a node, 30 times under the pump's
   leakage budget.
-- **Three whole runs at once on a shared machine cost 90 s a reference cycle** (bench loop,
-  tt, 29 cycles in 2660 s), against about 50 s on an idle core. The settling cycles now follow
-  the fitted loop gain (9 at tt, 12 at ss, 7 at ff) and 8 cycles follow the reference step.
+- **With the presets right, ss still does not lock** (bench loop, ss: both vctrl fall about
+  8 mV a cycle whatever the sign of e; 150 output edges in 10 cycles). A 2-cycle ss run with the
+  detector's nodes saved (scratch) shows the detector's fb side firing DN at a's 8th fall, about
+  125 ps before the 8th rise: its clock node ckf, behind the cal mux and the fb side's trim
+  capacitors, rises over about 100 ps and does not reach vdd within a 125 ps high phase at ss;
+  the arm comes in that high phase (39 ps after the 7th rise), and at the fall of ckf the
+  precharged y rises while the clocked nmos under qb still conducts, so qb discharges. With
+  the detector as its behavioural stand-in the same ss run counts 16 edges every cycle (run
+  with `--behav pfd`, ss) but settles at 0.84-0.86 a cycle: the pump gives 35 uA at ss, not
+  50 uA, so K is 0.15. Open, in the detector and the pump; the bench now sets the settling
+  cycles from the pump's current measured at the corner (19 at ss).
+- **The whole run costs 29 reference cycles at tt** (9 settling, 10 measured, 1 between, 8
+  after the step, from a start 1.25 cycles long): bench loop at tt took 3208 s on the shared
+  machine (bands 91 s, restart fit 58 s, the loop 3053 s), against 20 cycles before. The
+  settling count is the least that passes the lock rule from +-30 ps at K = 0.32; the
+  start's slow states are gone, so no cycle is spent on them.
