@@ -235,3 +235,30 @@ def test_start_excess_against_the_high_phase(lat):
     assert got == pytest.approx([lat - 125e-12], abs=0.05e-12)
     with pytest.raises(ValueError):
         loop.start_excess(g, measure_crossings(t, a, 0.275, "rise")[:5], measure_crossings(t, a, 0.275, "fall"), 0, 3e-9)
+
+
+class FakeCorner:
+    kc = 1.2
+    dir = None
+
+
+def fake_run(text):
+    def run(deck, outputs=(), minutes=60):
+        return text, 0.0
+    return run
+
+
+def test_pump_current_reads_both_pulses(monkeypatch):
+    monkeypatch.setattr(loop.simrun, "write_deck", lambda corner, name, body: "deck")
+    # up: +10 mV, then down: -8 mV, on 600 fF * 1.2 over 300 ps
+    monkeypatch.setattr(loop.simrun, "run", fake_run("v0 = 0.30\nv1 = 0.31\nv2 = 0.302\n"))
+    i_up, i_dn = loop.pump_current(FakeCorner(), 0.3, 0.35)
+    assert i_up == pytest.approx(0.010 * 720e-15 / 300e-12, rel=1e-9)     # 24 uA
+    assert i_dn == pytest.approx(0.008 * 720e-15 / 300e-12, rel=1e-9)     # 19.2 uA
+
+
+def test_pump_current_fails_on_a_missing_measure(monkeypatch):
+    monkeypatch.setattr(loop.simrun, "write_deck", lambda corner, name, body: "deck")
+    monkeypatch.setattr(loop.simrun, "run", fake_run("v0 = 0.30\nv1 = 0.31\n"))
+    with pytest.raises(ValueError):
+        loop.pump_current(FakeCorner(), 0.3, 0.35)

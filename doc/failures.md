@@ -192,7 +192,7 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   detector's nodes saved (scratch) shows the detector's fb side firing DN at a's 8th fall, about
   125 ps before the 8th rise: its clock node ckf, behind the cal mux and the fb side's trim
   capacitors, rises over about 100 ps and does not reach vdd within a 125 ps high phase at ss;
-  the arm comes in that high phase (39 ps after the 7th rise), and at the fall of ckf the
+  the arm comes in that high phase (39 ps after fb's 7th rise), and at the fall of ckf the
   precharged y rises while the clocked nmos under qb still conducts, so qb discharges. With
   the detector as its behavioural stand-in the same ss run counts 16 edges every cycle (run
   with `--behav pfd`, ss) but settles at 0.84-0.86 a cycle: the pump gives 35 uA at ss, not
