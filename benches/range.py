@@ -58,6 +58,12 @@ Xec fb g_u 0 arm clr vdd 0 edgecnt
 Carm arm 0 {{1f*kc}}
 Xoc a vreg ck vreg vdd 0 ocomb
 Cck ck 0 {{2f*kc}}
+* gi loaded as the other half's detector side loads it in the top level
+Xog gi vreg cg vreg vdd 0 ocomb
+Xlg gi rf vreg vdd 0 lvlup
+Crf rf 0 {{2f*kc}}
+Cwg gi 0 {{0.6f*wire_k*kc}}
+Cwa a 0 {{0.6f*wire_k*kc}}
 * the deck with the kit's reference buffer has no operating point that ngspice finds:
 * uic, the regulator started from its own operating point, the half stopped (a = 1)
 {start_ic}
@@ -71,7 +77,8 @@ wrdata real.txt v(gi) v(a) v(fb) v(arm) v(vreg)
 
 
 def start_latency(data, vdd):
-    """Mean L - T/2 (s) and the arming latency (s) over the runs of the realigned deck."""
+    """Mean L - H2 (s), the start latency less a's high phase (what the handover period sees),
+    and the arming latency (s), over the runs of the realigned deck."""
     t, gi = data["gi"]
     _, a = data["a"]
     _, fb = data["fb"]
@@ -92,8 +99,7 @@ def start_latency(data, vdd):
         rises = a_rise[a_rise > g0][:8]
         if len(falls) < 8 or len(rises) < 8:
             continue
-        half_period = (rises[7] - falls[0]) / 15
-        offsets.append((falls[0] - g0) - half_period)
+        offsets.append((falls[0] - g0) - float(np.mean(falls[1:8] - rises[:7])))
         seventh = fb_rise[fb_rise > g0][6]
         after = arm_rise[arm_rise > seventh]
         if len(after) and after[0] < fb_rise[fb_rise > g0][7]:
@@ -138,7 +144,7 @@ def main():
     for name, value in levels.items():
         print(f"{name} = {value:.4f}")
     volts = [vlo, vmid - DG, vmid + DG, vhi]
-    ranges, centres = [], []
+    ranges, centres, per_mid = [], [], []
     for band in range(8):
         per, _ = freerun.periods(corner, [(band, v) for v in volts], f"band{band}",
                                  step=STEP, tstop=TSTOP, tskip=TSKIP)
@@ -148,6 +154,7 @@ def main():
         k = 8 * g * t_c * ICP / (CLOOP * corner.kc)
         ranges.append((min(f_lo, f_hi), max(f_lo, f_hi)))
         centres.append(t_c)
+        per_mid.append(per[1:3])
         print(f"fb{band}_lo_ghz = {f_lo:.4f}")
         print(f"fb{band}_hi_ghz = {f_hi:.4f}")
         print(f"g{band}_per_v = {g:.4f}")
@@ -159,12 +166,16 @@ def main():
 
     target = 1 / (16 * FREF)
     band = freerun.nearest_band(centres, target)
-    deck = simrun.write_deck(corner, "realigned", realigned_body(corner, band, vmid, freerun.ldo_start(corner, "xldo")[0]), composites=["ghalf", "edgecnt"])
+    g_b = -(np.log(per_mid[band][1]) - np.log(per_mid[band][0])) / (2 * DG)
+    v_4g = float(np.clip(vmid + np.log(centres[band] / target) / g_b, vlo, vhi))
+    deck = simrun.write_deck(corner, "realigned", realigned_body(corner, band, v_4g, freerun.ldo_start(corner, "xldo")[0]),
+                             composites=["ghalf", "edgecnt"])
     simrun.run(deck, outputs=["real.txt"])
     data = measure.read_wrdata(corner.dir / "real.txt", ["gi", "a", "fb", "arm", "vreg"])
     offset, arm = start_latency(data, corner.vdd)
     print(f"realigned_band = {band}")
-    print(f"l_minus_half_ps = {offset * 1e12:.3f}")
+    print(f"realigned_vctrl_v = {v_4g:.4f}")
+    print(f"l_minus_h2_ps = {offset * 1e12:.3f}")
     print(f"arm_latency_ps = {arm * 1e12:.3f}")
 
     ftop = max(r[1] for r in ranges) * 1e9

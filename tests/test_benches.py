@@ -20,13 +20,15 @@ def square(t, edges, high, start_high):
     return v
 
 
-def realigned(l_offset, arm_delay):
-    """gi rises at 1 ns; a falls at L = T/2 + l_offset, then toggles every T/2 = 125 ps;
-    fb follows a's rises (vdd level); arm rises arm_delay after fb's 7th rise."""
+def realigned(l_offset, arm_delay, skew=0.0):
+    """gi rises at 1 ns; a falls at L = H2 + l_offset, then stays low 125 ps - skew and high
+    H2 = 125 ps + skew; fb follows a's rises (vdd level); arm rises arm_delay after fb's 7th rise."""
     th, vreg, vdd = 125e-12, 0.55, 0.7
     t = np.arange(0, 4e-9, 0.25e-12)
     g0 = 1e-9
-    toggles = [g0 + th + l_offset + k * th for k in range(16)]
+    toggles = [g0 + th + skew + l_offset]
+    for k in range(15):
+        toggles.append(toggles[-1] + (th - skew if k % 2 == 0 else th + skew))
     a = square(t, toggles, vreg, True)
     gi = square(t, [g0], vreg, False)
     rises = toggles[1::2]
@@ -41,6 +43,13 @@ def test_start_latency_gives_l_minus_half_with_its_sign(offset):
     got, arm = rangebench.start_latency(realigned(offset, 20e-12), 0.7)
     assert got == pytest.approx(offset, abs=0.05e-12)
     assert arm == pytest.approx(20e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("skew", [-1e-12, 1.5e-12])
+def test_start_latency_is_taken_against_the_high_phase(skew):
+    # a's duty off 50 %: L - H2 is the offset, not L - T/2 (which would read offset + skew)
+    got, _ = rangebench.start_latency(realigned(0.5e-12, 20e-12, skew), 0.7)
+    assert got == pytest.approx(0.5e-12, abs=0.05e-12)
 
 
 def test_start_latency_fails_without_a_whole_run():
