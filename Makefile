@@ -3,7 +3,7 @@
 #   make lock     run the whole loop at the typical corner and plot doc/lock_tt.png
 #   make test     the measurement scripts' tests, then the sign-off run
 SHELL := bash
-CELLS := refgate lsff dstage ocomb lvlup tspc pfd cp cmp ldo vpsel
+CELLS := refgate lsff dstage ocomb lvlup tspc pfd cp cmp ldo vpsel calmux
 NETDIR := build/netlist
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 # The Python packages the project imports (requirements.txt) live in a venv of the build; its

@@ -26,8 +26,13 @@ Xdiv ckout vss pclk vdd vss div16
 Xor vss vdd preset frun rstp OR2x2_ASAP7_75t_L
 
 * ---- upper loop (fb: a_u, ref: gi_l) ----
-Xlfu a_u fb_u vreg vdd vss lvlup
-Xlru gi_l rf_u vreg vdd vss lvlup
+* cal mux ahead of the level-ups (cal = 1: both sides take gi_l); the ref side's copy passes gi_l
+Xmfu a_u gi_l cal mf_u vreg vss calmux
+Xmru gi_l a_u vss mr_u vreg vss calmux
+Cmfu mf_u vss {0.6f*wire_k*kc}
+Cmru mr_u vss {0.6f*wire_k*kc}
+Xlfu mf_u fb_u vreg vdd vss lvlup
+Xlru mr_u rf_u vreg vdd vss lvlup
 Xecu fb_u g_u rstp arm_u clr_u vdd vss edgecnt
 Xpfu rf_u fb_u arm_u clr_u cal trim_u4 trim_u3 trim_u2 trim_u1 trim_u0
 + up_u dn_u upb_u dnb_u late_u early_u vdd vss pfd
@@ -38,8 +43,12 @@ Xcmu cmpclk vctrl_u vmid cmp_u vdd vss cmp
 Cck_u rf_u vss {ck_load*kc}
 
 * ---- lower loop (fb: a_l, ref: gi_u) ----
-Xlfl a_l fb_l vreg vdd vss lvlup
-Xlrl gi_u rf_l vreg vdd vss lvlup
+Xmfl a_l gi_u cal mf_l vreg vss calmux
+Xmrl gi_u a_l vss mr_l vreg vss calmux
+Cmfl mf_l vss {0.6f*wire_k*kc}
+Cmrl mr_l vss {0.6f*wire_k*kc}
+Xlfl mf_l fb_l vreg vdd vss lvlup
+Xlrl mr_l rf_l vreg vdd vss lvlup
 Xecl fb_l g_l rstp arm_l clr_l vdd vss edgecnt
 Xpfl rf_l fb_l arm_l clr_l cal trim_l4 trim_l3 trim_l2 trim_l1 trim_l0
 + up_l dn_l upb_l dnb_l late_l early_l vdd vss pfd
