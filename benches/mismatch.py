@@ -2,13 +2,15 @@
 
 The stated mismatch is sigma(dVth) = 18 mV * sqrt(60 nm / (nfin * L)) per device. A deck's
 body instantiates leaf cells and composites by name; each instance gets its own copy of its
-subcircuit (name__path), recursively, with delvtrand on each transistor. Draws come from
-numpy's default generator (PCG64) seeded with the seed, one standard normal per transistor in
-the order the instances are met (the body's lines in order, then depth first).
-Kit cells (*_ASAP7_75t_L) are the benches' drivers and loads, and are left as they are.
+subcircuit (name__path), recursively, with delvtrand on each transistor. Each device's draw
+is one standard normal from numpy's default generator (PCG64) seeded with (seed, CRC-32 of
+the device's path, e.g. xpfu.n12), so a device keeps its draw in every deck that holds it
+under the same path. Kit cells (*_ASAP7_75t_L) are the benches' drivers and loads, left as
+they are.
 """
 import math
 import re
+import zlib
 
 import numpy as np
 
@@ -27,6 +29,12 @@ def sigma_vth(nfin, l):
     if nfin <= 0 or l <= 0:
         raise MismatchError(f"device size nfin={nfin} l={l} is not positive")
     return SIGMA_REF * math.sqrt(AREA_REF / (nfin * l))
+
+
+def draw(seed, key):
+    """The standard normal of device path `key` (lower case) under `seed`."""
+    seq = np.random.SeedSequence([int(seed), zlib.crc32(key.lower().encode())])
+    return float(np.random.default_rng(seq).standard_normal())
 
 
 def si_value(word):
@@ -109,9 +117,10 @@ def device_with_mismatch(line, z):
 class Mismatched:
     """Per-instance copies of the subcircuits that a body uses, with delvtrand drawn."""
 
-    def __init__(self, subckts, seed, keep=lambda name: name.lower().endswith("_asap7_75t_l")):
+    def __init__(self, subckts, seed, keep=lambda name: name.lower().endswith("_asap7_75t_l"), tag=""):
         self.subckts = subckts
-        self.rng = np.random.default_rng(seed)
+        self.seed = int(seed)
+        self.tag = tag
         self.keep = keep
         self.defs = []
         self.sigmas = {}          # device path -> sigma (V)
@@ -119,7 +128,7 @@ class Mismatched:
 
     def _copy(self, model, path):
         name, ports, body = self.subckts[model.lower()]
-        new = f"{name}__{path}".replace(".", "_")
+        new = f"{name}__{path}{self.tag}".replace(".", "_")
         lines = [f".subckt {new} {' '.join(ports)}"]
         lines += [self._line(line, path) for line in body]
         lines.append(f".ends {new}")
@@ -130,9 +139,9 @@ class Mismatched:
         first = line.split()[0]
         c = first[0].lower()
         if c == "n":
-            z = float(self.rng.standard_normal())
-            out, sigma = device_with_mismatch(line, z)
             key = f"{path}.{first}".lower()
+            z = draw(self.seed, key)
+            out, sigma = device_with_mismatch(line, z)
             self.sigmas[key] = sigma
             self.draws[key] = sigma * z
             return out

@@ -1,0 +1,838 @@
+#!/usr/bin/env python3
+"""spe: static phase error of a loop's detector path at the flip-flop pins, before and after trim."""
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mismatch  # noqa: E402
+import simrun  # noqa: E402
+
+FREF = 250e6
+TREF = 1 / FREF
+T_HALF = TREF / 32          # a's half period at 16x
+N_EDGE = 8                  # a's rising edge that meets the other half's g
+PUMP_CYCLES = 32            # the trim logic pumps this many cycles a bit
+BITS = 5
+CODE_ZERO = 16
+C_LOOP = 600e-15            # the loop capacitor, times kc
+EDGE = 10e-12               # source edges
+TSTEP = "1p"
+SEEDS = range(1, 21)
+
+
+class BenchError(RuntimeError):
+    """A figure that the runs could not give."""
+
+
+# ---- the trim search and the figures (pure functions, tested) ---------------------------
+
+def sar(decide, bits=BITS):
+    """The logic's successive approximation from the MSB: each trial sets the next bit and
+    keeps it when decide(trial code) is true (the comparator reads vctrl above vmid: the ref
+    side is still early, so the code must grow). Returns (code, [(trial, kept), ...])."""
+    code, trials = 0, []
+    for bit in range(bits - 1, -1, -1):
+        trial = code | (1 << bit)
+        kept = bool(decide(trial))
+        trials.append((trial, kept))
+        if kept:
+            code = trial
+    return code, trials
+
+
+def keeps_bit(dv_cycle, threshold, cycles=PUMP_CYCLES):
+    """The comparator's decision after `cycles` pumped cycles: vctrl moved by cycles*dv_cycle
+    from its released level, against the read-out threshold (V, the comparator's offset less
+    the preset's release step). True reads 1."""
+    if not (math.isfinite(dv_cycle) and math.isfinite(threshold)):
+        raise BenchError(f"no decision from dv_cycle={dv_cycle} threshold={threshold}")
+    return cycles * dv_cycle > threshold
+
+
+def cycle_dv(q_window, window, i_idle, c_loop, tref=TREF):
+    """vctrl's move (V) over one reference cycle: the charge into the loop capacitor over the
+    simulated window plus the idle current over the rest of the cycle, over the capacitor."""
+    if not 0 < window < tref:
+        raise BenchError(f"window {window:.3g} s is not inside one reference cycle")
+    return (q_window + i_idle * (tref - window)) / c_loop
+
+
+def zero_skew(points):
+    """Skew (s) at zero net charge from [(e, dv), ...] of two or more runs: the straight line
+    through them (least squares), and its slope (V/s). Raises when the slope is not positive
+    (more ref lead must pump up) or the points do not bracket zero within 5 ps either side."""
+    e = np.array([p[0] for p in points], float)
+    q = np.array([p[1] for p in points], float)
+    if e.size < 2 or not np.all(np.isfinite(e)) or not np.all(np.isfinite(q)):
+        raise BenchError(f"need two or more finite points, got {points}")
+    if np.ptp(e) <= 0:
+        raise BenchError("the runs have one skew; no slope")
+    slope, icpt = np.polyfit(e, q, 1)
+    if slope <= 0:
+        raise BenchError(f"charge falls as the feedback edge comes later (slope {slope:.3g} V/s)")
+    e0 = -icpt / slope
+    if e0 < e.min() - 5e-12 or e0 > e.max() + 5e-12:
+        raise BenchError(f"zero charge at {e0 * 1e12:.2f} ps lies far outside the runs' skews "
+                         f"{np.round(e * 1e12, 2).tolist()} ps")
+    return float(e0), float(slope)
+
+
+def skew_from_one(e1, dv1, slope):
+    """Skew (s) at zero net charge from one run at skew e1 with charge dv1 and a known slope."""
+    if not slope > 0 or not math.isfinite(e1) or not math.isfinite(dv1):
+        raise BenchError(f"no skew from e={e1}, dv={dv1}, slope={slope}")
+    return e1 - dv1 / slope
+
+
+def normal_skew(dv_cal, slope, normal_minus_cal, tg_shift=0.0):
+    """Skew (s) at zero net charge in normal mode at a code, from vctrl's move per cycle in
+    cal mode at that code (V), the slope (V/s), the normal-minus-cal difference measured at
+    the corner without mismatch (s) and a seed's own shift of the feedback mux's normal path
+    against its cal path (s)."""
+    if not slope > 0:
+        raise BenchError(f"slope {slope} is not positive")
+    return -dv_cal / slope + normal_minus_cal + tg_shift
+
+
+def sigma(values):
+    """Sample standard deviation (ddof 1) of two or more finite values."""
+    v = np.asarray(values, float)
+    if v.size < 2 or not np.all(np.isfinite(v)):
+        raise BenchError(f"no sigma from {v.size} values (all must be finite)")
+    return float(np.std(v, ddof=1))
+
+
+def worst_abs(values):
+    """The largest magnitude of one or more finite values."""
+    v = np.asarray(values, float)
+    if v.size == 0 or not np.all(np.isfinite(v)):
+        raise BenchError("no worst of an empty or non-finite set")
+    return float(np.max(np.abs(v)))
+
+
+def echoed(text, names):
+    """{name: value} of the lines 'name = number' in an ngspice log, for each name; a name
+    that is absent or printed without a number raises (a failed measure prints none)."""
+    found = {}
+    for line in text.splitlines():
+        m = re.match(r"\s*([a-z_0-9]+)\s*=\s*(\S*)\s*$", line, re.I)
+        if m:
+            found[m.group(1).lower()] = m.group(2)
+    out, bad = {}, []
+    for name in names:
+        try:
+            value = float(found[name.lower()])
+            if not math.isfinite(value):
+                raise ValueError
+            out[name] = value
+        except (KeyError, ValueError):
+            bad.append(name)
+    if bad:
+        raise BenchError("measures absent or failed: " + ", ".join(bad))
+    return out
+
+
+# ---- the decks ----------------------------------------------------------------------------
+
+def ck_load():
+    """The top level's estimate of the arming counter's clock load (F), replicated on the
+    ref side: read from spice/clockmult.spice, so the bench follows the product."""
+    text = (simrun.ROOT / "spice" / "clockmult.spice").read_text()
+    m = re.search(r"(?im)^\.param\s+ck_load\s*=\s*(\S+)", text)
+    if not m:
+        raise BenchError("spice/clockmult.spice has no .param ck_load")
+    return mismatch.si_value(m.group(1))
+
+
+def pwl(points, per_line=6):
+    """PWL text of (time, level) points, wrapped onto continuation lines."""
+    items = [f"{t:.6e} {v}" for t, v in points]
+    return "\n+ ".join(" ".join(items[i:i + per_line]) for i in range(0, len(items), per_line))
+
+
+def wave(level0, times, high="{vdd}", edge=EDGE):
+    """PWL points of a logic wave that starts at level0 (0 or 1) and toggles at `times`."""
+    lv = lambda b: high if b else "0"  # noqa: E731
+    pts, state = [(0.0, lv(level0))], level0
+    for t in sorted(times):
+        pts += [(t - edge / 2, lv(state)), (t + edge / 2, lv(1 - state))]
+        state = 1 - state
+    return pts
+
+
+PATH = """
+Vdd vdd 0 {{vdd}}
+Vrefsup vrefsup 0 {{vdd}}
+* regulator and preset level; the oscillator domain's mean draw (two running lines)
+Xldo vdd vreg vmid vlo vhi vdd 0 ldo
+Il vreg 0 0.3m
+Xvps vlo vmid vhi 0 0 vp vdd 0 vpsel
+* reference through the kit's BUFx4, the reference gate, both flip-flops (pins a_u, gi_l)
+Vrefs refs 0 pwl({ref})
+Xrbuf 0 vrefsup refs ref BUFx4_ASAP7_75t_L
+Xrg ref 0 g_u g_l vdd 0 refgate
+Xfu g_u d2_u a_u d_u gi_u vreg 0 lsff
+Xfl g_l d2_l a_l d_l gi_l vreg 0 lsff
+* the line's last stage stands in as a kit inverter on vreg; the lower half stopped
+Vd2 d2s 0 pwl({d2})
+Xd2u 0 vreg d2s d2_u INVx2_ASAP7_75t_L
+Xd2l 0 vreg vdd d2_l INVx2_ASAP7_75t_L
+* d feeds the line's first stage (6+6 fins of gate)
+Cdu d_u 0 {{0.6f*kc}}
+Cdl d_l 0 {{0.6f*kc}}
+* combiner on a_u, its replica on gi_l; the clock driver's input (BUFx12f) as C
+Xoc a_u a_l ckout vreg vdd 0 ocomb
+Xocr gi_l vreg ocr vreg vdd 0 ocomb
+Cck ckout 0 {{2.5f*kc}}
+Cocr ocr 0 {{2.5f*kc}}
+* preset and the counters' reset from the logic, released at the start
+Vpre preset 0 pwl({pre})
+Vrstp rstp 0 pwl({pre})
+Vcal cal 0 {cal}
+* trim register bits: 2 kohm and 5 fF, about 12 ps edges
+{trim}
+* the upper loop's detector path, as in spice/clockmult.spice
+Xmfu a_u gi_l cal mf_u vreg 0 calmux
+Xmru gi_l a_u 0 mr_u vreg 0 calmux
+Xlfu mf_u fb_u vreg vdd 0 lvlup
+Xlru mr_u rf_u vreg vdd 0 lvlup
+Xecu fb_u g_u rstp arm_u clr_u vdd 0 edgecnt
+Xpfu rf_u fb_u arm_u clr_u cal t4 t3 t2 t1 t0 up dn upb dnb late early vdd 0 pfd
+Crep rf_u 0 {{{ckl:.4g}*kc}}
+Xcpu up dn upb dnb vdd preset vp vctrl vdd 0 cp
+Vq vctrl vcap 0
+Cu vcap 0 {{600f*kc}}
+Xcmu 0 vctrl vmid cmpo vdd 0 cmp
+* the logic's inputs: flag samplers, comparator output
+Clate late 0 {{0.5f*kc}}
+Cearly early 0 {{0.5f*kc}}
+Ccmp cmpo 0 {{0.5f*kc}}
+* wire loads: 4 units a net at the top, 2 inside the half
+{wires}
+"""
+
+TOP_NETS = ("g_u g_l a_u a_l gi_u gi_l mf_u mr_u fb_u rf_u up dn upb dnb vctrl arm_u clr_u "
+            "late early vmid vlo vhi vp vreg cmpo ckout ocr rstp").split()
+HALF_NETS = "d_u d_l d2_u d2_l".split()
+
+T_REL = 20e-12              # preset and reset released
+T_F0 = 40e-12               # ref starts high (the op then converges) and falls once, cleared
+T_R0 = 100e-12              # the first reference rise (g_u: the counter's and detector's clear)
+H_CAL = 150e-12             # reference high in a cal cycle (the clear is over by then)
+AFTER = 300e-12             # from a compare's reference fall to the end of its window
+IDLE = 80e-12               # the window's tail that gives the idle current
+GAP = 40e-12                # reference low between cal cycles
+
+
+def wire_lines():
+    lines = [f"Cw_{n} {n} 0 {{0.6f*wire_k*kc}}" for n in TOP_NETS]
+    lines += [f"Cw_{n} {n} 0 {{0.3f*wire_k*kc}}" for n in HALF_NETS]
+    return "\n".join(lines)
+
+
+def bits_of(code):
+    if not 0 <= code < 2 ** BITS:
+        raise BenchError(f"trim code {code} out of range")
+    return [(code >> b) & 1 for b in range(BITS)]
+
+
+def trim_lines(code):
+    return "\n".join(f"Vtb{b} tb{b} 0 " + ("{vdd}" if bit else "0") + f"\nRtb{b} tb{b} t{b} 2k\n"
+                     f"Ctb{b} t{b} 0 5f" for b, bit in enumerate(bits_of(code)))
+
+
+class Bench:
+    """One corner, and one seed or none: the decks, their runs and their figures."""
+
+    def __init__(self, corner, seed=None, tstep=TSTEP):
+        self.corner = corner
+        self.seed = seed
+        self.tstep = tstep
+        self.ckl = ck_load()
+        self.runs = 0
+        self.wall = 0.0
+        self.c_loop = C_LOOP * corner.kc
+        self.debug = ""
+        self.arming = (math.nan, math.nan)
+        self.subckts = None
+        if seed is not None:
+            self.subckts = mismatch.parse_subckts(corner.netlist.read_text()
+                                                  + (simrun.ROOT / "spice" / "edgecnt.spice").read_text())
+
+    def body(self, circuit):
+        """The circuit text, each IP instance given its own mismatched copy under a seed."""
+        if self.subckts is None:
+            return circuit
+        mm = mismatch.Mismatched(self.subckts, self.seed)
+        text = mm.body(circuit)
+        return mm.definitions() + text
+
+    def _run(self, name, body):
+        self.runs += 1
+        tag = f"{name}_s{self.seed}" if self.seed is not None else name
+        deck = simrun.write_deck(self.corner, tag, body, composites=("edgecnt",))
+        text, wall = simrun.run(deck, minutes=20)
+        self.wall += wall
+        return text
+
+    def _path(self, ref, d2, cal, code, t_end):
+        pre = pwl(wave(1, [T_REL]))
+        return PATH.format(ref=pwl(ref), d2=pwl(d2), pre=pre, cal="{vdd}" if cal else "0",
+                           trim=trim_lines(code), ckl=self.ckl, wires=wire_lines()) + \
+            f"\n.tran {self.tstep} {t_end:.5e} 0 {self.tstep}\n"
+
+    # -- cal mode: the whole search in one run, stopped after each compare -----------------
+    def search(self, threshold, a_lag):
+        """The trim search in cal mode, as the logic does it, one compared cycle a trial, all
+        in one transient: after each compare the run stops, vctrl's move over the cycle is
+        measured, the bit is decided (32 cycles of it against `threshold`), the register
+        bits are set for the next trial and the run resumes; a sixth cycle runs at the code
+        found. Returns (code, [(trial code, dv), ...], dv at the code found, e of the cycles)."""
+        period = H_CAL + AFTER + GAP
+        t_r = [T_R0 + k * period for k in range(BITS + 1)]
+        t_f = [t + H_CAL for t in t_r]
+        stops = [t + AFTER for t in t_f]
+        ref = wave(1, sorted([T_F0] + t_r + t_f))
+        d2 = wave(1, sorted([t + 50e-12 for t in t_r] + [t + a_lag for t in t_f]))
+        vdd = f"{self.corner.vdd:.4g}"
+        lines = [f"stop when time = {t:.5e}" for t in stops[:-1]]
+        lines += ["run", f"let thr = {threshold:.6e}", "let code = 16", "let hr = v(vreg)[0]/2"]
+        for k in range(BITS + 1):
+            t0, t1 = t_f[k] - 40e-12, stops[k]
+            if k == BITS:
+                # the sixth cycle runs only at a code that no trial ran (all bits rejected: 0)
+                lines += ["if code eq 0", "resume"]
+            lines += [
+                f"meas tran qw{k} integ i(vq) from={t0:.5e} to={t1:.5e}",
+                f"meas tran iw{k} avg i(vq) from={t1 - IDLE:.5e} to={t1:.5e}",
+                f"meas tran pu{k} max v(up) from={t1 - IDLE:.5e} to={t1:.5e}",
+                f"meas tran pd{k} max v(dn) from={t1 - IDLE:.5e} to={t1:.5e}",
+                f"meas tran ta{k} when v(a_u)=$&hr rise=1 from={t_f[k] - 40e-12:.5e}",
+                f"meas tran tg{k} when v(gi_l)=$&hr rise=1 from={t_f[k] - 40e-12:.5e}",
+                f"let dv{k} = (qw{k} + iw{k}*({TREF:.6e} - {t1 - t0:.6e}))/{self.c_loop:.6e}",
+                f"let e{k} = ta{k} - tg{k}",
+                f"let busy{k} = (pu{k} gt v(vdd)[0]*0.05) or (pd{k} gt v(vdd)[0]*0.05)",
+                f'echo "cycle_{k}_code = $&code"',
+                f'echo "cycle_{k}_dv = $&dv{k}"',
+                f'echo "cycle_{k}_e = $&e{k}"',
+                f'echo "cycle_{k}_busy = $&busy{k}"',
+            ]
+            if k < BITS:
+                bit = BITS - 1 - k
+                lines += [f"let keep{k} = ({PUMP_CYCLES}*dv{k}) gt thr",
+                          f'echo "cycle_{k}_keep = $&keep{k}"',
+                          f"if keep{k} eq 0", f"  alter vtb{bit} dc = 0", f"  let code = code - {1 << bit}", "end"]
+                if bit > 0:
+                    lines += [f"alter vtb{bit - 1} dc = {vdd}", f"let code = code + {1 << (bit - 1)}"]
+                    lines.append("resume")
+
+        lines += ["end", self.debug]
+        ctl = "\n.control\n" + "\n".join(lines) + "\n.endc\n"
+        text = self._run("search", self.body(self._path(ref, d2, True, CODE_ZERO, stops[-1])) + ctl)
+        names = [f"cycle_{k}_{f}" for k in range(BITS) for f in ("code", "dv", "e", "busy", "keep")]
+        v = echoed(text, names)
+        for k in range(BITS):
+            if v[f"cycle_{k}_busy"] != 0:
+                raise BenchError(f"cal cycle {k}: the pump still switches at the end of its window")
+        dv = {int(v[f"cycle_{k}_code"]): v[f"cycle_{k}_dv"] for k in range(BITS)}
+        code, trials = sar(lambda c: keeps_bit(dv[c], threshold))
+        for k, (trial, kept) in enumerate(trials):
+            if int(v[f"cycle_{k}_code"]) != trial or bool(v[f"cycle_{k}_keep"]) != kept:
+                raise BenchError(f"the run's search left the logic's at trial {k}: "
+                                 f"{int(v[f'cycle_{k}_code'])} against {trial}")
+        if code not in dv:
+            last = echoed(text, [f"cycle_{BITS}_code", f"cycle_{BITS}_dv", f"cycle_{BITS}_busy"])
+            if int(last[f"cycle_{BITS}_code"]) != code or last[f"cycle_{BITS}_busy"] != 0:
+                raise BenchError(f"the extra cycle at code {code} did not run cleanly")
+            dv[code] = last[f"cycle_{BITS}_dv"]
+        es = [v[f"cycle_{k}_e"] for k in range(BITS)]
+        return code, [(t, dv[t]) for t, _ in trials], dv[code], es
+
+    # -- normal mode: the half's whole run, a toggling 8 times ---------------------------------
+    def normal(self, code, a_lag, name):
+        """One compare in normal mode: the upper half's whole run from ref's rise (the
+        counter and detector cleared by g_u), a toggling 8 times at 4 GHz, its 8th rise
+        a_lag after ref's fall. Returns (e, dv): a's 8th rise minus gi_l's rise at the
+        pins (s) and vctrl's move over the reference cycle (V)."""
+        t_r = T_R0
+        t_f = t_r + TREF / 2
+        t8 = t_f + a_lag
+        toggles = [t8 - (15 - k) * T_HALF for k in range(16)]
+        t_end = t_f + AFTER
+        t0 = t_r - 20e-12
+        ctl = f"""
+.control
+run
+let hr = v(vreg)[0]/2
+let hv = v(vdd)[0]/2
+meas tran ta when v(a_u)=$&hr rise=8 from={t_r:.5e}
+meas tran tg when v(gi_l)=$&hr rise=1 from={t_r + 100e-12:.5e}
+meas tran qw integ i(vq) from={t0:.5e} to={t_end:.5e}
+meas tran iw avg i(vq) from={t_end - IDLE:.5e} to={t_end:.5e}
+meas tran pu max v(up) from={t_end - IDLE:.5e} to={t_end:.5e}
+meas tran pd max v(dn) from={t_end - IDLE:.5e} to={t_end:.5e}
+meas tran tad when v(xpfu.armd)=$&hv rise=1 from={t_r:.5e}
+meas tran tk7 when v(xpfu.ckf)=$&hv rise=7 from={t_r:.5e}
+meas tran tk8 when v(xpfu.ckf)=$&hv rise=8 from={t_r:.5e}
+let hold = tad - tk7
+let setup = tk8 - tad
+echo "arm_hold_s = $&hold"
+echo "arm_setup_s = $&setup"
+let e_s = ta - tg
+let dv = (qw + iw*({TREF:.6e} - {t_end - t0:.6e}))/{self.c_loop:.6e}
+let busy = (pu gt v(vdd)[0]*0.05) or (pd gt v(vdd)[0]*0.05)
+echo "e_s = $&e_s"
+echo "dv_v = $&dv"
+echo "busy = $&busy"
+{self.debug}
+.endc
+"""
+        deck = self._path(wave(1, [T_F0, t_r, t_f]), wave(1, toggles), False, code, t_end)
+        v = echoed(self._run(name, self.body(deck) + ctl), ["e_s", "dv_v", "busy", "arm_hold_s", "arm_setup_s"])
+        if v["busy"] != 0:
+            raise BenchError(f"{name}: the pump still switches at the end of its window")
+        self.arming = (v["arm_hold_s"], v["arm_setup_s"])
+        return v["e_s"], v["dv_v"]
+
+    # -- the read-out: preset released, comparator strobed ---------------------------------
+    def readout(self, steps=7, span=8e-3):
+        """The read-out threshold (V): vctrl's move from its released preset level at which
+        the comparator turns to 1, i.e. the comparator's offset less the preset's release
+        step. The pump preset to vp and released, the loop capacitor's bottom plate stepped
+        by d, the comparator strobed; d by bisection (steps) inside +-span, both ends checked.
+        Returns (threshold, release step, comparator offset), all in V."""
+        circuit = """
+Vdd vdd 0 {vdd}
+Vdrv vdrv 0 {vdd}
+Xldo vdd vreg vmid vlo vhi vdd 0 ldo
+Il vreg 0 0.3m
+Xvps vlo vmid vhi 0 0 vp vdd 0 vpsel
+* the pump idle (the detector's outputs at rest), preset released at 40 ps
+Vpre preset 0 pwl(0 {vdd} 35p {vdd} 45p 0)
+Vup up 0 0
+Vdn dn 0 0
+Vupb upb 0 {vdd}
+Vdnb dnb 0 {vdd}
+Xcpu up dn upb dnb vdd preset vp vctrl vdd 0 cp
+Vq vctrl vcap 0
+Cu vcap bp {600f*kc}
+Vbp bp 0 pwl(0 0 100p 0 120p 0)
+* strobe at 200 ps through the kit buffer
+Vcks cks 0 pwl(0 0 195p 0 205p {vdd})
+Xbc 0 vdrv cks cmpclk BUFx2_ASAP7_75t_L
+Xcmu cmpclk vctrl vmid cmpo vdd 0 cmp
+Ccmp cmpo 0 {0.5f*kc}
+""" + "\n".join(f"Cw_{n} {n} 0 {{0.6f*wire_k*kc}}" for n in ("vmid", "vlo", "vhi", "vp", "vreg", "vctrl",
+                                                              "cmpo", "cmpclk", "preset"))
+        ctl = f"""
+.tran {self.tstep} 600p 0 {self.tstep}
+.control
+let lo = {-span:.6e}
+let hi = {span:.6e}
+let vlo_d = 0
+let vhi_d = 0
+let rel = 0
+let ok = 1
+let k = 0
+while k lt {steps + 2}
+  let d = (lo + hi)/2
+  if k eq 0
+    let d = lo
+  end
+  if k eq 1
+    let d = hi
+  end
+  alter @vbp[pwl] = [ 0 0 100p 0 120p $&d ]
+  run
+  meas tran vo find v(cmpo) at=590p
+  meas tran vc find v(vctrl) at=190p
+  meas tran vm find v(vmid) at=190p
+  meas tran vr1 find v(vctrl) at=95p
+  meas tran vm1 find v(vmid) at=95p
+  let o = vo gt v(vdd)[0]/2
+  let x = vc - vm
+  let r = vr1 - vm1
+  set so = "$&o"
+  set sx = "$&x"
+  set sr = "$&r"
+  setplot const
+  destroy all
+  if k eq 0
+    let rel = $sr
+    let vlo_d = $sx
+    if $so gt 0.5
+      let ok = 0
+    end
+  end
+  if k eq 1
+    let vhi_d = $sx
+    if $so lt 0.5
+      let ok = 0
+    end
+  end
+  if k gt 1
+    if $so gt 0.5
+      let hi = d
+      let vhi_d = $sx
+    else
+      let lo = d
+      let vlo_d = $sx
+    end
+  end
+  let k = k + 1
+end
+let thr = (vhi_d + vlo_d)/2
+echo "rel_v = $&rel"
+echo "vos_v = $&thr"
+echo "ends_ok = $&ok"
+.endc
+"""
+        v = echoed(self._run("readout", self.body(circuit) + ctl), ["rel_v", "vos_v", "ends_ok"])
+        if v["ends_ok"] != 1:
+            raise BenchError(f"the comparator's threshold lies outside +-{span * 1e3:.0f} mV")
+        return v["vos_v"] - v["rel_v"], v["rel_v"], v["vos_v"]
+
+
+    # -- the literal search: the logic's own sequence, 32 pumped cycles a bit -----------------
+    def literal(self, a_lag, preset_cycles=2):
+        """The whole 5-bit search as the logic runs it, on transistors: cal = 1; per bit,
+        preset vctrl to vmid for preset_cycles reference cycles, release, pump 32 cycles, strobe
+        the comparator after the 32nd compare and set the next trial from its output. The halves
+        run as in lock (a toggling 8 times while ref is high). Returns (code, [(trial, cmp,
+        vctrl - vmid before the strobe), ...])."""
+        per_bit = preset_cycles + PUMP_CYCLES + 1
+        n_cyc = BITS * per_bit
+        t0 = 100e-12
+        ref_t, d2_t, pre_t, strobes = [], [], [], []
+        for c in range(n_cyc):
+            t_r = t0 + c * TREF
+            t_f = t_r + TREF / 2
+            ref_t += [t_r, t_f]
+            t8 = t_f + a_lag
+            d2_t += [t8 - (15 - k) * T_HALF for k in range(16)]
+        for k in range(BITS):
+            start = t0 + k * per_bit * TREF - 0.3 * TREF
+            release = start + preset_cycles * TREF
+            pre_t += [start, release] if k else [release]
+            last = release + PUMP_CYCLES * TREF     # after the 32nd compare, ref low
+            strobes.append(last + 0.1 * TREF)
+        pre = wave(1, pre_t)
+        ck = wave(0, sorted([t for s_ in strobes for t in (s_, s_ + 0.25 * TREF)]))
+        t_end = strobes[-1] + 0.35 * TREF
+        circuit = PATH.format(ref=pwl(wave(1, ref_t)), d2=pwl(wave(1, d2_t)), pre=pwl(pre), cal="{vdd}",
+                              trim=trim_lines(CODE_ZERO), ckl=self.ckl, wires=wire_lines())
+        circuit = circuit.replace("Xcmu 0 vctrl vmid cmpo vdd 0 cmp",
+                                  "Vcks cks 0 pwl(" + pwl(ck) + ")\nXbc 0 vdd cks cmpclk BUFx2_ASAP7_75t_L\n"
+                                  "Cw_cmpclk cmpclk 0 {0.6f*wire_k*kc}\nXcmu cmpclk vctrl vmid cmpo vdd 0 cmp")
+        vdd = f"{self.corner.vdd:.4g}"
+        lines = [f"stop when time = {s_ + 0.2 * TREF:.6e}" for s_ in strobes[:-1]]
+        lines += ["run", "let code = 16"]
+        for k in range(BITS):
+            bit = BITS - 1 - k
+            s_ = strobes[k]
+            lines += [f"meas tran vo{k} find v(cmpo) at={s_ + 0.2 * TREF:.6e}",
+                      f"meas tran vc{k} find v(vctrl) at={s_ - 20e-12:.6e}",
+                      f"meas tran vm{k} find v(vmid) at={s_ - 20e-12:.6e}",
+                      f"let o{k} = vo{k} gt v(vdd)[0]/2",
+                      f"let dif{k} = vc{k} - vm{k}",
+                      f'echo "bit_{k}_code = $&code"',
+                      f'echo "bit_{k}_cmp = $&o{k}"',
+                      f'echo "bit_{k}_vdiff = $&dif{k}"',
+                      f"if o{k} eq 0", f"  alter vtb{bit} dc = 0", f"  let code = code - {1 << bit}", "end"]
+            if bit > 0:
+                lines += [f"alter vtb{bit - 1} dc = {vdd}", f"let code = code + {1 << (bit - 1)}", "resume"]
+        lines.append('echo "literal_code = $&code"')
+        ctl = f"\n.tran {self.tstep} {t_end:.6e} 0 {self.tstep}\n.control\n" + "\n".join(lines) + "\n.endc\n"
+        text = self._run("literal", self.body(circuit) + ctl)
+        names = [f"bit_{k}_{f}" for k in range(BITS) for f in ("code", "cmp", "vdiff")] + ["literal_code"]
+        v = echoed(text, names)
+        bits = [(int(v[f"bit_{k}_code"]), int(v[f"bit_{k}_cmp"]), v[f"bit_{k}_vdiff"]) for k in range(BITS)]
+        cmp = dict((c, o) for c, o, _ in bits)
+        code, trials = sar(lambda c: cmp[c] == 1)
+        if code != int(v["literal_code"]) or [t for t, _ in trials] != [c for c, _, _ in bits]:
+            raise BenchError("the literal run's trials are not the logic's search")
+        return code, bits
+
+
+# ---- seeded block runs: the feedback mux's two paths, the combiner's two inputs -----------
+
+def _wrapped(corner, seeds, model_lines, ports, name):
+    """Per seed (None: no mismatch), a wrapper subcircuit NAME_k holding `model_lines` (the
+    instances as the product names them, so each device keeps its draw) with the seed's
+    mismatch. Returns (definitions text, [subcircuit names])."""
+    subs = mismatch.parse_subckts(corner.netlist.read_text())
+    defs, names = [], []
+    for k, seed in enumerate(seeds):
+        wname = f"{name}_{k}"
+        if seed is None:
+            body = model_lines
+        else:
+            mm = mismatch.Mismatched(subs, seed, tag=f"_{k}")
+            body = mm.body(model_lines)
+            defs.append(mm.definitions())
+        defs.append(f".subckt {wname} {ports}\n{body}\n.ends {wname}")
+        names.append(wname)
+    return "\n".join(defs), names
+
+
+def _run_small(corner, name, body, names):
+    deck = simrun.write_deck(corner, name, body)
+    text, wall = simrun.run(deck, minutes=20)
+    return echoed(text, names), wall
+
+
+def tg_shifts(corner, seeds, tstep="1p"):
+    """The feedback mux's normal path (a through its x gate) minus its cal path (g through its
+    y gate), pin to level-up output, rising edges (s), per seed; seed None runs no mismatch.
+    Both inputs are driven alike (kit inverters on vreg); the level-up drives 2 fF."""
+    lines = ("Xmfu x y sel mf vreg 0 calmux\nXlfu mf fb vreg vdd 0 lvlup\n"
+             "Cw1 mf 0 {0.6f*wire_k*kc}\nCw2 fb 0 {0.6f*wire_k*kc}\nCl fb 0 {2f*kc}")
+    defs, names = _wrapped(corner, seeds, lines, "x y sel fb vreg vdd", "tgpair")
+    inst = []
+    for k, w in enumerate(names):
+        inst += [f"Xdx{k} 0 vreg xs x{k} INVx2_ASAP7_75t_L", f"Xdy{k} 0 vreg ys y{k} INVx2_ASAP7_75t_L",
+                 f"Cx{k} x{k} 0 {{0.6f*wire_k*kc}}", f"Cy{k} y{k} 0 {{0.6f*wire_k*kc}}",
+                 f"X{k} x{k} y{k} sel fb{k} vreg vdd {w}"]
+    meas = ["run", "let hr = v(vreg)[0]/2", "let hv = v(vdd)[0]/2"]
+    for k in range(len(names)):
+        meas += [f"meas tran ax{k} when v(x{k})=$&hr rise=1 from=50p",
+                 f"meas tran bx{k} when v(fb{k})=$&hv rise=1 from=50p",
+                 f"meas tran ay{k} when v(y{k})=$&hr rise=1 from=450p",
+                 f"meas tran by{k} when v(fb{k})=$&hv rise=1 from=450p",
+                 f"let d{k} = (bx{k} - ax{k}) - (by{k} - ay{k})", f'echo "tg_{k} = $&d{k}"']
+    body = f"""Vdd vdd 0 {{vdd}}
+Xldo vdd vreg vmid vlo vhi vdd 0 ldo
+Il vreg 0 0.3m
+* x rises with sel = 0 (normal), then y with sel = 1 (cal); sources inverted by the drivers
+Vxs xs 0 pwl(0 {{vdd}} 95p {{vdd}} 105p 0 295p 0 305p {{vdd}})
+Vys ys 0 pwl(0 {{vdd}} 495p {{vdd}} 505p 0 695p 0 705p {{vdd}})
+Vsel sel 0 pwl(0 0 395p 0 405p {{vdd}})
+{defs}
+{chr(10).join(inst)}
+.tran {tstep} 800p 0 {tstep}
+.control
+{chr(10).join(meas)}
+.endc"""
+    v, wall = _run_small(corner, "tgpairs", body, [f"tg_{k}" for k in range(len(names))])
+    return [v[f"tg_{k}"] for k in range(len(names))], wall
+
+
+def combiner_skews(corner, seeds, tstep="1p"):
+    """The output combiner's input skew per seed (None: no mismatch): for each edge of ckout,
+    the delay from a_l minus the delay from a_u (s), as (skew of ckout's rise (a falling),
+    skew of ckout's fall (a rising)). Inputs from kit inverters on vreg, ckout into the clock
+    driver's input (2.5 fF) and its wire."""
+    lines = "Xoc a_u a_l ckout vreg vdd 0 ocomb\nCw ckout 0 {0.6f*wire_k*kc}\nCl ckout 0 {2.5f*kc}"
+    defs, names = _wrapped(corner, seeds, lines, "a_u a_l ckout vreg vdd", "comb")
+    inst = []
+    for k, w in enumerate(names):
+        inst += [f"Xdu{k} 0 vreg us au{k} INVx2_ASAP7_75t_L", f"Xdl{k} 0 vreg ls al{k} INVx2_ASAP7_75t_L",
+                 f"Cu{k} au{k} 0 {{0.6f*wire_k*kc}}", f"Cl{k} al{k} 0 {{0.6f*wire_k*kc}}",
+                 f"X{k} au{k} al{k} ck{k} vreg vdd {w}"]
+    meas = ["run", "let hr = v(vreg)[0]/2", "let hv = v(vdd)[0]/2"]
+    for k in range(len(names)):
+        meas += [f"meas tran uf{k} when v(au{k})=$&hr fall=1 from=50p",
+                 f"meas tran cr{k} when v(ck{k})=$&hv rise=1 from=50p",
+                 f"meas tran ur{k} when v(au{k})=$&hr rise=1 from=50p",
+                 f"meas tran cf{k} when v(ck{k})=$&hv fall=1 from=200p",
+                 f"meas tran lf{k} when v(al{k})=$&hr fall=1 from=400p",
+                 f"meas tran dr{k} when v(ck{k})=$&hv rise=1 from=400p",
+                 f"meas tran lr{k} when v(al{k})=$&hr rise=1 from=400p",
+                 f"meas tran df{k} when v(ck{k})=$&hv fall=1 from=550p",
+                 f"let sr{k} = (dr{k} - lf{k}) - (cr{k} - uf{k})",
+                 f"let sf{k} = (df{k} - lr{k}) - (cf{k} - ur{k})",
+                 f'echo "rise_{k} = $&sr{k}"', f'echo "fall_{k} = $&sf{k}"']
+    body = f"""Vdd vdd 0 {{vdd}}
+Xldo vdd vreg vmid vlo vhi vdd 0 ldo
+Il vreg 0 0.3m
+* a_u falls and rises with a_l high, then a_l with a_u high (drivers invert the sources)
+Vus us 0 pwl(0 0 95p 0 105p {{vdd}} 245p {{vdd}} 255p 0)
+Vls ls 0 pwl(0 0 445p 0 455p {{vdd}} 595p {{vdd}} 605p 0)
+{defs}
+{chr(10).join(inst)}
+.tran {tstep} 800p 0 {tstep}
+.control
+{chr(10).join(meas)}
+.endc"""
+    keys = [f"{e}_{k}" for k in range(len(names)) for e in ("rise", "fall")]
+    v, wall = _run_small(corner, "combiner", body, keys)
+    return [(v[f"rise_{k}"], v[f"fall_{k}"]) for k in range(len(names))], wall
+
+
+def combiner_skew_sigma(corner, seeds=SEEDS):
+    """sigma (s) over the seeds of the combiner's input skew at ckout's rising edge (the edge
+    that the clock driver and the prescaler use; a falling), and at its falling edge, with the
+    skews without mismatch. For the model bench: it adds the rising-edge sigma to DJ.
+    Returns {"rise": sigma, "fall": sigma, "nominal": (rise, fall), "seeds": [...], "wall": s}."""
+    seeds = list(seeds)
+    skews, wall = combiner_skews(corner, [None] + seeds)
+    per_seed = skews[1:]
+    return {"rise": sigma([r for r, _ in per_seed]), "fall": sigma([f for _, f in per_seed]),
+            "nominal": skews[0], "seeds": per_seed, "wall": wall}
+
+
+# ---- the benches -----------------------------------------------------------------------------
+
+A_LAG_CAL = 30e-12      # a's rise after ref's fall in cal cycles (its gate is off there)
+LSB_GUESS = 1.08e-12    # trim lsb (s), only to place the first normal runs
+
+
+def pin_lag(es_cal):
+    """a's lag after ref's fall that puts a's rise on gi_l's rise at the pins (s)."""
+    return A_LAG_CAL - es_cal
+
+
+def fig(name, value, scale=1.0, fmt=".4f"):
+    print(f"{name} = {value * scale:{fmt}}")
+
+
+def run_spe(corner):
+    b = Bench(corner)
+    t_start = time.monotonic()
+    thr, rel, vos = b.readout()
+    code, trials, dv_final, es = b.search(thr, A_LAG_CAL)
+    dv16 = trials[0][1]
+    step = (trials[0][1] - trials[1][1]) / 8 if trials[1][0] == 24 else (trials[1][1] - trials[0][1]) / 8
+    slope_g = abs(step) / LSB_GUESS
+    lag0 = pin_lag(float(np.mean(es)))
+    e16 = -dv16 / slope_g
+    pts16 = [b.normal(CODE_ZERO, lag0 + e16 + d, f"normal16_{k}") for k, d in enumerate((-2e-12, 2e-12))]
+    offset, slope = zero_skew(pts16)
+    hold, setup = b.arming
+    e_pred = offset - (dv_final - dv16) / slope
+    ptsf = [b.normal(code, lag0 + e_pred + d, f"normal{code}_{k}") for k, d in enumerate((-2e-12, 2e-12))]
+    e_final, slope_f = zero_skew(ptsf)
+    cal16 = -dv16 / slope
+    calf = -dv_final / slope
+    fig("spe_ps", abs(e_final), 1e12)
+    fig("spe_signed_ps", e_final, 1e12)
+    fig("offset_ps", offset, 1e12)
+    fig("trim_code", code, fmt=".0f")
+    for k, (t, dv) in enumerate(trials):
+        fig(f"trial{k}_code", t, fmt=".0f")
+        fig(f"trial{k}_dv_uv", dv, 1e6, ".3f")
+    fig("dq_per_ps_fc", slope * b.c_loop, 1e3, ".5f")
+    fig("dq_per_ps_final_fc", slope_f * b.c_loop, 1e3, ".5f")
+    fig("trim_lsb_cal_ps", abs(step) / slope, 1e12)
+    fig("cal_offset_ps", cal16, 1e12)
+    fig("normal_minus_cal_ps", offset - cal16, 1e12)
+    fig("normal_minus_cal_final_ps", e_final - calf, 1e12)
+    fig("readout_threshold_mv", thr, 1e3)
+    fig("readout_threshold_ps", thr / PUMP_CYCLES / slope, 1e12)
+    fig("cmp_offset_mv", vos, 1e3)
+    fig("preset_release_mv", rel, 1e3)
+    fig("arm_hold_margin_ps", hold, 1e12, ".2f")
+    fig("arm_setup_margin_ps", setup, 1e12, ".2f")
+    fig("runs", b.runs, fmt=".0f")
+    fig("sim_s", b.wall, fmt=".1f")
+    fig("wall_s", time.monotonic() - t_start, fmt=".1f")
+
+
+def run_spe_mm(corner, seeds, check=0, tstep="2p"):
+    t_start = time.monotonic()
+    seeds = list(seeds)
+    nom = Bench(corner, tstep=tstep)
+    thr, _, _ = nom.readout()
+    code, trials, dv_final, es = nom.search(thr, A_LAG_CAL)
+    dv16 = trials[0][1]
+    step = abs(trials[0][1] - trials[1][1]) / 8
+    lag0 = pin_lag(float(np.mean(es)))
+    e16 = -dv16 / (step / LSB_GUESS)
+    offset, slope = zero_skew([nom.normal(CODE_ZERO, lag0 + e16 + d, f"normal16_{k}")
+                               for k, d in enumerate((-2e-12, 2e-12))])
+    nmc = offset + dv16 / slope
+    tg, tg_wall = tg_shifts(corner, [None] + seeds)
+    comb = combiner_skew_sigma(corner, seeds)
+    offs, spes, codes, vos_all, thr_all, walls = [], [], [], [], [], []
+    for k, seed in enumerate(seeds):
+        b = Bench(corner, seed=seed, tstep=tstep)
+        thr_s, _, vos_s = b.readout()
+        code_s, trials_s, dvf_s, _ = b.search(thr_s, A_LAG_CAL)
+        shift = tg[k + 1] - tg[0]
+        offs.append(normal_skew(trials_s[0][1], slope, nmc, shift))
+        spes.append(normal_skew(dvf_s, slope, nmc, shift))
+        codes.append(code_s)
+        vos_all.append(vos_s)
+        thr_all.append(thr_s)
+        walls.append(b.wall)
+        print(f"seed{seed}_code = {code_s}")
+        fig(f"seed{seed}_offset_ps", offs[-1], 1e12)
+        fig(f"seed{seed}_spe_ps", spes[-1], 1e12)
+        fig(f"seed{seed}_cmp_offset_mv", vos_s, 1e3)
+        fig(f"seed{seed}_tg_shift_ps", shift, 1e12)
+        if k < check:
+            pts = [b.normal(code_s, lag0 + spes[-1] + d, f"check{code_s}_{j}") for j, d in enumerate((-2e-12, 2e-12))]
+            direct, _ = zero_skew(pts)
+            fig(f"seed{seed}_spe_direct_ps", direct, 1e12)
+            fig(f"seed{seed}_composed_minus_direct_ps", spes[-1] - direct, 1e12)
+    fig("spe_worst_ps", worst_abs(spes), 1e12)
+    fig("offset_sigma_ps", sigma(offs), 1e12)
+    fig("offset_mean_ps", float(np.mean(offs)), 1e12)
+    fig("spe_mean_ps", float(np.mean(spes)), 1e12)
+    fig("spe_sigma_ps", sigma(spes), 1e12)
+    fig("code_min", min(codes), fmt=".0f")
+    fig("code_max", max(codes), fmt=".0f")
+    fig("cmp_offset_sigma_mv", sigma(vos_all), 1e3)
+    fig("readout_sigma_ps", sigma(thr_all) / PUMP_CYCLES / slope, 1e12)
+    fig("tg_shift_sigma_ps", sigma(np.array(tg[1:]) - tg[0]), 1e12)
+    fig("normal_minus_cal_ps", nmc, 1e12)
+    fig("dq_per_ps_fc", slope * nom.c_loop, 1e3, ".5f")
+    fig("ocomb_skew_sigma_ps", comb["rise"], 1e12)
+    fig("ocomb_skew_fall_sigma_ps", comb["fall"], 1e12)
+    fig("ocomb_skew_nominal_ps", comb["nominal"][0], 1e12)
+    fig("seeds", len(seeds), fmt=".0f")
+    fig("wall_s", time.monotonic() - t_start, fmt=".1f")
+
+
+def run_literal(corner, tstep="2p"):
+    """The literal 5-bit search on transistors, and the bench's short search, at one corner."""
+    b = Bench(corner, tstep=tstep)
+    t0 = time.monotonic()
+    thr, _, _ = b.readout()
+    code, trials, _, es = b.search(thr, A_LAG_CAL)
+    short_s = time.monotonic() - t0
+    t1 = time.monotonic()
+    lit, bits = b.literal(pin_lag(float(np.mean(es))))
+    lit_s = time.monotonic() - t1
+    fig("short_code", code, fmt=".0f")
+    fig("literal_code", lit, fmt=".0f")
+    fig("codes_agree", int(lit == code), fmt=".0f")
+    for k, (c, o, vd) in enumerate(bits):
+        dv = dict(trials).get(c, math.nan)
+        fig(f"bit{k}_code", c, fmt=".0f")
+        fig(f"bit{k}_cmp", o, fmt=".0f")
+        fig(f"bit{k}_vdiff_mv", vd, 1e3)
+        fig(f"bit{k}_short_pred_mv", PUMP_CYCLES * dv - thr, 1e3)
+    fig("short_wall_s", short_s, fmt=".1f")
+    fig("literal_wall_s", lit_s, fmt=".1f")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--mismatch", action="store_true", help="bench spe_mm: the seeds at this corner")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS))
+    parser.add_argument("--check", type=int, default=0, help="seeds also run in normal mode whole")
+    args = parser.parse_args(argv)
+    corner = simrun.Corner()
+    try:
+        if float(os.environ.get("SIGNOFF_LITERAL", "0")) > 0:
+            run_literal(corner)
+        elif args.mismatch:
+            run_spe_mm(corner, range(1, args.seeds + 1), args.check)
+        else:
+            run_spe(corner)
+    except (BenchError, simrun.SimError, mismatch.MismatchError) as err:
+        print(f"spe: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
