@@ -102,6 +102,8 @@ Cupb upb 0 {1f*kc}
 Cdnb dnb 0 {1f*kc}
 Clate late 0 {0.5f*kc}
 Cearly early 0 {0.5f*kc}
+* a first guess near the reset state: without it the op at ff (0 C) fails
+.nodeset v(xdut.qb_r)={vdd} v(xdut.qb_f)={vdd} v(up)=0 v(dn)=0 v(xdut.y_r)=0 v(xdut.y_f)=0 v(late)=0 v(early)=0
 .tran 1p 25.5000n 0 1p
 .control
 run

@@ -180,9 +180,11 @@ Xrbuf 0 vrefsup refs ref BUFx4_ASAP7_75t_L
 Xrg ref 0 g_u g_l vdd 0 refgate
 Xfu g_u d2_u a_u d_u gi_u vreg 0 lsff
 Xfl g_l d2_l a_l d_l gi_l vreg 0 lsff
-* the line's last stage stands in as a kit inverter on vreg; the lower half stopped
+* a's timing from a source: a kit buffer on vreg stands in for the line up to its last stage,
+* which is a real delay stage (band 3, vctrl at vmid); the lower half stopped
 Vd2 d2s 0 pwl({d2})
-Xd2u 0 vreg d2s d2_u INVx2_ASAP7_75t_L
+Xd2b 0 vreg d2s d3_u BUFx2_ASAP7_75t_L
+Xs4u d3_u d2_u vmid 0 vdd vdd vreg 0 dstage
 Xd2l 0 vreg vdd d2_l INVx2_ASAP7_75t_L
 * d feeds the line's first stage (6+6 fins of gate)
 Cdu d_u 0 {{0.6f*kc}}
@@ -199,8 +201,8 @@ Vcal cal 0 {cal}
 * trim register bits: 2 kohm and 5 fF, about 12 ps edges
 {trim}
 * the upper loop's detector path, as in spice/clockmult.spice
-Xmfu a_u gi_l cal mf_u vreg 0 calmux
-Xmru gi_l a_u 0 mr_u vreg 0 calmux
+Xmfu a_u gi_l cal mf_u vreg vdd 0 calmux
+Xmru gi_l a_u 0 mr_u vreg vdd 0 calmux
 Xlfu mf_u fb_u vreg vdd 0 lvlup
 Xlru mr_u rf_u vreg vdd 0 lvlup
 Xecu fb_u g_u rstp arm_u clr_u vdd 0 edgecnt
@@ -220,13 +222,14 @@ Ccmp cmpo 0 {{0.5f*kc}}
 
 TOP_NETS = ("g_u g_l a_u a_l gi_u gi_l mf_u mr_u fb_u rf_u up dn upb dnb vctrl arm_u clr_u "
             "late early vmid vlo vhi vp vreg cmpo ckout ocr rstp").split()
-HALF_NETS = "d_u d_l d2_u d2_l".split()
+HALF_NETS = "d_u d_l d2_u d2_l d3_u".split()
 
 T_REL = 20e-12              # preset and reset released
 T_F0 = 40e-12               # ref starts high (the op then converges) and falls once, cleared
 T_R0 = 100e-12              # the first reference rise (g_u: the counter's and detector's clear)
 H_CAL = 150e-12             # reference high in a cal cycle (the clear is over by then)
-AFTER = 300e-12             # from a compare's reference fall to the end of its window
+AFTER_SS = 380e-12          # from a compare's reference fall to the end of its window (ss: pulses end near 230 ps)
+AFTER = 300e-12             # the same at tt and ff
 IDLE = 80e-12               # the window's tail that gives the idle current
 GAP = 40e-12                # reference low between cal cycles
 
@@ -259,6 +262,7 @@ class Bench:
         self.runs = 0
         self.wall = 0.0
         self.c_loop = C_LOOP * corner.kc
+        self.after = AFTER_SS if os.environ.get("SIGNOFF_PROCESS", corner.name) == "ss" else AFTER
         self.debug = ""
         self.arming = (math.nan, math.nan)
         self.subckts = None
@@ -289,21 +293,26 @@ class Bench:
             f"\n.tran {self.tstep} {t_end:.5e} 0 {self.tstep}\n"
 
     # -- cal mode: the whole search in one run, stopped after each compare -----------------
-    def search(self, threshold, a_lag):
+    def search(self, threshold, a_lag, threshold1=None):
         """The trim search in cal mode, as the logic does it, one compared cycle a trial, all
         in one transient: after each compare the run stops, vctrl's move over the cycle is
-        measured, the bit is decided (32 cycles of it against `threshold`), the register
-        bits are set for the next trial and the run resumes; a sixth cycle runs at the code
-        found. Returns (code, [(trial code, dv), ...], dv at the code found, e of the cycles)."""
-        period = H_CAL + AFTER + GAP
+        measured, the bit is decided (32 cycles of it against the threshold for the
+        comparator's last output: `threshold` after a 0, `threshold1` after a 1; the first
+        trial follows a 0), the register bits are set for the next trial and the run resumes;
+        a sixth cycle runs at the code found if no trial ran it. Returns (code, [(trial code,
+        dv), ...], dv at the code found, e of the cycles)."""
+        thr1 = threshold if threshold1 is None else threshold1
+        period = H_CAL + self.after + GAP
         t_r = [T_R0 + k * period for k in range(BITS + 1)]
         t_f = [t + H_CAL for t in t_r]
-        stops = [t + AFTER for t in t_f]
+        stops = [t + self.after for t in t_f]
         ref = wave(1, sorted([T_F0] + t_r + t_f))
         d2 = wave(1, sorted([t + 50e-12 for t in t_r] + [t + a_lag for t in t_f]))
         vdd = f"{self.corner.vdd:.4g}"
-        lines = [f"stop when time = {t:.5e}" for t in stops[:-1]]
-        lines += ["run", f"let thr = {threshold:.6e}", "let code = 16", "let hr = v(vreg)[0]/2"]
+        # one stop at a time: a stop 'when time >' holds for every later step until deleted
+        lines = [f"stop when time > {stops[0]:.5e}"]
+        lines += ["run", f"let thr0 = {threshold:.6e}", f"let thr1 = {thr1:.6e}", "let thr = thr0",
+                  "let code = 16", "let hr = v(vreg)[0]/2"]
         for k in range(BITS + 1):
             t0, t1 = t_f[k] - 40e-12, stops[k]
             if k == BITS:
@@ -314,7 +323,7 @@ class Bench:
                 f"meas tran iw{k} avg i(vq) from={t1 - IDLE:.5e} to={t1:.5e}",
                 f"meas tran pu{k} max v(up) from={t1 - IDLE:.5e} to={t1:.5e}",
                 f"meas tran pd{k} max v(dn) from={t1 - IDLE:.5e} to={t1:.5e}",
-                f"meas tran ta{k} when v(a_u)=$&hr rise=1 from={t_f[k] - 40e-12:.5e}",
+                f"meas tran ta{k} when v(a_u)=$&hr rise=1 from={t_f[k] - 90e-12:.5e}",
                 f"meas tran tg{k} when v(gi_l)=$&hr rise=1 from={t_f[k] - 40e-12:.5e}",
                 f"let dv{k} = (qw{k} + iw{k}*({TREF:.6e} - {t1 - t0:.6e}))/{self.c_loop:.6e}",
                 f"let e{k} = ta{k} - tg{k}",
@@ -324,10 +333,14 @@ class Bench:
                 f'echo "cycle_{k}_e = $&e{k}"',
                 f'echo "cycle_{k}_busy = $&busy{k}"',
             ]
+            lines += ["delete all"]
+            if k + 1 < BITS + 1:
+                lines += [f"stop when time > {stops[k + 1]:.5e}"]
             if k < BITS:
                 bit = BITS - 1 - k
                 lines += [f"let keep{k} = ({PUMP_CYCLES}*dv{k}) gt thr",
                           f'echo "cycle_{k}_keep = $&keep{k}"',
+                          f"let thr = thr0", f"if keep{k} eq 1", "  let thr = thr1", "end",
                           f"if keep{k} eq 0", f"  alter vtb{bit} dc = 0", f"  let code = code - {1 << bit}", "end"]
                 if bit > 0:
                     lines += [f"alter vtb{bit - 1} dc = {vdd}", f"let code = code + {1 << (bit - 1)}"]
@@ -342,7 +355,13 @@ class Bench:
             if v[f"cycle_{k}_busy"] != 0:
                 raise BenchError(f"cal cycle {k}: the pump still switches at the end of its window")
         dv = {int(v[f"cycle_{k}_code"]): v[f"cycle_{k}_dv"] for k in range(BITS)}
-        code, trials = sar(lambda c: keeps_bit(dv[c], threshold))
+        last = [0]
+
+        def decide(c):
+            kept = keeps_bit(dv[c], thr1 if last[0] else threshold)
+            last[0] = kept
+            return kept
+        code, trials = sar(decide)
         for k, (trial, kept) in enumerate(trials):
             if int(v[f"cycle_{k}_code"]) != trial or bool(v[f"cycle_{k}_keep"]) != kept:
                 raise BenchError(f"the run's search left the logic's at trial {k}: "
@@ -365,7 +384,7 @@ class Bench:
         t_f = t_r + TREF / 2
         t8 = t_f + a_lag
         toggles = [t8 - (15 - k) * T_HALF for k in range(16)]
-        t_end = t_f + AFTER
+        t_end = t_f + self.after
         t0 = t_r - 20e-12
         ctl = f"""
 .control
@@ -402,12 +421,13 @@ echo "busy = $&busy"
         return v["e_s"], v["dv_v"]
 
     # -- the read-out: preset released, comparator strobed ---------------------------------
-    def readout(self, steps=7, span=8e-3):
+    def readout(self, prior=0, steps=7, span=8e-3):
         """The read-out threshold (V): vctrl's move from its released preset level at which
         the comparator turns to 1, i.e. the comparator's offset less the preset's release
         step. The pump preset to vp and released, the loop capacitor's bottom plate stepped
         by d, the comparator strobed; d by bisection (steps) inside +-span, both ends checked.
-        Returns (threshold, release step, comparator offset), all in V."""
+        The comparator's output latch starts at `prior` (its last decision): the offset moves
+        a little with it. Returns (threshold, release step, comparator offset), all in V."""
         circuit = """
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
@@ -431,7 +451,11 @@ Xcmu cmpclk vctrl vmid cmpo vdd 0 cmp
 Ccmp cmpo 0 {0.5f*kc}
 """ + "\n".join(f"Cw_{n} {n} 0 {{0.6f*wire_k*kc}}" for n in ("vmid", "vlo", "vhi", "vp", "vreg", "vctrl",
                                                               "cmpo", "cmpclk", "preset"))
+        vdd = self.corner.vdd
+        state = f".ic v(cmpo)={vdd if prior else 0:.4g} v(xcmu.outb)={0 if prior else vdd:.4g}"
         ctl = f"""
+* the output latch holds the last decision; without a start it settles half way at the op
+{state}
 .tran {self.tstep} 600p 0 {self.tstep}
 .control
 let lo = {-span:.6e}
@@ -494,7 +518,7 @@ echo "vos_v = $&thr"
 echo "ends_ok = $&ok"
 .endc
 """
-        v = echoed(self._run("readout", self.body(circuit) + ctl), ["rel_v", "vos_v", "ends_ok"])
+        v = echoed(self._run(f"readout{prior}", self.body(circuit) + ctl), ["rel_v", "vos_v", "ends_ok"])
         if v["ends_ok"] != 1:
             raise BenchError(f"the comparator's threshold lies outside +-{span * 1e3:.0f} mV")
         return v["vos_v"] - v["rel_v"], v["rel_v"], v["vos_v"]
@@ -532,8 +556,7 @@ echo "ends_ok = $&ok"
                                   "Vcks cks 0 pwl(" + pwl(ck) + ")\nXbc 0 vdd cks cmpclk BUFx2_ASAP7_75t_L\n"
                                   "Cw_cmpclk cmpclk 0 {0.6f*wire_k*kc}\nXcmu cmpclk vctrl vmid cmpo vdd 0 cmp")
         vdd = f"{self.corner.vdd:.4g}"
-        lines = [f"stop when time = {s_ + 0.2 * TREF:.6e}" for s_ in strobes[:-1]]
-        lines += ["run", "let code = 16"]
+        lines = [f"stop when time > {strobes[0] + 0.2 * TREF:.6e}", "run", "let code = 16"]
         for k in range(BITS):
             bit = BITS - 1 - k
             s_ = strobes[k]
@@ -547,9 +570,11 @@ echo "ends_ok = $&ok"
                       f'echo "bit_{k}_vdiff = $&dif{k}"',
                       f"if o{k} eq 0", f"  alter vtb{bit} dc = 0", f"  let code = code - {1 << bit}", "end"]
             if bit > 0:
-                lines += [f"alter vtb{bit - 1} dc = {vdd}", f"let code = code + {1 << (bit - 1)}", "resume"]
+                lines += ["delete all", f"stop when time > {strobes[k + 1] + 0.2 * TREF:.6e}",
+                          f"alter vtb{bit - 1} dc = {vdd}", f"let code = code + {1 << (bit - 1)}", "resume"]
         lines.append('echo "literal_code = $&code"')
-        ctl = f"\n.tran {self.tstep} {t_end:.6e} 0 {self.tstep}\n.control\n" + "\n".join(lines) + "\n.endc\n"
+        ctl = (f"\n.ic v(cmpo)=0 v(xcmu.outb)={self.corner.vdd:.4g}\n.tran {self.tstep} {t_end:.6e} 0 {self.tstep}\n"
+               ".control\n" + "\n".join(lines) + "\n.endc\n")
         text = self._run("literal", self.body(circuit) + ctl)
         names = [f"bit_{k}_{f}" for k in range(BITS) for f in ("code", "cmp", "vdiff")] + ["literal_code"]
         v = echoed(text, names)
@@ -592,7 +617,7 @@ def tg_shifts(corner, seeds, tstep="1p"):
     """The feedback mux's normal path (a through its x gate) minus its cal path (g through its
     y gate), pin to level-up output, rising edges (s), per seed; seed None runs no mismatch.
     Both inputs are driven alike (kit inverters on vreg); the level-up drives 2 fF."""
-    lines = ("Xmfu x y sel mf vreg 0 calmux\nXlfu mf fb vreg vdd 0 lvlup\n"
+    lines = ("Xmfu x y sel mf vreg vdd 0 calmux\nXlfu mf fb vreg vdd 0 lvlup\n"
              "Cw1 mf 0 {0.6f*wire_k*kc}\nCw2 fb 0 {0.6f*wire_k*kc}\nCl fb 0 {2f*kc}")
     defs, names = _wrapped(corner, seeds, lines, "x y sel fb vreg vdd", "tgpair")
     inst = []
@@ -696,8 +721,9 @@ def fig(name, value, scale=1.0, fmt=".4f"):
 def run_spe(corner):
     b = Bench(corner)
     t_start = time.monotonic()
-    thr, rel, vos = b.readout()
-    code, trials, dv_final, es = b.search(thr, A_LAG_CAL)
+    thr, rel, vos = b.readout(0)
+    thr1, _, vos1 = b.readout(1)
+    code, trials, dv_final, es = b.search(thr, A_LAG_CAL, thr1)
     dv16 = trials[0][1]
     step = (trials[0][1] - trials[1][1]) / 8 if trials[1][0] == 24 else (trials[1][1] - trials[0][1]) / 8
     slope_g = abs(step) / LSB_GUESS
@@ -724,9 +750,10 @@ def run_spe(corner):
     fig("cal_offset_ps", cal16, 1e12)
     fig("normal_minus_cal_ps", offset - cal16, 1e12)
     fig("normal_minus_cal_final_ps", e_final - calf, 1e12)
-    fig("readout_threshold_mv", thr, 1e3)
-    fig("readout_threshold_ps", thr / PUMP_CYCLES / slope, 1e12)
-    fig("cmp_offset_mv", vos, 1e3)
+    fig("readout_threshold_mv", (thr + thr1) / 2, 1e3)
+    fig("readout_threshold_ps", (thr + thr1) / 2 / PUMP_CYCLES / slope, 1e12)
+    fig("cmp_offset_mv", (vos + vos1) / 2, 1e3)
+    fig("cmp_hysteresis_mv", vos - vos1, 1e3)
     fig("preset_release_mv", rel, 1e3)
     fig("arm_hold_margin_ps", hold, 1e12, ".2f")
     fig("arm_setup_margin_ps", setup, 1e12, ".2f")
@@ -739,7 +766,7 @@ def run_spe_mm(corner, seeds, check=0, tstep="2p"):
     t_start = time.monotonic()
     seeds = list(seeds)
     nom = Bench(corner, tstep=tstep)
-    thr, _, _ = nom.readout()
+    thr, _, _ = nom.readout(0)
     code, trials, dv_final, es = nom.search(thr, A_LAG_CAL)
     dv16 = trials[0][1]
     step = abs(trials[0][1] - trials[1][1]) / 8
@@ -753,7 +780,7 @@ def run_spe_mm(corner, seeds, check=0, tstep="2p"):
     offs, spes, codes, vos_all, thr_all, walls = [], [], [], [], [], []
     for k, seed in enumerate(seeds):
         b = Bench(corner, seed=seed, tstep=tstep)
-        thr_s, _, vos_s = b.readout()
+        thr_s, _, vos_s = b.readout(0)
         code_s, trials_s, dvf_s, _ = b.search(thr_s, A_LAG_CAL)
         shift = tg[k + 1] - tg[0]
         offs.append(normal_skew(trials_s[0][1], slope, nmc, shift))
@@ -795,8 +822,9 @@ def run_literal(corner, tstep="2p"):
     """The literal 5-bit search on transistors, and the bench's short search, at one corner."""
     b = Bench(corner, tstep=tstep)
     t0 = time.monotonic()
-    thr, _, _ = b.readout()
-    code, trials, _, es = b.search(thr, A_LAG_CAL)
+    thr, _, _ = b.readout(0)
+    thr1, _, _ = b.readout(1)
+    code, trials, _, es = b.search(thr, A_LAG_CAL, thr1)
     short_s = time.monotonic() - t0
     t1 = time.monotonic()
     lit, bits = b.literal(pin_lag(float(np.mean(es))))
@@ -809,7 +837,7 @@ def run_literal(corner, tstep="2p"):
         fig(f"bit{k}_code", c, fmt=".0f")
         fig(f"bit{k}_cmp", o, fmt=".0f")
         fig(f"bit{k}_vdiff_mv", vd, 1e3)
-        fig(f"bit{k}_short_pred_mv", PUMP_CYCLES * dv - thr, 1e3)
+        fig(f"bit{k}_short_pred_mv", PUMP_CYCLES * dv - (thr1 if k and bits[k - 1][1] else thr), 1e3)
     fig("short_wall_s", short_s, fmt=".1f")
     fig("literal_wall_s", lit_s, fmt=".1f")
 
@@ -836,3 +864,15 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def _probe_ss():
+    corner = simrun.Corner()
+    b = Bench(corner)
+    b.debug = "wrdata dbg_cal.txt v(a_u) v(gi_l) v(mf_u) v(mr_u) v(fb_u) v(rf_u) v(xpfu.ckf) v(xpfu.ckr) v(dn) v(up) v(vreg) i(vq)"
+    code, trials, dvf, es = b.search(-1e-3, A_LAG_CAL)
+    print(code, trials, es)
+    b.debug = b.debug.replace("dbg_cal", "dbg_nor")
+    lag = pin_lag(es[0])
+    pts = [b.normal(20, lag + d, f"n{k}") for k, d in enumerate((1e-12, 5e-12))]
+    print("pts", pts, zero_skew(pts), "cal20", -dict(trials)[20] / zero_skew(pts)[1])

@@ -27,8 +27,8 @@ Xor vss vdd preset frun rstp OR2x2_ASAP7_75t_L
 
 * ---- upper loop (fb: a_u, ref: gi_l) ----
 * cal mux ahead of the level-ups (cal = 1: both sides take gi_l); the ref side's copy passes gi_l
-Xmfu a_u gi_l cal mf_u vreg vss calmux
-Xmru gi_l a_u vss mr_u vreg vss calmux
+Xmfu a_u gi_l cal mf_u vreg vdd vss calmux
+Xmru gi_l a_u vss mr_u vreg vdd vss calmux
 Cmfu mf_u vss {0.6f*wire_k*kc}
 Cmru mr_u vss {0.6f*wire_k*kc}
 Xlfu mf_u fb_u vreg vdd vss lvlup
@@ -43,8 +43,8 @@ Xcmu cmpclk vctrl_u vmid cmp_u vdd vss cmp
 Cck_u rf_u vss {ck_load*kc}
 
 * ---- lower loop (fb: a_l, ref: gi_u) ----
-Xmfl a_l gi_u cal mf_l vreg vss calmux
-Xmrl gi_u a_l vss mr_l vreg vss calmux
+Xmfl a_l gi_u cal mf_l vreg vdd vss calmux
+Xmrl gi_u a_l vss mr_l vreg vdd vss calmux
 Cmfl mf_l vss {0.6f*wire_k*kc}
 Cmrl mr_l vss {0.6f*wire_k*kc}
 Xlfl mf_l fb_l vreg vdd vss lvlup

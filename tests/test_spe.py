@@ -1,0 +1,186 @@
+"""Tests of the static-phase-error bench's search, its figures and the mismatch copies."""
+import math
+import sys
+import zlib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import mismatch  # noqa: E402
+import spe  # noqa: E402
+
+
+# ---- the search ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("null", [0.3, 5.0, 16.2, 19.99, 20.0, 30.7])
+def test_sar_finds_the_largest_code_still_early(null):
+    # the ref side is early (decide true) below the null: the search ends at floor(null)
+    code, trials = spe.sar(lambda c: c < null)
+    assert code == min(31, math.ceil(null) - 1 if null == int(null) else int(null))
+    assert [t for t, _ in trials][0] == 16
+    assert len(trials) == 5
+
+
+def test_sar_trials_follow_the_decisions():
+    code, trials = spe.sar(lambda c: c < 21)      # null between 20 and 21
+    assert trials == [(16, True), (24, False), (20, True), (22, False), (21, False)]
+    assert code == 20
+
+
+def test_sar_ends_at_the_ends():
+    assert spe.sar(lambda c: True)[0] == 31
+    assert spe.sar(lambda c: False)[0] == 0
+
+
+def test_keeps_bit_compares_32_cycles_with_the_threshold():
+    assert spe.keeps_bit(2e-6, 50e-6)          # 64 uV > 50 uV
+    assert not spe.keeps_bit(1.5e-6, 50e-6)    # 48 uV < 50 uV: a factor of 2 decides
+    assert not spe.keeps_bit(-2e-6, -50e-6)    # -64 uV < -50 uV: sign matters
+    with pytest.raises(spe.BenchError):
+        spe.keeps_bit(math.nan, 0.0)
+
+
+def test_cycle_dv_adds_the_idle_current_over_the_rest_of_the_cycle():
+    # 60 aC in a 0.4 ns window, 1 nA for the other 3.6 ns: 63.6 aC on 600 fF
+    assert spe.cycle_dv(60e-18, 0.4e-9, 1e-9, 600e-15) == pytest.approx(63.6e-18 / 600e-15, rel=1e-9)
+    with pytest.raises(spe.BenchError):
+        spe.cycle_dv(60e-18, 5e-9, 1e-9, 600e-15)     # a window longer than the cycle
+
+
+# ---- the skews -------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_zero_skew_is_the_line_through_the_points(order):
+    slope, e0 = 0.07e9, -3.5e-12      # V/s (0.07 mV/ps), s
+    pts = [(e, slope * (e - e0)) for e in (-5.5e-12, -1.5e-12)][::order]
+    got, s = spe.zero_skew(pts)
+    assert got == pytest.approx(e0, abs=1e-16)
+    assert s == pytest.approx(slope, rel=1e-9)
+
+
+def test_zero_skew_refuses_a_falling_line_or_a_far_zero_or_one_skew():
+    with pytest.raises(spe.BenchError):
+        spe.zero_skew([(-1e-12, 1e-5), (1e-12, -1e-5)])            # charge falls with e
+    with pytest.raises(spe.BenchError):
+        spe.zero_skew([(0.0, 1e-3), (1e-12, 1.07e-3)])             # zero 14 ps away
+    with pytest.raises(spe.BenchError):
+        spe.zero_skew([(1e-12, 1e-5), (1e-12, 2e-5)])              # no slope
+    with pytest.raises(spe.BenchError):
+        spe.zero_skew([(1e-12, math.nan), (2e-12, 1e-5)])
+
+
+def test_skew_from_one_run_and_a_slope():
+    assert spe.skew_from_one(-2e-12, 0.07e-3, 0.07e9) == pytest.approx(-3e-12, abs=1e-18)
+    with pytest.raises(spe.BenchError):
+        spe.skew_from_one(0.0, 1e-4, -1.0)
+
+
+def test_normal_skew_from_cal_adds_the_differences_with_their_signs():
+    # cal charge +0.35 mV a cycle at 0.07 mV/ps is -5 ps; normal minus cal +1.5 ps; mux +0.2 ps
+    got = spe.normal_skew(0.35e-3, 0.07e9, 1.5e-12, 0.2e-12)
+    assert got == pytest.approx(-3.3e-12, abs=1e-18)
+    with pytest.raises(spe.BenchError):
+        spe.normal_skew(0.35e-3, 0.0, 0.0)
+
+
+def test_worst_and_sigma_in_both_orders():
+    assert spe.worst_abs([1e-12, -3e-12, 2e-12]) == pytest.approx(3e-12)
+    assert spe.worst_abs([-3e-12, 2e-12, 1e-12]) == pytest.approx(3e-12)
+    assert spe.sigma([1.0, 3.0]) == pytest.approx(math.sqrt(2))
+    assert spe.sigma([3.0, 1.0]) == pytest.approx(math.sqrt(2))
+    for bad in ([], [1.0], [1.0, math.nan]):
+        with pytest.raises(spe.BenchError):
+            spe.sigma(bad)
+    with pytest.raises(spe.BenchError):
+        spe.worst_abs([])
+
+
+def test_echoed_reads_numbers_and_fails_on_missing_or_garbled():
+    log = "e_s = -5.53E-12\ndv_v = 3.9e-05\nbusy = 0\nthr_v = \nbad = 1.2.3\n"
+    v = spe.echoed(log, ["e_s", "dv_v", "busy"])
+    assert v == {"e_s": -5.53e-12, "dv_v": 3.9e-05, "busy": 0.0}
+    for name in ("thr_v", "bad", "absent"):
+        with pytest.raises(spe.BenchError):
+            spe.echoed(log, [name])
+
+
+def test_pin_lag_moves_a_by_the_measured_skew():
+    # a rose 8.4 ps before gi_l with a lag of 30 ps: 38.4 ps puts it on gi_l
+    assert spe.pin_lag(-8.4e-12) == pytest.approx(38.4e-12)
+
+
+def test_wave_toggles_at_its_times():
+    pts = spe.wave(1, [2e-10, 1e-10], high="H", edge=1e-11)
+    assert [v for _, v in pts] == ["H", "H", "0", "0", "H"]
+    assert [t for t, _ in pts] == pytest.approx([0.0, 0.95e-10, 1.05e-10, 1.95e-10, 2.05e-10], abs=1e-18)
+
+
+def test_trim_lines_set_offset_binary_bits():
+    text = spe.trim_lines(20)          # 10100
+    assert "Vtb4 tb4 0 {vdd}" in text and "Vtb2 tb2 0 {vdd}" in text
+    assert "Vtb3 tb3 0 0" in text and "Vtb1 tb1 0 0" in text and "Vtb0 tb0 0 0" in text
+    with pytest.raises(spe.BenchError):
+        spe.trim_lines(32)
+
+
+# ---- mismatch copies ---------------------------------------------------------------------
+
+CELL = """.subckt inv a y vdd vss
+N1 y a vdd vdd pmos_lvt nfin=2 l=20n
+N2 y a vss vss nmos_lvt nfin=4 l=40n
+.ends
+.subckt buf a y vdd vss
+X1 a m vdd vss inv
+X2 m y vdd vss inv
+C1 m vss {0.15f*wire_k*kc}
+.ends
+"""
+
+
+def test_sigma_vth_follows_the_stated_law():
+    assert mismatch.sigma_vth(4, 20e-9) == pytest.approx(18e-3 * math.sqrt(60 / 80))     # 15.6 mV
+    assert mismatch.sigma_vth(24, 500e-9) == pytest.approx(1.2728e-3, rel=1e-4)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.sigma_vth(0, 20e-9)
+
+
+def test_draws_are_keyed_by_seed_and_path():
+    assert mismatch.draw(3, "xpfu.n12") == mismatch.draw(3, "XPFU.N12")
+    assert mismatch.draw(3, "xpfu.n12") != mismatch.draw(4, "xpfu.n12")
+    assert mismatch.draw(3, "xpfu.n12") != mismatch.draw(3, "xpfu.n13")
+    seq = np.random.SeedSequence([3, zlib.crc32(b"xpfu.n12")])
+    assert mismatch.draw(3, "xpfu.n12") == np.random.default_rng(seq).standard_normal()
+
+
+def test_copies_give_each_instance_its_own_devices():
+    subs = mismatch.parse_subckts(CELL)
+    mm = mismatch.Mismatched(subs, seed=7)
+    body = mm.body("Xb in out vdd 0 buf\nXk a b vdd 0 INVx2_ASAP7_75t_L")
+    assert "Xb in out vdd 0 buf__Xb" in body
+    assert "INVx2_ASAP7_75t_L" in body                    # kit cells stay as they are
+    defs = mm.definitions()
+    assert ".subckt inv__Xb_X1 " in defs and ".subckt inv__Xb_X2 " in defs
+    assert set(mm.sigmas) == {"xb.x1.n1", "xb.x1.n2", "xb.x2.n1", "xb.x2.n2"}
+    assert mm.sigmas["xb.x1.n2"] == pytest.approx(18e-3 * math.sqrt(60 / 160))
+    assert mm.draws["xb.x2.n1"] == pytest.approx(mm.sigmas["xb.x2.n1"] * mismatch.draw(7, "xb.x2.n1"))
+    assert defs.count("delvtrand=") == 4
+    # the same device under the same path draws the same in another deck
+    again = mismatch.Mismatched(subs, seed=7)
+    again.body("Xb p q vdd 0 buf")
+    assert again.draws == mm.draws
+
+
+def test_copies_refuse_garbled_netlists():
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.parse_subckts(".subckt a x\nN1 x x x x nmos_lvt nfin=1 l=20n\n")      # no .ends
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.device_with_mismatch("N1 y a vss vss nmos_lvt nfin=2", 1.0)          # no l
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.device_with_mismatch("N1 y a vss vss nmos_lvt nfin=2 l={lu}", 1.0)   # not a number
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.device_with_mismatch("N1 y a vss vss nmos_lvt nfin=2 l=20n delvtrand=0.01", 1.0)
+    subs = mismatch.parse_subckts(CELL)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.Mismatched(subs, seed=1).body("Xq a b vdd 0 nosuchcell")
