@@ -44,3 +44,10 @@ test: netlists pytest
 
 clean:
 	rm -rf build
+
+# The trim search as the logic runs it (32 pumped cycles a bit) on transistors at tt, against
+# bench spe's short search: about an hour and a half on one core, outside CI (doc/spe.md).
+.PHONY: spe-literal
+spe-literal: netlists
+	signoff sim signoff/clockmult.toml spe --corner tt --at literal=1
+	cat build/signoff/clockmult.sim.spe/spec/spe/tt_literal_1.0/command.log

@@ -1,16 +1,6 @@
 * cmp: clocked comparator: 2 mV decisions, decision time, kickback, power, offset sigma
-*
-* clk: 250 MHz PWL with 10 ps edges through the kit's BUFx2 (own supply, so power_uw is the
-* comparator's alone). inp: the vctrl capacitor {600f*kc}, preset through a switch while clk
-* is low and left floating through each strobe (the strobe's kick stays on it, as on vctrl).
-* inn: vmid, 0.35 V through {10k*kr}. out: 1 fF, the trim register's input.
-*
-* Strobes at 1n + 4n*(k-1), k = 1..7 (inp - inn per strobe; out starts at 0):
-*   1: vos (0 here; the offset search below moves it)   2: -10 mV (out = 0)
-*   3: +10 mV (out rises: decision time)   4: -10 mV (out falls: decision time)
-*   5: +2 mV (out = 1 through strobe 6)    6: -2 mV (out = 0 through strobe 7)
-*   7: +2 mV with the preset left open through the reset: kickback during and after the strobe.
 .param tr=10p cin=600f
+* strobes every 4 ns from 1 ns: vos, -10, +10, -10, +2, -2 mV, then +2 mV with inp floating (kick)
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Vck cks 0 pwl(0 0 1n 0 {1n+tr} {vdd} 3n {vdd} {3n+tr} 0

@@ -1,7 +1,4 @@
 * ocomb and lvlup: combiner delays, match, edge, duty, power; level-up delays and leakage
-* Oscillator domain: vreg = 0.55 V ideal (block bench). The a inputs come from inverters of the
-* oscillator domain (3 fins, the lsff's output stage) on their own source, so their power is not
-* counted. ckout drives the link's clock driver BUFx12f_ASAP7_75t_L on its own vdd source into 20 fF.
 .param vrg=0.55
 .subckt drv in out vp vss
 * stimulus inverter of the vreg domain, 3 fins (as the lsff's output stage)

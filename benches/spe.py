@@ -64,31 +64,39 @@ def cycle_dv(q_window, window, i_idle, c_loop, tref=TREF):
     return (q_window + i_idle * (tref - window)) / c_loop
 
 
-def zero_skew(points):
-    """Skew (s) at zero net charge from [(e, dv), ...] of two or more runs: the straight line
-    through them (least squares), and its slope (V/s). Raises when the slope is not positive
-    (more ref lead must pump up) or the points do not bracket zero within 5 ps either side."""
-    e = np.array([p[0] for p in points], float)
-    q = np.array([p[1] for p in points], float)
-    if e.size < 2 or not np.all(np.isfinite(e)) or not np.all(np.isfinite(q)):
-        raise BenchError(f"need two or more finite points, got {points}")
-    if np.ptp(e) <= 0:
-        raise BenchError("the runs have one skew; no slope")
-    slope, icpt = np.polyfit(e, q, 1)
-    if slope <= 0:
-        raise BenchError(f"charge falls as the feedback edge comes later (slope {slope:.3g} V/s)")
-    e0 = -icpt / slope
-    if e0 < e.min() - 5e-12 or e0 > e.max() + 5e-12:
-        raise BenchError(f"zero charge at {e0 * 1e12:.2f} ps lies far outside the runs' skews "
-                         f"{np.round(e * 1e12, 2).tolist()} ps")
-    return float(e0), float(slope)
+def zero_by_runs(run, e_guess, lag_guess, spread=2e-12, max_runs=4):
+    """Skew (s) at zero net charge and the slope (V/s), from normal-mode runs placed around it.
+    run(lag) gives (e, dv) for a's lag after ref's fall; lag_guess is the lag expected to
+    give e_guess, and after each run the pins' own difference e - lag is taken from it.
+    Runs at e_guess -+ spread; then, while the line through the two runs of least charge
+    puts its zero more than `spread` outside them, one more run at that zero; at most
+    max_runs, else BenchError. Returns (e0, slope, number of runs)."""
+    pts = []
+    shift = [lag_guess, e_guess]
 
+    def at(e_target):
+        lag = shift[0] + (e_target - shift[1])
+        e, dv = run(lag)
+        shift[:] = [lag, e]
+        pts.append((e, dv))
 
-def skew_from_one(e1, dv1, slope):
-    """Skew (s) at zero net charge from one run at skew e1 with charge dv1 and a known slope."""
-    if not slope > 0 or not math.isfinite(e1) or not math.isfinite(dv1):
-        raise BenchError(f"no skew from e={e1}, dv={dv1}, slope={slope}")
-    return e1 - dv1 / slope
+    at(e_guess - spread)
+    at(pts[0][0] + 2 * spread)
+    while True:
+        near = sorted(pts, key=lambda p: abs(p[1]))[:2]
+        e = np.array([p[0] for p in near])
+        q = np.array([p[1] for p in near])
+        if not np.all(np.isfinite(e)) or not np.all(np.isfinite(q)) or np.ptp(e) <= 0:
+            raise BenchError(f"no slope from the runs {near}")
+        slope, icpt = np.polyfit(e, q, 1)
+        if not slope > 0:
+            raise BenchError(f"charge falls as the feedback edge comes later (slope {slope:.3g} V/s)")
+        e0 = -icpt / slope
+        if e.min() - spread <= e0 <= e.max() + spread:
+            return float(e0), float(slope), len(pts)
+        if len(pts) >= max_runs:
+            raise BenchError(f"no zero of charge near the skews run: {np.round(e * 1e12, 2).tolist()} ps")
+        at(e0)
 
 
 def normal_skew(dv_cal, slope, normal_minus_cal, tg_shift=0.0):
@@ -265,6 +273,7 @@ class Bench:
         self.after = AFTER_SS if os.environ.get("SIGNOFF_PROCESS", corner.name) == "ss" else AFTER
         self.debug = ""
         self.arming = (math.nan, math.nan)
+        self.last_offset = 0.0
         self.subckts = None
         if seed is not None:
             self.subckts = mismatch.parse_subckts(corner.netlist.read_text()
@@ -418,6 +427,7 @@ echo "busy = $&busy"
         if v["busy"] != 0:
             raise BenchError(f"{name}: the pump still switches at the end of its window")
         self.arming = (v["arm_hold_s"], v["arm_setup_s"])
+        self.last_offset = v["e_s"] - a_lag
         return v["e_s"], v["dv_v"]
 
     # -- the read-out: preset released, comparator strobed ---------------------------------
@@ -718,8 +728,8 @@ def fig(name, value, scale=1.0, fmt=".4f"):
     print(f"{name} = {value * scale:{fmt}}")
 
 
-def run_spe(corner):
-    b = Bench(corner)
+def run_spe(corner, tstep=TSTEP):
+    b = Bench(corner, tstep=tstep)
     t_start = time.monotonic()
     thr, rel, vos = b.readout(0)
     thr1, _, vos1 = b.readout(1)
@@ -729,12 +739,13 @@ def run_spe(corner):
     slope_g = abs(step) / LSB_GUESS
     lag0 = pin_lag(float(np.mean(es)))
     e16 = -dv16 / slope_g
-    pts16 = [b.normal(CODE_ZERO, lag0 + e16 + d, f"normal16_{k}") for k, d in enumerate((-2e-12, 2e-12))]
-    offset, slope = zero_skew(pts16)
+    count = iter(range(100))
+    offset, slope, _ = zero_by_runs(lambda lag: b.normal(CODE_ZERO, lag, f"normal16_{next(count)}"),
+                                    e16, lag0 + e16)
     hold, setup = b.arming
     e_pred = offset - (dv_final - dv16) / slope
-    ptsf = [b.normal(code, lag0 + e_pred + d, f"normal{code}_{k}") for k, d in enumerate((-2e-12, 2e-12))]
-    e_final, slope_f = zero_skew(ptsf)
+    e_final, slope_f, _ = zero_by_runs(lambda lag: b.normal(code, lag, f"normal{code}_{next(count)}"),
+                                       e_pred, e_pred - b.last_offset)
     cal16 = -dv16 / slope
     calf = -dv_final / slope
     fig("spe_ps", abs(e_final), 1e12)
@@ -772,8 +783,10 @@ def run_spe_mm(corner, seeds, check=0, tstep="2p"):
     step = abs(trials[0][1] - trials[1][1]) / 8
     lag0 = pin_lag(float(np.mean(es)))
     e16 = -dv16 / (step / LSB_GUESS)
-    offset, slope = zero_skew([nom.normal(CODE_ZERO, lag0 + e16 + d, f"normal16_{k}")
-                               for k, d in enumerate((-2e-12, 2e-12))])
+    count = iter(range(100))
+    offset, slope, _ = zero_by_runs(lambda lag: nom.normal(CODE_ZERO, lag, f"normal16_{next(count)}"),
+                                    e16, lag0 + e16)
+    shift = nom.last_offset
     nmc = offset + dv16 / slope
     tg, tg_wall = tg_shifts(corner, [None] + seeds)
     comb = combiner_skew_sigma(corner, seeds)
@@ -795,8 +808,8 @@ def run_spe_mm(corner, seeds, check=0, tstep="2p"):
         fig(f"seed{seed}_cmp_offset_mv", vos_s, 1e3)
         fig(f"seed{seed}_tg_shift_ps", shift, 1e12)
         if k < check:
-            pts = [b.normal(code_s, lag0 + spes[-1] + d, f"check{code_s}_{j}") for j, d in enumerate((-2e-12, 2e-12))]
-            direct, _ = zero_skew(pts)
+            direct, _, _ = zero_by_runs(lambda lag: b.normal(code_s, lag, f"check{code_s}_{next(count)}"),
+                                        spes[-1], spes[-1] - shift)
             fig(f"seed{seed}_spe_direct_ps", direct, 1e12)
             fig(f"seed{seed}_composed_minus_direct_ps", spes[-1] - direct, 1e12)
     fig("spe_worst_ps", worst_abs(spes), 1e12)
@@ -847,15 +860,16 @@ def main(argv=None):
     parser.add_argument("--mismatch", action="store_true", help="bench spe_mm: the seeds at this corner")
     parser.add_argument("--seeds", type=int, default=len(SEEDS))
     parser.add_argument("--check", type=int, default=0, help="seeds also run in normal mode whole")
+    parser.add_argument("--tstep", default=None, help="time step, to show a figure converged")
     args = parser.parse_args(argv)
     corner = simrun.Corner()
     try:
         if float(os.environ.get("SIGNOFF_LITERAL", "0")) > 0:
-            run_literal(corner)
+            run_literal(corner, tstep=args.tstep or "2p")
         elif args.mismatch:
-            run_spe_mm(corner, range(1, args.seeds + 1), args.check)
+            run_spe_mm(corner, range(1, args.seeds + 1), args.check, tstep=args.tstep or "2p")
         else:
-            run_spe(corner)
+            run_spe(corner, tstep=args.tstep or TSTEP)
     except (BenchError, simrun.SimError, mismatch.MismatchError) as err:
         print(f"spe: {err}", file=sys.stderr)
         return 1
@@ -864,15 +878,3 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
-
-
-def _probe_ss():
-    corner = simrun.Corner()
-    b = Bench(corner)
-    b.debug = "wrdata dbg_cal.txt v(a_u) v(gi_l) v(mf_u) v(mr_u) v(fb_u) v(rf_u) v(xpfu.ckf) v(xpfu.ckr) v(dn) v(up) v(vreg) i(vq)"
-    code, trials, dvf, es = b.search(-1e-3, A_LAG_CAL)
-    print(code, trials, es)
-    b.debug = b.debug.replace("dbg_cal", "dbg_nor")
-    lag = pin_lag(es[0])
-    pts = [b.normal(20, lag + d, f"n{k}") for k, d in enumerate((1e-12, 5e-12))]
-    print("pts", pts, zero_skew(pts), "cal20", -dict(trials)[20] / zero_skew(pts)[1])

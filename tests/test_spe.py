@@ -51,32 +51,6 @@ def test_cycle_dv_adds_the_idle_current_over_the_rest_of_the_cycle():
 
 # ---- the skews -------------------------------------------------------------------------
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_zero_skew_is_the_line_through_the_points(order):
-    slope, e0 = 0.07e9, -3.5e-12      # V/s (0.07 mV/ps), s
-    pts = [(e, slope * (e - e0)) for e in (-5.5e-12, -1.5e-12)][::order]
-    got, s = spe.zero_skew(pts)
-    assert got == pytest.approx(e0, abs=1e-16)
-    assert s == pytest.approx(slope, rel=1e-9)
-
-
-def test_zero_skew_refuses_a_falling_line_or_a_far_zero_or_one_skew():
-    with pytest.raises(spe.BenchError):
-        spe.zero_skew([(-1e-12, 1e-5), (1e-12, -1e-5)])            # charge falls with e
-    with pytest.raises(spe.BenchError):
-        spe.zero_skew([(0.0, 1e-3), (1e-12, 1.07e-3)])             # zero 14 ps away
-    with pytest.raises(spe.BenchError):
-        spe.zero_skew([(1e-12, 1e-5), (1e-12, 2e-5)])              # no slope
-    with pytest.raises(spe.BenchError):
-        spe.zero_skew([(1e-12, math.nan), (2e-12, 1e-5)])
-
-
-def test_skew_from_one_run_and_a_slope():
-    assert spe.skew_from_one(-2e-12, 0.07e-3, 0.07e9) == pytest.approx(-3e-12, abs=1e-18)
-    with pytest.raises(spe.BenchError):
-        spe.skew_from_one(0.0, 1e-4, -1.0)
-
-
 def test_normal_skew_from_cal_adds_the_differences_with_their_signs():
     # cal charge +0.35 mV a cycle at 0.07 mV/ps is -5 ps; normal minus cal +1.5 ps; mux +0.2 ps
     got = spe.normal_skew(0.35e-3, 0.07e9, 1.5e-12, 0.2e-12)
@@ -184,3 +158,26 @@ def test_copies_refuse_garbled_netlists():
     subs = mismatch.parse_subckts(CELL)
     with pytest.raises(mismatch.MismatchError):
         mismatch.Mismatched(subs, seed=1).body("Xq a b vdd 0 nosuchcell")
+
+
+@pytest.mark.parametrize("pins, guess", [(9e-12, -4e-12), (-7e-12, 3e-12), (0.0, -3.5e-12)])
+def test_zero_by_runs_finds_the_zero_whatever_the_pins_add(pins, guess):
+    # a's lag gives e = lag + pins; charge = slope * (e - e0); the first guess can be far off
+    e0, slope = -3.5e-12, 0.07e9
+    calls = []
+
+    def run(lag):
+        calls.append(lag)
+        e = lag + pins
+        return e, slope * (e - e0)
+    got, s, n = spe.zero_by_runs(run, guess, guess)
+    assert got == pytest.approx(e0, abs=1e-15)
+    assert s == pytest.approx(slope, rel=1e-6)
+    assert n == len(calls) and 2 <= n <= 4
+
+
+def test_zero_by_runs_gives_up_on_a_flat_or_falling_charge():
+    with pytest.raises(spe.BenchError):
+        spe.zero_by_runs(lambda lag: (lag, -0.07e9 * lag), 0.0, 0.0)
+    with pytest.raises(spe.BenchError):
+        spe.zero_by_runs(lambda lag: (0.0, 1e-4), 0.0, 0.0)

@@ -4,22 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {cmp: clocked comparator for the trim, vctrl (inp) against vmid (inn), vdd domain.
-StrongARM latch strobed by clk rise, then a NAND set-reset latch: out = 1 when inp > inn,
-held until the next strobe. clk low: every node precharged to vdd, tail off, no static current.
-Ports: clk inp inn out vdd vss, as planned (none added or renamed).
-Offset: the input pair sets it (24 fins x 500 nm each: 1.27 mV a device, 1.80 mV for the pair);
-the latch devices are long enough that the whole cell stays near 2.1 mV sigma (budget 2.5 mV).
-inn carries a 600 fF hold capacitor, the same as vctrl's on inp: the strobe pulls charge from both
-gates at once, and a 10 kOhm vmid source alone lets inn follow the kick (over 20 mV of offset).
-19 transistors; a wire load on every internal net and on out.} -560 -760 0 0 0.25 0.25 {}
+T {cmp: clocked comparator for the trim read-out, vctrl (inp) against vmid (inn)} -560 -760 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=clk}
 C {ipin.sym} -600 -360 0 0 {name=p2 lab=inp}
 C {ipin.sym} -600 -320 0 0 {name=p3 lab=inn}
 C {opin.sym} 900 -400 0 0 {name=p4 lab=out}
 C {iopin.sym} 900 -360 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 900 -320 0 0 {name=p6 lab=vss}
-T {Precharge of ap/an: 1 fin, 60 nm. Weak on purpose: ap/an are back at vdd within 0.5 ns of clk fall,\nand a weak device turning off at clk rise adds little offset (0.002 mV/mV of its Vth).} -560 -240 0 0 0.2 0.2 {}
+T {ap/an precharge: 1 fin, 60 nm, weak (0.002 mV/mV of its vth)} -560 -240 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -500 -140 0 0 {name=N8 model=pmos_lvt nfin=1 l=60n}
 C {lab_pin.sym} -480 -170 0 0 {name=l1 lab=ap}
 C {lab_pin.sym} -520 -140 0 0 {name=l2 lab=clk}
@@ -30,7 +22,7 @@ C {lab_pin.sym} -380 -170 0 0 {name=l5 lab=an}
 C {lab_pin.sym} -420 -140 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} -380 -110 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} -380 -140 0 0 {name=l8 lab=vdd}
-T {Precharge of xp/xn: 1 fin, 100 nm. At 2 fins, 20 nm its turn-off at clk rise read 0.05 mV/mV\nof its Vth (1.5 mV of sigma); weak and long: 0.018 mV/mV x 13.9 mV.} -260 -240 0 0 0.2 0.2 {}
+T {xp/xn precharge: 1 fin, 100 nm (at 2 fins, 20 nm: 1.5 mV of sigma)} -260 -240 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -200 -140 0 0 {name=N10 model=pmos_lvt nfin=1 l=100n}
 C {lab_pin.sym} -180 -170 0 0 {name=l9 lab=xp}
 C {lab_pin.sym} -220 -140 0 0 {name=l10 lab=clk}
@@ -41,7 +33,7 @@ C {lab_pin.sym} -80 -170 0 0 {name=l13 lab=xn}
 C {lab_pin.sym} -120 -140 0 0 {name=l14 lab=clk}
 C {lab_pin.sym} -80 -110 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} -80 -140 0 0 {name=l16 lab=vdd}
-T {Latch pmos: 4 fins, 150 nm (5.7 mV a device). Acts last, 0.025 mV/mV: 0.2 mV for the pair.} -560 0 0 0 0.2 0.2 {}
+T {latch pmos: 4 fins, 150 nm, acts last (0.2 mV for the pair)} -560 0 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -500 80 0 0 {name=N6 model=pmos_lvt nfin=4 l=150n}
 C {lab_pin.sym} -480 50 0 0 {name=l17 lab=ap}
 C {lab_pin.sym} -520 80 0 0 {name=l18 lab=an}
@@ -52,7 +44,7 @@ C {lab_pin.sym} -380 50 0 0 {name=l21 lab=an}
 C {lab_pin.sym} -420 80 0 0 {name=l22 lab=ap}
 C {lab_pin.sym} -380 110 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} -380 80 0 0 {name=l24 lab=vdd}
-T {Latch nmos: 6 fins, 150 nm (4.65 mV a device). Turns on once xp/xn fall a Vth below vdd,\nafter the pair has amplified: 0.16 mV/mV, 1.03 mV for the pair.} -260 0 0 0 0.2 0.2 {}
+T {latch nmos: 6 fins, 150 nm (1.0 mV for the pair)} -260 0 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} -200 80 0 0 {name=N4 model=nmos_lvt nfin=6 l=150n}
 C {lab_pin.sym} -180 50 0 0 {name=l25 lab=ap}
 C {lab_pin.sym} -220 80 0 0 {name=l26 lab=an}
@@ -63,7 +55,7 @@ C {lab_pin.sym} -80 50 0 0 {name=l29 lab=an}
 C {lab_pin.sym} -120 80 0 0 {name=l30 lab=ap}
 C {lab_pin.sym} -80 110 0 0 {name=l31 lab=xn}
 C {lab_pin.sym} -80 80 0 0 {name=l32 lab=vss}
-T {Input pair: 24 fins, 500 nm each. sigma(dVth) = 18 mV*sqrt(60n/(24*500n)) = 1.27 mV,\n1.80 mV for the pair (the cell sigma ~2.1 mV with the latch). Near threshold at 0.35 V,\n~10 uA a side: decides in ~0.2 ns at 10 mV. Its gate charge is the kickback (1.8 fC a strobe, returned at clk fall).} -560 200 0 0 0.2 0.2 {}
+T {input pair: 24 fins, 500 nm (1.8 mV for the pair)} -560 200 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} -500 320 0 0 {name=N2 model=nmos_lvt nfin=24 l=500n}
 C {lab_pin.sym} -480 290 0 0 {name=l33 lab=xp}
 C {lab_pin.sym} -520 320 0 0 {name=l34 lab=inp}
@@ -74,13 +66,13 @@ C {lab_pin.sym} -380 290 0 0 {name=l37 lab=xn}
 C {lab_pin.sym} -420 320 0 0 {name=l38 lab=inn}
 C {lab_pin.sym} -380 350 0 0 {name=l39 lab=sc}
 C {lab_pin.sym} -380 320 0 0 {name=l40 lab=vss}
-T {Tail: 4 fins, 20 nm; pulls sc to vss fast on clk rise, off while clk is low (no static current).} -260 200 0 0 0.2 0.2 {}
+T {tail: 4 fins, off while clk is low} -260 200 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} -200 320 0 0 {name=N1 model=nmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} -180 290 0 0 {name=l41 lab=sc}
 C {lab_pin.sym} -220 320 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} -180 350 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} -180 320 0 0 {name=l44 lab=vss}
-T {Set-reset latch of two NAND2 (1 fin each, drives the trim logic, ~1 fF).\nap and an drive the pmos and the bottom nmos, whose sources sit on the rails: their gate\ncharge does not depend on the stored state. With ap/an on the top nmos the state-dependent\nchannel load gave 1.6 mV of hysteresis.} 200 -240 0 0 0.2 0.2 {}
+T {set-reset latch, two nand2 of 1 fin; ap/an on the pmos and bottom nmos (state-independent gate charge)} 200 -240 0 0 0.2 0.2 {}
 C {sym/plvt.sym} 300 -120 0 0 {name=N12 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 320 -150 0 0 {name=l45 lab=out}
 C {lab_pin.sym} 280 -120 0 0 {name=l46 lab=ap}
@@ -121,7 +113,7 @@ C {lab_pin.sym} 570 50 0 0 {name=l73 lab=m2}
 C {lab_pin.sym} 530 80 0 0 {name=l74 lab=an}
 C {lab_pin.sym} 570 110 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 570 80 0 0 {name=l76 lab=vss}
-T {Wire loads: one unit on every internal net and on out.\nC10: hold capacitor of inn (vmid), equal to the vctrl capacitor on inp, so the strobe kick is\ncommon mode; both scale with kc.} 200 200 0 0 0.2 0.2 {}
+T {wire loads; c10: inn's hold cap, equal to vctrl's, so the strobe kick is common mode} 200 200 0 0 0.2 0.2 {}
 C {capa.sym} 200 340 0 0 {name=C1 m=1 value="\{0.15f*wire_k*kc\}"}
 C {lab_pin.sym} 200 310 0 0 {name=l77 lab=sc}
 C {lab_pin.sym} 200 370 0 0 {name=l78 lab=vss}

@@ -68,6 +68,12 @@ schematic transistors at tt unless a line says otherwise; the run is named.
 - **ckout duty off by +-0.3 %** with the NAND nmos at 3 or 4 fins. Fix: 3 fins kept, duty trimmed
   with the last inverter's nmos (6 fins): 50.06 % at tt.
 - **Level-up fall 1.15 ps slower than rise**: weak output nmos. Fix: 4 to 5 fins, -0.40 ps.
+- **The level-up pair is not in the trim when the cal mux sits after it** (review R1): 40
+  level-ups with the stated mismatch, rising edge into 1.1 fF: 0.37 ps sigma each, 0.47 ps
+  sigma a pair at tt (0.63 ps at ss), worst pair of 20 at 1.55 ps, a third of the 5 ps row
+  untrimmed. Fix: the cal mux moved ahead of the level-ups (calmux leaf, a copy on each side).
+- **A level-up input stage on vreg made the normal-mode error worse** (bench spe, ss: normal
+  minus cal 3.5 ps against 3.0 ps): tried and dropped; the vdd input stage stays.
 
 ## tspc, div16, edgecnt
 - **No starting solution** with the clock starting high and the flops' dynamic nodes undefined.
@@ -105,6 +111,33 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   latch could not decide on. Fix: a 1-fin inverter with 1.0 fF, then a 2-fin inverter.
 - **A plain D flop on the fb side would clear dn at the next unarmed edge** of a fast half,
   where DN must hold until the other half's start. Fix: the set is sticky (D = arm + cal + Q).
+- **Trim step 3.1 ps at code 15 -> 16, high side only +12 ps** (bench pfd, tt). Cause: each
+  bit's capacitor sat on a bottom node with a fixed wire load and a switch not scaled with it;
+  off, a bit still coupled C*Cp/(C+Cp), a larger share for the small bits (0.82-0.84 ps a
+  0.25 fF unit in bits 0-1 against 0.97 ps in bit 4), and the floating bottom nodes kept the
+  last code (code 16 read 35.05 and 34.46 ps, ref to up, in one run). Fix: a buffer on each
+  clock side driving a bank of unit gate capacitors (2 fins, 56 nm) on their bit lines, bit i
+  = 2^i units behind an inverter of 2^i fins; no node floats. Steps 0.99-1.18 ps at tt, ss, ff.
+- **The operating point failed at ff** (first pfd bench run at ff): qb floats while the clock
+  is low. Fix: qb keepers; the bench also gives a .nodeset near the reset state (the gate
+  capacitors' inner nodes stop gmin stepping at 0 C).
+- **A comparison after a reset with up held read 2.15 ps off** (bench pfd, tt): qb sat at 0.57
+  or 0.77 V, left by charge sharing with nq, depending on what came before. Fix: qb keepers.
+- **Arm before the buffered clock** (bench spe, tt, first normal-mode run): the counter runs on
+  fb ahead of the new 33 ps clock buffer; arm rose 24 ps after fb's 7th rise, so the 7th edge
+  set dn (18.7 mV of DN a cycle). Fix: arm delayed inside the cell (1 fin, 40 nm, 2 fF): hold
+  margin 26.6 ps at tt, 9.1 ps at ff (bench spe); bench pfd drives arm 15 ps after fb both ways.
+- **Normal and cal modes differed by 0.36 ps in the flops** (bench spe, tt): nq crept from
+  0.57 to 0.63 V in the 2 ns since the ref flop's last edge, while the fb flop's nq was fresh
+  after an unarmed edge. Fix: nq precharged while the clock is low; the two modes' clock to
+  output delays now agree within 0.04 ps.
+- **The SAR's floor biased the trim by half an LSB**: a half unit on the ref side that is off in
+  cal moves the search's end to the nearest code.
+- **Flag windows move with the corner** (bench pfd): with 1.0 fF no flag set at ss up to +-30 ps;
+  with 0.85 fF the same at ss; with 0.7 fF (kept) early sets from -10 ps at every corner, and
+  -3 ps at ff, late from +15 ps (tt), +30 ps (ss), +10 ps (ff). Cause: the window is the later
+  output's pulse (t_rst) against a fixed delay, and the two scale apart. Open: sample at the
+  start of the reset instead.
 
 ## cmp
 - **1.6 mV of hysteresis from the output latch**: with the latch's inputs on the top nmos of
@@ -114,6 +147,30 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   charge from both gates; inp sits on 600 fF but inn (through 10 kohm) followed the kick. Fix:
   a 600 fF hold capacitor on inn inside the cell, so the kick is common mode (15 uV).
 - **The xp/xn precharge added 1.5 mV of sigma** at 2 fins, 20 nm. Fix: 1 fin at 100 nm (0.34 mV).
+- **The read-out's comparator offset read -1.49 mV at ss** (bench spe, ss, no mismatch): the
+  output latch had no start and settled half way at the operating point, which moved the
+  decision. Fix: the bench starts the latch at the comparator's last decision (0 or 1):
+  offsets +0.13 and -0.25 mV at ss, 0.00 mV apart at tt.
+
+## spe (the static-phase-error benches)
+- **Short runs from an operating point with forced states failed**: .ic on the counter's and
+  latches' nodes made gmin and source stepping fail (110 s) or left a latch at its midpoint
+  (.nodeset), and an .ic on a misspelt node (xecu.x3.qb for xecu.qb3) passed without a word.
+  Fix: every run starts as the logic does, preset and the counters' reset held at the
+  operating point and released, with ref high (with the clocks high the op failed).
+- **The pump still switched at the end of a window at ss** (bench spe, ss): the compare's pulses
+  end about 230 ps after ref's fall. Fix: 380 ps windows at ss, 300 ps at tt and ff, and the
+  bench fails when up or dn is above 5 % of vdd in a window's tail.
+- **Stops 'when time =' were missed at 2 ps steps**, so the search measured cycles under the
+  wrong code; 'when time >' then stopped at every later step. Fix: one stop at a time, deleted
+  once met.
+- **Cal mode loaded the shared g edge twice** (two pass gates and level-ups on gi_l): both sides
+  saw a slower edge than in normal mode, and the sides answer slow edges differently (normal
+  minus cal 2.4-3.0 ps at ss). An active mux (input inverters, clocked inverters) removed the
+  double load but read a's slow foot early (6.1 ps at ss) and was dropped; the pass-gate mux
+  stays, with full-swing gates.
+- **a's edge in the bench came from a kit inverter**, sharper than the delay line's; with the
+  line's last stage (a dstage) driving the flip-flop, a has the product's slow foot.
 
 ## ldo
 - **The bench's operating point failed with vreg-powered kit inverters as load** while en was
