@@ -235,12 +235,12 @@ HALF_NETS = "d_u d_l d2_u d2_l d3_u".split()
 T_REL = 20e-12              # preset and reset released
 T_F0 = 40e-12               # ref starts high (the op then converges) and falls once, cleared
 T_R0 = 100e-12              # the first reference rise (g_u: the counter's and detector's clear)
-H_CAL = 100e-12             # reference high in a cal cycle at tt and ff (the clear is over by then)
+H_CAL = 150e-12             # reference high in a cal cycle at tt and ff (the clear is over by then)
 AFTER_SS = 380e-12          # from a compare's reference fall to the end of its window (ss: pulses end near 230 ps)
-AFTER = 240e-12             # the same at tt and ff (pulses end near 140 ps at tt)
+AFTER = 300e-12             # the same at tt and ff (at 240 ps the pulses of tt's second cycle still ran)
 H_CAL_SS = 150e-12          # ref high in a cal cycle at ss (the clear ends near 120 ps)
 IDLE = 80e-12               # the window's tail that gives the idle current
-GAP = 30e-12                # reference low between cal cycles
+GAP = 40e-12                # reference low between cal cycles
 
 
 def wire_lines():
