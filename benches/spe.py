@@ -235,10 +235,9 @@ HALF_NETS = "d_u d_l d2_u d2_l d3_u".split()
 T_REL = 20e-12              # preset and reset released
 T_F0 = 40e-12               # ref starts high (the op then converges) and falls once, cleared
 T_R0 = 100e-12              # the first reference rise (g_u: the counter's and detector's clear)
-H_CAL = 150e-12             # reference high in a cal cycle at tt and ff (the clear is over by then)
+H_CAL = 150e-12             # reference high in a cal cycle (the clear ends near 120 ps at ss)
 AFTER_SS = 380e-12          # from a compare's reference fall to the end of its window (ss: pulses end near 230 ps)
 AFTER = 300e-12             # the same at tt and ff (at 240 ps the pulses of tt's second cycle still ran)
-H_CAL_SS = 150e-12          # ref high in a cal cycle at ss (the clear ends near 120 ps)
 IDLE = 80e-12               # the window's tail that gives the idle current
 GAP = 40e-12                # reference low between cal cycles
 
@@ -273,7 +272,6 @@ class Bench:
         self.c_loop = C_LOOP * corner.kc
         slow = os.environ.get("SIGNOFF_PROCESS", corner.name) == "ss"
         self.after = AFTER_SS if slow else AFTER
-        self.h_cal = H_CAL_SS if slow else H_CAL
         self.debug = ""
         self.arming = (math.nan, math.nan)
         self.last_offset = 0.0
@@ -314,9 +312,9 @@ class Bench:
         a sixth cycle runs at the code found if no trial ran it. Returns (code, [(trial code,
         dv), ...], dv at the code found, e of the cycles)."""
         thr1 = threshold if threshold1 is None else threshold1
-        period = self.h_cal + self.after + GAP
+        period = H_CAL + self.after + GAP
         t_r = [T_R0 + k * period for k in range(BITS + 1)]
-        t_f = [t + self.h_cal for t in t_r]
+        t_f = [t + H_CAL for t in t_r]
         stops = [t + self.after for t in t_f]
         ref = wave(1, sorted([T_F0] + t_r + t_f))
         d2 = wave(1, sorted([t + 50e-12 for t in t_r] + [t + a_lag for t in t_f]))
