@@ -288,11 +288,11 @@ class Bench:
         text = mm.body(circuit)
         return mm.definitions() + text
 
-    def _run(self, name, body):
+    def _run(self, name, body, minutes=20):
         self.runs += 1
         tag = f"{name}_s{self.seed}" if self.seed is not None else name
         deck = simrun.write_deck(self.corner, tag, body, composites=("edgecnt",))
-        text, wall = simrun.run(deck, minutes=20)
+        text, wall = simrun.run(deck, minutes=minutes)
         self.wall += wall
         return text
 
@@ -586,7 +586,7 @@ echo "ends_ok = $&ok"
         lines.append('echo "literal_code = $&code"')
         ctl = (f"\n.ic v(cmpo)=0 v(xcmu.outb)={self.corner.vdd:.4g}\n.tran {self.tstep} {t_end:.6e} 0 {self.tstep}\n"
                ".control\n" + "\n".join(lines) + "\n.endc\n")
-        text = self._run("literal", self.body(circuit) + ctl)
+        text = self._run("literal", self.body(circuit) + ctl, minutes=140)
         names = [f"bit_{k}_{f}" for k in range(BITS) for f in ("code", "cmp", "vdiff")] + ["literal_code"]
         v = echoed(text, names)
         bits = [(int(v[f"bit_{k}_code"]), int(v[f"bit_{k}_cmp"]), v[f"bit_{k}_vdiff"]) for k in range(BITS)]
@@ -774,7 +774,13 @@ def run_spe(corner, tstep=TSTEP):
     fig("wall_s", time.monotonic() - t_start, fmt=".1f")
 
 
-def run_spe_mm(corner, seeds, check=0, tstep="2p"):
+def run_spe_mm(corner, seeds, tstep="2p"):
+    """Per seed: the read-out threshold, the search in cal mode, then normal-mode runs at the
+    code found, placed at the seed's own estimate and read with the slope found without
+    mismatch (a second run where the first lands over 3 ps from its zero). The offset before
+    trim is the cal-mode estimate (cal charge at code 16 plus the normal-minus-cal difference
+    without mismatch and the seed's mux shift); normal_cal_spread_ps is how far that estimate
+    misses the normal-mode zero at the code found."""
     t_start = time.monotonic()
     seeds = list(seeds)
     nom = Bench(corner, tstep=tstep)
@@ -784,40 +790,46 @@ def run_spe_mm(corner, seeds, check=0, tstep="2p"):
     step = abs(trials[0][1] - trials[1][1]) / 8
     lag0 = pin_lag(float(np.mean(es)))
     e16 = -dv16 / (step / LSB_GUESS)
-    count = iter(range(100))
+    count = iter(range(1000))
     offset, slope, _ = zero_by_runs(lambda lag: nom.normal(CODE_ZERO, lag, f"normal16_{next(count)}"),
                                     e16, lag0 + e16)
-    shift = nom.last_offset
+    shift_nom, es_nom = nom.last_offset, float(np.mean(es))
     nmc = offset + dv16 / slope
-    tg, tg_wall = tg_shifts(corner, [None] + seeds)
+    tg, _ = tg_shifts(corner, [None] + seeds)
     comb = combiner_skew_sigma(corner, seeds)
-    offs, spes, codes, vos_all, thr_all, walls = [], [], [], [], [], []
+    offs, spes, miss, codes, vos_all, thr_all, nruns = [], [], [], [], [], [], []
     for k, seed in enumerate(seeds):
         b = Bench(corner, seed=seed, tstep=tstep)
         thr_s, _, vos_s = b.readout(0)
-        code_s, trials_s, dvf_s, _ = b.search(thr_s, A_LAG_CAL)
-        shift = tg[k + 1] - tg[0]
-        offs.append(normal_skew(trials_s[0][1], slope, nmc, shift))
-        spes.append(normal_skew(dvf_s, slope, nmc, shift))
+        code_s, trials_s, dvf_s, es_s = b.search(thr_s, A_LAG_CAL)
+        tg_k = tg[k + 1] - tg[0]
+        offs.append(normal_skew(trials_s[0][1], slope, nmc, tg_k))
+        guess = normal_skew(dvf_s, slope, nmc, tg_k)
+        shift = shift_nom + float(np.mean(es_s)) - es_nom
+        e1, dv1 = b.normal(code_s, guess - shift, f"normal{code_s}_a")
+        e0, n = e1 - dv1 / slope, 1
+        if abs(e0 - e1) > 3e-12:
+            shift = b.last_offset
+            e2, dv2 = b.normal(code_s, e0 - shift, f"normal{code_s}_b")
+            e0, n = e2 - dv2 / slope, 2
+        spes.append(e0)
+        miss.append(guess - e0)
         codes.append(code_s)
         vos_all.append(vos_s)
         thr_all.append(thr_s)
-        walls.append(b.wall)
+        nruns.append(n)
         print(f"seed{seed}_code = {code_s}")
-        fig(f"seed{seed}_offset_ps", offs[-1], 1e12)
-        fig(f"seed{seed}_spe_ps", spes[-1], 1e12)
+        fig(f"seed{seed}_spe_ps", e0, 1e12)
+        fig(f"seed{seed}_offset_cal_ps", offs[-1], 1e12)
+        fig(f"seed{seed}_estimate_miss_ps", miss[-1], 1e12)
         fig(f"seed{seed}_cmp_offset_mv", vos_s, 1e3)
-        fig(f"seed{seed}_tg_shift_ps", shift, 1e12)
-        if k < check:
-            direct, _, _ = zero_by_runs(lambda lag: b.normal(code_s, lag, f"check{code_s}_{next(count)}"),
-                                        spes[-1], spes[-1] - shift)
-            fig(f"seed{seed}_spe_direct_ps", direct, 1e12)
-            fig(f"seed{seed}_composed_minus_direct_ps", spes[-1] - direct, 1e12)
+        fig(f"seed{seed}_tg_shift_ps", tg_k, 1e12)
     fig("spe_worst_ps", worst_abs(spes), 1e12)
     fig("offset_sigma_ps", sigma(offs), 1e12)
     fig("offset_mean_ps", float(np.mean(offs)), 1e12)
     fig("spe_mean_ps", float(np.mean(spes)), 1e12)
     fig("spe_sigma_ps", sigma(spes), 1e12)
+    fig("normal_cal_spread_ps", sigma(miss), 1e12)
     fig("code_min", min(codes), fmt=".0f")
     fig("code_max", max(codes), fmt=".0f")
     fig("cmp_offset_sigma_mv", sigma(vos_all), 1e3)
@@ -828,6 +840,7 @@ def run_spe_mm(corner, seeds, check=0, tstep="2p"):
     fig("ocomb_skew_sigma_ps", comb["rise"], 1e12)
     fig("ocomb_skew_fall_sigma_ps", comb["fall"], 1e12)
     fig("ocomb_skew_nominal_ps", comb["nominal"][0], 1e12)
+    fig("normal_runs", sum(nruns), fmt=".0f")
     fig("seeds", len(seeds), fmt=".0f")
     fig("wall_s", time.monotonic() - t_start, fmt=".1f")
 
@@ -860,7 +873,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--mismatch", action="store_true", help="bench spe_mm: the seeds at this corner")
     parser.add_argument("--seeds", type=int, default=len(SEEDS))
-    parser.add_argument("--check", type=int, default=0, help="seeds also run in normal mode whole")
     parser.add_argument("--tstep", default=None, help="time step, to show a figure converged")
     args = parser.parse_args(argv)
     corner = simrun.Corner()
@@ -868,7 +880,7 @@ def main(argv=None):
         if float(os.environ.get("SIGNOFF_LITERAL", "0")) > 0:
             run_literal(corner, tstep=args.tstep or "2p")
         elif args.mismatch:
-            run_spe_mm(corner, range(1, args.seeds + 1), args.check, tstep=args.tstep or "2p")
+            run_spe_mm(corner, range(1, args.seeds + 1), tstep=args.tstep or "2p")
         else:
             run_spe(corner, tstep=args.tstep or TSTEP)
     except (BenchError, simrun.SimError, mismatch.MismatchError) as err:
