@@ -29,10 +29,10 @@ common mode during the decision.
 Review R13, with the loads the comparator has in the product: bench `spe_mm` (tt, seeds 1-20,
 the stated mismatch on every transistor) finds each seed's offset by bisection with inp on the
 600 fF loop capacitor and the pump's output, inn on vmid from the regulator and its own hold
-capacitor, the strobe through a kit buffer and the wire loads of the top level: sigma 1.51 mV
+capacitor, the strobe through a kit buffer and the wire loads of the top level: sigma 1.48 mV
 over the 20 seeds (a sample of 20 holds the true sigma within about +-30 %), against 2.10 mV
 from the sensitivities above (bench `cmp`, tt, run again here: unchanged). Both hold the 2.5 mV
-budget. At the trim's 32 pumped cycles that is 0.64 ps of read-out sigma at the pins (spe_mm).
+budget. At the trim's 32 pumped cycles that is 0.63 ps of read-out sigma at the pins (spe_mm).
 
 The output latch has no reset; with its state left to the operating point it settled half way
 and moved the decision (-1.49 mV at ss in bench spe). The read-out runs start it at its last

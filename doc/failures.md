@@ -171,6 +171,18 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   stays, with full-swing gates.
 - **a's edge in the bench came from a kit inverter**, sharper than the delay line's; with the
   line's last stage (a dstage) driving the flip-flop, a has the product's slow foot.
+- **The seeded bench first composed each seed's normal-mode error** from its cal-mode charge, the
+  normal-minus-cal difference without mismatch and the seed's mux shift. Normal-mode runs at the
+  code found missed that by +2.9, -2.9 and +0.4 ps on seeds 1-3 (tt): the a edge (slow foot)
+  and the g edge cross the mismatched thresholds of the fb mux, level-up and clock buffer
+  differently. Fix: bench spe_mm runs normal mode at each seed's code; the miss is printed.
+- **A third mux and level-up to load a and g alike in both modes** (the ref side then sees the
+  same edge in cal and normal) did not close that gap (misses +2.3, -2.9 ps; seed 2's error grew
+  from 3.5 to 5.5 ps): dropped.
+- **Shorter cal cycles at tt** (100 ps high, 240 ps windows) left the second cycle's pulses
+  running at the window's end: back to 150 and 300 ps.
+- **The literal search stopped at the bench's own 20-minute limit for one ngspice run**: the
+  literal run has its own limit (140 minutes).
 
 ## ldo
 - **The bench's operating point failed with vreg-powered kit inverters as load** while en was

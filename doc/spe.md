@@ -1,0 +1,134 @@
+# Static phase error at the flip-flop pins (benches spe, spe_mm)
+
+`benches/spe.py`, command benches `spe` (every corner) and `spe_mm` (tt, seeds 1-20). Every
+figure below comes from schematic transistors; each row names its bench and corner.
+
+## What the bench holds
+
+One loop's detector path, the upper loop's, as `spice/clockmult.spice` draws it: the reference
+through the kit's BUFx4 into the reference gate and both flip-flops (lsff); a's timing from a
+source through a kit buffer on vreg into a real delay stage (dstage, band 3, its vctrl at vmid),
+the line's last stage, so that a has the product's edge; the combiner on a_u and its replica on
+gi_l (their outputs into 2.5 fF, the clock driver's input); both cal muxes, both level-ups, the
+arming counter (edgecnt) on the fb level-up and the ref side's replica of its clock load
+(`ck_load`, read from the top level); the detector, the pump, the 600 fF capacitor, the
+comparator; the regulator (vreg, vmid) and the preset selector. Wire loads as the top level
+states them (4 units between blocks, 2 inside the half). The pins are a_u (feedback) and gi_l
+(reference); e = a_u's 8th rise minus gi_l's rise, both at vreg/2.
+
+Every run starts as the logic does: preset and the counters' reset held at the operating point
+and released at 20 ps, ref high (with the clocks high the operating point failed); the first rise
+of g_u clears the counter and the detector.
+
+- **Trim search (cal mode), as the logic does it, one compared cycle a trial.** cal = 1 for the
+  whole run; each cycle is a rise of ref (g_u: the clear) and a fall (gi_l into both sides: the
+  compare). After each compare the run stops; vctrl's move over one 4 ns cycle is the charge into
+  the loop capacitor over the window plus the idle current over the rest of the cycle, over the
+  capacitor; the bit is kept when 32 such moves exceed the read-out threshold; the register bits
+  are set for the next trial and the run resumes. Five trials in one transient (SAR from the MSB,
+  start 16). The Python search (`sar`, tested) must agree with the run's, trial by trial.
+- **Read-out threshold, from the comparator's own short run.** The pump preset to vp and
+  released, the capacitor's bottom plate stepped by d, the comparator strobed through a kit
+  buffer; d by bisection. The threshold is the comparator's offset less the preset's release
+  step, for each state of the comparator's output latch (its last decision); the search uses the
+  one for the last decision.
+- **Normal mode, the half's whole run.** From ref's rise a toggles 8 times at 4 GHz, the counter
+  arms the detector, and a's 8th rise meets gi_l's. e is swept by a's timing; the skew at zero net
+  charge comes from a secant over 2-4 runs placed around it.
+- `offset_ps`: that skew at code 16, signed. `spe_ps`: its magnitude at the code found.
+  `dq_per_ps_fc`: the pump charge per ps of skew at the pins near zero, for the model.
+
+The team's aim: the trim nulls the detector seen at the pins (e = 0). The flip-flop's start
+latency is matched in another branch, so that e = 0 also leaves no excess on the handover period
+(the handover period exceeds the halves' own by (L - T/2) - e).
+
+## Bench spe, per corner
+
+| figure | tt 0.7 V 25 C | ss 0.665 V 105 C | ff 0.735 V 0 C |
+|---|---|---|---|
+| `spe_ps` (after trim, at the pins) | 0.05 ps | 0.53 ps | 0.22 ps |
+| `offset_ps` (code 16, before trim) | -4.50 ps | -2.93 ps | -4.47 ps |
+| code found (`trim_code`) | 20 | 19 | 20 |
+| `dq_per_ps_fc` at code 16 / at the code found | 0.0442 / 0.0446 fC | 0.0330 / 0.0323 fC | 0.0625 / 0.0612 fC |
+| trim LSB seen in cal (`trim_lsb_cal_ps`) | 1.09 ps | 1.01 ps | 1.10 ps |
+| normal minus cal at the code found (`normal_minus_cal_final_ps`; 0.55 ps of it by design) | 0.86 ps | 1.10 ps | 0.78 ps |
+| read-out threshold, ps at the pins (`readout_threshold_ps`) | 0.04 ps | 0.00 ps | 0.05 ps |
+| comparator offset / hysteresis (`cmp_offset_mv`, `cmp_hysteresis_mv`) | +0.008 / 0.00 mV | -0.060 / 0.56 mV | +0.058 / 0.19 mV |
+| arming hold / setup margin at the fb flop (`arm_hold_margin_ps`, `arm_setup_margin_ps`) | 26.6 / 222.9 ps | 55.2 / 194.1 ps | 9.0 / 240.1 ps |
+| wall time | 355 s | 343 s | 211 s |
+
+The search's trials at tt (vctrl's move a cycle, uV): 16: +387, 24: -257, 20: +60, 22: -101,
+21: -25; the code found is the largest code still early, and the half unit that the ref side
+drops in cal moves that floor to the code nearest the null. Wall times on a machine shared by
+about six other runs (load 4-5); 7-8 ngspice runs a corner.
+
+Step halved at tt (1 ps to 0.5 ps, the same bench): every trial's charge within 1 uV (0.02 ps),
+the same code, offset -4.499 and -4.499 ps, spe 0.054 and 0.060 ps. Bench pfd's trim figures
+at tt moved under 0.01 ps (LSB 1.0570 and 1.0573 ps, worst step 1.1749 and 1.1755 ps, reach
+-16.98/+15.79 ps both). At 2 ps (the step of bench spe_mm): offset -4.38 ps, spe 0.04 ps, the same code, every trial within
+6 uV (0.14 ps).
+
+## Bench spe_mm, tt, seeds 1-20
+
+Every transistor of the deck's IP carries delvtrand at 18 mV*sqrt(60 nm/(nfin*L)), drawn per
+device from its path and the seed (benches/mismatch.py). Per seed: the read-out threshold, the
+search in cal mode, then normal mode at the code found: a run placed at the seed's estimate, read
+with the slope found without mismatch, and a second run where the first lands over 3 ps from its
+zero. The step is 2 ps. The seeded runs of the cal mux (its normal path against its cal path)
+and of the combiner (its two inputs) hold 20 copies each in one run.
+
+| figure (bench spe_mm, tt, seeds 1-20) | value |
+|---|---|
+| `spe_worst_ps`, normal mode at the code found (limit 5 ps) | 2.85 ps (seed 2) |
+| mean / sigma of that error | +0.78 / 1.40 ps |
+| `offset_sigma_ps`, before trim (cal mode, at the pins' equivalent) | 4.16 ps, mean -3.64 ps |
+| codes found | 13 to 29 |
+| cal-mode estimate's miss of the normal-mode zero (`normal_cal_spread_ps`) | 1.35 ps sigma |
+| of which the cal mux's normal against cal path (`tg_shift_sigma_ps`) | 0.42 ps sigma |
+| comparator offset with its product loads (`cmp_offset_sigma_mv`) | 1.48 mV |
+| read-out threshold at the pins (`readout_sigma_ps`) | 0.63 ps sigma |
+| combiner input skew at ckout's rise / fall (`ocomb_skew_sigma_ps`) | 0.69 / 0.30 ps sigma |
+| pump charge per ps at the pins, no mismatch (`dq_per_ps_fc`) | 0.0441 fC |
+| wall time | 1686 s (28 min) |
+
+Per seed (code, error after trim ps): 1: 17, -1.72; 2: 29, +2.85; 3: 25, +1.30; 4: 13, -1.27;
+5: 17, +0.63; 6: 19, -0.13; 7: 20, +0.27; 8: 15, -0.93; 9: 17, +0.77; 10: 26, +2.24; 11: 15,
+-1.44; 12: 27, +2.72; 13: 17, +2.82; 14: 20, +1.34; 15: 19, +0.99; 16: 21, -0.29; 17: 19,
++1.51; 18: 26, +1.19; 19: 25, +1.51; 20: 21, +1.30.
+
+What stays after trim, largest first: the difference between a's and g's edges through the
+fb side's mux, level-up and clock buffer, which mismatch moves (1.35 ps sigma: the trim sees
+g's edge on both sides in cal, a's on the fb side in normal mode); the read-out (0.63 ps); the
+search's half-LSB rounding (up to 0.55 ps). The first makes the worst seed (2.85 ps) and, with
+a sigma of 1.4 ps, leaves the 5 ps row a margin of about 1.5 sigma beyond the 20 seeds run.
+A first version composed each seed's normal-mode error from its cal-mode charge; normal-mode
+runs missed that by up to 2.9 ps (doc/failures.md, spe), so every seed now runs normal mode.
+
+`benches/spe.py combiner_skew_sigma(corner, seeds)` returns the combiner's sigma (and each
+seed's skews) for the model's DJ: the rising-edge figure is the one that lands on the clock
+driver's and the prescaler's edges.
+
+The bench runs 28 minutes on one core, against the 10 that were asked: the normal-mode runs at
+each seed's code take 40 % of it, and the estimate that would have spared them misses by up to
+3 ps. Two ways to spend less: compress a's first seven periods in the normal runs, or fewer
+read-out steps; neither is done.
+
+## The literal search at tt (make spe-literal, outside CI)
+
+LITERAL
+
+## The cal path (review R1)
+
+The plan feeds one g edge into both detector sides ahead of the level-ups; the first detector
+had its cal mux inside the pfd, after them. With the stated mismatch (18 mV*sqrt(60 nm/(nfin*L))
+on each of a level-up's 4 devices, 40 level-ups in one run, rising edge into 1.1 fF) a level-up
+reads 0.37 ps sigma and a pair 0.47 ps sigma at tt (0.49 and 0.63 ps at ss), the worst of 20
+pairs 1.55 ps (2.07 ps at ss): a third of the 5 ps row, untrimmed, beside the comparator's
+share. The mux moved ahead of the level-ups (leaf `calmux`, one on each side of each loop);
+what stays outside the trim is the mux's normal path against its cal path (`tg_shift_sigma_ps`
+in spe_mm) and the difference between a's and gi's edges at the pins (normal minus cal, above).
+
+## Not run here
+
+Doubled wire loads; the crossings of the specification's ranges; seeds at ss and ff; the lower
+loop (the same cells, fed by gi_u and a_l); a literal search at ss or ff.
