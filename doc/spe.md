@@ -65,8 +65,8 @@ about six other runs (load 4-5); 7-8 ngspice runs a corner.
 Step halved at tt (1 ps to 0.5 ps, the same bench): every trial's charge within 1 uV (0.02 ps),
 the same code, offset -4.499 and -4.499 ps, spe 0.054 and 0.060 ps. Bench pfd's trim figures
 at tt moved under 0.01 ps (LSB 1.0570 and 1.0573 ps, worst step 1.1749 and 1.1755 ps, reach
--16.98/+15.79 ps both). At 2 ps (the step of bench spe_mm): offset -4.38 ps, spe 0.04 ps, the same code, every trial within
-6 uV (0.14 ps).
+-16.98/+15.79 ps both). At 2 ps (the step of bench spe_mm): offset -4.38 ps, spe 0.04 ps,
+the same code, every trial within 6 uV (0.14 ps).
 
 ## Bench spe_mm, tt, seeds 1-20
 
