@@ -1,13 +1,4 @@
-"""Threshold mismatch for the seeded runs: delvtrand on every transistor of the IP.
-
-The stated mismatch is sigma(dVth) = 18 mV * sqrt(60 nm / (nfin * L)) per device. A deck's
-body instantiates leaf cells and composites by name; each instance gets its own copy of its
-subcircuit (name__path), recursively, with delvtrand on each transistor. Each device's draw
-is one standard normal from numpy's default generator (PCG64) seeded with (seed, CRC-32 of
-the device's path, e.g. xpfu.n12), so a device keeps its draw in every deck that holds it
-under the same path. Kit cells (*_ASAP7_75t_L) are the benches' drivers and loads, left as
-they are.
-"""
+"""Threshold mismatch for the seeded runs: delvtrand on every transistor of the IP."""
 import math
 import re
 import zlib
@@ -32,7 +23,9 @@ def sigma_vth(nfin, l):
 
 
 def draw(seed, key):
-    """The standard normal of device path `key` (lower case) under `seed`."""
+    """The standard normal of device path `key` (e.g. xpfu.n12) under `seed`: numpy's PCG64
+    seeded with (seed, CRC-32 of the path), so a device keeps its draw in every deck that holds
+    it under the same path."""
     seq = np.random.SeedSequence([int(seed), zlib.crc32(key.lower().encode())])
     return float(np.random.default_rng(seq).standard_normal())
 
@@ -115,7 +108,9 @@ def device_with_mismatch(line, z):
 
 
 class Mismatched:
-    """Per-instance copies of the subcircuits that a body uses, with delvtrand drawn."""
+    """Per-instance copies (name__path) of the subcircuits that a body uses, recursively, with
+    delvtrand = sigma * draw on each transistor; kit cells (*_ASAP7_75t_L), the benches' drivers
+    and loads, stay as they are."""
 
     def __init__(self, subckts, seed, keep=lambda name: name.lower().endswith("_asap7_75t_l"), tag=""):
         self.subckts = subckts
