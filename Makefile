@@ -1,6 +1,6 @@
 # clockmult
 SHELL := bash
-CELLS := refgate lsff dstage ocomb lvlup tspc pfd cp cmp ldo vpsel
+CELLS := refgate lsff dstage ocomb lvlup tspc pfd cp cmp ldo vpsel calmux
 NETDIR := build/netlist
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 # The Python packages the project imports (requirements.txt) live in a venv of the build; its
@@ -74,3 +74,10 @@ logic: rtl-lint
 
 clean:
 	rm -rf build
+
+# The trim search as the logic runs it (32 pumped cycles a bit) on transistors at tt, against
+# bench spe's short search: about an hour and a half on one core, outside CI (doc/spe.md).
+.PHONY: spe-literal
+spe-literal: netlists
+	signoff sim signoff/clockmult.toml spe --corner tt --at literal=1
+	cat build/signoff/clockmult.sim.spe/spec/spe/tt_literal_1.0/command.log
