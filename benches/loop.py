@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import freerun  # noqa: E402
 import measure  # noqa: E402
 import simrun  # noqa: E402
+import model as modelbench  # noqa: E402
 
 FREF = 250e6
 DUTY = 0.5005
@@ -241,6 +242,20 @@ def step_errors(data, vdd, stepped, before=STEP_BEFORE, after=STEP_AFTER):
     return n, e["u"], e["l"]
 
 
+def step_agreement(model_u, model_l, tran_u, tran_l, step=STEP, count=STEP_AFTER):
+    """agree_pct: the worst of the two halves' agreement_pct between the model's and the
+    transistors' step responses. Each record holds a half's e from two runs before cycle 0 on;
+    the upper half meets the step in cycle 0 (index 2), the lower in cycle -1 (index 1), and
+    each response is taken against the run just before it, so a static offset of the model
+    is not counted as disagreement."""
+    worst = 0.0
+    for m_runs, t_runs, first in ((model_u, tran_u, 2), (model_l, tran_l, 1)):
+        r_m = measure.step_response(m_runs, first, first - 1, count)
+        r_t = measure.step_response(t_runs, first, first - 1, count)
+        worst = max(worst, measure.agreement_pct(r_m, r_t, step))
+    return worst
+
+
 def start_excess(g_own, a_rise, a_fall, t0, t1, nth=measure.NTH_EDGE):
     """L - H2 (s) of each run of one half that starts in [t0, t1): the start latency (own g
     rise to a's first fall) less the mean high phase of a (rise to fall) in that run, all at
@@ -380,6 +395,9 @@ def main(argv=None):
         write_step_e(corner.dir / "step_e.txt", n, s_u, s_l)
         at0 = int(np.nonzero(n == 0)[0][0])
         print_figures([("e_u_step_first_ps", s_u[at0] * 1e12), ("e_l_step_first_ps", s_l[at0 - 1] * 1e12)])
+        # the model at this corner, from its own block runs, under the same step
+        res = modelbench.step_comparison(corner, band=band)
+        print_figures([("model_band", res["band"]), ("agree_pct", step_agreement(res["runs_u"], res["runs_l"], s_u, s_l))])
         return 0
 
     # The two-run path, for a corner where the whole run would cost over 30 minutes.
@@ -435,6 +453,6 @@ def _errors(data, half):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (simrun.SimError, ValueError) as error:
+    except (simrun.SimError, modelbench.modelsim.ModelError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -338,6 +338,17 @@ def agreement_pct(e_model, e_tran, step):
     return float(100 * np.max(np.abs(a - b)) / abs(step))
 
 
+def step_response(e_runs, first, base, count):
+    """A half's response to a reference step: its e (s) in `count` runs from index `first`,
+    less its e in run `base` (the last run that the step has not reached)."""
+    e = np.asarray(e_runs, float)
+    if not 0 <= base < first or first + count > e.size or count < 1:
+        raise ValueError(f"runs {first} to {first + count - 1} after base {base}: the record holds {e.size}")
+    if not np.all(np.isfinite(e[[base] + list(range(first, first + count))])):
+        raise ValueError("a run of the step response has no e")
+    return e[first:first + count] - e[base]
+
+
 def band_overlaps_pct(bands):
     """Overlap (%) of each pair of adjacent band codes: bands is [(fmin, fmax), ...] in
     code order (Hz); the overlap of bands k and k+1 is the shared span as a share of the

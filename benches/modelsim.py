@@ -188,17 +188,19 @@ def step_response(model, fref=250e6, duty=0.5005, band=None, trims=(16, 16), ste
     half's run started by it, the lower half's run started by the falling edge after it.
     Returns {'e_u': array, 'e_l': array, 'e_u_before': e, 'e_l_before': e, 'band': band}:
     the *_before values are each half's last run before cycle 0 (the lower half's, compared
-    with the first moved edge, carries the step)."""
+    with the first moved edge, carries the step); runs_u, runs_l: e from two runs before cycle 0
+    to the last, as bench loop's step_e.txt holds them."""
     out = model.loop(fref, duty, settle + cycles + 2, band, trims, step_at=settle, step=step, name="step")
     t_step = out["ref"][settle]
     res = {"band": out["band"]}
     for half in ("u", "l"):
         ts, e = out[f"e_{half}"]
         after = np.nonzero(ts >= t_step - 1e-12)[0]
-        if after.size < cycles or after[0] == 0:
+        if after.size < cycles or after[0] < 2:
             raise ModelError(f"step response: {after.size} runs of half {half} after the step")
         res[f"e_{half}"] = e[after[:cycles]]
         res[f"e_{half}_before"] = float(e[after[0] - 1])
+        res[f"runs_{half}"] = e[after[0] - 2:after[0] + cycles]
     return res
 
 

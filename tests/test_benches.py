@@ -271,3 +271,41 @@ def test_pump_current_fails_on_a_missing_measure(monkeypatch):
     monkeypatch.setattr(loop.simrun, "run", fake_run("v0 = 0.30\nv1 = 0.31\n"))
     with pytest.raises(ValueError):
         loop.pump_current(FakeCorner(), 0.3, 0.35)
+
+
+def step_record(k, e0, step, half):
+    """Two runs before cycle 0, then eight: a half locked at e0 meets the step (upper in cycle
+    0, lower in cycle -1) and decays by 1 - k a run."""
+    first = 2 if half == "u" else 1
+    e = [e0] * 10
+    for i in range(first, 10):
+        e[i] = e0 + step * (1 - k) ** (i - first)
+    return np.array(e)
+
+
+def test_step_agreement_ignores_a_static_offset():
+    tu, tl = step_record(0.3, 1e-12, 20e-12, "u"), step_record(0.3, 0.5e-12, -20e-12, "l")
+    mu, ml = step_record(0.3, -4e-12, 20e-12, "u"), step_record(0.3, -3e-12, -20e-12, "l")
+    assert loop.step_agreement(mu, ml, tu, tl) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_agreement_sees_a_gain_error_on_either_half():
+    tu, tl = step_record(0.3, 0.0, 20e-12, "u"), step_record(0.3, 0.0, -20e-12, "l")
+    slow_u, slow_l = step_record(0.15, 0.0, 20e-12, "u"), step_record(0.15, 0.0, -20e-12, "l")
+    # half the gain: the worst run is the fifth after the step, 0.85^4 - 0.7^4 = 28.2 % of it
+    want = 100 * (0.85 ** 4 - 0.7 ** 4)
+    assert loop.step_agreement(slow_u, tl, tu, tl) == pytest.approx(want, rel=1e-6)
+    assert loop.step_agreement(tu, slow_l, tu, tl) == pytest.approx(want, rel=1e-6)
+
+
+def test_step_agreement_sees_a_model_that_ignores_the_falling_edge():
+    # the lower half's step is the same size, opposite sign: a model that misses it is off by 100 %
+    tu, tl = step_record(0.3, 0.0, 20e-12, "u"), step_record(0.3, 0.0, -20e-12, "l")
+    flat = np.zeros(10)
+    assert loop.step_agreement(tu, flat, tu, tl) == pytest.approx(100.0)
+
+
+def test_step_agreement_refuses_short_records():
+    tu = step_record(0.3, 0.0, 20e-12, "u")
+    with pytest.raises(ValueError):
+        loop.step_agreement(tu[:9], tu, tu, tu)

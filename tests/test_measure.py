@@ -393,3 +393,21 @@ def test_corrects_accepts_a_decay_of_either_sign_and_rejects_growth_or_wrong_sig
     assert not m.corrects(np.array([0.3, 0.9]) * ps)                # settled but jumping 0.6 ps
     assert not m.corrects(np.array([2.0]) * ps)                     # one value decides nothing
     assert not m.corrects(np.array([2.0, np.nan]) * ps)
+
+
+def test_step_response_is_taken_from_the_last_run_before_the_step():
+    e = np.array([-1.0, -1.1, 19.0, 13.0, 9.0, 6.0]) * 1e-12
+    got = m.step_response(e, 2, 1, 4)
+    assert got == pytest.approx(np.array([20.1, 14.1, 10.1, 7.1]) * 1e-12)
+    # a step of the other sign keeps its sign
+    assert m.step_response(-e, 2, 1, 4)[0] == pytest.approx(-20.1e-12)
+
+
+def test_step_response_refuses_a_short_record_or_a_missing_run():
+    e = np.array([0.0, 20.0, 14.0]) * 1e-12
+    with pytest.raises(ValueError):
+        m.step_response(e, 1, 0, 3)
+    with pytest.raises(ValueError):
+        m.step_response(e, 1, 1, 2)
+    with pytest.raises(ValueError):
+        m.step_response(np.array([0.0, np.nan, 1.0]), 1, 0, 2)
