@@ -146,13 +146,10 @@ def model_runs(corner, model):
     dnom = modelsim.dj(model, 250e6, 0.5005)
     out += [("dj_duty50_ps", d50 * 1e12), ("dj_duty51_ps", d51 * 1e12),
             ("dj_per_duty_ps", (d51 - d50) * 1e12 / 1.0), ("dj_lock_ps", dnom * 1e12)]
-    try:
-        import spe
-        sigma = spe.combiner_skew_sigma(corner, range(1, 21))
-        out.append(("dj_lock_skew_ps", (dnom + 6 * sigma) * 1e12))
-    except ImportError:
-        missing("dj_lock_skew_ps", "benches/spe.py (combiner_skew_sigma) is not in the project; "
-                "dj_lock_ps is the model's DJ without the combiner's skew")
+    # a 3-sigma skew of the combiner's inputs lands on both handovers, with opposite signs
+    import spe
+    sigma = spe.combiner_skew_sigma(corner, range(1, 21))["rise"]
+    out += [("ocomb_skew_sigma_ps", sigma * 1e12), ("dj_lock_skew_ps", (dnom + 6 * sigma) * 1e12)]
 
     st = modelsim.step_response(model)
     out += [(f"step_e_u{k}_ps", e * 1e12) for k, e in enumerate(st["e_u"])]
