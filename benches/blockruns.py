@@ -392,8 +392,11 @@ def pump(corner, reg):
 
 SWEEP = tuple(x * 1e-12 for x in (-40, -25, -10, -7, -5, -3, 3, 10, 15, 20, 25, 40))
 TRIMS = (16, 0, 17, 18, 20, 24)
-SLOT = 0.25e-9
+SLOT = 0.3e-9
 FIRST = 0.5e-9
+# a pin held high 60 ps ended the later output before the reset did (at ss the transfer flattened
+# to 0.3); the product's a stays high half a period
+PIN_HIGH = 120e-12
 
 
 def detector_plan():
@@ -411,15 +414,15 @@ def detector_plan():
 
 def _detector_lines(k, comps, reg):
     """One detector instance (suffix k) with its pin drivers, level-ups, loads and pump."""
-    # inverter inputs (high = pin low): each pin high 60 ps from its edge, so that before every
-    # compared edge each side has been low at least 150 ps (the detector's flops recharge then;
-    # at ss 110 ps left a trace of the slot before of up to 2.5 ps)
+    # inverter inputs (high = pin low): each pin high PIN_HIGH from its edge, about a's high
+    # phase, and low at least 150 ps before every compared edge (the detector's flops recharge
+    # then; at ss 110 ps left a trace of the slot before of up to 2.5 ps)
     gi_pts, a_pts = ["0 {vdd}"], ["0 {vdd}"]
     for j, (e, _, _) in enumerate(comps):
         t = FIRST + j * SLOT
-        gi_pts += [f"{t - 5e-12:.5e} {{vdd}}", f"{t + 5e-12:.5e} 0", f"{t + 55e-12:.5e} 0", f"{t + 65e-12:.5e} {{vdd}}"]
-        ta = t + e
-        a_pts += [f"{ta - 5e-12:.5e} {{vdd}}", f"{ta + 5e-12:.5e} 0", f"{ta + 55e-12:.5e} 0", f"{ta + 65e-12:.5e} {{vdd}}"]
+        for pts, te in ((gi_pts, t), (a_pts, t + e)):
+            pts += [f"{te - 5e-12:.5e} {{vdd}}", f"{te + 5e-12:.5e} 0",
+                    f"{te + PIN_HIGH - 5e-12:.5e} 0", f"{te + PIN_HIGH + 5e-12:.5e} {{vdd}}"]
     _, code, cal = comps[0]
     bits = " ".join("one" if (code >> i) & 1 else "zero" for i in (4, 3, 2, 1, 0))
     return [f"Vgis{k} gis{k} 0 pwl({' '.join(gi_pts)})", f"Vas{k} as{k} 0 pwl({' '.join(a_pts)})",
