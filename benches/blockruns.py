@@ -514,37 +514,38 @@ def _integral(t, v, t0, t1):
 
 def detector_params(slots, iup, idn):
     """The detector's model parameters from its slots and the pump's currents at vmid:
-    G, E0, T_RST, DZ, W0..W4, ECAL, WL, WE (see model/pfd.sv)."""
+    G, E0, T_RST, DZ, W0..W4, ECAL, WL, WE (see model/pfd.sv). All come from the up and dn
+    widths: the charge read off the pump's output drifts by up to 0.06 fC a slot while the
+    pump settles from its start (about 1.5 ps of e at ss), the widths do not."""
     normal = [s for s in slots if s.get("inst") == "sweep"]
     big = [s for s in normal if 3.5e-12 < abs(s["e"]) <= 20.5e-12]   # the loop's range after a step
-    kq, e0 = line_fit([s["e"] for s in big], [s["q"] for s in big])
+    g, e0w = line_fit([s["e"] for s in big], [s["w_up"] - s["w_dn"] for s in big])
     icp = (iup + idn) / 2
     t_rst = float(np.mean([min(s["w_up"], s["w_dn"]) for s in big]))
-    bias = (iup - idn) * t_rst / kq     # the model's zero-charge e stays at the measured e0
     small = [s for s in normal if abs(s["e"]) <= 5e-12]
-    dz = max(0.0, float(np.mean([abs(s["e"] - e0) - abs(s["q"]) / abs(kq) for s in small]))) if small else 0.0
-    # trim shifts from the pulse widths against the code-16 instance: the pump's charge carries
-    # about 0.3 ps of scatter a comparison (its switches' injection), the widths do not
-    gw, _ = line_fit([s["e"] for s in big], [s["w_up"] - s["w_dn"] for s in big])
+    dz = max(0.0, float(np.mean([abs(s["e"] - e0w) - abs(s["w_up"] - s["w_dn"]) / abs(g) for s in small]))) if small else 0.0
     codes = {s["code"]: s for s in slots if s.get("inst", "").startswith("code")}
     for code in TRIMS:
         if code not in codes:
             raise ValueError(f"detector: no instance at trim code {code}")
     ref = codes[16]
-    shift = {c: (s["e"] - ref["e"]) - ((s["w_up"] - s["w_dn"]) - (ref["w_up"] - ref["w_dn"])) / gw
+    shift = {c: (s["e"] - ref["e"]) - ((s["w_up"] - s["w_dn"]) - (ref["w_up"] - ref["w_dn"])) / g
              for c, s in codes.items()}
     cals = [s for s in slots if s["cal"]]
     if not cals:
         raise ValueError("detector: no cal-mode comparison")
     cal = cals[-1]
+    if cal["code"] != 16:
+        raise ValueError("detector: the cal comparison is read at code 16")
     late, late_found = threshold_or_bound([s["e"] for s in normal], [s["late"] for s in normal])
     early, early_found = threshold_or_bound([-s["e"] for s in normal], [s["early"] for s in normal])
     early = -early
-    e0m = e0 + bias
-    return {"PFD_G": kq / icp, "PFD_E0": e0m, "PFD_TRST": t_rst, "PFD_DZ": dz,
+    # the model pumps (iup - idn) t_rst on top of G e_eff: its zero-charge e sits below E0
+    e0q = e0w - (iup - idn) * t_rst / (iup * g)
+    return {"PFD_G": g, "PFD_E0": e0w, "PFD_TRST": t_rst, "PFD_DZ": dz,
             "PFD_W0": shift[17], "PFD_W1": shift[18], "PFD_W2": shift[20], "PFD_W3": shift[24],
-            "PFD_W4": -shift[0], "PFD_ECAL": (cal["q"] - (iup - idn) * t_rst) / kq,
-            "PFD_WL": late - e0m, "PFD_WE": e0m - early, "kq": kq, "e0": e0,
+            "PFD_W4": -shift[0], "PFD_ECAL": (cal["w_up"] - cal["w_dn"]) / g,
+            "PFD_WL": late - e0w, "PFD_WE": e0w - early, "kq": icp * g, "e0": e0q,
             "late_found": late_found, "early_found": early_found}
 
 

@@ -120,7 +120,8 @@ def synthetic_slots(kq=47e-6, e0=-4.4 * PS, w=(1.0, 1.4, 3.1, 6.5, 15.1), ecal=4
 
 def test_detector_params_recover_a_known_detector():
     p = blockruns.detector_params(synthetic_slots(), 46e-6, 46e-6)
-    assert p["PFD_G"] == pytest.approx(47 / 46)
+    assert p["PFD_G"] == pytest.approx(1.0)
+    assert p["kq"] == pytest.approx(46e-6)
     assert p["PFD_E0"] == pytest.approx(-4.4 * PS)
     assert p["PFD_TRST"] == pytest.approx(26 * PS)
     assert [p[f"PFD_W{i}"] / PS for i in range(5)] == pytest.approx([1.0, 1.4, 3.1, 6.5, 15.1])
@@ -138,10 +139,22 @@ def test_detector_params_take_the_sweep_end_for_a_flag_that_never_sets():
     assert p["PFD_WL"] + p["PFD_E0"] == pytest.approx(40 * PS)
 
 
-def test_detector_params_keep_the_zero_charge_point_with_unequal_currents():
+def test_detector_params_put_the_zero_charge_point_below_the_widths_zero_with_more_up_current():
     p = blockruns.detector_params(synthetic_slots(), 48e-6, 44e-6)
-    # the model pumps (iup - idn) t_rst at e_eff = 0: its zero moves so that the charge's stays
-    assert p["PFD_E0"] == pytest.approx(-4.4 * PS + 4e-6 * 26 * PS / 47e-6)
+    assert p["PFD_E0"] == pytest.approx(-4.4 * PS)
+    # 4 uA more up over the 26 ps both are on: the charge is zero 4/48 * 26 ps earlier
+    assert p["e0"] == pytest.approx(-4.4 * PS - 4 / 48 * 26 * PS)
+    p = blockruns.detector_params(synthetic_slots(), 44e-6, 48e-6)
+    assert p["e0"] == pytest.approx(-4.4 * PS + 4 / 44 * 26 * PS)
+
+
+def test_detector_params_ignore_a_drifting_charge():
+    slots = synthetic_slots()
+    for k, s in enumerate(slots):
+        s["q"] += k * 0.06e-15
+    p = blockruns.detector_params(slots, 46e-6, 46e-6)
+    assert p["PFD_E0"] == pytest.approx(-4.4 * PS)
+    assert p["PFD_ECAL"] == pytest.approx(4.9 * PS)
 
 
 def test_detector_params_fail_without_a_trim_slot():
