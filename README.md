@@ -56,8 +56,9 @@ benches, the four faults), are listed with their reasons in `signoff/pending`, w
 
 The sign-off table that CI prints, and the list of what is not met or not built yet
 (`signoff/pending`), are the full account. The per-block figures are in
-[doc/datasheet.md](doc/datasheet.md), the design-review answers in [doc/review.md](doc/review.md),
-and the design failures met on the way in [doc/failures.md](doc/failures.md).
+[doc/datasheet.md](doc/datasheet.md), the design-review answers in
+[doc/design_review.rst](doc/design_review.rst), and the design failures met on the way in
+[doc/failures.md](doc/failures.md).
 
 ## Set up and run
 
@@ -89,5 +90,4 @@ failed stands in `signoff/pending` with its reason; it is not a sign-off.
 | `benches/` | ngspice decks and command benches (range, loop, loop_cost, block benches) and their measurement code (`measure.py`, `freerun.py`, `simrun.py`) |
 | `signoff/` | `clockmult.toml` (benches), `clockmult.limits.toml` (the locked limits, unchanged), `pending` |
 | `tests/` | pytest tests of the measurement code; `cases/` inputs the project writes |
-| `doc/` | datasheet, review table, failure notes, plots |
-| `doc/` | the second review of the plan (cases that held) |
+| `doc/` | datasheet, review table with the second review's notes (`design_review.rst`), failure notes, plots |
