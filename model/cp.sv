@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 // Pump and loop capacitor: each comparison moves vctrl by (I_up(v) w_up - I_dn(v) w_dn) / C,
 // each current linear between the levels where it was measured (vlo, vmid, vhi of vreg0) and
-// beyond them, never below zero. preset holds vctrl at vp; en = 0 pumps nothing.
+// beyond them, never below zero. preset holds vctrl at vp while en = 1; en = 0 pumps nothing
+// and leaves vctrl where it was.
 module cp (input logic done, en, preset, input real w_up, w_dn, vp, output real vctrl = 0.0);
   `include "model_params.svh"
   localparam real VLO0 = LDO_RLO * VREG0;
@@ -21,5 +22,5 @@ module cp (input logic done, en, preset, input real w_up, w_dn, vp, output real 
     if (vctrl < 0.0) vctrl = 0.0;
     if (vctrl > VDD0) vctrl = VDD0;
   end
-  always @(preset or vp) if (preset) vctrl = vp;
+  always @(preset or vp or en) if (preset && en) vctrl = vp;   // the preset buffer's bias comes with en
 endmodule

@@ -85,7 +85,7 @@ module cmu_seq (
       ldo_en  <= 1'b1;
       tmr     <= (ph == P_LDO && tmr != 5'd0) ? tmr - 5'd1 : tmr;
       frun    <= (nxt == P_BAND || nxt == P_FAIL || nxt == P_AGAIN);
-      cpen    <= (nxt == P_TRIM || nxt == P_LOCK || nxt == P_RUN);
+      cpen    <= 1'b1;      // the preset buffer takes its bias from the pump's reference
       preset  <= (nxt == P_TRIM) ? trim_pre_nxt : (nxt != P_RUN);
       band_en <= (nxt == P_BAND) || (nxt == P_FAIL);
       trim_en <= (nxt == P_TRIM);

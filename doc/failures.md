@@ -392,6 +392,13 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
   lock_with_large_e): the trim ends at code 7, as a 5-bit SAR must on that set: its bit 3
   weighs 26.7 ps against 25.9 ps for bit 4 (not monotonic), and calibration sees -3.1 ps where
   the loop's offset is -5.1 ps. Open for the detector; listed misses.
+- **The band search ran its presets with the pumps disabled** (read from rtl/cmu_seq.sv against
+  doc/cp.md): the sequencer raised cpen only from the trim on, yet the pump's preset buffer takes
+  its bias from the pump's reference, so under ldo and band search vctrl floated instead of
+  sitting at vmid, vlo or vhi; the model held vctrl at vp whatever en was, so the logic bench
+  could not see it. Fix: cpen = 1 from the ldo step on (the detectors are held in reset under
+  preset and free run, so nothing pumps), and model/cp.sv holds vctrl at vp only while en = 1.
+
 ## loop
 - **The restarted half ran 127-152 ps a half slow against the free-run fit at ss** (sign-off
   run, ss; about 2 % at tt), so the presets were wrong and the loop miscounted. A restarted and

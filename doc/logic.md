@@ -61,12 +61,12 @@ high, so both detectors and arming counters are reset at every mode change (R8).
 | step | what | cycles |
 |---|---|---|
 | reset release | two-flop reset synchroniser, then one cycle in reset state | 3 |
-| ldo | ldo_en = 1; frun = 0, preset = 1 (vmid): once vreg is up the halves restart at every reference edge, detectors held; a half whose g stayed high since power-up might never start | 32 |
+| ldo | ldo_en = 1, cpen = 1 from here on (the pump's preset buffer takes its bias from the pump's reference); frun = 0, preset = 1 (vmid): once vreg is up the halves restart at every reference edge, detectors held; a half whose g stayed high since power-up might never start | 32 |
 | band search, SAR | frun = 1 (raised at a rise: the upper half runs on free from it), preset = 1 at vmid: band 4, then 2 or 6, then the last bit; each band counted for 16 reference cycles; a count below 16 keeps the bit | 3 x about 21 |
 | band search, brackets | the SAR's result c and c + 1 (6 and 7 when c = 7) counted for 32 cycles each; the nearer is kept, nearer in frequency ratio since the loop tunes ln T: with n_c < 32 < n_c+1, c + 1 when n_c n_c+1 <= 32 x 32 | 2 x about 37 |
 | band search, end band | only when the kept band is 0 and still counts above 32, or 7 and below 32: that band preset to vlo (prelo) or vhi (prehi), 3 cycles to settle, counted for 32: still on the wrong side is cal_fail, parked in free run under preset | 0 (or about 40) |
 | trim | frun = 0 under preset; cal = 1; per bit, both halves at once: preset 1 cycle, release, 33 cycles of pumping (32 comparisons of each half), cmpclk strobe for 1 cycle, then cmp_u/cmp_l read: 1 keeps the bit (net up charge: the reference side is early, more trim delay); codes start at 16 | 5 x 35 + 3 |
-| loop | cal = 0 under preset, preset released, cpen = 1 | 1 |
+| loop | cal = 0 under preset, preset released | 1 |
 | lock | 4 cycles for the first compared runs to reach the flags, then 32 clean cycles in a row of all four window flags | 36 + acquisition |
 
 Counting. The reference side raises `req` for exactly N reference cycles; pclk's side
