@@ -1,81 +1,240 @@
 # Datasheet: clockmult, 16x forwarded-clock multiplier (ASAP7, 0.7 V)
 
-First cut. Every figure is from **schematic transistors** (xschem leaf netlists, stated wire
-loads, ideal R and C scaled by kr and kc), in ngspice through `signoff sim` or `signoff run`,
-at the corner named. Nothing here comes from the model (not built) or from a layout (none on
-ASAP7). Figures of corners other than those named were not run. The loop's figures are in the
-README's table.
+Every figure names its bench and corner and its source: **schematic** (schematic transistors:
+xschem leaves and hand-written composites with their stated wire loads, ideal R and C scaled by
+kr and kc, in ngspice through `signoff sim signoff/clockmult.toml BENCH --corner C`), **model**
+(the real-number model in Icarus, its parameters from block runs on schematic transistors at the
+same corner) or **estimate** (model/noise.py). Nothing is laid out. Corners: tt 0.7 V 25 C,
+kr = kc = 1; ss 0.665 V 105 C, 1.2; ff 0.735 V 0 C, 0.8; wire_k 1 unless named; a corner not
+named was not run. Methods and full tables: doc/cp.md, pfd.md, ldo.md, cmp.md, spe.md, logic.md,
+model.md, noise.md; design failures: doc/failures.md.
+
+## Operating conditions
+
+| item | value |
+|---|---|
+| supply vdd | 0.7 V +-5 % (one rail; the oscillator runs on vreg, about 0.55 V, from the on-chip regulator) |
+| temperature | 0-105 C |
+| reference ref | 225-275 MHz, duty 50 +-0.05 %, vdd level, from a kit BUFx4 with 10 ps source edges in every bench |
+| output ckout | 16 x ref, 3.6-4.4 GHz; load: the link's clock driver (kit BUFx12f into 20 fF in the benches) |
+| after power-up | the regulator's filtered reference needs about 15 us from vdd before ldo_en (doc/ldo.md); ldo_en rises 3 reference cycles after rst_n is released |
 
 ## Interface
 
-| port | dir | meaning |
+The analog top `clockmult` (spice/clockmult.spice) and the logic `cmu_ctrl` (rtl/) share their
+control nets by name (`ref_clk` is `ref`; buses are the top's single bits). The product's pins:
+ref, ckout, rst_n, lock, lol, cal_fail, the register port, vdd, vss.
+
+| port (clockmult) | dir | meaning |
 |---|---|---|
-| ref | in | reference, 225-275 MHz, vdd level (from the kit's BUFx4 in the benches) |
-| ckout | out | 16 x ref, drives the link's clock driver (kit BUFx12f into 20 fF in the benches) |
-| frun | in | 1: realignment held off (g_u high, g_l low), both pfds and arming counters reset |
-| cpen | in | 1: both pumps enabled |
-| preset | in | 1: both vctrl forced to vmid; pfds and arming counters reset |
-| cal | in | 1: each pfd's fb side takes the ref edge (trim search) |
-| cmpclk | in | strobe of both comparators |
-| band2..0 | in | band code, 0 slowest, 7 fastest |
-| trim_u4..0, trim_l4..0 | in | pfd offset trims, offset binary, 16 = zero |
-| ldo_en | in | regulator enable |
-| pclk | out | ckout / 16 for the band search |
-| late_u, early_u, late_l, early_l | out | pfd window flags for the lock detector |
-| cmp_u, cmp_l | out | vctrl above vmid |
-| vdd, vss | supply | 0.7 V +-5 % |
+| ref | in | reference |
+| ckout | out | 16 x ref |
+| ldo_en | in | regulator enable; vreg near 0 about 2 us after it falls (doc/ldo.md) |
+| frun | in | 1: realignment held off (g_u high, g_l low), the upper half runs free; detectors and arming counters reset |
+| preset | in | 1: both vctrl driven to vp; detectors and arming counters reset; needs cpen = 1 (the buffer's bias) |
+| prelo, prehi | in | preset level vp: vhi if prehi, else vlo if prelo, else vmid (leaf vpsel) |
+| cpen | in | 1: both pumps on; 0 stops their reference and down source and holds the matching loop's gate |
+| cal | in | 1: each detector's fb side takes the other half's gi edge through its cal mux (trim search) |
+| cmpclk | in | strobe of both comparators (rising edge) |
+| band2..0 | in | band, 0 slowest, 7 fastest (both halves) |
+| trim_u4..0, trim_l4..0 | in | detector offset trims, offset binary, 16 = zero, higher code = ref side later |
+| pclk | out | ckout / 16 (div16, never reset), for the band search and the watchdog |
+| late_u, early_u, late_l, early_l | out | detector window flags of each comparison (fb later / earlier than the window) |
+| cmp_u, cmp_l | out | 1 when vctrl is above vmid at the last strobe |
+| vdd, vss | supply | 0.7 V |
 
-## Blocks (bench, corner)
+`cmu_ctrl`: inputs `ref_clk`, `rst_n` (asynchronous, active low, released synchronously in
+each domain), `pclk` (its own domain, 0.8 GHz at most), the four flags and `cmp_u`, `cmp_l`;
+outputs to the top (`frun cpen preset prelo prehi cal cmpclk ldo_en band[2:0] trim_u[4:0]
+trim_l[4:0]`, each a flop clocked by the reference rise); `lock`, `lol` (sticky, or the
+watchdog's flag), `cal_fail` (reference outside every band); register port `addr[3:0]
+wdata[7:0] we rdata[7:0]` in the reference domain.
 
-### refgate (bench `refgate`)
-g_u/g_l rising-edge skew: -0.04 ps at tt, +0.82 ps at ss, -0.72 ps at ff (budget 2 ps). 16 devices.
+## Registers (rtl/cmu_regs.sv)
 
-### ghalf = lsff + 4 x dstage (bench `ghalf`, tt, ideal vreg; bench `range`, tt, with the ldo)
-- lsff 14 devices; dstage 7 devices (falling edge starved: vctrl foot 4 fins l 40 nm beside a
-  2-fin foot at vreg; band loads are nmos gate capacitors of 3/6/12 fins at l 220 nm, on when
-  their bit is 0); ghalf 42 devices.
-- Range (bench `range`, tt): 2.11 GHz (band 0, vlo) to 8.43 GHz (band 7, vhi), least overlap
-  28.2 %; with every wire load doubled 1.96-6.85 GHz, overlap 40.2 %.
-- g = |d ln T/d vctrl| 1.63-2.42 /V over the bands; K = 8 g T Icp / C 0.15-0.62 (the two slowest
-  bands above the plan's 0.5).
-- Start latency L - T/2: -1.03 ps at tt in band 4 (bench `range`, realigned, with the product's
-  loads); -0.53 ps with the ghalf bench's lighter loads.
-- Current from vreg at 4 GHz: 0.043 mA per half (bench `ghalf`).
+A write takes effect at the reference rise where `we` is high; `rdata` shows `addr` one
+reference cycle later; unmapped addresses read 0. Accesses start two reference rises after
+`rst_n` rises (the reset synchroniser).
 
-### ldo (bench `ldo`; also doc/ldo.md)
-vreg 0.5495 V at tt (0.5209 V at ss/0.665 V), PSRR at 10 MHz -42.4 dB at tt, -39.8 dB at ss
-(limit of the plan: -26 dB at ss), start-up 43.5 ns at tt, 83.2 ns at ss (32 reference cycles:
-128 ns), quiescent 41.6 uA. vreg follows vdd (1.01 %/%): its reference is a filtered vdd/2.
-12 devices, 1 nF ideal output capacitor.
+| addr | name | bits | reset | access |
+|---|---|---|---|---|
+| 0x0 | CTRL | [0] restart: 1 starts a new band search and trim (W, reads 0; the same write sets [3:1]); [1] auto_recal: a loss of lock or a stopped reference starts a new calibration; [2] band_force: skip the band search, use BAND's written value; [3] trim_force: skip the trim search, use TRIM_U / TRIM_L's | 0x2 | RW |
+| 0x1 | BAND | [2:0] write: forced band; read: band in use | 4 | RW |
+| 0x2 | TRIM_U | [4:0] write: forced upper trim; read: code in use | 16 | RW |
+| 0x3 | TRIM_L | [4:0] the same, lower half | 16 | RW |
+| 0x4 | STATUS | [0] lock; [1] lol, sticky, write 1 to clear; [2] cal_fail; [3] reference stopped, sticky, write 1 to clear; [6:4] phase: 0 reset, 1 ldo, 2 band search, 3 trim, 4 loop release, 5 running, 6 cal_fail parked, 7 restarting | 0 | R, W1C on [1], [3] |
+| 0x5 | COUNT | [7:0] last pclk count of the band search (32 at 16x over 32 cycles) | 0 | R |
+| 0x6 | ID | 0x16 | 0x16 | R |
 
-### lvlup, ocomb (bench `ocomb`)
-lvlup delay 9.2/9.6 ps (rise/fall, 1 fF) at tt, 2.1 ps/fF load sensitivity, 0.1 uA leakage with
-the input at vreg. ocomb delay 23.4 ps from either input, match < 0.001 ps, ckout edge 5.3 ps
-(20-80 %), duty 50.06 % at tt (50.58 % at ss). lvlup 4 devices, ocomb 14.
+Forced codes are applied at the next pass through their step (reset, restart or recalibration):
+band and trims change only under preset or free run.
 
-### tspc, div16, edgecnt (bench `counters`)
-tspc toggles to 40 GHz at tt (25 GHz at ss); div16 counts at 4 and 9 GHz; edgecnt arms between
-the 7th and 8th rise, arming latency 20.6 ps at tt, 30.3 ps at ss (T/4 = 57 ps at 4.4 GHz; the 8th rise comes a whole period after the 7th), clear
-pulse 21.3 ps at tt, hold after reset released mid-cycle until the next g rise. tspc 13 devices,
-div16 52 plus two kit inverters, edgecnt 82.
+## Start-up and calibration (rtl/cmu_seq.sv, doc/logic.md)
 
-### cp (bench `cp`)
-Icp 46.3 uA up and down at 0.35 V (tt; the plan's 50 uA is not met: R1 to about 18.5 kohm is
-the untried cure), mismatch 0.06 % at 0.35 V, worst 2.54 % at 0.225 V (plan: 2 %), leakage
-0.008 nA at tt and 0.063 nA at ss, net charge with 25 ps up and dn together 0.0065 fC (0.14 ps
-of static phase error), preset settles in 3.0 ns. At ss the up current fails (open). 22 devices.
+Every control changes just after a reference rise, so preset, frun and cal are released while
+ref is high; every change of band, trim, cal or frun happens under preset or frun, which reset
+both detectors and arming counters.
 
-### cmp (bench `cmp`; also doc/cmp.md)
-Resolves +-2 mV, decision 192 ps at 10 mV, kickback 1.8 fC, offset sigma 2.10 mV computed from
-each device's sensitivity and the stated mismatch (plan: 2.5 mV), 1.1 uW at 250 MHz. 19 devices.
+| step | controls | reference cycles |
+|---|---|---|
+| reset release | synchroniser, one cycle in reset | 3 |
+| ldo | ldo_en = 1, frun = 0, preset = 1 at vmid (halves restart at every edge) | 32 |
+| band search, SAR | frun = 1, preset at vmid; band 4, then 2 or 6, then the last bit; 16-cycle counts, a count below 16 keeps the bit | 3 x about 21 |
+| band search, brackets | c and c + 1 counted 32 cycles each; the nearer in frequency ratio kept (c + 1 when n_c n_c+1 <= 32 x 32) | 2 x about 37 |
+| end band | only band 0 still above 32 or band 7 still below: preset to vlo (prelo) or vhi (prehi), counted again; still wrong is cal_fail, parked in free run under preset | 0 or about 40 |
+| trim | frun = 0, cpen = 1, cal = 1; per bit, both halves: preset 1 cycle, 33 cycles pumping (32 comparisons), cmpclk strobe, cmp = 1 keeps the bit; start 16 | 5 x 35 + 3 |
+| loop | cal = 0 under preset, then preset released | 1 |
+| lock | 4 cycles, then 32 clean cycles of all four window flags | 36 + acquisition |
 
-### pfd (bench `pfd`; also doc/pfd.md)
-Reset width 28.0 / 28.6 ps, transfer slope 1.008 over +-30 ps (1.021 over +-3 ps, no dead zone),
-offset -0.61 ps at e = 0, trim LSB 0.90 ps with a 3.1 ps step at code 15 -> 16 and a range of
--16.0 to +12.0 ps (plan: +-16 ps), late/early trip at about +17 / -7 ps (plan: 10 ps), no dn
-from an unarmed fb edge (4.5 % of vdd glitch), 1.8 uW at 250 MHz. 94 devices. The cal mux sits
-after the level-ups (stated in the cell's header).
+Loss of lock: 4 flagged cycles in 16, or no lock 255 cycles after release; a pclk-domain
+watchdog (15 pclk cycles with no reference toggle) drops lock and raises lol at once. With
+auto_recal the band search restarts; without, the loop runs on (after a stopped reference it is
+released again from preset). yosys `synth` (`make rtl-lint`): 1028 generic cells, 189 flops.
 
-### The loop (bench loop)
-See the README's table: locked at tt and ff from +-30 ps, DJ 4.1 / 5.1 ps, spurs below -34 dBc,
-0.23 / 0.30 mW; not locked at ss (pending).
+## Loop (to update)
+
+| figure | limit | tt | ss | ff | bench / source |
+|---|---|---|---|---|---|
+| locked from +-30 ps, 16 edges a cycle (`locked`) | 1 | (to update) | (to update) | (to update) | loop / schematic |
+| DJ, pk-pk period spread over 10 locked cycles (`dj_pp_ps`) | 10 ps (stretch 7) | (to update) | (to update) | (to update) | loop / schematic |
+| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | (to update) | (to update) | (to update) | loop / schematic |
+| power, the IP's vdd (`power_mw`) | 8 mW | (to update) | (to update) | (to update) | loop / schematic |
+| mean e at the pins per half, code 16 | | (to update) | (to update) | (to update) | loop / schematic |
+| model against transistors, +20 ps reference step (`agree_pct`) | 20 % | (to update) | (to update) | (to update) | loop and model's step comparison / both |
+| lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | (to update) | (to update) | (to update) | model / model |
+| supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | (to update) | (to update) | (to update) | model / model |
+| random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | (to update) | (to update) | (to update) | model (noise.py) / estimate |
+| DJ per % of reference duty error (`dj_per_duty_ps`) | reported | (to update) | (to update) | (to update) | model / model |
+| area (`area_um2`) | reported | (to update) | | | model / netlists |
+
+## Blocks
+
+### Regulator `ldo` (bench ldo, schematic, 45 uA load; doc/ldo.md)
+
+| figure | tt | ss |
+|---|---|---|
+| vreg; vlo / vmid / vhi | 0.5536 V; 0.2265 / 0.3523 / 0.4781 V | 0.5277 V; 0.2159 / 0.3358 / 0.4558 V |
+| PSRR at 10 MHz (.ac); at 1 MHz | -50.2 dB; -27.6 dB | -52.9 dB; -31.1 dB |
+| start-up, en to within 1 % (sequencer allows 128 ns) | 43.1 ns | 85.6 ns |
+| quiescent current; supply power with the load | 41.8 uA; 0.061 mW | 44.3 uA; 0.059 mW |
+| 20 uA load step: shift, settling to 10 % | -0.64 mV, 56 ns | -1.70 mV, 173 ns |
+| line regulation (vreg follows vdd by design: reference vdd/2) | 1.00 %/% | 1.01 %/% |
+
+ff not run. Sized for 0.2-0.5 mA, it runs at a sixth of that; a loop sized for it is open.
+
+### Halves, reference gate, combiner, counters (schematic)
+
+- refgate skew g_u/g_l -0.04 / +0.82 / -0.72 ps (bench refgate, tt / ss / ff; budget 2 ps).
+- Bench range: fmin 2.11 / 1.93 / 2.27 GHz (band 0, vlo), fmax 8.43 / 6.57 / 11.21 GHz (band 7,
+  vhi), least overlap 28.2 / 35.0 / **7.9** % (limit 10 %); wire loads doubled 1.96-6.85 GHz
+  40.2 %, 1.75-5.14 GHz 47.6 %, 2.16-9.52 GHz 20.4 %; g = |d ln T/d vctrl| 2.05-2.42 /V in bands
+  0-4 at tt (plan 1.5 /V +-30 %); arming latency 24.1 / 36.6 / 16.9 ps (T/4 = 57 ps); the
+  prescaler miscounts at 1.2 x the fastest band's top at ff (13.5 GHz, `div16_ok` 0).
+- Start latency less a's high phase (the handover's excess) +0.12 / +0.04 / +0.08 ps (bench
+  loop's restart fit, to update). Line current from vreg 43.1 / 34.0 / 70.6 uA (bench noise).
+- lvlup 9.2 / 9.6 ps rise / fall into 1 fF, 2.1 ps/fF; ocomb 23.4 ps, ckout edge 5.3 ps
+  (20-80 %), duty 50.06 % at tt, 50.58 % at ss (bench ocomb). tspc toggles to 40 / 25 GHz at tt
+  / ss; div16 counts at 4 and 9 GHz; edgecnt arms between the 7th and 8th rise (bench counters).
+
+### Detector `pfd` and cal mux `calmux` (bench pfd, schematic; doc/pfd.md)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trim LSB; worst step; reach code 0 / 31 against 16 | 1.057; 1.175; -16.98 / +15.79 ps | 1.061; 1.083; -17.14 / +15.76 ps | 1.100; 1.176; -17.77 / +16.33 ps |
+| transfer slope over +-30 / +-3 ps (no dead zone) | 1.009 / 1.020 | 1.021 / 1.016 | 1.009 / 1.030 |
+| reset width at e = 0 (plan 20-30 ps at tt) | 27.8 ps | 40.6 ps | 20.6 ps |
+| cal against normal at code 16 (half an LSB, by design) | 0.556 ps | 0.568 ps | 0.534 ps |
+| early / late flag sets from e = (plan about -10 / +10) | -10 / +15 ps | -10 / +30 ps | -3 / +10 ps |
+| supply at 2 comparisons a ns | 24.9 uW | 22.5 uW | 29.6 uW |
+
+A cal mux sits ahead of each level-up (the ref side's copy, select tied low, passes gi), so in
+cal both level-ups see one gi edge and the trim nulls them; its normal path against its cal path
+0.42 ps sigma (spe_mm, tt). The flag windows move with the corner (open, doc/failures.md).
+
+### Pump `cp` and preset selector `vpsel` (bench cp, schematic; doc/cp.md)
+
+| figure | tt | ss | ff | ss at 0 C (crossing) | ff at 0.665 V 105 C (crossing) |
+|---|---|---|---|---|---|
+| up at vlo / vmid / vhi (uA) | 50.77 / 49.67 / 47.55 | 40.17 / 39.23 / 37.19 | 64.28 / 62.68 / 60.04 | 43.23 / 42.54 / 40.82 | 56.97 / 55.42 / 52.56 |
+| largest mismatch, vlo to vhi (limit 2 %) | 0.25 % | 0.11 % | 0.92 % | 0.17 % | 0.27 % |
+| leakage (limit 20 nA at 105 C) | 0.06 nA | 0.69 nA | 0.06 nA | 0.02 nA | 4.6 nA |
+| net charge, 25 ps up and dn together; as phase error | 0.0066 fC; 0.13 ps | 0.0114 fC; 0.29 ps | -0.0084 fC; -0.13 ps | 0.0229 fC; 0.54 ps | 0.0025 fC; 0.04 ps |
+| preset settling to 2 mV, worst level | 1.78 ns | 2.08 ns | 1.26 ns | 2.36 ns | 1.30 ns |
+| supply, one pump pumping | 51.2 uW | 38.5 uW | 68.3 uW | 40.8 uW | 55.0 uW |
+
+Icp follows 1/kr (its reference is Vgs/R): with C = 600 fF x kc the loop gain moves by x0.66 at
+ss and x1.58 at ff against tt. While preset, each pump's buffer adds about 0.14 mA at tt.
+
+### Comparator `cmp` (bench cmp, tt, schematic; doc/cmp.md)
+
+Resolves +-2 mV; decision at 10 mV 192 ps; kickback 1.79 fC (3.0 mV), net 0.0002 fC; 1.14 uW at
+250 MHz strobes; offset sigma 2.10 mV from device sensitivities, 1.48 mV over seeds 1-20 with
+the product's loads (spe_mm, tt); budget 2.5 mV. ss and ff not run.
+
+## Static phase error at the flip-flop pins (benches spe, spe_mm, schematic; doc/spe.md)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `spe_ps` after trim (limit 5 ps) | 0.05 ps | 0.53 ps | 0.22 ps |
+| `offset_ps` at code 16, before trim | -4.50 ps | -2.93 ps | -4.47 ps |
+| code found | 20 | 19 | 20 |
+| arming hold / setup margin at the fb flop | 26.6 / 222.9 ps | 55.2 / 194.1 ps | 9.0 / 240.1 ps |
+
+Seeds 1-20 at tt (spe_mm): worst error after trim 2.85 ps (limit 5 ps), mean +0.78 ps, sigma
+1.40 ps; offset before trim sigma 4.16 ps (mean -3.64 ps), codes 13-29; combiner input skew
+sigma 0.69 / 0.30 ps at ckout's rise / fall. Not run: seeds at ss and ff, the lower loop,
+doubled wire loads, the literal search.
+
+## Random jitter by source (bench noise, estimate; doc/noise.md)
+
+Estimates from charge-kick ISFs and `.noise` at the cycle's bias points on schematic
+transistors, BSIM-CMG's default noise parameters; ps rms, 1 MHz-2 GHz, 250 MHz reference.
+
+| source (target) | tt | ss | ff |
+|---|---|---|---|
+| IP's own, clean reference (1) | 1.18 | 1.36 | 0.86 |
+| line (0.8) / regulator (0.5) / pump (0.3) / buffers (0.2) | 1.16 / 0.077 / 0.125 / 0.166 | 1.33 / 0.046 / 0.099 / 0.270 | 0.84 / 0.046 / 0.142 / 0.117 |
+| with 1.0 ps rms on each reference edge | 1.58 | 1.71 | 1.41 |
+
+The pump's share is of the pump before its last change (46.8 uA at tt); row `rj_ps` is Loop's.
+
+## Model (model/, doc/model.md) and logic bench
+
+Real-number SystemVerilog, one block a file, pin for pin with the top, in Icarus (`iverilog
+-g2012`); its numbers (`model_params.svh`, found by `-I`) come from bench model's block runs on
+schematic transistors at each corner (`make model-params` writes the logic bench's sets
+`tests/cases/model_{tt,ss,ff}.svh`). Assertions: no ckout pulse under 30 ps in lock, vctrl within vlo..vhi, |e| < 10 ps
+while lock is flagged, one armed edge a run. Not modelled: the regulator's discharge, the
+comparator's hysteresis and kickback, the prescaler's speed limit, noise, mismatch.
+
+Bench logic (`make logic`, the RTL around the model, and the reset test): 51 case runs, 24
+listed misses, calfail_flagged 1, x_after_reset 0, at the committed sets, which were written
+before the detector's and the pump's last changes: with them the early window is set in lock at
+tt and ff, and the ss trim ends at code 7 (e = -17 ps). With both windows at 10 ps (w10_ cases)
+the tt and ff sets lock 390-396 cycles after reset, worst 1.733 us at 225 MHz. To update with
+the Loop rows.
+
+## Devices (cells/*/*.sch, spice/*.spice)
+
+Transistors: refgate 16, lsff 14, dstage 7 (band loads are gate capacitors), ghalf 42 (lsff and
+4 dstage), ocomb 14 (one on ckout, a replica on each gi), lvlup 4, calmux 8, tspc 13, div16 52
+and two kit inverters, edgecnt 82, pfd 130 (and 3 C), cp 49 (4 R; 1 pF and 30 fF), vpsel 12,
+cmp 19 (600 fF hold capacitor on inn), ldo 12 (7 R; 1 nF output, 10 pF reference filter). The
+top adds the two 600 fF x kc loop capacitors and the OR2 of preset and frun: 826 transistors
+(4898 fins) of the IP's own cells, three kit cells and 1.014 nF of ideal capacitors, counted
+from the netlists at kc = 1 (benches/area.py's reader). The area row is in Loop.
+
+## Not built, not met
+
+`signoff/pending` is the list; in short:
+- The logic's OpenROAD flow (slow and fast corners, 5 % derate) and its fault: not built.
+- The band plan's rework: band_overlap at ff (7.9 %), the prescaler at 1.2 x the fastest band's
+  top at ff (13.5 GHz), a band chosen at one temperature run at the other (not checked), the
+  line gain above 1.5 /V +-30 %.
+- Every row with doubled wire loads (`make wires2x`): only the range rows are run that way.
+- The crossings (ss 0 C, ff 0.665 V 105 C, ss kc 0.8, ff kc 1.2): run for the pump alone.
+- The detector's flag windows (the early window inside the locked phase error at tt and ff in
+  the model's block runs), so the logic bench does not flag lock at the committed sets.
+- The sequencer holds cpen = 0 in its ldo and band-search steps, under preset; the pump's preset
+  buffer takes its bias from the pump's reference and needs cpen = 1 (doc/cp.md), so the band
+  search's vmid, vlo and vhi presets rest on a buffer that is off there. Open.
