@@ -25,6 +25,10 @@ C_LOOP = 600e-15            # the loop capacitor, times kc
 EDGE = 10e-12               # source edges
 TSTEP = "1p"
 SEEDS = range(1, 21)
+T_FAST = 75e-12             # a's half period before its 6th rise in normal runs
+N_FAST = 10                 # those half periods; the last five (6th rise on) run at T_HALF
+A_LEAD = 160e-12            # a's first toggle after ref's rise in normal runs
+T_SET = 5e-12               # cal and trim bits leave the shared start state (cal 1, code 16)
 
 
 class BenchError(RuntimeError):
@@ -99,6 +103,32 @@ def zero_by_runs(run, e_guess, lag_guess, spread=2e-12, max_runs=4):
         at(e0)
 
 
+def zero_near(run, e_guess, lag_guess, slope, near, max_runs=3):
+    """Skew (s) at zero net charge from a normal-mode run placed at e_guess (lag_guess the lag
+    expected to give it), read with a known slope (V/s). While the zero so read lies more than
+    `near` outside the runs (the last two), one more run there, read with the secant of the
+    last two runs; at most max_runs, else BenchError. Returns (e0, number of runs)."""
+    if not slope > 0:
+        raise BenchError(f"slope {slope} is not positive")
+    pts = []
+    e1, dv1 = run(lag_guess)
+    pts.append((e1, dv1))
+    shift = lag_guess - e1
+    e0 = e1 - dv1 / slope
+    while not min(e for e, _ in pts[-2:]) - near <= e0 <= max(e for e, _ in pts[-2:]) + near:
+        if len(pts) >= max_runs:
+            raise BenchError(f"no run within {near * 1e12:.1f} ps of the zero: "
+                             f"{[round(e * 1e12, 2) for e, _ in pts]} ps")
+        e, dv = run(e0 + shift)
+        shift = e0 + shift - e
+        (ea, qa), (eb, qb) = pts[-1], (e, dv)
+        pts.append((e, dv))
+        if not (math.isfinite(e) and math.isfinite(dv)) or eb == ea or not (qb - qa) / (eb - ea) > 0:
+            raise BenchError(f"no slope from the runs {pts}")
+        e0 = eb - qb * (eb - ea) / (qb - qa)
+    return float(e0), len(pts)
+
+
 def normal_skew(dv_cal, slope, normal_minus_cal, tg_shift=0.0):
     """Skew (s) at zero net charge in normal mode at a code, from vctrl's move per cycle in
     cal mode at that code (V), the slope (V/s), the normal-minus-cal difference measured at
@@ -145,6 +175,67 @@ def echoed(text, names):
     if bad:
         raise BenchError("measures absent or failed: " + ", ".join(bad))
     return out
+
+
+def op_values(text):
+    """{node: volts} of the first operating point that an ngspice log prints (its 'Initial
+    Transient Solution' table), branch currents left out; no table, or a garbled row, raises."""
+    at = text.find("Initial Transient Solution")
+    if at < 0:
+        raise BenchError("the log prints no operating point")
+    rows = text[at:].splitlines()[1:]
+    values, started = {}, False
+    for line in rows:
+        words = line.split()
+        if not words:
+            if values:
+                break
+            continue
+        if words[0] in ("Node", "Voltage") or set(words[0]) <= {"-"}:
+            started = True
+            continue
+        if not started or len(words) != 2:
+            raise BenchError(f"operating point row not understood: {line!r}")
+        if "#" in words[0]:
+            continue
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise BenchError(f"operating point row not understood: {line!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"operating point row not understood: {line!r}")
+        values[words[0].lower()] = value
+    if not values:
+        raise BenchError("the log's operating point lists no node")
+    return values
+
+
+def nodeset_lines(values, per_line=8):
+    """.nodeset lines that start a deck's operating point from `values` ({node: volts})."""
+    items = [f"v({node})={volts:.9g}" for node, volts in sorted(values.items())]
+    return "\n".join(".nodeset " + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line))
+
+
+def normal_toggles(t8, fast=T_FAST, n_fast=N_FAST, half=T_HALF):
+    """a's 16 toggles in a normal run, the last its 8th rise at t8: the first n_fast half
+    periods at `fast`, the rest at `half`, so that the counter's last edges keep their timing."""
+    if not 0 <= n_fast <= 15 or not 0 < fast <= half:
+        raise BenchError(f"no toggles with {n_fast} half periods of {fast:.3g} s")
+    gaps = [fast] * n_fast + [half] * (15 - n_fast)
+    times = [t8]
+    for gap in reversed(gaps):
+        times.insert(0, times[0] - gap)
+    return times
+
+
+def source(start, end, high="{vdd}", at=None, edge=EDGE):
+    """A control source's value: `start` at the operating point (the state that every path
+    deck shares), `end` from `at` on; levels 0 or 1."""
+    lv = lambda b: high if b else "0"  # noqa: E731
+    at = T_SET if at is None else at
+    if bool(start) == bool(end):
+        return lv(end)
+    return f"pwl(0 {lv(start)} {at - edge / 2:.4e} {lv(start)} {at + edge / 2:.4e} {lv(end)})"
 
 
 # ---- the decks ----------------------------------------------------------------------------
@@ -254,15 +345,22 @@ def bits_of(code):
     return [(code >> b) & 1 for b in range(BITS)]
 
 
-def trim_lines(code):
-    return "\n".join(f"Vtb{b} tb{b} 0 " + ("{vdd}" if bit else "0") + f"\nRtb{b} tb{b} t{b} 2k\n"
-                     f"Ctb{b} t{b} 0 5f" for b, bit in enumerate(bits_of(code)))
+def trim_lines(code, start=None):
+    """The trim register's bits at `code`, each from `start`'s bit at the operating point when
+    a start code is given."""
+    begin = bits_of(code if start is None else start)
+    return "\n".join(f"Vtb{b} tb{b} 0 " + source(begin[b], bit) + f"\nRtb{b} tb{b} t{b} 2k\n"
+                      f"Ctb{b} t{b} 0 5f" for b, bit in enumerate(bits_of(code)))
+
+
+# what the path decks' measures read; the rest is not kept
+PATH_SAVE = ".save v(a_u) v(gi_l) v(up) v(dn) i(vq) v(vreg) v(vdd) v(xpfu.armd) v(xpfu.ckf)"
 
 
 class Bench:
     """One corner, and one seed or none: the decks, their runs and their figures."""
 
-    def __init__(self, corner, seed=None, tstep=TSTEP):
+    def __init__(self, corner, seed=None, tstep=TSTEP, nodesets=None):
         self.corner = corner
         self.seed = seed
         self.tstep = tstep
@@ -276,6 +374,9 @@ class Bench:
         self.arming = (math.nan, math.nan)
         self.last_offset = 0.0
         self.subckts = None
+        # operating points to start later decks from: "path" (every path deck starts in the
+        # same state), "readout0", "readout1"; a seed starts from those without mismatch
+        self.nodesets = dict(nodesets or {})
         if seed is not None:
             self.subckts = mismatch.parse_subckts(corner.netlist.read_text()
                                                   + (simrun.ROOT / "spice" / "edgecnt.spice").read_text())
@@ -288,19 +389,28 @@ class Bench:
         text = mm.body(circuit)
         return mm.definitions() + text
 
-    def _run(self, name, body, minutes=20):
+    def _run(self, name, body, minutes=20, op=None):
+        """Run a deck; `op` names the operating point it shares with other decks: started from
+        it when known (.nodeset: a first guess only, the point is solved again), else read from
+        the log for the next."""
         self.runs += 1
         tag = f"{name}_s{self.seed}" if self.seed is not None else name
+        if op in self.nodesets:
+            body = nodeset_lines(self.nodesets[op]) + "\n" + body
         deck = simrun.write_deck(self.corner, tag, body, composites=("edgecnt",))
         text, wall = simrun.run(deck, minutes=minutes)
         self.wall += wall
+        if op is not None and op not in self.nodesets:
+            self.nodesets[op] = op_values(text)
         return text
 
     def _path(self, ref, d2, cal, code, t_end):
+        """A path deck: every one starts in the search's state (cal 1, code 16) and sets its
+        own cal and code under preset, so that all share one operating point."""
         pre = pwl(wave(1, [T_REL]))
-        return PATH.format(ref=pwl(ref), d2=pwl(d2), pre=pre, cal="{vdd}" if cal else "0",
-                           trim=trim_lines(code), ckl=self.ckl, wires=wire_lines()) + \
-            f"\n.tran {self.tstep} {t_end:.5e} 0 {self.tstep}\n"
+        return PATH.format(ref=pwl(ref), d2=pwl(d2), pre=pre, cal=source(1, cal),
+                           trim=trim_lines(code, CODE_ZERO), ckl=self.ckl, wires=wire_lines()) + \
+            f"\n{PATH_SAVE}\n.tran {self.tstep} {t_end:.5e} 0 {self.tstep}\n"
 
     # -- cal mode: the whole search in one run, stopped after each compare -----------------
     def search(self, threshold, a_lag, threshold1=None):
@@ -358,7 +468,7 @@ class Bench:
 
         lines += ["end", self.debug]
         ctl = "\n.control\n" + "\n".join(lines) + "\n.endc\n"
-        text = self._run("search", self.body(self._path(ref, d2, True, CODE_ZERO, stops[-1])) + ctl)
+        text = self._run("search", self.body(self._path(ref, d2, True, CODE_ZERO, stops[-1])) + ctl, op="path")
         names = [f"cycle_{k}_{f}" for k in range(BITS) for f in ("code", "dv", "e", "busy", "keep")]
         v = echoed(text, names)
         for k in range(BITS):
@@ -387,13 +497,15 @@ class Bench:
     # -- normal mode: the half's whole run, a toggling 8 times ---------------------------------
     def normal(self, code, a_lag, name):
         """One compare in normal mode: the upper half's whole run from ref's rise (the
-        counter and detector cleared by g_u), a toggling 8 times at 4 GHz, its 8th rise
-        a_lag after ref's fall. Returns (e, dv): a's 8th rise minus gi_l's rise at the
+        counter and detector cleared by g_u), a toggling 8 times, its 8th rise a_lag after
+        ref's fall; its periods from the 6th rise on at 4 GHz, the earlier ones shortened
+        (normal_toggles), with ref's high phase shortened alike. Returns (e, dv): a's 8th rise minus gi_l's rise at the
         pins (s) and vctrl's move over the reference cycle (V)."""
         t_r = T_R0
-        t_f = t_r + TREF / 2
-        t8 = t_f + a_lag
-        toggles = [t8 - (15 - k) * T_HALF for k in range(16)]
+        toggles = normal_toggles(0.0)
+        toggles = [t + t_r + A_LEAD - toggles[0] for t in toggles]
+        t8 = toggles[-1]
+        t_f = t8 - a_lag
         t_end = t_f + self.after
         t0 = t_r - 20e-12
         ctl = f"""
@@ -424,7 +536,8 @@ echo "busy = $&busy"
 .endc
 """
         deck = self._path(wave(1, [T_F0, t_r, t_f]), wave(1, toggles), False, code, t_end)
-        v = echoed(self._run(name, self.body(deck) + ctl), ["e_s", "dv_v", "busy", "arm_hold_s", "arm_setup_s"])
+        v = echoed(self._run(name, self.body(deck) + ctl, op="path"),
+                   ["e_s", "dv_v", "busy", "arm_hold_s", "arm_setup_s"])
         if v["busy"] != 0:
             raise BenchError(f"{name}: the pump still switches at the end of its window")
         self.arming = (v["arm_hold_s"], v["arm_setup_s"])
@@ -436,7 +549,8 @@ echo "busy = $&busy"
         """The read-out threshold (V): vctrl's move from its released preset level at which
         the comparator turns to 1, i.e. the comparator's offset less the preset's release
         step. The pump preset to vp and released, the loop capacitor's bottom plate stepped
-        by d, the comparator strobed; d by bisection (steps) inside +-span, both ends checked.
+        by d, the comparator strobed; d by bisection (steps runs) inside +-span, which fails
+        when every run reads the same (the threshold then lies outside the span).
         The comparator's output latch starts at `prior` (its last decision): the offset moves
         a little with it. Returns (threshold, release step, comparator offset), all in V."""
         circuit = """
@@ -467,6 +581,7 @@ Ccmp cmpo 0 {0.5f*kc}
         ctl = f"""
 * the output latch holds the last decision; without a start it settles half way at the op
 {state}
+.save v(cmpo) v(vctrl) v(vmid) v(vdd)
 .tran {self.tstep} 600p 0 {self.tstep}
 .control
 let lo = {-span:.6e}
@@ -474,16 +589,11 @@ let hi = {span:.6e}
 let vlo_d = 0
 let vhi_d = 0
 let rel = 0
-let ok = 1
+let seen0 = 0
+let seen1 = 0
 let k = 0
-while k lt {steps + 2}
+while k lt {steps}
   let d = (lo + hi)/2
-  if k eq 0
-    let d = lo
-  end
-  if k eq 1
-    let d = hi
-  end
   alter @vbp[pwl] = [ 0 0 100p 0 120p $&d ]
   run
   meas tran vo find v(cmpo) at=590p
@@ -501,35 +611,27 @@ while k lt {steps + 2}
   destroy all
   if k eq 0
     let rel = $sr
-    let vlo_d = $sx
-    if $so gt 0.5
-      let ok = 0
-    end
   end
-  if k eq 1
+  if $so gt 0.5
+    let hi = d
     let vhi_d = $sx
-    if $so lt 0.5
-      let ok = 0
-    end
-  end
-  if k gt 1
-    if $so gt 0.5
-      let hi = d
-      let vhi_d = $sx
-    else
-      let lo = d
-      let vlo_d = $sx
-    end
+    let seen1 = 1
+  else
+    let lo = d
+    let vlo_d = $sx
+    let seen0 = 1
   end
   let k = k + 1
 end
+let ok = seen0 and seen1
 let thr = (vhi_d + vlo_d)/2
 echo "rel_v = $&rel"
 echo "vos_v = $&thr"
 echo "ends_ok = $&ok"
 .endc
 """
-        v = echoed(self._run(f"readout{prior}", self.body(circuit) + ctl), ["rel_v", "vos_v", "ends_ok"])
+        v = echoed(self._run(f"readout{prior}", self.body(circuit) + ctl, op=f"readout{prior}"),
+                   ["rel_v", "vos_v", "ends_ok"])
         if v["ends_ok"] != 1:
             raise BenchError(f"the comparator's threshold lies outside +-{span * 1e3:.0f} mV")
         return v["vos_v"] - v["rel_v"], v["rel_v"], v["vos_v"]
@@ -718,6 +820,8 @@ def combiner_skew_sigma(corner, seeds=SEEDS):
 
 A_LAG_CAL = 30e-12      # a's rise after ref's fall in cal cycles (its gate is off there)
 LSB_GUESS = 1.08e-12    # trim lsb (s), only to place the first normal runs
+NEAR = 1e-12            # a normal run at the code found this close to its zero is read alone
+NEAR_MM = 3e-12         # the same for a seed (read with the slope without mismatch)
 
 
 def pin_lag(es_cal):
@@ -745,8 +849,8 @@ def run_spe(corner, tstep=TSTEP):
                                     e16, lag0 + e16)
     hold, setup = b.arming
     e_pred = offset - (dv_final - dv16) / slope
-    e_final, slope_f, _ = zero_by_runs(lambda lag: b.normal(code, lag, f"normal{code}_{next(count)}"),
-                                       e_pred, e_pred - b.last_offset)
+    e_final, n_final = zero_near(lambda lag: b.normal(code, lag, f"normal{code}_{next(count)}"),
+                                 e_pred, e_pred - b.last_offset, slope, NEAR)
     cal16 = -dv16 / slope
     calf = -dv_final / slope
     fig("spe_ps", abs(e_final), 1e12)
@@ -757,7 +861,6 @@ def run_spe(corner, tstep=TSTEP):
         fig(f"trial{k}_code", t, fmt=".0f")
         fig(f"trial{k}_dv_uv", dv, 1e6, ".3f")
     fig("dq_per_ps_fc", slope * b.c_loop, 1e3, ".5f")
-    fig("dq_per_ps_final_fc", slope_f * b.c_loop, 1e3, ".5f")
     fig("trim_lsb_cal_ps", abs(step) / slope, 1e12)
     fig("cal_offset_ps", cal16, 1e12)
     fig("normal_minus_cal_ps", offset - cal16, 1e12)
@@ -769,6 +872,7 @@ def run_spe(corner, tstep=TSTEP):
     fig("preset_release_mv", rel, 1e3)
     fig("arm_hold_margin_ps", hold, 1e12, ".2f")
     fig("arm_setup_margin_ps", setup, 1e12, ".2f")
+    fig("normal_runs_final", n_final, fmt=".0f")
     fig("runs", b.runs, fmt=".0f")
     fig("sim_s", b.wall, fmt=".1f")
     fig("wall_s", time.monotonic() - t_start, fmt=".1f")
@@ -777,7 +881,8 @@ def run_spe(corner, tstep=TSTEP):
 def run_spe_mm(corner, seeds, tstep="2p"):
     """Per seed: the read-out threshold, the search in cal mode, then normal-mode runs at the
     code found, placed at the seed's own estimate and read with the slope found without
-    mismatch (a second run where the first lands over 3 ps from its zero). The offset before
+    mismatch (a second run where the first lands over 3 ps from its zero, read with the two
+    runs' secant). The offset before
     trim is the cal-mode estimate (cal charge at code 16 plus the normal-minus-cal difference
     without mismatch and the seed's mux shift); normal_cal_spread_ps is how far that estimate
     misses the normal-mode zero at the code found."""
@@ -799,19 +904,16 @@ def run_spe_mm(corner, seeds, tstep="2p"):
     comb = combiner_skew_sigma(corner, seeds)
     offs, spes, miss, codes, vos_all, thr_all, nruns = [], [], [], [], [], [], []
     for k, seed in enumerate(seeds):
-        b = Bench(corner, seed=seed, tstep=tstep)
+        b = Bench(corner, seed=seed, tstep=tstep, nodesets=nom.nodesets)
         thr_s, _, vos_s = b.readout(0)
         code_s, trials_s, dvf_s, es_s = b.search(thr_s, A_LAG_CAL)
         tg_k = tg[k + 1] - tg[0]
         offs.append(normal_skew(trials_s[0][1], slope, nmc, tg_k))
         guess = normal_skew(dvf_s, slope, nmc, tg_k)
         shift = shift_nom + float(np.mean(es_s)) - es_nom
-        e1, dv1 = b.normal(code_s, guess - shift, f"normal{code_s}_a")
-        e0, n = e1 - dv1 / slope, 1
-        if abs(e0 - e1) > 3e-12:
-            shift = b.last_offset
-            e2, dv2 = b.normal(code_s, e0 - shift, f"normal{code_s}_b")
-            e0, n = e2 - dv2 / slope, 2
+        names = iter("abc")
+        e0, n = zero_near(lambda lag: b.normal(code_s, lag, f"normal{code_s}_{next(names)}"),
+                          guess, guess - shift, slope, NEAR_MM)
         spes.append(e0)
         miss.append(guess - e0)
         codes.append(code_s)

@@ -181,3 +181,107 @@ def test_zero_by_runs_gives_up_on_a_flat_or_falling_charge():
         spe.zero_by_runs(lambda lag: (lag, -0.07e9 * lag), 0.0, 0.0)
     with pytest.raises(spe.BenchError):
         spe.zero_by_runs(lambda lag: (0.0, 1e-4), 0.0, 0.0)
+
+
+# ---- shared operating point, normal-run timing, the one-run zero ---------------------------
+
+OP_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+xldo.enb                           9.69095e-07
+vctrl                                 0.350002
+vdd#branch                        -0.000565154
+
+
+No. of Data Rows : 2528
+"""
+
+
+def test_op_values_reads_the_first_table_and_drops_currents():
+    v = spe.op_values(OP_LOG + OP_LOG.replace("0.350002", "0.9"))
+    assert v == {"vdd": 0.7, "xldo.enb": 9.69095e-07, "vctrl": 0.350002}
+
+
+def test_op_values_fails_on_a_missing_or_garbled_table():
+    with pytest.raises(spe.BenchError):
+        spe.op_values("No. of Data Rows : 2528\n")
+    with pytest.raises(spe.BenchError):
+        spe.op_values(OP_LOG.replace("0.350002", "0.35x"))
+    with pytest.raises(spe.BenchError):
+        spe.op_values(OP_LOG.replace("xldo.enb                           9.69095e-07", "xldo.enb"))
+    with pytest.raises(spe.BenchError):
+        spe.op_values("Initial Transient Solution\n---\n\nNode Voltage\n---- ----\n\n")
+
+
+def test_nodeset_lines_carry_every_node_once():
+    text = spe.nodeset_lines({f"n{k}": k * 0.1 for k in range(10)}, per_line=4)
+    lines = text.splitlines()
+    assert len(lines) == 3 and all(line.startswith(".nodeset ") for line in lines)
+    assert text.count("v(") == 10 and "v(n3)=0.3" in text.split()
+
+
+def test_normal_toggles_shorten_only_the_early_half_periods():
+    t = spe.normal_toggles(2e-9)
+    assert len(t) == 16 and t[-1] == pytest.approx(2e-9, abs=1e-18)
+    gaps = np.diff(t)
+    assert gaps[-5:] == pytest.approx([spe.T_HALF] * 5, abs=1e-18)      # 6th rise to 8th at 4 GHz
+    assert gaps[:10] == pytest.approx([spe.T_FAST] * 10, abs=1e-18)
+    assert t[-1] - t[0] == pytest.approx(10 * spe.T_FAST + 5 * spe.T_HALF, abs=1e-18)
+    # the rises (odd toggles, a starts high) fall one period apart from the 6th on
+    assert t[15] - t[13] == pytest.approx(2 * spe.T_HALF, abs=1e-18)
+    assert spe.normal_toggles(2e-9, n_fast=0) == pytest.approx([2e-9 - (15 - k) * spe.T_HALF for k in range(16)])
+    with pytest.raises(spe.BenchError):
+        spe.normal_toggles(2e-9, fast=2 * spe.T_HALF)
+
+
+def test_sources_start_in_the_shared_state():
+    assert spe.source(1, 1) == "{vdd}" and spe.source(0, 0) == "0"
+    pwl = spe.source(1, 0, at=5e-12, edge=10e-12)
+    assert pwl.startswith("pwl(0 {vdd} ") and pwl.endswith(" 0)")
+    assert spe.source(0, 1).endswith(" {vdd})")
+    text = spe.trim_lines(20, start=16)        # 10100 from 10000: bit 2 moves, the rest stay
+    assert "Vtb4 tb4 0 {vdd}\n" in text and "Vtb3 tb3 0 0\n" in text
+    assert "Vtb2 tb2 0 pwl(0 0 " in text and text.count("pwl(") == 1
+    assert spe.trim_lines(16, start=16) == spe.trim_lines(16)
+
+
+def _line(e0, slope, pins):
+    calls = []
+
+    def run(lag):
+        calls.append(lag)
+        e = lag + pins
+        return e, slope * (e - e0)
+    return run, calls
+
+
+def test_zero_near_reads_one_close_run_with_the_slope():
+    run, calls = _line(-3.5e-12, 0.07e9, 2e-12)
+    got, n = spe.zero_near(run, -3.0e-12, -5.0e-12, 0.07e9, 1e-12)
+    assert n == 1 and len(calls) == 1 and got == pytest.approx(-3.5e-12, abs=1e-16)
+    # a slope wrong by 2 reads a close run by half the distance wrong, not more
+    run, _ = _line(-3.5e-12, 0.07e9, 2e-12)
+    got, n = spe.zero_near(run, -3.0e-12, -5.0e-12, 0.14e9, 1e-12)
+    assert n == 1 and got == pytest.approx(-3.25e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("guess", [4e-12, -9e-12])
+def test_zero_near_runs_again_when_far_and_takes_the_secant(guess):
+    # the slope handed in is off by 30 %: the secant of the two runs corrects it
+    run, calls = _line(-3.5e-12, 0.07e9, 2e-12)
+    got, n = spe.zero_near(run, guess, guess - 2e-12, 0.05e9, 1e-12)
+    assert n == 2 and len(calls) == 2
+    assert got == pytest.approx(-3.5e-12, abs=1e-16)
+
+
+def test_zero_near_gives_up_on_a_falling_charge_or_too_many_runs():
+    run, _ = _line(-3.5e-12, -0.07e9, 0.0)
+    with pytest.raises(spe.BenchError):
+        spe.zero_near(run, 5e-12, 5e-12, 0.07e9, 1e-12)
+    with pytest.raises(spe.BenchError):
+        spe.zero_near(lambda lag: (lag, 1e-3), 0.0, 0.0, 0.07e9, 1e-12)
+    with pytest.raises(spe.BenchError):
+        spe.zero_near(lambda lag: (lag, 1e-3), 0.0, 0.0, 0.0, 1e-12)
