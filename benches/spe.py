@@ -68,13 +68,16 @@ def cycle_dv(q_window, window, i_idle, c_loop, tref=TREF):
     return (q_window + i_idle * (tref - window)) / c_loop
 
 
-def zero_by_runs(run, e_guess, lag_guess, spread=2e-12, max_runs=4):
+def zero_by_runs(run, e_guess, lag_guess, slope_guess, spread=2e-12, max_runs=4):
     """Skew (s) at zero net charge and the slope (V/s), from normal-mode runs placed around it.
     run(lag) gives (e, dv) for a's lag after ref's fall; lag_guess is the lag expected to
     give e_guess, and after each run the pins' own difference e - lag is taken from it.
-    Runs at e_guess -+ spread; then, while the line through the two runs of least charge
-    puts its zero more than `spread` outside them, one more run at that zero; at most
-    max_runs, else BenchError. Returns (e0, slope, number of runs)."""
+    The first run at e_guess; the second `spread` beyond the zero that the first gives with
+    slope_guess, and at least 2*spread from the first; then, while the line through the two
+    runs of least charge puts its zero more than `spread` outside them, one more run at that
+    zero; at most max_runs, else BenchError. Returns (e0, slope, number of runs)."""
+    if not slope_guess > 0:
+        raise BenchError(f"slope guess {slope_guess} is not positive")
     pts = []
     shift = [lag_guess, e_guess]
 
@@ -84,8 +87,11 @@ def zero_by_runs(run, e_guess, lag_guess, spread=2e-12, max_runs=4):
         shift[:] = [lag, e]
         pts.append((e, dv))
 
-    at(e_guess - spread)
-    at(pts[0][0] + 2 * spread)
+    at(e_guess)
+    e1, dv1 = pts[0]
+    z = e1 - dv1 / slope_guess
+    side = 1.0 if z >= e1 else -1.0
+    at(e1 + side * max(abs(z - e1) + spread, 2 * spread))
     while True:
         near = sorted(pts, key=lambda p: abs(p[1]))[:2]
         e = np.array([p[0] for p in near])
@@ -373,6 +379,7 @@ class Bench:
         self.debug = ""
         self.arming = (math.nan, math.nan)
         self.last_offset = 0.0
+        self.t_fast, self.n_fast, self.a_lead = T_FAST, N_FAST, A_LEAD
         self.subckts = None
         # operating points to start later decks from: "path" (every path deck starts in the
         # same state), "readout0", "readout1"; a seed starts from those without mismatch
@@ -502,8 +509,8 @@ class Bench:
         (normal_toggles), with ref's high phase shortened alike. Returns (e, dv): a's 8th rise minus gi_l's rise at the
         pins (s) and vctrl's move over the reference cycle (V)."""
         t_r = T_R0
-        toggles = normal_toggles(0.0)
-        toggles = [t + t_r + A_LEAD - toggles[0] for t in toggles]
+        toggles = normal_toggles(0.0, self.t_fast, self.n_fast)
+        toggles = [t + t_r + self.a_lead - toggles[0] for t in toggles]
         t8 = toggles[-1]
         t_f = t8 - a_lag
         t_end = t_f + self.after
@@ -846,7 +853,7 @@ def run_spe(corner, tstep=TSTEP):
     e16 = -dv16 / slope_g
     count = iter(range(100))
     offset, slope, _ = zero_by_runs(lambda lag: b.normal(CODE_ZERO, lag, f"normal16_{next(count)}"),
-                                    e16, lag0 + e16)
+                                    e16, lag0 + e16, slope_g)
     hold, setup = b.arming
     e_pred = offset - (dv_final - dv16) / slope
     e_final, n_final = zero_near(lambda lag: b.normal(code, lag, f"normal{code}_{next(count)}"),
@@ -897,7 +904,7 @@ def run_spe_mm(corner, seeds, tstep="2p"):
     e16 = -dv16 / (step / LSB_GUESS)
     count = iter(range(1000))
     offset, slope, _ = zero_by_runs(lambda lag: nom.normal(CODE_ZERO, lag, f"normal16_{next(count)}"),
-                                    e16, lag0 + e16)
+                                    e16, lag0 + e16, step / LSB_GUESS)
     shift_nom, es_nom = nom.last_offset, float(np.mean(es))
     nmc = offset + dv16 / slope
     tg, _ = tg_shifts(corner, [None] + seeds)

@@ -170,17 +170,33 @@ def test_zero_by_runs_finds_the_zero_whatever_the_pins_add(pins, guess):
         calls.append(lag)
         e = lag + pins
         return e, slope * (e - e0)
-    got, s, n = spe.zero_by_runs(run, guess, guess)
+    # the slope guess is 30 % low: the second run still brackets the zero, and two runs do
+    got, s, n = spe.zero_by_runs(run, guess, guess, 0.05e9)
     assert got == pytest.approx(e0, abs=1e-15)
     assert s == pytest.approx(slope, rel=1e-6)
-    assert n == len(calls) and 2 <= n <= 4
+    assert n == len(calls) == 2
+    (ea, qa), (eb, qb) = [(lag + pins, slope * (lag + pins - e0)) for lag in calls]
+    assert min(ea, eb) <= e0 <= max(ea, eb) and abs(eb - ea) >= 4e-12 - 1e-18
+
+
+def test_zero_by_runs_keeps_its_runs_apart_when_the_first_lands_on_the_zero():
+    calls = []
+
+    def run(lag):
+        calls.append(lag)
+        return lag, 0.07e9 * (lag + 3.5e-12)
+    got, s, n = spe.zero_by_runs(run, -3.4e-12, -3.4e-12, 0.07e9)
+    assert n == 2 and abs(calls[1] - calls[0]) == pytest.approx(4e-12, abs=1e-18)
+    assert got == pytest.approx(-3.5e-12, abs=1e-16) and s == pytest.approx(0.07e9)
 
 
 def test_zero_by_runs_gives_up_on_a_flat_or_falling_charge():
     with pytest.raises(spe.BenchError):
-        spe.zero_by_runs(lambda lag: (lag, -0.07e9 * lag), 0.0, 0.0)
+        spe.zero_by_runs(lambda lag: (lag, -0.07e9 * lag), 0.0, 0.0, 0.07e9)
     with pytest.raises(spe.BenchError):
-        spe.zero_by_runs(lambda lag: (0.0, 1e-4), 0.0, 0.0)
+        spe.zero_by_runs(lambda lag: (0.0, 1e-4), 0.0, 0.0, 0.07e9)
+    with pytest.raises(spe.BenchError):
+        spe.zero_by_runs(lambda lag: (lag, 0.07e9 * lag), 0.0, 0.0, 0.0)
 
 
 # ---- shared operating point, normal-run timing, the one-run zero ---------------------------
