@@ -552,7 +552,7 @@ echo "busy = $&busy"
         return v["e_s"], v["dv_v"]
 
     # -- the read-out: preset released, comparator strobed ---------------------------------
-    def readout(self, prior=0, steps=6, span=6e-3):
+    def readout(self, prior=0, steps=7, span=12e-3):
         """The read-out threshold (V): vctrl's move from its released preset level at which
         the comparator turns to 1, i.e. the comparator's offset less the preset's release
         step. The pump preset to vp and released, the loop capacitor's bottom plate stepped
