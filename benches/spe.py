@@ -72,8 +72,8 @@ def zero_by_runs(run, e_guess, lag_guess, slope_guess, spread=2e-12, max_runs=4)
     """Skew (s) at zero net charge and the slope (V/s), from normal-mode runs placed around it.
     run(lag) gives (e, dv) for a's lag after ref's fall; lag_guess is the lag expected to
     give e_guess, and after each run the pins' own difference e - lag is taken from it.
-    The first run at e_guess; the second `spread` beyond the zero that the first gives with
-    slope_guess, and at least 2*spread from the first; then, while the line through the two
+    The first run at e_guess; the second at the zero that the first gives with slope_guess,
+    or 2*spread from the first towards it where that zero is closer; then, while the line through the two
     runs of least charge puts its zero more than `spread` outside them, one more run at that
     zero; at most max_runs, else BenchError. Returns (e0, slope, number of runs)."""
     if not slope_guess > 0:
@@ -91,7 +91,7 @@ def zero_by_runs(run, e_guess, lag_guess, slope_guess, spread=2e-12, max_runs=4)
     e1, dv1 = pts[0]
     z = e1 - dv1 / slope_guess
     side = 1.0 if z >= e1 else -1.0
-    at(e1 + side * max(abs(z - e1) + spread, 2 * spread))
+    at(z if abs(z - e1) >= 2 * spread else e1 + side * 2 * spread)
     while True:
         near = sorted(pts, key=lambda p: abs(p[1]))[:2]
         e = np.array([p[0] for p in near])
@@ -828,7 +828,7 @@ def combiner_skew_sigma(corner, seeds=SEEDS):
 A_LAG_CAL = 30e-12      # a's rise after ref's fall in cal cycles (its gate is off there)
 LSB_GUESS = 1.08e-12    # trim lsb (s), only to place the first normal runs
 NEAR = 1e-12            # a normal run at the code found this close to its zero is read alone
-NEAR_MM = 3e-12         # the same for a seed (read with the slope without mismatch)
+NEAR_MM = 1.5e-12       # the same for a seed (read with the slope without mismatch)
 
 
 def pin_lag(es_cal):
@@ -888,7 +888,7 @@ def run_spe(corner, tstep=TSTEP):
 def run_spe_mm(corner, seeds, tstep="2p"):
     """Per seed: the read-out threshold, the search in cal mode, then normal-mode runs at the
     code found, placed at the seed's own estimate and read with the slope found without
-    mismatch (a second run where the first lands over 3 ps from its zero, read with the two
+    mismatch (a second run where the first lands over 1.5 ps from its zero, read with the two
     runs' secant). The offset before
     trim is the cal-mode estimate (cal charge at code 16 plus the normal-minus-cal difference
     without mismatch and the seed's mux shift); normal_cal_spread_ps is how far that estimate

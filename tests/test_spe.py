@@ -170,13 +170,23 @@ def test_zero_by_runs_finds_the_zero_whatever_the_pins_add(pins, guess):
         calls.append(lag)
         e = lag + pins
         return e, slope * (e - e0)
-    # the slope guess is 30 % low: the second run still brackets the zero, and two runs do
+    # the slope guess is 30 % low: the second run lands beyond the zero, and two runs do
     got, s, n = spe.zero_by_runs(run, guess, guess, 0.05e9)
     assert got == pytest.approx(e0, abs=1e-15)
     assert s == pytest.approx(slope, rel=1e-6)
     assert n == len(calls) == 2
-    (ea, qa), (eb, qb) = [(lag + pins, slope * (lag + pins - e0)) for lag in calls]
+    ea, eb = [lag + pins for lag in calls]
     assert min(ea, eb) <= e0 <= max(ea, eb) and abs(eb - ea) >= 4e-12 - 1e-18
+
+
+def test_zero_by_runs_places_its_second_run_at_the_first_runs_zero():
+    calls = []
+
+    def run(lag):
+        calls.append(lag)
+        return lag, 0.07e9 * (lag + 3.5e-12)
+    spe.zero_by_runs(run, 6e-12, 6e-12, 0.07e9)
+    assert calls[1] == pytest.approx(-3.5e-12, abs=1e-18)     # 9.5 ps away: at the zero itself
 
 
 def test_zero_by_runs_keeps_its_runs_apart_when_the_first_lands_on_the_zero():
