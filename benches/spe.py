@@ -26,7 +26,7 @@ EDGE = 10e-12               # source edges
 TSTEP = "1p"
 SEEDS = range(1, 21)
 T_FAST = 75e-12             # a's half period before its 6th rise in normal runs
-N_FAST = 10                 # those half periods; the last five (6th rise on) run at T_HALF
+N_FAST = 11                 # those half periods; the last four (from the 6th rise) at T_HALF
 A_LEAD = 160e-12            # a's first toggle after ref's rise in normal runs
 T_SET = 5e-12               # cal and trim bits leave the shared start state (cal 1, code 16)
 
@@ -552,12 +552,12 @@ echo "busy = $&busy"
         return v["e_s"], v["dv_v"]
 
     # -- the read-out: preset released, comparator strobed ---------------------------------
-    def readout(self, prior=0, steps=7, span=12e-3):
+    def readout(self, prior=0, steps=7, span=12e-3, center=0.0):
         """The read-out threshold (V): vctrl's move from its released preset level at which
         the comparator turns to 1, i.e. the comparator's offset less the preset's release
         step. The pump preset to vp and released, the loop capacitor's bottom plate stepped
-        by d, the comparator strobed; d by bisection (steps runs) inside +-span, which fails
-        when every run reads the same (the threshold then lies outside the span).
+        by d, the comparator strobed; d by bisection (steps runs) inside center +- span, which
+        fails when every run reads the same (the threshold then lies outside the span).
         The comparator's output latch starts at `prior` (its last decision): the offset moves
         a little with it. Returns (threshold, release step, comparator offset), all in V."""
         circuit = """
@@ -591,8 +591,8 @@ Ccmp cmpo 0 {0.5f*kc}
 .save v(cmpo) v(vctrl) v(vmid) v(vdd)
 .tran {self.tstep} 600p 0 {self.tstep}
 .control
-let lo = {-span:.6e}
-let hi = {span:.6e}
+let lo = {center - span:.6e}
+let hi = {center + span:.6e}
 let vlo_d = 0
 let vhi_d = 0
 let rel = 0
@@ -640,7 +640,7 @@ echo "ends_ok = $&ok"
         v = echoed(self._run(f"readout{prior}", self.body(circuit) + ctl, op=f"readout{prior}"),
                    ["rel_v", "vos_v", "ends_ok"])
         if v["ends_ok"] != 1:
-            raise BenchError(f"the comparator's threshold lies outside +-{span * 1e3:.0f} mV")
+            raise BenchError(f"the comparator's threshold lies outside {center * 1e3:+.1f} +- {span * 1e3:.1f} mV")
         return v["vos_v"] - v["rel_v"], v["rel_v"], v["vos_v"]
 
 
@@ -844,7 +844,7 @@ def run_spe(corner, tstep=TSTEP):
     b = Bench(corner, tstep=tstep)
     t_start = time.monotonic()
     thr, rel, vos = b.readout(0)
-    thr1, _, vos1 = b.readout(1)
+    thr1, _, vos1 = b.readout(1, steps=5, span=2e-3, center=thr)
     code, trials, dv_final, es = b.search(thr, A_LAG_CAL, thr1)
     dv16 = trials[0][1]
     step = (trials[0][1] - trials[1][1]) / 8 if trials[1][0] == 24 else (trials[1][1] - trials[0][1]) / 8

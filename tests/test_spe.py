@@ -253,11 +253,12 @@ def test_normal_toggles_shorten_only_the_early_half_periods():
     t = spe.normal_toggles(2e-9)
     assert len(t) == 16 and t[-1] == pytest.approx(2e-9, abs=1e-18)
     gaps = np.diff(t)
-    assert gaps[-5:] == pytest.approx([spe.T_HALF] * 5, abs=1e-18)      # 6th rise to 8th at 4 GHz
-    assert gaps[:10] == pytest.approx([spe.T_FAST] * 10, abs=1e-18)
-    assert t[-1] - t[0] == pytest.approx(10 * spe.T_FAST + 5 * spe.T_HALF, abs=1e-18)
+    assert gaps[-4:] == pytest.approx([spe.T_HALF] * 4, abs=1e-18)      # 6th rise to 8th at 4 GHz
+    assert gaps[:11] == pytest.approx([spe.T_FAST] * 11, abs=1e-18)
+    assert t[-1] - t[0] == pytest.approx(11 * spe.T_FAST + 4 * spe.T_HALF, abs=1e-18)
     # the rises (odd toggles, a starts high) fall one period apart from the 6th on
     assert t[15] - t[13] == pytest.approx(2 * spe.T_HALF, abs=1e-18)
+    assert t[13] - t[11] == pytest.approx(2 * spe.T_HALF, abs=1e-18)
     assert spe.normal_toggles(2e-9, n_fast=0) == pytest.approx([2e-9 - (15 - k) * spe.T_HALF for k in range(16)])
     with pytest.raises(spe.BenchError):
         spe.normal_toggles(2e-9, fast=2 * spe.T_HALF)
