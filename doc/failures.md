@@ -227,6 +227,24 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   running at the window's end: back to 150 and 300 ps.
 - **The literal search stopped at the bench's own 20-minute limit for one ngspice run**: the
   literal run has its own limit (140 minutes).
+- **The bench failed at ff on the redesigned pump and regulator** (bench spe, ff): the first
+  normal-mode deck's operating point failed (gmin and source stepping, then "timestep too
+  small" at xldo.enb); at tt and ss every deck spent about 2000 iterations (9 s) on its point.
+  Fix: every path deck starts in the search's state (cal 1, code 16) and moves its cal and trim
+  bits under preset, so all share the first deck's operating point, handed on as .nodeset.
+- **A seed's read-out threshold lay outside +-6 mV** (bench spe_mm, tt, seed 2): the pump's
+  preset release step under mismatch reached +7.0 mV. Fix: bisection over +-12 mV, 7 runs.
+- **A seed's single normal run, read with the slope without mismatch over up to 3 ps, missed
+  by 1.05 ps** (bench spe_mm, tt, seed 1: -1.58 ps against -2.63 ps from two runs): the seed's
+  slope there was 25 % below the slope without mismatch. Fix: a second run, read with the two
+  runs' secant, where the first lands over 1.5 ps from its zero.
+- **a's early half periods at 60 ps, its first toggle 100 ps after ref's rise**: the counter
+  never armed (bench spe's normal run, ss). Fix: 75 ps and 160 ps.
+- **The code-16 zero read 0.18 ps late at tt** (bench spe, tt; a run there reads +16 uV): runs
+  placed at the estimate +-2 ps left the zero far from both, and the charge's slope changes
+  along that span. Fix: the second run at the zero that the first gives, so that one run lies
+  within a few tenths of a ps of it.
+SPEMM_OPEN
 
 ## ldo
 - **The bench's operating point failed with vreg-powered kit inverters as load** while en was

@@ -18,7 +18,12 @@ states them (4 units between blocks, 2 inside the half). The pins are a_u (feedb
 
 Every run starts as the logic does: preset and the counters' reset held at the operating point
 and released at 20 ps, ref high (with the clocks high the operating point failed); the first rise
-of g_u clears the counter and the detector.
+of g_u clears the counter and the detector. Every path deck starts in one state, the search's
+(cal = 1, code 16; a normal run moves its cal and trim bits to its own at 5 ps, under preset), so
+all share one operating point: the first deck's, printed in its log, starts the others as
+.nodeset. It is a first guess only: each deck solves its point again, in a few iterations where
+gmin or source stepping took about 2000 (9 s a run at tt). A seed starts from the point without
+mismatch; the read-out decks from their own first point.
 
 - **Trim search (cal mode), as the logic does it, one compared cycle a trial.** cal = 1 for the
   whole run; each cycle is a rise of ref (g_u: the clear) and a fall (gi_l into both sides: the
@@ -29,12 +34,22 @@ of g_u clears the counter and the detector.
   start 16). The Python search (`sar`, tested) must agree with the run's, trial by trial.
 - **Read-out threshold, from the comparator's own short run.** The pump preset to vp and
   released, the capacitor's bottom plate stepped by d, the comparator strobed through a kit
-  buffer; d by bisection. The threshold is the comparator's offset less the preset's release
-  step, for each state of the comparator's output latch (its last decision); the search uses the
-  one for the last decision.
-- **Normal mode, the half's whole run.** From ref's rise a toggles 8 times at 4 GHz, the counter
-  arms the detector, and a's 8th rise meets gi_l's. e is swept by a's timing; the skew at zero net
-  charge comes from a secant over 2-4 runs placed around it.
+  buffer; d by bisection, 7 runs over +-12 mV after a 0 (a seed's release step reaches 7 mV), 5
+  runs over +-2 mV around that threshold after a 1; the bench fails when every run reads the
+  same. The threshold is the comparator's offset less the preset's release step, for each state
+  of the comparator's output latch (its last decision); the search uses the one for the last
+  decision.
+- **Normal mode, the half's whole run.** From ref's rise a toggles 8 times, the counter arms the
+  detector, and a's 8th rise meets gi_l's. a's first eleven half periods are 75 ps and its last
+  four, from the 6th rise, 125 ps (4 GHz); ref's high phase is shortened alike. The counter's last
+  edges, the arming and the compare keep their timing: the arming margins did not move (0.01 ps,
+  every corner), and at ss a run far from zero (e = 47 ps) moved e by 0.03 ps against a's 16
+  half periods at 125 ps. e is swept by a's timing. At code 16 the first run is placed at the
+  cal-mode estimate and the second at the zero that the first gives with a guessed slope (at
+  least 4 ps from the first); the skew at zero net charge is the secant's zero (`zero_by_runs`,
+  a third run where it lies over 2 ps outside the runs). At the code found one run is placed at
+  the prediction from code 16 and read with code 16's slope; a second, with the secant, where it
+  lands over 1 ps from its zero (`zero_near`).
 - `offset_ps`: that skew at code 16, signed. `spe_ps`: its magnitude at the code found.
   `dq_per_ps_fc`: the pump charge per ps of skew at the pins near zero, for the model.
 
@@ -44,29 +59,48 @@ latency is matched in another branch, so that e = 0 also leaves no excess on the
 
 ## Bench spe, per corner
 
-| figure | tt 0.7 V 25 C | ss 0.665 V 105 C | ff 0.735 V 0 C |
+| figure (bench spe, schematic transistors) | tt 0.7 V 25 C | ss 0.665 V 105 C | ff 0.735 V 0 C |
 |---|---|---|---|
-| `spe_ps` (after trim, at the pins) | 0.05 ps | 0.53 ps | 0.22 ps |
-| `offset_ps` (code 16, before trim) | -4.50 ps | -2.93 ps | -4.47 ps |
+| `spe_ps` (after trim, at the pins) | 1.80 ps | 2.24 ps | 2.05 ps |
+| `offset_ps` (code 16, before trim) | -2.37 ps | -0.97 ps | -2.39 ps |
 | code found (`trim_code`) | 20 | 19 | 20 |
-| `dq_per_ps_fc` at code 16 / at the code found | 0.0442 / 0.0446 fC | 0.0330 / 0.0323 fC | 0.0625 / 0.0612 fC |
-| trim LSB seen in cal (`trim_lsb_cal_ps`) | 1.09 ps | 1.01 ps | 1.10 ps |
-| normal minus cal at the code found (`normal_minus_cal_final_ps`; 0.55 ps of it by design) | 0.86 ps | 1.10 ps | 0.78 ps |
-| read-out threshold, ps at the pins (`readout_threshold_ps`) | 0.04 ps | 0.00 ps | 0.05 ps |
-| comparator offset / hysteresis (`cmp_offset_mv`, `cmp_hysteresis_mv`) | +0.008 / 0.00 mV | -0.060 / 0.56 mV | +0.058 / 0.19 mV |
-| arming hold / setup margin at the fb flop (`arm_hold_margin_ps`, `arm_setup_margin_ps`) | 26.6 / 222.9 ps | 55.2 / 194.1 ps | 9.0 / 240.1 ps |
-| wall time | 355 s | 343 s | 211 s |
+| `dq_per_ps_fc` at code 16 | 0.0555 fC | 0.0430 fC | 0.0688 fC |
+| trim LSB seen in cal (`trim_lsb_cal_ps`) | 1.01 ps | 0.96 ps | 1.05 ps |
+| normal minus cal at the code found (`normal_minus_cal_final_ps`; 0.55 ps of it by design) | 1.62 ps | 2.14 ps | 1.74 ps |
+| read-out threshold, ps at the pins (`readout_threshold_ps`) | -0.36 ps | -0.30 ps | -0.40 ps |
+| comparator offset / hysteresis (`cmp_offset_mv`, `cmp_hysteresis_mv`) | -0.034 / 0.18 mV | -0.170 / 0.35 mV | +0.010 / 0.15 mV |
+| preset release step (`preset_release_mv`) | 1.02 mV | 0.39 mV | 1.83 mV |
+| arming hold / setup margin at the fb flop (`arm_hold_margin_ps`, `arm_setup_margin_ps`) | 26.6 / 222.2 ps | 55.2 / 193.4 ps | 9.0 / 240.0 ps |
+| ngspice runs / wall time (sum of the runs) | 6 / 206 s | 6 / 184 s | 6 / 209 s |
+| the previous bench on the same cells: spe / offset / wall time | 1.81 / -2.18 ps / 342 s | 2.20 / -0.91 ps / 282 s | its first normal run's operating point failed |
 
-The search's trials at tt (vctrl's move a cycle, uV): 16: +387, 24: -257, 20: +60, 22: -101,
-21: -25; the code found is the largest code still early, and the half unit that the ref side
-drops in cal moves that floor to the code nearest the null. Wall times on a machine shared by
-about six other runs (load 4-5); 7-8 ngspice runs a corner.
+The search's trials at tt (vctrl's move a cycle, uV): 16: +354, 24: -390, 20: -16, 22: -189,
+21: -89 (the same to 1 nV in both benches); the code found is the largest code still early, and
+the half unit that the ref side drops in cal moves that floor to the code nearest the null. The
+wall times are from one machine shared by about eight other ngspice runs (load 8); the same
+bench at tt took 159 s at load 7 (spe 1.79 ps, offset -2.19 ps: its code-16 runs then were
+still placed at +-2 ps around the estimate). The previous bench (8 ngspice runs a corner: two
+more read-out runs each, normal runs with a at 4 GHz from ref's rise, two runs at the code found,
+and the operating point solved from nothing in every deck) took 342 and 282 s at tt and ss in
+the same session, and failed at ff (gmin and source stepping, in its first normal-mode deck).
 
-Step halved at tt (1 ps to 0.5 ps, the same bench): every trial's charge within 1 uV (0.02 ps),
-the same code, offset -4.499 and -4.499 ps, spe 0.054 and 0.060 ps. Bench pfd's trim figures
-at tt moved under 0.01 ps (LSB 1.0570 and 1.0573 ps, worst step 1.1749 and 1.1755 ps, reach
--16.98/+15.79 ps both). At 2 ps (the step of bench spe_mm): offset -4.38 ps, spe 0.04 ps,
-the same code, every trial within 6 uV (0.14 ps).
+Where a run goes at tt: the read-outs 17 + 12 s (7 and 5 runs of 600 ps on about 100 devices),
+the search 61 s (2.55 ns, its operating point from source stepping about 10 s of it), each
+normal run 34-39 s (1.9 ns). Every deck steps at its 1 ps limit nearly everywhere (2528 points
+for the previous 2.4 ns normal run), so a run's cost follows its simulated time; .save keeps
+only the vectors that the measures read.
+
+The figures against the previous bench: spe within 0.04 ps at tt and ss; offset -2.37 against
+-2.18 ps at tt (-0.97 against -0.91 at ss), where the new one is the closer: a normal run at
+code 16 at e = -2.362 ps reads -0.55 uV (0.006 ps), one at -2.171 ps +16.2 uV (0.18 ps). The
+two runs placed around the zero now are 4.4 ps apart with the second 0.3 ps from it; the
+previous bench's pair read the secant across a wider span. Before the pump and regulator were
+redesigned the previous bench read spe 0.05 / 0.53 / 0.22 ps and offset -4.50 / -2.93 / -4.47
+ps (codes 20 / 19 / 20).
+
+Step halved at tt (1 ps to 0.5 ps, this bench, 369 s): the same code, every trial's charge
+within 1.7 uV (0.02 ps), offset -2.371 and -2.352 ps, spe 1.800 and 1.812 ps, dq_per_ps 0.0555
+and 0.0556 fC, arming margins within 0.03 ps.
 
 ## Bench spe_mm, tt, seeds 1-20
 
