@@ -244,7 +244,11 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   placed at the estimate +-2 ps left the zero far from both, and the charge's slope changes
   along that span. Fix: the second run at the zero that the first gives, so that one run lies
   within a few tenths of a ps of it.
-SPEMM_OPEN
+- **Two seeds miss the 5 ps row after trim** (bench spe_mm, tt, on the redesigned pump: seed 2
+  6.78 ps, seed 13 6.49 ps; worst 2.85 ps before): the read-out's spread grew from 0.63 to 1.55
+  ps sigma, the pump's preset release step under mismatch (+7.0 mV at seed 2) adding to the
+  comparator's offset (-2.5 mV), and seed 2's cal estimate misses its normal zero by -3.0 ps.
+  Open: the release step is the pump's.
 
 ## ldo
 - **The bench's operating point failed with vreg-powered kit inverters as load** while en was

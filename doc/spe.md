@@ -100,52 +100,69 @@ ps (codes 20 / 19 / 20).
 
 Step halved at tt (1 ps to 0.5 ps, this bench, 369 s): the same code, every trial's charge
 within 1.7 uV (0.02 ps), offset -2.371 and -2.352 ps, spe 1.800 and 1.812 ps, dq_per_ps 0.0555
-and 0.0556 fC, arming margins within 0.03 ps.
+and 0.0556 fC, arming margins within 0.03 ps. At 2 ps (the step of bench spe_mm), on the cells
+before the pump's redesign: offset 0.12 ps from 1 ps, the same code, every trial within 6 uV.
 
 ## Bench spe_mm, tt, seeds 1-20
 
 Every transistor of the deck's IP carries delvtrand at 18 mV*sqrt(60 nm/(nfin*L)), drawn per
 device from its path and the seed (benches/mismatch.py). Per seed: the read-out threshold, the
 search in cal mode, then normal mode at the code found: a run placed at the seed's estimate, read
-with the slope found without mismatch, and a second run where the first lands over 3 ps from its
-zero. The step is 2 ps. The seeded runs of the cal mux (its normal path against its cal path)
-and of the combiner (its two inputs) hold 20 copies each in one run.
+with the slope found without mismatch, and a second run, read with the two runs' secant, where
+the first lands over 1.5 ps from its zero. The step is 2 ps. The seeded runs of the cal mux (its
+normal path against its cal path) and of the combiner (its two inputs) hold 20 copies each in
+one run.
 
-| figure (bench spe_mm, tt, seeds 1-20) | value |
+| figure (bench spe_mm, tt, seeds 1-20, schematic transistors) | value |
 |---|---|
-| `spe_worst_ps`, normal mode at the code found (limit 5 ps) | 2.85 ps (seed 2) |
-| mean / sigma of that error | +0.78 / 1.40 ps |
-| `offset_sigma_ps`, before trim (cal mode, at the pins' equivalent) | 4.16 ps, mean -3.64 ps |
-| codes found | 13 to 29 |
-| cal-mode estimate's miss of the normal-mode zero (`normal_cal_spread_ps`) | 1.35 ps sigma |
+| `spe_worst_ps`, normal mode at the code found (limit 5 ps) | 6.78 ps (seed 2; seed 13 6.49 ps): not met |
+| mean / sigma of that error | +2.16 / 2.27 ps |
+| `offset_sigma_ps`, before trim (cal mode, at the pins' equivalent) | 4.39 ps, mean -1.80 ps |
+| codes found | 12 to 30 |
+| cal-mode estimate's miss of the normal-mode zero (`normal_cal_spread_ps`) | 1.56 ps sigma |
 | of which the cal mux's normal against cal path (`tg_shift_sigma_ps`) | 0.42 ps sigma |
-| comparator offset with its product loads (`cmp_offset_sigma_mv`) | 1.48 mV |
-| read-out threshold at the pins (`readout_sigma_ps`) | 0.63 ps sigma |
+| comparator offset with its product loads (`cmp_offset_sigma_mv`) | 1.54 mV |
+| read-out threshold at the pins (`readout_sigma_ps`) | 1.55 ps sigma |
 | combiner input skew at ckout's rise / fall (`ocomb_skew_sigma_ps`) | 0.69 / 0.30 ps sigma |
-| pump charge per ps at the pins, no mismatch (`dq_per_ps_fc`) | 0.0441 fC |
-| wall time | 1686 s (28 min) |
+| pump charge per ps at the pins, no mismatch (`dq_per_ps_fc`) | 0.0561 fC |
+| normal-mode runs at the seeds' codes (`normal_runs`) | 27 |
+| ngspice runs / wall time (sum of the runs, load 8) | 73 / 1453 s (24 min) |
 
-Per seed (code, error after trim ps): 1: 17, -1.72; 2: 29, +2.85; 3: 25, +1.30; 4: 13, -1.27;
-5: 17, +0.63; 6: 19, -0.13; 7: 20, +0.27; 8: 15, -0.93; 9: 17, +0.77; 10: 26, +2.24; 11: 15,
--1.44; 12: 27, +2.72; 13: 17, +2.82; 14: 20, +1.34; 15: 19, +0.99; 16: 21, -0.29; 17: 19,
-+1.51; 18: 26, +1.19; 19: 25, +1.51; 20: 21, +1.30.
+Per seed (code, error after trim ps): 1: 12, -2.67; 2: 30, +6.78; 3: 23, +3.75; 4: 15, +2.00;
+5: 13, +2.71; 6: 19, -0.08; 7: 19, +0.49; 8: 19, +3.65; 9: 17, +1.36; 10: 25, +2.05; 11: 14,
+-0.20; 12: 27, +1.82; 13: 19, +6.49; 14: 17, +0.01; 15: 21, +3.22; 16: 18, -0.09; 17: 23,
++3.92; 18: 29, +2.56; 19: 25, +2.26; 20: 20, +3.26.
 
-What stays after trim, largest first: the difference between a's and g's edges through the
-fb side's mux, level-up and clock buffer, which mismatch moves (1.35 ps sigma: the trim sees
-g's edge on both sides in cal, a's on the fb side in normal mode); the read-out (0.63 ps); the
-search's half-LSB rounding (up to 0.55 ps). The first makes the worst seed (2.85 ps) and, with
-a sigma of 1.4 ps, leaves the 5 ps row a margin of about 1.5 sigma beyond the 20 seeds run.
-A first version composed each seed's normal-mode error from its cal-mode charge; normal-mode
-runs missed that by up to 2.9 ps (doc/failures.md, spe), so every seed now runs normal mode.
+What stays after trim, largest first: the read-out (1.55 ps sigma: the pump's preset release
+step under mismatch, +7.0 mV at seed 2, less the comparator's offset, -2.5 mV there, puts the
+threshold at -9.6 mV, 3.2 ps at the pins); the difference between a's and g's edges through the
+fb side's mux, level-up and clock buffer, which mismatch moves (1.56 ps sigma: the trim sees g's
+edge on both sides in cal, a's on the fb side in normal mode; -3.0 ps at seed 2); the search's
+half-LSB rounding (up to 0.55 ps). Seeds 2 and 13 miss the 5 ps row (doc/failures.md, spe). The
+figures recorded before the pump's redesign (worst 2.85 ps, offset sigma 4.16 ps, read-out 0.63
+ps sigma) came from the previous bench, which no longer runs on today's cells (seed 2's
+threshold lies outside its +-6 mV); it read each seed with one normal run within 3 ps of the
+zero and the slope without mismatch, which missed seed 1 by 1.05 ps. A first version composed
+each seed's normal-mode error from its cal-mode charge; normal-mode runs missed that by up to
+2.9 ps (doc/failures.md, spe), so every seed runs normal mode. The combiner's figures are those
+of the previous bench on today's cells (0.688 / 0.300 ps): its runs are unchanged.
 
 `benches/spe.py combiner_skew_sigma(corner, seeds)` returns the combiner's sigma (and each
 seed's skews) for the model's DJ: the rising-edge figure is the one that lands on the clock
 driver's and the prescaler's edges.
 
-The bench runs 28 minutes on one core, against the 10 that were asked: the normal-mode runs at
-each seed's code take 40 % of it, and the estimate that would have spared them misses by up to
-3 ps. Two ways to spend less: compress a's first seven periods in the normal runs, or fewer
-read-out steps; neither is done.
+Cost: 24 minutes of ngspice on one core at load 8, against the 10 that were asked (the previous
+bench: 28 minutes at load 4-5, on the previous cells). The 21 searches take 610 s (5 cal cycles,
+2.55 ns at 2 ps, about 28 s each), the 29 normal runs 639 s (1.9 ns, about 21 s each; 1.35 a
+seed), the 21 read-outs 165 s (7 runs of 600 ps), the cal mux's and the combiner's seeded runs
+40 s. Ten minutes leave 23 s a seed, less than its search alone: the logic's five trials and a
+normal run at the code found cost about 5 ns of the whole path a seed at 2 ps, where the
+solver steps at its limit nearly everywhere. What was cut: every deck's operating point (about
+2000 iterations, 9 s, in each of the 42 path decks of the previous bench) now comes from the
+first deck's; the normal runs are 1.9 ns instead of 2.4 ns; the read-out's two end runs are gone.
+What was not done: a coarser step (2 ps already moved the offset 0.12 ps from 1 ps), fewer
+seeds (the specification asks for 1-20), or composing the normal-mode error from cal mode
+(misses 3 ps).
 
 ## The literal search at tt (make spe-literal, outside CI)
 
