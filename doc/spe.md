@@ -158,7 +158,7 @@ seed), the 21 read-outs 165 s (7 runs of 600 ps), the cal mux's and the combiner
 40 s. Ten minutes leave 23 s a seed, less than its search alone: the logic's five trials and a
 normal run at the code found cost about 5 ns of the whole path a seed at 2 ps, where the
 solver steps at its limit nearly everywhere. What was cut: every deck's operating point (about
-2000 iterations, 9 s, in each of the 42 path decks of the previous bench) now comes from the
+2000 iterations, 9 s, in every path deck of the previous bench) now comes from the
 first deck's; the normal runs are 1.9 ns instead of 2.4 ns; the read-out's two end runs are gone.
 What was not done: a coarser step (2 ps already moved the offset 0.12 ps from 1 ps), fewer
 seeds (the specification asks for 1-20), or composing the normal-mode error from cal mode
