@@ -73,9 +73,9 @@ def zero_by_runs(run, e_guess, lag_guess, slope_guess, spread=2e-12, max_runs=4)
     run(lag) gives (e, dv) for a's lag after ref's fall; lag_guess is the lag expected to
     give e_guess, and after each run the pins' own difference e - lag is taken from it.
     The first run at e_guess; the second at the zero that the first gives with slope_guess,
-    or 2*spread from the first towards it where that zero is closer; then, while the line through the two
-    runs of least charge puts its zero more than `spread` outside them, one more run at that
-    zero; at most max_runs, else BenchError. Returns (e0, slope, number of runs)."""
+    or 2*spread from the first towards it where that zero is closer; then, while the line
+    through the two runs of least charge puts its zero more than `spread` outside them, one
+    more run at that zero; at most max_runs, else BenchError. Returns (e0, slope, runs)."""
     if not slope_guess > 0:
         raise BenchError(f"slope guess {slope_guess} is not positive")
     pts = []
