@@ -22,6 +22,9 @@ ICP = 50e-6
 CLOOP = 600e-15
 E_START = 30e-12     # starting phase error of each half
 STEP = 20e-12        # reference phase step: rising edges only
+# a whole run over this many reference cycles (about 30 minutes on one thread) takes the
+# two-run path
+WHOLE_MAX = 40
 STEP_BEFORE, STEP_AFTER = 2, 8
 T_START = 0.5e-9     # first reference rise
 G_GUESS = 2.0        # 1/V: centres the restart fit before the fit gives g
@@ -315,13 +318,49 @@ def print_figures(pairs, suffix=""):
         print(f"{name}{suffix} = {value:.6g}")
 
 
+def measure_run(corner, data, band, first, stepped, locked_cycles, settled=1):
+    """The figures of a run on transistors whose measured cycles start at reference rise
+    `first` and whose rising edges step from rise `stepped`: the loop's rows, e per half, the
+    settling, the step's e, and the model's agreement on the same step. `settled`: the lock
+    rule over the settling run of the two-run path (1 for a whole run)."""
+    vreg = float(np.mean(data["vreg"][1]))
+    try:
+        figures = dict(measure.measure_loop(data, locked_cycles, corner.vdd, vreg, upper=("gi_u", "a_u"),
+                                            lower=("gi_l", "a_l"), supply=("vdd", "ivdd"), first=first))
+    except ValueError as error:
+        print_figures(getattr(error, "figures", []))   # locked = 0 and what was measured before
+        raise
+    figures["locked"] = int(figures["locked"] and settled)
+    print_figures(figures.items())
+    (t0, t1), e_u, e_l, counts = half_errors(data, corner.vdd, locked_cycles, first=first)
+    print_figures([("e_u_ps", np.mean(e_u) * 1e12), ("e_l_ps", np.mean(e_l) * 1e12),
+                   ("edges_min", counts.min()), ("edges_max", counts.max())])
+    for half in ("u", "l"):
+        pins = [measure.crossings(*data[n], vreg / 2, edge) for n, edge in
+                ((f"gi_{half}", "rise"), (f"a_{half}", "rise"), (f"a_{half}", "fall"))]
+        print_figures([(f"l_minus_h2_{half}_ps", np.mean(start_excess(*pins, t0, t1)) * 1e12)])
+    # the settling from the start to the end of the measured cycles, against one exponential
+    for half in ("u", "l"):
+        t_g, e = _errors(data, half)
+        r_early, r_late, e_inf, resid = settling(e[(t_g > T_START) & (t_g < t1)])
+        print_figures([(f"settle_ratio_early_{half}", r_early), (f"settle_ratio_late_{half}", r_late),
+                       (f"settle_e_inf_{half}_ps", e_inf * 1e12), (f"settle_resid_{half}_ps", resid * 1e12)])
+    n, s_u, s_l = step_errors(data, corner.vdd, stepped)
+    write_step_e(corner.dir / "step_e.txt", n, s_u, s_l)
+    at0 = int(np.nonzero(n == 0)[0][0])
+    print_figures([("e_u_step_first_ps", s_u[at0] * 1e12), ("e_l_step_first_ps", s_l[at0 - 1] * 1e12)])
+    # the model at this corner, from its own block runs, under the same step
+    res = modelbench.step_comparison(corner, band=band)
+    print_figures([("model_band", res["band"]), ("agree_pct", step_agreement(res["runs_u"], res["runs_l"], s_u, s_l))])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--settle", type=int, default=0, help="reference cycles to settle (0: from the gain)")
     parser.add_argument("--check", type=int, default=3, help="settled cycles judged in the settling run")
     parser.add_argument("--locked", type=int, default=10, help="locked cycles measured")
     parser.add_argument("--whole", action="store_true",
-                        help="one run on transistors: settle, measured cycles, the reference step")
+                        help="one run on transistors (the two-run path beyond WHOLE_MAX cycles)")
     parser.add_argument("--behav", default="", help="stand-ins for a whole run (design work)")
     parser.add_argument("--cycles-only", type=int, default=0)
     args = parser.parse_args(argv)
@@ -362,7 +401,9 @@ def main(argv=None):
         print(f"cycles_run = {args.cycles_only}")
         return 0
 
-    if args.whole or behav:
+    whole_cycles = 1 + settle + args.locked + 1 + STEP_AFTER
+    print(f"whole_cycles = {whole_cycles}")
+    if behav or (args.whole and whole_cycles <= WHOLE_MAX):
         # rise 0 starts the lower half's first run at its fall, rise 1 the upper's; measured
         # cycles from rise 1 + settle; one unstepped rise closes them, then the step
         first = 1 + settle
@@ -370,34 +411,7 @@ def main(argv=None):
         cycles = stepped + STEP_AFTER
         data, wall = run_loop(corner, "loop", band, vu, vl, cycles, behav, load=i_load, step_from=stepped)
         print(f"wall_s = {wall:.1f}")
-        vreg = float(np.mean(data["vreg"][1]))
-        try:
-            figures = measure.measure_loop(data, args.locked, corner.vdd, vreg, upper=("gi_u", "a_u"),
-                                           lower=("gi_l", "a_l"), supply=("vdd", "ivdd"), first=first)
-        except ValueError as error:
-            print_figures(getattr(error, "figures", []))   # locked = 0 and what was measured before
-            raise
-        print_figures(figures)
-        (t0, t1), e_u, e_l, counts = half_errors(data, corner.vdd, args.locked, first=first)
-        print_figures([("e_u_ps", np.mean(e_u) * 1e12), ("e_l_ps", np.mean(e_l) * 1e12),
-                       ("edges_min", counts.min()), ("edges_max", counts.max())])
-        for half in ("u", "l"):
-            pins = [measure.crossings(*data[n], vreg / 2, edge) for n, edge in
-                    ((f"gi_{half}", "rise"), (f"a_{half}", "rise"), (f"a_{half}", "fall"))]
-            print_figures([(f"l_minus_h2_{half}_ps", np.mean(start_excess(*pins, t0, t1)) * 1e12)])
-        # the settling from the start to the end of the measured cycles, against one exponential
-        for half in ("u", "l"):
-            t_g, e = _errors(data, half)
-            r_early, r_late, e_inf, resid = settling(e[(t_g > T_START) & (t_g < t1)])
-            print_figures([(f"settle_ratio_early_{half}", r_early), (f"settle_ratio_late_{half}", r_late),
-                           (f"settle_e_inf_{half}_ps", e_inf * 1e12), (f"settle_resid_{half}_ps", resid * 1e12)])
-        n, s_u, s_l = step_errors(data, corner.vdd, stepped)
-        write_step_e(corner.dir / "step_e.txt", n, s_u, s_l)
-        at0 = int(np.nonzero(n == 0)[0][0])
-        print_figures([("e_u_step_first_ps", s_u[at0] * 1e12), ("e_l_step_first_ps", s_l[at0 - 1] * 1e12)])
-        # the model at this corner, from its own block runs, under the same step
-        res = modelbench.step_comparison(corner, band=band)
-        print_figures([("model_band", res["band"]), ("agree_pct", step_agreement(res["runs_u"], res["runs_l"], s_u, s_l))])
+        measure_run(corner, data, band, first, stepped, args.locked)
         return 0
 
     # The two-run path, for a corner where the whole run would cost over 30 minutes.
@@ -419,25 +433,13 @@ def main(argv=None):
                    ("vctrl_l_settled_v", vl1), ("wall_settle_s", wall_a)])
 
     # Run 2, transistors alone, started in lock (vctrl from run 1): one reference cycle under
-    # frun, then `locked` cycles measured: the count, the sign of the correction, DJ, spurs,
-    # power and e at the flip-flop pins.
-    data, wall_b = run_loop(corner, "loop", band, vu1, vl1, args.locked + 2, load=i_load)
-    figures = dict(measure.measure_loop(data, args.locked, corner.vdd, float(np.mean(data["vreg"][1])),
-                                        upper=("gi_u", "a_u"), lower=("gi_l", "a_l"),
-                                        supply=("vdd", "ivdd"), first=1))
-    _, e_u, e_l, counts = half_errors(data, corner.vdd, args.locked, first=1)
-    count_ok = int(counts.size == args.locked and np.all(counts == measure.EDGES_PER_CYCLE))
-    sign_ok = int(measure.corrects(e_u) and measure.corrects(e_l))
-    in_range = int(np.all(np.abs(np.concatenate([e_u, e_l])) <= measure.LOCK_E_MAX))
-    figures.pop("locked", None)
-    print_figures(figures.items())
-    print_figures([("e_u_ps", np.mean(e_u) * 1e12), ("e_l_ps", np.mean(e_l) * 1e12),
-                   ("e_u_first_ps", e_u[0] * 1e12), ("e_u_last_ps", e_u[-1] * 1e12),
-                   ("e_l_first_ps", e_l[0] * 1e12), ("e_l_last_ps", e_l[-1] * 1e12),
-                   ("edges_min", counts.min()), ("edges_max", counts.max()),
-                   ("count_ok", count_ok), ("correction_ok", sign_ok), ("wall_s", wall_b),
-                   ("wall_total_s", wall_a + wall_b)])
-    print(f"locked = {int(settled and count_ok and sign_ok and in_range)}")
+    # frun, `locked` cycles measured, one unstepped rise, then the step and its cycles.
+    first = 1
+    stepped = first + args.locked + 1
+    data, wall_b = run_loop(corner, "loop", band, vu1, vl1, stepped + STEP_AFTER, load=i_load,
+                            step_from=stepped)
+    print_figures([("wall_s", wall_b), ("wall_total_s", wall_a + wall_b)])
+    measure_run(corner, data, band, first, stepped, args.locked, settled=int(settled))
     return 0
 
 
