@@ -229,14 +229,22 @@ def _vctrl_lines(k, vctrl, hold):
 
 
 def _half_lines(k, band, vctrl, g, vreg, vdd_side, load="2f", hold="source"):
-    """One half with its product loads: a to the fb-side level-up and the combiner (other
-    input at vreg: a stopped half), the level-up into the arming counter (load '2f', an
-    estimate of its clock gates, or 'edgecnt', the counter itself)."""
+    """One half with its product loads, as at the top level: a and gi each carry a combiner
+    input (a's other input at vreg: a stopped half), a 4-unit top wire and two cal muxes (one
+    passing it to its level-up, one facing it with its off gate); the fb level-up into the
+    arming counter (load '2f', an estimate of its clock gates, or 'edgecnt', the counter
+    itself)."""
     lines = [f"Xh{k} {g} vc{k} b2_{k} b1_{k} b0_{k} a{k} gi{k} {vreg} 0 ghalf",
              *_vctrl_lines(k, vctrl, hold), _bits(band, k),
-             f"Xlf{k} a{k} fb{k} {vreg} {vdd_side} 0 lvlup",
+             f"Xmf{k} a{k} gi{k} 0 mf{k} {vreg} {vdd_side} 0 calmux",
+             f"Xmr{k} gi{k} a{k} 0 mr{k} {vreg} {vdd_side} 0 calmux",
+             f"Cwmf{k} mf{k} 0 {{0.6f*wire_k*kc}}", f"Cwmr{k} mr{k} 0 {{0.6f*wire_k*kc}}",
+             f"Cwa{k} a{k} 0 {{0.6f*wire_k*kc}}", f"Cwg{k} gi{k} 0 {{0.6f*wire_k*kc}}",
+             f"Xlf{k} mf{k} fb{k} {vreg} {vdd_side} 0 lvlup",
+             f"Xlr{k} mr{k} rf{k} {vreg} {vdd_side} 0 lvlup", f"Crf{k} rf{k} 0 {{2f*kc}}",
              f"Xoc{k} a{k} {vreg} ck{k} {vreg} {vdd_side} 0 ocomb",
-             f"Cck{k} ck{k} 0 {{2f*kc}}"]
+             f"Cck{k} ck{k} 0 {{2f*kc}}",
+             f"Xog{k} gi{k} {vreg} cg{k} {vreg} {vdd_side} 0 ocomb", f"Ccg{k} cg{k} 0 {{2f*kc}}"]
     if load == "edgecnt":
         lines += [f"Xec{k} fb{k} {g} 0 arm{k} clr{k} {vdd_side} 0 edgecnt", f"Carm{k} arm{k} 0 {{1f*kc}}"]
     else:

@@ -18,8 +18,9 @@ T_HIGH = 2.7e-9      # long enough for 8 periods 30 % slower than the target
 
 def half_lines(k, g, band, vctrl, vdd_net="vdd"):
     """A regulator (with an ammeter on its output), the half and its product loads for point
-    k: a and gi each carry a level-up, a combiner input and a 4-unit top wire, as at the top
-    level; the level-up's output the arming counter's clock load."""
+    k, as at the top level: a and gi each carry a combiner input, a 4-unit top wire and two cal
+    muxes (one passing it to its level-up, one facing it with its off gate); the level-up's
+    output the arming counter's clock load."""
     bits = [(band >> b) & 1 for b in (2, 1, 0)]
     return [
         f"Xldo{k} en vr{k} vmid{k} vlo{k} vhi{k} {vdd_net} 0 ldo",
@@ -27,12 +28,16 @@ def half_lines(k, g, band, vctrl, vdd_net="vdd"):
         f"Xh{k} {g} vc{k} b2_{k} b1_{k} b0_{k} a{k} gi{k} vreg{k} 0 ghalf",
         f"Vc{k} vc{k} 0 {vctrl:.6f}",
         *(f"Vb{b}_{k} b{b}_{k} 0 " + ("{vdd}" if bit else "0") for b, bit in zip((2, 1, 0), bits)),
-        f"Xlf{k} a{k} fb{k} vreg{k} vdd 0 lvlup",
+        f"Xmf{k} a{k} gi{k} 0 mf{k} vreg{k} vdd 0 calmux",
+        f"Xmr{k} gi{k} a{k} 0 mr{k} vreg{k} vdd 0 calmux",
+        f"Cwmf{k} mf{k} 0 {{0.6f*wire_k*kc}}",
+        f"Cwmr{k} mr{k} 0 {{0.6f*wire_k*kc}}",
+        f"Xlf{k} mf{k} fb{k} vreg{k} vdd 0 lvlup",
         f"Cfb{k} fb{k} 0 {{2f*kc}}",
         f"Xoc{k} a{k} vreg{k} ck{k} vreg{k} vdd 0 ocomb",
         f"Cck{k} ck{k} 0 {{2f*kc}}",
         f"Cwa{k} a{k} 0 {{0.6f*wire_k*kc}}",
-        f"Xlg{k} gi{k} rf{k} vreg{k} vdd 0 lvlup",
+        f"Xlg{k} mr{k} rf{k} vreg{k} vdd 0 lvlup",
         f"Crf{k} rf{k} 0 {{2f*kc}}",
         f"Xog{k} gi{k} vreg{k} cg{k} vreg{k} vdd 0 ocomb",
         f"Cwg{k} gi{k} 0 {{0.6f*wire_k*kc}}",

@@ -53,14 +53,19 @@ Xrg ref 0 g_u g_l vdd 0 refgate
 Xh g_u vc b2 b1 b0 a gi vreg 0 ghalf
 Vc vc 0 {vctrl:.6f}
 {chr(10).join(f'Vb{b} b{b} 0 ' + ('{vdd}' if bit else '0') for b, bit in zip((2, 1, 0), bits))}
-Xlf a fb vreg vdd 0 lvlup
+* a and gi each through a cal mux to its level-up, the other mux's off gate facing it
+Xmf a gi 0 mf vreg vdd 0 calmux
+Xmr gi a 0 mr vreg vdd 0 calmux
+Cwmf mf 0 {{0.6f*wire_k*kc}}
+Cwmr mr 0 {{0.6f*wire_k*kc}}
+Xlf mf fb vreg vdd 0 lvlup
 Xec fb g_u 0 arm clr vdd 0 edgecnt
 Carm arm 0 {{1f*kc}}
 Xoc a vreg ck vreg vdd 0 ocomb
 Cck ck 0 {{2f*kc}}
 * gi loaded as the other half's detector side loads it in the top level
 Xog gi vreg cg vreg vdd 0 ocomb
-Xlg gi rf vreg vdd 0 lvlup
+Xlg mr rf vreg vdd 0 lvlup
 Crf rf 0 {{2f*kc}}
 Cwg gi 0 {{0.6f*wire_k*kc}}
 Cwa a 0 {{0.6f*wire_k*kc}}

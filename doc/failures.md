@@ -455,6 +455,14 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
   with `--behav pfd`, ss) but settles at 0.84-0.86 a cycle: the pump gives 35 uA at ss, not
   50 uA, so K is 0.15. Open, in the detector and the pump; the bench now sets the settling
   cycles from the pump's current measured at the corner (19 at ss).
+- **The presets missed the top level by 3 % at tt and 4.7 % at ss** (bench loop, tt, ff, ss:
+  the upper half started at e = +94 ps at tt and +121 ps at ss against the planned +30 ps; at
+  ss the settling then ran into the measured cycles, 0.7 ps a cycle, and the lock rule failed;
+  tt and ff locked). Cause: the restarted halves of the restart fit, of the range bench and of
+  the model's block runs still carried the loads from before the cal muxes: a and gi now each
+  drive two cal muxes (one passing, one facing them with an off gate) and a 4-unit wire into the
+  level-up. Fix: the same loads in every half deck (freerun.half_lines, blockruns._half_lines,
+  range.realigned_body); the ss lock point moved from 0.289 to 0.319 V.
 - **The whole run costs 29 reference cycles at tt** (9 settling, 10 measured, 1 between, 8
   after the step, from a start 1.25 cycles long): bench loop at tt took 3208 s on the shared
   machine (bands 91 s, restart fit 58 s, the loop 3053 s), against 20 cycles before. The
