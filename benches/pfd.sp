@@ -2,7 +2,8 @@
 .option abstol=1e-10
 Vdd vdd 0 {vdd}
 Vdut vdut 0 {vdd}
-* ref and fb through kit inverters, 10 ps edges, a comparison every 0.5 ns
+* ref and fb through kit inverters, 10 ps edges, a comparison every 0.5 ns; after the trim codes
+* a finer flag sweep at code 16, then 4.5 ns with no edge (a reference period) and e = +20 ps
 Vrefs refs 0 pwl(0 {vdd} 0.4950n {vdd} 0.5050n 0 0.7450n 0 0.7550n {vdd} 0.9950n {vdd} 1.0050n 0 
 + 1.2450n 0 1.2550n {vdd} 1.4950n {vdd} 1.5050n 0 1.7450n 0 1.7550n {vdd} 1.9950n {vdd} 
 + 2.0050n 0 2.2450n 0 2.2550n {vdd} 2.4950n {vdd} 2.5050n 0 2.7450n 0 2.7550n {vdd} 
@@ -31,7 +32,23 @@ Vrefs refs 0 pwl(0 {vdd} 0.4950n {vdd} 0.5050n 0 0.7450n 0 0.7550n {vdd} 0.9950n
 + 22.2450n 0 22.2550n {vdd} 22.4950n {vdd} 22.5050n 0 22.7450n 0 22.7550n {vdd} 22.9950n {vdd} 
 + 23.0050n 0 23.2450n 0 23.2550n {vdd} 23.4950n {vdd} 23.5050n 0 23.7450n 0 23.7550n {vdd} 
 + 23.9950n {vdd} 24.0050n 0 24.2450n 0 24.2550n {vdd} 24.4950n {vdd} 24.5050n 0 24.7450n 0 
-+ 24.7550n {vdd} 24.9950n {vdd} 25.0050n 0 25.2450n 0 25.2550n {vdd})
++ 24.7550n {vdd} 24.9950n {vdd} 25.0050n 0 25.2450n 0 25.2550n {vdd}
++ 25.4950n {vdd} 25.5050n 0 25.7450n 0 25.7550n {vdd}
++ 25.9950n {vdd} 26.0050n 0 26.2450n 0 26.2550n {vdd}
++ 26.4950n {vdd} 26.5050n 0 26.7450n 0 26.7550n {vdd}
++ 26.9950n {vdd} 27.0050n 0 27.2450n 0 27.2550n {vdd}
++ 27.4950n {vdd} 27.5050n 0 27.7450n 0 27.7550n {vdd}
++ 27.9950n {vdd} 28.0050n 0 28.2450n 0 28.2550n {vdd}
++ 28.4950n {vdd} 28.5050n 0 28.7450n 0 28.7550n {vdd}
++ 28.9950n {vdd} 29.0050n 0 29.2450n 0 29.2550n {vdd}
++ 29.4950n {vdd} 29.5050n 0 29.7450n 0 29.7550n {vdd}
++ 29.9950n {vdd} 30.0050n 0 30.2450n 0 30.2550n {vdd}
++ 30.4950n {vdd} 30.5050n 0 30.7450n 0 30.7550n {vdd}
++ 30.9950n {vdd} 31.0050n 0 31.2450n 0 31.2550n {vdd}
++ 31.4950n {vdd} 31.5050n 0 31.7450n 0 31.7550n {vdd}
++ 31.9950n {vdd} 32.0050n 0 32.2450n 0 32.2550n {vdd}
++ 32.4950n {vdd} 32.5050n 0 32.7450n 0 32.7550n {vdd}
++ 36.9950n {vdd} 37.0050n 0 37.2450n 0 37.2550n {vdd})
 Vfbs fbs 0 pwl(0 {vdd} 0.4950n {vdd} 0.5050n 0 0.7450n 0 0.7550n {vdd} 0.9650n {vdd} 0.9750n 0 
 + 1.2150n 0 1.2250n {vdd} 1.4750n {vdd} 1.4850n 0 1.7250n 0 1.7350n {vdd} 1.9800n {vdd} 
 + 1.9900n 0 2.2300n 0 2.2400n {vdd} 2.4850n {vdd} 2.4950n 0 2.7350n 0 2.7450n {vdd} 
@@ -60,7 +77,23 @@ Vfbs fbs 0 pwl(0 {vdd} 0.4950n {vdd} 0.5050n 0 0.7450n 0 0.7550n {vdd} 0.9650n {
 + 22.2450n 0 22.2550n {vdd} 22.4950n {vdd} 22.5050n 0 22.7450n 0 22.7550n {vdd} 22.9950n {vdd} 
 + 23.0050n 0 23.2450n 0 23.2550n {vdd} 23.4950n {vdd} 23.5050n 0 23.7450n 0 23.7550n {vdd} 
 + 23.9950n {vdd} 24.0050n 0 24.2450n 0 24.2550n {vdd} 24.4950n {vdd} 24.5050n 0 24.7450n 0 
-+ 24.7550n {vdd} 24.9950n {vdd} 25.0050n 0 25.2450n 0 25.2550n {vdd})
++ 24.7550n {vdd} 24.9950n {vdd} 25.0050n 0 25.2450n 0 25.2550n {vdd}
++ 25.4950n {vdd} 25.5050n 0 25.7450n 0 25.7550n {vdd}
++ 26.0000n {vdd} 26.0100n 0 26.2500n 0 26.2600n {vdd}
++ 26.4900n {vdd} 26.5000n 0 26.7400n 0 26.7500n {vdd}
++ 27.0020n {vdd} 27.0120n 0 27.2520n 0 27.2620n {vdd}
++ 27.4880n {vdd} 27.4980n 0 27.7380n 0 27.7480n {vdd}
++ 28.0040n {vdd} 28.0140n 0 28.2540n 0 28.2640n {vdd}
++ 28.4860n {vdd} 28.4960n 0 28.7360n 0 28.7460n {vdd}
++ 29.0060n {vdd} 29.0160n 0 29.2560n 0 29.2660n {vdd}
++ 29.4840n {vdd} 29.4940n 0 29.7340n 0 29.7440n {vdd}
++ 30.0080n {vdd} 30.0180n 0 30.2580n 0 30.2680n {vdd}
++ 30.4820n {vdd} 30.4920n 0 30.7320n 0 30.7420n {vdd}
++ 31.0100n {vdd} 31.0200n 0 31.2600n 0 31.2700n {vdd}
++ 31.4800n {vdd} 31.4900n 0 31.7300n 0 31.7400n {vdd}
++ 32.0150n {vdd} 32.0250n 0 32.2650n 0 32.2750n {vdd}
++ 32.4750n {vdd} 32.4850n 0 32.7250n 0 32.7350n {vdd}
++ 37.0150n {vdd} 37.0250n 0 37.2650n 0 37.2750n {vdd})
 Xdr 0 vdd refs ref INVx2_ASAP7_75t_L
 Xdf 0 vdd fbs fb INVx2_ASAP7_75t_L
 * arm falls just after fb's 12th rise and rises just after its 13th (as the counter does),
@@ -104,7 +137,7 @@ Clate late 0 {0.5f*kc}
 Cearly early 0 {0.5f*kc}
 * a first guess near the reset state: without it the op at ff (0 C) fails
 .nodeset v(xdut.qb_r)={vdd} v(xdut.qb_f)={vdd} v(up)=0 v(dn)=0 v(xdut.y_r)=0 v(xdut.y_f)=0 v(late)=0 v(early)=0
-.tran 1p 25.5000n 0 1p
+.tran 1p 37.5000n 0 1p
 .control
 run
 let half = v(vdd)[0]/2
@@ -304,5 +337,107 @@ echo "trim_repeat_16_ps = $&trim_repeat_16_ps"
 meas tran idut avg i(Vdut) from=0.9000n to=6.9000n
 let pfd_power_uw = -idut*v(vdd)[0]*1e6
 echo "pfd_power_uw = $&pfd_power_uw"
+* window flags, finer sweep at code 16: each flag read after its comparison (1 = set),
+* then where each sets: midway between the nearest clear and set e points (ps)
+let ev = vector(15)
+let lf = vector(15)
+let ef = vector(15)
+let ev[0] = 0
+let ev[1] = 5
+let ev[2] = -5
+let ev[3] = 7
+let ev[4] = -7
+let ev[5] = 9
+let ev[6] = -9
+let ev[7] = 11
+let ev[8] = -11
+let ev[9] = 13
+let ev[10] = -13
+let ev[11] = 15
+let ev[12] = -15
+let ev[13] = 20
+let ev[14] = -20
+let k = 0
+while k lt 15
+  let ta = 25.65e-9 + k*0.5e-9
+  let tb = ta + 0.33e-9
+  meas tran fl avg v(late) from=$&ta to=$&tb
+  meas tran fe avg v(early) from=$&ta to=$&tb
+  let lf[k] = fl/v(vdd)[0] gt 0.5
+  let ef[k] = fe/v(vdd)[0] gt 0.5
+  let k = k + 1
+end
+let late_set_min = 1000
+let late_clear_max = -1000
+let early_set_max = -1000
+let early_clear_min = 1000
+let k = 0
+while k lt 15
+  if lf[k] gt 0.5
+    if ev[k] lt late_set_min
+      let late_set_min = ev[k]
+    end
+  else
+    if ev[k] gt late_clear_max
+      let late_clear_max = ev[k]
+    end
+  end
+  if ef[k] gt 0.5
+    if ev[k] gt early_set_max
+      let early_set_max = ev[k]
+    end
+  else
+    if ev[k] lt early_clear_min
+      let early_clear_min = ev[k]
+    end
+  end
+  let k = k + 1
+end
+* monotone: every set point beyond every clear point; 1000 = never set over +-20 ps
+let late_monotone = late_set_min gt late_clear_max
+let early_monotone = early_set_max lt early_clear_min
+let late_from_ps = (late_set_min + late_clear_max)/2
+let early_from_ps = (early_set_max + early_clear_min)/2
+let window_asym_ps = late_from_ps + early_from_ps
+let flags_at_0 = lf[0] + ef[0]
+let k = 0
+let both_set = 0
+while k lt 15
+  let both_set = both_set + (lf[k] * ef[k])
+  let k = k + 1
+end
+echo "late_set_min_ps = $&late_set_min"
+echo "late_clear_max_ps = $&late_clear_max"
+echo "early_set_max_ps = $&early_set_max"
+echo "early_clear_min_ps = $&early_clear_min"
+echo "late_from_ps = $&late_from_ps"
+echo "early_from_ps = $&early_from_ps"
+echo "window_asym_ps = $&window_asym_ps"
+echo "late_monotone = $&late_monotone"
+echo "early_monotone = $&early_monotone"
+echo "flags_at_0 = $&flags_at_0"
+echo "flags_both_set = $&both_set"
+* held: early (set at -20 ps) over the 4.5 ns with no edge; then e = +20 ps turns it over
+meas tran ehl min v(early) from=32.6500n to=36.9800n
+meas tran lhl max v(late) from=32.6500n to=36.9800n
+meas tran flz avg v(late) from=37.1500n to=37.4800n
+meas tran fez avg v(early) from=37.1500n to=37.4800n
+let early_held_min_frac = ehl/v(vdd)[0]
+let late_held_max_frac = lhl/v(vdd)[0]
+let late_after_hold_frac = flz/v(vdd)[0]
+let early_after_hold_frac = fez/v(vdd)[0]
+echo "early_held_min_frac = $&early_held_min_frac"
+echo "late_held_max_frac = $&late_held_max_frac"
+echo "late_after_hold_frac = $&late_after_hold_frac"
+echo "early_after_hold_frac = $&early_after_hold_frac"
+* when a flag changes against the later output's pulse (e = +15 ps: late sets, dn is later):
+* from dn's rise, and the pulse's own width
+meas tran tdr when v(dn)=$&half rise=1 from=30.9000n
+meas tran tdf when v(dn)=$&half fall=1 from=30.9000n
+meas tran tlr when v(late)=$&half rise=1 from=30.9000n
+let flag_after_later_rise_ps = (tlr - tdr)*1e12
+let later_pulse_ps = (tdf - tdr)*1e12
+echo "flag_after_later_rise_ps = $&flag_after_later_rise_ps"
+echo "later_pulse_ps = $&later_pulse_ps"
 .endc
 .end

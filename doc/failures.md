@@ -180,8 +180,29 @@ schematic transistors at tt unless a line says otherwise; the run is named.
 - **Flag windows move with the corner** (bench pfd): with 1.0 fF no flag set at ss up to +-30 ps;
   with 0.85 fF the same at ss; with 0.7 fF (kept) early sets from -10 ps at every corner, and
   -3 ps at ff, late from +15 ps (tt), +30 ps (ss), +10 ps (ff). Cause: the window is the later
-  output's pulse (t_rst) against a fixed delay, and the two scale apart. Open: sample at the
-  start of the reset instead.
+  output's pulse (t_rst) against a fixed delay, and the two scale apart. Fix: both flags
+  sample at the start of the reset (next entries).
+- **Sampled at the reset's start, the window still spread 5.5 / 9.5 / 16.5 ps (ff / tt / ss)**
+  (flag sweep deck on the cell, a master-slave flop clocked by up & dn, data up through two
+  1-fin inverters). Cause: 1-fin stages are mostly wire load, which is kc-scaled and slows
+  most at ss; a gate-cap delay moved only 4.5 / 4 / 5 ps for 4 fins. Fix: the window is
+  2-fin inverters into 15 fins of gate cap, against a clock with one 1-fin stage that slows at
+  ss as much: 8 to 10 ps at every corner.
+- **Extra inverters between ckb and ck made the flop transparent** (same deck): with ckb and
+  ck a few stages apart both latches were open at once, and both flags set at e = 0. Fix: ckb
+  and ck one inverter apart; the delay goes before ckb.
+- **The slave turned back after ck fell** (same deck, ss): its keeper took the loaded output,
+  which had not switched within the 30 ps of ck high. Fix: the keeper takes an inner nor.
+- **A set flag stayed set at e = -3 ps after -10 ps** (bench pfd, ss: early 0.99 at -3 and 0
+  ps): the slave, still holding 0, pulled the master through mb while it decided, and wrote too
+  slowly to finish within ck. Fix: a separate inverter (mx, 2 fins) feeds a 2-fin slave gate,
+  and the output inverter is 1 fin, so the slave is light.
+- **The model's detector deck read the flags mid-swing** (bench model, ss: early 0.45 of vdd
+  at e = -5 ps and late 0.37 at +15 ps, read 195 ps after the pins' edge): the 1-fin output
+  inverter took 90 ps to swing the sampler and its wire; buffered from the slave's nor (1 fin,
+  then 2) it was still crossing 80 ps after the later output's rise (flag deck, ss, with the
+  model deck's 1.1 fF). Fix: a 3-fin output inverter on the slave's node: 52-61 ps, settled
+  by 65-74 ps.
 
 ## cmp
 - **1.6 mV of hysteresis from the output latch**: with the latch's inputs on the top nmos of

@@ -1,7 +1,7 @@
 # pfd: armed tri-state phase detector
 
 Leaf `cells/pfd/pfd.sch`, ports `ref fb arm rst cal trim4 trim3 trim2 trim1 trim0 up dn upb dnb
-late early vdd vss` (vdd domain), as planned. 130 transistors, 3 capacitors (flag and arm delays)
+late early vdd vss` (vdd domain), as planned. 168 transistors, one capacitor (the arm delay)
 and a wire load on every inner net. Its inputs come from the two level-ups of a loop, each behind
 a cal mux (`cells/calmux`, below); the cal mux is no longer inside this cell.
 
@@ -19,32 +19,56 @@ a cal mux (`cells/calmux`, below); the cal mux is no longer inside this cell.
   ahead of the clock buffers, and its arm must reach D after the edge that raised it.
 - Reset: NAND(up, dn), then NAND(., !rst); rst = 1 clears both flops and both flags.
 - cal = 1 forces the fb flop's D high (in cal the counter never arms).
-- late / early: pulse latches open while the later output is high, sampling the other output
-  delayed (1 fin into 0.7 fF, then 2 fins).
+- late / early: sampled as the reset starts. ck = up & dn (a NAND, a 1-fin stage, then ckb and
+  ck, one inverter apart); one master-slave flop a flag, its data up (late) or dn (early)
+  through a 2-fin inverter into 15 fins of gate cap (56 nm) and a second 2-fin inverter. A flag
+  sets when its output led the other by more than W, the data's delay less the clock's. The
+  master is open while ck is low, the slave while ck is high; both hold with clocked keepers,
+  so a flag holds to the next comparison however long. rst clears the slave through its nor;
+  the output inverter (3 fins) hangs on the slave's node. The 1-fin clock stage is there
+  on purpose: its wire load slows it at ss about as much as the gate cap slows the data, so W
+  stays 8-12 ps at tt, ss and ff. A separate inverter (mx) feeds the slave, so a slave that
+  must change does not pull the master while it decides.
+- Load of the flags on the outputs: up and dn each drive the clock NAND (1 + 2 fins) and one
+  2-fin inverter; upb and dnb drive nothing of the flags (before: 3 fins on up, 5 on upb).
 
 ## Figures (bench `pfd`, schematic transistors)
 
 A comparison every 0.5 ns: ref and fb from kit INVx2 cells with 10 ps edges; loads as in the
 product (pump switches 1 fF each, flag samplers 0.5 fF). Trim figures: up minus dn, integrated
 over each comparison at e = 0, for codes 0 to 31 in order and code 16 again after 31 and 0.
+Flags: after the trim codes, at code 16, e = 0, +-5, +-7, +-9, +-11, +-13, +-15, +-20 ps in that
+order (each read 150-480 ps after its edge), then 4.5 ns with no edge (a reference period at
+225 MHz is 4.44 ns) and e = +20 ps. A flag's threshold is midway between the nearest e where it
+is clear and where it is set, so it is known to +-1 ps.
+
+Every figure below is bench `pfd`, schematic transistors, at the corner of its column, with the
+flag circuit described above; in brackets, the same bench with the previous flag circuit (pulse
+latches), as this page gave them before.
 
 | figure | tt 0.7 V 25 C | ss 0.665 V 105 C | ff 0.735 V 0 C | target |
 |---|---|---|---|---|
-| trim LSB, (code 31 - code 0)/31 (`trim_lsb_ps`) | 1.057 ps | 1.061 ps | 1.100 ps | ~1 ps |
-| worst step, any code to the next (`trim_worst_step_ps`) | 1.175 ps | 1.083 ps | 1.176 ps | within 1 LSB of the next |
-| least step (`trim_least_step_ps`) | 0.987 ps | 1.020 ps | 0.992 ps | > 0 |
-| largest step error, in LSB (`trim_dnl_lsb`) | 0.11 | 0.04 | 0.10 | |
-| reach, code 0 / code 31 against 16 (`trim_lo_ps`, `trim_hi_ps`) | -16.98 / +15.79 ps | -17.14 / +15.76 ps | -17.77 / +16.33 ps | +-16 ps |
-| code 16 again after 31 and after 0 (`trim_repeat_16_ps`) | 0.075 ps | 0.021 ps | 0.047 ps | 0 |
-| up - dn at e = 0, code 16 (`up_minus_dn_0_ps`) | -0.03 ps | -0.04 ps | +0.03 ps | ~0 |
-| cal against normal at e = 0, code 16 (`cal_offset_ps`) | 0.556 ps | 0.568 ps | 0.534 ps | half an LSB, by design |
-| transfer slope over +-30 / +-3 ps | 1.009 / 1.020 | 1.021 / 1.016 | 1.009 / 1.030 | 1 |
-| reset width at e = 0 (`t_rst_ps`) | 27.8 ps | 40.6 ps | 20.6 ps | 20-30 ps at tt |
+| trim LSB, (code 31 - code 0)/31 (`trim_lsb_ps`) | 1.055 (1.057) ps | 1.068 (1.061) ps | 1.107 (1.100) ps | ~1 ps |
+| worst step, any code to the next (`trim_worst_step_ps`) | 1.083 (1.175) ps | 1.098 (1.083) ps | 1.129 (1.176) ps | within 1 LSB of the next |
+| least step (`trim_least_step_ps`) | 1.021 ps | 1.015 ps | 1.074 ps | > 0 |
+| largest step error, in LSB (`trim_dnl_lsb`) | 0.03 | 0.05 | 0.03 | |
+| reach, code 0 / code 31 against 16 (`trim_lo_ps`, `trim_hi_ps`) | -16.97 / +15.73 ps | -17.25 / +15.85 ps | -17.86 / +16.47 ps | +-16 ps |
+| code 16 again after 31 and after 0 (`trim_repeat_16_ps`) | 0.007 ps | 0.021 ps | 0.006 ps | 0 |
+| up - dn at e = 0, code 16 (`up_minus_dn_0_ps`) | -0.002 (-0.03) ps | +0.002 (-0.04) ps | -0.003 (+0.03) ps | ~0 |
+| cal against normal at e = 0, code 16 (`cal_offset_ps`) | 0.557 ps | 0.572 ps | 0.575 ps | half an LSB, by design |
+| transfer slope over +-30 / +-3 ps (`slope_pspps`, `slope_small_pspps`) | 1.014 / 1.043 (1.009 / 1.020) | 1.020 / 1.050 (1.021 / 1.016) | 1.011 / 1.026 (1.009 / 1.030) | 1 |
+| reset width at e = 0 (`t_rst_ps`) | 28.8 (27.8) ps | 41.8 (40.6) ps | 21.5 (20.6) ps | 20-30 ps at tt |
 | arm 15 ps after fb: dn peak, fraction of vdd (`dn_early_arm_frac`) | 0.002 | 0.002 | 0.003 | 0 |
-| arm falling 15 ps after the armed edge: that edge still sets dn (`up_minus_dn_again0_ps`) | -0.32 ps | -0.45 ps | -0.27 ps | ~0 |
-| early flag sets at e = (of -3 -10 -15 -20 -30) | -10 | -10 | -3 | about -10 |
-| late flag sets at e = (of +3 +10 +15 +20 +30) | +15 | +30 | +10 | about +10 |
-| cell supply at 2 comparisons a ns (`pfd_power_uw`) | 24.9 uW | 22.5 uW | 29.6 uW | |
+| arm falling 15 ps after the armed edge: that edge still sets dn (`up_minus_dn_again0_ps`) | -0.22 ps | -0.30 ps | -0.21 ps | ~0 |
+| late sets from (`late_from_ps`; clear at / set at) | +8 ps (+7 / +9) (+15) | +10 ps (+9 / +11) (+30) | +8 ps (+7 / +9) (+10) | +W, W 7-13 ps |
+| early sets from (`early_from_ps`; clear at / set at) | -10 ps (-9 / -11) (-10) | -12 ps (-11 / -13) (-10) | -8 ps (-7 / -9) (-3) | -W |
+| late + early (`window_asym_ps`) | -2 ps | -2 ps | 0 ps | within 3 ps |
+| set at e = 0 (`flags_at_0`); both set in one comparison (`flags_both_set`) | 0; 0 | 0; 0 | 0; 0 | 0 |
+| the older e list, 0.5 ns apart (-30 ... +30, then 0): set at | <= -10, >= +10 | <= -10, >= +15 | <= -10, >= +10 | |
+| early, set at -20 ps, over 4.5 ns with no edge: lowest level, fraction of vdd (`early_held_min_frac`) | 0.9999 | 0.9986 | 1.0000 | held |
+| then e = +20 ps: late / early (`late_after_hold_frac`, `early_after_hold_frac`) | 1.000 / 0.000 | 1.000 / 0.000 | 1.000 / 0.000 | 1 / 0 |
+| late crosses half vdd after dn's rise, e = +15 (`flag_after_later_rise_ps`); dn's pulse (`later_pulse_ps`) | 32.8 / 27.3 ps | 48.7 / 38.9 ps | 24.3 / 20.4 ps | within the pulse: not met |
+| cell supply at 2 comparisons a ns (`pfd_power_uw`) | 29.5 (24.9) uW | 26.2 (22.5) uW | 35.8 (29.6) uW | |
 
 The previous bank (capacitors on switched bottom nodes) stepped 3.09 ps at code 15 -> 16 and
 reached +12.0 ps (same bench, tt): the small bits' fixed wire load and unscaled switches made them
@@ -54,10 +78,19 @@ Arming in the product's loop path (bench `spe`, normal mode, the arming counter 
 level-up): arm reaches D 26.6 ps after the flop's 7th clock at tt, 9.0 ps at ff, 55.6 ps at ss
 (hold), and 222, 240, 192 ps before its 8th (setup).
 
+At ss the threshold moves with the comparison before by about 2 ps: in the older list early is
+set at -10 ps after -15 ps, in the finer sweep clear at -11 ps after +11 ps.
+
+Step halved once (0.5 ps against 1 ps), tt, the same cell in a deck of the flag sweep alone
+(e = 0, +-5, +-7 to +-11 in 1 ps steps): see the note at the end of this section.
+
 Open:
-- The flag windows move with the corner (early from -3 ps at ff; late only from +30 ps at ss).
-  The window is the later output's pulse against a fixed delay, and the two scale apart;
-  sampling at the start of the reset would make them track. Not done here.
+- A flag crosses half vdd 4-10 ps after the later output's pulse ends, not within it: it is
+  sampled when ck rises, and ck comes through the slow clock stage that keeps W the same at
+  every corner (32.8 ps after dn's rise at tt, against a 27.3 ps pulse). It still changes once
+  a comparison, tens of ps after the later edge, and holds to the next.
+- The flags add about 1 ps to the reset width (27.8 to 28.8 ps at tt): the NAND and the data
+  inverter load up and dn more than the old latches did.
 - Convergence: the trim figures at tt with the step halved (0.5 ps): see doc/spe.md.
 
 Not run here: doubled wire loads, the crossings of the specification's ranges, mismatch seeds in
