@@ -203,6 +203,10 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   then 2) it was still crossing 80 ps after the later output's rise (flag deck, ss, with the
   model deck's 1.1 fF). Fix: a 3-fin output inverter on the slave's node: 52-61 ps, settled
   by 65-74 ps.
+- **The model's early flag is set at its lock point** (bench model, ss: `PFD_WE` = -3.1 ps,
+  `PFD_WL` = +19.7 ps against `PFD_E0` = -7.17 ps; no lock flagged at 225 MHz in 6 us). The
+  flags are centred on up and dn's timing, the charge's zero is 7.8 ps from it (the pump), and
+  the pump's loads move the window about 4 ps towards late. Open.
 
 ## cmp
 - **1.6 mV of hysteresis from the output latch**: with the latch's inputs on the top nmos of

@@ -81,8 +81,18 @@ level-up): arm reaches D 26.6 ps after the flop's 7th clock at tt, 9.0 ps at ff,
 At ss the threshold moves with the comparison before by about 2 ps: in the older list early is
 set at -10 ps after -15 ps, in the finer sweep clear at -11 ps after +11 ps.
 
-Step halved once (0.5 ps against 1 ps), tt, the same cell in a deck of the flag sweep alone
-(e = 0, +-5, +-7 to +-11 in 1 ps steps): see the note at the end of this section.
+Step halved once, tt: the same netlist in a deck of the flag sweep alone (uncommitted; e = 0,
++-5, +-7 to +-11 ps in 1 ps steps, flags read at each slot's end) gives late clear at +8 and set
+at +9 ps, early clear at -9 and set at -10 ps, at 1 ps and at 0.5 ps steps alike.
+
+In the product's path (bench `model`, ss, schematic transistors: the detector driven from the
+flip-flop pins through the cal muxes and level-ups, with the pump on up, dn, upb, dnb; its sweep
+is -40 -25 -10 -7 -5 -3 3 10 15 20 25 40 ps) early is set at -5 ps and below, clear at -3; late
+clear at +10, set at +15 (`pfd_early_e_ps` -4.0, `pfd_late_e_ps` +12.5). There dn - up = e - 1.8
+ps, so the window is about 4 ps towards late of the one in bench `pfd` (the pump loads up and dn
+unequally). The model reads the flags against its zero, the charge's zero (`PFD_E0` = -7.17 ps,
+7.8 ps from up and dn's timing zero): `PFD_WL` = 19.7 ps and `PFD_WE` = -3.1 ps, so the model's
+early flag is set at its own lock point and the 225 MHz lock run did not flag lock in 6 us.
 
 Open:
 - A flag crosses half vdd 4-10 ps after the later output's pulse ends, not within it: it is
@@ -91,6 +101,9 @@ Open:
   a comparison, tens of ps after the later edge, and holds to the next.
 - The flags add about 1 ps to the reset width (27.8 to 28.8 ps at tt): the NAND and the data
   inverter load up and dn more than the old latches did.
+- The window is centred on up and dn's timing; the loop locks at the charge's zero, 7.8 ps away
+  in bench `model` at ss (the pump). Until the two agree the model's lock detector sees early
+  in lock at ss. Either the pump's offset or the flags' centre must move; neither is done here.
 - Convergence: the trim figures at tt with the step halved (0.5 ps): see doc/spe.md.
 
 Not run here: doubled wire loads, the crossings of the specification's ranges, mismatch seeds in
