@@ -398,10 +398,12 @@ def pump(corner, reg):
 
 # ---- detector -------------------------------------------------------------------------------
 
-SWEEP = tuple(x * 1e-12 for x in (-40, -25, -10, -7, -5, -3, 3, 10, 15, 20, 25, 40))
+SWEEP = tuple(x * 1e-12 for x in (-40, -20, -12, -10, -8, -6, -3, 3, 6, 8, 10, 12, 15, 20, 40))
 TRIMS = (16, 0, 17, 18, 20, 24)
-SLOT = 0.3e-9
+SLOT = 0.35e-9
 FIRST = 0.5e-9
+# a slot's window opens 0.1 ns before its gi edge; the flags settle up to 75 ps after the later
+# output's rise at ss, so they are read 0.25 ns after the edge
 # a pin held high 60 ps ended the later output before the reset did (at ss the transfer flattened
 # to 0.3); the product's a stays high half a period
 PIN_HIGH = 120e-12

@@ -128,7 +128,7 @@ def test_detector_params_recover_a_known_detector():
     assert p["PFD_ECAL"] == pytest.approx(4.9 * PS)
     assert p["PFD_WL"] + p["PFD_E0"] == pytest.approx(17.5 * PS)        # between +15 and +20
     assert p["late_found"] and p["early_found"]
-    assert p["PFD_E0"] - p["PFD_WE"] == pytest.approx(-6 * PS)          # between -7 and -5
+    assert p["PFD_E0"] - p["PFD_WE"] == pytest.approx(-4.5 * PS)        # between -6 and -3
     assert p["PFD_DZ"] == pytest.approx(0.0, abs=1e-15)
 
 
