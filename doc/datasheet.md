@@ -140,16 +140,18 @@ ff not run. Sized for 0.2-0.5 mA, it runs at a sixth of that; a loop sized for i
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| trim LSB; worst step; reach code 0 / 31 against 16 | 1.057; 1.175; -16.98 / +15.79 ps | 1.061; 1.083; -17.14 / +15.76 ps | 1.100; 1.176; -17.77 / +16.33 ps |
-| transfer slope over +-30 / +-3 ps (no dead zone) | 1.009 / 1.020 | 1.021 / 1.016 | 1.009 / 1.030 |
-| reset width at e = 0 (plan 20-30 ps at tt) | 27.8 ps | 40.6 ps | 20.6 ps |
+| trim LSB; worst step | 1.055; 1.083 ps | 1.068; 1.098 ps | 1.107; 1.129 ps |
+| transfer slope over +-30 / +-3 ps (no dead zone) | 1.014 / 1.043 | 1.020 / 1.050 | 1.011 / 1.026 |
+| reset width at e = 0 (plan 20-30 ps at tt) | 28.8 ps | 41.8 ps | 21.5 ps |
 | cal against normal at code 16 (half an LSB, by design) | 0.556 ps | 0.568 ps | 0.534 ps |
-| early / late flag sets from e = (plan about -10 / +10) | -10 / +15 ps | -10 / +30 ps | -3 / +10 ps |
+| early / late flag sets from e = (plan about -10 / +10), 1 ps steps | -10 / +8 ps | -12 / +10 ps | -8 / +8 ps |
 | supply at 2 comparisons a ns | 24.9 uW | 22.5 uW | 29.6 uW |
 
 A cal mux sits ahead of each level-up (the ref side's copy, select tied low, passes gi), so in
 cal both level-ups see one gi edge and the trim nulls them; its normal path against its cal path
-0.42 ps sigma (spe_mm, tt). The flag windows move with the corner (open, doc/failures.md).
+0.42 ps sigma (spe_mm, tt). Each flag is a master-slave flop clocked by up & dn at the start of
+the reset, its data up or dn through a gate-cap delay; it changes 4-10 ps after the later
+output's pulse ends (not during it) and holds for the reference period.
 
 ### Pump `cp` and preset selector `vpsel` (bench cp, schematic; doc/cp.md)
 
@@ -233,8 +235,5 @@ from the netlists at kc = 1 (benches/area.py's reader). The area row is in Loop.
   line gain above 1.5 /V +-30 %.
 - Every row with doubled wire loads (`make wires2x`): only the range rows are run that way.
 - The crossings (ss 0 C, ff 0.665 V 105 C, ss kc 0.8, ff kc 1.2): run for the pump alone.
-- The detector's flag windows (the early window inside the locked phase error at tt and ff in
-  the model's block runs), so the logic bench does not flag lock at the committed sets.
-- The sequencer holds cpen = 0 in its ldo and band-search steps, under preset; the pump's preset
-  buffer takes its bias from the pump's reference and needs cpen = 1 (doc/cp.md), so the band
-  search's vmid, vlo and vhi presets rest on a buffer that is off there. Open.
+- The sequencer now holds cpen = 1 from its ldo step on, since the pump's preset buffer takes
+  its bias from the pump's reference (doc/failures.md, logic).
