@@ -37,7 +37,7 @@ module logic_tb;
   wire  [2:0] band_m;
   wire  [4:0] trim_u_m, trim_l_m;
   assign #(TCQ) {frun_m, cpen_m, preset_m, prelo_m, prehi_m, cal_m, cmpclk_m, ldo_en_m} =
-    probe ? {p_frun, 1'b0, 1'b1, p_lo, p_hi, 1'b0, 1'b0, 1'b1}
+    probe ? {p_frun, 1'b1, 1'b1, p_lo, p_hi, 1'b0, 1'b0, 1'b1}
           : {frun, cpen, preset, prelo, prehi, cal, cmpclk, ldo_en};
   assign #(TCQ) band_m = probe ? p_band : band;
   assign #(TCQ) trim_u_m = trim_u;

@@ -166,7 +166,26 @@ seeds (the specification asks for 1-20), or composing the normal-mode error from
 
 ## The literal search at tt (make spe-literal, outside CI)
 
-LITERAL
+One run of `make spe-literal` (bench spe with `--at literal=1`, tt, schematic transistors, the
+bench and cells as of the commit that moved the model's detector pins to 120 ps, before the
+flag rework and the bench's cost cuts; 5696 s on one thread at load 8): the whole search as the
+logic runs it, 32 pumped comparisons a bit and the comparator strobed after each, against the
+short search of the same bench (52 s).
+
+| bit | code tried | literal: comparator, vctrl - vmid (mV) | short search's prediction (mV) |
+|---|---|---|---|
+| 4 | 16 | 1, +10.46 | +12.66 |
+| 3 | 24 | 0, -12.60 | -11.57 |
+| 2 | 20 | 0, -0.83 | +0.06 |
+| 1 | 18 | 1, +4.72 | (paths parted) |
+| 0 | 19 | 1, +2.02 | (paths parted) |
+
+The literal search ends at code 19, the short one at 20 (`codes_agree = 0`): they part at code
+20, where the literal run's 32 comparisons end 0.83 mV below vmid and the short prediction
+0.06 mV above it, both within 0.3 ps of the null at the pins, so code 20 lies on the null within
+the pump's scatter and either code is within one LSB (1.06 ps) of it. The short search predicts
+the first two bits' vctrl within 2.2 and 1.0 mV. Not matched: the codes; the short search's
+per-bit figure does not carry the pump's charge scatter over 32 comparisons (about 1 mV here).
 
 ## The cal path (review R1)
 
