@@ -239,7 +239,7 @@ def _half_lines(k, band, vctrl, g, vreg, vdd_side, load="2f", hold="source"):
              f"Xmf{k} a{k} gi{k} 0 mf{k} {vreg} {vdd_side} 0 calmux",
              f"Xmr{k} gi{k} a{k} 0 mr{k} {vreg} {vdd_side} 0 calmux",
              f"Cwmf{k} mf{k} 0 {{0.6f*wire_k*kc}}", f"Cwmr{k} mr{k} 0 {{0.6f*wire_k*kc}}",
-             f"Cwa{k} a{k} 0 {{0.6f*wire_k*kc}}", f"Cwg{k} gi{k} 0 {{0.6f*wire_k*kc}}",
+             f"Cwa{k} a{k} 0 {{0.6f*wire_k*kc}}", f"Cwgi{k} gi{k} 0 {{0.6f*wire_k*kc}}",
              f"Xlf{k} mf{k} fb{k} {vreg} {vdd_side} 0 lvlup",
              f"Xlr{k} mr{k} rf{k} {vreg} {vdd_side} 0 lvlup", f"Crf{k} rf{k} 0 {{2f*kc}}",
              f"Xoc{k} a{k} {vreg} ck{k} {vreg} {vdd_side} 0 ocomb",
