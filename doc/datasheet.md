@@ -91,21 +91,39 @@ watchdog (15 pclk cycles with no reference toggle) drops lock and raises lol at 
 auto_recal the band search restarts; without, the loop runs on (after a stopped reference it is
 released again from preset). yosys `synth` (`make rtl-lint`): 1028 generic cells, 189 flops.
 
-## Loop (to update)
+## Loop
 
 | figure | limit | tt | ss | ff | bench / source |
 |---|---|---|---|---|---|
-| locked from +-30 ps, 16 edges a cycle (`locked`) | 1 | (to update) | (to update) | (to update) | loop / schematic |
-| DJ, pk-pk period spread over 10 locked cycles (`dj_pp_ps`) | 10 ps (stretch 7) | (to update) | (to update) | (to update) | loop / schematic |
-| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | (to update) | (to update) | (to update) | loop / schematic |
-| power, the IP's vdd (`power_mw`) | 8 mW | (to update) | (to update) | (to update) | loop / schematic |
-| mean e at the pins per half, code 16 | | (to update) | (to update) | (to update) | loop / schematic |
-| model against transistors, +20 ps reference step (`agree_pct`) | 20 % | (to update) | (to update) | (to update) | loop and model's step comparison / both |
-| lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | (to update) | (to update) | (to update) | model / model |
-| supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | (to update) | (to update) | (to update) | model / model |
-| random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | (to update) | (to update) | (to update) | model (noise.py) / estimate |
-| DJ per % of reference duty error (`dj_per_duty_ps`) | reported | (to update) | (to update) | (to update) | model / model |
-| area (`area_um2`) | reported | (to update) | | | model / netlists |
+| locked from +-30 ps, 16 edges a cycle (`locked`) | 1 | 1 | SSLOOP | 1 | loop / schematic |
+| DJ, pk-pk period spread over 10 locked cycles, code 16 (`dj_pp_ps`) | 10 ps (stretch 7) | 2.83 ps | SSLOOP | 2.64 ps | loop / schematic |
+| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -34.7 / -41.5 dBc | SSLOOP | -35.3 / -41.5 dBc | loop / schematic |
+| power, the IP's vdd (`power_mw`) | 8 mW | 0.217 mW | SSLOOP | 0.288 mW | loop / schematic |
+| mean e at the pins, upper / lower, code 16 | | -1.69 / -1.89 ps | SSLOOP | -1.80 / -1.92 ps | loop / schematic |
+| model against transistors, +20 ps reference step (`agree_pct`) | 20 % | 7.4 % | SSLOOP | 8.0 % | loop and model's step comparison / both |
+| lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | 1.75 us | 1.76 us | 1.72 us | model / model |
+| supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | 0.95 ps | 1.56 ps | 0.42 ps | model / model |
+| random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | 1.17 ps | 1.42 ps | 1.05 ps | model (noise.py) / estimate |
+| DJ per % of reference duty error (`dj_per_duty_ps`) | reported | 8.55 ps | 6.51 ps | 8.94 ps | model / model |
+| area (`area_um2`) | reported | 101469 um2 | | | model / netlists |
+
+The loop rows are whole-loop runs on schematic transistors with the trims held at code 16
+(DJ after trim is not run), 25-29 reference cycles, 4056 s at tt and 3644 s at ff under load 8
+on 8 cores. The tt and ff runs started from restart-fit presets that missed the top level by
+3 % (the fit's halves lacked the cal muxes' loads, fixed since; doc/failures.md, loop): the
+upper half started at +94 ps at tt instead of +30, and both corners locked with 16 edges in
+every measured cycle. An ss run from those presets (start +121 / +69 ps) counted 16 edges every
+cycle but still moved 0.7 ps a cycle in the measured cycles (`locked` 0; DJ 3.57 ps, spurs
+-31.4 / -54.2 dBc, 0.169 mW). Loop gain K 0.35 at tt (band 4, Icp 49.5 / 50.3 uA up / down),
+0.58 at ff (band 3, 62.5 / 61.8 uA), 0.18 at ss (band 6, 39.2 / 40.5 uA); settling ratio a
+cycle early / late 0.63 / 0.63 upper, 0.62 / 0.63 lower at tt, 0.46 / 0.39 and 0.37 / 0.39 at
+ff, one ratio a cycle. The model rows are bench model's model3 runs (336-368 s a corner;
+`assert_failures` 0; lock from reset with band search and trim); the model's trim search keeps
+code 16 at every corner (its detector run reads cal within 0.3 ps of normal); vreg 0.552 /
+0.526 / 0.580 V, PSRR at 10 MHz -46.6 / -47.7 / -43.9 dB (tt / ss / ff, the model bench's
+regulator run, schematic). The trim aims at the cal-mode null, the detector's own offset at its
+pins; with the handover's excess L - H2 at +0.1 to +0.3 ps, nulling e is what leaves DJ near its
+floor.
 
 ## Blocks
 
@@ -125,13 +143,14 @@ ff not run. Sized for 0.2-0.5 mA, it runs at a sixth of that; a loop sized for i
 ### Halves, reference gate, combiner, counters (schematic)
 
 - refgate skew g_u/g_l -0.04 / +0.82 / -0.72 ps (bench refgate, tt / ss / ff; budget 2 ps).
-- Bench range: fmin 2.11 / 1.93 / 2.27 GHz (band 0, vlo), fmax 8.43 / 6.57 / 11.21 GHz (band 7,
-  vhi), least overlap 28.2 / 35.0 / **7.9** % (limit 10 %); wire loads doubled 1.96-6.85 GHz
-  40.2 %, 1.75-5.14 GHz 47.6 %, 2.16-9.52 GHz 20.4 %; g = |d ln T/d vctrl| 2.05-2.42 /V in bands
-  0-4 at tt (plan 1.5 /V +-30 %); arming latency 24.1 / 36.6 / 16.9 ps (T/4 = 57 ps); the
-  prescaler miscounts at 1.2 x the fastest band's top at ff (13.5 GHz, `div16_ok` 0).
-- Start latency less a's high phase (the handover's excess) +0.12 / +0.04 / +0.08 ps (bench
-  loop's restart fit, to update). Line current from vreg 43.1 / 34.0 / 70.6 uA (bench noise).
+- Bench range: fmin 2.05 / 1.77 / 2.24 GHz (band 0, vlo), fmax 7.68 / 5.55 / 10.53 GHz (band 7,
+  vhi), least overlap 28.5 / 40.6 / **6.5** % (limit 10 %); wire loads doubled 1.87-6.01 GHz
+  40.7 % (tt), SSW2 (ss), 2.11-8.67 GHz 19.0 % (ff); g = |d ln T/d vctrl| 2.05-2.42 /V in bands
+  0-4 at tt (plan 1.5 /V +-30 %); arming latency 24.2 / 36.7 / 17.0 ps (T/4 = 57 ps); div16
+  counts at 1.2 x the fastest band's top at every corner (9.2 / 6.7 / 12.6 GHz).
+- Start latency less a's high phase (the handover's excess) +0.19 / +0.24 / +0.13 ps (bench
+  range); upper / lower +0.23 / +0.24 ps at tt, +0.15 / +0.16 ps at ff (bench loop). Line
+  current from vreg 43.1 / 34.0 / 70.6 uA (bench noise).
 - lvlup 9.2 / 9.6 ps rise / fall into 1 fF, 2.1 ps/fF; ocomb 23.4 ps, ckout edge 5.3 ps
   (20-80 %), duty 50.06 % at tt, 50.58 % at ss (bench ocomb). tspc toggles to 40 / 25 GHz at tt
   / ss; div16 counts at 4 and 9 GHz; edgecnt arms between the 7th and 8th rise (bench counters).
@@ -170,22 +189,24 @@ ss and x1.58 at ff against tt. While preset, each pump's buffer adds about 0.14 
 ### Comparator `cmp` (bench cmp, tt, schematic; doc/cmp.md)
 
 Resolves +-2 mV; decision at 10 mV 192 ps; kickback 1.79 fC (3.0 mV), net 0.0002 fC; 1.14 uW at
-250 MHz strobes; offset sigma 2.10 mV from device sensitivities, 1.48 mV over seeds 1-20 with
+250 MHz strobes; offset sigma 2.10 mV from device sensitivities, 1.54 mV over seeds 1-20 with
 the product's loads (spe_mm, tt); budget 2.5 mV. ss and ff not run.
 
 ## Static phase error at the flip-flop pins (benches spe, spe_mm, schematic; doc/spe.md)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| `spe_ps` after trim (limit 5 ps) | 0.05 ps | 0.53 ps | 0.22 ps |
-| `offset_ps` at code 16, before trim | -4.50 ps | -2.93 ps | -4.47 ps |
+| `spe_ps` after trim (limit 5 ps) | 1.80 ps | 2.24 ps | 2.05 ps |
+| `offset_ps` at code 16, before trim | -2.37 ps | -0.97 ps | -2.39 ps |
 | code found | 20 | 19 | 20 |
-| arming hold / setup margin at the fb flop | 26.6 / 222.9 ps | 55.2 / 194.1 ps | 9.0 / 240.1 ps |
+| arming hold / setup margin at the fb flop | 26.6 / 222.2 ps | 55.2 / 193.4 ps | 9.0 / 240.0 ps |
 
-Seeds 1-20 at tt (spe_mm): worst error after trim 2.85 ps (limit 5 ps), mean +0.78 ps, sigma
-1.40 ps; offset before trim sigma 4.16 ps (mean -3.64 ps), codes 13-29; combiner input skew
-sigma 0.69 / 0.30 ps at ckout's rise / fall. Not run: seeds at ss and ff, the lower loop,
-doubled wire loads, the literal search.
+Seeds 1-20 at tt (spe_mm): worst error after trim **6.78 ps** (limit 5 ps, not met; seed 2,
+seed 13 6.49 ps), mean +2.16 ps, sigma 2.27 ps; offset before trim sigma 4.39 ps (mean
+-1.80 ps), codes 12-30; combiner input skew sigma 0.69 / 0.30 ps at ckout's rise / fall (the
+model adds it to DJ as `dj_lock_skew_ps`). The literal search (`make spe-literal`, tt) ends at
+code 19, the short search at 20; they part at code 20 by 0.9 mV, within 0.3 ps of the null. Not
+run: seeds at ss and ff, the lower loop, doubled wire loads, the literal search at ss and ff.
 
 ## Random jitter by source (bench noise, estimate; doc/noise.md)
 
@@ -209,12 +230,13 @@ schematic transistors at each corner (`make model-params` writes the logic bench
 while lock is flagged, one armed edge a run. Not modelled: the regulator's discharge, the
 comparator's hysteresis and kickback, the prescaler's speed limit, noise, mismatch.
 
-Bench logic (`make logic`, the RTL around the model, and the reset test): 51 case runs, 24
-listed misses, calfail_flagged 1, x_after_reset 0, at the committed sets, which were written
-before the detector's and the pump's last changes: with them the early window is set in lock at
-tt and ff, and the ss trim ends at code 7 (e = -17 ps). With both windows at 10 ps (w10_ cases)
-the tt and ff sets lock 390-396 cycles after reset, worst 1.733 us at 225 MHz. To update with
-the Loop rows.
+Bench logic (`make logic`, the RTL around the model, and the reset test), at the sets written
+from bench model's model3 runs: 51 cases, 0 failures, calfail_flagged 1, x_after_reset 0; lock
+390-414 reference cycles (1.43-1.76 us) from reset at 225-275 MHz at the tt, ss and ff sets. The
+model's detector parameters come from the up and dn widths, its pump presets only while enabled,
+and its trim weights are monotonic at every corner; its detector runs read the flag window at
+-4.5 / +11.0 ps (tt), -4.5 / +11.0 ps (ss), -7.0 / +9.0 ps (ff) in pin e (bench pfd: 8-12 ps at
+every corner). Model against transistors: `agree_pct` in Loop.
 
 ## Devices (cells/*/*.sch, spice/*.spice)
 
@@ -230,9 +252,9 @@ from the netlists at kc = 1 (benches/area.py's reader). The area row is in Loop.
 
 `signoff/pending` is the list; in short:
 - The logic's OpenROAD flow (slow and fast corners, 5 % derate) and its fault: not built.
-- The band plan's rework: band_overlap at ff (7.9 %), the prescaler at 1.2 x the fastest band's
-  top at ff (13.5 GHz), a band chosen at one temperature run at the other (not checked), the
-  line gain above 1.5 /V +-30 %.
+- The band plan's rework: band_overlap at ff (6.5 %), a band chosen at one temperature run at
+  the other (not checked), the line gain above 1.5 /V +-30 %.
+- spe_mismatch: the worst of 20 seeds at tt is 6.78 ps after trim (limit 5 ps).
 - Every row with doubled wire loads (`make wires2x`): only the range rows are run that way.
 - The crossings (ss 0 C, ff 0.665 V 105 C, ss kc 0.8, ff kc 1.2): run for the pump alone.
 - The sequencer now holds cpen = 1 from its ldo step on, since the pump's preset buffer takes
