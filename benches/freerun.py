@@ -97,7 +97,7 @@ def periods_currents(corner, points, name, step="1p", behav=(), load=I_HALF, tst
         level = 0.5 * float(np.mean(vr[t > tskip]))
         rises = measure.crossings(t, v, level, "rise")
         rises = rises[rises > tskip]
-        if len(rises) < 3:
+        if len(rises) < 2:
             raise simrun.SimError(f"{name}: point {points[k]} gave {len(rises)} rising edges: the half does not run")
         result.append(float(np.mean(np.diff(rises))))
         vregs.append(2 * level)

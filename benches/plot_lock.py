@@ -26,7 +26,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folder")
     parser.add_argument("out")
-    parser.add_argument("--title", default="Bench loop at tt, schematic transistors: +-30 ps start, "
+    parser.add_argument("--title", default="Bench loop at tt, schematic transistors: from the presets, "
                                             "+20 ps step of the rising reference edges")
     args = parser.parse_args(argv)
     import matplotlib

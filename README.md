@@ -2,77 +2,93 @@
 
 A clock multiplier IP for the transmit side of a die-to-die link. It makes 3.6-4.4 GHz (16x)
 from a 225-275 MHz reference, on ASAP7 LVT FinFETs at 0.7 V (+-5 %), 0-105 C. The technique is
-the edge-realigned gated oscillator. Two level-sensitive NAND/AND flip-flops each carry a
-current-starved, capacitor-loaded delay line. One runs while the reference is high, the other
-while it is low, and every reference edge restarts the oscillator, so period error never builds
-up past half a reference cycle. Each half has its own loop (phase detector, charge pump, one
-capacitor) that lands its 8th rising edge on the other half's start.
+the edge-realigned gated oscillator: two level-sensitive NAND/AND flip-flops each carry a
+current-starved delay line; one runs while the reference is high, the other while it is low,
+and every reference edge restarts the oscillator, so period error never builds up past half a
+reference cycle. Each half has its own loop (armed phase detector, charge pump, one capacitor)
+that lands its 8th rising edge on the other half's start. A synthesisable controller starts the
+regulator, searches the band, trims both detectors' offsets and watches the lock.
 
 ```
-        vdd -> ldo -> vreg 0.55 V (oscillator domain);  vmid/vlo/vhi -> pump presets, comparator
+ vdd -> ldo -> vreg 0.55 V (oscillator domain);  vmid / vlo / vhi -> vpsel -> vp (preset level)
  ref -> refgate -- g_u -> ghalf_u: lsff + 4 dstage -- a_u --+
   frun --'     '-- g_l -> ghalf_l: lsff + 4 dstage -- a_l --+-> ocomb: NAND, level-up, buffer -> ckout
                                                             '-> div16 (tspc) -> pclk -> logic
- upper loop: lvlup(gi_l) -> pfd_u.ref   lvlup(a_u) -> pfd_u.fb and edgecnt_u (Johnson arming)
-             pfd_u -> cp_u -> C_u 600 fF = vctrl_u -> ghalf_u; cmp_u reads vctrl_u against vmid
+ upper loop: calmux(gi_l) -> lvlup -> pfd_u.ref    calmux(a_u | gi_l in cal) -> lvlup -> pfd_u.fb, edgecnt_u
+             pfd_u -> cp_u -> C_u 600 fF = vctrl_u -> ghalf_u;  cmp_u: vctrl_u against vmid
  lower loop: the same with the halves swapped
+ logic (rtl/cmu_ctrl): sequencer, band search on pclk, trim search on cmp_u/cmp_l,
+             lock and loss-of-lock on the window flags, reference watchdog, registers
 ```
 
 ## Results
 
-Every figure below comes from **schematic transistors** (xschem leaf netlists with stated wire
-loads; nothing is laid out on ASAP7). Each one names the run that made it. No figure here comes
-from the model, which is not built yet.
+Every figure names its run and its source: **schematic** (xschem leaves and hand-written
+composites on the kit's transistors, with stated wire loads, in ngspice) or **model** (the
+real-number model in Icarus, its parameters from block runs on schematic transistors at the
+same corner; `model/noise.py` for RJ, an estimate). Nothing is laid out. Corners: tt 0.7 V
+25 C; ss 0.665 V 105 C, R and C x1.2; ff 0.735 V 0 C, x0.8. The runs named "(loop run)" and the
+others below are `signoff sim signoff/clockmult.toml BENCH --corner C` runs made on this
+machine with the project as committed (the loop's tt and ff runs before the last detector flag
+rework, which adds load on up and dn only); CI's `make test` repeats every one and its report
+(build/signoff/clockmult/report.json) holds that run's figures.
 
-| figure | limit | result | corner | run | source |
+| row (limit) | tt | ss | ff | run | source |
 |---|---|---|---|---|---|
-| locked (whole loop from +27 / -32 ps, 10 cycles to settle, 10 measured) | 1 | **1** at tt and ff; not at ss (141 edges in 10 cycles) | tt / ff / ss | bench loop | schematic |
-| DJ, pk-pk period spread over 10 locked cycles | <= 10 ps | 4.13 / 5.09 ps | tt / ff | bench loop | schematic |
-| spur at 250 MHz / 500 MHz | <= -28 dBc | -34.6 / -41.5 dBc (tt); -35.3 / -35.0 dBc (ff) | tt / ff | bench loop | schematic |
-| power, the IP's supply (clock driver and reference buffer on their own) | <= 8 mW | 0.229 / 0.298 mW | tt / ff | bench loop | schematic |
-| mean e at the flip-flop pins, upper / lower half (trims at code 16, untrimmed) | trim target 1.5 ps | -2.50 / -2.80 ps (tt); -4.78 / -4.81 ps (ff) | tt / ff | bench loop | schematic |
-| output rising edges per reference cycle | 16 | 16 in every measured cycle | tt / ff | bench loop | schematic |
-| wall time of the whole loop run (plus a 2-cycle preset run of 113-150 s) | 30 min a corner | 949-1072 s / 998-1116 s (two sign-off runs, 8 cores shared) | tt / ff | bench loop | ngspice, one thread |
-| fmin (slowest band, vctrl at vlo) | <= 3.6 GHz | 2.11 / 1.93 / 2.27 GHz | tt / ss / ff | bench range | schematic |
-| fmax (fastest band, vctrl at vhi) | >= 4.4 GHz | 8.43 / 6.57 / 11.21 GHz | tt / ss / ff | bench range | schematic |
-| least band overlap | >= 10 % | 28.2 / 35.0 / **7.9** % | tt / ss / ff | bench range | schematic |
-| the same with every wire load doubled: fmin, fmax, overlap | as above | tt 1.96, 6.85 GHz, 40.2 %; ss 1.75, 5.14 GHz, 47.6 %; ff 2.16, 9.52 GHz, 20.4 % | tt / ss / ff, wire_k 2 | bench range | schematic |
-| g = d ln T / d vctrl, K = 8 g T Icp / C in the loop's band | g 1.5 /V +-30 %, K 0.12-0.5 | 2.07 /V, 0.34 (band 4, tt); 2.22 /V, 0.46 (band 3, ff); 1.66 /V, 0.23 (band 5, ss) | tt / ff / ss | bench loop (band fit) | schematic |
-| start latency L - T/2 | <= 1 ps | -1.03 / -1.09 / -1.17 ps | tt / ss / ff | bench range | schematic |
-| arming latency (a's 7th rise to arm) | < T/4 = 57 ps | 24.1 / 36.6 / 16.9 ps | tt / ss / ff | bench range | schematic |
-| prescaler at 1.2 x the fastest band's top | counts | yes / yes / **no** (13.5 GHz) | tt / ss / ff | bench range | schematic |
-| static phase error after trim; RJ; supply jitter; lock time; model agreement | spec | not built | | | |
+| lock: whole loop from its presets (planned +-30 ps; the tt run started at +94 / +35 ps, ff at +75 ps, the restart fit then lacking the cal muxes' loads), 16 edges a cycle, settled (1) | **1** | (ss run below) | **1** | bench loop | schematic |
+| DJ, pk-pk period over 10 locked cycles (<= 10 ps; stretch 7) | 2.83 ps | (ss run below) | 2.64 ps | bench loop | schematic |
+| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -34.7 / -41.5 dBc | (ss run below) | -35.3 / -41.5 dBc | bench loop | schematic |
+| power, the IP's own supply (<= 8 mW) | 0.217 mW | (ss run below) | 0.288 mW | bench loop | schematic |
+| model agreement on a +20 ps rising-edge step, 8 cycles (<= 20 %) | 7.4 % | (ss run below) | 8.0 % | bench loop's step record against the model (benches/model.py step_comparison) | schematic and model |
+| e at the flip-flop pins, upper / lower, trims at code 16 | -1.69 / -1.89 ps | (ss run below) | -1.80 / -1.92 ps | bench loop | schematic |
+| loop gain K = 8 g T Icp / C in the locked band (plan 0.12-0.5) | 0.35 (band 4) | 0.18 (band 6) | 0.58 (band 3) | bench loop (restart fit, pump current) | schematic |
+| static phase error after trim (<= 5 ps) | 1.80 ps | 2.24 ps | 2.05 ps | bench spe | schematic |
+| offset before trim (stretch, no limit) | -2.37 ps | -0.97 ps | -2.39 ps | bench spe | schematic |
+| static phase error after trim, worst of 20 seeds (<= 5 ps) | **6.78 ps, not met** | | | bench spe_mm | schematic |
+| offset sigma before trim, 20 seeds (stretch) | 4.39 ps | | | bench spe_mm | schematic |
+| supply jitter, 20 mV pk-pk at 10 MHz on vdd (<= 6 ps) | 0.95 ps | 1.56 ps | 0.42 ps | bench model | model |
+| random jitter, 1 MHz-2 GHz (<= 4 ps) | 1.17 ps | 1.42 ps | 1.05 ps | bench model (noise.py) | estimate |
+| lock time from reset, band search and trim, worst of 225/250/275 MHz (<= 2 us) | 1.75 us | 1.76 us | 1.72 us | bench model | model |
+| DJ per % of reference duty (stretch) | 8.55 ps | 6.51 ps | 8.94 ps | bench model | model |
+| area, devices and capacitors (stretch) | 101469 um2 | | | bench model | schematic netlist |
+| logic bench: failures (0), cases (>= 10), cal_fail flagged (1), unknown outputs after reset (0) | 0, 51, 1, 0 | | | bench logic (three corners' parameter sets) | model |
+| fmin, slowest band at vlo (<= 3.6 GHz) | 2.05 GHz | 1.77 GHz | 2.24 GHz | bench range | schematic |
+| fmax, fastest band at vhi (>= 4.4 GHz) | 7.68 GHz | 5.55 GHz | 10.53 GHz | bench range | schematic |
+| least band overlap (>= 10 %) | 28.5 % | 40.6 % | **6.5 %, not met** | bench range | schematic |
+| the same with wire loads doubled: fmin, fmax, overlap | 1.87, 6.01 GHz, 40.7 % | 1.56, **4.16 GHz, not met**, 52.6 % | 2.11, 8.67 GHz, 19.0 % | bench range, wire_k 2 | schematic |
+| start latency less a's high phase (budget 1 ps) | +0.19 ps | +0.24 ps | +0.13 ps | bench range | schematic |
+| arming latency (< T/4 = 57 ps) | 24.2 ps | 36.7 ps | 17.0 ps | bench range | schematic |
+| prescaler at 1.2 x the fastest band's top | counts 9.2 GHz | counts 6.7 GHz | counts 12.6 GHz | bench range | schematic |
 
-All figures above are from the sign-off run of CI (`signoff run signoff/clockmult.toml`, bench
-loop and bench range at each corner) on schematic transistors. The lock transient at tt is in
-[doc/lock_tt.png](doc/lock_tt.png) and the bands' spans in [doc/range_bands.png](doc/range_bands.png)
-(both made by `benches/plot_lock.py` and `benches/plot_range.py` from those runs). The loop runs
-as one whole run on transistors, since it takes under 30 minutes a corner (about 18 minutes
-at tt on one thread). The two-run path is written as bench `loop_two_run` for a corner that
-needs it; its settling run was tried at tt, but it has not been run whole.
+At ss the whole loop from the corrected presets (bench loop, ss, 36 reference cycles) was still
+running when this table was written; CI's sign-off run gives its figures. The ss run before
+that correction (start +121 / +69 ps) counted 16 edges in every cycle and settled with one
+ratio a cycle (0.80-0.82) but still moved 0.7 ps a cycle in its measured cycles, so it read
+locked = 0, with DJ 3.57 ps, spurs -31.4 / -54.2 dBc and 0.169 mW (doc/failures.md, loop).
 
-The rows not met, and every part not built yet (the logic, the model, the flow, the spe
-benches, the four faults), are listed with their reasons in `signoff/pending`, which CI prints.
-
-The sign-off table that CI prints, and the list of what is not met or not built yet
-(`signoff/pending`), are the full account. The per-block figures are in
-[doc/datasheet.md](doc/datasheet.md), the design-review answers in
-[doc/design_review.rst](doc/design_review.rst), and the design failures met on the way in
+The lock transient at tt is [doc/lock_tt.png](doc/lock_tt.png) (`benches/plot_lock.py`), the
+bands' spans [doc/range_bands.png](doc/range_bands.png) (`benches/plot_range.py`), RJ by source
+[doc/phase_noise.png](doc/phase_noise.png) (`benches/noise_plot.py`). What is not met or not
+built is in `signoff/pending`, which CI prints; the per-block figures are in
+[doc/datasheet.md](doc/datasheet.md), the review findings and their answers in
+[doc/design_review.rst](doc/design_review.rst), and the failures met on the way in
 [doc/failures.md](doc/failures.md).
 
 ## Set up and run
 
-On a fresh machine of this kind (Debian with ngspice, xschem, the ASAP7 kit under `$PDK_ROOT` and
-the `signoff` command), from the project's root:
+On a fresh machine of this kind (Debian with ngspice, xschem, Icarus Verilog, yosys, the ASAP7
+kit under `$PDK_ROOT` and the `signoff` command), from the project's root:
 
 ```
-make lock      # main job: build the leaves, run the whole loop at tt, plot doc/lock_tt.png
-make test      # the measurement scripts' tests, then `signoff run signoff/clockmult.toml`
+make lock      # main job: the whole loop on transistors at tt; plots doc/lock_tt.png, names rows not met
+make test      # the measurement scripts' tests, then the sign-off: signoff run signoff/clockmult.toml
 ```
 
-`.ci/run` does the same from a clean clone: it installs the Python packages in a venv
-(`requirements.txt`) and Debian's `make` and `python3-venv` where they are missing, builds the
-leaves, runs `make test`, and prints `signoff/pending`.
+`.ci/run` does the same from a clean clone: it installs Debian's `make` and `python3-venv` where
+missing and the Python packages in a venv (`requirements.txt`), checks the EDA tools and the
+kit, builds the leaves, runs `make test`, and prints `signoff/pending`. Outside CI: `make
+model-params` (the logic bench's three parameter sets), `make spe-literal` (the literal trim
+search on transistors, about 1.5 hours), `make logic`, `make range`, `make model`.
 
 ## Sign-off
 
@@ -81,13 +97,23 @@ project's sign-off: `make test` runs `signoff run signoff/clockmult.toml`, whose
 the verdict. **Only `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending` with its reason; it is not a sign-off.
 
+Cost of the sign-off. The sum of the sign-off benches' wall times, fault reruns included, is
+about 320 core-minutes on this machine at load 8 (8 cores): the whole loop 76 / 88 / 69 min
+at tt / ss / ff (block runs, 25-36 reference cycles on transistors, the model's step run), range
+16 min (six runs), model 18 min and the regulator fault's rerun of it 18 min, spe 10 min,
+spe_mm 24 min, logic and its fault 6 min. That is over the 150 core-minutes aimed at (a 2-core
+machine would need well over two hours); it stands in `signoff/pending` (ci_cost) with what was
+tried. The last CI run on record took 5260 s of wall time on this machine.
+
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| `cells/NAME/NAME.sch` | xschem leaf cells: refgate, lsff, dstage, ocomb, lvlup, tspc, pfd, cp, cmp, ldo; `cells/sym/` the device symbols |
+| `cells/NAME/NAME.sch` | xschem leaf cells: refgate, lsff, dstage, ocomb, lvlup, tspc, pfd, calmux, cp, vpsel, cmp, ldo; `cells/sym/` the device symbols |
 | `spice/` | hand-written composites: ghalf, div16, edgecnt, clockmult (top); `spice/behav/` behavioural stand-ins of each block |
-| `benches/` | ngspice decks and command benches (range, loop, loop_cost, block benches) and their measurement code (`measure.py`, `freerun.py`, `simrun.py`) |
-| `signoff/` | `clockmult.toml` (benches), `clockmult.limits.toml` (the locked limits, unchanged), `pending` |
-| `tests/` | pytest tests of the measurement code; `cases/` inputs the project writes |
-| `doc/` | datasheet, review table with the second review's notes (`design_review.rst`), failure notes, plots |
+| `rtl/` | the logic, synthesisable SystemVerilog, one module a file, top `cmu_ctrl` |
+| `model/` | the real-number model of each block (SystemVerilog) and `noise.py`, the random-jitter estimate |
+| `benches/` | ngspice decks and command benches (range, loop, model, spe, logic and the block benches), their measurement code and the model's testbenches |
+| `signoff/` | `clockmult.toml` (benches, faults), `clockmult.limits.toml` (the locked limits, unchanged), `pending` |
+| `tests/` | pytest tests of the measurement code; `cases/` the logic bench's parameter sets (generated, with their generator); `faults/` the planted test bugs |
+| `doc/` | datasheet, block notes, the review table (`design_review.rst`), design failures (`failures.md`), plots |

@@ -95,12 +95,12 @@ released again from preset). yosys `synth` (`make rtl-lint`): 1028 generic cells
 
 | figure | limit | tt | ss | ff | bench / source |
 |---|---|---|---|---|---|
-| locked from +-30 ps, 16 edges a cycle (`locked`) | 1 | 1 | SSLOOP | 1 | loop / schematic |
-| DJ, pk-pk period spread over 10 locked cycles, code 16 (`dj_pp_ps`) | 10 ps (stretch 7) | 2.83 ps | SSLOOP | 2.64 ps | loop / schematic |
-| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -34.7 / -41.5 dBc | SSLOOP | -35.3 / -41.5 dBc | loop / schematic |
-| power, the IP's vdd (`power_mw`) | 8 mW | 0.217 mW | SSLOOP | 0.288 mW | loop / schematic |
-| mean e at the pins, upper / lower, code 16 | | -1.69 / -1.89 ps | SSLOOP | -1.80 / -1.92 ps | loop / schematic |
-| model against transistors, +20 ps reference step (`agree_pct`) | 20 % | 7.4 % | SSLOOP | 8.0 % | loop and model's step comparison / both |
+| locked from +-30 ps, 16 edges a cycle (`locked`) | 1 | 1 | CI run | 1 | loop / schematic |
+| DJ, pk-pk period spread over 10 locked cycles, code 16 (`dj_pp_ps`) | 10 ps (stretch 7) | 2.83 ps | CI run | 2.64 ps | loop / schematic |
+| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -34.7 / -41.5 dBc | CI run | -35.3 / -41.5 dBc | loop / schematic |
+| power, the IP's vdd (`power_mw`) | 8 mW | 0.217 mW | CI run | 0.288 mW | loop / schematic |
+| mean e at the pins, upper / lower, code 16 | | -1.69 / -1.89 ps | CI run | -1.80 / -1.92 ps | loop / schematic |
+| model against transistors, +20 ps reference step (`agree_pct`) | 20 % | 7.4 % | CI run | 8.0 % | loop and model's step comparison / both |
 | lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | 1.75 us | 1.76 us | 1.72 us | model / model |
 | supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | 0.95 ps | 1.56 ps | 0.42 ps | model / model |
 | random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | 1.17 ps | 1.42 ps | 1.05 ps | model (noise.py) / estimate |
@@ -145,7 +145,7 @@ ff not run. Sized for 0.2-0.5 mA, it runs at a sixth of that; a loop sized for i
 - refgate skew g_u/g_l -0.04 / +0.82 / -0.72 ps (bench refgate, tt / ss / ff; budget 2 ps).
 - Bench range: fmin 2.05 / 1.77 / 2.24 GHz (band 0, vlo), fmax 7.68 / 5.55 / 10.53 GHz (band 7,
   vhi), least overlap 28.5 / 40.6 / **6.5** % (limit 10 %); wire loads doubled 1.87-6.01 GHz
-  40.7 % (tt), SSW2 (ss), 2.11-8.67 GHz 19.0 % (ff); g = |d ln T/d vctrl| 2.05-2.42 /V in bands
+  40.7 % (tt), 1.56-4.16 GHz (fmax not met) 52.6 % (ss), 2.11-8.67 GHz 19.0 % (ff); g = |d ln T/d vctrl| 2.05-2.42 /V in bands
   0-4 at tt (plan 1.5 /V +-30 %); arming latency 24.2 / 36.7 / 17.0 ps (T/4 = 57 ps); div16
   counts at 1.2 x the fastest band's top at every corner (9.2 / 6.7 / 12.6 GHz).
 - Start latency less a's high phase (the handover's excess) +0.19 / +0.24 / +0.13 ps (bench

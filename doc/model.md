@@ -103,7 +103,7 @@ Decks of oscillators start with uic from the regulator's own operating point.
 | HALF_SVREG, GI_DVREG, OC_DVREG | the 250 MHz point with the regulator's vdd alone raised 20 mV (vreg +16 mV) | differences against the nominal point, over the measured vreg step |
 | RG_DVDD, GI_DVDD, OC_DVDD, OC_T0 | the 250 MHz point with the vdd-side cells' vdd (refgate, level-up, combiner) alone raised 10 mV | differences over 10 mV; OC_T0 = a's fall to ckout's rise |
 | CP_IUP/IDN_LO/MID/HI, CP_C | `pump`: six pumps, each from its op at vlo, vmid or vhi, one 300 ps up or down pulse from kit inverters into (602 fF + wire) kc | C dV/dt over the pulse's middle 200 ps |
-| PFD_G, PFD_E0, PFD_TRST, PFD_DZ, PFD_Wi, PFD_ECAL, PFD_WL, PFD_WE | `detector` and `trims`: the detector driven from the flip-flop pins (kit inverters on the regulator's vreg, each pin loaded by a combiner input as in the top), both level-ups, the pump and the loop capacitor. One instance sweeps e = -40 ... +40 ps at code 16, twelve comparisons 250 ps apart; one instance for each of codes 16, 0, 17, 18, 20, 24 and one in cal mode, each with its bits static from the start and one comparison at e = 0 | charge = C dV over each comparison; PFD_G and the zero-charge e from a line through the sweep's points with 3.5 < abs(e) <= 20.5 ps (the range after a step); trim weights from the up and dn pulse widths against the code-16 instance (the charge carries about 0.3 ps of scatter a comparison: the pump's switches' injection); PFD_ECAL from the cal instance's charge; flags read at each comparison's end, each threshold at the midpoint of the two e points where the flag changes (the sweep's end where one never sets) |
+| PFD_G, PFD_E0, PFD_TRST, PFD_DZ, PFD_Wi, PFD_ECAL, PFD_WL, PFD_WE | `detector` and `trims`: the detector driven from the flip-flop pins (kit inverters on the regulator's vreg, each pin held high 120 ps, about a's high phase, and loaded by a combiner input and a 4-unit wire as in the top), both cal muxes and level-ups, the pump and the loop capacitor. One instance sweeps e = -40 ... +40 ps at code 16, fifteen comparisons 350 ps apart; one instance for each of codes 16, 0, 17, 18, 20, 24 and one in cal mode, each with its bits static from the start and one comparison at e = 0 | everything from the up and dn pulse widths (the charge read off the pump's output drifts by up to 0.06 fC a comparison while the pump settles from its start): PFD_G and PFD_E0 from a line of width difference against e through the sweep's points with 3.5 < abs(e) <= 20.5 ps; trim weights against the code-16 instance; PFD_ECAL from the cal instance's width difference; flags read 0.25 ns after each comparison's edge, each threshold at the midpoint of the two e points where the flag changes (the sweep's end where one never sets) |
 | CMP_OFF, CMP_TDEC | `comparator`: the comparator, inp on the loop capacitor preset until 0.3 ns before one strobe | offset by 7 halvings over +-8 mV (0.125 mV); decision time at +10 mV, clk to out |
 
 The free-running and restarted decks run at 2 ps steps, the detector at 1 ps. Halving the
@@ -116,45 +116,43 @@ over 10 mV, moved by up to 25 %, which moves the supply figure by under 0.05 ps.
 ## Figures
 
 All from bench `model` (`make model-params`: `signoff sim signoff/clockmult.toml model --corner
-tt,ss,ff`), one run at each corner: tt 0.7 V 25 C; ss 0.665 V 105 C, kr = kc = 1.2; ff 0.735 V
+tt,ss,ff`, the runs that wrote tests/cases/model_*.svh), one run at each corner: tt 0.7 V 25 C; ss 0.665 V 105 C, kr = kc = 1.2; ff 0.735 V
 0 C, kr = kc = 0.8; wire_k 1. "Schematic" figures are the block runs' (schematic transistors);
 "model" figures come from the model in Icarus with that corner's parameters.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| supply_pp_ps: 20 mV pk-pk at 10 MHz on vdd, loop locked, worst of 225/250/275 MHz (limit 6 ps) | 0.655 | 0.988 | 0.367 | model |
-| dj_per_duty_ps: DJ(51 %) - DJ(50 %) at 250 MHz | 6.49 | 6.54 | 7.66 | model |
-| dj_lock_ps: DJ in lock, duty 50.05 %, 250 MHz, trims at 16 (the combiner's skew not in) | 3.75 | 3.69 | 2.60 | model |
-| area_um2: 682 devices (2424 fins) 12 um2, ideal capacitors 1.015 nF 101450 um2 | 101462 | | | netlists |
-| lock_us, rj_ps | not measured: the logic (rtl/) and model/noise.py are not in the project | | | |
-| K a cycle at 250 MHz, 8 g T G Icp / C | 0.313 | 0.162 | 0.513 | schematic parameters |
-| locked e, trims at 16 (the zero-charge e) | -4.44 ps | -5.05 ps | -3.42 ps | schematic (detector) |
-| trim code a search nulling the cal-mode charge finds, and the locked e then | 22, +0.04 ps | 16, -5.05 ps | 24, +0.56 ps | model from schematic parameters |
-| vreg; PSRR at 10 MHz; at dc (d vreg/d vdd) | 0.552 V; -46.6 dB; -2.0 dB | 0.526 V; -47.7 dB; -2.0 dB | 0.580 V; -43.9 dB; -2.0 dB | schematic (regulator) |
+| supply_pp_ps: 20 mV pk-pk at 10 MHz on vdd, loop locked, worst of 225/250/275 MHz (limit 6 ps) | 0.946 | 1.556 | 0.419 | model |
+| rj_ps, 1 MHz-2 GHz at the 250 MHz lock point (limit 4 ps; estimate, model/noise.py) | 1.17 | 1.42 | 1.05 | estimate |
+| lock_us: from reset, band search and trim, worst of 225/250/275 MHz (limit 2 us) | 1.75 | 1.76 | 1.72 | model around the RTL |
+| dj_per_duty_ps: DJ(51 %) - DJ(50 %) at 250 MHz | 8.55 | 6.51 | 8.94 | model |
+| dj_lock_ps; with the combiner's 6 sigma skew (dj_lock_skew_ps) | 1.69; 5.82 | 3.72; 9.48 | 1.31; 4.15 | model |
+| area_um2 (devices and ideal capacitors) | 101469 | 101469 | 101469 | netlists |
+| K a cycle at 250 MHz, 8 g T G Icp / C | 0.331 | 0.155 | 0.581 | schematic parameters |
+| trim code the model's search finds; locked e then | 16, +0.79 ps | 16, +2.35 ps | 16, +0.60 ps | model |
+| vreg; PSRR at 10 MHz; at dc | 0.552 V; -46.6 dB; -2.0 dB | 0.526 V; -47.7 dB; -2.0 dB | 0.580 V; -43.9 dB; -2.0 dB | schematic (regulator) |
 | regulator start-up to 1 % | 43.0 ns | 83.1 ns | 24.6 ns | schematic |
-| bands kept at 225 / 250 / 275 MHz | 3 / 4 / 4 | 5 / 5 / 6 | 2 / 3 / 3 | schematic (free-running) |
-| restarted half in the 250 MHz band: band, T at vmid, g, restarted/free | 4, 244.3 ps, 1.96 /V, 1.007 | 5, 263.2 ps, 1.71 /V, 1.001 | 3, 242.3 ps, 2.07 /V, 1.009 | schematic |
-| d ln T / d vreg | -1.61 /V | -1.92 /V | -0.93 /V | schematic |
-| L - T/2; arming latency | -1.11 ps; 24.2 ps | -1.43 ps; 36.7 ps | -1.15 ps; 17.1 ps | schematic |
-| ref to g; g to gi; a to ckout | 15.7; 10.0; 27.3 ps | 23.6; 13.7; 37.5 ps | 11.1; 7.7; 21.1 ps | schematic |
-| pump up / down at vlo, vmid, vhi | 47.2/46.3, 46.3/46.3, 42.8/43.5 uA | 35.7/35.3, 34.6/34.7, 30.4/31.0 uA | 63.6/61.9, 62.4/62.5, 58.2/59.6 uA | schematic |
-| detector gain; reset width | 1.04; 26.1 ps | 0.99; 39.8 ps | 0.95; 19.5 ps | schematic |
-| cal-mode e at code 16 | +4.55 ps | -3.08 ps | +4.15 ps | schematic |
-| trim weights bit 0..4 | 0.57 1.38 3.10 6.53 15.08 ps | 1.29 3.39 9.16 26.7 25.9 ps | 0.35 0.83 1.89 3.99 8.95 ps | schematic |
-| late / early flag thresholds in e | +17.5 / -4.0 ps | beyond +40 / -6.0 ps | +12.5 / 0 ps | schematic |
+| bands kept at 225 / 250 / 275 MHz | 3 / 4 / 5 | 5 / 6 / 6 | 2 / 3 / 4 | schematic (free-running) |
+| L - T/2; arming latency | -0.61 ps; 24.3 ps | -1.15 ps; 36.8 ps | -0.46 ps; 17.1 ps | schematic |
+| ref to g; g to gi; a to ckout | 15.6; 23.4; 30.4 ps | 23.5; 33.7; 42.0 ps | 11.0; 17.5; 23.0 ps | schematic |
+| pump up / down at vlo, vmid, vhi (uA) | 50.4/49.8, 49.1/49.1, 46.6/47.4 | 39.1/39.7, 37.8/39.0, 35.2/37.1 | 63.9/62.7, 62.1/61.7, 59.1/59.8 | schematic |
+| detector gain (width per e); reset width; zero-charge e at code 16 | 1.04; 27.2 ps; +0.79 ps | 1.05; 38.5 ps; +2.35 ps | 1.04; 20.7 ps; +0.60 ps | schematic (detector) |
+| cal-mode e at code 16 | +0.06 ps | -0.29 ps | +0.17 ps | schematic |
+| trim weights bit 0..4 (ps) | 1.04 2.08 4.15 8.20 16.56 | 1.05 2.10 4.18 8.28 16.87 | 1.10 2.19 4.35 8.63 17.44 | schematic |
+| late / early flag thresholds in e | +11.0 / -4.5 ps | +11.0 / -4.5 ps | +9.0 / -7.0 ps | schematic |
 | comparator offset; decision at 10 mV | 0.31 mV; 181 ps | 1.56 mV; 237 ps | 0.31 mV; 141 ps | schematic |
-| wall time of the bench, one thread (machine shared) | 167 s | 159 s | 160 s | |
+| wall time of the bench, one thread (load 8) | 366 s | 336 s | 368 s |  |
 
 Step response (model, 250 MHz, trims at 16, rising edges +20 ps): each half's e in the 8 runs
 from the first after the step (ps):
 
 | corner | upper half | lower half (before: e_l_before) |
 |---|---|---|
-| tt | 15.4 9.2 5.0 2.1 0.1 -1.3 -2.2 -2.9 | (-24.6) -18.3 -14.0 -11.1 -9.0 -7.6 -6.7 -6.0 -5.6 |
-| ss | 15.1 12.0 9.4 7.2 5.3 3.7 2.4 1.3 | (-24.9) -21.7 -19.1 -16.8 -15.0 -13.4 -12.0 -10.9 -9.9 |
-| ff | 16.5 6.3 1.3 -1.1 -2.3 -2.9 -3.2 -3.3 | (-23.5) -13.2 -8.2 -5.8 -4.6 -4.0 -3.8 -3.6 -3.6 |
+| tt | 20.8 14.2 9.8 6.9 4.9 3.6 2.7 2.1 | (-19.2) -12.6 -8.1 -5.2 -3.2 -1.8 -1.0 -0.4 0.0 |
+| ss | 22.3 19.2 16.7 14.5 12.6 11.1 9.7 8.6 | (-17.7) -14.5 -11.9 -9.6 -7.8 -6.2 -4.8 -3.7 -2.8 |
+| ff | 20.6 9.0 4.1 2.1 1.2 0.9 0.7 0.6 | (-19.4) -7.8 -2.9 -0.9 -0.0 0.3 0.5 0.5 0.6 |
 
-Each decays toward the locked e by 1 - K a cycle (0.69 at tt, 0.84 at ss, 0.49 at ff). The
+Each decays toward the locked e by about 1 - K a cycle (0.67 at tt, 0.85 at ss, 0.42 at ff). The
 regulator fault (tests/faults/ldo_comp_wrong_node.patch, run on a patched copy at tt) moved
 the PSRR at 10 MHz to -2.5 dB and supply_pp_ps to 31.5 ps (limit 6); no other parameter or
 figure moved.
