@@ -36,7 +36,7 @@ L: the review of the first lock.
        loop's mean e per half at code 16 against spe's ``offset_ps``.
      - ``spe_ps`` 1.80 / 2.24 / 2.05 ps, ``offset_ps`` -2.37 / -0.97 / -2.39 ps (spe, tt / ss /
        ff, schematic); worst seed 6.78 ps, seed 2 (spe_mm, tt, schematic); loop e at code 16
-       upper / lower -1.69 / -1.89 ps (tt), -1.80 / -1.92 ps (ff), ss from CI's sign-off run (loop, schematic).
+       upper / lower -1.69 / -1.89 ps (tt), -1.80 / -1.92 ps (ff), -0.21 / -0.85 ps (ss) (loop, schematic).
      - partly: spe_mm's worst seed misses 5 ps (pending ``spe_mismatch``).
    * - R2
      - The first d rise after g rises is timed by g, later ones by a: the start latency's
@@ -47,11 +47,11 @@ L: the review of the first lock.
      - Bench loop's restart fit (``l_minus_h2_fit_ps``) and bench range (``l_minus_h2_ps``),
        tt, ss, ff.
      - L - H2 (H2: a's high phase) upper / lower +0.23 / +0.24 ps (tt), +0.15 / +0.16 ps (ff),
-       ss from CI's sign-off run (loop, schematic); +0.19 / +0.24 / +0.13 ps (range, tt / ss / ff,
+       +0.28 / +0.29 ps (ss) (loop, schematic); +0.19 / +0.24 / +0.13 ps (range, tt / ss / ff,
        schematic); L - T/2 -1.11 / -1.43 / -1.15 ps in the model bench's block runs before the
        half decks carried the cal muxes' loads (schematic; not recorded from the model3 runs).
      - answered as L - H2, the handover's excess, +0.1 to +0.3 ps (doc/failures.md, ghalf; ss
-       from CI's sign-off run); L - T/2 itself was 0.1-0.4 ps beyond 1 ps in those runs.
+       too); L - T/2 itself was 0.1-0.4 ps beyond 1 ps in those runs.
    * - R3
      - The band plan misses fmin at ff and fmax with doubled wires at ss; kc moves the bands
        by +-20 %.
@@ -85,7 +85,7 @@ L: the review of the first lock.
      - K 0.35 (tt, band 4, Icp 49.5 / 50.3 uA up / down), 0.18 (ss, band 6, 39.2 / 40.5 uA;
        the run from the earlier presets), 0.58 (ff, band 3, 62.5 / 61.8 uA) (loop, schematic);
        g 2.05-2.42 /V in bands 0-4 (range, tt, schematic); settling 0.62-0.63 a cycle at K 0.35
-       (tt), 0.37-0.46 at K 0.58 (ff), ss from CI's sign-off run (loop, schematic).
+       (tt), 0.37-0.46 at K 0.58 (ff), 0.79-0.81 at K 0.18 (ss) (loop, schematic).
      - partly: K stays far below 2 and the settling follows 1 - K at tt and ff; g is above
        1.5 /V +-30 % (pending ``ghalf_g``).
    * - R6
@@ -186,10 +186,10 @@ L: the review of the first lock.
      - Spurs from the computed edge sequence (``measure.spur_dbc``); e per half <= 1.5 ps.
      - ``tests/test_measure.py`` (spur tests); bench loop (``spur_fref_dbc``,
        ``spur_2fref_dbc``); bench spe, spe_mm.
-     - -34.7 / -41.5 dBc (loop, tt), -35.3 / -41.5 dBc (loop, ff), ss from CI's sign-off run,
+     - -34.7 / -41.5 dBc (loop, tt), -35.3 / -41.5 dBc (loop, ff), -31.6 / -49.1 dBc (loop, ss),
        schematic; e after trim 1.80-2.24 ps (spe, tt / ss / ff), worst seed 6.78 ps (spe_mm,
        tt), schematic.
-     - answered (ss: CI's sign-off run); the 1.5 ps aim is missed after trim (spe) and under mismatch
+     - answered (ss too); the 1.5 ps aim is missed after trim (spe) and under mismatch
        (spe_mm).
    * - C1
      - A missed arm leaves a detector latched with UP or DN, and the pairing never slips back.
@@ -219,10 +219,10 @@ L: the review of the first lock.
      - Bench loop, row lock (ss); bench cp (up and down at vlo, vmid, vhi, tt / ss / ff); bench
        model (``restart_ratio_bN``).
      - Up 40.17 / 39.23 / 37.19 uA at ss (cp, schematic); restarted over free 1.001-1.006
-       (model bench, tt / ss / ff, schematic); lock at ss from CI's sign-off run (loop, schematic). From the
+       (model bench, tt / ss / ff, schematic); lock at ss 1 from +-28 ps presets (loop, schematic). From the
        earlier presets (+121 / +69 ps) the ss loop counted 16 edges every cycle but still moved
        0.7 ps a cycle in the measured cycles, so ``locked`` 0 (loop, ss, schematic).
-     - answered (lock at ss from CI's sign-off run)
+     - answered (lock at ss 1 in the loop run from the corrected presets)
    * - L2
      - gi lacks the combiner input load that a carries, and some top nets carry no wire load:
        a fixed skew per detector that moves with the corner.
@@ -231,9 +231,9 @@ L: the review of the first lock.
        (``spice/clockmult.spice``).
      - Bench loop (``e_u_ps``, ``e_l_ps`` at code 16, each corner); bench spe (``offset_ps``).
      - Upper / lower before the fix -2.50 / -2.80 ps (tt), -4.78 / -4.81 ps (ff); with the
-       replicas -1.69 / -1.89 ps (tt), -1.80 / -1.92 ps (ff), ss from CI's sign-off run (loop, schematic);
+       replicas -1.69 / -1.89 ps (tt), -1.80 / -1.92 ps (ff), -0.21 / -0.85 ps (ss) (loop, schematic);
        ``offset_ps`` -2.37 / -0.97 / -2.39 ps (spe, tt / ss / ff, schematic).
-     - answered: tt and ff agree within 0.11 ps a half (ss: CI's sign-off run)
+     - answered: tt and ff agree within 0.11 ps a half (ss too)
    * - L3
      - The trim jumps 3.1 ps at code 15 to 16 against a 0.9 ps LSB: the search can end 2 ps
        from the best code.
@@ -273,10 +273,10 @@ L: the review of the first lock.
      - Bench loop (``agree_pct``, with bench model's step comparison);
        ``tests/test_benches.py``
        (``test_step_agreement_sees_a_model_that_ignores_the_falling_edge``).
-     - ``agree_pct`` 7.4 % (tt), 8.0 % (ff), ss from CI's sign-off run against 20 % (the loop's step record,
+     - ``agree_pct`` 7.4 % (tt), 8.0 % (ff), 13.2 % (ss) against 20 % (the loop's step record,
        schematic, against the model's step response, ``step_comparison``, its detector
        parameters from the up and dn widths).
-     - answered (ss: CI's sign-off run)
+     - answered (ss too)
    * - L7
      - A trim search on transistors (5 bits, 32 cycles, 20 seeds, 3 corners) costs about 140
        core-minutes.
@@ -295,8 +295,8 @@ L: the review of the first lock.
      - Bench loop (``vctrl_u_start_v``, ``vctrl_l_start_v``), every corner.
      - The tt and ff runs started from presets 3 % off the top level (the fit's halves lacked
        the cal muxes' loads, fixed since; doc/failures.md, loop): the upper half at +94 ps at
-       tt instead of +30; both locked. ss from the fixed fit from CI's sign-off run (loop, schematic).
-     - answered (ss: CI's sign-off run)
+       tt instead of +30; both locked. ss from the fixed fit: start +27.9 / -28.6 ps, locked (loop, schematic).
+     - answered (ss too)
    * - L9
      - A logic bench with no corner cannot fit parameters at each corner.
      - m
@@ -336,8 +336,8 @@ L: the review of the first lock.
      - Bench loop (``settle_ratio_early_u/l``, ``settle_ratio_late_u/l``); ``tests/test_benches.py``
        (``test_settling_*``).
      - Early / late 0.63 / 0.63 upper, 0.62 / 0.63 lower (tt); 0.46 / 0.39 upper, 0.37 / 0.39
-       lower (ff); ss from CI's sign-off run (loop, schematic).
-     - answered: one ratio a cycle (ss: CI's sign-off run)
+       lower (ff); 0.79 / 0.80 upper, 0.81 / 0.80 lower (ss) (loop, schematic).
+     - answered: one ratio a cycle (ss too)
    * - L13
      - Nulling e alone leaves the start latency (about 1 ps) in every handover.
      - m
@@ -345,7 +345,7 @@ L: the review of the first lock.
        start latency matched (L - H2 +0.1 to +0.3 ps, R2), nulling e leaves DJ near its floor.
      - Bench loop (``dj_pp_ps``, ``l_minus_h2_u_ps``, ``l_minus_h2_l_ps``); bench model
        (``dj_lock_ps``).
-     - DJ 2.83 / 2.64 ps at code 16 (loop, tt / ff, schematic), ss from CI's sign-off run; L - H2 as in R2.
+     - DJ 2.83 / 2.64 ps at code 16 (loop, tt / ff, schematic), 2.34 ps (loop, ss); L - H2 as in R2.
      - partly: the loop deck holds code 16, so no run measures DJ after trim.
 
 Second review of the plan: cases that held

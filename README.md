@@ -35,12 +35,12 @@ rework, which adds load on up and dn only); CI's `make test` repeats every one a
 
 | row (limit) | tt | ss | ff | run | source |
 |---|---|---|---|---|---|
-| lock: whole loop from its presets (planned +-30 ps; the tt run started at +94 / +35 ps, ff at +75 ps, the restart fit then lacking the cal muxes' loads), 16 edges a cycle, settled (1) | **1** | (ss run below) | **1** | bench loop | schematic |
-| DJ, pk-pk period over 10 locked cycles (<= 10 ps; stretch 7) | 2.83 ps | (ss run below) | 2.64 ps | bench loop | schematic |
-| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -34.7 / -41.5 dBc | (ss run below) | -35.3 / -41.5 dBc | bench loop | schematic |
-| power, the IP's own supply (<= 8 mW) | 0.217 mW | (ss run below) | 0.288 mW | bench loop | schematic |
-| model agreement on a +20 ps rising-edge step, 8 cycles (<= 20 %) | 7.4 % | (ss run below) | 8.0 % | bench loop's step record against the model (benches/model.py step_comparison) | schematic and model |
-| e at the flip-flop pins, upper / lower, trims at code 16 | -1.69 / -1.89 ps | (ss run below) | -1.80 / -1.92 ps | bench loop | schematic |
+| lock: whole loop from its presets (planned +-30 ps; the tt run started at +94 / +35 ps, ff at +75 ps, the restart fit then lacking the cal muxes' loads), 16 edges a cycle, settled (1) | **1** | **1** | **1** | bench loop | schematic |
+| DJ, pk-pk period over 10 locked cycles (<= 10 ps; stretch 7) | 2.83 ps | 2.34 ps | 2.64 ps | bench loop | schematic |
+| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -34.7 / -41.5 dBc | -31.6 / -49.1 dBc | -35.3 / -41.5 dBc | bench loop | schematic |
+| power, the IP's own supply (<= 8 mW) | 0.217 mW | 0.170 mW | 0.288 mW | bench loop | schematic |
+| model agreement on a +20 ps rising-edge step, 8 cycles (<= 20 %) | 7.4 % | 13.2 % | 8.0 % | bench loop's step record against the model (benches/model.py step_comparison) | schematic and model |
+| e at the flip-flop pins, upper / lower, trims at code 16 | -1.69 / -1.89 ps | -0.21 / -0.85 ps | -1.80 / -1.92 ps | bench loop | schematic |
 | loop gain K = 8 g T Icp / C in the locked band (plan 0.12-0.5) | 0.35 (band 4) | 0.18 (band 6) | 0.58 (band 3) | bench loop (restart fit, pump current) | schematic |
 | static phase error after trim (<= 5 ps) | 1.80 ps | 2.24 ps | 2.05 ps | bench spe | schematic |
 | offset before trim (stretch, no limit) | -2.37 ps | -0.97 ps | -2.39 ps | bench spe | schematic |
@@ -60,11 +60,13 @@ rework, which adds load on up and dn only); CI's `make test` repeats every one a
 | arming latency (< T/4 = 57 ps) | 24.2 ps | 36.7 ps | 17.0 ps | bench range | schematic |
 | prescaler at 1.2 x the fastest band's top | counts 9.2 GHz | counts 6.7 GHz | counts 12.6 GHz | bench range | schematic |
 
-At ss the whole loop from the corrected presets (bench loop, ss, 36 reference cycles) was still
-running when this table was written; CI's sign-off run gives its figures. The ss run before
-that correction (start +121 / +69 ps) counted 16 edges in every cycle and settled with one
-ratio a cycle (0.80-0.82) but still moved 0.7 ps a cycle in its measured cycles, so it read
-locked = 0, with DJ 3.57 ps, spurs -31.4 / -54.2 dBc and 0.169 mW (doc/failures.md, loop).
+At ss the loop ran from the corrected presets (start +27.9 / -28.6 ps; bench loop at ss, 36
+reference cycles, 3322 s at load 8): 16 edges in every cycle, settled with one ratio a cycle
+(0.79-0.81), e within 1.3 ps over the measured cycles. Its model agreement comes from the same
+run's step record against the model's step response made afterwards with the bench's own code
+(the run's own call hit a deck error fixed since, doc/failures.md). The earlier ss run, from
+presets that missed the top level by 4.7 % (start +121 / +69 ps), read locked = 0: it was
+still settling 0.7 ps a cycle in its measured cycles.
 
 The lock transient at tt is [doc/lock_tt.png](doc/lock_tt.png) (`benches/plot_lock.py`), the
 bands' spans [doc/range_bands.png](doc/range_bands.png) (`benches/plot_range.py`), RJ by source

@@ -95,12 +95,12 @@ released again from preset). yosys `synth` (`make rtl-lint`): 1028 generic cells
 
 | figure | limit | tt | ss | ff | bench / source |
 |---|---|---|---|---|---|
-| locked from +-30 ps, 16 edges a cycle (`locked`) | 1 | 1 | CI run | 1 | loop / schematic |
-| DJ, pk-pk period spread over 10 locked cycles, code 16 (`dj_pp_ps`) | 10 ps (stretch 7) | 2.83 ps | CI run | 2.64 ps | loop / schematic |
-| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -34.7 / -41.5 dBc | CI run | -35.3 / -41.5 dBc | loop / schematic |
-| power, the IP's vdd (`power_mw`) | 8 mW | 0.217 mW | CI run | 0.288 mW | loop / schematic |
-| mean e at the pins, upper / lower, code 16 | | -1.69 / -1.89 ps | CI run | -1.80 / -1.92 ps | loop / schematic |
-| model against transistors, +20 ps reference step (`agree_pct`) | 20 % | 7.4 % | CI run | 8.0 % | loop and model's step comparison / both |
+| locked from +-30 ps, 16 edges a cycle (`locked`) | 1 | 1 | 1 | 1 | loop / schematic |
+| DJ, pk-pk period spread over 10 locked cycles, code 16 (`dj_pp_ps`) | 10 ps (stretch 7) | 2.83 ps | 2.34 ps | 2.64 ps | loop / schematic |
+| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -34.7 / -41.5 dBc | -31.6 / -49.1 dBc | -35.3 / -41.5 dBc | loop / schematic |
+| power, the IP's vdd (`power_mw`) | 8 mW | 0.217 mW | 0.170 mW | 0.288 mW | loop / schematic |
+| mean e at the pins, upper / lower, code 16 | | -1.69 / -1.89 ps | -0.21 / -0.85 ps | -1.80 / -1.92 ps | loop / schematic |
+| model against transistors, +20 ps reference step (`agree_pct`) | 20 % | 7.4 % | 13.2 % | 8.0 % | loop and model's step comparison / both |
 | lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | 1.75 us | 1.76 us | 1.72 us | model / model |
 | supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | 0.95 ps | 1.56 ps | 0.42 ps | model / model |
 | random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | 1.17 ps | 1.42 ps | 1.05 ps | model (noise.py) / estimate |
