@@ -367,6 +367,11 @@ schematic transistors at tt unless a line says otherwise; the run is named.
     at ss (-3.1 ps, first comparison) leaves the trim at code 16 and the locked e at -5.0 ps,
     at the 5 ps limit of the static phase error.
 
+- **The model's restarted-half deck would not parse after the cal muxes' loads went in**
+  (bench model at tt, ss, ff, and the model's step run inside bench loop at ss): gi's new wire
+  load took the name of g's (`Cwg<k>`), and ngspice stops on a repeated device name. Fix: gi's
+  wire is `Cwgi<k>`; the ss loop run's agreement was then made from its step record.
+
 ## noise
 - **The line misses its random-jitter target** (bench noise, an estimate: 1.16 ps at tt, 1.33 at
   ss against 0.8). Cause: a starved line at 34-43 uA; its slow falling edges integrate the foot's
