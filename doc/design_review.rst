@@ -34,8 +34,8 @@ L: the review of the first lock.
        cal mux sits ahead of the level-ups (leaf calmux, ``spice/clockmult.spice``).
      - Bench spe at the flip-flop pins (tt, ss, ff); bench spe_mm (tt, seeds 1-20); bench
        loop's mean e per half at code 16 against spe's ``offset_ps``.
-     - ``spe_ps`` 1.80 / 2.24 / 2.05 ps, ``offset_ps`` -2.37 / -0.97 / -2.39 ps (spe, tt / ss /
-       ff, schematic); worst seed 6.78 ps, seed 2 (spe_mm, tt, schematic); loop e at code 16
+     - ``spe_ps`` 1.35 / 1.82 / 1.66 ps, ``offset_ps`` -3.91 / -2.48 / -3.82 ps (spe, tt / ss /
+       ff, schematic, CI run); worst seed 7.56 ps (spe_mm, tt, schematic, CI run); loop e at code 16
        upper / lower -1.69 / -1.89 ps (tt), -1.80 / -1.92 ps (ff), -0.21 / -0.85 ps (ss) (loop, schematic).
      - partly: spe_mm's worst seed misses 5 ps (pending ``spe_mismatch``).
    * - R2
@@ -187,7 +187,7 @@ L: the review of the first lock.
      - ``tests/test_measure.py`` (spur tests); bench loop (``spur_fref_dbc``,
        ``spur_2fref_dbc``); bench spe, spe_mm.
      - -34.7 / -41.5 dBc (loop, tt), -35.3 / -41.5 dBc (loop, ff), -31.6 / -49.1 dBc (loop, ss),
-       schematic; e after trim 1.80-2.24 ps (spe, tt / ss / ff), worst seed 6.78 ps (spe_mm,
+       schematic; e after trim 1.35-1.82 ps (spe, tt / ss / ff), worst seed 7.56 ps (spe_mm,
        tt), schematic.
      - answered (ss too); the 1.5 ps aim is missed after trim (spe) and under mismatch
        (spe_mm).
@@ -232,7 +232,7 @@ L: the review of the first lock.
      - Bench loop (``e_u_ps``, ``e_l_ps`` at code 16, each corner); bench spe (``offset_ps``).
      - Upper / lower before the fix -2.50 / -2.80 ps (tt), -4.78 / -4.81 ps (ff); with the
        replicas -1.69 / -1.89 ps (tt), -1.80 / -1.92 ps (ff), -0.21 / -0.85 ps (ss) (loop, schematic);
-       ``offset_ps`` -2.37 / -0.97 / -2.39 ps (spe, tt / ss / ff, schematic).
+       ``offset_ps`` -3.91 / -2.48 / -3.82 ps (spe, tt / ss / ff, schematic, CI run).
      - answered: tt and ff agree within 0.11 ps a half (ss too)
    * - L3
      - The trim jumps 3.1 ps at code 15 to 16 against a 0.9 ps LSB: the search can end 2 ps

@@ -42,10 +42,10 @@ rework, which adds load on up and dn only); CI's `make test` repeats every one a
 | model agreement on a +20 ps rising-edge step, 8 cycles (<= 20 %) | 7.4 % | 13.2 % | 8.0 % | bench loop's step record against the model (benches/model.py step_comparison) | schematic and model |
 | e at the flip-flop pins, upper / lower, trims at code 16 | -1.69 / -1.89 ps | -0.21 / -0.85 ps | -1.80 / -1.92 ps | bench loop | schematic |
 | loop gain K = 8 g T Icp / C in the locked band (plan 0.12-0.5) | 0.35 (band 4) | 0.18 (band 6) | 0.58 (band 3) | bench loop (restart fit, pump current) | schematic |
-| static phase error after trim (<= 5 ps) | 1.80 ps | 2.24 ps | 2.05 ps | bench spe | schematic |
-| offset before trim (stretch, no limit) | -2.37 ps | -0.97 ps | -2.39 ps | bench spe | schematic |
-| static phase error after trim, worst of 20 seeds (<= 5 ps) | **6.78 ps, not met** | | | bench spe_mm | schematic |
-| offset sigma before trim, 20 seeds (stretch) | 4.39 ps | | | bench spe_mm | schematic |
+| static phase error after trim (<= 5 ps) | 1.35 ps | 1.82 ps | 1.66 ps | bench spe (CI run) | schematic |
+| offset before trim (stretch, no limit); code found | -3.91 ps; 21 | -2.48 ps; 20 | -3.82 ps; 21 | bench spe (CI run) | schematic |
+| static phase error after trim, worst of 20 seeds (<= 5 ps) | **7.56 ps, not met** | | | bench spe_mm (CI run) | schematic |
+| offset sigma before trim, 20 seeds (stretch) | 4.42 ps | | | bench spe_mm (CI run) | schematic |
 | supply jitter, 20 mV pk-pk at 10 MHz on vdd (<= 6 ps) | 0.95 ps | 1.56 ps | 0.42 ps | bench model | model |
 | random jitter, 1 MHz-2 GHz (<= 4 ps) | 1.17 ps | 1.42 ps | 1.05 ps | bench model (noise.py) | estimate |
 | lock time from reset, band search and trim, worst of 225/250/275 MHz (<= 2 us) | 1.75 us | 1.76 us | 1.72 us | bench model | model |

@@ -196,14 +196,16 @@ the product's loads (spe_mm, tt); budget 2.5 mV. ss and ff not run.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| `spe_ps` after trim (limit 5 ps) | 1.80 ps | 2.24 ps | 2.05 ps |
-| `offset_ps` at code 16, before trim | -2.37 ps | -0.97 ps | -2.39 ps |
-| code found | 20 | 19 | 20 |
+| `spe_ps` after trim (limit 5 ps) | 1.35 ps | 1.82 ps | 1.66 ps |
+| `offset_ps` at code 16, before trim | -3.91 ps | -2.48 ps | -3.82 ps |
+| code found | 21 | 20 | 21 |
 | arming hold / setup margin at the fb flop | 26.6 / 222.2 ps | 55.2 / 193.4 ps | 9.0 / 240.0 ps |
 
-Seeds 1-20 at tt (spe_mm): worst error after trim **6.78 ps** (limit 5 ps, not met; seed 2,
-seed 13 6.49 ps), mean +2.16 ps, sigma 2.27 ps; offset before trim sigma 4.39 ps (mean
--1.80 ps), codes 12-30; combiner input skew sigma 0.69 / 0.30 ps at ckout's rise / fall (the
+The table's spe figures and the worst seed below are the sign-off run's of CI (after the
+detector's flag rework; the arming margins are from doc/spe.md, before it). Seeds 1-20 at tt
+(spe_mm): worst error after trim **7.56 ps** (limit 5 ps, not met; 6.78 ps before the flag
+rework, with mean +2.16 ps, sigma 2.27 ps, codes 12-30); offset before trim sigma 4.42 ps;
+combiner input skew sigma 0.69 / 0.30 ps at ckout's rise / fall (the
 model adds it to DJ as `dj_lock_skew_ps`). The literal search (`make spe-literal`, tt) ends at
 code 19, the short search at 20; they part at code 20 by 0.9 mV, within 0.3 ps of the null. Not
 run: seeds at ss and ff, the lower loop, doubled wire loads, the literal search at ss and ff.
@@ -254,7 +256,7 @@ from the netlists at kc = 1 (benches/area.py's reader). The area row is in Loop.
 - The logic's OpenROAD flow (slow and fast corners, 5 % derate) and its fault: not built.
 - The band plan's rework: band_overlap at ff (6.5 %), a band chosen at one temperature run at
   the other (not checked), the line gain above 1.5 /V +-30 %.
-- spe_mismatch: the worst of 20 seeds at tt is 6.78 ps after trim (limit 5 ps).
+- spe_mismatch: the worst of 20 seeds at tt is 7.56 ps after trim (limit 5 ps; sign-off run of CI).
 - Every row with doubled wire loads (`make wires2x`): only the range rows are run that way.
 - The crossings (ss 0 C, ff 0.665 V 105 C, ss kc 0.8, ff kc 1.2): run for the pump alone.
 - The sequencer now holds cpen = 1 from its ldo step on, since the pump's preset buffer takes
