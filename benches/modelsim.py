@@ -229,7 +229,20 @@ def supply_pp(model, fref, rip_pp=0.020, rip_f=10e6, settle_ns=60, ripple_cycles
     stop = T0 + (cycles - 1) / fref
     a = noisy["ck"][noisy["ck"] < stop]
     b = quiet["ck"][quiet["ck"] < stop]
-    return edge_deviation_pp(a, b, 0.25 / (N_MULT * fref))
+    return ripple_deviation(a, b, 0.25 / (N_MULT * fref))
+
+
+def ripple_deviation(t_noisy, t_quiet, limit):
+    """edge_deviation_pp() of the rippled run against the quiet one; where the two hold as many
+    edges but some pair lies further apart than `limit` (a quarter output period), the ripple
+    moved an edge that far or made the loop slip one, and `limit` is returned as the figure's
+    floor. A different count of edges still raises ValueError."""
+    try:
+        return edge_deviation_pp(t_noisy, t_quiet, limit)
+    except ValueError:
+        if np.asarray(t_noisy).size != np.asarray(t_quiet).size or np.asarray(t_quiet).size < 2:
+            raise
+        return float(limit)
 
 
 def dj(model, fref, duty, settle=40, measured=10):

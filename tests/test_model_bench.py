@@ -241,6 +241,19 @@ def test_edge_deviation_pp_and_its_failures():
         modelsim.edge_deviation_pp(np.append(a[1:], a[-1] + 250 * PS), b, 60 * PS)   # shifted by one
 
 
+def test_ripple_deviation_gives_its_floor_when_the_ripple_moves_an_edge_past_it():
+    b = np.arange(100) * 250 * PS
+    a = b + 0.3 * PS * np.sin(np.arange(100) / 5)
+    assert modelsim.ripple_deviation(a, b, 60 * PS) == pytest.approx(0.6 * PS, rel=0.01)
+    far = b + 80 * PS * np.sin(np.arange(100) / 5)
+    assert modelsim.ripple_deviation(far, b, 60 * PS) == pytest.approx(60 * PS)
+    assert modelsim.ripple_deviation(np.append(a[1:], a[-1] + 250 * PS), b, 60 * PS) == pytest.approx(60 * PS)
+    with pytest.raises(ValueError):
+        modelsim.ripple_deviation(a[1:], b, 60 * PS)        # an edge lost: no pairing
+    with pytest.raises(ValueError):
+        modelsim.ripple_deviation(a[:1], b[:1], 60 * PS)
+
+
 def test_parse_reads_the_testbench_and_refuses_garbage():
     out = modelsim.parse("E u 1000.0 -4.4\nE l 3000.0 -4.5\nC 1100.5\nMODEL ASSERT x: y at 1 ns\nF 1\n")
     assert out["e_u"][1][0] == pytest.approx(-4.4 * PS)
