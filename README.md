@@ -35,13 +35,13 @@ rework, which adds load on up and dn only); CI's `make test` repeats every one a
 
 | row (limit) | tt | ss | ff | run | source |
 |---|---|---|---|---|---|
-| lock: whole loop from its presets (planned +-30 ps; the tt run started at +94 / +35 ps, ff at +75 ps, the restart fit then lacking the cal muxes' loads), 16 edges a cycle, settled (1) | **1** | **1** | **1** | bench loop | schematic |
-| DJ, pk-pk period over 10 locked cycles (<= 10 ps; stretch 7) | 2.83 ps | 2.34 ps | 2.64 ps | bench loop | schematic |
-| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -34.7 / -41.5 dBc | -31.6 / -49.1 dBc | -35.3 / -41.5 dBc | bench loop | schematic |
-| power, the IP's own supply (<= 8 mW) | 0.217 mW | 0.170 mW | 0.288 mW | bench loop | schematic |
-| model agreement on a +20 ps rising-edge step, 8 cycles (<= 20 %) | 7.4 % | 13.2 % | 8.0 % | bench loop's step record against the model (benches/model.py step_comparison) | schematic and model |
-| e at the flip-flop pins, upper / lower, trims at code 16 | -1.69 / -1.89 ps | -0.21 / -0.85 ps | -1.80 / -1.92 ps | bench loop | schematic |
-| loop gain K = 8 g T Icp / C in the locked band (plan 0.12-0.5) | 0.35 (band 4) | 0.18 (band 6) | 0.58 (band 3) | bench loop (restart fit, pump current) | schematic |
+| lock: whole loop on transistors from +-30 ps presets, 16 edges a cycle, settled (1) | **1** | **1** | **1** | bench loop (CI run) | schematic |
+| DJ, pk-pk period over 10 locked cycles (<= 10 ps; stretch 7) | 4.83 ps | 3.84 ps | 4.52 ps | bench loop (CI run) | schematic |
+| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -34.8 / -36.0 dBc | -31.7 / -40.1 dBc | -35.4 / -36.5 dBc | bench loop (CI run) | schematic |
+| power, the IP's own supply (<= 8 mW) | 0.218 mW | 0.171 mW | 0.289 mW | bench loop (CI run) | schematic |
+| model agreement on a +20 ps rising-edge step, 8 cycles (<= 20 %) | 7.7 % | 13.1 % | 5.8 % | bench loop (CI run) | schematic and model |
+| e at the flip-flop pins, upper / lower, trims at code 16 | -3.54 / -3.64 ps | -1.80 / -2.36 ps | -3.40 / -3.46 ps | bench loop (CI run) | schematic |
+| loop gain K = 8 g T Icp / C in the locked band (plan 0.12-0.5) | 0.33 (band 4) | 0.18 (band 6) | 0.56 (band 3) | bench loop (CI run; restart fit, pump current) | schematic |
 | static phase error after trim (<= 5 ps) | 1.35 ps | 1.82 ps | 1.66 ps | bench spe (CI run) | schematic |
 | offset before trim (stretch, no limit); code found | -3.91 ps; 21 | -2.48 ps; 20 | -3.82 ps; 21 | bench spe (CI run) | schematic |
 | static phase error after trim, worst of 20 seeds (<= 5 ps) | **7.56 ps, not met** | | | bench spe_mm (CI run) | schematic |
@@ -60,13 +60,11 @@ rework, which adds load on up and dn only); CI's `make test` repeats every one a
 | arming latency (< T/4 = 57 ps) | 24.2 ps | 36.7 ps | 17.0 ps | bench range | schematic |
 | prescaler at 1.2 x the fastest band's top | counts 9.2 GHz | counts 6.7 GHz | counts 12.6 GHz | bench range | schematic |
 
-At ss the loop ran from the corrected presets (start +27.9 / -28.6 ps; bench loop at ss, 36
-reference cycles, 3322 s at load 8): 16 edges in every cycle, settled with one ratio a cycle
-(0.79-0.81), e within 1.3 ps over the measured cycles. Its model agreement comes from the same
-run's step record against the model's step response made afterwards with the bench's own code
-(the run's own call hit a deck error fixed since, doc/failures.md). The earlier ss run, from
-presets that missed the top level by 4.7 % (start +121 / +69 ps), read locked = 0: it was
-still settling 0.7 ps a cycle in its measured cycles.
+"CI run" is the sign-off run of `bash .ci/run` on a clean clone of this project on this machine
+(8 cores) at the commit that moved the detector's figures; the loop started there from presets
+that hold the cal muxes' loads (+-28 to +-30 ps). Earlier runs of the same session, before the
+detector's flag rework, read lower e (-1.7 to -1.9 ps at tt and ff, -0.2 / -0.9 ps at ss) and
+DJ 2.3-2.8 ps: the flag flops load up and dn and moved the detector's zero about 1.8 ps.
 
 The lock transient at tt is [doc/lock_tt.png](doc/lock_tt.png) (`benches/plot_lock.py`), the
 bands' spans [doc/range_bands.png](doc/range_bands.png) (`benches/plot_range.py`), RJ by source
@@ -99,13 +97,13 @@ project's sign-off: `make test` runs `signoff run signoff/clockmult.toml`, whose
 the verdict. **Only `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending` with its reason; it is not a sign-off.
 
-Cost of the sign-off. The sum of the sign-off benches' wall times, fault reruns included, is
-about 320 core-minutes on this machine at load 8 (8 cores): the whole loop 76 / 88 / 69 min
-at tt / ss / ff (block runs, 25-36 reference cycles on transistors, the model's step run), range
-16 min (six runs), model 18 min and the regulator fault's rerun of it 18 min, spe 10 min,
-spe_mm 24 min, logic and its fault 6 min. That is over the 150 core-minutes aimed at (a 2-core
-machine would need well over two hours); it stands in `signoff/pending` (ci_cost) with what was
-tried. The last CI run on record took 5260 s of wall time on this machine.
+Cost of the sign-off (the CI run above): 97 min 41 s of wall time on this machine (8 cores);
+the sum of the benches' wall times, fault reruns included, 325 core-minutes: the whole loop
+68.8 / 82.6 / 63.9 min at tt / ss / ff (block runs, 25-36 reference cycles on transistors, the
+model's step run), range 37.5 min (six runs), model 19.4 min and the regulator fault's rerun of
+it 18.1 min, spe 11.0 min, spe_mm 18.8 min, logic 2.2 min and its fault 3.2 min. That is over
+the 150 core-minutes aimed at (a 2-core machine would need well over two hours); it stands in
+`signoff/pending` (ci_cost) with what was tried.
 
 ## Layout of the repository
 

@@ -95,26 +95,26 @@ released again from preset). yosys `synth` (`make rtl-lint`): 1028 generic cells
 
 | figure | limit | tt | ss | ff | bench / source |
 |---|---|---|---|---|---|
-| locked from +-30 ps, 16 edges a cycle (`locked`) | 1 | 1 | 1 | 1 | loop / schematic |
-| DJ, pk-pk period spread over 10 locked cycles, code 16 (`dj_pp_ps`) | 10 ps (stretch 7) | 2.83 ps | 2.34 ps | 2.64 ps | loop / schematic |
-| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -34.7 / -41.5 dBc | -31.6 / -49.1 dBc | -35.3 / -41.5 dBc | loop / schematic |
-| power, the IP's vdd (`power_mw`) | 8 mW | 0.217 mW | 0.170 mW | 0.288 mW | loop / schematic |
-| mean e at the pins, upper / lower, code 16 | | -1.69 / -1.89 ps | -0.21 / -0.85 ps | -1.80 / -1.92 ps | loop / schematic |
-| model against transistors, +20 ps reference step (`agree_pct`) | 20 % | 7.4 % | 13.2 % | 8.0 % | loop and model's step comparison / both |
+| locked from +-30 ps, 16 edges a cycle (`locked`) | 1 | 1 | 1 | 1 | loop (CI run) / schematic |
+| DJ, pk-pk period spread over 10 locked cycles, code 16 (`dj_pp_ps`) | 10 ps (stretch 7) | 4.83 ps | 3.84 ps | 4.52 ps | loop (CI run) / schematic |
+| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -34.8 / -36.0 dBc | -31.7 / -40.1 dBc | -35.4 / -36.5 dBc | loop (CI run) / schematic |
+| power, the IP's vdd (`power_mw`) | 8 mW | 0.218 mW | 0.171 mW | 0.289 mW | loop (CI run) / schematic |
+| mean e at the pins, upper / lower, code 16 | | -3.54 / -3.64 ps | -1.80 / -2.36 ps | -3.40 / -3.46 ps | loop (CI run) / schematic |
+| model against transistors, +20 ps reference step (`agree_pct`) | 20 % | 7.7 % | 13.1 % | 5.8 % | loop (CI run) / both |
 | lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | 1.75 us | 1.76 us | 1.72 us | model / model |
 | supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | 0.95 ps | 1.56 ps | 0.42 ps | model / model |
 | random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | 1.17 ps | 1.42 ps | 1.05 ps | model (noise.py) / estimate |
 | DJ per % of reference duty error (`dj_per_duty_ps`) | reported | 8.55 ps | 6.51 ps | 8.94 ps | model / model |
 | area (`area_um2`) | reported | 101469 um2 | | | model / netlists |
 
-The loop rows are whole-loop runs on schematic transistors with the trims held at code 16
-(DJ after trim is not run), 25-29 reference cycles, 4056 s at tt and 3644 s at ff under load 8
-on 8 cores. The tt and ff runs started from restart-fit presets that missed the top level by
-3 % (the fit's halves lacked the cal muxes' loads, fixed since; doc/failures.md, loop): the
-upper half started at +94 ps at tt instead of +30, and both corners locked with 16 edges in
-every measured cycle. An ss run from those presets (start +121 / +69 ps) counted 16 edges every
-cycle but still moved 0.7 ps a cycle in the measured cycles (`locked` 0; DJ 3.57 ps, spurs
--31.4 / -54.2 dBc, 0.169 mW). Loop gain K 0.35 at tt (band 4, Icp 49.5 / 50.3 uA up / down),
+The loop rows are the sign-off run of CI (.ci/run on a clean clone, this machine, 8 cores):
+whole-loop runs on schematic transistors with the trims held at code 16 (DJ after trim is not
+run), from presets at +-28 to +-30 ps, 25-36 reference cycles, 3688 / 4513 / 3311 s at tt / ss /
+ff. Earlier runs of the same session, before the detector's flag rework, read e -1.7 to -1.9 ps
+at tt and ff and DJ 2.3-2.8 ps; the flag flops load up and dn and moved the detector's zero about
+1.8 ps. An ss run from presets that missed the top level by 4.7 % (the restart fit's halves then
+lacked the cal muxes' loads; doc/failures.md, loop) still moved 0.7 ps a cycle in its measured
+cycles (`locked` 0). Loop gain K 0.35 at tt (band 4, Icp 49.5 / 50.3 uA up / down),
 0.58 at ff (band 3, 62.5 / 61.8 uA), 0.18 at ss (band 6, 39.2 / 40.5 uA); settling ratio a
 cycle early / late 0.63 / 0.63 upper, 0.62 / 0.63 lower at tt, 0.46 / 0.39 and 0.37 / 0.39 at
 ff, one ratio a cycle. The model rows are bench model's model3 runs (336-368 s a corner;
