@@ -233,15 +233,16 @@ def supply_pp(model, fref, rip_pp=0.020, rip_f=10e6, settle_ns=60, ripple_cycles
 
 
 def ripple_deviation(t_noisy, t_quiet, limit):
-    """edge_deviation_pp() of the rippled run against the quiet one; where the two hold as many
-    edges but some pair lies further apart than `limit` (a quarter output period), the ripple
-    moved an edge that far or made the loop slip one, and `limit` is returned as the figure's
-    floor. A different count of edges still raises ValueError."""
+    """edge_deviation_pp() of the rippled run against the quiet one. Where some pair lies
+    further apart than `limit` (a quarter output period), or the rippled run gained or lost
+    edges in the window (the loop slipped a period), the ripple moved the output at least that
+    far, and `limit` is returned as the figure's floor. A record of fewer than two edges still
+    raises ValueError."""
+    if np.asarray(t_noisy).size < 2 or np.asarray(t_quiet).size < 2:
+        raise ValueError("a ripple record holds fewer than two output edges")
     try:
         return edge_deviation_pp(t_noisy, t_quiet, limit)
     except ValueError:
-        if np.asarray(t_noisy).size != np.asarray(t_quiet).size or np.asarray(t_quiet).size < 2:
-            raise
         return float(limit)
 
 

@@ -248,10 +248,12 @@ def test_ripple_deviation_gives_its_floor_when_the_ripple_moves_an_edge_past_it(
     far = b + 80 * PS * np.sin(np.arange(100) / 5)
     assert modelsim.ripple_deviation(far, b, 60 * PS) == pytest.approx(60 * PS)
     assert modelsim.ripple_deviation(np.append(a[1:], a[-1] + 250 * PS), b, 60 * PS) == pytest.approx(60 * PS)
+    assert modelsim.ripple_deviation(a[1:], b, 60 * PS) == pytest.approx(60 * PS)     # an edge lost
+    assert modelsim.ripple_deviation(np.append(a, a[-1] + 250 * PS), b, 60 * PS) == pytest.approx(60 * PS)
     with pytest.raises(ValueError):
-        modelsim.ripple_deviation(a[1:], b, 60 * PS)        # an edge lost: no pairing
+        modelsim.ripple_deviation(a[:1], b, 60 * PS)
     with pytest.raises(ValueError):
-        modelsim.ripple_deviation(a[:1], b[:1], 60 * PS)
+        modelsim.ripple_deviation(a, [], 60 * PS)
 
 
 def test_parse_reads_the_testbench_and_refuses_garbage():
