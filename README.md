@@ -27,11 +27,10 @@ Every figure names its run and its source: **schematic** (xschem leaves and hand
 composites on the kit's transistors, with stated wire loads, in ngspice) or **model** (the
 real-number model in Icarus, its parameters from block runs on schematic transistors at the
 same corner; `model/noise.py` for RJ, an estimate). Nothing is laid out. Corners: tt 0.7 V
-25 C; ss 0.665 V 105 C, R and C x1.2; ff 0.735 V 0 C, x0.8. The runs named "(loop run)" and the
-others below are `signoff sim signoff/clockmult.toml BENCH --corner C` runs made on this
-machine with the project as committed (the loop's tt and ff runs before the last detector flag
-rework, which adds load on up and dn only); CI's `make test` repeats every one and its report
-(build/signoff/clockmult/report.json) holds that run's figures.
+25 C; ss 0.665 V 105 C, R and C x1.2; ff 0.735 V 0 C, x0.8. Rows marked "(CI run)" come from
+the sign-off run of `bash .ci/run` on a clean clone at commit 8307705 on this machine; the
+others are `signoff sim signoff/clockmult.toml BENCH --corner C` runs of the same benches at the
+same code (model, logic, range), for which that CI run printed the same figures.
 
 | row (limit) | tt | ss | ff | run | source |
 |---|---|---|---|---|---|
