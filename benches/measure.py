@@ -352,14 +352,20 @@ def step_response(e_runs, first, base, count):
 def band_overlaps_pct(bands):
     """Overlap (%) of each pair of adjacent band codes: bands is [(fmin, fmax), ...] in
     code order (Hz); the overlap of bands k and k+1 is the shared span as a share of the
-    narrower band. Adjacent means adjacent codes, not adjacent frequencies, so a band that
-    falls out of order shows as a gap (negative overlap)."""
+    narrower band. Adjacent means adjacent codes, not adjacent frequencies: a pair whose
+    higher code runs slower (its centre below the lower code's) is out of order and gives
+    minus the distance between the centres, as a share of the narrower band, however much
+    the two spans share."""
     out = []
     for (lo_a, hi_a), (lo_b, hi_b) in zip(bands[:-1], bands[1:]):
         width = min(hi_a - lo_a, hi_b - lo_b)
         if width <= 0:
             raise ValueError(f"a band of no width among {(lo_a, hi_a)}, {(lo_b, hi_b)}")
-        out.append(100 * (min(hi_a, hi_b) - max(lo_a, lo_b)) / width)
+        centre_a, centre_b = 0.5 * (lo_a + hi_a), 0.5 * (lo_b + hi_b)
+        if centre_b < centre_a:
+            out.append(-100 * (centre_a - centre_b) / width)
+        else:
+            out.append(100 * (min(hi_a, hi_b) - max(lo_a, lo_b)) / width)
     return np.array(out)
 
 
