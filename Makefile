@@ -81,3 +81,46 @@ clean:
 spe-literal: netlists
 	signoff sim signoff/clockmult.toml spe --corner tt --at literal=1
 	cat build/signoff/clockmult.sim.spe/spec/spe/tt_literal_1.0/command.log
+
+# ---- margin sweeps, outside CI (doc/margins.md, doc/crossings.md)
+# Every bench that a row reads, at wire_k 2, at the corners its rows hold; the whole loops go
+# first. W2X_JOBS runs at once (one ngspice thread each); W1 is the wire_k 1 run compared.
+W2X := build/wires2x
+W2X_JOBS ?= 3
+W1 ?= build/signoff/clockmult/spec/values.csv
+W2X_RUNS := loop.tt loop.ss loop.ff range.tt range.ss range.ff spe.tt spe.ss spe.ff \
+	spe_mm.tt model.tt model.ss model.ff logic.tt
+NOW = date -u +%Y-%m-%dT%H:%M:%S+00:00
+
+.PHONY: wires2x wires2x-runs crossings
+wires2x: netlists $(PY)
+	@mkdir -p $(W2X); rm -f $(W2X)/*.run $(W2X)/ended; $(NOW) > $(W2X)/started
+	$(MAKE) --no-print-directory -j$(W2X_JOBS) wires2x-runs
+	@$(NOW) > $(W2X)/ended
+	$(PY) sweeps/margins.py --w1 $(W1) --w2 $(W2X) --out doc/margins.md
+
+wires2x-runs: $(W2X_RUNS:%=$(W2X)/%.run)
+
+# signoff sim exits 1 while a row is unmet: the status is recorded, and margins.py reads the
+# figures (a figure missing is "not run"; a missing values file fails it)
+$(W2X)/%.run:
+	@mkdir -p $(W2X); t0=$$($(NOW)); rc=0; \
+	signoff sim signoff/clockmult.toml $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) \
+	  --at wire_k=2 -j 1 --out $(W2X)/$* > $(W2X)/$*.log 2>&1 || rc=$$?; \
+	printf 'start=%s\nend=%s\nrc=%s\n' $$t0 $$($(NOW)) $$rc > $@; \
+	echo "wires2x: $* exit $$rc"
+
+# Each block's shortest bench at the four crossings (sweeps/crossings.toml); spe is left out.
+# CROSS_BENCHES and CROSS_CORNERS narrow it.
+CROSS := build/crossings
+CROSS_JOBS ?= 3
+CROSS_BENCHES ?= refgate ldo pfd cp cmp ocomb counters range
+CROSS_CORNERS ?=
+crossings: netlists $(PY)
+	@mkdir -p $(CROSS); rm -f $(CROSS)/*.run; t0=$$($(NOW)); rc=0; \
+	signoff sim sweeps/crossings.toml $(CROSS_BENCHES) $(if $(CROSS_CORNERS),--corner $(CROSS_CORNERS)) \
+	  -j $(CROSS_JOBS) --out $(CROSS)/run \
+	  > $(CROSS)/run.log 2>&1 || rc=$$?; \
+	printf 'start=%s\nend=%s\nrc=%s\nbenches=%s\ncorners=%s\n' $$t0 $$($(NOW)) $$rc \
+	  '$(CROSS_BENCHES)' '$(or $(CROSS_CORNERS),all)' > $(CROSS)/run.run
+	$(PY) sweeps/crossings.py --run $(CROSS) --out doc/crossings.md

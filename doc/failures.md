@@ -498,3 +498,7 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
   machine (bands 91 s, restart fit 58 s, the loop 3053 s), against 20 cycles before. The
   settling count is the least that passes the lock rule from +-30 ps at K = 0.32; the
   start's slow states are gone, so no cycle is spent on them.
+
+## Margin sweeps (make wires2x, make crossings)
+- **A single wire_k 2 run wrote no log and no record** (`make build/wires2x/logic.tt.run`).
+  Cause: only the wires2x target made build/wires2x. Fix: each run's rule makes the folder.
