@@ -123,6 +123,22 @@ def lookup(values, row, corner, wire_k):
     return None
 
 
+def lookup_figure(values, rows_by_name, row, corner, wire_k):
+    """The same bench figure at the corner and wire_k under another row's name (the
+    *_wire2x rows read the range bench at wire_k 2): (record, that row's name) or None."""
+    want = {k: v for k, v in row["at"].items() if k != "wire_k"}
+    want["wire_k"] = float(wire_k)
+    for (name, c, params), rec in values.items():
+        other = rows_by_name.get(name)
+        if other is None or other["figure"] != row["figure"] or c != corner:
+            continue
+        got = dict(params)
+        got.setdefault("wire_k", 1.0)
+        if got == want:
+            return rec, name
+    return None
+
+
 def margin(row, value):
     """(margin in the row's unit, as % of the limit or None); None with no limit.
     Positive on the passing side; with both limits, the nearer one."""
@@ -300,6 +316,8 @@ def write_margins(rows, w1_path, w1, w2_dir, w2, stamps, runs, out):
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     summary = []
+    by_name = {r["name"]: r for r in rows}
+    borrowed = set()
     for row in rows:
         k1 = 2.0 if row["at"].get("wire_k") == 2.0 else 1.0
         name = row["name"] + (" (stretch)" if row["stretch"] else "")
@@ -307,6 +325,15 @@ def write_margins(rows, w1_path, w1, w2_dir, w2, stamps, runs, out):
         for c in row["corners"]:
             r1 = lookup(w1, row, c, k1)
             r2 = lookup(w2, row, c, 2)
+            mark = ""
+            if r2 is None:
+                for values, run in ((w2, "wire_k 2 runs'"), (w1, "wire_k 1 run's")):
+                    found = lookup_figure(values, by_name, row, c, 2)
+                    if found:
+                        r2, other = found
+                        mark = " †"
+                        borrowed.add(f"{row['name']} from the {run} {other}")
+                        break
             m1 = margin(row, r1[0]) if r1 else None
             m2 = margin(row, r2[0]) if r2 else None
             p1.append((c, m1[0] if m1 else None))
@@ -321,13 +348,16 @@ def write_margins(rows, w1_path, w1, w2_dir, w2, stamps, runs, out):
             lines.append(
                 f"| {name} | {limit_text(row)} | {row['unit']} | {c} | "
                 f"{fig(r1[0]) if r1 else NOT_RUN} | {margin_text(row, r1)} | "
-                f"{fig(r2[0]) if r2 else NOT_RUN} | {margin_text(row, r2)} | {move} | "
+                f"{fig(r2[0]) + mark if r2 else NOT_RUN} | {margin_text(row, r2)} | {move} | "
                 f"{' / '.join(sorted(srcs)) if srcs else '-'} |")
         if row["min"] is not None or row["max"] is not None:
             w_1, w_2 = worst(p1), worst(p2)
             summary.append(
                 f"| {name} | {worst_text(p1)} | {worst_text(p2)} | "
                 f"{f'{w_2[1] - w_1[1]:+.4g}' if w_1 and w_2 else '-'} |")
+    if borrowed:
+        lines += ["", "† the same bench figure at wire_k 2, given under another row or by the "
+                  "wire_k 1 run: " + "; ".join(sorted(borrowed)) + "."]
     lines += ["", "## Least margin of each row over its corners", "",
               "| row | wire_k 1 | wire_k 2 | move |", "|---|---|---|---|", *summary]
     lines += ["", "## The wire_k 2 runs", "",

@@ -301,3 +301,17 @@ def test_crossings_script_fails_on_a_sign_off_corner(tmp_path):
     (run / "run" / "spec" / "values.csv").write_text(
         HEADER + "refgate_skew,tt,1.1,ps,schematic\n")
     assert crossings.main(["--run", str(run), "--out", str(tmp_path / "c.md")]) == 1
+
+
+def test_wire2x_figure_of_the_w1_run_fills_the_plain_row(tmp_path):
+    # fmax at wire_k 2 is the range bench's figure that fmax_wire2x reads in the sign-off run
+    w2 = make_w2(tmp_path, HEADER + "dj,tt wire_k=2.0,5.0,ps,schematic\n", name="loop.tt")
+    rc, out = run_margins(tmp_path, HEADER + "fmax,ss,5.5466,GHz,schematic\n"
+                                             "fmax_wire2x,ss wire_k=2,4.1587,GHz,schematic\n", w2)
+    assert rc == 0
+    text = out.read_text()
+    line = next(s for s in text.splitlines() if s.startswith("| fmax | ") and "| ss |" in s)
+    assert "| 4.159 † | -0.2413 (-5.5 %) | -1.388 |" in line
+    assert "fmax from the wire_k 1 run's fmax_wire2x" in text
+    dj = next(s for s in text.splitlines() if s.startswith("| dj | ") and "| tt |" in s)
+    assert "| 5 | +5 (+50.0 %) |" in dj and "†" not in dj

@@ -6,24 +6,24 @@ Margin: distance to the limit on the passing side, in the row's unit and as a sh
 
 | row | limit | unit | corner | wire_k 1 | margin | wire_k 2 | margin | move | from |
 |---|---|---|---|---|---|---|---|---|---|
-| fmin | at most 3.6 | GHz | tt | 2.052 | +1.548 (+43.0 %) | not run | not run | - | schematic |
-| fmin | at most 3.6 | GHz | ss | 1.774 | +1.826 (+50.7 %) | not run | not run | - | schematic |
-| fmin | at most 3.6 | GHz | ff | 2.237 | +1.363 (+37.9 %) | not run | not run | - | schematic |
-| fmax | at least 4.4 | GHz | tt | 7.68 | +3.28 (+74.5 %) | not run | not run | - | schematic |
-| fmax | at least 4.4 | GHz | ss | 5.547 | +1.147 (+26.1 %) | not run | not run | - | schematic |
-| fmax | at least 4.4 | GHz | ff | 10.53 | +6.133 (+139.4 %) | not run | not run | - | schematic |
-| band_overlap | at least 10 | % | tt | 28.48 | +18.48 (+184.8 %) | not run | not run | - | schematic |
-| band_overlap | at least 10 | % | ss | 40.6 | +30.6 (+306.0 %) | not run | not run | - | schematic |
-| band_overlap | at least 10 | % | ff | 6.477 | -3.523 (-35.2 %) | not run | not run | - | schematic |
-| fmin_wire2x | at most 3.6 | GHz | tt | 1.869 | +1.731 (+48.1 %) | not run | not run | - | schematic |
-| fmin_wire2x | at most 3.6 | GHz | ss | 1.559 | +2.041 (+56.7 %) | not run | not run | - | schematic |
-| fmin_wire2x | at most 3.6 | GHz | ff | 2.108 | +1.492 (+41.4 %) | not run | not run | - | schematic |
-| fmax_wire2x | at least 4.4 | GHz | tt | 6.011 | +1.611 (+36.6 %) | not run | not run | - | schematic |
-| fmax_wire2x | at least 4.4 | GHz | ss | 4.159 | -0.2413 (-5.5 %) | not run | not run | - | schematic |
-| fmax_wire2x | at least 4.4 | GHz | ff | 8.67 | +4.27 (+97.1 %) | not run | not run | - | schematic |
-| band_overlap_wire2x | at least 10 | % | tt | 40.71 | +30.71 (+307.1 %) | not run | not run | - | schematic |
-| band_overlap_wire2x | at least 10 | % | ss | 52.56 | +42.56 (+425.6 %) | not run | not run | - | schematic |
-| band_overlap_wire2x | at least 10 | % | ff | 19.02 | +9.015 (+90.2 %) | not run | not run | - | schematic |
+| fmin | at most 3.6 | GHz | tt | 2.052 | +1.548 (+43.0 %) | 1.869 † | +1.731 (+48.1 %) | +0.1827 | schematic |
+| fmin | at most 3.6 | GHz | ss | 1.774 | +1.826 (+50.7 %) | 1.559 † | +2.041 (+56.7 %) | +0.2144 | schematic |
+| fmin | at most 3.6 | GHz | ff | 2.237 | +1.363 (+37.9 %) | 2.108 † | +1.492 (+41.4 %) | +0.1291 | schematic |
+| fmax | at least 4.4 | GHz | tt | 7.68 | +3.28 (+74.5 %) | 6.011 † | +1.611 (+36.6 %) | -1.669 | schematic |
+| fmax | at least 4.4 | GHz | ss | 5.547 | +1.147 (+26.1 %) | 4.159 † | -0.2413 (-5.5 %) | -1.388 | schematic |
+| fmax | at least 4.4 | GHz | ff | 10.53 | +6.133 (+139.4 %) | 8.67 † | +4.27 (+97.1 %) | -1.863 | schematic |
+| band_overlap | at least 10 | % | tt | 28.48 | +18.48 (+184.8 %) | 40.71 † | +30.71 (+307.1 %) | +12.23 | schematic |
+| band_overlap | at least 10 | % | ss | 40.6 | +30.6 (+306.0 %) | 52.56 † | +42.56 (+425.6 %) | +11.97 | schematic |
+| band_overlap | at least 10 | % | ff | 6.477 | -3.523 (-35.2 %) | 19.02 † | +9.015 (+90.2 %) | +12.54 | schematic |
+| fmin_wire2x | at most 3.6 | GHz | tt | 1.869 | +1.731 (+48.1 %) | 1.869 † | +1.731 (+48.1 %) | +0 | schematic |
+| fmin_wire2x | at most 3.6 | GHz | ss | 1.559 | +2.041 (+56.7 %) | 1.559 † | +2.041 (+56.7 %) | +0 | schematic |
+| fmin_wire2x | at most 3.6 | GHz | ff | 2.108 | +1.492 (+41.4 %) | 2.108 † | +1.492 (+41.4 %) | +0 | schematic |
+| fmax_wire2x | at least 4.4 | GHz | tt | 6.011 | +1.611 (+36.6 %) | 6.011 † | +1.611 (+36.6 %) | +0 | schematic |
+| fmax_wire2x | at least 4.4 | GHz | ss | 4.159 | -0.2413 (-5.5 %) | 4.159 † | -0.2413 (-5.5 %) | +0 | schematic |
+| fmax_wire2x | at least 4.4 | GHz | ff | 8.67 | +4.27 (+97.1 %) | 8.67 † | +4.27 (+97.1 %) | +0 | schematic |
+| band_overlap_wire2x | at least 10 | % | tt | 40.71 | +30.71 (+307.1 %) | 40.71 † | +30.71 (+307.1 %) | +0 | schematic |
+| band_overlap_wire2x | at least 10 | % | ss | 52.56 | +42.56 (+425.6 %) | 52.56 † | +42.56 (+425.6 %) | +0 | schematic |
+| band_overlap_wire2x | at least 10 | % | ff | 19.02 | +9.015 (+90.2 %) | 19.02 † | +9.015 (+90.2 %) | +0 | schematic |
 | spe | at most 5 | ps | tt | 1.348 | +3.652 (+73.0 %) | not run | not run | - | schematic |
 | spe | at most 5 | ps | ss | 1.818 | +3.182 (+63.6 %) | not run | not run | - | schematic |
 | spe | at most 5 | ps | ff | 1.661 | +3.339 (+66.8 %) | not run | not run | - | schematic |
@@ -86,16 +86,18 @@ Margin: distance to the limit on the passing side, in the row's unit and as a sh
 | flow_derate | at least 5 | % | tt | not run | not run | not run | not run | - | - |
 | flow_violations | at most 0 |  | tt | not run | not run | not run | not run | - | - |
 
+† the same bench figure at wire_k 2, given under another row or by the wire_k 1 run: band_overlap from the wire_k 1 run's band_overlap_wire2x; band_overlap_wire2x from the wire_k 1 run's band_overlap_wire2x; fmax from the wire_k 1 run's fmax_wire2x; fmax_wire2x from the wire_k 1 run's fmax_wire2x; fmin from the wire_k 1 run's fmin_wire2x; fmin_wire2x from the wire_k 1 run's fmin_wire2x.
+
 ## Least margin of each row over its corners
 
 | row | wire_k 1 | wire_k 2 | move |
 |---|---|---|---|
-| fmin | +1.363 at ff | not run | - |
-| fmax | +1.147 at ss | not run | - |
-| band_overlap | -3.523 at ff | not run | - |
-| fmin_wire2x | +1.492 at ff | not run | - |
-| fmax_wire2x | -0.2413 at ss | not run | - |
-| band_overlap_wire2x | +9.015 at ff | not run | - |
+| fmin | +1.363 at ff | +1.492 at ff | +0.1291 |
+| fmax | +1.147 at ss | -0.2413 at ss | -1.388 |
+| band_overlap | -3.523 at ff | +9.015 at ff | +12.54 |
+| fmin_wire2x | +1.492 at ff | +1.492 at ff | +0 |
+| fmax_wire2x | -0.2413 at ss | -0.2413 at ss | +0 |
+| band_overlap_wire2x | +9.015 at ff | +9.015 at ff | +0 |
 | spe | +3.182 at ss | not run | - |
 | spe_mismatch | -2.565 at tt | not run | - |
 | supply_jitter | +4.444 at ss | not run | - |
