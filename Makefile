@@ -85,6 +85,8 @@ spe-literal: netlists
 # ---- margin sweeps, outside CI (doc/margins.md, doc/crossings.md)
 # Every bench that a row reads, at wire_k 2, at the corners its rows hold; the whole loops go
 # first. W2X_JOBS runs at once (one ngspice thread each); W1 is the wire_k 1 run compared.
+# About 290 core-minutes by the CI run's bench times (the loops 64-83 minutes each): about two
+# hours of wall time at 3 jobs on an idle machine.
 W2X := build/wires2x
 W2X_JOBS ?= 3
 W1 ?= build/signoff/clockmult/spec/values.csv
