@@ -69,6 +69,17 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   1 fin, l 50 nm: L - H2 +0.12 / +0.04 / +0.08 ps at the lock point (bench loop's restart fit,
   tt / ss / ff). L - H2, not L - T/2, is the handover's excess: a's duty is up to 1 ps off
   50 %, and the start replaces a high phase.
+- **The fastest band's step left 6.5 % overlap at ff, and doubled wires held the fastest band
+  to 4.16 GHz at ss** (bench range, CI run of the old line). Cause: binary loads (3/6/12 fins)
+  step the period by the same 45 ps at every code, so the step is largest as a ratio where the
+  period is shortest (band 7 at ff, 1.38); and the wire loads, which move with kc and wire_k
+  (3 times from ff to ss with doubled wires), carried a quarter of band 7's period. Fix, tried
+  as three variants at ff and at ss with doubled wires: twice the drive (12-fin inverter, 8 + 4
+  fin foot), so the wires weigh half as much, and loads of 2/5/11 fins at 340 nm, whose steps
+  are 2, 3, 2, 4, 2, 3, 2 units from the top, small where the period is short. 3/6/12 fins at
+  290 nm left 10.6 % at ff; 2/5/11 at 300 nm put the slowest band at 3.40 GHz at ff, on the
+  anchor; 340 nm gives 3.14 GHz there, overlap 24.9 % at ff, fastest band 5.25 GHz at ss with
+  doubled wires (bench range, build/s3, schematic).
 
 ## lvlup, ocomb
 - **A feedback level-up was slow and load-sensitive** (16 ps into 1 fF, 3.6 ps/fF at tt): the
