@@ -1,42 +1,70 @@
 #!/usr/bin/env python3
-"""Band spans from the range bench's printed figures."""
-import re
+"""Tuning curves of the bands: reads bands.csv (corner, temp_c, wire_k, band, vctrl_v, f_ghz)
+that the range bench writes in each run folder named, one panel a folder.
+usage: plot_range.py OUT.png RUN_FOLDER [RUN_FOLDER ...]"""
+import csv
+import math
 import sys
 from pathlib import Path
 
+COLUMNS = ["corner", "temp_c", "wire_k", "band", "vctrl_v", "f_ghz"]
+BANDS = 8
 
-def spans(log_text):
-    """[(f_lo, f_hi)] in GHz per band code, from `fb<k>_lo_ghz = x` lines; ValueError if a
-    band is missing."""
-    found = dict(re.findall(r"(?m)^(fb\d+_(?:lo|hi)_ghz)\s*=\s*([-+0-9.eE]+)\s*$", log_text))
-    bands = []
-    for k in range(8):
-        lo, hi = found.get(f"fb{k}_lo_ghz"), found.get(f"fb{k}_hi_ghz")
-        if lo is None or hi is None:
-            raise ValueError(f"band {k} is missing from the range log")
-        bands.append((float(lo), float(hi)))
-    return bands
+
+def read_bands(path):
+    """(corner label, {band: [(vctrl, f_ghz)] sorted by vctrl}) from a range run's bands.csv.
+    ValueError for a file with other columns, an unparsed or non-finite entry, more than one
+    corner, a band code outside 0-7, or a band with fewer than two points."""
+    path = Path(path)
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or [c.strip() for c in rows[0]] != COLUMNS:
+        raise ValueError(f"{path}: the first line is not {','.join(COLUMNS)}")
+    labels, curves = set(), {}
+    for no, row in enumerate(rows[1:], start=2):
+        if len(row) != len(COLUMNS):
+            raise ValueError(f"{path}:{no}: {len(row)} entries, expected {len(COLUMNS)}")
+        try:
+            temp, wire_k, vctrl, freq = (float(row[k]) for k in (1, 2, 4, 5))
+            band = int(row[3])
+        except ValueError:
+            raise ValueError(f"{path}:{no}: not a number in {row}") from None
+        if not all(map(math.isfinite, (temp, wire_k, vctrl, freq))) or freq <= 0:
+            raise ValueError(f"{path}:{no}: not a finite frequency and voltage in {row}")
+        if not 0 <= band < BANDS:
+            raise ValueError(f"{path}:{no}: band {band} outside 0-{BANDS - 1}")
+        labels.add(f"{row[0]}, {temp:g} C" + (f", wire_k {wire_k:g}" if wire_k != 1 else ""))
+        curves.setdefault(band, []).append((vctrl, freq))
+    if len(labels) != 1:
+        raise ValueError(f"{path}: {len(labels)} corners, expected one")
+    short = [b for b in range(BANDS) if len(curves.get(b, [])) < 2]
+    if short:
+        raise ValueError(f"{path}: bands {short} have fewer than two points")
+    return labels.pop(), {b: sorted(points) for b, points in sorted(curves.items())}
 
 
 def main(argv):
     if len(argv) < 3:
         sys.exit(__doc__)
+    runs = [read_bands(Path(folder) / "bands.csv") for folder in argv[2:]]
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    runs = [arg.split("=", 1) for arg in argv[2:]]
-    fig, ax = plt.subplots(figsize=(6.4, 3.6))
-    ax.axhspan(3.6, 4.4, color="0.9", label="3.6-4.4 GHz")
-    for i, (label, folder) in enumerate(runs):
-        bands = spans((Path(folder) / "command.log").read_text())
-        for k, (lo, hi) in enumerate(bands):
-            x = k + (i - (len(runs) - 1) / 2) * 0.25
-            ax.plot([x, x], [lo, hi], lw=4, color=f"C{i}", label=label if k == 0 else None)
-    ax.set_xlabel("band code (vctrl from vlo to vhi along each bar)")
-    ax.set_ylabel("output frequency (GHz)")
-    ax.set_title("Tuning span of each band, free-running half with the regulator, schematic", fontsize=8)
-    ax.legend(fontsize=7, loc="upper left")
+    fig, axes = plt.subplots(1, len(runs), figsize=(2.6 * len(runs) + 0.6, 3.2), sharey=True, squeeze=False)
+    for ax, (label, curves) in zip(axes[0], runs):
+        ax.axhspan(3.6, 4.4, color="0.88", lw=0)
+        for band, points in curves.items():
+            v, f = zip(*points)
+            ax.plot(v, f, marker=".", ms=3, lw=1, color=plt.cm.viridis(band / (BANDS - 1)), label=f"{band}")
+        ax.set_title(label, fontsize=8)
+        ax.set_xlabel("vctrl (V)", fontsize=8)
+        ax.tick_params(labelsize=7)
+        ax.grid(lw=0.3)
+    axes[0][0].set_ylabel("output frequency (GHz)", fontsize=8)
+    axes[0][-1].legend(title="band", fontsize=6, title_fontsize=6, loc="upper left", ncol=2)
+    fig.suptitle("Band tuning curves, free-running half with its regulator, schematic transistors "
+                 "(bench range); shaded: 3.6-4.4 GHz", fontsize=8)
     fig.tight_layout()
     fig.savefig(argv[1], dpi=90)
     return 0

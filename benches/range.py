@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
 """range: the oscillator and regulator bench."""
+import copy
+import csv
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +21,14 @@ DG = 0.025  # half-width of the centre difference for g, V
 # 2 ps steps (1 ps moved the top band's frequency by 0.3 %), 1.8 ns measured
 STEP, TSTOP, TSKIP = "2p", 2.2e-9, 0.4e-9
 T_SETTLE = 0.3e-9  # the realigned deck's first reference rise is at 0.5 ns
+# review case C2: the band kept at one end of the temperature range, at the other
+DRIFT_TEMPS = (0.0, 105.0)
+DRIFT_FREFS = (225e6, 275e6)
+# prescaler: 1.2 x the top is the row; fmax bisected on a log scale up to 3 x
+DIV16_CYCLES = 56   # the first output rise within 16 cycles still leaves two whole periods
+DIV16_SPAN = (1.2, 3.0)
+DIV16_STEPS = 5     # (3 / 1.2) ** (1 / 32): the edge within 2.9 %
+BAND_COLUMNS = ["corner", "temp_c", "wire_k", "band", "vctrl_v", "f_ghz"]
 
 
 def regulator_levels(corner):
@@ -124,7 +136,7 @@ def divides_by(ck_rises, out_rises, n):
     return int(all(c == n for c in counts))
 
 
-def div16_body(corner, freq, cycles=40):
+def div16_body(corner, freq, out="div.txt", cycles=DIV16_CYCLES):
     """The prescaler driven by the kit's BUFx4 at freq."""
     period = 1 / freq
     clk = simrun.pwl_clock(period, 0.5, min(10e-12, period / 6), cycles, 0.1e-9, corner.vdd)
@@ -137,9 +149,134 @@ Cp pclk 0 {{1f*kc}}
 .tran 0.5p {0.1e-9 + cycles * period:.4e} uic
 .control
 run
-wrdata div.txt v(ck) v(pclk)
+wrdata {out} v(ck) v(pclk)
 .endc
 """
+
+
+def divides_at(corner, freq, name):
+    """1 when the prescaler driven at freq divides by 16 over the run, else 0. A run whose
+    driver did not hand every input rise to ck counts as a fail: the prescaler was not tested."""
+    out = f"{name}.txt"
+    deck = simrun.write_deck(corner, name, div16_body(corner, freq, out), composites=["div16"])
+    simrun.run(deck, outputs=[out])
+    data = measure.read_wrdata(corner.dir / out, ["ck", "pclk"])
+    t, ck = data["ck"]
+    _, pclk = data["pclk"]
+    ck_rise = measure.crossings(t, ck, corner.vdd / 2, "rise")
+    p_rise = measure.crossings(t, pclk, corner.vdd / 2, "rise")
+    if ck_rise.size != DIV16_CYCLES:
+        return 0
+    return divides_by(ck_rise, p_rise, 16)
+
+
+def fmax_search(passes, lo, hi, steps):
+    """Highest frequency where passes(f) holds, by `steps` bisections on a log scale between
+    lo and hi. Returns (f, kind): kind "edge" when lo passes and hi fails (f passes, the edge
+    within (hi / lo) ** (1 / 2 ** steps) above it); "lower_bound" when hi passes (f = hi);
+    "upper_bound" when lo fails (f = lo, which already fails)."""
+    if not lo < hi or steps < 0:
+        raise ValueError(f"fmax search: bracket {lo:g} .. {hi:g}, {steps} steps")
+    if not passes(lo):
+        return lo, "upper_bound"
+    if passes(hi):
+        return hi, "lower_bound"
+    for _ in range(steps):
+        mid = math.sqrt(lo * hi)
+        if passes(mid):
+            lo = mid
+        else:
+            hi = mid
+    return lo, "edge"
+
+
+def margin_pct(f_lo, f_hi, fref):
+    """Margin (%) of the target 16 fref inside a band's span, f_lo at vlo and f_hi at vhi:
+    the lesser of (16 fref - f_lo) and (f_hi - 16 fref) over 16 fref. Negative when the target
+    is outside, and never positive for a span that runs backwards (f_lo > f_hi)."""
+    target = 16 * fref
+    return 100 * min(target - f_lo, f_hi - target) / target
+
+
+def header_at(text, temp):
+    """The header's text with its one .temp line set to temp (C); ValueError without one."""
+    pattern = re.compile(r"(?im)^[ \t]*\.temp\b.*$")
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"corner header: {len(found)} .temp lines, expected one")
+    return pattern.sub(f".temp {temp:g}", text)
+
+
+def at_temp(corner, temp):
+    """The corner at another temperature: its header copied into a folder of the run with the
+    .temp line replaced; that folder holds the corner's decks at this temperature."""
+    other = copy.copy(corner)
+    other.dir = corner.dir / f"t{temp:g}"
+    other.dir.mkdir(exist_ok=True)
+    other.header = other.dir / "header.spice"
+    other.header.write_text(header_at(corner.header.read_text(), temp))
+    other.temp = temp
+    other.name = f"{corner.name} at {temp:g} C"
+    return other
+
+
+def write_points(path, corner, points):
+    """The swept points [(temp, band, vctrl, f in Hz)] of a corner, one a line, as csv."""
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(BAND_COLUMNS)
+        for temp, band, vctrl, freq in points:
+            out.writerow([corner.name, f"{temp:g}", f"{corner.wire_k:g}", band,
+                          f"{vctrl:.5f}", f"{freq * 1e-9:.5f}"])
+
+
+def band_drift(corner, own):
+    """Review case C2 at this corner's process, supply and passives: for each reference and
+    each direction between DRIFT_TEMPS, the band kept at the first temperature (nearest in
+    ratio at vmid) and its margin at the second. own: the main sweep's {"mid": periods at
+    vmid per band, "span": {band: (f at vlo, f at vhi)}}, used where the corner's own
+    temperature is one of DRIFT_TEMPS. Returns [(name, value)] to print."""
+    data, corners, points = {}, {}, []
+    for temp in DRIFT_TEMPS:
+        if abs(corner.temp - temp) < 1e-6:
+            data[temp] = own
+            continue
+        tc = corners[temp] = at_temp(corner, temp)
+        levels = regulator_levels(tc)
+        vmid = levels["vmid_v"]
+        per, _ = freerun.periods(tc, [(b, vmid) for b in range(8)], "drift_mid",
+                                 step=STEP, tstop=TSTOP, tskip=TSKIP)
+        data[temp] = {"levels": levels, "mid": per, "span": {}}
+        points += [(temp, b, vmid, 1 / p) for b, p in enumerate(per)]
+    cases = []
+    for first, second in (DRIFT_TEMPS, DRIFT_TEMPS[::-1]):
+        for fref in DRIFT_FREFS:
+            cases.append((first, second, fref, freerun.nearest_band(data[first]["mid"], 1 / (16 * fref))))
+    for temp, tc in corners.items():
+        need = sorted({band for _, second, _, band in cases if second == temp})
+        if not need:
+            continue
+        vlo, vhi = data[temp]["levels"]["vlo_v"], data[temp]["levels"]["vhi_v"]
+        per, _ = freerun.periods(tc, [(b, v) for b in need for v in (vlo, vhi)], "drift_span",
+                                 step=STEP, tstop=TSTOP, tskip=TSKIP)
+        for k, band in enumerate(need):
+            data[temp]["span"][band] = (1 / per[2 * k], 1 / per[2 * k + 1])
+            points += [(temp, band, vlo, 1 / per[2 * k]), (temp, band, vhi, 1 / per[2 * k + 1])]
+    figures = []
+    for temp in corners:
+        for name, value in data[temp]["levels"].items():
+            figures.append((f"{name[:-2]}_t{temp:g}_v", value))
+    margins = []
+    for first, second, fref, band in cases:
+        f_lo, f_hi = data[second]["span"][band]
+        margin = margin_pct(f_lo, f_hi, fref)
+        margins.append(margin)
+        tag = f"drift_{fref * 1e-6:.0f}_{first:g}to{second:g}"
+        figures += [(f"{tag}_band", band), (f"{tag}_lo_ghz", f_lo * 1e-9),
+                    (f"{tag}_hi_ghz", f_hi * 1e-9), (f"{tag}_margin_pct", margin)]
+    figures.append(("band_drift_margin_pct", measure.least(margins)))
+    write_points(corner.dir / "drift.csv", corner, points)
+    return figures
 
 
 def main():
@@ -149,11 +286,13 @@ def main():
     for name, value in levels.items():
         print(f"{name} = {value:.4f}")
     volts = [vlo, vmid - DG, vmid + DG, vhi]
-    ranges, centres, per_mid = [], [], []
+    ranges, centres, per_mid, points, spans = [], [], [], [], {}
     for band in range(8):
         per, _ = freerun.periods(corner, [(band, v) for v in volts], f"band{band}",
                                  step=STEP, tstop=TSTOP, tskip=TSKIP)
+        points += [(corner.temp, band, v, 1 / p) for v, p in zip(volts, per)]
         f_lo, f_hi = 1e-9 / per[0], 1e-9 / per[3]
+        spans[band] = (1 / per[0], 1 / per[3])
         g = -(np.log(per[2]) - np.log(per[1])) / (2 * DG)
         t_c = float(np.exp(np.mean(np.log(per[1:3]))))
         k = 8 * g * t_c * ICP / (CLOOP * corner.kc)
@@ -164,6 +303,7 @@ def main():
         print(f"fb{band}_hi_ghz = {f_hi:.4f}")
         print(f"g{band}_per_v = {g:.4f}")
         print(f"k{band} = {k:.4f}")
+    write_points(corner.dir / "bands.csv", corner, points)
     print(f"fmin_ghz = {min(r[0] for r in ranges):.4f}")
     print(f"fmax_ghz = {max(r[1] for r in ranges):.4f}")
     # adjacent codes, as the band search steps them: a band out of order shows as a gap
@@ -184,18 +324,35 @@ def main():
     print(f"arm_latency_ps = {arm * 1e12:.3f}")
 
     ftop = max(r[1] for r in ranges) * 1e9
-    ftest = 1.2 * ftop
-    deck = simrun.write_deck(corner, "div16", div16_body(corner, ftest), composites=["div16"])
-    simrun.run(deck, outputs=["div.txt"])
-    data = measure.read_wrdata(corner.dir / "div.txt", ["ck", "pclk"])
-    t, ck = data["ck"]
-    _, pclk = data["pclk"]
-    ck_rise = measure.crossings(t, ck, corner.vdd / 2, "rise")
-    p_rise = measure.crossings(t, pclk, corner.vdd / 2, "rise")
-    ok = divides_by(ck_rise, p_rise, 16)
+    tried = {}
+
+    def passes(freq):
+        if freq not in tried:
+            tried[freq] = divides_at(corner, freq, "div16" if not tried else f"div16_{len(tried)}")
+        return tried[freq]
+
+    ok = passes(DIV16_SPAN[0] * ftop)
     print(f"ftop_ghz = {ftop * 1e-9:.4f}")
-    print(f"div16_test_ghz = {ftest * 1e-9:.4f}")
+    print(f"div16_test_ghz = {DIV16_SPAN[0] * ftop * 1e-9:.4f}")
     print(f"div16_ok = {ok}")
+    if ok:
+        fmax, kind = fmax_search(passes, DIV16_SPAN[0] * ftop, DIV16_SPAN[1] * ftop, DIV16_STEPS)
+    else:
+        # below the row: the edge between the top and 1.2 x the top
+        fmax, kind = fmax_search(passes, ftop, DIV16_SPAN[0] * ftop, DIV16_STEPS)
+    print(f"div16_fmax_ghz = {fmax * 1e-9:.4f}")
+    print(f"div16_margin = {fmax / ftop:.4f}")
+    bound = {"lower_bound": "a lower bound: the top of the search passed",
+             "upper_bound": "an upper bound: the bottom of the search failed"}
+    if kind in bound:
+        print(f"div16_fmax_ghz is {bound[kind]}")
+
+    # C2: at 0 and 105 C only what it needs (vmid of every band, the spans of the bands
+    # kept); the main sweep stands for the corner's own temperature, its centre the mean of
+    # vmid -+ DG in ln T
+    own = {"levels": levels, "mid": centres, "span": spans}
+    for name, value in band_drift(corner, own):
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0
 
 
