@@ -26,6 +26,7 @@ DRIFT_TEMPS = (0.0, 105.0)
 DRIFT_FREFS = (225e6, 275e6)
 # prescaler: 1.2 x the top is the row; fmax bisected on a log scale up to 3 x
 DIV16_CYCLES = 56   # the first output rise within 16 cycles still leaves two whole periods
+DIV16_START = 0.1e-9  # first input rise; ck's own start-up toggle lies in its first 5 ps
 DIV16_SPAN = (1.2, 3.0)
 DIV16_STEPS = 5     # (3 / 1.2) ** (1 / 32): the edge within 2.9 %
 BAND_COLUMNS = ["corner", "temp_c", "wire_k", "band", "vctrl_v", "f_ghz"]
@@ -139,14 +140,14 @@ def divides_by(ck_rises, out_rises, n):
 def div16_body(corner, freq, out="div.txt", cycles=DIV16_CYCLES):
     """The prescaler driven by the kit's BUFx4 at freq."""
     period = 1 / freq
-    clk = simrun.pwl_clock(period, 0.5, min(10e-12, period / 6), cycles, 0.1e-9, corner.vdd)
+    clk = simrun.pwl_clock(period, 0.5, min(10e-12, period / 6), cycles, DIV16_START, corner.vdd)
     return f"""Vdd vdd 0 {{vdd}}
 Vcs vcs 0 {{vdd}}
 Vck cks 0 pwl({clk})
 Xb 0 vcs cks ck BUFx4_ASAP7_75t_L
 Xdiv ck 0 pclk vdd 0 div16
 Cp pclk 0 {{1f*kc}}
-.tran 0.5p {0.1e-9 + cycles * period:.4e} uic
+.tran 0.5p {DIV16_START + cycles * period:.4e} uic
 .control
 run
 wrdata {out} v(ck) v(pclk)
@@ -165,7 +166,7 @@ def divides_at(corner, freq, name):
     _, pclk = data["pclk"]
     ck_rise = measure.crossings(t, ck, corner.vdd / 2, "rise")
     p_rise = measure.crossings(t, pclk, corner.vdd / 2, "rise")
-    if ck_rise.size != DIV16_CYCLES:
+    if np.sum(ck_rise > DIV16_START / 2) != DIV16_CYCLES:
         return 0
     return divides_by(ck_rise, p_rise, 16)
 

@@ -181,16 +181,19 @@ def test_fmax_search_bounds():
 def test_divides_at_fails_a_run_whose_driver_dropped_edges(monkeypatch, tmp_path):
     period = 100e-12
     t = np.arange(0, (rangebench.DIV16_CYCLES + 1) * period, 1e-12)
-    ck = 0.7 * (np.mod(t, period) < period / 2)
+    ck = 0.7 * ((np.mod(t, period) < period / 2) & (t >= period))    # rises at 100 ps, 200 ps ..
+    ck[(t > 1e-12) & (t < 5e-12)] = 0.7     # the driver's start-up toggle, not an input rise
     pclk = 0.7 * (np.mod(t + period / 4, 16 * period) < 8 * period)
     corner = types.SimpleNamespace(dir=tmp_path, vdd=0.7)
     monkeypatch.setattr(rangebench.simrun, "write_deck", lambda *a, **k: tmp_path / "x.sp")
     monkeypatch.setattr(rangebench.simrun, "run", lambda *a, **k: ("", 0))
     wave = {"ck": (t, ck), "pclk": (t, pclk)}
     monkeypatch.setattr(rangebench.measure, "read_wrdata", lambda *a, **k: wave)
-    assert measure_rises(t, ck) == rangebench.DIV16_CYCLES
+    assert measure_rises(t, ck) == rangebench.DIV16_CYCLES + 1
     assert rangebench.divides_at(corner, 1 / period, "d") == 1
     wave["ck"] = (t, np.where(t > 20 * period, ck, 0.7))     # the first 20 input rises lost
+    assert rangebench.divides_at(corner, 1 / period, "d") == 0
+    wave["ck"] = (t, np.where(t < 55.5 * period, ck, 0.7))    # the last input rise lost
     assert rangebench.divides_at(corner, 1 / period, "d") == 0
 
 
