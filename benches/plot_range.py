@@ -51,7 +51,7 @@ def main(argv):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig, axes = plt.subplots(1, len(runs), figsize=(2.6 * len(runs) + 0.6, 3.2), sharey=True, squeeze=False)
+    fig, axes = plt.subplots(1, len(runs), figsize=(2.5 * len(runs) + 0.9, 3.3), sharey=True, squeeze=False)
     for ax, (label, curves) in zip(axes[0], runs):
         ax.axhspan(3.6, 4.4, color="0.88", lw=0)
         for band, points in curves.items():
@@ -62,10 +62,11 @@ def main(argv):
         ax.tick_params(labelsize=7)
         ax.grid(lw=0.3)
     axes[0][0].set_ylabel("output frequency (GHz)", fontsize=8)
-    axes[0][-1].legend(title="band", fontsize=6, title_fontsize=6, loc="upper left", ncol=2)
-    fig.suptitle("Band tuning curves, free-running half with its regulator, schematic transistors "
-                 "(bench range); shaded: 3.6-4.4 GHz", fontsize=8)
-    fig.tight_layout()
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    fig.legend(handles[::-1], labels[::-1], title="band", fontsize=6, title_fontsize=6, loc="center right")
+    fig.suptitle("Band tuning curves (bench range, schematic transistors, free-running half with its\n"
+                 "regulator, vlo to vhi); shaded: the 3.6-4.4 GHz output band", fontsize=8)
+    fig.tight_layout(rect=(0, 0, 1 - 0.6 / fig.get_figwidth(), 1))
     fig.savefig(argv[1], dpi=90)
     return 0
 

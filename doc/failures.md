@@ -498,3 +498,10 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
   machine (bands 91 s, restart fit 58 s, the loop 3053 s), against 20 cycles before. The
   settling count is the least that passes the lock rule from +-30 ps at K = 0.32; the
   start's slow states are gone, so no cycle is spent on them.
+
+## range (the oscillator and regulator bench)
+- **The prescaler failed at 1.2 x the top in every run** (bench range, tt and tt wire_k 2,
+  schematic): 57 rises of ck counted for 56 input cycles. Cause: under uic the kit buffer's
+  output toggles once in its first 5 ps, before the first input edge at 0.1 ns; the new check
+  that the driver passed every input rise counted that toggle. Fix: ck's rises are counted from
+  half the lead-in on; a test holds a start-up toggle and a lost first and last rise.
