@@ -507,7 +507,7 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
   half the lead-in on; a test holds a start-up toggle and a lost first and last rise.
 - **Band drift (review case C2) misses with doubled wires at ss** (bench range, ss wire_k 2,
   schematic): band_drift_margin_pct -6.0 %; for 275 MHz the search keeps band 7 at either
-  temperature and at 105 C it tops out at 4.14-4.16 GHz, below 4.4 GHz. With plain wires ss
-  keeps 3.0 % (band 7 kept at 0 C reaches 4.55 GHz at 105 C, tt 12.7 %). Cause: the fastest
-  band's top at ss with doubled wires, the same shortfall as fmax_wire2x. Fix: open, with the
-  band plan's rework in dstage; the bench now reports it.
+  temperature, and it tops out at 4.16 GHz at 105 C and 4.14 GHz at 0 C, below 4.4 GHz. With
+  plain wires ss keeps 3.0 % (275 MHz: band 7, kept at 0 C, starts at 4.27 GHz at 105 C), tt
+  12.7 %. Cause: the fastest band's top at ss with doubled wires, the same shortfall as
+  fmax_wire2x. Fix: open, with the band plan's rework in dstage; the bench now reports it.
