@@ -513,3 +513,17 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
 ## Margin sweeps (make wires2x, make crossings)
 - **A single wire_k 2 run wrote no log and no record** (`make build/wires2x/logic.tt.run`).
   Cause: only the wires2x target made build/wires2x. Fix: each run's rule makes the folder.
+
+## range (the oscillator and regulator bench)
+- **The prescaler failed at 1.2 x the top in every run** (bench range, tt and tt wire_k 2,
+  schematic): 57 rises of ck counted for 56 input cycles. Cause: under uic the kit buffer's
+  output toggles once in its first 5 ps, before the first input edge at 0.1 ns; the new check
+  that the driver passed every input rise counted that toggle. Fix: ck's rises are counted from
+  half the lead-in on; a test holds a start-up toggle and a lost first and last rise.
+- **Band drift (review case C2) misses with doubled wires at ss** (bench range, ss wire_k 2,
+  schematic): band_drift_margin_pct -6.0 %; for 275 MHz the search keeps band 7 at either
+  temperature, and it tops out at 4.16 GHz at 105 C and 4.14 GHz at 0 C, below 4.4 GHz. With
+  plain wires ss keeps 3.0 % (275 MHz: band 7, kept at 0 C, starts at 4.27 GHz at 105 C), tt
+  12.7 %. Cause: the fastest band's top at ss with doubled wires, the same shortfall as
+  fmax_wire2x. Fix: the band plan's rework in dstage (section ghalf); these figures are from the
+  old delay line.
