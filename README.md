@@ -66,7 +66,7 @@ detector's flag rework, read lower e (-1.7 to -1.9 ps at tt and ff, -0.2 / -0.9 
 DJ 2.3-2.8 ps: the flag flops load up and dn and moved the detector's zero about 1.8 ps.
 
 The lock transient at tt is [doc/lock_tt.png](doc/lock_tt.png) (`benches/plot_lock.py`), the
-bands' spans [doc/range_bands.png](doc/range_bands.png) (`benches/plot_range.py`), RJ by source
+bands' tuning curves [doc/range_bands.png](doc/range_bands.png) (`benches/plot_range.py`), RJ by source
 [doc/phase_noise.png](doc/phase_noise.png) (`benches/noise_plot.py`). What is not met or not
 built is in `signoff/pending`, which CI prints; the per-block figures are in
 [doc/datasheet.md](doc/datasheet.md), the review findings and their answers in
