@@ -56,14 +56,17 @@ L: the review of the first lock.
      - The band plan misses fmin at ff and fmax with doubled wires at ss; kc moves the bands
        by +-20 %.
      - S
-     - Bands anchored at the corners (fastest >= 4.7 GHz at ss, kc 1.2, wire_k 2; slowest
-       <= 3.4 GHz at ff, kc 0.8): the band-plan work, not done.
+     - Bands anchored at the corners: the delay line at twice the drive (12-fin inverter, 8 + 4
+       fin foot), so the wire loads, which move with kc and wire_k, weigh half as much; band
+       loads of 2/5/11 fins at 340 nm (``cells/dstage``).
      - Bench range rows fmin, fmax, band_overlap and their ``_wire2x`` rows, tt, ss, ff;
-       ``make wires2x`` (not built).
-     - fmin 2.05 / 1.77 / 2.24 GHz, fmax 7.68 / 5.55 / 10.53 GHz, overlap 28.5 / 40.6 / 6.5 %
-       (range, tt / ss / ff, schematic); wire_k 2: 1.87-6.01 GHz, 40.7 % (tt), 2.11-8.67 GHz,
-       19.0 % (ff), 1.56-4.16 GHz, fmax not met, 52.6 % (ss) (range, schematic).
-     - open: pending ``band_overlap`` (ff, 6.5 %), ``wires2x``.
+       ``make wires2x`` (doc/margins.md).
+     - fmin 2.86 / 2.46 / 3.14 GHz, fmax 9.20 / 6.75 / 12.34 GHz, overlap 38.5 / 45.1 / 24.9 %
+       (range, tt / ss / ff, schematic, build/s4); wire_k 2: 2.62-7.45 GHz, 44.6 % (tt),
+       2.19-5.25 GHz, 52.1 % (ss), 2.97-10.47 GHz, 32.5 % (ff) (range, schematic, build/s4).
+       Anchors: fastest band 5.25 GHz at ss with doubled wires (>= 4.7), slowest 3.14 GHz at
+       ff (<= 3.4).
+     - answered.
    * - R4
      - A SAR at vmid ends one band off on a fixed side; band 0 is never counted; an end band
        judged at vmid flags a reference it could reach.
@@ -155,11 +158,15 @@ L: the review of the first lock.
    * - R12
      - A prescaler that fails at the fastest band miscounts and steers the search wrong.
      - m
-     - div16 to count 1.2 times the fastest band's top at ff: the band-plan work, not done.
-     - Bench range (``ftop_ghz``, ``div16_ok``, tt / ss / ff).
-     - div16 counts at 1.2 x the fastest band's top at every corner: 9.2 / 6.7 / 12.6 GHz
-       (range, tt / ss / ff, schematic).
-     - answered for the present bands; the band plan's rework must keep it.
+     - The TSPC divide-by-16 as built counts well past the new plan's top; the range bench
+       checks 1.2 x the fastest band's top and bisects (5 steps, up to 3 x) for the highest
+       frequency it counts.
+     - Bench range (``ftop_ghz``, ``div16_ok``, ``div16_fmax_ghz``, ``div16_margin``,
+       tt / ss / ff).
+     - div16 counts at 1.2 x the top (11.0 / 8.1 / 14.8 GHz) at every corner; highest counted
+       26.1 / 12.4 / >= 37.0 GHz, 2.83 / 1.84 / >= 3.0 x the top (range, tt / ss / ff,
+       schematic, build/s4; at ff the search's top passed, a lower bound).
+     - answered.
    * - R13
      - A 5 mV comparator sigma costs 1.25-1.7 ps of trim.
      - m
@@ -205,11 +212,14 @@ L: the review of the first lock.
      - A band chosen at one temperature runs out of tuning at the other (about 18 % needed at
        ss).
      - S
-     - h >= s/2 + count error + the line's 0-105 C drift, by wider vctrl tuning: the band-plan
-       work, not done.
-     - Bench range with a band chosen at 0 C run at 105 C and the reverse (not built).
-     - none
-     - open: pending ``band_drift``.
+     - Each band tunes 1.24-1.52 : 1 over the pump's span and adjacent band centres step 1.05-
+       1.26 : 1, so the kept band reaches past the target with room; the range bench keeps the
+       band nearest in ratio at vmid at 0 C (or 105 C) and runs it at the other end.
+     - Bench range, ``band_drift_margin_pct`` (the project's row band_drift, at least 6 %),
+       tt / ss / ff, 225 and 275 MHz, both directions.
+     - least margin 13.7 / 12.5 / 9.3 % (range, tt / ss / ff, schematic, build/s4); wire_k 2:
+       9.3 / 10.1 / 13.2 % (range, schematic, build/s4).
+     - answered.
    * - L1
      - At ss the loop counts 141 edges in 10 cycles: the restarted half runs 127-152 ps slow
        against the free-run fit, and the pump's up current fails near vhi.
@@ -250,123 +260,29 @@ L: the review of the first lock.
      - Bands span 2.1-8.4 GHz at tt and to 11.2 GHz at ff; binary loads leave 7.9 % overlap at
        ff; the prescaler fails at 13.5 GHz.
      - S
-     - A narrower, geometric band plan: not done.
+     - The fastest band's step made small (loads 2/5/11 fins, steps 2, 3, 2, 4, 2, 3, 2 units
+       from the top) and the wires' share halved (twice the drive); the span is not narrower
+       at ff (12.3 GHz top), because the slow end at ss with doubled wires needs it, and the
+       prescaler counts past it (R12).
      - Bench range rows at every corner, plain and with doubled wires; C2's check in bench
-       range.
-     - Overlap 6.5 %, top 10.53 GHz, div16 counts at 12.6 GHz (range, ff, schematic).
-     - open: pending ``band_overlap``, ``band_drift``, ``wires2x``.
+       range; the fault band_load_wrong_bit.
+     - Overlap 24.9 % at ff (least of the corners), 32.5 % with doubled wires; top 12.34 GHz,
+       div16 counts at 14.8 GHz and beyond (range, ff, schematic, build/s4); the fault reads
+       -138 % at ss (range on a patched copy, schematic).
+     - answered.
    * - L5
      - vreg follows vdd 1 %/% (its reference is a filtered vdd/2): each band must reach 5 %
        further.
      - m
-     - A reference that does not follow the rail, or the cost stated in the band plan: neither
-       done.
-     - Bench ldo (``line_pct_per_pct``, tt, ss); bench range rows of the new band plan.
-     - 1.00 / 1.01 %/% (ldo, tt / ss, schematic).
-     - open: the band-plan work (pending ``band_overlap``).
-   * - L6
-     - A model that ignores the falling reference edge passes an agreement taken on preset
-       settling alone.
-     - m
-     - After the locked cycles the rising reference edges step +20 ps in deck and model; 8
-       cycles compared.
-     - Bench loop (``agree_pct``, with bench model's step comparison);
-       ``tests/test_benches.py``
-       (``test_step_agreement_sees_a_model_that_ignores_the_falling_edge``).
-     - ``agree_pct`` 7.4 % (tt), 8.0 % (ff), 13.2 % (ss) against 20 % (the loop's step record,
-       schematic, against the model's step response, ``step_comparison``, its detector
-       parameters from the up and dn widths).
-     - answered (ss too)
-   * - L7
-     - A trim search on transistors (5 bits, 32 cycles, 20 seeds, 3 corners) costs about 140
-       core-minutes.
-     - m
-     - Bench spe decides each bit from one compared cycle on transistors; ``make spe-literal``
-       runs the whole search once at tt.
-     - Bench spe (tt / ss / ff); bench spe_mm (tt); ``make spe-literal`` (tt).
-     - 206 / 184 / 209 s (spe, tt / ss / ff); 1453 s (spe_mm, tt); the literal search ends at
-       code 19, the short one at 20, parting at code 20 by 0.9 mV, within 0.3 ps of the null
-       (``make spe-literal``, tt, schematic).
-     - partly: the literal and short searches end 1 LSB apart; spe_mm takes 24 minutes.
-   * - L8
-     - ss presets taken from a model not yet built leave the ss lock unshowable.
-     - m
-     - Presets from a short run of three restarted halves (the restart fit, about 40 s).
-     - Bench loop (``vctrl_u_start_v``, ``vctrl_l_start_v``), every corner.
-     - The tt and ff runs started from presets 3 % off the top level (the fit's halves lacked
-       the cal muxes' loads, fixed since; doc/failures.md, loop): the upper half at +94 ps at
-       tt instead of +30; both locked. ss from the fixed fit: start +27.9 / -28.6 ps, locked (loop, schematic).
-     - answered (ss too)
-   * - L9
-     - A logic bench with no corner cannot fit parameters at each corner.
-     - m
-     - Sets ``tests/cases/model_{tt,ss,ff}.svh`` written by ``tests/cases/gen_model_params.py``
-       (``make model-params``) from bench model's block runs.
-     - Bench logic at each set; ``tests/test_model_bench.py`` (gen_model_params tests); bench
-       model, row lock_time.
-     - 51 cases, 0 failures, ``calfail_flagged`` 1, ``x_after_reset`` 0 (logic, tt / ss / ff
-       sets from the model3 runs, model); ``model.lock_us`` 1.75 / 1.76 / 1.72 us (model).
-     - answered
-   * - L10
-     - A row can stand unmet at a release only with out_of_reach in its locked row, which the
-       project cannot edit.
-     - m
-     - Three recorded attempts for a row out of reach, the row named in ``signoff/pending``;
-       the locked file gets the record.
-     - ``signoff/pending``; doc/failures.md.
-     - No row has three recorded attempts.
-     - partly: no row has reached that state, so no record exists yet.
-   * - L11
-     - The combiner's inputs sit after the loops' measuring point: their mismatch skew enters
-       DJ and the 250 MHz spur, and no seeded run covers it.
-     - m
-     - A seeded run of the combiner in bench spe_mm; bench model adds six sigma to DJ
-       (``dj_lock_skew_ps``).
-     - Bench spe_mm (``ocomb_skew_sigma_ps``, tt); bench model (``dj_lock_skew_ps``).
-     - Sigma 0.69 / 0.30 ps at ckout's rise / fall (spe_mm, tt, schematic);
-       the model bench adds six sigma to DJ as ``dj_lock_skew_ps`` (not recorded from the
-       model3 runs).
-     - partly: the model's DJ with the skew is not recorded yet.
-   * - L12
-     - Settling creeps at 0.87 a cycle after a first K of 0.35; a half still moving 0.5 ps a
-       cycle after 10 cycles fails lock.
-     - S
-     - The deck starts from its operating point, the regulator at the line's current (no uic
-       kicks, no vreg creep).
-     - Bench loop (``settle_ratio_early_u/l``, ``settle_ratio_late_u/l``); ``tests/test_benches.py``
-       (``test_settling_*``).
-     - Early / late 0.63 / 0.63 upper, 0.62 / 0.63 lower (tt); 0.46 / 0.39 upper, 0.37 / 0.39
-       lower (ff); 0.79 / 0.80 upper, 0.81 / 0.80 lower (ss) (loop, schematic).
-     - answered: one ratio a cycle (ss too)
-   * - L13
-     - Nulling e alone leaves the start latency (about 1 ps) in every handover.
-     - m
-     - The trim aims at the cal-mode null, the detector's own offset at its pins; with the
-       start latency matched (L - H2 +0.1 to +0.3 ps, R2), nulling e leaves DJ near its floor.
-     - Bench loop (``dj_pp_ps``, ``l_minus_h2_u_ps``, ``l_minus_h2_l_ps``); bench model
-       (``dj_lock_ps``).
-     - DJ 2.83 / 2.64 ps at code 16 (loop, tt / ff, schematic), 2.34 ps (loop, ss); L - H2 as in R2.
-     - partly: the loop deck holds code 16, so no run measures DJ after trim.
-
-Second review of the plan: cases that held
-==========================================
-
-Cases found by reading the plan and the specification (no simulation behind them), kept
-where they held for the plan as written. Each one's state and the run that answers it are
-in the table above (rows C1 and C2).
-
-C1. A missed arm leaves a phase detector mispaired
---------------------------------------------------
-In the plan, only preset and free run reset the phase detectors. If a half is released in
-the middle of a reference cycle (or one reference half is short), its arming counter can
-miss an edge, leaving a detector latched with UP or DN. Because each run allows only one
-armed edge, the pairing of detector edges never slips back into place. The half then stays
-at one end of its tuning range. The transistor loop starts within +-30 ps, and the model
-counts charge per comparison, so neither would show the fault.
-
-Rule adopted: each phase detector is cleared together with its arming counter at its own
-half's g rise. After preset or free run, both stay cleared until that edge (``clr`` of the
-arming block).
+     - The reference is kept, and its cost is in the band plan: a 5 % supply move after the
+       search moves the line 2.0 / 4.2 / 5.7 % (ff / tt / ss), so band_drift asks every kept band
+       to reach 6 % beyond the target after the 0-105 C drift.
+     - Bench ldo (``line_pct_per_pct``, tt, ss); the model's vreg sensitivity (``HALF_SVREG``,
+       bench model); the row band_drift (bench range).
+     - 1.00 / 1.01 %/% (ldo, tt / ss, schematic); HALF_SVREG -1.51 / -2.16 / -0.70 /V (model
+       bench's block runs, tt / ss / ff, model3 runs); band_drift 13.7 / 12.5 / 9.3 % (range,
+       schematic, build/s4).
+     - answered (the cost stated; no rail-free reference).
 
 Still to build: the model keeps the detector's state, and a case with a short reference
 half.
