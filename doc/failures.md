@@ -80,6 +80,13 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   290 nm left 10.6 % at ff; 2/5/11 at 300 nm put the slowest band at 3.40 GHz at ff, on the
   anchor; 340 nm gives 3.14 GHz there, overlap 24.9 % at ff, fastest band 5.25 GHz at ss with
   doubled wires (bench range, build/s3, schematic).
+- **g above the plan's 1.5 /V +-30 % in the band that locks** (2.04 /V at tt, band 2; 2.19 /V
+  at ff, band 0; bench range of the new line). Tried: the foot split 7 + 5 fins instead of
+  8 + 4 (vctrl steers less): g 1.59 /V in band 0 at ff, but each band then tunes 1.36 : 1
+  instead of 1.52 : 1, the top pair's overlap at ff goes to -0.6 % and the slowest band rises to
+  3.53 GHz at ff, past the 3.4 GHz anchor (bench range, ff, schematic). Not taken: g and the
+  band plan pull against each other in this stage; the 8 + 4 split stays, g stays in pending
+  (loop_gain).
 
 ## lvlup, ocomb
 - **A feedback level-up was slow and load-sensitive** (16 ps into 1 fF, 3.6 ps/fF at tt): the
