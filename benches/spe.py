@@ -335,6 +335,7 @@ T_R0 = 100e-12              # the first reference rise (g_u: the counter's and d
 H_CAL = 150e-12             # reference high in a cal cycle (the clear ends near 120 ps at ss)
 AFTER_SS = 380e-12          # from a compare's reference fall to the end of its window (ss: pulses end near 230 ps)
 AFTER = 300e-12             # the same at tt and ff (at 240 ps the pulses of tt's second cycle still ran)
+AFTER_WIRE = 120e-12        # more a wire_k unit (doubled wires: tt's and ss's pulses still ran)
 IDLE = 80e-12               # the window's tail that gives the idle current
 GAP = 40e-12                # reference low between cal cycles
 
@@ -375,7 +376,7 @@ class Bench:
         self.wall = 0.0
         self.c_loop = C_LOOP * corner.kc
         slow = os.environ.get("SIGNOFF_PROCESS", corner.name) == "ss"
-        self.after = AFTER_SS if slow else AFTER
+        self.after = (AFTER_SS if slow else AFTER) + AFTER_WIRE * max(0.0, corner.wire_k - 1)
         self.debug = ""
         self.arming = (math.nan, math.nan)
         self.last_offset = 0.0
@@ -844,7 +845,11 @@ def run_spe(corner, tstep=TSTEP):
     b = Bench(corner, tstep=tstep)
     t_start = time.monotonic()
     thr, rel, vos = b.readout(0)
-    thr1, _, vos1 = b.readout(1, steps=5, span=2e-3, center=thr)
+    try:
+        thr1, _, vos1 = b.readout(1, steps=5, span=2e-3, center=thr)
+    except BenchError:
+        # doubled wires at ss: the latch's two thresholds lie more than 2 mV apart
+        thr1, _, vos1 = b.readout(1, steps=7, span=8e-3, center=thr)
     code, trials, dv_final, es = b.search(thr, A_LAG_CAL, thr1)
     dv16 = trials[0][1]
     step = (trials[0][1] - trials[1][1]) / 8 if trials[1][0] == 24 else (trials[1][1] - trials[0][1]) / 8
