@@ -293,6 +293,18 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   comparator's offset (-2.5 mV), and seed 2's cal estimate misses its normal zero by -3.0 ps.
   Open: the release step is the pump's.
 
+- **With every wire load doubled the bench stopped at tt and ss** (make wires2x, bench spe,
+  tt and ss at wire_k 2, schematic): "the pump still switches at the end of its window" (the
+  detector's pulses end later), and at ss the latch's second threshold lay more than 2 mV from
+  the first. Fix: the window grows 120 ps a wire_k unit; the second read-out retries over 8 mV.
+  spe 1.37 ps (tt), 3.27 ps (ss) at wire_k 2; the plain corners run as before.
+- **Open: the arming counter's setup margin reads -81 ps at ss with doubled wires** (bench spe,
+  ss, wire_k 2, schematic; +193 to +240 ps at the plain corners): the bench's lead-in drives a
+  at 6.7 GHz for five periods before the four at 4 GHz, and the counter's arm then rises after
+  the 8th level-up edge. In the realigned half at 4 GHz the arm latency is 52.1 ps of the
+  57 ps (T/4 at 4.4 GHz) allowed (bench range, ss, wire_k 2). Not mended: the lead-in is the
+  bench's, and the real half runs at the target rate.
+
 ## ldo
 - **The bench's operating point failed with vreg-powered kit inverters as load** while en was
   low (their nodes held only by the 1 Tohm shunt). Fix: the switching load is a gated 4 GHz
