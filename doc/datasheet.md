@@ -143,14 +143,28 @@ ff not run. Sized for 0.2-0.5 mA, it runs at a sixth of that; a loop sized for i
 ### Halves, reference gate, combiner, counters (schematic)
 
 - refgate skew g_u/g_l -0.04 / +0.82 / -0.72 ps (bench refgate, tt / ss / ff; budget 2 ps).
-- Bench range: fmin 2.05 / 1.77 / 2.24 GHz (band 0, vlo), fmax 7.68 / 5.55 / 10.53 GHz (band 7,
-  vhi), least overlap 28.5 / 40.6 / **6.5** % (limit 10 %); wire loads doubled 1.87-6.01 GHz
-  40.7 % (tt), 1.56-4.16 GHz (fmax not met) 52.6 % (ss), 2.11-8.67 GHz 19.0 % (ff); g = |d ln T/d vctrl| 2.05-2.42 /V in bands
-  0-4 at tt (plan 1.5 /V +-30 %); arming latency 24.2 / 36.7 / 17.0 ps (T/4 = 57 ps); div16
-  counts at 1.2 x the fastest band's top at every corner (9.2 / 6.7 / 12.6 GHz).
-- Start latency less a's high phase (the handover's excess) +0.19 / +0.24 / +0.13 ps (bench
-  range); upper / lower +0.23 / +0.24 ps at tt, +0.15 / +0.16 ps at ff (bench loop). Line
-  current from vreg 43.1 / 34.0 / 70.6 uA (bench noise).
+- Band plan (bench range, schematic, range runs of the delay line at twice the drive with band
+  loads of 2/5/11 fins): fmin 2.86 / 2.46 / 3.14 GHz (band 0, vlo), fmax 9.20 / 6.75 / 12.34 GHz
+  (band 7, vhi), least overlap 38.5 / 45.1 / 24.9 % (limit 10 %) at tt / ss / ff; wire loads
+  doubled 2.62-7.45 GHz 44.6 % (tt), 2.19-5.25 GHz 52.1 % (ss), 2.97-10.47 GHz 32.5 % (ff). Each
+  band tunes 1.24-1.52 : 1 from vlo to vhi; adjacent centres step 1.05-1.26 : 1. The architecture's
+  anchors: the fastest band reaches 5.25 GHz at ss with doubled wires (>= 4.7), the slowest
+  3.14 GHz at ff (<= 3.4). The band that 4 GHz takes: 2 at tt (g 2.04 /V), 3 at ss (1.69 /V),
+  0 at ff (2.19 /V), above the plan's 1.5 /V +-30 % at tt and ff (doc/failures.md, ghalf).
+  Tuning curves: [range_bands.png](range_bands.png).
+- Band drift (review case C2, the project's row band_drift, at least 6 %): a band kept by the
+  search at 0 C reaches 16 x the reference at 105 C, and the reverse, at 225 and 275 MHz, with
+  13.7 / 12.5 / 9.3 % to spare at tt / ss / ff (9.3 / 10.1 / 13.2 % with doubled wires). The
+  regulator's reference follows the rail (vreg 1.00 %/% of vdd); a 5 % supply move after the
+  search moves the line 2.0 / 4.2 / 5.7 % at ff / tt / ss (the model's vreg sensitivity), which
+  the 6 % holds.
+- Prescaler: counts at 1.2 x the fastest band's top at every corner (11.0 / 8.1 / 14.8 GHz); the
+  highest frequency it counts, 26.1 / 12.4 / >= 37.0 GHz (bisection up to 3 x the top; at ff
+  the top of the search passed). Arming latency 24.2 / 36.7 / 16.9 ps (52.1 ps at ss with
+  doubled wires; T/4 = 57 ps at 4.4 GHz).
+- Start latency less a's high phase (the handover's excess) +0.38 / +0.56 / +0.29 ps (bench
+  range, new line). Line current from vreg, old line: 43.1 / 34.0 / 70.6 uA (bench noise); the
+  new line draws about twice that (bench loop's power row).
 - lvlup 9.2 / 9.6 ps rise / fall into 1 fF, 2.1 ps/fF; ocomb 23.4 ps, ckout edge 5.3 ps
   (20-80 %), duty 50.06 % at tt, 50.58 % at ss (bench ocomb). tspc toggles to 40 / 25 GHz at tt
   / ss; div16 counts at 4 and 9 GHz; edgecnt arms between the 7th and 8th rise (bench counters).
@@ -254,10 +268,11 @@ from the netlists at kc = 1 (benches/area.py's reader). The area row is in Loop.
 
 `signoff/pending` is the list; in short:
 - The logic's OpenROAD flow (slow and fast corners, 5 % derate) and its fault: not built.
-- The band plan's rework: band_overlap at ff (6.5 %), a band chosen at one temperature run at
-  the other (not checked), the line gain above 1.5 /V +-30 %.
-- spe_mismatch: the worst of 20 seeds at tt is 7.56 ps after trim (limit 5 ps; sign-off run of CI).
-- Every row with doubled wire loads (`make wires2x`): only the range rows are run that way.
-- The crossings (ss 0 C, ff 0.665 V 105 C, ss kc 0.8, ff kc 1.2): run for the pump alone.
-- The sequencer now holds cpen = 1 from its ldo step on, since the pump's preset buffer takes
+- The line gain g in the band that 4 GHz takes is above 1.5 /V +-30 % at tt and ff (2.04 and
+  2.19 /V), and K with the pump's own current is over 0.5 at ff (pending loop_gain).
+- spe_mismatch: the worst of 20 seeds at tt is over 5 ps after trim (pending).
+- Margins with every wire load doubled: [margins.md](margins.md) (`make wires2x`); the crossings
+  (ss 0 C, ff 0.665 V 105 C, ss with kr = kc 0.8, ff with 1.2): [crossings.md](crossings.md)
+  (`make crossings`), with the blocks' misses there listed in pending (crossings).
+- The sequencer holds cpen = 1 from its ldo step on, since the pump's preset buffer takes
   its bias from the pump's reference (doc/failures.md, logic).
