@@ -87,7 +87,10 @@ make test      # the measurement scripts' tests, then the sign-off: signoff run 
 missing and the Python packages in a venv (`requirements.txt`), checks the EDA tools and the
 kit, builds the leaves, runs `make test`, and prints `signoff/pending`. Outside CI: `make
 model-params` (the logic bench's three parameter sets), `make spe-literal` (the literal trim
-search on transistors, about 1.5 hours), `make logic`, `make range`, `make model`.
+search on transistors, about 1.5 hours), `make logic`, `make range`, `make model`, `make
+wires2x` (every bench a row reads with every wire load doubled, about 100 minutes on 8 cores;
+writes [doc/margins.md](doc/margins.md)) and `make crossings` (each block's shortest bench at
+four crossings of the corners; writes [doc/crossings.md](doc/crossings.md)).
 
 ## Sign-off
 
