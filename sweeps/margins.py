@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/clockmult.limits.toml"
+PROJECT = ROOT / "signoff/clockmult.toml"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 # benches whose figures come from the real-number model, not from transistors
 MODEL_BENCHES = {"model": "model", "logic": "model"}
@@ -21,17 +22,17 @@ class SweepError(Exception):
     pass
 
 
-def load_rows(path):
-    """Rows of a configuration (its own [[spec]] entries and [[corner]] names)."""
+def read_toml(path):
     path = Path(path)
     try:
         with open(path, "rb") as f:
-            conf = tomllib.load(f)
+            return tomllib.load(f)
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise SweepError(f"{path}: {e}") from e
-    corners = [c["name"] for c in conf.get("corner", [])]
-    if not corners:
-        raise SweepError(f"{path}: no [[corner]]")
+
+
+def spec_rows(conf, corners):
+    """The [[spec]] entries of a configuration, each with the corners it holds at."""
     rows = []
     for s in conf.get("spec", []):
         bench = s["figure"].split(".")[0]
@@ -42,6 +43,16 @@ def load_rows(path):
             "corners": list(s.get("corners", corners)),
             "at": {k: float(v) for k, v in s.get("at", {}).items()},
         })
+    return rows
+
+
+def load_rows(path):
+    """Rows of a configuration (its own [[spec]] entries and [[corner]] names)."""
+    conf = read_toml(path)
+    corners = [c["name"] for c in conf.get("corner", [])]
+    if not corners:
+        raise SweepError(f"{path}: no [[corner]]")
+    rows = spec_rows(conf, corners)
     if not rows:
         raise SweepError(f"{path}: no [[spec]] rows")
     return corners, rows
@@ -379,10 +390,14 @@ def main(argv=None):
                     help="the wire_k 1 run: its values.csv or its spec folder")
     ap.add_argument("--w2", default=str(ROOT / "build/wires2x"), help="make wires2x's folder")
     ap.add_argument("--limits", default=str(LIMITS))
+    ap.add_argument("--project", default=str(PROJECT),
+                    help="the configuration that adds the project's own rows ('' for none)")
     ap.add_argument("--out", default=str(ROOT / "doc/margins.md"))
     a = ap.parse_args(argv)
     try:
-        _, rows = load_rows(a.limits)
+        corners, rows = load_rows(a.limits)
+        if a.project:
+            rows += spec_rows(read_toml(a.project), corners)
         known = {r["name"]: r for r in rows}
         w1_path = w1_values_path(a.w1)
         w1 = read_values(w1_path, known)

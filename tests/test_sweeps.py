@@ -189,13 +189,28 @@ def make_w2(tmp_path, values_text, name="range.ss"):
     return w2
 
 
-def run_margins(tmp_path, w1_text, w2):
+def run_margins(tmp_path, w1_text, w2, project=""):
     lim = write(tmp_path, LIMITS, "limits.toml")
     w1 = write(tmp_path, w1_text, "w1.csv")
     out = tmp_path / "margins.md"
     rc = margins.main(["--w1", str(w1), "--w2", str(w2), "--limits", str(lim),
-                       "--out", str(out)])
+                       "--project", project, "--out", str(out)])
     return rc, out
+
+
+def test_project_rows_are_known_only_with_the_project_file(tmp_path):
+    """A row of the project's own configuration (here drift at ss, min 6 %) is unknown to the
+    limits alone, and with the project file gets its margin: 9.3 - 6 = +3.3 %."""
+    w2 = make_w2(tmp_path, HEADER + "fmax,ss wire_k=2.0,4.1587,GHz,schematic\n")
+    w1 = HEADER + "fmax,ss,5.5466,GHz,schematic\ndrift,ss,9.3,%,schematic\n"
+    rc, _ = run_margins(tmp_path, w1, w2)
+    assert rc == 1
+    proj = write(tmp_path, '[[spec]]\nname = "drift"\nfigure = "range.drift_pct"\nmin = 6\n'
+                           'unit = "%"\n', "project.toml")
+    rc, out = run_margins(tmp_path, w1, w2, project=str(proj))
+    assert rc == 0
+    line = next(l for l in out.read_text().splitlines() if l.startswith("| drift |") and "| ss |" in l)
+    assert "+3.3" in line
 
 
 def test_script_writes_margins_and_moves(tmp_path):
