@@ -7,10 +7,11 @@ method. R1-R15 keep the plan review's own grading; C1-C2 and L1-L13 are graded b
 State: **answered**, the named run shows it; **partly**, the cell says what is missing;
 **open**, not built, and ``signoff/pending`` holds it. Each figure names its bench and corner
 and its source: *schematic* (schematic transistors) or *model* (the real-number model).
-The whole loop's figures (bench loop, schematic) at tt and ff come from runs started from
-restart-fit presets that missed the top level by 3 % (doc/failures.md, loop); the model's from
-bench model's model3 runs at tt, ss and ff; the logic bench's from the parameter sets those runs
-wrote; spe, spe_mm, range and pfd from their latest runs at the corners named.
+"CI run" is the sign-off run of .ci/run on a clean clone at commit ec95f3b, on the delay line
+with twice the drive and band loads of 2/5/11 fins; "build/s4" names the range runs of that
+line before it (the same figures). Rows not marked so name older runs (the old line): the
+loop's e and settling ratios where so said, the model's from bench model's model3 runs, pfd's
+from its own bench.
 
 R: the review of the plan. C: the second review of the plan (notes below the table).
 L: the review of the first lock.
@@ -34,8 +35,10 @@ L: the review of the first lock.
        cal mux sits ahead of the level-ups (leaf calmux, ``spice/clockmult.spice``).
      - Bench spe at the flip-flop pins (tt, ss, ff); bench spe_mm (tt, seeds 1-20); bench
        loop's mean e per half at code 16 against spe's ``offset_ps``.
-     - ``spe_ps`` 1.35 / 1.82 / 1.66 ps, ``offset_ps`` -3.91 / -2.48 / -3.82 ps (spe, tt / ss /
-       ff, schematic, CI run); worst seed 7.56 ps (spe_mm, tt, schematic, CI run); loop e at code 16
+     - ``spe_ps`` 1.71 / 2.47 / 1.90 ps, ``offset_ps`` -3.56 / -1.81 / -3.56 ps (spe, tt / ss /
+       ff, schematic, CI run of the new line); worst seed 7.26 ps (spe_mm, tt, schematic, CI run);
+       loop e at code 16 upper / lower -3.26 / -3.35 (tt), -1.22 / -1.88 (ss), -3.04 / -3.18 ps (ff)
+       (loop, schematic, CI run); with the old line, loop e at code 16
        upper / lower -1.69 / -1.89 ps (tt), -1.80 / -1.92 ps (ff), -0.21 / -0.85 ps (ss) (loop, schematic).
      - partly: spe_mm's worst seed misses 5 ps (pending ``spe_mismatch``).
    * - R2
@@ -194,7 +197,7 @@ L: the review of the first lock.
      - ``tests/test_measure.py`` (spur tests); bench loop (``spur_fref_dbc``,
        ``spur_2fref_dbc``); bench spe, spe_mm.
      - -34.7 / -41.5 dBc (loop, tt), -35.3 / -41.5 dBc (loop, ff), -31.6 / -49.1 dBc (loop, ss),
-       schematic; e after trim 1.35-1.82 ps (spe, tt / ss / ff), worst seed 7.56 ps (spe_mm,
+       schematic; e after trim 1.71-2.47 ps (spe, tt / ss / ff, CI run), worst seed 7.26 ps (spe_mm,
        tt), schematic.
      - answered (ss too); the 1.5 ps aim is missed after trim (spe) and under mismatch
        (spe_mm).

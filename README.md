@@ -27,43 +27,41 @@ Every figure names its run and its source: **schematic** (xschem leaves and hand
 composites on the kit's transistors, with stated wire loads, in ngspice) or **model** (the
 real-number model in Icarus, its parameters from block runs on schematic transistors at the
 same corner; `model/noise.py` for RJ, an estimate). Nothing is laid out. Corners: tt 0.7 V
-25 C; ss 0.665 V 105 C, R and C x1.2; ff 0.735 V 0 C, x0.8. Rows marked "(CI run)" come from
-the sign-off run of `bash .ci/run` on a clean clone at commit 8307705 on this machine; the
-others are `signoff sim signoff/clockmult.toml BENCH --corner C` runs of the same benches at the
-same code (model, logic, range), for which that CI run printed the same figures.
+25 C; ss 0.665 V 105 C, R and C x1.2; ff 0.735 V 0 C, x0.8. Every row below comes from the CI
+run: the sign-off run of `bash .ci/run` on a clean clone at commit ec95f3b on this machine
+(8 cores, empty HOME), on the delay line with twice the drive and band loads of 2/5/11 fins.
 
-| row (limit) | tt | ss | ff | run | source |
+| row (limit) | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|
-| lock: whole loop on transistors from +-30 ps presets, 16 edges a cycle, settled (1) | **1** | **1** | **1** | bench loop (CI run) | schematic |
-| DJ, pk-pk period over 10 locked cycles (<= 10 ps; stretch 7) | 4.83 ps | 3.84 ps | 4.52 ps | bench loop (CI run) | schematic |
-| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -34.8 / -36.0 dBc | -31.7 / -40.1 dBc | -35.4 / -36.5 dBc | bench loop (CI run) | schematic |
-| power, the IP's own supply (<= 8 mW) | 0.218 mW | 0.171 mW | 0.289 mW | bench loop (CI run) | schematic |
-| model agreement on a +20 ps rising-edge step, 8 cycles (<= 20 %) | 7.7 % | 13.1 % | 5.8 % | bench loop (CI run) | schematic and model |
-| e at the flip-flop pins, upper / lower, trims at code 16 | -3.54 / -3.64 ps | -1.80 / -2.36 ps | -3.40 / -3.46 ps | bench loop (CI run) | schematic |
-| loop gain K = 8 g T Icp / C in the locked band (plan 0.12-0.5) | 0.33 (band 4) | 0.18 (band 6) | 0.56 (band 3) | bench loop (CI run; restart fit, pump current) | schematic |
-| static phase error after trim (<= 5 ps) | 1.35 ps | 1.82 ps | 1.66 ps | bench spe (CI run) | schematic |
-| offset before trim (stretch, no limit); code found | -3.91 ps; 21 | -2.48 ps; 20 | -3.82 ps; 21 | bench spe (CI run) | schematic |
-| static phase error after trim, worst of 20 seeds (<= 5 ps) | **7.56 ps, not met** | | | bench spe_mm (CI run) | schematic |
-| offset sigma before trim, 20 seeds (stretch) | 4.42 ps | | | bench spe_mm (CI run) | schematic |
-| supply jitter, 20 mV pk-pk at 10 MHz on vdd (<= 6 ps) | 0.95 ps | 1.56 ps | 0.42 ps | bench model | model |
-| random jitter, 1 MHz-2 GHz (<= 4 ps) | 1.17 ps | 1.42 ps | 1.05 ps | bench model (noise.py) | estimate |
-| lock time from reset, band search and trim, worst of 225/250/275 MHz (<= 2 us) | 1.75 us | 1.76 us | 1.72 us | bench model | model |
-| DJ per % of reference duty (stretch) | 8.55 ps | 6.51 ps | 8.94 ps | bench model | model |
-| area, devices and capacitors (stretch) | 101469 um2 | | | bench model | schematic netlist |
-| logic bench: failures (0), cases (>= 10), cal_fail flagged (1), unknown outputs after reset (0) | 0, 51, 1, 0 | | | bench logic (three corners' parameter sets) | model |
-| fmin, slowest band at vlo (<= 3.6 GHz) | 2.05 GHz | 1.77 GHz | 2.24 GHz | bench range | schematic |
-| fmax, fastest band at vhi (>= 4.4 GHz) | 7.68 GHz | 5.55 GHz | 10.53 GHz | bench range | schematic |
-| least band overlap (>= 10 %) | 28.5 % | 40.6 % | **6.5 %, not met** | bench range | schematic |
-| the same with wire loads doubled: fmin, fmax, overlap | 1.87, 6.01 GHz, 40.7 % | 1.56, **4.16 GHz, not met**, 52.6 % | 2.11, 8.67 GHz, 19.0 % | bench range, wire_k 2 | schematic |
-| start latency less a's high phase (budget 1 ps) | +0.19 ps | +0.24 ps | +0.13 ps | bench range | schematic |
-| arming latency (< T/4 = 57 ps) | 24.2 ps | 36.7 ps | 17.0 ps | bench range | schematic |
-| prescaler at 1.2 x the fastest band's top | counts 9.2 GHz | counts 6.7 GHz | counts 12.6 GHz | bench range | schematic |
+| lock: whole loop on transistors from +-30 ps presets, 16 edges a cycle, settled (1) | **1** | **1** | **1** | loop | schematic |
+| DJ, pk-pk period over 10 locked cycles, trims at code 16 (<= 10 ps; stretch 7) | 4.63 ps | 3.61 ps | 4.13 ps | loop | schematic |
+| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -34.8 / -36.2 dBc | -31.6 / -41.1 dBc | -35.0 / -37.1 dBc | loop | schematic |
+| power, the IP's own supply (<= 8 mW) | 0.237 mW | 0.183 mW | 0.326 mW | loop | schematic |
+| model agreement on a +20 ps rising-edge step, 8 cycles (<= 20 %) | 8.1 % | 9.7 % | 15.1 % | loop | schematic and model |
+| e at the flip-flop pins, upper / lower, trims at code 16 | -3.26 / -3.35 ps | -1.22 / -1.88 ps | -3.04 / -3.18 ps | loop | schematic |
+| loop gain K = 8 g T Icp / C in the locked band (plan 0.12-0.5) | 0.34 (band 2) | 0.17 (band 4) | 0.55 (band 0) | loop (restart fit, pump current) | schematic |
+| static phase error after trim (<= 5 ps) | 1.71 ps | 2.47 ps | 1.90 ps | spe | schematic |
+| offset before trim (stretch, no limit); code found | -3.56 ps; 21 | -1.81 ps; 20 | -3.56 ps; 21 | spe | schematic |
+| static phase error after trim, worst of 20 seeds (<= 5 ps) | **7.26 ps, not met** | | | spe_mm | schematic |
+| offset sigma before trim, 20 seeds (stretch) | 4.85 ps | | | spe_mm | schematic |
+| supply jitter, 20 mV pk-pk at 10 MHz on vdd (<= 6 ps) | 0.92 ps | 1.53 ps | 0.42 ps | model | model |
+| random jitter, 1 MHz-2 GHz (<= 4 ps) | 0.95 ps | 1.15 ps | 0.79 ps | model (noise.py) | estimate |
+| lock time from reset, band search and trim, worst of 225/250/275 MHz (<= 2 us) | 1.74 us | 1.73 us | 1.91 us | model | model |
+| DJ per % of reference duty (stretch) | 9.08 ps | 7.25 ps | 8.80 ps | model | model |
+| area, devices and capacitors (stretch) | 101470 um2 | | | model | schematic netlist |
+| logic bench: failures (0), cases (>= 10), cal_fail flagged (1), unknown outputs after reset (0) | 0, 51, 1, 0 | | | logic (three corners' parameter sets) | model |
+| fmin, slowest band at vlo (<= 3.6 GHz) | 2.86 GHz | 2.46 GHz | 3.14 GHz | range | schematic |
+| fmax, fastest band at vhi (>= 4.4 GHz) | 9.20 GHz | 6.75 GHz | 12.34 GHz | range | schematic |
+| least band overlap (>= 10 %) | 38.5 % | 45.1 % | 24.9 % | range | schematic |
+| the same with wire loads doubled: fmin, fmax, overlap | 2.62, 7.45 GHz, 44.6 % | 2.19, 5.25 GHz, 52.1 % | 2.97, 10.47 GHz, 32.5 % | range, wire_k 2 | schematic |
+| band drift: a band kept at 0 C run at 105 C and the reverse, 225 and 275 MHz, least reach past 16 x fref (project row, >= 6 %) | 13.7 % | 12.5 % | 9.3 % | range | schematic |
+| start latency less a's high phase (budget 1 ps) | +0.38 ps | +0.56 ps | +0.29 ps | range | schematic |
+| arming latency (< T/4 = 57 ps at 4.4 GHz) | 24.2 ps | 36.7 ps | 16.9 ps | range | schematic |
+| prescaler: counts at 1.2 x the fastest band's top; highest counted | 11.0; 26.1 GHz | 8.1; 12.4 GHz | 14.8; >= 37.0 GHz | range | schematic |
 
-"CI run" is the sign-off run of `bash .ci/run` on a clean clone of this project on this machine
-(8 cores) at the commit that moved the detector's figures; the loop started there from presets
-that hold the cal muxes' loads (+-28 to +-30 ps). Earlier runs of the same session, before the
-detector's flag rework, read lower e (-1.7 to -1.9 ps at tt and ff, -0.2 / -0.9 ps at ss) and
-DJ 2.3-2.8 ps: the flag flops load up and dn and moved the detector's zero about 1.8 ps.
+Margins with every wire load doubled, row by row: [doc/margins.md](doc/margins.md) (`make
+wires2x`); each block at four crossings of the corners: [doc/crossings.md](doc/crossings.md)
+(`make crossings`).
 
 The lock transient at tt is [doc/lock_tt.png](doc/lock_tt.png) (`benches/plot_lock.py`), the
 bands' tuning curves [doc/range_bands.png](doc/range_bands.png) (`benches/plot_range.py`), RJ by source
@@ -99,12 +97,15 @@ project's sign-off: `make test` runs `signoff run signoff/clockmult.toml`, whose
 the verdict. **Only `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending` with its reason; it is not a sign-off.
 
-Cost of the sign-off (the CI run above): 97 min 41 s of wall time on this machine (8 cores);
-the sum of the benches' wall times, fault reruns included, 325 core-minutes: the whole loop
-68.8 / 82.6 / 63.9 min at tt / ss / ff (block runs, 25-36 reference cycles on transistors, the
-model's step run), range 37.5 min (six runs), model 19.4 min and the regulator fault's rerun of
-it 18.1 min, spe 11.0 min, spe_mm 18.8 min, logic 2.2 min and its fault 3.2 min. That is over
-the 150 core-minutes aimed at (a 2-core machine would need well over two hours); it stands in
+Cost of the sign-off (the CI run above): 122 min 47 s of wall time on this machine (8 cores),
+while other sweeps (make crossings, part of make wires2x) ran beside it for about 35 of those
+minutes: the spec check 103 min (the whole loop starts when the first wave of range runs ends,
+about 15 min in, and the ss loop then runs 88 min), the faults 18.6 min. The sum of the benches'
+wall times, fault reruns included, is 440 core-minutes: the whole loop 77.9 / 88.3 / 70.8 min at
+tt / ss / ff, range 86.4 min (six runs, the band drift check included), spe_mm 23.9 min, model
+24.8 min, spe 13.9 min, logic 2.1 min; the faults' reruns 29.2 (range), 20.2 (model) and 2.8
+(logic) min. That is far over the 150 core-minutes aimed at (a 2-core machine would need well
+over two hours) and leaves the two-hour limit little room on this machine; it stands in
 `signoff/pending` (ci_cost) with what was tried.
 
 ## Layout of the repository

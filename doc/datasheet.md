@@ -96,34 +96,25 @@ released again from preset). yosys `synth` (`make rtl-lint`): 1028 generic cells
 | figure | limit | tt | ss | ff | bench / source |
 |---|---|---|---|---|---|
 | locked from +-30 ps, 16 edges a cycle (`locked`) | 1 | 1 | 1 | 1 | loop (CI run) / schematic |
-| DJ, pk-pk period spread over 10 locked cycles, code 16 (`dj_pp_ps`) | 10 ps (stretch 7) | 4.83 ps | 3.84 ps | 4.52 ps | loop (CI run) / schematic |
-| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -34.8 / -36.0 dBc | -31.7 / -40.1 dBc | -35.4 / -36.5 dBc | loop (CI run) / schematic |
-| power, the IP's vdd (`power_mw`) | 8 mW | 0.218 mW | 0.171 mW | 0.289 mW | loop (CI run) / schematic |
-| mean e at the pins, upper / lower, code 16 | | -3.54 / -3.64 ps | -1.80 / -2.36 ps | -3.40 / -3.46 ps | loop (CI run) / schematic |
-| model against transistors, +20 ps reference step (`agree_pct`) | 20 % | 7.7 % | 13.1 % | 5.8 % | loop (CI run) / both |
-| lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | 1.75 us | 1.76 us | 1.72 us | model / model |
-| supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | 0.95 ps | 1.56 ps | 0.42 ps | model / model |
-| random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | 1.17 ps | 1.42 ps | 1.05 ps | model (noise.py) / estimate |
-| DJ per % of reference duty error (`dj_per_duty_ps`) | reported | 8.55 ps | 6.51 ps | 8.94 ps | model / model |
-| area (`area_um2`) | reported | 101469 um2 | | | model / netlists |
+| DJ, pk-pk period spread over 10 locked cycles, code 16 (`dj_pp_ps`) | 10 ps (stretch 7) | 4.63 ps | 3.61 ps | 4.13 ps | loop (CI run) / schematic |
+| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -34.8 / -36.2 dBc | -31.6 / -41.1 dBc | -35.0 / -37.1 dBc | loop (CI run) / schematic |
+| power, the IP's vdd (`power_mw`) | 8 mW | 0.237 mW | 0.183 mW | 0.326 mW | loop (CI run) / schematic |
+| mean e at the pins, upper / lower, code 16 | | -3.26 / -3.35 ps | -1.22 / -1.88 ps | -3.04 / -3.18 ps | loop (CI run) / schematic |
+| model against transistors, +20 ps reference step (`agree_pct`) | 20 % | 8.1 % | 9.7 % | 15.1 % | loop (CI run) / both |
+| lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | 1.74 us | 1.73 us | 1.91 us | model (CI run) / model |
+| supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | 0.92 ps | 1.53 ps | 0.42 ps | model (CI run) / model |
+| random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | 0.95 ps | 1.15 ps | 0.79 ps | model (noise.py, CI run) / estimate |
+| DJ per % of reference duty error (`dj_per_duty_ps`) | reported | 9.08 ps | 7.25 ps | 8.80 ps | model (CI run) / model |
+| area (`area_um2`) | reported | 101470 um2 | | | model / netlists |
 
-The loop rows are the sign-off run of CI (.ci/run on a clean clone, this machine, 8 cores):
+"CI run" is the sign-off run of `.ci/run` on a clean clone at commit ec95f3b (this machine, 8
+cores, empty HOME), on the delay line with twice the drive and band loads of 2/5/11 fins:
 whole-loop runs on schematic transistors with the trims held at code 16 (DJ after trim is not
-run), from presets at +-28 to +-30 ps, 25-36 reference cycles, 3688 / 4513 / 3311 s at tt / ss /
-ff. Earlier runs of the same session, before the detector's flag rework, read e -1.7 to -1.9 ps
-at tt and ff and DJ 2.3-2.8 ps; the flag flops load up and dn and moved the detector's zero about
-1.8 ps. An ss run from presets that missed the top level by 4.7 % (the restart fit's halves then
-lacked the cal muxes' loads; doc/failures.md, loop) still moved 0.7 ps a cycle in its measured
-cycles (`locked` 0). Loop gain K 0.35 at tt (band 4, Icp 49.5 / 50.3 uA up / down),
-0.58 at ff (band 3, 62.5 / 61.8 uA), 0.18 at ss (band 6, 39.2 / 40.5 uA); settling ratio a
-cycle early / late 0.63 / 0.63 upper, 0.62 / 0.63 lower at tt, 0.46 / 0.39 and 0.37 / 0.39 at
-ff, one ratio a cycle. The model rows are bench model's model3 runs (336-368 s a corner;
-`assert_failures` 0; lock from reset with band search and trim); the model's trim search keeps
-code 16 at every corner (its detector run reads cal within 0.3 ps of normal); vreg 0.552 /
-0.526 / 0.580 V, PSRR at 10 MHz -46.6 / -47.7 / -43.9 dB (tt / ss / ff, the model bench's
-regulator run, schematic). The trim aims at the cal-mode null, the detector's own offset at its
-pins; with the handover's excess L - H2 at +0.1 to +0.3 ps, nulling e is what leaves DJ near its
-floor.
+run), from presets at +-30 ps, 29 / 36 / 26 reference cycles, 4215 / 4896 / 3714 s at tt / ss /
+ff. The band that 4 GHz takes is 2 / 4 / 0 (g 2.03 / 1.56 / 2.12 /V from the restart fit), K
+0.34 / 0.17 / 0.55 with the pump's own current. At ff, 225 MHz (3.6 GHz) falls in band 0, whose
+end-band check adds about 40 reference cycles: lock from reset 1.91 us there. With every wire
+load doubled see [margins.md](margins.md).
 
 ## Blocks
 
@@ -210,15 +201,16 @@ the product's loads (spe_mm, tt); budget 2.5 mV. ss and ff not run.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| `spe_ps` after trim (limit 5 ps) | 1.35 ps | 1.82 ps | 1.66 ps |
-| `offset_ps` at code 16, before trim | -3.91 ps | -2.48 ps | -3.82 ps |
+| `spe_ps` after trim (limit 5 ps) | 1.71 ps | 2.47 ps | 1.90 ps |
+| `offset_ps` at code 16, before trim | -3.56 ps | -1.81 ps | -3.56 ps |
 | code found | 21 | 20 | 21 |
 | arming hold / setup margin at the fb flop | 26.6 / 222.2 ps | 55.2 / 193.4 ps | 9.0 / 240.0 ps |
 
-The table's spe figures and the worst seed below are the sign-off run's of CI (after the
-detector's flag rework; the arming margins are from doc/spe.md, before it). Seeds 1-20 at tt
-(spe_mm): worst error after trim **7.56 ps** (limit 5 ps, not met; 6.78 ps before the flag
-rework, with mean +2.16 ps, sigma 2.27 ps, codes 12-30); offset before trim sigma 4.42 ps;
+The table's spe figures and the worst seed below are the CI run's (new delay line; the arming
+margins are from doc/spe.md, before the detector's flag rework); with the old line spe read
+1.35 / 1.82 / 1.66 ps. Seeds 1-20 at tt
+(spe_mm): worst error after trim **7.26 ps** (CI run; 7.56 ps with the old line) (limit 5 ps, not met; 6.78 ps before the flag
+rework, with mean +2.16 ps, sigma 2.27 ps, codes 12-30); offset before trim sigma 4.85 ps (CI run);
 combiner input skew sigma 0.69 / 0.30 ps at ckout's rise / fall (the
 model adds it to DJ as `dj_lock_skew_ps`). The literal search (`make spe-literal`, tt) ends at
 code 19, the short search at 20; they part at code 20 by 0.9 mV, within 0.3 ps of the null. Not
