@@ -299,10 +299,10 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   the first. Fix: the window grows 120 ps a wire_k unit; the second read-out retries over 8 mV.
   spe 1.37 ps (tt), 3.27 ps (ss) at wire_k 2; the plain corners run as before.
 - **Open: the arming counter's setup margin reads -81 ps at ss with doubled wires** (bench spe,
-  ss, wire_k 2, schematic; +193 to +240 ps at the plain corners): the bench's lead-in drives a
+  ss, wire_k 2, schematic; +193 to +240 ps at the plain corners): the bench's opening toggles drive a
   at 6.7 GHz for five periods before the four at 4 GHz, and the counter's arm then rises after
   the 8th level-up edge. In the realigned half at 4 GHz the arm latency is 52.1 ps of the
-  57 ps (T/4 at 4.4 GHz) allowed (bench range, ss, wire_k 2). Not mended: the lead-in is the
+  57 ps (T/4 at 4.4 GHz) allowed (bench range, ss, wire_k 2). Not mended: those toggles are the
   bench's, and the real half runs at the target rate.
 
 ## ldo
@@ -538,7 +538,7 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
   schematic): 57 rises of ck counted for 56 input cycles. Cause: under uic the kit buffer's
   output toggles once in its first 5 ps, before the first input edge at 0.1 ns; the new check
   that the driver passed every input rise counted that toggle. Fix: ck's rises are counted from
-  half the lead-in on; a test holds a start-up toggle and a lost first and last rise.
+  50 ps on (half the time before the first input edge); a test holds a start-up toggle and a lost first and last rise.
 - **Band drift (review case C2) misses with doubled wires at ss** (bench range, ss wire_k 2,
   schematic): band_drift_margin_pct -6.0 %; for 275 MHz the search keeps band 7 at either
   temperature, and it tops out at 4.16 GHz at 105 C and 4.14 GHz at 0 C, below 4.4 GHz. With
