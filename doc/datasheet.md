@@ -154,8 +154,8 @@ ff not run. Sized for 0.2-0.5 mA, it runs at a sixth of that; a loop sized for i
   the top of the search passed). Arming latency 24.2 / 36.7 / 16.9 ps (52.1 ps at ss with
   doubled wires; T/4 = 57 ps at 4.4 GHz).
 - Start latency less a's high phase (the handover's excess) +0.38 / +0.56 / +0.29 ps (bench
-  range, new line). Line current from vreg, old line: 43.1 / 34.0 / 70.6 uA (bench noise); the
-  new line draws about twice that (bench loop's power row).
+  range, new line). A half's current from vreg at the lock point 75.2 / 52.2 / 118.7 uA (bench
+  loop's restart fit, CI run); the old line's, 43.1 / 34.0 / 70.6 uA (bench noise).
 - lvlup 9.2 / 9.6 ps rise / fall into 1 fF, 2.1 ps/fF; ocomb 23.4 ps, ckout edge 5.3 ps
   (20-80 %), duty 50.06 % at tt, 50.58 % at ss (bench ocomb). tspc toggles to 40 / 25 GHz at tt
   / ss; div16 counts at 4 and 9 GHz; edgecnt arms between the 7th and 8th rise (bench counters).
