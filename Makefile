@@ -9,7 +9,7 @@ VENV := $(CURDIR)/build/venv
 PY := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all netlists lock range model model-params test pytest clean rtl-lint logic
+.PHONY: all netlists lock lock-whole range model model-params test pytest clean rtl-lint logic
 all: netlists
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
@@ -26,18 +26,22 @@ $(PY): requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $(PY)
 
-# the whole loop at tt: runs to its end, plots, prints its rows and names those not met;
+# the sign-off's loop at tt (the two-run path): prints its rows and names those not met;
 # exits non-zero when a row is not met or the run fails
-LOOPRUN := build/signoff/clockmult.sim.loop/spec
 lock: netlists $(PY)
 	@set -o pipefail; rc=0; mkdir -p build; \
 	signoff sim signoff/clockmult.toml loop --corner tt 2>&1 | tee build/lock.log || rc=$$?; \
-	$(PY) benches/plot_lock.py $(LOOPRUN)/loop/tt doc/lock_tt.png || rc=1; \
 	echo "---- rows at tt"; \
 	grep '^row ' build/lock.log || { echo "lock: the run printed no rows"; rc=1; }; \
 	if grep '^row ' build/lock.log | grep -qv ', met '; then \
 	  echo "---- not met"; grep '^row ' build/lock.log | grep -v ', met '; rc=1; fi; \
 	exit $$rc
+
+# the whole loop on transistors at tt from the +-30 ps start, about 70 minutes, and its plot
+LOOPRUN := build/signoff/clockmult.sim.loop_whole/spec
+lock-whole: netlists $(PY)
+	signoff sim signoff/clockmult.toml loop_whole --corner tt
+	$(PY) benches/plot_lock.py $(LOOPRUN)/loop_whole/tt doc/lock_tt.png
 
 range: netlists $(PY)
 	signoff sim signoff/clockmult.toml range --corner tt
@@ -107,7 +111,7 @@ wires2x-runs: $(W2X_RUNS:%=$(W2X)/%.run)
 # figures (a figure missing is "not run"; a missing values file fails it)
 $(W2X)/%.run:
 	@mkdir -p $(W2X); t0=$$($(NOW)); rc=0; \
-	signoff sim signoff/clockmult.toml $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) \
+	RANGE_ALL=1 signoff sim signoff/clockmult.toml $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) \
 	  --at wire_k=2 -j 1 --out $(W2X)/$* > $(W2X)/$*.log 2>&1 || rc=$$?; \
 	printf 'start=%s\nend=%s\nrc=%s\n' $$t0 $$($(NOW)) $$rc > $@; \
 	echo "wires2x: $* exit $$rc"

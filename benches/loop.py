@@ -2,7 +2,6 @@
 """loop: the whole clock multiplier closed on transistors at one corner."""
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ import freerun  # noqa: E402
 import measure  # noqa: E402
 import simrun  # noqa: E402
 import model as modelbench  # noqa: E402
+import modelsim  # noqa: E402
 
 FREF = 250e6
 DUTY = 0.5005
@@ -25,15 +25,23 @@ STEP = 20e-12        # reference phase step: rising edges only
 # a whole run over this many reference cycles (about 30 minutes on one thread) takes the
 # two-run path
 WHOLE_MAX = 40
-STEP_BEFORE, STEP_AFTER = 2, 8
+# cycles of the step's response on transistors: the first three hold most of it at every
+# corner's gain, and each further cycle costs about 2.3 minutes
+STEP_BEFORE, STEP_AFTER = 2, 3
 T_START = 0.5e-9     # first reference rise
 G_GUESS = 2.0        # 1/V: centres the restart fit before the fit gives g
+# two-run path. Run 1, the model: cycles to settle from the +-30 ps start, then cycles judged.
+MODEL_SETTLE, MODEL_CHECK = 40, 10
+# Run 2 starts at the restart fit's lock point (e = 0): in the whole runs the fit put the
+# first e within 5 ps of its aim and the loop locks at e of -1.6 to -3.4 ps, so up to 6 ps
+# is left to settle on transistors before the measured cycles.
+E_RESIDUAL = 6e-12
+SETTLE_MIN_RUN2 = 2
 FIT_DV = 0.03        # V either side of the restart fit's centre
 SETTLE_MIN, SETTLE_MAX = 4, 20
 NAMES = ["ref", "ckout", "a_u", "a_l", "gi_u", "gi_l", "vctrl_u", "vctrl_l", "vdd", "ivdd", "vreg"]
 VECTORS = ("v(ref) v(ckout) v(xdut.a_u) v(xdut.a_l) v(xdut.gi_u) v(xdut.gi_l) v(xdut.vctrl_u) "
            "v(xdut.vctrl_l) v(vdd) i(vdd) v(xdut.vreg)")
-STAND_INS = ["ldo", "ghalf", "ocomb", "lvlup", "edgecnt", "pfd", "cp", "cmp", "div16"]
 
 
 def choose_band(corner, behav=()):
@@ -90,14 +98,14 @@ Cl out 0 {{600f*kc}}
     return (v["v1"] - v["v0"]) * c / width, (v["v1"] - v["v2"]) * c / width
 
 
-def settle_cycles(k_loop, e_start=E_START):
+def settle_cycles(k_loop, e_start=E_START, least=SETTLE_MIN):
     """Reference cycles to settle before the measured ones: until the start error has fallen
     to 1.5 ps and its step per cycle to 0.3 ps at the loop's gain k_loop (per cycle)."""
     if not 0 < k_loop < 1:
         raise ValueError(f"loop gain {k_loop:.3g} a cycle: no monotonic settling to plan for")
     e_end = min(1.5e-12, 0.3e-12 / k_loop)
     n = math.ceil(math.log(e_end / e_start) / math.log(1 - k_loop))
-    return min(max(n, SETTLE_MIN), SETTLE_MAX)
+    return min(max(n, least), SETTLE_MAX)
 
 
 def ref_pwl(cycles, vdd, step_from=None, step=STEP):
@@ -158,17 +166,6 @@ run
 wrdata {out} {VECTORS}
 .endc
 """
-
-
-def fitted_ghalf(corner, gline, v_lock):
-    """The behavioural half with the transistor half's tuning law at this corner: T/2 = Tref/32
-    at v_lock, |d ln T/d vctrl| = gline. Written into the run folder; returns its path."""
-    text = (simrun.ROOT / "spice/behav/ghalf.spice").read_text()
-    th0 = 1 / (2 * FREF * N_MULT)
-    text = re.sub(r"th0=\S+ gline=\S+ v0=\S+", f"th0={th0:.6e} gline={gline:.6f} v0={v_lock:.6f}", text)
-    path = corner.dir / "ghalf_fit.spice"
-    path.write_text("* fitted at this corner by benches/loop.py from the restarted transistor half\n" + text)
-    return path
 
 
 def run_loop(corner, name, band, vu, vl, cycles, behav=(), first=(), load=freerun.I_HALF, step_from=None):
@@ -318,11 +315,13 @@ def print_figures(pairs, suffix=""):
         print(f"{name}{suffix} = {value:.6g}")
 
 
-def measure_run(corner, data, band, first, stepped, locked_cycles, settled=1):
+def measure_run(corner, data, band, first, stepped, locked_cycles, settled=1, whole=True, model=None):
     """The figures of a run on transistors whose measured cycles start at reference rise
     `first` and whose rising edges step from rise `stepped`: the loop's rows, e per half, the
-    settling, the step's e, and the model's agreement on the same step. `settled`: the lock
-    rule over the settling run of the two-run path (1 for a whole run)."""
+    settling (a whole run only: the two-run path's transistor run starts in lock), the step's
+    e, and the model's agreement on the same step. `settled`: the lock rule over the settling
+    run of the two-run path (1 for a whole run). locked also needs each half's step response
+    corrected with the right sign in every cycle after the step."""
     vreg = float(np.mean(data["vreg"][1]))
     try:
         figures = dict(measure.measure_loop(data, locked_cycles, corner.vdd, vreg, upper=("gi_u", "a_u"),
@@ -330,8 +329,7 @@ def measure_run(corner, data, band, first, stepped, locked_cycles, settled=1):
     except ValueError as error:
         print_figures(getattr(error, "figures", []))   # locked = 0 and what was measured before
         raise
-    figures["locked"] = int(figures["locked"] and settled)
-    print_figures(figures.items())
+    locked_run = figures["locked"]
     (t0, t1), e_u, e_l, counts = half_errors(data, corner.vdd, locked_cycles, first=first)
     print_figures([("e_u_ps", np.mean(e_u) * 1e12), ("e_l_ps", np.mean(e_l) * 1e12),
                    ("edges_min", counts.min()), ("edges_max", counts.max())])
@@ -340,7 +338,7 @@ def measure_run(corner, data, band, first, stepped, locked_cycles, settled=1):
                 ((f"gi_{half}", "rise"), (f"a_{half}", "rise"), (f"a_{half}", "fall"))]
         print_figures([(f"l_minus_h2_{half}_ps", np.mean(start_excess(*pins, t0, t1)) * 1e12)])
     # the settling from the start to the end of the measured cycles, against one exponential
-    for half in ("u", "l"):
+    for half in ("u", "l") if whole else ():
         t_g, e = _errors(data, half)
         r_early, r_late, e_inf, resid = settling(e[(t_g > T_START) & (t_g < t1)])
         print_figures([(f"settle_ratio_early_{half}", r_early), (f"settle_ratio_late_{half}", r_late),
@@ -349,15 +347,22 @@ def measure_run(corner, data, band, first, stepped, locked_cycles, settled=1):
     write_step_e(corner.dir / "step_e.txt", n, s_u, s_l)
     at0 = int(np.nonzero(n == 0)[0][0])
     print_figures([("e_u_step_first_ps", s_u[at0] * 1e12), ("e_l_step_first_ps", s_l[at0 - 1] * 1e12)])
+    # the upper half meets the step in cycle 0 (index at0), the lower in cycle -1
+    corrected = int(measure.corrects(measure.step_response(s_u, at0, at0 - 1, STEP_AFTER)) and
+                    measure.corrects(measure.step_response(s_l, at0 - 1, at0 - 2, STEP_AFTER)))
+    figures["locked"] = int(locked_run and settled and corrected)
+    print_figures([("locked_run", locked_run), ("step_corrected", corrected)] + list(figures.items()))
     # the model at this corner, from its own block runs, under the same step
-    res = modelbench.step_comparison(corner, band=band)
+    if model is None:
+        res = modelbench.step_comparison(corner, band=band, cycles=STEP_AFTER)
+    else:
+        res = modelsim.step_response(model, FREF, DUTY, band, (16, 16), STEP, cycles=STEP_AFTER)
     print_figures([("model_band", res["band"]), ("agree_pct", step_agreement(res["runs_u"], res["runs_l"], s_u, s_l))])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--settle", type=int, default=0, help="reference cycles to settle (0: from the gain)")
-    parser.add_argument("--check", type=int, default=3, help="settled cycles judged in the settling run")
     parser.add_argument("--locked", type=int, default=10, help="locked cycles measured")
     parser.add_argument("--whole", action="store_true",
                         help="one run on transistors (the two-run path beyond WHOLE_MAX cycles)")
@@ -415,32 +420,53 @@ def main(argv=None):
         return 0
 
     # The two-run path, for a corner where the whole run would cost over 30 minutes.
-    # Run 1, settling: behavioural stand-ins, the half fitted to the restarted transistor half
-    # at this corner; from the +-30 ps start, settle, then `check` cycles judged by the lock rule.
-    fit = fitted_ghalf(corner, gline, v_lock)
-    data, wall_a = run_loop(corner, "settle", band, vu, vl, 1 + settle + args.check + 1, STAND_INS,
-                            first=[fit])
-    first = 1 + settle
-    (t0, t1), e_u, e_l, counts = half_errors(data, corner.vdd, args.check, first=first)
-    ref_r = measure.crossings(*data["ref"], corner.vdd / 2, "rise")
-    settled = measure.locked(measure.crossings(*data["ckout"], corner.vdd / 2, "rise"), ref_r,
-                             _errors(data, "u"), _errors(data, "l"), t0, t1, args.check)
-    t, v_u = data["vctrl_u"]
-    _, v_l = data["vctrl_l"]
-    vu1, vl1 = float(np.interp(t1, t, v_u)), float(np.interp(t1, t, v_l))
-    print_figures([("locked_settle", settled), ("e_u_settle_ps", np.mean(e_u) * 1e12),
-                   ("e_l_settle_ps", np.mean(e_l) * 1e12), ("vctrl_u_settled_v", vu1),
-                   ("vctrl_l_settled_v", vl1), ("wall_settle_s", wall_a)])
+    # Run 1, settling: the model at this corner (its halves, prescaler, detector and pumps
+    # fitted to block runs on transistors at the corner), from the +-30 ps start.
+    folder, _, _ = modelbench.parameters(corner, corner.dir / "model")
+    model = modelsim.Model(folder, folder)
+    settled, figures = model_settling(model, band)
+    print_figures(figures)
 
-    # Run 2, transistors alone, started in lock (vctrl from run 1): one reference cycle under
-    # frun, `locked` cycles measured, one unstepped rise, then the step and its cycles.
-    first = 1
+    # Run 2, transistors alone, from the restart fit's lock point: `settle` cycles, `locked`
+    # cycles measured, one unstepped rise, then the step and its cycles.
+    _, _, vu2, vl2 = presets(volts, t8, e_start=0.0)
+    settle2 = settle_cycles(k_loop, E_RESIDUAL, SETTLE_MIN_RUN2)
+    first = 1 + settle2
     stepped = first + args.locked + 1
-    data, wall_b = run_loop(corner, "loop", band, vu1, vl1, stepped + STEP_AFTER, load=i_load,
-                            step_from=stepped)
-    print_figures([("wall_s", wall_b), ("wall_total_s", wall_a + wall_b)])
-    measure_run(corner, data, band, first, stepped, args.locked, settled=int(settled))
+    print_figures([("vctrl_u_run2_v", vu2), ("vctrl_l_run2_v", vl2), ("settle_cycles_run2", settle2),
+                   ("cycles_run2", stepped + STEP_AFTER)])
+    data, wall = run_loop(corner, "loop", band, vu2, vl2, stepped + STEP_AFTER, load=i_load, step_from=stepped)
+    print(f"wall_s = {wall:.1f}")
+    measure_run(corner, data, band, first, stepped, args.locked, settled=int(settled), whole=False, model=model)
     return 0
+
+
+def model_start(p, band, duty=DUTY, e_start=E_START):
+    """The model's vctrl of each half for the +-e_start start, as presets() sets the
+    transistors': the upper half slow by e_start, the lower fast."""
+    tref = 1 / FREF
+    tu = (duty * tref + modelsim.e_lock(p, 16) - p["HALF_DL"] + e_start) / 8
+    tl = ((1 - duty) * tref + modelsim.e_lock(p, 16) - p["HALF_DL"] - e_start) / 8
+    return modelsim.vctrl_for(p, band, tu), modelsim.vctrl_for(p, band, tl)
+
+
+def model_settling(model, band, settle=MODEL_SETTLE, check=MODEL_CHECK):
+    """Run 1 of the two-run path: the model from the +-30 ps start for `settle` cycles, then
+    `check` cycles judged by the lock rule. Returns (locked 0/1, [(name, value)])."""
+    start = model_start(model.p, band)
+    out = model.loop(FREF, DUTY, cycles=1 + settle + check + 1, band=band, name="settle", vctrl0=start)
+    t0, t1 = measure.window(out["ref"], check, 1 + settle)
+    locked = measure.locked(out["ck"], out["ref"], out["e_u"], out["e_l"], t0, t1, check)
+    e_u = measure.errors_in(*out["e_u"], t0, t1)
+    e_l = measure.errors_in(*out["e_l"], t0, t1)
+    first_u = out["e_u"][1][out["e_u"][0] > out["ref"][0]][:1]
+    first_l = out["e_l"][1][out["e_l"][0] > out["ref"][0]][:1]
+    return locked, [("locked_settle", locked), ("vctrl_u_settle_start_v", start[0]),
+                    ("vctrl_l_settle_start_v", start[1]),
+                    ("e_u_settle_first_ps", float(np.mean(first_u)) * 1e12 if first_u.size else float("nan")),
+                    ("e_l_settle_first_ps", float(np.mean(first_l)) * 1e12 if first_l.size else float("nan")),
+                    ("e_u_settle_ps", np.mean(e_u) * 1e12), ("e_l_settle_ps", np.mean(e_l) * 1e12),
+                    ("settle_cycles_model", settle)]
 
 
 def _errors(data, half):

@@ -3,6 +3,7 @@
 import copy
 import csv
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -282,6 +283,9 @@ def band_drift(corner, own):
 
 def main():
     corner = simrun.Corner()
+    # With doubled wires the specification's rows are the bands' alone; the prescaler, the
+    # realigned half and the band drift run there when make wires2x asks (RANGE_ALL=1).
+    bands_only = corner.wire_k != 1 and os.environ.get("RANGE_ALL") != "1"
     levels = regulator_levels(corner)
     vlo, vhi, vmid = levels["vlo_v"], levels["vhi_v"], levels["vmid_v"]
     for name, value in levels.items():
@@ -309,6 +313,9 @@ def main():
     print(f"fmax_ghz = {max(r[1] for r in ranges):.4f}")
     # adjacent codes, as the band search steps them: a band out of order shows as a gap
     print(f"overlap_pct = {measure.least(measure.band_overlaps_pct(ranges)):.3f}")
+
+    if bands_only:
+        return 0
 
     target = 1 / (16 * FREF)
     band = freerun.nearest_band(centres, target)

@@ -15,6 +15,12 @@ _FATAL = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted
                     r"could not be simulated")
 
 
+# KLU has no absolute pivot tolerance: some operating points that the default solver finds,
+# it does not (the regulator block run at tt), and it stops there.
+KLU_LINE = ".options klu"
+_NO_SOLUTION = re.compile(r"(?i)timestep too small|could not be simulated")
+
+
 class SimError(RuntimeError):
     """A simulation that did not run to its end, or left no usable output."""
 
@@ -66,6 +72,10 @@ def write_deck(corner, name, body, composites=(), first=(), replaced=()):
         cells.write_text(without_subckts(corner.netlist.read_text(), replaced))
     lines += [f'.include "{cells}"']
     lines += [f'.include "{ROOT / "spice" / (part + ".spice")}"' for part in composites]
+    if not re.search(r"(?im)^\s*\.(noise\b|options?\s.*\bsparse\b)", body):
+        # KLU: the same system solved; the operating points run about twice as fast. Where it
+        # finds no solution, run() repeats the deck on ngspice's default solver.
+        lines.append(KLU_LINE)
     path = corner.dir / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n" + body.rstrip() + "\n.end\n")
     return path
@@ -73,10 +83,26 @@ def write_deck(corner, name, body, composites=(), first=(), replaced=()):
 
 def run(deck, outputs=(), minutes=60):
     """Run ngspice in batch on a deck; return (log text, wall seconds). Raises SimError on any
-    error line, a non-zero exit, a time-out, or an expected output file that is missing or empty."""
+    error line, a non-zero exit, a time-out, or an expected output file that is missing or empty.
+    A deck with KLU that stops with no solution is run once more on the default solver (its
+    first log kept as NAME.klu.log); the wall time covers both."""
     deck = Path(deck)
-    log = deck.with_suffix(".log")
     start = time.monotonic()
+    try:
+        return _run_once(deck, outputs, minutes, start)
+    except SimError as error:
+        text = deck.read_text()
+        if KLU_LINE not in text.splitlines() or not _NO_SOLUTION.search(str(error)):
+            raise
+    log = deck.with_suffix(".log")
+    log.rename(deck.with_suffix(".klu.log"))
+    deck.write_text("\n".join("* KLU found no solution: the default solver" if line == KLU_LINE else line
+                              for line in deck.read_text().splitlines()) + "\n")
+    return _run_once(deck, outputs, minutes, start)
+
+
+def _run_once(deck, outputs, minutes, start):
+    log = deck.with_suffix(".log")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)

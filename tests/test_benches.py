@@ -116,15 +116,19 @@ def test_step_errors_reads_each_cycle_in_its_place():
     e_u = [(0.1 * k + 0.05) * 1e-12 for k in range(14)]
     e_l = [-(0.2 * k + 0.1) * 1e-12 for k in range(14)]
     n, su, sl = loop.step_errors(loop_record(e_u, e_l, stepped=4), 0.7, stepped=4)
+    after = loop.STEP_AFTER
+    assert list(n) == list(range(-2, after))
+    assert su == pytest.approx(e_u[2:4 + after], abs=0.02e-12)
+    assert sl == pytest.approx(e_l[2:4 + after], abs=0.02e-12)
+    n, su, _ = loop.step_errors(loop_record(e_u, e_l, stepped=4), 0.7, stepped=4, after=8)
     assert list(n) == list(range(-2, 8))
     assert su == pytest.approx(e_u[2:12], abs=0.02e-12)
-    assert sl == pytest.approx(e_l[2:12], abs=0.02e-12)
 
 
 def test_step_errors_fails_on_a_short_record_or_a_stopped_half():
     data = loop_record([1e-12] * 8, [-1e-12] * 8, stepped=4)
     with pytest.raises(ValueError):
-        loop.step_errors(data, 0.7, stepped=4)          # cycles 4 to 11 are not in the record
+        loop.step_errors(data, 0.7, stepped=4, after=8)  # cycles 4 to 11 are not in the record
     data = loop_record([1e-12] * 14, [-1e-12] * 14, stepped=4)
     t, _ = data["a_l"]
     data["a_l"] = (t, np.full(t.shape, 0.55))
@@ -292,8 +296,10 @@ def test_step_agreement_ignores_a_static_offset():
 def test_step_agreement_sees_a_gain_error_on_either_half():
     tu, tl = step_record(0.3, 0.0, 20e-12, "u"), step_record(0.3, 0.0, -20e-12, "l")
     slow_u, slow_l = step_record(0.15, 0.0, 20e-12, "u"), step_record(0.15, 0.0, -20e-12, "l")
-    # half the gain: the worst run is the fifth after the step, 0.85^4 - 0.7^4 = 28.2 % of it
-    want = 100 * (0.85 ** 4 - 0.7 ** 4)
+    # half the gain: the worst of the runs after the step (0.85^k - 0.7^k of it; at three
+    # runs the third, 23.3 %)
+    want = 100 * max(0.85 ** k - 0.7 ** k for k in range(loop.STEP_AFTER))
+    assert want > 20
     assert loop.step_agreement(slow_u, tl, tu, tl) == pytest.approx(want, rel=1e-6)
     assert loop.step_agreement(tu, slow_l, tu, tl) == pytest.approx(want, rel=1e-6)
 
@@ -308,4 +314,4 @@ def test_step_agreement_sees_a_model_that_ignores_the_falling_edge():
 def test_step_agreement_refuses_short_records():
     tu = step_record(0.3, 0.0, 20e-12, "u")
     with pytest.raises(ValueError):
-        loop.step_agreement(tu[:9], tu, tu, tu)
+        loop.step_agreement(tu[:1 + loop.STEP_AFTER], tu, tu, tu)
