@@ -63,7 +63,7 @@ Margins with every wire load doubled, row by row: [doc/margins.md](doc/margins.m
 wires2x`); each block at four crossings of the corners: [doc/crossings.md](doc/crossings.md)
 (`make crossings`).
 
-The lock transient at tt is [doc/lock_tt.png](doc/lock_tt.png) (`benches/plot_lock.py`), the
+The lock transient at tt is [doc/lock_tt.png](doc/lock_tt.png) (`make lock-whole`, `benches/plot_lock.py`), the
 bands' tuning curves [doc/range_bands.png](doc/range_bands.png) (`benches/plot_range.py`), RJ by source
 [doc/phase_noise.png](doc/phase_noise.png) (`benches/noise_plot.py`). What is not met or not
 built is in `signoff/pending`, which CI prints; the per-block figures are in
@@ -77,14 +77,15 @@ On a fresh machine of this kind (Debian with ngspice, xschem, Icarus Verilog, yo
 kit under `$PDK_ROOT` and the `signoff` command), from the project's root:
 
 ```
-make lock      # main job: the whole loop on transistors at tt; plots doc/lock_tt.png, names rows not met
+make lock      # main job: the sign-off's loop at tt (two-run path, about 50 min); names rows not met
 make test      # the measurement scripts' tests, then the sign-off: signoff run signoff/clockmult.toml
 ```
 
 `.ci/run` does the same from a clean clone: it installs Debian's `make` and `python3-venv` where
 missing and the Python packages in a venv (`requirements.txt`), checks the EDA tools and the
 kit, builds the leaves, runs `make test`, and prints `signoff/pending`. Outside CI: `make
-model-params` (the logic bench's three parameter sets), `make spe-literal` (the literal trim
+model-params` (the logic bench's three parameter sets), `make lock-whole` (the whole loop on
+transistors at tt from the +-30 ps start, about 70 minutes; plots doc/lock_tt.png), `make spe-literal` (the literal trim
 search on transistors, about 1.5 hours), `make logic`, `make range`, `make model`, `make
 wires2x` (every bench a row reads with every wire load doubled, about 100 minutes on 8 cores;
 writes [doc/margins.md](doc/margins.md)) and `make crossings` (each block's shortest bench at

@@ -528,6 +528,26 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
   machine (bands 91 s, restart fit 58 s, the loop 3053 s), against 20 cycles before. The
   settling count is the least that passes the lock rule from +-30 ps at K = 0.32; the
   start's slow states are gone, so no cycle is spent on them.
+- **CI ran out of its two hours** (the landing CI of the band plan with doubled wires, this
+  machine): the whole loop at ss (36 reference cycles, 88 minutes) started only when the first
+  wave of range runs ended, and the faults ran after it. Cause: the whole run costs about 2.3
+  minutes a reference cycle on one thread (ngspice's count over the first 1.5 ns at tt: 3.3
+  Newton iterations a time point at the 1.25 ps step, 90 % of the time in evaluating about 1000
+  BSIM-CMG devices), and ran 26-36 cycles a corner. Fix: the specification's two-run path
+  (run 1 on the model fitted at the corner; run 2 on transistors from the restart fit's lock
+  point: a few settling cycles, 10 measured, 1, then 3 after the step instead of 8), KLU for the
+  short decks, range at wire_k 2 measuring the bands alone, the band-bit fault on the wire_k 2
+  overlap row.
+- **The behavioural settling run did not run** (bench loop, the two-run path as first written,
+  tt): with KLU it stopped at 2.55 ns, "timestep too small"; on the default solver it ran over
+  10 minutes for its 14 cycles and was stopped (stand-ins of B-sources with steep tanh and
+  ternary edges). Fix: run 1 is the model (Icarus, seconds): the behavioural halves, prescaler,
+  detector and pumps, fitted to block runs on transistors at the corner.
+- **KLU found no operating point for the regulator block run** (bench loop's model block runs,
+  tt, 0.7 V): "Transient op failed, timestep too small" at the enable inverter; the default
+  solver finds it. KLU here has no absolute pivot tolerance. Fix: a deck with KLU that stops
+  with no solution runs once more on the default solver, its first log kept (simrun.run;
+  used at tt and ff by the regulator run).
 
 ## Margin sweeps (make wires2x, make crossings)
 - **A single wire_k 2 run wrote no log and no record** (`make build/wires2x/logic.tt.run`).
