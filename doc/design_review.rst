@@ -8,7 +8,8 @@ State: **answered**, the named run shows it; **partly**, the cell says what is m
 **open**, not built, and ``signoff/pending`` holds it. Each figure names its bench and corner
 and its source: *schematic* (schematic transistors) or *model* (the real-number model).
 "CI run" is the sign-off run of .ci/run on a clean clone at commit ec95f3b, on the delay line
-with twice the drive and band loads of 2/5/11 fins; "build/s4" names the range runs of that
+with twice the drive and band loads of 2/5/11 fins; "CI run 2" the one at a946958, with the
+loop by the two-run path (its other figures equal the CI run's); "build/s4" names the range runs of that
 line before it (the same figures). Rows not marked so name older runs (the old line): the
 loop's e and settling ratios where so said, the model's from bench model's model3 runs, pfd's
 from its own bench.
@@ -142,13 +143,17 @@ L: the review of the first lock.
    * - R10
      - The whole-loop CI run costs 3-10 times the plan's estimate.
      - S
-     - Bench loop_cost times a 2-cycle run; above 30 minutes a corner, the two-run path (bench
-       loop_two_run).
-     - Bench loop (``wall_s``), bench loop_cost.
-     - 4056 s (tt) and 3644 s (ff) for 25-29 reference cycles, under load 8 on 8 cores (loop,
-       schematic).
-     - partly: the whole run takes 61-68 minutes a corner, over 30; loop_two_run has not been
-       run whole.
+     - Bench loop_cost times a 2-cycle run. Above 30 minutes a corner, the specification's
+       two-run path (bench loop): run 1 on the model fitted at the corner, from +-30 ps; run 2
+       on transistors from the restart fit's lock point, 4-8 cycles to settle, 10 measured, 1,
+       3 after the step. KLU for the short decks; range at wire_k 2 measures the bands alone.
+     - Bench loop (``wall_s``, ``cycles_run2``); the CI run's wall times.
+     - Run 2: 2439 / 2691 / 2415 s for 20 / 23 / 19 reference cycles at tt / ss / ff, on 8
+       cores shared with the other benches; the whole .ci/run 70.9 min, about 265
+       core-minutes (CI run 2, schematic). The whole runs before: 4215 / 4896 / 3714 s for 29
+       / 36 / 26 cycles (CI run).
+     - partly: CI ends in 71 minutes on this machine, but the sum is over the 150
+       core-minutes aimed at (``ci_cost`` in signoff/pending).
    * - R11
      - A stopped reference freezes the logic with lock asserted.
      - S

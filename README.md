@@ -28,17 +28,21 @@ composites on the kit's transistors, with stated wire loads, in ngspice) or **mo
 real-number model in Icarus, its parameters from block runs on schematic transistors at the
 same corner; `model/noise.py` for RJ, an estimate). Nothing is laid out. Corners: tt 0.7 V
 25 C; ss 0.665 V 105 C, R and C x1.2; ff 0.735 V 0 C, x0.8. Every row below comes from the CI
-run: the sign-off run of `bash .ci/run` on a clean clone at commit ec95f3b on this machine
+run: the sign-off run of `bash .ci/run` on a clean clone at commit a946958 on this machine
 (8 cores, empty HOME), on the delay line with twice the drive and band loads of 2/5/11 fins.
+The loop takes the specification's two-run path: run 1 settles the model (its parameters from
+block runs on transistors at the corner) from +-30 ps; run 2 runs the loop on transistors
+alone from the restart fit's lock point, 5 / 8 / 4 settling cycles at tt / ss / ff, 10
+measured, one more, then 3 cycles after a +20 ps step of the rising reference edges.
 
 | row (limit) | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|
-| lock: whole loop on transistors from +-30 ps presets, 16 edges a cycle, settled (1) | **1** | **1** | **1** | loop | schematic |
-| DJ, pk-pk period over 10 locked cycles, trims at code 16 (<= 10 ps; stretch 7) | 4.63 ps | 3.61 ps | 4.13 ps | loop | schematic |
-| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -34.8 / -36.2 dBc | -31.6 / -41.1 dBc | -35.0 / -37.1 dBc | loop | schematic |
-| power, the IP's own supply (<= 8 mW) | 0.237 mW | 0.183 mW | 0.326 mW | loop | schematic |
-| model agreement on a +20 ps rising-edge step, 8 cycles (<= 20 %) | 8.1 % | 9.7 % | 15.1 % | loop | schematic and model |
-| e at the flip-flop pins, upper / lower, trims at code 16 | -3.26 / -3.35 ps | -1.22 / -1.88 ps | -3.04 / -3.18 ps | loop | schematic |
+| lock: settled from +-30 ps presets (run 1); started at the restart fit's lock point, 16 edges a cycle, lock rule held, a +20 ps step corrected with the right sign (run 2) (1) | **1** | **1** | **1** | loop (two-run path) | model (run 1), schematic (run 2) |
+| DJ, pk-pk period over 10 locked cycles, trims at code 16 (<= 10 ps; stretch 7) | 4.26 ps | 2.91 ps | 3.85 ps | loop run 2 | schematic |
+| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -35.0 / -36.3 dBc | -32.5 / -42.2 dBc | -35.1 / -37.0 dBc | loop run 2 | schematic |
+| power, the IP's own supply (<= 8 mW) | 0.237 mW | 0.182 mW | 0.326 mW | loop run 2 | schematic |
+| model agreement on a +20 ps rising-edge step, 3 cycles (<= 20 %) | 8.1 % | 6.8 % | 15.1 % | loop run 2 | schematic and model |
+| e at the flip-flop pins, upper / lower, trims at code 16 | -3.29 / -3.21 ps | -1.51 / -1.14 ps | -3.21 / -3.16 ps | loop run 2 | schematic |
 | loop gain K = 8 g T Icp / C in the locked band (plan 0.12-0.5) | 0.34 (band 2) | 0.17 (band 4) | 0.55 (band 0) | loop (restart fit, pump current) | schematic |
 | static phase error after trim (<= 5 ps) | 1.71 ps | 2.47 ps | 1.90 ps | spe | schematic |
 | offset before trim (stretch, no limit); code found | -3.56 ps; 21 | -1.81 ps; 20 | -3.56 ps; 21 | spe | schematic |
@@ -98,16 +102,17 @@ project's sign-off: `make test` runs `signoff run signoff/clockmult.toml`, whose
 the verdict. **Only `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending` with its reason; it is not a sign-off.
 
-Cost of the sign-off (the CI run above): 122 min 47 s of wall time on this machine (8 cores),
-while other sweeps (make crossings, part of make wires2x) ran beside it for about 35 of those
-minutes: the spec check 103 min (the whole loop starts when the first wave of range runs ends,
-about 15 min in, and the ss loop then runs 88 min), the faults 18.6 min. The sum of the benches'
-wall times, fault reruns included, is 440 core-minutes: the whole loop 77.9 / 88.3 / 70.8 min at
-tt / ss / ff, range 86.4 min (six runs, the band drift check included), spe_mm 23.9 min, model
-24.8 min, spe 13.9 min, logic 2.1 min; the faults' reruns 29.2 (range), 20.2 (model) and 2.8
-(logic) min. That is far over the 150 core-minutes aimed at (a 2-core machine would need well
-over two hours) and leaves the two-hour limit little room on this machine; it stands in
-`signoff/pending` (ci_cost) with what was tried.
+Cost of the sign-off (the CI run above): 70 min 51 s of wall time for the whole `.ci/run` on
+this machine (8 cores, nothing else running): the spec check 58.0 min (the longest job, the
+loop at ss, 51.6 min), the faults 11.8 min. The sum of the benches' wall times (from the run
+folders' file times), fault reruns included, is about 265 core-minutes: the loop 48.4 / 51.6 /
+47.4 min at tt / ss / ff, of which run 2 on transistors 40.6 / 44.9 / 40.3 min for 20 / 23 /
+19 reference cycles; range 34.3 min (six runs; the three at wire_k 2 measure the bands alone,
+3.1-3.4 min each); model 21.6 min; spe_mm 21.5 min; spe 7.9 min; logic 2.2 min; the faults'
+reruns 8.9 (range at wire_k 2), 18.5 (model) and 2.9 (logic) min. That is over the 150
+core-minutes aimed at, and a 2-core machine would need over two hours: the transistor runs of
+the loop alone take about 125 (about 2.1 minutes a reference cycle on one thread). It stands
+in `signoff/pending` (ci_cost).
 
 ## Layout of the repository
 

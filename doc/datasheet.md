@@ -95,25 +95,29 @@ released again from preset). yosys `synth` (`make rtl-lint`): 1028 generic cells
 
 | figure | limit | tt | ss | ff | bench / source |
 |---|---|---|---|---|---|
-| locked from +-30 ps, 16 edges a cycle (`locked`) | 1 | 1 | 1 | 1 | loop (CI run) / schematic |
-| DJ, pk-pk period spread over 10 locked cycles, code 16 (`dj_pp_ps`) | 10 ps (stretch 7) | 4.63 ps | 3.61 ps | 4.13 ps | loop (CI run) / schematic |
-| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -34.8 / -36.2 dBc | -31.6 / -41.1 dBc | -35.0 / -37.1 dBc | loop (CI run) / schematic |
-| power, the IP's vdd (`power_mw`) | 8 mW | 0.237 mW | 0.183 mW | 0.326 mW | loop (CI run) / schematic |
-| mean e at the pins, upper / lower, code 16 | | -3.26 / -3.35 ps | -1.22 / -1.88 ps | -3.04 / -3.18 ps | loop (CI run) / schematic |
-| model against transistors, +20 ps reference step (`agree_pct`) | 20 % | 8.1 % | 9.7 % | 15.1 % | loop (CI run) / both |
+| locked: settled from +-30 ps (run 1), then 16 edges a cycle, the lock rule and the step corrected (run 2) (`locked`) | 1 | 1 | 1 | 1 | loop (CI run) / model (run 1), schematic (run 2) |
+| DJ, pk-pk period spread over 10 locked cycles, code 16 (`dj_pp_ps`) | 10 ps (stretch 7) | 4.26 ps | 2.91 ps | 3.85 ps | loop run 2 (CI run) / schematic |
+| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -35.0 / -36.3 dBc | -32.5 / -42.2 dBc | -35.1 / -37.0 dBc | loop run 2 (CI run) / schematic |
+| power, the IP's vdd (`power_mw`) | 8 mW | 0.237 mW | 0.182 mW | 0.326 mW | loop run 2 (CI run) / schematic |
+| mean e at the pins, upper / lower, code 16 | | -3.29 / -3.21 ps | -1.51 / -1.14 ps | -3.21 / -3.16 ps | loop run 2 (CI run) / schematic |
+| model against transistors, +20 ps reference step, 3 cycles (`agree_pct`) | 20 % | 8.1 % | 6.8 % | 15.1 % | loop run 2 (CI run) / both |
 | lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | 1.74 us | 1.73 us | 1.91 us | model (CI run) / model |
 | supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | 0.92 ps | 1.53 ps | 0.42 ps | model (CI run) / model |
 | random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | 0.95 ps | 1.15 ps | 0.79 ps | model (noise.py, CI run) / estimate |
 | DJ per % of reference duty error (`dj_per_duty_ps`) | reported | 9.08 ps | 7.25 ps | 8.80 ps | model (CI run) / model |
 | area (`area_um2`) | reported | 101470 um2 | | | model / netlists |
 
-"CI run" is the sign-off run of `.ci/run` on a clean clone at commit ec95f3b (this machine, 8
-cores, empty HOME), on the delay line with twice the drive and band loads of 2/5/11 fins:
-whole-loop runs on schematic transistors with the trims held at code 16 (DJ after trim is not
-run), from presets at +-30 ps, 29 / 36 / 26 reference cycles, 4215 / 4896 / 3714 s at tt / ss /
-ff. The band that 4 GHz takes is 2 / 4 / 0 (g 2.03 / 1.56 / 2.12 /V from the restart fit), K
-0.34 / 0.17 / 0.55 with the pump's own current. At ff, 225 MHz (3.6 GHz) falls in band 0, whose
-end-band check adds about 40 reference cycles: lock from reset 1.91 us there. With every wire
+"CI run" is the sign-off run of `.ci/run` on a clean clone at commit a946958 (this machine, 8
+cores, empty HOME), on the delay line with twice the drive and band loads of 2/5/11 fins. The
+loop takes the specification's two-run path, since a whole run on transistors costs 26-36
+reference cycles at about 2.3 minutes each: run 1 is the model with its parameters from block
+runs on transistors at the corner, from +-30 ps presets (40 cycles, then 10 judged by the lock
+rule); run 2 is the loop on schematic transistors alone, started at the lock point of the
+restart fit (e = 0, a few ps from the loop's own), 5 / 8 / 4 cycles to settle at tt / ss / ff,
+10 measured, one more, then the rising reference edges step +20 ps for 3 cycles; the trims
+are held at code 16 (DJ after trim is not run). The band that 4 GHz takes is 2 / 4 / 0 (g 2.03
+/ 1.56 / 2.12 /V from the restart fit), K 0.34 / 0.17 / 0.55 with the pump's own current. At
+ff, 225 MHz (3.6 GHz) falls in band 0, whose end-band check adds about 40 reference cycles: lock from reset 1.91 us there. With every wire
 load doubled see [margins.md](margins.md).
 
 ## Blocks
