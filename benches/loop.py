@@ -22,8 +22,7 @@ ICP = 50e-6
 CLOOP = 600e-15
 E_START = 30e-12     # starting phase error of each half
 STEP = 20e-12        # reference phase step: rising edges only
-# a whole run over this many reference cycles (about 30 minutes on one thread) takes the
-# two-run path
+# --whole runs whole up to this many reference cycles (about 2.3 minutes each on one thread)
 WHOLE_MAX = 40
 # cycles of the step's response on transistors: the first three hold most of it at every
 # corner's gain, and each further cycle costs about 2.3 minutes

@@ -7,11 +7,13 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import simrun  # noqa: E402
 
-# a stand-in ngspice: a deck holding "garbled" fails; one holding "hard_op" finds no operating
-# point while it selects KLU; otherwise it writes out.txt. It counts its runs in runs.txt.
+# a stand-in ngspice: a deck holding "garbled" fails; one holding "hard_always" finds no
+# operating point, and one holding "hard_op" none while it selects KLU; otherwise it writes
+# out.txt. It counts its runs in runs.txt.
 FAKE = """#!/bin/sh
 echo run >> runs.txt
 if grep -q 'garbled' "$2"; then echo 'Error: unknown subckt'; exit 1; fi
+if grep -q 'hard_always' "$2"; then echo 'doAnalyses: OP:  Timestep too small'; exit 0; fi
 if grep -qx '.options klu' "$2" && grep -q 'hard_op' "$2"; then
   echo 'doAnalyses: OP:  Timestep too small'; exit 0; fi
 echo 1 > out.txt
@@ -62,18 +64,14 @@ def test_a_klu_deck_with_no_solution_runs_again_on_the_default_solver(fake_ngspi
     assert simrun.KLU_LINE not in deck.read_text().splitlines()
 
 
-def test_a_deck_without_klu_is_not_run_again(fake_ngspice):
+@pytest.mark.parametrize("body, klu", [
+    (".options sparse\n* hard_always", False),   # no solution, but the default solver already
+    ("garbled", True),                           # KLU, but a failure of another kind
+])
+def test_other_failures_are_not_run_again(fake_ngspice, body, klu):
     corner = fake_ngspice
-    deck = simrun.write_deck(corner, "a", ".options sparse\ngarbled")
-    with pytest.raises(simrun.SimError):
-        simrun.run(deck, outputs=["out.txt"])
-    assert (corner.dir / "runs.txt").read_text().count("run") == 1
-
-
-def test_any_other_failure_of_a_klu_deck_is_not_run_again(fake_ngspice):
-    corner = fake_ngspice
-    deck = simrun.write_deck(corner, "a", "garbled")
-    assert simrun.KLU_LINE in deck.read_text().splitlines()
+    deck = simrun.write_deck(corner, "a", body)
+    assert (simrun.KLU_LINE in deck.read_text().splitlines()) == klu
     with pytest.raises(simrun.SimError):
         simrun.run(deck, outputs=["out.txt"])
     assert (corner.dir / "runs.txt").read_text().count("run") == 1
