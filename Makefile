@@ -8,8 +8,9 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 VENV := $(CURDIR)/build/venv
 PY := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
+export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all netlists lock lock-whole range model model-params test pytest clean rtl-lint logic
+.PHONY: all netlists lock lock-whole range model model-params test pytest clean rtl-lint logic flow
 all: netlists
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
@@ -75,6 +76,10 @@ rtl-lint:
 
 logic: rtl-lint
 	python3 benches/logic.py
+
+# the logic through the kit's stock OpenROAD flow, alone (bench flow runs the same script)
+flow: $(PY)
+	signoff sim signoff/clockmult.toml flow
 
 clean:
 	rm -rf build
