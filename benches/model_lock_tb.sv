@@ -53,6 +53,18 @@ module model_lock_tb;
     $finish;
   end
   always @(negedge lock) if (t_lock >= 0.0) $display("U %0.3f", $realtime);
+  // +trace=FILE: one line a reference rise, the state its edge left (off by default)
+  string trace_file;
+  int trace_fd = 0;
+  initial if ($value$plusargs("trace=%s", trace_file)) begin
+    trace_fd = $fopen(trace_file, "w");
+    if (trace_fd == 0) $fatal(1, "cannot open trace file %0s", trace_file);
+    $fdisplay(trace_fd, "t_ps rst_n phase band trim_u trim_l vctrl_u vctrl_l ne_u e_u_ps ne_l e_l_ps lock");
+  end
+  always @(posedge ref_clk) if (trace_fd != 0)
+    $fstrobe(trace_fd, "%0.3f %0d %0d %0d %0d %0d %0.6f %0.6f %0d %0.4f %0d %0.4f %b", $realtime, rst_n,
+             u_ctrl.phase, band, trim_u, trim_l, dut.vctrl_u, dut.vctrl_l, dut.ne_u, dut.e_u, dut.ne_l,
+             dut.e_l, lock);
   always @(posedge lol) $display("X %0.3f", $realtime);
   always @(posedge cal_fail) $display("K %0.3f", $realtime);
   initial begin
