@@ -3,7 +3,7 @@
 module model_lock_tb;
   real fref = 250.0e6, tstop = 6.0e-6, tref, t0 = 1000.0, t_lock = -1.0;
   int hold = 32;
-  logic ref_clk = 1'b0, rst_n = 1'b0;
+  logic ref_clk = 1'b0, rst_n = 1'bx;
   logic frun, cpen, preset, prelo, prehi, cal, cmpclk, ldo_en, lock, lol, cal_fail;
   logic [2:0] band;
   logic [4:0] trim_u, trim_l;
@@ -33,6 +33,8 @@ module model_lock_tb;
     void'($value$plusargs("tstop=%f", tstop));
     void'($value$plusargs("hold=%d", hold));
     tref = 1.0e12 / fref;
+    // a falling edge, so that the pclk side's asynchronous resets act
+    rst_n = 1'b0;
     // released a quarter reference cycle after the fourth rise
     #(t0 + 3.0 * tref + 0.25 * tref) rst_n = 1'b1;
     $display("R %0.3f", $realtime);

@@ -402,6 +402,13 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   load took the name of g's (`Cwg<k>`), and ngspice stops on a repeated device name. Fix: gi's
   wire is `Cwgi<k>`; the ss loop run's agreement was then made from its step record.
 
+- **lock from reset read 0 -> x, never 1** (benches/model_lock_tb.sv, seen in its per-cycle
+  trace at tt, 225-275 MHz): rst_n started at 0, so it never fell, and the pclk side's flops
+  (the watchdog) kept x; lock = lock_r & ~lost_p went to x. The lock times (taken at lock's
+  first change) were right, but the model's checks that apply while lock is 1 never ran in that
+  bench. Fix: rst_n starts unknown and falls at time 0; lock then rises 0 -> 1 at the same
+  times (1.737 / 1.571 / 1.425 us at tt, set model_tt.svh), no assertion fails.
+
 ## noise
 - **The line misses its random-jitter target** (bench noise, an estimate: 1.16 ps at tt, 1.33 at
   ss against 0.8). Cause: a starved line at 34-43 uA; its slow falling edges integrate the foot's
