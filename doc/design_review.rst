@@ -15,7 +15,7 @@ loop's e and settling ratios where so said, the model's from bench model's model
 from its own bench.
 
 R: the review of the plan. C: the second review of the plan (notes below the table).
-L: the review of the first lock.
+L: the review of the first lock, and of the work that follows it (L6-L13).
 
 .. list-table::
    :header-rows: 1
@@ -291,6 +291,146 @@ L: the review of the first lock.
        bench's block runs, tt / ss / ff, model3 runs); band_drift 13.7 / 12.5 / 9.3 % (range,
        schematic, build/s4).
      - answered (the cost stated; no rail-free reference).
+   * - L6
+     - Compared on the settling from preset offsets alone, a model that ignores the falling
+       reference edge is off by about 2 ps of 30 and passes, yet disagrees 100 % on a
+       rising-edge step.
+     - m
+     - Bench loop steps the rising reference edges +20 ps (falling edges stay) after the 10
+       measured cycles and one unstepped rise, on transistors and in the model at the corner;
+       ``agree_pct`` is the worse half's largest difference over ``STEP_AFTER`` = 3 cycles, each
+       response taken against its own run before the step (a static offset is not counted:
+       pending ``model_offset``). ``locked`` also needs each half's step corrected with the
+       right sign in every cycle (``measure.corrects``). 3 cycles, not 8: each costs about
+       2.3 minutes on transistors.
+     - ``tests/test_benches.py``: a model that ignores the falling edge reads 100 %, half the
+       gain on either half 23.3 % at K 0.3, a static offset 0 %; bench loop (``agree_pct``,
+       ``step_corrected``), tt / ss / ff.
+     - ``agree_pct`` 8.1 / 6.8 / 15.1 %; ``locked`` 1 / 1 / 1 with the step corrected (loop
+       run 2, tt / ss / ff, CI run 2, schematic and model).
+     - partly: 3 cycles after the step, not 8. At ss (K 0.17) a model with half the gain
+       differs by at most (1 - K/2)^2 - (1 - K)^2 = 14.8 % over 3 cycles and passes the 20 %
+       row; by the 8th cycle 26.6 % (arithmetic, not a run).
+   * - L7
+     - A literal trim search on transistors, 5 bits x 32 pumped cycles over 20 seeds and 3
+       corners, is about 3,700 cycles, about 140 core-minutes alone.
+     - m
+     - Bench spe decides each bit from one compared cycle in cal mode at that code: vctrl's
+       move over the cycle, times 32, against the read-out threshold from the comparator's own
+       short runs (``keeps_bit``); the five trials in one transient, checked trial by trial
+       against ``sar``. The literal search (32 pumped comparisons a bit, the comparator
+       strobed) is ``make spe-literal``, once at tt, outside CI.
+     - ``tests/test_spe.py`` (``sar``, ``keeps_bit``); bench spe (tt / ss / ff), spe_mm (tt,
+       seeds 1-20); ``make spe-literal`` (tt).
+     - spe 7.9 min in all, spe_mm 21.5 min (wall time, CI run 2); the literal search ends at
+       code 19, the short one at 20 (``codes_agree`` 0): they part at code 20, 0.83 mV below
+       and 0.06 mV above vmid, both within 0.3 ps of the null; the first two bits' vctrl
+       predicted within 2.2 and 1.0 mV; 5696 s against 52 s (spe, tt, ``literal=1``,
+       schematic, doc/spe.md's run on the cells before the detector's flag rework).
+     - partly: the codes part by one (pending ``spe_literal``); the literal run is not repeated
+       on today's cells, nor run at ss or ff; spe_mm takes 21.5 minutes against the 10 asked
+       (doc/spe.md).
+   * - L8
+     - ss presets taken from a model not yet built leave the ss lock unshowable while the model
+       is under way.
+     - S
+     - The restart fit: three restarted halves on transistors at the corner, in the band the
+       search keeps, 30 mV apart about the expected lock point, with the top level's loads on
+       a and gi (``freerun.restarted``, about 40 s); ``loop.presets`` sets each vctrl for
+       +-30 ps (whole run) or e = 0 (run 2). Run 1 of the two-run path, the model at the
+       corner, came later and settles from +-30 ps.
+     - Bench loop (``g_per_v``, ``vctrl_lock_v``, ``l_minus_h2_fit_ps``, ``locked``), tt / ss
+       / ff.
+     - ``locked`` 1 / 1 / 1, run 2 settling 5 / 8 / 4 cycles from the restart fit's lock
+       point; g 2.03 / 1.56 / 2.12 /V from the restart fit, K 0.34 / 0.17 / 0.55 (loop, tt /
+       ss / ff, CI run 2; run 1 model, run 2 schematic).
+     - answered
+   * - L9
+     - A logic bench with no corner cannot fit the model's parameters at each corner.
+     - m
+     - ``tests/cases/model_{tt,ss,ff}.svh``, written by ``tests/cases/gen_model_params.py``
+       (``make model-params``) from the model bench's block runs on schematic transistors at
+       each corner; it writes none unless all three runs ran to their end. Bench logic runs
+       probe, the cold starts, sweep, ``reach_ends`` and ``out_of_band`` on each set; the
+       per-corner cold start is ``model.lock_us``.
+     - Bench logic (51 cases, three sets); bench model, row lock_time (tt / ss / ff).
+     - 0 failures in 51 cases, lock 390-414 reference cycles (1.43-1.76 us) at 225-275 MHz
+       (logic, tt / ss / ff sets from the model3 runs, model); ``lock_us`` 1.74 / 1.73 /
+       1.91 us (model, tt / ss / ff, CI run 2).
+     - answered; the committed sets are the model3 runs', not CI run 2's: the logic bench's
+       cold starts end by 1.76 us at every set, where CI run 2's model reads 1.91 us at ff
+       (225 MHz in band 0, its end-band check).
+   * - L10
+     - A row can stand unmet at a release only with ``out_of_reach`` in its own locked row,
+       which the project cannot edit.
+     - m
+     - None in the locked file: ``signoff/clockmult.limits.toml`` holds no ``out_of_reach``
+       record, for spe_mismatch or any row, and only that file can carry one. The project keeps
+       the attempts in doc/failures.md (spe) and names the row in ``signoff/pending``, which CI
+       prints: ``spe_mismatch``, with its cause (the pump's preset release step under
+       mismatch, +7 mV, and normal against cal mode, up to 3 ps).
+     - The sign-off's verdict; ``signoff/pending`` (``clockmult:spec:spe_mismatch``).
+     - Worst seed 7.26 ps against 5 (spe_mm, tt, seeds 1-20, CI run 2, schematic).
+     - open: pending records one attempt (the read-out and search as built), doc/failures.md
+       one dropped fix (a third mux and level-up: seed 2 from 3.5 to 5.5 ps); three are asked,
+       and the pump's release step, the named cause, is not reworked. With no record in the
+       locked file the release reads SIGNOFF OPEN.
+   * - L11
+     - The combiner's two inputs sit after the loops' measuring point: their skew under
+       mismatch goes straight into DJ and the 250 MHz spur, and no seeded run covered them.
+     - m
+     - ``spe.combiner_skew_sigma``: a short seeded run of the combiner (seeds 1-20 and a copy
+       without mismatch in one deck, inputs from kit inverters on vreg, ckout into the clock driver's 2.5 fF and its wire),
+       in bench spe_mm at tt and in bench model at each corner; the model adds 6 sigma of
+       ckout's rising-edge skew (3 sigma on both handovers, opposite signs) to its locked DJ as
+       ``dj_lock_skew_ps``.
+     - Bench spe_mm (``ocomb_skew_sigma_ps``, tt, seeds 1-20); bench model
+       (``ocomb_skew_sigma_ps``, ``dj_lock_skew_ps``, tt / ss / ff).
+     - 0.69 / 0.30 ps sigma at ckout's rise / fall (spe_mm, tt, schematic; doc/spe.md's run,
+       the previous bench's combiner runs on today's cells); ``dj_lock_skew_ps`` not recorded
+       in the datasheet or README for CI run 2 (doc/model.md gives the model3 runs').
+     - partly: no limit row reads the skew (dj and dj_stretch read ``loop.dj_pp_ps``,
+       transistors without mismatch); 6 x 0.69 ps is 4.1 ps beside run 2's 4.26 ps of DJ at
+       tt, over the 7 ps stretch together (arithmetic, not a run); the 250 MHz spur with the
+       skew is not computed.
+   * - L12
+     - Both halves settle first at about K = 0.35 a cycle, then creep at about 0.87 a cycle
+       for ten cycles or more; a half still moving 0.5 ps a cycle after 10 cycles fails the
+       lock rule, and the drift enters the DJ window.
+     - S
+     - Found in a tail run (tt, 20 cycles, inner nodes saved): vreg crept 1.5 mV over 80 ns
+       (the regulator started at its point for 0.1 mA, not the line's current), and the uic
+       start kicked the pass gate +0.58 V, the pumps' dump nodes 30 mV and vctrl +2.7 mV. The
+       deck starts from its operating point: the regulator at the line's current, the pumps,
+       both kit buffers and the halves at their own (``rshunt=1e9`` for ff's point).
+     - ``loop.settling`` (``settle_ratio_early_*``, ``settle_ratio_late_*``,
+       ``settle_resid_*``) on a whole run: ``make lock-whole`` (loop_whole, tt;
+       doc/lock_tt.png).
+     - Early / late ratio 0.64 / 0.64 upper, 0.68 / 0.66 lower (loop, tt, whole run,
+       schematic; doc/failures.md, loop).
+     - partly: one time constant shown at tt only; ss and ff run the two-run path, whose run
+       2 starts at the lock point, and ``settling`` runs on whole runs only. The regulator
+       still runs at a sixth of its design load (doc/failures.md, ldo: open).
+   * - L13
+     - In the tt loop run the halves' periods are 250.2 / 249.3 ps and the handovers 251.5 /
+       251.7 ps: DJ is the handover excess, from e = -2.5 ps and L - T/2 = -1 ps; nulling e
+       alone leaves the start latency on every handover.
+     - m
+     - Not taken: the trim still nulls the detector seen at the pins in cal mode (e = 0,
+       doc/spe.md), and the start latency is matched in the half instead (gb's pull-down,
+       R2), so that e = 0 leaves only L - H2 on the handover; the handover period exceeds the
+       halves' by (L - T/2) - e.
+     - Bench range (``l_minus_h2_ps``); bench loop (``l_minus_h2_u_ps``, ``l_minus_h2_l_ps``,
+       ``l_minus_h2_fit_ps``); DJ after trim: no bench (bench loop holds both trims at code
+       16).
+     - L - H2 +0.38 / +0.56 / +0.29 ps (range, tt / ss / ff, schematic, CI run 2); DJ at code
+       16 4.26 / 2.91 / 3.85 ps, e upper / lower -3.29 / -3.21, -1.51 / -1.14, -3.21 / -3.16
+       ps (loop run 2, tt / ss / ff, CI run 2, schematic); spe after trim 1.71 / 2.47 /
+       1.90 ps (spe, CI run 2, schematic); normal minus cal at the code found 1.62 / 2.14 /
+       1.74 ps (spe, schematic, doc/spe.md's run). DJ after trim: not run.
+     - partly: L - H2 is measured, but after trim e is still 1.71-2.47 ps from zero (normal
+       mode sits off the cal-mode null the trim aims at) and DJ after trim is not run; neither
+       is in ``signoff/pending``.
 
 Still to build: the model keeps the detector's state, and a case with a short reference
 half.
