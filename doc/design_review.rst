@@ -380,10 +380,10 @@ L: the review of the first lock, and of the work that follows it (L6-L13).
        mismatch goes straight into DJ and the 250 MHz spur, and no seeded run covered them.
      - m
      - ``spe.combiner_skew_sigma``: a short seeded run of the combiner (seeds 1-20 and a copy
-       without mismatch in one deck, inputs from kit inverters on vreg, ckout into the clock driver's 2.5 fF and its wire),
-       in bench spe_mm at tt and in bench model at each corner; the model adds 6 sigma of
-       ckout's rising-edge skew (3 sigma on both handovers, opposite signs) to its locked DJ as
-       ``dj_lock_skew_ps``.
+       without mismatch in one deck, inputs from kit inverters on vreg, ckout into the clock
+       driver's 2.5 fF and its wire), in bench spe_mm at tt and in bench model at each corner;
+       the model adds 6 sigma of ckout's rising-edge skew (3 sigma on both handovers, opposite
+       signs) to its locked DJ as ``dj_lock_skew_ps``.
      - Bench spe_mm (``ocomb_skew_sigma_ps``, tt, seeds 1-20); bench model
        (``ocomb_skew_sigma_ps``, ``dj_lock_skew_ps``, tt / ss / ff).
      - 0.69 / 0.30 ps sigma at ckout's rise / fall (spe_mm, tt, schematic; doc/spe.md's run,
