@@ -24,9 +24,9 @@ E_START = 30e-12     # starting phase error of each half
 STEP = 20e-12        # reference phase step: rising edges only
 # --whole runs whole up to this many reference cycles (about 2.3 minutes each on one thread)
 WHOLE_MAX = 40
-# cycles of the step's response on transistors: the first three hold most of it at every
-# corner's gain, and each further cycle costs about 2.3 minutes
-STEP_BEFORE, STEP_AFTER = 2, 3
+# cycles of the step's response on transistors: at ss (K about 0.17) three cycles hold less
+# than half of the decay, and a model with half the gain would still agree within 20 % there
+STEP_BEFORE, STEP_AFTER = 2, 8
 T_START = 0.5e-9     # first reference rise
 G_GUESS = 2.0        # 1/V: centres the restart fit before the fit gives g
 # two-run path. Run 1, the model: cycles to settle from the +-30 ps start, then cycles judged.

@@ -432,8 +432,8 @@ L: the review of the first lock, and of the work that follows it (L6-L13).
        mode sits off the cal-mode null the trim aims at) and DJ after trim is not run; neither
        is in ``signoff/pending``.
 
-Still to build: the model keeps the detector's state, and a case with a short reference
-half.
+The model keeps the detector's state, and bench logic has a case with a short reference half
+(row C1).
 
 C2. A band chosen at one temperature runs out of tuning at the other
 --------------------------------------------------------------------

@@ -7,4 +7,4 @@ work=$(mkdir -p "$1" && cd "$1" && pwd); shift
 # the threads that signoff allots a bench (OMP_NUM_THREADS), else the machine's
 cores=${OMP_NUM_THREADS:-$(nproc)}
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" CLOCKMULT_ROOT="$root" \
-  WORK_HOME="$work" NUM_CORES="$cores" ${FLOW_CONFIG_EXTRA:-} "${@:-finish}"
+  WORK_HOME="$work" NUM_CORES="$cores" "${@:-finish}"
