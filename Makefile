@@ -10,7 +10,7 @@ PY := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all netlists lock lock-whole range model model-params test pytest clean rtl-lint logic flow
+.PHONY: all netlists lock lock-whole range model model-params test pytest clean rtl-lint logic flow plots
 all: netlists
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
@@ -43,6 +43,18 @@ LOOPRUN := build/signoff/clockmult.sim.loop_whole/spec
 lock-whole: netlists $(PY)
 	signoff sim signoff/clockmult.toml loop_whole --corner tt
 	$(PY) benches/plot_lock.py $(LOOPRUN)/loop_whole/tt doc/lock_tt.png
+
+# the datasheet's plots, from a whole sign-off run's folders (RUN): tuning curves, phase noise
+# by source, bench loop's run 2 at tt, the model's lock from reset, the logic's routed layout
+RUN ?= build/signoff/clockmult/spec
+plots: $(PY)
+	$(PY) benches/plot_range.py doc/range_bands.png $(foreach c,tt ss ff,$(RUN)/range/$(c)) \
+	  $(foreach c,tt ss ff,$(RUN)/range/$(c)_wire_k_2)
+	$(PY) benches/noise_plot.py doc/phase_noise.png $(foreach c,tt ss ff,$(c)=$(RUN)/model/$(c))
+	$(PY) benches/plot_lock.py --run2 $(RUN)/loop/tt doc/lock_tt_run2.png
+	$(PY) benches/plot_model_lock.py --out doc/lock_model_tt.png
+	$(PY) benches/plot_layout.py --gds $(RUN)/flow/tt/orfs/results/asap7/clockmult_logic/base/6_final.gds \
+	  --out doc/flow_layout.png
 
 range: netlists $(PY)
 	signoff sim signoff/clockmult.toml range --corner tt

@@ -80,7 +80,7 @@ def main(argv):
     ax.set_ylim(-160, -80)
     ax.set_xlabel("offset from 4 GHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
-    ax.set_title(f"Phase noise by source at {runs[0][0]}, rms 1 MHz-2 GHz; bench noise, an estimate on schematic\n"
+    ax.set_title(f"Phase noise by source at {runs[0][0]}, rms 1 MHz-2 GHz; model/noise.py, an estimate on schematic\n"
                  "transistors (ISF from charge kicks, .noise at bias points; BSIM-CMG default noise parameters)",
                  fontsize=7)
     ax.grid(True, which="both", lw=0.3)

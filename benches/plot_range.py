@@ -51,8 +51,13 @@ def main(argv):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig, axes = plt.subplots(1, len(runs), figsize=(2.5 * len(runs) + 0.9, 3.3), sharey=True, squeeze=False)
-    for ax, (label, curves) in zip(axes[0], runs):
+    cols = min(3, len(runs))
+    rows = -(-len(runs) // cols)
+    fig, axes = plt.subplots(rows, cols, figsize=(2.5 * cols + 0.9, 2.9 * rows + 0.5), sharey=True,
+                             squeeze=False)
+    for ax in axes.flat[len(runs):]:
+        ax.set_visible(False)
+    for ax, (label, curves) in zip(axes.flat, runs):
         ax.axhspan(3.6, 4.4, color="0.88", lw=0)
         for band, points in curves.items():
             v, f = zip(*points)
@@ -61,13 +66,19 @@ def main(argv):
         ax.set_xlabel("vctrl (V)", fontsize=8)
         ax.tick_params(labelsize=7)
         ax.grid(lw=0.3)
-    axes[0][0].set_ylabel("output frequency (GHz)", fontsize=8)
+    for row in axes:
+        row[0].set_ylabel("output frequency (GHz)", fontsize=8)
     handles, labels = axes[0][0].get_legend_handles_labels()
     fig.legend(handles[::-1], labels[::-1], title="band", fontsize=6, title_fontsize=6, loc="center right")
     fig.suptitle("Band tuning curves (bench range, schematic transistors, free-running half with its\n"
                  "regulator, vlo to vhi); shaded: the 3.6-4.4 GHz output band", fontsize=8)
     fig.tight_layout(rect=(0, 0, 1 - 0.6 / fig.get_figwidth(), 1))
-    fig.savefig(argv[1], dpi=90)
+    import io
+    from PIL import Image                  # matplotlib's own PNG writer
+    buf = io.BytesIO()
+    fig.savefig(buf, dpi=90)
+    # 64 colours keep the file small
+    Image.open(buf).convert("RGB").quantize(colors=64).save(argv[1], optimize=True)
     return 0
 
 

@@ -1,13 +1,43 @@
 # Datasheet: clockmult, 16x forwarded-clock multiplier (ASAP7, 0.7 V)
 
+## Function
+
+clockmult makes the forwarded clock of a die-to-die link's transmitter: ckout = 16 x ref,
+3.6-4.4 GHz from a 225-275 MHz reference, on ASAP7 LVT FinFETs at 0.7 V +-5 %, 0-105 C. It is
+an edge-realigned gated oscillator. Two level-sensitive NAND/AND flip-flops each start a
+current-starved delay line: the upper half runs while ref is high, the lower while ref is low,
+and each reference edge restarts its half, so a period error never builds up for longer than
+half a reference cycle. Each half has its own loop: an armed phase detector compares the
+half's 8th rising edge with the other half's start, and a charge pump on one capacitor sets the
+half's vctrl. The two halves' outputs are combined into ckout. A synthesisable controller
+(`cmu_ctrl`) enables the regulator, finds the band with the prescaler's count, trims both
+detectors' offsets with the comparators, releases the loops, flags lock and loss of lock, and
+watches the reference; a register port reads and forces its state.
+
+```
+ vdd -> ldo -> vreg 0.55 V (oscillator domain);  vmid / vlo / vhi -> vpsel -> vp (preset level)
+ ref -> refgate -- g_u -> ghalf_u: lsff + 4 dstage -- a_u --+
+  frun --'     '-- g_l -> ghalf_l: lsff + 4 dstage -- a_l --+-> ocomb: NAND, level-up, buffer -> ckout
+                                                            '-> div16 (tspc) -> pclk -> logic
+ upper loop: calmux(gi_l) -> lvlup -> pfd_u.ref    calmux(a_u | gi_l in cal) -> lvlup -> pfd_u.fb, edgecnt_u
+             pfd_u -> cp_u -> C_u 600 fF = vctrl_u -> ghalf_u;  cmp_u: vctrl_u against vmid
+ lower loop: the same with the halves swapped
+ logic (rtl/cmu_ctrl): sequencer, band search on pclk, trim search on cmp_u/cmp_l,
+             lock and loss-of-lock on the window flags, reference watchdog, registers
+```
+
+## Sources of the figures
+
 Every figure names its bench and corner and its source: **schematic** (schematic transistors:
 xschem leaves and hand-written composites with their stated wire loads, ideal R and C scaled by
 kr and kc, in ngspice through `signoff sim signoff/clockmult.toml BENCH --corner C`), **model**
 (the real-number model in Icarus, its parameters from block runs on schematic transistors at the
-same corner) or **estimate** (model/noise.py). Nothing is laid out. Corners: tt 0.7 V 25 C,
+same corner), **estimate** (model/noise.py) or **routed** (the logic alone, placed and routed by
+the kit's stock OpenROAD flow, timed by the flow on its own extraction; bench flow). The analog
+blocks are not laid out. Corners: tt 0.7 V 25 C,
 kr = kc = 1; ss 0.665 V 105 C, 1.2; ff 0.735 V 0 C, 0.8; wire_k 1 unless named; a corner not
 named was not run. Methods and full tables: doc/cp.md, pfd.md, ldo.md, cmp.md, spe.md, logic.md,
-model.md, noise.md; design failures: doc/failures.md.
+model.md, noise.md, flow.md; design failures: doc/failures.md.
 
 ## Operating conditions
 

@@ -573,3 +573,14 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
   12.7 %. Cause: the fastest band's top at ss with doubled wires, the same shortfall as
   fmax_wire2x. Fix: the band plan's rework in dstage (section ghalf); these figures are from the
   old delay line.
+
+## flow (the logic through the stock OpenROAD flow)
+- **The bench ran 15 minutes where a few were asked** (bench flow, one router thread): detailed
+  routing took about 10 of them, about 3 minutes an iteration, from 250-290 violations on
+  M1-M3 after the first (pin access on the kit's M1/M2). Tried: core utilisation 30 % against
+  40 % (the whole flow 8.8 against 12.3 minutes at two threads), one site of padding around each cell (at
+  30 %) and two (at 25 %): the first iteration as long, 286 violations each. Kept: 30 % and
+  density 0.45, one thread as signoff allots; not mended.
+- **openroad crashed (signal 11) in the corners report**: a path end from find_timing_paths
+  was read after a later search had freed it. Fix: each path's slack, span and pins are taken
+  at once.
