@@ -77,8 +77,9 @@ built is in `signoff/pending`, which CI prints; the per-block figures are in
 
 ## Set up and run
 
-On a fresh machine of this kind (Debian with ngspice, xschem, Icarus Verilog, yosys, the ASAP7
-kit under `$PDK_ROOT` and the `signoff` command), from the project's root:
+On a fresh machine of this kind (Debian with ngspice, xschem, Icarus Verilog, yosys, OpenROAD
+with its flow scripts under `$FLOW_HOME`, KLayout, the ASAP7 kit under `$PDK_ROOT` and the
+`signoff` command), from the project's root:
 
 ```
 make lock      # main job: the sign-off's loop at tt (two-run path, about 50 min); names rows not met
@@ -86,8 +87,10 @@ make test      # the measurement scripts' tests, then the sign-off: signoff run 
 ```
 
 `.ci/run` does the same from a clean clone: it installs Debian's `make` and `python3-venv` where
-missing and the Python packages in a venv (`requirements.txt`), checks the EDA tools and the
-kit, builds the leaves, runs `make test`, and prints `signoff/pending`. Outside CI: `make
+missing and the Python packages in a venv (`requirements.txt`), checks the EDA tools, the
+kit and the flow scripts, builds the leaves, runs `make test`, and prints `signoff/pending`.
+Outside CI: `make flow` (the logic through the kit's stock OpenROAD flow alone, doc/flow.md),
+`make plots` (the datasheet's plots from a whole run's folders), `make
 model-params` (the logic bench's three parameter sets), `make lock-whole` (the whole loop on
 transistors at tt from the +-30 ps start, about 70 minutes; plots doc/lock_tt.png), `make spe-literal` (the literal trim
 search on transistors, about 1.5 hours), `make logic`, `make range`, `make model`, `make

@@ -150,6 +150,36 @@ are held at code 16 (DJ after trim is not run). The band that 4 GHz takes is 2 /
 ff, 225 MHz (3.6 GHz) falls in band 0, whose end-band check adds about 40 reference cycles: lock from reset 1.91 us there. With every wire
 load doubled see [margins.md](margins.md).
 
+## Margins with every wire load doubled (make wires2x, doc/margins.md)
+
+Least margin of each row over tt, ss and ff, at the wire loads as stated (wire_k 1) and with
+every wire load doubled (wire_k 2), from `make wires2x` (sweeps/margins.py: the runs in
+build/wires2x against a whole `signoff run` of the same cells, before the loop took the
+two-run path; the loop there is the whole run on transistors, 8 step cycles, trims at code 16).
+
+| row (limit) | wire_k 1 | wire_k 2 | source |
+|---|---|---|---|
+| fmin (<= 3.6 GHz) | +0.47 GHz at ff | +0.63 GHz at ff | schematic |
+| fmax (>= 4.4 GHz) | +2.35 GHz at ss | +0.85 GHz at ss | schematic |
+| band overlap (>= 10 %) | +14.9 % at ff | +22.5 % at ff | schematic |
+| band drift (project row, >= 6 %) | +3.3 % at ff | +3.3 % at tt | schematic |
+| static phase error after trim (<= 5 ps) | +2.53 ps at ss | +1.73 ps at ss | schematic |
+| the same, worst of 20 seeds (<= 5 ps) | -2.26 ps at tt (missed) | -2.54 ps at tt (missed) | schematic |
+| DJ (<= 10 ps) | +5.37 ps at tt | +2.13 ps at ss | schematic |
+| spur at fref (<= -28 dBc) | +3.60 dB at ss | -0.10 dB at ss (missed: -27.90 dBc) | schematic |
+| spur at 2 fref (<= -28 dBc) | +8.16 dB at tt | +3.72 dB at tt | schematic |
+| power (<= 8 mW) | +7.67 mW at ff | +7.66 mW at ff | schematic |
+| model agreement (<= 20 %) | +4.9 % at ff | +11.6 % at ss | schematic and model |
+| supply jitter (<= 6 ps) | +4.47 ps at ss | +3.88 ps at ss | model |
+| random jitter (<= 4 ps) | +2.85 ps at ss | +2.97 ps at ss | estimate |
+| lock from reset (<= 2 us) | +0.09 us at ff | +0.09 us at ff | model |
+| lock on transistors, logic bench rows | held | held | schematic, model |
+
+Doubled wires cost most in DJ and the spur at fref, both from the two halves' untrimmed e
+(-4.06 and -5.14 ps at ss, 1.1 ps apart, trims held at code 16); the stretch DJ (7 ps) is missed
+at tt and ss (7.44, 7.87 ps). The flow's rows do not depend on wire_k (the flow extracts its own
+wires). Pending: wires2x.
+
 ## Blocks
 
 ### Regulator `ldo` (bench ldo, schematic, 45 uA load; doc/ldo.md)

@@ -575,8 +575,8 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
   old delay line.
 
 ## flow (the logic through the stock OpenROAD flow)
-- **The bench ran 15 minutes where a few were asked** (bench flow, one router thread): detailed
-  routing took about 10 of them, about 3 minutes an iteration, from 250-290 violations on
+- **The bench ran 14 minutes where a few were asked** (bench flow, one router thread): detailed
+  routing took 8.6 of them, about 3 minutes an iteration, from 250-290 violations on
   M1-M3 after the first (pin access on the kit's M1/M2). Tried: core utilisation 30 % against
   40 % (the whole flow 8.8 against 12.3 minutes at two threads), one site of padding around each cell (at
   30 %) and two (at 25 %): the first iteration as long, 286 violations each. Kept: 30 % and

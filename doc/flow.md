@@ -50,15 +50,17 @@ hold stops the bench with an error (tests/test_flow.py).
 | derate applied, late / early (`derate_pct`) | 1.0500 / 0.9500: 5.00 % | flow_derate, at least 5 % |
 | violations after detailed routing (`route_violations`) | 0 | flow_violations, at most 0 |
 | cells after synthesis (yosys, asap7 LVT) | 1178, of which 188 flops (DFFASRHQNx1) | |
-| cells placed and routed, without fill and tap cells | 1553 (191 tie cells: one per flop's unused set input) | |
+| cells placed and routed, without fill and tap cells | 1553 (191 tie cells, most of them one per flop's unused set input) | |
 | standard-cell area; core; die | 192.6 um2; 530.4 um2; 633.4 um2 (25.2 x 25.2 um) | |
 
 The worst setup path at both corners is the pclk counter's carry (`u_band.u_pc.count`), 1 GHz;
 the worst hold path at the fast corner runs from the reference domain's reset synchroniser to
 a flop's reset pin (removal). Bench run: `signoff sim signoff/clockmult.toml flow`, build/s2
-(this machine, one router thread), 15 min of wall time, of which detailed routing about 10 min
-(about 3 minutes an iteration of the router on one thread; 252 violations after the first, 0
-after the sixth). The layout: [flow_layout.png](flow_layout.png) (`benches/plot_layout.py`
+(this machine, one router thread, empty HOME): 820 s of wall time, of which the flow's steps
+776 s and detailed routing 514 s (252 violations after the router's first iteration, 14, 19,
+then 0 after the fourth). With the fault `flow_derate_dropped` applied to a copy (the same
+bench, build/s3 of that copy): derate 1.0000 / 1.0000, `derate_pct` 0, the row flow_derate
+missed; the slacks 0.488 / 0.055 / 0.735 / 0.017 ns, 1508 cells, 804 s. The layout: [flow_layout.png](flow_layout.png) (`benches/plot_layout.py`
 from the run's 6_final.gds).
 
 ## Traps met
