@@ -194,23 +194,23 @@ C {lab_pin.sym} 770 -660 0 0 {name=l116 lab=vss}
 T {0.25 uA/fin, as the tails} 780 -680 0 0 0.2 0.2 {}
 C {sym/plvt.sym} 750 -540 0 0 {name=N28 model=pmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 770 -570 0 0 {name=l117 lab=kv}
-C {lab_pin.sym} 730 -540 0 0 {name=l118 lab=presetb}
+C {lab_pin.sym} 730 -540 0 0 {name=l118 lab=enb}
 C {lab_pin.sym} 770 -510 0 0 {name=l119 lab=vdd}
 C {lab_pin.sym} 770 -540 0 0 {name=l120 lab=vdd}
-T {on with preset; on top, so the tail keeps its headroom} 780 -560 0 0 0.2 0.2 {}
+T {on with en, not preset: N30's gate charge stays off vp at release} 780 -560 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} 750 -420 0 0 {name=N29 model=nmos_lvt nfin=160 l=40n}
 C {lab_pin.sym} 770 -450 0 0 {name=l121 lab=kt}
 C {lab_pin.sym} 730 -420 0 0 {name=l122 lab=vq}
 C {lab_pin.sym} 770 -390 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 770 -420 0 0 {name=l124 lab=vss}
 T {40 uA, subthreshold: full current at 0.05 V} 780 -440 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 750 -300 0 0 {name=N30 model=nmos_lvt nfin=128 l=40n}
+C {sym/nlvt.sym} 750 -300 0 0 {name=N30 model=nmos_lvt nfin=256 l=80n}
 C {lab_pin.sym} 770 -330 0 0 {name=l125 lab=ka}
 C {lab_pin.sym} 730 -300 0 0 {name=l126 lab=vp}
 C {lab_pin.sym} 770 -270 0 0 {name=l127 lab=kt}
 C {lab_pin.sym} 770 -300 0 0 {name=l128 lab=vss}
-T {low vgs: gain left at 0.21 V in, 0 C} 780 -320 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 750 -180 0 0 {name=N31 model=nmos_lvt nfin=128 l=40n}
+T {512 fins: 1.4 mV pair sigma; low vgs at 0.21 V in} 780 -320 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} 750 -180 0 0 {name=N31 model=nmos_lvt nfin=256 l=80n}
 C {lab_pin.sym} 770 -210 0 0 {name=l129 lab=kb}
 C {lab_pin.sym} 730 -180 0 0 {name=l130 lab=fb}
 C {lab_pin.sym} 770 -150 0 0 {name=l131 lab=kt}
