@@ -6,8 +6,9 @@ S {}
 E {}
 T {cp: charge pump} -1100 -1020 0 0 0.3 0.3 {}
 T {Both sources always run. With no pulse their currents meet at vd, and an amplifier that holds vd at out trims the down
-source, so up and down match on the pumping devices themselves. preset drives out from a buffer that runs only while
-preset is high (and needs en); vp feeds two gates, so the regulator's taps carry no preset current.} -1100 -980 0 0 0.2 0.2 {}
+source, so up and down match on the pumping devices themselves. preset drives out from a buffer whose output stage runs
+only while preset is high; its preamplifier runs with en, so that its input's charge does not change at release and kick
+vp (vmid). vp feeds two gates, so the regulator's taps carry no preset current.} -1100 -980 0 0 0.2 0.2 {}
 C {ipin.sym} -1100 -860 0 0 {name=p1 lab=up}
 C {ipin.sym} -1100 -820 0 0 {name=p2 lab=dn}
 C {ipin.sym} -1100 -780 0 0 {name=p3 lab=upb}
@@ -179,7 +180,7 @@ C {capa.sym} 300 420 0 0 {name=C2 m=1 value="\{30f*kc\}"}
 C {lab_pin.sym} 300 390 0 0 {name=l107 lab=vd}
 C {lab_pin.sym} 300 450 0 0 {name=l108 lab=vss}
 T {C2: holds vd through short pulses} 330 400 0 0 0.2 0.2 {}
-T {preset buffer, on while preset: preamplifier} 750 -900 0 0 0.2 0.2 {}
+T {preset buffer: preamplifier, on with en} 750 -900 0 0 0.2 0.2 {}
 C {sym/plvt.sym} 750 -780 0 0 {name=N26 model=pmos_lvt nfin=4 l=40n}
 C {lab_pin.sym} 770 -810 0 0 {name=l109 lab=vq}
 C {lab_pin.sym} 730 -780 0 0 {name=l110 lab=pb}

@@ -15,11 +15,13 @@ Leaf `cells/cp/cp.sch`, ports `up dn upb dnb en preset vp out vdd vss` (vdd doma
   down current thus equals the up current on the pumping devices, at out's own voltage.
 - en low stops the reference (N5, N6), turns the down source off (N16) and keeps ng on C1 (N15).
 - Preset: a buffer drives out through N42/N43 only while preset is high: a preamplifier (N28-N31,
-  12 kohm loads clamped by N48/N49, gain about 5-7) and a symmetrical stage with a 4-times output
-  (N32-N41). It reads out through its own gate N46/N47, so its input's charge stays off out at
-  release, and it has its own bias branch vq, so its switching does not disturb vr. Its tails run
-  at 0.25 uA/fin (subthreshold, full current at 0.05 V), which keeps it working with vp at 0.21 V
-  in the cold.
+  12 kohm loads clamped by N48/N49, gain about 5-7; input pair 256 fins at 80 nm) and a
+  symmetrical stage with a 4-times output (N32-N41). The output stage runs only while preset; the
+  preamplifier runs with en, so its input pair's charge does not change at release and kick vp
+  (vmid): -1.1 mV, against -2.3 mV when it was switched with preset. It reads out through its own
+  gate N46/N47, so its input's charge stays off out at release, and it has its own bias branch vq,
+  so its switching does not disturb vr. Its tails run at 0.25 uA/fin (subthreshold, full current
+  at 0.05 V), which keeps it working with vp at 0.21 V in the cold.
   vp feeds only gates: the regulator's taps (vmid is its sense node) carry no preset current.
 - Preset needs en = 1: the buffer's bias comes from the reference.
 
@@ -32,22 +34,24 @@ Each pump's out carries 600 fF * kc, 2 fF of line gates and 4 units of wire.
 | figure | tt 0.7 V 25 C | ss 0.665 V 105 C | ff 0.735 V 0 C | ss 0.665 V 0 C | ff 0.665 V 105 C |
 |---|---|---|---|---|---|
 | vlo / vmid / vhi (V) | 0.225 / 0.350 / 0.475 | 0.213 / 0.332 / 0.450 | 0.236 / 0.368 / 0.499 | 0.213 / 0.332 / 0.450 | 0.214 / 0.333 / 0.452 |
-| up at vlo / vmid / vhi (uA) | 50.77 / 49.67 / 47.55 | 40.17 / 39.23 / 37.19 | 64.28 / 62.68 / 60.04 | 43.23 / 42.54 / 40.82 | 56.97 / 55.42 / 52.56 |
-| down at vlo / vmid / vhi (uA) | 50.74 / 49.71 / 47.67 | 40.16 / 39.20 / 37.24 | 64.08 / 62.98 / 60.59 | 43.19 / 42.53 / 40.75 | 56.88 / 55.49 / 52.70 |
-| mismatch at vlo / vmid / vhi (%) | 0.07 / -0.07 / -0.25 | 0.03 / 0.06 / -0.11 | 0.31 / -0.47 / -0.92 | 0.10 / 0.03 / 0.17 | 0.17 / -0.11 / -0.27 |
-| net charge, 25 ps up and dn together (fC a cycle) | 0.0066 | 0.0114 | -0.0084 | 0.0229 | 0.0025 |
-| its static phase error equivalent (ps) | 0.13 | 0.29 | -0.13 | 0.54 | 0.04 |
-| leakage, out drift with no pulse (nA) | 0.06 | 0.69 | 0.06 | 0.02 | 4.6 |
-| supply power of one pump, pumping (uW) | 51.2 | 38.5 | 68.3 | 40.8 | 55.0 |
-| preset error at vlo / vmid / vhi, 0.9 ns after release (mV) | 0.49 / 0.02 / -0.42 | 0.72 / -0.03 / -0.90 | 0.17 / -0.14 / -0.47 | 1.66 / 0.22 / 0.08 | 0.37 / -0.27 / -1.23 |
-| preset settling to 2 mV, worst of the three (ns) | 1.78 | 2.08 | 1.26 | 2.36 | 1.30 |
+| up at vlo / vmid / vhi (uA) | 50.77 / 49.67 / 47.55 | 40.18 / 39.23 / 37.19 | 64.29 / 62.68 / 60.04 | 43.23 / 42.54 / 40.82 | 56.98 / 55.42 / 52.56 |
+| down at vlo / vmid / vhi (uA) | 50.74 / 49.71 / 47.67 | 40.16 / 39.20 / 37.23 | 64.08 / 62.98 / 60.59 | 43.19 / 42.53 / 40.76 | 56.87 / 55.48 / 52.69 |
+| mismatch at vlo / vmid / vhi (%) | 0.07 / -0.07 / -0.26 | 0.05 / 0.06 / -0.10 | 0.31 / -0.47 / -0.92 | 0.10 / 0.03 / 0.15 | 0.19 / -0.11 / -0.26 |
+| net charge, 25 ps up and dn together (fC a cycle) | 0.0067 | 0.0131 | -0.0084 | 0.0229 | 0.0099 |
+| its static phase error equivalent (ps) | 0.13 | 0.33 | -0.13 | 0.54 | 0.18 |
+| leakage, out drift with no pulse (nA) | 0.07 | 0.02 | 0.05 | 0.02 | 1.3 |
+| supply power of one pump, pumping (uW) | 78.8 | 59.6 | 105.3 | 62.0 | 85.8 |
+| preset error at vlo / vmid / vhi, 0.9 ns after release (mV) | 0.42 / -0.07 / -0.34 | 0.69 / -0.13 / -0.81 | 0.11 / -0.27 / -0.52 | 1.53 / 0.36 / 0.44 | 0.36 / -0.40 / -1.18 |
+| preset settling to 2 mV, worst of the three (ns) | 2.63 | 2.81 | 2.22 | **3.67** | 1.73 |
 
 Targets: currents within a few % of 50 uA, mismatch 2 %, leakage 20 nA at 105 C, preset within
 2 mV in 3 ns. The last two columns are the crossings, run once outside CI (`signoff sim
 signoff/clockmult.toml cp --corner ss --at temp=0`, and `--corner ff --at vdd=0.665 --at
-temp=105`). Mismatch, leakage and the preset hold their targets in every column; the currents are
-within a few % of 50 uA at tt only (see the limits: they follow 1/kr). The two pumps draw about
-0.1 mW at tt.
+temp=105`). Mismatch and leakage hold their targets in every column, the preset in every column
+but ss/0 C, where the vhi preset takes 3.67 ns (2.36 ns with the 128-fin input pair: the larger
+pair that halves the preset's offset under mismatch, below, costs it); the currents are within a
+few % of 50 uA at tt only (see the limits: they follow 1/kr). The two pumps draw about 0.16 mW at
+tt (0.1 mW before the preamplifier ran with en).
 
 How the bench measures:
 - up: the slope of out over +-0.15 ns around its crossing of the level, during a 0.8 ns up pulse
@@ -70,8 +74,15 @@ Ten seeds at tt, each transistor of the pump under test given delvtrand with sig
 18 mV * sqrt(60 nm / (nfin * l)): preset error sigma 3.0, 3.1 and 3.2 mV at vlo, vmid and vhi;
 up - down sigma 0.48 uA at vlo and 0.33 uA at vhi (1.0 and 0.7 %).
 The preset error goes straight into the trim: with 600 fF, 50 uA and 32 compared cycles, 3 mV is
-about 1.1 ps of trim error. A 256-fin preamplifier input gave 2.3 mV but 4.1 ns settling at
-ss/0 C; the 128-fin input is kept. The pump's own up - down is inside the trim.
+about 1 ps of trim error. A 256-fin preamplifier input at 40 nm gave 2.3 mV but 4.1 ns settling
+at ss/0 C. The pump's own up - down is inside the trim.
+
+Twenty seeds at tt in the read-out deck of bench spe (pump, regulator, vpsel, comparator, every
+transistor mismatched; out read while preset, scratch runs): out sat 4.13 mV sigma from vp with
+the 128-fin pair at 40 nm, 2.23 mV with 512 fins at 40 nm (and the second stage's mirrors at
+80 nm), 2.6 mV with the pair at 256 fins, 80 nm and the preamplifier on with en, as built: of it
+the pair 1.7 mV and the second stage 1.6 mV (each alone over the same seeds). The release itself
+moves out by under 0.1 mV. The built pair settles in 3.67 ns at ss/0 C (above).
 
 ## Limits, and what was not run
 
@@ -90,6 +101,7 @@ ss/0 C; the 128-fin input is kept. The pump's own up - down is inside the trim.
 - With en = 0 after pumping, xu and vd float near vdd and leak about 50 nA into out (scratch run
   at ss).
 - While preset, the buffer adds about 0.14 mA a pump at tt (0.12 at ss, 0.18 at ff; scratch
-  runs of the bench to 60 ns).
+  runs of the bench to 60 ns, before the preamplifier ran with en); its preamplifier's 40 uA now
+  flows whenever en is high (bench cp, pumping: 27.6 uW more a pump at tt).
 - Not run: the pump inside the whole loop at ss since this change; the seeded run as a bench; the
   crossings with kc 0.8 at ss and 1.2 at ff; doubled wire loads.

@@ -158,6 +158,20 @@ schematic transistors at tt unless a line says otherwise; the run is named.
 - **Timestep too small at 10 ps maximum step** (bench cp, tt and ff: in a kit inverter's
   extracted nodes at a pulse edge). Fix: 5 ps; 10 ps and 2.5 ps give the same figures where
   they run.
+- **The preset buffer's offset was most of the read-out's spread** (scratch runs of the read-out
+  deck, tt, seeds 1-20, schematic): while preset, out sat 4.1 mV sigma from vp (seed 2 +5.5 mV,
+  seed 13 +6.3 mV); the release itself moved out by under 0.1 mV. In the worst seeds the input
+  pair N30/N31 (128 fins, 40 nm) gave 3.3-6.0 mV of it, the second stage up to 3 mV. Switched off
+  at release, the preamplifier also kicked vp and vmid by -2.3 mV (-8 mV with a 4-times pair).
+  Fix (kept): the pair 256 fins at 80 nm, the preamplifier on with en (the output stage still only
+  while preset): 2.6 mV sigma (pair 1.7, second stage 1.6), the kick -1.1 mV. Seeds 2 / 13 of
+  spe_mm (scratch, tt): 6.66 / 4.12 ps, were 6.65 / 7.26 ps: seed 13 closed, seed 2 not (its code
+  stayed at 31: the mux's share, spe below). Cost: preset settling 2.63 / 2.81 / 2.22 ns
+  at tt / ss / ff (were 1.78 / 2.08 / 1.26), 3.67 ns at ss/0 C (was 2.36; budget 3 ns: the vhi
+  preset, likely vp's four-times gate load; an 8-fin sense gate gave 3.56 ns); 28 uW more a pump
+  at tt. Not kept: 512 fins at 40 nm (3.07 ns at tt); the second stage's mirrors at 80 nm too
+  (2.2 mV sigma, 4.10 ns at tt); 128 and 192 fins at 80 nm (vlo missed by 3.4 and 2.1 mV at
+  ss/0 C); twice the preamplifier's current with 6 kohm loads (vlo missed by 3.3 mV at ss/0 C).
 
 ## pfd
 - **The time step collapsed to 1e-17 s**: in the flop's last stage the middle node floated
@@ -304,6 +318,23 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   the 8th level-up edge. In the realigned half at 4 GHz the arm latency is 52.1 ps of the
   57 ps (T/4 at 4.4 GHz) allowed (bench range, ss, wire_k 2). Not mended: those toggles are the
   bench's, and the real half runs at the target rate.
+- **Attempt 1 at the 5 ps row, the pump's preset buffer** (the cp section has it): the read-out's
+  largest part was the buffer's offset while preset (4.1 mV sigma), not the release step that the
+  bench's `preset_release_mv` was read as (the release moves out by under 0.1 mV; that figure is
+  vctrl - vmid 55 ps after the release, with the buffer's offset and a -1.3 mV kick of vmid in it).
+  A 256-fin, 80 nm input pair, its preamplifier on with en: seeds 2 / 13 6.66 / 4.12 ps (were
+  6.65 / 7.26; scratch runs of benches/spe.py's functions, tt). Kept; it did not close seed 2,
+  whose code stayed at 31: the mux's share below.
+- **Attempt 2, the cal mux** (scratch, tt, seed 2, mismatch on some instances only): the muxes
+  alone gave 2.96 ps (estimate missed by -1.96 ps, mux shift -0.87 ps), the level-ups alone
+  1.79 ps, none 1.74 ps (bench spe, tt): the mux was most of seed 2's a-versus-g difference. Pass gates 6 + 6
+  fins: mux shift sigma 0.42 -> 0.12 ps (20 seeds), seed 2 on its muxes 1.78 ps, normal minus cal
+  still 1.77 ps. 3 + 6 fins (y twice x): normal minus cal -0.62 ps, over-corrected. Kept: 5 + 10
+  fins, normal minus cal 0.32 ps, mux shift 0.13 ps sigma. Bench spe_mm, tt, seeds 1-20: worst
+  3.56 ps (seed 2), mean +0.55, sigma 1.73 ps: the row is met. Bench spe: 0.68 / 0.32 / 0.84 ps at
+  tt / ss / ff (were 1.71 / 2.47 / 1.90). Cost: a and gi each carry 15 fins of pass gate instead
+  of 6; a free-running half at tt runs 1.1-1.3 % slower in bands 0 and 3 and 2.8 % slower in band 7
+  (scratch freerun runs at vmid); bench range was not rerun.
 
 ## ldo
 - **The bench's operating point failed with vreg-powered kit inverters as load** while en was

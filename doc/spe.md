@@ -61,25 +61,34 @@ latency is matched in another branch, so that e = 0 also leaves no excess on the
 
 | figure (bench spe, schematic transistors) | tt 0.7 V 25 C | ss 0.665 V 105 C | ff 0.735 V 0 C |
 |---|---|---|---|
-| `spe_ps` (after trim, at the pins) | 1.80 ps | 2.24 ps | 2.05 ps |
-| `offset_ps` (code 16, before trim) | -2.37 ps | -0.97 ps | -2.39 ps |
-| code found (`trim_code`) | 20 | 19 | 20 |
-| `dq_per_ps_fc` at code 16 | 0.0555 fC | 0.0430 fC | 0.0688 fC |
-| trim LSB seen in cal (`trim_lsb_cal_ps`) | 1.01 ps | 0.96 ps | 1.05 ps |
-| normal minus cal at the code found (`normal_minus_cal_final_ps`; 0.55 ps of it by design) | 1.62 ps | 2.14 ps | 1.74 ps |
-| read-out threshold, ps at the pins (`readout_threshold_ps`) | -0.36 ps | -0.30 ps | -0.40 ps |
-| comparator offset / hysteresis (`cmp_offset_mv`, `cmp_hysteresis_mv`) | -0.034 / 0.18 mV | -0.170 / 0.35 mV | +0.010 / 0.15 mV |
-| preset release step (`preset_release_mv`) | 1.02 mV | 0.39 mV | 1.83 mV |
-| arming hold / setup margin at the fb flop (`arm_hold_margin_ps`, `arm_setup_margin_ps`) | 26.6 / 222.2 ps | 55.2 / 193.4 ps | 9.0 / 240.0 ps |
-| ngspice runs / wall time (sum of the runs) | 6 / 206 s | 6 / 184 s | 6 / 209 s |
-| the previous bench on the same cells: spe / offset / wall time | 1.81 / -2.18 ps / 342 s | 2.20 / -0.91 ps / 282 s | its first normal run's operating point failed |
+| `spe_ps` (after trim, at the pins) | 0.68 ps | 0.32 ps | 0.84 ps |
+| `offset_ps` (code 16, before trim) | -3.46 ps | -1.89 ps | -3.38 ps |
+| code found (`trim_code`) | 20 | 18 | 20 |
+| `dq_per_ps_fc` at code 16 | 0.0580 fC | 0.0448 fC | 0.0719 fC |
+| trim LSB seen in cal (`trim_lsb_cal_ps`) | 0.97 ps | 0.92 ps | 1.01 ps |
+| normal minus cal at the code found (`normal_minus_cal_final_ps`) | 0.62 ps | 0.81 ps | 1.17 ps |
+| read-out threshold, ps at the pins (`readout_threshold_ps`) | -0.08 ps | -0.02 ps | -0.11 ps |
+| comparator offset / hysteresis (`cmp_offset_mv`, `cmp_hysteresis_mv`) | +0.164 / 0.02 mV | +0.010 / 0.34 mV | +0.191 / 0.04 mV |
+| vctrl - vmid 55 ps after the release (`preset_release_mv`) | 0.41 mV | 0.06 mV | 0.73 mV |
+| arming hold / setup margin at the fb flop (`arm_hold_margin_ps`, `arm_setup_margin_ps`) | 26.7 / 222.1 ps | 55.3 / 193.1 ps | 9.0 / 239.9 ps |
+| ngspice runs / wall time (sum of the runs) | 6 / 174 s | 6 / 178 s | 6 / 175 s |
+| before the mux and preset changes (CI run at a946958): spe / offset / code | 1.71 / -3.56 ps / 21 | 2.47 / -1.81 ps / 20 | 1.90 / -3.56 ps / 21 |
 
-The search's trials at tt (vctrl's move a cycle, uV): 16: +354, 24: -390, 20: -16, 22: -189,
-21: -89 (the same to 1 nV in both benches); the code found is the largest code still early, and
-the half unit that the ref side drops in cal moves that floor to the code nearest the null. The
-wall times are from one machine shared by about eight other ngspice runs (load 8); the same
-bench at tt took 159 s at load 7 (spe 1.79 ps, offset -2.19 ps: its code-16 runs then were
-still placed at +-2 ps around the estimate). The previous bench (8 ngspice runs a corner: two
+The search's trials at tt (vctrl's move a cycle, uV): 16: +368, 24: -381, 20: -6, 22: -181,
+21: -81. The cal mux's y gate, twice its x gate, brings cal mode's fb edge forward by about the
+difference between g's and a's edges, so the code that nulls cal mode now lies near the
+normal-mode null: normal minus cal at the code found 0.62 / 0.81 / 1.17 ps, against 2.28 ps at tt
+with equal gates on the same pump (bench spe, tt, this session) and 1.62 / 2.14 / 1.74 ps in the
+table this one replaces. The trim LSB seen in cal fell by 8 % at tt (0.97 against 1.05 ps). The
+read-out threshold is smaller at every corner: the preamplifier of the pump's preset buffer now
+runs with en, so its release no longer kicks vp and vmid in the 160 ps before the strobe (the
+product strobes 128 ns after the release, when vmid has recovered; `preset_release_mv` is
+vctrl - vmid 55 ps after the release, so it held that kick as well as the buffer's offset). The
+wall times are from one machine shared by about six other ngspice runs.
+
+The paragraphs below, up to the next heading, describe runs on the cells before these changes.
+
+The previous bench (8 ngspice runs a corner: two
 more read-out runs each, normal runs with a at 4 GHz from ref's rise, two runs at the code found,
 and the operating point solved from nothing in every deck) took 342 and 282 s at tt and ss in
 the same session, and failed at ff (gmin and source stepping, in its first normal-mode deck).
@@ -113,46 +122,60 @@ the first lands over 1.5 ps from its zero. The step is 2 ps. The seeded runs of 
 normal path against its cal path) and of the combiner (its two inputs) hold 20 copies each in
 one run.
 
-| figure (bench spe_mm, tt, seeds 1-20, schematic transistors) | value |
-|---|---|
-| `spe_worst_ps`, normal mode at the code found (limit 5 ps) | 6.78 ps (seed 2; seed 13 6.49 ps): not met |
-| mean / sigma of that error | +2.16 / 2.27 ps |
-| `offset_sigma_ps`, before trim (cal mode, at the pins' equivalent) | 4.39 ps, mean -1.80 ps |
-| codes found | 12 to 30 |
-| cal-mode estimate's miss of the normal-mode zero (`normal_cal_spread_ps`) | 1.56 ps sigma |
-| of which the cal mux's normal against cal path (`tg_shift_sigma_ps`) | 0.42 ps sigma |
-| comparator offset with its product loads (`cmp_offset_sigma_mv`) | 1.54 mV |
-| read-out threshold at the pins (`readout_sigma_ps`) | 1.55 ps sigma |
-| combiner input skew at ckout's rise / fall (`ocomb_skew_sigma_ps`) | 0.69 / 0.30 ps sigma |
-| pump charge per ps at the pins, no mismatch (`dq_per_ps_fc`) | 0.0561 fC |
-| normal-mode runs at the seeds' codes (`normal_runs`) | 27 |
-| ngspice runs / wall time (sum of the runs, load 8) | 73 / 1453 s (24 min) |
+| figure (bench spe_mm, tt, seeds 1-20, schematic transistors) | value | before the mux and preset changes |
+|---|---|---|
+| `spe_worst_ps`, normal mode at the code found (limit 5 ps) | **3.56 ps (seed 2): met** | 6.78 ps (seed 2; 7.26 ps in the CI run at a946958) |
+| mean / sigma of that error | +0.55 / 1.73 ps | +2.16 / 2.27 ps |
+| `offset_sigma_ps`, before trim (cal mode, at the pins' equivalent) | 4.06 ps, mean -3.14 ps | 4.39 ps, mean -1.80 ps |
+| codes found | 13 to 29 | 12 to 30 |
+| cal-mode estimate's miss of the normal-mode zero (`normal_cal_spread_ps`) | 1.21 ps sigma | 1.56 ps sigma |
+| of which the cal mux's normal against cal path (`tg_shift_sigma_ps`) | 0.13 ps sigma | 0.42 ps sigma |
+| normal minus cal without mismatch, code 16 (`normal_minus_cal_ps`) | 0.32 ps | 1.9-2.2 ps |
+| comparator offset with its product loads (`cmp_offset_sigma_mv`) | 1.50 mV | 1.54 mV |
+| read-out threshold at the pins (`readout_sigma_ps`) | 1.03 ps sigma | 1.55 ps sigma |
+| combiner input skew at ckout's rise / fall (`ocomb_skew_sigma_ps`) | 0.69 / 0.30 ps sigma | 0.69 / 0.30 ps sigma |
+| pump charge per ps at the pins, no mismatch (`dq_per_ps_fc`) | 0.0573 fC | 0.0561 fC |
+| normal-mode runs at the seeds' codes (`normal_runs`) | 26 | 27 |
+| ngspice runs / wall time (one thread, load about 7) | 72 / 1242 s (21 min) | 73 / 1453 s (24 min, load 8) |
 
-Per seed (code, error after trim ps): 1: 12, -2.67; 2: 30, +6.78; 3: 23, +3.75; 4: 15, +2.00;
-5: 13, +2.71; 6: 19, -0.08; 7: 19, +0.49; 8: 19, +3.65; 9: 17, +1.36; 10: 25, +2.05; 11: 14,
--0.20; 12: 27, +1.82; 13: 19, +6.49; 14: 17, +0.01; 15: 21, +3.22; 16: 18, -0.09; 17: 23,
-+3.92; 18: 29, +2.56; 19: 25, +2.26; 20: 20, +3.26.
+Per seed (code, error after trim ps): 1: 13, -2.90; 2: 28, +3.56; 3: 22, +1.96; 4: 15, +0.87;
+5: 13, +0.77; 6: 20, -0.17; 7: 18, -1.34; 8: 18, +1.11; 9: 16, -0.26; 10: 25, +0.81; 11: 14,
+-1.12; 12: 29, +2.82; 13: 17, +2.91; 14: 17, -1.53; 15: 20, +0.75; 16: 18, -1.81; 17: 23, +2.44;
+18: 27, -0.11; 19: 25, +0.76; 20: 20, +1.55.
 
-What stays after trim, largest first: the read-out (1.55 ps sigma: the pump's preset release
-step under mismatch, +7.0 mV at seed 2, less the comparator's offset, -2.5 mV there, puts the
-threshold at -9.6 mV, 3.2 ps at the pins); the difference between a's and g's edges through the
-fb side's mux, level-up and clock buffer, which mismatch moves (1.56 ps sigma: the trim sees g's
-edge on both sides in cal, a's on the fb side in normal mode; -3.0 ps at seed 2); the search's
-half-LSB rounding (up to 0.55 ps). Seeds 2 and 13 miss the 5 ps row (doc/failures.md, spe). The
-figures recorded before the pump's redesign (worst 2.85 ps, offset sigma 4.16 ps, read-out 0.63
-ps sigma) came from the previous bench, which no longer runs on today's cells (seed 2's
-threshold lies outside its +-6 mV); it read each seed with one normal run within 3 ps of the
+Two design changes close the row (doc/failures.md, spe and cp, records each attempt):
+- The pump's preset buffer: its offset while preset, not the release, was most of the read-out's
+  spread (4.1 mV sigma over seeds 1-20; the release moves out by under 0.1 mV). A 256-fin, 80 nm
+  input pair and its preamplifier running with en bring it to 2.6 mV: read-out 1.55 -> 1.03 ps
+  sigma. Alone, it closed seed 13 (7.26 -> 4.12 ps) but not seed 2 (6.65 -> 6.66 ps; scratch runs
+  of this bench's functions, tt).
+- The cal mux: with mismatch on the two muxes alone, seed 2 read 2.96 ps against 1.79 ps with it on
+  the two level-ups alone; the mux was most of the a-versus-g difference. Pass gates of 5 fins on
+  x and 10 on y cut the mux's share (tg shift 0.42 -> 0.13 ps sigma) and, y being twice x, move
+  cal mode's fb edge forward by about the normal-minus-cal difference, which was the error's mean
+  (+2.16 ps): normal minus cal 1.91 -> 0.32 ps without mismatch, mean error +0.55 ps.
+
+What stays, largest first: the a-versus-g difference through the fb side (1.21 ps sigma; seed 12's
+estimate missed by -2.69 ps), the read-out (1.03 ps sigma: the comparator's offset, 1.50 mV sigma, and the preset
+buffer's 2.6 mV), the search's half-LSB rounding (up to 0.5 ps). Seed 2 sits at +3.56 ps: its
+comparator offset -2.32 mV and its preset offset add, and it misses its estimate by -1.50 ps.
+The worst seed has 1.44 ps of margin at 20 seeds; the tail beyond them is not known (1.73 ps
+sigma around a +0.55 ps mean puts 5 ps at about 2.6 sigma).
+
+Earlier figures: those recorded before the pump's redesign (worst 2.85 ps, offset sigma 4.16 ps,
+read-out 0.63 ps sigma) came from the previous bench, which no longer runs on today's cells (seed
+2's threshold lies outside its +-6 mV); it read each seed with one normal run within 3 ps of the
 zero and the slope without mismatch, which missed seed 1 by 1.05 ps. A first version composed
 each seed's normal-mode error from its cal-mode charge; normal-mode runs missed that by up to
-2.9 ps (doc/failures.md, spe), so every seed runs normal mode. The combiner's figures are those
-of the previous bench on today's cells (0.688 / 0.300 ps): its runs are unchanged.
+2.9 ps (doc/failures.md, spe), so every seed runs normal mode.
 
 `benches/spe.py combiner_skew_sigma(corner, seeds)` returns the combiner's sigma (and each
 seed's skews) for the model's DJ: the rising-edge figure is the one that lands on the clock
 driver's and the prescaler's edges.
 
-Cost: 24 minutes of ngspice on one core at load 8, against the 10 that were asked (the previous
-bench: 28 minutes at load 4-5, on the previous cells). The 21 searches take 610 s (5 cal cycles,
+Cost: 21 minutes of ngspice on one core at load about 7 (24 minutes at load 8 before these
+changes), against the 10 that were asked (the previous bench: 28 minutes at load 4-5, on the
+previous cells). From the run before these changes: the 21 searches take 610 s (5 cal cycles,
 2.55 ns at 2 ps, about 28 s each), the 29 normal runs 639 s (1.9 ns, about 21 s each; 1.35 a
 seed), the 21 read-outs 165 s (7 runs of 600 ps), the cal mux's and the combiner's seeded runs
 40 s. Ten minutes leave 23 s a seed, less than its search alone: the logic's five trials and a
