@@ -33,6 +33,9 @@ capacitor, the strobe through a kit buffer and the wire loads of the top level: 
 over the 20 seeds (a sample of 20 holds the true sigma within about +-30 %), against 2.10 mV
 from the sensitivities above (bench `cmp`, tt, run again here: unchanged). Both hold the 2.5 mV
 budget. At the trim's 32 pumped cycles that is 0.63 ps of read-out sigma at the pins (spe_mm).
+The latest spe_mm run (tt, with the cal mux's and the pump's preset buffer's changes, the
+comparator unchanged) reads 1.50 mV; with the preset buffer's 2.6 mV the read-out comes to
+1.03 ps sigma there (doc/spe.md).
 
 The output latch has no reset; with its state left to the operating point it settled half way
 and moved the decision (-1.49 mV at ss in bench spe). The read-out runs start it at its last

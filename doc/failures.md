@@ -325,16 +325,16 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   A 256-fin, 80 nm input pair, its preamplifier on with en: seeds 2 / 13 6.66 / 4.12 ps (were
   6.65 / 7.26; scratch runs of benches/spe.py's functions, tt). Kept; it did not close seed 2,
   whose code stayed at 31: the mux's share below.
-- **Attempt 2, the cal mux** (scratch, tt, seed 2, mismatch on some instances only): the muxes
-  alone gave 2.96 ps (estimate missed by -1.96 ps, mux shift -0.87 ps), the level-ups alone
-  1.79 ps, none 1.74 ps (bench spe, tt): the mux was most of seed 2's a-versus-g difference. Pass gates 6 + 6
+- **Attempt 2, the cal mux** (scratch, tt, seed 2, mismatch on some instances only): the muxes alone
+  gave 2.96 ps (estimate missed by -1.96 ps, mux shift -0.87 ps), the level-ups alone 1.79 ps, none
+  1.74 ps (bench spe, tt): the mux was most of seed 2's a-versus-g difference. Pass gates 6 + 6
   fins: mux shift sigma 0.42 -> 0.12 ps (20 seeds), seed 2 on its muxes 1.78 ps, normal minus cal
   still 1.77 ps. 3 + 6 fins (y twice x): normal minus cal -0.62 ps, over-corrected. Kept: 5 + 10
-  fins, normal minus cal 0.32 ps, mux shift 0.13 ps sigma. Bench spe_mm, tt, seeds 1-20: worst
-  3.56 ps (seed 2), mean +0.55, sigma 1.73 ps: the row is met. Bench spe: 0.68 / 0.32 / 0.84 ps at
-  tt / ss / ff (were 1.71 / 2.47 / 1.90). Cost: a and gi each carry 15 fins of pass gate instead
-  of 6; a free-running half at tt runs 1.1-1.3 % slower in bands 0 and 3 and 2.8 % slower in band 7
-  (scratch freerun runs at vmid); bench range was not rerun.
+  fins, normal minus cal 0.32 ps, mux shift 0.13 ps sigma. Bench spe_mm, tt, seeds 1-20: worst 3.56
+  ps (seed 2), mean +0.55, sigma 1.73 ps: the row is met. Bench spe: 0.68 / 0.32 / 0.84 ps at tt /
+  ss / ff (were 1.71 / 2.47 / 1.90). Cost: a and gi each carry 15 fins of pass gate instead of 6; a
+  free-running half at tt runs 1.1-1.3 % slower in bands 0 and 3 and 2.8 % slower in band 7 (scratch
+  freerun runs at vmid); bench range was not rerun.
 
 ## ldo
 - **The bench's operating point failed with vreg-powered kit inverters as load** while en was

@@ -159,7 +159,9 @@ What stays, largest first: the a-versus-g difference through the fb side (1.21 p
 estimate missed by -2.69 ps), the read-out (1.03 ps sigma: the comparator's offset, 1.50 mV sigma, and the preset
 buffer's 2.6 mV), the search's half-LSB rounding (up to 0.5 ps). Seed 2 sits at +3.56 ps: its
 comparator offset -2.32 mV and its preset offset add, and it misses its estimate by -1.50 ps.
-The worst seed has 1.44 ps of margin at 20 seeds; the tail beyond them is not known (1.73 ps
+Seed 2 at half the step (1 ps; a scratch run of this bench's functions, the nominal path and
+seed 2 only, 255 s): the same code, 3.65 ps against 3.56 ps, normal minus cal 0.34 against
+0.32 ps. The worst seed has 1.44 ps of margin at 20 seeds; the tail beyond them is not known (1.73 ps
 sigma around a +0.55 ps mean puts 5 ps at about 2.6 sigma).
 
 Earlier figures: those recorded before the pump's redesign (worst 2.85 ps, offset sigma 4.16 ps,
