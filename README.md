@@ -26,7 +26,8 @@ regulator, searches the band, trims both detectors' offsets and watches the lock
 Every figure names its run and its source: **schematic** (xschem leaves and hand-written
 composites on the kit's transistors, with stated wire loads, in ngspice) or **model** (the
 real-number model in Icarus, its parameters from block runs on schematic transistors at the
-same corner; `model/noise.py` for RJ, an estimate). Nothing is laid out. Corners: tt 0.7 V
+same corner; `model/noise.py` for RJ, an estimate) or **routed** (the logic, placed and routed
+by the kit's stock OpenROAD flow and timed by it). The analog blocks are not laid out. Corners: tt 0.7 V
 25 C; ss 0.665 V 105 C, R and C x1.2; ff 0.735 V 0 C, x0.8. Every row below comes from the CI
 run: the sign-off run of `bash .ci/run` on a clean clone at commit a946958 on this machine
 (8 cores, empty HOME), on the delay line with twice the drive and band loads of 2/5/11 fins.
@@ -62,6 +63,10 @@ measured, one more, then 3 cycles after a +20 ps step of the rising reference ed
 | start latency less a's high phase (budget 1 ps) | +0.38 ps | +0.56 ps | +0.29 ps | range | schematic |
 | arming latency (< T/4 = 57 ps at 4.4 GHz) | 24.2 ps | 36.7 ps | 16.9 ps | range | schematic |
 | prescaler: counts at 1.2 x the fastest band's top; highest counted | 11.0; 26.1 GHz | 8.1; 12.4 GHz | 14.8; >= 37.0 GHz | range | schematic |
+| logic through the stock OpenROAD flow, timed at its slow and fast Liberty corners with a 5 % derate: worst setup slack (>= 0) | slow 0.464, fast 0.721 ns | | | flow | routed |
+| the same, worst hold slack (>= 0) | slow 0.056, fast 0.016 ns | | | flow | routed |
+| derate the flow's timer applied (>= 5 %); violations after routing (0) | 5.00 %; 0 | | | flow | routed |
+| logic: cells placed (without fill, tap); standard-cell area; die | 1553; 192.6 um2; 25.2 x 25.2 um | | | flow | routed |
 
 Margins with every wire load doubled, row by row: [doc/margins.md](doc/margins.md) (`make
 wires2x`); each block at four crossings of the corners: [doc/crossings.md](doc/crossings.md)

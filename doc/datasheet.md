@@ -310,6 +310,26 @@ and its trim weights are monotonic at every corner; its detector runs read the f
 -4.5 / +11.0 ps (tt), -4.5 / +11.0 ps (ss), -7.0 / +9.0 ps (ff) in pin e (bench pfd: 8-12 ps at
 every corner). Model against transistors: `agree_pct` in Loop.
 
+## The logic placed and routed (bench flow, routed; doc/flow.md)
+
+`flow/run.sh` takes `rtl/` through the kit's stock OpenROAD flow (asap7, LVT cells): synthesis
+with yosys's read_slang at the slow corner, floorplan, placement, clock tree, routing, with
+both Liberty corners repaired and timed (CORNERS = slow fast), ref_clk at 275 MHz and pclk at
+1 GHz, a 5 % derate early and late. Figures of bench flow (build/s2, one router thread, 820 s):
+
+| figure | limit | value | source |
+|---|---|---|---|
+| worst setup slack, slow / fast corner | >= 0 | 0.464 / 0.721 ns | routed |
+| worst hold slack, slow / fast corner | >= 0 | 0.056 / 0.016 ns | routed |
+| derate the flow's timer applied (late 1.0500, early 0.9500) | >= 5 % | 5.00 % | routed |
+| violations after detailed routing | 0 | 0 | routed |
+| cells: after synthesis; placed, without fill and tap | reported | 1178 (188 flops); 1553 | routed |
+| area: standard cells; core; die | reported | 192.6; 530.4; 633.4 um2 (25.2 x 25.2 um) | routed |
+
+The IP's area (row `area_um2`, devices and ideal capacitors from the netlists, not laid out):
+101470 um2, nearly all of it the regulator's 1 nF output capacitor; the logic adds about 0.6 %.
+Layout: [flow_layout.png](flow_layout.png).
+
 ## Devices (cells/*/*.sch, spice/*.spice)
 
 Transistors: refgate 16, lsff 14, dstage 7 (band loads are gate capacitors), ghalf 42 (lsff and
@@ -319,6 +339,18 @@ cmp 19 (600 fF hold capacitor on inn), ldo 12 (7 R; 1 nF output, 10 pF reference
 top adds the two 600 fF x kc loop capacitors and the OR2 of preset and frun: 826 transistors
 (4898 fins) of the IP's own cells, three kit cells and 1.014 nF of ideal capacitors, counted
 from the netlists at kc = 1 (benches/area.py's reader). The area row is in Loop.
+
+## Plots (make plots, from a whole run's folders)
+
+| plot | what, and from which run | source |
+|---|---|---|
+| [range_bands.png](range_bands.png) | tuning curves of the 8 bands, vlo to vhi, at tt, ss, ff, and with wire loads doubled (bench range, `benches/plot_range.py`) | schematic |
+| [lock_model_tt.png](lock_model_tt.png) | lock from reset at 225, 250, 275 MHz: phase, band, trims, vctrl, e per cycle (the logic around the model, set tests/cases/model_tt.svh; `benches/plot_model_lock.py`) | model |
+| [lock_tt_run2.png](lock_tt_run2.png) | the loop on transistors from the preset lock point, 10 measured cycles, then the +20 ps step of the rising edges (bench loop's run 2 at tt; `benches/plot_lock.py --run2`) | schematic |
+| [lock_tt.png](lock_tt.png) | the whole loop on transistors from +-30 ps at tt (`make lock-whole`; an earlier whole run, plot committed at 8307705, on cells before today's delay line) | schematic |
+| [phase_noise.png](phase_noise.png) | phase noise by source at tt, the IP's total at ss and ff (bench model's `model/noise.py`; an estimate; `benches/noise_plot.py`) | estimate |
+| [flow_layout.png](flow_layout.png) | the logic's placed and routed layout (bench flow's 6_final.gds; `benches/plot_layout.py`) | routed |
+| [pfd_transfer.png](pfd_transfer.png) | the detector's transfer and flags (bench pfd; plot committed at 7b6bd81, before the detector's flag rework) | schematic |
 
 ## Not built, not met
 
