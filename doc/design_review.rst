@@ -9,7 +9,9 @@ State: **answered**, the named run shows it; **partly**, the cell says what is m
 and its source: *schematic* (schematic transistors) or *model* (the real-number model).
 "CI run" is the sign-off run of .ci/run on a clean clone at commit ec95f3b, on the delay line
 with twice the drive and band loads of 2/5/11 fins; "CI run 2" the one at a946958, with the
-loop by the two-run path (its other figures equal the CI run's); "build/s4" names the range runs of that
+loop by the two-run path (its other figures equal the CI run's); "CI run 3" the one at d4b9d25,
+with the pump's preset buffer and the cal mux reworked, 8 cycles after the step, and the
+logic's OpenROAD flow; "build/s4" names the range runs of that
 line before it (the same figures). Rows not marked so name older runs (the old line): the
 loop's e and settling ratios where so said, the model's from bench model's model3 runs, pfd's
 from its own bench.
@@ -33,15 +35,17 @@ L: the review of the first lock, and of the work that follows it (L6-L13).
        (10-35 ps), on every handover.
      - S
      - Both detector sides carry a cal mux, a level-up and the arming counter's clock load; the
-       cal mux sits ahead of the level-ups (leaf calmux, ``spice/clockmult.spice``).
+       cal mux sits ahead of the level-ups (leaf calmux, ``spice/clockmult.spice``). Under
+       mismatch the mux and the pump's preset buffer were most of what the trim left: the mux's
+       pass gates are 5 fins on x and 10 on y (y twice x, so that cal mode sees the fb side as
+       normal mode does), the buffer's input pair 256 fins at 80 nm (doc/failures.md, cp, spe).
      - Bench spe at the flip-flop pins (tt, ss, ff); bench spe_mm (tt, seeds 1-20); bench
        loop's mean e per half at code 16 against spe's ``offset_ps``.
-     - ``spe_ps`` 1.71 / 2.47 / 1.90 ps, ``offset_ps`` -3.56 / -1.81 / -3.56 ps (spe, tt / ss /
-       ff, schematic, CI run of the new line); worst seed 7.26 ps (spe_mm, tt, schematic, CI run);
-       loop e at code 16 upper / lower -3.26 / -3.35 (tt), -1.22 / -1.88 (ss), -3.04 / -3.18 ps (ff)
-       (loop, schematic, CI run); with the old line, loop e at code 16
-       upper / lower -1.69 / -1.89 ps (tt), -1.80 / -1.92 ps (ff), -0.21 / -0.85 ps (ss) (loop, schematic).
-     - partly: spe_mm's worst seed misses 5 ps (pending ``spe_mismatch``).
+     - ``spe_ps`` 0.68 / 0.32 / 0.84 ps, ``offset_ps`` -3.46 / -1.89 / -3.38 ps (spe, tt / ss /
+       ff, schematic, CI run 3); worst seed 3.56 ps, mean +0.55, sigma 1.73 ps, the mux's own
+       spread 0.13 ps sigma (spe_mm, tt, schematic, CI run 3); before the rework 7.26 ps (CI
+       run 2).
+     - answered
    * - R2
      - The first d rise after g rises is timed by g, later ones by a: the start latency's
        error lands on every handover.
@@ -364,17 +368,14 @@ L: the review of the first lock, and of the work that follows it (L6-L13).
      - A row can stand unmet at a release only with ``out_of_reach`` in its own locked row,
        which the project cannot edit.
      - m
-     - None in the locked file: ``signoff/clockmult.limits.toml`` holds no ``out_of_reach``
-       record, for spe_mismatch or any row, and only that file can carry one. The project keeps
-       the attempts in doc/failures.md (spe) and names the row in ``signoff/pending``, which CI
-       prints: ``spe_mismatch``, with its cause (the pump's preset release step under
-       mismatch, +7 mV, and normal against cal mode, up to 3 ps).
-     - The sign-off's verdict; ``signoff/pending`` (``clockmult:spec:spe_mismatch``).
-     - Worst seed 7.26 ps against 5 (spe_mm, tt, seeds 1-20, CI run 2, schematic).
-     - open: pending records one attempt (the read-out and search as built), doc/failures.md
-       one dropped fix (a third mux and level-up: seed 2 from 3.5 to 5.5 ps); three are asked,
-       and the pump's release step, the named cause, is not reworked. With no record in the
-       locked file the release reads SIGNOFF OPEN.
+     - No row needs it: the one row that stood unmet, spe_mismatch, is met after three
+       recorded attempts (doc/failures.md, spe and cp: the read-out and search as built; the
+       pump's preset buffer; the cal mux's sizes). The locked file holds no ``out_of_reach``
+       record.
+     - The sign-off's verdict in CI run 3 and the release run; ``signoff/pending`` holds no
+       ``spec`` row.
+     - Worst seed 3.56 ps against 5 (spe_mm, tt, seeds 1-20, CI run 3, schematic).
+     - answered
    * - L11
      - The combiner's two inputs sit after the loops' measuring point: their skew under
        mismatch goes straight into DJ and the 250 MHz spur, and no seeded run covered them.

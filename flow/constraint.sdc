@@ -3,7 +3,7 @@ current_design cmu_ctrl
 
 # reference at the top of its range
 create_clock -name ref_clk -period 3636 [get_ports ref_clk]
-# prescaler clock at 1 GHz, above the 0.93 GHz that div16 gives at 1.2 x the fastest band's top at ff
+# prescaler clock at 1 GHz, above the 0.9 GHz that div16 gives at 1.2 x the fastest band's top at ff
 create_clock -name pclk -period 1000 [get_ports pclk]
 set_clock_uncertainty 20 [all_clocks]
 # two-flop synchronisers or a held handshake at every crossing

@@ -198,28 +198,27 @@ ff not run. Sized for 0.2-0.5 mA, it runs at a sixth of that; a loop sized for i
 ### Halves, reference gate, combiner, counters (schematic)
 
 - refgate skew g_u/g_l -0.04 / +0.82 / -0.72 ps (bench refgate, tt / ss / ff; budget 2 ps).
-- Band plan (bench range, schematic, range runs of the delay line at twice the drive with band
-  loads of 2/5/11 fins): fmin 2.86 / 2.46 / 3.14 GHz (band 0, vlo), fmax 9.20 / 6.75 / 12.34 GHz
-  (band 7, vhi), least overlap 38.5 / 45.1 / 24.9 % (limit 10 %) at tt / ss / ff; wire loads
-  doubled 2.62-7.45 GHz 44.6 % (tt), 2.19-5.25 GHz 52.1 % (ss), 2.97-10.47 GHz 32.5 % (ff). Each
-  band tunes 1.24-1.52 : 1 from vlo to vhi; adjacent centres step 1.05-1.26 : 1. The architecture's
-  anchors: the fastest band reaches 5.25 GHz at ss with doubled wires (>= 4.7), the slowest
-  3.14 GHz at ff (<= 3.4). The band that 4 GHz takes: 2 at tt (g 2.04 /V), 3 at ss (1.69 /V),
-  0 at ff (2.19 /V), above the plan's 1.5 /V +-30 % at tt and ff (doc/failures.md, ghalf).
-  Tuning curves: [range_bands.png](range_bands.png).
+- Band plan (bench range, schematic, CI run 3): fmin 2.83 / 2.43 / 3.10 GHz (band 0, vlo), fmax
+  8.92 / 6.54 / 11.97 GHz (band 7, vhi), least overlap 38.5 / 45.1 / 25.2 % (limit 10 %) at tt /
+  ss / ff; wire loads doubled 2.59-7.23 GHz 44.5 % (tt), 2.16-5.09 GHz 52.1 % (ss), 2.94-10.16
+  GHz 32.5 % (ff). Each band tunes 1.24-1.51 : 1 from vlo to vhi; adjacent centres step
+  1.06-1.25 : 1. The architecture's anchors: the fastest band reaches 5.09 GHz at ss with
+  doubled wires (>= 4.7), the slowest 3.10 GHz at ff (<= 3.4). The band that 4 GHz takes (range's
+  realigned half): 2 at tt (g 2.01 /V, K 0.33 at 50 uA), 4 at ss (1.51 /V, 0.20), 0 at ff (2.17
+  /V, 0.47), above the plan's 1.5 /V +-30 % at tt and ff (pending loop_gain). Tuning curves:
+  [range_bands.png](range_bands.png).
 - Band drift (review case C2, the project's row band_drift, at least 6 %): a band kept by the
   search at 0 C reaches 16 x the reference at 105 C, and the reverse, at 225 and 275 MHz, with
-  13.7 / 12.5 / 9.3 % to spare at tt / ss / ff (9.3 / 10.1 / 13.2 % with doubled wires). The
-  regulator's reference follows the rail (vreg 1.00 %/% of vdd); a 5 % supply move after the
-  search moves the line 2.0 / 4.2 / 5.7 % at ff / tt / ss (the model's vreg sensitivity), which
-  the 6 % holds.
-- Prescaler: counts at 1.2 x the fastest band's top at every corner (11.0 / 8.1 / 14.8 GHz); the
-  highest frequency it counts, 26.1 / 12.4 / >= 37.0 GHz (bisection up to 3 x the top; at ff
-  the top of the search passed). Arming latency 24.2 / 36.7 / 16.9 ps (52.1 ps at ss with
-  doubled wires; T/4 = 57 ps at 4.4 GHz).
-- Start latency less a's high phase (the handover's excess) +0.38 / +0.56 / +0.29 ps (bench
-  range, new line). A half's current from vreg at the lock point 75.2 / 52.2 / 118.7 uA (bench
-  loop's restart fit, CI run); the old line's, 43.1 / 34.0 / 70.6 uA (bench noise).
+  15.0 / 10.1 / 7.7 % to spare at tt / ss / ff (CI run 3; 9.3 / 10.1 / 13.2 % with doubled
+  wires, make wires2x on the cells before the cal mux's rework). The regulator's reference
+  follows the rail (vreg 1.00 %/% of vdd); a 5 % supply move after the search moves the line 2.0
+  / 4.2 / 5.7 % at ff / tt / ss (the model's vreg sensitivity), which the 6 % holds.
+- Prescaler: counts at 1.2 x the fastest band's top at every corner (10.7 / 7.9 / 14.4 GHz); the
+  highest frequency it counts, 26.0 / 17.0 / >= 35.9 GHz (bisection up to 3 x the top; at ff
+  the top of the search passed). Arming latency 24.2 / 36.7 / 17.0 ps (52.1 ps at ss with
+  doubled wires, before the cal mux's rework; T/4 = 57 ps at 4.4 GHz).
+- Start latency less a's high phase (the handover's excess) +0.37 / +0.49 / +0.29 ps (bench
+  range, CI run 3).
 - lvlup 9.2 / 9.6 ps rise / fall into 1 fF, 2.1 ps/fF; ocomb 23.4 ps, ckout edge 5.3 ps
   (20-80 %), duty 50.06 % at tt, 50.58 % at ss (bench ocomb). tspc toggles to 40 / 25 GHz at tt
   / ss; div16 counts at 4 and 9 GHz; edgecnt arms between the 7th and 8th rise (bench counters).
@@ -236,8 +235,9 @@ ff not run. Sized for 0.2-0.5 mA, it runs at a sixth of that; a loop sized for i
 | supply at 2 comparisons a ns | 24.9 uW | 22.5 uW | 29.6 uW |
 
 A cal mux sits ahead of each level-up (the ref side's copy, select tied low, passes gi), so in
-cal both level-ups see one gi edge and the trim nulls them; its normal path against its cal path
-0.42 ps sigma (spe_mm, tt). Each flag is a master-slave flop clocked by up & dn at the start of
+cal both level-ups see one gi edge and the trim nulls them; its pass gates are 5 fins on x and
+10 on y, so that cal mode sees the fb side about as normal mode does; its normal path against
+its cal path 0.13 ps sigma (spe_mm, tt, CI run 3). Each flag is a master-slave flop clocked by up & dn at the start of
 the reset, its data up or dn through a gate-cap delay; it changes 4-10 ps after the later
 output's pulse ends (not during it) and holds for the reference period.
 
@@ -245,14 +245,15 @@ output's pulse ends (not during it) and holds for the reference period.
 
 | figure | tt | ss | ff | ss at 0 C (crossing) | ff at 0.665 V 105 C (crossing) |
 |---|---|---|---|---|---|
-| up at vlo / vmid / vhi (uA) | 50.77 / 49.67 / 47.55 | 40.17 / 39.23 / 37.19 | 64.28 / 62.68 / 60.04 | 43.23 / 42.54 / 40.82 | 56.97 / 55.42 / 52.56 |
-| largest mismatch, vlo to vhi (limit 2 %) | 0.25 % | 0.11 % | 0.92 % | 0.17 % | 0.27 % |
-| leakage (limit 20 nA at 105 C) | 0.06 nA | 0.69 nA | 0.06 nA | 0.02 nA | 4.6 nA |
-| net charge, 25 ps up and dn together; as phase error | 0.0066 fC; 0.13 ps | 0.0114 fC; 0.29 ps | -0.0084 fC; -0.13 ps | 0.0229 fC; 0.54 ps | 0.0025 fC; 0.04 ps |
-| preset settling to 2 mV, worst level | 1.78 ns | 2.08 ns | 1.26 ns | 2.36 ns | 1.30 ns |
-| supply, one pump pumping | 51.2 uW | 38.5 uW | 68.3 uW | 40.8 uW | 55.0 uW |
+| up at vlo / vmid / vhi (uA) | 50.77 / 49.67 / 47.55 | 40.18 / 39.23 / 37.19 | 64.29 / 62.68 / 60.04 | 43.23 / 42.54 / 40.82 | 56.98 / 55.42 / 52.56 |
+| largest mismatch, vlo to vhi (limit 2 %) | 0.26 % | 0.10 % | 0.92 % | 0.15 % | 0.26 % |
+| leakage (limit 20 nA at 105 C) | 0.07 nA | 0.02 nA | 0.05 nA | 0.02 nA | 1.3 nA |
+| net charge, 25 ps up and dn together; as phase error | 0.0067 fC; 0.13 ps | 0.0131 fC; 0.33 ps | -0.0084 fC; -0.13 ps | 0.0229 fC; 0.54 ps | 0.0099 fC; 0.18 ps |
+| preset settling to 2 mV, worst level (budget 3 ns) | 2.63 ns | 2.81 ns | 2.22 ns | **3.67 ns** | 1.73 ns |
+| supply, one pump pumping (the preset buffer's preamplifier runs with en) | 78.8 uW | 59.6 uW | 105.3 uW | 62.0 uW | 85.8 uW |
 
-Icp follows 1/kr (its reference is Vgs/R): with C = 600 fF x kc the loop gain moves by x0.66 at
+Figures of doc/cp.md (bench cp, schematic, on the pump with the preset buffer's 256-fin input
+pair). Icp follows 1/kr (its reference is Vgs/R): with C = 600 fF x kc the loop gain moves by x0.66 at
 ss and x1.58 at ff against tt. While preset, each pump's buffer adds about 0.14 mA at tt.
 
 ### Comparator `cmp` (bench cmp, tt, schematic; doc/cmp.md)
@@ -263,22 +264,26 @@ the product's loads (spe_mm, tt); budget 2.5 mV. ss and ff not run.
 
 ## Static phase error at the flip-flop pins (benches spe, spe_mm, schematic; doc/spe.md)
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| `spe_ps` after trim (limit 5 ps) | 1.71 ps | 2.47 ps | 1.90 ps |
-| `offset_ps` at code 16, before trim | -3.56 ps | -1.81 ps | -3.56 ps |
-| code found | 21 | 20 | 21 |
-| arming hold / setup margin at the fb flop | 26.6 / 222.2 ps | 55.2 / 193.4 ps | 9.0 / 240.0 ps |
+| figure (CI run 3) | limit | tt | ss | ff |
+|---|---|---|---|---|
+| `spe_ps` after trim | 5 ps | 0.68 ps | 0.32 ps | 0.84 ps |
+| `offset_ps` at code 16, before trim | | -3.46 ps | -1.89 ps | -3.38 ps |
+| code found | | 20 | 18 | 20 |
+| normal minus cal mode at the code found | | 0.62 ps | 0.81 ps | 1.17 ps |
+| arming hold / setup margin at the fb flop | | 26.7 / 222.1 ps | 55.3 / 193.1 ps | 9.0 / 239.9 ps |
 
-The table's spe figures and the worst seed below are the CI run's (new delay line; the arming
-margins are from doc/spe.md, before the detector's flag rework); with the old line spe read
-1.35 / 1.82 / 1.66 ps. Seeds 1-20 at tt
-(spe_mm): worst error after trim **7.26 ps** (CI run; 7.56 ps with the old line) (limit 5 ps, not met; 6.78 ps before the flag
-rework, with mean +2.16 ps, sigma 2.27 ps, codes 12-30); offset before trim sigma 4.85 ps (CI run);
-combiner input skew sigma 0.69 / 0.30 ps at ckout's rise / fall (the
-model adds it to DJ as `dj_lock_skew_ps`). The literal search (`make spe-literal`, tt) ends at
-code 19, the short search at 20; they part at code 20 by 0.9 mV, within 0.3 ps of the null. Not
-run: seeds at ss and ff, the lower loop, doubled wire loads, the literal search at ss and ff.
+Seeds 1-20 at tt (spe_mm, CI run 3; every transistor of the path with its delvtrand): worst
+error after trim **3.56 ps** (limit 5 ps), mean +0.55 ps, sigma 1.73 ps; offset before trim
+sigma 4.06 ps; what the trim leaves: the read-out threshold 1.03 ps sigma (comparator offset
+1.50 mV sigma with its product loads), the cal-mode estimate's miss of the normal-mode zero
+1.21 ps sigma, of which the cal mux's normal against cal path 0.13 ps sigma; the combiner's
+input skew 0.69 / 0.30 ps sigma at ckout's rise / fall (the model adds it to DJ as
+`dj_lock_skew_ps`: 5.29 / 8.79 / 4.23 ps at tt / ss / ff, model). Before the pump's preset
+buffer and the cal mux were reworked the worst seed read 7.26 ps (CI run 2); the three attempts
+are in doc/failures.md (spe, cp). 5 ps lies about 2.6 sigma above the mean: seeds past the 20
+are not covered. The literal search (`make spe-literal`, tt, on the cells before the detector's
+flag rework) ends at code 19, the short search at 20; they part by 0.9 mV, within 0.3 ps of the
+null. Not run: seeds at ss and ff, the lower loop, the literal search on today's cells.
 
 ## Random jitter by source (bench noise, estimate; doc/noise.md)
 
@@ -327,7 +332,7 @@ both Liberty corners repaired and timed (CORNERS = slow fast), ref_clk at 275 MH
 | area: standard cells; core; die | reported | 192.6; 530.4; 633.4 um2 (25.2 x 25.2 um) | routed |
 
 The IP's area (row `area_um2`, devices and ideal capacitors from the netlists, not laid out):
-101470 um2, nearly all of it the regulator's 1 nF output capacitor; the logic adds about 0.6 %.
+101475 um2, nearly all of it the regulator's 1 nF output capacitor; the logic adds about 0.6 %.
 Layout: [flow_layout.png](flow_layout.png).
 
 ## Devices (cells/*/*.sch, spice/*.spice)
@@ -336,9 +341,9 @@ Transistors: refgate 16, lsff 14, dstage 7 (band loads are gate capacitors), gha
 4 dstage), ocomb 14 (one on ckout, a replica on each gi), lvlup 4, calmux 8, tspc 13, div16 52
 and two kit inverters, edgecnt 82, pfd 130 (and 3 C), cp 49 (4 R; 1 pF and 30 fF), vpsel 12,
 cmp 19 (600 fF hold capacitor on inn), ldo 12 (7 R; 1 nF output, 10 pF reference filter). The
-top adds the two 600 fF x kc loop capacitors and the OR2 of preset and frun: 826 transistors
-(4898 fins) of the IP's own cells, three kit cells and 1.014 nF of ideal capacitors, counted
-from the netlists at kc = 1 (benches/area.py's reader). The area row is in Loop.
+top adds the two 600 fF x kc loop capacitors and the OR2 of preset and frun. Bench model's area
+reader (benches/area.py, CI run 3): 916 devices, 5818 fins, and 1.014 nF of ideal capacitors
+at kc = 1: 101475 um2 (row `area_um2`, reported). 
 
 ## Plots (make plots, from a whole run's folders)
 

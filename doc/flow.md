@@ -16,7 +16,7 @@ the bench alone.
 | synthesis corner | CORNER = WC (slow Liberty) | the flow's default is the fast one |
 | corners repaired and timed | CORNERS = slow fast, slow = $(WC_NLDM_LIB_FILES), fast = $(BC_NLDM_LIB_FILES) | the stock flow repairs one corner otherwise |
 | ref_clk | 3636 ps (275 MHz, the top of the reference's range) | |
-| pclk | 1000 ps (1 GHz) | above the 0.93 GHz that div16 gives at 1.2 x the fastest band's top at ff (bench range: 14.8 GHz) |
+| pclk | 1000 ps (1 GHz) | above the 0.90 GHz that div16 gives at 1.2 x the fastest band's top at ff (bench range, CI run 3: 14.4 GHz) |
 | clock uncertainty | 20 ps | |
 | clock groups | ref_clk and pclk asynchronous | every crossing has a two-flop synchroniser or a held handshake (doc/logic.md) |
 | derate | set_timing_derate -early 0.95, -late 1.05 | the specification's 5 % |
