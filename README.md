@@ -45,24 +45,24 @@ measured, one more, then 3 cycles after a +20 ps step of the rising reference ed
 | model agreement on a +20 ps rising-edge step, 3 cycles (<= 20 %) | 8.1 % | 6.8 % | 15.1 % | loop run 2 | schematic and model |
 | e at the flip-flop pins, upper / lower, trims at code 16 | -3.29 / -3.21 ps | -1.51 / -1.14 ps | -3.21 / -3.16 ps | loop run 2 | schematic |
 | loop gain K = 8 g T Icp / C in the locked band (plan 0.12-0.5) | 0.34 (band 2) | 0.17 (band 4) | 0.55 (band 0) | loop (restart fit, pump current) | schematic |
-| static phase error after trim (<= 5 ps) | 1.71 ps | 2.47 ps | 1.90 ps | spe | schematic |
-| offset before trim (stretch, no limit); code found | -3.56 ps; 21 | -1.81 ps; 20 | -3.56 ps; 21 | spe | schematic |
-| static phase error after trim, worst of 20 seeds (<= 5 ps) | **7.26 ps, not met** | | | spe_mm | schematic |
-| offset sigma before trim, 20 seeds (stretch) | 4.85 ps | | | spe_mm | schematic |
-| supply jitter, 20 mV pk-pk at 10 MHz on vdd (<= 6 ps) | 0.92 ps | 1.53 ps | 0.42 ps | model | model |
-| random jitter, 1 MHz-2 GHz (<= 4 ps) | 0.95 ps | 1.15 ps | 0.79 ps | model (noise.py) | estimate |
-| lock time from reset, band search and trim, worst of 225/250/275 MHz (<= 2 us) | 1.74 us | 1.73 us | 1.91 us | model | model |
-| DJ per % of reference duty (stretch) | 9.08 ps | 7.25 ps | 8.80 ps | model | model |
-| area, devices and capacitors (stretch) | 101470 um2 | | | model | schematic netlist |
+| static phase error after trim (<= 5 ps) | 0.68 ps | 0.32 ps | 0.84 ps | spe | schematic |
+| offset before trim (stretch, no limit); code found | -3.46 ps; 20 | -1.89 ps; 18 | -3.38 ps; 20 | spe | schematic |
+| static phase error after trim, worst of 20 seeds (<= 5 ps) | 3.56 ps (mean +0.55, sigma 1.73) | | | spe_mm | schematic |
+| offset sigma before trim, 20 seeds (stretch) | 4.06 ps | | | spe_mm | schematic |
+| supply jitter, 20 mV pk-pk at 10 MHz on vdd (<= 6 ps) | 0.84 ps | 1.51 ps | 0.43 ps | model | model |
+| random jitter, 1 MHz-2 GHz (<= 4 ps) | 0.93 ps | 1.13 ps | 0.78 ps | model (noise.py) | estimate |
+| lock time from reset, band search and trim, worst of 225/250/275 MHz (<= 2 us) | 1.74 us | 1.74 us | 1.91 us | model | model |
+| DJ per % of reference duty (stretch) | 9.08 ps | 7.20 ps | 8.86 ps | model | model |
+| area, devices and capacitors (stretch) | 101475 um2 | | | model | schematic netlist |
 | logic bench: failures (0), cases (>= 10), cal_fail flagged (1), unknown outputs after reset (0) | 0, 51, 1, 0 | | | logic (three corners' parameter sets) | model |
-| fmin, slowest band at vlo (<= 3.6 GHz) | 2.86 GHz | 2.46 GHz | 3.14 GHz | range | schematic |
-| fmax, fastest band at vhi (>= 4.4 GHz) | 9.20 GHz | 6.75 GHz | 12.34 GHz | range | schematic |
-| least band overlap (>= 10 %) | 38.5 % | 45.1 % | 24.9 % | range | schematic |
-| the same with wire loads doubled: fmin, fmax, overlap | 2.62, 7.45 GHz, 44.6 % | 2.19, 5.25 GHz, 52.1 % | 2.97, 10.47 GHz, 32.5 % | range, wire_k 2 | schematic |
-| band drift: a band kept at 0 C run at 105 C and the reverse, 225 and 275 MHz, least reach past 16 x fref (project row, >= 6 %) | 13.7 % | 12.5 % | 9.3 % | range | schematic |
-| start latency less a's high phase (budget 1 ps) | +0.38 ps | +0.56 ps | +0.29 ps | range | schematic |
-| arming latency (< T/4 = 57 ps at 4.4 GHz) | 24.2 ps | 36.7 ps | 16.9 ps | range | schematic |
-| prescaler: counts at 1.2 x the fastest band's top; highest counted | 11.0; 26.1 GHz | 8.1; 12.4 GHz | 14.8; >= 37.0 GHz | range | schematic |
+| fmin, slowest band at vlo (<= 3.6 GHz) | 2.83 GHz | 2.43 GHz | 3.10 GHz | range | schematic |
+| fmax, fastest band at vhi (>= 4.4 GHz) | 8.92 GHz | 6.54 GHz | 11.97 GHz | range | schematic |
+| least band overlap (>= 10 %) | 38.5 % | 45.1 % | 25.2 % | range | schematic |
+| the same with wire loads doubled: fmin, fmax, overlap | 2.59, 7.23 GHz, 44.5 % | 2.16, 5.09 GHz, 52.1 % | 2.94, 10.16 GHz, 32.5 % | range, wire_k 2 | schematic |
+| band drift: a band kept at 0 C run at 105 C and the reverse, 225 and 275 MHz, least reach past 16 x fref (project row, >= 6 %) | 15.0 % | 10.1 % | 7.7 % | range | schematic |
+| start latency less a's high phase (budget 1 ps) | +0.37 ps | +0.49 ps | +0.29 ps | range | schematic |
+| arming latency (< T/4 = 57 ps at 4.4 GHz) | 24.2 ps | 36.7 ps | 17.0 ps | range | schematic |
+| prescaler: counts at 1.2 x the fastest band's top; highest counted | 10.7; 26.0 GHz | 7.9; 17.0 GHz | 14.4; >= 35.9 GHz | range | schematic |
 | logic through the stock OpenROAD flow, timed at its slow and fast Liberty corners with a 5 % derate: worst setup slack (>= 0) | slow 0.464, fast 0.721 ns | | | flow | routed |
 | the same, worst hold slack (>= 0) | slow 0.056, fast 0.016 ns | | | flow | routed |
 | derate the flow's timer applied (>= 5 %); violations after routing (0) | 5.00 %; 0 | | | flow | routed |

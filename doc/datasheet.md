@@ -45,7 +45,7 @@ model.md, noise.md, flow.md; design failures: doc/failures.md.
 |---|---|
 | supply vdd | 0.7 V +-5 % (one rail; the oscillator runs on vreg, about 0.55 V, from the on-chip regulator) |
 | temperature | 0-105 C |
-| reference ref | 225-275 MHz, duty 50 +-0.05 %, vdd level, from a kit BUFx4 with 10 ps source edges in every bench |
+| reference ref | 225-275 MHz, duty 50 +-0.05 %, vdd level, from a kit BUFx4 with 10 ps source edges in every bench; each % of duty error adds 9.08 / 7.20 / 8.86 ps pk-pk of DJ at tt / ss / ff (row `dj_per_duty_ps`, model, CI run 3): the two halves share the reference's high and low phases |
 | output ckout | 16 x ref, 3.6-4.4 GHz; load: the link's clock driver (kit BUFx12f into 20 fF in the benches) |
 | after power-up | the regulator's filtered reference needs about 15 us from vdd before ldo_en (doc/ldo.md); ldo_en rises 3 reference cycles after rst_n is released |
 
@@ -131,11 +131,11 @@ released again from preset). yosys `synth` (`make rtl-lint`): 1028 generic cells
 | power, the IP's vdd (`power_mw`) | 8 mW | 0.237 mW | 0.182 mW | 0.326 mW | loop run 2 (CI run) / schematic |
 | mean e at the pins, upper / lower, code 16 | | -3.29 / -3.21 ps | -1.51 / -1.14 ps | -3.21 / -3.16 ps | loop run 2 (CI run) / schematic |
 | model against transistors, +20 ps reference step, 3 cycles (`agree_pct`) | 20 % | 8.1 % | 6.8 % | 15.1 % | loop run 2 (CI run) / both |
-| lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | 1.74 us | 1.73 us | 1.91 us | model (CI run) / model |
-| supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | 0.92 ps | 1.53 ps | 0.42 ps | model (CI run) / model |
-| random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | 0.95 ps | 1.15 ps | 0.79 ps | model (noise.py, CI run) / estimate |
-| DJ per % of reference duty error (`dj_per_duty_ps`) | reported | 9.08 ps | 7.25 ps | 8.80 ps | model (CI run) / model |
-| area (`area_um2`) | reported | 101470 um2 | | | model / netlists |
+| lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | 1.74 us | 1.74 us | 1.91 us | model (CI run 3) / model |
+| supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | 0.84 ps | 1.51 ps | 0.43 ps | model (CI run 3) / model |
+| random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | 0.93 ps | 1.13 ps | 0.78 ps | model (noise.py, CI run 3) / estimate |
+| DJ per % of reference duty error (`dj_per_duty_ps`) | reported | 9.08 ps | 7.20 ps | 8.86 ps | model (CI run 3) / model |
+| area (`area_um2`) | reported | 101475 um2 | | | model (CI run 3) / netlists |
 
 "CI run" is the sign-off run of `.ci/run` on a clean clone at commit a946958 (this machine, 8
 cores, empty HOME), on the delay line with twice the drive and band loads of 2/5/11 fins. The
