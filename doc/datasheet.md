@@ -45,7 +45,7 @@ model.md, noise.md, flow.md; design failures: doc/failures.md.
 |---|---|
 | supply vdd | 0.7 V +-5 % (one rail; the oscillator runs on vreg, about 0.55 V, from the on-chip regulator) |
 | temperature | 0-105 C |
-| reference ref | 225-275 MHz, duty 50 +-0.05 %, vdd level, from a kit BUFx4 with 10 ps source edges in every bench; each % of duty error adds 9.08 / 7.20 / 8.86 ps pk-pk of DJ at tt / ss / ff (row `dj_per_duty_ps`, model, CI run 3): the two halves share the reference's high and low phases |
+| reference ref | 225-275 MHz, duty 50 +-0.05 %, vdd level, from a kit BUFx4 with 10 ps source edges in every bench; each % of duty error adds 9.08 / 7.20 / 8.86 ps pk-pk of DJ at tt / ss / ff (row `dj_per_duty_ps`, model, CI run 3), since a duty error moves the handover between the halves |
 | output ckout | 16 x ref, 3.6-4.4 GHz; load: the link's clock driver (kit BUFx12f into 20 fF in the benches) |
 | after power-up | the regulator's filtered reference needs about 15 us from vdd before ldo_en (doc/ldo.md); ldo_en rises 3 reference cycles after rst_n is released |
 
