@@ -285,18 +285,22 @@ are not covered. The literal search (`make spe-literal`, tt, on the cells before
 flag rework) ends at code 19, the short search at 20; they part by 0.9 mV, within 0.3 ps of the
 null. Not run: seeds at ss and ff, the lower loop, the literal search on today's cells.
 
-## Random jitter by source (bench noise, estimate; doc/noise.md)
+## Random jitter by source (bench model's model/noise.py, estimate; doc/noise.md)
 
 Estimates from charge-kick ISFs and `.noise` at the cycle's bias points on schematic
-transistors, BSIM-CMG's default noise parameters; ps rms, 1 MHz-2 GHz, 250 MHz reference.
+transistors, BSIM-CMG's default noise parameters; ps rms, 1 MHz-2 GHz, 250 MHz reference; from
+each corner's `noise_spectrum.txt` of bench model in CI run 3. Phase noise by source:
+[phase_noise.png](phase_noise.png).
 
 | source (target) | tt | ss | ff |
 |---|---|---|---|
-| IP's own, clean reference (1) | 1.18 | 1.36 | 0.86 |
-| line (0.8) / regulator (0.5) / pump (0.3) / buffers (0.2) | 1.16 / 0.077 / 0.125 / 0.166 | 1.33 / 0.046 / 0.099 / 0.270 | 0.84 / 0.046 / 0.142 / 0.117 |
-| with 1.0 ps rms on each reference edge | 1.58 | 1.71 | 1.41 |
+| IP's own, clean reference (1), row `rj_ps` | 0.93 | 1.13 | 0.78 |
+| line (0.8) / regulator (0.5) / pump (0.3) | 0.83 / 0.084 / 0.34 | 1.04 / 0.065 / 0.27 | 0.66 / 0.054 / 0.39 |
+| combiner / level-ups / reference gate and g buffer (0.2 together) | 0.12 / 0.027 / 0.18 | 0.18 / 0.031 / 0.28 | 0.083 / 0.025 / 0.13 |
+| with 1.0 ps rms on each reference edge | 1.41 | 1.53 | 1.36 |
 
-The pump's share is of the pump before its last change (46.8 uA at tt); row `rj_ps` is Loop's.
+The line's share is over its 0.8 ps at tt and ss, the pump's over its 0.3 ps at tt and ff, the
+buffers' over 0.2 ps at ss; the whole is a quarter of the 4 ps row (pending noise_line).
 
 ## Model (model/, doc/model.md) and logic bench
 
