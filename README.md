@@ -24,27 +24,29 @@ regulator, searches the band, trims both detectors' offsets and watches the lock
 ## Results
 
 Every figure names its run and its source: **schematic** (xschem leaves and hand-written
-composites on the kit's transistors, with stated wire loads, in ngspice) or **model** (the
+composites on the kit's transistors, with stated wire loads, in ngspice), **model** (the
 real-number model in Icarus, its parameters from block runs on schematic transistors at the
 same corner; `model/noise.py` for RJ, an estimate) or **routed** (the logic, placed and routed
 by the kit's stock OpenROAD flow and timed by it). The analog blocks are not laid out. Corners: tt 0.7 V
-25 C; ss 0.665 V 105 C, R and C x1.2; ff 0.735 V 0 C, x0.8. Every row below comes from the CI
-run: the sign-off run of `bash .ci/run` on a clean clone at commit a946958 on this machine
-(8 cores, empty HOME), on the delay line with twice the drive and band loads of 2/5/11 fins.
-The loop takes the specification's two-run path: run 1 settles the model (its parameters from
-block runs on transistors at the corner) from +-30 ps; run 2 runs the loop on transistors
-alone from the restart fit's lock point, 5 / 8 / 4 settling cycles at tt / ss / ff, 10
-measured, one more, then 3 cycles after a +20 ps step of the rising reference edges.
+25 C; ss 0.665 V 105 C, R and C x1.2; ff 0.735 V 0 C, x0.8. Every row below comes from CI
+run 3: the sign-off run of `bash .ci/run` on a clean clone at commit d4b9d25 on this machine
+(8 cores, empty HOME, a second whole run beside it), on the delay line with twice the drive and
+band loads of 2/5/11 fins, the pump's preset buffer and the cal mux as reworked for the static
+phase error under mismatch. The loop takes the specification's two-run path: run 1 settles the
+model (its parameters from block runs on transistors at the corner) from +-30 ps; run 2 runs
+the loop on transistors alone from the restart fit's lock point, 5 / 8 / 4 settling cycles at
+tt / ss / ff, 10 measured, one more, then 8 cycles after a +20 ps step of the rising reference
+edges. The sign-off printed 29 of 29 rows passed.
 
 | row (limit) | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|
 | lock: settled from +-30 ps presets (run 1); started at the restart fit's lock point, 16 edges a cycle, lock rule held, a +20 ps step corrected with the right sign (run 2) (1) | **1** | **1** | **1** | loop (two-run path) | model (run 1), schematic (run 2) |
-| DJ, pk-pk period over 10 locked cycles, trims at code 16 (<= 10 ps; stretch 7) | 4.26 ps | 2.91 ps | 3.85 ps | loop run 2 | schematic |
-| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -35.0 / -36.3 dBc | -32.5 / -42.2 dBc | -35.1 / -37.0 dBc | loop run 2 | schematic |
-| power, the IP's own supply (<= 8 mW) | 0.237 mW | 0.182 mW | 0.326 mW | loop run 2 | schematic |
-| model agreement on a +20 ps rising-edge step, 3 cycles (<= 20 %) | 8.1 % | 6.8 % | 15.1 % | loop run 2 | schematic and model |
-| e at the flip-flop pins, upper / lower, trims at code 16 | -3.29 / -3.21 ps | -1.51 / -1.14 ps | -3.21 / -3.16 ps | loop run 2 | schematic |
-| loop gain K = 8 g T Icp / C in the locked band (plan 0.12-0.5) | 0.34 (band 2) | 0.17 (band 4) | 0.55 (band 0) | loop (restart fit, pump current) | schematic |
+| DJ, pk-pk period over 10 locked cycles, trims at code 16 (<= 10 ps; stretch 7) | 4.14 ps | 3.07 ps | 3.85 ps | loop run 2 | schematic |
+| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -35.0 / -36.5 dBc | -32.5 / -41.4 dBc | -35.4 / -37.3 dBc | loop run 2 | schematic |
+| power, the IP's own supply (<= 8 mW) | 0.293 mW | 0.225 mW | 0.401 mW | loop run 2 | schematic |
+| model agreement on a +20 ps rising-edge step, 8 cycles (<= 20 %) | 7.1 % | 8.2 % | 6.9 % | loop run 2 | schematic and model |
+| e at the flip-flop pins, upper / lower, trims at code 16 | -3.34 / -3.21 ps | -1.85 / -1.43 ps | -3.16 / -3.10 ps | loop run 2 | schematic |
+| loop gain K = 8 g T Icp / C in the locked band (plan 0.12-0.5) | 0.34 (band 2) | 0.17 (band 4) | 0.53 (band 0) | loop (restart fit, pump current) | schematic |
 | static phase error after trim (<= 5 ps) | 0.68 ps | 0.32 ps | 0.84 ps | spe | schematic |
 | offset before trim (stretch, no limit); code found | -3.46 ps; 20 | -1.89 ps; 18 | -3.38 ps; 20 | spe | schematic |
 | static phase error after trim, worst of 20 seeds (<= 5 ps) | 3.56 ps (mean +0.55, sigma 1.73) | | | spe_mm | schematic |
