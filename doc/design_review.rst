@@ -302,19 +302,18 @@ L: the review of the first lock, and of the work that follows it (L6-L13).
      - m
      - Bench loop steps the rising reference edges +20 ps (falling edges stay) after the 10
        measured cycles and one unstepped rise, on transistors and in the model at the corner;
-       ``agree_pct`` is the worse half's largest difference over ``STEP_AFTER`` = 3 cycles, each
+       ``agree_pct`` is the worse half's largest difference over ``STEP_AFTER`` = 8 cycles, each
        response taken against its own run before the step (a static offset is not counted:
        pending ``model_offset``). ``locked`` also needs each half's step corrected with the
-       right sign in every cycle (``measure.corrects``). 3 cycles, not 8: each costs about
-       2.3 minutes on transistors.
+       right sign in every cycle (``measure.corrects``). A run with 3 cycles was tried for CI
+       time and dropped: at ss (K 0.17) a model with half the gain would differ by about 15 %
+       over 3 cycles and pass the 20 % row.
      - ``tests/test_benches.py``: a model that ignores the falling edge reads 100 %, half the
        gain on either half 23.3 % at K 0.3, a static offset 0 %; bench loop (``agree_pct``,
        ``step_corrected``), tt / ss / ff.
-     - ``agree_pct`` 8.1 / 6.8 / 15.1 %; ``locked`` 1 / 1 / 1 with the step corrected (loop
-       run 2, tt / ss / ff, CI run 2, schematic and model).
-     - partly: 3 cycles after the step, not 8. At ss (K 0.17) a model with half the gain
-       differs by at most (1 - K/2)^2 - (1 - K)^2 = 14.8 % over 3 cycles and passes the 20 %
-       row; by the 8th cycle 26.6 % (arithmetic, not a run).
+     - ``agree_pct`` 7.1 / 8.2 / 6.9 %; ``locked`` 1 / 1 / 1 with the step corrected (loop
+       run 2, tt / ss / ff, CI run 3, schematic and model).
+     - answered
    * - L7
      - A literal trim search on transistors, 5 bits x 32 pumped cycles over 20 seeds and 3
        corners, is about 3,700 cycles, about 140 core-minutes alone.
@@ -424,14 +423,13 @@ L: the review of the first lock, and of the work that follows it (L6-L13).
      - Bench range (``l_minus_h2_ps``); bench loop (``l_minus_h2_u_ps``, ``l_minus_h2_l_ps``,
        ``l_minus_h2_fit_ps``); DJ after trim: no bench (bench loop holds both trims at code
        16).
-     - L - H2 +0.38 / +0.56 / +0.29 ps (range, tt / ss / ff, schematic, CI run 2); DJ at code
-       16 4.26 / 2.91 / 3.85 ps, e upper / lower -3.29 / -3.21, -1.51 / -1.14, -3.21 / -3.16
-       ps (loop run 2, tt / ss / ff, CI run 2, schematic); spe after trim 1.71 / 2.47 /
-       1.90 ps (spe, CI run 2, schematic); normal minus cal at the code found 1.62 / 2.14 /
-       1.74 ps (spe, schematic, doc/spe.md's run). DJ after trim: not run.
-     - partly: L - H2 is measured, but after trim e is still 1.71-2.47 ps from zero (normal
-       mode sits off the cal-mode null the trim aims at) and DJ after trim is not run; neither
-       is in ``signoff/pending``.
+     - L - H2 +0.37 / +0.49 / +0.29 ps (range, tt / ss / ff, schematic, CI run 3); DJ at code
+       16 4.14 / 3.07 / 3.85 ps, e upper / lower -3.34 / -3.21, -1.85 / -1.43, -3.16 / -3.10
+       ps (loop run 2, tt / ss / ff, CI run 3, schematic); spe after trim 0.68 / 0.32 / 0.84
+       ps, normal minus cal at the code found 0.62 / 0.81 / 1.17 ps (spe, CI run 3,
+       schematic). DJ after trim: not run.
+     - partly: with the cal mux's rework normal mode sits within 0.3-0.9 ps of zero after the
+       trim, but DJ after trim is not run (pending ``dj_after_trim``).
 
 The model keeps the detector's state, and bench logic has a case with a short reference half
 (row C1).
