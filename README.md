@@ -89,7 +89,7 @@ with its flow scripts under `$FLOW_HOME`, KLayout, the ASAP7 kit under `$PDK_ROO
 `signoff` command), from the project's root:
 
 ```
-make lock      # main job: the sign-off's loop at tt (two-run path, about 50 min); names rows not met
+make lock      # main job: the sign-off's loop at tt (two-run path, about 60 min); names rows not met
 make test      # the measurement scripts' tests, then the sign-off: signoff run signoff/clockmult.toml
 ```
 
@@ -112,17 +112,25 @@ project's sign-off: `make test` runs `signoff run signoff/clockmult.toml`, whose
 the verdict. **Only `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending` with its reason; it is not a sign-off.
 
-Cost of the sign-off (the CI run above): 70 min 51 s of wall time for the whole `.ci/run` on
-this machine (8 cores, nothing else running): the spec check 58.0 min (the longest job, the
-loop at ss, 51.6 min), the faults 11.8 min. The sum of the benches' wall times (from the run
-folders' file times), fault reruns included, is about 265 core-minutes: the loop 48.4 / 51.6 /
-47.4 min at tt / ss / ff, of which run 2 on transistors 40.6 / 44.9 / 40.3 min for 20 / 23 /
-19 reference cycles; range 34.3 min (six runs; the three at wire_k 2 measure the bands alone,
-3.1-3.4 min each); model 21.6 min; spe_mm 21.5 min; spe 7.9 min; logic 2.2 min; the faults'
-reruns 8.9 (range at wire_k 2), 18.5 (model) and 2.9 (logic) min. That is over the 150
-core-minutes aimed at, and a 2-core machine would need over two hours: the transistor runs of
-the loop alone take about 125 (about 2.1 minutes a reference cycle on one thread). It stands
-in `signoff/pending` (ci_cost).
+Release: `signoff run signoff/clockmult.toml --release` was run once, on a clean clone at
+d4b9d25 (the commit of CI run 3, beside it on this machine). It printed `PASS lock 2 of 2`,
+`PASS spec 29 of 29 items passed`, `PASS faults 4 of 4 items passed` and, as its last line,
+`SIGNOFF PASS clockmult: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
+goals` (92 min 43 s); its figures equal CI run 3's, value for value. No row stands unmet, so no
+row needs an `out_of_reach` record. What `signoff/pending` still lists are the project's own
+margins and costs (keys with no colon), which the sign-off does not judge.
+
+Cost of the sign-off (CI run 3): 94 min 42 s of wall time for the whole `.ci/run`, with the
+release run beside it on the same 8 cores (two whole sign-offs at once; load about 16): the
+spec check 80.4 min, the faults 13.0 min. The sum of the benches' wall times (from the run
+folders' file times) is about 407 core-minutes under that load: the loop 62.9 / 65.4 / 57.4 min
+at tt / ss / ff (run 2 on transistors 25 / 28 / 24 reference cycles, 8 of them after the step),
+range 75.5 min (six runs), model 47.4, spe_mm 34.0, spe 17.7, flow 18.4, logic 3.7, and the
+faults' reruns (range at wire_k 2, model, logic, flow) 13.0 min of wall time. That is over the
+150 core-minutes aimed at, and a 2-core machine would need over two hours: the transistor runs
+of the loop alone take about 160 (77 reference cycles at about 2.1 minutes each on one thread, unloaded).
+It stands in `signoff/pending` (ci_cost). Bench flow alone: 820 s on one router thread (build/s2,
+doc/flow.md).
 
 ## Layout of the repository
 
