@@ -37,7 +37,9 @@ the kit's stock OpenROAD flow, timed by the flow on its own extraction; bench fl
 blocks are not laid out. Corners: tt 0.7 V 25 C,
 kr = kc = 1; ss 0.665 V 105 C, 1.2; ff 0.735 V 0 C, 0.8; wire_k 1 unless named; a corner not
 named was not run. Methods and full tables: doc/cp.md, pfd.md, ldo.md, cmp.md, spe.md, logic.md,
-model.md, noise.md, flow.md; design failures: doc/failures.md.
+model.md, noise.md, flow.md; design failures: doc/failures.md. The sign-off (`signoff run
+signoff/clockmult.toml`, and once with `--release`, at d4b9d25) printed SIGNOFF PASS: 29 of 29
+rows, the 4 faults caught; the release run's figures equal CI run 3's.
 
 ## Operating conditions
 
