@@ -74,9 +74,13 @@ Margins with every wire load doubled, row by row: [doc/margins.md](doc/margins.m
 wires2x`); each block at four crossings of the corners: [doc/crossings.md](doc/crossings.md)
 (`make crossings`).
 
-The lock transient at tt is [doc/lock_tt.png](doc/lock_tt.png) (`make lock-whole`, `benches/plot_lock.py`), the
-bands' tuning curves [doc/range_bands.png](doc/range_bands.png) (`benches/plot_range.py`), RJ by source
-[doc/phase_noise.png](doc/phase_noise.png) (`benches/noise_plot.py`). What is not met or not
+Plots (`make plots`, from CI run 3's folders): lock from reset on the model
+[doc/lock_model_tt.png](doc/lock_model_tt.png), the loop on transistors from the preset with
+its step [doc/lock_tt_run2.png](doc/lock_tt_run2.png), the bands' tuning curves
+[doc/range_bands.png](doc/range_bands.png), phase noise by source (an estimate)
+[doc/phase_noise.png](doc/phase_noise.png), the logic's routed layout
+[doc/flow_layout.png](doc/flow_layout.png); the whole loop on transistors from +-30 ps at tt,
+an earlier run, [doc/lock_tt.png](doc/lock_tt.png) (`make lock-whole`). What is not met or not
 built is in `signoff/pending`, which CI prints; the per-block figures are in
 [doc/datasheet.md](doc/datasheet.md), the review findings and their answers in
 [doc/design_review.rst](doc/design_review.rst), and the failures met on the way in
