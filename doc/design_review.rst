@@ -152,10 +152,10 @@ L: the review of the first lock, and of the work that follows it (L6-L13).
        on transistors from the restart fit's lock point, 4-8 cycles to settle, 10 measured, 1,
        8 after the step. KLU for the short decks; range at wire_k 2 measures the bands alone.
      - Bench loop (``wall_s``, ``cycles_run2``); the CI runs' wall times.
-     - Run 2: 25 / 28 / 24 reference cycles at tt / ss / ff; the loop 62.9 / 65.4 / 57.4 min,
-       the whole .ci/run 94.7 min with the release run beside it on the same 8 cores, about
-       407 core-minutes under that load (CI run 3, schematic); 70.9 min and about 265
-       core-minutes alone with 3 step cycles and no flow (CI run 2). The whole runs before:
+     - Run 2: 25 / 28 / 24 reference cycles at tt / ss / ff; the loop 55.5 / 62.0 / 55.6 min,
+       the whole .ci/run 81.5 min, about 306 core-minutes (CI run 4 at d8b18cd, alone,
+       schematic); 94.7 min with the release run beside it (CI run 3); 70.9 min and about 265
+       core-minutes with 3 step cycles and no flow (CI run 2). The whole runs before:
        4215 / 4896 / 3714 s for 29 / 36 / 26 cycles (CI run).
      - partly: CI ends within two hours on this machine, but the sum is over the 150
        core-minutes aimed at (``ci_cost`` in signoff/pending).

@@ -124,17 +124,19 @@ goals` (92 min 43 s); its figures equal CI run 3's, value for value. No row stan
 row needs an `out_of_reach` record. What `signoff/pending` still lists are the project's own
 margins and costs (keys with no colon), which the sign-off does not judge.
 
-Cost of the sign-off (CI run 3): 94 min 42 s of wall time for the whole `.ci/run`, with the
-release run beside it on the same 8 cores (two whole sign-offs at once; load about 16): the
-spec check 80.4 min, the faults 13.0 min. The sum of the benches' wall times (from the run
-folders' file times) is about 407 core-minutes under that load: the loop 62.9 / 65.4 / 57.4 min
-at tt / ss / ff (run 2 on transistors 25 / 28 / 24 reference cycles, 8 of them after the step),
-range 75.5 min (six runs), model 47.4, spe_mm 34.0, spe 17.7, flow 18.4, logic 3.7, and the
-faults' reruns (range at wire_k 2, model, logic, flow) 13.0 min of wall time. That is over the
-150 core-minutes aimed at, and a 2-core machine would need over two hours: the transistor runs
-of the loop alone take about 160 (77 reference cycles at about 2.1 minutes each on one thread, unloaded).
-It stands in `signoff/pending` (ci_cost). Bench flow alone: 820 s on one router thread (build/s2,
-doc/flow.md).
+Cost of the sign-off: CI run 4, the whole `.ci/run` on a clean clone at d8b18cd (the cells of
+CI run 3; docs, plots and pending after it), alone on this machine (8 cores, empty HOME):
+SIGNOFF PASS, every figure equal to CI run 3's; 81 min 29 s of wall time: the spec check 69.4
+min (the longest job, the loop at ss, 62.0 min), the faults 10.8 min. The sum of the benches'
+wall times (from the run folders' file times), fault reruns included, is about 306
+core-minutes: the loop 55.5 / 62.0 / 55.6 min at tt / ss / ff (run 2 on transistors 25 / 28 /
+24 reference cycles, 8 of them after the step), range 35.8 (six runs; the three at wire_k 2
+measure the bands alone), model 20.4, spe_mm 17.2, flow 10.6 (one router thread), spe 8.8,
+logic 1.6, and the faults' reruns 38.6 (range at wire_k 2 9.1, model 16.2, flow 10.6, logic
+2.7). That is over the 150 core-minutes aimed at, and a 2-core machine would need over two
+hours: the transistor runs of the loop alone take about 160 (77 reference cycles at about 2.1
+minutes each on one thread). It stands in `signoff/pending` (ci_cost). CI run 3 (d4b9d25, the
+release run beside it, load about 16) took 94 min 42 s.
 
 ## Layout of the repository
 

@@ -60,7 +60,8 @@ a flop's reset pin (removal). Bench run: `signoff sim signoff/clockmult.toml flo
 776 s and detailed routing 514 s (252 violations after the router's first iteration, 14, 19,
 then 0 after the fourth). With the fault `flow_derate_dropped` applied to a copy (the same
 bench, build/s3 of that copy): derate 1.0000 / 1.0000, `derate_pct` 0, the row flow_derate
-missed; the slacks 0.488 / 0.055 / 0.735 / 0.017 ns, 1508 cells, 804 s. In CI run 3 (d4b9d25, beside the release run) bench flow gave the same figures in 1105 s, and
+missed; the slacks 0.488 / 0.055 / 0.735 / 0.017 ns, 1508 cells, 804 s. In CI run 3 (d4b9d25, beside the release run) bench flow gave the same figures in 1105 s (in
+CI run 4, alone, in 10.6 minutes), and
 the fault flow_derate_dropped was caught (derate_pct 0 % against at least 5). The layout: [flow_layout.png](flow_layout.png) (`benches/plot_layout.py`
 from the run's 6_final.gds).
 
