@@ -210,7 +210,7 @@ C {lab_pin.sym} 770 -330 0 0 {name=l125 lab=ka}
 C {lab_pin.sym} 730 -300 0 0 {name=l126 lab=vp}
 C {lab_pin.sym} 770 -270 0 0 {name=l127 lab=kt}
 C {lab_pin.sym} 770 -300 0 0 {name=l128 lab=vss}
-T {512 fins: 1.4 mV pair sigma; low vgs at 0.21 V in} 780 -320 0 0 0.2 0.2 {}
+T {256 fins each at 80 nm: pair sigma 1.4 mV by the stated delvtrand; low vgs at 0.21 V in} 780 -320 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} 750 -180 0 0 {name=N31 model=nmos_lvt nfin=256 l=80n}
 C {lab_pin.sym} 770 -210 0 0 {name=l129 lab=kb}
 C {lab_pin.sym} 730 -180 0 0 {name=l130 lab=fb}
