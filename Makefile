@@ -10,7 +10,7 @@ PY := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all netlists lock lock-whole range model model-params test pytest clean rtl-lint logic flow plots
+.PHONY: all netlists lock lock-whole range model model-params params-fresh test pytest clean rtl-lint logic flow plots
 all: netlists
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
@@ -63,10 +63,15 @@ model: netlists $(PY)
 	signoff sim signoff/clockmult.toml model --corner tt
 
 # signoff sim exits 1 while rows stay unmet (rj, lock_time); the script checks that each
-# corner's bench ran to its end
+# corner's bench ran to its end, and that no source the runs read changed after the stamp
 model-params: netlists $(PY)
+	$(PY) tests/cases/gen_model_params.py --stamp build/model-params.stamp
 	-signoff sim signoff/clockmult.toml model --corner tt,ss,ff -j 1 --out build/signoff/model3
-	$(PY) tests/cases/gen_model_params.py build/signoff/model3/spec/model
+	$(PY) tests/cases/gen_model_params.py --before build/model-params.stamp build/signoff/model3/spec/model
+
+# the committed sets against the sources' hash (also in make pytest)
+params-fresh: $(PY)
+	$(PY) -m pytest -q tests/test_params_fresh.py
 
 pytest: $(PY)
 	$(PY) -m pytest -q tests
