@@ -440,6 +440,16 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   bench. Fix: rst_n starts unknown and falls at time 0; lock then rises 0 -> 1 at the same
   times (1.737 / 1.571 / 1.425 us at tt, set model_tt.svh), no assertion fails.
 
+- **The logic bench judged stale parameter sets** (tests/cases/model_{tt,ss,ff}.svh, written
+  before the pump's preset buffer and the cal mux were reworked): nothing tied a set to the
+  sources it came from, so bench logic passed on numbers no current cell gives. Fix: each set
+  carries the sha256 of its sources (cells, symbols, composites, corners and the scripts that
+  make model_params.svh, not the netlists, which hold the clone's path), and
+  tests/test_params_fresh.py fails naming the changed inputs; `make model-params` stamps the
+  inputs before the runs and refuses a copy when one changed during them. Regenerated at tt,
+  ss, ff: periods 1.3-2 % longer, PFD_ECAL -1.4 / -2.0 / -0.9 ps; bench logic (`make logic`)
+  51 cases, 0 failures, lock 390-430 cycles.
+
 ## noise
 - **The line misses its random-jitter target** (bench noise, an estimate: 1.16 ps at tt, 1.33 at
   ss against 0.8). Cause: a starved line at 34-43 uA; its slow falling edges integrate the foot's

@@ -84,12 +84,14 @@ cases `cold_*` and `w10_cold_*`, run with `signoff sim signoff/clockmult.toml lo
 
 | parameter set | 225 MHz | 250 MHz | 275 MHz |
 |---|---|---|---|
-| tt | 392 cycles, 1.742 us | 394, 1.576 us | 394, 1.433 us |
-| ss | 392, 1.742 us | 404, 1.616 us | 404, 1.469 us |
-| ff | 432, 1.920 us | 388, 1.552 us | 392, 1.425 us |
+| tt | 392 cycles, 1.742 us | 394, 1.576 us | 390, 1.418 us |
+| ss | 394, 1.751 us | 402, 1.608 us | 400, 1.455 us |
+| ff | 430, 1.911 us | 394, 1.576 us | 394, 1.433 us |
 
-Those are bench logic's `lock_cycles_*` in the CI run at a946958 (the sets as committed then and
-now). At ff, 225 MHz falls in band 0, whose end-band check adds about 40 cycles. An earlier
+Those are bench logic's `lock_cycles_*` from `make logic` at ac388f4, on the sets regenerated
+there from bench model's runs at tt, ss and ff (after the pump's preset buffer and the cal mux
+rework; the sets before them read 388-432 cycles, within 6 of these). At ff, 225 MHz falls in
+band 0, whose end-band check adds about 40 cycles. An earlier
 version of this table (sets before the detector's flag rework and the trim's monotonic weights)
 read no lock at the tt and ff sets, the early window lying inside the locked phase error, and
 e = -17 ps at ss from a trim that was not monotonic (doc/failures.md, model and logic).
@@ -97,9 +99,10 @@ The `w10_` cases (cold starts at the three sets; reach_ends at the three; trim, 
 short-half, loss-of-lock and register cases at tt) run the same checks with the detector's
 late and early windows set to the specified 10 ps, all else the committed set's.
 
-Results (bench logic in the CI run at a946958, model with the committed sets): 51 case runs,
-0 failures, calfail_flagged = 1, x_after_reset = 0. With the fault
+Results (`make logic` at ac388f4, model with the committed sets): 51 case runs, 0 failures,
+calfail_flagged = 1, x_after_reset = 0, 126 s. With the fault
 `logic_sar_wrong_half` applied (the SAR keeps the wrong half): 46 misses and calfail_flagged
-= 0 (a reference below every band climbs to band 6 and is not flagged), 197 s.
+= 0 (a reference below every band climbs to band 6 and is not flagged), 197 s (CI run at
+a946958, on the sets before the regeneration; not rerun).
 
 Synthesis (yosys `synth`, generic cells, `make rtl-lint`): 1028 cells, 189 of them flops.

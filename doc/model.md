@@ -9,8 +9,9 @@ on schematic transistors at that corner. Three uses:
 - bench `model` (`benches/model.py`): block runs, parameters, then the model's figures;
 - bench `loop`: the model's side of the step comparison (`model.step_comparison`, below);
 - the logic bench: the three committed sets `tests/cases/model_{tt,ss,ff}.svh`, written by
-  `tests/cases/gen_model_params.py` from the bench's run folders (`make model-params`). The
-  model includes its file by the name `model_params.svh`: copy the chosen set to that name in a
+  `tests/cases/gen_model_params.py` from the bench's run folders (`make model-params`), each
+  under the sha256 of the sources it came from; `tests/test_params_fresh.py` fails when a set
+  is stale (tests/cases/README.md). The model includes its file by the name `model_params.svh`: copy the chosen set to that name in a
   folder of the build and give that folder to `-I`.
 
 ## Equations

@@ -19,3 +19,38 @@ each vector; a first line of names where `wr_vecnames` is set):
 Written by `gen_loop_locked.py` (its docstring gives the known answers):
 
 | loop_locked.txt | an ideal locked run, 4 reference cycles, e_u +3 ps, e_l -2 ps | DJ 5 ps, 0.84 mW |
+
+## The logic bench's parameter sets
+
+`model_tt.svh`, `model_ss.svh`, `model_ff.svh`: the model's parameters at each corner, written
+by `gen_model_params.py` from bench model's runs (block runs on schematic transistors). Each
+header holds `// sources sha256` over the sources they came from and a `// source DIGEST PATH`
+line for each: the cells (`cells/*/*.sch`, `cells/*/*.sym`), the composites (`spice/*.spice`),
+the corners (`signoff/clockmult.limits.toml`) and the scripts that make `model_params.svh`
+(`benches/model.py`, `blockruns.py`, `freerun.py`, `simrun.py`, `measure.py`, `modelparams.py`
+and the generator). The list is `SOURCE_GLOBS` and `SOURCE_FILES` in `gen_model_params.py`.
+The hash is the sha256 of `path NUL sha256(contents) NL` over those repository-relative paths
+in sorted order, so every clone gives the same one; the netlists in `build/netlist` are not
+hashed, since each holds its clone's path. `signoff/clockmult.toml` is not hashed either: it
+changes with every bench, though its `[spice]` options reach the block runs.
+
+`tests/test_params_fresh.py` recomputes the hash and fails, naming the set and the changed,
+added or removed inputs, when a committed set is stale (`make params-fresh`, or `make pytest`).
+
+Regenerate after any change to those inputs:
+
+    make model-params
+
+which stamps the inputs' digests (`build/model-params.stamp`), runs bench model at tt, ss and
+ff (`signoff sim ... model --corner tt,ss,ff -j 1 --out build/signoff/model3`, about 20
+minutes a corner on one core), then copies each corner's `model_params.svh` here under the
+hash, refusing if a source the runs read changed after the stamp or a corner did not run to
+its end. The corners may also run as three single-thread runs at once, each into its own
+`--out` folder; give the generator a folder holding the three corner folders:
+
+    build/venv/bin/python tests/cases/gen_model_params.py --stamp build/model-params.stamp
+    signoff sim signoff/clockmult.toml model --corner tt -j 1 --out build/signoff/mp_tt   # and ss, ff
+    mkdir -p build/mp && ln -sfn ../signoff/mp_tt/spec/model/tt build/mp/tt   # and ss, ff
+    build/venv/bin/python tests/cases/gen_model_params.py --before build/model-params.stamp build/mp
+
+Then run the logic bench on the new sets (`make logic`) and commit the three files.
