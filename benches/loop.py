@@ -13,29 +13,24 @@ import measure  # noqa: E402
 import simrun  # noqa: E402
 import model as modelbench  # noqa: E402
 import modelsim  # noqa: E402
+import settle  # noqa: E402
 
 FREF = 250e6
 DUTY = 0.5005
 EDGE = 10e-12
 N_MULT = 16
-ICP = 50e-6
 CLOOP = 600e-15
 E_START = 30e-12     # starting phase error of each half
 STEP = 20e-12        # reference phase step: rising edges only
-# --whole runs whole up to this many reference cycles (about 2.3 minutes each on one thread)
-WHOLE_MAX = 40
-# cycles of the step's response on transistors: at ss (K about 0.17) three cycles hold less
-# than half of the decay, and a model with half the gain would still agree within 20 % there
-STEP_BEFORE, STEP_AFTER = 2, 8
+# cycles of the step's response on transistors (the lower half meets the step one cycle
+# before the upper: two cycles before cycle 0 are kept)
+STEP_BEFORE, STEP_AFTER = 2, 4
 T_START = 0.5e-9     # first reference rise
 G_GUESS = 2.0        # 1/V: centres the restart fit before the fit gives g
-# two-run path. Run 1, the model: cycles to settle from the +-30 ps start, then cycles judged.
-MODEL_SETTLE, MODEL_CHECK = 40, 10
-# Run 2 starts at the restart fit's lock point (e = 0): in the whole runs the fit put the
-# first e within 5 ps of its aim and the loop locks at e of -1.6 to -3.4 ps, so up to 6 ps
-# is left to settle on transistors before the measured cycles.
-E_RESIDUAL = 6e-12
-SETTLE_MIN_RUN2 = 2
+# Run 2 starts where run 1 ended; the stand-ins' fit and the settling run's own error leave
+# a few ps to settle on transistors, in at least two cycles at the measured cycles' step.
+E_RESIDUAL = 3e-12
+SETTLE_FINE = 2
 FIT_DV = 0.03        # V either side of the restart fit's centre
 SETTLE_MIN, SETTLE_MAX = 4, 20
 NAMES = ["ref", "ckout", "a_u", "a_l", "gi_u", "gi_l", "vctrl_u", "vctrl_l", "vdd", "ivdd", "vreg"]
@@ -314,13 +309,13 @@ def print_figures(pairs, suffix=""):
         print(f"{name}{suffix} = {value:.6g}")
 
 
-def measure_run(corner, data, band, first, stepped, locked_cycles, settled=1, whole=True, model=None):
+def measure_run(corner, data, first, stepped, locked_cycles, settle_fine, run1_locked, model, band):
     """The figures of a run on transistors whose measured cycles start at reference rise
-    `first` and whose rising edges step from rise `stepped`: the loop's rows, e per half, the
-    settling (a whole run only: the two-run path's transistor run starts in lock), the step's
-    e, and the model's agreement on the same step. `settled`: the lock rule over the settling
-    run of the two-run path (1 for a whole run). locked also needs each half's step response
-    corrected with the right sign in every cycle after the step."""
+    `first`, after `settle_fine` settling cycles at the same step, and whose rising edges
+    step from rise `stepped`: the loop's rows, e per half, the settling, the lock rule on
+    the cycles before the step, each half's correction of the step, and the model's
+    agreement and decay ratio on the same step. locked: run 1 met the lock rule, the cycles
+    before the step meet it, and both halves correct the step."""
     vreg = float(np.mean(data["vreg"][1]))
     try:
         figures = dict(measure.measure_loop(data, locked_cycles, corner.vdd, vreg, upper=("gi_u", "a_u"),
@@ -328,7 +323,6 @@ def measure_run(corner, data, band, first, stepped, locked_cycles, settled=1, wh
     except ValueError as error:
         print_figures(getattr(error, "figures", []))   # locked = 0 and what was measured before
         raise
-    locked_run = figures["locked"]
     (t0, t1), e_u, e_l, counts = half_errors(data, corner.vdd, locked_cycles, first=first)
     print_figures([("e_u_ps", np.mean(e_u) * 1e12), ("e_l_ps", np.mean(e_l) * 1e12),
                    ("edges_min", counts.min()), ("edges_max", counts.max())])
@@ -336,42 +330,66 @@ def measure_run(corner, data, band, first, stepped, locked_cycles, settled=1, wh
         pins = [measure.crossings(*data[n], vreg / 2, edge) for n, edge in
                 ((f"gi_{half}", "rise"), (f"a_{half}", "rise"), (f"a_{half}", "fall"))]
         print_figures([(f"l_minus_h2_{half}_ps", np.mean(start_excess(*pins, t0, t1)) * 1e12)])
-    # the settling from the start to the end of the measured cycles, against one exponential
-    for half in ("u", "l") if whole else ():
-        t_g, e = _errors(data, half)
-        r_early, r_late, e_inf, resid = settling(e[(t_g > T_START) & (t_g < t1)])
-        print_figures([(f"settle_ratio_early_{half}", r_early), (f"settle_ratio_late_{half}", r_late),
-                       (f"settle_e_inf_{half}_ps", e_inf * 1e12), (f"settle_resid_{half}_ps", resid * 1e12)])
+    # the lock rule over every cycle before the step's first effect (the settling cycles at
+    # the fine step and the measured ones)
+    pre = settle_fine + locked_cycles
+    (p0, p1), pe_u, pe_l, _ = half_errors(data, corner.vdd, pre, first=first - settle_fine)
+    ref_r = measure.crossings(*data["ref"], corner.vdd / 2, "rise")
+    out_r = measure.crossings(*data["ckout"], corner.vdd / 2, "rise")
+    lock_pre = measure.locked(out_r, ref_r, _errors(data, "u"), _errors(data, "l"), p0, p1, pre)
+    settle_step, settle_left = settled_by(pe_u[:settle_fine], e_u), settled_by(pe_l[:settle_fine], e_l)
+    print_figures([("lock_rule_before_step", lock_pre),
+                   ("settle_step_ps", max(settle_step[0], settle_left[0]) * 1e12),
+                   ("settle_left_ps", max(settle_step[1], settle_left[1]) * 1e12),
+                   ("settled_run2", int(max(settle_step[0], settle_left[0]) < SETTLE_STEP
+                                        and max(settle_step[1], settle_left[1]) <= SETTLE_LEFT))])
     n, s_u, s_l = step_errors(data, corner.vdd, stepped)
     write_step_e(corner.dir / "step_e.txt", n, s_u, s_l)
     at0 = int(np.nonzero(n == 0)[0][0])
-    print_figures([("e_u_step_first_ps", s_u[at0] * 1e12), ("e_l_step_first_ps", s_l[at0 - 1] * 1e12)])
-    # the upper half meets the step in cycle 0 (index at0), the lower in cycle -1
-    corrected = int(measure.corrects(measure.step_response(s_u, at0, at0 - 1, STEP_AFTER)) and
-                    measure.corrects(measure.step_response(s_l, at0 - 1, at0 - 2, STEP_AFTER)))
-    figures["locked"] = int(locked_run and settled and corrected)
-    print_figures([("locked_run", locked_run), ("step_corrected", corrected)] + list(figures.items()))
-    # the model at this corner, from its own block runs, under the same step
-    if model is None:
-        res = modelbench.step_comparison(corner, band=band, cycles=STEP_AFTER)
-    else:
-        res = modelsim.step_response(model, FREF, DUTY, band, (16, 16), STEP, cycles=STEP_AFTER)
-    print_figures([("model_band", res["band"]), ("agree_pct", step_agreement(res["runs_u"], res["runs_l"], s_u, s_l))])
+    assert at0 == STEP_BEFORE
+    # the upper half meets the step in cycle 0 (later: +), the lower in cycle -1 (earlier: -)
+    r_u = measure.step_response(s_u, at0, at0 - 1, STEP_AFTER)
+    r_l = measure.step_response(s_l, at0 - 1, at0 - 2, STEP_AFTER)
+    ok_u, ok_l = measure.step_corrected(r_u, STEP, +1), measure.step_corrected(r_l, STEP, -1)
+    print_figures([("e_u_step_first_ps", r_u[0] * 1e12), ("e_l_step_first_ps", r_l[0] * 1e12),
+                   ("step_corrected_u", int(ok_u)), ("step_corrected_l", int(ok_l))])
+    figures["locked"] = int(run1_locked and lock_pre and ok_u and ok_l)
+    print_figures(list(figures.items()))
+    res = modelsim.step_response(model, FREF, DUTY, band, (16, 16), STEP, cycles=STEP_AFTER)
+    ratios = []
+    for half, m_runs, t_runs, at in (("u", res["runs_u"], s_u, 2), ("l", res["runs_l"], s_l, 1)):
+        r_t = measure.step_response(t_runs, at, at - 1, STEP_AFTER)
+        r_m = measure.step_response(m_runs, at, at - 1, STEP_AFTER)
+        ratios.append(measure.decay_ratio(r_m, r_t))
+        print_figures([(f"k_step_{half}", measure.decay_gain(r_t)), (f"k_step_model_{half}", measure.decay_gain(r_m)),
+                       (f"decay_ratio_{half}", ratios[-1])])
+    print_figures([("model_band", res["band"]), ("decay_ratio", measure.worst_ratio(ratios)),
+                   ("agree_pct", step_agreement(res["runs_u"], res["runs_l"], s_u, s_l))])
+
+
+SETTLE_STEP = 0.3e-12   # run 2's settling: e moves less than this a cycle at its end
+SETTLE_LEFT = 1.5e-12   # and lies within this of its mean over the measured cycles
+
+
+def settled_by(e_settle, e_measured):
+    """(last move, distance left) of a half at the end of run 2's settling: |e| moved in its
+    last settling cycle, and |e| of that cycle less the mean over the measured cycles (s)."""
+    e_settle, e_measured = np.asarray(e_settle, float), np.asarray(e_measured, float)
+    if e_settle.size < 2 or e_measured.size < 1 or not np.all(np.isfinite(np.r_[e_settle, e_measured])):
+        raise ValueError("settled_by: fewer than 2 settling cycles or no measured one")
+    return abs(e_settle[-1] - e_settle[-2]), abs(e_settle[-1] - np.mean(e_measured))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--settle", type=int, default=0, help="reference cycles to settle (0: from the gain)")
-    parser.add_argument("--locked", type=int, default=10, help="locked cycles measured")
+    parser.add_argument("--locked", type=int, default=5, help="locked cycles measured")
     parser.add_argument("--whole", action="store_true",
-                        help="one run on transistors (the two-run path beyond WHOLE_MAX cycles)")
-    parser.add_argument("--behav", default="", help="stand-ins for a whole run (design work)")
+                        help="one run on transistors from the +-30 ps start instead of the two-run path")
     parser.add_argument("--cycles-only", type=int, default=0)
     args = parser.parse_args(argv)
     corner = simrun.Corner()
-    behav = [name for name in args.behav.split(",") if name]
-
-    band, at_mid, i_mid, vmid = choose_band(corner, behav)
+    band, at_mid, i_mid, vmid = choose_band(corner)
     tref = 1 / FREF
     t_out = tref / N_MULT
     print(f"band = {band}")
@@ -380,92 +398,58 @@ def main(argv=None):
     # the restart law, fitted on restarted halves in that band around the expected lock point
     v0 = vmid + math.log(at_mid[band] / t_out) / G_GUESS
     volts = [v0 - FIT_DV, v0, v0 + FIT_DV]
-    if "ghalf" in behav:
-        t_free, _ = freerun.periods(corner, [(band, v) for v in volts], "tune", behav=behav)
-        t8, i_run = 8 * np.array(t_free), np.full(3, i_mid)
-    else:
-        t8, i_run, _, _, lmh = freerun.restarted(corner, band, volts, load=i_mid)
-        print(f"l_minus_h2_fit_ps = {lmh[1] * 1e12:.4g}")
+    t8, i_run, _, _, lmh = freerun.restarted(corner, band, volts, load=i_mid)
+    print(f"l_minus_h2_fit_ps = {lmh[1] * 1e12:.4g}")
     gline, v_lock, vu, vl = presets(volts, t8)
     i_load = float(np.interp(v_lock, volts, i_run))
-    icp = ICP
-    if "cp" not in behav:
-        i_up, i_dn = pump_current(corner, v_lock, vmid)
-        icp = 0.5 * (i_up + i_dn)
-        print_figures([("icp_up_ua", i_up * 1e6), ("icp_dn_ua", i_dn * 1e6)])
+    i_up, i_dn = pump_current(corner, v_lock, vmid)
+    icp = 0.5 * (i_up + i_dn)
+    print_figures([("icp_up_ua", i_up * 1e6), ("icp_dn_ua", i_dn * 1e6)])
     k_loop = 8 * gline * t_out * icp / (CLOOP * corner.kc)
-    settle = args.settle or settle_cycles(k_loop)
+    n_settle = args.settle or settle_cycles(k_loop)
     print_figures([("g_per_v", gline), ("k_loop", k_loop), ("vctrl_lock_v", v_lock),
                    ("vctrl_u_start_v", vu), ("vctrl_l_start_v", vl), ("ivreg_ma", i_load * 1e3),
-                   ("settle_cycles", settle)])
+                   ("settle_cycles", n_settle)])
 
     if args.cycles_only:
-        _, wall = run_loop(corner, "loop", band, vu, vl, args.cycles_only, behav, load=i_load)
+        _, wall = run_loop(corner, "loop", band, vu, vl, args.cycles_only, load=i_load)
         print(f"wall_s = {wall:.1f}")
         print(f"cycles_run = {args.cycles_only}")
         return 0
 
-    whole_cycles = 1 + settle + args.locked + 1 + STEP_AFTER
-    print(f"whole_cycles = {whole_cycles}")
-    if behav or (args.whole and whole_cycles <= WHOLE_MAX):
-        # rise 0 starts the lower half's first run at its fall, rise 1 the upper's; measured
-        # cycles from rise 1 + settle; one unstepped rise closes them, then the step
-        first = 1 + settle
-        stepped = first + args.locked + 1
-        cycles = stepped + STEP_AFTER
-        data, wall = run_loop(corner, "loop", band, vu, vl, cycles, behav, load=i_load, step_from=stepped)
-        print(f"wall_s = {wall:.1f}")
-        measure_run(corner, data, band, first, stepped, args.locked)
-        return 0
-
-    # The two-run path, for a corner where the whole run would cost over 30 minutes.
-    # Run 1, settling: the model at this corner (its halves, prescaler, detector and pumps
-    # fitted to block runs on transistors at the corner), from the +-30 ps start.
+    # the model at this corner, from its own block runs, for the step's comparison
     folder, _, _ = modelbench.parameters(corner, corner.dir / "model")
     model = modelsim.Model(folder, folder)
-    settled, figures = model_settling(model, band)
-    print_figures(figures)
 
-    # Run 2, transistors alone, from the restart fit's lock point: `settle` cycles, `locked`
-    # cycles measured, one unstepped rise, then the step and its cycles.
-    _, _, vu2, vl2 = presets(volts, t8, e_start=0.0)
-    settle2 = settle_cycles(k_loop, E_RESIDUAL, SETTLE_MIN_RUN2)
+    if args.whole:
+        # one run on transistors from the +-30 ps start: rise 0 starts the lower half's first
+        # run at its fall, rise 1 the upper's; the lock rule over the last two settling cycles
+        # and the measured ones; one unstepped rise closes them, then the step
+        first = 1 + n_settle
+        stepped = first + args.locked + 1
+        print(f"whole_cycles = {stepped + STEP_AFTER}")
+        data, wall = run_loop(corner, "loop", band, vu, vl, stepped + STEP_AFTER, load=i_load, step_from=stepped)
+        print(f"wall_s = {wall:.1f}")
+        measure_run(corner, data, first, stepped, args.locked, min(SETTLE_FINE, n_settle), 1, model, band)
+        return 0
+
+    # Run 1, settling, in ngspice: the halves with their arming counters and the prescaler as
+    # stand-ins fitted to the restart fit, every other block on transistors, from +-30 ps
+    run1 = settle.run1(corner, band, volts, t8, vu, vl, k_loop, i_load)
+    print_figures(run1.figures)
+
+    # Run 2, transistors alone, from run 1's last vctrl: settling cycles, the measured ones,
+    # one unstepped rise, then the step and its cycles, all at the jitter rule's step
+    settle2 = settle_cycles(k_loop, E_RESIDUAL, SETTLE_FINE)
     first = 1 + settle2
     stepped = first + args.locked + 1
-    print_figures([("vctrl_u_run2_v", vu2), ("vctrl_l_run2_v", vl2), ("settle_cycles_run2", settle2),
-                   ("cycles_run2", stepped + STEP_AFTER)])
-    data, wall = run_loop(corner, "loop", band, vu2, vl2, stepped + STEP_AFTER, load=i_load, step_from=stepped)
+    print_figures([("vctrl_u_run2_v", run1.vu_end), ("vctrl_l_run2_v", run1.vl_end),
+                   ("settle_cycles_run2", settle2), ("cycles_run2", stepped + STEP_AFTER)])
+    data, wall = run_loop(corner, "loop", band, run1.vu_end, run1.vl_end, stepped + STEP_AFTER, load=i_load,
+                          step_from=stepped)
     print(f"wall_s = {wall:.1f}")
-    measure_run(corner, data, band, first, stepped, args.locked, settled=int(settled), whole=False, model=model)
+    measure_run(corner, data, first, stepped, args.locked, settle2, run1.locked, model, band)
     return 0
-
-
-def model_start(p, band, duty=DUTY, e_start=E_START):
-    """The model's vctrl of each half for the +-e_start start, as presets() sets the
-    transistors': the upper half slow by e_start, the lower fast."""
-    tref = 1 / FREF
-    tu = (duty * tref + modelsim.e_lock(p, 16) - p["HALF_DL"] + e_start) / 8
-    tl = ((1 - duty) * tref + modelsim.e_lock(p, 16) - p["HALF_DL"] - e_start) / 8
-    return modelsim.vctrl_for(p, band, tu), modelsim.vctrl_for(p, band, tl)
-
-
-def model_settling(model, band, settle=MODEL_SETTLE, check=MODEL_CHECK):
-    """Run 1 of the two-run path: the model from the +-30 ps start for `settle` cycles, then
-    `check` cycles judged by the lock rule. Returns (locked 0/1, [(name, value)])."""
-    start = model_start(model.p, band)
-    out = model.loop(FREF, DUTY, cycles=1 + settle + check + 1, band=band, name="settle", vctrl0=start)
-    t0, t1 = measure.window(out["ref"], check, 1 + settle)
-    locked = measure.locked(out["ck"], out["ref"], out["e_u"], out["e_l"], t0, t1, check)
-    e_u = measure.errors_in(*out["e_u"], t0, t1)
-    e_l = measure.errors_in(*out["e_l"], t0, t1)
-    first_u = out["e_u"][1][out["e_u"][0] > out["ref"][0]][:1]
-    first_l = out["e_l"][1][out["e_l"][0] > out["ref"][0]][:1]
-    return locked, [("locked_settle", locked), ("vctrl_u_settle_start_v", start[0]),
-                    ("vctrl_l_settle_start_v", start[1]),
-                    ("e_u_settle_first_ps", float(np.mean(first_u)) * 1e12 if first_u.size else float("nan")),
-                    ("e_l_settle_first_ps", float(np.mean(first_l)) * 1e12 if first_l.size else float("nan")),
-                    ("e_u_settle_ps", np.mean(e_u) * 1e12), ("e_l_settle_ps", np.mean(e_l) * 1e12),
-                    ("settle_cycles_model", settle)]
 
 
 def _errors(data, half):

@@ -268,22 +268,63 @@ def locked(edges, ref_rises, errs_u, errs_l, t0, t1, cycles):
     return 1
 
 
-def corrects(e, small=1e-12):
-    """True when a half's e per reference cycle (s, in order) is corrected with the right sign
-    in every cycle: where |e_n| >= small the next e lies on the same side of zero's way, moving
-    toward zero and not past it by more than LOCK_E_STEP (0 <= sign(e_n)*(e_n - e_n+1) and
-    |e_n+1| < |e_n|); where |e_n| < small it moves less than LOCK_E_STEP. Needs 2 or more
-    values; nan fails. This is the two-run path's test of a run started in lock."""
-    e = np.asarray(e, float)
-    if e.size < 2 or not np.all(np.isfinite(e)):
+STEP_FIRST = (0.5, 1.5)     # the first response to a step, as a share of the step
+STEP_STILL = 0.1e-12        # a cycle may stay this close to the last (s)
+STEP_HALF_BY = 4            # at least half corrected by this cycle of the response
+
+
+def step_corrected(r, step, sign):
+    """True when a half's response to a reference step (e less its value before the step, s,
+    one value a cycle from the first cycle that the step reaches) shows the loop correcting
+    it: the first response is 0.5-1.5 times the step with the expected sign (sign = +1 or -1
+    times the step), every cycle moves toward zero or stays within 0.1 ps of the last, and
+    by the fourth cycle at most half of the first response is left. A lost step (flat), a
+    wrong sign, a growing response, a dead pump and a response that rings past zero by 0.5 ps
+    or more fail; nan fails."""
+    r = np.asarray(r, float)
+    if r.size < STEP_HALF_BY or not np.all(np.isfinite(r)) or sign not in (1, -1) or step == 0:
         return False
-    for a, b in zip(e[:-1], e[1:]):
-        if abs(a) >= small:
-            if np.sign(a) * (a - b) < 0 or abs(b) >= abs(a):
-                return False
-        elif abs(b - a) >= LOCK_E_STEP:
+    first = r[0] / (sign * step)
+    if not STEP_FIRST[0] <= first <= STEP_FIRST[1]:
+        return False
+    for a, b in zip(r[:-1], r[1:]):
+        if abs(b) > abs(a) and abs(b - a) > STEP_STILL:
             return False
-    return True
+        if np.sign(b) == -np.sign(a) and abs(b) >= LOCK_E_STEP:
+            return False    # rung past zero
+    return abs(r[STEP_HALF_BY - 1]) <= 0.5 * abs(r[0])
+
+
+def decay_gain(r, floor=0.2e-12):
+    """The loop gain per reference cycle that a step response shows: r_n = r_0 (1 - k)^n
+    fitted (least squares on ln|r|) over the cycles from the first while |r| stays above
+    `floor` and keeps r_0's sign; returns k. Needs 3 such cycles."""
+    r = np.asarray(r, float)
+    if r.size < 3 or not np.all(np.isfinite(r)) or r[0] == 0:
+        raise ValueError("decay_gain: fewer than 3 cycles, or a cycle with no e")
+    keep = (np.abs(r) > floor) & (np.sign(r) == np.sign(r[0]))
+    n = int(np.argmin(keep)) if not keep.all() else r.size
+    if n < 3:
+        raise ValueError(f"decay_gain: {n} cycles above {floor * 1e12:g} ps before the response ends")
+    slope = np.polyfit(np.arange(n), np.log(np.abs(r[:n])), 1)[0]
+    return float(1 - np.exp(slope))
+
+
+def decay_ratio(r_model, r_tran):
+    """The model's loop gain per cycle over the transistors', each from decay_gain on the
+    same half's step response."""
+    k_t = decay_gain(r_tran)
+    if not k_t > 0:
+        raise ValueError(f"the transistors' response does not decay (k = {k_t:.3g})")
+    return decay_gain(r_model) / k_t
+
+
+def worst_ratio(ratios):
+    """Of ratios (all > 0), the one farthest from 1 in either direction (by |ln|)."""
+    x = np.asarray(ratios, float)
+    if x.size == 0 or not np.all(np.isfinite(x)) or np.any(x <= 0):
+        raise ValueError(f"ratios {list(x)}: none, or not all finite and positive")
+    return float(x[np.argmax(np.abs(np.log(x)))])
 
 
 # ---- picking the worst ------------------------------------------------------------------

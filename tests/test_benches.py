@@ -317,53 +317,22 @@ def test_step_agreement_refuses_short_records():
         loop.step_agreement(tu[:1 + loop.STEP_AFTER], tu, tu, tu)
 
 
-# ---- the two-run path's run 1 (the model's settling) -------------------------------------
+# ---- run 2's settling ----------------------------------------------------------------------
 
-class FakeModel:
-    """A model whose loop settles each half's e from `start` by `ratio` a cycle; 16 output
-    rises a reference cycle; jump: a cycle in which e steps 1 ps."""
-
-    def __init__(self, start=(30e-12, -30e-12), ratio=0.66, jump=None):
-        self.p = {"PFD_E0": 0.0, "PFD_G": 1.0, "PFD_TRST": 30e-12, "CP_IUP_MID": 50e-6,
-                  "CP_IDN_MID": 50e-6, "HALF_DL": 0.0, "VC0": 0.35, "TR_B2": 31.25e-12 * 8 / 8,
-                  "GR_B2": 2.0, **{f"PFD_W{i}": 1e-12 * 2 ** i for i in range(5)}}
-        self.start, self.ratio, self.jump = start, ratio, jump
-
-    def loop(self, fref, duty, cycles, band, name, vctrl0):
-        tref = 1 / fref
-        ref = 1e-9 + np.arange(cycles + 1) * tref
-        ck = np.concatenate([r + np.arange(16) * tref / 16 for r in ref[:-1]])
-        e = {}
-        for k, half in enumerate(("u", "l")):
-            vals = self.start[k] * self.ratio ** np.arange(cycles)
-            if self.jump is not None:
-                vals[self.jump:] += 1e-12
-            t_g = ref[:-1] + (0 if half == "u" else duty * tref)
-            e[half] = (t_g, vals)
-        return {"ref": ref, "ck": ck, "e_u": e["u"], "e_l": e["l"], "band": band}
+def test_settled_by_reads_the_last_move_and_the_distance_left():
+    ps = 1e-12
+    move, left = loop.settled_by(np.array([-4.0, -3.2]) * ps, np.array([-3.0, -3.1, -2.9]) * ps)
+    assert move == pytest.approx(0.8 * ps)
+    assert left == pytest.approx(0.2 * ps)
+    # the order of the settling cycles matters: the last one is judged
+    move, left = loop.settled_by(np.array([-3.2, -4.0]) * ps, np.array([-3.0, -3.0]) * ps)
+    assert left == pytest.approx(1.0 * ps)
 
 
-def test_model_settling_locks_a_settled_run_and_reads_its_first_errors():
-    locked, figs = loop.model_settling(FakeModel(), 2, settle=20, check=10)
-    got = dict(figs)
-    assert locked == 1 and got["locked_settle"] == 1
-    # each half's first run after reference rise 0: the upper's at rise 1, the lower's at the
-    # fall after rise 0
-    assert got["e_u_settle_first_ps"] == pytest.approx(30 * 0.66, rel=1e-6)
-    assert got["e_l_settle_first_ps"] == pytest.approx(-30, rel=1e-6)
-    assert abs(got["e_u_settle_ps"]) < 0.01
-
-
-def test_model_settling_refuses_a_run_still_moving_or_jumping():
-    assert loop.model_settling(FakeModel(ratio=0.95), 2, settle=20, check=10)[0] == 0
-    assert loop.model_settling(FakeModel(jump=25), 2, settle=20, check=10)[0] == 0
-
-
-def test_model_start_sets_each_half_by_the_tuning_law():
-    p = FakeModel().p
-    vu, vl = loop.model_start(p, 2, duty=0.5, e_start=30e-12)
-    tref = 1 / loop.FREF
-    # upper slow by 30 ps over 8 periods: a lower vctrl; lower fast: a higher one
-    assert vu == pytest.approx(0.35 + np.log(p["TR_B2"] / ((0.5 * tref + 30e-12) / 8)) / 2.0, rel=1e-9)
-    assert vl == pytest.approx(0.35 + np.log(p["TR_B2"] / ((0.5 * tref - 30e-12) / 8)) / 2.0, rel=1e-9)
-    assert vu < vl
+def test_settled_by_refuses_short_or_missing_records():
+    with pytest.raises(ValueError):
+        loop.settled_by(np.array([1e-12]), np.array([1e-12]))
+    with pytest.raises(ValueError):
+        loop.settled_by(np.array([1e-12, np.nan]), np.array([1e-12]))
+    with pytest.raises(ValueError):
+        loop.settled_by(np.array([1e-12, 1e-12]), np.array([]))

@@ -391,17 +391,74 @@ def test_meas_values_reads_numbers_and_fails_on_a_missing_one():
 
 # ---- the two-run path's correction test ---------------------------------------------------
 
-def test_corrects_accepts_a_decay_of_either_sign_and_rejects_growth_or_wrong_sign():
+def _decay(r0, k, n=4):
+    return r0 * (1 - k) ** np.arange(n)
+
+
+def test_step_corrected_passes_a_correct_record_of_either_half():
+    ps, step = 1e-12, 20e-12
+    assert m.step_corrected(_decay(20.4 * ps, 0.4), step, +1)         # upper half: later
+    assert m.step_corrected(_decay(-23.0 * ps, 0.4), step, -1)        # lower half: earlier
+    # a fast loop's last small correction: from -0.95 ps to -0.20 ps is toward zero
+    assert m.step_corrected(np.array([-20.0, -8.0, -0.95, -0.20]) * ps, step, -1)
+    # settled near zero: a cycle within 0.1 ps of the last, either way
+    assert m.step_corrected(np.array([20.0, 9.0, 4.0, 4.08]) * ps, step, +1)
+
+
+def test_step_corrected_fails_a_lost_step_wrong_sign_growth_and_a_dead_pump():
+    ps, step = 1e-12, 20e-12
+    assert not m.step_corrected(np.zeros(4), step, +1)                              # lost step
+    assert not m.step_corrected(np.array([-20.0, -13.0, -8.0, -5.0]) * ps, step, +1)  # wrong sign
+    assert not m.step_corrected(_decay(20.0 * ps, 0.4), step, -1)                   # sign swapped
+    assert not m.step_corrected(np.array([20.0, 24.0, 29.0, 35.0]) * ps, step, +1)  # growing
+    assert not m.step_corrected(np.full(4, 20.0 * ps), step, +1)                    # dead pump
+    assert not m.step_corrected(_decay(20.0 * ps, 0.15), step, +1)                  # 61 % left
+    assert not m.step_corrected(_decay(9.0 * ps, 0.4), step, +1)                    # half the step
+    assert not m.step_corrected(_decay(31.0 * ps, 0.4), step, +1)                   # 1.55 steps
+    assert not m.step_corrected(np.array([20.0, -12.0, 7.0, -4.0]) * ps, step, +1)  # rings
+    assert not m.step_corrected(np.array([20.0, 9.0, 5.0, 4.5, 4.7]) * ps, step, +1)  # 0.2 ps back
+
+
+def test_step_corrected_refuses_short_or_missing_records():
+    ps, step = 1e-12, 20e-12
+    assert not m.step_corrected(_decay(20 * ps, 0.4, 3), step, +1)
+    assert not m.step_corrected(np.array([20.0, np.nan, 7.0, 4.0]) * ps, step, +1)
+    assert not m.step_corrected(_decay(20 * ps, 0.4), step, 0)
+
+
+def test_decay_gain_finds_k_and_the_ratio_sees_a_factor_of_1_5():
     ps = 1e-12
-    assert m.corrects(np.array([6.0, 4.0, 2.6, 1.7]) * ps)          # slow half corrected
-    assert m.corrects(np.array([-6.0, -4.0, -2.6, -1.7]) * ps)      # fast half corrected
-    assert not m.corrects(np.array([4.0, 6.0]) * ps)                # growing: wrong sign
-    assert not m.corrects(np.array([-4.0, -6.0]) * ps)
-    assert not m.corrects(np.array([4.0, -4.5]) * ps)               # overshoot past zero
-    assert m.corrects(np.array([0.3, 0.1, -0.2]) * ps)              # settled: small moves
-    assert not m.corrects(np.array([0.3, 0.9]) * ps)                # settled but jumping 0.6 ps
-    assert not m.corrects(np.array([2.0]) * ps)                     # one value decides nothing
-    assert not m.corrects(np.array([2.0, np.nan]) * ps)
+    assert m.decay_gain(_decay(20 * ps, 0.34)) == pytest.approx(0.34)
+    assert m.decay_gain(_decay(-23 * ps, 0.51)) == pytest.approx(0.51)
+    # a response less its value before the step may end near zero: cycles under the floor are left out
+    assert m.decay_gain(np.array([20.0, 8.0, 3.2, 0.1]) * ps) == pytest.approx(0.6)
+    tran, model = _decay(20 * ps, 0.34), _decay(20 * ps, 0.51)
+    assert m.decay_ratio(model, tran) == pytest.approx(1.5)
+    assert m.decay_ratio(tran, model) == pytest.approx(1 / 1.5)
+    assert m.decay_ratio(tran, tran) == pytest.approx(1.0)
+
+
+def test_decay_gain_refuses_a_flat_short_or_missing_response():
+    ps = 1e-12
+    with pytest.raises(ValueError):
+        m.decay_gain(np.zeros(4))
+    with pytest.raises(ValueError):
+        m.decay_gain(np.array([20.0, 0.05, 0.01, 0.0]) * ps)
+    with pytest.raises(ValueError):
+        m.decay_gain(np.array([20.0, np.nan, 7.0]) * ps)
+    with pytest.raises(ValueError):
+        m.decay_ratio(_decay(20 * ps, 0.4), np.full(4, 20 * ps))      # transistors do not decay
+
+
+def test_worst_ratio_picks_the_farthest_from_one_in_either_order():
+    assert m.worst_ratio([0.9, 1.3]) == pytest.approx(1.3)
+    assert m.worst_ratio([1.3, 0.9]) == pytest.approx(1.3)
+    assert m.worst_ratio([0.7, 1.2]) == pytest.approx(0.7)
+    assert m.worst_ratio([1.2, 0.7]) == pytest.approx(0.7)
+    with pytest.raises(ValueError):
+        m.worst_ratio([])
+    with pytest.raises(ValueError):
+        m.worst_ratio([1.0, -1.0])
 
 
 def test_step_response_is_taken_from_the_last_run_before_the_step():
