@@ -453,14 +453,16 @@ def _detector_lines(k, comps, reg):
             f".ic v(out{k})={reg['vmid0']:.6f}"]
 
 
-def detector(corner, reg):
+def detector(corner, reg, trims=True):
     """Charge per comparison (C) and up/dn widths (s) of the detector and pump, driven from
     the flip-flop pins (a and gi, vreg domain, kit inverters on the regulator) through the
     level-ups, for each comparison of detector_plan(); two decks: the sweep, and the
-    instances of the trim codes and cal mode. Returns (slots, wall)."""
+    instances of the trim codes and cal mode (left out with trims=False). Returns (slots,
+    wall)."""
     plan = detector_plan()
     slots, wall = [], 0.0
-    for name, group in (("detector", plan[:1]), ("trims", plan[1:])):
+    decks = [("detector", plan[:1])] + ([("trims", plan[1:])] if trims else [])
+    for name, group in decks:
         tstop = FIRST + max(len(c) for _, c in group) * SLOT
         lines = ["Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", "Ven en 0 {vdd}", UIC_SUPPLY,
                  "Vzero zero 0 0", "Vone one 0 {vdd}",
@@ -527,13 +529,8 @@ def detector_params(slots, iup, idn):
     G, E0, T_RST, DZ, W0..W4, ECAL, WL, WE (see model/pfd.sv). All come from the up and dn
     widths: the charge read off the pump's output drifts by up to 0.06 fC a slot while the
     pump settles from its start (about 1.5 ps of e at ss), the widths do not."""
-    normal = [s for s in slots if s.get("inst") == "sweep"]
-    big = [s for s in normal if 3.5e-12 < abs(s["e"]) <= 20.5e-12]   # the loop's range after a step
-    g, e0w = line_fit([s["e"] for s in big], [s["w_up"] - s["w_dn"] for s in big])
-    icp = (iup + idn) / 2
-    t_rst = float(np.mean([min(s["w_up"], s["w_dn"]) for s in big]))
-    small = [s for s in normal if abs(s["e"]) <= 5e-12]
-    dz = max(0.0, float(np.mean([abs(s["e"] - e0w) - abs(s["w_up"] - s["w_dn"]) / abs(g) for s in small]))) if small else 0.0
+    out = sweep_params(slots, iup, idn)
+    g = out["PFD_G"]
     codes = {s["code"]: s for s in slots if s.get("inst", "").startswith("code")}
     for code in TRIMS:
         if code not in codes:
@@ -547,14 +544,30 @@ def detector_params(slots, iup, idn):
     cal = cals[-1]
     if cal["code"] != 16:
         raise ValueError("detector: the cal comparison is read at code 16")
+    out.update({"PFD_W0": shift[17], "PFD_W1": shift[18], "PFD_W2": shift[20], "PFD_W3": shift[24],
+                "PFD_W4": -shift[0], "PFD_ECAL": (cal["w_up"] - cal["w_dn"]) / g})
+    return out
+
+
+def sweep_params(slots, iup, idn):
+    """The parameters that the e sweep at code 16 gives (G, E0, T_RST, DZ, WL, WE, and kq,
+    e0, late_found, early_found as detector_params returns them): all that the loop needs
+    while both trims are held at code 16 and cal is 0."""
+    normal = [s for s in slots if s.get("inst") == "sweep"]
+    if not normal:
+        raise ValueError("detector: no comparison of the e sweep")
+    big = [s for s in normal if 3.5e-12 < abs(s["e"]) <= 20.5e-12]   # the loop's range after a step
+    g, e0w = line_fit([s["e"] for s in big], [s["w_up"] - s["w_dn"] for s in big])
+    icp = (iup + idn) / 2
+    t_rst = float(np.mean([min(s["w_up"], s["w_dn"]) for s in big]))
+    small = [s for s in normal if abs(s["e"]) <= 5e-12]
+    dz = max(0.0, float(np.mean([abs(s["e"] - e0w) - abs(s["w_up"] - s["w_dn"]) / abs(g) for s in small]))) if small else 0.0
     late, late_found = threshold_or_bound([s["e"] for s in normal], [s["late"] for s in normal])
     early, early_found = threshold_or_bound([-s["e"] for s in normal], [s["early"] for s in normal])
     early = -early
     # the model pumps (iup - idn) t_rst on top of G e_eff: its zero-charge e sits below E0
     e0q = e0w - (iup - idn) * t_rst / (iup * g)
     return {"PFD_G": g, "PFD_E0": e0w, "PFD_TRST": t_rst, "PFD_DZ": dz,
-            "PFD_W0": shift[17], "PFD_W1": shift[18], "PFD_W2": shift[20], "PFD_W3": shift[24],
-            "PFD_W4": -shift[0], "PFD_ECAL": (cal["w_up"] - cal["w_dn"]) / g,
             "PFD_WL": late - e0w, "PFD_WE": e0w - early, "kq": icp * g, "e0": e0q,
             "late_found": late_found, "early_found": early_found}
 

@@ -29,8 +29,16 @@ def missing(name, why):
     print(f"model: {name} not measured: {why}", file=sys.stderr)
 
 
-def block_runs(corner):
-    """Run every block and return (params, figures for printing, wall seconds by run)."""
+# what the ripple runs leave unused: trims held at code 16 (their weights cancel), cal 0, no
+# comparator clock; block_runs(supply=True) does not measure them
+SUPPLY_UNUSED = ("PFD_W0", "PFD_W1", "PFD_W2", "PFD_W3", "PFD_W4", "PFD_ECAL", "CMP_OFF", "CMP_TDEC")
+
+
+def block_runs(corner, supply=False):
+    """Run every block and return (params, figures for printing, wall seconds by run). With
+    supply=True, only what the model's loop at trim code 16 needs (bench supply): neither
+    the detector's trim and cal instances nor the comparator are run, and the parameters
+    lack SUPPLY_UNUSED."""
     walls = {}
     reg = blockruns.regulator(corner)
     walls["regulator"] = reg["wall"]
@@ -69,14 +77,16 @@ def block_runs(corner):
 
     cp = blockruns.pump(corner, reg)
     walls["pump"] = cp["wall"]
-    slots, walls["detector"] = blockruns.detector(corner, reg)
-    det = blockruns.detector_params(slots, cp["iup_mid"], cp["idn_mid"])
+    slots, walls["detector"] = blockruns.detector(corner, reg, trims=not supply)
+    params = blockruns.sweep_params if supply else blockruns.detector_params
+    det = params(slots, cp["iup_mid"], cp["idn_mid"])
     for flag in ("late", "early"):
         if not det[f"{flag}_found"]:
             print(f"model: the detector's {flag} flag never set over +-40 ps; the model takes its "
                   f"window at the sweep's end", file=sys.stderr)
-    cmp = blockruns.comparator(corner, reg)
-    walls["comparator"] = cmp["wall"]
+    if not supply:
+        cmp = blockruns.comparator(corner, reg)
+        walls["comparator"] = cmp["wall"]
 
     p = {"VDD0": corner.vdd, "VREG0": vreg, "LDO_K": reg["k"], "LDO_TSU": reg["tsu"],
          "LDO_RMID": vmid / vreg, "LDO_RLO": vlo / vreg, "LDO_RHI": vhi / vreg, "VC0": vmid,
@@ -87,8 +97,9 @@ def block_runs(corner):
          "OC_DVDD": (side["t_oc"] - nom["t_oc"]) / D_SIDE, "OC_DVREG": (ldo["t_oc"] - nom["t_oc"]) / dvreg,
          "ARM_LAT": cnt["arm_lat"], "CP_C": blockruns.ctot(corner),
          "CP_IUP_LO": cp["iup_lo"], "CP_IUP_MID": cp["iup_mid"], "CP_IUP_HI": cp["iup_hi"],
-         "CP_IDN_LO": cp["idn_lo"], "CP_IDN_MID": cp["idn_mid"], "CP_IDN_HI": cp["idn_hi"],
-         "CMP_OFF": cmp["CMP_OFF"], "CMP_TDEC": cmp["CMP_TDEC"]}
+         "CP_IDN_LO": cp["idn_lo"], "CP_IDN_MID": cp["idn_mid"], "CP_IDN_HI": cp["idn_hi"]}
+    if not supply:
+        p.update({"CMP_OFF": cmp["CMP_OFF"], "CMP_TDEC": cmp["CMP_TDEC"]})
     for k, (f, m, ph) in enumerate(zip(blockruns.FREQS, reg["mag"], reg["ph"])):
         p.update({f"LDO_F{k}": f, f"LDO_M{k}": m, f"LDO_P{k}": ph})
     p.update(modelparams.fit_bands(fits, t_free, g_ends))
@@ -113,12 +124,14 @@ def block_runs(corner):
     figs += [(f"icp_{d}_{lv}_ua", cp[f"i{d}_{lv}"] * 1e6) for lv in ("lo", "mid", "hi") for d in ("up", "dn")]
     figs += [("pfd_gain", p["PFD_G"]), ("pfd_zero_charge_e_ps", det["e0"] * 1e12),
              ("pfd_trst_ps", p["PFD_TRST"] * 1e12), ("pfd_deadzone_ps", p["PFD_DZ"] * 1e12),
-             ("pfd_cal_e_ps", p["PFD_ECAL"] * 1e12), ("pfd_late_e_ps", (p["PFD_WL"] + p["PFD_E0"]) * 1e12),
+             ("pfd_late_e_ps", (p["PFD_WL"] + p["PFD_E0"]) * 1e12),
              ("pfd_early_e_ps", (p["PFD_E0"] - p["PFD_WE"]) * 1e12),
-             ("pfd_late_found", int(det["late_found"])), ("pfd_early_found", int(det["early_found"])),
-             ("trim_lsb_ps", (p["PFD_W4"] + sum(p[f"PFD_W{i}"] for i in range(4))) / 31 * 1e12)]
-    figs += [(f"trim_w{i}_ps", p[f"PFD_W{i}"] * 1e12) for i in range(5)]
-    figs += [("cmp_offset_mv", p["CMP_OFF"] * 1e3), ("cmp_decision_ps", p["CMP_TDEC"] * 1e12)]
+             ("pfd_late_found", int(det["late_found"])), ("pfd_early_found", int(det["early_found"]))]
+    if not supply:
+        figs.append(("pfd_cal_e_ps", p["PFD_ECAL"] * 1e12))
+        figs.append(("trim_lsb_ps", (p["PFD_W4"] + sum(p[f"PFD_W{i}"] for i in range(4))) / 31 * 1e12))
+        figs += [(f"trim_w{i}_ps", p[f"PFD_W{i}"] * 1e12) for i in range(5)]
+        figs += [("cmp_offset_mv", p["CMP_OFF"] * 1e3), ("cmp_decision_ps", p["CMP_TDEC"] * 1e12)]
     t250 = 1 / (N_MULT * 250e6)
     figs.append(("k_loop_250", 8 * p[f"GR_B{b250}"] * t250 * det["kq"] / p["CP_C"]))
     t0, g = fits[b250]
