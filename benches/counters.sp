@@ -66,7 +66,10 @@ run
 let vh = v(vdd)[0]/2
 let n = length(time)
 let tm = time[1,n-1]
-* rises(x) in [t1,t2] are counted from the sampled waveform: no measure that may fail is used.
+* rises(x) in [t1,t2] are counted from the sampled waveform. A failed meas leaves its vector as
+* it was: each is set to -1 first, and a figure is printed only from measures that were found;
+* each one not found counts in measures_failed and fails the flag that needed it.
+let measfail = 0
 
 * (1) toggle: q must rise once for every two ck rises over 0.5-1.3 ns; fmax is the highest
 * frequency below which every tested one passes.
@@ -93,19 +96,34 @@ foreach f 4 9
   let cp = v(pclk$f) gt vh
   let np = mean((cp[1,n-1] - cp[0,n-2]) gt 0.5) * (n-1)
   let dok_$f = 0
+  let tp2_$f = -1
+  let tp3_$f = -1
   if np ge 3
     meas tran tp2_$f when v(pclk$f)=$&vh rise=2
     meas tran tp3_$f when v(pclk$f)=$&vh rise=3
+  end
+  if (tp2_$f gt 0) and (tp3_$f gt tp2_$f)
     let per = tp3_$f - tp2_$f
     let dok_$f = abs(per*$f*1e9/16 - 1) lt 0.01
     echo "div16 at $f GHz: pclk period $&per"
+  else
+    let measfail = measfail + 1
+    echo "div16 at $f GHz: no 2nd and 3rd pclk rise ($&np rises): not divided"
   end
 end
 echo "div16_ok_4g = $&dok_4"
 echo "div16_ok_9g = $&dok_9"
+* the supply current's mean over 4.3-12.3 ns: a running divider draws current, so a measure
+* left at its start value of 0 is a failed one
+let i4 = 0
 meas tran i4 avg i(vd4) from=4.3n to=12.3n
-let pw = -i4*v(vdd)[0]*1e6
-echo "div16_power_uw = $&pw"
+if i4 lt 0
+  let pw = -i4*v(vdd)[0]*1e6
+  echo "div16_power_uw = $&pw"
+else
+  let measfail = measfail + 1
+  echo "div16_power_uw not measured: no current drawn over 4.3-12.3 ns"
+end
 
 * (3) edgecnt. ck rise k of run w (w = 1..4) is rise 8(w-1)+k, counted after the start-up
 * rise of the driver (td = 100 ps).
@@ -120,20 +138,28 @@ foreach w 1 2 4
   let wi = $w
   let k7 = 8*(wi-1)+7
   let k8 = 8*(wi-1)+8
+  let t7_$w = -1
+  let t8_$w = -1
   meas tran t7_$w when v(ck)=$&vh rise=$&k7 td=100p
   meas tran t8_$w when v(ck)=$&vh rise=$&k8 td=100p
   let tg = 0.5n + 4n*(wi-1)
-  let before = mean(ra * (tm gt tg) * (tm lt t7_$w)) * (n-1)
-  let inside = mean(ra * (tm gt t7_$w) * (tm lt t8_$w)) * (n-1)
-  let falls = mean(fa * (tm gt t8_$w) * (tm lt t8_$w + 125p)) * (n-1)
-  let pdr = mean(rp * (tm gt t8_$w) * (tm lt t8_$w + 125p)) * (n-1)
-  let pdx = mean(rp * (tm gt tg) * (tm lt tg + 4n)) * (n-1)
-  let okw = (before eq 0) and (inside eq 1) and (falls eq 1) and (pdr eq 1) and (pdx eq 1)
+  if (t7_$w gt tg) and (t8_$w gt t7_$w)
+    let before = mean(ra * (tm gt tg) * (tm lt t7_$w)) * (n-1)
+    let inside = mean(ra * (tm gt t7_$w) * (tm lt t8_$w)) * (n-1)
+    let falls = mean(fa * (tm gt t8_$w) * (tm lt t8_$w + 125p)) * (n-1)
+    let pdr = mean(rp * (tm gt t8_$w) * (tm lt t8_$w + 125p)) * (n-1)
+    let pdx = mean(rp * (tm gt tg) * (tm lt tg + 4n)) * (n-1)
+    let okw = (before eq 0) and (inside eq 1) and (falls eq 1) and (pdr eq 1) and (pdx eq 1)
+    echo "run $w: arm rises before 7th $&before, between 7th and 8th $&inside, falls after 8th $&falls, phase-detector flop rises at 8th $&pdr, in the run $&pdx"
+  else
+    let okw = 0
+    let measfail = measfail + 1
+    echo "run $w: ck rises $&k7 and $&k8 not found after g's rise: not judged"
+  end
   if okw eq 0
     let armok = 0
   end
   let nwin = nwin + okw
-  echo "run $w: arm rises before 7th $&before, between 7th and 8th $&inside, falls after 8th $&falls, phase-detector flop rises at 8th $&pdr, in the run $&pdx"
 end
 * run 3 (rst released mid-run): no arm, no phase-detector edge
 let r3 = mean((ra + rp) * (tm gt 8.5n) * (tm lt 12.5n)) * (n-1)
@@ -145,15 +171,21 @@ if nwin ne 3
 end
 echo "run 3: arm and phase-detector rises $&r3"
 echo "arm_ok = $&armok"
-let lat = 0
+* latency and glitch from run 2, whose 7th rise t7_2 was checked above (armok = 0 otherwise)
+let ta2 = -1
 if armok
   meas tran ta2 when v(arm)=$&vh rise=1 td=4.5n
-  let lat = (ta2 - t7_2)*1e12
 end
-echo "arm_latency_ps = $&lat"
-let wg = (tm gt 4.5n) * (tm lt t7_2)
-let gl = vecmax(v(arm)[1,n-1] * wg) * 1e3
-echo "arm_glitch_mv = $&gl"
+if armok and (ta2 gt t7_2)
+  let lat = (ta2 - t7_2)*1e12
+  echo "arm_latency_ps = $&lat"
+  let wg = (tm gt 4.5n) * (tm lt t7_2)
+  let gl = vecmax(v(arm)[1,n-1] * wg) * 1e3
+  echo "arm_glitch_mv = $&gl"
+else
+  let measfail = measfail + 1
+  echo "arm_latency_ps and arm_glitch_mv not measured: arming failed or arm never rose after the 7th rise of run 2"
+end
 
 * clear pulse at the clean g rise of run 2
 let cc2 = v(clr) gt vh
@@ -162,13 +194,19 @@ let fc = (cc2[1,n-1] - cc2[0,n-2]) lt -0.5
 let w2 = (tm gt 4.4n) * (tm lt 4.7n)
 let nrc = mean(rc * w2) * (n-1)
 let nfc = mean(fc * w2) * (n-1)
-let clrps = 0
+let tc1 = -1
+let tc2 = -1
 if (nrc eq 1) and (nfc eq 1)
   meas tran tc1 when v(clr)=$&vh rise=1 td=4.4n
   meas tran tc2 when v(clr)=$&vh fall=1 td=4.4n
-  let clrps = (tc2 - tc1)*1e12
 end
-echo "clr_ps = $&clrps"
+if (tc1 gt 4.4n) and (tc2 gt tc1)
+  let clrps = (tc2 - tc1)*1e12
+  echo "clr_ps = $&clrps"
+else
+  let measfail = measfail + 1
+  echo "clr_ps not measured: $&nrc rises and $&nfc falls of clr at run 2's g rise, not one pulse"
+end
 
 * hold: from rst's rise (6.7 ns) clr stays high through the release (9.5 ns) until the
 * next g rise (12.5 ns), then falls once within L = 125 ps of it (before ck's first fall).
@@ -179,5 +217,6 @@ let nfx = mean(fc * (tm gt 6.75n) * (tm lt 12.5n)) * (n-1)
 let holdok = (lowc lt vh) and (nfh eq 1) and (nfx eq 0)
 echo "hold: lowest clr dip $&lowc V, clr falls after the g rise $&nfh, before it $&nfx"
 echo "hold_ok = $&holdok"
+echo "measures_failed = $&measfail"
 .endc
 .end
