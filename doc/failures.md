@@ -111,6 +111,13 @@ schematic transistors at tt unless a line says otherwise; the run is named.
 - **Bench slips**: ngspice read `$f.q` as one variable (fix: `{$f}`); the driver's start-up
   edge under `uic` shifted the count (fix: measures from 100 ps); `arm_ok` defaulted to 1 when
   its measures failed (fix: it needs three windows that each pass).
+- **A failed measure could still be judged** (review T13): ngspice leaves a failed meas's
+  vector as it was, and lines after it went on with that value or with an earlier window's
+  results (arm_latency_ps and clr_ps printed 0 where nothing was measured). Fix: each measure
+  is set to -1 first and checked; a figure is printed only from measures found, and each one
+  not found fails the flag that needed it and counts in `measures_failed`. Bench counters at
+  tt gives the same figures before and after (tspc_fmax 40 GHz, div16 4.566 uW, arm latency
+  20.594 ps, clr 21.33 ps, every flag 1, measures_failed 0).
 
 ## cp
 - **Plain mirrored sources mismatched by about 20 % at the span's ends**: the LVT devices' current
@@ -439,6 +446,18 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   first change) were right, but the model's checks that apply while lock is 1 never ran in that
   bench. Fix: rst_n starts unknown and falls at time 0; lock then rises 0 -> 1 at the same
   times (1.737 / 1.571 / 1.425 us at tt, set model_tt.svh), no assertion fails.
+
+- **The supply jitter's short bench could not be the regulator and a half alone** (planned for
+  the regulator's fault, architecture 5.6). supply_pp_ps is a run of the model's closed loop
+  against a quiet one, so the whole parameter set reaches it. Model runs on bench model's tt
+  parameters (0.844 ps): without the supply terms of the reference gate and gi 0.315
+  ps, without the half's vreg term 0.675, half the pump current 0.907, an ideal detector 0.855,
+  the restarted laws of the 250 MHz band alone (the others by the model's fill rule) 0.862, both
+  0.874. Fix: bench supply runs bench model's own block runs less the detector's trim and cal
+  deck and the comparator (their parameters do not reach the ripple runs: trims at code 16, cal
+  0, no comparator clock; a test holds it), then the same ripple runs: 0.844 ps at tt, 225 s
+  against bench model's 514 s. Open: its row runs it at every corner besides the fault's
+  reruns, so the sign-off saves only about 64 s a corner.
 
 ## noise
 - **The line misses its random-jitter target** (bench noise, an estimate: 1.16 ps at tt, 1.33 at
