@@ -93,6 +93,27 @@ def tally(subs, params, top):
     return devices, caps
 
 
+def devices_by_cell(subs, top):
+    """{cell: (instances under top, devices of its own)} of every cell below `top` that holds
+    devices itself (kit cells included), flattened: what each leaf costs a deck of top. A cell
+    whose definition is missing raises KeyError."""
+    count = {}
+
+    def walk(name):
+        if name not in subs:
+            raise KeyError(f"no .subckt {name} in the netlists")
+        for line in subs[name]:
+            words = line.split()
+            if words[0][0].lower() == "x":
+                cell = [w for w in words[1:] if "=" not in w][-1].lower()
+                count[cell] = count.get(cell, 0) + 1
+                walk(cell)
+
+    walk(top.lower())
+    own = {c: sum(1 for line in subs[c] if line.split()[0][0].lower() == "n") for c in count}
+    return {c: (n, own[c]) for c, n in count.items() if own[c]}
+
+
 def area_um2(devices, caps):
     """(device area, capacitor area) in um2, by the rules above."""
     dev = sum(n * FIN_PITCH_UM * (max(length, 0.020) + GATE_SPACE_UM) for n, length in devices) * OVERHEAD

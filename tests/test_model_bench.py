@@ -322,6 +322,26 @@ def test_area_counts_devices_and_capacitors_but_not_wires_or_kit_parasitics(tmp_
     assert est["cap_um2"] == pytest.approx((10e-12 + 1e-15) / 10e-15)
 
 
+def test_devices_by_cell_counts_instances_through_the_hierarchy(tmp_path):
+    text = NET + """.subckt pair a y vdd vss
+X1 a m vdd vss leaf
+X2 m y vdd vss leaf
+N9 y a vss vss nmos_lvt nfin=1 l=20n
+.ends
+.subckt top2 a y vdd vss
+X1 a m vdd vss pair
+X2 m y vdd vss leaf
+.ends
+"""
+    subs, params = area.read_subckts([text])
+    got = area.devices_by_cell(subs, "top2")
+    assert got == {"pair": (1, 1), "leaf": (3, 2)}
+    devices, _ = area.tally(subs, params, "top2")
+    assert sum(n * k for n, k in got.values()) == len(devices) == 7
+    with pytest.raises(KeyError):
+        area.devices_by_cell(subs, "nosuch")
+
+
 def test_area_fails_on_a_missing_cell(tmp_path):
     path = tmp_path / "n.spice"
     path.write_text(NET.replace(".subckt leaf", ".subckt leaf2"))

@@ -347,11 +347,18 @@ Layout: [flow_layout.png](flow_layout.png).
 
 Transistors: refgate 16, lsff 14, dstage 7 (band loads are gate capacitors), ghalf 42 (lsff and
 4 dstage), ocomb 14 (one on ckout, a replica on each gi), lvlup 4, calmux 8, tspc 13, div16 52
-and two kit inverters, edgecnt 82, pfd 130 (and 3 C), cp 49 (4 R; 1 pF and 30 fF), vpsel 12,
+and two kit inverters, edgecnt 82, pfd 168 (an arm-delay C and a wire load on each inner net), cp 49 (4 R; 1 pF and 30 fF), vpsel 12,
 cmp 19 (600 fF hold capacitor on inn), ldo 12 (7 R; 1 nF output, 10 pF reference filter). The
 top adds the two 600 fF x kc loop capacitors and the OR2 of preset and frun. Bench model's area
 reader (benches/area.py, CI run 3): 916 devices, 5818 fins, and 1.014 nF of ideal capacitors
-at kc = 1: 101475 um2 (row `area_um2`, reported). 
+at kc = 1: 101475 um2 (row `area_um2`, reported). The loop bench's deck holds 958 transistors,
+each paid at every time point: the 916 of clockmult (by leaf, instances x devices: pfd 2 x 168,
+tspc 12 x 13 (8 in the arming counters, 4 in div16), cp 2 x 49, edgecnt's own 2 x 30, dstage
+8 x 7, ocomb 3 x 14, cmp 2 x 19, calmux 4 x 8, lsff 2 x 14, lvlup 4 x 4, refgate 16, ldo 12,
+vpsel 12, the kit's OR2x2 8, INVx2 4, INVx1 2; area.devices_by_cell on the netlists of
+bench model's run at tt) and the bench's reference buffer BUFx4 (10) and clock driver BUFx12f
+(32). The trim banks and the band loads are one device a bit already; no leaf holds two
+devices on the same nets.
 
 ## Plots (make plots, from a whole run's folders)
 
