@@ -137,6 +137,10 @@ logic 1.6, and the faults' reruns 38.6 (range at wire_k 2 9.1, model 16.2, flow 
 hours: the transistor runs of the loop alone take about 160 (77 reference cycles at about 2.1
 minutes each on one thread). It stands in `signoff/pending` (ci_cost). CI run 3 (d4b9d25, the
 release run beside it, load about 16) took 94 min 42 s.
+After CI run 4 the regulator's fault reruns bench supply ([doc/model.md](doc/model.md)) in
+place of bench model: 216-225 s against 417-514 s at tt on this machine, the same
+supply_pp_ps; its own row (supply_ripple) runs it at every corner as well, so the sign-off's
+time stays about where it was (-15 to +64 s a corner). Not yet timed in CI.
 
 ## Layout of the repository
 

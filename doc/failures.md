@@ -455,9 +455,9 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   the restarted laws of the 250 MHz band alone (the others by the model's fill rule) 0.862, both
   0.874. Fix: bench supply runs bench model's own block runs less the detector's trim and cal
   deck and the comparator (their parameters do not reach the ripple runs: trims at code 16, cal
-  0, no comparator clock; a test holds it), then the same ripple runs: 0.844 ps at tt, 225 s
-  against bench model's 514 s. Open: its row runs it at every corner besides the fault's
-  reruns, so the sign-off saves only about 64 s a corner.
+  0, no comparator clock; a test holds it), then the same ripple runs: 0.844 ps at tt, 216-225
+  s against bench model's 417-514 s. Open: its row runs it at every corner besides the
+  fault's reruns, so the sign-off's time stays about where it was.
 
 ## noise
 - **The line misses its random-jitter target** (bench noise, an estimate: 1.16 ps at tt, 1.33 at

@@ -157,6 +157,32 @@ regulator fault (tests/faults/ldo_comp_wrong_node.patch, run on a patched copy a
 the PSRR at 10 MHz to -2.5 dB and supply_pp_ps to 31.5 ps (limit 6); no other parameter or
 figure moved.
 
+## The supply jitter alone (bench supply)
+
+`benches/supply.py` prints supply_pp_ps as bench model does, from `model.block_runs(corner,
+supply=True)`: the same regulator, free-running, restarted-half, pump and detector-sweep decks,
+but not the detector's trim and cal deck or the comparator, whose parameters (PFD_Wi,
+PFD_ECAL, CMP_OFF, CMP_TDEC) the ripple runs never read (trims at code 16, cal 0, no comparator
+clock); they are written as 0 and a test holds that they do not move the figure. Then the
+same quiet and rippled model runs at 225, 250 and 275 MHz. Its project row (supply_ripple, 6
+ps at every corner) is the one the regulator's fault names. Schematic block runs and model:
+
+| run | supply_pp_ps (225 / 250 / 275 MHz) | wall |
+|---|---|---|
+| bench model, tt | 0.844 (0.844 / 0.826 / 0.817) | 514 s; 417 s |
+| bench supply, tt | 0.844 (0.844 / 0.826 / 0.817) | 225 s; 216 s |
+| bench supply, ss | 1.505 (1.505 / 1.478 / 1.449) | 169 s |
+| bench supply, ss, regulator fault applied | 69.4 (69.4 / 62.5 / 56.8), PSRR at 10 MHz -0.38 dB | 173 s |
+
+With the fault the rippled run gains or loses output edges, so each figure is the floor of a
+quarter output period. Wall times on this machine with one other run beside each (the second
+tt pair ran side by side). Bench supply takes about half of bench model's time, and its row
+runs it at every corner besides the fault's reruns, so the sign-off's time stays about where
+it was (-15 to +64 s a corner from these two pairs). An ideal detector (gain 1, no offset or
+dead zone) in place of the sweep (54 s) would move the figure +1.3 %, and the restarted laws
+of the 250 MHz band alone (the others by the model's rule for bands without a fit, 4 fewer
+instances) +2 %; both +3.6 % (model runs on tt's parameters, doc/failures.md, model).
+
 ## The step comparison (for bench loop)
 
 `benches/model.py` gives bench loop its model side in one call, which makes the block runs
