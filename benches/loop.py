@@ -417,8 +417,8 @@ def main(argv=None):
         print(f"cycles_run = {args.cycles_only}")
         return 0
 
-    # the model at this corner, from its own block runs, for the step's comparison
-    folder, _, _ = modelbench.parameters(corner, corner.dir / "model")
+    # the model at this corner, from its own block runs at code 16, for the step's comparison
+    folder, _, _ = modelbench.parameters(corner, corner.dir / "model", code16=True)
     model = modelsim.Model(folder, folder)
 
     if args.whole:
