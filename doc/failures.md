@@ -372,6 +372,15 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   pumped 0.4 mV a cycle without converging. The transistor flip-flop does not do that: its AND
   only stops the next edge, and a late 8th rise still comes at its natural time. Fix: the
   stand-in finishes its half period when g falls while a is low.
+- **Run 1's stand-in half was half running at the operating point** (its fit against the
+  restarted halves, tt): the run latch (a 1 pF node that set and clear currents drive) sat at
+  0.5 V, where tanh's 1e-9 remainder of the set current met the 1 Gohm shunt; the half drew
+  half its running current and its phase started early (start latency 53 ps, transistors
+  125 ps). Fix: a 1 Mohm leak on each latch node of the run-1 stand-ins (1 us against a run
+  of 2 ns).
+- **The run-1 stand-in missed the restarted halves by 1.3 ps at vreg -+3 %** (tt): t8 is not a
+  power of vreg; ln t8 bends in ln vreg. Fix: a quadratic term in ln vreg, through the centre
+  point and the two moved ones.
 - **The phase integrator of the behavioural half ran away at the operating point** (8e9 V on a
   1 pF node: with g high at t = 0, a current source charged a capacitor with no DC path but
   the 1 Tohm shunt). Fix: the integrator is held at zero at the operating point.
@@ -581,6 +590,13 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
   10 minutes for its 14 cycles and was stopped (stand-ins of B-sources with steep tanh and
   ternary edges). Fix: run 1 is the model (Icarus, seconds): the behavioural halves, prescaler,
   detector and pumps, fitted to block runs on transistors at the corner.
+- **Run 1 with behavioural halves stalled with a step over 5 ps** (benches/settle.py, tt, two
+  cycles; the deck's .tran at 20 ps and at 10 ps, trap or gear, trtol 7 or 1, KLU or ngspice's
+  own solver): "timestep too small" at the first stand-in event in a long step (a's first
+  fall at 20 ps, the run latch's clear at 10 ps), ngspice naming the regulator's enable node.
+  At trtol 7 the error control also took a 2 ps edge of 1 pF whole in one 20 ps step
+  (0.46 V, 10 % overshoot under trap); at trtol 1 it resolves the edge but the run still stalls.
+  Fix: the largest step 5 ps (it floats below that); 2.5 and 5 ps both run.
 - **KLU found no operating point for the regulator block run** (bench loop's model block runs,
   tt, 0.7 V): "Transient op failed, timestep too small" at the enable inverter; the default
   solver finds it. KLU here has no absolute pivot tolerance. Fix: a deck with KLU that stops
