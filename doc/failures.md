@@ -381,6 +381,18 @@ schematic transistors at tt unless a line says otherwise; the run is named.
 - **The run-1 stand-in missed the restarted halves by 1.3 ps at vreg -+3 %** (tt): t8 is not a
   power of vreg; ln t8 bends in ln vreg. Fix: a quadratic term in ln vreg, through the centre
   point and the two moved ones.
+- **Run 1's e moved 2.6 ps when the step was halved** (the two-cycle run at tt, largest step 5
+  against 2.5 ps; the halves' t8 agreed within 0.4 ps): gi took g through a tanh 20 mV wide,
+  a step in time on g's 10 ps edge, so the RC behind it started at whichever time point
+  followed g's crossing; the run latch switched within about 2 ps too. Fix: g enters the RC
+  linearly, and no edge inside the stand-ins is faster than about 10 ps (a, the latch's set,
+  its output's effect on the phase); alone, with g from a source, gi and a's rise then move
+  under 0.2 ps from 1 to 5 ps steps. Run 1's edges at the pins take about 9 ps.
+- **The late 8th rise was followed by a false fall** (the stand-in alone, g falling 100 ps
+  before the 8th rise): the phase's clearing, gated on the latch's output, began while the
+  latch was still clearing and took phi back under the latch's clear threshold, leaving the
+  latch half set. Fix: the phase clears only once the latch is under 0.2, and with gi low the
+  latch keeps clearing below 0.3.
 - **The phase integrator of the behavioural half ran away at the operating point** (8e9 V on a
   1 pF node: with g high at t = 0, a current source charged a capacitor with no DC path but
   the 1 Tohm shunt). Fix: the integrator is held at zero at the operating point.
