@@ -15,10 +15,10 @@ Rgi gi0 gi 500
 Cgi gi vss {0.15f*wire_k*kc}
 * run latch: set by gi rising with phi cleared, cleared once phi passes 1 (the 8th rise)
 Cr r vss 1p
-* a leak holds it at 0 at the operating point, where set and clear are both off
+* a leak holds it at 0 while stopped: set's tail (tanh's remainder) stays 100 times under it
 Rr r vss 1meg
 * (the clear holds on with gi low once r is under 0.3, so that phi's clearing cannot stop it)
-Br vss r I = 0.2*((0.5 + 0.5*tanh((v(gd) - 0.5)/0.1))*(0.5 + 0.5*tanh((0.5 - v(phi))/0.05))*(1 - v(r))
+Br vss r I = 0.2*((0.5 + 0.5*tanh((v(gd) - 0.5)/0.05))*(0.5 + 0.5*tanh((0.5 - v(phi))/0.05))*(1 - v(r))
 + - (1 - (0.5 - 0.5*tanh((v(phi) - 1.006)/1m))*(1 - (0.5 - 0.5*tanh((v(gd) - 0.5)/0.1))*(0.5 + 0.5*tanh((0.3 - v(r))/0.03))))*v(r))
 * phase, 1 V = t8: integrates while running, cleared while stopped with gi low; held at the op
 * a late 8th rise comes at its own time after g falls, as the flip-flop's AND stops the next edge only
