@@ -377,7 +377,10 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   0.5 V, where tanh's 1e-9 remainder of the set current met the 1 Gohm shunt; the half drew
   half its running current and its phase started early (start latency 53 ps, transistors
   125 ps). Fix: a 1 Mohm leak on each latch node of the run-1 stand-ins (1 us against a run
-  of 2 ns).
+  of 2 ns). When the set's tanh was widened to 0.1 V (below), its remainder (4.5e-5 of 0.2 A/V)
+  again outweighed the leak and held the latch at 0.45 between runs, so the phase ran early
+  (at ss a fell before gi rose, and the fit stopped). Fix: the set's threshold 0.05 wide,
+  its remainder 100 times under the leak.
 - **The run-1 stand-in missed the restarted halves by 1.3 ps at vreg -+3 %** (tt): t8 is not a
   power of vreg; ln t8 bends in ln vreg. Fix: a quadratic term in ln vreg, through the centre
   point and the two moved ones.
@@ -386,8 +389,9 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   a step in time on g's 10 ps edge, so the RC behind it started at whichever time point
   followed g's crossing; the run latch switched within about 2 ps too. Fix: g enters the RC
   linearly, and no edge inside the stand-ins is faster than about 10 ps (a, the latch's set,
-  its output's effect on the phase); alone, with g from a source, gi and a's rise then move
-  under 0.2 ps from 1 to 5 ps steps. Run 1's edges at the pins take about 9 ps.
+  its output's effect on the phase); alone, with g from a source, gi then moves under 0.1 ps
+  and a's rise 0.55 ps from 1 to 5 ps steps (0.04 ps at 2.5 ps). Run 1's edges at the pins
+  take about 9 ps.
 - **The late 8th rise was followed by a false fall** (the stand-in alone, g falling 100 ps
   before the 8th rise): the phase's clearing, gated on the latch's output, began while the
   latch was still clearing and took phi back under the latch's clear threshold, leaving the
