@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -16,9 +17,9 @@ import simrun  # noqa: E402
 
 # each half with its arming counter, and the prescaler; every other block on transistors
 STANDINS = ["spice/behav/ghalf_run1.spice", "spice/behav/edgecnt_run1.spice", "spice/behav/div16_run1.spice"]
-# print step and largest step: the step floats under 5 ps, set by the transistor blocks' edges
-# (10 and 20 ps stall at the first stand-in event: doc/failures.md, loop)
-TSTEP, TMAX = 5e-12, 5e-12
+# largest steps, tried in turn: the step floats under them, set by the transistor blocks' edges
+# (10 and 20 ps stall at the first stand-in event, and 5 ps at some: doc/failures.md, loop)
+TMAX = (5e-12, 2.5e-12)
 DVREG = 0.03        # vreg either side of the regulator's, for the period's vreg sensitivity
 E_END = 1e-12       # settling: the cycles that K needs to bring the +-30 ps start to this
 JUDGED = 3          # runs of each half judged by the lock rule after the settling
@@ -190,9 +191,9 @@ def settle_runs(k_loop, e_start=loop.E_START, e_end=E_END):
     return n
 
 
-def run1_deck(corner, band, vu, vl, cycles, params, load, name):
+def run1_deck(corner, band, vu, vl, cycles, params, load, name, tmax=TMAX[0]):
     """The loop's deck (loop.loop_body, started as loop.run_loop starts it) around the stand-ins,
-    its .tran with a floating step."""
+    its .tran with a step floating under tmax."""
     ic = freerun.kit_start(corner, "BUFx4_ASAP7_75t_L", "xrbuf", 0) + "\n" + \
         freerun.kit_start(corner, "BUFx12f_ASAP7_75t_L", "xdrv", 0)
     ldo_ic, levels = freerun.ldo_start(corner, "xdut.xldo", load)
@@ -200,7 +201,7 @@ def run1_deck(corner, band, vu, vl, cycles, params, load, name):
     ic += "\n" + freerun.cp_start(corner, "xdut.xcpu", vu, levels["vmid"])
     ic += "\n" + freerun.cp_start(corner, "xdut.xcpl", vl, levels["vmid"])
     body = loop.loop_body(corner, band, vu, vl, cycles, ic, out=f"{name}.txt")
-    body, n = re.subn(r"(?m)^\.tran 1\.25p (\S+)$", rf".tran {TSTEP:.3g} \1 0 {TMAX:.3g}", body)
+    body, n = re.subn(r"(?m)^\.tran 1\.25p (\S+)$", rf".tran {tmax:.3g} \1 0 {tmax:.3g}", body)
     if n != 1:
         raise ValueError("loop.loop_body: its .tran line was not found")
     return simrun.write_deck(corner, name, param_line(params) + "\n" + body, composites=["clockmult"],
@@ -276,8 +277,13 @@ def lock_rule(e_u, e_l, n_u, n_l, judged=JUDGED):
 
 
 def settled_at(e, within=E_END):
-    """The index of the first run from which every |e| stays within `within`; len(e) if none."""
-    e = np.abs(np.asarray(e, float))
+    """The index of the first run from which e stays within `within` of the last finite e (the
+    loop's static error, which the detector's offset sets); len(e) if none."""
+    e = np.asarray(e, float)
+    last = e[np.isfinite(e)]
+    if last.size == 0:
+        return e.size
+    e = np.abs(e - last[-1])
     out = e.size
     for k in range(e.size - 1, -1, -1):
         if not e[k] <= within:
@@ -304,11 +310,23 @@ def run1(corner, cycles=0):
             ("start_latency_ps", params["h_fl"] * tran["t8"][1] * 1e12), ("gi_delay_ps", np.mean(tran["tgi"]) * 1e12),
             ("irun_ua", params["h_irun"] * 1e6), ("istop_ua", params["h_istop"] * 1e6),
             ("fit_resid_ps", np.max(np.abs(stand["t8"] - tran["t8"])) * 1e12),
+            ("gi_resid_ps", np.max(np.abs(stand["tgi"] - tran["tgi"])) * 1e12),
             ("clr_delay_ps", params["e_d0"] * 1e12), ("clr_width_ps", params["e_w"] * 1e12),
             ("icp_ua", 0.5 * (i_up + i_dn) * 1e6), ("k_loop", k_loop), ("vctrl_lock_v", v_lock),
             ("vctrl_u_start_v", vu), ("vctrl_l_start_v", vl), ("settle_cycles", settle), ("cycles", cycles)]
-    deck = run1_deck(corner, band, vu, vl, cycles, params, params["h_irun"] + params["h_istop"], "run1")
-    _, wall = simrun.run(deck, outputs=["run1.txt"], minutes=150)
+    start = time.monotonic()
+    for tmax in TMAX:
+        deck = run1_deck(corner, band, vu, vl, cycles, params, params["h_irun"] + params["h_istop"], "run1", tmax)
+        try:
+            _, wall = simrun.run(deck, outputs=["run1.txt"], minutes=150)
+            break
+        except simrun.SimError as error:
+            if "too small" not in str(error) or tmax == TMAX[-1]:
+                raise
+            deck.with_suffix(".log").rename(deck.with_suffix(f".{tmax * 1e12:g}ps.log"))
+            print(f"settle: run 1 stalled under a {tmax * 1e12:g} ps step; run again", file=sys.stderr)
+    figs.append(("wall_all_s", time.monotonic() - start))
+    figs.append(("tmax_ps", tmax * 1e12))
     raw = measure.read_wrdata(corner.dir / "run1.txt", loop.NAMES)
     points = raw["ref"][0].size
     figs += [("wall_s", wall), ("wall_per_cycle_s", wall / cycles), ("points", points),

@@ -128,10 +128,13 @@ def test_settle_runs_refuses_a_gain_that_does_not_settle_in_time(k):
         settle.settle_runs(k)
 
 
-def test_settled_at():
-    assert settle.settled_at(np.array([5, 0.5, 2, 0.9, -0.3]) * 1e-12) == 3
-    assert settle.settled_at(np.array([5, 2]) * 1e-12) == 2
-    assert settle.settled_at(np.array([0.5, np.nan, 0.2]) * 1e-12) == 2
+def test_settled_at_counts_against_the_static_error():
+    assert settle.settled_at(np.array([5, 0.5, 2, 0.9, -0.3]) * 1e-12) == 4
+    assert settle.settled_at(np.array([-9, -4, -2.5, -2.2, -2.1]) * 1e-12) == 2
+    assert settle.settled_at(np.array([5, 2]) * 1e-12) == 1
+    assert settle.settled_at(np.array([0.5, np.nan, 3, 2.5]) * 1e-12) == 2
+    assert settle.settled_at(np.array([0.5, 3, -0.2, np.nan]) * 1e-12) == 4     # a lost run
+    assert settle.settled_at(np.full(3, np.nan)) == 3
 
 
 def fit_record(a=-19.3, b=-2.0, s=-0.85, s2=3.0, vh0=0.55, dv=0.0165):

@@ -612,7 +612,10 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
   fall at 20 ps, the run latch's clear at 10 ps), ngspice naming the regulator's enable node.
   At trtol 7 the error control also took a 2 ps edge of 1 pF whole in one 20 ps step
   (0.46 V, 10 % overshoot under trap); at trtol 1 it resolves the edge but the run still stalls.
-  Fix: the largest step 5 ps (it floats below that); 2.5 and 5 ps both run.
+  Fix: the largest step 5 ps (it floats below that); 2.5 and 5 ps both run. The whole run at
+  tt (13 cycles, the stand-ins as they now are) stalled the same way at 5 ps, at 4.58 ns, after
+  the first compared handover; the same run at ss passed. Fix for now: run 1 is run again
+  under 2.5 ps when it stalls (settle.py prints the step that ran). Cause not found.
 - **KLU found no operating point for the regulator block run** (bench loop's model block runs,
   tt, 0.7 V): "Transient op failed, timestep too small" at the enable inverter; the default
   solver finds it. KLU here has no absolute pivot tolerance. Fix: a deck with KLU that stops
