@@ -379,6 +379,31 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   pumped 0.4 mV a cycle without converging. The transistor flip-flop does not do that: its AND
   only stops the next edge, and a late 8th rise still comes at its natural time. Fix: the
   stand-in finishes its half period when g falls while a is low.
+- **Run 1's stand-in half was half running at the operating point** (its fit against the
+  restarted halves, tt): the run latch (a 1 pF node that set and clear currents drive) sat at
+  0.5 V, where tanh's 1e-9 remainder of the set current met the 1 Gohm shunt; the half drew
+  half its running current and its phase started early (start latency 53 ps, transistors
+  125 ps). Fix: a 1 Mohm leak on each latch node of the run-1 stand-ins (1 us against a run
+  of 2 ns). When the set's tanh was widened to 0.1 V (below), its remainder (4.5e-5 of 0.2 A/V)
+  again outweighed the leak and held the latch at 0.45 between runs, so the phase ran early
+  (at ss a fell before gi rose, and the fit stopped). Fix: the set's threshold 0.05 wide,
+  its remainder 100 times under the leak.
+- **The run-1 stand-in missed the restarted halves by 1.3 ps at vreg -+3 %** (tt): t8 is not a
+  power of vreg; ln t8 bends in ln vreg. Fix: a quadratic term in ln vreg, through the centre
+  point and the two moved ones.
+- **Run 1's e moved 2.6 ps when the step was halved** (the two-cycle run at tt, largest step 5
+  against 2.5 ps; the halves' t8 agreed within 0.4 ps): gi took g through a tanh 20 mV wide,
+  a step in time on g's 10 ps edge, so the RC behind it started at whichever time point
+  followed g's crossing; the run latch switched within about 2 ps too. Fix: g enters the RC
+  linearly, and no edge inside the stand-ins is faster than about 10 ps (a, the latch's set,
+  its output's effect on the phase); alone, with g from a source, gi then moves under 0.1 ps
+  and a's rise 0.55 ps from 1 to 5 ps steps (0.04 ps at 2.5 ps). Run 1's edges at the pins
+  take about 9 ps.
+- **The late 8th rise was followed by a false fall** (the stand-in alone, g falling 100 ps
+  before the 8th rise): the phase's clearing, gated on the latch's output, began while the
+  latch was still clearing and took phi back under the latch's clear threshold, leaving the
+  latch half set. Fix: the phase clears only once the latch is under 0.2, and with gi low the
+  latch keeps clearing below 0.3.
 - **The phase integrator of the behavioural half ran away at the operating point** (8e9 V on a
   1 pF node: with g high at t = 0, a current source charged a capacitor with no DC path but
   the 1 Tohm shunt). Fix: the integrator is held at zero at the operating point.
@@ -611,6 +636,16 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
   10 minutes for its 14 cycles and was stopped (stand-ins of B-sources with steep tanh and
   ternary edges). Fix: run 1 is the model (Icarus, seconds): the behavioural halves, prescaler,
   detector and pumps, fitted to block runs on transistors at the corner.
+- **Run 1 with behavioural halves stalled with a step over 5 ps** (benches/settle.py, tt, two
+  cycles; the deck's .tran at 20 ps and at 10 ps, trap or gear, trtol 7 or 1, KLU or ngspice's
+  own solver): "timestep too small" at the first stand-in event in a long step (a's first
+  fall at 20 ps, the run latch's clear at 10 ps), ngspice naming the regulator's enable node.
+  At trtol 7 the error control also took a 2 ps edge of 1 pF whole in one 20 ps step
+  (0.46 V, 10 % overshoot under trap); at trtol 1 it resolves the edge but the run still stalls.
+  Fix: the largest step 5 ps (it floats below that); 2.5 and 5 ps both run. The whole run at
+  tt (13 cycles, the stand-ins as they now are) stalled the same way at 5 ps, at 4.58 ns, after
+  the first compared handover; the same run at ss passed. Fix for now: run 1 is run again
+  under 2.5 ps when it stalls (settle.py prints the step that ran). Cause not found.
 - **KLU found no operating point for the regulator block run** (bench loop's model block runs,
   tt, 0.7 V): "Transient op failed, timestep too small" at the enable inverter; the default
   solver finds it. KLU here has no absolute pivot tolerance. Fix: a deck with KLU that stops
