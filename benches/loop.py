@@ -13,7 +13,6 @@ import measure  # noqa: E402
 import simrun  # noqa: E402
 import model as modelbench  # noqa: E402
 import modelsim  # noqa: E402
-import settle  # noqa: E402
 
 FREF = 250e6
 DUTY = 0.5005
@@ -27,9 +26,10 @@ STEP = 20e-12        # reference phase step: rising edges only
 STEP_BEFORE, STEP_AFTER = 2, 4
 T_START = 0.5e-9     # first reference rise
 G_GUESS = 2.0        # 1/V: centres the restart fit before the fit gives g
-# Run 2 starts where run 1 ended; the stand-ins' fit and the settling run's own error leave
-# a few ps to settle on transistors, in at least two cycles at the measured cycles' step.
-E_RESIDUAL = 3e-12
+# Run 2 starts where run 1 ended; the stand-ins' fit (t8 within 1 ps of the transistors') and
+# run 1's own settling leave up to about 2 ps, settled in at least two cycles at the measured
+# cycles' step.
+E_RESIDUAL = 2e-12
 SETTLE_FINE = 2
 FIT_DV = 0.03        # V either side of the restart fit's centre
 SETTLE_MIN, SETTLE_MAX = 4, 20
@@ -388,6 +388,7 @@ def main(argv=None):
                         help="one run on transistors from the +-30 ps start instead of the two-run path")
     parser.add_argument("--cycles-only", type=int, default=0)
     args = parser.parse_args(argv)
+    import settle    # run 1's stand-ins and their fit (settle imports this module)
     corner = simrun.Corner()
     band, at_mid, i_mid, vmid = choose_band(corner)
     tref = 1 / FREF
@@ -396,12 +397,13 @@ def main(argv=None):
     for b, t in enumerate(at_mid):
         print(f"f_band{b}_vmid_ghz = {1e-9 / t:.4f}")
     # the restart law, fitted on restarted halves in that band around the expected lock point
+    # (with their vreg sensitivity: run 1's stand-ins take the same fit)
     v0 = vmid + math.log(at_mid[band] / t_out) / G_GUESS
     volts = [v0 - FIT_DV, v0, v0 + FIT_DV]
-    t8, i_run, _, _, lmh = freerun.restarted(corner, band, volts, load=i_mid)
-    print(f"l_minus_h2_fit_ps = {lmh[1] * 1e12:.4g}")
-    gline, v_lock, vu, vl = presets(volts, t8)
-    i_load = float(np.interp(v_lock, volts, i_run))
+    params, tran, stand = settle.fit_standins(corner, band, volts)
+    print_figures(settle.fit_figures(params, tran, stand))
+    gline, v_lock, vu, vl = presets(volts, tran["t8"][:3])
+    i_load = params["h_irun"] + params["h_istop"]
     i_up, i_dn = pump_current(corner, v_lock, vmid)
     icp = 0.5 * (i_up + i_dn)
     print_figures([("icp_up_ua", i_up * 1e6), ("icp_dn_ua", i_dn * 1e6)])
@@ -435,20 +437,25 @@ def main(argv=None):
 
     # Run 1, settling, in ngspice: the halves with their arming counters and the prescaler as
     # stand-ins fitted to the restart fit, every other block on transistors, from +-30 ps
-    run1 = settle.run1(corner, band, volts, t8, vu, vl, k_loop, i_load)
-    print_figures(run1.figures)
+    run1, figs = settle.run(corner, band, params, vu, vl, k_loop)
+    print_figures([(f"{name}_run1", value) for name, value in figs])
+    settle.write_e(corner.dir / "e_run1.txt", run1)
+    print_figures([("locked_run1", run1["locked"]), ("vctrl_u_run1_end_v", run1["vctrl_u"]),
+                   ("vctrl_l_run1_end_v", run1["vctrl_l"])])
+    if not (np.isfinite(run1["vctrl_u"]) and np.isfinite(run1["vctrl_l"])):
+        raise ValueError("run 1: a half's last run has no rise of a, so no vctrl to start run 2 from")
 
     # Run 2, transistors alone, from run 1's last vctrl: settling cycles, the measured ones,
     # one unstepped rise, then the step and its cycles, all at the jitter rule's step
     settle2 = settle_cycles(k_loop, E_RESIDUAL, SETTLE_FINE)
     first = 1 + settle2
     stepped = first + args.locked + 1
-    print_figures([("vctrl_u_run2_v", run1.vu_end), ("vctrl_l_run2_v", run1.vl_end),
+    print_figures([("vctrl_u_run2_v", run1["vctrl_u"]), ("vctrl_l_run2_v", run1["vctrl_l"]),
                    ("settle_cycles_run2", settle2), ("cycles_run2", stepped + STEP_AFTER)])
-    data, wall = run_loop(corner, "loop", band, run1.vu_end, run1.vl_end, stepped + STEP_AFTER, load=i_load,
+    data, wall = run_loop(corner, "loop", band, run1["vctrl_u"], run1["vctrl_l"], stepped + STEP_AFTER, load=i_load,
                           step_from=stepped)
     print(f"wall_s = {wall:.1f}")
-    measure_run(corner, data, first, stepped, args.locked, settle2, run1.locked, model, band)
+    measure_run(corner, data, first, stepped, args.locked, settle2, run1["locked"], model, band)
     return 0
 
 

@@ -293,27 +293,41 @@ def settled_at(e, within=E_END):
 
 
 def run1(corner, cycles=0):
-    """Run 1 at this corner from the loop's +-30 ps presets: for the cycles that K needs to
-    reach 1 ps, then JUDGED more (or `cycles` cycles). Returns (judge's dict, [(name, value)])."""
+    """Run 1 at this corner from the loop's +-30 ps presets, as bench loop sets them: for the
+    cycles that K needs to reach 1 ps, then JUDGED more (or `cycles` cycles). Returns (judge's
+    dict, [(name, value)])."""
     band, at_mid, i_mid, vmid = loop.choose_band(corner)
     t_out = 1 / (loop.FREF * loop.N_MULT)
     v0 = vmid + math.log(at_mid[band] / t_out) / loop.G_GUESS
     volts = [v0 - loop.FIT_DV, v0, v0 + loop.FIT_DV]
     params, tran, stand = fit_standins(corner, band, volts)
-    params.update(clr_timing(corner))
     g, v_lock, vu, vl = loop.presets(volts, tran["t8"][:3])
     i_up, i_dn = loop.pump_current(corner, v_lock, vmid)
     k_loop = 8 * g * t_out * 0.5 * (i_up + i_dn) / (loop.CLOOP * corner.kc)
-    settle = settle_runs(k_loop)
-    cycles = cycles or settle + JUDGED + 1
-    figs = [("band", band), ("g_per_v", g), ("vreg_sens", params["h_s"]), ("vreg_fit_v", params["h_vr0"]),
+    res, figs = run(corner, band, params, vu, vl, k_loop, cycles)
+    return res, [("band", band), ("g_per_v", g), ("icp_ua", 0.5 * (i_up + i_dn) * 1e6), ("k_loop", k_loop),
+                 ("vctrl_lock_v", v_lock), ("vctrl_u_start_v", vu), ("vctrl_l_start_v", vl)] + \
+        fit_figures(params, tran, stand) + figs
+
+
+def fit_figures(params, tran, stand):
+    """The stand-ins' fit, as (name, value) pairs."""
+    return [("vreg_sens", params["h_s"]), ("vreg_fit_v", params["h_vr0"]),
             ("start_latency_ps", params["h_fl"] * tran["t8"][1] * 1e12), ("gi_delay_ps", np.mean(tran["tgi"]) * 1e12),
             ("irun_ua", params["h_irun"] * 1e6), ("istop_ua", params["h_istop"] * 1e6),
             ("fit_resid_ps", np.max(np.abs(stand["t8"] - tran["t8"])) * 1e12),
-            ("gi_resid_ps", np.max(np.abs(stand["tgi"] - tran["tgi"])) * 1e12),
-            ("clr_delay_ps", params["e_d0"] * 1e12), ("clr_width_ps", params["e_w"] * 1e12),
-            ("icp_ua", 0.5 * (i_up + i_dn) * 1e6), ("k_loop", k_loop), ("vctrl_lock_v", v_lock),
-            ("vctrl_u_start_v", vu), ("vctrl_l_start_v", vl), ("settle_cycles", settle), ("cycles", cycles)]
+            ("gi_resid_ps", np.max(np.abs(stand["tgi"] - tran["tgi"])) * 1e12)]
+
+
+def run(corner, band, params, vu, vl, k_loop, cycles=0):
+    """Run 1 from vctrl presets vu, vl with the stand-ins' fitted `params`: the cycles that K
+    needs to reach 1 ps, then JUDGED more (or `cycles` cycles). Returns (judge's dict,
+    [(name, value)])."""
+    params = dict(params, **clr_timing(corner))
+    settle = settle_runs(k_loop)
+    cycles = cycles or settle + JUDGED + 1
+    figs = [("clr_delay_ps", params["e_d0"] * 1e12), ("clr_width_ps", params["e_w"] * 1e12),
+            ("settle_cycles", settle), ("cycles", cycles)]
     start = time.monotonic()
     for tmax in TMAX:
         deck = run1_deck(corner, band, vu, vl, cycles, params, params["h_irun"] + params["h_istop"], "run1", tmax)
