@@ -58,11 +58,9 @@ def deck_body(points, start_ic, tstop=TSTOP, step="1p"):
     return "\n".join(lines)
 
 
-def start_all(corner, n, load=I_HALF, behav=()):
+def start_all(corner, n, load=I_HALF):
     """.ic lines holding n regulators (xldo0.., output vr0..) at their operating point with a
     dc load and each half stopped (a = 1); and the regulator's levels."""
-    if "ldo" in behav:
-        return "\n".join(f".ic v(a{k})={{0.55*vdd/0.7}}" for k in range(n)), None
     _, levels = ldo_start(corner, "xldo", load)
     lines = []
     for k in range(n):
@@ -73,19 +71,17 @@ def start_all(corner, n, load=I_HALF, behav=()):
     return "\n".join(lines), levels
 
 
-def periods(corner, points, name, step="1p", behav=(), load=I_HALF, tstop=TSTOP, tskip=TSKIP):
-    """Mean full period T (s) of a at each point, and the mean vreg seen there (V).
-    behav: blocks replaced by their spice/behav stand-ins (design work only)."""
-    result, vregs, _ = periods_currents(corner, points, name, step, behav, load, tstop, tskip)
+def periods(corner, points, name, step="1p", load=I_HALF, tstop=TSTOP, tskip=TSKIP):
+    """Mean full period T (s) of a at each point, and the mean vreg seen there (V)."""
+    result, vregs, _ = periods_currents(corner, points, name, step, load, tstop, tskip)
     return result, vregs
 
 
-def periods_currents(corner, points, name, step="1p", behav=(), load=I_HALF, tstop=TSTOP, tskip=TSKIP):
+def periods_currents(corner, points, name, step="1p", load=I_HALF, tstop=TSTOP, tskip=TSKIP):
     """periods(), and each point's mean regulator output current (A)."""
-    start_ic, _ = start_all(corner, len(points), load, behav)
+    start_ic, _ = start_all(corner, len(points), load)
     deck = simrun.write_deck(corner, name, deck_body(points, start_ic, tstop=tstop, step=step),
-                             first=[f"spice/behav/{b}.spice" for b in behav], replaced=behav,
-                             composites=[c for c in ["ghalf"] if c not in behav])
+                             composites=["ghalf"])
     simrun.run(deck, outputs=["free.txt"])
     names = [f"{kind}{k}" for k in range(len(points)) for kind in ("a", "vreg", "i")]
     data = measure.read_wrdata(corner.dir / "free.txt", names)

@@ -38,13 +38,13 @@ VECTORS = ("v(ref) v(ckout) v(xdut.a_u) v(xdut.a_l) v(xdut.gi_u) v(xdut.gi_l) v(
            "v(xdut.vctrl_l) v(vdd) i(vdd) v(xdut.vreg)")
 
 
-def choose_band(corner, behav=()):
+def choose_band(corner):
     """The band whose free-running period at vmid is nearest Tref/16, as the band search
     keeps the nearer; its period and regulator current there, and the regulator's levels."""
-    _, levels = (None, None) if "ldo" in behav else freerun.ldo_start(corner, "xldo")
-    vmid = levels["vmid"] if levels else 0.35
+    _, levels = freerun.ldo_start(corner, "xldo")
+    vmid = levels["vmid"]
     at_mid, _, amps = freerun.periods_currents(corner, [(band, vmid) for band in range(8)], "bands",
-                                               behav=behav, tstop=1.8e-9)
+                                               tstop=1.8e-9)
     band = freerun.nearest_band(at_mid, 1 / (FREF * N_MULT))
     return band, at_mid, amps[band], vmid
 
@@ -162,22 +162,18 @@ wrdata {out} {VECTORS}
 """
 
 
-def run_loop(corner, name, band, vu, vl, cycles, behav=(), first=(), load=freerun.I_HALF, step_from=None):
+def run_loop(corner, name, band, vu, vl, cycles, load=freerun.I_HALF, step_from=None):
     """One closed-loop run; returns (wrdata dict, wall seconds). load: the regulator's dc load
     at its starting operating point, the running half's current."""
     # at t = 0 ref and ckout are low (both halves stopped)
     start_ic = freerun.kit_start(corner, "BUFx4_ASAP7_75t_L", "xrbuf", 0) + "\n" + \
         freerun.kit_start(corner, "BUFx12f_ASAP7_75t_L", "xdrv", 0)
-    if "ldo" not in behav:
-        ldo_ic, levels = freerun.ldo_start(corner, "xdut.xldo", load)
-        start_ic += "\n" + ldo_ic + f"\n.ic v(xdut.a_u)={levels['vreg']:.6g} v(xdut.a_l)={levels['vreg']:.6g}"
-        if "cp" not in behav:
-            start_ic += "\n" + freerun.cp_start(corner, "xdut.xcpu", vu, levels["vmid"])
-            start_ic += "\n" + freerun.cp_start(corner, "xdut.xcpl", vl, levels["vmid"])
+    ldo_ic, levels = freerun.ldo_start(corner, "xdut.xldo", load)
+    start_ic += "\n" + ldo_ic + f"\n.ic v(xdut.a_u)={levels['vreg']:.6g} v(xdut.a_l)={levels['vreg']:.6g}"
+    start_ic += "\n" + freerun.cp_start(corner, "xdut.xcpu", vu, levels["vmid"])
+    start_ic += "\n" + freerun.cp_start(corner, "xdut.xcpl", vl, levels["vmid"])
     body = loop_body(corner, band, vu, vl, cycles, start_ic, out=f"{name}.txt", step_from=step_from)
-    files = list(first) + [f"spice/behav/{b}.spice" for b in behav if not (b == "ghalf" and first)]
-    deck = simrun.write_deck(corner, name, body, first=files, replaced=behav,
-                             composites=[c for c in ("ghalf", "div16", "edgecnt", "clockmult") if c not in behav])
+    deck = simrun.write_deck(corner, name, body, composites=("ghalf", "div16", "edgecnt", "clockmult"))
     _, wall = simrun.run(deck, outputs=[f"{name}.txt"], minutes=150)
     return settled_part(measure.read_wrdata(corner.dir / f"{name}.txt", NAMES)), wall
 

@@ -147,7 +147,7 @@ time stays about where it was (-15 to +64 s a corner). Not yet timed in CI.
 | folder | holds |
 |---|---|
 | `cells/NAME/NAME.sch` | xschem leaf cells: refgate, lsff, dstage, ocomb, lvlup, tspc, pfd, calmux, cp, vpsel, cmp, ldo; `cells/sym/` the device symbols |
-| `spice/` | hand-written composites: ghalf, div16, edgecnt, clockmult (top); `spice/behav/` behavioural stand-ins of each block |
+| `spice/` | hand-written composites: ghalf, div16, edgecnt, clockmult (top); `spice/behav/` the stand-ins of the loop bench's run 1 (each half, its arming counter, the prescaler) |
 | `rtl/` | the logic, synthesisable SystemVerilog, one module a file, top `cmu_ctrl` |
 | `model/` | the real-number model of each block (SystemVerilog) and `noise.py`, the random-jitter estimate |
 | `benches/` | ngspice decks and command benches (range, loop, model, spe, logic and the block benches), their measurement code and the model's testbenches |
