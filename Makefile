@@ -66,7 +66,7 @@ model: netlists $(PY)
 # corner's bench ran to its end, and that no source the runs read changed after the stamp
 model-params: netlists $(PY)
 	$(PY) tests/cases/gen_model_params.py --stamp build/model-params.stamp
-	-signoff sim signoff/clockmult.toml model --corner tt,ss,ff -j 1 --out build/signoff/model3
+	-signoff sim signoff/clockmult.toml model --corner tt,ss,ff -j 3 --out build/signoff/model3
 	$(PY) tests/cases/gen_model_params.py --before build/model-params.stamp build/signoff/model3/spec/model
 
 # the committed sets against the sources' hash (also in make pytest)

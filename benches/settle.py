@@ -100,24 +100,28 @@ def param_line(params):
 def law(params, v, vh):
     """t8 (s) of the stand-in's law at vctrl v and supply vh."""
     x = np.log(np.asarray(vh) / params["h_vr0"])
-    return np.exp(params["h_lna"] + params["h_b"] * np.asarray(v) + (params["h_s"] + params["h_s2"] * x) * x)
+    v = np.asarray(v)
+    return np.exp(params["h_lna"] + (params["h_b"] + params["h_b2"] * v) * v + (params["h_s"] + params["h_s2"] * x) * x)
 
 
 def fit_law(volts, tran):
-    """The stand-in's law from the restarted halves on transistors: ln t8 = a + b*vctrl over the
-    points at the regulator's own vreg (the first len(volts)), and its vreg sensitivity,
+    """The stand-in's law from the restarted halves on transistors: ln t8 = a + b*vctrl + b2*vctrl**2
+    through the points at the regulator's own vreg (the first len(volts); the line's law bends
+    enough at ff to leave 5.9 ps at the centre of a straight fit), and its vreg sensitivity,
     d ln t8 = s*x + s2*x**2 with x = d ln vh, through the centre point and the last two (the
     centre vctrl, the half's supply moved by -+DVREG)."""
     n = len(volts)
-    _, a, b = freerun.fit_log_period(volts, tran["t8"][:n])
+    b2, b, a = np.polyfit(volts, np.log(tran["t8"][:n]), 2)
     idx = [n // 2, n, n + 1]
     x = np.log(tran["vh"][idx[1:]] / tran["vh"][idx[0]])
     y = np.log(tran["t8"][idx[1:]] / tran["t8"][idx[0]])
     s, s2 = np.linalg.solve(np.vstack([x, x * x]).T, y)
-    if not (b < 0 and s < 0):
-        raise ValueError(f"restarted halves: d ln t8/dv = {b:.3g} /V, d ln t8/d ln vreg = {s:.3g}; both must be < 0")
+    slopes = b + 2 * b2 * np.asarray([volts[0], volts[-1]])
+    if not (np.all(slopes < 0) and s < 0):
+        raise ValueError(f"restarted halves: d ln t8/dv = {slopes[0]:.3g} to {slopes[1]:.3g} /V, d ln t8/d ln vreg = "
+                         f"{s:.3g}; all must be < 0")
     vr0 = float(tran["vh"][n // 2])
-    return {"h_lna": a, "h_b": b, "h_vr0": vr0, "h_s": float(s), "h_s2": float(s2), "h_dt": 0.0,
+    return {"h_lna": float(a), "h_b": float(b), "h_b2": float(b2), "h_vr0": vr0, "h_s": float(s), "h_s2": float(s2), "h_dt": 0.0,
             "h_fl": float(np.mean(tran["lat"][:n] / tran["t8"][:n])), "h_tau": float(np.mean(tran["tgi"][:n])) / RC_50,
             "h_irun": float(np.mean(tran["irun"][:n])), "h_istop": float(np.mean(tran["istop"][:n]))}
 

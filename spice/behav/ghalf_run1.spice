@@ -1,5 +1,5 @@
 * ghalf, stand-in for run 1 of the loop: one rise of a a run, at the restart law's t8
-* fitted by benches/settle.py (.param h_*): ln t8 = h_lna + h_b*vctrl + h_s*x + h_s2*x^2, x = ln(vreg/h_vr0)
+* fitted by benches/settle.py (.param h_*): ln t8 = h_lna + h_b*vctrl + h_b2*vctrl^2 + h_s*x + h_s2*x^2, x = ln(vreg/h_vr0)
 * Its timing is step-independent within 0.2 ps from 1 to 5 ps steps: no edge inside is faster than
 * about 10 ps, and g enters linearly (a threshold on g's own edge would land on a time point).
 .subckt ghalf g vctrl b2 b1 b0 a gi vreg vss
@@ -23,7 +23,7 @@ Br vss r I = 0.2*((0.5 + 0.5*tanh((v(gd) - 0.5)/0.05))*(0.5 + 0.5*tanh((0.5 - v(
 * phase, 1 V = t8: integrates while running, cleared while stopped with gi low; held at the op
 * a late 8th rise comes at its own time after g falls, as the flip-flop's AND stops the next edge only
 Cph phi vss 1p
-Bph vss phi I = time > 0 ? 1p*((0.5 + 0.5*tanh((v(r) - 0.5)/0.15))/(exp(h_lna + h_b*v(vctrl) + (h_s + h_s2*ln(max(v(vreg), 0.1)/h_vr0))*ln(max(v(vreg), 0.1)/h_vr0)) - h_dt)
+Bph vss phi I = time > 0 ? 1p*((0.5 + 0.5*tanh((v(r) - 0.5)/0.15))/(exp(h_lna + (h_b + h_b2*v(vctrl))*v(vctrl) + (h_s + h_s2*ln(max(v(vreg), 0.1)/h_vr0))*ln(max(v(vreg), 0.1)/h_vr0)) - h_dt)
 + - (0.5 + 0.5*tanh((0.2 - v(r))/0.03))*(0.5 - 0.5*tanh((v(gd) - 0.5)/0.1))*v(phi)/50p) : -1m*v(phi)
 * a: high while stopped, low from phi = h_fl (start latency) to phi = 1 (the 8th rise); edges
 * about 9 ps at t8 = 2 ns
