@@ -24,13 +24,13 @@ STEP_EDGE = "1p"        # detector deck: its figures are edge-time differences
 UIC_SUPPLY = ".ic v(vdd)={vdd}"
 
 
-CTOT = "{(602f + 0.6f*wire_k)*kc}"
+CTOT = "{(452f + 0.6f*wire_k)*kc}"
 
 
 def ctot(corner):
-    """The loop capacitor node (CTOT in a deck): 600 fF and 2 fF of delay-line gates, and the
+    """The loop capacitor node (CTOT in a deck): 450 fF and 2 fF of delay-line gates, and the
     node's wire load (4 units at the top level), scaled by kc."""
-    return (602e-15 + 0.6e-15 * corner.wire_k) * corner.kc
+    return (452e-15 + 0.6e-15 * corner.wire_k) * corner.kc
 
 
 # ---- measurement helpers ------------------------------------------------------------------

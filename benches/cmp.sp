@@ -1,5 +1,5 @@
 * cmp: clocked comparator: 2 mV decisions, decision time, kickback, power, offset sigma
-.param tr=10p cin=600f
+.param tr=10p cin=450f
 * strobes every 4 ns from 1 ns: vos, -10, +10, -10, +2, -2 mV, then +2 mV with inp floating (kick)
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}

@@ -1,6 +1,6 @@
 * cp: charge pump and its preset path at the corner's own regulator levels
-.param ctot={600f*kc+2f+0.6f*wire_k*kc+1.3f}
-.csparam ctot={600f*kc+2f+0.6f*wire_k*kc+1.3f}
+.param ctot={450f*kc+2f+0.6f*wire_k*kc+1.3f}
+.csparam ctot={450f*kc+2f+0.6f*wire_k*kc+1.3f}
 .csparam vsup={vdd}
 * supplies: the pump under test alone on Vdd
 Vdd vdd 0 {vdd}
@@ -27,12 +27,12 @@ X6 0 vddd la prelo INVx2_ASAP7_75t_L
 X7 0 vddd ha prehi INVx2_ASAP7_75t_L
 * the pump under test, its loop capacitor, line gates and wire (the cell's own out: about 1.3 fF)
 Xdut up dn upb dnb en preset vp out vdd 0 cp
-Cl out 0 {600f*kc}
+Cl out 0 {450f*kc}
 Cg out 0 2f
 Cwo out 0 {0.6f*wire_k*kc}
 * the other half's pump, idle: vp's second load
 Xcp2 0 0 vddd vddd en preset vp out2 vdda 0 cp
-Cl2 out2 0 {600f*kc}
+Cl2 out2 0 {450f*kc}
 Cg2 out2 0 2f
 Cwo2 out2 0 {0.6f*wire_k*kc}
 * schedule (ns): presets to vlo 0-16 (vp from vhi at 1) and vhi 23-38, each released into up+dn

@@ -84,7 +84,7 @@ while k < 8
   let fmid[k] = 1e-9/tp[16 + k]
   let fmax[k] = 1e-9/tp[32 + k]
   let gl[k] = ln(tp[8 + k]/tp[24 + k])/0.10
-  let kl[k] = 8*gl[k]*250e-12*50e-6/600e-15
+  let kl[k] = 8*gl[k]*250e-12*50e-6/450e-15
   let ff1 = fmin[k]
   let ff2 = fmax[k]
   let ff3 = fmid[k]

@@ -18,7 +18,7 @@ FREF = 250e6
 DUTY = 0.5005
 EDGE = 10e-12
 N_MULT = 16
-CLOOP = 600e-15
+CLOOP = 450e-15
 E_START = 30e-12     # starting phase error of each half
 STEP = 20e-12        # reference phase step: rising edges only
 # cycles of the step's response on transistors (the lower half meets the step one cycle
@@ -79,7 +79,7 @@ Vupb upb 0 {pulse(0, 0, '{vdd}')}
 Vdn dn 0 {pulse(1, '{vdd}', 0)}
 Vdnb dnb 0 {pulse(1, 0, '{vdd}')}
 Xcp up dn upb dnb vdd 0 vp out vdd 0 cp
-Cl out 0 {{600f*kc}}
+Cl out 0 {{450f*kc}}
 .ic v(out)={vout:.6f}
 .tran 1p 1.4n
 .meas tran v0 avg v(out) from=0.10n to=0.18n
@@ -88,7 +88,7 @@ Cl out 0 {{600f*kc}}
 """
     text, _ = simrun.run(simrun.write_deck(corner, "pump", body))
     v = measure.meas_values(text, ["v0", "v1", "v2"])
-    c = 600e-15 * corner.kc
+    c = CLOOP * corner.kc
     return (v["v1"] - v["v0"]) * c / width, (v["v1"] - v["v2"]) * c / width
 
 

@@ -14,10 +14,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import freerun  # noqa: E402
 import measure  # noqa: E402
 import simrun  # noqa: E402
+import loop  # noqa: E402
 
 FREF = 250e6
-ICP = 50e-6
-CLOOP = 600e-15
+N_MULT = 16
+CLOOP = 450e-15
+# loop gain per reference cycle in the band that locks, at each end of the reference's range
+KREFS = (225e6, 250e6, 275e6)
 DG = 0.025  # half-width of the centre difference for g, V
 # 2 ps steps (1 ps moved the top band's frequency by 0.3 %), 1.8 ns measured
 STEP, TSTOP, TSKIP = "2p", 2.2e-9, 0.4e-9
@@ -31,6 +34,53 @@ DIV16_START = 0.1e-9  # first input rise; ck's own start-up toggle lies in its f
 DIV16_SPAN = (1.2, 3.0)
 DIV16_STEPS = 5     # (3 / 1.2) ** (1 / 32): the edge within 2.9 %
 BAND_COLUMNS = ["corner", "temp_c", "wire_k", "band", "vctrl_v", "f_ghz"]
+
+
+def k_loop(g, fref, icp, kc):
+    """Loop gain per reference cycle, K = 8 g T icp / (C kc) with T = 1 / (16 fref) the output
+    period at lock: g in 1/V, fref in Hz, icp in A (the pump's current measured at fref)."""
+    return 8 * g * (1 / (N_MULT * fref)) * icp / (CLOOP * kc)
+
+
+def lock_point(volts, periods, target):
+    """(vctrl, g) where one band's tuning curve reaches the target period: ln T through the
+    band's points as a cubic in vctrl, its crossing of ln target (clipped to the points' span),
+    and g = -d ln T / d vctrl there."""
+    v = np.asarray(volts, float)
+    ln_t = np.log(np.asarray(periods, float))
+    coef = np.polyfit(v, ln_t, min(3, len(v) - 1))
+    grid = np.linspace(v.min(), v.max(), 4001)
+    v_lock = float(grid[np.argmin(np.abs(np.polyval(coef, grid) - math.log(target)))])
+    return v_lock, float(-np.polyval(np.polyder(coef), v_lock))
+
+
+def pump_at(corner, vout, vmid, fref):
+    """The pump's up and down currents (A) at out = vout (loop.pump_current). Its reference is
+    a resistor and takes no clock, so fref does not reach them."""
+    return loop.pump_current(corner, vout, vmid)
+
+
+def k_figures(corner, volts, band_periods, centres, vmid, pump=None):
+    """Per reference frequency of KREFS: the band nearest 16 fref at vmid (as the band search
+    keeps it), its lock vctrl and g on its tuning curve, the pump's current measured at that
+    vctrl and fref (freerun.pump_current), and K; then the least and greatest K.
+    Returns [(name, value)]."""
+    pump = pump or pump_at
+    figs, ks = [], []
+    for fref in KREFS:
+        target = 1 / (N_MULT * fref)
+        band = freerun.nearest_band(centres, target)
+        v_lock, g = lock_point(volts, band_periods[band], target)
+        i_up, i_dn = pump(corner, v_lock, vmid, fref=fref)
+        icp = 0.5 * (i_up + i_dn)
+        k = k_loop(g, fref, icp, corner.kc)
+        ks.append(k)
+        tag = f"{fref / 1e6:.0f}"
+        figs += [(f"band_{tag}", band), (f"vlock_{tag}_v", v_lock), (f"g_{tag}_per_v", g),
+                 (f"icp_up_{tag}_ua", i_up * 1e6), (f"icp_dn_{tag}_ua", i_dn * 1e6),
+                 (f"icp_{tag}_ua", icp * 1e6), (f"k_loop_{tag}", k)]
+    figs += [("k_min", min(ks)), ("k_max", max(ks))]
+    return figs
 
 
 def regulator_levels(corner):
@@ -291,7 +341,7 @@ def main():
     for name, value in levels.items():
         print(f"{name} = {value:.4f}")
     volts = [vlo, vmid - DG, vmid + DG, vhi]
-    ranges, centres, per_mid, points, spans = [], [], [], [], {}
+    ranges, centres, per_mid, points, spans, band_periods = [], [], [], [], {}, []
     for band in range(8):
         per, _ = freerun.periods(corner, [(band, v) for v in volts], f"band{band}",
                                  step=STEP, tstop=TSTOP, tskip=TSKIP)
@@ -300,14 +350,13 @@ def main():
         spans[band] = (1 / per[0], 1 / per[3])
         g = -(np.log(per[2]) - np.log(per[1])) / (2 * DG)
         t_c = float(np.exp(np.mean(np.log(per[1:3]))))
-        k = 8 * g * t_c * ICP / (CLOOP * corner.kc)
         ranges.append((min(f_lo, f_hi), max(f_lo, f_hi)))
         centres.append(t_c)
         per_mid.append(per[1:3])
+        band_periods.append(list(per))
         print(f"fb{band}_lo_ghz = {f_lo:.4f}")
         print(f"fb{band}_hi_ghz = {f_hi:.4f}")
         print(f"g{band}_per_v = {g:.4f}")
-        print(f"k{band} = {k:.4f}")
     write_points(corner.dir / "bands.csv", corner, points)
     print(f"fmin_ghz = {min(r[0] for r in ranges):.4f}")
     print(f"fmax_ghz = {max(r[1] for r in ranges):.4f}")
@@ -316,6 +365,11 @@ def main():
 
     if bands_only:
         return 0
+
+    # loop gain in the band that locks at 225, 250 and 275 MHz, the pump's current measured at
+    # each lock point
+    for name, value in k_figures(corner, volts, band_periods, centres, vmid):
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
 
     target = 1 / (16 * FREF)
     band = freerun.nearest_band(centres, target)

@@ -21,7 +21,7 @@ N_EDGE = 8                  # a's rising edge that meets the other half's g
 PUMP_CYCLES = 32            # the trim logic pumps this many cycles a bit
 BITS = 5
 CODE_ZERO = 16
-C_LOOP = 600e-15            # the loop capacitor, times kc
+C_LOOP = 450e-15            # the loop capacitor, times kc
 EDGE = 10e-12               # source edges
 TSTEP = "1p"
 SEEDS = range(1, 21)
@@ -315,7 +315,7 @@ Xpfu rf_u fb_u arm_u clr_u cal t4 t3 t2 t1 t0 up dn upb dnb late early vdd 0 pfd
 Crep rf_u 0 {{{ckl:.4g}*kc}}
 Xcpu up dn upb dnb vdd preset vp vctrl vdd 0 cp
 Vq vctrl vcap 0
-Cu vcap 0 {{600f*kc}}
+Cu vcap 0 {{450f*kc}}
 Xcmu 0 vctrl vmid cmpo vdd 0 cmp
 * the logic's inputs: flag samplers, comparator output
 Clate late 0 {{0.5f*kc}}
@@ -575,7 +575,7 @@ Vupb upb 0 {vdd}
 Vdnb dnb 0 {vdd}
 Xcpu up dn upb dnb vdd preset vp vctrl vdd 0 cp
 Vq vctrl vcap 0
-Cu vcap bp {600f*kc}
+Cu vcap bp {450f*kc}
 Vbp bp 0 pwl(0 0 100p 0 120p 0)
 * strobe at 200 ps through the kit buffer
 Vcks cks 0 pwl(0 0 195p 0 205p {vdd})

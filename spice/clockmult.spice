@@ -37,7 +37,8 @@ Xecu fb_u g_u rstp arm_u clr_u vdd vss edgecnt
 Xpfu rf_u fb_u arm_u clr_u cal trim_u4 trim_u3 trim_u2 trim_u1 trim_u0
 + up_u dn_u upb_u dnb_u late_u early_u vdd vss pfd
 Xcpu up_u dn_u upb_u dnb_u cpen preset vp vctrl_u vdd vss cp
-Cu vctrl_u vss {600f*kc}
+* loop capacitor: K about 0.23 at ss, where 600 fF left 0.18 and the step half corrected only by the fifth cycle
+Cu vctrl_u vss {450f*kc}
 Xcmu cmpclk vctrl_u vmid cmp_u vdd vss cmp
 * ref-side replica of the arming counter's clock load on the fb side
 Cck_u rf_u vss {ck_load*kc}
@@ -53,7 +54,7 @@ Xecl fb_l g_l rstp arm_l clr_l vdd vss edgecnt
 Xpfl rf_l fb_l arm_l clr_l cal trim_l4 trim_l3 trim_l2 trim_l1 trim_l0
 + up_l dn_l upb_l dnb_l late_l early_l vdd vss pfd
 Xcpl up_l dn_l upb_l dnb_l cpen preset vp vctrl_l vdd vss cp
-Cl vctrl_l vss {600f*kc}
+Cl vctrl_l vss {450f*kc}
 Xcml cmpclk vctrl_l vmid cmp_l vdd vss cmp
 Cck_l rf_l vss {ck_load*kc}
 

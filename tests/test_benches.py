@@ -263,11 +263,11 @@ def fake_run(text):
 
 def test_pump_current_reads_both_pulses(monkeypatch):
     monkeypatch.setattr(loop.simrun, "write_deck", lambda corner, name, body: "deck")
-    # up: +10 mV, then down: -8 mV, on 600 fF * 1.2 over 300 ps
+    # up: +10 mV, then down: -8 mV, on 450 fF * 1.2 over 300 ps
     monkeypatch.setattr(loop.simrun, "run", fake_run("v0 = 0.30\nv1 = 0.31\nv2 = 0.302\n"))
     i_up, i_dn = loop.pump_current(FakeCorner(), 0.3, 0.35)
-    assert i_up == pytest.approx(0.010 * 720e-15 / 300e-12, rel=1e-9)     # 24 uA
-    assert i_dn == pytest.approx(0.008 * 720e-15 / 300e-12, rel=1e-9)     # 19.2 uA
+    assert i_up == pytest.approx(0.010 * 540e-15 / 300e-12, rel=1e-9)     # 18 uA
+    assert i_dn == pytest.approx(0.008 * 540e-15 / 300e-12, rel=1e-9)     # 14.4 uA
 
 
 def test_pump_current_fails_on_a_missing_measure(monkeypatch):

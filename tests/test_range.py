@@ -264,3 +264,80 @@ def test_plot_script_draws_three_panels(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert 5e3 < out.stat().st_size < 200e3
+
+
+# ---- loop gain in the locked band -----------------------------------------------------------
+
+def test_k_loop_known_answers():
+    # 8 g T icp / (C kc), T = 1 / (16 fref): 8 * 2 * 0.25 ns * 45 uA / 450 fF = 0.4
+    assert rangebench.k_loop(2.0, 250e6, 45e-6, 1.0) == pytest.approx(0.4, rel=1e-12)
+    # 225 MHz at ss's kc: 8 * 2 * (1 / 3.6 GHz) * 40.5 uA / 540 fF = 1 / 3
+    assert rangebench.k_loop(2.0, 225e6, 40.5e-6, 1.2) == pytest.approx(1 / 3, rel=1e-12)
+    # 275 MHz at ff's kc: 8 * 1.5 * (1 / 4.4 GHz) * 33 uA / 360 fF = 0.25
+    assert rangebench.k_loop(1.5, 275e6, 33e-6, 0.8) == pytest.approx(0.25, rel=1e-12)
+
+
+@pytest.mark.parametrize("args", [(2.0, 250e6, 90e-6, 1.0),    # twice the current
+                                  (2.0, 225e6, 45e-6, 1.0),     # 225 MHz for 250
+                                  (2.0, 250e6, 45e-6, 1.2)])    # another corner's kc
+def test_k_loop_is_not_the_known_answer_for_other_inputs(args):
+    assert rangebench.k_loop(*args) != pytest.approx(0.4, rel=1e-3)
+
+
+def test_lock_point_on_an_exponential_curve():
+    # T = 250 ps * exp(-1.8 (v - 0.35)): the target 4 GHz (250 ps) at 0.35 V, g 1.8
+    volts = [0.225, 0.325, 0.375, 0.475]
+    per = [250e-12 * math.exp(-1.8 * (v - 0.35)) for v in volts]
+    v, g = rangebench.lock_point(volts, per, 250e-12)
+    assert v == pytest.approx(0.35, abs=1e-4)
+    assert g == pytest.approx(1.8, rel=1e-6)
+    # a target out of reach is clipped to the end of the span
+    v, _ = rangebench.lock_point(volts, per, 100e-12)
+    assert v == pytest.approx(0.475)
+
+
+def fake_pump(icp_per_hz):
+    """A pump whose current is icp_per_hz * fref (both sides), recording its calls."""
+    calls = []
+
+    def pump(corner, vout, vmid, fref):
+        calls.append((vout, vmid, fref))
+        return icp_per_hz * fref, icp_per_hz * fref
+    return pump, calls
+
+
+def test_k_figures_per_reference_frequency():
+    corner = types.SimpleNamespace(kc=1.0)
+    volts = [0.225, 0.325, 0.375, 0.475]
+    # two bands, g 2.0 each; band 0 centred on 3.6 GHz, band 1 on 4.4 GHz
+    band_periods, centres = [], []
+    for f_c in (3.6e9, 4.4e9):
+        per = [math.exp(-2.0 * (v - 0.35)) / f_c for v in volts]
+        band_periods.append(per)
+        centres.append(1 / f_c)
+    pump, calls = fake_pump(0.18e-12)      # 45 uA at 250 MHz
+    figs = dict(rangebench.k_figures(corner, volts, band_periods, centres, 0.35, pump=pump))
+    assert [c[2] for c in calls] == list(rangebench.KREFS)
+    assert figs["band_225"] == 0 and figs["band_275"] == 1
+    assert figs["vlock_225_v"] == pytest.approx(0.35, abs=1e-4)
+    assert figs["icp_250_ua"] == pytest.approx(45.0)
+    # K = g icp / (2 fref C) = 2 * 0.18 pC / 0.9 pF = 0.4 at every fref: the law the reference keeps
+    for tag in ("225", "250", "275"):
+        assert figs[f"g_{tag}_per_v"] == pytest.approx(2.0, rel=1e-4)
+        assert figs[f"k_loop_{tag}"] == pytest.approx(0.4, rel=1e-3)
+    assert figs["k_min"] == pytest.approx(0.4, rel=1e-3)
+    assert figs["k_max"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_k_figures_catch_a_fixed_current():
+    # a pump whose current does not follow fref: K falls as 1/fref, 0.4 * 250/275 at 275 MHz
+    corner = types.SimpleNamespace(kc=1.0)
+    volts = [0.225, 0.325, 0.375, 0.475]
+    per = [math.exp(-2.0 * (v - 0.35)) / 4e9 for v in volts]
+
+    def pump(corner, vout, vmid, fref):
+        return 45e-6, 45e-6
+    figs = dict(rangebench.k_figures(corner, volts, [per], [0.25e-9], 0.35, pump=pump))
+    assert figs["k_loop_275"] == pytest.approx(0.4 * 250 / 275, rel=1e-3)
+    assert figs["k_min"] == pytest.approx(0.4 * 250 / 275, rel=1e-3)
+    assert figs["k_max"] == pytest.approx(0.4 * 250 / 225, rel=1e-3)

@@ -141,6 +141,6 @@ C {lab_pin.sym} 620 370 0 0 {name=l92 lab=vss}
 C {capa.sym} 680 340 0 0 {name=C9 m=1 value="\{0.15f*wire_k*kc\}"}
 C {lab_pin.sym} 680 310 0 0 {name=l93 lab=m2}
 C {lab_pin.sym} 680 370 0 0 {name=l94 lab=vss}
-C {capa.sym} 200 480 0 0 {name=C10 m=1 value="\{600f*kc\}"}
+C {capa.sym} 200 480 0 0 {name=C10 m=1 value="\{450f*kc\}"}
 C {lab_pin.sym} 200 450 0 0 {name=l95 lab=inn}
 C {lab_pin.sym} 200 510 0 0 {name=l96 lab=vss}

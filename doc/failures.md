@@ -180,6 +180,24 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   (2.2 mV sigma, 4.10 ns at tt); 128 and 192 fins at 80 nm (vlo missed by 3.4 and 2.1 mV at
   ss/0 C); twice the preamplifier's current with 6 kohm loads (vlo missed by 3.3 mV at ss/0 C).
 
+- **A switched-capacitor reference for the pumps' current was built and not taken** (design
+  review T11, architecture 5.4; this change's runs on a copy of the cells with it). The leaf: a
+  103 fF x kc capacitor filled from node x once a reference cycle and emptied, non-overlapping
+  phases made from ref, an amplifier holding x at V_ref = vdd / 2 (its own divider) by driving
+  pb, the pumps' up sources (80 fins) and a 10-fin reference source on pb, so that Icp = 8 C_ref
+  V_ref fref. K came inside 0.4 +-30 % (bench range, 225 / 250 / 275 MHz: 0.44-0.47 at tt,
+  0.29-0.35 at ss, 0.46-0.48 at ff), the reference settled in 68 / 80 / 120 ns after en. It
+  failed on matching: pb is the amplifier's output on 400 fF, a high-impedance node, and each
+  pump's up source couples its pulses into it through the 80 fins' gate-drain capacitance, so
+  one pump's pulse moves the other's current and pb recovers at the reference loop's pace. Bench
+  cp: up - down 5.7 / 2.3 / 9.8 % at vmid at tt / ss / ff (was 0.3 / 0.1 / 0.9 %), net charge
+  0.24 / 0.15 / 0.36 fC a cycle (about 0.01 fC before; with pb from an ideal source 0.016 fC at
+  ff, so pb is the cause); bench spe at ff 2.35 ps, offset -10.6 ps; bench spe_mm at tt: worst
+  seed 12.0 ps against the 5 ps row that this design meets (3.56 ps). Not merged. Fix to make: a
+  low-impedance bias at each pump (a current from the reference into a diode in the pump, which
+  a pulse cannot move), then spe_mm and the loop at every corner again. K stays pending
+  (k_loop_min, k_loop_max) with the resistor-referenced pump's figures.
+
 ## pfd
 - **The time step collapsed to 1e-17 s**: in the flop's last stage the middle node floated
   and followed the slowly rising clock. Fix: that stack reordered so the node is tied to vss
