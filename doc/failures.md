@@ -195,8 +195,14 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   ff, so pb is the cause); bench spe at ff 2.35 ps, offset -10.6 ps; bench spe_mm at tt: worst
   seed 12.0 ps against the 5 ps row that this design meets (3.56 ps). Not merged. Fix to make: a
   low-impedance bias at each pump (a current from the reference into a diode in the pump, which
-  a pulse cannot move), then spe_mm and the loop at every corner again. K stays pending
-  (k_loop_min, k_loop_max) with the resistor-referenced pump's figures.
+  a pulse cannot move), then spe_mm and the loop at every corner again. One step of it was
+  tried on the same copy: each pump's up source on a local pmos diode (pbl, 200 fF x kc to vdd)
+  fed from a copy of the pump's own bias: up - down 0.77 / 0.13 / 3.41 % at vmid, net charge
+  0.090 / 0.085 / 0.172 fC a cycle (bench cp, tt / ss / ff), spe at ff 2.07 ps; the mean current
+  rose 8 / 4 / 16 % without the kick, which would put K at ff near 0.55 (estimate, range not
+  rerun). Open. K stays pending (k_loop_min, k_loop_max) with the resistor-referenced pump's
+  figures, and the loop capacitor went to 450 fF x kc so that ss corrects the step in time
+  (loop, below).
 
 ## pfd
 - **The time step collapsed to 1e-17 s**: in the flop's last stage the middle node floated
@@ -669,6 +675,24 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
   solver finds it. KLU here has no absolute pivot tolerance. Fix: a deck with KLU that stops
   with no solution runs once more on the default solver, its first log kept (simrun.run;
   used at tt and ff by the regulator run).
+- **The new lock proof failed at ss** (bench loop, ss, 600 fF, run 1 in ngspice then run 2 from
+  its end: DJ 3.07 ps, spurs -31.6 / -42.4 dBc, 16 edges a cycle, the lock rule before the step
+  met, settled 0.24 ps a cycle and 0.50 ps from the measured mean). The lower half's response to
+  the +20 ps step was -20.0, -16.4, -13.4, -10.9 ps: 55 % left in the fourth cycle, where the rule
+  asks at most half (K from the response 0.18 / 0.22 lower / upper; k_loop 0.17). Cause: the
+  pump's current follows 1/kr, so K at ss is half of tt's. Fix: the loop capacitor at 450 fF x kc
+  (K x 1.33 everywhere: about 0.23 at ss, 0.70 at ff, both outside the 0.28-0.52 rows, which stay
+  pending until the pump's current is referenced to fref, cp above). The decay ratio at ss read
+  0.796 (model 0.173 / 0.179, transistors 0.218 / 0.183 a cycle, upper / lower).
+- **A breakpoint source for run 2's coarse settling was not used**: ngspice cuts the step after
+  every breakpoint to a tenth of the distance to the next and drops to first order, so a source
+  with a vertex every 1.25 ps costs about four points for each one. Run 2 runs at the jitter
+  rule's 1.25 ps throughout, with two settling cycles from run 1's end.
+- **Run 2 from the restart fit's lock point did not settle in three cycles** (bench loop, tt, a
+  trial with run 1 replaced by that point): the last settling cycle moved 0.64 ps, so the lock
+  rule before the step read 0, since the loop's own offset (-3.3 ps) is not in the restart fit.
+  Run 1 carries the detector and pumps on transistors, so its end holds that offset: at ss run 2
+  then moved 0.24 ps in its last settling cycle.
 
 ## Margin sweeps (make wires2x, make crossings)
 - **A single wire_k 2 run wrote no log and no record** (`make build/wires2x/logic.tt.run`).
