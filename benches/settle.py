@@ -186,9 +186,12 @@ wrdata clr.txt v(g) v(clr)
 # ---- run 1 -------------------------------------------------------------------------------
 
 def settle_runs(k_loop, e_start=loop.E_START, e_end=E_END):
-    """Runs of each half for the loop gain k_loop (a cycle) to bring e_start to e_end."""
+    """Runs of each half for the loop gain k_loop (a cycle) to bring e_start to e_end, and to
+    under half the lock rule's step over k_loop, so that the move into the first judged run
+    keeps within the rule (at ff, K 0.70: 1 ps alone left a 0.77 ps move, CI run 5)."""
     if not 0 < k_loop < 1:
         raise ValueError(f"loop gain {k_loop:.3g} a cycle: no monotonic settling to plan for")
+    e_end = min(e_end, 0.5 * measure.LOCK_E_STEP / k_loop)
     n = math.ceil(math.log(e_end / e_start) / math.log(1 - k_loop))
     if n + JUDGED + 1 > CYCLES_MAX:
         raise ValueError(f"loop gain {k_loop:.3g}: {n} settling cycles, over {CYCLES_MAX - JUDGED - 1}")

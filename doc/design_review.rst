@@ -17,7 +17,10 @@ loop's e and settling ratios where so said, the model's from bench model's model
 from its own bench.
 
 R: the review of the plan. C: the second review of the plan (notes below the table).
-L: the review of the first lock, and of the work that follows it (L6-L13).
+L: the review of the first lock, and of the work that follows it (L6-L13). T and P: the review
+of the signed-off design and of the revised plan (architecture 5); "CI run 5" is the whole
+.ci/run on a clean clone at 5df0308, with run 1 in ngspice, the lock proof that can fail and
+the 450 fF loop capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -431,6 +434,139 @@ L: the review of the first lock, and of the work that follows it (L6-L13).
        schematic). DJ after trim: not run.
      - partly: with the cal mux's rework normal mode sits within 0.3-0.9 ps of zero after the
        trim, but DJ after trim is not run (pending ``dj_after_trim``).
+   * - T6
+     - The lock row at every corner rested on a settling run in which no transistor acted (the
+       real-number model in Icarus), and run 2 started at the restart fit's point, not where
+       run 1 ended.
+     - S
+     - Run 1 in ngspice (``benches/settle.py``): every block of the top on transistors except
+       each half, its arming counter and the prescaler, which are stand-ins
+       (``spice/behav/*_run1.spice``) fitted at the corner to restarted halves on transistors
+       (ln t8 quadratic in vctrl, its vreg sensitivity from halves on a supply moved -+3 %, the
+       start latency, gi's delay, the line's current) and checked against them within 1 ps;
+       each emits only a's 8th rise, gi, the arm and clr, so the step floats (5 ps, 2.5 ps where
+       5 ps stalls). From +-30 ps for the cycles K needs to reach 1 ps, then 3 judged by the
+       lock rule (one rise of a a run, |e| <= 20 ps, |de| < 0.5 ps). Run 2 starts from run 1's
+       last vctrl of each half.
+     - Bench loop (run 1 figures ``*_run1``, ``locked_run1``, ``e_run1.txt``), tt / ss / ff;
+       tests/test_settle.py.
+     - @T6@
+     - @T6S@
+   * - T7
+     - ``measure.corrects`` passed a lost (flat) step and a decaying wrong-sign response, and
+       failed a K = 0.6 loop's last small correction.
+     - S
+     - ``measure.step_corrected``: each half's response (e less its value before the step)
+       first 0.5-1.5 times the step with its sign (upper +, lower -), every cycle toward zero
+       or within 0.1 ps of the last, not ringing past zero by 0.5 ps, at most half left by the
+       fourth cycle; the lock rule on run 2's cycles before the step. locked needs run 1's lock
+       rule, that one and both halves' corrections.
+     - tests/test_measure.py: a correct record of either half and a fast loop's last small move
+       pass; a lost step, a wrong sign, a swapped sign, growth, a dead pump, a slow decay (61 %
+       left), half and 1.55 steps, ringing and a 0.2 ps step back fail; short and nan records
+       fail. Bench loop ``step_corrected_u``, ``step_corrected_l``, ``lock_rule_before_step``.
+     - @T7@
+     - @T7S@
+   * - T8
+     - Agreement within 20 % passed a model with 0.6-1.6 times the transistors' loop gain (1.5
+       times read 19.55 % at tt).
+     - S
+     - ``measure.decay_gain`` fits each half's loop gain per cycle on its step response
+       (r_n = r_0 (1 - k)^n, least squares on ln|r|); ``decay_ratio`` is the model's over the
+       transistors', the worst half by |ln| (project row decay_ratio, 0.8-1.25, every corner),
+       beside agree_pct.
+     - tests/test_measure.py (k found on either sign; a factor of 1.5 in both orders; flat,
+       short and nan responses refused); bench loop ``decay_ratio``, tt / ss / ff.
+     - @T8@
+     - @T8S@
+   * - T9
+     - The logic rows judged parameter sets written before the pump's preset buffer and the cal
+       mux were reworked.
+     - S
+     - Each set carries the sha256 of its sources (cells, symbols, composites, corners and the
+       scripts that make them, not the netlists); tests/test_params_fresh.py fails naming the
+       changed inputs; ``make model-params`` stamps the inputs and refuses a copy when one moved
+       during the runs. Regenerated on the cells of this change.
+     - tests/test_params_fresh.py (stale set, one byte changed, an added cell, a missing input,
+       a garbled header); bench logic.
+     - @T9@
+     - answered
+   * - T10
+     - CI on 2 cores: 158 CPU-minutes on 8 cores, the loop 28.5-32.6 minutes a corner, before
+       junctions, stacks and new benches.
+     - S
+     - Run 1 in ngspice at a floating step (about 13-26 s a reference cycle against about 120 s
+       on transistors); run 2 from run 1's end with two settling cycles, five measured and four
+       after the step (was 4-8, 10 and 8: 24-28 cycles); the loop's model block runs at trim
+       code 16 alone; the regulator's fault on the short bench supply (row supply_ripple, tt);
+       counters.sp's measures checked. The trim bank was already one device a bit (958 devices
+       in the loop deck, doc/datasheet.md).
+     - ``time make test`` in .ci/run (user and system CPU); signoff's per-bench wall times.
+     - @T10@
+     - @T10S@
+   * - T11
+     - K spread 0.17-0.53 (3.1 times), since Icp/C went as 1/(kr kc).
+     - m
+     - @T11FIX@
+     - Bench range ``k_loop_225`` / ``_250`` / ``_275``, ``k_min``, ``k_max`` (rows k_loop_min
+       >= 0.28, k_loop_max <= 0.52), tt / ss / ff.
+     - @T11@
+     - @T11S@
+   * - T12
+     - doc/model.md and the datasheet's margins column quoted figures that no current run made.
+     - m
+     - doc/model.md's figures and the datasheet's margins column are taken from CI run 5 (the
+       range rows at wire_k 2 are the only doubled-wire figures CI makes); the rest of the
+       margins stay marked as ``make wires2x`` on older cells.
+     - CI run 5's values.csv.
+     - @T12@
+     - @T12S@
+   * - T13
+     - counters.sp let a failed .meas keep an earlier window's value.
+     - m
+     - Every measure set to -1 first and checked before a later line uses it; a failed measure
+       fails the flag that needed it and counts in ``measures_failed``.
+     - tests/test_counters_deck.py; bench counters at tt before and after (same figures).
+     - tspc fmax 40 GHz, divider checks 1, divider 4.57 uW, arm latency 20.59 ps,
+       ``measures_failed`` 0 (counters, tt, schematic).
+     - answered
+   * - P1
+     - The first lock rule held |e| <= 20 ps across the step, which a correct loop breaks (e_l
+       reads -23 ps after a +20 ps step at tt).
+     - S
+     - The lock rule on run 2's cycles before the step; after it, judged on e less its value
+       before the step (``step_corrected``).
+     - tests/test_measure.py; bench loop.
+     - @P1@
+     - answered
+   * - P2
+     - One settling cycle from up to 6 ps left 4.2-1.0 ps in the measured cycles.
+     - S
+     - Run 2 starts from run 1's end (the detector and pumps on transistors there, so the
+       loop's own offset is in it) and settles two cycles; ``settle_step_ps`` (last move) and
+       ``settle_left_ps`` (distance to the measured cycles' mean) are printed and
+       ``settled_run2`` reads them against 0.3 and 1.5 ps. All of run 2 runs at the jitter
+       rule's step: a breakpoint source would cut every step after a breakpoint to a tenth
+       (ngspice), so the coarse settling step was not taken.
+     - Bench loop ``settled_run2``, tt / ss / ff.
+     - @P2@
+     - @P2S@
+   * - P3
+     - 25 minutes a corner and 160 core-minutes did not close (run 1 at 1.25 ps steps with 600
+       transistors, about 1.4 minutes a cycle).
+     - S
+     - Run 1's stand-ins emit only the edges used and its step floats; its cost was measured on
+       two cycles first (bench loop_run1_cost); the budget is the README's cost paragraph.
+     - Bench loop_run1_cost (tt); CI run 5's times.
+     - @P3@
+     - @P3S@
+   * - P5
+     - A hash over netlists fails in every clean clone (each holds its sch_path).
+     - m
+     - The hash is over sources (cells, composites, scripts), never netlists.
+     - tests/test_params_fresh.py asserts no build/ path is hashed.
+     - a clean clone's pytest in CI run 5.
+     - answered
 
 The model keeps the detector's state, and bench logic has a case with a short reference half
 (row C1).

@@ -117,7 +117,7 @@ def test_lock_rule_refuses_an_error_over_20_ps(e):
     assert settle.lock_rule(ok[:3], ok[:3], n[:3], n[:3]) == 0          # too few runs
 
 
-@pytest.mark.parametrize("k, runs", [(0.5, 5), (0.34, 9), (0.17, 19)])
+@pytest.mark.parametrize("k, runs", [(0.5, 6), (0.34, 9), (0.17, 19), (0.7, 4)])
 def test_settle_runs_from_the_loop_gain(k, runs):
     assert settle.settle_runs(k) == runs
 
