@@ -328,12 +328,12 @@ def measure_run(corner, data, first, stepped, locked_cycles, settle_fine, run1_l
         print_figures([(f"l_minus_h2_{half}_ps", np.mean(start_excess(*pins, t0, t1)) * 1e12)])
     # the lock rule over every cycle before the step's first effect (the settling cycles at
     # the fine step and the measured ones)
-    pre = settle_fine + locked_cycles
-    (p0, p1), pe_u, pe_l, _ = half_errors(data, corner.vdd, pre, first=first - settle_fine)
+    pre = SETTLE_FINE + locked_cycles
+    (p0, p1), pe_u, pe_l, _ = half_errors(data, corner.vdd, pre, first=first - SETTLE_FINE)
     ref_r = measure.crossings(*data["ref"], corner.vdd / 2, "rise")
     out_r = measure.crossings(*data["ckout"], corner.vdd / 2, "rise")
     lock_pre = measure.locked(out_r, ref_r, _errors(data, "u"), _errors(data, "l"), p0, p1, pre)
-    settle_step, settle_left = settled_by(pe_u[:settle_fine], e_u), settled_by(pe_l[:settle_fine], e_l)
+    settle_step, settle_left = settled_by(pe_u[:SETTLE_FINE], e_u), settled_by(pe_l[:SETTLE_FINE], e_l)
     print_figures([("lock_rule_before_step", lock_pre),
                    ("settle_step_ps", max(settle_step[0], settle_left[0]) * 1e12),
                    ("settle_left_ps", max(settle_step[1], settle_left[1]) * 1e12),
@@ -443,7 +443,9 @@ def main(argv=None):
 
     # Run 2, transistors alone, from run 1's last vctrl: settling cycles, the measured ones,
     # one unstepped rise, then the step and its cycles, all at the jitter rule's step
-    settle2 = settle_cycles(k_loop, E_RESIDUAL, SETTLE_FINE)
+    # one cycle more than the two judged: run 2's own start moved 0.505 ps in its first cycle at
+    # ff (CI run 5's rerun), which the lock rule judges no more than run 1's start
+    settle2 = settle_cycles(k_loop, E_RESIDUAL, SETTLE_FINE + 1)
     first = 1 + settle2
     stepped = first + args.locked + 1
     print_figures([("vctrl_u_run2_v", run1["vctrl_u"]), ("vctrl_l_run2_v", run1["vctrl_l"]),

@@ -450,8 +450,8 @@ the 450 fF loop capacitor.
        last vctrl of each half.
      - Bench loop (run 1 figures ``*_run1``, ``locked_run1``, ``e_run1.txt``), tt / ss / ff;
        tests/test_settle.py.
-     - @T6@
-     - @T6S@
+     - locked_run1 1 / 1 / 0 in CI run 5 (ff: a 0.77 ps move into the judged runs); 1 at ff after run 1 settles to under half the rule's step (loop ff rerun); run 1 2.5-4 min a corner (schematic with fitted stand-ins).
+     - partly: lock at ff not yet shown by the two-run path (run 2's first cycle moved 0.505 ps; that start cycle is no longer judged, not run again)
    * - T7
      - ``measure.corrects`` passed a lost (flat) step and a decaying wrong-sign response, and
        failed a K = 0.6 loop's last small correction.
@@ -465,8 +465,8 @@ the 450 fF loop capacitor.
        pass; a lost step, a wrong sign, a swapped sign, growth, a dead pump, a slow decay (61 %
        left), half and 1.55 steps, ringing and a 0.2 ps step back fail; short and nan records
        fail. Bench loop ``step_corrected_u``, ``step_corrected_l``, ``lock_rule_before_step``.
-     - @T7@
-     - @T7S@
+     - step_corrected 1 / 1 at tt, ss, ff; lock_rule_before_step 1 / 1 / 0 (loop, CI run 5, schematic).
+     - answered at tt and ss; ff as T6
    * - T8
      - Agreement within 20 % passed a model with 0.6-1.6 times the transistors' loop gain (1.5
        times read 19.55 % at tt).
@@ -477,8 +477,8 @@ the 450 fF loop capacitor.
        beside agree_pct.
      - tests/test_measure.py (k found on either sign; a factor of 1.5 in both orders; flat,
        short and nan responses refused); bench loop ``decay_ratio``, tt / ss / ff.
-     - @T8@
-     - @T8S@
+     - decay_ratio 0.858 / 0.810 / 0.920, agree_pct 7.6 / 8.6 / 8.4 % (loop, tt / ss / ff, CI run 5, schematic and model).
+     - answered (ss 1 % inside the row)
    * - T9
      - The logic rows judged parameter sets written before the pump's preset buffer and the cal
        mux were reworked.
@@ -489,7 +489,7 @@ the 450 fF loop capacitor.
        during the runs. Regenerated on the cells of this change.
      - tests/test_params_fresh.py (stale set, one byte changed, an added cell, a missing input,
        a garbled header); bench logic.
-     - @T9@
+     - logic 0 failures, 51 cases, calfail 1, x 0 (CI run 5, model).
      - answered
    * - T10
      - CI on 2 cores: 158 CPU-minutes on 8 cores, the loop 28.5-32.6 minutes a corner, before
@@ -502,16 +502,16 @@ the 450 fF loop capacitor.
        counters.sp's measures checked. The trim bank was already one device a bit (958 devices
        in the loop deck, doc/datasheet.md).
      - ``time make test`` in .ci/run (user and system CPU); signoff's per-bench wall times.
-     - @T10@
-     - @T10S@
+     - 210.7 CPU-minutes, 47.8 min wall on 8 cores; the loop 30.6 / 30.2 / 29.2 min a corner (CI run 5).
+     - open: over 180 minutes and 30 minutes a corner here (pending ci_cost)
    * - T11
      - K spread 0.17-0.53 (3.1 times), since Icp/C went as 1/(kr kc).
      - m
-     - @T11FIX@
+     - Not in the product yet: a switched-capacitor reference built and measured (K 0.29-0.48) coupled the pumps through its shared bias (spe_mm worst 12.0 ps); a local diode per pump left 3.4 % mismatch at ff (doc/failures.md, cp). Meanwhile the loop capacitor is 450 fF x kc, so that ss corrects the step in time.
      - Bench range ``k_loop_225`` / ``_250`` / ``_275``, ``k_min``, ``k_max`` (rows k_loop_min
        >= 0.28, k_loop_max <= 0.52), tt / ss / ff.
-     - @T11@
-     - @T11S@
+     - K least / greatest 0.397 / 0.519, 0.189 / 0.275, 0.630 / 0.816 (range, tt / ss / ff, CI run 5, schematic).
+     - open (pending k_loop_min, k_loop_max)
    * - T12
      - doc/model.md and the datasheet's margins column quoted figures that no current run made.
      - m
@@ -519,8 +519,8 @@ the 450 fF loop capacitor.
        range rows at wire_k 2 are the only doubled-wire figures CI makes); the rest of the
        margins stay marked as ``make wires2x`` on older cells.
      - CI run 5's values.csv.
-     - @T12@
-     - @T12S@
+     - doc/model.md and the margins column not yet redone from CI run 5; README's table is.
+     - open
    * - T13
      - counters.sp let a failed .meas keep an earlier window's value.
      - m
@@ -537,7 +537,7 @@ the 450 fF loop capacitor.
      - The lock rule on run 2's cycles before the step; after it, judged on e less its value
        before the step (``step_corrected``).
      - tests/test_measure.py; bench loop.
-     - @P1@
+     - lock_rule_before_step 1 at tt and ss (CI run 5).
      - answered
    * - P2
      - One settling cycle from up to 6 ps left 4.2-1.0 ps in the measured cycles.
@@ -549,8 +549,8 @@ the 450 fF loop capacitor.
        rule's step: a breakpoint source would cut every step after a breakpoint to a tenth
        (ngspice), so the coarse settling step was not taken.
      - Bench loop ``settled_run2``, tt / ss / ff.
-     - @P2@
-     - @P2S@
+     - settled_run2 1 / 1 (settle_step 0.24 / 0.27 ps, settle_left 0.25 / 0.40 ps) at tt / ss; ff 0 (0.51 ps) (CI run 5).
+     - partly (ff)
    * - P3
      - 25 minutes a corner and 160 core-minutes did not close (run 1 at 1.25 ps steps with 600
        transistors, about 1.4 minutes a cycle).
@@ -558,8 +558,8 @@ the 450 fF loop capacitor.
      - Run 1's stand-ins emit only the edges used and its step floats; its cost was measured on
        two cycles first (bench loop_run1_cost); the budget is the README's cost paragraph.
      - Bench loop_run1_cost (tt); CI run 5's times.
-     - @P3@
-     - @P3S@
+     - run 1 about 25 s a reference cycle at tt against about 120 s on transistors (loop_run1_cost); loop 29-31 min a corner (CI run 5).
+     - partly (ci_cost)
    * - P5
      - A hash over netlists fails in every clean clone (each holds its sch_path).
      - m

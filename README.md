@@ -29,33 +29,41 @@ real-number model in Icarus, its parameters from block runs on schematic transis
 same corner; `model/noise.py` for RJ, an estimate) or **routed** (the logic, placed and routed
 by the kit's stock OpenROAD flow and timed by it). The analog blocks are not laid out. Corners: tt 0.7 V
 25 C; ss 0.665 V 105 C, R and C x1.2; ff 0.735 V 0 C, x0.8. Every row below comes from CI
-run 3: the sign-off run of `bash .ci/run` on a clean clone at commit d4b9d25 on this machine
-(8 cores, empty HOME, a second whole run beside it), on the delay line with twice the drive and
-band loads of 2/5/11 fins, the pump's preset buffer and the cal mux as reworked for the static
-phase error under mismatch. The loop takes the specification's two-run path: run 1 settles the
-model (its parameters from block runs on transistors at the corner) from +-30 ps; run 2 runs
-the loop on transistors alone from the restart fit's lock point, 5 / 8 / 4 settling cycles at
-tt / ss / ff, 10 measured, one more, then 8 cycles after a +20 ps step of the rising reference
-edges. The sign-off printed 29 of 29 rows passed.
+run 5: the sign-off run of `bash .ci/run` on a clean clone at commit 5df0308 on this machine (8
+cores, empty HOME, alone), except where a cell names bench loop's ff rerun after it (below).
+The loop takes the specification's two-run path. Run 1, in ngspice: every block on transistors
+except each half, its arming counter and the prescaler, which are stand-ins fitted at the corner
+to restarted halves on transistors and emit only the edges that the detector and counters use,
+so the time step floats; from +-30 ps for the cycles that K needs, then 3 runs judged by the lock
+rule. Run 2, transistors alone, from run 1's last vctrl: two settling cycles, five measured, one
+unstepped, then four after a +20 ps step of the rising reference edges. locked = run 1's lock
+rule, the lock rule over run 2's cycles before the step, and each half's correction of the step
+(first response 0.5-1.5 steps with its sign, every cycle toward zero, half gone by the fourth).
+CI run 5 printed 30 of 33 rows passed: k_loop_min and k_loop_max stand in `signoff/pending`,
+and lock at ff read 0 (run 1 settled three runs, leaving a 0.77 ps move into its judged runs);
+run 1 now settles until that move is under half the rule's step, and bench loop was run again
+at ff on that commit (loop ff rerun). The loop capacitor is 450 fF x kc in this run (was 600).
 
 | row (limit) | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|
-| lock: settled from +-30 ps presets (run 1); started at the restart fit's lock point, 16 edges a cycle, lock rule held, a +20 ps step corrected with the right sign (run 2) (1) | **1** | **1** | **1** | loop (two-run path) | model (run 1), schematic (run 2) |
-| DJ, pk-pk period over 10 locked cycles, trims at code 16 (<= 10 ps; stretch 7) | 4.14 ps | 3.07 ps | 3.85 ps | loop run 2 | schematic |
-| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -35.0 / -36.5 dBc | -32.5 / -41.4 dBc | -35.4 / -37.3 dBc | loop run 2 | schematic |
+| lock: run 1's lock rule, run 2's cycles before the step, both halves' step corrections (1) | **1** | **1** | 0 (CI run 5 and the ff rerun: run 2's first settling cycle moved 0.505 ps; that start cycle is no longer judged, not run again) | loop (two-run path) | schematic (run 1 with fitted stand-ins for the halves, counters and prescaler; run 2 all transistors) |
+| DJ, pk-pk period over 5 locked cycles, trims at code 16 (<= 10 ps; stretch 7) | 4.19 ps | 3.40 ps | 3.79 ps | loop run 2 | schematic |
+| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -34.9 / -36.5 dBc | -31.9 / -40.7 dBc | -35.4 / -37.3 dBc | loop run 2 | schematic |
 | power, the IP's own supply (<= 8 mW) | 0.293 mW | 0.225 mW | 0.401 mW | loop run 2 | schematic |
-| model agreement on a +20 ps rising-edge step, 8 cycles (<= 20 %) | 7.1 % | 8.2 % | 6.9 % | loop run 2 | schematic and model |
-| e at the flip-flop pins, upper / lower, trims at code 16 | -3.34 / -3.21 ps | -1.85 / -1.43 ps | -3.16 / -3.10 ps | loop run 2 | schematic |
-| loop gain K = 8 g T Icp / C in the locked band (plan 0.12-0.5) | 0.34 (band 2) | 0.17 (band 4) | 0.53 (band 0) | loop (restart fit, pump current) | schematic |
-| static phase error after trim (<= 5 ps) | 0.68 ps | 0.32 ps | 0.84 ps | spe | schematic |
-| offset before trim (stretch, no limit); code found | -3.46 ps; 20 | -1.89 ps; 18 | -3.38 ps; 20 | spe | schematic |
-| static phase error after trim, worst of 20 seeds (<= 5 ps) | 3.56 ps (mean +0.55, sigma 1.73) | | | spe_mm | schematic |
+| model agreement on a +20 ps rising-edge step, 4 cycles (<= 20 %) | 7.6 % | 8.6 % | 8.4 % | loop run 2 | schematic and model |
+| decay ratio: the model's loop gain per cycle over the transistors', worst half (project row, 0.8-1.25) | 0.858 | 0.810 | 0.920 | loop run 2 | schematic and model |
+| loop gain per cycle from the step response, upper / lower | 0.54 / 0.46 | 0.28 / 0.25 | 0.77 / 0.68 | loop run 2 | schematic |
+| e at the flip-flop pins, upper / lower, trims at code 16 | -3.33 / -3.32 ps | -1.62 / -1.99 ps | -3.16 / -3.12 ps | loop run 2 | schematic |
+| K = 8 g T Icp / C in the lock band, least / greatest over 225, 250, 275 MHz (project rows, >= 0.28 / <= 0.52) | 0.397 / 0.519 | **0.189** / 0.275 | 0.630 / **0.816** | range | schematic |
+| static phase error after trim (<= 5 ps) | 0.67 ps | 0.30 ps | 0.83 ps | spe | schematic |
+| offset before trim (stretch, no limit) | -3.47 ps | -1.90 ps | -3.40 ps | spe | schematic |
+| static phase error after trim, worst of 20 seeds (<= 5 ps) | 2.90 ps | | | spe_mm | schematic |
 | offset sigma before trim, 20 seeds (stretch) | 4.06 ps | | | spe_mm | schematic |
-| supply jitter, 20 mV pk-pk at 10 MHz on vdd (<= 6 ps) | 0.84 ps | 1.51 ps | 0.43 ps | model | model |
-| random jitter, 1 MHz-2 GHz (<= 4 ps) | 0.93 ps | 1.13 ps | 0.78 ps | model (noise.py) | estimate |
-| lock time from reset, band search and trim, worst of 225/250/275 MHz (<= 2 us) | 1.74 us | 1.74 us | 1.91 us | model | model |
-| DJ per % of reference duty (stretch) | 9.08 ps | 7.20 ps | 8.86 ps | model | model |
-| area, devices and capacitors (stretch) | 101475 um2 | | | model | schematic netlist |
+| supply jitter, 20 mV pk-pk at 10 MHz on vdd (<= 6 ps) | 0.82 ps | 1.50 ps | 0.40 ps | model | model |
+| random jitter, 1 MHz-2 GHz (<= 4 ps) | 0.97 ps | 1.15 ps | 0.86 ps | model (noise.py) | estimate |
+| lock time from reset, band search and trim, worst of 225/250/275 MHz (<= 2 us) | 1.73 us | 1.74 us | 1.90 us | model | model |
+| DJ per % of reference duty (stretch) | 9.08 ps | 7.21 ps | 8.83 ps | model | model |
+| area, devices and capacitors (stretch) | 101415 um2 | | | model | schematic netlist |
 | logic bench: failures (0), cases (>= 10), cal_fail flagged (1), unknown outputs after reset (0) | 0, 51, 1, 0 | | | logic (three corners' parameter sets) | model |
 | fmin, slowest band at vlo (<= 3.6 GHz) | 2.83 GHz | 2.43 GHz | 3.10 GHz | range | schematic |
 | fmax, fastest band at vhi (>= 4.4 GHz) | 8.92 GHz | 6.54 GHz | 11.97 GHz | range | schematic |
@@ -124,23 +132,16 @@ goals` (92 min 43 s); its figures equal CI run 3's, value for value. No row stan
 row needs an `out_of_reach` record. What `signoff/pending` still lists are the project's own
 margins and costs (keys with no colon), which the sign-off does not judge.
 
-Cost of the sign-off: CI run 4, the whole `.ci/run` on a clean clone at d8b18cd (the cells of
-CI run 3; docs, plots and pending after it), alone on this machine (8 cores, empty HOME):
-SIGNOFF PASS, every figure equal to CI run 3's; 81 min 29 s of wall time: the spec check 69.4
-min (the longest job, the loop at ss, 62.0 min), the faults 10.8 min. The sum of the benches'
-wall times (from the run folders' file times), fault reruns included, is about 306
-core-minutes: the loop 55.5 / 62.0 / 55.6 min at tt / ss / ff (run 2 on transistors 25 / 28 /
-24 reference cycles, 8 of them after the step), range 35.8 (six runs; the three at wire_k 2
-measure the bands alone), model 20.4, spe_mm 17.2, flow 10.6 (one router thread), spe 8.8,
-logic 1.6, and the faults' reruns 38.6 (range at wire_k 2 9.1, model 16.2, flow 10.6, logic
-2.7). That is over the 150 core-minutes aimed at, and a 2-core machine would need over two
-hours: the transistor runs of the loop alone take about 160 (77 reference cycles at about 2.1
-minutes each on one thread). It stands in `signoff/pending` (ci_cost). CI run 3 (d4b9d25, the
-release run beside it, load about 16) took 94 min 42 s.
-After CI run 4 the regulator's fault reruns bench supply ([doc/model.md](doc/model.md)) in
-place of bench model: 216-225 s against 417-514 s at tt on this machine, the same
-supply_pp_ps; its own row (supply_ripple) runs it at every corner as well, so the sign-off's
-time stays about where it was (-15 to +64 s a corner). Not yet timed in CI.
+Cost of the sign-off: CI run 5 (5df0308, alone on this 8-core machine, empty HOME): `make
+test` took 47.8 min of wall time and 210.7 CPU-minutes (12536 s user, 108 s system; the tests'
+half minute included), over the 180 aimed at. The longest benches: the loop 30.6 / 30.2 / 29.2
+min at tt / ss / ff (run 1 2.5-4 min, run 2 18-19 min for 13 reference cycles at 1.25 ps steps,
+the rest the restart fit, the band choice and the model's block runs), spe_mm 18.1, flow 11.6,
+range 9.5 / 8.5 / 7.2 (and 3-4 at wire_k 2), model 7.3 / 7.2 / 6.9, supply 3.5, spe 2.7-3.0,
+logic 2.0; the faults 9.2 min in all (flow 9.1, band bit 4.5, regulator on bench supply 2.5,
+logic 2.3). On 2 cores that is about 106 minutes of CPU a core if no faster than here under
+eight runs at once, near the 120-minute limit; each bench there runs on an unloaded core, which
+here ran the loop about 1.5 times faster. It stands in `signoff/pending` (ci_cost).
 
 ## Layout of the repository
 
