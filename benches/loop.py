@@ -305,9 +305,9 @@ def print_figures(pairs, suffix=""):
         print(f"{name}{suffix} = {value:.6g}")
 
 
-def measure_run(corner, data, first, stepped, locked_cycles, settle_fine, run1_locked, model, band):
+def measure_run(corner, data, first, stepped, locked_cycles, run1_locked, model, band):
     """The figures of a run on transistors whose measured cycles start at reference rise
-    `first`, after `settle_fine` settling cycles at the same step, and whose rising edges
+    `first`, after settling cycles at the same step (the last SETTLE_FINE judged), and whose rising edges
     step from rise `stepped`: the loop's rows, e per half, the settling, the lock rule on
     the cycles before the step, each half's correction of the step, and the model's
     agreement and decay ratio on the same step. locked: run 1 met the lock rule, the cycles
@@ -428,7 +428,7 @@ def main(argv=None):
         print(f"whole_cycles = {stepped + STEP_AFTER}")
         data, wall = run_loop(corner, "loop", band, vu, vl, stepped + STEP_AFTER, load=i_load, step_from=stepped)
         print(f"wall_s = {wall:.1f}")
-        measure_run(corner, data, first, stepped, args.locked, min(SETTLE_FINE, n_settle), 1, model, band)
+        measure_run(corner, data, first, stepped, args.locked, 1, model, band)
         return 0
 
     # Run 1, settling, in ngspice: the halves with their arming counters and the prescaler as
@@ -453,7 +453,7 @@ def main(argv=None):
     data, wall = run_loop(corner, "loop", band, run1["vctrl_u"], run1["vctrl_l"], stepped + STEP_AFTER, load=i_load,
                           step_from=stepped)
     print(f"wall_s = {wall:.1f}")
-    measure_run(corner, data, first, stepped, args.locked, settle2, run1["locked"], model, band)
+    measure_run(corner, data, first, stepped, args.locked, run1["locked"], model, band)
     return 0
 
 
