@@ -76,8 +76,11 @@ params-fresh: $(PY)
 pytest: $(PY)
 	$(PY) -m pytest -q tests
 
+# at most four benches at once: under eight at once the shared cache cost bench range 2.8
+# times its CPU time alone (9.5 against 3.4 min at tt), so CPU time grew with the cores used
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 test: netlists pytest
-	signoff run signoff/clockmult.toml
+	signoff run signoff/clockmult.toml -j $(JOBS)
 
 # the logic: no initial block or delay in rtl/, yosys synthesis with every flop reset and no
 # latch, then the self-checking Icarus bench around the model
