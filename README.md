@@ -15,7 +15,7 @@ regulator, searches the band, trims both detectors' offsets and watches the lock
   frun --'     '-- g_l -> ghalf_l: lsff + 4 dstage -- a_l --+-> ocomb: NAND, level-up, buffer -> ckout
                                                             '-> div16 (tspc) -> pclk -> logic
  upper loop: calmux(gi_l) -> lvlup -> pfd_u.ref    calmux(a_u | gi_l in cal) -> lvlup -> pfd_u.fb, edgecnt_u
-             pfd_u -> cp_u -> C_u 600 fF = vctrl_u -> ghalf_u;  cmp_u: vctrl_u against vmid
+             pfd_u -> cp_u -> C_u 450 fF = vctrl_u -> ghalf_u;  cmp_u: vctrl_u against vmid
  lower loop: the same with the halves swapped
  logic (rtl/cmu_ctrl): sequencer, band search on pclk, trim search on cmp_u/cmp_l,
              lock and loss-of-lock on the window flags, reference watchdog, registers

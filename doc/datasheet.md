@@ -20,7 +20,7 @@ watches the reference; a register port reads and forces its state.
   frun --'     '-- g_l -> ghalf_l: lsff + 4 dstage -- a_l --+-> ocomb: NAND, level-up, buffer -> ckout
                                                             '-> div16 (tspc) -> pclk -> logic
  upper loop: calmux(gi_l) -> lvlup -> pfd_u.ref    calmux(a_u | gi_l in cal) -> lvlup -> pfd_u.fb, edgecnt_u
-             pfd_u -> cp_u -> C_u 600 fF = vctrl_u -> ghalf_u;  cmp_u: vctrl_u against vmid
+             pfd_u -> cp_u -> C_u 450 fF = vctrl_u -> ghalf_u;  cmp_u: vctrl_u against vmid
  lower loop: the same with the halves swapped
  logic (rtl/cmu_ctrl): sequencer, band search on pclk, trim search on cmp_u/cmp_l,
              lock and loss-of-lock on the window flags, reference watchdog, registers
@@ -127,32 +127,36 @@ released again from preset). yosys `synth` (`make rtl-lint`): 1028 generic cells
 
 | figure | limit | tt | ss | ff | run / source |
 |---|---|---|---|---|---|
-| locked: settled from +-30 ps (run 1), then 16 edges a cycle, the lock rule and the step corrected (run 2) (`locked`) | 1 | 1 | 1 | 1 | loop (CI run 3) / model (run 1), schematic (run 2) |
-| DJ, pk-pk period spread over 10 locked cycles, code 16 (`dj_pp_ps`) | 10 ps (stretch 7) | 4.14 ps | 3.07 ps | 3.85 ps | loop run 2 (CI run 3) / schematic |
-| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -35.0 / -36.5 dBc | -32.5 / -41.4 dBc | -35.4 / -37.3 dBc | loop run 2 (CI run 3) / schematic |
-| power, the IP's vdd (`power_mw`) | 8 mW | 0.293 mW | 0.225 mW | 0.401 mW | loop run 2 (CI run 3) / schematic |
-| mean e at the pins, upper / lower, code 16 | | -3.34 / -3.21 ps | -1.85 / -1.43 ps | -3.16 / -3.10 ps | loop run 2 (CI run 3) / schematic |
-| model against transistors, +20 ps reference step, 8 cycles (`agree_pct`) | 20 % | 7.1 % | 8.2 % | 6.9 % | loop run 2 (CI run 3) / both |
-| lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | 1.74 us | 1.74 us | 1.91 us | model (CI run 3) / model |
-| supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | 0.84 ps | 1.51 ps | 0.43 ps | model (CI run 3) / model |
-| random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | 0.93 ps | 1.13 ps | 0.78 ps | model (noise.py, CI run 3) / estimate |
-| DJ per % of reference duty error (`dj_per_duty_ps`) | reported | 9.08 ps | 7.20 ps | 8.86 ps | model (CI run 3) / model |
-| area (`area_um2`) | reported | 101475 um2 | | | model (CI run 3) / netlists |
+| locked: run 1's lock rule, run 2's cycles before the step, both halves' step corrections (`locked`) | 1 | 1 | 1 | 0 (CI run 5); 1 (loop ff rerun) | loop (two-run path) / schematic |
+| DJ, pk-pk period spread over 5 locked cycles, code 16 (`dj_pp_ps`) | 10 ps (stretch 7) | 4.19 ps | 3.40 ps | 3.79 ps | loop run 2 (CI run 5) / schematic |
+| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -34.9 / -36.5 dBc | -31.9 / -40.7 dBc | -35.4 / -37.3 dBc | loop run 2 (CI run 5) / schematic |
+| power, the IP's vdd (`power_mw`) | 8 mW | 0.293 mW | 0.225 mW | 0.401 mW | loop run 2 (CI run 5) / schematic |
+| mean e at the pins, upper / lower, code 16 | | -3.33 / -3.32 ps | -1.62 / -1.99 ps | -3.16 / -3.12 ps | loop run 2 (CI run 5) / schematic |
+| model against transistors, +20 ps reference step, 4 cycles (`agree_pct`) | 20 % | 7.6 % | 8.6 % | 8.4 % | loop run 2 (CI run 5) / both |
+| the model's loop gain per cycle over the transistors' (`decay_ratio`, project row) | 0.8-1.25 | 0.858 | 0.810 | 0.920 | loop run 2 (CI run 5) / both |
+| K = 8 g T Icp / C in the lock band, least / greatest of 225, 250, 275 MHz (project rows) | >= 0.28 / <= 0.52 | 0.397 / 0.519 | **0.189** / 0.275 | 0.630 / **0.816** | range (CI run 5) / schematic |
+| lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | 1.73 us | 1.74 us | 1.90 us | model (CI run 5) / model |
+| supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | 0.82 ps | 1.50 ps | 0.40 ps | model (CI run 5) / model |
+| random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | 0.97 ps | 1.15 ps | 0.86 ps | model (noise.py, CI run 5) / estimate |
+| DJ per % of reference duty error (`dj_per_duty_ps`) | reported | 9.08 ps | 7.21 ps | 8.83 ps | model (CI run 5) / model |
+| area (`area_um2`) | reported | 101415 um2 | | | model (CI run 5) / netlists |
 
-"CI run 3" is the sign-off run of `.ci/run` on a clean clone at commit d4b9d25 (this machine, 8
-cores, empty HOME), on the delay line with twice the drive and band loads of 2/5/11 fins, the
-pump's preset buffer and the cal mux reworked. The loop takes the specification's two-run path,
-since a whole run on transistors costs 26-36 reference cycles at about 2.1 minutes each: run 1
-is the model with its parameters from block runs on transistors at the corner, from +-30 ps
-presets (40 cycles, then 10 judged by the lock rule); run 2 is the loop on schematic
-transistors alone, started at the lock point of the restart fit (e = 0, a few ps from the
-loop's own), 5 / 8 / 4 cycles to settle at tt / ss / ff, 10 measured, one more, then the rising
-reference edges step +20 ps for 8 cycles; the trims are held at code 16 (DJ after trim is not
-run). The band that 4 GHz takes is 2 / 4 / 0 (g 2.01 / 1.57 / 2.04 /V from the restart fit), K
-0.34 / 0.17 / 0.53 with the pump's own current. At ff, 225 MHz (3.6 GHz) falls in band 0, whose
-end-band check adds about 40 reference cycles: lock from reset 1.91 us there. Lock transients:
-[lock_model_tt.png](lock_model_tt.png) (model, from reset), [lock_tt_run2.png](lock_tt_run2.png)
-(transistors, run 2 with the step). With every wire load doubled see the margins below.
+"CI run 5" is the sign-off run of `.ci/run` on a clean clone at commit 5df0308 (this machine, 8
+cores, empty HOME). "Loop ff rerun" is bench loop alone at ff on commit ecd1545, after run 1
+was made to settle until its move into the judged runs is under half the lock rule's step (in
+CI run 5 run 1 left a 0.77 ps move at ff): locked 1, DJ 3.77 ps, spurs -35.4 / -37.4 dBc, power
+0.401 mW, agree 8.4 %, decay ratio 1.052. The loop takes the specification's two-run path.
+Run 1, in ngspice: every block on transistors except each half with its arming counter and the
+prescaler, stand-ins fitted at the corner to restarted halves on transistors, which emit only
+the edges the detector and counters use, so the time step floats; from +-30 ps for the cycles
+that K needs, then 3 runs judged by the lock rule. Run 2, transistors alone, from run 1's last
+vctrl: at least three settling cycles (the last two judged), five measured, one unstepped, then four
+after a +20 ps step of the rising reference edges, all at 1.25 ps steps; the trims are held at
+code 16 (DJ after trim is not run). The loop capacitor is 450 fF x kc and the pump's current
+follows 1/kr, so K spreads 0.19-0.82 over corners and reference frequencies (pending
+k_loop_min, k_loop_max). Lock transients: [lock_model_tt.png](lock_model_tt.png) (model, from
+reset), [lock_tt_run2.png](lock_tt_run2.png) (transistors, run 2 with the step; both drawn from
+CI run 3's folders, on the 600 fF capacitor). With every wire load doubled see the margins below.
 
 ## Margins with every wire load doubled (make wires2x, doc/margins.md)
 
@@ -257,7 +261,7 @@ output's pulse ends (not during it) and holds for the reference period.
 | supply, one pump pumping (the preset buffer's preamplifier runs with en) | 78.8 uW | 59.6 uW | 105.3 uW | 62.0 uW | 85.8 uW |
 
 Figures of doc/cp.md (bench cp, schematic, on the pump with the preset buffer's 256-fin input
-pair). Icp follows 1/kr (its reference is Vgs/R): with C = 600 fF x kc the loop gain moves by x0.66 at
+pair). Icp follows 1/kr (its reference is Vgs/R): with C = 450 fF x kc the loop gain moves by x0.66 at
 ss and x1.58 at ff against tt. While preset, each pump's buffer adds about 0.14 mA at tt.
 
 ### Comparator `cmp` (bench cmp, tt, schematic; doc/cmp.md)
@@ -349,7 +353,7 @@ Transistors: refgate 16, lsff 14, dstage 7 (band loads are gate capacitors), gha
 4 dstage), ocomb 14 (one on ckout, a replica on each gi), lvlup 4, calmux 8, tspc 13, div16 52
 and two kit inverters, edgecnt 82, pfd 168 (an arm-delay C and a wire load on each inner net), cp 49 (4 R; 1 pF and 30 fF), vpsel 12,
 cmp 19 (600 fF hold capacitor on inn), ldo 12 (7 R; 1 nF output, 10 pF reference filter). The
-top adds the two 600 fF x kc loop capacitors and the OR2 of preset and frun. Bench model's area
+top adds the two 450 fF x kc loop capacitors and the OR2 of preset and frun. Bench model's area
 reader (benches/area.py, CI run 3): 916 devices, 5818 fins, and 1.014 nF of ideal capacitors
 at kc = 1: 101475 um2 (row `area_um2`, reported). The loop bench's deck holds 958 transistors,
 each paid at every time point: the 916 of clockmult (by leaf, instances x devices: pfd 2 x 168,
