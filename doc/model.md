@@ -99,7 +99,7 @@ Decks of oscillators start with uic from the regulator's own operating point.
 |---|---|---|
 | VREG0, LDO_RMID/RLO/RHI, LDO_K, LDO_F/M/Pk, LDO_TSU | `regulator`: the ldo alone, 0.1 mA load stepped on with en (from a kit inverter) | op at the corner's vdd; d vreg/d vdd from ops at vdd +-1 %; .ac of vdd to vreg at five frequencies; start-up = en's rise to the last exit from +-1 % of the final vreg (transient to 250 ns, 50 ps steps) |
 | TF_Bb, GF_B0, GF_B7 | `free_slow`, `free_fast`: free-running upper halves (frun holds g high), each with its regulator, level-up and combiner; every band at vmid, band 0 at vlo, band 7 at vhi | mean period of a after 0.45 ns (2 ps steps) |
-| TR_Bb, GR_Bb (bands the loop keeps at 225, 250, 275 MHz) | `realigned`: halves stopped 0.35 ns, then restarted by a reference edge through the kit's BUFx4 and held running 8.6 periods, one run each; vctrl on the 600 fF loop capacitor (floating, as between pump pulses); two vctrl points per band spanning the lock points, one more at the 250 MHz lock point | T_run = (8th rise - 1st fall) / 7.5; least squares ln T against vctrl; other bands: the free-running period times the mean restarted/free ratio, g interpolated over the band code |
+| TR_Bb, GR_Bb (bands the loop keeps at 225, 250, 275 MHz) | `realigned`: halves stopped 0.35 ns, then restarted by a reference edge through the kit's BUFx4 and held running 8.6 periods, one run each; vctrl on the 450 fF x kc loop capacitor (floating, as between pump pulses); two vctrl points per band spanning the lock points, one more at the 250 MHz lock point | T_run = (8th rise - 1st fall) / 7.5; least squares ln T against vctrl; other bands: the free-running period times the mean restarted/free ratio, g interpolated over the band code |
 | HALF_DL, GI_T0, RG_T0, ARM_LAT | the same run, the 250 MHz point with the arming counter itself as the level-up's load | L - T/2 = 1st fall - gi rise - T/2; ref to g, g to gi; a's 7th level-up rise to arm |
 | HALF_SVREG, GI_DVREG, OC_DVREG | the 250 MHz point with the regulator's vdd alone raised 20 mV (vreg +16 mV) | differences against the nominal point, over the measured vreg step |
 | RG_DVDD, GI_DVDD, OC_DVDD, OC_T0 | the 250 MHz point with the vdd-side cells' vdd (refgate, level-up, combiner) alone raised 10 mV | differences over 10 mV; OC_T0 = a's fall to ckout's rise |
@@ -117,43 +117,45 @@ over 10 mV, moved by up to 25 %, which moves the supply figure by under 0.05 ps.
 ## Figures
 
 All from bench `model` (`make model-params`: `signoff sim signoff/clockmult.toml model --corner
-tt,ss,ff`, the runs that wrote tests/cases/model_*.svh), one run at each corner: tt 0.7 V 25 C; ss 0.665 V 105 C, kr = kc = 1.2; ff 0.735 V
+tt,ss,ff`, the runs that write tests/cases/model_*.svh), run on commit dd832d3, whose sources
+the committed sets' hash matches; it rewrote the three sets byte for byte. One run at each corner: tt 0.7 V 25 C; ss 0.665 V 105 C, kr = kc = 1.2; ff 0.735 V
 0 C, kr = kc = 0.8; wire_k 1. "Schematic" figures are the block runs' (schematic transistors);
 "model" figures come from the model in Icarus with that corner's parameters.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| supply_pp_ps: 20 mV pk-pk at 10 MHz on vdd, loop locked, worst of 225/250/275 MHz (limit 6 ps) | 0.946 | 1.556 | 0.419 | model |
-| rj_ps, 1 MHz-2 GHz at the 250 MHz lock point (limit 4 ps; estimate, model/noise.py) | 1.17 | 1.42 | 1.05 | estimate |
-| lock_us: from reset, band search and trim, worst of 225/250/275 MHz (limit 2 us) | 1.75 | 1.76 | 1.72 | model around the RTL |
-| dj_per_duty_ps: DJ(51 %) - DJ(50 %) at 250 MHz | 8.55 | 6.51 | 8.94 | model |
-| dj_lock_ps; with the combiner's 6 sigma skew (dj_lock_skew_ps) | 1.69; 5.82 | 3.72; 9.48 | 1.31; 4.15 | model |
-| area_um2 (devices and ideal capacitors) | 101469 | 101469 | 101469 | netlists |
-| K a cycle at 250 MHz, 8 g T G Icp / C | 0.331 | 0.155 | 0.581 | schematic parameters |
-| trim code the model's search finds; locked e then | 16, +0.79 ps | 16, +2.35 ps | 16, +0.60 ps | model |
+| supply_pp_ps: 20 mV pk-pk at 10 MHz on vdd, loop locked, worst of 225/250/275 MHz (limit 6 ps) | 0.816 | 1.500 | 0.403 | model |
+| rj_ps, 1 MHz-2 GHz at the 250 MHz lock point (limit 4 ps; estimate, model/noise.py) | 0.97 | 1.15 | 0.86 | estimate |
+| lock_us: from reset, band search and trim, worst of 225/250/275 MHz (limit 2 us) | 1.73 | 1.74 | 1.90 | model around the RTL |
+| dj_per_duty_ps: DJ(51 %) - DJ(50 %) at 250 MHz | 9.08 | 7.21 | 8.82 | model |
+| dj_lock_ps; with the combiner's 6 sigma skew (dj_lock_skew_ps) | 1.16; 5.29 | 3.03; 8.79 | 1.42; 4.26 | model |
+| area_um2 (devices and ideal capacitors) | 101415 | 101415 | 101415 | netlists |
+| K a cycle at 250 MHz, 8 g T G Icp / C | 0.462 | 0.233 | 0.720 | schematic parameters |
+| trim code the model's search finds; locked e then | 15, -0.29 ps | 14, +0.08 ps | 15, -0.57 ps | model |
 | vreg; PSRR at 10 MHz; at dc | 0.552 V; -46.6 dB; -2.0 dB | 0.526 V; -47.7 dB; -2.0 dB | 0.580 V; -43.9 dB; -2.0 dB | schematic (regulator) |
 | regulator start-up to 1 % | 43.0 ns | 83.1 ns | 24.6 ns | schematic |
-| bands kept at 225 / 250 / 275 MHz | 3 / 4 / 5 | 5 / 6 / 6 | 2 / 3 / 4 | schematic (free-running) |
-| L - T/2; arming latency | -0.61 ps; 24.3 ps | -1.15 ps; 36.8 ps | -0.46 ps; 17.1 ps | schematic |
-| ref to g; g to gi; a to ckout | 15.6; 23.4; 30.4 ps | 23.5; 33.7; 42.0 ps | 11.0; 17.5; 23.0 ps | schematic |
-| pump up / down at vlo, vmid, vhi (uA) | 50.4/49.8, 49.1/49.1, 46.6/47.4 | 39.1/39.7, 37.8/39.0, 35.2/37.1 | 63.9/62.7, 62.1/61.7, 59.1/59.8 | schematic |
-| detector gain (width per e); reset width; zero-charge e at code 16 | 1.04; 27.2 ps; +0.79 ps | 1.05; 38.5 ps; +2.35 ps | 1.04; 20.7 ps; +0.60 ps | schematic (detector) |
-| cal-mode e at code 16 | +0.06 ps | -0.29 ps | +0.17 ps | schematic |
-| trim weights bit 0..4 (ps) | 1.04 2.08 4.15 8.20 16.56 | 1.05 2.10 4.18 8.28 16.87 | 1.10 2.19 4.35 8.63 17.44 | schematic |
-| late / early flag thresholds in e | +11.0 / -4.5 ps | +11.0 / -4.5 ps | +9.0 / -7.0 ps | schematic |
-| comparator offset; decision at 10 mV | 0.31 mV; 181 ps | 1.56 mV; 237 ps | 0.31 mV; 141 ps | schematic |
-| wall time of the bench, one thread (load 8) | 366 s | 336 s | 368 s |  |
+| bands kept at 225 / 250 / 275 MHz | 1 / 2 / 3 | 3 / 4 / 5 | 0 / 0 / 1 | schematic (free-running) |
+| L - T/2; arming latency | -0.15 ps; 24.3 ps | -0.56 ps; 36.8 ps | -0.51 ps; 17.1 ps | schematic |
+| ref to g; g to gi; a to ckout | 15.6; 24.7; 31.0 ps | 23.5; 35.4; 42.7 ps | 11.0; 18.3; 23.6 ps | schematic |
+| pump up / down at vlo, vmid, vhi (uA) | 50.3/49.5, 48.9/48.9, 46.4/47.3 | 39.0/39.5, 37.6/38.9, 34.9/37.1 | 63.8/62.2, 61.7/61.4, 58.7/59.6 | schematic |
+| detector gain (width per e); reset width; zero-charge e at code 16 | 1.06; 27.2 ps; +0.78 ps | 1.07; 38.5 ps; +2.35 ps | 1.04; 20.7 ps; +0.60 ps | schematic (detector) |
+| cal-mode e at code 16 | -1.30 ps | -2.26 ps | -0.78 ps | schematic |
+| trim weights bit 0..4 (ps) | 1.03 2.06 4.09 8.10 16.35 | 1.03 2.06 4.10 8.13 16.55 | 1.09 2.17 4.32 8.56 17.30 | schematic |
+| late / early flag thresholds in e | +9.0 / -4.5 ps | +11.0 / -4.5 ps | +9.1 / -7.0 ps | schematic |
+| comparator offset; decision at 10 mV | 0.44 mV; 182 ps | 1.69 mV; 238 ps | 0.69 mV; 142 ps | schematic |
+| wall time of the bench, one thread (about five runs on the machine) | 221 s | 217 s | 217 s |  |
 
 Step response (model, 250 MHz, trims at 16, rising edges +20 ps): each half's e in the 8 runs
 from the first after the step (ps):
 
 | corner | upper half | lower half (before: e_l_before) |
 |---|---|---|
-| tt | 20.8 14.2 9.8 6.9 4.9 3.6 2.7 2.1 | (-19.2) -12.6 -8.1 -5.2 -3.2 -1.8 -1.0 -0.4 0.0 |
-| ss | 22.3 19.2 16.7 14.5 12.6 11.1 9.7 8.6 | (-17.7) -14.5 -11.9 -9.6 -7.8 -6.2 -4.8 -3.7 -2.8 |
-| ff | 20.6 9.0 4.1 2.1 1.2 0.9 0.7 0.6 | (-19.4) -7.8 -2.9 -0.9 -0.0 0.3 0.5 0.5 0.6 |
+| tt | 20.7 11.5 6.6 3.9 2.5 1.7 1.3 1.0 | (-19.3) -10.0 -5.0 -2.3 -0.9 -0.1 0.3 0.5 0.6 |
+| ss | 22.2 17.6 14.0 11.3 9.2 7.6 6.4 5.4 | (-17.8) -13.0 -9.4 -6.7 -4.5 -2.9 -1.7 -0.8 -0.1 |
+| ff | 20.6 6.3 2.3 1.1 0.8 0.7 0.7 0.7 | (-19.4) -5.0 -0.9 0.2 0.5 0.6 0.6 0.6 0.6 |
 
-Each decays toward the locked e by about 1 - K a cycle (0.67 at tt, 0.85 at ss, 0.42 at ff). The
+Each decays toward the locked e by about 1 - K a cycle (successive moves of the upper half
+shrink by 0.54 at tt, 0.77 at ss, 0.28 at ff; K at 250 MHz 0.46 / 0.23 / 0.72). The
 regulator fault (tests/faults/ldo_comp_wrong_node.patch, run on a patched copy at tt) moved
 the PSRR at 10 MHz to -2.5 dB and supply_pp_ps to 31.5 ps (limit 6); no other parameter or
 figure moved.
