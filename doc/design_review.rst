@@ -515,12 +515,15 @@ the 450 fF loop capacitor.
    * - T12
      - doc/model.md and the datasheet's margins column quoted figures that no current run made.
      - m
-     - doc/model.md's figures and the datasheet's margins column are taken from CI run 5 (the
-       range rows at wire_k 2 are the only doubled-wire figures CI makes); the rest of the
-       margins stay marked as ``make wires2x`` on older cells.
-     - CI run 5's values.csv.
-     - doc/model.md and the margins column not yet redone from CI run 5; README's table is.
-     - open
+     - doc/model.md's figures and step responses are taken from ``make model-params`` on the
+       current cells (commit 601ca75; it rewrote the committed parameter sets byte for byte);
+       the datasheet's loop section from CI run 5 and the loop ff rerun. The margins column
+       (``make wires2x``, about 100 minutes on 8 cores) was not run again: it stays marked as
+       made on older cells, and the range rows at wire_k 2 in the README are CI run 5's.
+     - ``make model-params`` (build/signoff/model3); CI run 5's values.csv.
+     - K at 250 MHz 0.462 / 0.233 / 0.720, trim code 15 / 14 / 15 (model bench, tt / ss / ff,
+       schematic parameters and model, commit 601ca75).
+     - partly: the margins column waits for a ``make wires2x`` run
    * - T13
      - counters.sp let a failed .meas keep an earlier window's value.
      - m
