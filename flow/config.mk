@@ -28,3 +28,6 @@ export SKIP_LAST_GASP   = 1
 
 # each corner's worst slacks and the derate in force, after the final report
 export POST_FINAL_REPORT_TCL = $(CLOCKMULT_ROOT)/flow/corners.tcl
+
+# the router takes the pin access that global routing stored (the same layout, one pass less)
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
