@@ -722,3 +722,15 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
 - **openroad crashed (signal 11) in the corners report**: a path end from find_timing_paths
   was read after a later search had freed it. Fix: each path's slack, span and pins are taken
   at once.
+- **Routing on M2-M5 only was no faster** (run flowcost_m5, beside flowcost_nopa under the
+  same load): MAX_ROUTING_LAYER M5 left 286 violations after the first iteration against 252
+  on M2-M7, and the two full iterations took as long (87 and 93 s against 86 and 93 s). Kept:
+  M7.
+- **One tie cell for all the flops' constant pins was no faster** (run flowcost_tie, beside
+  flowcost_u20): SKIP_REPAIR_TIE_FANOUT 1 drops 190 tie cells (1366 cells placed against
+  1553), but the one constant net spans the die; 264 violations after the first iteration and
+  the route's iterations no shorter (detailed routing 311 s against 292 s for flowcost_u20).
+  Kept: one tie cell beside each load.
+- **A larger die (core utilisation 20 %) was no faster** (run flowcost_u20): at the same
+  placement density the cells sit as close as at 30 %; 291 violations after the first
+  iteration, 21 after the second. Kept: 30 %.
