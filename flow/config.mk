@@ -15,11 +15,12 @@ export CORNERS          = slow fast
 export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
 
-# about 1500 cells: a small square, loosely placed
+# about 1500 cells: a small square, loosely placed (density 0.40 left 220 violations
+# after the first routing pass where 0.45 left 252)
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 1
-export PLACE_DENSITY    = 0.45
+export PLACE_DENSITY    = 0.40
 
 # hold repaired with some room at both corners
 export HOLD_SLACK_MARGIN  = 20
