@@ -734,3 +734,6 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
 - **A larger die (core utilisation 20 %) was no faster** (run flowcost_u20): at the same
   placement density the cells sit as close as at 30 %; 291 violations after the first
   iteration, 21 after the second. Kept: 30 %.
+- **A denser placement (density 0.60) routed slower** (run flowcost_d60, beside flowcost_d40):
+  267 violations after the first routing pass against 220 at 0.40, detailed routing 214 s
+  against 193 s. Kept: 0.40.
