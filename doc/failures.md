@@ -737,3 +737,5 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
 - **A denser placement (density 0.60) routed slower** (run flowcost_d60, beside flowcost_d40):
   267 violations after the first routing pass against 220 at 0.40, detailed routing 214 s
   against 193 s. Kept: 0.40.
+- **Density 0.38 gained nothing over 0.40** (run flowcost_d38): 223 violations after the first
+  routing pass against 220, the route's passes as long within the load's spread. Kept: 0.40.
