@@ -693,6 +693,11 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
   rule before the step read 0, since the loop's own offset (-3.3 ps) is not in the restart fit.
   Run 1 carries the detector and pumps on transistors, so its end holds that offset: at ss run 2
   then moved 0.24 ps in its last settling cycle.
+- **The loop's model side from the committed parameter sets was built and not taken** (scratch
+  runs of bench loop at tt / ss / ff on commit ecd1545 with that path: every row met, decay
+  ratio 0.858 / 0.811 / 1.052 as on the block runs, about 5.5 CPU-minutes saved a sign-off).
+  Each bench measures what it needs itself and benches share no results, so the loop keeps its
+  own block runs at trim code 16.
 
 ## Margin sweeps (make wires2x, make crossings)
 - **A single wire_k 2 run wrote no log and no record** (`make build/wires2x/logic.tt.run`).
