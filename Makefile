@@ -1,6 +1,6 @@
 # clockmult
 SHELL := bash
-CELLS := refgate lsff dstage ocomb lvlup tspc pfd cp cmp ldo vpsel calmux
+CELLS := refgate lsff dstage ocomb lvlup tspc pfd cp cmp ldo vpsel calmux scref
 NETDIR := build/netlist
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 # The Python packages the project imports (requirements.txt) live in a venv of the build; its
