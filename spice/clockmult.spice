@@ -19,6 +19,12 @@ Xoc a_u a_l ckout vreg vdd vss ocomb
 Xocr_u gi_u vreg ocr_u vreg vdd vss ocomb
 Xocr_l gi_l vreg ocr_l vreg vdd vss ocomb
 
+* the pumps' current reference, clocked by ref: Icp = 8 C vdd/2 fref with C and the loop
+* capacitors both x kc, so K holds over kc, kr and fref
+Xsc ref cpen ib_u ib_l vdd vss scref
+Cwb1 ib_u vss {0.6f*wire_k*kc}
+Cwb2 ib_l vss {0.6f*wire_k*kc}
+
 * prescaler: counted, never compared, so no reset
 Xdiv ckout vss pclk vdd vss div16
 
@@ -36,7 +42,7 @@ Xlru mr_u rf_u vreg vdd vss lvlup
 Xecu fb_u g_u rstp arm_u clr_u vdd vss edgecnt
 Xpfu rf_u fb_u arm_u clr_u cal trim_u4 trim_u3 trim_u2 trim_u1 trim_u0
 + up_u dn_u upb_u dnb_u late_u early_u vdd vss pfd
-Xcpu up_u dn_u upb_u dnb_u cpen preset vp vctrl_u vdd vss cp
+Xcpu up_u dn_u upb_u dnb_u cpen preset vp ib_u vctrl_u vdd vss cp
 * loop capacitor: K about 0.23 at ss, where 600 fF left 0.18 and the step half corrected only by the fifth cycle
 Cu vctrl_u vss {450f*kc}
 Xcmu cmpclk vctrl_u vmid cmp_u vdd vss cmp
@@ -53,7 +59,7 @@ Xlrl mr_l rf_l vreg vdd vss lvlup
 Xecl fb_l g_l rstp arm_l clr_l vdd vss edgecnt
 Xpfl rf_l fb_l arm_l clr_l cal trim_l4 trim_l3 trim_l2 trim_l1 trim_l0
 + up_l dn_l upb_l dnb_l late_l early_l vdd vss pfd
-Xcpl up_l dn_l upb_l dnb_l cpen preset vp vctrl_l vdd vss cp
+Xcpl up_l dn_l upb_l dnb_l cpen preset vp ib_l vctrl_l vdd vss cp
 Cl vctrl_l vss {450f*kc}
 Xcml cmpclk vctrl_l vmid cmp_l vdd vss cmp
 Cck_l rf_l vss {ck_load*kc}

@@ -16,50 +16,37 @@ C {ipin.sym} -1100 -740 0 0 {name=p4 lab=dnb}
 C {ipin.sym} -1100 -700 0 0 {name=p5 lab=en}
 C {ipin.sym} -1100 -660 0 0 {name=p6 lab=preset}
 C {ipin.sym} -1100 -620 0 0 {name=p7 lab=vp}
+C {ipin.sym} -960 -620 0 0 {name=p11 lab=ib}
 C {opin.sym} -1100 -580 0 0 {name=p8 lab=out}
 C {iopin.sym} -1100 -540 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -1100 -500 0 0 {name=p10 lab=vss}
-T {reference: icp = 5 vr/R1} -600 -900 0 0 0.2 0.2 {}
+T {bias: ib, sunk by the reference (scref), on N3's diode; icp = 5 ib} -600 -900 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} -600 -780 0 0 {name=N1 model=nmos_lvt nfin=4 l=40n}
-C {lab_pin.sym} -580 -810 0 0 {name=l1 lab=nf}
+C {lab_pin.sym} -580 -810 0 0 {name=l1 lab=vr}
 C {lab_pin.sym} -620 -780 0 0 {name=l2 lab=vr}
 C {lab_pin.sym} -580 -750 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} -580 -780 0 0 {name=l4 lab=vss}
-T {vr is its vgs at 5 uA} -570 -800 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} -600 -660 0 0 {name=N2 model=nmos_lvt nfin=16 l=40n}
-C {lab_pin.sym} -580 -690 0 0 {name=l5 lab=pb}
-C {lab_pin.sym} -620 -660 0 0 {name=l6 lab=nf}
-C {lab_pin.sym} -580 -630 0 0 {name=l7 lab=vr}
-C {lab_pin.sym} -580 -660 0 0 {name=l8 lab=vss}
-T {follower: vr/R1 flows into N3} -570 -680 0 0 0.2 0.2 {}
-C {res.sym} -600 -540 0 0 {name=R1 m=1 value="\{28.6k*kr\}"}
-C {lab_pin.sym} -600 -570 0 0 {name=l9 lab=vr}
-C {lab_pin.sym} -600 -510 0 0 {name=l10 lab=vss}
-T {R1: 10 uA at tt; icp scales as 1/kr} -570 -560 0 0 0.2 0.2 {}
+T {diode: vr at half of ib, the tails' bias} -570 -800 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -600 -420 0 0 {name=N3 model=pmos_lvt nfin=10 l=40n}
-C {lab_pin.sym} -580 -450 0 0 {name=l11 lab=pb}
-C {lab_pin.sym} -620 -420 0 0 {name=l12 lab=pb}
+C {lab_pin.sym} -580 -450 0 0 {name=l11 lab=ib}
+C {lab_pin.sym} -620 -420 0 0 {name=l12 lab=ib}
 C {lab_pin.sym} -580 -390 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -580 -420 0 0 {name=l14 lab=vdd}
-T {reference of the up source} -570 -440 0 0 0.2 0.2 {}
+T {ib's diode: low impedance at each pump} -570 -440 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -600 -300 0 0 {name=N4 model=pmos_lvt nfin=5 l=40n}
-C {lab_pin.sym} -580 -330 0 0 {name=l15 lab=nf}
-C {lab_pin.sym} -620 -300 0 0 {name=l16 lab=pb}
+C {lab_pin.sym} -580 -330 0 0 {name=l15 lab=vr}
+C {lab_pin.sym} -620 -300 0 0 {name=l16 lab=ib}
 C {lab_pin.sym} -580 -270 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -580 -300 0 0 {name=l18 lab=vdd}
-T {half of N3: 5 uA into N1} -570 -320 0 0 0.2 0.2 {}
-C {res.sym} -600 -180 0 0 {name=R2 m=1 value="\{1meg*kr\}"}
-C {lab_pin.sym} -600 -210 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} -600 -150 0 0 {name=l20 lab=nf}
-T {R2: start-up, about 0.2 uA} -570 -200 0 0 0.2 0.2 {}
+T {half of ib into N1} -570 -320 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -600 -60 0 0 {name=N5 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} -580 -90 0 0 {name=l21 lab=pb}
+C {lab_pin.sym} -580 -90 0 0 {name=l21 lab=ib}
 C {lab_pin.sym} -620 -60 0 0 {name=l22 lab=en}
 C {lab_pin.sym} -580 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} -580 -60 0 0 {name=l24 lab=vdd}
-T {en low: reference off} -570 -80 0 0 0.2 0.2 {}
+T {en low: up source off} -570 -80 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} -600 60 0 0 {name=N6 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} -580 30 0 0 {name=l25 lab=nf}
+C {lab_pin.sym} -580 30 0 0 {name=l25 lab=vr}
 C {lab_pin.sym} -620 60 0 0 {name=l26 lab=enb}
 C {lab_pin.sym} -580 90 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} -580 60 0 0 {name=l28 lab=vss}
@@ -77,7 +64,7 @@ C {lab_pin.sym} -580 300 0 0 {name=l36 lab=vss}
 T {up and down paths, steered} -150 -900 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -150 -780 0 0 {name=N9 model=pmos_lvt nfin=50 l=40n}
 C {lab_pin.sym} -130 -810 0 0 {name=l37 lab=xu}
-C {lab_pin.sym} -170 -780 0 0 {name=l38 lab=pb}
+C {lab_pin.sym} -170 -780 0 0 {name=l38 lab=ib}
 C {lab_pin.sym} -130 -750 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} -130 -780 0 0 {name=l40 lab=vdd}
 T {5x N3, 1 uA/fin: saturated to 0.17 V} -120 -800 0 0 0.2 0.2 {}
@@ -183,7 +170,7 @@ T {C2: holds vd through short pulses} 330 400 0 0 0.2 0.2 {}
 T {preset buffer: preamplifier, on with en} 750 -900 0 0 0.2 0.2 {}
 C {sym/plvt.sym} 750 -780 0 0 {name=N26 model=pmos_lvt nfin=4 l=40n}
 C {lab_pin.sym} 770 -810 0 0 {name=l109 lab=vq}
-C {lab_pin.sym} 730 -780 0 0 {name=l110 lab=pb}
+C {lab_pin.sym} 730 -780 0 0 {name=l110 lab=ib}
 C {lab_pin.sym} 770 -750 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 770 -780 0 0 {name=l112 lab=vdd}
 T {own bias: its switching stays off vr} 780 -800 0 0 0.2 0.2 {}
@@ -327,14 +314,11 @@ T {wire loads, one unit a net} -1100 620 0 0 0.2 0.2 {}
 C {capa.sym} -1100 720 0 0 {name=C3 m=1 value="\{0.15f*wire_k*kc\}"}
 C {lab_pin.sym} -1100 690 0 0 {name=l209 lab=out}
 C {lab_pin.sym} -1100 750 0 0 {name=l210 lab=vss}
-C {capa.sym} -1020 720 0 0 {name=C4 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1020 690 0 0 {name=l211 lab=nf}
-C {lab_pin.sym} -1020 750 0 0 {name=l212 lab=vss}
 C {capa.sym} -940 720 0 0 {name=C5 m=1 value="\{0.15f*wire_k*kc\}"}
 C {lab_pin.sym} -940 690 0 0 {name=l213 lab=vr}
 C {lab_pin.sym} -940 750 0 0 {name=l214 lab=vss}
 C {capa.sym} -860 720 0 0 {name=C6 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -860 690 0 0 {name=l215 lab=pb}
+C {lab_pin.sym} -860 690 0 0 {name=l215 lab=ib}
 C {lab_pin.sym} -860 750 0 0 {name=l216 lab=vss}
 C {capa.sym} -780 720 0 0 {name=C7 m=1 value="\{0.15f*wire_k*kc\}"}
 C {lab_pin.sym} -780 690 0 0 {name=l217 lab=enb}
