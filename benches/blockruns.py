@@ -365,6 +365,8 @@ def pump(corner, reg):
     on, off = 0.10e-9, 0.40e-9
     pulse = f"pwl(0 {{vdd}} {on - 5e-12:.4e} {{vdd}} {on + 5e-12:.4e} 0 {off - 5e-12:.4e} 0 {off + 5e-12:.4e} {{vdd}})"
     pulse_b = f"pwl(0 0 {on - 5e-12:.4e} 0 {on + 5e-12:.4e} {{vdd}} {off - 5e-12:.4e} {{vdd}} {off + 5e-12:.4e} 0)"
+    # each pump's bias: the reference's settled current at 250 MHz, measured on it at the corner
+    ib = freerun.scref_state(corner)["ib"]
     lines = ["Vdd vdd 0 {vdd}", "Vdrv vdrv 0 {vdd}", f"Vp1 p1 0 {pulse}", f"Vp0 p0 0 {pulse_b}",
              "Vzero zero 0 0", "Vone one 0 {vdd}", UIC_SUPPLY]
     vec, k = [], 0
@@ -376,9 +378,10 @@ def pump(corner, reg):
             lines += [f"Xu{k} 0 vdrv {up_in} up{k} INVx2_ASAP7_75t_L", f"Xub{k} 0 vdrv {upb_in} upb{k} INVx2_ASAP7_75t_L",
                       f"Xd{k} 0 vdrv {dn_in} dn{k} INVx2_ASAP7_75t_L", f"Xdb{k} 0 vdrv {dnb_in} dnb{k} INVx2_ASAP7_75t_L",
                       f"Vvp{k} vp{k} 0 {reg['vmid0']:.6f}",
-                      f"Xcp{k} up{k} dn{k} upb{k} dnb{k} vdd 0 vp{k} out{k} vdd 0 cp",
+                      f"Xcp{k} up{k} dn{k} upb{k} dnb{k} vdd 0 vp{k} ib{k} out{k} vdd 0 cp",
+                      f"Iib{k} ib{k} 0 {ib:.6e}",
                       f"Cl{k} out{k} 0 {CTOT}",
-                      freerun.cp_start(corner, f"xcp{k}", v, reg["vmid0"]),
+                      freerun.cp_start(corner, f"xcp{k}", v, reg["vmid0"], ib_net=f"ib{k}"),
                       f".ic v(out{k})={v:.6f}"]
             vec.append(f"v(out{k})")
             k += 1
@@ -422,7 +425,7 @@ def detector_plan():
     return plan
 
 
-def _detector_lines(k, comps, reg):
+def _detector_lines(k, comps, reg, ib):
     """One detector instance (suffix k) with its pin drivers, level-ups, loads and pump."""
     # inverter inputs (high = pin low): each pin high PIN_HIGH from its edge, about a's high
     # phase, and low at least 150 ps before every compared edge (the detector's flops recharge
@@ -449,7 +452,8 @@ def _detector_lines(k, comps, reg):
             f"Xpfd{k} rf{k} fb{k} arm rst cal{k} {bits} up{k} dn{k} upb{k} dnb{k} late{k} early{k} vdd 0 pfd",
             f"Clate{k} late{k} 0 {{0.5f*kc}}", f"Cearly{k} early{k} 0 {{0.5f*kc}}",
             *(f"Cw{n}{k} {n}{k} 0 {{0.6f*wire_k*kc}}" for n in ("up", "dn", "upb", "dnb", "late", "early")),
-            f"Xcp{k} up{k} dn{k} upb{k} dnb{k} vdd 0 vp out{k} vdd 0 cp", f"Cl{k} out{k} 0 {CTOT}",
+            f"Xcp{k} up{k} dn{k} upb{k} dnb{k} vdd 0 vp ib{k} out{k} vdd 0 cp", f"Cl{k} out{k} 0 {CTOT}",
+            f"Iib{k} ib{k} 0 {ib:.6e}",
             f".ic v(out{k})={reg['vmid0']:.6f}"]
 
 
@@ -474,8 +478,8 @@ def detector(corner, reg, trims=True):
                  "Vrsts rsts 0 pwl(0 0 0.2n 0 0.21n {vdd})", "Xrst 0 vdrv rsts rst INVx2_ASAP7_75t_L"]
         vec = []
         for k, (_, comps) in enumerate(group):
-            lines += _detector_lines(k, comps, reg)
-            lines.append(freerun.cp_start(corner, f"xcp{k}", reg["vmid0"], reg["vmid0"]))
+            lines += _detector_lines(k, comps, reg, freerun.scref_state(corner)["ib"])
+            lines.append(freerun.cp_start(corner, f"xcp{k}", reg["vmid0"], reg["vmid0"], ib_net=f"ib{k}"))
             vec.append(f"v(gi{k}) v(a{k}) v(up{k}) v(dn{k}) v(late{k}) v(early{k}) v(out{k})")
         lines += [f".tran {STEP_EDGE} {tstop:.4e} uic", ".control", "run",
                   f"wrdata {name}.txt v(vreg) " + " ".join(vec), ".endc"]

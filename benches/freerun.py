@@ -202,12 +202,64 @@ Iload vreg 0 {load:.4g}"""
     return simrun.ic_lines(values, "xldo", under) + f"\n.ic {nets}", values
 
 
-def cp_start(corner, under, vout, vmid):
+# The pumps' current reference (scref) is switched once a reference cycle and has no operating
+# point of its own: a deck starts it from its state at the end of a settled run at the same
+# corner and fref (the slow nodes' mean over the last cycle).
+FREF = 250e6
+SCREF_SETTLE = 400e-9
+SCREF_NODES = ("x", "mb", "nz", "mf", "nb", "vc", "vh", "ma", "at", "te", "sr", "su", "sl")
+_scref_states = {}
+
+
+def ref_clock(fref, net="ref", drive="vdd"):
+    """A reference clock `net` at fref: a pulse through two kit inverters on `drive`."""
+    half = 0.5 / fref - 10e-12
+    return [f"Vrc_{net} {net}_s 0 pulse(0 {{vdd}} 0.1n 10p 10p {half:.5e} {1 / fref:.5e})",
+            f"Xrci_{net} 0 {drive} {net}_s {net}_b INVx2_ASAP7_75t_L",
+            f"Xrcb_{net} 0 {drive} {net}_b {net} INVx2_ASAP7_75t_L"]
+
+
+def scref_state(corner, fref=FREF):
+    """The reference's settled state at fref: {node: volts} of its slow nodes (mean over the
+    last cycle, named under the instance xsc) and 'ib', the mean current of each output (A),
+    each output on a pump's bias diode."""
+    key = (corner.name, str(corner.dir), round(fref))
+    if key in _scref_states:
+        return _scref_states[key]
+    t_end = SCREF_SETTLE
+    t_from = t_end - 1 / fref
+    meas = "\n".join(f".meas tran m_{n} avg v(xsc.{n}) from={t_from:.5e} to={t_end:.5e}" for n in SCREF_NODES)
+    body = "\n".join(["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", *ref_clock(fref),
+                      "Xsc ref en ibu ibl vdd 0 scref",
+                      "Vmu ibu du 0", "Nu du du vdd vdd pmos_lvt nfin=10 l=40n",
+                      "Nl ibl ibl vdd vdd pmos_lvt nfin=10 l=40n",
+                      f".tran 1p {t_end:.5e} 0 5p",
+                      f".meas tran m_ib avg i(vmu) from={t_from:.5e} to={t_end:.5e}"]) + "\n" + meas
+    text, _ = simrun.run(simrun.write_deck(corner, f"scref_{fref / 1e6:.0f}", body))
+    names = [f"m_{n}" for n in SCREF_NODES] + ["m_ib"]
+    v = measure.meas_values(text, names)
+    state = {f"xsc.{n}": v[f"m_{n}"] for n in SCREF_NODES}
+    state["ib"] = -v["m_ib"]
+    _scref_states[key] = state
+    return state
+
+
+def scref_ic(corner, under, fref=FREF):
+    """.ic lines starting the reference instance `under` settled at fref."""
+    values = {k: v for k, v in scref_state(corner, fref).items() if k.startswith("xsc.")}
+    return simrun.ic_lines(values, "xsc", under)
+
+
+def cp_start(corner, under, vout, vmid, fref=FREF, ib_net=None):
     """.ic lines for the pump instance `under` from its operating point with out held at
-    vout, no pulse, pumping enabled (both currents in the dump branch)."""
+    vout, no pulse, pumping enabled (both currents in the dump branch), its bias diode fed
+    the reference's settled current at fref; with ib_net, that net's level too."""
+    ib = scref_state(corner, fref)["ib"]
     body = f"""Vdd vdd 0 {{vdd}}
 Vout out 0 {vout:.6f}
 Vvp vp 0 {vmid:.6f}
-Xcp 0 0 vdd vdd vdd 0 vp out vdd 0 cp"""
+Iib ib 0 {ib:.6e}
+Xcp 0 0 vdd vdd vdd 0 vp ib out vdd 0 cp"""
     values = simrun.operating_point(corner, "cp_op", body)
-    return simrun.ic_lines(values, "xcp", under)
+    lines = simrun.ic_lines(values, "xcp", under)
+    return lines + (f"\n.ic v({ib_net})={values['ib']:.6g}" if ib_net else "")

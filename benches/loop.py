@@ -63,28 +63,36 @@ def presets(volts, t8, duty=DUTY, e_start=E_START):
     return g, at(tref / 2), at(duty * tref + e_start), at((1 - duty) * tref - e_start)
 
 
-def pump_current(corner, vout, vmid, width=300e-12):
+def pump_current(corner, vout, vmid, width=300e-12, fref=FREF):
     """The pump's up and down currents (A) at out = vout into the loop capacitor: one pulse of
-    each, `width` long, from the pump's operating point with out held at vout."""
-    t1, t2 = 0.2e-9, 0.9e-9
+    each, `width` long, from the pump's operating point with out held at vout; its reference
+    clocked at fref and started settled, the pulses after four reference cycles."""
+    lead = 4 / fref
+    t1, t2 = lead + 0.2e-9, lead + 0.9e-9
     on = [(t1, t1 + width), (t2, t2 + width)]
 
     def pulse(k, high, low):
         a, b = on[k]
         return f"pwl(0 {low} {a:.4e} {low} {a + 10e-12:.4e} {high} {b:.4e} {high} {b + 10e-12:.4e} {low})"
+    ref = "\n".join(freerun.ref_clock(fref))
     body = f"""Vdd vdd 0 {{vdd}}
 Vvp vp 0 {vmid:.6f}
+{ref}
+Xsc ref vdd ib ib2 vdd 0 scref
+{freerun.scref_ic(corner, "xsc", fref)}
+* the other pump's bias diode
+N2 ib2 ib2 vdd vdd pmos_lvt nfin=10 l=40n
 Vup up 0 {pulse(0, '{vdd}', 0)}
 Vupb upb 0 {pulse(0, 0, '{vdd}')}
 Vdn dn 0 {pulse(1, '{vdd}', 0)}
 Vdnb dnb 0 {pulse(1, 0, '{vdd}')}
-Xcp up dn upb dnb vdd 0 vp out vdd 0 cp
+Xcp up dn upb dnb vdd 0 vp ib out vdd 0 cp
 Cl out 0 {{450f*kc}}
 .ic v(out)={vout:.6f}
-.tran 1p 1.4n
-.meas tran v0 avg v(out) from=0.10n to=0.18n
-.meas tran v1 avg v(out) from=0.70n to=0.80n
-.meas tran v2 avg v(out) from=1.30n to=1.40n
+.tran 1p {lead + 1.4e-9:.5e} 0 5p
+.meas tran v0 avg v(out) from={lead + 0.10e-9:.5e} to={lead + 0.18e-9:.5e}
+.meas tran v1 avg v(out) from={lead + 0.70e-9:.5e} to={lead + 0.80e-9:.5e}
+.meas tran v2 avg v(out) from={lead + 1.30e-9:.5e} to={lead + 1.40e-9:.5e}
 """
     text, _ = simrun.run(simrun.write_deck(corner, "pump", body))
     v = measure.meas_values(text, ["v0", "v1", "v2"])
@@ -172,6 +180,7 @@ def run_loop(corner, name, band, vu, vl, cycles, load=freerun.I_HALF, step_from=
     start_ic += "\n" + ldo_ic + f"\n.ic v(xdut.a_u)={levels['vreg']:.6g} v(xdut.a_l)={levels['vreg']:.6g}"
     start_ic += "\n" + freerun.cp_start(corner, "xdut.xcpu", vu, levels["vmid"])
     start_ic += "\n" + freerun.cp_start(corner, "xdut.xcpl", vl, levels["vmid"])
+    start_ic += "\n" + freerun.scref_ic(corner, "xdut.xsc")
     body = loop_body(corner, band, vu, vl, cycles, start_ic, out=f"{name}.txt", step_from=step_from)
     deck = simrun.write_deck(corner, name, body, composites=("ghalf", "div16", "edgecnt", "clockmult"))
     _, wall = simrun.run(deck, outputs=[f"{name}.txt"], minutes=150)

@@ -55,15 +55,15 @@ def lock_point(volts, periods, target):
 
 
 def pump_at(corner, vout, vmid, fref):
-    """The pump's up and down currents (A) at out = vout (loop.pump_current). Its reference is
-    a resistor and takes no clock, so fref does not reach them."""
-    return loop.pump_current(corner, vout, vmid)
+    """The pump's up and down currents (A) at out = vout (loop.pump_current), its reference
+    clocked at fref."""
+    return loop.pump_current(corner, vout, vmid, fref=fref)
 
 
 def k_figures(corner, volts, band_periods, centres, vmid, pump=None):
     """Per reference frequency of KREFS: the band nearest 16 fref at vmid (as the band search
     keeps it), its lock vctrl and g on its tuning curve, the pump's current measured at that
-    vctrl and fref (freerun.pump_current), and K; then the least and greatest K.
+    vctrl and fref (pump_at), and K; then the least and greatest K.
     Returns [(name, value)]."""
     pump = pump or pump_at
     figs, ks = [], []

@@ -207,6 +207,7 @@ def run1_deck(corner, band, vu, vl, cycles, params, load, name, tmax=TMAX[0]):
     ic += "\n" + ldo_ic + f"\n.ic v(xdut.a_u)={levels['vreg']:.6g} v(xdut.a_l)={levels['vreg']:.6g}"
     ic += "\n" + freerun.cp_start(corner, "xdut.xcpu", vu, levels["vmid"])
     ic += "\n" + freerun.cp_start(corner, "xdut.xcpl", vl, levels["vmid"])
+    ic += "\n" + freerun.scref_ic(corner, "xdut.xsc")
     body = loop.loop_body(corner, band, vu, vl, cycles, ic, out=f"{name}.txt")
     body, n = re.subn(r"(?m)^\.tran 1\.25p (\S+)$", rf".tran {tmax:.3g} \1 0 {tmax:.3g}", body)
     if n != 1:

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import freerun  # noqa: E402
 import mismatch  # noqa: E402
 import simrun  # noqa: E402
 
@@ -313,7 +314,10 @@ Xlru mr_u rf_u vreg vdd 0 lvlup
 Xecu fb_u g_u rstp arm_u clr_u vdd 0 edgecnt
 Xpfu rf_u fb_u arm_u clr_u cal t4 t3 t2 t1 t0 up dn upb dnb late early vdd 0 pfd
 Crep rf_u 0 {{{ckl:.4g}*kc}}
-Xcpu up dn upb dnb vdd preset vp vctrl vdd 0 cp
+* the pumps' current reference on the reference; the lower pump's bias diode
+Xsc ref vdd ibu ibl vdd 0 scref
+N1 ibl ibl vdd vdd pmos_lvt nfin=10 l=40n
+Xcpu up dn upb dnb vdd preset vp ibu vctrl vdd 0 cp
 Vq vctrl vcap 0
 Cu vcap 0 {{450f*kc}}
 Xcmu 0 vctrl vmid cmpo vdd 0 cmp
@@ -418,7 +422,7 @@ class Bench:
         pre = pwl(wave(1, [T_REL]))
         return PATH.format(ref=pwl(ref), d2=pwl(d2), pre=pre, cal=source(1, cal),
                            trim=trim_lines(code, CODE_ZERO), ckl=self.ckl, wires=wire_lines()) + \
-            f"\n{PATH_SAVE}\n.tran {self.tstep} {t_end:.5e} 0 {self.tstep}\n"
+            "\n" + freerun.scref_ic(self.corner, "xsc") + f"\n{PATH_SAVE}\n.tran {self.tstep} {t_end:.5e} 0 {self.tstep}\n"
 
     # -- cal mode: the whole search in one run, stopped after each compare -----------------
     def search(self, threshold, a_lag, threshold1=None):
@@ -573,7 +577,8 @@ Vup up 0 0
 Vdn dn 0 0
 Vupb upb 0 {vdd}
 Vdnb dnb 0 {vdd}
-Xcpu up dn upb dnb vdd preset vp vctrl vdd 0 cp
+Xcpu up dn upb dnb vdd preset vp ib vctrl vdd 0 cp
+Iib ib 0 {ib}
 Vq vctrl vcap 0
 Cu vcap bp {450f*kc}
 Vbp bp 0 pwl(0 0 100p 0 120p 0)
@@ -584,6 +589,7 @@ Xcmu cmpclk vctrl vmid cmpo vdd 0 cmp
 Ccmp cmpo 0 {0.5f*kc}
 """ + "\n".join(f"Cw_{n} {n} 0 {{0.6f*wire_k*kc}}" for n in ("vmid", "vlo", "vhi", "vp", "vreg", "vctrl",
                                                               "cmpo", "cmpclk", "preset"))
+        circuit = circuit.replace("{ib}", f"{freerun.scref_state(self.corner)['ib']:.6e}")
         vdd = self.corner.vdd
         state = f".ic v(cmpo)={vdd if prior else 0:.4g} v(xcmu.outb)={0 if prior else vdd:.4g}"
         ctl = f"""
@@ -676,6 +682,7 @@ echo "ends_ok = $&ok"
         circuit = circuit.replace("Xcmu 0 vctrl vmid cmpo vdd 0 cmp",
                                   "Vcks cks 0 pwl(" + pwl(ck) + ")\nXbc 0 vdd cks cmpclk BUFx2_ASAP7_75t_L\n"
                                   "Cw_cmpclk cmpclk 0 {0.6f*wire_k*kc}\nXcmu cmpclk vctrl vmid cmpo vdd 0 cmp")
+        circuit += "\n" + freerun.scref_ic(self.corner, "xsc")
         vdd = f"{self.corner.vdd:.4g}"
         lines = [f"stop when time > {strobes[0] + 0.2 * TREF:.6e}", "run", "let code = 16"]
         for k in range(BITS):

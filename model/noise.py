@@ -729,7 +729,7 @@ def run_gate(corner, name, vreg, tstop, kicks, step):
     return measure.read_wrdata(corner.dir / f"{name}.txt", gate_nodes("k") + gate_nodes("c") + ["ref"])
 
 
-def cp_bias_body(vdd, vout, vmid):
+def cp_bias_body(vdd, vout, vmid, ib):
     """The pump at the lock point: both currents in the dump branch (its servo sets ng as
     between pulses), then up alone into out held at vout (the pump's current)."""
     return f"""Vdd vdd 0 {{vdd}}
@@ -741,7 +741,8 @@ Ven en 0 {{vdd}}
 Vpre preset 0 0
 Vvp vp 0 {vmid:.6f}
 Vh out 0 {vout:.6f}
-Xcp up dn upb dnb en preset vp out vdd 0 cp
+Xcp up dn upb dnb en preset vp ib out vdd 0 cp
+Iib ib 0 {ib:.6e}
 .control
 op
 print v(xcp.ng)
@@ -752,7 +753,7 @@ print i(vh)
 .endc"""
 
 
-def cp_body(vdd, vout, vmid, vng):
+def cp_body(vdd, vout, vmid, vng, ib):
     """The pump with up and dn both on, as for the pfd's reset width at lock, out held at the
     lock point and ng held where the servo left it between pulses (its 1 pF holds it through
     a pulse): the noise of the output current."""
@@ -767,7 +768,8 @@ Vvp vp 0 {vmid:.6f}
 Vh out 0 dc {vout:.6f} ac 1
 Vng xcp.ng 0 {vng:.6f}
 Hs s 0 Vh 1
-Xcp up dn upb dnb en preset vp out vdd 0 cp
+Xcp up dn upb dnb en preset vp ib out vdd 0 cp
+Iib ib 0 {ib:.6e}
 .options sparse
 .control
 set filetype=ascii
@@ -1028,14 +1030,17 @@ def operating_point(corner, band, vctrl, lv):
 
 
 def pump(corner, v_lock, vmid):
-    """The pump's output noise with up and dn on (white A^2/Hz, flicker A^2) and its current."""
-    deck = simrun.write_deck(corner, "noise_cp_bias", cp_bias_body(corner.vdd, v_lock, vmid))
+    """The pump's output noise with up and dn on (white A^2/Hz, flicker A^2) and its current.
+    Its bias is the reference's settled current at 250 MHz as a noiseless source: the
+    reference's own noise is left out (it runs switched and has no operating point)."""
+    ib = freerun.scref_state(corner)["ib"]
+    deck = simrun.write_deck(corner, "noise_cp_bias", cp_bias_body(corner.vdd, v_lock, vmid, ib))
     text, _ = simrun.run(deck)
     ng = re.findall(r"(?im)^\s*v\(xcp\.ng\)\s*=\s*(\S+)", text)
     icp = re.findall(r"(?im)^\s*i\(vh\)\s*=\s*(\S+)", text)
     if len(ng) != 1 or len(icp) != 1:
         raise NoiseError("the pump's bias run printed no ng or no up current")
-    raw, _ = run_noise_deck(corner, "noise_cp", cp_body(corner.vdd, v_lock, vmid, float(ng[0])))
+    raw, _ = run_noise_deck(corner, "noise_cp", cp_body(corner.vdd, v_lock, vmid, float(ng[0]), ib))
     parts = device_noise(raw, 1e9, 1e6).values()
     return sum(w for w, _ in parts), sum(a for _, a in parts), abs(float(icp[0]))
 
