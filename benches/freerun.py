@@ -219,11 +219,12 @@ def ref_clock(fref, net="ref", drive="vdd"):
             f"Xrcb_{net} 0 {drive} {net}_b {net} INVx2_ASAP7_75t_L"]
 
 
-def scref_state(corner, fref=FREF):
+def scref_state(corner, fref=FREF, transform=None, tag=None):
     """The reference's settled state at fref: {node: volts} of its slow nodes (mean over the
     last cycle, named under the instance xsc) and 'ib', the mean current of each output (A),
-    each output on a pump's bias diode."""
-    key = (corner.name, str(corner.dir), round(fref))
+    each output on a pump's bias diode. `transform` (tagged `tag`) rewrites the deck's body as
+    the caller's deck is rewritten, e.g. a mismatch seed's draws."""
+    key = (corner.name, str(corner.dir), round(fref), tag)
     if key in _scref_states:
         return _scref_states[key]
     t_end = SCREF_SETTLE
@@ -235,7 +236,10 @@ def scref_state(corner, fref=FREF):
                       "Nl ibl ibl vdd vdd pmos_lvt nfin=10 l=40n",
                       f".tran 1p {t_end:.5e} 0 5p",
                       f".meas tran m_ib avg i(vmu) from={t_from:.5e} to={t_end:.5e}"]) + "\n" + meas
-    text, _ = simrun.run(simrun.write_deck(corner, f"scref_{fref / 1e6:.0f}", body))
+    if transform is not None:
+        body = transform(body)
+    name = f"scref_{fref / 1e6:.0f}" + (f"_{tag}" if tag is not None else "")
+    text, _ = simrun.run(simrun.write_deck(corner, name, body))
     names = [f"m_{n}" for n in SCREF_NODES] + ["m_ib"]
     v = measure.meas_values(text, names)
     state = {f"xsc.{n}": v[f"m_{n}"] for n in SCREF_NODES}
@@ -244,9 +248,9 @@ def scref_state(corner, fref=FREF):
     return state
 
 
-def scref_ic(corner, under, fref=FREF):
+def scref_ic(corner, under, fref=FREF, transform=None, tag=None):
     """.ic lines starting the reference instance `under` settled at fref."""
-    values = {k: v for k, v in scref_state(corner, fref).items() if k.startswith("xsc.")}
+    values = {k: v for k, v in scref_state(corner, fref, transform, tag).items() if k.startswith("xsc.")}
     return simrun.ic_lines(values, "xsc", under)
 
 

@@ -422,7 +422,7 @@ class Bench:
         pre = pwl(wave(1, [T_REL]))
         return PATH.format(ref=pwl(ref), d2=pwl(d2), pre=pre, cal=source(1, cal),
                            trim=trim_lines(code, CODE_ZERO), ckl=self.ckl, wires=wire_lines()) + \
-            "\n" + freerun.scref_ic(self.corner, "xsc") + f"\n{PATH_SAVE}\n.tran {self.tstep} {t_end:.5e} 0 {self.tstep}\n"
+            "\n" + freerun.scref_ic(self.corner, "xsc", transform=self.body, tag=self.seed) + f"\n{PATH_SAVE}\n.tran {self.tstep} {t_end:.5e} 0 {self.tstep}\n"
 
     # -- cal mode: the whole search in one run, stopped after each compare -----------------
     def search(self, threshold, a_lag, threshold1=None):
@@ -589,7 +589,7 @@ Xcmu cmpclk vctrl vmid cmpo vdd 0 cmp
 Ccmp cmpo 0 {0.5f*kc}
 """ + "\n".join(f"Cw_{n} {n} 0 {{0.6f*wire_k*kc}}" for n in ("vmid", "vlo", "vhi", "vp", "vreg", "vctrl",
                                                               "cmpo", "cmpclk", "preset"))
-        circuit = circuit.replace("{ib}", f"{freerun.scref_state(self.corner)['ib']:.6e}")
+        circuit = circuit.replace("{ib}", f"{freerun.scref_state(self.corner, transform=self.body, tag=self.seed)['ib']:.6e}")
         vdd = self.corner.vdd
         state = f".ic v(cmpo)={vdd if prior else 0:.4g} v(xcmu.outb)={0 if prior else vdd:.4g}"
         ctl = f"""
@@ -682,7 +682,7 @@ echo "ends_ok = $&ok"
         circuit = circuit.replace("Xcmu 0 vctrl vmid cmpo vdd 0 cmp",
                                   "Vcks cks 0 pwl(" + pwl(ck) + ")\nXbc 0 vdd cks cmpclk BUFx2_ASAP7_75t_L\n"
                                   "Cw_cmpclk cmpclk 0 {0.6f*wire_k*kc}\nXcmu cmpclk vctrl vmid cmpo vdd 0 cmp")
-        circuit += "\n" + freerun.scref_ic(self.corner, "xsc")
+        circuit += "\n" + freerun.scref_ic(self.corner, "xsc", transform=self.body, tag=self.seed)
         vdd = f"{self.corner.vdd:.4g}"
         lines = [f"stop when time > {strobes[0] + 0.2 * TREF:.6e}", "run", "let code = 16"]
         for k in range(BITS):
