@@ -203,6 +203,35 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   rerun). Open. K stays pending (k_loop_min, k_loop_max) with the resistor-referenced pump's
   figures, and the loop capacitor went to 450 fF x kc so that ss corrects the step in time
   (loop, below).
+- **Attempt 3: the switched-capacitor reference with a diode in each pump** (review T11,
+  architecture 5.4; schematic). scref: C1 (70 fF x kc) fills to vdd while ref is high and empties
+  into x while it is low, an amplifier holds x at vdd/2 by driving the reference sink N30, and two
+  cascoded copies (1.6 times, gates behind two 20 kohm / 500 fF stages) sink ib from each pump's own
+  10-fin diode N3, which its up source mirrors (Icp = 5 ib = 8 C1 vdd/2 fref). A pump's pulses move
+  only its own diode node, a low impedance, and reach the other pump through a cascode; the cascodes
+  hold the reference sink and the copies at the same drain voltage, where the local-diode step lost
+  its ratio. The sinks' current over 1.6 C1 vdd/2 fref: 1.013-1.019 at tt 250, ss 275, ff 225 and
+  275 MHz (scratch runs of the cell alone, 77 fF). Bench cp (vlo / vmid / vhi up - down, net charge
+  a cycle, leakage): tt 0.09 / -0.12 / -0.16 %, 0.008 fC, 0.081 nA; ss 0.18 / 0.06 / 0.05 %, 0.030
+  fC, 0.024 nA; ff 0.08 / -0.47 / -0.81 %, -0.015 fC, 0.036 nA (the resistor-referenced pump on the
+  same bench: vmid -0.07 / 0.07 / -0.47 %, 0.007 / 0.013 / -0.008 fC). Icp at vmid 50.0 / 57.0 /
+  42.7 uA, preset settling 2.18 / 2.08 / 2.25 ns. Bench range, K over 225 / 250 / 275 MHz: 0.43-0.47
+  at tt, 0.29-0.36 at ss, 0.47-0.50 at ff; what spreads K now is g (1.4-1.7 /V at ss, 2.0-2.1 at
+  ff). Bench spe after trim: 0.13 / 0.55 / 0.27 ps, offset -4.02 / -1.66 / -2.86 ps (tt / ss / ff);
+  bench spe_mm at tt: worst of 20 seeds 3.99 ps (seed 2; 2.90 ps with the resistor-referenced pump
+  in the README's CI run), offset sigma 4.41 ps. Failed on the way: with 100 fF on the amplifier's
+  output the sinks' current rippled 0.7 % peak to peak once a cycle at ff, and the down source,
+  trimmed on the mean, missed the up source at the pulse (bench cp, ff: vmid -0.97 %, -0.34 % with
+  an ideal sink of the same current, scratch); fix: 400 fF (ripple 0.16 %, scratch). 77 fF put K at
+  0.47-0.51 at tt and 73 fF at 0.49-0.52 at ff (bench range, k_max 0.523 over 0.52); fix: 70 fF.
+  Bench spe_mm started every seed's reference from the nominal settled state, so each seed's sinks
+  drifted through the run (offsets -32 to +24 ps, seed 8's pump still switching at the end of its
+  window); fix: each seed starts from its own. Cost: the reference settles in about 130 ns at ff and
+  300 ns at ss 275 MHz after en (scratch); bench cp starts its schedule 300 ns after it, and the
+  python decks start it from its state at the end of a settled run at the corner and fref
+  (freerun.scref_state); operating-point and noise decks feed each pump an ideal sink of that
+  measured current, so the reference's own noise is not in the noise budget. Open: the loop (bench
+  loop) at every corner not run with it.
 
 ## pfd
 - **The time step collapsed to 1e-17 s**: in the flop's last stage the middle node floated
