@@ -136,7 +136,7 @@ T {C1: Icp = 8 C1 vdd/2 fref; centres K (ss lowest, ff highest)} -120 -440 0 0 0
 C {capa.sym} -150 -300 0 0 {name=C2 m=1 value="\{1p*kc\}"}
 C {lab_pin.sym} -150 -330 0 0 {name=l87 lab=x}
 C {lab_pin.sym} -150 -270 0 0 {name=l88 lab=vss}
-T {C2: x steps 27 mV a cycle} -120 -320 0 0 0.2 0.2 {}
+T {C2: x steps about 25 mV a cycle} -120 -320 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} -150 -180 0 0 {name=N36 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} -130 -210 0 0 {name=l89 lab=x}
 C {lab_pin.sym} -170 -180 0 0 {name=l90 lab=enb}
@@ -160,13 +160,13 @@ C {lab_pin.sym} 300 -390 0 0 {name=l100 lab=vss}
 C {capa.sym} 300 -300 0 0 {name=C4 m=1 value="\{200f*kc\}"}
 C {lab_pin.sym} 300 -330 0 0 {name=l101 lab=vh}
 C {lab_pin.sym} 300 -270 0 0 {name=l102 lab=vss}
-T {amplifier: x against vh, output nb} 750 -900 0 0 0.2 0.2 {}
+T {amplifier: x against vh, output mb} 750 -900 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} 750 -780 0 0 {name=N22 model=nmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 770 -810 0 0 {name=l103 lab=ma}
 C {lab_pin.sym} 730 -780 0 0 {name=l104 lab=x}
 C {lab_pin.sym} 770 -750 0 0 {name=l105 lab=at}
 C {lab_pin.sym} 770 -780 0 0 {name=l106 lab=vss}
-T {x up: nb up} 780 -800 0 0 0.2 0.2 {}
+T {x up: mb up} 780 -800 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} 750 -660 0 0 {name=N23 model=nmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 770 -690 0 0 {name=l107 lab=mb}
 C {lab_pin.sym} 730 -660 0 0 {name=l108 lab=vh}
