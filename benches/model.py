@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import area  # noqa: E402
 import blockruns  # noqa: E402
+import freerun  # noqa: E402
 import modelparams  # noqa: E402
 import modelsim  # noqa: E402
 import simrun  # noqa: E402
@@ -97,7 +98,8 @@ def block_runs(corner, supply=False):
          "OC_DVDD": (side["t_oc"] - nom["t_oc"]) / D_SIDE, "OC_DVREG": (ldo["t_oc"] - nom["t_oc"]) / dvreg,
          "ARM_LAT": cnt["arm_lat"], "CP_C": blockruns.ctot(corner),
          "CP_IUP_LO": cp["iup_lo"], "CP_IUP_MID": cp["iup_mid"], "CP_IUP_HI": cp["iup_hi"],
-         "CP_IDN_LO": cp["idn_lo"], "CP_IDN_MID": cp["idn_mid"], "CP_IDN_HI": cp["idn_hi"]}
+         "CP_IDN_LO": cp["idn_lo"], "CP_IDN_MID": cp["idn_mid"], "CP_IDN_HI": cp["idn_hi"],
+         "CP_FREF": freerun.FREF}
     if not supply:
         p.update({"CMP_OFF": cmp["CMP_OFF"], "CMP_TDEC": cmp["CMP_TDEC"]})
     for k, (f, m, ph) in enumerate(zip(blockruns.FREQS, reg["mag"], reg["ph"])):

@@ -13,7 +13,7 @@ NAMES = (
     + [f"{x}_B{b}" for x in ("TF", "GF", "TR", "GR") for b in range(8)]
     + ["HALF_SVREG", "HALF_DL", "GI_T0", "GI_DVREG", "GI_DVDD", "RG_T0", "RG_DVDD",
        "OC_T0", "OC_DVDD", "OC_DVREG", "ARM_LAT", "CP_C",
-       "CP_IUP_LO", "CP_IUP_MID", "CP_IUP_HI", "CP_IDN_LO", "CP_IDN_MID", "CP_IDN_HI",
+       "CP_IUP_LO", "CP_IUP_MID", "CP_IUP_HI", "CP_IDN_LO", "CP_IDN_MID", "CP_IDN_HI", "CP_FREF",
        "PFD_G", "PFD_E0", "PFD_TRST", "PFD_DZ", "PFD_W0", "PFD_W1", "PFD_W2", "PFD_W3", "PFD_W4",
        "PFD_ECAL", "PFD_WL", "PFD_WE", "CMP_OFF", "CMP_TDEC"])
 

@@ -16,10 +16,15 @@ module clockmult_model #(parameter real VDD_DC = -1.0, RIP_PP = 0.0, RIP_F = 10.
   localparam real PI = 3.141592653589793;
 
   real vdd, vreg, vmid, vlo, vhi, vp, vctrl_u, vctrl_l, wu_u, wd_u, wu_l, wd_l;
+  real tref = 0.0, t_ref_rise = -1.0;   // reference period (s), for the pumps' reference
   logic g_u, g_l, gi_u, gi_l, a_u, a_l, arm_u, arm_l, clr_u, clr_l, done_u, done_l;
   wire rstp = preset | frun;
 
   initial vdd = VDDX;
+  always @(posedge ref_clk) begin
+    if (t_ref_rise >= 0.0) tref = ($realtime - t_ref_rise) * 1.0e-12;
+    t_ref_rise = $realtime;
+  end
   always #(20) vdd = VDDX + 0.5 * RIP_PP * $sin(2.0 * PI * RIP_F * $realtime * 1.0e-12);
 
   ldo #(.VDD_DC(VDDX), .RIP_PP(RIP_PP), .RIP_F(RIP_F)) u_ldo (
@@ -36,7 +41,7 @@ module clockmult_model #(parameter real VDD_DC = -1.0, RIP_PP = 0.0, RIP_F = 10.
   pfd u_pfu (.rf(gi_l), .fb(a_u), .arm(arm_u), .rst(clr_u), .cal(cal), .trim(trim_u),
              .late(late_u), .early(early_u), .w_up(wu_u), .w_dn(wd_u), .done(done_u));
   cp u_cpu (.done(done_u), .en(cpen), .preset(preset), .w_up(wu_u), .w_dn(wd_u), .vp(vp),
-            .vctrl(vctrl_u));
+            .tref(tref), .vctrl(vctrl_u));
   cmp u_cmu (.clk(cmpclk), .inp(vctrl_u), .inn(vmid), .out(cmp_u));
 
   // lower loop: ref side the upper half's gi, fb side a_l
@@ -44,7 +49,7 @@ module clockmult_model #(parameter real VDD_DC = -1.0, RIP_PP = 0.0, RIP_F = 10.
   pfd u_pfl (.rf(gi_u), .fb(a_l), .arm(arm_l), .rst(clr_l), .cal(cal), .trim(trim_l),
              .late(late_l), .early(early_l), .w_up(wu_l), .w_dn(wd_l), .done(done_l));
   cp u_cpl (.done(done_l), .en(cpen), .preset(preset), .w_up(wu_l), .w_dn(wd_l), .vp(vp),
-            .vctrl(vctrl_l));
+            .tref(tref), .vctrl(vctrl_l));
   cmp u_cml (.clk(cmpclk), .inp(vctrl_l), .inn(vmid), .out(cmp_l));
 
   // ---- phase error of each half: its 8th a rise minus the other half's next gi rise (ps)

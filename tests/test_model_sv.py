@@ -22,7 +22,7 @@ def params(**changes):
          "LDO_RLO": 0.225 / 0.55, "LDO_RHI": 0.475 / 0.55, "VC0": 0.35,
          "HALF_SVREG": -1.6, "HALF_DL": -1 * PS, "GI_T0": 10 * PS, "GI_DVREG": 0.0, "GI_DVDD": 0.0,
          "RG_T0": 15 * PS, "RG_DVDD": 0.0, "OC_T0": 27 * PS, "OC_DVDD": 0.0, "OC_DVREG": 0.0,
-         "ARM_LAT": 24 * PS, "CP_C": 602e-15, "PFD_G": 1.0, "PFD_E0": -4 * PS, "PFD_TRST": 26 * PS,
+         "ARM_LAT": 24 * PS, "CP_C": 602e-15, "CP_FREF": 250e6, "PFD_G": 1.0, "PFD_E0": -4 * PS, "PFD_TRST": 26 * PS,
          "PFD_DZ": 0.0, "PFD_ECAL": 4 * PS, "PFD_WL": 20 * PS, "PFD_WE": 6 * PS,
          "CMP_OFF": 0.0, "CMP_TDEC": 180 * PS}
     for k, f in enumerate((1e4, 1e5, 1e6, 1e7, 1e8)):
@@ -71,6 +71,15 @@ def test_step_response_decays_by_one_minus_k(tmp_path):
     for e in (e_u, e_l):
         ratios = e[1:5] / e[:4]
         assert ratios == pytest.approx(1 - K, abs=0.03)
+
+
+@pytest.mark.parametrize("fref, band", [(1 / (16 * 250 * PS * 1.15), 3), (1 / (16 * 250 * PS / 1.15), 5)])
+def test_pump_current_follows_the_reference_frequency(tmp_path, fref, band):
+    # Icp = C_ref V_ref fref: K = 8 g T Icp / C holds at any fref (fixed currents would give
+    # K x 1.15 at the lower and / 1.15 at the higher)
+    st = modelsim.step_response(model(tmp_path), fref=fref, band=band)
+    for e in (st["e_u"] + 4 * PS, st["e_l"] + 4 * PS):
+        assert e[1:5] / e[:4] == pytest.approx(1 - K, abs=0.02)
 
 
 def test_free_running_half_follows_both_laws(tmp_path):
