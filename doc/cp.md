@@ -1,12 +1,20 @@
 # cp: charge pump, and vpsel: its preset level
 
-Leaf `cells/cp/cp.sch`, ports `up dn upb dnb en preset vp out vdd vss` (vdd domain): 49 transistors,
-4 resistors, 2 capacitors and 27 wire loads. Leaf `cells/vpsel/vpsel.sch`, ports
+Leaf `cells/cp/cp.sch`, ports `up dn upb dnb en preset vp ib out vdd vss` (vdd domain); its
+current comes from leaf `cells/scref/scref.sch`, ports `ref en ib_u ib_l vdd vss`, one for both
+pumps. Leaf `cells/vpsel/vpsel.sch`, ports
 `vlo vmid vhi prelo prehi vp vdd vss`: 12 transistors, two transmission-gate muxes
 (vp = vhi when prehi, else vlo when prelo, else vmid).
 
-- Reference: vr is the gate voltage of N1 at 5 uA, and vr/R1 (R1 = 28.6 kohm * kr) flows through
-  the follower N2 into the diode N3. It does not follow the supply; it scales as 1/kr.
+- Reference (scref, architecture 5.4): C1 (70 fF x kc) fills to vdd while ref is high and
+  empties into node x while ref is low, on non-overlapping phases made from ref; an amplifier
+  holds x at vdd / 2 by driving a 10-fin reference sink, so the sink carries C1 vdd/2 fref. Each
+  pump has its own 16-fin cascoded copy (1.6 times), behind two 20 kohm / 500 fF stages, with
+  400 fF on the amplifier's output; the cascodes hold the reference sink and both copies at one
+  drain voltage. A copy's current ib enters the pump's own 10-fin diode N3, which the up source
+  mirrors: Icp = 5 ib = 8 C1 vdd/2 fref, about 50 uA at 250 MHz. The loop capacitor is
+  450 fF x kc too, so K = 8 g T Icp / C moves with g alone. One pump's pulses move only its own
+  diode node, and reach the other pump only through a cascode.
 - Both sources run always and are steered: the up source N9 (50 fins, 1 uA/fin, 5 times N3) and
   the down source N14 feed out or the dump node vd. No switch sits in series with a source, so the
   up path is the source and one 24-fin switch in the 0.215 V between vhi and vdd at ss.
@@ -27,9 +35,23 @@ Leaf `cells/cp/cp.sch`, ports `up dn upb dnb en preset vp out vdd vss` (vdd doma
 
 ## Figures (bench `cp`, schematic transistors)
 
+With the switched-capacitor reference (bench cp at each corner alone, one run each, on the
+merged cells; reference at 250 MHz):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| up - down at vlo / vmid / vhi | 0.09 / -0.12 / -0.16 % | 0.18 / 0.06 / 0.05 % | 0.08 / -0.47 / -0.81 % |
+| net charge, 25 ps up and dn together | 0.0078 fC | 0.030 fC | -0.015 fC |
+| leakage | 0.081 nA | 0.024 nA | 0.036 nA |
+| up current at vmid | 50.0 uA | 57.0 uA | 42.7 uA |
+| preset settling to 2 mV, worst level | 2.18 ns | 2.08 ns | 2.25 ns |
+
+The table below is the resistor-referenced pump's (before the switched-capacitor reference);
+its crossings columns were not run again.
+
 The bench holds the regulator (`ldo`, with a 0.35 mA line load), `vpsel`, the pump under test and
 the other half's pump as vp's second load; vlo, vmid and vhi are the regulator's at that corner.
-Each pump's out carries 600 fF * kc, 2 fF of line gates and 4 units of wire.
+Each pump's out carries 450 fF * kc (600 fF in the older table), 2 fF of line gates and 4 units of wire.
 
 | figure | tt 0.7 V 25 C | ss 0.665 V 105 C | ff 0.735 V 0 C | ss 0.665 V 0 C | ff 0.665 V 105 C |
 |---|---|---|---|---|---|
@@ -50,12 +72,12 @@ signoff/clockmult.toml cp --corner ss --at temp=0`, and `--corner ff --at vdd=0.
 temp=105`). Mismatch and leakage hold their targets in every column, the preset in every column
 but ss/0 C, where the vhi preset takes 3.67 ns (2.36 ns with the 128-fin input pair: the larger
 pair that halves the preset's offset under mismatch, below, costs it); the currents are within a
-few % of 50 uA at tt only (see the limits: they follow 1/kr). The two pumps draw about 0.16 mW at
+few % of 50 uA at tt only (see the limits: they follow C1 vdd fref). The two pumps draw about 0.16 mW at
 tt (0.1 mW before the preamplifier ran with en).
 
 How the bench measures:
 - up: the slope of out over +-0.15 ns around its crossing of the level, during a 0.8 ns up pulse
-  that starts below the level; the capacitance is 600 fF * kc + 2 fF + wire + 1.3 fF of the
+  that starts below the level; the capacitance is 450 fF * kc + 2 fF + wire + 1.3 fF of the
   cell's own (an ac run of the cell at tt, ss and ff: 1.26-1.41 fF).
 - up - down: two pulses with up and dn together, 1.2 ns and 0.2 ns, taken just after the preset;
   the difference of their charges over 1 ns cancels the edges. down = up - (up - down), at the
@@ -86,11 +108,14 @@ moves out by under 0.1 mV. The built pair settles in 3.67 ns at ss/0 C (above).
 
 ## Limits, and what was not run
 
-- Icp follows 1/kr: 39.2 uA at ss and 62.7 uA at ff at vmid (-21 % and +26 % from tt; -5.9 % and
-  +0.3 % from 50 uA / kr, vr being 6 % lower hot). Any reference set by a resistor follows kr; a
-  reference of transistors alone would move with process and temperature instead (not tried).
-  With C = 600 fF * kc the loop gain K moves by 0.66 at ss and 1.58 at ff against tt; the range
-  bench's K per band and corner must carry it.
+- Icp follows C1 vdd fref: 50.0 / 57.0 / 42.7 uA at vmid at tt / ss / ff at 250 MHz (bench cp;
+  vdd and kc move it, kr does not), and K in the lock band 0.43-0.47 / 0.29-0.36 / 0.47-0.50
+  over 225-275 MHz (bench range), where the resistor-referenced pump gave 0.40-0.52 / 0.19-0.28
+  / 0.63-0.82. What still spreads K is the line's gain g (1.4-1.7 /V at ss, 2.0-2.1 at ff).
+- The reference settles in about 130 ns at ff and 300 ns at ss after en; bench cp starts its
+  schedule 300 ns later for it, and the other decks start the reference from its settled state
+  at the corner and fref (freerun.scref_state). The noise decks feed each pump an ideal sink of
+  the measured current, so the reference's own noise is not in the rj estimate.
 - The up current falls about 4 % from vmid to vhi (the source near 0.19 V) and the down current
   mirrors it through the matching loop: 2-5 % from vmid at every corner.
 - After a preset that changes the level by 0.12-0.25 V the matching loop needs 10-15 ns (scratch
