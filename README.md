@@ -17,6 +17,7 @@ regulator, searches the band, trims both detectors' offsets and watches the lock
  upper loop: calmux(gi_l) -> lvlup -> pfd_u.ref    calmux(a_u | gi_l in cal) -> lvlup -> pfd_u.fb, edgecnt_u
              pfd_u -> cp_u -> C_u 450 fF = vctrl_u -> ghalf_u;  cmp_u: vctrl_u against vmid
  lower loop: the same with the halves swapped
+ both pumps' current: ref -> scref (C_ref 70 fF filled and emptied once a cycle) -> ib_u, ib_l: Icp = 8 C_ref vdd/2 fref
  logic (rtl/cmu_ctrl): sequencer, band search on pclk, trim search on cmp_u/cmp_l,
              lock and loss-of-lock on the window flags, reference watchdog, registers
 ```

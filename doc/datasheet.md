@@ -22,6 +22,7 @@ watches the reference; a register port reads and forces its state.
  upper loop: calmux(gi_l) -> lvlup -> pfd_u.ref    calmux(a_u | gi_l in cal) -> lvlup -> pfd_u.fb, edgecnt_u
              pfd_u -> cp_u -> C_u 450 fF = vctrl_u -> ghalf_u;  cmp_u: vctrl_u against vmid
  lower loop: the same with the halves swapped
+ both pumps' current: ref -> scref (C_ref 70 fF filled and emptied once a cycle) -> ib_u, ib_l: Icp = 8 C_ref vdd/2 fref
  logic (rtl/cmu_ctrl): sequencer, band search on pclk, trim search on cmp_u/cmp_l,
              lock and loss-of-lock on the window flags, reference watchdog, registers
 ```
@@ -249,20 +250,26 @@ its cal path 0.13 ps sigma (spe_mm, tt, CI run 3). Each flag is a master-slave f
 the reset, its data up or dn through a gate-cap delay; it changes 4-10 ps after the later
 output's pulse ends (not during it) and holds for the reference period.
 
-### Pump `cp` and preset selector `vpsel` (bench cp, schematic; doc/cp.md)
+### Pump `cp`, its reference `scref` and preset selector `vpsel` (bench cp, schematic; doc/cp.md)
 
-| figure | tt | ss | ff | ss at 0 C (crossing) | ff at 0.665 V 105 C (crossing) |
-|---|---|---|---|---|---|
-| up at vlo / vmid / vhi (uA) | 50.77 / 49.67 / 47.55 | 40.18 / 39.23 / 37.19 | 64.29 / 62.68 / 60.04 | 43.23 / 42.54 / 40.82 | 56.98 / 55.42 / 52.56 |
-| largest mismatch, vlo to vhi (limit 2 %) | 0.26 % | 0.10 % | 0.92 % | 0.15 % | 0.26 % |
-| leakage (limit 20 nA at 105 C) | 0.07 nA | 0.02 nA | 0.05 nA | 0.02 nA | 1.3 nA |
-| net charge, 25 ps up and dn together; as phase error | 0.0067 fC; 0.13 ps | 0.0131 fC; 0.33 ps | -0.0084 fC; -0.13 ps | 0.0229 fC; 0.54 ps | 0.0099 fC; 0.18 ps |
-| preset settling to 2 mV, worst level (budget 3 ns) | 2.63 ns | 2.81 ns | 2.22 ns | **3.67 ns** | 1.73 ns |
-| supply, one pump pumping (the preset buffer's preamplifier runs with en) | 78.8 uW | 59.6 uW | 105.3 uW | 62.0 uW | 85.8 uW |
+The pumps' current comes from a switched-capacitor reference: 70 fF x kc filled to vdd and
+emptied into a node held at vdd/2 once a reference cycle, so Icp = 8 C_ref vdd/2 fref (about
+50 uA at 250 MHz) and the loop gain K = 8 g T Icp / C does not move with kr, kc or fref. Bench cp
+at each corner (reference at 250 MHz, schematic, one run each on the merged cells):
 
-Figures of doc/cp.md (bench cp, schematic, on the pump with the preset buffer's 256-fin input
-pair). Icp follows 1/kr (its reference is Vgs/R): with C = 450 fF x kc the loop gain moves by x0.66 at
-ss and x1.58 at ff against tt. While preset, each pump's buffer adds about 0.14 mA at tt.
+| figure | tt | ss | ff |
+|---|---|---|---|
+| up - down at vlo / vmid / vhi (limit 2 %) | 0.09 / -0.12 / -0.16 % | 0.18 / 0.06 / 0.05 % | 0.08 / -0.47 / -0.81 % |
+| net charge, 25 ps up and dn together | 0.0078 fC | 0.030 fC | -0.015 fC |
+| leakage (limit 20 nA at 105 C) | 0.081 nA | 0.024 nA | 0.036 nA |
+| up current at vmid | 50.0 uA | 57.0 uA | 42.7 uA |
+| preset settling to 2 mV, worst level (budget 3 ns) | 2.18 ns | 2.08 ns | 2.25 ns |
+| K in the lock band, 225 / 250 / 275 MHz (bench range; rows 0.28-0.52) | 0.468 / 0.448 / 0.432 | 0.357 / 0.319 / 0.294 | 0.503 / 0.499 / 0.469 |
+
+The reference settles in about 130 ns at ff and 300 ns at ss after en. The crossings (ss at 0 C,
+ff at 0.665 V 105 C) were run on the resistor-referenced pump only (doc/cp.md: preset settling
+3.67 ns at ss / 0 C against the 3 ns budget, pending crossings). While preset, each pump's buffer
+adds about 0.14 mA at tt.
 
 ### Comparator `cmp` (bench cmp, tt, schematic; doc/cmp.md)
 
