@@ -507,11 +507,18 @@ the 450 fF loop capacitor.
    * - T11
      - K spread 0.17-0.53 (3.1 times), since Icp/C went as 1/(kr kc).
      - m
-     - Not in the product yet: a switched-capacitor reference built and measured (K 0.29-0.48) coupled the pumps through its shared bias (spe_mm worst 12.0 ps); a local diode per pump left 3.4 % mismatch at ff (doc/failures.md, cp). Meanwhile the loop capacitor is 450 fF x kc, so that ss corrects the step in time.
+     - The pumps' current from a switched-capacitor reference (cells/scref): 70 fF x kc filled
+       and emptied once a reference cycle into a node held at vdd/2, a cascoded copy of its
+       sink for each pump into the pump's own diode (so one pump's pulses cannot move the
+       other's current), Icp = 8 C_ref vdd/2 fref; the loop capacitor 450 fF x kc. The model's
+       pump follows fref too (CP_FREF). Two earlier attempts are in doc/failures.md, cp.
      - Bench range ``k_loop_225`` / ``_250`` / ``_275``, ``k_min``, ``k_max`` (rows k_loop_min
-       >= 0.28, k_loop_max <= 0.52), tt / ss / ff.
-     - K least / greatest 0.397 / 0.519, 0.189 / 0.275, 0.630 / 0.816 (range, tt / ss / ff, CI run 5, schematic).
-     - open (pending k_loop_min, k_loop_max)
+       >= 0.28, k_loop_max <= 0.52), tt / ss / ff; bench cp (mismatch, net charge); spe,
+       spe_mm; tests/test_model_sv.py (the model's K the same at two reference frequencies).
+     - K 0.432-0.468 / 0.294-0.357 / 0.469-0.503 (range, tt / ss / ff, schematic, runs of the
+       merged cells before CI run 6): 1.71 times; up - down within 0.81 % at every level and
+       corner (bench cp); spe_mm worst 3.99 ps at tt.
+     - answered
    * - T12
      - doc/model.md and the datasheet's margins column quoted figures that no current run made.
      - m
