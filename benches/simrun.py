@@ -138,7 +138,9 @@ def operating_point(corner, name, body, composites=()):
     """Node voltages {node: volts} of a small deck's operating point (`op`, then every vector
     printed). Used to start a large deck whose own operating point does not converge: its
     blocks' internal nodes are given these values by .ic and the large deck runs with uic."""
-    deck = write_deck(corner, name, body + "\n.control\nop\nprint all\n.endc", composites=composites)
+    # more dc iterations than the default 100: the pump's operating point at ff needed them
+    deck = write_deck(corner, name, body + "\n.option itl1=1000\n.control\nop\nprint all\n.endc",
+                      composites=composites)
     text, _ = run(deck)
     found = {}
     for line in text.splitlines():
