@@ -727,6 +727,11 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
   ratio 0.858 / 0.811 / 1.052 as on the block runs, about 5.5 CPU-minutes saved a sign-off).
   Each bench measures what it needs itself and benches share no results, so the loop keeps its
   own block runs at trim code 16.
+- **The pump's operating point at ff did not converge** (CI run 6, commit bb0b659, bench loop at
+  ff, the first with the switched-capacitor reference): the small deck that starts each pump
+  (out held at 0.376 V, ib fed 8.49 uA) stopped at ngspice's default 100 dc iterations, with
+  gmin and source stepping failing too; out at 0.370 V converged. Fix: operating-point decks
+  allow 1000 iterations (the same deck then converged); tt and ss had locked in that run.
 
 ## Margin sweeps (make wires2x, make crossings)
 - **A single wire_k 2 run wrote no log and no record** (`make build/wires2x/logic.tt.run`).
