@@ -150,8 +150,8 @@ def plot_run2(folder, out, title=None):
              f"e_l {figs['e_l_ps']:.2f} ps", fontsize=6, va="bottom")
     ax1.legend(loc="upper left", fontsize=6)
     ax2.legend(loc="best", fontsize=6)
-    ax1.set_title(title or f"Bench loop at {folder.name}, run 2, schematic transistors: from the restart fit's "
-                           "lock point,\nthen a +20 ps step of the rising reference edges", fontsize=8)
+    ax1.set_title(title or f"Bench loop at {folder.name}, run 2, schematic transistors: from run 1's "
+                           "last vctrl,\nthen a +20 ps step of the rising reference edges", fontsize=8)
     ax2.set_xlabel("time (ns)")
     fig.tight_layout()
     fig.savefig(out, dpi=90)

@@ -30,41 +30,41 @@ real-number model in Icarus, its parameters from block runs on schematic transis
 same corner; `model/noise.py` for RJ, an estimate) or **routed** (the logic, placed and routed
 by the kit's stock OpenROAD flow and timed by it). The analog blocks are not laid out. Corners: tt 0.7 V
 25 C; ss 0.665 V 105 C, R and C x1.2; ff 0.735 V 0 C, x0.8. Every row below comes from CI
-run 5: the sign-off run of `bash .ci/run` on a clean clone at commit 5df0308 on this machine (8
-cores, empty HOME, alone), except where a cell names bench loop's ff rerun after it (below).
+run 7: the sign-off run of `bash .ci/run` on a clean clone at commit 1732acb on this machine (8
+cores, empty HOME, alone), which ended `SIGNOFF PASS clockmult` with 33 of 33 rows and 4 of 4
+faults passed. The pumps' current comes from a switched-capacitor reference (Icp = 8 C_ref
+vdd/2 fref, scref), so K holds 0.29-0.50 over corners and 225-275 MHz; the loop capacitor is
+450 fF x kc.
 The loop takes the specification's two-run path. Run 1, in ngspice: every block on transistors
 except each half, its arming counter and the prescaler, which are stand-ins fitted at the corner
 to restarted halves on transistors and emit only the edges that the detector and counters use,
 so the time step floats; from +-30 ps for the cycles that K needs, then 3 runs judged by the lock
-rule. Run 2, transistors alone, from run 1's last vctrl: two settling cycles, five measured, one
-unstepped, then four after a +20 ps step of the rising reference edges. locked = run 1's lock
-rule, the lock rule over run 2's cycles before the step, and each half's correction of the step
-(first response 0.5-1.5 steps with its sign, every cycle toward zero, half gone by the fourth).
-CI run 5 printed 30 of 33 rows passed: k_loop_min and k_loop_max stand in `signoff/pending`,
-and lock at ff read 0 (run 1 settled three runs, leaving a 0.77 ps move into its judged runs);
-run 1 now settles until that move is under half the rule's step, and bench loop was run again
-at ff on that commit (loop ff rerun). The loop capacitor is 450 fF x kc in this run (was 600).
+rule. Run 2, transistors alone, from run 1's last vctrl: three settling cycles (the last two
+judged), five measured, one unstepped, then four after a +20 ps step of the rising reference
+edges, all at 1.25 ps steps. locked = run 1's lock rule, the lock rule over run 2's cycles
+before the step, and each half's correction of the step (first response 0.5-1.5 steps with its
+sign, every cycle toward zero, half gone by the fourth).
 
 | row (limit) | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|
-| lock: run 1's lock rule, run 2's cycles before the step, both halves' step corrections (1) | **1** | **1** | 0 (CI run 5 and the ff rerun: run 2's first settling cycle moved 0.505 ps; that start cycle is no longer judged, not run again) | loop (two-run path) | schematic (run 1 with fitted stand-ins for the halves, counters and prescaler; run 2 all transistors) |
-| DJ, pk-pk period over 5 locked cycles, trims at code 16 (<= 10 ps; stretch 7) | 4.19 ps | 3.40 ps | 3.79 ps | loop run 2 | schematic |
-| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -34.9 / -36.5 dBc | -31.9 / -40.7 dBc | -35.4 / -37.3 dBc | loop run 2 | schematic |
-| power, the IP's own supply (<= 8 mW) | 0.293 mW | 0.225 mW | 0.401 mW | loop run 2 | schematic |
-| model agreement on a +20 ps rising-edge step, 4 cycles (<= 20 %) | 7.6 % | 8.6 % | 8.4 % | loop run 2 | schematic and model |
-| decay ratio: the model's loop gain per cycle over the transistors', worst half (project row, 0.8-1.25) | 0.858 | 0.810 | 0.920 | loop run 2 | schematic and model |
-| loop gain per cycle from the step response, upper / lower | 0.54 / 0.46 | 0.28 / 0.25 | 0.77 / 0.68 | loop run 2 | schematic |
-| e at the flip-flop pins, upper / lower, trims at code 16 | -3.33 / -3.32 ps | -1.62 / -1.99 ps | -3.16 / -3.12 ps | loop run 2 | schematic |
-| K = 8 g T Icp / C in the lock band, least / greatest over 225, 250, 275 MHz (project rows, >= 0.28 / <= 0.52) | 0.397 / 0.519 | **0.189** / 0.275 | 0.630 / **0.816** | range | schematic |
-| static phase error after trim (<= 5 ps) | 0.67 ps | 0.30 ps | 0.83 ps | spe | schematic |
-| offset before trim (stretch, no limit) | -3.47 ps | -1.90 ps | -3.40 ps | spe | schematic |
-| static phase error after trim, worst of 20 seeds (<= 5 ps) | 2.90 ps | | | spe_mm | schematic |
-| offset sigma before trim, 20 seeds (stretch) | 4.06 ps | | | spe_mm | schematic |
-| supply jitter, 20 mV pk-pk at 10 MHz on vdd (<= 6 ps) | 0.82 ps | 1.50 ps | 0.40 ps | model | model |
-| random jitter, 1 MHz-2 GHz (<= 4 ps) | 0.97 ps | 1.15 ps | 0.86 ps | model (noise.py) | estimate |
-| lock time from reset, band search and trim, worst of 225/250/275 MHz (<= 2 us) | 1.73 us | 1.74 us | 1.90 us | model | model |
-| DJ per % of reference duty (stretch) | 9.08 ps | 7.21 ps | 8.83 ps | model | model |
-| area, devices and capacitors (stretch) | 101415 um2 | | | model | schematic netlist |
+| lock: run 1's lock rule, run 2's cycles before the step, both halves' step corrections (1) | **1** | **1** | **1** | loop (two-run path) | schematic (run 1 with fitted stand-ins for the halves, counters and prescaler; run 2 all transistors) |
+| DJ, pk-pk period over 5 locked cycles, trims at code 16 (<= 10 ps; stretch 7) | 4.38 ps | 2.58 ps | 3.03 ps | loop run 2 | schematic |
+| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -35.1 / -36.1 dBc | -32.2 / -43.2 dBc | -35.6 / -39.7 dBc | loop run 2 | schematic |
+| power, the IP's own supply (<= 8 mW) | 0.305 mW | 0.286 mW | 0.351 mW | loop run 2 | schematic |
+| model agreement on a +20 ps rising-edge step, 4 cycles (<= 20 %) | 6.4 % | 6.4 % | 7.3 % | loop run 2 | schematic and model |
+| decay ratio: the model's loop gain per cycle over the transistors', worst half (project row, 0.8-1.25) | 0.880 | 0.864 | 0.898 | loop run 2 | schematic and model |
+| loop gain per cycle from the step response, upper / lower | 0.53 / 0.46 | 0.40 / 0.34 | 0.54 / 0.48 | loop run 2 | schematic |
+| e at the flip-flop pins, upper / lower, trims at code 16 | -3.50 / -3.42 ps | -1.21 / -1.33 ps | -2.46 / -2.26 ps | loop run 2 | schematic |
+| K = 8 g T Icp / C in the lock band, least / greatest over 225, 250, 275 MHz (project rows, >= 0.28 / <= 0.52) | 0.432 / 0.468 | 0.294 / 0.357 | 0.469 / 0.503 | range | schematic |
+| static phase error after trim (<= 5 ps) | 0.13 ps | 0.55 ps | 0.27 ps | spe | schematic |
+| offset before trim (stretch, no limit) | -4.02 ps | -1.66 ps | -2.86 ps | spe | schematic |
+| static phase error after trim, worst of 20 seeds (<= 5 ps) | 3.99 ps | | | spe_mm | schematic |
+| offset sigma before trim, 20 seeds (stretch) | 4.41 ps | | | spe_mm | schematic |
+| supply jitter, 20 mV pk-pk at 10 MHz on vdd (<= 6 ps) | 0.81 ps | 1.46 ps | 0.44 ps | model | model |
+| random jitter, 1 MHz-2 GHz (<= 4 ps) | 0.96 ps | 1.18 ps | 0.78 ps | model (noise.py) | estimate |
+| lock time from reset, band search and trim, worst of 225/250/275 MHz (<= 2 us) | 1.73 us | 1.73 us | 1.91 us | model | model |
+| DJ per % of reference duty (stretch) | 9.18 ps | 8.38 ps | 8.65 ps | model | model |
+| area, devices and capacitors (stretch) | 101802 um2 | | | model | schematic netlist |
 | logic bench: failures (0), cases (>= 10), cal_fail flagged (1), unknown outputs after reset (0) | 0, 51, 1, 0 | | | logic (three corners' parameter sets) | model |
 | fmin, slowest band at vlo (<= 3.6 GHz) | 2.83 GHz | 2.43 GHz | 3.10 GHz | range | schematic |
 | fmax, fastest band at vhi (>= 4.4 GHz) | 8.92 GHz | 6.54 GHz | 11.97 GHz | range | schematic |
@@ -74,17 +74,17 @@ at ff on that commit (loop ff rerun). The loop capacitor is 450 fF x kc in this 
 | start latency less a's high phase (budget 1 ps) | +0.37 ps | +0.49 ps | +0.29 ps | range | schematic |
 | arming latency (< T/4 = 57 ps at 4.4 GHz) | 24.2 ps | 36.7 ps | 17.0 ps | range | schematic |
 | prescaler: counts at 1.2 x the fastest band's top; highest counted | 10.7; 26.0 GHz | 7.9; 17.0 GHz | 14.4; >= 35.9 GHz | range | schematic |
-| logic through the stock OpenROAD flow, timed at its slow and fast Liberty corners with a 5 % derate: worst setup slack (>= 0) | slow 0.464, fast 0.721 ns | | | flow | routed |
-| the same, worst hold slack (>= 0) | slow 0.056, fast 0.016 ns | | | flow | routed |
+| logic through the stock OpenROAD flow, timed at its slow and fast Liberty corners with a 5 % derate: worst setup slack (>= 0) | slow 0.460, fast 0.721 ns | | | flow | routed |
+| the same, worst hold slack (>= 0) | slow 0.055, fast 0.016 ns | | | flow | routed |
 | derate the flow's timer applied (>= 5 %); violations after routing (0) | 5.00 %; 0 | | | flow | routed |
-| logic: cells placed (without fill, tap); standard-cell area; die | 1553; 192.6 um2; 25.2 x 25.2 um | | | flow | routed |
+| logic: cells placed (without fill, tap); standard-cell area; die | 1550; 192.6 um2; 25.2 x 25.2 um | | | flow | routed |
 
 Margins with every wire load doubled, row by row: [doc/margins.md](doc/margins.md) (`make
 wires2x`); each block at four crossings of the corners: [doc/crossings.md](doc/crossings.md)
 (`make crossings`).
 
-Plots (`make plots`, from CI run 3's folders): lock from reset on the model
-[doc/lock_model_tt.png](doc/lock_model_tt.png), the loop on transistors from the preset with
+Plots (`make plots`, from CI run 7's folders): lock from reset on the model
+[doc/lock_model_tt.png](doc/lock_model_tt.png), the loop on transistors (run 2, from run 1's end) with
 its step [doc/lock_tt_run2.png](doc/lock_tt_run2.png), the bands' tuning curves
 [doc/range_bands.png](doc/range_bands.png), phase noise by source (an estimate)
 [doc/phase_noise.png](doc/phase_noise.png), the logic's routed layout
@@ -121,7 +121,7 @@ four crossings of the corners; writes [doc/crossings.md](doc/crossings.md)).
 ## Sign-off
 
 The project needs **`signoff`**, this machine's sign-off command (`signoff help`). It is the
-project's sign-off: `make test` runs `signoff run signoff/clockmult.toml`, whose last line is
+project's sign-off: `make test` runs `signoff run signoff/clockmult.toml -j 4`, whose last line is
 the verdict. **Only `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending` with its reason; it is not a sign-off.
 
@@ -133,16 +133,17 @@ goals` (92 min 43 s); its figures equal CI run 3's, value for value. No row stan
 row needs an `out_of_reach` record. What `signoff/pending` still lists are the project's own
 margins and costs (keys with no colon), which the sign-off does not judge.
 
-Cost of the sign-off: CI run 5 (5df0308, alone on this 8-core machine, empty HOME): `make
-test` took 47.8 min of wall time and 210.7 CPU-minutes (12536 s user, 108 s system; the tests'
-half minute included), over the 180 aimed at. The longest benches: the loop 30.6 / 30.2 / 29.2
-min at tt / ss / ff (run 1 2.5-4 min, run 2 18-19 min for 13 reference cycles at 1.25 ps steps,
-the rest the restart fit, the band choice and the model's block runs), spe_mm 18.1, flow 11.6,
-range 9.5 / 8.5 / 7.2 (and 3-4 at wire_k 2), model 7.3 / 7.2 / 6.9, supply 3.5, spe 2.7-3.0,
-logic 2.0; the faults 9.2 min in all (flow 9.1, band bit 4.5, regulator on bench supply 2.5,
-logic 2.3). On 2 cores that is about 106 minutes of CPU a core if no faster than here under
-eight runs at once, near the 120-minute limit; each bench there runs on an unloaded core, which
-here ran the loop about 1.5 times faster. It stands in `signoff/pending` (ci_cost).
+Cost of the sign-off: CI run 7 (1732acb, alone on this 8-core machine, empty HOME, at most
+four benches at once): `make test` took 42.5 min of wall time and **154.1 CPU-minutes** (9186 s
+user, 60 s system; the tests' 20 s included), within the 180 aimed at. The longest bench at a
+corner: the loop 23.3 / 18.5 / 20.4 min at tt / ss / ff (run 1 1.6-3.9 min, run 2 12.6-13.2 min
+for 14 reference cycles at 1.25 ps steps, the rest the restart fit, the band choice and the
+model's block runs), spe_mm 23.0 (20 seeds, each with the reference settled on its own), within
+30; then range 7.6 / 6.5 / 5.9 (1.8 each at wire_k 2), flow 5.1, model 4.1-4.3, spe 2.4-2.6,
+supply 2.3, logic 0.9; the fault reruns 5.9 (flow), 4.7 (band bit), 2.2 (regulator on bench
+supply) and 1.4 (logic) min. On 2 cores that is about 77 minutes of CPU a core, within the
+120-minute limit (times from the run folders' files). CI run 5, with eight benches at once and
+the resistor-referenced pump, took 210.7 CPU-minutes.
 
 ## Layout of the repository
 
