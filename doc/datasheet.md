@@ -128,36 +128,35 @@ released again from preset). yosys `synth` (`make rtl-lint`): 1028 generic cells
 
 | figure | limit | tt | ss | ff | run / source |
 |---|---|---|---|---|---|
-| locked: run 1's lock rule, run 2's cycles before the step, both halves' step corrections (`locked`) | 1 | 1 | 1 | 0 (CI run 5); 1 (loop ff rerun) | loop (two-run path) / schematic |
-| DJ, pk-pk period spread over 5 locked cycles, code 16 (`dj_pp_ps`) | 10 ps (stretch 7) | 4.19 ps | 3.40 ps | 3.79 ps | loop run 2 (CI run 5) / schematic |
-| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -34.9 / -36.5 dBc | -31.9 / -40.7 dBc | -35.4 / -37.3 dBc | loop run 2 (CI run 5) / schematic |
-| power, the IP's vdd (`power_mw`) | 8 mW | 0.293 mW | 0.225 mW | 0.401 mW | loop run 2 (CI run 5) / schematic |
-| mean e at the pins, upper / lower, code 16 | | -3.33 / -3.32 ps | -1.62 / -1.99 ps | -3.16 / -3.12 ps | loop run 2 (CI run 5) / schematic |
-| model against transistors, +20 ps reference step, 4 cycles (`agree_pct`) | 20 % | 7.6 % | 8.6 % | 8.4 % | loop run 2 (CI run 5) / both |
-| the model's loop gain per cycle over the transistors' (`decay_ratio`, project row) | 0.8-1.25 | 0.858 | 0.810 | 0.920 | loop run 2 (CI run 5) / both |
-| K = 8 g T Icp / C in the lock band, least / greatest of 225, 250, 275 MHz (project rows) | >= 0.28 / <= 0.52 | 0.397 / 0.519 | **0.189** / 0.275 | 0.630 / **0.816** | range (CI run 5) / schematic |
-| lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | 1.73 us | 1.74 us | 1.90 us | model (CI run 5) / model |
-| supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | 0.82 ps | 1.50 ps | 0.40 ps | model (CI run 5) / model |
-| random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | 0.97 ps | 1.15 ps | 0.86 ps | model (noise.py, CI run 5) / estimate |
-| DJ per % of reference duty error (`dj_per_duty_ps`) | reported | 9.08 ps | 7.21 ps | 8.83 ps | model (CI run 5) / model |
-| area (`area_um2`) | reported | 101415 um2 | | | model (CI run 5) / netlists |
+| locked: run 1's lock rule, run 2's cycles before the step, both halves' step corrections (`locked`) | 1 | 1 | 1 | 1 | loop (two-run path, CI run 7) / schematic |
+| DJ, pk-pk period spread over 5 locked cycles, code 16 (`dj_pp_ps`) | 10 ps (stretch 7) | 4.38 ps | 2.58 ps | 3.03 ps | loop run 2 (CI run 7) / schematic |
+| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -35.1 / -36.1 dBc | -32.2 / -43.2 dBc | -35.6 / -39.7 dBc | loop run 2 (CI run 7) / schematic |
+| power, the IP's vdd (`power_mw`) | 8 mW | 0.305 mW | 0.286 mW | 0.351 mW | loop run 2 (CI run 7) / schematic |
+| mean e at the pins, upper / lower, code 16 | | -3.50 / -3.42 ps | -1.21 / -1.33 ps | -2.46 / -2.26 ps | loop run 2 (CI run 7) / schematic |
+| model against transistors, +20 ps reference step, 4 cycles (`agree_pct`) | 20 % | 6.4 % | 6.4 % | 7.3 % | loop run 2 (CI run 7) / both |
+| the model's loop gain per cycle over the transistors' (`decay_ratio`, project row) | 0.8-1.25 | 0.880 | 0.864 | 0.898 | loop run 2 (CI run 7) / both |
+| loop gain per cycle from the step response, upper / lower | | 0.53 / 0.46 | 0.40 / 0.34 | 0.54 / 0.48 | loop run 2 (CI run 7) / schematic |
+| K = 8 g T Icp / C in the lock band, least / greatest of 225, 250, 275 MHz (project rows) | >= 0.28 / <= 0.52 | 0.432 / 0.468 | 0.294 / 0.357 | 0.469 / 0.503 | range (CI run 7) / schematic |
+| lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | 1.73 us | 1.73 us | 1.91 us | model (CI run 7) / model |
+| supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | 0.81 ps | 1.46 ps | 0.44 ps | model (CI run 7) / model |
+| random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | 0.96 ps | 1.18 ps | 0.78 ps | model (noise.py, CI run 7) / estimate |
+| DJ per % of reference duty error (`dj_per_duty_ps`) | reported | 9.18 ps | 8.38 ps | 8.65 ps | model (CI run 7) / model |
+| area (`area_um2`) | reported | 101802 um2 | | | model (CI run 7) / netlists |
 
-"CI run 5" is the sign-off run of `.ci/run` on a clean clone at commit 5df0308 (this machine, 8
-cores, empty HOME). "Loop ff rerun" is bench loop alone at ff on commit ecd1545, after run 1
-was made to settle until its move into the judged runs is under half the lock rule's step (in
-CI run 5 run 1 left a 0.77 ps move at ff): locked 1, DJ 3.77 ps, spurs -35.4 / -37.4 dBc, power
-0.401 mW, agree 8.4 %, decay ratio 1.052. The loop takes the specification's two-run path.
+"CI run 7" is the sign-off run of `.ci/run` on a clean clone at commit 1732acb (this machine, 8
+cores, empty HOME), which ended SIGNOFF PASS. The loop takes the specification's two-run path.
 Run 1, in ngspice: every block on transistors except each half with its arming counter and the
 prescaler, stand-ins fitted at the corner to restarted halves on transistors, which emit only
 the edges the detector and counters use, so the time step floats; from +-30 ps for the cycles
 that K needs, then 3 runs judged by the lock rule. Run 2, transistors alone, from run 1's last
-vctrl: at least three settling cycles (the last two judged), five measured, one unstepped, then four
+vctrl: three settling cycles (the last two judged), five measured, one unstepped, then four
 after a +20 ps step of the rising reference edges, all at 1.25 ps steps; the trims are held at
-code 16 (DJ after trim is not run). The loop capacitor is 450 fF x kc and the pump's current
-follows 1/kr, so K spreads 0.19-0.82 over corners and reference frequencies (pending
-k_loop_min, k_loop_max). Lock transients: [lock_model_tt.png](lock_model_tt.png) (model, from
-reset), [lock_tt_run2.png](lock_tt_run2.png) (transistors, run 2 with the step; both drawn from
-CI run 3's folders, on the 600 fF capacitor). With every wire load doubled see the margins below.
+code 16 (DJ after trim is not run). The band that 4 GHz takes is 2 / 4 / 0 (g 2.01 / 1.57 /
+2.04 /V from the restart fit), K 0.44 / 0.33 / 0.48 with the pump's own current (bench loop).
+The pumps' current follows the reference frequency (switched-capacitor reference) and the loop
+capacitor is 450 fF x kc, so K moves only with the line's gain g. Lock transients:
+[lock_model_tt.png](lock_model_tt.png) (model, from reset), [lock_tt_run2.png](lock_tt_run2.png)
+(transistors, run 2 with the step), both drawn from CI run 7's folders. With every wire load doubled see the margins below.
 
 ## Margins with every wire load doubled (make wires2x, doc/margins.md)
 
@@ -358,13 +357,13 @@ Layout: [flow_layout.png](flow_layout.png).
 
 Transistors: refgate 16, lsff 14, dstage 7 (band loads are gate capacitors), ghalf 42 (lsff and
 4 dstage), ocomb 14 (one on ckout, a replica on each gi), lvlup 4, calmux 8, tspc 13, div16 52
-and two kit inverters, edgecnt 82, pfd 168 (an arm-delay C and a wire load on each inner net), cp 49 (4 R; 1 pF and 30 fF), vpsel 12,
+and two kit inverters, edgecnt 82, pfd 168 (an arm-delay C and a wire load on each inner net), cp 48 (2 R; 1 pF and 30 fF), scref 37 (6 R; the 70 fF C_ref and 3.8 pF of filter and hold capacitors), vpsel 12,
 cmp 19 (600 fF hold capacitor on inn), ldo 12 (7 R; 1 nF output, 10 pF reference filter). The
 top adds the two 450 fF x kc loop capacitors and the OR2 of preset and frun. Bench model's area
-reader (benches/area.py, CI run 3): 916 devices, 5818 fins, and 1.014 nF of ideal capacitors
-at kc = 1: 101475 um2 (row `area_um2`, reported). The loop bench's deck holds 958 transistors,
-each paid at every time point: the 916 of clockmult (by leaf, instances x devices: pfd 2 x 168,
-tspc 12 x 13 (8 in the arming counters, 4 in div16), cp 2 x 49, edgecnt's own 2 x 30, dstage
+reader (benches/area.py, CI run 7): 951 devices, 5928 fins, and the ideal capacitors (101774 um2)
+at kc = 1: 101802 um2 (row `area_um2`, reported). The loop bench's deck holds 993 transistors,
+each paid at every time point: the 951 of clockmult (by leaf, instances x devices: pfd 2 x 168,
+tspc 12 x 13 (8 in the arming counters, 4 in div16), cp 2 x 48, scref 37, edgecnt's own 2 x 30, dstage
 8 x 7, ocomb 3 x 14, cmp 2 x 19, calmux 4 x 8, lsff 2 x 14, lvlup 4 x 4, refgate 16, ldo 12,
 vpsel 12, the kit's OR2x2 8, INVx2 4, INVx1 2; area.devices_by_cell on the netlists of
 bench model's run at tt) and the bench's reference buffer BUFx4 (10) and clock driver BUFx12f
