@@ -450,8 +450,8 @@ the 450 fF loop capacitor.
        last vctrl of each half.
      - Bench loop (run 1 figures ``*_run1``, ``locked_run1``, ``e_run1.txt``), tt / ss / ff;
        tests/test_settle.py.
-     - locked_run1 1 / 1 / 0 in CI run 5 (ff: a 0.77 ps move into the judged runs); 1 at ff after run 1 settles to under half the rule's step (loop ff rerun); run 1 2.5-4 min a corner (schematic with fitted stand-ins).
-     - partly: lock at ff not yet shown by the two-run path (run 2's first cycle moved 0.505 ps; that start cycle is no longer judged, not run again)
+     - locked_run1 1 / 1 / 1, locked 1 / 1 / 1; run 1 1.6-3.9 min a corner (loop, tt / ss / ff, CI run 7, schematic with fitted stand-ins).
+     - answered
    * - T7
      - ``measure.corrects`` passed a lost (flat) step and a decaying wrong-sign response, and
        failed a K = 0.6 loop's last small correction.
@@ -465,8 +465,8 @@ the 450 fF loop capacitor.
        pass; a lost step, a wrong sign, a swapped sign, growth, a dead pump, a slow decay (61 %
        left), half and 1.55 steps, ringing and a 0.2 ps step back fail; short and nan records
        fail. Bench loop ``step_corrected_u``, ``step_corrected_l``, ``lock_rule_before_step``.
-     - step_corrected 1 / 1 at tt, ss, ff; lock_rule_before_step 1 / 1 / 0 (loop, CI run 5, schematic).
-     - answered at tt and ss; ff as T6
+     - step_corrected 1 / 1 and lock_rule_before_step 1 at tt, ss and ff; first responses +20.2 / -20.1 ps at tt (loop, CI run 7, schematic).
+     - answered
    * - T8
      - Agreement within 20 % passed a model with 0.6-1.6 times the transistors' loop gain (1.5
        times read 19.55 % at tt).
@@ -477,8 +477,8 @@ the 450 fF loop capacitor.
        beside agree_pct.
      - tests/test_measure.py (k found on either sign; a factor of 1.5 in both orders; flat,
        short and nan responses refused); bench loop ``decay_ratio``, tt / ss / ff.
-     - decay_ratio 0.858 / 0.810 / 0.920, agree_pct 7.6 / 8.6 / 8.4 % (loop, tt / ss / ff, CI run 5, schematic and model).
-     - answered (ss 1 % inside the row)
+     - decay_ratio 0.880 / 0.864 / 0.898, agree_pct 6.4 / 6.4 / 7.3 % (loop, tt / ss / ff, CI run 7, schematic and model).
+     - answered
    * - T9
      - The logic rows judged parameter sets written before the pump's preset buffer and the cal
        mux were reworked.
@@ -500,10 +500,13 @@ the 450 fF loop capacitor.
        after the step (was 4-8, 10 and 8: 24-28 cycles); the loop's model block runs at trim
        code 16 alone; the regulator's fault on the short bench supply (row supply_ripple, tt);
        counters.sp's measures checked. The trim bank was already one device a bit (958 devices
-       in the loop deck, doc/datasheet.md).
+       in the loop deck, doc/datasheet.md). ``make test`` runs at most four benches at once
+       (eight at once cost range 2.8 times its CPU time alone on the shared cache); the flow's
+       router reuses global routing's pin access and places at density 0.40 (13 % less CPU,
+       the same slacks, doc/failures.md, flow).
      - ``time make test`` in .ci/run (user and system CPU); signoff's per-bench wall times.
-     - 210.7 CPU-minutes, 47.8 min wall on 8 cores; the loop 30.6 / 30.2 / 29.2 min a corner (CI run 5).
-     - open: over 180 minutes and 30 minutes a corner here (pending ci_cost)
+     - 154.1 CPU-minutes, 42.5 min wall on 8 cores at four benches at once; the longest bench the loop at tt, 23.3 min; spe_mm 23.0 (CI run 7).
+     - answered: within 180 CPU-minutes and 30 minutes a bench
    * - T11
      - K spread 0.17-0.53 (3.1 times), since Icp/C went as 1/(kr kc).
      - m
@@ -515,9 +518,7 @@ the 450 fF loop capacitor.
      - Bench range ``k_loop_225`` / ``_250`` / ``_275``, ``k_min``, ``k_max`` (rows k_loop_min
        >= 0.28, k_loop_max <= 0.52), tt / ss / ff; bench cp (mismatch, net charge); spe,
        spe_mm; tests/test_model_sv.py (the model's K the same at two reference frequencies).
-     - K 0.432-0.468 / 0.294-0.357 / 0.469-0.503 (range, tt / ss / ff, schematic, runs of the
-       merged cells before CI run 6): 1.71 times; up - down within 0.81 % at every level and
-       corner (bench cp); spe_mm worst 3.99 ps at tt.
+     - K 0.432-0.468 / 0.294-0.357 / 0.469-0.503 (range, tt / ss / ff, CI run 7, schematic): 1.71 times; up - down within 0.81 % at every level and corner (bench cp, runs of the merged cells); spe_mm worst 3.99 ps at tt (CI run 7).
      - answered
    * - T12
      - doc/model.md and the datasheet's margins column quoted figures that no current run made.
@@ -547,7 +548,7 @@ the 450 fF loop capacitor.
      - The lock rule on run 2's cycles before the step; after it, judged on e less its value
        before the step (``step_corrected``).
      - tests/test_measure.py; bench loop.
-     - lock_rule_before_step 1 at tt and ss (CI run 5).
+     - lock_rule_before_step 1 at tt, ss and ff (CI run 7).
      - answered
    * - P2
      - One settling cycle from up to 6 ps left 4.2-1.0 ps in the measured cycles.
@@ -559,8 +560,8 @@ the 450 fF loop capacitor.
        rule's step: a breakpoint source would cut every step after a breakpoint to a tenth
        (ngspice), so the coarse settling step was not taken.
      - Bench loop ``settled_run2``, tt / ss / ff.
-     - settled_run2 1 / 1 (settle_step 0.24 / 0.27 ps, settle_left 0.25 / 0.40 ps) at tt / ss; ff 0 (0.51 ps) (CI run 5).
-     - partly (ff)
+     - settled_run2 1 at tt, ss and ff (settle_step 0.13 / 0.28 / 0.12 ps, settle_left 0.15 / 0.24 / 0.29 ps; CI run 7).
+     - answered
    * - P3
      - 25 minutes a corner and 160 core-minutes did not close (run 1 at 1.25 ps steps with 600
        transistors, about 1.4 minutes a cycle).
@@ -568,8 +569,8 @@ the 450 fF loop capacitor.
      - Run 1's stand-ins emit only the edges used and its step floats; its cost was measured on
        two cycles first (bench loop_run1_cost); the budget is the README's cost paragraph.
      - Bench loop_run1_cost (tt); CI run 5's times.
-     - run 1 about 25 s a reference cycle at tt against about 120 s on transistors (loop_run1_cost); loop 29-31 min a corner (CI run 5).
-     - partly (ci_cost)
+     - run 1 1.6-3.9 min a corner; the loop 18.5-23.3 min a corner, the sign-off 154.1 CPU-minutes (CI run 7).
+     - answered
    * - P5
      - A hash over netlists fails in every clean clone (each holds its sch_path).
      - m
