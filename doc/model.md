@@ -117,48 +117,48 @@ over 10 mV, moved by up to 25 %, which moves the supply figure by under 0.05 ps.
 ## Figures
 
 All from bench `model` (`make model-params`: `signoff sim signoff/clockmult.toml model --corner
-tt,ss,ff`, the runs that write tests/cases/model_*.svh), run on commit 601ca75, whose sources
-the committed sets' hash matches; it rewrote the three sets byte for byte. One run at each corner: tt 0.7 V 25 C; ss 0.665 V 105 C, kr = kc = 1.2; ff 0.735 V
+tt,ss,ff`, the runs that write tests/cases/model_*.svh), run on commit ca9b6cf (the switched-capacitor reference), whose sources
+the committed sets' hash matches (commit 1732acb holds the sets it wrote). One run at each corner: tt 0.7 V 25 C; ss 0.665 V 105 C, kr = kc = 1.2; ff 0.735 V
 0 C, kr = kc = 0.8; wire_k 1. "Schematic" figures are the block runs' (schematic transistors);
 "model" figures come from the model in Icarus with that corner's parameters.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| supply_pp_ps: 20 mV pk-pk at 10 MHz on vdd, loop locked, worst of 225/250/275 MHz (limit 6 ps) | 0.816 | 1.500 | 0.403 | model |
-| rj_ps, 1 MHz-2 GHz at the 250 MHz lock point (limit 4 ps; estimate, model/noise.py) | 0.97 | 1.15 | 0.86 | estimate |
-| lock_us: from reset, band search and trim, worst of 225/250/275 MHz (limit 2 us) | 1.73 | 1.74 | 1.90 | model around the RTL |
-| dj_per_duty_ps: DJ(51 %) - DJ(50 %) at 250 MHz | 9.08 | 7.21 | 8.82 | model |
-| dj_lock_ps; with the combiner's 6 sigma skew (dj_lock_skew_ps) | 1.16; 5.29 | 3.03; 8.79 | 1.42; 4.26 | model |
-| area_um2 (devices and ideal capacitors) | 101415 | 101415 | 101415 | netlists |
-| K a cycle at 250 MHz, 8 g T G Icp / C | 0.462 | 0.233 | 0.720 | schematic parameters |
-| trim code the model's search finds; locked e then | 15, -0.29 ps | 14, +0.08 ps | 15, -0.57 ps | model |
+| supply_pp_ps: 20 mV pk-pk at 10 MHz on vdd, loop locked, worst of 225/250/275 MHz (limit 6 ps) | 0.813 | 1.456 | 0.444 | model |
+| rj_ps, 1 MHz-2 GHz at the 250 MHz lock point (limit 4 ps; estimate, model/noise.py) | 0.96 | 1.18 | 0.78 | estimate |
+| lock_us: from reset, band search and trim, worst of 225/250/275 MHz (limit 2 us) | 1.73 | 1.73 | 1.91 | model around the RTL |
+| dj_per_duty_ps: DJ(51 %) - DJ(50 %) at 250 MHz | 9.18 | 8.38 | 8.65 | model |
+| dj_lock_ps; with the combiner's 6 sigma skew (dj_lock_skew_ps) | 1.07; 5.19 | 1.86; 7.62 | 1.59; 4.44 | model |
+| area_um2 (devices and ideal capacitors) | 101802 | 101802 | 101802 | netlists |
+| K a cycle at 250 MHz, 8 g T G Icp / C | 0.466 | 0.343 | 0.489 | schematic parameters |
+| trim code the model's search finds; locked e then | 15, -0.37 ps | 14, -1.10 ps | 15, -0.34 ps | model |
 | vreg; PSRR at 10 MHz; at dc | 0.552 V; -46.6 dB; -2.0 dB | 0.526 V; -47.7 dB; -2.0 dB | 0.580 V; -43.9 dB; -2.0 dB | schematic (regulator) |
 | regulator start-up to 1 % | 43.0 ns | 83.1 ns | 24.6 ns | schematic |
 | bands kept at 225 / 250 / 275 MHz | 1 / 2 / 3 | 3 / 4 / 5 | 0 / 0 / 1 | schematic (free-running) |
 | L - T/2; arming latency | -0.15 ps; 24.3 ps | -0.56 ps; 36.8 ps | -0.51 ps; 17.1 ps | schematic |
 | ref to g; g to gi; a to ckout | 15.6; 24.7; 31.0 ps | 23.5; 35.4; 42.7 ps | 11.0; 18.3; 23.6 ps | schematic |
-| pump up / down at vlo, vmid, vhi (uA) | 50.3/49.5, 48.9/48.9, 46.4/47.3 | 39.0/39.5, 37.6/38.9, 34.9/37.1 | 63.8/62.2, 61.7/61.4, 58.7/59.6 | schematic |
-| detector gain (width per e); reset width; zero-charge e at code 16 | 1.06; 27.2 ps; +0.78 ps | 1.07; 38.5 ps; +2.35 ps | 1.04; 20.7 ps; +0.60 ps | schematic (detector) |
-| cal-mode e at code 16 | -1.30 ps | -2.26 ps | -0.78 ps | schematic |
-| trim weights bit 0..4 (ps) | 1.03 2.06 4.09 8.10 16.35 | 1.03 2.06 4.10 8.13 16.55 | 1.09 2.17 4.32 8.56 17.30 | schematic |
+| pump up / down at vlo, vmid, vhi (uA) | 50.8/50.0, 49.5/49.4, 47.1/47.7 | 57.9/56.9, 56.1/56.2, 51.8/52.9 | 43.3/42.8, 41.9/42.1, 40.0/40.8 | schematic |
+| detector gain (width per e); reset width; zero-charge e at code 16 | 1.05; 27.2 ps; +0.69 ps | 1.07; 38.5 ps; +1.17 ps | 1.04; 20.7 ps; +0.80 ps | schematic (detector) |
+| cal-mode e at code 16 | -1.23 ps | -2.26 ps | -0.63 ps | schematic |
+| trim weights bit 0..4 (ps) | 1.03 2.06 4.10 8.12 16.38 | 1.02 2.04 4.07 8.08 16.46 | 1.09 2.18 4.34 8.61 17.36 | schematic |
 | late / early flag thresholds in e | +9.0 / -4.5 ps | +11.0 / -4.5 ps | +9.1 / -7.0 ps | schematic |
 | comparator offset; decision at 10 mV | 0.44 mV; 182 ps | 1.69 mV; 238 ps | 0.69 mV; 142 ps | schematic |
-| wall time of the bench, one thread (about five runs on the machine) | 221 s | 217 s | 217 s |  |
+| wall time of the bench, one thread (about five runs on the machine) | 210 s | 206 s | 212 s |  |
 
 Step response (model, 250 MHz, trims at 16, rising edges +20 ps): each half's e in the 8 runs
 from the first after the step (ps):
 
 | corner | upper half | lower half (before: e_l_before) |
 |---|---|---|
-| tt | 20.7 11.5 6.6 3.9 2.5 1.7 1.3 1.0 | (-19.3) -10.0 -5.0 -2.3 -0.9 -0.1 0.3 0.5 0.6 |
-| ss | 22.2 17.6 14.0 11.3 9.2 7.6 6.4 5.4 | (-17.8) -13.0 -9.4 -6.7 -4.5 -2.9 -1.7 -0.8 -0.1 |
-| ff | 20.6 6.3 2.3 1.1 0.8 0.7 0.7 0.7 | (-19.4) -5.0 -0.9 0.2 0.5 0.6 0.6 0.6 0.6 |
+| tt | 20.7 11.4 6.4 3.7 2.3 1.6 1.1 0.9 | (-19.3) -10.1 -5.0 -2.4 -0.9 -0.2 0.2 0.4 0.5 |
+| ss | 21.0 14.2 9.6 6.7 4.8 3.5 2.7 2.1 | (-19.0) -12.1 -7.6 -4.6 -2.6 -1.4 -0.5 -0.0 0.3 |
+| ff | 20.8 11.2 6.2 3.6 2.3 1.6 1.2 1.0 | (-19.2) -9.4 -4.4 -1.8 -0.5 0.1 0.5 0.7 0.7 |
 
 Each decays toward the locked e by about 1 - K a cycle (successive moves of the upper half
-shrink by 0.54 at tt, 0.77 at ss, 0.28 at ff; K at 250 MHz 0.46 / 0.23 / 0.72). The
+shrink by 0.53 at tt, 0.65 at ss, 0.52 at ff; K at 250 MHz 0.47 / 0.34 / 0.49). The
 regulator fault (tests/faults/ldo_comp_wrong_node.patch, run on a patched copy at tt) moved
 the PSRR at 10 MHz to -2.5 dB and supply_pp_ps to 31.5 ps (limit 6); no other parameter or
-figure moved.
+figure moved (an earlier run, on the resistor-referenced pump).
 
 ## The supply jitter alone (bench supply)
 
