@@ -524,13 +524,13 @@ the 450 fF loop capacitor.
      - doc/model.md and the datasheet's margins column quoted figures that no current run made.
      - m
      - doc/model.md's figures and step responses are taken from ``make model-params`` on the
-       current cells (commit 601ca75; it rewrote the committed parameter sets byte for byte);
-       the datasheet's loop section from CI run 5 and the loop ff rerun. The margins column
+       current cells (commit ca9b6cf, the sets it wrote committed at 1732acb); the datasheet's
+       loop section and the README from CI run 7. The margins column
        (``make wires2x``, about 100 minutes on 8 cores) was not run again: it stays marked as
        made on older cells, and the range rows at wire_k 2 in the README are CI run 5's.
      - ``make model-params`` (build/signoff/model3); CI run 5's values.csv.
-     - K at 250 MHz 0.462 / 0.233 / 0.720, trim code 15 / 14 / 15 (model bench, tt / ss / ff,
-       schematic parameters and model, commit 601ca75).
+     - K at 250 MHz 0.466 / 0.343 / 0.489, trim code 15 / 14 / 15 (model bench, tt / ss / ff,
+       schematic parameters and model, commit ca9b6cf); the loop section from CI run 7.
      - partly: the margins column waits for a ``make wires2x`` run
    * - T13
      - counters.sp let a failed .meas keep an earlier window's value.

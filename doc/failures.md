@@ -230,8 +230,9 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   300 ns at ss 275 MHz after en (scratch); bench cp starts its schedule 300 ns after it, and the
   python decks start it from its state at the end of a settled run at the corner and fref
   (freerun.scref_state); operating-point and noise decks feed each pump an ideal sink of that
-  measured current, so the reference's own noise is not in the noise budget. Open: the loop (bench
-  loop) at every corner not run with it.
+  measured current, so the reference's own noise is not in the noise budget. Taken: with it bench
+  loop locked and met every row at tt, ss and ff (CI run 7), after the pump's operating point
+  at ff was mended (loop, below).
 
 ## pfd
 - **The time step collapsed to 1e-17 s**: in the flop's last stage the middle node floated
