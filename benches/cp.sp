@@ -41,7 +41,7 @@ Xcp2 0 0 vddd vddd en preset vp ibl out2 vdda 0 cp
 Cl2 out2 0 {450f*kc}
 Cg2 out2 0 2f
 Cwo2 out2 0 {0.6f*wire_k*kc}
-* schedule (ns): presets to vlo 0-16 (vp from vhi at 1) and vhi 23-38, each released into up+dn
+* schedule (ns after the 300 ns start, td): presets to vlo 0-16 (vp from vhi at 1) and vhi 23-38, each released into up+dn
 * 1.2 ns, up+dn 0.2 ns, dn 0.4 ns, up 0.8 ns; preset to vmid 45-60, six 25 ps up+dn cycles from 61,
 * the same four pulses from 84 with a quiet 87-97 before the last two
 Vua ua 0 pwl(0 {vdd} 17n {vdd} 17.01n 0 18.2n 0 18.21n {vdd} 19n {vdd} 19.01n 0 19.2n 0 19.21n {vdd} 21n {vdd}
@@ -81,7 +81,7 @@ meas tran vlo_v avg v(vlo) from=305n to=315n
 meas tran vmid_v avg v(vmid) from=305n to=315n
 meas tran vhi_v avg v(vhi) from=305n to=315n
 * each level: error 0.9 ns after release; up+dn 1.2 ns less up+dn 0.2 ns gives up - dn; up centred
-* vlo: preset from 1 ns, released at 16 ns
+* vlo: preset from 301 ns, released at 316 ns
 let ex_lo = abs(v(out) - vlo_v) - 2e-3
 meas tran ts_lo when ex_lo=0 cross=last from=301n to=316n
 meas tran p_lo find v(out) at=316.9n
@@ -98,7 +98,7 @@ let i_up_vlo_ua = ctot*(ub_lo - ua_lo)/0.3n*1e6
 let dq_lo = ctot*((o2_lo - o1_lo) - (o3_lo - o2_lo))/1n*1e6
 let i_dn_vlo_ua = i_up_vlo_ua - dq_lo
 let mm_vlo_pct = 200*dq_lo/(i_up_vlo_ua + i_dn_vlo_ua)
-* vhi: preset from 23 ns, released at 38 ns
+* vhi: preset from 323 ns, released at 338 ns
 let ex_hi = abs(v(out) - vhi_v) - 2e-3
 meas tran ts_hi when ex_hi=0 cross=last from=323n to=338n
 meas tran p_hi find v(out) at=338.9n
@@ -115,7 +115,7 @@ let i_up_vhi_ua = ctot*(ub_hi - ua_hi)/0.3n*1e6
 let dq_hi = ctot*((o2_hi - o1_hi) - (o3_hi - o2_hi))/1n*1e6
 let i_dn_vhi_ua = i_up_vhi_ua - dq_hi
 let mm_vhi_pct = 200*dq_hi/(i_up_vhi_ua + i_dn_vhi_ua)
-* vmid: preset from 45 ns, released at 60 ns
+* vmid: preset from 345 ns, released at 360 ns
 let ex_mid = abs(v(out) - vmid_v) - 2e-3
 meas tran ts_mid when ex_mid=0 cross=last from=345n to=360n
 meas tran p_mid find v(out) at=360.9n

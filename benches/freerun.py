@@ -211,6 +211,11 @@ SCREF_NODES = ("x", "mb", "nz", "mf", "nb", "vc", "vh", "ma", "at", "te", "sr", 
 _scref_states = {}
 
 
+def bias_diode(name, net):
+    """A pump's bias diode (cp's N3) as the load of a reference output with no pump on it."""
+    return f"{name} {net} {net} vdd vdd pmos_lvt nfin=10 l=40n"
+
+
 def ref_clock(fref, net="ref", drive="vdd"):
     """A reference clock `net` at fref: a pulse through two kit inverters on `drive`."""
     half = 0.5 / fref - 10e-12
@@ -232,8 +237,7 @@ def scref_state(corner, fref=FREF, transform=None, tag=None):
     meas = "\n".join(f".meas tran m_{n} avg v(xsc.{n}) from={t_from:.5e} to={t_end:.5e}" for n in SCREF_NODES)
     body = "\n".join(["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", *ref_clock(fref),
                       "Xsc ref en ibu ibl vdd 0 scref",
-                      "Vmu ibu du 0", "Nu du du vdd vdd pmos_lvt nfin=10 l=40n",
-                      "Nl ibl ibl vdd vdd pmos_lvt nfin=10 l=40n",
+                      "Vmu ibu du 0", bias_diode("Nu", "du"), bias_diode("Nl", "ibl"),
                       f".tran 1p {t_end:.5e} 0 5p",
                       f".meas tran m_ib avg i(vmu) from={t_from:.5e} to={t_end:.5e}"]) + "\n" + meas
     if transform is not None:

@@ -81,7 +81,7 @@ Vvp vp 0 {vmid:.6f}
 Xsc ref vdd ib ib2 vdd 0 scref
 {freerun.scref_ic(corner, "xsc", fref)}
 * the other pump's bias diode
-N2 ib2 ib2 vdd vdd pmos_lvt nfin=10 l=40n
+{freerun.bias_diode("N2", "ib2")}
 Vup up 0 {pulse(0, '{vdd}', 0)}
 Vupb upb 0 {pulse(0, 0, '{vdd}')}
 Vdn dn 0 {pulse(1, '{vdd}', 0)}

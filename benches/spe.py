@@ -273,6 +273,8 @@ def wave(level0, times, high="{vdd}", edge=EDGE):
     return pts
 
 
+# the lower pump's bias diode, with no pump on it
+BIAS_L = freerun.bias_diode("N1", "ibl")
 PATH = """
 Vdd vdd 0 {{vdd}}
 Vrefsup vrefsup 0 {{vdd}}
@@ -316,7 +318,7 @@ Xpfu rf_u fb_u arm_u clr_u cal t4 t3 t2 t1 t0 up dn upb dnb late early vdd 0 pfd
 Crep rf_u 0 {{{ckl:.4g}*kc}}
 * the pumps' current reference on the reference; the lower pump's bias diode
 Xsc ref vdd ibu ibl vdd 0 scref
-N1 ibl ibl vdd vdd pmos_lvt nfin=10 l=40n
+{bias}
 Xcpu up dn upb dnb vdd preset vp ibu vctrl vdd 0 cp
 Vq vctrl vcap 0
 Cu vcap 0 {{450f*kc}}
@@ -420,7 +422,7 @@ class Bench:
         """A path deck: every one starts in the search's state (cal 1, code 16) and sets its
         own cal and code under preset, so that all share one operating point."""
         pre = pwl(wave(1, [T_REL]))
-        return PATH.format(ref=pwl(ref), d2=pwl(d2), pre=pre, cal=source(1, cal),
+        return PATH.format(ref=pwl(ref), d2=pwl(d2), pre=pre, cal=source(1, cal), bias=BIAS_L,
                            trim=trim_lines(code, CODE_ZERO), ckl=self.ckl, wires=wire_lines()) + \
             "\n" + freerun.scref_ic(self.corner, "xsc", transform=self.body, tag=self.seed) + f"\n{PATH_SAVE}\n.tran {self.tstep} {t_end:.5e} 0 {self.tstep}\n"
 
@@ -677,7 +679,7 @@ echo "ends_ok = $&ok"
         pre = wave(1, pre_t)
         ck = wave(0, sorted([t for s_ in strobes for t in (s_, s_ + 0.25 * TREF)]))
         t_end = strobes[-1] + 0.35 * TREF
-        circuit = PATH.format(ref=pwl(wave(1, ref_t)), d2=pwl(wave(1, d2_t)), pre=pwl(pre), cal="{vdd}",
+        circuit = PATH.format(ref=pwl(wave(1, ref_t)), d2=pwl(wave(1, d2_t)), pre=pwl(pre), cal="{vdd}", bias=BIAS_L,
                               trim=trim_lines(CODE_ZERO), ckl=self.ckl, wires=wire_lines())
         circuit = circuit.replace("Xcmu 0 vctrl vmid cmpo vdd 0 cmp",
                                   "Vcks cks 0 pwl(" + pwl(ck) + ")\nXbc 0 vdd cks cmpclk BUFx2_ASAP7_75t_L\n"
