@@ -118,7 +118,7 @@ over 10 mV, moved by up to 25 %, which moves the supply figure by under 0.05 ps.
 
 All from bench `model` (`make model-params`: `signoff sim signoff/clockmult.toml model --corner
 tt,ss,ff`, the runs that write tests/cases/model_*.svh), run on commit ca9b6cf (the switched-capacitor reference), whose sources
-the committed sets' hash matches (commit 1732acb holds the sets it wrote). One run at each corner: tt 0.7 V 25 C; ss 0.665 V 105 C, kr = kc = 1.2; ff 0.735 V
+the committed sets' hash then matched; make model-params on 2917fb5, after a change that left every deck's text the same, wrote the same values. One run at each corner: tt 0.7 V 25 C; ss 0.665 V 105 C, kr = kc = 1.2; ff 0.735 V
 0 C, kr = kc = 0.8; wire_k 1. "Schematic" figures are the block runs' (schematic transistors);
 "model" figures come from the model in Icarus with that corner's parameters.
 
