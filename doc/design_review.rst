@@ -434,6 +434,41 @@ the 450 fF loop capacitor.
        schematic). DJ after trim: not run.
      - partly: with the cal mux's rework normal mode sits within 0.3-0.9 ps of zero after the
        trim, but DJ after trim is not run (pending ``dj_after_trim``).
+   * - T1
+     - 69 devices at l = 40-500 nm, where the kit's rules fix every gate at 20 nm.
+     - S
+     - Not yet: stacks of 20 nm gates (architecture 5.1). The switched-capacitor reference is at 20 nm throughout.
+     - Netlist check refusing other lengths (not built); every row again.
+     - 68 devices of cells/ and spice/ not at 20 nm (netlists of this commit).
+     - open (pending devices_20nm)
+   * - T2
+     - No device carries junction areas; the fastest band at ss, wire_k 2 may fall under 4.4 GHz with them.
+     - S
+     - Not yet: junctions from nfin on every device, the band plan re-centred.
+     - Netlist check refusing a device without junctions (not built); range, plain and wire_k 2.
+     - not run
+     - open (pending junctions)
+   * - T3
+     - lsff lets a pulse cut by g falling run on to a; ckout is not gated until lock.
+     - S
+     - Not yet: the NAND/AND flip-flop and a glitch-free output gate (architecture 5.2).
+     - Bench handover, the cut swept at ss and ff (not built).
+     - not run
+     - open (pending lsff_flipflop, output_gate)
+   * - T4
+     - The band plates sit on ideal sources in range, spe and loop.
+     - m
+     - Not yet: a kit buffer per plate net with its wire (architecture 5.3).
+     - range and loop with the buffers.
+     - not run
+     - open (pending band_plates)
+   * - T5
+     - The regulator is judged against an ideal load at about a tenth of its sizing, with a 1 nF capacitor.
+     - m
+     - Not yet: the bench on the running line, phase margin 30-150 uA at each corner, the capacitor resized.
+     - Bench ldo on the running line (not built).
+     - not run
+     - open (pending ldo_real_load)
    * - T6
      - The lock row at every corner rested on a settling run in which no transistor acted (the
        real-number model in Icarus), and run 2 started at the restart fit's point, not where
@@ -541,6 +576,13 @@ the 450 fF loop capacitor.
      - tspc fmax 40 GHz, divider checks 1, divider 4.57 uW, arm latency 20.59 ps,
        ``measures_failed`` 0 (counters, tt, schematic).
      - answered
+   * - T14-T18
+     - Lock flags and relock, the trimmed loop and the model's codes, the crossings' misses, the level-ups' cost, noise.py's inputs.
+     - m
+     - Not yet (the open issues after this one).
+     - make crossings; bench loop trimmed; the level-ups' current and jitter.
+     - crossings' misses and the noise estimate's shares as in signoff/pending (runs named there).
+     - open (pending crossings, dj_after_trim, flag_timing, model_offset, noise_line, lvlup_cost)
    * - P1
      - The first lock rule held |e| <= 20 ps across the step, which a correct loop breaks (e_l
        reads -23 ps after a +20 ps step at tt).
@@ -571,6 +613,13 @@ the 450 fF loop capacitor.
      - Bench loop_run1_cost (tt); CI run 5's times.
      - run 1 1.6-3.9 min a corner; the loop 18.5-23.3 min a corner, the sign-off 154.1 CPU-minutes (CI run 7).
      - answered
+   * - P4
+     - A handover bench at three cut points passes or fails on its origin.
+     - m
+     - Planned: the cut swept in 5 ps steps, the runt rule in lock only, the output gated until lock.
+     - Bench handover (not built).
+     - not run
+     - open (pending lsff_flipflop, output_gate)
    * - P5
      - A hash over netlists fails in every clean clone (each holds its sch_path).
      - m
