@@ -13,7 +13,13 @@ export FLOW_HOME ?= /opt/orfs/flow
 .PHONY: all netlists lock lock-whole range model model-params params-fresh test pytest clean rtl-lint logic flow plots
 all: netlists
 
-netlists: $(CELLS:%=$(NETDIR)/%.spice)
+netlists: $(CELLS:%=$(NETDIR)/%.spice) $(NETDIR)/composites.ok
+
+# the hand-written composites' devices, by the leaves' rule
+$(NETDIR)/composites.ok: $(wildcard spice/*.spice) benches/netcheck.py
+	@mkdir -p $(NETDIR)
+	for f in $(wildcard spice/*.spice); do python3 benches/netcheck.py --composite $$f || exit 1; done
+	touch $@
 
 # One netlist per leaf; HOME points at a private folder so xschem runs with an empty HOME.
 .SECONDEXPANSION:

@@ -2,8 +2,8 @@
 .param vrg=0.55
 .subckt drv in out vp vss
 * stimulus inverter of the vreg domain, 3 fins (as the lsff's output stage)
-N1 out in vp vp pmos_lvt nfin=3 l=20n
-N2 out in vss vss nmos_lvt nfin=3 l=20n
+N1 out in vp vp pmos_lvt nfin=3 l=20n asej=714e-18 adej=714e-18 psej=246e-9 pdej=246e-9
+N2 out in vss vss nmos_lvt nfin=3 l=20n asej=714e-18 adej=714e-18 psej=246e-9 pdej=246e-9
 .ends
 
 * ---- combiner: a_u toggles at 4 GHz for 8 periods with a_l = 1, then a_l toggles with a_u = 1.

@@ -9,41 +9,43 @@ X2 ck clr q1 q2 qb2 vdd vss tspc
 X3 ck clr q2 q3 qb3 vdd vss tspc
 * arm = AND(q3, qb2); qb2 rises last, so its nmos sits at the output
 * series nmos and inverter pmos 3 fins: arm's rise is the arming latency (T/4 at ss)
-N1 armb qb2 vdd vdd pmos_lvt nfin=1 l=20n
-N2 armb q3 vdd vdd pmos_lvt nfin=1 l=20n
-N3 armb qb2 na vss nmos_lvt nfin=3 l=20n
-N4 na q3 vss vss nmos_lvt nfin=3 l=20n
-N5 arm armb vdd vdd pmos_lvt nfin=3 l=20n
-N6 arm armb vss vss nmos_lvt nfin=1 l=20n
-* g rise pulse: 21 ps tt, 33 ps ss; the 40n inverter sets the width
-N7 g1 g vdd vdd pmos_lvt nfin=1 l=40n
-N8 g1 g vss vss nmos_lvt nfin=1 l=40n
-N9 g2 g1 vdd vdd pmos_lvt nfin=1 l=20n
-N10 g2 g1 vss vss nmos_lvt nfin=1 l=20n
-N11 gdb g2 vdd vdd pmos_lvt nfin=1 l=20n
-N12 gdb g2 vss vss nmos_lvt nfin=1 l=20n
+N1 armb qb2 vdd vdd pmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
+N2 armb q3 vdd vdd pmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
+N3 armb qb2 na vss nmos_lvt nfin=3 l=20n asej=0 adej=714e-18 psej=0 pdej=246e-9
+N4 na q3 vss vss nmos_lvt nfin=3 l=20n asej=714e-18 adej=714e-18 psej=246e-9 pdej=246e-9
+N5 arm armb vdd vdd pmos_lvt nfin=3 l=20n asej=714e-18 adej=714e-18 psej=246e-9 pdej=246e-9
+N6 arm armb vss vss nmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
+* g rise pulse: 21 ps tt, 33 ps ss; a stack of two 20 nm gates sets the width
+N7a g1 g n7m vdd pmos_lvt nfin=1 l=20n asej=0 adej=238e-18 psej=0 pdej=82e-9
+N7b n7m g vdd vdd pmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
+N8a g1 g n8m vss nmos_lvt nfin=1 l=20n asej=0 adej=238e-18 psej=0 pdej=82e-9
+N8b n8m g vss vss nmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
+N9 g2 g1 vdd vdd pmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
+N10 g2 g1 vss vss nmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
+N11 gdb g2 vdd vdd pmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
+N12 gdb g2 vss vss nmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
 * pb = NAND(g, gdb), 2-fin stack for a sharp start
-N13 pb g vdd vdd pmos_lvt nfin=1 l=20n
-N14 pb gdb vdd vdd pmos_lvt nfin=1 l=20n
-N15 pb g np vss nmos_lvt nfin=2 l=20n
-N16 np gdb vss vss nmos_lvt nfin=2 l=20n
+N13 pb g vdd vdd pmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
+N14 pb gdb vdd vdd pmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
+N15 pb g np vss nmos_lvt nfin=2 l=20n asej=0 adej=476e-18 psej=0 pdej=164e-9
+N16 np gdb vss vss nmos_lvt nfin=2 l=20n asej=476e-18 adej=476e-18 psej=164e-9 pdej=164e-9
 * p drives the latch only
-N17 p pb vdd vdd pmos_lvt nfin=1 l=20n
-N18 p pb vss vss nmos_lvt nfin=1 l=20n
+N17 p pb vdd vdd pmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
+N18 p pb vss vss nmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
 * hold latch: rst sets h, p clears it
-N19 nh1 rst vdd vdd pmos_lvt nfin=1 l=20n
-N20 hb h nh1 vdd pmos_lvt nfin=1 l=20n
-N21 hb rst vss vss nmos_lvt nfin=1 l=20n
-N22 hb h vss vss nmos_lvt nfin=1 l=20n
-N23 nh2 p vdd vdd pmos_lvt nfin=1 l=20n
-N24 h hb nh2 vdd pmos_lvt nfin=1 l=20n
-N25 h p vss vss nmos_lvt nfin=1 l=20n
-N26 h hb vss vss nmos_lvt nfin=1 l=20n
+N19 nh1 rst vdd vdd pmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
+N20 hb h nh1 vdd pmos_lvt nfin=1 l=20n asej=0 adej=238e-18 psej=0 pdej=82e-9
+N21 hb rst vss vss nmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
+N22 hb h vss vss nmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
+N23 nh2 p vdd vdd pmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
+N24 h hb nh2 vdd pmos_lvt nfin=1 l=20n asej=0 adej=238e-18 psej=0 pdej=82e-9
+N25 h p vss vss nmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
+N26 h hb vss vss nmos_lvt nfin=1 l=20n asej=238e-18 adej=238e-18 psej=82e-9 pdej=82e-9
 * clr = p OR h, 2 fins: five flop resets and wire
-N27 clr pb vdd vdd pmos_lvt nfin=2 l=20n
-N28 clr hb vdd vdd pmos_lvt nfin=2 l=20n
-N29 clr pb nc vss nmos_lvt nfin=2 l=20n
-N30 nc hb vss vss nmos_lvt nfin=2 l=20n
+N27 clr pb vdd vdd pmos_lvt nfin=2 l=20n asej=476e-18 adej=476e-18 psej=164e-9 pdej=164e-9
+N28 clr hb vdd vdd pmos_lvt nfin=2 l=20n asej=476e-18 adej=476e-18 psej=164e-9 pdej=164e-9
+N29 clr pb nc vss nmos_lvt nfin=2 l=20n asej=0 adej=476e-18 psej=0 pdej=164e-9
+N30 nc hb vss vss nmos_lvt nfin=2 l=20n asej=476e-18 adej=476e-18 psej=164e-9 pdej=164e-9
 *
 * wire loads: 2 units on nets between the flops and the gates, 1 unit inside the gates
 Cw1 q0 vss {0.3f*wire_k*kc}

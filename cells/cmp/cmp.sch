@@ -83,7 +83,7 @@ C {lab_pin.sym} 420 -150 0 0 {name=l49 lab=out}
 C {lab_pin.sym} 380 -120 0 0 {name=l50 lab=outb}
 C {lab_pin.sym} 420 -90 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 420 -120 0 0 {name=l52 lab=vdd}
-C {sym/nlvt.sym} 300 -20 0 0 {name=N14 model=nmos_lvt nfin=1 l=20n}
+C {sym/nlvt.sym} 300 -20 0 0 {name=N14 model=nmos_lvt nfin=1 l=20n sj=0}
 C {lab_pin.sym} 320 -50 0 0 {name=l53 lab=out}
 C {lab_pin.sym} 280 -20 0 0 {name=l54 lab=outb}
 C {lab_pin.sym} 320 10 0 0 {name=l55 lab=m1}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 670 -150 0 0 {name=l65 lab=outb}
 C {lab_pin.sym} 630 -120 0 0 {name=l66 lab=out}
 C {lab_pin.sym} 670 -90 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 670 -120 0 0 {name=l68 lab=vdd}
-C {sym/nlvt.sym} 550 -20 0 0 {name=N18 model=nmos_lvt nfin=1 l=20n}
+C {sym/nlvt.sym} 550 -20 0 0 {name=N18 model=nmos_lvt nfin=1 l=20n sj=0}
 C {lab_pin.sym} 570 -50 0 0 {name=l69 lab=outb}
 C {lab_pin.sym} 530 -20 0 0 {name=l70 lab=out}
 C {lab_pin.sym} 570 10 0 0 {name=l71 lab=m2}

@@ -228,7 +228,7 @@ C {lab_pin.sym} 1180 -780 0 0 {name=l146 lab=preset}
 C {lab_pin.sym} 1220 -750 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 1220 -780 0 0 {name=l148 lab=vss}
 T {on with preset} 1230 -800 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 1200 -660 0 0 {name=N33 model=nmos_lvt nfin=160 l=40n}
+C {sym/nlvt.sym} 1200 -660 0 0 {name=N33 model=nmos_lvt nfin=160 l=40n sj=0}
 C {lab_pin.sym} 1220 -690 0 0 {name=l149 lab=qt}
 C {lab_pin.sym} 1180 -660 0 0 {name=l150 lab=vq}
 C {lab_pin.sym} 1220 -630 0 0 {name=l151 lab=qs}

@@ -56,7 +56,7 @@ C {lab_pin.sym} -220 610 0 0 {name=l29 lab=nd}
 C {lab_pin.sym} -260 640 0 0 {name=l30 lab=a}
 C {lab_pin.sym} -220 670 0 0 {name=l31 lab=vreg}
 C {lab_pin.sym} -220 640 0 0 {name=l32 lab=vreg}
-C {sym/nlvt.sym} -80 640 0 0 {name=N9 model=nmos_lvt nfin=6 l=20n}
+C {sym/nlvt.sym} -80 640 0 0 {name=N9 model=nmos_lvt nfin=6 l=20n sj=0}
 C {lab_pin.sym} -60 610 0 0 {name=l33 lab=nd}
 C {lab_pin.sym} -100 640 0 0 {name=l34 lab=gi}
 C {lab_pin.sym} -60 670 0 0 {name=l35 lab=m1}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 100 610 0 0 {name=l37 lab=m1}
 C {lab_pin.sym} 60 640 0 0 {name=l38 lab=a}
 C {lab_pin.sym} 100 670 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 100 640 0 0 {name=l40 lab=vss}
-C {sym/nlvt.sym} 240 640 0 0 {name=N11 model=nmos_lvt nfin=6 l=20n}
+C {sym/nlvt.sym} 240 640 0 0 {name=N11 model=nmos_lvt nfin=6 l=20n sj=0}
 C {lab_pin.sym} 260 610 0 0 {name=l41 lab=nd}
 C {lab_pin.sym} 220 640 0 0 {name=l42 lab=a}
 C {lab_pin.sym} 260 670 0 0 {name=l43 lab=m2}

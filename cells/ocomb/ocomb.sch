@@ -35,7 +35,7 @@ C {lab_pin.sym} -280 90 0 0 {name=l7 lab=nd}
 C {lab_pin.sym} -280 60 0 0 {name=l8 lab=vreg}
 T {nmos stacks: 3 fins each; N3/N4 = a_u over a_l, N5/N6 = a_l over a_u:} -560 140 0 0 0.2 0.2 {}
 T {each input sits once on top and once at the bottom (matched inputs).} -560 160 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} -400 240 0 0 {name=N3 model=nmos_lvt nfin=3 l=20n}
+C {sym/nlvt.sym} -400 240 0 0 {name=N3 model=nmos_lvt nfin=3 l=20n sj=0}
 C {lab_pin.sym} -380 210 0 0 {name=l9 lab=nd}
 C {lab_pin.sym} -420 240 0 0 {name=l10 lab=a_u}
 C {lab_pin.sym} -380 270 0 0 {name=l11 lab=m1}
@@ -45,7 +45,7 @@ C {lab_pin.sym} -380 310 0 0 {name=l13 lab=m1}
 C {lab_pin.sym} -420 340 0 0 {name=l14 lab=a_l}
 C {lab_pin.sym} -380 370 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} -380 340 0 0 {name=l16 lab=vss}
-C {sym/nlvt.sym} -250 240 0 0 {name=N5 model=nmos_lvt nfin=3 l=20n}
+C {sym/nlvt.sym} -250 240 0 0 {name=N5 model=nmos_lvt nfin=3 l=20n sj=0}
 C {lab_pin.sym} -230 210 0 0 {name=l17 lab=nd}
 C {lab_pin.sym} -270 240 0 0 {name=l18 lab=a_l}
 C {lab_pin.sym} -230 270 0 0 {name=l19 lab=m2}

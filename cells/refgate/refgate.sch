@@ -12,7 +12,7 @@ C {opin.sym} 700 -160 0 0 {name=p4 lab=g_l}
 C {iopin.sym} 700 -120 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 700 -80 0 0 {name=p6 lab=vss}
 T {NOR(ref, frun)} -500 -40 0 0 0.2 0.2 {}
-C {sym/plvt.sym} -400 40 0 0 {name=N1 model=pmos_lvt nfin=3 l=20n}
+C {sym/plvt.sym} -400 40 0 0 {name=N1 model=pmos_lvt nfin=3 l=20n sj=0}
 C {lab_pin.sym} -380 10 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -420 40 0 0 {name=l2 lab=frun}
 C {lab_pin.sym} -380 70 0 0 {name=l3 lab=ny}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 70 410 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 30 440 0 0 {name=l46 lab=fb}
 C {lab_pin.sym} 70 470 0 0 {name=l47 lab=z}
 C {lab_pin.sym} 70 440 0 0 {name=l48 lab=vdd}
-C {sym/nlvt.sym} -50 540 0 0 {name=N13 model=nmos_lvt nfin=3 l=20n}
+C {sym/nlvt.sym} -50 540 0 0 {name=N13 model=nmos_lvt nfin=3 l=20n sj=0}
 C {lab_pin.sym} -30 510 0 0 {name=l49 lab=z}
 C {lab_pin.sym} -70 540 0 0 {name=l50 lab=rb}
 C {lab_pin.sym} -30 570 0 0 {name=l51 lab=nz}

@@ -32,7 +32,7 @@ C {lab_pin.sym} -620 -540 0 0 {name=l10 lab=rb}
 C {lab_pin.sym} -580 -510 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} -580 -540 0 0 {name=l12 lab=vdd}
 T {p1 = NOR(rb, d2)} -570 -560 0 0 0.2 0.2 {}
-C {sym/plvt.sym} -600 -420 0 0 {name=N4 model=pmos_lvt nfin=2 l=20n}
+C {sym/plvt.sym} -600 -420 0 0 {name=N4 model=pmos_lvt nfin=2 l=20n sj=0}
 C {lab_pin.sym} -580 -450 0 0 {name=l13 lab=p1}
 C {lab_pin.sym} -620 -420 0 0 {name=l14 lab=d2}
 C {lab_pin.sym} -580 -390 0 0 {name=l15 lab=n1}
@@ -53,7 +53,7 @@ C {lab_pin.sym} -620 -60 0 0 {name=l26 lab=ref}
 C {lab_pin.sym} -580 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} -580 -60 0 0 {name=l28 lab=vdd}
 T {p2 = NOR(ref, d1)} -570 -80 0 0 0.2 0.2 {}
-C {sym/plvt.sym} -600 60 0 0 {name=N8 model=pmos_lvt nfin=2 l=20n}
+C {sym/plvt.sym} -600 60 0 0 {name=N8 model=pmos_lvt nfin=2 l=20n sj=0}
 C {lab_pin.sym} -580 30 0 0 {name=l29 lab=p2}
 C {lab_pin.sym} -620 60 0 0 {name=l30 lab=d1}
 C {lab_pin.sym} -580 90 0 0 {name=l31 lab=n2}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 770 -450 0 0 {name=l115 lab=mb}
 C {lab_pin.sym} 730 -420 0 0 {name=l116 lab=ma}
 C {lab_pin.sym} 770 -390 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 770 -420 0 0 {name=l118 lab=vdd}
-C {sym/nlvt.sym} 750 -300 0 0 {name=N26 model=nmos_lvt nfin=2 l=20n}
+C {sym/nlvt.sym} 750 -300 0 0 {name=N26 model=nmos_lvt nfin=2 l=20n sj=0}
 C {lab_pin.sym} 770 -330 0 0 {name=l119 lab=at}
 C {lab_pin.sym} 730 -300 0 0 {name=l120 lab=vh}
 C {lab_pin.sym} 770 -270 0 0 {name=l121 lab=te}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 1180 -780 0 0 {name=l146 lab=mb}
 C {lab_pin.sym} 1220 -750 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 1220 -780 0 0 {name=l148 lab=vss}
 T {reference sink} 1230 -800 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 1200 -660 0 0 {name=N31 model=nmos_lvt nfin=10 l=20n}
+C {sym/nlvt.sym} 1200 -660 0 0 {name=N31 model=nmos_lvt nfin=10 l=20n sj=0}
 C {lab_pin.sym} 1220 -690 0 0 {name=l149 lab=x}
 C {lab_pin.sym} 1180 -660 0 0 {name=l150 lab=vc}
 C {lab_pin.sym} 1220 -630 0 0 {name=l151 lab=sr}
@@ -256,7 +256,7 @@ C {lab_pin.sym} 1180 -60 0 0 {name=l162 lab=nb}
 C {lab_pin.sym} 1220 -30 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 1220 -60 0 0 {name=l164 lab=vss}
 T {1.6 x N30 into the upper pump} 1230 -80 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 1200 60 0 0 {name=N33 model=nmos_lvt nfin=16 l=20n}
+C {sym/nlvt.sym} 1200 60 0 0 {name=N33 model=nmos_lvt nfin=16 l=20n sj=0}
 C {lab_pin.sym} 1220 30 0 0 {name=l165 lab=ib_u}
 C {lab_pin.sym} 1180 60 0 0 {name=l166 lab=vc}
 C {lab_pin.sym} 1220 90 0 0 {name=l167 lab=su}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 1180 180 0 0 {name=l170 lab=nb}
 C {lab_pin.sym} 1220 210 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} 1220 180 0 0 {name=l172 lab=vss}
 T {as N32, lower pump} 1230 160 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 1200 300 0 0 {name=N35 model=nmos_lvt nfin=16 l=20n}
+C {sym/nlvt.sym} 1200 300 0 0 {name=N35 model=nmos_lvt nfin=16 l=20n sj=0}
 C {lab_pin.sym} 1220 270 0 0 {name=l173 lab=ib_l}
 C {lab_pin.sym} 1180 300 0 0 {name=l174 lab=vc}
 C {lab_pin.sym} 1220 330 0 0 {name=l175 lab=sl}

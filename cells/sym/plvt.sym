@@ -1,8 +1,9 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=pmos
-format="@name @pinlist @model nfin=@nfin l=@l"
-template="name=N1 model=pmos_lvt nfin=2 l=20n"
+format="tcleval(@name @pinlist @model nfin=@nfin l=@l asej=[expr @nfin * @sj * 238 ]e-18 adej=[expr @nfin * @dj * 238 ]e-18 psej=[expr @nfin * @sj * 82 ]e-9 pdej=[expr @nfin * @dj * 82 ]e-9)"
+template="name=N1 model=pmos_lvt nfin=2 l=20n sj=1 dj=1"
+rule="junctions per fin and terminal: 7 nm x 34 nm, perimeter 82 nm (ASAP7 design rule manual, FIN.W.1 and GATE.S.1); sj or dj = 0 on the terminal at a stack's inner node that the device beside it carries"
 }
 V {}
 S {}

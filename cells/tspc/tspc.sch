@@ -21,7 +21,7 @@ C {lab_pin.sym} -280 -130 0 0 {name=l1 lab=x1}
 C {lab_pin.sym} -320 -100 0 0 {name=l2 lab=d}
 C {lab_pin.sym} -280 -70 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} -280 -100 0 0 {name=l4 lab=vdd}
-C {sym/plvt.sym} -300 60 0 0 {name=N2 model=pmos_lvt nfin=1 l=20n}
+C {sym/plvt.sym} -300 60 0 0 {name=N2 model=pmos_lvt nfin=1 l=20n sj=0}
 C {lab_pin.sym} -280 30 0 0 {name=l5 lab=a}
 C {lab_pin.sym} -320 60 0 0 {name=l6 lab=ck}
 C {lab_pin.sym} -280 90 0 0 {name=l7 lab=x1}
@@ -37,13 +37,13 @@ C {lab_pin.sym} -280 350 0 0 {name=l13 lab=pr}
 C {lab_pin.sym} -320 380 0 0 {name=l14 lab=rst}
 C {lab_pin.sym} -280 410 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} -280 380 0 0 {name=l16 lab=vdd}
-C {sym/plvt.sym} -300 540 0 0 {name=N5 model=pmos_lvt nfin=1 l=20n}
+C {sym/plvt.sym} -300 540 0 0 {name=N5 model=pmos_lvt nfin=1 l=20n sj=0}
 C {lab_pin.sym} -280 510 0 0 {name=l17 lab=b}
 C {lab_pin.sym} -320 540 0 0 {name=l18 lab=ck}
 C {lab_pin.sym} -280 570 0 0 {name=l19 lab=pr}
 C {lab_pin.sym} -280 540 0 0 {name=l20 lab=vdd}
 T {N6/N7 2 fins: b falls first on ck rise; sets the ck-to-qb rise (arming latency) and keeps qb's droop small.} -200 680 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} -300 700 0 0 {name=N6 model=nmos_lvt nfin=2 l=20n}
+C {sym/nlvt.sym} -300 700 0 0 {name=N6 model=nmos_lvt nfin=2 l=20n sj=0}
 C {lab_pin.sym} -280 670 0 0 {name=l21 lab=b}
 C {lab_pin.sym} -320 700 0 0 {name=l22 lab=a}
 C {lab_pin.sym} -280 730 0 0 {name=l23 lab=y2}
@@ -65,7 +65,7 @@ C {lab_pin.sym} -280 1150 0 0 {name=l33 lab=qb}
 C {lab_pin.sym} -320 1180 0 0 {name=l34 lab=b}
 C {lab_pin.sym} -280 1210 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} -280 1180 0 0 {name=l36 lab=vdd}
-C {sym/nlvt.sym} -300 1340 0 0 {name=N10 model=nmos_lvt nfin=1 l=20n}
+C {sym/nlvt.sym} -300 1340 0 0 {name=N10 model=nmos_lvt nfin=1 l=20n sj=0}
 C {lab_pin.sym} -280 1310 0 0 {name=l37 lab=qb}
 C {lab_pin.sym} -320 1340 0 0 {name=l38 lab=ck}
 C {lab_pin.sym} -280 1370 0 0 {name=l39 lab=y3}
