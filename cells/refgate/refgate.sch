@@ -121,6 +121,6 @@ C {lab_pin.sym} 460 230 0 0 {name=l78 lab=vss}
 C {capa.sym} 520 200 0 0 {name=C8 m=1 value="\{0.15f*wire_k*kc\}"}
 C {lab_pin.sym} 520 170 0 0 {name=l79 lab=g_l}
 C {lab_pin.sym} 520 230 0 0 {name=l80 lab=vss}
-C {capa.sym} 580 200 0 0 {name=C9 m=1 value="\{0.65f*kc\}"}
+C {capa.sym} 580 200 0 0 {name=C9 m=1 value="\{0.85f*kc\}"}
 C {lab_pin.sym} 580 170 0 0 {name=l81 lab=y}
 C {lab_pin.sym} 580 230 0 0 {name=l82 lab=vss}
