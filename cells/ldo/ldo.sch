@@ -55,26 +55,26 @@ C {lab_pin.sym} -180 0 0 0 {name=l28 lab=vss}
 T {tail 20 uA} -250 60 0 0 0.2 0.2 {}
 T {input pair, 20 fins, stacks of two 20 nm gates for offset} 0 -420 0 0 0.2 0.2 {}
 T {N6 senses vmid, N7 vref} 0 -390 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 50 -100 0 0 {name=N6a model=nmos_lvt nfin=20 l=20n sj=0}
-C {lab_pin.sym} 70 -130 0 0 {name=l29 lab=d1}
-C {lab_pin.sym} 30 -100 0 0 {name=l30 lab=vmid}
-C {lab_pin.sym} 70 -70 0 0 {name=l31 lab=n6m}
-C {lab_pin.sym} 70 -100 0 0 {name=l32 lab=vss}
 C {sym/nlvt.sym} 50 0 0 0 {name=N6b model=nmos_lvt nfin=20 l=20n}
 C {lab_pin.sym} 70 -30 0 0 {name=l89 lab=n6m}
 C {lab_pin.sym} 30 0 0 0 {name=l90 lab=vmid}
 C {lab_pin.sym} 70 30 0 0 {name=l91 lab=tail}
 C {lab_pin.sym} 70 0 0 0 {name=l92 lab=vss}
-C {sym/nlvt.sym} 200 -100 0 0 {name=N7a model=nmos_lvt nfin=20 l=20n sj=0}
-C {lab_pin.sym} 220 -130 0 0 {name=l33 lab=pg}
-C {lab_pin.sym} 180 -100 0 0 {name=l34 lab=vref}
-C {lab_pin.sym} 220 -70 0 0 {name=l35 lab=n7m}
-C {lab_pin.sym} 220 -100 0 0 {name=l36 lab=vss}
+C {sym/nlvt.sym} 50 -100 0 0 {name=N6a model=nmos_lvt nfin=20 l=20n sj=0}
+C {lab_pin.sym} 70 -130 0 0 {name=l29 lab=d1}
+C {lab_pin.sym} 30 -100 0 0 {name=l30 lab=vmid}
+C {lab_pin.sym} 70 -70 0 0 {name=l31 lab=n6m}
+C {lab_pin.sym} 70 -100 0 0 {name=l32 lab=vss}
 C {sym/nlvt.sym} 200 0 0 0 {name=N7b model=nmos_lvt nfin=20 l=20n}
 C {lab_pin.sym} 220 -30 0 0 {name=l93 lab=n7m}
 C {lab_pin.sym} 180 0 0 0 {name=l94 lab=vref}
 C {lab_pin.sym} 220 30 0 0 {name=l95 lab=tail}
 C {lab_pin.sym} 220 0 0 0 {name=l96 lab=vss}
+C {sym/nlvt.sym} 200 -100 0 0 {name=N7a model=nmos_lvt nfin=20 l=20n sj=0}
+C {lab_pin.sym} 220 -130 0 0 {name=l33 lab=pg}
+C {lab_pin.sym} 180 -100 0 0 {name=l34 lab=vref}
+C {lab_pin.sym} 220 -70 0 0 {name=l35 lab=n7m}
+C {lab_pin.sym} 220 -100 0 0 {name=l36 lab=vss}
 T {mirror at the pass device's density} 0 -330 0 0 0.2 0.2 {}
 C {sym/plvt.sym} 50 -230 0 0 {name=N8 model=pmos_lvt nfin=10 l=20n}
 C {lab_pin.sym} 70 -260 0 0 {name=l37 lab=d1}
