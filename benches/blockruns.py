@@ -580,7 +580,8 @@ def sweep_params(slots, iup, idn):
 
 def comparator(corner, reg):
     """Input offset (V, inp - inn at which out turns to 1) by 7 halvings over +-8 mV, each a
-    1.3 ns run with one strobe at 1 ns; then the decision time (s) at +10 mV."""
+    2.3 ns run with one strobe at 1 ns (read 1.3 ns after it; the logic reads a
+    reference cycle after); then the decision time (s) at +10 mV."""
     vmid = reg["vmid0"]
     body = f"""Vdd vdd 0 {{vdd}}
 Vdrv vdrv 0 {{vdd}}
@@ -607,7 +608,7 @@ let k = 0
 while k lt 7
   let mid = (lo + hi)/2
   alter vos dc = $&mid
-  tran 2p 1.3n uic
+  tran 2p 2.3n uic
   let nn = length(v(out)) - 1
   let win = v(out)[nn] gt {corner.vdd / 2}
   set wv = "$&win"
@@ -623,7 +624,7 @@ end
 let cmp_off = (lo + hi)/2
 print cmp_off
 alter vos dc = 0.010
-tran 2p 1.6n uic
+tran 2p 2.6n uic
 meas tran tclk when v(clk)={corner.vdd / 2} rise=1
 meas tran tout when v(out)={corner.vdd / 2} rise=1
 let cmp_tdec = tout - tclk

@@ -105,11 +105,13 @@ def _run_once(deck, outputs, minutes, start):
     log = deck.with_suffix(".log")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
+                              stdout=subprocess.PIPE, stderr=subprocess.PIPE, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimError(f"{deck.name}: ngspice had not finished after {minutes} minutes") from None
     wall = time.monotonic() - start
-    text = done.stdout.decode(errors="replace")
+    # stdout is block-buffered and stderr not: read through one pipe, a note could land inside
+    # a printed line
+    text = done.stdout.decode(errors="replace") + done.stderr.decode(errors="replace")
     log.write_text(text)
     bad = [line.strip() for line in text.splitlines() if _FATAL.search(line)]
     if done.returncode != 0 or bad:

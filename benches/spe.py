@@ -584,7 +584,7 @@ Iib ib 0 {ib}
 Vq vctrl vcap 0
 Cu vcap bp {450f*kc}
 Vbp bp 0 pwl(0 0 100p 0 120p 0)
-* strobe at 200 ps through the kit buffer
+* strobe at 200 ps through the kit buffer, read 1.29 ns later (the logic reads a reference cycle later)
 Vcks cks 0 pwl(0 0 195p 0 205p {vdd})
 Xbc 0 vdrv cks cmpclk BUFx2_ASAP7_75t_L
 Xcmu cmpclk vctrl vmid cmpo vdd 0 cmp
@@ -598,7 +598,7 @@ Ccmp cmpo 0 {0.5f*kc}
 * the output latch holds the last decision; without a start it settles half way at the op
 {state}
 .save v(cmpo) v(vctrl) v(vmid) v(vdd)
-.tran {self.tstep} 600p 0 {self.tstep}
+.tran {self.tstep} 1500p 0 {self.tstep}
 .control
 let lo = {center - span:.6e}
 let hi = {center + span:.6e}
@@ -612,7 +612,7 @@ while k lt {steps}
   let d = (lo + hi)/2
   alter @vbp[pwl] = [ 0 0 100p 0 120p $&d ]
   run
-  meas tran vo find v(cmpo) at=590p
+  meas tran vo find v(cmpo) at=1490p
   meas tran vc find v(vctrl) at=190p
   meas tran vm find v(vmid) at=190p
   meas tran vr1 find v(vctrl) at=95p

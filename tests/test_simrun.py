@@ -13,6 +13,8 @@ import simrun  # noqa: E402
 FAKE = """#!/bin/sh
 echo run >> runs.txt
 if grep -q 'garbled' "$2"; then echo 'Error: unknown subckt'; exit 1; fi
+if grep -q 'noisy' "$2"; then printf 'vlo0 = 0.2' ; echo 'Note: Starting dynamic gmin stepping' >&2; echo '3'; exit 0; fi
+if grep -q 'stderr_error' "$2"; then echo 'Error: no such vector' >&2; exit 0; fi
 if grep -q 'hard_always' "$2"; then echo 'doAnalyses: OP:  Timestep too small'; exit 0; fi
 if grep -qx '.options klu' "$2" && grep -q 'hard_op' "$2"; then
   echo 'doAnalyses: OP:  Timestep too small'; exit 0; fi
@@ -83,3 +85,18 @@ def test_a_klu_deck_that_solves_runs_once(fake_ngspice):
     simrun.run(deck, outputs=["out.txt"])
     assert (corner.dir / "runs.txt").read_text().count("run") == 1
     assert not (corner.dir / "a.klu.log").exists()
+
+
+def test_notes_on_stderr_never_split_a_printed_line(fake_ngspice):
+    corner = fake_ngspice
+    deck = simrun.write_deck(corner, "noisy", "* noisy")
+    text, _ = simrun.run(deck)
+    assert "vlo0 = 0.23" in text.splitlines()
+    assert "Starting dynamic gmin stepping" in text
+
+
+def test_an_error_on_stderr_still_fails(fake_ngspice):
+    corner = fake_ngspice
+    deck = simrun.write_deck(corner, "bad", "* stderr_error")
+    with pytest.raises(simrun.SimError):
+        simrun.run(deck)
