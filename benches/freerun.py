@@ -212,8 +212,13 @@ _scref_states = {}
 
 
 def bias_diode(name, net):
-    """A pump's bias diode (cp's N3) as the load of a reference output with no pump on it."""
-    return f"{name} {net} {net} vdd vdd pmos_lvt nfin=10 l=40n"
+    """A pump's bias diode (cp's N3: two 20 nm gates, junctions as drawn) as the load of a
+    reference output with no pump on it."""
+    inner = f"{name.lower()}_m"
+    return (f"{name}a {net} {net} {inner} vdd pmos_lvt nfin=10 l=20n"
+            " asej=0e-18 adej=2380e-18 psej=0e-9 pdej=820e-9\n"
+            f"{name}b {inner} {net} vdd vdd pmos_lvt nfin=10 l=20n"
+            " asej=2380e-18 adej=2380e-18 psej=820e-9 pdej=820e-9")
 
 
 def ref_clock(fref, net="ref", drive="vdd"):

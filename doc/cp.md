@@ -11,7 +11,8 @@ pumps. Leaf `cells/vpsel/vpsel.sch`, ports
   holds x at vdd / 2 by driving a 10-fin reference sink, so the sink carries C1 vdd/2 fref. Each
   pump has its own 16-fin cascoded copy (1.6 times), behind two 20 kohm / 500 fF stages, with
   400 fF on the amplifier's output; the cascodes hold the reference sink and both copies at one
-  drain voltage. A copy's current ib enters the pump's own 10-fin diode N3, which the up source
+  drain voltage. A copy's current ib enters the pump's own 10-fin diode N3 (two 20 nm gates in
+  series, as every mirror of it), which the up source
   mirrors: Icp = 5 ib = 8 C1 vdd/2 fref, about 50 uA at 250 MHz. The loop capacitor is
   450 fF x kc too, so K = 8 g T Icp / C moves with g alone. One pump's pulses move only its own
   diode node, and reach the other pump only through a cascode.
@@ -23,8 +24,8 @@ pumps. Leaf `cells/vpsel/vpsel.sch`, ports
   down current thus equals the up current on the pumping devices, at out's own voltage.
 - en low stops the reference (N5, N6), turns the down source off (N16) and keeps ng on C1 (N15).
 - Preset: a buffer drives out through N42/N43 only while preset is high: a preamplifier (N28-N31,
-  12 kohm loads clamped by N48/N49, gain about 5-7; input pair 256 fins at 80 nm) and a
-  symmetrical stage with a 4-times output (N32-N41). The output stage runs only while preset; the
+  8 kohm loads clamped by N48/N49, gain about 3; input pair 256 fins, stacks of four 20 nm gates)
+  and a symmetrical stage with a 3-times output (N32-N41). The output stage runs only while preset; the
   preamplifier runs with en, so its input pair's charge does not change at release and kick vp
   (vmid): -1.1 mV, against -2.3 mV when it was switched with preset. It reads out through its own
   gate N46/N47, so its input's charge stays off out at release, and it has its own bias branch vq,
