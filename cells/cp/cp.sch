@@ -334,227 +334,207 @@ C {lab_pin.sym} 770 -210 0 0 {name=l491 lab=n29_1}
 C {lab_pin.sym} 730 -180 0 0 {name=l492 lab=vq}
 C {lab_pin.sym} 770 -150 0 0 {name=l493 lab=vss}
 C {lab_pin.sym} 770 -180 0 0 {name=l494 lab=vss}
-T {256 fins, stacks of four gates: pair sigma 1.4 mV by the stated delvtrand; low vgs at 0.21 V in} 780 -80 0 0 0.2 0.2 {}
+T {256 fins, stacks of two: pair sigma 2 mV by the stated delvtrand; stacks of four kicked vp twice as hard; low vgs at 0.21 V in} 780 -80 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} 750 -60 0 0 {name=N30a model=nmos_lvt nfin=256 l=20n sj=0}
 C {lab_pin.sym} 770 -90 0 0 {name=l495 lab=ka}
 C {lab_pin.sym} 730 -60 0 0 {name=l496 lab=vp}
 C {lab_pin.sym} 770 -30 0 0 {name=l497 lab=n30_1}
 C {lab_pin.sym} 770 -60 0 0 {name=l498 lab=vss}
-C {sym/nlvt.sym} 750 20 0 0 {name=N30b model=nmos_lvt nfin=256 l=20n sj=0}
+C {sym/nlvt.sym} 750 20 0 0 {name=N30b model=nmos_lvt nfin=256 l=20n}
 C {lab_pin.sym} 770 -10 0 0 {name=l499 lab=n30_1}
 C {lab_pin.sym} 730 20 0 0 {name=l500 lab=vp}
-C {lab_pin.sym} 770 50 0 0 {name=l501 lab=n30_2}
+C {lab_pin.sym} 770 50 0 0 {name=l501 lab=kt}
 C {lab_pin.sym} 770 20 0 0 {name=l502 lab=vss}
-C {sym/nlvt.sym} 750 100 0 0 {name=N30c model=nmos_lvt nfin=256 l=20n sj=0}
-C {lab_pin.sym} 770 70 0 0 {name=l503 lab=n30_2}
-C {lab_pin.sym} 730 100 0 0 {name=l504 lab=vp}
-C {lab_pin.sym} 770 130 0 0 {name=l505 lab=n30_3}
-C {lab_pin.sym} 770 100 0 0 {name=l506 lab=vss}
-C {sym/nlvt.sym} 750 180 0 0 {name=N30d model=nmos_lvt nfin=256 l=20n}
-C {lab_pin.sym} 770 150 0 0 {name=l507 lab=n30_3}
-C {lab_pin.sym} 730 180 0 0 {name=l508 lab=vp}
-C {lab_pin.sym} 770 210 0 0 {name=l509 lab=kt}
-C {lab_pin.sym} 770 180 0 0 {name=l510 lab=vss}
-C {sym/nlvt.sym} 750 300 0 0 {name=N31a model=nmos_lvt nfin=256 l=20n sj=0}
-C {lab_pin.sym} 770 270 0 0 {name=l511 lab=kb}
-C {lab_pin.sym} 730 300 0 0 {name=l512 lab=fb}
-C {lab_pin.sym} 770 330 0 0 {name=l513 lab=n31_1}
-C {lab_pin.sym} 770 300 0 0 {name=l514 lab=vss}
-C {sym/nlvt.sym} 750 380 0 0 {name=N31b model=nmos_lvt nfin=256 l=20n sj=0}
-C {lab_pin.sym} 770 350 0 0 {name=l515 lab=n31_1}
-C {lab_pin.sym} 730 380 0 0 {name=l516 lab=fb}
-C {lab_pin.sym} 770 410 0 0 {name=l517 lab=n31_2}
-C {lab_pin.sym} 770 380 0 0 {name=l518 lab=vss}
-C {sym/nlvt.sym} 750 460 0 0 {name=N31c model=nmos_lvt nfin=256 l=20n sj=0}
-C {lab_pin.sym} 770 430 0 0 {name=l519 lab=n31_2}
-C {lab_pin.sym} 730 460 0 0 {name=l520 lab=fb}
-C {lab_pin.sym} 770 490 0 0 {name=l521 lab=n31_3}
-C {lab_pin.sym} 770 460 0 0 {name=l522 lab=vss}
-C {sym/nlvt.sym} 750 540 0 0 {name=N31d model=nmos_lvt nfin=256 l=20n}
-C {lab_pin.sym} 770 510 0 0 {name=l523 lab=n31_3}
-C {lab_pin.sym} 730 540 0 0 {name=l524 lab=fb}
-C {lab_pin.sym} 770 570 0 0 {name=l525 lab=kt}
-C {lab_pin.sym} 770 540 0 0 {name=l526 lab=vss}
-T {R3: gain about 3, its pole near 1.5 GHz; ka above 0.4 V at vhi, 105 C} 780 640 0 0 0.2 0.2 {}
-C {res.sym} 750 660 0 0 {name=R3 m=1 value="\{8k*kr\}"}
-C {lab_pin.sym} 750 630 0 0 {name=l527 lab=kv}
-C {lab_pin.sym} 750 690 0 0 {name=l528 lab=ka}
-C {res.sym} 750 780 0 0 {name=R4 m=1 value="\{8k*kr\}"}
-C {lab_pin.sym} 750 750 0 0 {name=l529 lab=kv}
-C {lab_pin.sym} 750 810 0 0 {name=l530 lab=kb}
-T {clamps: ka, kb stay above 0.3 V if the tail runs high} 780 880 0 0 0.2 0.2 {}
-C {sym/plvt.sym} 750 900 0 0 {name=N48a model=pmos_lvt nfin=2 l=20n sj=0}
-C {lab_pin.sym} 770 870 0 0 {name=l531 lab=ka}
-C {lab_pin.sym} 730 900 0 0 {name=l532 lab=ka}
-C {lab_pin.sym} 770 930 0 0 {name=l533 lab=n48_1}
-C {lab_pin.sym} 770 900 0 0 {name=l534 lab=vdd}
-C {sym/plvt.sym} 750 980 0 0 {name=N48b model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 770 950 0 0 {name=l535 lab=n48_1}
-C {lab_pin.sym} 730 980 0 0 {name=l536 lab=ka}
-C {lab_pin.sym} 770 1010 0 0 {name=l537 lab=kv}
-C {lab_pin.sym} 770 980 0 0 {name=l538 lab=vdd}
-C {sym/plvt.sym} 750 1100 0 0 {name=N49a model=pmos_lvt nfin=2 l=20n sj=0}
-C {lab_pin.sym} 770 1070 0 0 {name=l539 lab=kb}
-C {lab_pin.sym} 730 1100 0 0 {name=l540 lab=kb}
-C {lab_pin.sym} 770 1130 0 0 {name=l541 lab=n49_1}
-C {lab_pin.sym} 770 1100 0 0 {name=l542 lab=vdd}
-C {sym/plvt.sym} 750 1180 0 0 {name=N49b model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 770 1150 0 0 {name=l543 lab=n49_1}
-C {lab_pin.sym} 730 1180 0 0 {name=l544 lab=kb}
-C {lab_pin.sym} 770 1210 0 0 {name=l545 lab=kv}
-C {lab_pin.sym} 770 1180 0 0 {name=l546 lab=vdd}
+C {sym/nlvt.sym} 750 140 0 0 {name=N31a model=nmos_lvt nfin=256 l=20n sj=0}
+C {lab_pin.sym} 770 110 0 0 {name=l503 lab=kb}
+C {lab_pin.sym} 730 140 0 0 {name=l504 lab=fb}
+C {lab_pin.sym} 770 170 0 0 {name=l505 lab=n31_1}
+C {lab_pin.sym} 770 140 0 0 {name=l506 lab=vss}
+C {sym/nlvt.sym} 750 220 0 0 {name=N31b model=nmos_lvt nfin=256 l=20n}
+C {lab_pin.sym} 770 190 0 0 {name=l507 lab=n31_1}
+C {lab_pin.sym} 730 220 0 0 {name=l508 lab=fb}
+C {lab_pin.sym} 770 250 0 0 {name=l509 lab=kt}
+C {lab_pin.sym} 770 220 0 0 {name=l510 lab=vss}
+T {R3: gain about 3, its pole near 1.5 GHz; ka above 0.4 V at vhi, 105 C} 780 320 0 0 0.2 0.2 {}
+C {res.sym} 750 340 0 0 {name=R3 m=1 value="\{8k*kr\}"}
+C {lab_pin.sym} 750 310 0 0 {name=l511 lab=kv}
+C {lab_pin.sym} 750 370 0 0 {name=l512 lab=ka}
+C {res.sym} 750 460 0 0 {name=R4 m=1 value="\{8k*kr\}"}
+C {lab_pin.sym} 750 430 0 0 {name=l513 lab=kv}
+C {lab_pin.sym} 750 490 0 0 {name=l514 lab=kb}
+T {clamps: ka, kb stay above 0.3 V if the tail runs high} 780 560 0 0 0.2 0.2 {}
+C {sym/plvt.sym} 750 580 0 0 {name=N48a model=pmos_lvt nfin=2 l=20n sj=0}
+C {lab_pin.sym} 770 550 0 0 {name=l515 lab=ka}
+C {lab_pin.sym} 730 580 0 0 {name=l516 lab=ka}
+C {lab_pin.sym} 770 610 0 0 {name=l517 lab=n48_1}
+C {lab_pin.sym} 770 580 0 0 {name=l518 lab=vdd}
+C {sym/plvt.sym} 750 660 0 0 {name=N48b model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 770 630 0 0 {name=l519 lab=n48_1}
+C {lab_pin.sym} 730 660 0 0 {name=l520 lab=ka}
+C {lab_pin.sym} 770 690 0 0 {name=l521 lab=kv}
+C {lab_pin.sym} 770 660 0 0 {name=l522 lab=vdd}
+C {sym/plvt.sym} 750 780 0 0 {name=N49a model=pmos_lvt nfin=2 l=20n sj=0}
+C {lab_pin.sym} 770 750 0 0 {name=l523 lab=kb}
+C {lab_pin.sym} 730 780 0 0 {name=l524 lab=kb}
+C {lab_pin.sym} 770 810 0 0 {name=l525 lab=n49_1}
+C {lab_pin.sym} 770 780 0 0 {name=l526 lab=vdd}
+C {sym/plvt.sym} 750 860 0 0 {name=N49b model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 770 830 0 0 {name=l527 lab=n49_1}
+C {lab_pin.sym} 730 860 0 0 {name=l528 lab=kb}
+C {lab_pin.sym} 770 890 0 0 {name=l529 lab=kv}
+C {lab_pin.sym} 770 860 0 0 {name=l530 lab=vdd}
 T {on with preset} 1230 -800 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} 1200 -780 0 0 {name=N32 model=nmos_lvt nfin=16 l=20n}
-C {lab_pin.sym} 1220 -810 0 0 {name=l547 lab=qs}
-C {lab_pin.sym} 1180 -780 0 0 {name=l548 lab=preset}
-C {lab_pin.sym} 1220 -750 0 0 {name=l549 lab=vss}
-C {lab_pin.sym} 1220 -780 0 0 {name=l550 lab=vss}
+C {lab_pin.sym} 1220 -810 0 0 {name=l531 lab=qs}
+C {lab_pin.sym} 1180 -780 0 0 {name=l532 lab=preset}
+C {lab_pin.sym} 1220 -750 0 0 {name=l533 lab=vss}
+C {lab_pin.sym} 1220 -780 0 0 {name=l534 lab=vss}
 T {40 uA, as N29} 1230 -680 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} 1200 -660 0 0 {name=N33a model=nmos_lvt nfin=160 l=20n sj=0}
-C {lab_pin.sym} 1220 -690 0 0 {name=l551 lab=qt}
-C {lab_pin.sym} 1180 -660 0 0 {name=l552 lab=vq}
-C {lab_pin.sym} 1220 -630 0 0 {name=l553 lab=n33_1}
-C {lab_pin.sym} 1220 -660 0 0 {name=l554 lab=vss}
+C {lab_pin.sym} 1220 -690 0 0 {name=l535 lab=qt}
+C {lab_pin.sym} 1180 -660 0 0 {name=l536 lab=vq}
+C {lab_pin.sym} 1220 -630 0 0 {name=l537 lab=n33_1}
+C {lab_pin.sym} 1220 -660 0 0 {name=l538 lab=vss}
 C {sym/nlvt.sym} 1200 -580 0 0 {name=N33b model=nmos_lvt nfin=160 l=20n sj=0}
-C {lab_pin.sym} 1220 -610 0 0 {name=l555 lab=n33_1}
-C {lab_pin.sym} 1180 -580 0 0 {name=l556 lab=vq}
-C {lab_pin.sym} 1220 -550 0 0 {name=l557 lab=qs}
-C {lab_pin.sym} 1220 -580 0 0 {name=l558 lab=vss}
+C {lab_pin.sym} 1220 -610 0 0 {name=l539 lab=n33_1}
+C {lab_pin.sym} 1180 -580 0 0 {name=l540 lab=vq}
+C {lab_pin.sym} 1220 -550 0 0 {name=l541 lab=qs}
+C {lab_pin.sym} 1220 -580 0 0 {name=l542 lab=vss}
 C {sym/nlvt.sym} 1200 -460 0 0 {name=N34a model=nmos_lvt nfin=16 l=20n sj=0}
-C {lab_pin.sym} 1220 -490 0 0 {name=l559 lab=qa}
-C {lab_pin.sym} 1180 -460 0 0 {name=l560 lab=kb}
-C {lab_pin.sym} 1220 -430 0 0 {name=l561 lab=n34_1}
-C {lab_pin.sym} 1220 -460 0 0 {name=l562 lab=vss}
+C {lab_pin.sym} 1220 -490 0 0 {name=l543 lab=qa}
+C {lab_pin.sym} 1180 -460 0 0 {name=l544 lab=kb}
+C {lab_pin.sym} 1220 -430 0 0 {name=l545 lab=n34_1}
+C {lab_pin.sym} 1220 -460 0 0 {name=l546 lab=vss}
 C {sym/nlvt.sym} 1200 -380 0 0 {name=N34b model=nmos_lvt nfin=16 l=20n sj=0}
-C {lab_pin.sym} 1220 -410 0 0 {name=l563 lab=n34_1}
-C {lab_pin.sym} 1180 -380 0 0 {name=l564 lab=kb}
-C {lab_pin.sym} 1220 -350 0 0 {name=l565 lab=n34_2}
-C {lab_pin.sym} 1220 -380 0 0 {name=l566 lab=vss}
+C {lab_pin.sym} 1220 -410 0 0 {name=l547 lab=n34_1}
+C {lab_pin.sym} 1180 -380 0 0 {name=l548 lab=kb}
+C {lab_pin.sym} 1220 -350 0 0 {name=l549 lab=n34_2}
+C {lab_pin.sym} 1220 -380 0 0 {name=l550 lab=vss}
 C {sym/nlvt.sym} 1200 -300 0 0 {name=N34c model=nmos_lvt nfin=16 l=20n sj=0}
-C {lab_pin.sym} 1220 -330 0 0 {name=l567 lab=n34_2}
-C {lab_pin.sym} 1180 -300 0 0 {name=l568 lab=kb}
-C {lab_pin.sym} 1220 -270 0 0 {name=l569 lab=n34_3}
-C {lab_pin.sym} 1220 -300 0 0 {name=l570 lab=vss}
+C {lab_pin.sym} 1220 -330 0 0 {name=l551 lab=n34_2}
+C {lab_pin.sym} 1180 -300 0 0 {name=l552 lab=kb}
+C {lab_pin.sym} 1220 -270 0 0 {name=l553 lab=n34_3}
+C {lab_pin.sym} 1220 -300 0 0 {name=l554 lab=vss}
 C {sym/nlvt.sym} 1200 -220 0 0 {name=N34d model=nmos_lvt nfin=16 l=20n}
-C {lab_pin.sym} 1220 -250 0 0 {name=l571 lab=n34_3}
-C {lab_pin.sym} 1180 -220 0 0 {name=l572 lab=kb}
-C {lab_pin.sym} 1220 -190 0 0 {name=l573 lab=qt}
-C {lab_pin.sym} 1220 -220 0 0 {name=l574 lab=vss}
+C {lab_pin.sym} 1220 -250 0 0 {name=l555 lab=n34_3}
+C {lab_pin.sym} 1180 -220 0 0 {name=l556 lab=kb}
+C {lab_pin.sym} 1220 -190 0 0 {name=l557 lab=qt}
+C {lab_pin.sym} 1220 -220 0 0 {name=l558 lab=vss}
 C {sym/nlvt.sym} 1200 -100 0 0 {name=N35a model=nmos_lvt nfin=16 l=20n sj=0}
-C {lab_pin.sym} 1220 -130 0 0 {name=l575 lab=qb}
-C {lab_pin.sym} 1180 -100 0 0 {name=l576 lab=ka}
-C {lab_pin.sym} 1220 -70 0 0 {name=l577 lab=n35_1}
-C {lab_pin.sym} 1220 -100 0 0 {name=l578 lab=vss}
+C {lab_pin.sym} 1220 -130 0 0 {name=l559 lab=qb}
+C {lab_pin.sym} 1180 -100 0 0 {name=l560 lab=ka}
+C {lab_pin.sym} 1220 -70 0 0 {name=l561 lab=n35_1}
+C {lab_pin.sym} 1220 -100 0 0 {name=l562 lab=vss}
 C {sym/nlvt.sym} 1200 -20 0 0 {name=N35b model=nmos_lvt nfin=16 l=20n sj=0}
-C {lab_pin.sym} 1220 -50 0 0 {name=l579 lab=n35_1}
-C {lab_pin.sym} 1180 -20 0 0 {name=l580 lab=ka}
-C {lab_pin.sym} 1220 10 0 0 {name=l581 lab=n35_2}
-C {lab_pin.sym} 1220 -20 0 0 {name=l582 lab=vss}
+C {lab_pin.sym} 1220 -50 0 0 {name=l563 lab=n35_1}
+C {lab_pin.sym} 1180 -20 0 0 {name=l564 lab=ka}
+C {lab_pin.sym} 1220 10 0 0 {name=l565 lab=n35_2}
+C {lab_pin.sym} 1220 -20 0 0 {name=l566 lab=vss}
 C {sym/nlvt.sym} 1200 60 0 0 {name=N35c model=nmos_lvt nfin=16 l=20n sj=0}
-C {lab_pin.sym} 1220 30 0 0 {name=l583 lab=n35_2}
-C {lab_pin.sym} 1180 60 0 0 {name=l584 lab=ka}
-C {lab_pin.sym} 1220 90 0 0 {name=l585 lab=n35_3}
-C {lab_pin.sym} 1220 60 0 0 {name=l586 lab=vss}
+C {lab_pin.sym} 1220 30 0 0 {name=l567 lab=n35_2}
+C {lab_pin.sym} 1180 60 0 0 {name=l568 lab=ka}
+C {lab_pin.sym} 1220 90 0 0 {name=l569 lab=n35_3}
+C {lab_pin.sym} 1220 60 0 0 {name=l570 lab=vss}
 C {sym/nlvt.sym} 1200 140 0 0 {name=N35d model=nmos_lvt nfin=16 l=20n}
-C {lab_pin.sym} 1220 110 0 0 {name=l587 lab=n35_3}
-C {lab_pin.sym} 1180 140 0 0 {name=l588 lab=ka}
-C {lab_pin.sym} 1220 170 0 0 {name=l589 lab=qt}
-C {lab_pin.sym} 1220 140 0 0 {name=l590 lab=vss}
+C {lab_pin.sym} 1220 110 0 0 {name=l571 lab=n35_3}
+C {lab_pin.sym} 1180 140 0 0 {name=l572 lab=ka}
+C {lab_pin.sym} 1220 170 0 0 {name=l573 lab=qt}
+C {lab_pin.sym} 1220 140 0 0 {name=l574 lab=vss}
 C {sym/plvt.sym} 1200 260 0 0 {name=N36a model=pmos_lvt nfin=10 l=20n sj=0}
-C {lab_pin.sym} 1220 230 0 0 {name=l591 lab=qa}
-C {lab_pin.sym} 1180 260 0 0 {name=l592 lab=qa}
-C {lab_pin.sym} 1220 290 0 0 {name=l593 lab=n36_1}
-C {lab_pin.sym} 1220 260 0 0 {name=l594 lab=vdd}
+C {lab_pin.sym} 1220 230 0 0 {name=l575 lab=qa}
+C {lab_pin.sym} 1180 260 0 0 {name=l576 lab=qa}
+C {lab_pin.sym} 1220 290 0 0 {name=l577 lab=n36_1}
+C {lab_pin.sym} 1220 260 0 0 {name=l578 lab=vdd}
 C {sym/plvt.sym} 1200 340 0 0 {name=N36b model=pmos_lvt nfin=10 l=20n}
-C {lab_pin.sym} 1220 310 0 0 {name=l595 lab=n36_1}
-C {lab_pin.sym} 1180 340 0 0 {name=l596 lab=qa}
-C {lab_pin.sym} 1220 370 0 0 {name=l597 lab=vdd}
-C {lab_pin.sym} 1220 340 0 0 {name=l598 lab=vdd}
+C {lab_pin.sym} 1220 310 0 0 {name=l579 lab=n36_1}
+C {lab_pin.sym} 1180 340 0 0 {name=l580 lab=qa}
+C {lab_pin.sym} 1220 370 0 0 {name=l581 lab=vdd}
+C {lab_pin.sym} 1220 340 0 0 {name=l582 lab=vdd}
 C {sym/plvt.sym} 1200 460 0 0 {name=N37a model=pmos_lvt nfin=10 l=20n sj=0}
-C {lab_pin.sym} 1220 430 0 0 {name=l599 lab=qb}
-C {lab_pin.sym} 1180 460 0 0 {name=l600 lab=qb}
-C {lab_pin.sym} 1220 490 0 0 {name=l601 lab=n37_1}
-C {lab_pin.sym} 1220 460 0 0 {name=l602 lab=vdd}
+C {lab_pin.sym} 1220 430 0 0 {name=l583 lab=qb}
+C {lab_pin.sym} 1180 460 0 0 {name=l584 lab=qb}
+C {lab_pin.sym} 1220 490 0 0 {name=l585 lab=n37_1}
+C {lab_pin.sym} 1220 460 0 0 {name=l586 lab=vdd}
 C {sym/plvt.sym} 1200 540 0 0 {name=N37b model=pmos_lvt nfin=10 l=20n}
-C {lab_pin.sym} 1220 510 0 0 {name=l603 lab=n37_1}
-C {lab_pin.sym} 1180 540 0 0 {name=l604 lab=qb}
-C {lab_pin.sym} 1220 570 0 0 {name=l605 lab=vdd}
-C {lab_pin.sym} 1220 540 0 0 {name=l606 lab=vdd}
+C {lab_pin.sym} 1220 510 0 0 {name=l587 lab=n37_1}
+C {lab_pin.sym} 1180 540 0 0 {name=l588 lab=qb}
+C {lab_pin.sym} 1220 570 0 0 {name=l589 lab=vdd}
+C {lab_pin.sym} 1220 540 0 0 {name=l590 lab=vdd}
 T {3x: 60 uA idle, 120 uA slewing; 4x rang with the stacks' poles} 1230 640 0 0 0.2 0.2 {}
 C {sym/plvt.sym} 1200 660 0 0 {name=N38a model=pmos_lvt nfin=30 l=20n sj=0}
-C {lab_pin.sym} 1220 630 0 0 {name=l607 lab=vb}
-C {lab_pin.sym} 1180 660 0 0 {name=l608 lab=qa}
-C {lab_pin.sym} 1220 690 0 0 {name=l609 lab=n38_1}
-C {lab_pin.sym} 1220 660 0 0 {name=l610 lab=vdd}
+C {lab_pin.sym} 1220 630 0 0 {name=l591 lab=vb}
+C {lab_pin.sym} 1180 660 0 0 {name=l592 lab=qa}
+C {lab_pin.sym} 1220 690 0 0 {name=l593 lab=n38_1}
+C {lab_pin.sym} 1220 660 0 0 {name=l594 lab=vdd}
 C {sym/plvt.sym} 1200 740 0 0 {name=N38b model=pmos_lvt nfin=30 l=20n}
-C {lab_pin.sym} 1220 710 0 0 {name=l611 lab=n38_1}
-C {lab_pin.sym} 1180 740 0 0 {name=l612 lab=qa}
-C {lab_pin.sym} 1220 770 0 0 {name=l613 lab=vdd}
-C {lab_pin.sym} 1220 740 0 0 {name=l614 lab=vdd}
+C {lab_pin.sym} 1220 710 0 0 {name=l595 lab=n38_1}
+C {lab_pin.sym} 1180 740 0 0 {name=l596 lab=qa}
+C {lab_pin.sym} 1220 770 0 0 {name=l597 lab=vdd}
+C {lab_pin.sym} 1220 740 0 0 {name=l598 lab=vdd}
 C {sym/plvt.sym} 1200 860 0 0 {name=N39a model=pmos_lvt nfin=10 l=20n sj=0}
-C {lab_pin.sym} 1220 830 0 0 {name=l615 lab=qm}
-C {lab_pin.sym} 1180 860 0 0 {name=l616 lab=qb}
-C {lab_pin.sym} 1220 890 0 0 {name=l617 lab=n39_1}
-C {lab_pin.sym} 1220 860 0 0 {name=l618 lab=vdd}
+C {lab_pin.sym} 1220 830 0 0 {name=l599 lab=qm}
+C {lab_pin.sym} 1180 860 0 0 {name=l600 lab=qb}
+C {lab_pin.sym} 1220 890 0 0 {name=l601 lab=n39_1}
+C {lab_pin.sym} 1220 860 0 0 {name=l602 lab=vdd}
 C {sym/plvt.sym} 1200 940 0 0 {name=N39b model=pmos_lvt nfin=10 l=20n}
-C {lab_pin.sym} 1220 910 0 0 {name=l619 lab=n39_1}
-C {lab_pin.sym} 1180 940 0 0 {name=l620 lab=qb}
-C {lab_pin.sym} 1220 970 0 0 {name=l621 lab=vdd}
-C {lab_pin.sym} 1220 940 0 0 {name=l622 lab=vdd}
+C {lab_pin.sym} 1220 910 0 0 {name=l603 lab=n39_1}
+C {lab_pin.sym} 1180 940 0 0 {name=l604 lab=qb}
+C {lab_pin.sym} 1220 970 0 0 {name=l605 lab=vdd}
+C {lab_pin.sym} 1220 940 0 0 {name=l606 lab=vdd}
 C {sym/nlvt.sym} 1200 1060 0 0 {name=N40a model=nmos_lvt nfin=10 l=20n sj=0}
-C {lab_pin.sym} 1220 1030 0 0 {name=l623 lab=qm}
-C {lab_pin.sym} 1180 1060 0 0 {name=l624 lab=qm}
-C {lab_pin.sym} 1220 1090 0 0 {name=l625 lab=n40_1}
-C {lab_pin.sym} 1220 1060 0 0 {name=l626 lab=vss}
+C {lab_pin.sym} 1220 1030 0 0 {name=l607 lab=qm}
+C {lab_pin.sym} 1180 1060 0 0 {name=l608 lab=qm}
+C {lab_pin.sym} 1220 1090 0 0 {name=l609 lab=n40_1}
+C {lab_pin.sym} 1220 1060 0 0 {name=l610 lab=vss}
 C {sym/nlvt.sym} 1200 1140 0 0 {name=N40b model=nmos_lvt nfin=10 l=20n}
-C {lab_pin.sym} 1220 1110 0 0 {name=l627 lab=n40_1}
-C {lab_pin.sym} 1180 1140 0 0 {name=l628 lab=qm}
-C {lab_pin.sym} 1220 1170 0 0 {name=l629 lab=vss}
-C {lab_pin.sym} 1220 1140 0 0 {name=l630 lab=vss}
+C {lab_pin.sym} 1220 1110 0 0 {name=l611 lab=n40_1}
+C {lab_pin.sym} 1180 1140 0 0 {name=l612 lab=qm}
+C {lab_pin.sym} 1220 1170 0 0 {name=l613 lab=vss}
+C {lab_pin.sym} 1220 1140 0 0 {name=l614 lab=vss}
 T {as N38} 1230 1240 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} 1200 1260 0 0 {name=N41a model=nmos_lvt nfin=30 l=20n sj=0}
-C {lab_pin.sym} 1220 1230 0 0 {name=l631 lab=vb}
-C {lab_pin.sym} 1180 1260 0 0 {name=l632 lab=qm}
-C {lab_pin.sym} 1220 1290 0 0 {name=l633 lab=n41_1}
-C {lab_pin.sym} 1220 1260 0 0 {name=l634 lab=vss}
+C {lab_pin.sym} 1220 1230 0 0 {name=l615 lab=vb}
+C {lab_pin.sym} 1180 1260 0 0 {name=l616 lab=qm}
+C {lab_pin.sym} 1220 1290 0 0 {name=l617 lab=n41_1}
+C {lab_pin.sym} 1220 1260 0 0 {name=l618 lab=vss}
 C {sym/nlvt.sym} 1200 1340 0 0 {name=N41b model=nmos_lvt nfin=30 l=20n}
-C {lab_pin.sym} 1220 1310 0 0 {name=l635 lab=n41_1}
-C {lab_pin.sym} 1180 1340 0 0 {name=l636 lab=qm}
-C {lab_pin.sym} 1220 1370 0 0 {name=l637 lab=vss}
-C {lab_pin.sym} 1220 1340 0 0 {name=l638 lab=vss}
+C {lab_pin.sym} 1220 1310 0 0 {name=l619 lab=n41_1}
+C {lab_pin.sym} 1180 1340 0 0 {name=l620 lab=qm}
+C {lab_pin.sym} 1220 1370 0 0 {name=l621 lab=vss}
+C {lab_pin.sym} 1220 1340 0 0 {name=l622 lab=vss}
 T {equal halves: release charges cancel} 1680 -800 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} 1650 -780 0 0 {name=N42 model=nmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 1670 -810 0 0 {name=l639 lab=out}
-C {lab_pin.sym} 1630 -780 0 0 {name=l640 lab=preset}
-C {lab_pin.sym} 1670 -750 0 0 {name=l641 lab=vb}
-C {lab_pin.sym} 1670 -780 0 0 {name=l642 lab=vss}
+C {lab_pin.sym} 1670 -810 0 0 {name=l623 lab=out}
+C {lab_pin.sym} 1630 -780 0 0 {name=l624 lab=preset}
+C {lab_pin.sym} 1670 -750 0 0 {name=l625 lab=vb}
+C {lab_pin.sym} 1670 -780 0 0 {name=l626 lab=vss}
 C {sym/plvt.sym} 1650 -660 0 0 {name=N43 model=pmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 1670 -690 0 0 {name=l643 lab=out}
-C {lab_pin.sym} 1630 -660 0 0 {name=l644 lab=presetb}
-C {lab_pin.sym} 1670 -630 0 0 {name=l645 lab=vb}
-C {lab_pin.sym} 1670 -660 0 0 {name=l646 lab=vdd}
+C {lab_pin.sym} 1670 -690 0 0 {name=l627 lab=out}
+C {lab_pin.sym} 1630 -660 0 0 {name=l628 lab=presetb}
+C {lab_pin.sym} 1670 -630 0 0 {name=l629 lab=vb}
+C {lab_pin.sym} 1670 -660 0 0 {name=l630 lab=vdd}
 T {preset inverter} 1680 -560 0 0 0.2 0.2 {}
 C {sym/plvt.sym} 1650 -540 0 0 {name=N44 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1670 -570 0 0 {name=l647 lab=presetb}
-C {lab_pin.sym} 1630 -540 0 0 {name=l648 lab=preset}
-C {lab_pin.sym} 1670 -510 0 0 {name=l649 lab=vdd}
-C {lab_pin.sym} 1670 -540 0 0 {name=l650 lab=vdd}
+C {lab_pin.sym} 1670 -570 0 0 {name=l631 lab=presetb}
+C {lab_pin.sym} 1630 -540 0 0 {name=l632 lab=preset}
+C {lab_pin.sym} 1670 -510 0 0 {name=l633 lab=vdd}
+C {lab_pin.sym} 1670 -540 0 0 {name=l634 lab=vdd}
 C {sym/nlvt.sym} 1650 -420 0 0 {name=N45 model=nmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1670 -450 0 0 {name=l651 lab=presetb}
-C {lab_pin.sym} 1630 -420 0 0 {name=l652 lab=preset}
-C {lab_pin.sym} 1670 -390 0 0 {name=l653 lab=vss}
-C {lab_pin.sym} 1670 -420 0 0 {name=l654 lab=vss}
+C {lab_pin.sym} 1670 -450 0 0 {name=l635 lab=presetb}
+C {lab_pin.sym} 1630 -420 0 0 {name=l636 lab=preset}
+C {lab_pin.sym} 1670 -390 0 0 {name=l637 lab=vss}
+C {lab_pin.sym} 1670 -420 0 0 {name=l638 lab=vss}
 T {sense gate: N31's charge stays off out at release; 8 fins against N31's gate} 1680 -320 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} 1650 -300 0 0 {name=N46 model=nmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 1670 -330 0 0 {name=l655 lab=out}
-C {lab_pin.sym} 1630 -300 0 0 {name=l656 lab=preset}
-C {lab_pin.sym} 1670 -270 0 0 {name=l657 lab=fb}
-C {lab_pin.sym} 1670 -300 0 0 {name=l658 lab=vss}
+C {lab_pin.sym} 1670 -330 0 0 {name=l639 lab=out}
+C {lab_pin.sym} 1630 -300 0 0 {name=l640 lab=preset}
+C {lab_pin.sym} 1670 -270 0 0 {name=l641 lab=fb}
+C {lab_pin.sym} 1670 -300 0 0 {name=l642 lab=vss}
 C {sym/plvt.sym} 1650 -180 0 0 {name=N47 model=pmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 1670 -210 0 0 {name=l659 lab=out}
-C {lab_pin.sym} 1630 -180 0 0 {name=l660 lab=presetb}
-C {lab_pin.sym} 1670 -150 0 0 {name=l661 lab=fb}
-C {lab_pin.sym} 1670 -180 0 0 {name=l662 lab=vdd}
+C {lab_pin.sym} 1670 -210 0 0 {name=l643 lab=out}
+C {lab_pin.sym} 1630 -180 0 0 {name=l644 lab=presetb}
+C {lab_pin.sym} 1670 -150 0 0 {name=l645 lab=fb}
+C {lab_pin.sym} 1670 -180 0 0 {name=l646 lab=vdd}
 T {up and down paths, steered} -150 -900 0 0 0.2 0.2 {}
 T {matching amplifier: vd against out, output ng} 300 -900 0 0 0.2 0.2 {}
 T {preset buffer: preamplifier, on with en} 750 -900 0 0 0.2 0.2 {}
@@ -640,152 +620,140 @@ C {capa.sym} -1100 2760 0 0 {name=C29 m=1 value="\{0.15f*wire_k*kc\}"}
 C {lab_pin.sym} -1100 2730 0 0 {name=l261 lab=fb}
 C {lab_pin.sym} -1100 2790 0 0 {name=l262 lab=vss}
 C {capa.sym} -1100 2880 0 0 {name=C30 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1100 2850 0 0 {name=l663 lab=n1_1}
-C {lab_pin.sym} -1100 2910 0 0 {name=l664 lab=vss}
+C {lab_pin.sym} -1100 2850 0 0 {name=l647 lab=n1_1}
+C {lab_pin.sym} -1100 2910 0 0 {name=l648 lab=vss}
 C {capa.sym} -1020 2880 0 0 {name=C31 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1020 2850 0 0 {name=l665 lab=n3_1}
-C {lab_pin.sym} -1020 2910 0 0 {name=l666 lab=vss}
+C {lab_pin.sym} -1020 2850 0 0 {name=l649 lab=n3_1}
+C {lab_pin.sym} -1020 2910 0 0 {name=l650 lab=vss}
 C {capa.sym} -940 2880 0 0 {name=C32 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -940 2850 0 0 {name=l667 lab=n4_1}
-C {lab_pin.sym} -940 2910 0 0 {name=l668 lab=vss}
+C {lab_pin.sym} -940 2850 0 0 {name=l651 lab=n4_1}
+C {lab_pin.sym} -940 2910 0 0 {name=l652 lab=vss}
 C {capa.sym} -860 2880 0 0 {name=C33 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -860 2850 0 0 {name=l669 lab=n9_1}
-C {lab_pin.sym} -860 2910 0 0 {name=l670 lab=vss}
+C {lab_pin.sym} -860 2850 0 0 {name=l653 lab=n9_1}
+C {lab_pin.sym} -860 2910 0 0 {name=l654 lab=vss}
 C {capa.sym} -780 2880 0 0 {name=C34 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -780 2850 0 0 {name=l671 lab=n14_1}
-C {lab_pin.sym} -780 2910 0 0 {name=l672 lab=vss}
+C {lab_pin.sym} -780 2850 0 0 {name=l655 lab=n14_1}
+C {lab_pin.sym} -780 2910 0 0 {name=l656 lab=vss}
 C {capa.sym} -700 2880 0 0 {name=C35 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -700 2850 0 0 {name=l673 lab=n17_1}
-C {lab_pin.sym} -700 2910 0 0 {name=l674 lab=vss}
+C {lab_pin.sym} -700 2850 0 0 {name=l657 lab=n17_1}
+C {lab_pin.sym} -700 2910 0 0 {name=l658 lab=vss}
 C {capa.sym} -620 2880 0 0 {name=C36 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -620 2850 0 0 {name=l675 lab=n18_1}
-C {lab_pin.sym} -620 2910 0 0 {name=l676 lab=vss}
+C {lab_pin.sym} -620 2850 0 0 {name=l659 lab=n18_1}
+C {lab_pin.sym} -620 2910 0 0 {name=l660 lab=vss}
 C {capa.sym} -540 2880 0 0 {name=C37 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -540 2850 0 0 {name=l677 lab=n19_1}
-C {lab_pin.sym} -540 2910 0 0 {name=l678 lab=vss}
+C {lab_pin.sym} -540 2850 0 0 {name=l661 lab=n19_1}
+C {lab_pin.sym} -540 2910 0 0 {name=l662 lab=vss}
 C {capa.sym} -460 2880 0 0 {name=C38 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -460 2850 0 0 {name=l679 lab=n20_1}
-C {lab_pin.sym} -460 2910 0 0 {name=l680 lab=vss}
+C {lab_pin.sym} -460 2850 0 0 {name=l663 lab=n20_1}
+C {lab_pin.sym} -460 2910 0 0 {name=l664 lab=vss}
 C {capa.sym} -380 2880 0 0 {name=C39 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -380 2850 0 0 {name=l681 lab=n20_2}
-C {lab_pin.sym} -380 2910 0 0 {name=l682 lab=vss}
+C {lab_pin.sym} -380 2850 0 0 {name=l665 lab=n20_2}
+C {lab_pin.sym} -380 2910 0 0 {name=l666 lab=vss}
 C {capa.sym} -300 2880 0 0 {name=C40 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -300 2850 0 0 {name=l683 lab=n20_3}
-C {lab_pin.sym} -300 2910 0 0 {name=l684 lab=vss}
+C {lab_pin.sym} -300 2850 0 0 {name=l667 lab=n20_3}
+C {lab_pin.sym} -300 2910 0 0 {name=l668 lab=vss}
 C {capa.sym} -220 2880 0 0 {name=C41 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -220 2850 0 0 {name=l685 lab=n21_1}
-C {lab_pin.sym} -220 2910 0 0 {name=l686 lab=vss}
+C {lab_pin.sym} -220 2850 0 0 {name=l669 lab=n21_1}
+C {lab_pin.sym} -220 2910 0 0 {name=l670 lab=vss}
 C {capa.sym} -140 2880 0 0 {name=C42 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -140 2850 0 0 {name=l687 lab=n21_2}
-C {lab_pin.sym} -140 2910 0 0 {name=l688 lab=vss}
+C {lab_pin.sym} -140 2850 0 0 {name=l671 lab=n21_2}
+C {lab_pin.sym} -140 2910 0 0 {name=l672 lab=vss}
 C {capa.sym} -1100 3000 0 0 {name=C43 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1100 2970 0 0 {name=l689 lab=n21_3}
-C {lab_pin.sym} -1100 3030 0 0 {name=l690 lab=vss}
+C {lab_pin.sym} -1100 2970 0 0 {name=l673 lab=n21_3}
+C {lab_pin.sym} -1100 3030 0 0 {name=l674 lab=vss}
 C {capa.sym} -1020 3000 0 0 {name=C44 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1020 2970 0 0 {name=l691 lab=n22_1}
-C {lab_pin.sym} -1020 3030 0 0 {name=l692 lab=vss}
+C {lab_pin.sym} -1020 2970 0 0 {name=l675 lab=n22_1}
+C {lab_pin.sym} -1020 3030 0 0 {name=l676 lab=vss}
 C {capa.sym} -940 3000 0 0 {name=C45 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -940 2970 0 0 {name=l693 lab=n22_2}
-C {lab_pin.sym} -940 3030 0 0 {name=l694 lab=vss}
+C {lab_pin.sym} -940 2970 0 0 {name=l677 lab=n22_2}
+C {lab_pin.sym} -940 3030 0 0 {name=l678 lab=vss}
 C {capa.sym} -860 3000 0 0 {name=C46 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -860 2970 0 0 {name=l695 lab=n22_3}
-C {lab_pin.sym} -860 3030 0 0 {name=l696 lab=vss}
+C {lab_pin.sym} -860 2970 0 0 {name=l679 lab=n22_3}
+C {lab_pin.sym} -860 3030 0 0 {name=l680 lab=vss}
 C {capa.sym} -780 3000 0 0 {name=C47 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -780 2970 0 0 {name=l697 lab=n23_1}
-C {lab_pin.sym} -780 3030 0 0 {name=l698 lab=vss}
+C {lab_pin.sym} -780 2970 0 0 {name=l681 lab=n23_1}
+C {lab_pin.sym} -780 3030 0 0 {name=l682 lab=vss}
 C {capa.sym} -700 3000 0 0 {name=C48 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -700 2970 0 0 {name=l699 lab=n23_2}
-C {lab_pin.sym} -700 3030 0 0 {name=l700 lab=vss}
+C {lab_pin.sym} -700 2970 0 0 {name=l683 lab=n23_2}
+C {lab_pin.sym} -700 3030 0 0 {name=l684 lab=vss}
 C {capa.sym} -620 3000 0 0 {name=C49 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -620 2970 0 0 {name=l701 lab=n23_3}
-C {lab_pin.sym} -620 3030 0 0 {name=l702 lab=vss}
+C {lab_pin.sym} -620 2970 0 0 {name=l685 lab=n23_3}
+C {lab_pin.sym} -620 3030 0 0 {name=l686 lab=vss}
 C {capa.sym} -540 3000 0 0 {name=C50 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -540 2970 0 0 {name=l703 lab=n24_1}
-C {lab_pin.sym} -540 3030 0 0 {name=l704 lab=vss}
+C {lab_pin.sym} -540 2970 0 0 {name=l687 lab=n24_1}
+C {lab_pin.sym} -540 3030 0 0 {name=l688 lab=vss}
 C {capa.sym} -460 3000 0 0 {name=C51 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -460 2970 0 0 {name=l705 lab=n24_2}
-C {lab_pin.sym} -460 3030 0 0 {name=l706 lab=vss}
+C {lab_pin.sym} -460 2970 0 0 {name=l689 lab=n24_2}
+C {lab_pin.sym} -460 3030 0 0 {name=l690 lab=vss}
 C {capa.sym} -380 3000 0 0 {name=C52 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -380 2970 0 0 {name=l707 lab=n24_3}
-C {lab_pin.sym} -380 3030 0 0 {name=l708 lab=vss}
+C {lab_pin.sym} -380 2970 0 0 {name=l691 lab=n24_3}
+C {lab_pin.sym} -380 3030 0 0 {name=l692 lab=vss}
 C {capa.sym} -300 3000 0 0 {name=C53 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -300 2970 0 0 {name=l709 lab=n25_1}
-C {lab_pin.sym} -300 3030 0 0 {name=l710 lab=vss}
+C {lab_pin.sym} -300 2970 0 0 {name=l693 lab=n25_1}
+C {lab_pin.sym} -300 3030 0 0 {name=l694 lab=vss}
 C {capa.sym} -220 3000 0 0 {name=C54 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -220 2970 0 0 {name=l711 lab=n25_2}
-C {lab_pin.sym} -220 3030 0 0 {name=l712 lab=vss}
+C {lab_pin.sym} -220 2970 0 0 {name=l695 lab=n25_2}
+C {lab_pin.sym} -220 3030 0 0 {name=l696 lab=vss}
 C {capa.sym} -140 3000 0 0 {name=C55 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -140 2970 0 0 {name=l713 lab=n25_3}
-C {lab_pin.sym} -140 3030 0 0 {name=l714 lab=vss}
+C {lab_pin.sym} -140 2970 0 0 {name=l697 lab=n25_3}
+C {lab_pin.sym} -140 3030 0 0 {name=l698 lab=vss}
 C {capa.sym} -1100 3120 0 0 {name=C56 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1100 3090 0 0 {name=l715 lab=n26_1}
-C {lab_pin.sym} -1100 3150 0 0 {name=l716 lab=vss}
+C {lab_pin.sym} -1100 3090 0 0 {name=l699 lab=n26_1}
+C {lab_pin.sym} -1100 3150 0 0 {name=l700 lab=vss}
 C {capa.sym} -1020 3120 0 0 {name=C57 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1020 3090 0 0 {name=l717 lab=n27_1}
-C {lab_pin.sym} -1020 3150 0 0 {name=l718 lab=vss}
+C {lab_pin.sym} -1020 3090 0 0 {name=l701 lab=n27_1}
+C {lab_pin.sym} -1020 3150 0 0 {name=l702 lab=vss}
 C {capa.sym} -940 3120 0 0 {name=C58 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -940 3090 0 0 {name=l719 lab=n29_1}
-C {lab_pin.sym} -940 3150 0 0 {name=l720 lab=vss}
+C {lab_pin.sym} -940 3090 0 0 {name=l703 lab=n29_1}
+C {lab_pin.sym} -940 3150 0 0 {name=l704 lab=vss}
 C {capa.sym} -860 3120 0 0 {name=C59 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -860 3090 0 0 {name=l721 lab=n30_1}
-C {lab_pin.sym} -860 3150 0 0 {name=l722 lab=vss}
+C {lab_pin.sym} -860 3090 0 0 {name=l705 lab=n30_1}
+C {lab_pin.sym} -860 3150 0 0 {name=l706 lab=vss}
 C {capa.sym} -780 3120 0 0 {name=C60 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -780 3090 0 0 {name=l723 lab=n30_2}
-C {lab_pin.sym} -780 3150 0 0 {name=l724 lab=vss}
+C {lab_pin.sym} -780 3090 0 0 {name=l707 lab=n31_1}
+C {lab_pin.sym} -780 3150 0 0 {name=l708 lab=vss}
 C {capa.sym} -700 3120 0 0 {name=C61 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -700 3090 0 0 {name=l725 lab=n30_3}
-C {lab_pin.sym} -700 3150 0 0 {name=l726 lab=vss}
+C {lab_pin.sym} -700 3090 0 0 {name=l709 lab=n48_1}
+C {lab_pin.sym} -700 3150 0 0 {name=l710 lab=vss}
 C {capa.sym} -620 3120 0 0 {name=C62 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -620 3090 0 0 {name=l727 lab=n31_1}
-C {lab_pin.sym} -620 3150 0 0 {name=l728 lab=vss}
+C {lab_pin.sym} -620 3090 0 0 {name=l711 lab=n49_1}
+C {lab_pin.sym} -620 3150 0 0 {name=l712 lab=vss}
 C {capa.sym} -540 3120 0 0 {name=C63 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -540 3090 0 0 {name=l729 lab=n31_2}
-C {lab_pin.sym} -540 3150 0 0 {name=l730 lab=vss}
+C {lab_pin.sym} -540 3090 0 0 {name=l713 lab=n33_1}
+C {lab_pin.sym} -540 3150 0 0 {name=l714 lab=vss}
 C {capa.sym} -460 3120 0 0 {name=C64 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -460 3090 0 0 {name=l731 lab=n31_3}
-C {lab_pin.sym} -460 3150 0 0 {name=l732 lab=vss}
+C {lab_pin.sym} -460 3090 0 0 {name=l715 lab=n34_1}
+C {lab_pin.sym} -460 3150 0 0 {name=l716 lab=vss}
 C {capa.sym} -380 3120 0 0 {name=C65 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -380 3090 0 0 {name=l733 lab=n48_1}
-C {lab_pin.sym} -380 3150 0 0 {name=l734 lab=vss}
+C {lab_pin.sym} -380 3090 0 0 {name=l717 lab=n34_2}
+C {lab_pin.sym} -380 3150 0 0 {name=l718 lab=vss}
 C {capa.sym} -300 3120 0 0 {name=C66 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -300 3090 0 0 {name=l735 lab=n49_1}
-C {lab_pin.sym} -300 3150 0 0 {name=l736 lab=vss}
+C {lab_pin.sym} -300 3090 0 0 {name=l719 lab=n34_3}
+C {lab_pin.sym} -300 3150 0 0 {name=l720 lab=vss}
 C {capa.sym} -220 3120 0 0 {name=C67 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -220 3090 0 0 {name=l737 lab=n33_1}
-C {lab_pin.sym} -220 3150 0 0 {name=l738 lab=vss}
+C {lab_pin.sym} -220 3090 0 0 {name=l721 lab=n35_1}
+C {lab_pin.sym} -220 3150 0 0 {name=l722 lab=vss}
 C {capa.sym} -140 3120 0 0 {name=C68 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -140 3090 0 0 {name=l739 lab=n34_1}
-C {lab_pin.sym} -140 3150 0 0 {name=l740 lab=vss}
+C {lab_pin.sym} -140 3090 0 0 {name=l723 lab=n35_2}
+C {lab_pin.sym} -140 3150 0 0 {name=l724 lab=vss}
 C {capa.sym} -1100 3240 0 0 {name=C69 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1100 3210 0 0 {name=l741 lab=n34_2}
-C {lab_pin.sym} -1100 3270 0 0 {name=l742 lab=vss}
+C {lab_pin.sym} -1100 3210 0 0 {name=l725 lab=n35_3}
+C {lab_pin.sym} -1100 3270 0 0 {name=l726 lab=vss}
 C {capa.sym} -1020 3240 0 0 {name=C70 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1020 3210 0 0 {name=l743 lab=n34_3}
-C {lab_pin.sym} -1020 3270 0 0 {name=l744 lab=vss}
+C {lab_pin.sym} -1020 3210 0 0 {name=l727 lab=n36_1}
+C {lab_pin.sym} -1020 3270 0 0 {name=l728 lab=vss}
 C {capa.sym} -940 3240 0 0 {name=C71 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -940 3210 0 0 {name=l745 lab=n35_1}
-C {lab_pin.sym} -940 3270 0 0 {name=l746 lab=vss}
+C {lab_pin.sym} -940 3210 0 0 {name=l729 lab=n37_1}
+C {lab_pin.sym} -940 3270 0 0 {name=l730 lab=vss}
 C {capa.sym} -860 3240 0 0 {name=C72 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -860 3210 0 0 {name=l747 lab=n35_2}
-C {lab_pin.sym} -860 3270 0 0 {name=l748 lab=vss}
+C {lab_pin.sym} -860 3210 0 0 {name=l731 lab=n38_1}
+C {lab_pin.sym} -860 3270 0 0 {name=l732 lab=vss}
 C {capa.sym} -780 3240 0 0 {name=C73 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -780 3210 0 0 {name=l749 lab=n35_3}
-C {lab_pin.sym} -780 3270 0 0 {name=l750 lab=vss}
+C {lab_pin.sym} -780 3210 0 0 {name=l733 lab=n39_1}
+C {lab_pin.sym} -780 3270 0 0 {name=l734 lab=vss}
 C {capa.sym} -700 3240 0 0 {name=C74 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -700 3210 0 0 {name=l751 lab=n36_1}
-C {lab_pin.sym} -700 3270 0 0 {name=l752 lab=vss}
+C {lab_pin.sym} -700 3210 0 0 {name=l735 lab=n40_1}
+C {lab_pin.sym} -700 3270 0 0 {name=l736 lab=vss}
 C {capa.sym} -620 3240 0 0 {name=C75 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -620 3210 0 0 {name=l753 lab=n37_1}
-C {lab_pin.sym} -620 3270 0 0 {name=l754 lab=vss}
-C {capa.sym} -540 3240 0 0 {name=C76 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -540 3210 0 0 {name=l755 lab=n38_1}
-C {lab_pin.sym} -540 3270 0 0 {name=l756 lab=vss}
-C {capa.sym} -460 3240 0 0 {name=C77 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -460 3210 0 0 {name=l757 lab=n39_1}
-C {lab_pin.sym} -460 3270 0 0 {name=l758 lab=vss}
-C {capa.sym} -380 3240 0 0 {name=C78 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -380 3210 0 0 {name=l759 lab=n40_1}
-C {lab_pin.sym} -380 3270 0 0 {name=l760 lab=vss}
-C {capa.sym} -300 3240 0 0 {name=C79 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -300 3210 0 0 {name=l761 lab=n41_1}
-C {lab_pin.sym} -300 3270 0 0 {name=l762 lab=vss}
+C {lab_pin.sym} -620 3210 0 0 {name=l737 lab=n41_1}
+C {lab_pin.sym} -620 3270 0 0 {name=l738 lab=vss}

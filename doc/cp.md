@@ -12,10 +12,10 @@ pumps. Leaf `cells/vpsel/vpsel.sch`, ports
   pump has its own 16-fin cascoded copy (1.6 times), behind two 20 kohm / 500 fF stages, with
   400 fF on the amplifier's output; the cascodes hold the reference sink and both copies at one
   drain voltage. A copy's current ib enters the pump's own 10-fin diode N3 (two 20 nm gates in
-  series, as every mirror of it), which the up source
-  mirrors: Icp = 5 ib = 8 C1 vdd/2 fref, about 50 uA at 250 MHz. The loop capacitor is
-  450 fF x kc too, so K = 8 g T Icp / C moves with g alone. One pump's pulses move only its own
-  diode node, and reach the other pump only through a cascode.
+  series, as every mirror of it), which the up source mirrors: Icp = 5 ib = 8 C1 vdd/2 fref,
+  about 50 uA at 250 MHz. The loop capacitor is 450 fF x kc too, so K = 8 g T Icp / C moves
+  with g alone. One pump's pulses move only its own diode node, and reach the other pump only
+  through a cascode.
 - Both sources run always and are steered: the up source N9 (50 fins, 1 uA/fin, 5 times N3) and
   the down source N14 feed out or the dump node vd. No switch sits in series with a source, so the
   up path is the source and one 24-fin switch in the 0.215 V between vhi and vdd at ss.
@@ -24,13 +24,13 @@ pumps. Leaf `cells/vpsel/vpsel.sch`, ports
   down current thus equals the up current on the pumping devices, at out's own voltage.
 - en low stops the reference (N5, N6), turns the down source off (N16) and keeps ng on C1 (N15).
 - Preset: a buffer drives out through N42/N43 only while preset is high: a preamplifier (N28-N31,
-  8 kohm loads clamped by N48/N49, gain about 3; input pair 256 fins, stacks of four 20 nm gates)
-  and a symmetrical stage with a 3-times output (N32-N41). The output stage runs only while preset; the
-  preamplifier runs with en, so its input pair's charge does not change at release and kick vp
-  (vmid): -1.1 mV, against -2.3 mV when it was switched with preset. It reads out through its own
-  gate N46/N47, so its input's charge stays off out at release, and it has its own bias branch vq,
-  so its switching does not disturb vr. Its tails run at 0.25 uA/fin (subthreshold, full current
-  at 0.05 V), which keeps it working with vp at 0.21 V in the cold.
+  8 kohm loads clamped by N48/N49, gain about 3; input pair 256 fins, stacks of two 20 nm gates)
+  and a symmetrical stage with a 3-times output (N32-N41). The output stage runs only while
+  preset; the preamplifier runs with en, so its input pair's charge does not change at release
+  and kick vp (vmid): -1.1 mV, against -2.3 mV when it was switched with preset. It reads out
+  through its own gate N46/N47, so its input's charge stays off out at release, and it has its
+  own bias branch vq, so its switching does not disturb vr. Its tails run at 0.25 uA/fin
+  (subthreshold, full current at 0.05 V), which keeps it working with vp at 0.21 V in the cold.
   vp feeds only gates: the regulator's taps (vmid is its sense node) carry no preset current.
 - Preset needs en = 1: the buffer's bias comes from the reference.
 
