@@ -355,11 +355,11 @@ C {lab_pin.sym} 770 190 0 0 {name=l507 lab=n31_1}
 C {lab_pin.sym} 730 220 0 0 {name=l508 lab=fb}
 C {lab_pin.sym} 770 250 0 0 {name=l509 lab=kt}
 C {lab_pin.sym} 770 220 0 0 {name=l510 lab=vss}
-T {R3: gain about 3, its pole near 1.5 GHz; ka above 0.4 V at vhi, 105 C} 780 320 0 0 0.2 0.2 {}
-C {res.sym} 750 340 0 0 {name=R3 m=1 value="\{8k*kr\}"}
+T {R3: gain about 3.5 with the clamps; ka above 0.4 V at vhi, 105 C} 780 320 0 0 0.2 0.2 {}
+C {res.sym} 750 340 0 0 {name=R3 m=1 value="\{12k*kr\}"}
 C {lab_pin.sym} 750 310 0 0 {name=l511 lab=kv}
 C {lab_pin.sym} 750 370 0 0 {name=l512 lab=ka}
-C {res.sym} 750 460 0 0 {name=R4 m=1 value="\{8k*kr\}"}
+C {res.sym} 750 460 0 0 {name=R4 m=1 value="\{12k*kr\}"}
 C {lab_pin.sym} 750 430 0 0 {name=l513 lab=kv}
 C {lab_pin.sym} 750 490 0 0 {name=l514 lab=kb}
 T {clamps: ka, kb stay above 0.3 V if the tail runs high} 780 560 0 0 0.2 0.2 {}
@@ -440,320 +440,417 @@ C {lab_pin.sym} 1220 110 0 0 {name=l571 lab=n35_3}
 C {lab_pin.sym} 1180 140 0 0 {name=l572 lab=ka}
 C {lab_pin.sym} 1220 170 0 0 {name=l573 lab=qt}
 C {lab_pin.sym} 1220 140 0 0 {name=l574 lab=vss}
+T {mirrors: stacks of four for gain: half the preset error of two at vlo and vhi} 1230 240 0 0 0.2 0.2 {}
 C {sym/plvt.sym} 1200 260 0 0 {name=N36a model=pmos_lvt nfin=10 l=20n sj=0}
 C {lab_pin.sym} 1220 230 0 0 {name=l575 lab=qa}
 C {lab_pin.sym} 1180 260 0 0 {name=l576 lab=qa}
 C {lab_pin.sym} 1220 290 0 0 {name=l577 lab=n36_1}
 C {lab_pin.sym} 1220 260 0 0 {name=l578 lab=vdd}
-C {sym/plvt.sym} 1200 340 0 0 {name=N36b model=pmos_lvt nfin=10 l=20n}
+C {sym/plvt.sym} 1200 340 0 0 {name=N36b model=pmos_lvt nfin=10 l=20n sj=0}
 C {lab_pin.sym} 1220 310 0 0 {name=l579 lab=n36_1}
 C {lab_pin.sym} 1180 340 0 0 {name=l580 lab=qa}
-C {lab_pin.sym} 1220 370 0 0 {name=l581 lab=vdd}
+C {lab_pin.sym} 1220 370 0 0 {name=l581 lab=n36_2}
 C {lab_pin.sym} 1220 340 0 0 {name=l582 lab=vdd}
-C {sym/plvt.sym} 1200 460 0 0 {name=N37a model=pmos_lvt nfin=10 l=20n sj=0}
-C {lab_pin.sym} 1220 430 0 0 {name=l583 lab=qb}
-C {lab_pin.sym} 1180 460 0 0 {name=l584 lab=qb}
-C {lab_pin.sym} 1220 490 0 0 {name=l585 lab=n37_1}
-C {lab_pin.sym} 1220 460 0 0 {name=l586 lab=vdd}
-C {sym/plvt.sym} 1200 540 0 0 {name=N37b model=pmos_lvt nfin=10 l=20n}
-C {lab_pin.sym} 1220 510 0 0 {name=l587 lab=n37_1}
-C {lab_pin.sym} 1180 540 0 0 {name=l588 lab=qb}
-C {lab_pin.sym} 1220 570 0 0 {name=l589 lab=vdd}
-C {lab_pin.sym} 1220 540 0 0 {name=l590 lab=vdd}
-T {3x: 60 uA idle, 120 uA slewing; 4x rang with the stacks' poles} 1230 640 0 0 0.2 0.2 {}
-C {sym/plvt.sym} 1200 660 0 0 {name=N38a model=pmos_lvt nfin=30 l=20n sj=0}
-C {lab_pin.sym} 1220 630 0 0 {name=l591 lab=vb}
-C {lab_pin.sym} 1180 660 0 0 {name=l592 lab=qa}
-C {lab_pin.sym} 1220 690 0 0 {name=l593 lab=n38_1}
-C {lab_pin.sym} 1220 660 0 0 {name=l594 lab=vdd}
-C {sym/plvt.sym} 1200 740 0 0 {name=N38b model=pmos_lvt nfin=30 l=20n}
-C {lab_pin.sym} 1220 710 0 0 {name=l595 lab=n38_1}
-C {lab_pin.sym} 1180 740 0 0 {name=l596 lab=qa}
-C {lab_pin.sym} 1220 770 0 0 {name=l597 lab=vdd}
-C {lab_pin.sym} 1220 740 0 0 {name=l598 lab=vdd}
-C {sym/plvt.sym} 1200 860 0 0 {name=N39a model=pmos_lvt nfin=10 l=20n sj=0}
-C {lab_pin.sym} 1220 830 0 0 {name=l599 lab=qm}
-C {lab_pin.sym} 1180 860 0 0 {name=l600 lab=qb}
-C {lab_pin.sym} 1220 890 0 0 {name=l601 lab=n39_1}
-C {lab_pin.sym} 1220 860 0 0 {name=l602 lab=vdd}
-C {sym/plvt.sym} 1200 940 0 0 {name=N39b model=pmos_lvt nfin=10 l=20n}
-C {lab_pin.sym} 1220 910 0 0 {name=l603 lab=n39_1}
-C {lab_pin.sym} 1180 940 0 0 {name=l604 lab=qb}
-C {lab_pin.sym} 1220 970 0 0 {name=l605 lab=vdd}
-C {lab_pin.sym} 1220 940 0 0 {name=l606 lab=vdd}
-C {sym/nlvt.sym} 1200 1060 0 0 {name=N40a model=nmos_lvt nfin=10 l=20n sj=0}
-C {lab_pin.sym} 1220 1030 0 0 {name=l607 lab=qm}
-C {lab_pin.sym} 1180 1060 0 0 {name=l608 lab=qm}
-C {lab_pin.sym} 1220 1090 0 0 {name=l609 lab=n40_1}
-C {lab_pin.sym} 1220 1060 0 0 {name=l610 lab=vss}
-C {sym/nlvt.sym} 1200 1140 0 0 {name=N40b model=nmos_lvt nfin=10 l=20n}
-C {lab_pin.sym} 1220 1110 0 0 {name=l611 lab=n40_1}
-C {lab_pin.sym} 1180 1140 0 0 {name=l612 lab=qm}
-C {lab_pin.sym} 1220 1170 0 0 {name=l613 lab=vss}
-C {lab_pin.sym} 1220 1140 0 0 {name=l614 lab=vss}
-T {as N38} 1230 1240 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 1200 1260 0 0 {name=N41a model=nmos_lvt nfin=30 l=20n sj=0}
-C {lab_pin.sym} 1220 1230 0 0 {name=l615 lab=vb}
-C {lab_pin.sym} 1180 1260 0 0 {name=l616 lab=qm}
-C {lab_pin.sym} 1220 1290 0 0 {name=l617 lab=n41_1}
-C {lab_pin.sym} 1220 1260 0 0 {name=l618 lab=vss}
-C {sym/nlvt.sym} 1200 1340 0 0 {name=N41b model=nmos_lvt nfin=30 l=20n}
-C {lab_pin.sym} 1220 1310 0 0 {name=l619 lab=n41_1}
-C {lab_pin.sym} 1180 1340 0 0 {name=l620 lab=qm}
-C {lab_pin.sym} 1220 1370 0 0 {name=l621 lab=vss}
-C {lab_pin.sym} 1220 1340 0 0 {name=l622 lab=vss}
+C {sym/plvt.sym} 1200 420 0 0 {name=N36c model=pmos_lvt nfin=10 l=20n sj=0}
+C {lab_pin.sym} 1220 390 0 0 {name=l583 lab=n36_2}
+C {lab_pin.sym} 1180 420 0 0 {name=l584 lab=qa}
+C {lab_pin.sym} 1220 450 0 0 {name=l585 lab=n36_3}
+C {lab_pin.sym} 1220 420 0 0 {name=l586 lab=vdd}
+C {sym/plvt.sym} 1200 500 0 0 {name=N36d model=pmos_lvt nfin=10 l=20n}
+C {lab_pin.sym} 1220 470 0 0 {name=l587 lab=n36_3}
+C {lab_pin.sym} 1180 500 0 0 {name=l588 lab=qa}
+C {lab_pin.sym} 1220 530 0 0 {name=l589 lab=vdd}
+C {lab_pin.sym} 1220 500 0 0 {name=l590 lab=vdd}
+C {sym/plvt.sym} 1200 620 0 0 {name=N37a model=pmos_lvt nfin=10 l=20n sj=0}
+C {lab_pin.sym} 1220 590 0 0 {name=l591 lab=qb}
+C {lab_pin.sym} 1180 620 0 0 {name=l592 lab=qb}
+C {lab_pin.sym} 1220 650 0 0 {name=l593 lab=n37_1}
+C {lab_pin.sym} 1220 620 0 0 {name=l594 lab=vdd}
+C {sym/plvt.sym} 1200 700 0 0 {name=N37b model=pmos_lvt nfin=10 l=20n sj=0}
+C {lab_pin.sym} 1220 670 0 0 {name=l595 lab=n37_1}
+C {lab_pin.sym} 1180 700 0 0 {name=l596 lab=qb}
+C {lab_pin.sym} 1220 730 0 0 {name=l597 lab=n37_2}
+C {lab_pin.sym} 1220 700 0 0 {name=l598 lab=vdd}
+C {sym/plvt.sym} 1200 780 0 0 {name=N37c model=pmos_lvt nfin=10 l=20n sj=0}
+C {lab_pin.sym} 1220 750 0 0 {name=l599 lab=n37_2}
+C {lab_pin.sym} 1180 780 0 0 {name=l600 lab=qb}
+C {lab_pin.sym} 1220 810 0 0 {name=l601 lab=n37_3}
+C {lab_pin.sym} 1220 780 0 0 {name=l602 lab=vdd}
+C {sym/plvt.sym} 1200 860 0 0 {name=N37d model=pmos_lvt nfin=10 l=20n}
+C {lab_pin.sym} 1220 830 0 0 {name=l603 lab=n37_3}
+C {lab_pin.sym} 1180 860 0 0 {name=l604 lab=qb}
+C {lab_pin.sym} 1220 890 0 0 {name=l605 lab=vdd}
+C {lab_pin.sym} 1220 860 0 0 {name=l606 lab=vdd}
+T {1.6x: 32 uA idle, 64 uA slewing; 4x rang with the stacks' poles} 1230 960 0 0 0.2 0.2 {}
+C {sym/plvt.sym} 1200 980 0 0 {name=N38a model=pmos_lvt nfin=16 l=20n sj=0}
+C {lab_pin.sym} 1220 950 0 0 {name=l607 lab=vb}
+C {lab_pin.sym} 1180 980 0 0 {name=l608 lab=qa}
+C {lab_pin.sym} 1220 1010 0 0 {name=l609 lab=n38_1}
+C {lab_pin.sym} 1220 980 0 0 {name=l610 lab=vdd}
+C {sym/plvt.sym} 1200 1060 0 0 {name=N38b model=pmos_lvt nfin=16 l=20n sj=0}
+C {lab_pin.sym} 1220 1030 0 0 {name=l611 lab=n38_1}
+C {lab_pin.sym} 1180 1060 0 0 {name=l612 lab=qa}
+C {lab_pin.sym} 1220 1090 0 0 {name=l613 lab=n38_2}
+C {lab_pin.sym} 1220 1060 0 0 {name=l614 lab=vdd}
+C {sym/plvt.sym} 1200 1140 0 0 {name=N38c model=pmos_lvt nfin=16 l=20n sj=0}
+C {lab_pin.sym} 1220 1110 0 0 {name=l615 lab=n38_2}
+C {lab_pin.sym} 1180 1140 0 0 {name=l616 lab=qa}
+C {lab_pin.sym} 1220 1170 0 0 {name=l617 lab=n38_3}
+C {lab_pin.sym} 1220 1140 0 0 {name=l618 lab=vdd}
+C {sym/plvt.sym} 1200 1220 0 0 {name=N38d model=pmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 1220 1190 0 0 {name=l619 lab=n38_3}
+C {lab_pin.sym} 1180 1220 0 0 {name=l620 lab=qa}
+C {lab_pin.sym} 1220 1250 0 0 {name=l621 lab=vdd}
+C {lab_pin.sym} 1220 1220 0 0 {name=l622 lab=vdd}
+C {sym/plvt.sym} 1200 1340 0 0 {name=N39a model=pmos_lvt nfin=10 l=20n sj=0}
+C {lab_pin.sym} 1220 1310 0 0 {name=l623 lab=qm}
+C {lab_pin.sym} 1180 1340 0 0 {name=l624 lab=qb}
+C {lab_pin.sym} 1220 1370 0 0 {name=l625 lab=n39_1}
+C {lab_pin.sym} 1220 1340 0 0 {name=l626 lab=vdd}
+C {sym/plvt.sym} 1200 1420 0 0 {name=N39b model=pmos_lvt nfin=10 l=20n sj=0}
+C {lab_pin.sym} 1220 1390 0 0 {name=l627 lab=n39_1}
+C {lab_pin.sym} 1180 1420 0 0 {name=l628 lab=qb}
+C {lab_pin.sym} 1220 1450 0 0 {name=l629 lab=n39_2}
+C {lab_pin.sym} 1220 1420 0 0 {name=l630 lab=vdd}
+C {sym/plvt.sym} 1200 1500 0 0 {name=N39c model=pmos_lvt nfin=10 l=20n sj=0}
+C {lab_pin.sym} 1220 1470 0 0 {name=l631 lab=n39_2}
+C {lab_pin.sym} 1180 1500 0 0 {name=l632 lab=qb}
+C {lab_pin.sym} 1220 1530 0 0 {name=l633 lab=n39_3}
+C {lab_pin.sym} 1220 1500 0 0 {name=l634 lab=vdd}
+C {sym/plvt.sym} 1200 1580 0 0 {name=N39d model=pmos_lvt nfin=10 l=20n}
+C {lab_pin.sym} 1220 1550 0 0 {name=l635 lab=n39_3}
+C {lab_pin.sym} 1180 1580 0 0 {name=l636 lab=qb}
+C {lab_pin.sym} 1220 1610 0 0 {name=l637 lab=vdd}
+C {lab_pin.sym} 1220 1580 0 0 {name=l638 lab=vdd}
+C {sym/nlvt.sym} 1200 1700 0 0 {name=N40a model=nmos_lvt nfin=10 l=20n sj=0}
+C {lab_pin.sym} 1220 1670 0 0 {name=l639 lab=qm}
+C {lab_pin.sym} 1180 1700 0 0 {name=l640 lab=qm}
+C {lab_pin.sym} 1220 1730 0 0 {name=l641 lab=n40_1}
+C {lab_pin.sym} 1220 1700 0 0 {name=l642 lab=vss}
+C {sym/nlvt.sym} 1200 1780 0 0 {name=N40b model=nmos_lvt nfin=10 l=20n sj=0}
+C {lab_pin.sym} 1220 1750 0 0 {name=l643 lab=n40_1}
+C {lab_pin.sym} 1180 1780 0 0 {name=l644 lab=qm}
+C {lab_pin.sym} 1220 1810 0 0 {name=l645 lab=n40_2}
+C {lab_pin.sym} 1220 1780 0 0 {name=l646 lab=vss}
+C {sym/nlvt.sym} 1200 1860 0 0 {name=N40c model=nmos_lvt nfin=10 l=20n sj=0}
+C {lab_pin.sym} 1220 1830 0 0 {name=l647 lab=n40_2}
+C {lab_pin.sym} 1180 1860 0 0 {name=l648 lab=qm}
+C {lab_pin.sym} 1220 1890 0 0 {name=l649 lab=n40_3}
+C {lab_pin.sym} 1220 1860 0 0 {name=l650 lab=vss}
+C {sym/nlvt.sym} 1200 1940 0 0 {name=N40d model=nmos_lvt nfin=10 l=20n}
+C {lab_pin.sym} 1220 1910 0 0 {name=l651 lab=n40_3}
+C {lab_pin.sym} 1180 1940 0 0 {name=l652 lab=qm}
+C {lab_pin.sym} 1220 1970 0 0 {name=l653 lab=vss}
+C {lab_pin.sym} 1220 1940 0 0 {name=l654 lab=vss}
+T {as N38} 1230 2040 0 0 0.2 0.2 {}
+C {sym/nlvt.sym} 1200 2060 0 0 {name=N41a model=nmos_lvt nfin=16 l=20n sj=0}
+C {lab_pin.sym} 1220 2030 0 0 {name=l655 lab=vb}
+C {lab_pin.sym} 1180 2060 0 0 {name=l656 lab=qm}
+C {lab_pin.sym} 1220 2090 0 0 {name=l657 lab=n41_1}
+C {lab_pin.sym} 1220 2060 0 0 {name=l658 lab=vss}
+C {sym/nlvt.sym} 1200 2140 0 0 {name=N41b model=nmos_lvt nfin=16 l=20n sj=0}
+C {lab_pin.sym} 1220 2110 0 0 {name=l659 lab=n41_1}
+C {lab_pin.sym} 1180 2140 0 0 {name=l660 lab=qm}
+C {lab_pin.sym} 1220 2170 0 0 {name=l661 lab=n41_2}
+C {lab_pin.sym} 1220 2140 0 0 {name=l662 lab=vss}
+C {sym/nlvt.sym} 1200 2220 0 0 {name=N41c model=nmos_lvt nfin=16 l=20n sj=0}
+C {lab_pin.sym} 1220 2190 0 0 {name=l663 lab=n41_2}
+C {lab_pin.sym} 1180 2220 0 0 {name=l664 lab=qm}
+C {lab_pin.sym} 1220 2250 0 0 {name=l665 lab=n41_3}
+C {lab_pin.sym} 1220 2220 0 0 {name=l666 lab=vss}
+C {sym/nlvt.sym} 1200 2300 0 0 {name=N41d model=nmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 1220 2270 0 0 {name=l667 lab=n41_3}
+C {lab_pin.sym} 1180 2300 0 0 {name=l668 lab=qm}
+C {lab_pin.sym} 1220 2330 0 0 {name=l669 lab=vss}
+C {lab_pin.sym} 1220 2300 0 0 {name=l670 lab=vss}
 T {equal halves: release charges cancel} 1680 -800 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} 1650 -780 0 0 {name=N42 model=nmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 1670 -810 0 0 {name=l623 lab=out}
-C {lab_pin.sym} 1630 -780 0 0 {name=l624 lab=preset}
-C {lab_pin.sym} 1670 -750 0 0 {name=l625 lab=vb}
-C {lab_pin.sym} 1670 -780 0 0 {name=l626 lab=vss}
+C {lab_pin.sym} 1670 -810 0 0 {name=l671 lab=out}
+C {lab_pin.sym} 1630 -780 0 0 {name=l672 lab=preset}
+C {lab_pin.sym} 1670 -750 0 0 {name=l673 lab=vb}
+C {lab_pin.sym} 1670 -780 0 0 {name=l674 lab=vss}
 C {sym/plvt.sym} 1650 -660 0 0 {name=N43 model=pmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 1670 -690 0 0 {name=l627 lab=out}
-C {lab_pin.sym} 1630 -660 0 0 {name=l628 lab=presetb}
-C {lab_pin.sym} 1670 -630 0 0 {name=l629 lab=vb}
-C {lab_pin.sym} 1670 -660 0 0 {name=l630 lab=vdd}
+C {lab_pin.sym} 1670 -690 0 0 {name=l675 lab=out}
+C {lab_pin.sym} 1630 -660 0 0 {name=l676 lab=presetb}
+C {lab_pin.sym} 1670 -630 0 0 {name=l677 lab=vb}
+C {lab_pin.sym} 1670 -660 0 0 {name=l678 lab=vdd}
 T {preset inverter} 1680 -560 0 0 0.2 0.2 {}
 C {sym/plvt.sym} 1650 -540 0 0 {name=N44 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1670 -570 0 0 {name=l631 lab=presetb}
-C {lab_pin.sym} 1630 -540 0 0 {name=l632 lab=preset}
-C {lab_pin.sym} 1670 -510 0 0 {name=l633 lab=vdd}
-C {lab_pin.sym} 1670 -540 0 0 {name=l634 lab=vdd}
+C {lab_pin.sym} 1670 -570 0 0 {name=l679 lab=presetb}
+C {lab_pin.sym} 1630 -540 0 0 {name=l680 lab=preset}
+C {lab_pin.sym} 1670 -510 0 0 {name=l681 lab=vdd}
+C {lab_pin.sym} 1670 -540 0 0 {name=l682 lab=vdd}
 C {sym/nlvt.sym} 1650 -420 0 0 {name=N45 model=nmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1670 -450 0 0 {name=l635 lab=presetb}
-C {lab_pin.sym} 1630 -420 0 0 {name=l636 lab=preset}
-C {lab_pin.sym} 1670 -390 0 0 {name=l637 lab=vss}
-C {lab_pin.sym} 1670 -420 0 0 {name=l638 lab=vss}
+C {lab_pin.sym} 1670 -450 0 0 {name=l683 lab=presetb}
+C {lab_pin.sym} 1630 -420 0 0 {name=l684 lab=preset}
+C {lab_pin.sym} 1670 -390 0 0 {name=l685 lab=vss}
+C {lab_pin.sym} 1670 -420 0 0 {name=l686 lab=vss}
 T {sense gate: N31's charge stays off out at release; 8 fins against N31's gate} 1680 -320 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} 1650 -300 0 0 {name=N46 model=nmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 1670 -330 0 0 {name=l639 lab=out}
-C {lab_pin.sym} 1630 -300 0 0 {name=l640 lab=preset}
-C {lab_pin.sym} 1670 -270 0 0 {name=l641 lab=fb}
-C {lab_pin.sym} 1670 -300 0 0 {name=l642 lab=vss}
+C {lab_pin.sym} 1670 -330 0 0 {name=l687 lab=out}
+C {lab_pin.sym} 1630 -300 0 0 {name=l688 lab=preset}
+C {lab_pin.sym} 1670 -270 0 0 {name=l689 lab=fb}
+C {lab_pin.sym} 1670 -300 0 0 {name=l690 lab=vss}
 C {sym/plvt.sym} 1650 -180 0 0 {name=N47 model=pmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 1670 -210 0 0 {name=l643 lab=out}
-C {lab_pin.sym} 1630 -180 0 0 {name=l644 lab=presetb}
-C {lab_pin.sym} 1670 -150 0 0 {name=l645 lab=fb}
-C {lab_pin.sym} 1670 -180 0 0 {name=l646 lab=vdd}
+C {lab_pin.sym} 1670 -210 0 0 {name=l691 lab=out}
+C {lab_pin.sym} 1630 -180 0 0 {name=l692 lab=presetb}
+C {lab_pin.sym} 1670 -150 0 0 {name=l693 lab=fb}
+C {lab_pin.sym} 1670 -180 0 0 {name=l694 lab=vdd}
 T {up and down paths, steered} -150 -900 0 0 0.2 0.2 {}
 T {matching amplifier: vd against out, output ng} 300 -900 0 0 0.2 0.2 {}
 T {preset buffer: preamplifier, on with en} 750 -900 0 0 0.2 0.2 {}
 T {preset buffer: symmetrical stage into out} 1200 -900 0 0 0.2 0.2 {}
 T {preset gate} 1650 -900 0 0 0.2 0.2 {}
-T {wire loads, one unit a net} -1100 2420 0 0 0.2 0.2 {}
-C {capa.sym} -1100 2520 0 0 {name=C3 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1100 2490 0 0 {name=l209 lab=out}
-C {lab_pin.sym} -1100 2550 0 0 {name=l210 lab=vss}
-C {capa.sym} -940 2520 0 0 {name=C5 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -940 2490 0 0 {name=l213 lab=vr}
-C {lab_pin.sym} -940 2550 0 0 {name=l214 lab=vss}
-C {capa.sym} -860 2520 0 0 {name=C6 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -860 2490 0 0 {name=l215 lab=ib}
-C {lab_pin.sym} -860 2550 0 0 {name=l216 lab=vss}
-C {capa.sym} -780 2520 0 0 {name=C7 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -780 2490 0 0 {name=l217 lab=enb}
-C {lab_pin.sym} -780 2550 0 0 {name=l218 lab=vss}
-C {capa.sym} -700 2520 0 0 {name=C8 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -700 2490 0 0 {name=l219 lab=xu}
-C {lab_pin.sym} -700 2550 0 0 {name=l220 lab=vss}
-C {capa.sym} -620 2520 0 0 {name=C9 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -620 2490 0 0 {name=l221 lab=vd}
-C {lab_pin.sym} -620 2550 0 0 {name=l222 lab=vss}
-C {capa.sym} -540 2520 0 0 {name=C10 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -540 2490 0 0 {name=l223 lab=xd}
-C {lab_pin.sym} -540 2550 0 0 {name=l224 lab=vss}
-C {capa.sym} -460 2520 0 0 {name=C11 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -460 2490 0 0 {name=l225 lab=ngs}
-C {lab_pin.sym} -460 2550 0 0 {name=l226 lab=vss}
-C {capa.sym} -380 2520 0 0 {name=C12 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -380 2490 0 0 {name=l227 lab=ng}
-C {lab_pin.sym} -380 2550 0 0 {name=l228 lab=vss}
-C {capa.sym} -300 2520 0 0 {name=C13 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -300 2490 0 0 {name=l229 lab=ma}
-C {lab_pin.sym} -300 2550 0 0 {name=l230 lab=vss}
-C {capa.sym} -220 2520 0 0 {name=C14 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -220 2490 0 0 {name=l231 lab=mb}
-C {lab_pin.sym} -220 2550 0 0 {name=l232 lab=vss}
-C {capa.sym} -140 2520 0 0 {name=C15 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -140 2490 0 0 {name=l233 lab=at}
-C {lab_pin.sym} -140 2550 0 0 {name=l234 lab=vss}
-C {capa.sym} -1100 2640 0 0 {name=C16 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1100 2610 0 0 {name=l235 lab=mx}
-C {lab_pin.sym} -1100 2670 0 0 {name=l236 lab=vss}
-C {capa.sym} -1020 2640 0 0 {name=C17 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1020 2610 0 0 {name=l237 lab=vq}
-C {lab_pin.sym} -1020 2670 0 0 {name=l238 lab=vss}
-C {capa.sym} -940 2640 0 0 {name=C18 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -940 2610 0 0 {name=l239 lab=kv}
-C {lab_pin.sym} -940 2670 0 0 {name=l240 lab=vss}
-C {capa.sym} -860 2640 0 0 {name=C19 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -860 2610 0 0 {name=l241 lab=kt}
-C {lab_pin.sym} -860 2670 0 0 {name=l242 lab=vss}
-C {capa.sym} -780 2640 0 0 {name=C20 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -780 2610 0 0 {name=l243 lab=ka}
-C {lab_pin.sym} -780 2670 0 0 {name=l244 lab=vss}
-C {capa.sym} -700 2640 0 0 {name=C21 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -700 2610 0 0 {name=l245 lab=kb}
-C {lab_pin.sym} -700 2670 0 0 {name=l246 lab=vss}
-C {capa.sym} -620 2640 0 0 {name=C22 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -620 2610 0 0 {name=l247 lab=qs}
-C {lab_pin.sym} -620 2670 0 0 {name=l248 lab=vss}
-C {capa.sym} -540 2640 0 0 {name=C23 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -540 2610 0 0 {name=l249 lab=qt}
-C {lab_pin.sym} -540 2670 0 0 {name=l250 lab=vss}
-C {capa.sym} -460 2640 0 0 {name=C24 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -460 2610 0 0 {name=l251 lab=qa}
-C {lab_pin.sym} -460 2670 0 0 {name=l252 lab=vss}
-C {capa.sym} -380 2640 0 0 {name=C25 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -380 2610 0 0 {name=l253 lab=qb}
-C {lab_pin.sym} -380 2670 0 0 {name=l254 lab=vss}
-C {capa.sym} -300 2640 0 0 {name=C26 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -300 2610 0 0 {name=l255 lab=qm}
-C {lab_pin.sym} -300 2670 0 0 {name=l256 lab=vss}
-C {capa.sym} -220 2640 0 0 {name=C27 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -220 2610 0 0 {name=l257 lab=vb}
-C {lab_pin.sym} -220 2670 0 0 {name=l258 lab=vss}
-C {capa.sym} -140 2640 0 0 {name=C28 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -140 2610 0 0 {name=l259 lab=presetb}
-C {lab_pin.sym} -140 2670 0 0 {name=l260 lab=vss}
-C {capa.sym} -1100 2760 0 0 {name=C29 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1100 2730 0 0 {name=l261 lab=fb}
-C {lab_pin.sym} -1100 2790 0 0 {name=l262 lab=vss}
-C {capa.sym} -1100 2880 0 0 {name=C30 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1100 2850 0 0 {name=l647 lab=n1_1}
-C {lab_pin.sym} -1100 2910 0 0 {name=l648 lab=vss}
-C {capa.sym} -1020 2880 0 0 {name=C31 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1020 2850 0 0 {name=l649 lab=n3_1}
-C {lab_pin.sym} -1020 2910 0 0 {name=l650 lab=vss}
-C {capa.sym} -940 2880 0 0 {name=C32 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -940 2850 0 0 {name=l651 lab=n4_1}
-C {lab_pin.sym} -940 2910 0 0 {name=l652 lab=vss}
-C {capa.sym} -860 2880 0 0 {name=C33 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -860 2850 0 0 {name=l653 lab=n9_1}
-C {lab_pin.sym} -860 2910 0 0 {name=l654 lab=vss}
-C {capa.sym} -780 2880 0 0 {name=C34 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -780 2850 0 0 {name=l655 lab=n14_1}
-C {lab_pin.sym} -780 2910 0 0 {name=l656 lab=vss}
-C {capa.sym} -700 2880 0 0 {name=C35 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -700 2850 0 0 {name=l657 lab=n17_1}
-C {lab_pin.sym} -700 2910 0 0 {name=l658 lab=vss}
-C {capa.sym} -620 2880 0 0 {name=C36 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -620 2850 0 0 {name=l659 lab=n18_1}
-C {lab_pin.sym} -620 2910 0 0 {name=l660 lab=vss}
-C {capa.sym} -540 2880 0 0 {name=C37 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -540 2850 0 0 {name=l661 lab=n19_1}
-C {lab_pin.sym} -540 2910 0 0 {name=l662 lab=vss}
-C {capa.sym} -460 2880 0 0 {name=C38 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -460 2850 0 0 {name=l663 lab=n20_1}
-C {lab_pin.sym} -460 2910 0 0 {name=l664 lab=vss}
-C {capa.sym} -380 2880 0 0 {name=C39 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -380 2850 0 0 {name=l665 lab=n20_2}
-C {lab_pin.sym} -380 2910 0 0 {name=l666 lab=vss}
-C {capa.sym} -300 2880 0 0 {name=C40 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -300 2850 0 0 {name=l667 lab=n20_3}
-C {lab_pin.sym} -300 2910 0 0 {name=l668 lab=vss}
-C {capa.sym} -220 2880 0 0 {name=C41 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -220 2850 0 0 {name=l669 lab=n21_1}
-C {lab_pin.sym} -220 2910 0 0 {name=l670 lab=vss}
-C {capa.sym} -140 2880 0 0 {name=C42 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -140 2850 0 0 {name=l671 lab=n21_2}
-C {lab_pin.sym} -140 2910 0 0 {name=l672 lab=vss}
-C {capa.sym} -1100 3000 0 0 {name=C43 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1100 2970 0 0 {name=l673 lab=n21_3}
-C {lab_pin.sym} -1100 3030 0 0 {name=l674 lab=vss}
-C {capa.sym} -1020 3000 0 0 {name=C44 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1020 2970 0 0 {name=l675 lab=n22_1}
-C {lab_pin.sym} -1020 3030 0 0 {name=l676 lab=vss}
-C {capa.sym} -940 3000 0 0 {name=C45 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -940 2970 0 0 {name=l677 lab=n22_2}
-C {lab_pin.sym} -940 3030 0 0 {name=l678 lab=vss}
-C {capa.sym} -860 3000 0 0 {name=C46 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -860 2970 0 0 {name=l679 lab=n22_3}
-C {lab_pin.sym} -860 3030 0 0 {name=l680 lab=vss}
-C {capa.sym} -780 3000 0 0 {name=C47 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -780 2970 0 0 {name=l681 lab=n23_1}
-C {lab_pin.sym} -780 3030 0 0 {name=l682 lab=vss}
-C {capa.sym} -700 3000 0 0 {name=C48 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -700 2970 0 0 {name=l683 lab=n23_2}
-C {lab_pin.sym} -700 3030 0 0 {name=l684 lab=vss}
-C {capa.sym} -620 3000 0 0 {name=C49 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -620 2970 0 0 {name=l685 lab=n23_3}
-C {lab_pin.sym} -620 3030 0 0 {name=l686 lab=vss}
-C {capa.sym} -540 3000 0 0 {name=C50 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -540 2970 0 0 {name=l687 lab=n24_1}
-C {lab_pin.sym} -540 3030 0 0 {name=l688 lab=vss}
-C {capa.sym} -460 3000 0 0 {name=C51 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -460 2970 0 0 {name=l689 lab=n24_2}
-C {lab_pin.sym} -460 3030 0 0 {name=l690 lab=vss}
-C {capa.sym} -380 3000 0 0 {name=C52 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -380 2970 0 0 {name=l691 lab=n24_3}
-C {lab_pin.sym} -380 3030 0 0 {name=l692 lab=vss}
-C {capa.sym} -300 3000 0 0 {name=C53 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -300 2970 0 0 {name=l693 lab=n25_1}
-C {lab_pin.sym} -300 3030 0 0 {name=l694 lab=vss}
-C {capa.sym} -220 3000 0 0 {name=C54 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -220 2970 0 0 {name=l695 lab=n25_2}
-C {lab_pin.sym} -220 3030 0 0 {name=l696 lab=vss}
-C {capa.sym} -140 3000 0 0 {name=C55 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -140 2970 0 0 {name=l697 lab=n25_3}
-C {lab_pin.sym} -140 3030 0 0 {name=l698 lab=vss}
-C {capa.sym} -1100 3120 0 0 {name=C56 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1100 3090 0 0 {name=l699 lab=n26_1}
-C {lab_pin.sym} -1100 3150 0 0 {name=l700 lab=vss}
-C {capa.sym} -1020 3120 0 0 {name=C57 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1020 3090 0 0 {name=l701 lab=n27_1}
-C {lab_pin.sym} -1020 3150 0 0 {name=l702 lab=vss}
-C {capa.sym} -940 3120 0 0 {name=C58 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -940 3090 0 0 {name=l703 lab=n29_1}
-C {lab_pin.sym} -940 3150 0 0 {name=l704 lab=vss}
-C {capa.sym} -860 3120 0 0 {name=C59 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -860 3090 0 0 {name=l705 lab=n30_1}
-C {lab_pin.sym} -860 3150 0 0 {name=l706 lab=vss}
-C {capa.sym} -780 3120 0 0 {name=C60 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -780 3090 0 0 {name=l707 lab=n31_1}
-C {lab_pin.sym} -780 3150 0 0 {name=l708 lab=vss}
-C {capa.sym} -700 3120 0 0 {name=C61 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -700 3090 0 0 {name=l709 lab=n48_1}
-C {lab_pin.sym} -700 3150 0 0 {name=l710 lab=vss}
-C {capa.sym} -620 3120 0 0 {name=C62 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -620 3090 0 0 {name=l711 lab=n49_1}
-C {lab_pin.sym} -620 3150 0 0 {name=l712 lab=vss}
-C {capa.sym} -540 3120 0 0 {name=C63 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -540 3090 0 0 {name=l713 lab=n33_1}
-C {lab_pin.sym} -540 3150 0 0 {name=l714 lab=vss}
-C {capa.sym} -460 3120 0 0 {name=C64 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -460 3090 0 0 {name=l715 lab=n34_1}
-C {lab_pin.sym} -460 3150 0 0 {name=l716 lab=vss}
-C {capa.sym} -380 3120 0 0 {name=C65 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -380 3090 0 0 {name=l717 lab=n34_2}
-C {lab_pin.sym} -380 3150 0 0 {name=l718 lab=vss}
-C {capa.sym} -300 3120 0 0 {name=C66 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -300 3090 0 0 {name=l719 lab=n34_3}
-C {lab_pin.sym} -300 3150 0 0 {name=l720 lab=vss}
-C {capa.sym} -220 3120 0 0 {name=C67 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -220 3090 0 0 {name=l721 lab=n35_1}
-C {lab_pin.sym} -220 3150 0 0 {name=l722 lab=vss}
-C {capa.sym} -140 3120 0 0 {name=C68 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -140 3090 0 0 {name=l723 lab=n35_2}
-C {lab_pin.sym} -140 3150 0 0 {name=l724 lab=vss}
-C {capa.sym} -1100 3240 0 0 {name=C69 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1100 3210 0 0 {name=l725 lab=n35_3}
-C {lab_pin.sym} -1100 3270 0 0 {name=l726 lab=vss}
-C {capa.sym} -1020 3240 0 0 {name=C70 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -1020 3210 0 0 {name=l727 lab=n36_1}
-C {lab_pin.sym} -1020 3270 0 0 {name=l728 lab=vss}
-C {capa.sym} -940 3240 0 0 {name=C71 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -940 3210 0 0 {name=l729 lab=n37_1}
-C {lab_pin.sym} -940 3270 0 0 {name=l730 lab=vss}
-C {capa.sym} -860 3240 0 0 {name=C72 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -860 3210 0 0 {name=l731 lab=n38_1}
-C {lab_pin.sym} -860 3270 0 0 {name=l732 lab=vss}
-C {capa.sym} -780 3240 0 0 {name=C73 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -780 3210 0 0 {name=l733 lab=n39_1}
-C {lab_pin.sym} -780 3270 0 0 {name=l734 lab=vss}
-C {capa.sym} -700 3240 0 0 {name=C74 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -700 3210 0 0 {name=l735 lab=n40_1}
-C {lab_pin.sym} -700 3270 0 0 {name=l736 lab=vss}
-C {capa.sym} -620 3240 0 0 {name=C75 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -620 3210 0 0 {name=l737 lab=n41_1}
-C {lab_pin.sym} -620 3270 0 0 {name=l738 lab=vss}
+T {wire loads, one unit a net} -1100 2620 0 0 0.2 0.2 {}
+C {capa.sym} -1100 2720 0 0 {name=C3 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1100 2690 0 0 {name=l209 lab=out}
+C {lab_pin.sym} -1100 2750 0 0 {name=l210 lab=vss}
+C {capa.sym} -940 2720 0 0 {name=C5 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -940 2690 0 0 {name=l213 lab=vr}
+C {lab_pin.sym} -940 2750 0 0 {name=l214 lab=vss}
+C {capa.sym} -860 2720 0 0 {name=C6 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -860 2690 0 0 {name=l215 lab=ib}
+C {lab_pin.sym} -860 2750 0 0 {name=l216 lab=vss}
+C {capa.sym} -780 2720 0 0 {name=C7 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -780 2690 0 0 {name=l217 lab=enb}
+C {lab_pin.sym} -780 2750 0 0 {name=l218 lab=vss}
+C {capa.sym} -700 2720 0 0 {name=C8 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -700 2690 0 0 {name=l219 lab=xu}
+C {lab_pin.sym} -700 2750 0 0 {name=l220 lab=vss}
+C {capa.sym} -620 2720 0 0 {name=C9 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -620 2690 0 0 {name=l221 lab=vd}
+C {lab_pin.sym} -620 2750 0 0 {name=l222 lab=vss}
+C {capa.sym} -540 2720 0 0 {name=C10 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -540 2690 0 0 {name=l223 lab=xd}
+C {lab_pin.sym} -540 2750 0 0 {name=l224 lab=vss}
+C {capa.sym} -460 2720 0 0 {name=C11 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -460 2690 0 0 {name=l225 lab=ngs}
+C {lab_pin.sym} -460 2750 0 0 {name=l226 lab=vss}
+C {capa.sym} -380 2720 0 0 {name=C12 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -380 2690 0 0 {name=l227 lab=ng}
+C {lab_pin.sym} -380 2750 0 0 {name=l228 lab=vss}
+C {capa.sym} -300 2720 0 0 {name=C13 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -300 2690 0 0 {name=l229 lab=ma}
+C {lab_pin.sym} -300 2750 0 0 {name=l230 lab=vss}
+C {capa.sym} -220 2720 0 0 {name=C14 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -220 2690 0 0 {name=l231 lab=mb}
+C {lab_pin.sym} -220 2750 0 0 {name=l232 lab=vss}
+C {capa.sym} -140 2720 0 0 {name=C15 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -140 2690 0 0 {name=l233 lab=at}
+C {lab_pin.sym} -140 2750 0 0 {name=l234 lab=vss}
+C {capa.sym} -1100 2840 0 0 {name=C16 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1100 2810 0 0 {name=l235 lab=mx}
+C {lab_pin.sym} -1100 2870 0 0 {name=l236 lab=vss}
+C {capa.sym} -1020 2840 0 0 {name=C17 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1020 2810 0 0 {name=l237 lab=vq}
+C {lab_pin.sym} -1020 2870 0 0 {name=l238 lab=vss}
+C {capa.sym} -940 2840 0 0 {name=C18 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -940 2810 0 0 {name=l239 lab=kv}
+C {lab_pin.sym} -940 2870 0 0 {name=l240 lab=vss}
+C {capa.sym} -860 2840 0 0 {name=C19 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -860 2810 0 0 {name=l241 lab=kt}
+C {lab_pin.sym} -860 2870 0 0 {name=l242 lab=vss}
+C {capa.sym} -780 2840 0 0 {name=C20 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -780 2810 0 0 {name=l243 lab=ka}
+C {lab_pin.sym} -780 2870 0 0 {name=l244 lab=vss}
+C {capa.sym} -700 2840 0 0 {name=C21 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -700 2810 0 0 {name=l245 lab=kb}
+C {lab_pin.sym} -700 2870 0 0 {name=l246 lab=vss}
+C {capa.sym} -620 2840 0 0 {name=C22 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -620 2810 0 0 {name=l247 lab=qs}
+C {lab_pin.sym} -620 2870 0 0 {name=l248 lab=vss}
+C {capa.sym} -540 2840 0 0 {name=C23 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -540 2810 0 0 {name=l249 lab=qt}
+C {lab_pin.sym} -540 2870 0 0 {name=l250 lab=vss}
+C {capa.sym} -460 2840 0 0 {name=C24 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -460 2810 0 0 {name=l251 lab=qa}
+C {lab_pin.sym} -460 2870 0 0 {name=l252 lab=vss}
+C {capa.sym} -380 2840 0 0 {name=C25 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -380 2810 0 0 {name=l253 lab=qb}
+C {lab_pin.sym} -380 2870 0 0 {name=l254 lab=vss}
+C {capa.sym} -300 2840 0 0 {name=C26 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -300 2810 0 0 {name=l255 lab=qm}
+C {lab_pin.sym} -300 2870 0 0 {name=l256 lab=vss}
+C {capa.sym} -220 2840 0 0 {name=C27 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -220 2810 0 0 {name=l257 lab=vb}
+C {lab_pin.sym} -220 2870 0 0 {name=l258 lab=vss}
+C {capa.sym} -140 2840 0 0 {name=C28 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -140 2810 0 0 {name=l259 lab=presetb}
+C {lab_pin.sym} -140 2870 0 0 {name=l260 lab=vss}
+C {capa.sym} -1100 2960 0 0 {name=C29 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1100 2930 0 0 {name=l261 lab=fb}
+C {lab_pin.sym} -1100 2990 0 0 {name=l262 lab=vss}
+C {capa.sym} -1100 3080 0 0 {name=C30 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1100 3050 0 0 {name=l695 lab=n1_1}
+C {lab_pin.sym} -1100 3110 0 0 {name=l696 lab=vss}
+C {capa.sym} -1020 3080 0 0 {name=C31 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1020 3050 0 0 {name=l697 lab=n3_1}
+C {lab_pin.sym} -1020 3110 0 0 {name=l698 lab=vss}
+C {capa.sym} -940 3080 0 0 {name=C32 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -940 3050 0 0 {name=l699 lab=n4_1}
+C {lab_pin.sym} -940 3110 0 0 {name=l700 lab=vss}
+C {capa.sym} -860 3080 0 0 {name=C33 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -860 3050 0 0 {name=l701 lab=n9_1}
+C {lab_pin.sym} -860 3110 0 0 {name=l702 lab=vss}
+C {capa.sym} -780 3080 0 0 {name=C34 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -780 3050 0 0 {name=l703 lab=n14_1}
+C {lab_pin.sym} -780 3110 0 0 {name=l704 lab=vss}
+C {capa.sym} -700 3080 0 0 {name=C35 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -700 3050 0 0 {name=l705 lab=n17_1}
+C {lab_pin.sym} -700 3110 0 0 {name=l706 lab=vss}
+C {capa.sym} -620 3080 0 0 {name=C36 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -620 3050 0 0 {name=l707 lab=n18_1}
+C {lab_pin.sym} -620 3110 0 0 {name=l708 lab=vss}
+C {capa.sym} -540 3080 0 0 {name=C37 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -540 3050 0 0 {name=l709 lab=n19_1}
+C {lab_pin.sym} -540 3110 0 0 {name=l710 lab=vss}
+C {capa.sym} -460 3080 0 0 {name=C38 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -460 3050 0 0 {name=l711 lab=n20_1}
+C {lab_pin.sym} -460 3110 0 0 {name=l712 lab=vss}
+C {capa.sym} -380 3080 0 0 {name=C39 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -380 3050 0 0 {name=l713 lab=n20_2}
+C {lab_pin.sym} -380 3110 0 0 {name=l714 lab=vss}
+C {capa.sym} -300 3080 0 0 {name=C40 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -300 3050 0 0 {name=l715 lab=n20_3}
+C {lab_pin.sym} -300 3110 0 0 {name=l716 lab=vss}
+C {capa.sym} -220 3080 0 0 {name=C41 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -220 3050 0 0 {name=l717 lab=n21_1}
+C {lab_pin.sym} -220 3110 0 0 {name=l718 lab=vss}
+C {capa.sym} -140 3080 0 0 {name=C42 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -140 3050 0 0 {name=l719 lab=n21_2}
+C {lab_pin.sym} -140 3110 0 0 {name=l720 lab=vss}
+C {capa.sym} -1100 3200 0 0 {name=C43 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1100 3170 0 0 {name=l721 lab=n21_3}
+C {lab_pin.sym} -1100 3230 0 0 {name=l722 lab=vss}
+C {capa.sym} -1020 3200 0 0 {name=C44 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1020 3170 0 0 {name=l723 lab=n22_1}
+C {lab_pin.sym} -1020 3230 0 0 {name=l724 lab=vss}
+C {capa.sym} -940 3200 0 0 {name=C45 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -940 3170 0 0 {name=l725 lab=n22_2}
+C {lab_pin.sym} -940 3230 0 0 {name=l726 lab=vss}
+C {capa.sym} -860 3200 0 0 {name=C46 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -860 3170 0 0 {name=l727 lab=n22_3}
+C {lab_pin.sym} -860 3230 0 0 {name=l728 lab=vss}
+C {capa.sym} -780 3200 0 0 {name=C47 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -780 3170 0 0 {name=l729 lab=n23_1}
+C {lab_pin.sym} -780 3230 0 0 {name=l730 lab=vss}
+C {capa.sym} -700 3200 0 0 {name=C48 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -700 3170 0 0 {name=l731 lab=n23_2}
+C {lab_pin.sym} -700 3230 0 0 {name=l732 lab=vss}
+C {capa.sym} -620 3200 0 0 {name=C49 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -620 3170 0 0 {name=l733 lab=n23_3}
+C {lab_pin.sym} -620 3230 0 0 {name=l734 lab=vss}
+C {capa.sym} -540 3200 0 0 {name=C50 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -540 3170 0 0 {name=l735 lab=n24_1}
+C {lab_pin.sym} -540 3230 0 0 {name=l736 lab=vss}
+C {capa.sym} -460 3200 0 0 {name=C51 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -460 3170 0 0 {name=l737 lab=n24_2}
+C {lab_pin.sym} -460 3230 0 0 {name=l738 lab=vss}
+C {capa.sym} -380 3200 0 0 {name=C52 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -380 3170 0 0 {name=l739 lab=n24_3}
+C {lab_pin.sym} -380 3230 0 0 {name=l740 lab=vss}
+C {capa.sym} -300 3200 0 0 {name=C53 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -300 3170 0 0 {name=l741 lab=n25_1}
+C {lab_pin.sym} -300 3230 0 0 {name=l742 lab=vss}
+C {capa.sym} -220 3200 0 0 {name=C54 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -220 3170 0 0 {name=l743 lab=n25_2}
+C {lab_pin.sym} -220 3230 0 0 {name=l744 lab=vss}
+C {capa.sym} -140 3200 0 0 {name=C55 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -140 3170 0 0 {name=l745 lab=n25_3}
+C {lab_pin.sym} -140 3230 0 0 {name=l746 lab=vss}
+C {capa.sym} -1100 3320 0 0 {name=C56 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1100 3290 0 0 {name=l747 lab=n26_1}
+C {lab_pin.sym} -1100 3350 0 0 {name=l748 lab=vss}
+C {capa.sym} -1020 3320 0 0 {name=C57 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1020 3290 0 0 {name=l749 lab=n27_1}
+C {lab_pin.sym} -1020 3350 0 0 {name=l750 lab=vss}
+C {capa.sym} -940 3320 0 0 {name=C58 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -940 3290 0 0 {name=l751 lab=n29_1}
+C {lab_pin.sym} -940 3350 0 0 {name=l752 lab=vss}
+C {capa.sym} -860 3320 0 0 {name=C59 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -860 3290 0 0 {name=l753 lab=n30_1}
+C {lab_pin.sym} -860 3350 0 0 {name=l754 lab=vss}
+C {capa.sym} -780 3320 0 0 {name=C60 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -780 3290 0 0 {name=l755 lab=n31_1}
+C {lab_pin.sym} -780 3350 0 0 {name=l756 lab=vss}
+C {capa.sym} -700 3320 0 0 {name=C61 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -700 3290 0 0 {name=l757 lab=n48_1}
+C {lab_pin.sym} -700 3350 0 0 {name=l758 lab=vss}
+C {capa.sym} -620 3320 0 0 {name=C62 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -620 3290 0 0 {name=l759 lab=n49_1}
+C {lab_pin.sym} -620 3350 0 0 {name=l760 lab=vss}
+C {capa.sym} -540 3320 0 0 {name=C63 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -540 3290 0 0 {name=l761 lab=n33_1}
+C {lab_pin.sym} -540 3350 0 0 {name=l762 lab=vss}
+C {capa.sym} -460 3320 0 0 {name=C64 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -460 3290 0 0 {name=l763 lab=n34_1}
+C {lab_pin.sym} -460 3350 0 0 {name=l764 lab=vss}
+C {capa.sym} -380 3320 0 0 {name=C65 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -380 3290 0 0 {name=l765 lab=n34_2}
+C {lab_pin.sym} -380 3350 0 0 {name=l766 lab=vss}
+C {capa.sym} -300 3320 0 0 {name=C66 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -300 3290 0 0 {name=l767 lab=n34_3}
+C {lab_pin.sym} -300 3350 0 0 {name=l768 lab=vss}
+C {capa.sym} -220 3320 0 0 {name=C67 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -220 3290 0 0 {name=l769 lab=n35_1}
+C {lab_pin.sym} -220 3350 0 0 {name=l770 lab=vss}
+C {capa.sym} -140 3320 0 0 {name=C68 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -140 3290 0 0 {name=l771 lab=n35_2}
+C {lab_pin.sym} -140 3350 0 0 {name=l772 lab=vss}
+C {capa.sym} -1100 3440 0 0 {name=C69 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1100 3410 0 0 {name=l773 lab=n35_3}
+C {lab_pin.sym} -1100 3470 0 0 {name=l774 lab=vss}
+C {capa.sym} -1020 3440 0 0 {name=C70 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1020 3410 0 0 {name=l775 lab=n36_1}
+C {lab_pin.sym} -1020 3470 0 0 {name=l776 lab=vss}
+C {capa.sym} -940 3440 0 0 {name=C71 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -940 3410 0 0 {name=l777 lab=n36_2}
+C {lab_pin.sym} -940 3470 0 0 {name=l778 lab=vss}
+C {capa.sym} -860 3440 0 0 {name=C72 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -860 3410 0 0 {name=l779 lab=n36_3}
+C {lab_pin.sym} -860 3470 0 0 {name=l780 lab=vss}
+C {capa.sym} -780 3440 0 0 {name=C73 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -780 3410 0 0 {name=l781 lab=n37_1}
+C {lab_pin.sym} -780 3470 0 0 {name=l782 lab=vss}
+C {capa.sym} -700 3440 0 0 {name=C74 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -700 3410 0 0 {name=l783 lab=n37_2}
+C {lab_pin.sym} -700 3470 0 0 {name=l784 lab=vss}
+C {capa.sym} -620 3440 0 0 {name=C75 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -620 3410 0 0 {name=l785 lab=n37_3}
+C {lab_pin.sym} -620 3470 0 0 {name=l786 lab=vss}
+C {capa.sym} -540 3440 0 0 {name=C76 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -540 3410 0 0 {name=l787 lab=n38_1}
+C {lab_pin.sym} -540 3470 0 0 {name=l788 lab=vss}
+C {capa.sym} -460 3440 0 0 {name=C77 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -460 3410 0 0 {name=l789 lab=n38_2}
+C {lab_pin.sym} -460 3470 0 0 {name=l790 lab=vss}
+C {capa.sym} -380 3440 0 0 {name=C78 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -380 3410 0 0 {name=l791 lab=n38_3}
+C {lab_pin.sym} -380 3470 0 0 {name=l792 lab=vss}
+C {capa.sym} -300 3440 0 0 {name=C79 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -300 3410 0 0 {name=l793 lab=n39_1}
+C {lab_pin.sym} -300 3470 0 0 {name=l794 lab=vss}
+C {capa.sym} -220 3440 0 0 {name=C80 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -220 3410 0 0 {name=l795 lab=n39_2}
+C {lab_pin.sym} -220 3470 0 0 {name=l796 lab=vss}
+C {capa.sym} -140 3440 0 0 {name=C81 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -140 3410 0 0 {name=l797 lab=n39_3}
+C {lab_pin.sym} -140 3470 0 0 {name=l798 lab=vss}
+C {capa.sym} -1100 3560 0 0 {name=C82 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1100 3530 0 0 {name=l799 lab=n40_1}
+C {lab_pin.sym} -1100 3590 0 0 {name=l800 lab=vss}
+C {capa.sym} -1020 3560 0 0 {name=C83 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -1020 3530 0 0 {name=l801 lab=n40_2}
+C {lab_pin.sym} -1020 3590 0 0 {name=l802 lab=vss}
+C {capa.sym} -940 3560 0 0 {name=C84 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -940 3530 0 0 {name=l803 lab=n40_3}
+C {lab_pin.sym} -940 3590 0 0 {name=l804 lab=vss}
+C {capa.sym} -860 3560 0 0 {name=C85 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -860 3530 0 0 {name=l805 lab=n41_1}
+C {lab_pin.sym} -860 3590 0 0 {name=l806 lab=vss}
+C {capa.sym} -780 3560 0 0 {name=C86 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -780 3530 0 0 {name=l807 lab=n41_2}
+C {lab_pin.sym} -780 3590 0 0 {name=l808 lab=vss}
+C {capa.sym} -700 3560 0 0 {name=C87 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} -700 3530 0 0 {name=l809 lab=n41_3}
+C {lab_pin.sym} -700 3590 0 0 {name=l810 lab=vss}

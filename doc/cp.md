@@ -24,8 +24,8 @@ pumps. Leaf `cells/vpsel/vpsel.sch`, ports
   down current thus equals the up current on the pumping devices, at out's own voltage.
 - en low stops the reference (N5, N6), turns the down source off (N16) and keeps ng on C1 (N15).
 - Preset: a buffer drives out through N42/N43 only while preset is high: a preamplifier (N28-N31,
-  8 kohm loads clamped by N48/N49, gain about 3; input pair 256 fins, stacks of two 20 nm gates)
-  and a symmetrical stage with a 3-times output (N32-N41). The output stage runs only while
+  12 kohm loads clamped by N48/N49, gain about 3.5; input pair 256 fins, stacks of two 20 nm
+  gates) and a symmetrical stage with a 1.6-times output, its mirrors stacks of four (N32-N41). The output stage runs only while
   preset; the preamplifier runs with en, so its input pair's charge does not change at release
   and kick vp (vmid): -1.1 mV, against -2.3 mV when it was switched with preset. It reads out
   through its own gate N46/N47, so its input's charge stays off out at release, and it has its
