@@ -355,11 +355,11 @@ C {lab_pin.sym} 770 190 0 0 {name=l507 lab=n31_1}
 C {lab_pin.sym} 730 220 0 0 {name=l508 lab=fb}
 C {lab_pin.sym} 770 250 0 0 {name=l509 lab=kt}
 C {lab_pin.sym} 770 220 0 0 {name=l510 lab=vss}
-T {R3: gain about 3.5 with the clamps; ka above 0.4 V at vhi, 105 C} 780 320 0 0 0.2 0.2 {}
-C {res.sym} 750 340 0 0 {name=R3 m=1 value="\{12k*kr\}"}
+T {R3: gain about 3 with the clamps; ka 0.36 V at vhi, 105 C (stacks of four below it)} 780 320 0 0 0.2 0.2 {}
+C {res.sym} 750 340 0 0 {name=R3 m=1 value="\{10k*kr\}"}
 C {lab_pin.sym} 750 310 0 0 {name=l511 lab=kv}
 C {lab_pin.sym} 750 370 0 0 {name=l512 lab=ka}
-C {res.sym} 750 460 0 0 {name=R4 m=1 value="\{12k*kr\}"}
+C {res.sym} 750 460 0 0 {name=R4 m=1 value="\{10k*kr\}"}
 C {lab_pin.sym} 750 430 0 0 {name=l513 lab=kv}
 C {lab_pin.sym} 750 490 0 0 {name=l514 lab=kb}
 T {clamps: ka, kb stay above 0.3 V if the tail runs high} 780 560 0 0 0.2 0.2 {}
@@ -481,23 +481,23 @@ C {lab_pin.sym} 1220 830 0 0 {name=l603 lab=n37_3}
 C {lab_pin.sym} 1180 860 0 0 {name=l604 lab=qb}
 C {lab_pin.sym} 1220 890 0 0 {name=l605 lab=vdd}
 C {lab_pin.sym} 1220 860 0 0 {name=l606 lab=vdd}
-T {1.6x: 32 uA idle, 64 uA slewing; 4x rang with the stacks' poles} 1230 960 0 0 0.2 0.2 {}
-C {sym/plvt.sym} 1200 980 0 0 {name=N38a model=pmos_lvt nfin=16 l=20n sj=0}
+T {2.4x: 48 uA idle, 96 uA slewing; 4x rang with the stacks' poles} 1230 960 0 0 0.2 0.2 {}
+C {sym/plvt.sym} 1200 980 0 0 {name=N38a model=pmos_lvt nfin=24 l=20n sj=0}
 C {lab_pin.sym} 1220 950 0 0 {name=l607 lab=vb}
 C {lab_pin.sym} 1180 980 0 0 {name=l608 lab=qa}
 C {lab_pin.sym} 1220 1010 0 0 {name=l609 lab=n38_1}
 C {lab_pin.sym} 1220 980 0 0 {name=l610 lab=vdd}
-C {sym/plvt.sym} 1200 1060 0 0 {name=N38b model=pmos_lvt nfin=16 l=20n sj=0}
+C {sym/plvt.sym} 1200 1060 0 0 {name=N38b model=pmos_lvt nfin=24 l=20n sj=0}
 C {lab_pin.sym} 1220 1030 0 0 {name=l611 lab=n38_1}
 C {lab_pin.sym} 1180 1060 0 0 {name=l612 lab=qa}
 C {lab_pin.sym} 1220 1090 0 0 {name=l613 lab=n38_2}
 C {lab_pin.sym} 1220 1060 0 0 {name=l614 lab=vdd}
-C {sym/plvt.sym} 1200 1140 0 0 {name=N38c model=pmos_lvt nfin=16 l=20n sj=0}
+C {sym/plvt.sym} 1200 1140 0 0 {name=N38c model=pmos_lvt nfin=24 l=20n sj=0}
 C {lab_pin.sym} 1220 1110 0 0 {name=l615 lab=n38_2}
 C {lab_pin.sym} 1180 1140 0 0 {name=l616 lab=qa}
 C {lab_pin.sym} 1220 1170 0 0 {name=l617 lab=n38_3}
 C {lab_pin.sym} 1220 1140 0 0 {name=l618 lab=vdd}
-C {sym/plvt.sym} 1200 1220 0 0 {name=N38d model=pmos_lvt nfin=16 l=20n}
+C {sym/plvt.sym} 1200 1220 0 0 {name=N38d model=pmos_lvt nfin=24 l=20n}
 C {lab_pin.sym} 1220 1190 0 0 {name=l619 lab=n38_3}
 C {lab_pin.sym} 1180 1220 0 0 {name=l620 lab=qa}
 C {lab_pin.sym} 1220 1250 0 0 {name=l621 lab=vdd}
@@ -543,22 +543,22 @@ C {lab_pin.sym} 1180 1940 0 0 {name=l652 lab=qm}
 C {lab_pin.sym} 1220 1970 0 0 {name=l653 lab=vss}
 C {lab_pin.sym} 1220 1940 0 0 {name=l654 lab=vss}
 T {as N38} 1230 2040 0 0 0.2 0.2 {}
-C {sym/nlvt.sym} 1200 2060 0 0 {name=N41a model=nmos_lvt nfin=16 l=20n sj=0}
+C {sym/nlvt.sym} 1200 2060 0 0 {name=N41a model=nmos_lvt nfin=24 l=20n sj=0}
 C {lab_pin.sym} 1220 2030 0 0 {name=l655 lab=vb}
 C {lab_pin.sym} 1180 2060 0 0 {name=l656 lab=qm}
 C {lab_pin.sym} 1220 2090 0 0 {name=l657 lab=n41_1}
 C {lab_pin.sym} 1220 2060 0 0 {name=l658 lab=vss}
-C {sym/nlvt.sym} 1200 2140 0 0 {name=N41b model=nmos_lvt nfin=16 l=20n sj=0}
+C {sym/nlvt.sym} 1200 2140 0 0 {name=N41b model=nmos_lvt nfin=24 l=20n sj=0}
 C {lab_pin.sym} 1220 2110 0 0 {name=l659 lab=n41_1}
 C {lab_pin.sym} 1180 2140 0 0 {name=l660 lab=qm}
 C {lab_pin.sym} 1220 2170 0 0 {name=l661 lab=n41_2}
 C {lab_pin.sym} 1220 2140 0 0 {name=l662 lab=vss}
-C {sym/nlvt.sym} 1200 2220 0 0 {name=N41c model=nmos_lvt nfin=16 l=20n sj=0}
+C {sym/nlvt.sym} 1200 2220 0 0 {name=N41c model=nmos_lvt nfin=24 l=20n sj=0}
 C {lab_pin.sym} 1220 2190 0 0 {name=l663 lab=n41_2}
 C {lab_pin.sym} 1180 2220 0 0 {name=l664 lab=qm}
 C {lab_pin.sym} 1220 2250 0 0 {name=l665 lab=n41_3}
 C {lab_pin.sym} 1220 2220 0 0 {name=l666 lab=vss}
-C {sym/nlvt.sym} 1200 2300 0 0 {name=N41d model=nmos_lvt nfin=16 l=20n}
+C {sym/nlvt.sym} 1200 2300 0 0 {name=N41d model=nmos_lvt nfin=24 l=20n}
 C {lab_pin.sym} 1220 2270 0 0 {name=l667 lab=n41_3}
 C {lab_pin.sym} 1180 2300 0 0 {name=l668 lab=qm}
 C {lab_pin.sym} 1220 2330 0 0 {name=l669 lab=vss}

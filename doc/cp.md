@@ -24,8 +24,8 @@ pumps. Leaf `cells/vpsel/vpsel.sch`, ports
   down current thus equals the up current on the pumping devices, at out's own voltage.
 - en low stops the reference (N5, N6), turns the down source off (N16) and keeps ng on C1 (N15).
 - Preset: a buffer drives out through N42/N43 only while preset is high: a preamplifier (N28-N31,
-  12 kohm loads clamped by N48/N49, gain about 3.5; input pair 256 fins, stacks of two 20 nm
-  gates) and a symmetrical stage with a 1.6-times output, its mirrors stacks of four (N32-N41). The output stage runs only while
+  10 kohm loads clamped by N48/N49, gain about 3; input pair 256 fins, stacks of two 20 nm
+  gates) and a symmetrical stage with a 2.4-times output, its mirrors stacks of four (N32-N41). The output stage runs only while
   preset; the preamplifier runs with en, so its input pair's charge does not change at release
   and kick vp (vmid): -1.1 mV, against -2.3 mV when it was switched with preset. It reads out
   through its own gate N46/N47, so its input's charge stays off out at release, and it has its
@@ -35,6 +35,23 @@ pumps. Leaf `cells/vpsel/vpsel.sch`, ports
 - Preset needs en = 1: the buffer's bias comes from the reference.
 
 ## Figures (bench `cp`, schematic transistors)
+
+On 20 nm gates with junctions (bench cp, one run a corner; the last column is the pump before
+the stacks, with junctions, in the same bench):
+
+| figure | tt | ss | ff | before the stacks: tt / ss / ff |
+|---|---|---|---|---|
+| up - down at vlo / vmid / vhi (%) | -0.21 / -0.03 / -0.35 | 0.01 / 0.04 / 0.07 | 0.48 / -0.16 / 0.38 | 0.16 / 0.17 / 0.26 worst |
+| net charge, 25 ps up and dn together (fC) | 0.017 | 0.028 | 0.003 | 0.021 / 0.035 / -0.000 |
+| leakage (nA) | 0.16 | 0.08 | 0.20 | 0.10 / 0.04 / 0.08 |
+| up current at vmid (uA) | 49.5 | 56.1 | 42.3 | 49.8 / 56.5 / 42.3 |
+| preset error at vlo / vmid / vhi (mV) | 0.48 / -0.12 / -0.70 | 1.17 / 0.36 / -0.43 | -0.01 / -0.75 / -1.55 | 0.51 / 0.06 / 0.07 at tt |
+| preset settling to 2 mV, worst level (ns) | **4.10** | **4.89** | **3.92** | 4.82 / 2.99 / 6.20 |
+
+The preset misses its 3 ns at every corner, as the pump before the stacks did at tt and ff once
+it had junctions: the buffer's loop rang (phase margin 7-26 degrees) and, drawn as stacks, its
+second poles (the stacks' inner nodes, the preamplifier's load) left it none. The output is now
+2.4 times, which slews out at 96 uA; 3 times with 12 kohm kept 11 degrees at ff.
 
 With the switched-capacitor reference (bench cp at each corner alone, one run each, on the
 merged cells; reference at 250 MHz):
