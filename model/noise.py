@@ -36,9 +36,9 @@ N_BUF_PHASES = 20                # bias points over a buffer's edge
 DV_CTRL = 0.02                   # half-steps of the sensitivity runs (V)
 DV_REG = 0.01
 
-# the line's ring nodes (seven inversions)
-RING = ("d", "n1", "n2", "n3", "d2", "a", "nd")
-STAGES = ("n1", "n2", "n3", "d2")          # dstage outputs, one ISF shape pooled over them
+# the line's ring nodes (five inversions)
+RING = ("d", "n1", "d2", "a", "nd")
+STAGES = ("n1", "d2")                      # dstage outputs, one ISF shape pooled over them
 FLIP = ("a", "nd", "d")                    # the flip-flop's nodes, each its own ISF
 # buffers on the edges that matter: ckout rises when a falls; the pfd compares fb's rise
 OCOMB = ("nd", "nh", "ny", "nz", "ckout")
@@ -424,14 +424,13 @@ def ring_net(node, inst, a_net):
 
 
 def held_line_body(volts, vreg, vctrl, band):
-    """The line (lsff and four dstages, as in ghalf) with every ring node held at its voltage
+    """The line (lsff and two dstages, as in ghalf) with every ring node held at its voltage
     at one bias point of the cycle, and one noise analysis whose output is the sum of the
     holding sources' currents (a unit transresistance each): each device's contribution is its
     noise current into the node it drives."""
     lines = [f"Vreg vreg 0 {vreg:.6f}", "Vg g 0 {vdd}", f"Vc vc 0 dc {vctrl:.6f} ac 1", *band_lines(band),
              "Xff g d2 a d gi vreg 0 lsff",
-             "Xs1 d n1 vc b2 b1 b0 vreg 0 dstage", "Xs2 n1 n2 vc b2 b1 b0 vreg 0 dstage",
-             "Xs3 n2 n3 vc b2 b1 b0 vreg 0 dstage", "Xs4 n3 d2 vc b2 b1 b0 vreg 0 dstage"]
+             "Xs1 d n1 vc b2 b1 b0 vreg 0 dstage", "Xs2 n1 d2 vc b2 b1 b0 vreg 0 dstage"]
     prev = "0"
     for k, node in enumerate(RING):
         net = "xff.nd" if node == "nd" else node
@@ -798,8 +797,8 @@ write noise.raw
 GAP = 80e-12                     # least spacing of the line's kicks
 G_GUESS = 2.0                    # |d ln T/d vctrl| (1/V) to aim the first sensitivity run
 LINE_TARGETS = (
-    # one ISF shape pooled over the four dstage outputs, 32 phases of its own falling edge
-    [(STAGES[j % 4], "fall", (j + 0.5) / 32, "phase", 1.0) for j in range(32)]
+    # one ISF shape pooled over the dstage outputs, 32 phases of its own falling edge
+    [(STAGES[j % len(STAGES)], "fall", (j + 0.5) / 32, "phase", 1.0) for j in range(32)]
     # the flip-flop's nodes: narrow peaks on each edge, two kicks in each
     + [(n, edge, off, "s", 1.0) for n in FLIP for edge in ("fall", "rise") for off in (-7e-12, 3e-12)]
     # the linearity check: half kicks on the plateau before each falling edge, where the
