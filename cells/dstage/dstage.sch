@@ -77,19 +77,33 @@ C {lab_pin.sym} -60 650 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} -100 680 0 0 {name=l46 lab=x2}
 C {lab_pin.sym} -60 710 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} -60 680 0 0 {name=l48 lab=vss}
+T {fixed fall-only load (3 fins to 30): more starved share in the fast bands, so g falls less with the band (loop gain, band drift)} 340 440 0 0 0.2 0.2 {}
+C {sym/plvt.sym} 400 560 0 0 {name=N11 model=pmos_lvt nfin=3 l=20n}
+C {lab_pin.sym} 420 530 0 0 {name=l49 lab=out}
+C {lab_pin.sym} 380 560 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 420 590 0 0 {name=l51 lab=xf}
+C {lab_pin.sym} 420 560 0 0 {name=l52 lab=vreg}
+C {sym/nlvt.sym} 400 680 0 0 {name=N12 model=nmos_lvt nfin=30 l=20n}
+C {lab_pin.sym} 420 650 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 380 680 0 0 {name=l54 lab=xf}
+C {lab_pin.sym} 420 710 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 420 680 0 0 {name=l56 lab=vss}
 T {wire loads, one unit a net} -500 790 0 0 0.2 0.2 {}
 C {capa.sym} -400 890 0 0 {name=C1 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -400 860 0 0 {name=l49 lab=out}
-C {lab_pin.sym} -400 920 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} -400 860 0 0 {name=l57 lab=out}
+C {lab_pin.sym} -400 920 0 0 {name=l58 lab=vss}
 C {capa.sym} -320 890 0 0 {name=C2 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -320 860 0 0 {name=l51 lab=ns}
-C {lab_pin.sym} -320 920 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} -320 860 0 0 {name=l59 lab=ns}
+C {lab_pin.sym} -320 920 0 0 {name=l60 lab=vss}
 C {capa.sym} -240 890 0 0 {name=C3 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -240 860 0 0 {name=l53 lab=x0}
-C {lab_pin.sym} -240 920 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} -240 860 0 0 {name=l61 lab=x0}
+C {lab_pin.sym} -240 920 0 0 {name=l62 lab=vss}
 C {capa.sym} -160 890 0 0 {name=C4 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -160 860 0 0 {name=l55 lab=x1}
-C {lab_pin.sym} -160 920 0 0 {name=l56 lab=vss}
+C {lab_pin.sym} -160 860 0 0 {name=l63 lab=x1}
+C {lab_pin.sym} -160 920 0 0 {name=l64 lab=vss}
 C {capa.sym} -80 890 0 0 {name=C5 m=1 value="\{0.15f*wire_k*kc\}"}
-C {lab_pin.sym} -80 860 0 0 {name=l57 lab=x2}
-C {lab_pin.sym} -80 920 0 0 {name=l58 lab=vss}
+C {lab_pin.sym} -80 860 0 0 {name=l65 lab=x2}
+C {lab_pin.sym} -80 920 0 0 {name=l66 lab=vss}
+C {capa.sym} 0 890 0 0 {name=C6 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} 0 860 0 0 {name=l67 lab=xf}
+C {lab_pin.sym} 0 920 0 0 {name=l68 lab=vss}
