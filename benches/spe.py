@@ -294,9 +294,9 @@ Vd2 d2s 0 pwl({d2})
 Xd2b 0 vreg d2s d3_u BUFx2_ASAP7_75t_L
 Xs4u d3_u d2_u vmid 0 vdd vdd vreg 0 dstage
 Xd2l 0 vreg vdd d2_l INVx2_ASAP7_75t_L
-* d feeds the line's first stage (6+6 fins of gate)
-Cdu d_u 0 {{0.6f*kc}}
-Cdl d_l 0 {{0.6f*kc}}
+* d feeds the line's first stage (18+12 fins of gate)
+Cdu d_u 0 {{1.5f*kc}}
+Cdl d_l 0 {{1.5f*kc}}
 * combiner on a_u, its replica on gi_l; the clock driver's input (BUFx12f) as C
 Xoc a_u a_l ckout vreg vdd 0 ocomb
 Xocr gi_l vreg ocr vreg vdd 0 ocomb
