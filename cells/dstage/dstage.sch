@@ -13,7 +13,7 @@ C {ipin.sym} -700 -40 0 0 {name=p5 lab=b1}
 C {ipin.sym} -700 0 0 0 {name=p6 lab=b0}
 C {iopin.sym} 900 40 0 0 {name=p7 lab=vreg}
 C {iopin.sym} 900 80 0 0 {name=p8 lab=vss}
-T {unstarved rise, starved fall; pmos 18 fins: out settles to vreg within a half period in the slowest lock band, so the first fall after a stop matches the running ones (L - H2)} -500 -60 0 0 0.2 0.2 {}
+T {unstarved rise, starved fall; pmos 18 fins (not 12): out settles nearer vreg in the loaded bands, so the first fall after a stop runs closer to the running ones (L - H2 11 -> 4 ps)} -500 -60 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -400 40 0 0 {name=N1 model=pmos_lvt nfin=18 l=20n}
 C {lab_pin.sym} -380 10 0 0 {name=l1 lab=out}
 C {lab_pin.sym} -420 40 0 0 {name=l2 lab=in}
@@ -24,7 +24,7 @@ C {lab_pin.sym} -220 10 0 0 {name=l5 lab=out}
 C {lab_pin.sym} -260 40 0 0 {name=l6 lab=in}
 C {lab_pin.sym} -220 70 0 0 {name=l7 lab=ns}
 C {lab_pin.sym} -220 40 0 0 {name=l8 lab=vss}
-T {foot, stacks of two 20 nm gates (flicker): vctrl steers 8 of 13 fins, g 1.4-2.2 /V in the lock bands} -500 140 0 0 0.2 0.2 {}
+T {foot, stacks of two 20 nm gates (flicker): vctrl steers 8 of 13 fins, g 1.5-2.2 /V at the lock points} -500 140 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} -400 240 0 0 {name=N3a model=nmos_lvt nfin=8 l=20n sj=0}
 C {lab_pin.sym} -380 210 0 0 {name=l9 lab=ns}
 C {lab_pin.sym} -420 240 0 0 {name=l10 lab=vctrl}
@@ -46,7 +46,7 @@ C {lab_pin.sym} -260 340 0 0 {name=l22 lab=vreg}
 C {lab_pin.sym} -220 370 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} -220 340 0 0 {name=l24 lab=vss}
 T {band loads, on at bit = 0: a pmos switch to a 20 nm mos capacitor; the switch passes out's upper half, so the load falls on the starved fall. A plate-driven 20 nm capacitor switches only 2:1 (fringe)} -500 440 0 0 0.2 0.2 {}
-T {capacitors 50/100/300 fins, about 10 per switch fin (switch 1 fin ~ 7 kohm)} -500 470 0 0 0.2 0.2 {}
+T {capacitors 50/100/300 fins, about 11 per switch fin; b2 alone sets the slow half (ff at vlo under 3.4 GHz)} -500 470 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -400 560 0 0 {name=N5 model=pmos_lvt nfin=5 l=20n}
 C {lab_pin.sym} -380 530 0 0 {name=l25 lab=out}
 C {lab_pin.sym} -420 560 0 0 {name=l26 lab=b0}
