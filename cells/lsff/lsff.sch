@@ -12,7 +12,7 @@ C {opin.sym} 900 -80 0 0 {name=p4 lab=d}
 C {opin.sym} 900 -40 0 0 {name=p5 lab=gi}
 C {iopin.sym} 900 0 0 0 {name=p6 lab=vreg}
 C {iopin.sym} 900 40 0 0 {name=p7 lab=vss}
-T {g buffer into vreg; slow pull-down: a's driver is fed by d2's starved fall, so gb falls slowly too (2 fins l 20n: L - H2 = -0.4 / -0.6 / -0.3 ps tt / ss / ff)} -500 -60 0 0 0.2 0.2 {}
+T {g buffer into vreg; slow pull-down, a stack of two 1-fin gates: a's driver is fed by d2's starved fall, so gb falls slowly too. L - H2 = +3.8 / +4.4 ps ss / ff: the line's first fall after a stop is slower, not gb} -500 -60 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -400 40 0 0 {name=N1 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} -380 10 0 0 {name=l1 lab=gb}
 C {lab_pin.sym} -420 40 0 0 {name=l2 lab=g}
@@ -28,7 +28,7 @@ C {lab_pin.sym} -60 10 0 0 {name=l205 lab=g1}
 C {lab_pin.sym} -100 40 0 0 {name=l206 lab=g}
 C {lab_pin.sym} -60 70 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} -60 40 0 0 {name=l208 lab=vss}
-T {gi driver, replica of a's} -500 140 0 0 0.2 0.2 {}
+T {gi driver, replica of a's; 16/11 fins for a's load, two stages fewer in the ring} -500 140 0 0 0.2 0.2 {}
 C {sym/plvt.sym} -400 240 0 0 {name=N3 model=pmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} -380 210 0 0 {name=l9 lab=gi}
 C {lab_pin.sym} -420 240 0 0 {name=l10 lab=gb}
