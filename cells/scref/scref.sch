@@ -129,10 +129,10 @@ C {lab_pin.sym} -170 -540 0 0 {name=l82 lab=p2b}
 C {lab_pin.sym} -130 -510 0 0 {name=l83 lab=x}
 C {lab_pin.sym} -130 -540 0 0 {name=l84 lab=vdd}
 T {pmos half of the gate} -120 -560 0 0 0.2 0.2 {}
-C {capa.sym} -150 -420 0 0 {name=C1 m=1 value="\{67f*kc\}"}
+C {capa.sym} -150 -420 0 0 {name=C1 m=1 value="\{65.5f*kc\}"}
 C {lab_pin.sym} -150 -450 0 0 {name=l85 lab=ct}
 C {lab_pin.sym} -150 -390 0 0 {name=l86 lab=vss}
-T {C1: Icp = 8 C1 vdd/2 fref; centres K over the bands and corners (ss lowest, ff highest)} -120 -440 0 0 0.2 0.2 {}
+T {C1: Icp = 8 C1 vdd/2 fref; centres K over the bands and corners (ss lowest, ff highest: about 3 % inside 0.28-0.52 at each end)} -120 -440 0 0 0.2 0.2 {}
 C {capa.sym} -150 -300 0 0 {name=C2 m=1 value="\{1p*kc\}"}
 C {lab_pin.sym} -150 -330 0 0 {name=l87 lab=x}
 C {lab_pin.sym} -150 -270 0 0 {name=l88 lab=vss}

@@ -779,3 +779,74 @@ committed sets tests/cases/model_{tt,ss,ff}.svh.
   against 193 s. Kept: 0.40.
 - **Density 0.38 gained nothing over 0.40** (run flowcost_d38): 223 violations after the first
   routing pass against 220, the route's passes as long within the load's spread. Kept: 0.40.
+
+## Devices the kit can draw (every gate at 20 nm, junctions from nfin)
+Runs on schematic transistors with junctions (ASEJ/ADEJ/PSEJ/PDEJ from nfin); folders are the
+work runs named, not committed.
+- **Junction areas in the symbol's format came out empty** (xschem 3.4.7): a token such as
+  `@nfin*@sj` is read as one attribute name up to the next space, so `{@nfin*...}` and
+  `'@nfin*...'` both netlisted as `asej='`. Fix: the format is a `tcleval()` whose
+  `[expr @nfin * @sj * 238 ]e-18` has spaces around each token.
+- **A ring with junctions ran 1.55 times slower** (11 inverters of 3 fins, ss, hand deck: 105.0
+  against 67.6 ps). Cause: about 0.04 fF per fin and terminal, mostly sidewall, against the
+  gates' own few tenths of a fF. The band plan below follows from it.
+- **The line drawn as it was, four stages, reached 3.7 GHz at ss with doubled wires with no band
+  load at all** (ghalf, ss, wire_k 2; the anchor is 4.7). Fix: two stages (five inversions in
+  the ring) and the flip-flop's drivers at 16/11 and 12 fins, 6.2 GHz unloaded.
+- **Band loads as 20 nm MOS capacitors on the plate nets switched 1.8 : 1** (0.41 against 0.23
+  fF per 10 fins at tt): a 20 nm gate's fringe and overlap do not move with bias. With 17-gate
+  stacks (3.5 : 1) the best plan gave 4.55 GHz at ss with doubled wires and 3.99 GHz at ff at
+  vlo: both anchors missed. Fix: each band load is a pmos switch (gate on its b net, on at 0)
+  into a 20 nm nmos capacitor, about 11 capacitor fins a switch fin; fewer switch fins left the
+  slowest band at ff at 3.73-3.90 GHz (switch resistance).
+- **The line gain fell with band** (g 1.2 /V in band 6 at ss, 2.1 /V in band 0 at ff): loop gain
+  0.25-0.50 and a band drift at ss of 2.6 %. Fix: a fixed fall-only load in each stage (3-fin
+  pmos from vss into 30 fins) and scref's C_ref at 67 fF (70 fF gave K 0.536 at ff).
+- **The line's start latency exceeds a's high phase by about 4 ps** (L - H2, bench range, tt /
+  ss / ff, 4.1 / 3.8 / 4.4 ps; budget 1 ps; it was 0.3-0.5 ps). After a stop the first starved
+  fall starts from the full vreg, while running the loaded out reaches about 0.53 V; the
+  flip-flop's N2 barely moves it, an 18-fin inverter pmos brought it from 11 to 4 ps. Not
+  mended: the NAND/AND flip-flop replaces lsff next (pending `lsff_flipflop`, `line_start`).
+- **The pump's stacks without resizing oscillated at vhi** (bench cp, tt; the preset buffer at
+  about 0 degrees at 1.16 GHz, +-8 mV, settling 15 ns). Cause: the inner nodes' poles. Tried: a
+  four-gate input pair (kicked vp by 22-36 mV against 14, through the regulator's taps: 9.8 ns
+  at tt), 12 kohm loads with a 1.6 or 2 times output (9-10 ns), two-gate output mirrors (11.4
+  ns at ff: static error -1.6 mV plus the taps' shift), 12 kohm with 1.6 times (ss starved
+  the second stage). Kept: a two-gate input pair of 256 fins (offset sigma 1.4 -> about 2 mV),
+  10 kohm loads, four-gate output mirrors of 2.4 times, an 8-fin sense gate: 4.10 / 4.89 /
+  3.92 ns at tt / ss / ff, against the 3 ns budget (main with junctions alone 4.82 / 2.99 /
+  6.20). Pending `cp_preset_settle`.
+- **The detector's reset width with junctions, 38.7 / 56.0 ps at tt / ss** (bench pfd; budget
+  20-30 ps). Reset path resized (the up-dn stack and the reset pull-up 4 fins, y reset 3, qb 4,
+  pull-downs 4): 29.0 / 41.6 / 21.6 ps at tt / ss / ff. The reset loop's ss/ff delay ratio is
+  1.92, where 20-30 ps at every corner needs at most 1.5; no gate loop fits. Pending
+  `pfd_t_rst`.
+- **A faster reset broke the window flags at ss** (early set at +15 ps after a -13 ps compare,
+  once both): the flag clock was high 31.8 ps, too short for the slave latch. Fix: ck0's
+  pull-ups as two-gate stacks (38.7 ps).
+- **The trim node settled slowly with 2-fin clock pull-ups** (bench pfd: code 16 repeated 0.19
+  ps apart at tt, 0.85 ps at ss; fb to ckf 48.7 ps after a 110 ps gap, 61.3 ps after 450 ps).
+  Fix: 6-fin pull-ups; 0.04 / 0.26 / 0.01 ps.
+- **A 40-fin window capacitor at 20 nm gave a 14 ps window** (bench pfd, tt): a 20 nm finger has
+  more fixed capacitance a fin. Fix: 26 fins.
+- **The comparator's pair as a plain stack under the tail failed the 2 mV decisions** (bench
+  cmp, tt; 60 x 10, 48 x 12 and 24 x 25 fins x gates): between strobes the stacks' inner nodes
+  charged back and coupled 0.25-0.37 uA into inn (2.5-3.7 mV through the bench's source), kick
+  3-4.3 fC. Tried: a 1.35 pF hold capacitor (13.5 ns time constant), precharging sc, switches
+  above the pair (no gain before the latch: sigma 5.6-13 mV), a larger latch (6.06 mV at ss).
+  Kept: eighteen 32-fin gates a side, an always-on 1-fin trickle holding the inner nodes, and
+  clock-switched 96-fin gates on the inputs that give back the strobe's kick: sigma 2.19 /
+  3.34 / 2.11 mV at tt / ss / ff (budget 2.5; pending `cmp_sigma_ss`), decisions 545 / 662 /
+  435 ps at +10 mV (296 before).
+- **The 20 nm comparator decided after the benches read it** (spe read 390 ps after the
+  strobe; the model's block run 0.3 ns): the model's offset search ended at its bound. Fix: both
+  read 1.3 ns after the strobe; the logic reads it a reference cycle later.
+- **The regulator's deck in bench supply needed source stepping, then failed to parse** (tt):
+  with the two-gate input pair the operating point converged only by source stepping
+  (listing each stack's lower gate first fixed it), and ngspice's notes on stderr landed inside
+  a printed line on stdout (both through one pipe, stdout block-buffered). Fix: simrun reads the
+  two apart, stdout first; a test prints a note in the middle of a line.
+- **Bench spe's cal cycles ended while the pump still switched** (spe, tt, the first cal cycle:
+  up and dn at 0.26 V at the window's idle tail, 470 ps): the detector's latency grew from 59 to
+  79 ps and the pulses end 240 ps after the reference fall. Fix: the window runs 400 ps after
+  the fall at tt and ff, 500 ps at ss.
