@@ -89,6 +89,9 @@ Vdnb dnb 0 {pulse(1, 0, '{vdd}')}
 Xcp up dn upb dnb vdd 0 vp ib out vdd 0 cp
 Cl out 0 {{450f*kc}}
 .ic v(out)={vout:.6f}
+* the pump's nodes held at its own operating point: left free, the operating point found with
+* the reference sometimes starved both mirrors (range at tt, 275 MHz: up -3.1 uA, dn 7.6 uA)
+{freerun.cp_start(corner, "xcp", vout, vmid, fref=fref)}
 .tran 1p {lead + 1.4e-9:.5e} 0 5p
 .meas tran v0 avg v(out) from={lead + 0.10e-9:.5e} to={lead + 0.18e-9:.5e}
 .meas tran v1 avg v(out) from={lead + 0.70e-9:.5e} to={lead + 0.80e-9:.5e}

@@ -26,8 +26,7 @@ C_LOOP = 450e-15            # the loop capacitor, times kc
 EDGE = 10e-12               # source edges
 TSTEP = "1p"
 SEEDS = range(1, 21)
-T_FAST = 100e-12            # a's half period before its 6th rise in normal runs (the stand-in stage's
-                            # starved fall takes about 80 ps at tt in band 3: 75 ps lost toggles)
+T_FAST = 100e-12            # a's half period before its 6th rise in normal runs
 N_FAST = 11                 # those half periods; the last four (from the 6th rise) at T_HALF
 A_LEAD = 160e-12            # a's first toggle after ref's rise in normal runs
 T_SET = 5e-12               # cal and trim bits leave the shared start state (cal 1, code 16)
@@ -290,11 +289,12 @@ Xrg ref 0 g_u g_l vdd 0 refgate
 Xfu g_u d2_u a_u d_u gi_u vreg 0 lsff
 Xfl g_l d2_l a_l d_l gi_l vreg 0 lsff
 * a's timing from a source: a kit buffer on vreg stands in for the line up to its last stage,
-* which is a real delay stage (the band nearest 16 x fref at vmid, vctrl at vmid); the lower
-* half stopped
+* a real delay stage at vmid in the fastest band: in the lock band its starved fall takes
+* about 80 ps at tt against a 10 ps rise, and it drops the short cal pulses; the lower half
+* stopped
 Vd2 d2s 0 pwl({d2})
 Xd2b 0 vreg d2s d3_u BUFx2_ASAP7_75t_L
-Xs4u d3_u d2_u vmid {bits} vreg 0 dstage
+Xs4u d3_u d2_u vmid vdd vdd vdd vreg 0 dstage
 Xd2l 0 vreg vdd d2_l INVx2_ASAP7_75t_L
 * d feeds the line's first stage (18+12 fins of gate)
 Cdu d_u 0 {{1.5f*kc}}
@@ -372,22 +372,11 @@ def trim_lines(code, start=None):
 PATH_SAVE = ".save v(a_u) v(gi_l) v(up) v(dn) i(vq) v(vreg) v(vdd) v(xpfu.armd) v(xpfu.ckf)"
 
 
-def lock_band(corner):
-    """The band whose free-running period at vmid is nearest Tref/16, as the band search
-    keeps the nearer: the stand-in last stage runs in it."""
-    _, levels = freerun.ldo_start(corner, "xldo")
-    at_mid, _, _ = freerun.periods_currents(corner, [(band, levels["vmid"]) for band in range(8)],
-                                            "bands", tstop=1.8e-9)
-    return freerun.nearest_band(at_mid, TREF / 16)
-
-
 class Bench:
     """One corner, and one seed or none: the decks, their runs and their figures."""
 
-    def __init__(self, corner, seed=None, tstep=TSTEP, nodesets=None, band=None):
+    def __init__(self, corner, seed=None, tstep=TSTEP, nodesets=None):
         self.corner = corner
-        self.band = lock_band(corner) if band is None else band
-        self.bits = " ".join("{vdd}" if (self.band >> b) & 1 else "0" for b in (2, 1, 0))
         self.seed = seed
         self.tstep = tstep
         self.ckl = ck_load()
@@ -435,7 +424,7 @@ class Bench:
         """A path deck: every one starts in the search's state (cal 1, code 16) and sets its
         own cal and code under preset, so that all share one operating point."""
         pre = pwl(wave(1, [T_REL]))
-        return PATH.format(bits=self.bits, ref=pwl(ref), d2=pwl(d2), pre=pre, cal=source(1, cal), bias=BIAS_L,
+        return PATH.format(ref=pwl(ref), d2=pwl(d2), pre=pre, cal=source(1, cal), bias=BIAS_L,
                            trim=trim_lines(code, CODE_ZERO), ckl=self.ckl, wires=wire_lines()) + \
             "\n" + freerun.scref_ic(self.corner, "xsc", transform=self.body, tag=self.seed) + f"\n{PATH_SAVE}\n.tran {self.tstep} {t_end:.5e} 0 {self.tstep}\n"
 
@@ -692,7 +681,7 @@ echo "ends_ok = $&ok"
         pre = wave(1, pre_t)
         ck = wave(0, sorted([t for s_ in strobes for t in (s_, s_ + 0.25 * TREF)]))
         t_end = strobes[-1] + 0.35 * TREF
-        circuit = PATH.format(bits=self.bits, ref=pwl(wave(1, ref_t)), d2=pwl(wave(1, d2_t)), pre=pwl(pre), cal="{vdd}", bias=BIAS_L,
+        circuit = PATH.format(ref=pwl(wave(1, ref_t)), d2=pwl(wave(1, d2_t)), pre=pwl(pre), cal="{vdd}", bias=BIAS_L,
                               trim=trim_lines(CODE_ZERO), ckl=self.ckl, wires=wire_lines())
         circuit = circuit.replace("Xcmu 0 vctrl vmid cmpo vdd 0 cmp",
                                   "Vcks cks 0 pwl(" + pwl(ck) + ")\nXbc 0 vdd cks cmpclk BUFx2_ASAP7_75t_L\n"
@@ -865,7 +854,6 @@ def fig(name, value, scale=1.0, fmt=".4f"):
 
 def run_spe(corner, tstep=TSTEP):
     b = Bench(corner, tstep=tstep)
-    print(f"stand_in_band = {b.band}")
     t_start = time.monotonic()
     thr, rel, vos = b.readout(0)
     try:
@@ -939,7 +927,7 @@ def run_spe_mm(corner, seeds, tstep="2p"):
     comb = combiner_skew_sigma(corner, seeds)
     offs, spes, miss, codes, vos_all, thr_all, nruns = [], [], [], [], [], [], []
     for k, seed in enumerate(seeds):
-        b = Bench(corner, seed=seed, tstep=tstep, nodesets=nom.nodesets, band=nom.band)
+        b = Bench(corner, seed=seed, tstep=tstep, nodesets=nom.nodesets)
         thr_s, _, vos_s = b.readout(0)
         code_s, trials_s, dvf_s, es_s = b.search(thr_s, A_LAG_CAL)
         tg_k = tg[k + 1] - tg[0]

@@ -504,7 +504,8 @@ def twin_body(band, vctrl, tstop, kicks, out, start_ic, step="1p"):
     # running ring has none), released at t = 0
     lines += [start_ic, f".ic v(ak)={{0.55*vdd/0.7}} v(ac)={{0.55*vdd/0.7}}"]
     vectors = " ".join(f"v({n})" for n in twin_nodes("k") + twin_nodes("c"))
-    lines += [f".tran {step} {tstop:.5e}", ".control", "run", f"wrdata {out} {vectors} v(vreg)", ".endc"]
+    # the switched-off band capacitors' gates float: a 10 Gohm shunt, as in free_body
+    lines += [".option rshunt=1e10", f".tran {step} {tstop:.5e}", ".control", "run", f"wrdata {out} {vectors} v(vreg)", ".endc"]
     return "\n".join(lines)
 
 
@@ -561,7 +562,9 @@ def free_body(points, tstop, out, loads=True):
             lines += [f"Xlf{k} a{k} fb{k} vreg{k} vdd 0 lvlup", f"Cfb{k} fb{k} 0 {{2f*kc}}",
                       f"Xoc{k} a{k} vreg{k} ck{k} vreg{k} vdd 0 ocomb", f"Cck{k} ck{k} 0 {{2f*kc}}"]
     vectors = " ".join(f"v(a{k}) i(vreg{k})" for k in range(len(points)))
-    lines += [f".tran 1p {tstop:.4e}", ".control", "run", f"wrdata {out} {vectors}", ".endc"]
+    # a band load switched off leaves its capacitor's gate floating: a 10 Gohm shunt (55 pA at
+    # vreg) lets the operating point converge
+    lines += [".option rshunt=1e10", f".tran 1p {tstop:.4e}", ".control", "run", f"wrdata {out} {vectors}", ".endc"]
     return "\n".join(lines)
 
 
@@ -794,16 +797,18 @@ write noise.raw
 
 
 # ---- the kick plan -------------------------------------------------------------------------
-GAP = 80e-12                     # least spacing of the line's kicks
+GAP = 140e-12                    # least spacing of the line's kicks: a starved fall of 80 ps holds no
+                                 # other ring edge, and each window after a kick's settling needs one
 G_GUESS = 2.0                    # |d ln T/d vctrl| (1/V) to aim the first sensitivity run
 LINE_TARGETS = (
     # one ISF shape pooled over the dstage outputs, 32 phases of its own falling edge
     [(STAGES[j % len(STAGES)], "fall", (j + 0.5) / 32, "phase", 1.0) for j in range(32)]
     # the flip-flop's nodes: narrow peaks on each edge, two kicks in each
     + [(n, edge, off, "s", 1.0) for n in FLIP for edge in ("fall", "rise") for off in (-7e-12, 3e-12)]
-    # the linearity check: half kicks on the plateau before each falling edge, where the
-    # shifts are largest
-    + [(n, "fall", ph, "phase", 0.5) for n, ph in zip(STAGES + STAGES[:2], (0.94, 0.95, 0.93, 0.96, 0.945, 0.935))])
+    # the linearity check: half kicks late in the cycle, where the shifts are largest, each
+    # beside a full kick at its own node and phase
+    + [(n, "fall", ph, "phase", f) for n, ph in zip(STAGES + STAGES, (0.85, 0.88, 0.91, 0.94))
+       for f in (0.5, 1.0)])
 FLIP_WINDOW = (-17e-12, 13e-12)  # a flip-flop node's ISF is zero outside this, about each edge
 EDGE_OFFSETS = (-12e-12, -6e-12, 0.0, 6e-12, 12e-12)   # kicks about a buffer node's own edge
 BUFFER_TARGETS = ([("ocomb", n, off) for n in OCOMB[:-1] for off in EDGE_OFFSETS]
@@ -1100,13 +1105,19 @@ def buffer_isf(data, plan, level, vdd):
     return out
 
 
-def nonlinearity(halves, pool, duty):
-    """The worst departure (a share) of a half kick's ISF from the full kicks' ISF at its
-    phase: halves [(node, phase, h)], pool [(warped phase, h)] of the full kicks."""
+def nonlinearity(halves, samples, near=0.01):
+    """The worst departure (a share) of a half kick's ISF from that of the full kick at its
+    own node nearest its phase: halves [(node, phase, h)], samples {node: [(phase, h)]} of the
+    full kicks. A half kick with no full kick within `near` of a period fails."""
     if not halves:
         raise NoiseError("no half kicks: linearity not checked")
-    p, h = np.array(pool).T
-    return max(abs(hh / periodic_interp(p, h, warp([ph], duty[n]))[0] - 1) for n, ph, hh in halves)
+    worst = 0.0
+    for n, ph, hh in halves:
+        full = [(abs((p - ph + 0.5) % 1.0 - 0.5), h) for p, h in samples.get(n, [])]
+        if not full or min(full)[0] > near:
+            raise NoiseError(f"half kick on {n} at phase {ph:.3f}: no full kick beside it")
+        worst = max(worst, abs(hh / min(full)[1] - 1))
+    return worst
 
 
 def line_noise(corner, data, band, vctrl, period, level, samples):
@@ -1220,7 +1231,7 @@ def rj_budget(corner, band=None, vctrl=None, step="1p", spectrum="noise_spectrum
     samples, halves = line_isf(data, ring_plan, buf_plan[0][0] - 5e-12, period, level)
     isf, white, flicker, pool, duty = line_noise(corner, data, op["band"], op["v_lock"], period, level, samples)
     osc_white, coeffs = line_rates(isf, white, flicker)
-    nonlin = nonlinearity(halves, pool, duty)
+    nonlin = nonlinearity(halves, samples)
     bsamples = buffer_isf(data, buf_plan, level, corner.vdd)
     comb_var, comb_flicker = buffer_noise(corner, data, "ocomb", bsamples, level, corner.vdd)
     lvl_var, lvl_flicker = buffer_noise(corner, data, "lvlup", bsamples, level, corner.vdd)

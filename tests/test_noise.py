@@ -188,9 +188,23 @@ def test_window_isf_is_zero_outside_its_samples():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_nonlinearity_picks_the_worst_half_kick(order):
-    pool = [(p, 1e4) for p in np.linspace(0, 1, 16, endpoint=False)]
-    halves = [("n1", 0.3, 1.02e4), ("n1", 0.6, 0.95e4)][::order]
-    assert nz.nonlinearity(halves, pool, {"n1": 0.5}) == pytest.approx(0.05)
+    samples = {"n1": [(0.301, 1e4), (0.6, 2e4)][::order], "d2": [(0.3, 5e4)]}
+    halves = [("n1", 0.3, 1.02e4), ("n1", 0.605, 1.9e4)][::order]
+    assert nz.nonlinearity(halves, samples) == pytest.approx(0.05)
+
+
+def test_nonlinearity_takes_the_half_kicks_own_node_across_the_period_end():
+    samples = {"n1": [(0.995, 1e4)], "d2": [(0.99, 3e4)]}
+    assert nz.nonlinearity([("n1", 0.003, 1.1e4)], samples) == pytest.approx(0.1)
+
+
+def test_nonlinearity_fails_without_a_full_kick_beside_the_half():
+    with pytest.raises(nz.NoiseError):
+        nz.nonlinearity([("n1", 0.3, 1e4)], {"n1": [(0.35, 1e4)]})
+    with pytest.raises(nz.NoiseError):
+        nz.nonlinearity([("n1", 0.3, 1e4)], {"d2": [(0.3, 1e4)]})
+    with pytest.raises(nz.NoiseError):
+        nz.nonlinearity([], {"n1": [(0.3, 1e4)]})
 
 
 # ---- device noise through the ISF -----------------------------------------------------------

@@ -46,33 +46,33 @@ C {lab_pin.sym} -260 340 0 0 {name=l22 lab=vreg}
 C {lab_pin.sym} -220 370 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} -220 340 0 0 {name=l24 lab=vss}
 T {band loads, on at bit = 0: a pmos switch to a 20 nm mos capacitor; the switch passes out's upper half, so the load falls on the starved fall. A plate-driven 20 nm capacitor switches only 2:1 (fringe)} -500 440 0 0 0.2 0.2 {}
-T {capacitors 50/100/300 fins, about 11 per switch fin; b2 alone sets the slow half (ff at vlo under 3.4 GHz)} -500 470 0 0 0.2 0.2 {}
-C {sym/plvt.sym} -400 560 0 0 {name=N5 model=pmos_lvt nfin=5 l=20n}
+T {capacitors 60/120/240 fins (binary, so the band centres step alike, about 1.1-1.2 at tt), about 11 per switch fin} -500 470 0 0 0.2 0.2 {}
+C {sym/plvt.sym} -400 560 0 0 {name=N5 model=pmos_lvt nfin=6 l=20n}
 C {lab_pin.sym} -380 530 0 0 {name=l25 lab=out}
 C {lab_pin.sym} -420 560 0 0 {name=l26 lab=b0}
 C {lab_pin.sym} -380 590 0 0 {name=l27 lab=x0}
 C {lab_pin.sym} -380 560 0 0 {name=l28 lab=vreg}
-C {sym/nlvt.sym} -400 680 0 0 {name=N8 model=nmos_lvt nfin=50 l=20n}
+C {sym/nlvt.sym} -400 680 0 0 {name=N8 model=nmos_lvt nfin=60 l=20n}
 C {lab_pin.sym} -380 650 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} -420 680 0 0 {name=l30 lab=x0}
 C {lab_pin.sym} -380 710 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} -380 680 0 0 {name=l32 lab=vss}
-C {sym/plvt.sym} -240 560 0 0 {name=N6 model=pmos_lvt nfin=10 l=20n}
+C {sym/plvt.sym} -240 560 0 0 {name=N6 model=pmos_lvt nfin=11 l=20n}
 C {lab_pin.sym} -220 530 0 0 {name=l33 lab=out}
 C {lab_pin.sym} -260 560 0 0 {name=l34 lab=b1}
 C {lab_pin.sym} -220 590 0 0 {name=l35 lab=x1}
 C {lab_pin.sym} -220 560 0 0 {name=l36 lab=vreg}
-C {sym/nlvt.sym} -240 680 0 0 {name=N9 model=nmos_lvt nfin=100 l=20n}
+C {sym/nlvt.sym} -240 680 0 0 {name=N9 model=nmos_lvt nfin=120 l=20n}
 C {lab_pin.sym} -220 650 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} -260 680 0 0 {name=l38 lab=x1}
 C {lab_pin.sym} -220 710 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} -220 680 0 0 {name=l40 lab=vss}
-C {sym/plvt.sym} -80 560 0 0 {name=N7 model=pmos_lvt nfin=26 l=20n}
+C {sym/plvt.sym} -80 560 0 0 {name=N7 model=pmos_lvt nfin=22 l=20n}
 C {lab_pin.sym} -60 530 0 0 {name=l41 lab=out}
 C {lab_pin.sym} -100 560 0 0 {name=l42 lab=b2}
 C {lab_pin.sym} -60 590 0 0 {name=l43 lab=x2}
 C {lab_pin.sym} -60 560 0 0 {name=l44 lab=vreg}
-C {sym/nlvt.sym} -80 680 0 0 {name=N10 model=nmos_lvt nfin=300 l=20n}
+C {sym/nlvt.sym} -80 680 0 0 {name=N10 model=nmos_lvt nfin=240 l=20n}
 C {lab_pin.sym} -60 650 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} -100 680 0 0 {name=l46 lab=x2}
 C {lab_pin.sym} -60 710 0 0 {name=l47 lab=vss}
