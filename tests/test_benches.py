@@ -264,6 +264,7 @@ def fake_run(text):
 def test_pump_current_reads_both_pulses(monkeypatch):
     monkeypatch.setattr(loop.simrun, "write_deck", lambda corner, name, body: "deck")
     monkeypatch.setattr(loop.freerun, "scref_ic", lambda corner, under, fref, **kw: "")
+    monkeypatch.setattr(loop.freerun, "cp_start", lambda corner, under, vout, vmid, **kw: "")
     # up: +10 mV, then down: -8 mV, on 450 fF * 1.2 over 300 ps
     monkeypatch.setattr(loop.simrun, "run", fake_run("v0 = 0.30\nv1 = 0.31\nv2 = 0.302\n"))
     i_up, i_dn = loop.pump_current(FakeCorner(), 0.3, 0.35)
@@ -274,6 +275,7 @@ def test_pump_current_reads_both_pulses(monkeypatch):
 def test_pump_current_fails_on_a_missing_measure(monkeypatch):
     monkeypatch.setattr(loop.simrun, "write_deck", lambda corner, name, body: "deck")
     monkeypatch.setattr(loop.freerun, "scref_ic", lambda corner, under, fref, **kw: "")
+    monkeypatch.setattr(loop.freerun, "cp_start", lambda corner, under, vout, vmid, **kw: "")
     monkeypatch.setattr(loop.simrun, "run", fake_run("v0 = 0.30\nv1 = 0.31\n"))
     with pytest.raises(ValueError):
         loop.pump_current(FakeCorner(), 0.3, 0.35)
