@@ -250,8 +250,15 @@ def main():
     fig("area_um2", est["area_um2"])
 
     lock = dict(figs)
-    for name, value in rj_figures(corner, int(lock["band_250mhz"]), lock["vctrl_lock_250_v"]):
-        fig(name, value)
+    sys.path.insert(0, str(ROOT / "model"))
+    import noise
+    try:
+        for name, value in rj_figures(corner, int(lock["band_250mhz"]), lock["vctrl_lock_250_v"]):
+            fig(name, value)
+    except noise.NoiseError as err:
+        # the estimate's own check failed: no rj figure, so its row reads as not measured,
+        # while the parameter set and the other rows stand
+        print(f"model: rj not estimated: {err}", file=sys.stderr)
     fig("wall_blocks_s", t_blocks)
     fig("wall_s", time.monotonic() - start)
     return 0

@@ -355,20 +355,30 @@ Layout: [flow_layout.png](flow_layout.png).
 
 ## Devices (cells/*/*.sch, spice/*.spice)
 
-Transistors: refgate 16, lsff 14, dstage 7 (band loads are gate capacitors), ghalf 42 (lsff and
-4 dstage), ocomb 14 (one on ckout, a replica on each gi), lvlup 4, calmux 8, tspc 13, div16 52
-and two kit inverters, edgecnt 82, pfd 168 (an arm-delay C and a wire load on each inner net), cp 48 (2 R; 1 pF and 30 fF), scref 37 (6 R; the 70 fF C_ref and 3.8 pF of filter and hold capacitors), vpsel 12,
-cmp 19 (600 fF hold capacitor on inn), ldo 12 (7 R; 1 nF output, 10 pF reference filter). The
-top adds the two 450 fF x kc loop capacitors and the OR2 of preset and frun. Bench model's area
-reader (benches/area.py, CI run 7): 951 devices, 5928 fins, and the ideal capacitors (101774 um2)
-at kc = 1: 101802 um2 (row `area_um2`, reported). The loop bench's deck holds 993 transistors,
-each paid at every time point: the 951 of clockmult (by leaf, instances x devices: pfd 2 x 168,
-tspc 12 x 13 (8 in the arming counters, 4 in div16), cp 2 x 48, scref 37, edgecnt's own 2 x 30, dstage
-8 x 7, ocomb 3 x 14, cmp 2 x 19, calmux 4 x 8, lsff 2 x 14, lvlup 4 x 4, refgate 16, ldo 12,
-vpsel 12, the kit's OR2x2 8, INVx2 4, INVx1 2; area.devices_by_cell on the netlists of
-bench model's run at tt) and the bench's reference buffer BUFx4 (10) and clock driver BUFx12f
-(32). The trim banks and the band loads are one device a bit already; no leaf holds two
-devices on the same nets.
+Every transistor is the kit's nmos_lvt or pmos_lvt at l = 20 nm, the one gate length that the
+kit's design rules allow (ASAP7 design rule manual, GATE.W.1). A longer channel is a stack of
+20 nm gates in series (the line's footer and bias, the pump's mirrors and amplifiers, the
+comparator's pair of eighteen gates a side); a MOS capacitor is 20 nm fingers, nfin setting its
+area. Every device carries its source and drain junctions from one rule on nfin, per fin and
+terminal: area 7 nm x 34 nm (the fin's width, FIN.W.1, by the gate pitch of 54 nm less the
+gate, GATE.S.1) and perimeter 82 nm; at a stack's inner node one of the two devices carries them
+(the symbols' sj and dj). The kit's model cards leave BSIM-CMG's junction section empty, so
+BSIM-CMG's own junction parameters apply (CJS 5e-4 F/m2, CJSWS 5e-10 F/m, MJS 0.5: about 0.04 fF
+per fin and terminal, mostly sidewall). `make netlists` runs benches/netcheck.py on every leaf
+and composite: it refuses another length, a device without junctions or with junctions off the
+rule, and a stack's inner node carried twice or not at all. The kit's own cells (the
+`*_ASAP7_75t_L` netlists: buffers, inverters, OR2) are used as the kit gives them, without
+junction areas.
+
+Transistors by leaf (build/netlist, this commit): refgate 16, lsff 15, dstage 14 (three
+pmos-switched band capacitors and a fixed fall-only load), ghalf 43 (lsff and two dstages),
+ocomb 14, lvlup 4, calmux 8, tspc 13, div16 52 and two kit inverters, edgecnt 32 of its own
+and four tspc, pfd 174, cp 106 (2 R; 1 pF and 30 fF), scref 37 (6 R; the 65.5 fF
+C_ref and 3.8 pF of filter and hold capacitors), vpsel 12, cmp 72 (600 fF hold capacitor on
+inn), ldo 14 (7 R; 1 nF output, 10 pF reference filter). The top adds the two 450 fF x kc loop
+capacitors and the OR2 of preset and frun. Bench model's area reader (benches/area.py): 1193
+devices in clockmult (the loop bench's deck adds the reference buffer BUFx4 and the clock
+driver BUFx12f).
 
 ## Plots (make plots, from a whole run's folders)
 
