@@ -360,9 +360,11 @@ def realigned(corner, reg, instances):
 
 def pump(corner, reg):
     """Up and down current (A) at vlo, vmid, vhi: one 300 ps pulse each on the loop capacitor,
-    the pump started from its op with out at that level; the slope over the pulse's middle."""
+    the pump started from its op with out at that level and left 1.5 ns to settle (the stacks'
+    inner nodes start at zero); the slope over the pulse's middle."""
     levels = [("lo", reg["vlo0"]), ("mid", reg["vmid0"]), ("hi", reg["vhi0"])]
-    on, off = 0.10e-9, 0.40e-9
+    # at 0.1 ns the up source still settled: up read 20.8 uA against 39.5 down at ff
+    on, off = 1.60e-9, 1.90e-9
     pulse = f"pwl(0 {{vdd}} {on - 5e-12:.4e} {{vdd}} {on + 5e-12:.4e} 0 {off - 5e-12:.4e} 0 {off + 5e-12:.4e} {{vdd}})"
     pulse_b = f"pwl(0 0 {on - 5e-12:.4e} 0 {on + 5e-12:.4e} {{vdd}} {off - 5e-12:.4e} {{vdd}} {off + 5e-12:.4e} 0)"
     # each pump's bias: the reference's settled current at 250 MHz, measured on it at the corner

@@ -1,5 +1,24 @@
 # cmp: clocked comparator (trim read-out)
 
+**On 20 nm gates with junctions** (bench cmp, schematic, tt / ss / ff, the cell of this commit;
+work runs, not committed). The input pair is eighteen 32-fin gates a side in series, the latch
+six 12-fin (nmos) and four 2-fin (pmos) gates; an always-on 1-fin trickle holds the pair's
+inner nodes between strobes, and 96-fin gates on inp and inn with source and drain on clk give
+back the strobe's kick. 72 transistors. The bench moves each gate of a stack by its own draw and
+reads each decision 1.2 ns after the strobe.
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| offset sigma | 2.19 mV | 3.34 mV | 2.11 mV | 2.5 mV (missed at ss: pending `cmp_sigma_ss`) |
+| resolves +-2 mV | yes | yes | yes | yes |
+| decision time at +10 mV | 545 ps | 662 ps | 435 ps | within clk's 2 ns high half |
+| kick (peak) | 0.60 (1.52) fC | 0.74 (1.60) fC | 0.69 (1.67) fC | small |
+| power | 6.0 uW | 5.4 uW | 7.3 uW | |
+
+At ss the latch is read before the pair has built up its difference: the latch's share of the
+sigma is 2.22 mV (nmos) and 1.72 mV (pmos) there, against 1.48 mV for the pair. The text below
+describes the cell before the redraw (19 transistors, a 500 nm pair).
+
 Leaf `cells/cmp/cmp.sch`, ports `clk inp inn out vdd vss` (vdd domain). Compares vctrl (inp)
 with vmid (inn) on the rising edge of clk; out = 1 when inp > inn, held until the next strobe.
 StrongARM latch (11 devices) and a NAND set-reset latch (8): 19 transistors, one 600 fF hold

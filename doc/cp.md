@@ -6,7 +6,7 @@ pumps. Leaf `cells/vpsel/vpsel.sch`, ports
 `vlo vmid vhi prelo prehi vp vdd vss`: 12 transistors, two transmission-gate muxes
 (vp = vhi when prehi, else vlo when prelo, else vmid).
 
-- Reference (scref, architecture 5.4): C1 (70 fF x kc) fills to vdd while ref is high and
+- Reference (scref, architecture 5.4): C1 (65.5 fF x kc) fills to vdd while ref is high and
   empties into node x while ref is low, on non-overlapping phases made from ref; an amplifier
   holds x at vdd / 2 by driving a 10-fin reference sink, so the sink carries C1 vdd/2 fref. Each
   pump has its own 16-fin cascoded copy (1.6 times), behind two 20 kohm / 500 fF stages, with

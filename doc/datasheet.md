@@ -16,13 +16,13 @@ watches the reference; a register port reads and forces its state.
 
 ```
  vdd -> ldo -> vreg 0.55 V (oscillator domain);  vmid / vlo / vhi -> vpsel -> vp (preset level)
- ref -> refgate -- g_u -> ghalf_u: lsff + 4 dstage -- a_u --+
-  frun --'     '-- g_l -> ghalf_l: lsff + 4 dstage -- a_l --+-> ocomb: NAND, level-up, buffer -> ckout
+ ref -> refgate -- g_u -> ghalf_u: lsff + 2 dstage -- a_u --+
+  frun --'     '-- g_l -> ghalf_l: lsff + 2 dstage -- a_l --+-> ocomb: NAND, level-up, buffer -> ckout
                                                             '-> div16 (tspc) -> pclk -> logic
  upper loop: calmux(gi_l) -> lvlup -> pfd_u.ref    calmux(a_u | gi_l in cal) -> lvlup -> pfd_u.fb, edgecnt_u
              pfd_u -> cp_u -> C_u 450 fF = vctrl_u -> ghalf_u;  cmp_u: vctrl_u against vmid
  lower loop: the same with the halves swapped
- both pumps' current: ref -> scref (C_ref 70 fF filled and emptied once a cycle) -> ib_u, ib_l: Icp = 8 C_ref vdd/2 fref
+ both pumps' current: ref -> scref (C_ref 65.5 fF filled and emptied once a cycle) -> ib_u, ib_l: Icp = 8 C_ref vdd/2 fref
  logic (rtl/cmu_ctrl): sequencer, band search on pclk, trim search on cmp_u/cmp_l,
              lock and loss-of-lock on the window flags, reference watchdog, registers
 ```
@@ -251,7 +251,7 @@ output's pulse ends (not during it) and holds for the reference period.
 
 ### Pump `cp`, its reference `scref` and preset selector `vpsel` (bench cp, schematic; doc/cp.md)
 
-The pumps' current comes from a switched-capacitor reference: 70 fF x kc filled to vdd and
+The pumps' current comes from a switched-capacitor reference: 65.5 fF x kc filled to vdd and
 emptied into a node held at vdd/2 once a reference cycle, so Icp = 8 C_ref vdd/2 fref (about
 50 uA at 250 MHz) and the loop gain K = 8 g T Icp / C does not move with kr, kc or fref. Bench cp
 at each corner (reference at 250 MHz, schematic, one run each on the merged cells):

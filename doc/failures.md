@@ -801,7 +801,12 @@ work runs named, not committed.
   slowest band at ff at 3.73-3.90 GHz (switch resistance).
 - **The line gain fell with band** (g 1.2 /V in band 6 at ss, 2.1 /V in band 0 at ff): loop gain
   0.25-0.50 and a band drift at ss of 2.6 %. Fix: a fixed fall-only load in each stage (3-fin
-  pmos from vss into 30 fins) and scref's C_ref at 67 fF (70 fF gave K 0.536 at ff).
+  pmos from vss into 30 fins) and scref's C_ref at 65.5 fF (70 fF gave K 0.536 at ff; 67 fF 0.517, 0.6 % inside the 0.52 row).
+- **Band capacitors of 50/100/300 fins put 4 GHz in a 1.27 step** (bench model, tt: band centres
+  at vmid 3.57 and 4.54 GHz, the others 1.07-1.16 apart): the band kept for 250 MHz started lock
+  328 ps off, and its first compare, with no feedback edge while armed, pumped vctrl 38 mV past
+  vhi (the model's vctrl_in_span, 12 failures). Fix: binary capacitors, 60/120/240 fins (b2
+  alone had set the slowest band at ff under 3.4 GHz; with them 3.13 GHz).
 - **The line's start latency exceeds a's high phase by about 4 ps** (L - H2, bench range, tt /
   ss / ff, 4.1 / 3.8 / 4.4 ps; budget 1 ps; it was 0.3-0.5 ps). After a stop the first starved
   fall starts from the full vreg, while running the loaded out reaches about 0.53 V; the
@@ -850,3 +855,27 @@ work runs named, not committed.
   up and dn at 0.26 V at the window's idle tail, 470 ps): the detector's latency grew from 59 to
   79 ps and the pulses end 240 ps after the reference fall. Fix: the window runs 400 ps after
   the fall at tt and ff, 500 ps at ss.
+- **Bench spe's normal runs lost a's toggles** (spe, tt): its stand-in last stage, in band 3 at
+  vmid, falls in about 80 ps (starved) and rises in 10, so from a buffer's square wave it left
+  d2 low for 32 ps at 75 ps toggles and a missed them; two real stages in series shrank the cal
+  cycles' single pulse instead. Fix: the stand-in stage in the fastest band (no band load), and
+  the early toggles at 100 ps.
+- **The noise estimate's free-running decks found no operating point** (bench model, tt, trouble
+  at a band capacitor's thermal node): a switched-off band capacitor's gate floats. Fix: those
+  decks shunt every node with 10 Gohm (55 pA at vreg).
+- **The noise estimate found no edge after a kick's settling** (bench model, tt): a starved fall
+  of about 80 ps holds no other ring edge, and kicks 80 or 100 ps apart left windows of 35-55 ps.
+  Fix: kicks at least 140 ps apart.
+- **The noise estimate's linearity check failed** (bench model: 32.6 % at tt against the pooled
+  ISF of both stage outputs, whose duties are now 0.30 and 0.56). Checked against a full kick at
+  the half kick's own node and phase: 10.4 % at tt and 27.2 % at ff (27.6 % with 0.5 ps steps, so
+  not the step), 0 failures at ss; the half kicks read 1-27 % below the full ones. Not mended:
+  bench model then reports no rj at that corner (pending `clockmult:spec:rj`).
+- **The range bench's pump current read -3.1 / +7.6 uA** (range, tt, 275 MHz; also at ff): the
+  operating point that its deck found with the reference running starved both mirrors. Fix: the
+  pump's nodes held at its own operating point (freerun.cp_start) for the deck's.
+- **The model's pump read half its up current at ff** (bench model's block run: up 20.8 uA, down
+  39.5 uA): the 300 ps pulses began 0.1 ns after a start from the operating point under uic,
+  while the up source's nodes still settled. The model then took an 18.7 ps detector offset,
+  beyond the trim's reach, and did not lock at 225 MHz, and the loop bench's decay ratio read
+  0.46. Fix: the pulses 1.5 ns after the start (41.4 / 39.0 uA at ff).

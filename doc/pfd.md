@@ -1,5 +1,27 @@
 # pfd: armed tri-state phase detector
 
+**On 20 nm gates with junctions** (bench pfd, schematic, tt / ss / ff, the cell of this commit;
+work runs, not committed). Trim capacitors 6/12/24/48/96 fins at 20 nm (a 6-fin unit, exactly
+binary), half units 3 fins, window capacitors 26 fins; the arm inverter, the qb keepers and
+ck0's pull-ups two-gate stacks; the reset path (up-dn stack and reset pull-up 4 fins, y reset 3,
+qb 4, pull-downs 4) and the clock buffers' pull-ups (6 fins) resized for the junctions; arm delay
+2.7 fF. 174 transistors.
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| reset width t_rst | 29.0 ps | 41.6 ps | 21.6 ps | 20-30 ps (missed at ss: pending `pfd_t_rst`) |
+| trim LSB, worst / least step | 1.144 ps, 1.17 / 1.13 | 1.213 ps, 1.23 / 1.19 | 1.149 ps, 1.17 / 1.12 | monotonic |
+| trim reach, code 0 / 31 | -18.3 / +17.1 ps | -19.5 / +18.1 ps | -18.4 / +17.2 ps | covers the offset |
+| window: late from / early from | +8 / -10 ps | +10 / -12 ps | +6 / -8 ps | 7-13 ps |
+| cal offset | 0.61 ps | 0.66 ps | 0.61 ps | |
+| power | 42.6 uW | 38.2 uW | 50.1 uW | |
+
+The reset loop's delay moves 1.92 times from ff to ss; 20-30 ps at every corner needs at most
+1.5, which no plain gate loop gives (doc/failures.md). At ss the flags now change 166-187 ps
+after the reference edge; the bench's hold windows open at 150 ps, so its held-flag figures at
+ss read the change itself (read from 200 ps: early 0.9986, late 0.0035). The text below
+describes the cell before the 20 nm redraw (56 nm units, 168 transistors).
+
 Leaf `cells/pfd/pfd.sch`, ports `ref fb arm rst cal trim4 trim3 trim2 trim1 trim0 up dn upb dnb
 late early vdd vss` (vdd domain), as planned. 168 transistors, one capacitor (the arm delay)
 and a wire load on every inner net. Its inputs come from the two level-ups of a loop, each behind
