@@ -437,17 +437,32 @@ the 450 fF loop capacitor.
    * - T1
      - 69 devices at l = 40-500 nm, where the kit's rules fix every gate at 20 nm.
      - S
-     - Not yet: stacks of 20 nm gates (architecture 5.1). The switched-capacitor reference is at 20 nm throughout.
-     - Netlist check refusing other lengths (not built); every row again.
-     - 68 devices of cells/ and spice/ not at 20 nm (netlists of this commit).
-     - open (pending devices_20nm)
+     - Every device at l = 20n: longer channels as stacks of 20 nm gates (the line's footer and
+       bias two, the pump's mirrors and amplifiers two or four, the comparator's pair eighteen
+       32-fin gates a side), MOS capacitors as 20 nm fingers (the detector's trim bank a 6-fin
+       unit, the band loads pmos-switched 20 nm capacitors of 60/120/240 fins). The line is two
+       stages (five inversions): four stages reached 3.7 GHz at ss with doubled wires unloaded.
+     - benches/netcheck.py in ``make netlists`` refuses any other length (tests/test_netcheck.py,
+       a netlist line of each kind); every row again (CI run 8).
+     - 0 devices off 20 nm (netlists of this commit); range rows met at tt, ss, ff, plain and
+       wire_k 2: fmax at ss with doubled wires 5.17 GHz (anchor 4.7), fmin at ff 3.13 GHz (anchor
+       3.4), overlap 38-40 % (bench range, schematic, work runs before CI run 8). The rows the
+       new cells miss stand in ``signoff/pending`` with their figures (loop DJ 15.6-16.8 ps and
+       lock at ff with trims at code 16, spe's read-out at ff, rj's check, five logic cases).
+     - answered (rows pending)
    * - T2
      - No device carries junction areas; the fastest band at ss, wire_k 2 may fall under 4.4 GHz with them.
      - S
-     - Not yet: junctions from nfin on every device, the band plan re-centred.
-     - Netlist check refusing a device without junctions (not built); range, plain and wire_k 2.
-     - not run
-     - open (pending junctions)
+     - ASEJ/ADEJ/PSEJ/PDEJ on every device from nfin (7 nm x 34 nm and 82 nm a fin and terminal,
+       FIN.W.1 and GATE.S.1; a stack's inner node once), written by the symbols' format and in
+       the composites; BSIM-CMG's own junction parameters apply (datasheet, Devices). The band
+       plan re-centred on them; scref's C_ref 65.5 fF holds K inside 0.28-0.52.
+     - netcheck refuses a device without junctions, off the rule, or a stack's inner node carried
+       twice or not at all; range, plain and wire_k 2, at tt, ss, ff.
+     - An 11-stage ring at ss 1.55 times slower with junctions (hand deck). K 0.415-0.452 /
+       0.293-0.322 / 0.469-0.497 at tt / ss / ff, band drift 14.2 / 9.1 / 12.2 % (bench range,
+       schematic, work runs before CI run 8).
+     - answered
    * - T3
      - lsff lets a pulse cut by g falling run on to a; ckout is not gated until lock.
      - S

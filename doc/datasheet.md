@@ -206,15 +206,17 @@ ff not run. Sized for 0.2-0.5 mA, it runs at a sixth of that; a loop sized for i
 ### Halves, reference gate, combiner, counters (schematic)
 
 - refgate skew g_u/g_l -0.04 / +0.82 / -0.72 ps (bench refgate, tt / ss / ff; budget 2 ps).
-- Band plan (bench range, schematic, CI run 3): fmin 2.83 / 2.43 / 3.10 GHz (band 0, vlo), fmax
-  8.92 / 6.54 / 11.97 GHz (band 7, vhi), least overlap 38.5 / 45.1 / 25.2 % (limit 10 %) at tt /
-  ss / ff; wire loads doubled 2.59-7.23 GHz 44.5 % (tt), 2.16-5.09 GHz 52.1 % (ss), 2.94-10.16
-  GHz 32.5 % (ff). Each band tunes 1.24-1.51 : 1 from vlo to vhi; adjacent centres step
-  1.06-1.25 : 1. The architecture's anchors: the fastest band reaches 5.09 GHz at ss with
-  doubled wires (>= 4.7), the slowest 3.10 GHz at ff (<= 3.4). The band that 4 GHz takes (range's
-  realigned half): 2 at tt (g 2.01 /V, K 0.33 at 50 uA), 4 at ss (1.51 /V, 0.20), 0 at ff (2.17
-  /V, 0.47), above the plan's 1.5 /V +-30 % at tt and ff (pending loop_gain). Tuning curves:
-  [range_bands.png](range_bands.png).
+- Band plan (bench range, schematic, the cells of this commit; work runs before CI run 8, the
+  README's table from CI run 8): two delay stages a half, each band load a pmos switch (gate on
+  its b net, on at 0) into a 20 nm nmos capacitor of 60 / 120 / 240 fins, since a 20 nm capacitor
+  driven from its plate switches only 1.8 : 1. fmin 2.48 / 1.94 / 3.13 GHz (band 0, vlo), fmax
+  7.76 / 5.79 / 10.42 GHz (band 7, vhi), least overlap 39.7 / 38.2 / 37.4 % at tt / ss / ff;
+  wire loads doubled 2.31-7.07 GHz 40.5 % (tt), 1.78-5.17 GHz 39.0 % (ss), 2.97-9.70 GHz 38.0 %
+  (ff). The architecture's anchors: the fastest band reaches 5.17 GHz at ss with doubled wires
+  (>= 4.7), the slowest 3.13 GHz at ff (<= 3.4). Band centres at vmid step 1.07-1.19 at tt. The
+  lock bands at tt: 2 / 3 / 4 for 225 / 250 / 275 MHz, g 2.15 / 2.08 / 2.00 /V (above the plan's
+  1.5 /V +-30 %), K 0.452 / 0.434 / 0.415; K over the three frequencies 0.293-0.322 at ss and
+  0.469-0.497 at ff. Tuning curves: [range_bands.png](range_bands.png).
 - Band drift (review case C2, the project's row band_drift, at least 6 %): a band kept by the
   search at 0 C reaches 16 x the reference at 105 C, and the reverse, at 225 and 275 MHz, with
   15.0 / 10.1 / 7.7 % to spare at tt / ss / ff (CI run 3; 9.3 / 10.1 / 13.2 % with doubled
@@ -225,8 +227,8 @@ ff not run. Sized for 0.2-0.5 mA, it runs at a sixth of that; a loop sized for i
   highest frequency it counts, 26.0 / 17.0 / >= 35.9 GHz (bisection up to 3 x the top; at ff
   the top of the search passed). Arming latency 24.2 / 36.7 / 17.0 ps (52.1 ps at ss with
   doubled wires, before the cal mux's rework; T/4 = 57 ps at 4.4 GHz).
-- Start latency less a's high phase (the handover's excess) +0.37 / +0.49 / +0.29 ps (bench
-  range, CI run 3).
+- Start latency less a's high phase (the handover's excess) +3.42 / +4.08 / +4.68 ps at tt / ss / ff
+  (bench range; budget 1 ps: pending `line_start`). Arming latency 30.0 / 45.0 / 21.1 ps.
 - lvlup 9.2 / 9.6 ps rise / fall into 1 fF, 2.1 ps/fF; ocomb 23.4 ps, ckout edge 5.3 ps
   (20-80 %), duty 50.06 % at tt, 50.58 % at ss (bench ocomb). tspc toggles to 40 / 25 GHz at tt
   / ss; div16 counts at 4 and 9 GHz; edgecnt arms between the 7th and 8th rise (bench counters).
@@ -384,7 +386,7 @@ driver BUFx12f).
 
 | plot | what, and from which run | source |
 |---|---|---|
-| [range_bands.png](range_bands.png) | tuning curves of the 8 bands, vlo to vhi, at tt, ss, ff, and with wire loads doubled (bench range, `benches/plot_range.py`) | schematic |
+| [range_bands.png](range_bands.png) | tuning curves of the 8 bands, vlo to vhi, at tt, ss, ff, and with wire loads doubled (bench range on the 20 nm cells of this commit, work runs before CI run 8; `benches/plot_range.py`) | schematic |
 | [lock_model_tt.png](lock_model_tt.png) | lock from reset at 225, 250, 275 MHz: phase, band, trims, vctrl, e per cycle (the logic around the model, set tests/cases/model_tt.svh; `benches/plot_model_lock.py`) | model |
 | [lock_tt_run2.png](lock_tt_run2.png) | the loop on transistors from the preset lock point, 10 measured cycles, then the +20 ps step of the rising edges (bench loop's run 2 at tt; `benches/plot_lock.py --run2`) | schematic |
 | [lock_tt.png](lock_tt.png) | the whole loop on transistors from +-30 ps at tt (`make lock-whole`; an earlier whole run, plot committed at 8307705, on cells before today's delay line) | schematic |
@@ -395,13 +397,22 @@ driver BUFx12f).
 ## Not built, not met
 
 `signoff/pending` is the list, printed by CI; in short:
-- Every row of the specification's table is built and judged. The project's own items stay
-  open: the line gain g in the band that 4 GHz takes is above 1.5 /V +-30 % at tt and ff, and K
-  with the pump's own current is near 0.5 at ff (loop_gain); DJ after trim is not run (the loop
-  holds both trims at code 16; dj_after_trim); the noise budget's shares (noise_line); the
-  literal trim search against the short one (spe_literal); the model's detector offset
-  (model_offset); the flags' timing (flag_timing); the crossings' block misses (crossings); with
-  every wire load doubled, the spur at fref at ss (wires2x); the sign-off's cost (ci_cost).
+- Every device is drawable: l = 20 nm, stacks, junctions from nfin (Devices, above). On these
+  cells the rows that the loop bench judges with both trims held at code 16 miss: DJ 15.6-16.8
+  ps (<= 10), the spur at 2 fref -24.7 to -26.3 dBc (<= -28) and, at ff, the lock rule (the
+  halves' untrimmed e of -8 ps sits on the detector's early window). Their causes: the 20 nm
+  pump's untrimmed offset (about -10 ps at tt and ss, within the trim's reach) and the line's
+  start latency, 3.4-4.7 ps past a's high phase. The loop at its trimmed codes and the NAND/AND
+  flip-flop come next.
+- spe's read-out at ff and under mismatch at tt finds the comparator's threshold outside its
+  +-12 mV search (the pump's preset error and kick, the comparator's offset); rj is not
+  estimated at tt and ff (the estimate's linearity check reads 10.4 and 27.2 %); five logic
+  cases miss (two trim cases whose offset is now within the trim's reach, three reach_ends).
+- Block budgets missed: the detector's reset width at ss (41.6 ps), the pump's preset settling
+  (3.9-4.9 ns), the comparator's offset sigma at ss (3.34 mV).
+- Parts not built: the NAND/AND flip-flop, the output gate, driven band plates, the regulator
+  at its real load, the level-ups' cost. The crossings and doubled-wire sweeps ran on older
+  cells.
 - The sequencer holds cpen = 1 from its ldo step on, since the pump's preset buffer takes
   its bias from the pump's reference (doc/failures.md, logic).
 - The analog blocks are not laid out; the logic is (bench flow).
