@@ -35,6 +35,14 @@ cores, empty HOME, alone), which ended `SIGNOFF PASS clockmult` with 33 of 33 ro
 faults passed. The pumps' current comes from a switched-capacitor reference (Icp = 8 C_ref
 vdd/2 fref, scref), so K holds 0.29-0.50 over corners and 225-275 MHz; the loop capacitor is
 450 fF x kc.
+
+**The table below is CI run 7's, on the cells before the 20 nm redraw** (gates of 40-500 nm,
+no junctions), which the kit cannot draw. On this commit's cells, every device at 20 nm with
+junctions, the range rows are met at every corner, plain and wire_k 2, and the loop, spe, rj
+and logic rows that they miss stand in `signoff/pending` with their figures (work runs on
+these cells, schematic); doc/datasheet.md gives the new band plan. CI run 8 (3fb0941) runs the
+whole sign-off on them.
+
 The loop takes the specification's two-run path. Run 1, in ngspice: every block on transistors
 except each half, its arming counter and the prescaler, which are stand-ins fitted at the corner
 to restarted halves on transistors and emit only the edges that the detector and counters use,
