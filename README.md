@@ -29,19 +29,18 @@ composites on the kit's transistors, with stated wire loads, in ngspice), **mode
 real-number model in Icarus, its parameters from block runs on schematic transistors at the
 same corner; `model/noise.py` for RJ, an estimate) or **routed** (the logic, placed and routed
 by the kit's stock OpenROAD flow and timed by it). The analog blocks are not laid out. Corners: tt 0.7 V
-25 C; ss 0.665 V 105 C, R and C x1.2; ff 0.735 V 0 C, x0.8. Every row below comes from CI
+25 C; ss 0.665 V 105 C, R and C x1.2; ff 0.735 V 0 C, x0.8. The paragraph below describes CI
 run 7: the sign-off run of `bash .ci/run` on a clean clone at commit 1732acb on this machine (8
 cores, empty HOME, alone), which ended `SIGNOFF PASS clockmult` with 33 of 33 rows and 4 of 4
 faults passed. The pumps' current comes from a switched-capacitor reference (Icp = 8 C_ref
 vdd/2 fref, scref), so K holds 0.29-0.50 over corners and 225-275 MHz; the loop capacitor is
 450 fF x kc.
 
-**The table below is CI run 7's, on the cells before the 20 nm redraw** (gates of 40-500 nm,
-no junctions), which the kit cannot draw. On this commit's cells, every device at 20 nm with
-junctions, the range rows are met at every corner, plain and wire_k 2, and the loop, spe, rj
-and logic rows that they miss stand in `signoff/pending` with their figures (work runs on
-these cells, schematic); doc/datasheet.md gives the new band plan. CI run 8 (3fb0941) runs the
-whole sign-off on them.
+**The table below is CI run 8's**: `bash .ci/run` on a clean clone of 3fb0941 (empty HOME, 8 cores),
+on the cells redrawn at 20 nm with junctions (schematic unless a row says model or routed). It
+ended `SIGNOFF OPEN clockmult`: 26 of 33 spec items and 4 of 4 faults passed, every miss on a
+`signoff/pending` row with its cause; `make test` took 157.6 CPU-minutes (9452 s user, 63 s
+system) and 48.5 min of wall time, the longest bench at a corner the loop at ff (20.6 min).
 
 The loop takes the specification's two-run path. Run 1, in ngspice: every block on transistors
 except each half, its arming counter and the prescaler, which are stand-ins fitted at the corner
@@ -55,33 +54,33 @@ sign, every cycle toward zero, half gone by the fourth).
 
 | row (limit) | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|
-| lock: run 1's lock rule, run 2's cycles before the step, both halves' step corrections (1) | **1** | **1** | **1** | loop (two-run path) | schematic (run 1 with fitted stand-ins for the halves, counters and prescaler; run 2 all transistors) |
-| DJ, pk-pk period over 5 locked cycles, trims at code 16 (<= 10 ps; stretch 7) | 4.38 ps | 2.58 ps | 3.03 ps | loop run 2 | schematic |
-| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -35.1 / -36.1 dBc | -32.2 / -43.2 dBc | -35.6 / -39.7 dBc | loop run 2 | schematic |
-| power, the IP's own supply (<= 8 mW) | 0.305 mW | 0.286 mW | 0.351 mW | loop run 2 | schematic |
-| model agreement on a +20 ps rising-edge step, 4 cycles (<= 20 %) | 6.4 % | 6.4 % | 7.3 % | loop run 2 | schematic and model |
-| decay ratio: the model's loop gain per cycle over the transistors', worst half (project row, 0.8-1.25) | 0.880 | 0.864 | 0.898 | loop run 2 | schematic and model |
+| lock: run 1's lock rule, run 2's cycles before the step, both halves' step corrections (1) | **1** | **1** | **0** | loop (two-run path) | schematic (run 1 with fitted stand-ins for the halves, counters and prescaler; run 2 all transistors) |
+| DJ, pk-pk period over 5 locked cycles, trims at code 16 (<= 10 ps; stretch 7) | 16.80 ps | 15.91 ps | 15.59 ps | loop run 2 | schematic |
+| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -34.4 / -24.7 dBc | -31.9 / -24.7 dBc | -34.9 / -26.3 dBc | loop run 2 | schematic |
+| power, the IP's own supply (<= 8 mW) | 0.354 mW | 0.326 mW | 0.414 mW | loop run 2 | schematic |
+| model agreement on a +20 ps rising-edge step, 4 cycles (<= 20 %) | 5.6 % | 4.3 % | 6.9 % | loop run 2 | schematic and model |
+| decay ratio: the model's loop gain per cycle over the transistors', worst half (project row, 0.8-1.25) | 0.918 | 1.087 | 0.855 | loop run 2 | schematic and model |
 | loop gain per cycle from the step response, upper / lower | 0.53 / 0.46 | 0.40 / 0.34 | 0.54 / 0.48 | loop run 2 | schematic |
-| e at the flip-flop pins, upper / lower, trims at code 16 | -3.50 / -3.42 ps | -1.21 / -1.33 ps | -2.46 / -2.26 ps | loop run 2 | schematic |
-| K = 8 g T Icp / C in the lock band, least / greatest over 225, 250, 275 MHz (project rows, >= 0.28 / <= 0.52) | 0.432 / 0.468 | 0.294 / 0.357 | 0.469 / 0.503 | range | schematic |
-| static phase error after trim (<= 5 ps) | 0.13 ps | 0.55 ps | 0.27 ps | spe | schematic |
-| offset before trim (stretch, no limit) | -4.02 ps | -1.66 ps | -2.86 ps | spe | schematic |
-| static phase error after trim, worst of 20 seeds (<= 5 ps) | 3.99 ps | | | spe_mm | schematic |
-| offset sigma before trim, 20 seeds (stretch) | 4.41 ps | | | spe_mm | schematic |
-| supply jitter, 20 mV pk-pk at 10 MHz on vdd (<= 6 ps) | 0.81 ps | 1.46 ps | 0.44 ps | model | model |
-| random jitter, 1 MHz-2 GHz (<= 4 ps) | 0.96 ps | 1.18 ps | 0.78 ps | model (noise.py) | estimate |
-| lock time from reset, band search and trim, worst of 225/250/275 MHz (<= 2 us) | 1.73 us | 1.73 us | 1.91 us | model | model |
-| DJ per % of reference duty (stretch) | 9.18 ps | 8.38 ps | 8.65 ps | model | model |
-| area, devices and capacitors (stretch) | 101802 um2 | | | model | schematic netlist |
-| logic bench: failures (0), cases (>= 10), cal_fail flagged (1), unknown outputs after reset (0) | 0, 51, 1, 0 | | | logic (three corners' parameter sets) | model |
-| fmin, slowest band at vlo (<= 3.6 GHz) | 2.83 GHz | 2.43 GHz | 3.10 GHz | range | schematic |
-| fmax, fastest band at vhi (>= 4.4 GHz) | 8.92 GHz | 6.54 GHz | 11.97 GHz | range | schematic |
-| least band overlap (>= 10 %) | 38.5 % | 45.1 % | 25.2 % | range | schematic |
-| the same with wire loads doubled: fmin, fmax, overlap | 2.59, 7.23 GHz, 44.5 % | 2.16, 5.09 GHz, 52.1 % | 2.94, 10.16 GHz, 32.5 % | range, wire_k 2 | schematic |
-| band drift: a band kept at 0 C run at 105 C and the reverse, 225 and 275 MHz, least reach past 16 x fref (project row, >= 6 %) | 15.0 % | 10.1 % | 7.7 % | range | schematic |
-| start latency less a's high phase (budget 1 ps) | +0.37 ps | +0.49 ps | +0.29 ps | range | schematic |
-| arming latency (< T/4 = 57 ps at 4.4 GHz) | 24.2 ps | 36.7 ps | 17.0 ps | range | schematic |
-| prescaler: counts at 1.2 x the fastest band's top; highest counted | 10.7; 26.0 GHz | 7.9; 17.0 GHz | 14.4; >= 35.9 GHz | range | schematic |
+| e at the flip-flop pins, upper / lower, trims at code 16 | -10.95 / -11.03 ps | -9.74 / -9.87 ps | -7.97 / -7.84 ps | loop run 2 | schematic |
+| K = 8 g T Icp / C in the lock band, least / greatest over 225, 250, 275 MHz (project rows, >= 0.28 / <= 0.52) | 0.415 / 0.452 | 0.293 / 0.322 | 0.469 / 0.497 | range | schematic |
+| static phase error after trim (<= 5 ps) | not measured | not measured | not measured | spe | schematic |
+| offset before trim (stretch, no limit) | not measured | not measured | not measured | spe | schematic |
+| static phase error after trim, worst of 20 seeds (<= 5 ps) | not measured | | | spe_mm | schematic |
+| offset sigma before trim, 20 seeds (stretch) | not measured | | | spe_mm | schematic |
+| supply jitter, 20 mV pk-pk at 10 MHz on vdd (<= 6 ps) | 1.81 ps | 2.70 ps | 1.19 ps | model | model |
+| random jitter, 1 MHz-2 GHz (<= 4 ps) | not measured | not measured | not measured | model (noise.py) | estimate |
+| lock time from reset, band search and trim, worst of 225/250/275 MHz (<= 2 us) | 1.74 us | 1.80 us | 1.92 us | model | model |
+| DJ per % of reference duty (stretch) | 5.01 ps | 8.00 ps | 5.00 ps | model | model |
+| area, devices and capacitors (stretch) | 101815 um2 | | | model | schematic netlist |
+| logic bench: failures (0), cases (>= 10), cal_fail flagged (1), unknown outputs after reset (0) | 5, 51, 1, 0 | | | logic (three corners' parameter sets) | model |
+| fmin, slowest band at vlo (<= 3.6 GHz) | 2.48 GHz | 1.94 GHz | 3.13 GHz | range | schematic |
+| fmax, fastest band at vhi (>= 4.4 GHz) | 7.76 GHz | 5.79 GHz | 10.42 GHz | range | schematic |
+| least band overlap (>= 10 %) | 39.7 % | 38.2 % | 37.4 % | range | schematic |
+| the same with wire loads doubled: fmin, fmax, overlap | 2.31, 7.07 GHz, 40.5 % | 1.78, 5.17 GHz, 39.0 % | 2.97, 9.70 GHz, 38.0 % | range, wire_k 2 | schematic |
+| band drift: a band kept at 0 C run at 105 C and the reverse, 225 and 275 MHz, least reach past 16 x fref (project row, >= 6 %) | 14.2 % | 9.1 % | 12.2 % | range | schematic |
+| start latency less a's high phase (budget 1 ps) | +3.42 ps | +4.08 ps | +4.67 ps | range | schematic |
+| arming latency (< T/4 = 57 ps at 4.4 GHz) | 30.0 ps | 45.0 ps | 21.1 ps | range | schematic |
+| prescaler: counts at 1.2 x the fastest band's top; highest counted | 9.3; 22.6 GHz | 6.9; 15.0 GHz | 12.5; >= 31.3 GHz | range | schematic |
 | logic through the stock OpenROAD flow, timed at its slow and fast Liberty corners with a 5 % derate: worst setup slack (>= 0) | slow 0.460, fast 0.721 ns | | | flow | routed |
 | the same, worst hold slack (>= 0) | slow 0.055, fast 0.016 ns | | | flow | routed |
 | derate the flow's timer applied (>= 5 %); violations after routing (0) | 5.00 %; 0 | | | flow | routed |
