@@ -371,12 +371,60 @@ def trim_lines(code, start=None):
 # what the path decks' measures read; the rest is not kept
 PATH_SAVE = ".save v(a_u) v(gi_l) v(up) v(dn) i(vq) v(vreg) v(vdd) v(xpfu.armd) v(xpfu.ckf)"
 
+# The lower loop's path (pfd_l compares gi_u with a_l) is the upper's deck with the halves'
+# names swapped and the reference inverted (inverted()), so that the lower half runs while ref
+# is low; the
+# lines below keep the product's own wiring (refgate's outputs, the combiner's inputs, the
+# pumps' reference outputs). The reference current's ripple at fref is filtered over tens of
+# cycles, so its phase against the pump's pulse does not matter.
+HALF_FIXED = ("Xrg", "Xoc", "Xsc")
+HALF_NAMES = {"ibu": "ibl", "xfu": "xfl", "xmfu": "xmfl", "xmru": "xmrl", "xlfu": "xlfl", "xlru": "xlrl",
+              "xecu": "xecl", "xpfu": "xpfl", "xcpu": "xcpl", "xcmu": "xcml", "xs4u": "xs4l", "xd2l": "xd2u",
+              "cdu": "cdl"}
+
+
+def _swap_word(m):
+    word = m.group(0)
+    low = word.lower()
+    for a, b in HALF_NAMES.items():
+        if low in (a, b):
+            other = b if low == a else a
+            return "".join(c.upper() if w.isupper() else c for c, w in zip(other, word))
+    if word.endswith("_u"):
+        return word[:-1] + "l"
+    if word.endswith("_l"):
+        return word[:-1] + "u"
+    return word
+
+
+def swap_halves(text):
+    """The same deck with the two halves' roles swapped: every name ending _u or _l, and the
+    path's instances, take the other half's name; HALF_FIXED lines keep theirs."""
+    out = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0] in HALF_FIXED:
+            out.append(line)
+        else:
+            out.append(re.sub(r"[A-Za-z][A-Za-z0-9_]*", _swap_word, line))
+    return "\n".join(out)
+
+
+def inverted(points, after=T_F0):
+    """PWL points of a logic wave with each level after `after` swapped: the lower half's
+    reference holds the upper's state at the operating point (ref high: ref low there did not
+    converge at tt) and runs inverted from its first edge on."""
+    return [(t, v if t < after else ("0" if v == "{vdd}" else "{vdd}")) for t, v in points]
+
 
 class Bench:
     """One corner, and one seed or none: the decks, their runs and their figures."""
 
-    def __init__(self, corner, seed=None, tstep=TSTEP, nodesets=None):
+    def __init__(self, corner, seed=None, tstep=TSTEP, nodesets=None, half="u"):
         self.corner = corner
+        if half not in ("u", "l"):
+            raise BenchError(f"half {half!r}: 'u' or 'l'")
+        self.half = half
         self.seed = seed
         self.tstep = tstep
         self.ckl = ck_load()
@@ -422,11 +470,17 @@ class Bench:
 
     def _path(self, ref, d2, cal, code, t_end):
         """A path deck: every one starts in the search's state (cal 1, code 16) and sets its
-        own cal and code under preset, so that all share one operating point."""
+        own cal and code under preset, so that all share one operating point. The lower
+        half's (swap_halves) runs in cal mode only: the normal runs measure the upper's nets."""
         pre = pwl(wave(1, [T_REL]))
-        return PATH.format(ref=pwl(ref), d2=pwl(d2), pre=pre, cal=source(1, cal), bias=BIAS_L,
+        if self.half == "l":
+            if not cal:
+                raise BenchError("the lower half's path deck runs in cal mode only")
+            ref = inverted(ref)
+        deck = PATH.format(ref=pwl(ref), d2=pwl(d2), pre=pre, cal=source(1, cal), bias=BIAS_L,
                            trim=trim_lines(code, CODE_ZERO), ckl=self.ckl, wires=wire_lines()) + \
             "\n" + freerun.scref_ic(self.corner, "xsc", transform=self.body, tag=self.seed) + f"\n{PATH_SAVE}\n.tran {self.tstep} {t_end:.5e} 0 {self.tstep}\n"
+        return swap_halves(deck) if self.half == "l" else deck
 
     # -- cal mode: the whole search in one run, stopped after each compare -----------------
     def search(self, threshold, a_lag, threshold1=None):
@@ -484,7 +538,10 @@ class Bench:
 
         lines += ["end", self.debug]
         ctl = "\n.control\n" + "\n".join(lines) + "\n.endc\n"
-        text = self._run("search", self.body(self._path(ref, d2, True, CODE_ZERO, stops[-1])) + ctl, op="path")
+        if self.half == "l":
+            ctl = swap_halves(ctl)
+        text = self._run("search" if self.half == "u" else "search_l",
+                         self.body(self._path(ref, d2, True, CODE_ZERO, stops[-1])) + ctl, op="path")
         names = [f"cycle_{k}_{f}" for k in range(BITS) for f in ("code", "dv", "e", "busy", "keep")]
         v = echoed(text, names)
         for k in range(BITS):
