@@ -5,12 +5,14 @@ ValueError. Units are SI throughout.
 """
 
 import re
+import time
 
 import numpy as np
 
 import freerun
 import measure
 import simrun
+import spe
 
 ILOAD = 0.1e-3          # regulator load: two halves, the combiner's NAND and the level-ups
 FREQS = (1e4, 1e5, 1e6, 1e7, 1e8)
@@ -530,11 +532,17 @@ def _integral(t, v, t0, t1):
     return float(np.sum((vv[1:] + vv[:-1]) * np.diff(tt)) / 2)
 
 
-def detector_params(slots, iup, idn):
+def detector_params(slots, iup, idn, cal=None):
     """The detector's model parameters from its slots and the pump's currents at vmid:
     G, E0, T_RST, DZ, W0..W4, ECAL, WL, WE (see model/pfd.sv). All come from the up and dn
     widths: the charge read off the pump's output drifts by up to 0.06 fC a slot while the
-    pump settles from its start (about 1.5 ps of e at ss), the widths do not."""
+    pump settles from its start (about 1.5 ps of e at ss), the widths do not. With `cal`
+    (cal_search's result) the offset is the search deck's instead (with_search_offset)."""
+    out = _width_params(slots, iup, idn)
+    return out if cal is None else with_search_offset(out, cal, iup, idn)
+
+
+def _width_params(slots, iup, idn):
     out = sweep_params(slots, iup, idn)
     g = out["PFD_G"]
     codes = {s["code"]: s for s in slots if s.get("inst", "").startswith("code")}
@@ -576,6 +584,81 @@ def sweep_params(slots, iup, idn):
     return {"PFD_G": g, "PFD_E0": e0w, "PFD_TRST": t_rst, "PFD_DZ": dz,
             "PFD_WL": late - e0w, "PFD_WE": e0w - early, "kq": icp * g, "e0": e0q,
             "late_found": late_found, "early_found": early_found}
+
+
+# ---- the trim search on the detector's own path ---------------------------------------------
+
+def cal_search(corner, tstep="2p"):
+    """The trim search in cal mode on each loop's path (bench spe's path deck: the upper half's,
+    and the lower's with the halves' roles swapped), after the read-out's thresholds after a 0
+    and after a 1, as the logic decides its bits. Returns {"u": half, "l": half, "thr", "thr1",
+    "c_loop", "wall"} with half = {"code", "trials": [(code, dv per cycle), ...], "dv_final"}."""
+    start = time.monotonic()
+    nom = spe.Bench(corner, tstep=tstep)
+    thr, _, _ = nom.readout(0)
+    try:
+        thr1, _, _ = nom.readout(1, steps=5, span=2e-3, center=thr)
+    except spe.BenchError:
+        # the latch's two thresholds lie more than 2 mV apart (bench spe, doubled wires at ss)
+        thr1, _, _ = nom.readout(1, steps=7, span=8e-3, center=thr)
+    out = {"thr": thr, "thr1": thr1, "c_loop": nom.c_loop}
+    for half in ("u", "l"):
+        code, trials, dv_final, _ = spe.Bench(corner, tstep=tstep, half=half).search(thr, spe.A_LAG_CAL, thr1)
+        out[half] = {"code": code, "trials": trials, "dv_final": dv_final}
+    out["wall"] = time.monotonic() - start
+    return out
+
+
+def charge_offset(p, code, q, iup, idn):
+    """The cal-mode offset (s) under which the model's detector and pump (model/pfd.sv, cp.sv,
+    currents at vmid) pump the charge q (C) in one comparison at trim `code`: e_eff inverted
+    from q = Iup w_up - Idn w_dn, w_up,dn = T_RST + (G (|e_eff| - DZ))+, plus the code's shift
+    (ECAL - s(code) = e_eff)."""
+    g, t_rst, dz = p["PFD_G"], p["PFD_TRST"], p["PFD_DZ"]
+    if not (g > 0 and iup > 0 and idn > 0):
+        raise ValueError(f"no charge law with G {g}, up {iup} A, down {idn} A")
+    extra = q - (iup - idn) * t_rst
+    if extra > 0:
+        e_eff = extra / (iup * g) + dz
+    elif extra < 0:
+        e_eff = extra / (idn * g) - dz
+    else:
+        e_eff = 0.0
+    shift = sum(((code >> i) & 1) * p[f"PFD_W{i}"] for i in range(5)) - p["PFD_W4"]
+    return e_eff + shift
+
+
+def search_offsets(p, half, c_loop, iup, idn):
+    """The offset (s) that each cycle of one half's search gives (charge_offset of its
+    charge dv * c_loop at its code), and their mean. Returns (mean, [per cycle])."""
+    pts = list(half["trials"])
+    if half["code"] not in dict(pts):
+        pts.append((half["code"], half["dv_final"]))
+    if len(pts) < 2 or not all(np.isfinite(dv) for _, dv in pts):
+        raise ValueError(f"search: {len(pts)} cycles, or a cycle with no charge")
+    each = [charge_offset(p, code, dv * c_loop, iup, idn) for code, dv in pts]
+    return float(np.mean(each)), each
+
+
+def with_search_offset(p, cal, iup, idn):
+    """The width-based parameters p with the detector's offset taken from the cal-mode search
+    decks' charges (cal_search): ECAL the mean over both halves' cycles (the model has one
+    detector offset; the halves' own are returned as ecal_u, ecal_l), E0 moved with it so that
+    normal less cal mode stays the width runs', the window flags left where the width runs put
+    them; q_read is the read-out's threshold as charge on the loop capacitor (the mean after a
+    0 and after a 1; the comparator's offset less the preset's release step)."""
+    out = dict(p)
+    e_u, each_u = search_offsets(p, cal["u"], cal["c_loop"], iup, idn)
+    e_l, each_l = search_offsets(p, cal["l"], cal["c_loop"], iup, idn)
+    ecal = 0.5 * (e_u + e_l)
+    d = ecal - p["PFD_ECAL"]
+    # ECAL counts the other way from E0 (cal: e_eff = ECAL - s; normal: e_eff = e - E0 - s)
+    out.update({"PFD_ECAL": ecal, "PFD_E0": p["PFD_E0"] - d, "e0": p["e0"] - d,
+                "PFD_WL": p["PFD_WL"] + d, "PFD_WE": p["PFD_WE"] - d,
+                "ecal_width": p["PFD_ECAL"], "ecal_u": e_u, "ecal_l": e_l,
+                "ecal_spread": float(np.max(np.abs(np.r_[each_u, each_l] - ecal))),
+                "q_read": 0.5 * (cal["thr"] + cal["thr1"]) * cal["c_loop"]})
+    return out
 
 
 # ---- comparator -----------------------------------------------------------------------------

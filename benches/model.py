@@ -18,7 +18,6 @@ ROOT = simrun.ROOT
 FREFS = (225e6, 250e6, 275e6)
 D_SIDE = 0.010      # vdd step of the vdd-side cells (V)
 D_LDO = 0.020       # vdd step of the regulator alone (V)
-STEP = 20e-12
 N_MULT = blockruns.N_MULT
 
 
@@ -35,11 +34,13 @@ def missing(name, why):
 SUPPLY_UNUSED = ("PFD_W0", "PFD_W1", "PFD_W2", "PFD_W3", "PFD_W4", "PFD_ECAL", "CMP_OFF", "CMP_TDEC")
 
 
-def block_runs(corner, supply=False):
-    """Run every block and return (params, figures for printing, wall seconds by run). With
-    supply=True, only what the model's loop at trim code 16 needs (bench supply): neither
-    the detector's trim and cal instances nor the comparator are run, and the parameters
-    lack SUPPLY_UNUSED."""
+def block_runs(corner, supply=False, cal=None):
+    """Run every block and return (params, figures for printing, wall seconds by run). The
+    detector's offset comes from the trim search's cal-mode decks on each loop's own path
+    (blockruns.cal_search, or its result `cal` where the caller ran it). With supply=True,
+    only what the model's loop at trim code 16 needs (bench supply): neither the search, the
+    detector's trim and cal instances nor the comparator are run, the offset is the detector
+    run's, and the parameters lack SUPPLY_UNUSED."""
     walls = {}
     reg = blockruns.regulator(corner)
     walls["regulator"] = reg["wall"]
@@ -79,8 +80,13 @@ def block_runs(corner, supply=False):
     cp = blockruns.pump(corner, reg)
     walls["pump"] = cp["wall"]
     slots, walls["detector"] = blockruns.detector(corner, reg, trims=not supply)
-    params = blockruns.sweep_params if supply else blockruns.detector_params
-    det = params(slots, cp["iup_mid"], cp["idn_mid"])
+    if supply:
+        det = blockruns.sweep_params(slots, cp["iup_mid"], cp["idn_mid"])
+    else:
+        if cal is None:
+            cal = blockruns.cal_search(corner)
+            walls["search"] = cal["wall"]
+        det = blockruns.detector_params(slots, cp["iup_mid"], cp["idn_mid"], cal)
     for flag in ("late", "early"):
         if not det[f"{flag}_found"]:
             print(f"model: the detector's {flag} flag never set over +-40 ps; the model takes its "
@@ -101,7 +107,9 @@ def block_runs(corner, supply=False):
          "CP_IDN_LO": cp["idn_lo"], "CP_IDN_MID": cp["idn_mid"], "CP_IDN_HI": cp["idn_hi"],
          "CP_FREF": freerun.FREF}
     if not supply:
-        p.update({"CMP_OFF": cmp["CMP_OFF"], "CMP_TDEC": cmp["CMP_TDEC"]})
+        # the model's preset releases with no step: its comparator decides against the
+        # read-out's threshold, the comparator's offset less the pump preset's release step
+        p.update({"CMP_OFF": det["q_read"] / p["CP_C"], "CMP_TDEC": cmp["CMP_TDEC"]})
     for k, (f, m, ph) in enumerate(zip(blockruns.FREQS, reg["mag"], reg["ph"])):
         p.update({f"LDO_F{k}": f, f"LDO_M{k}": m, f"LDO_P{k}": ph})
     p.update(modelparams.fit_bands(fits, t_free, g_ends))
@@ -131,9 +139,13 @@ def block_runs(corner, supply=False):
              ("pfd_late_found", int(det["late_found"])), ("pfd_early_found", int(det["early_found"]))]
     if not supply:
         figs.append(("pfd_cal_e_ps", p["PFD_ECAL"] * 1e12))
+        figs += [("pfd_cal_e_width_ps", det["ecal_width"] * 1e12), ("pfd_cal_e_u_ps", det["ecal_u"] * 1e12),
+                 ("pfd_cal_e_l_ps", det["ecal_l"] * 1e12), ("pfd_cal_e_spread_ps", det["ecal_spread"] * 1e12),
+                 ("trim_u_search", cal["u"]["code"]), ("trim_l_search", cal["l"]["code"]),
+                 ("readout_threshold_mv", p["CMP_OFF"] * 1e3)]
         figs.append(("trim_lsb_ps", (p["PFD_W4"] + sum(p[f"PFD_W{i}"] for i in range(4))) / 31 * 1e12))
         figs += [(f"trim_w{i}_ps", p[f"PFD_W{i}"] * 1e12) for i in range(5)]
-        figs += [("cmp_offset_mv", p["CMP_OFF"] * 1e3), ("cmp_decision_ps", p["CMP_TDEC"] * 1e12)]
+        figs += [("cmp_offset_mv", cmp["CMP_OFF"] * 1e3), ("cmp_decision_ps", p["CMP_TDEC"] * 1e12)]
     t250 = 1 / (N_MULT * 250e6)
     figs.append(("k_loop_250", 8 * p[f"GR_B{b250}"] * t250 * det["kq"] / p["CP_C"]))
     t0, g = fits[b250]
@@ -145,11 +157,11 @@ def block_runs(corner, supply=False):
 def model_runs(corner, model):
     """The model's figures, as (name, value) pairs; the runs' assertions collect in `model`."""
     out = []
-    # the trim as a search that nulls the cal-mode charge would leave it, and the locked e then
+    # the logic's trim search on the model, and the locked e at its codes
     p = model.p
-    code = min(range(32), key=lambda c: abs(p["PFD_ECAL"] - modelsim.trim_shift(p, c)))
-    out += [("trim_code_model", code), ("e_after_trim_ps", modelsim.e_lock(p, code) * 1e12),
-            ("e_untrimmed_ps", modelsim.e_lock(p, 16) * 1e12)]
+    codes = modelsim.trim_search(model, 250e6, sorted((ROOT / "rtl").glob("*.sv")))
+    out += [("trim_u_model", codes[0]), ("trim_l_model", codes[1]),
+            ("e_after_trim_ps", modelsim.e_lock(p, codes[0]) * 1e12), ("e_untrimmed_ps", modelsim.e_lock(p, 16) * 1e12)]
     pps = {}
     for f in FREFS:
         pps[f] = modelsim.supply_pp(model, f)
@@ -197,13 +209,14 @@ def rj_figures(corner, band, vctrl):
     return [(key, parts[key]) for key in keys]
 
 
-def parameters(corner, folder=None, code16=False):
+def parameters(corner, folder=None, code16=False, cal=None):
     """The block runs at the corner, and the model's parameters written as model_params.svh
     in `folder` (default: the run folder). code16: only what the model's loop at trim code 16
-    needs (block_runs(supply=True)), as SUPPLY_UNUSED written 0. Returns (folder, figures, walls)."""
+    needs (block_runs(supply=True)), as SUPPLY_UNUSED written 0. cal: the trim search's result
+    where the caller ran it. Returns (folder, figures, walls)."""
     folder = Path(folder or corner.dir)
     folder.mkdir(parents=True, exist_ok=True)
-    p, figs, walls = block_runs(corner, supply=code16)
+    p, figs, walls = block_runs(corner, supply=code16, cal=cal)
     if code16:
         p.update({name: 0.0 for name in SUPPLY_UNUSED})
     (folder / "model_params.svh").write_text(modelparams.svh_text(p, [
@@ -211,17 +224,6 @@ def parameters(corner, folder=None, code16=False):
         f"{corner.temp} C, kr {corner.kr}, kc {corner.kc}, wire_k {corner.wire_k}",
         "from block runs on schematic transistors; SI units"]))
     return folder, figs, walls
-
-
-def step_comparison(corner, band=None, trims=(16, 16), fref=250e6, duty=0.5005, step=STEP, cycles=8):
-    """The model's side of the loop bench's step comparison: block runs at this corner, the
-    model's parameters (in the run folder's model/), then the model from lock with the rising
-    reference edges moved by `step` (falling edges stay). Returns modelsim.step_response's
-    dict: e_u and e_l, each half's e (s) in its `cycles` runs from the first that starts at or
-    after the first moved edge; e_u_before, e_l_before; band."""
-    folder, _, _ = parameters(corner, corner.dir / "model")
-    m = modelsim.Model(folder, folder)
-    return modelsim.step_response(m, fref, duty, band, trims, step, cycles=cycles)
 
 
 def main():

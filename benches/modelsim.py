@@ -257,6 +257,55 @@ def dj(model, fref, duty, settle=40, measured=10):
     return measure.dj_pp(out["ck"], t0, t1)
 
 
+P_TRIM, P_LOCK = 3, 4    # the sequencer's phases (rtl/cmu_seq.sv): the trim search, and lock after it
+
+
+def trim_search(model, fref, rtl, tstop=4e-6):
+    """The logic's trim search on the model: the lock testbench from reset with its trace,
+    and the codes that trim_u and trim_l hold when the sequencer leaves the trim phase for
+    lock. rtl: the logic's source files. Returns (code_u, code_l)."""
+    vvp = compile_tb(model.workdir, model.params_dir, tb=LOCK_TB, extra=rtl, name="model_lock_tb")
+    name = f"trim_{fref / 1e6:.0f}"
+    trace = model.workdir / f"{name}_trace.txt"
+    text = run_vvp(vvp, {"fref": fref, "tstop": tstop, "hold": 1, "trace": trace}, log=model.workdir / f"{name}.log")
+    failures = re.findall(r"(?m)^F (\d+)$", text)
+    model.collect({"failures": int(failures[-1]), "asserts": [ln.strip() for ln in text.splitlines()
+                                                                if ln.startswith("MODEL ASSERT")]}, name)
+    try:
+        return trace_codes(trace.read_text())
+    except FileNotFoundError:
+        raise ModelError(f"{name}: the testbench wrote no trace") from None
+
+
+def trace_codes(text):
+    """(trim_u, trim_l) from the lock testbench's trace (one line a reference rise under a
+    header of names): the codes of the first line in phase P_LOCK after a line in P_TRIM.
+    ModelError for a missing column, a garbled line, or no trim phase ended by lock."""
+    lines = [ln.split() for ln in text.splitlines() if ln.strip()]
+    if not lines:
+        raise ModelError("the trace is empty")
+    head = lines[0]
+    try:
+        col = {name: head.index(name) for name in ("phase", "trim_u", "trim_l")}
+    except ValueError:
+        raise ModelError(f"the trace's header {' '.join(head)!r} lacks phase, trim_u or trim_l") from None
+    trimmed = False
+    for no, words in enumerate(lines[1:], start=2):
+        try:
+            if len(words) != len(head):
+                raise ValueError
+            phase, tu, tl = (int(words[col[n]]) for n in ("phase", "trim_u", "trim_l"))
+        except ValueError:
+            raise ModelError(f"trace line {no} not understood: {' '.join(words)!r}") from None
+        if phase == P_TRIM:
+            trimmed = True
+        elif trimmed and phase == P_LOCK:
+            return tu, tl
+        elif trimmed:
+            raise ModelError(f"trace line {no}: the trim phase ended in phase {phase}, not lock")
+    raise ModelError("the trace holds no trim phase ended by lock")
+
+
 def lock_time(model, fref, rtl, tstop=6e-6, hold=32):
     """Lock from reset (s) with the logic around the model: the time from rst_n's release
     (a quarter reference cycle after a reference rise) to lock's rise, which must then hold

@@ -28,7 +28,8 @@ SELF = "tests/cases/gen_model_params.py"
 # the corners, and the scripts from benches/model.py's parameters() down to this copy.
 SOURCE_GLOBS = ("cells/*/*.sch", "cells/*/*.sym", "spice/*.spice")
 SOURCE_FILES = ("benches/model.py", "benches/blockruns.py", "benches/freerun.py", "benches/simrun.py",
-                "benches/measure.py", "benches/modelparams.py", "signoff/clockmult.limits.toml", SELF)
+                "benches/measure.py", "benches/modelparams.py", "benches/spe.py", "benches/mismatch.py",
+                "signoff/clockmult.limits.toml", SELF)
 
 _HASH = re.compile(r"^// sources sha256 ([0-9a-f]{64})$")
 _SOURCE = re.compile(r"^// source ([0-9a-f]{64}) (\S+)$")

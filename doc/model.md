@@ -7,7 +7,8 @@ in Icarus Verilog 13 (`iverilog -g2012`). Its numbers are the `localparam real` 
 on schematic transistors at that corner. Three uses:
 
 - bench `model` (`benches/model.py`): block runs, parameters, then the model's figures;
-- bench `loop`: the model's side of the step comparison (`model.step_comparison`, below);
+- bench `loop`: the model's trim search and its side of the step comparison, at the codes that
+  the transistors' search found (below);
 - the logic bench: the three committed sets `tests/cases/model_{tt,ss,ff}.svh`, written by
   `tests/cases/gen_model_params.py` from the bench's run folders (`make model-params`), each
   under the sha256 of the sources it came from; `tests/test_params_fresh.py` fails when a set
@@ -65,7 +66,9 @@ leaves UP open until rst), and both reset PFD_TRST after the later. With
 the pump sees w_up = PFD_TRST + PFD_G max(0, e_eff - PFD_DZ) and w_dn = PFD_TRST + PFD_G
 max(0, -e_eff - PFD_DZ). cal = 1: both sides take the ref edge, e_eff = PFD_ECAL - s(trim).
 rst ends a set side (it has pumped until then) and clears the flags. Flags, set at the reset
-and held until rst: late when e_eff > PFD_WL, early when e_eff < -PFD_WE.
+and held until rst: late when e_eff > PFD_WL, early when e_eff < -PFD_WE. PFD_ECAL is the
+offset under which this law pumps the charge that the trim search's cal-mode decks measured
+on the loops' own paths; PFD_E0 keeps the width runs' normal less cal mode (below).
 
 **Pump** (`cp.sv`). Each comparison moves vctrl by (I_up(v) w_up - I_dn(v) w_dn) / CP_C, the
 currents linear between vlo, vmid and vhi (where they were measured), extended past them and
@@ -73,6 +76,8 @@ never below 0; vctrl stays in 0..VDD0. preset holds vctrl at vp; cpen = 0 pumps 
 The loop gain per reference cycle is K = 8 g_b T PFD_G I_cp / CP_C.
 
 **Comparator** (`cmp.sv`). On cmpclk's rise, cmp = (vctrl - vmid > CMP_OFF), after CMP_TDEC.
+The model's preset releases vctrl with no step, so CMP_OFF is the read-out's threshold: the
+comparator's offset less the pump preset's release step, as the transistors' search decides.
 
 **Phase error and assertions** (`clockmult_model.sv`). e of a half = its 8th a rise after its
 gi rise minus the other half's next gi rise (at the flip-flop pins), kept in e_u / e_l with
@@ -105,7 +110,8 @@ Decks of oscillators start with uic from the regulator's own operating point.
 | RG_DVDD, GI_DVDD, OC_DVDD, OC_T0 | the 250 MHz point with the vdd-side cells' vdd (refgate, level-up, combiner) alone raised 10 mV | differences over 10 mV; OC_T0 = a's fall to ckout's rise |
 | CP_IUP/IDN_LO/MID/HI, CP_C | `pump`: six pumps, each from its op at vlo, vmid or vhi, one 300 ps up or down pulse from kit inverters into (602 fF + wire) kc | C dV/dt over the pulse's middle 200 ps |
 | PFD_G, PFD_E0, PFD_TRST, PFD_DZ, PFD_Wi, PFD_ECAL, PFD_WL, PFD_WE | `detector` and `trims`: the detector driven from the flip-flop pins (kit inverters on the regulator's vreg, each pin held high 120 ps, about a's high phase, and loaded by a combiner input and a 4-unit wire as in the top), both cal muxes and level-ups, the pump and the loop capacitor. One instance sweeps e = -40 ... +40 ps at code 16, fifteen comparisons 350 ps apart; one instance for each of codes 16, 0, 17, 18, 20, 24 and one in cal mode, each with its bits static from the start and one comparison at e = 0 | everything from the up and dn pulse widths (the charge read off the pump's output drifts by up to 0.06 fC a comparison while the pump settles from its start): PFD_G and PFD_E0 from a line of width difference against e through the sweep's points with 3.5 < abs(e) <= 20.5 ps; trim weights against the code-16 instance; PFD_ECAL from the cal instance's width difference; flags read 0.25 ns after each comparison's edge, each threshold at the midpoint of the two e points where the flag changes (the sweep's end where one never sets) |
-| CMP_OFF, CMP_TDEC | `comparator`: the comparator, inp on the loop capacitor preset until 0.3 ns before one strobe | offset by 7 halvings over +-8 mV (0.125 mV); decision time at +10 mV, clk to out |
+| PFD_ECAL, PFD_E0 (moved), PFD_WL, PFD_WE (kept where the widths put them), CMP_OFF | `readout0`, `readout1`, `search`, `search_l`: bench spe's read-out (the pump preset and released, the comparator strobed, the threshold by bisection after a 0 and after a 1) and its cal-mode trim search on each loop's path deck (refgate, flip-flop pins, cal muxes, level-ups, counter, detector, pump, loop capacitor, comparator; `benches/spe.py`, the lower half's deck with the halves' names swapped and the reference inverted), one compared cycle a trial, as the logic decides its bits, at 2 ps steps | each cycle's charge (its vctrl move times 450 fF x kc) inverted through the model's charge law at that cycle's code; PFD_ECAL the mean over both halves' cycles (`blockruns.with_search_offset`); PFD_E0, PFD_WL, PFD_WE moved so that normal less cal mode and the flags' own e stay the width runs'; CMP_OFF the mean of the two thresholds as charge over CP_C |
+| CMP_TDEC | `comparator`: the comparator, inp on the loop capacitor preset until 0.3 ns before one strobe | decision time at +10 mV, clk to out (its offset by 7 halvings over +-8 mV is printed, cmp_offset_mv) |
 
 The free-running and restarted decks run at 2 ps steps, the detector at 1 ps. Halving the
 step once at tt moved: T by 0.1 % (0.25 ps), g by 0.4 %, HALF_SVREG by 0.5 %, L - T/2 by
@@ -186,24 +192,23 @@ dead zone) in place of the sweep (54 s) would move the figure +1.3 %, and the re
 of the 250 MHz band alone (the others by the model's rule for bands without a fit, 4 fewer
 instances) +2 %; both +3.6 % (model runs on tt's parameters, doc/failures.md, model).
 
-## The step comparison (for bench loop)
+## The trim search and the step comparison (for bench loop)
 
-`benches/model.py` gives bench loop its model side in one call, which makes the block runs
-and parameters at the corner itself (in the run folder's `model/`) and runs the model:
+Bench loop runs the cal-mode trim search on transistors itself (`blockruns.cal_search`: the
+read-out, then the search on the upper and the lower loop's path), holds both trims at the
+codes found in its runs, and hands the same result to `model.parameters(corner, folder,
+cal=cal)`, so the model's offset comes from the same decks. The model's trim search is the
+logic's: `modelsim.trim_search` runs the lock testbench (the RTL around the model, from reset,
+250 MHz) with its trace and reads trim_u and trim_l on the first reference rise after the
+sequencer leaves the trim phase for lock; `trim_code_diff`, the worse half's distance from
+the transistors' code, is the project row trim_code_agree (at most 1).
 
-    import model as modelbench
-    res = modelbench.step_comparison(corner, band=band)     # corner: simrun.Corner()
-    # res["e_u"], res["e_l"]: each half's e (s) in 8 runs; res["e_u_before"], res["e_l_before"]
-
-The model starts at its lock point with trims at code 16 (as the loop deck), settles 30
-reference cycles at 250 MHz and duty 50.05 %, then moves every rising reference edge from the
-31st on by +20 ps (falling edges stay). Cycle 0 of a half is its first run that starts at or
-after the first moved rising edge: the upper half's run started by that edge (e about the
-locked e + 20 ps) and the lower half's run started by the falling edge after it (one
-correction already made; the run before it, compared with the moved edge, is e_l_before, about
-the locked e - 20 ps). The transistor side must use the same runs; agreement is then
-`max(measure.agreement_pct(res["e_u"], e_u_tran, 20e-12), measure.agreement_pct(res["e_l"],
-e_l_tran, 20e-12))`. The call costs the block runs (about 2.5 to 3 minutes a corner).
+The step comparison: `modelsim.step_response(model, 250e6, 0.5005, band, trims, step)` at the
+transistors' codes, from the model's lock point, 30 reference cycles, then every rising edge
+moved by the step that the transistors' record shows (`loop.rise_step`: the stepped rise's
+period less the one before, about 20 ps; falling edges stay). Each half's response is taken
+against its own last run before the step, so a static offset between model and transistors
+is not counted; bench loop prints both locked e (e_u_ps, e_u_model_ps) beside each other.
 
 ## Not modelled
 

@@ -27,8 +27,8 @@ by `gen_model_params.py` from bench model's runs (block runs on schematic transi
 header holds `// sources sha256` over the sources they came from and a `// source DIGEST PATH`
 line for each: the cells (`cells/*/*.sch`, `cells/*/*.sym`), the composites (`spice/*.spice`),
 the corners (`signoff/clockmult.limits.toml`) and the scripts that make `model_params.svh`
-(`benches/model.py`, `blockruns.py`, `freerun.py`, `simrun.py`, `measure.py`, `modelparams.py`
-and the generator). The list is `SOURCE_GLOBS` and `SOURCE_FILES` in `gen_model_params.py`.
+(`benches/model.py`, `blockruns.py`, `freerun.py`, `simrun.py`, `measure.py`, `modelparams.py`,
+`spe.py` and `mismatch.py`, whose path deck the trim search runs, and the generator). The list is `SOURCE_GLOBS` and `SOURCE_FILES` in `gen_model_params.py`.
 The hash is the sha256 of `path NUL sha256(contents) NL` over those repository-relative paths
 in sorted order, so every clone gives the same one; the netlists in `build/netlist` are not
 hashed, since each holds its clone's path. `signoff/clockmult.toml` is not hashed either: it
