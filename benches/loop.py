@@ -2,12 +2,15 @@
 """loop: the whole clock multiplier closed on transistors at one corner."""
 import argparse
 import math
+import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockruns  # noqa: E402
 import freerun  # noqa: E402
 import measure  # noqa: E402
 import simrun  # noqa: E402
@@ -26,13 +29,17 @@ STEP = 20e-12        # reference phase step: rising edges only
 STEP_BEFORE, STEP_AFTER = 2, 4
 T_START = 0.5e-9     # first reference rise
 G_GUESS = 2.0        # 1/V: centres the restart fit before the fit gives g
-# Run 2 starts where run 1 ended; the stand-ins' fit (t8 within 1 ps of the transistors') and
-# run 1's own settling leave up to about 2 ps, settled in at least two cycles at the measured
-# cycles' step.
-E_RESIDUAL = 2e-12
+# Run 2 starts where run 1 ended and settles until each half's |e| <= 1.5 ps and it moves
+# under 0.3 ps a cycle (the rule judged from its second cycle on), at most RUN2_SETTLE_MAX
+# cycles; the lock rule then judges the last SETTLE_FINE settling cycles with the measured ones.
+RUN2_E_MAX = 1.5e-12
+RUN2_MOVE = 0.3e-12
+RUN2_SETTLE_MAX = 10
+RUN2_AGREE = 5e-15   # the deck's measures against the record's, s
 SETTLE_FINE = 2
 FIT_DV = 0.03        # V either side of the restart fit's centre
 SETTLE_MIN, SETTLE_MAX = 4, 20
+RTL = sorted((simrun.ROOT / "rtl").glob("*.sv"))
 NAMES = ["ref", "ckout", "a_u", "a_l", "gi_u", "gi_l", "vctrl_u", "vctrl_l", "vdd", "ivdd", "vreg"]
 VECTORS = ("v(ref) v(ckout) v(xdut.a_u) v(xdut.a_l) v(xdut.gi_u) v(xdut.gi_l) v(xdut.vctrl_u) "
            "v(xdut.vctrl_l) v(vdd) i(vdd) v(xdut.vreg)")
@@ -113,39 +120,68 @@ def settle_cycles(k_loop, e_start=E_START, least=SETTLE_MIN):
     return min(max(n, least), SETTLE_MAX)
 
 
-def ref_pwl(cycles, vdd, step_from=None, step=STEP):
-    """The reference: rises at T_START + k*Tref (+ step from rise step_from on), falls at
-    duty*Tref after each unstepped rise, 10 ps edges; `cycles` whole cycles."""
+def ref_pwl(cycles, vdd, delay=0.0):
+    """The reference: rises at T_START + k*Tref, falls duty*Tref later, both `delay` later,
+    10 ps edges; `cycles` whole cycles."""
     tref = 1 / FREF
     points = [(0.0, 0.0)]
     for k in range(cycles):
-        rise = T_START + k * tref + (step if step_from is not None and k >= step_from else 0.0)
-        fall = T_START + k * tref + DUTY * tref
+        rise = T_START + k * tref + delay
+        fall = rise + DUTY * tref
         points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
-def loop_body(corner, band, vu, vl, cycles, start_ic, out="loop.txt", step_from=None):
+def hold_drop(stepped):
+    """When the step's hold falls (s): a quarter cycle before reference rise `stepped`, while
+    the reference and its delayed copy are both low."""
+    return T_START + (stepped - 0.25) / FREF
+
+
+def trim_lines(trims):
+    """The trim registers' bits as dc levels, upper code then lower, msb first."""
+    lines = []
+    for half, code in zip("ul", trims):
+        if not 0 <= code < 32:
+            raise ValueError(f"trim code {code} out of range")
+        lines += [f"Vt{half}{b} t{half}{b} 0 " + ("{vdd}" if (code >> b) & 1 else "0") for b in range(4, -1, -1)]
+    return "\n".join(lines)
+
+
+def loop_body(corner, band, vu, vl, cycles, start_ic, out="loop.txt", trims=(16, 16), step_from=None, control=None):
     """The closed-loop deck's body: stimulus, the top level, loads, run and saved vectors.
-    The record ends a quarter cycle after the last reference rise."""
+    The record ends a quarter cycle after the last reference rise. The rising reference
+    edges step by STEP where hold falls: at rise step_from, or where `control` (the .control
+    section, which then runs and writes the record) alters Vholds."""
     tref = 1 / FREF
     # frun holds both loops reset and is released while ref is high: the lower half's first
     # run starts whole at the first ref fall, the upper half's at the second ref rise
     frun_off = T_START + 0.5 * DUTY * tref
     bits = [(band >> b) & 1 for b in (2, 1, 0)]
-    trim = "Vtu4 tu4 0 {vdd}\nVtu3 tu3 0 0\nVtu2 tu2 0 0\nVtu1 tu1 0 0\nVtu0 tu0 0 0\n" \
-           "Vtl4 tl4 0 {vdd}\nVtl3 tl3 0 0\nVtl2 tl2 0 0\nVtl1 tl1 0 0\nVtl0 tl0 0 0"
     tstop = T_START + (cycles + 0.25) * tref
+    hold = "{vdd}"
+    if step_from is not None:
+        t = hold_drop(step_from)
+        hold = f"pwl(0 {{vdd}} {t - 5e-12:.4e} {{vdd}} {t + 5e-12:.4e} 0)"
+    run = control or f".control\nrun\nwrdata {out} {VECTORS}\n.endc"
     return f"""
 * IP supply (measured), the reference driver's and the clock driver's own supplies
 Vdd vdd 0 {{vdd}}
 Vdrv vdrv 0 {{vdd}}
 Vrefsup vrefsup 0 {{vdd}}
-* reference through the divide-by-two's driver
-Vrefs refs 0 pwl({ref_pwl(cycles + 1, corner.vdd, step_from)})
+* reference through the divide-by-two's driver; its rising edges step once hold falls:
+* AND(unstepped, OR(delayed, hold)), the unstepped edge through a like OR gate
+Vrefa refa 0 pwl({ref_pwl(cycles + 1, corner.vdd)})
+Vrefd refd 0 pwl({ref_pwl(cycles + 1, corner.vdd, STEP)})
+Vholds holds 0 {hold}
+Rhold holds hold 2k
+Chold hold 0 5f
+Xora 0 vrefsup 0 refa refau OR2x2_ASAP7_75t_L
+Xord 0 vrefsup hold refd refdh OR2x2_ASAP7_75t_L
+Xand 0 vrefsup refdh refau refs AND2x2_ASAP7_75t_L
 Xrbuf 0 vrefsup refs ref BUFx4_ASAP7_75t_L
-* band preset, trims at code 16 (zero), pump on, no preset, no cal, regulator on
-{''.join(f'Vb{b} band{b} 0 ' + ('{vdd}' if bit else '0') + chr(10) for b, bit in zip((2, 1, 0), bits))}{trim}
+* band preset, trims at the codes found, pump on, no preset, no cal, regulator on
+{''.join(f'Vb{b} band{b} 0 ' + ('{vdd}' if bit else '0') + chr(10) for b, bit in zip((2, 1, 0), bits))}{trim_lines(trims)}
 Vfrun frun 0 pwl(0 {{vdd}} {frun_off:.4e} {{vdd}} {frun_off + 10e-12:.4e} 0)
 Vcpen cpen 0 {{vdd}}
 Vpre preset 0 0
@@ -166,28 +202,207 @@ Cpclk pclk 0 1f
 {freerun.OPTIONS}
 .save {VECTORS}
 .tran 1.25p {tstop:.4e}
-.control
-run
-wrdata {out} {VECTORS}
-.endc
+{run}
 """
 
 
-def run_loop(corner, name, band, vu, vl, cycles, load=freerun.I_HALF, step_from=None):
-    """One closed-loop run; returns (wrdata dict, wall seconds). load: the regulator's dc load
-    at its starting operating point, the running half's current."""
-    # at t = 0 ref and ckout are low (both halves stopped)
+# the stepping gates at t = 0: (instance, cell, B, A), inputs low or high
+STEP_GATES = (("xora", "OR2x2_ASAP7_75t_L", 0, 0), ("xord", "OR2x2_ASAP7_75t_L", 1, 0),
+              ("xand", "AND2x2_ASAP7_75t_L", 1, 0))
+
+
+def gate_start(corner, under, cell, b, a):
+    """.ic lines holding the two-input kit gate `under` (pins VSS VDD B A Y) at its own
+    operating point with its inputs low (0) or high (1). Left to the deck's own operating
+    point, KLU found none at tt (node xora.n_m2_d) and run 1 fell back to the slower solver."""
+    level = lambda x: "{vdd}" if x else "0"  # noqa: E731
+    body = f"Vdd vdd 0 {{vdd}}\nVb b 0 {level(b)}\nVa a 0 {level(a)}\nXg 0 vdd b a out {cell}\nCout out 0 1f"
+    values = simrun.operating_point(corner, f"op_{under}", body)
+    return simrun.ic_lines(values, "xg", under)
+
+
+def start_lines(corner, vu, vl, load):
+    """.ic lines of the loop deck's start: blocks at their own operating points, both halves
+    stopped (ref and ckout low), each vctrl preset; and the regulator's levels."""
     start_ic = freerun.kit_start(corner, "BUFx4_ASAP7_75t_L", "xrbuf", 0) + "\n" + \
         freerun.kit_start(corner, "BUFx12f_ASAP7_75t_L", "xdrv", 0)
+    start_ic += "".join("\n" + gate_start(corner, *g) for g in STEP_GATES)
     ldo_ic, levels = freerun.ldo_start(corner, "xdut.xldo", load)
     start_ic += "\n" + ldo_ic + f"\n.ic v(xdut.a_u)={levels['vreg']:.6g} v(xdut.a_l)={levels['vreg']:.6g}"
     start_ic += "\n" + freerun.cp_start(corner, "xdut.xcpu", vu, levels["vmid"])
     start_ic += "\n" + freerun.cp_start(corner, "xdut.xcpl", vl, levels["vmid"])
     start_ic += "\n" + freerun.scref_ic(corner, "xdut.xsc")
-    body = loop_body(corner, band, vu, vl, cycles, start_ic, out=f"{name}.txt", step_from=step_from)
+    return start_ic, levels
+
+
+def run_loop(corner, name, band, vu, vl, cycles, load=freerun.I_HALF, trims=(16, 16), step_from=None):
+    """One closed-loop run; returns (wrdata dict, wall seconds). load: the regulator's dc load
+    at its starting operating point, the running half's current."""
+    start_ic, _ = start_lines(corner, vu, vl, load)
+    body = loop_body(corner, band, vu, vl, cycles, start_ic, out=f"{name}.txt", trims=trims, step_from=step_from)
     deck = simrun.write_deck(corner, name, body, composites=("ghalf", "div16", "edgecnt", "clockmult"))
     _, wall = simrun.run(deck, outputs=[f"{name}.txt"], minutes=150)
     return settled_part(measure.read_wrdata(corner.dir / f"{name}.txt", NAMES)), wall
+
+
+def run2_control(level, locked, out, n_max=RUN2_SETTLE_MAX, after=STEP_AFTER):
+    """Run 2's .control section: after each reference cycle k (from 1) each half's e is
+    measured at the flip-flop pins (a's 8th rise after its own gi rise, less the other gi's
+    next rise, at `level`) and echoed; from cycle 2 on, when both halves meet the rule
+    (|e| <= RUN2_E_MAX, moved under RUN2_MOVE since cycle k-1), `locked` measured cycles and
+    one unstepped rise follow, hold falls before the next rise, and `after` stepped cycles
+    end the run. When the rule has not held by cycle n_max, the run ends there. A measure
+    that fails leaves its sentinel, an e of 1 s, so that cycle fails the rule."""
+    tref = 1 / FREF
+    lines = [".control", f"let hr = {level:.6g}", "let k = 1", "let ok = 0", "let eu0 = 1", "let el0 = 1",
+             f"stop when time > {T_START + 2.25 * tref:.6e}", "let npts = 0", "run",
+             # a start with no operating point ends here, not in a run of failed resumes
+             "let npts = length(time)", "if npts lt 2", '  echo "run2_no_start = 1"', "  quit", "end",
+             f"while k le {n_max}",
+             f"  let ta = {T_START:.6e} + k*{tref:.6e}",
+             f"  let tb = ta + {DUTY * tref:.6e}"]
+    for name, sentinel in (("gu", 0), ("au", 1), ("ou", 0), ("gl", 0), ("al", 1), ("ol", 0)):
+        lines.append(f"  let {name} = {sentinel}")
+    lines += ["  meas tran gu when v(xdut.gi_u)=$&hr rise=1 from=$&ta",
+              f"  meas tran au when v(xdut.a_u)=$&hr rise={measure.NTH_EDGE} from=$&gu",
+              "  meas tran ou when v(xdut.gi_l)=$&hr rise=1 from=$&gu",
+              "  meas tran gl when v(xdut.gi_l)=$&hr rise=1 from=$&tb",
+              f"  meas tran al when v(xdut.a_l)=$&hr rise={measure.NTH_EDGE} from=$&gl",
+              "  meas tran ol when v(xdut.gi_u)=$&hr rise=1 from=$&gl",
+              "  let eu = au - ou",
+              "  let el = al - ol",
+              '  echo "run2_e_u_$&k = $&eu"',
+              '  echo "run2_e_l_$&k = $&el"',
+              "  if k gt 1",
+              f"    if abs(eu) le {RUN2_E_MAX:.4e} and abs(el) le {RUN2_E_MAX:.4e} and "
+              f"abs(eu - eu0) lt {RUN2_MOVE:.4e} and abs(el - el0) lt {RUN2_MOVE:.4e}",
+              "      let ok = k",
+              "      break",
+              "    end",
+              "  end",
+              "  let eu0 = eu",
+              "  let el0 = el",
+              "  let k = k + 1",
+              "  delete all",
+              f"  let ts = ta + {2.25 * tref:.6e}",
+              "  stop when time > $&ts",
+              "  resume",
+              "end",
+              'echo "run2_settled = $&ok"',
+              "if ok gt 0",
+              f"  let th = {T_START - 0.25 * tref:.6e} + (ok + {locked + 2})*{tref:.6e}",
+              "  delete all",
+              "  stop when time > $&th",
+              "  resume",
+              "  alter vholds dc = 0",
+              f"  let te = {T_START + 0.25 * tref:.6e} + (ok + {locked + 2 + after})*{tref:.6e}",
+              "  delete all",
+              "  stop when time > $&te",
+              "  resume",
+              "end",
+              f"wrdata {out} {VECTORS}",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def run2(corner, band, vu, vl, locked, load, trims):
+    """Run 2 on transistors from vctrl vu, vl: it settles until run2_control's rule holds, then
+    the measured cycles, one unstepped rise and the step. Returns (record, settled cycle k_s,
+    {half: e per cycle 1..} as the deck echoed them, wall seconds); k_s is 0 when the rule did
+    not hold within RUN2_SETTLE_MAX cycles."""
+    start_ic, levels = start_lines(corner, vu, vl, load)
+    cycles = RUN2_SETTLE_MAX + locked + 2 + STEP_AFTER
+    level = 0.5 * levels["vreg"]
+    body = loop_body(corner, band, vu, vl, cycles, start_ic, out="loop.txt", trims=trims,
+                     control=run2_control(level, locked, "loop.txt"))
+    deck = simrun.write_deck(corner, "loop", body, composites=("ghalf", "div16", "edgecnt", "clockmult"))
+    try:
+        text, wall = simrun.run(deck, outputs=["loop.txt"], minutes=150)
+    except simrun.SimError:
+        # where it stood: the cycles that the deck measured before it failed
+        log = deck.with_suffix(".log").read_text(errors="replace") if deck.with_suffix(".log").is_file() else ""
+        for line in log.splitlines():
+            if re.match(r"\s*run2_e_[ul]_\d+ = ", line):
+                print(line.strip())
+        raise
+    k_s, e_u, e_l = run2_echoes(text)
+    return settled_part(measure.read_wrdata(corner.dir / "loop.txt", NAMES)), k_s, e_u, e_l, wall, level
+
+
+def run2_echoes(text):
+    """From run 2's log: (settled cycle, e_u, e_l), each e an array over cycles 1, 2, ... (s)
+    as the deck echoed them. ValueError for a missing or garbled line, or cycles that are not
+    1, 2, ... for both halves alike."""
+    found = {"u": {}, "l": {}}
+    settled = None
+    for line in text.splitlines():
+        m = re.match(r"\s*run2_(e_([ul])_(\d+)|settled) = (\S*)\s*$", line)
+        if not m:
+            continue
+        try:
+            value = float(m.group(4))
+        except ValueError:
+            raise ValueError(f"run 2: garbled line {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"run 2: garbled line {line.strip()!r}")
+        if m.group(1) == "settled":
+            if settled is not None or value != int(value) or value < 0:
+                raise ValueError(f"run 2: a second or garbled settled line {line.strip()!r}")
+            settled = int(value)
+        else:
+            found[m.group(2)][int(m.group(3))] = value
+    if settled is None:
+        raise ValueError("run 2: the log holds no settled line")
+    n = len(found["u"])
+    if n == 0 or sorted(found["u"]) != list(range(1, n + 1)) or sorted(found["l"]) != sorted(found["u"]):
+        raise ValueError(f"run 2: cycles {sorted(found['u'])} and {sorted(found['l'])} are not 1, 2, ... alike")
+    if settled and settled != n:
+        raise ValueError(f"run 2: settled at cycle {settled}, but {n} cycles echoed")
+    return settled, np.array([found["u"][k] for k in range(1, n + 1)]), np.array([found["l"][k] for k in range(1, n + 1)])
+
+
+def first_settled(e_u, e_l, e_max=RUN2_E_MAX, move=RUN2_MOVE):
+    """The first cycle (1, 2, ... with e_u[0] cycle 1) from cycle 2 on at which both halves
+    hold |e| <= e_max and moved less than `move` since the cycle before; 0 where none does.
+    A nan never meets the rule. ValueError for records of unequal or no length."""
+    e_u, e_l = np.asarray(e_u, float), np.asarray(e_l, float)
+    if e_u.size == 0 or e_u.shape != e_l.shape:
+        raise ValueError(f"{e_u.size} and {e_l.size} cycles: no settling to judge")
+    for k in range(1, e_u.size):
+        pair = np.array([[e_u[k], e_u[k - 1]], [e_l[k], e_l[k - 1]]])
+        if not np.all(np.isfinite(pair)):
+            continue
+        if np.all(np.abs(pair[:, 0]) <= e_max) and np.all(np.abs(pair[:, 0] - pair[:, 1]) < move):
+            return k + 1
+    return 0
+
+
+def cycle_errors(data, level, cycles):
+    """Each half's e (s) in cycles 1..cycles as run2_control measures it: the upper half's
+    run starts at its first gi rise after nominal reference rise k, the lower half's after
+    the nominal fall; edges at `level`. nan where a run has no 8th rise or no other gi rise."""
+    r = {n: measure.crossings(*data[n], level, "rise") for n in ("gi_u", "gi_l", "a_u", "a_l")}
+    tref = 1 / FREF
+    out = {"u": [], "l": []}
+    for k in range(1, cycles + 1):
+        for half, other, t in (("u", "l", T_START + k * tref), ("l", "u", T_START + (k + DUTY) * tref)):
+            g = r[f"gi_{half}"][r[f"gi_{half}"] > t]
+            if g.size == 0:
+                out[half].append(np.nan)
+                continue
+            a = r[f"a_{half}"][r[f"a_{half}"] > g[0]]
+            o = r[f"gi_{other}"][r[f"gi_{other}"] > g[0]]
+            out[half].append(a[measure.NTH_EDGE - 1] - o[0] if a.size >= measure.NTH_EDGE and o.size else np.nan)
+    return np.array(out["u"]), np.array(out["l"])
+
+
+def rise_step(ref_rises, stepped):
+    """The step of the rising reference edges at rise `stepped` (s): its period less the
+    period before it."""
+    r = np.asarray(ref_rises, float)
+    if not 2 <= stepped < r.size:
+        raise ValueError(f"a step at rise {stepped} needs rises {stepped - 2} to {stepped}; the record holds {r.size}")
+    return float((r[stepped] - r[stepped - 1]) - (r[stepped - 1] - r[stepped - 2]))
 
 
 T_SKIP = 0.3e-9  # nothing before the first reference rise is measured
@@ -317,13 +532,13 @@ def print_figures(pairs, suffix=""):
         print(f"{name}{suffix} = {value:.6g}")
 
 
-def measure_run(corner, data, first, stepped, locked_cycles, run1_locked, model, band):
+def measure_run(corner, data, first, stepped, locked_cycles, run1_locked, model, band, trims):
     """The figures of a run on transistors whose measured cycles start at reference rise
-    `first`, after settling cycles at the same step (the last SETTLE_FINE judged), and whose rising edges
-    step from rise `stepped`: the loop's rows, e per half, the settling, the lock rule on
-    the cycles before the step, each half's correction of the step, and the model's
-    agreement and decay ratio on the same step. locked: run 1 met the lock rule, the cycles
-    before the step meet it, and both halves correct the step."""
+    `first`, after settling cycles (the last SETTLE_FINE judged), and whose rising edges step
+    from rise `stepped`: the loop's rows, e per half, the lock rule on the cycles before the
+    step, each half's correction of the step, and the model's agreement and decay ratio on
+    the same step at the same trim codes. locked: run 1 met the lock rule, the cycles before
+    the step meet it, and both halves correct the step."""
     vreg = float(np.mean(data["vreg"][1]))
     try:
         figures = dict(measure.measure_loop(data, locked_cycles, corner.vdd, vreg, upper=("gi_u", "a_u"),
@@ -338,19 +553,15 @@ def measure_run(corner, data, first, stepped, locked_cycles, run1_locked, model,
         pins = [measure.crossings(*data[n], vreg / 2, edge) for n, edge in
                 ((f"gi_{half}", "rise"), (f"a_{half}", "rise"), (f"a_{half}", "fall"))]
         print_figures([(f"l_minus_h2_{half}_ps", np.mean(start_excess(*pins, t0, t1)) * 1e12)])
-    # the lock rule over every cycle before the step's first effect (the settling cycles at
-    # the fine step and the measured ones)
+    # the lock rule over every cycle before the step's first effect (the last settling
+    # cycles and the measured ones)
     pre = SETTLE_FINE + locked_cycles
-    (p0, p1), pe_u, pe_l, _ = half_errors(data, corner.vdd, pre, first=first - SETTLE_FINE)
+    p0, p1 = half_errors(data, corner.vdd, pre, first=first - SETTLE_FINE)[0]
     ref_r = measure.crossings(*data["ref"], corner.vdd / 2, "rise")
     out_r = measure.crossings(*data["ckout"], corner.vdd / 2, "rise")
     lock_pre = measure.locked(out_r, ref_r, _errors(data, "u"), _errors(data, "l"), p0, p1, pre)
-    settle_step, settle_left = settled_by(pe_u[:SETTLE_FINE], e_u), settled_by(pe_l[:SETTLE_FINE], e_l)
-    print_figures([("lock_rule_before_step", lock_pre),
-                   ("settle_step_ps", max(settle_step[0], settle_left[0]) * 1e12),
-                   ("settle_left_ps", max(settle_step[1], settle_left[1]) * 1e12),
-                   ("settled_run2", int(max(settle_step[0], settle_left[0]) < SETTLE_STEP
-                                        and max(settle_step[1], settle_left[1]) <= SETTLE_LEFT))])
+    step = rise_step(ref_r, stepped)
+    print_figures([("lock_rule_before_step", lock_pre), ("ref_step_ps", step * 1e12)])
     n, s_u, s_l = step_errors(data, corner.vdd, stepped)
     write_step_e(corner.dir / "step_e.txt", n, s_u, s_l)
     at0 = int(np.nonzero(n == 0)[0][0])
@@ -358,12 +569,14 @@ def measure_run(corner, data, first, stepped, locked_cycles, run1_locked, model,
     # the upper half meets the step in cycle 0 (later: +), the lower in cycle -1 (earlier: -)
     r_u = measure.step_response(s_u, at0, at0 - 1, STEP_AFTER)
     r_l = measure.step_response(s_l, at0 - 1, at0 - 2, STEP_AFTER)
-    ok_u, ok_l = measure.step_corrected(r_u, STEP, +1), measure.step_corrected(r_l, STEP, -1)
+    ok_u, ok_l = measure.step_corrected(r_u, step, +1), measure.step_corrected(r_l, step, -1)
     print_figures([("e_u_step_first_ps", r_u[0] * 1e12), ("e_l_step_first_ps", r_l[0] * 1e12),
                    ("step_corrected_u", int(ok_u)), ("step_corrected_l", int(ok_l))])
     figures["locked"] = int(run1_locked and lock_pre and ok_u and ok_l)
     print_figures(list(figures.items()))
-    res = modelsim.step_response(model, FREF, DUTY, band, (16, 16), STEP, cycles=STEP_AFTER)
+    # the model from its lock at the same codes, stepped by the step that the record shows
+    res = modelsim.step_response(model, FREF, DUTY, band, trims, step, cycles=STEP_AFTER)
+    print_figures([("e_u_model_ps", res["runs_u"][0] * 1e12), ("e_l_model_ps", res["runs_l"][0] * 1e12)])
     ratios = []
     for half, m_runs, t_runs, at in (("u", res["runs_u"], s_u, 2), ("l", res["runs_l"], s_l, 1)):
         r_t = measure.step_response(t_runs, at, at - 1, STEP_AFTER)
@@ -372,32 +585,20 @@ def measure_run(corner, data, first, stepped, locked_cycles, run1_locked, model,
         print_figures([(f"k_step_{half}", measure.decay_gain(r_t)), (f"k_step_model_{half}", measure.decay_gain(r_m)),
                        (f"decay_ratio_{half}", ratios[-1])])
     print_figures([("model_band", res["band"]), ("decay_ratio", measure.worst_ratio(ratios)),
-                   ("agree_pct", step_agreement(res["runs_u"], res["runs_l"], s_u, s_l))])
-
-
-SETTLE_STEP = 0.3e-12   # run 2's settling: e moves less than this a cycle at its end
-SETTLE_LEFT = 1.5e-12   # and lies within this of its mean over the measured cycles
-
-
-def settled_by(e_settle, e_measured):
-    """(last move, distance left) of a half at the end of run 2's settling: |e| moved in its
-    last settling cycle, and |e| of that cycle less the mean over the measured cycles (s)."""
-    e_settle, e_measured = np.asarray(e_settle, float), np.asarray(e_measured, float)
-    if e_settle.size < 2 or e_measured.size < 1 or not np.all(np.isfinite(np.r_[e_settle, e_measured])):
-        raise ValueError("settled_by: fewer than 2 settling cycles or no measured one")
-    return abs(e_settle[-1] - e_settle[-2]), abs(e_settle[-1] - np.mean(e_measured))
+                   ("agree_pct", step_agreement(res["runs_u"], res["runs_l"], s_u, s_l, step))])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--settle", type=int, default=0, help="reference cycles to settle (0: from the gain)")
+    parser.add_argument("--settle", type=int, default=0, help="--whole: reference cycles to settle (0: from the gain)")
     parser.add_argument("--locked", type=int, default=5, help="locked cycles measured")
     parser.add_argument("--whole", action="store_true",
                         help="one run on transistors from the +-30 ps start instead of the two-run path")
-    parser.add_argument("--cycles-only", type=int, default=0)
+    parser.add_argument("--cycles-only", type=int, default=0, help="the deck's cost over this many cycles, at code 16")
     args = parser.parse_args(argv)
     import settle    # run 1's stand-ins and their fit (settle imports this module)
     corner = simrun.Corner()
+    start = time.monotonic()
     band, at_mid, i_mid, vmid = choose_band(corner)
     tref = 1 / FREF
     t_out = tref / N_MULT
@@ -419,7 +620,7 @@ def main(argv=None):
     n_settle = args.settle or settle_cycles(k_loop)
     print_figures([("g_per_v", gline), ("k_loop", k_loop), ("vctrl_lock_v", v_lock),
                    ("vctrl_u_start_v", vu), ("vctrl_l_start_v", vl), ("ivreg_ma", i_load * 1e3),
-                   ("settle_cycles", n_settle)])
+                   ("settle_cycles", n_settle), ("wall_fit_s", time.monotonic() - start)])
 
     if args.cycles_only:
         _, wall = run_loop(corner, "loop", band, vu, vl, args.cycles_only, load=i_load)
@@ -427,9 +628,26 @@ def main(argv=None):
         print(f"cycles_run = {args.cycles_only}")
         return 0
 
-    # the model at this corner, from its own block runs at code 16, for the step's comparison
-    folder, _, _ = modelbench.parameters(corner, corner.dir / "model", code16=True)
+    # the trim search in cal mode on each loop's own path, as the logic runs it: the codes
+    # that both runs hold
+    cal = blockruns.cal_search(corner)
+    trims = (cal["u"]["code"], cal["l"]["code"])
+    print_figures([("trim_u", trims[0]), ("trim_l", trims[1]), ("readout_threshold_mv", cal["thr"] * 1e3),
+                   ("readout_threshold1_mv", cal["thr1"] * 1e3), ("wall_search_s", cal["wall"])])
+    for half in ("u", "l"):
+        print_figures([(f"search_{half}_code{code}_dv_uv", dv * 1e6) for code, dv in cal[half]["trials"]])
+
+    # the model at this corner from its own block runs, its detector's offset from that
+    # search's charges; the logic's trim search on it
+    t_model = time.monotonic()
+    folder, figs, _ = modelbench.parameters(corner, corner.dir / "model", cal=cal)
     model = modelsim.Model(folder, folder)
+    m_u, m_l = modelsim.trim_search(model, FREF, RTL)
+    figs = dict(figs)
+    print_figures([("trim_u_model", m_u), ("trim_l_model", m_l),
+                   ("trim_code_diff", max(abs(m_u - trims[0]), abs(m_l - trims[1]))),
+                   ("pfd_cal_e_ps", figs["pfd_cal_e_ps"]), ("pfd_cal_e_width_ps", figs["pfd_cal_e_width_ps"]),
+                   ("pfd_cal_e_spread_ps", figs["pfd_cal_e_spread_ps"]), ("wall_model_s", time.monotonic() - t_model)])
 
     if args.whole:
         # one run on transistors from the +-30 ps start: rise 0 starts the lower half's first
@@ -438,14 +656,15 @@ def main(argv=None):
         first = 1 + n_settle
         stepped = first + args.locked + 1
         print(f"whole_cycles = {stepped + STEP_AFTER}")
-        data, wall = run_loop(corner, "loop", band, vu, vl, stepped + STEP_AFTER, load=i_load, step_from=stepped)
+        data, wall = run_loop(corner, "loop", band, vu, vl, stepped + STEP_AFTER, load=i_load, trims=trims,
+                              step_from=stepped)
         print(f"wall_s = {wall:.1f}")
-        measure_run(corner, data, first, stepped, args.locked, 1, model, band)
+        measure_run(corner, data, first, stepped, args.locked, 1, model, band, trims)
         return 0
 
     # Run 1, settling, in ngspice: the halves with their arming counters and the prescaler as
     # stand-ins fitted to the restart fit, every other block on transistors, from +-30 ps
-    run1, figs = settle.run(corner, band, params, vu, vl, k_loop)
+    run1, figs = settle.run(corner, band, params, vu, vl, k_loop, trims=trims)
     print_figures([(f"{name}_run1", value) for name, value in figs])
     settle.write_e(corner.dir / "e_run1.txt", run1)
     print_figures([("locked_run1", run1["locked"]), ("vctrl_u_run1_end_v", run1["vctrl_u"]),
@@ -453,19 +672,31 @@ def main(argv=None):
     if not (np.isfinite(run1["vctrl_u"]) and np.isfinite(run1["vctrl_l"])):
         raise ValueError("run 1: a half's last run has no rise of a, so no vctrl to start run 2 from")
 
-    # Run 2, transistors alone, from run 1's last vctrl: settling cycles, the measured ones,
-    # one unstepped rise, then the step and its cycles, all at the jitter rule's step
-    # one cycle more than the two judged: run 2's own start moved 0.505 ps in its first cycle at
-    # ff (CI run 5's rerun), which the lock rule judges no more than run 1's start
-    settle2 = settle_cycles(k_loop, E_RESIDUAL, SETTLE_FINE + 1)
-    first = 1 + settle2
-    stepped = first + args.locked + 1
-    print_figures([("vctrl_u_run2_v", run1["vctrl_u"]), ("vctrl_l_run2_v", run1["vctrl_l"]),
-                   ("settle_cycles_run2", settle2), ("cycles_run2", stepped + STEP_AFTER)])
-    data, wall = run_loop(corner, "loop", band, run1["vctrl_u"], run1["vctrl_l"], stepped + STEP_AFTER, load=i_load,
-                          step_from=stepped)
+    # Run 2, transistors alone, from run 1's last vctrl, one transient: it settles until the
+    # rule holds for both halves, then the measured cycles, one unstepped rise, then the step
+    # and its cycles, all at the jitter rule's step
+    print_figures([("vctrl_u_run2_v", run1["vctrl_u"]), ("vctrl_l_run2_v", run1["vctrl_l"])])
+    data, k_s, d_u, d_l, wall, level = run2(corner, band, run1["vctrl_u"], run1["vctrl_l"], args.locked, i_load, trims)
     print(f"wall_s = {wall:.1f}")
-    measure_run(corner, data, first, stepped, args.locked, run1["locked"], model, band)
+    print_figures([(f"run2_e_{half}_cycle{k}_ps", e * 1e12) for half, es in (("u", d_u), ("l", d_l))
+                   for k, e in enumerate(es, start=1)])
+    if not k_s:
+        raise ValueError(f"run 2: the settling rule (|e| <= {RUN2_E_MAX * 1e12:g} ps, moving under "
+                         f"{RUN2_MOVE * 1e12:g} ps a cycle) did not hold within {RUN2_SETTLE_MAX} cycles")
+    # the deck's own measures against the record's
+    r_u, r_l = cycle_errors(data, level, k_s)
+    if not (np.allclose(r_u, d_u, rtol=0, atol=RUN2_AGREE) and np.allclose(r_l, d_l, rtol=0, atol=RUN2_AGREE)):
+        raise ValueError("run 2: the deck's e per cycle and the record's differ by more than "
+                         f"{RUN2_AGREE * 1e15:g} fs")
+    if first_settled(r_u, r_l) != k_s:
+        raise ValueError(f"run 2: the record settles at cycle {first_settled(r_u, r_l)}, the deck at {k_s}")
+    first = k_s + 1
+    stepped = first + args.locked + 1
+    print_figures([("settle_cycles_run2", k_s), ("cycles_run2", stepped + STEP_AFTER), ("settled_run2", 1),
+                   ("settle_move_ps", max(abs(r_u[-1] - r_u[-2]), abs(r_l[-1] - r_l[-2])) * 1e12),
+                   ("settle_e_ps", max(abs(r_u[-1]), abs(r_l[-1])) * 1e12)])
+    measure_run(corner, data, first, stepped, args.locked, run1["locked"], model, band, trims)
+    print_figures([("wall_all_s", time.monotonic() - start)])
     return 0
 
 

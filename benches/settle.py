@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockruns  # noqa: E402
 import freerun  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
@@ -198,17 +199,11 @@ def settle_runs(k_loop, e_start=loop.E_START, e_end=E_END):
     return n
 
 
-def run1_deck(corner, band, vu, vl, cycles, params, load, name, tmax=TMAX[0]):
+def run1_deck(corner, band, vu, vl, cycles, params, load, name, tmax=TMAX[0], trims=(16, 16)):
     """The loop's deck (loop.loop_body, started as loop.run_loop starts it) around the stand-ins,
     its .tran with a step floating under tmax."""
-    ic = freerun.kit_start(corner, "BUFx4_ASAP7_75t_L", "xrbuf", 0) + "\n" + \
-        freerun.kit_start(corner, "BUFx12f_ASAP7_75t_L", "xdrv", 0)
-    ldo_ic, levels = freerun.ldo_start(corner, "xdut.xldo", load)
-    ic += "\n" + ldo_ic + f"\n.ic v(xdut.a_u)={levels['vreg']:.6g} v(xdut.a_l)={levels['vreg']:.6g}"
-    ic += "\n" + freerun.cp_start(corner, "xdut.xcpu", vu, levels["vmid"])
-    ic += "\n" + freerun.cp_start(corner, "xdut.xcpl", vl, levels["vmid"])
-    ic += "\n" + freerun.scref_ic(corner, "xdut.xsc")
-    body = loop.loop_body(corner, band, vu, vl, cycles, ic, out=f"{name}.txt")
+    ic, _ = loop.start_lines(corner, vu, vl, load)
+    body = loop.loop_body(corner, band, vu, vl, cycles, ic, out=f"{name}.txt", trims=trims)
     body, n = re.subn(r"(?m)^\.tran 1\.25p (\S+)$", rf".tran {tmax:.3g} \1 0 {tmax:.3g}", body)
     if n != 1:
         raise ValueError("loop.loop_body: its .tran line was not found")
@@ -300,10 +295,14 @@ def settled_at(e, within=E_END):
     return out
 
 
-def run1(corner, cycles=0):
+def run1(corner, cycles=0, trims=None):
     """Run 1 at this corner from the loop's +-30 ps presets, as bench loop sets them: for the
-    cycles that K needs to reach 1 ps, then JUDGED more (or `cycles` cycles). Returns (judge's
-    dict, [(name, value)])."""
+    cycles that K needs to reach 1 ps, then JUDGED more (or `cycles` cycles), at the trim codes
+    (None: those that the cal-mode search finds, as bench loop runs it). Returns (judge's dict,
+    [(name, value)])."""
+    if trims is None:
+        cal = blockruns.cal_search(corner)
+        trims = (cal["u"]["code"], cal["l"]["code"])
     band, at_mid, i_mid, vmid = loop.choose_band(corner)
     t_out = 1 / (loop.FREF * loop.N_MULT)
     v0 = vmid + math.log(at_mid[band] / t_out) / loop.G_GUESS
@@ -312,8 +311,8 @@ def run1(corner, cycles=0):
     g, v_lock, vu, vl = loop.presets(volts, tran["t8"][:3])
     i_up, i_dn = loop.pump_current(corner, v_lock, vmid)
     k_loop = 8 * g * t_out * 0.5 * (i_up + i_dn) / (loop.CLOOP * corner.kc)
-    res, figs = run(corner, band, params, vu, vl, k_loop, cycles)
-    return res, [("band", band), ("g_per_v", g), ("icp_ua", 0.5 * (i_up + i_dn) * 1e6), ("k_loop", k_loop),
+    res, figs = run(corner, band, params, vu, vl, k_loop, cycles, trims)
+    return res, [("band", band), ("trim_u", trims[0]), ("trim_l", trims[1]), ("g_per_v", g), ("icp_ua", 0.5 * (i_up + i_dn) * 1e6), ("k_loop", k_loop),
                  ("vctrl_lock_v", v_lock), ("vctrl_u_start_v", vu), ("vctrl_l_start_v", vl)] + \
         fit_figures(params, tran, stand) + figs
 
@@ -327,10 +326,10 @@ def fit_figures(params, tran, stand):
             ("gi_resid_ps", np.max(np.abs(stand["tgi"] - tran["tgi"])) * 1e12)]
 
 
-def run(corner, band, params, vu, vl, k_loop, cycles=0):
-    """Run 1 from vctrl presets vu, vl with the stand-ins' fitted `params`: the cycles that K
-    needs to reach 1 ps, then JUDGED more (or `cycles` cycles). Returns (judge's dict,
-    [(name, value)])."""
+def run(corner, band, params, vu, vl, k_loop, cycles=0, trims=(16, 16)):
+    """Run 1 from vctrl presets vu, vl with the stand-ins' fitted `params` at the trim codes:
+    the cycles that K needs to reach 1 ps, then JUDGED more (or `cycles` cycles). Returns
+    (judge's dict, [(name, value)])."""
     params = dict(params, **clr_timing(corner))
     settle = settle_runs(k_loop)
     cycles = cycles or settle + JUDGED + 1
@@ -338,7 +337,8 @@ def run(corner, band, params, vu, vl, k_loop, cycles=0):
             ("settle_cycles", settle), ("cycles", cycles)]
     start = time.monotonic()
     for tmax in TMAX:
-        deck = run1_deck(corner, band, vu, vl, cycles, params, params["h_irun"] + params["h_istop"], "run1", tmax)
+        deck = run1_deck(corner, band, vu, vl, cycles, params, params["h_irun"] + params["h_istop"], "run1", tmax,
+                         trims)
         try:
             _, wall = simrun.run(deck, outputs=["run1.txt"], minutes=150)
             break
@@ -369,9 +369,10 @@ def write_e(path, res):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--cycles", type=int, default=0, help="reference cycles (0: from the loop gain)")
+    parser.add_argument("--code16", action="store_true", help="both trims at code 16, no search")
     args = parser.parse_args(argv)
     corner = simrun.Corner()
-    res, figs = run1(corner, args.cycles)
+    res, figs = run1(corner, args.cycles, (16, 16) if args.code16 else None)
     loop.print_figures(figs)
     write_e(corner.dir / "e_run1.txt", res)
     for half in ("u", "l"):

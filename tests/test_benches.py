@@ -142,13 +142,14 @@ def test_write_step_e_columns(tmp_path):
     assert path.read_text().splitlines() == ["cycle e_u_ps e_l_ps", "-1 1.0000 -20.0000", "0 20.5000 -3.0000"]
 
 
-def test_ref_pwl_steps_the_rising_edges_only():
-    pts = np.array(loop.ref_pwl(4, 0.7, step_from=2).split(), float).reshape(-1, 2)
+@pytest.mark.parametrize("delay", [0.0, 20e-12])
+def test_ref_pwl_moves_both_edges_by_its_delay(delay):
+    pts = np.array(loop.ref_pwl(4, 0.7, delay).split(), float).reshape(-1, 2)
     t, v = pts[:, 0], pts[:, 1]
     rises = measure_crossings(t, v, 0.35, "rise")
     falls = measure_crossings(t, v, 0.35, "fall")
-    base = loop.T_START + TREF * np.arange(4)
-    assert rises == pytest.approx(base + np.array([0, 0, 1, 1]) * loop.STEP, abs=1e-15)
+    base = loop.T_START + TREF * np.arange(4) + delay
+    assert rises == pytest.approx(base, abs=1e-15)
     assert falls == pytest.approx(base + loop.DUTY * TREF, abs=1e-15)
 
 
@@ -321,22 +322,3 @@ def test_step_agreement_refuses_short_records():
         loop.step_agreement(tu[:1 + loop.STEP_AFTER], tu, tu, tu)
 
 
-# ---- run 2's settling ----------------------------------------------------------------------
-
-def test_settled_by_reads_the_last_move_and_the_distance_left():
-    ps = 1e-12
-    move, left = loop.settled_by(np.array([-4.0, -3.2]) * ps, np.array([-3.0, -3.1, -2.9]) * ps)
-    assert move == pytest.approx(0.8 * ps)
-    assert left == pytest.approx(0.2 * ps)
-    # the order of the settling cycles matters: the last one is judged
-    move, left = loop.settled_by(np.array([-3.2, -4.0]) * ps, np.array([-3.0, -3.0]) * ps)
-    assert left == pytest.approx(1.0 * ps)
-
-
-def test_settled_by_refuses_short_or_missing_records():
-    with pytest.raises(ValueError):
-        loop.settled_by(np.array([1e-12]), np.array([1e-12]))
-    with pytest.raises(ValueError):
-        loop.settled_by(np.array([1e-12, np.nan]), np.array([1e-12]))
-    with pytest.raises(ValueError):
-        loop.settled_by(np.array([1e-12, 1e-12]), np.array([]))
