@@ -36,11 +36,32 @@ Xdut up dn upb dnb en preset vp ibu out vdd 0 cp
 Cl out 0 {450f*kc}
 Cg out 0 2f
 Cwo out 0 {0.6f*wire_k*kc}
-* the other half's pump, idle: vp's second load
-Xcp2 0 0 vddd vddd en preset vp ibl out2 vdda 0 cp
+* the other half's pump, vp's second load, driven by the detector: its ref and fb pins rise
+* together every 4 ns from 61 ns (code 16, armed, normal mode), so its up, upb, dn and dnb are
+* the detector's own, with their skews
+Xcp2 up2 dn2 upb2 dnb2 en preset vp ibl out2 vdda 0 cp
 Cl2 out2 0 {450f*kc}
 Cg2 out2 0 2f
 Cwo2 out2 0 {0.6f*wire_k*kc}
+Vzero zero 0 0
+Vone one 0 {vdd}
+Xpd 0 vddd pds pdin INVx2_ASAP7_75t_L
+X11 0 vddd pdin rf2 INVx2_ASAP7_75t_L
+X12 0 vddd pdin fb2 INVx2_ASAP7_75t_L
+X13 0 vddd zero arm2 INVx2_ASAP7_75t_L
+X14 0 vddd one rst2 INVx2_ASAP7_75t_L
+X15 0 vddd one cal2 INVx2_ASAP7_75t_L
+Xpfd2 rf2 fb2 arm2 rst2 cal2 one zero zero zero zero up2 dn2 upb2 dnb2 late2 early2 vdda 0 pfd
+Cck2 rf2 0 {1f*kc}
+Cfb2 fb2 0 {1f*kc}
+Clate2 late2 0 {0.5f*kc}
+Cearly2 early2 0 {0.5f*kc}
+Cw_rf2 rf2 0 {0.6f*wire_k*kc}
+Cw_fb2 fb2 0 {0.6f*wire_k*kc}
+Cw_up2 up2 0 {0.6f*wire_k*kc}
+Cw_dn2 dn2 0 {0.6f*wire_k*kc}
+Cw_upb2 upb2 0 {0.6f*wire_k*kc}
+Cw_dnb2 dnb2 0 {0.6f*wire_k*kc}
 * schedule (ns after the 300 ns start, td): presets to vlo 0-16 (vp from vhi at 1) and vhi 23-38, each released into up+dn
 * 1.2 ns, up+dn 0.2 ns, dn 0.4 ns, up 0.8 ns; preset to vmid 45-60, six 25 ps up+dn cycles from 61,
 * the same four pulses from 84 with a quiet 87-97 before the last two
@@ -70,6 +91,13 @@ Vdb db 0 pwl(0 0 17n 0 17.01n {vdd} 18.2n {vdd} 18.21n 0 19n 0 19.01n {vdd} 19.2
 + 73.025n {vdd} 73.035n 0 77n 0 77.01n {vdd} 77.025n {vdd} 77.035n 0 81n 0 81.01n {vdd} 81.025n {vdd} 81.035n 0
 + 84n 0 84.01n {vdd} 85.2n {vdd} 85.21n 0 86n 0 86.01n {vdd} 86.2n {vdd} 86.21n 0 97n 0 97.01n {vdd}
 + 97.4n {vdd} 97.41n 0) td=300n
+Vpds pds 0 pwl(0 {vdd}
++ 61n {vdd} 61.01n 0 62n 0 62.01n {vdd}
++ 65n {vdd} 65.01n 0 66n 0 66.01n {vdd}
++ 69n {vdd} 69.01n 0 70n 0 70.01n {vdd}
++ 73n {vdd} 73.01n 0 74n 0 74.01n {vdd}
++ 77n {vdd} 77.01n 0 78n 0 78.01n {vdd}
++ 81n {vdd} 81.01n 0 82n 0 82.01n {vdd}) td=300n
 Vpa pa 0 pwl(0 0 16n 0 16.01n {vdd} 23n {vdd} 23.01n 0 38n 0 38.01n {vdd} 45n {vdd} 45.01n 0 60n 0 60.01n {vdd}) td=300n
 Vla la 0 pwl(0 {vdd} 1n {vdd} 1.01n 0 23n 0 23.01n {vdd}) td=300n
 Vha ha 0 pwl(0 0 1n 0 1.01n {vdd} 23n {vdd} 23.01n 0 45n 0 45.01n {vdd}) td=300n
@@ -137,9 +165,10 @@ let preset_settle_ns = max(ts_lo - 301n, max(ts_hi - 323n, ts_mid - 345n))*1e9
 let mismatch_pct = max(abs(mm_vlo_pct), max(abs(mm_vmid_pct), abs(mm_vhi_pct)))
 let icp_up_ua = i_up_vmid_ua
 let icp_dn_ua = i_dn_vmid_ua
-* net charge a cycle of 25 ps up and dn together (cycles 3-6), and its phase equivalent
-meas tran q1 find v(out) at=367n
-meas tran q2 find v(out) at=383n
+* net charge a comparison of coincident pins through the detector (comparisons 3-6, out2),
+* and its phase equivalent
+meas tran q1 find v(out2) at=368.5n
+meas tran q2 find v(out2) at=384.5n
 let qnet_fc = ctot*(q2 - q1)/4*1e15
 let spe_equiv_ps = qnet_fc/icp_up_ua*1e3
 * the pump's own supply while pumping

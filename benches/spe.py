@@ -247,16 +247,6 @@ def source(start, end, high="{vdd}", at=None, edge=EDGE):
 
 # ---- the decks ----------------------------------------------------------------------------
 
-def ck_load():
-    """The top level's estimate of the arming counter's clock load (F), replicated on the
-    ref side: read from spice/clockmult.spice, so the bench follows the product."""
-    text = (simrun.ROOT / "spice" / "clockmult.spice").read_text()
-    m = re.search(r"(?im)^\.param\s+ck_load\s*=\s*(\S+)", text)
-    if not m:
-        raise BenchError("spice/clockmult.spice has no .param ck_load")
-    return mismatch.si_value(m.group(1))
-
-
 def pwl(points, per_line=6):
     """PWL text of (time, level) points, wrapped onto continuation lines."""
     items = [f"{t:.6e} {v}" for t, v in points]
@@ -317,7 +307,7 @@ Xlfu mf_u fb_u vreg vdd 0 lvlup
 Xlru mr_u rf_u vreg vdd 0 lvlup
 Xecu fb_u g_u rstp arm_u clr_u vdd 0 edgecnt
 Xpfu rf_u fb_u arm_u clr_u cal t4 t3 t2 t1 t0 up dn upb dnb late early vdd 0 pfd
-Crep rf_u 0 {{{ckl:.4g}*kc}}
+Xcr rf_u vdd 0 ckrep
 * the pumps' current reference on the reference; the lower pump's bias diode
 Xsc ref vdd ibu ibl vdd 0 scref
 {bias}
@@ -379,7 +369,6 @@ class Bench:
         self.corner = corner
         self.seed = seed
         self.tstep = tstep
-        self.ckl = ck_load()
         self.runs = 0
         self.wall = 0.0
         self.c_loop = C_LOOP * corner.kc
@@ -413,7 +402,7 @@ class Bench:
         tag = f"{name}_s{self.seed}" if self.seed is not None else name
         if op in self.nodesets:
             body = nodeset_lines(self.nodesets[op]) + "\n" + body
-        deck = simrun.write_deck(self.corner, tag, body, composites=("edgecnt",))
+        deck = simrun.write_deck(self.corner, tag, body, composites=("edgecnt", "clockmult"))
         text, wall = simrun.run(deck, minutes=minutes)
         self.wall += wall
         if op is not None and op not in self.nodesets:
@@ -425,7 +414,7 @@ class Bench:
         own cal and code under preset, so that all share one operating point."""
         pre = pwl(wave(1, [T_REL]))
         return PATH.format(ref=pwl(ref), d2=pwl(d2), pre=pre, cal=source(1, cal), bias=BIAS_L,
-                           trim=trim_lines(code, CODE_ZERO), ckl=self.ckl, wires=wire_lines()) + \
+                           trim=trim_lines(code, CODE_ZERO), wires=wire_lines()) + \
             "\n" + freerun.scref_ic(self.corner, "xsc", transform=self.body, tag=self.seed) + f"\n{PATH_SAVE}\n.tran {self.tstep} {t_end:.5e} 0 {self.tstep}\n"
 
     # -- cal mode: the whole search in one run, stopped after each compare -----------------
@@ -682,7 +671,7 @@ echo "ends_ok = $&ok"
         ck = wave(0, sorted([t for s_ in strobes for t in (s_, s_ + 0.25 * TREF)]))
         t_end = strobes[-1] + 0.35 * TREF
         circuit = PATH.format(ref=pwl(wave(1, ref_t)), d2=pwl(wave(1, d2_t)), pre=pwl(pre), cal="{vdd}", bias=BIAS_L,
-                              trim=trim_lines(CODE_ZERO), ckl=self.ckl, wires=wire_lines())
+                              trim=trim_lines(CODE_ZERO), wires=wire_lines())
         circuit = circuit.replace("Xcmu 0 vctrl vmid cmpo vdd 0 cmp",
                                   "Vcks cks 0 pwl(" + pwl(ck) + ")\nXbc 0 vdd cks cmpclk BUFx2_ASAP7_75t_L\n"
                                   "Cw_cmpclk cmpclk 0 {0.6f*wire_k*kc}\nXcmu cmpclk vctrl vmid cmpo vdd 0 cmp")

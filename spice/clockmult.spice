@@ -1,6 +1,4 @@
 * clockmult: 16x forwarded-clock multiplier, top level
-* arming counter's clock load (4 tspc, about 0.05 fF a gate fin): an estimate, replicated on the ref side
-.param ck_load=1f
 .subckt clockmult ref ckout frun cpen preset prelo prehi cal cmpclk band2 band1 band0
 + trim_u4 trim_u3 trim_u2 trim_u1 trim_u0 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0
 + ldo_en pclk late_u early_u late_l early_l cmp_u cmp_l vdd vss
@@ -46,8 +44,8 @@ Xcpu up_u dn_u upb_u dnb_u cpen preset vp ib_u vctrl_u vdd vss cp
 * loop capacitor: K about 0.23 at ss, where 600 fF left 0.18 and the step half corrected only by the fifth cycle
 Cu vctrl_u vss {450f*kc}
 Xcmu cmpclk vctrl_u vmid cmp_u vdd vss cmp
-* ref-side replica of the arming counter's clock load on the fb side
-Cck_u rf_u vss {ck_load*kc}
+* ref-side copy of the arming counter's clock load on the fb side
+Xcr_u rf_u vdd vss ckrep
 
 * ---- lower loop (fb: a_l, ref: gi_u) ----
 Xmfl a_l gi_u cal mf_l vreg vdd vss calmux
@@ -62,7 +60,7 @@ Xpfl rf_l fb_l arm_l clr_l cal trim_l4 trim_l3 trim_l2 trim_l1 trim_l0
 Xcpl up_l dn_l upb_l dnb_l cpen preset vp ib_l vctrl_l vdd vss cp
 Cl vctrl_l vss {450f*kc}
 Xcml cmpclk vctrl_l vmid cmp_l vdd vss cmp
-Cck_l rf_l vss {ck_load*kc}
+Xcr_l rf_l vdd vss ckrep
 
 * wire loads, 4 units a net between blocks
 Cw1 g_u vss {0.6f*wire_k*kc}
@@ -106,3 +104,11 @@ Cw38 pclk vss {0.6f*wire_k*kc}
 Cw39 ocr_u vss {0.6f*wire_k*kc}
 Cw40 ocr_l vss {0.6f*wire_k*kc}
 .ends clockmult
+
+* ckrep: the arming counter's clock load, copied on the detector's ref side: the four flops'
+* clock gates (tspc N2, N5: 1 fin p each; N7 2, N10 1 fin n) as capacitors on the rails, so
+* that it follows the flops' gates over the corners, as no ideal capacitor does
+.subckt ckrep ck vdd vss
+N1 vdd ck vdd vdd pmos_lvt nfin=8 l=20n asej=1904e-18 adej=1904e-18 psej=656e-9 pdej=656e-9
+N2 vss ck vss vss nmos_lvt nfin=12 l=20n asej=2856e-18 adej=2856e-18 psej=984e-9 pdej=984e-9
+.ends ckrep

@@ -2,8 +2,8 @@
 * fitted by benches/settle.py (.param e_d0 e_w): clr's delay from g's rise and its width
 * g enters linearly and no edge inside is faster than about 10 ps, as in ghalf_run1.spice
 .subckt edgecnt ck g rst arm clr vdd vss
-* four flops' clock inputs, as the top's replica on the ref side
-Cck ck vss {ck_load}
+* four flops' clock inputs, as the top's copy on the ref side
+Xck ck vdd vss ckrep
 * clr: a pulse at g's rise, or the hold latch set by rst and cleared by that pulse
 Bgt gt vss V = v(g)/v(vdd)
 R1 gt g1 10
