@@ -6,6 +6,7 @@ module cmu_band (
   input  logic       en,
   input  logic       force_en,
   input  logic [2:0] force_band,
+  input  logic       trim_fin,
   output logic [2:0] band,
   output logic       prelo,
   output logic       prehi,
@@ -25,6 +26,7 @@ module cmu_band (
   logic [1:0] bitn;
   logic [1:0] settle;
   logic [7:0] n_lo;
+  logic       top_start;
 
   // ---- count engine: req high for N reference cycles, pclk edges counted in pclk's domain
   logic       req, ack, ack_s, seen, c_wait, go, got, cdone;
@@ -97,20 +99,27 @@ module cmu_band (
       bitn   <= 2'd2;
       settle <= 2'd0;
       n_lo   <= 8'd0;
-      band   <= 3'd4;
-      prelo  <= 1'b0;
-      prehi  <= 1'b0;
-      done   <= 1'b0;
-      fail   <= 1'b0;
+      band      <= 3'd4;
+      prelo     <= 1'b0;
+      prehi     <= 1'b0;
+      top_start <= 1'b0;
+      done      <= 1'b0;
+      fail      <= 1'b0;
     end else if (!en) begin
       st   <= B_IDLE;
       done <= 1'b0;
+      // A half started over 1/16 slow loses its 8th edge and the detector holds UP to the
+      // next start, a kick of C_ref V_ref / 2C (0.2 V): from vmid, past vhi. The top band
+      // starts at vhi, on its fast side, where the error stays linear.
+      if (trim_fin)
+        prehi <= top_start;
     end else
       case (st)
         B_IDLE: begin
-          fail  <= 1'b0;
-          prelo <= 1'b0;
-          prehi <= 1'b0;
+          fail      <= 1'b0;
+          prelo     <= 1'b0;
+          prehi     <= 1'b0;
+          top_start <= 1'b0;
           if (force_en) begin
             band <= force_band;
             done <= 1'b1;
@@ -170,8 +179,9 @@ module cmu_band (
                 if (prehi ? (val < N_BR) : (val > N_BR))
                   fail <= 1'b1;
                 else begin
-                  prelo <= 1'b0;
-                  prehi <= 1'b0;
+                  prelo     <= 1'b0;
+                  prehi     <= 1'b0;
+                  top_start <= prehi;
                 end
                 done <= 1'b1;
                 st   <= B_DONE;

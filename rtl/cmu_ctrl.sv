@@ -31,7 +31,7 @@ module cmu_ctrl (
   logic       restart, auto_recal, band_force, trim_force;
   logic [2:0] band_val, phase;
   logic [4:0] trim_u_val, trim_l_val;
-  logic       band_en, band_done, trim_en, trim_done, trim_pre_nxt, lock_en;
+  logic       band_en, band_done, trim_en, trim_done, trim_pre_nxt, trim_fin, lock_en;
   logic       lock_r, lol_evt, lost_p, lost_evt, lol_r;
   logic [7:0] count;
 
@@ -47,14 +47,14 @@ module cmu_ctrl (
 
   cmu_band u_band (
     .clk(ref_clk), .rst_n(rst_r_n), .pclk(pclk), .prst_n(rst_p_n), .en(band_en),
-    .force_en(band_force), .force_band(band_val), .band(band), .prelo(prelo),
-    .prehi(prehi), .done(band_done), .fail(cal_fail), .count(count));
+    .force_en(band_force), .force_band(band_val), .trim_fin(trim_fin), .band(band),
+    .prelo(prelo), .prehi(prehi), .done(band_done), .fail(cal_fail), .count(count));
 
   cmu_trim u_trim (
     .clk(ref_clk), .rst_n(rst_r_n), .en(trim_en), .force_en(trim_force),
     .force_u(trim_u_val), .force_l(trim_l_val), .cmp_u(cmp_u), .cmp_l(cmp_l),
     .trim_u(trim_u), .trim_l(trim_l), .cal(cal), .cmpclk(cmpclk),
-    .pre_nxt(trim_pre_nxt), .done(trim_done));
+    .pre_nxt(trim_pre_nxt), .fin_nxt(trim_fin), .done(trim_done));
 
   cmu_lock u_lock (
     .clk(ref_clk), .rst_n(rst_r_n), .pclk(pclk), .prst_n(rst_p_n), .en(lock_en),

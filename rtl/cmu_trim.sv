@@ -12,6 +12,7 @@ module cmu_trim (
   output logic       cal,
   output logic       cmpclk,
   output logic       pre_nxt,
+  output logic       fin_nxt,
   output logic       done
 );
   // 32 comparisons of each half between release and strobe; the lower half is first
@@ -47,6 +48,8 @@ module cmu_trim (
 
   // the sequencer registers preset from this: held in every state but the pumping ones
   assign pre_nxt = (nxt != T_PUMP) && (nxt != T_STB);
+  // the last strobe is read: the preset may move to the loop's start level
+  assign fin_nxt = (nxt == T_FIN);
 
   // cmp_u/cmp_l were strobed by our own cmpclk a cycle before they are read
   always_ff @(posedge clk or negedge rst_n)
