@@ -15,7 +15,7 @@ TIMEOUT_S = 600
 
 ALL = CORNERS
 TT = ("tt",)
-# a detector offset beyond the trim's reach at either end (-16 and +12 ps): codes 0 and 31;
+# an 18 ps detector offset, once beyond the trim's reach at both ends (-16 / +12 ps);
 # calibration sees it with the opposite sign to the loop's
 TRIM_LOW = {"PFD_ECAL": -18e-12, "PFD_E0": 18e-12}
 TRIM_HIGH = {"PFD_ECAL": 18e-12, "PFD_E0": -18e-12}
@@ -23,7 +23,59 @@ TRIM_HIGH = {"PFD_ECAL": 18e-12, "PFD_E0": -18e-12}
 # committed sets' early window lies at or inside the locked phase error (doc/failures.md,
 # model), so with them the flags never clear in lock
 W10 = {"PFD_WL": 10e-12, "PFD_WE": 10e-12}
-# name, plusargs, corner sets, parameters changed from the set's
+COMPARISONS = 32    # of each half, between the trim's release and its strobe
+
+
+def set_values(text):
+    """The `localparam real` values of a parameter set, by name."""
+    pat = re.compile(r"^\s*localparam\s+real\s+(\w+)\s*=\s*([^;]+);", re.M)
+    out = {}
+    for name, value in pat.findall(text):
+        try:
+            out[name] = float(value)
+        except ValueError:
+            raise BenchError(f"{name} in the parameter set is not a number: {value}")
+    return out
+
+
+def _get(p, *names):
+    missing = [n for n in names if n not in p]
+    if missing:
+        raise BenchError("the parameter set holds no " + ", ".join(missing))
+    return [p[n] for n in names]
+
+
+def trim_reach(p):
+    """The shift (s) of trim codes 0 and 31, the ends of the bank (model/pfd.sv)."""
+    w0, w1, w2, w3, w4 = _get(p, "PFD_W0", "PFD_W1", "PFD_W2", "PFD_W3", "PFD_W4")
+    return -w4, w0 + w1 + w2 + w3
+
+
+def trim_margin(p):
+    """How far past an end of the bank (s) a calibration offset must lie for the search to
+    end on that code: the pump's mismatch through the reset width and the comparator's
+    offset move the search's null, and two LSBs on top."""
+    w0, t_rst, g, c, voff = _get(p, "PFD_W0", "PFD_TRST", "PFD_G", "CP_C", "CMP_OFF")
+    iup, idn = _get(p, "CP_IUP_MID", "CP_IDN_MID")
+    if min(iup, idn) <= 0 or g <= 0 or w0 <= 0:
+        raise BenchError("the parameter set's pump, gain or trim LSB is not positive")
+    pump = t_rst * abs(iup - idn) / (g * min(iup, idn))
+    cmp_ = abs(voff) * c / (COMPARISONS * g * min(iup, idn))
+    return pump + cmp_ + 2 * w0
+
+
+def trim_past(end):
+    """The detector's offsets past the bank's low (code 0) or high (code 31) end of the set
+    it runs on; calibration sees the offset with the opposite sign to the loop's."""
+    def values(p):
+        lo, hi = trim_reach(p)
+        ecal = lo - trim_margin(p) if end == 0 else hi + trim_margin(p)
+        return {"PFD_ECAL": ecal, "PFD_E0": -ecal}
+    return values
+
+
+# name, plusargs, corner sets, parameters changed from the set's (a dict, or a function of
+# the set's values that gives one)
 CASES = [
     ("probe", "+case=probe", ALL, {}),
     ("cold_225", "+case=cold +fref_mhz=225", ALL, {}),
@@ -34,6 +86,8 @@ CASES = [
     ("out_of_band", "+case=out_of_band", ALL, {}),
     ("trim_0", "+case=trim +want_u=0 +want_l=0", TT, TRIM_LOW),
     ("trim_31", "+case=trim +want_u=31 +want_l=31", TT, TRIM_HIGH),
+    ("trim_past_0", "+case=trim +want_u=0 +want_l=0", ALL, trim_past(0)),
+    ("trim_past_31", "+case=trim +want_u=31 +want_l=31", ALL, trim_past(31)),
     ("stop_high", "+case=stop_high", TT, {}),
     ("stop_low", "+case=stop_low", TT, {}),
     ("short_half", "+case=short_half", TT, {}),
@@ -41,12 +95,15 @@ CASES = [
     ("lol_norecal", "+case=lol_norecal", TT, {}),
     ("regs", "+case=regs", TT, {}),
     ("acq_timeout", "+case=acq_timeout", TT, {}),
+    ("sparse_flags", "+case=sparse_flags", TT, {}),
     ("w10_cold_225", "+case=cold +fref_mhz=225", ALL, W10),
     ("w10_cold_250", "+case=cold +fref_mhz=250", ALL, W10),
     ("w10_cold_275", "+case=cold +fref_mhz=275", ALL, W10),
     ("w10_reach_ends", "+case=reach_ends", ALL, W10),
     ("w10_trim_0", "+case=trim +want_u=0 +want_l=0", TT, {**TRIM_LOW, **W10}),
     ("w10_trim_31", "+case=trim +want_u=31 +want_l=31", TT, {**TRIM_HIGH, **W10}),
+    ("w10_trim_past_0", "+case=trim +want_u=0 +want_l=0", ALL, lambda p: {**trim_past(0)(p), **W10}),
+    ("w10_trim_past_31", "+case=trim +want_u=31 +want_l=31", ALL, lambda p: {**trim_past(31)(p), **W10}),
     ("w10_stop_high", "+case=stop_high", TT, W10),
     ("w10_stop_low", "+case=stop_low", TT, W10),
     ("w10_short_half", "+case=short_half", TT, W10),
@@ -54,6 +111,14 @@ CASES = [
     ("w10_lol_norecal", "+case=lol_norecal", TT, W10),
     ("w10_regs", "+case=regs", TT, W10),
 ]
+
+# Known misses, by case and corner: they run and print, and are counted apart from the
+# failures; one that passes is reported. Their reasons are the bench's own findings.
+LISTED = {
+    ("trim_0", "tt"): "its 18 ps offset lies inside the 20 nm bank's reach, so the search "
+                      "does not end at code 0; trim_past_0 takes the bank's end from the set",
+    ("w10_trim_0", "tt"): "as trim_0",
+}
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 RESULT = re.compile(r"^result (\S+) (pass|miss)$")
@@ -128,10 +193,20 @@ def parse_reset(text):
         raise BenchError(f"x_after_reset is not a count: {values[0]}")
 
 
-def summary(runs, x_after_reset):
-    """The bench's figures from every run: runs is a list of (name, corner, parsed)."""
+def summary(runs, x_after_reset, listed=None):
+    """The bench's figures from every run: runs is a list of (name, corner, parsed); a run
+    keyed in listed (name, corner) is a known miss and not a failure. A listed key that did
+    not run is an error."""
+    listed = listed or {}
+    ran = {(name, corner) for name, corner, _ in runs}
+    stale = sorted(k for k in listed if k not in ran)
+    if stale:
+        raise BenchError("listed misses that did not run: "
+                         + ", ".join(f"{n} at {c}" for n, c in stale))
     out = {
-        "failures": sum(1 for _, _, r in runs if not r["passed"]),
+        "failures": sum(1 for n, c, r in runs if not r["passed"] and (n, c) not in listed),
+        "listed_misses": sum(1 for n, c, r in runs if not r["passed"] and (n, c) in listed),
+        "listed_passes": sum(1 for n, c, r in runs if r["passed"] and (n, c) in listed),
         "cases": len(runs) + 1,
         "x_after_reset": x_after_reset,
     }
@@ -154,6 +229,21 @@ def summary(runs, x_after_reset):
         if colds and len(times) == len(colds):
             out[f"{prefix}lock_us_worst"] = max(times)
     return out
+
+
+def verdicts(runs, listed=None):
+    """One line for each run that did not pass plainly: misses, listed misses with their
+    reason, and listed misses that passed."""
+    listed = listed or {}
+    lines = []
+    for name, corner, r in runs:
+        key = (name, corner)
+        if key in listed:
+            what = "listed miss" if not r["passed"] else "listed miss now passes"
+            lines.append(f"{what}: {name} at {corner} ({listed[key]})")
+        elif not r["passed"]:
+            lines.append(f"miss: {name} at {corner}")
+    return lines
 
 
 def run(cmd, cwd):
@@ -187,16 +277,20 @@ def main():
         svh = ROOT / PARAMS.format(corner=corner)
         if not svh.is_file():
             raise BenchError(f"no model parameter set {svh}")
+        base = svh.read_text()
+        values = set_values(base)
         built = {}
         probed = []
         for name, args, corners, changed in CASES:
             if corner not in corners:
                 continue
+            if callable(changed):
+                changed = changed(values)
             key = tuple(sorted(changed.items()))
             if key not in built:
                 inc = work / f"params_{corner}_{len(built)}"
                 inc.mkdir(exist_ok=True)
-                (inc / "model_params.svh").write_text(override(svh.read_text(), changed))
+                (inc / "model_params.svh").write_text(override(base, changed))
                 vvp = work / f"logic_tb_{corner}_{len(built)}.vvp"
                 run(["iverilog", "-g2012", "-I", str(inc), "-o", str(vvp),
                      str(ROOT / "tb/logic_tb.sv"), *model, *rtl], work)
@@ -210,16 +304,18 @@ def main():
             if name == "probe":
                 probed = probe_args(fig)
             note = ", ".join(f"{k} {v[0]:g}" for k, v in fig.items()
-                             if k in ("lock_cycles", "sweep_points", "relock_cycles", "lol_ns"))
-            print(f"case {name} at {corner}: {'pass' if r['passed'] else 'miss'}"
+                             if k in ("lock_cycles", "sweep_points", "relock_cycles", "lol_ns", "lol_cycles"))
+            if "PFD_ECAL" in changed:
+                note = ", ".join(x for x in (note, f"offset {changed['PFD_ECAL'] * 1e12:+.2f} ps") if x)
+            listed = " (listed)" if (name, corner) in LISTED else ""
+            print(f"case {name} at {corner}: {'pass' if r['passed'] else 'miss'}{listed}"
                   + (f" ({note})" if note else ""))
             for line in r["errors"][:3]:
                 print(f"  {line}")
 
-    for name, corner, r in runs:
-        if not r["passed"]:
-            print(f"listed miss: {name} at {corner}")
-    for k, v in summary(runs, x_after_reset).items():
+    for line in verdicts(runs, LISTED):
+        print(line)
+    for k, v in summary(runs, x_after_reset, LISTED).items():
         print(f"{k} = {v:.3f}" if isinstance(v, float) else f"{k} = {v}")
     print(f"wall_s = {time.time() - t0:.1f}")
 

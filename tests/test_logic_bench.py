@@ -119,3 +119,96 @@ def test_probe_becomes_plusargs_and_must_be_whole():
     del fig["fmid3"]
     with pytest.raises(logic.BenchError):
         logic.probe_args(fig)
+
+
+TRIMSET = """localparam real PFD_W0 = 1.0e-12;
+localparam real PFD_W1 = 2.0e-12;
+localparam real PFD_W2 = 4.0e-12;
+localparam real PFD_W3 = 8.0e-12;
+localparam real PFD_W4 = 16.0e-12;
+localparam real PFD_TRST = 30.0e-12;
+localparam real PFD_G = 1.0;
+localparam real CP_C = 500.0e-15;
+localparam real CP_IUP_MID = 52.0e-6;
+localparam real CP_IDN_MID = 50.0e-6;
+localparam real CMP_OFF = -2.0e-3;
+"""
+# pump 30 ps x 2 uA / 50 uA = 1.2 ps; comparator 2 mV x 500 fF / (32 x 50 uA) = 0.625 ps;
+# two LSBs 2 ps
+MARGIN = 3.825e-12
+
+
+def test_set_values_read_and_a_garbled_value_fails():
+    p = logic.set_values(TRIMSET)
+    assert p["PFD_W4"] == pytest.approx(16e-12) and p["CMP_OFF"] == pytest.approx(-2e-3)
+    with pytest.raises(logic.BenchError):
+        logic.set_values("localparam real PFD_W0 = 1.0e-1x2;\n")
+
+
+def test_trim_reach_is_the_banks_ends():
+    lo, hi = logic.trim_reach(logic.set_values(TRIMSET))
+    assert lo == pytest.approx(-16e-12) and hi == pytest.approx(15e-12)
+
+
+@pytest.mark.parametrize("iup,idn,voff", [(52e-6, 50e-6, -2e-3), (50e-6, 52e-6, 2e-3)])
+def test_trim_margin_known_answer_either_way_round(iup, idn, voff):
+    p = logic.set_values(TRIMSET)
+    p.update({"CP_IUP_MID": iup, "CP_IDN_MID": idn, "CMP_OFF": voff})
+    assert logic.trim_margin(p) == pytest.approx(MARGIN)
+
+
+def test_trim_past_each_end_with_opposite_signs():
+    p = logic.set_values(TRIMSET)
+    low = logic.trim_past(0)(p)
+    high = logic.trim_past(31)(p)
+    assert low["PFD_ECAL"] == pytest.approx(-16e-12 - MARGIN)
+    assert high["PFD_ECAL"] == pytest.approx(15e-12 + MARGIN)
+    assert low["PFD_E0"] == pytest.approx(-low["PFD_ECAL"])
+    assert high["PFD_E0"] == pytest.approx(-high["PFD_ECAL"])
+
+
+def test_trim_figures_missing_or_not_positive_fail():
+    p = logic.set_values(TRIMSET)
+    del p["PFD_W3"]
+    with pytest.raises(logic.BenchError):
+        logic.trim_reach(p)
+    p = logic.set_values(TRIMSET)
+    p["PFD_G"] = 0.0
+    with pytest.raises(logic.BenchError):
+        logic.trim_margin(p)
+
+
+def case(passed):
+    return {"passed": passed, "errors": [], "figures": {"checks_failed": [0.0 if passed else 1.0]}}
+
+
+KNOWN = {("trim_0", "tt"): "premise broken"}
+
+
+def test_a_listed_miss_is_counted_apart_and_hides_no_other():
+    runs = [("trim_0", "tt", case(False)), ("trim_0", "ss", case(False)),
+            ("trim_31", "tt", case(False)), ("cold_250", "tt", case(True))]
+    s = logic.summary(runs, 0, KNOWN)
+    assert s["failures"] == 2 and s["listed_misses"] == 1 and s["listed_passes"] == 0
+    lines = logic.verdicts(runs, KNOWN)
+    assert lines == ["listed miss: trim_0 at tt (premise broken)", "miss: trim_0 at ss",
+                     "miss: trim_31 at tt"]
+    # without the list the same runs fail three times
+    assert logic.summary(runs, 0)["failures"] == 3
+
+
+def test_a_listed_miss_that_passes_is_reported():
+    runs = [("trim_0", "tt", case(True))]
+    s = logic.summary(runs, 0, KNOWN)
+    assert s["failures"] == 0 and s["listed_misses"] == 0 and s["listed_passes"] == 1
+    assert logic.verdicts(runs, KNOWN) == ["listed miss now passes: trim_0 at tt (premise broken)"]
+
+
+def test_a_listed_case_that_did_not_run_fails():
+    with pytest.raises(logic.BenchError):
+        logic.summary([("cold_250", "tt", case(True))], 0, KNOWN)
+
+
+def test_the_benchs_own_list_names_cases_it_runs():
+    for name, corner in logic.LISTED:
+        assert any(n == name and corner in corners for n, _, corners, _ in logic.CASES)
