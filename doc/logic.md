@@ -64,10 +64,27 @@ high, so both detectors and arming counters are reset at every mode change (R8).
 | ldo | ldo_en = 1, cpen = 1 from here on (the pump's preset buffer takes its bias from the pump's reference); frun = 0, preset = 1 (vmid): once vreg is up the halves restart at every reference edge, detectors held; a half whose g stayed high since power-up might never start | 32 |
 | band search, SAR | frun = 1 (raised at a rise: the upper half runs on free from it), preset = 1 at vmid: band 4, then 2 or 6, then the last bit; each band counted for 16 reference cycles; a count below 16 keeps the bit | 3 x about 21 |
 | band search, brackets | the SAR's result c and c + 1 (6 and 7 when c = 7) counted for 32 cycles each; the nearer is kept, nearer in frequency ratio since the loop tunes ln T: with n_c < 32 < n_c+1, c + 1 when n_c n_c+1 <= 32 x 32 | 2 x about 37 |
-| band search, end band | only when the kept band is 0 and still counts above 32, or 7 and below 32: that band preset to vlo (prelo) or vhi (prehi), 3 cycles to settle, counted for 32: still on the wrong side is cal_fail, parked in free run under preset | 0 (or about 40) |
+| band search, end band | only when the kept band is 0 and still counts above 32, or 7 and below 32: that band preset to vlo (prelo) or vhi (prehi), 3 cycles to settle, counted for 32: still on the wrong side is cal_fail, parked in free run under preset; band 7 on the right side at vhi starts the loop there (below) | 0 (or about 40) |
 | trim | frun = 0 under preset; cal = 1; per bit, both halves at once: preset 1 cycle, release, 33 cycles of pumping (32 comparisons of each half), cmpclk strobe for 1 cycle, then cmp_u/cmp_l read: 1 keeps the bit (net up charge: the reference side is early, more trim delay); codes start at 16 | 5 x 35 + 3 |
-| loop | cal = 0 under preset, preset released | 1 |
-| lock | 4 cycles for the first compared runs to reach the flags, then 32 clean cycles in a row of all four window flags | 36 + acquisition |
+| loop | cal = 0 under preset, preset released; the preset level is vhi from the trim's last strobe (3 cycles before the release) where band 7 reached the reference only towards vhi, vmid otherwise | 1 |
+| lock | 4 cycles for the first compared runs to reach the flags, then 32 cycles in a row with no flagged cycle (any of the four window flags) that makes 4 in the last 16 | 36 + acquisition |
+
+The loop's start. A half that starts more than 1/16 slow loses its 8th edge within its run,
+and its detector then holds UP until the half's next start, as a frequency detector would: a
+kick of the pump's whole half-cycle charge, C_ref V_ref / 2C, about 0.2 V (K / g). From vmid
+that lies beyond vhi, and band 7 is the band whose reference can sit near the top of its span
+(up to its half tuning from vmid, 14 % at ff). Started fast, the detector's error stays linear,
+so band 7, when the end-band check found the reference towards vhi, starts at vhi, on its fast
+side. Band 0 kept after the end-band check counts fast at vmid, so vmid is its fast side and it
+starts there. Every other band starts at vmid within half a band step of the reference.
+
+Lock and its loss judge one count, the flagged cycles among the last 16: loss of lock when a
+flagged cycle makes it 4, lock after 32 cycles in a row in which none did. A loop that locks
+at a window's edge flags now and then; under the first rule (32 clean cycles in a row) such a
+loop was never declared locked and never lost lock, and the acquisition time-out recalibrated
+it for ever (the model on the ss set, 3 % above the bottom band's reach: one flagged cycle in
+10). A loop flagged in every cycle, as in acquisition, locks 32 cycles after
+its last flag, as before.
 
 Counting. The reference side raises `req` for exactly N reference cycles; pclk's side
 synchronises it (two flops), counts its own edges while the synchronised `req` is high, and
@@ -80,29 +97,42 @@ Each count costs about 5 cycles of handshake at pclk near the reference.
 
 Cycles from the release of `rst_n` to `lock`, from the **model** (`model/`, real-number block
 models) with the committed parameter sets `tests/cases/model_{tt,ss,ff}.svh` (bench `logic`,
-cases `cold_*` and `w10_cold_*`, run with `signoff sim signoff/clockmult.toml logic`):
+cases `cold_*`, `make logic` at 295fec9):
 
 | parameter set | 225 MHz | 250 MHz | 275 MHz |
 |---|---|---|---|
-| tt | 392 cycles, 1.742 us | 394, 1.576 us | 390, 1.418 us |
-| ss | 394, 1.751 us | 402, 1.608 us | 400, 1.455 us |
-| ff | 430, 1.911 us | 394, 1.576 us | 394, 1.433 us |
+| tt | 390 cycles, 1.733 us | 390, 1.560 us | 388, 1.411 us |
+| ss | 406, 1.804 us | 412, 1.648 us | 392, 1.425 us |
+| ff | 434, 1.929 us | 390, 1.560 us | 394, 1.433 us |
 
-Those are bench logic's `lock_cycles_*` from `make logic` at ac388f4, on the sets regenerated
-there from bench model's runs at tt, ss and ff (after the pump's preset buffer and the cal mux
-rework; the sets before them read 388-432 cycles, within 6 of these). At ff, 225 MHz falls in
-band 0, whose end-band check adds about 40 cycles. An earlier
-version of this table (sets before the detector's flag rework and the trim's monotonic weights)
-read no lock at the tt and ff sets, the early window lying inside the locked phase error, and
-e = -17 ps at ss from a trim that was not monotonic (doc/failures.md, model and logic).
-The `w10_` cases (cold starts at the three sets; reach_ends at the three; trim, stop,
-short-half, loss-of-lock and register cases at tt) run the same checks with the detector's
-late and early windows set to the specified 10 ps, all else the committed set's.
+At ff, 225 MHz falls in band 0, whose end-band check adds about 40 cycles. Cold starts from 222
+to 279 MHz in 3 MHz steps at each set (scratch runs of the same bench, not in CI) all locked
+within 436 cycles with no model assertion.
 
-Results (`make logic` at ac388f4, model with the committed sets): 51 case runs, 0 failures,
-calfail_flagged = 1, x_after_reset = 0, 126 s. With the fault
-`logic_sar_wrong_half` applied (the SAR keeps the wrong half): 46 misses and calfail_flagged
-= 0 (a reference below every band climbs to band 6 and is not flagged), 197 s (CI run at
-a946958, on the sets before the regeneration; not rerun).
+Cases. The `w10_` cases (cold starts, reach ends and the trim cases past the bank's ends at the
+three sets; trim, stop, short-half, loss-of-lock and register cases at tt) run the same checks
+with the detector's late and early windows set to the specified 10 ps, all else the committed
+set's. A case whose premise is a block's figure takes it from the set it runs on: `reach_ends`
+puts its references 3 % inside the reach that the probe measures on the set's model, and
+`trim_past_0` / `trim_past_31` put the detector's offset past the bank's low or high end (code 0:
+-W4; code 31: W0 + W1 + W2 + W3) by a margin from the same set: the pump's mismatch through the
+reset width, t_rst |I_up - I_dn| / (G I), and the comparator's offset over the 32 comparisons,
+|V_off| C / (32 G I), which both move the search's null, plus two LSBs (4.3, 4.0 and 4.6 ps at
+tt, ss and ff). `sparse_flags` adds an early flag in one cycle of 6 and then of 4 to the
+upper half's window flags: lock and hold, then loss of lock.
 
-Synthesis (yosys `synth`, generic cells, `make rtl-lint`): 1028 cells, 189 of them flops.
+Listed misses. `benches/logic.py` keeps a list of known misses by case and corner, each with its
+reason: they run and print, are counted as `listed_misses`, not as `failures`; one that passes
+is printed as such and counted as `listed_passes`; a listed case that did not run stops the
+bench. Listed now: `trim_0` and `w10_trim_0` at tt, whose 18 ps offset was set beyond the bank
+before the 20 nm redraw (-16 / +12 ps) and lies inside the 20 nm bank (-17.9 / +16.8 ps at tt),
+so the search ends at code 1.
+
+Results (`make logic` at 295fec9, model with the committed sets): 64 case runs, 0 failures,
+2 listed misses, 0 listed passes, calfail_flagged = 1, x_after_reset = 0, 58-71 s on the
+shared machine. With the fault `logic_sar_wrong_half` applied (the SAR keeps the wrong half),
+run on a copy of this tree with `python3 benches/logic.py`, not through signoff's fault rerun:
+57 failures and calfail_flagged = 0 (a reference below every band climbs to band 6 and is not
+flagged), 104 s.
+
+Synthesis (yosys `synth`, generic cells, `make rtl-lint`): 1039 cells, 192 of them flops.
