@@ -42,18 +42,14 @@ module cmu_lock (
 
   assign flagged = fu2 | fl2;
 
-  // ---- lock and loss judge one count, the flagged cycles in the last 16: lock after 32 cycles
-  // in a row with no flagged cycle that makes it 4, loss at one that does. A loop locked at a
-  // window's edge flags now and then, and must still lock.
+  // ---- lock: 32 clean cycles in a row; loss: 4 flagged cycles in the last 16
   logic [2:0]  guard;
   logic [5:0]  clean;
   logic [15:0] hist;
   logic [4:0]  nflag, nflag_nxt;
   logic [7:0]  acq;
-  logic        lost_cnt;
 
   assign nflag_nxt = nflag + {4'd0, flagged} - {4'd0, hist[15]};
-  assign lost_cnt  = flagged && (nflag_nxt >= {1'b0, N_LOL});
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -77,27 +73,28 @@ module cmu_lock (
       end else if (guard != N_GUARD)
         // the first compared runs have not reached the flags yet
         guard <= guard + 3'd1;
-      else begin
+      else if (!lock) begin
+        acq <= acq + 8'd1;
+        if (acq == N_ACQ) begin
+          clean   <= 6'd0;
+          acq     <= 8'd0;
+          lol_evt <= 1'b1;
+        end else if (flagged)
+          clean <= 6'd0;
+        else if (clean == N_LOCK - 6'd1) begin
+          clean <= 6'd0;
+          acq   <= 8'd0;
+          lock  <= 1'b1;
+        end else
+          clean <= clean + 6'd1;
+      end else if (nflag_nxt >= N_LOL) begin
+        lock    <= 1'b0;
+        lol_evt <= 1'b1;
+        hist    <= 16'd0;
+        nflag   <= 5'd0;
+      end else begin
         hist  <= {hist[14:0], flagged};
         nflag <= nflag_nxt;
-        if (!lock) begin
-          acq <= acq + 8'd1;
-          if (acq == N_ACQ) begin
-            clean   <= 6'd0;
-            acq     <= 8'd0;
-            lol_evt <= 1'b1;
-          end else if (lost_cnt)
-            clean <= 6'd0;
-          else if (clean == N_LOCK - 6'd1) begin
-            clean <= 6'd0;
-            acq   <= 8'd0;
-            lock  <= 1'b1;
-          end else
-            clean <= clean + 6'd1;
-        end else if (lost_cnt) begin
-          lock    <= 1'b0;
-          lol_evt <= 1'b1;
-        end
       end
     end
 

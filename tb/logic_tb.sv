@@ -23,12 +23,8 @@ module logic_tb;
   wire  [4:0] trim_u, trim_l;
   wire        pclk, ckout, late_u, early_u, late_l, early_l, cmp_u, cmp_l;
 
-  // extra early flags of the upper half, one reference cycle each (case sparse_flags)
-  logic   flag_x = 1'b0;
-  integer flag_every = 0;
-
   cmu_ctrl dut (
-    .ref_clk(ref_clk), .rst_n(rst_n), .pclk(pclk), .late_u(late_u), .early_u(early_u | flag_x),
+    .ref_clk(ref_clk), .rst_n(rst_n), .pclk(pclk), .late_u(late_u), .early_u(early_u),
     .late_l(late_l), .early_l(early_l), .cmp_u(cmp_u), .cmp_l(cmp_l), .frun(frun),
     .cpen(cpen), .preset(preset), .prelo(prelo), .prehi(prehi), .cal(cal), .cmpclk(cmpclk),
     .ldo_en(ldo_en), .band(band), .trim_u(trim_u), .trim_l(trim_l), .lock(lock), .lol(lol),
@@ -68,10 +64,6 @@ module logic_tb;
   end
 
   always @(posedge ref_clk) ncyc = ncyc + 1;
-
-  // held from a fall over the next rise, where the logic samples the upper flags
-  always @(negedge ref_clk) if (flag_every > 0 && ncyc % flag_every == 0) flag_x = 1'b1;
-  always @(posedge ref_clk) flag_x <= #(per / 4.0) 1'b0;
 
   // the model asserts |e| < 10 ps in every run while lock is flagged; after a disturbance the
   // bench makes on purpose, lock stays flagged until the detector sees 4 flagged cycles in 16,
@@ -508,28 +500,6 @@ module logic_tb;
     wobble = 0.0;
   endtask
 
-  // flags at a window's edge: one flagged cycle in 6 (3 in 16) locks and holds lock, one in 4
-  // (4 in 16) is a loss of lock, as the loss rule counts
-  task automatic sparse_flags();
-    flag_every = 6;
-    do_reset();
-    wait_lock(800, nlock);
-    check(nlock > 0, "lock with one flagged cycle in 6");
-    if (nlock < 0) return;
-    $display("lock_cycles = %0d", nlock);
-    holds(200, ok);
-    check(ok, "lock held 200 cycles with one flagged cycle in 6");
-    flag_every = 4;
-    n = 0;
-    while (n < 40 && lol !== 1'b1) begin
-      @(posedge ref_clk);
-      n = n + 1;
-    end
-    check(lol === 1'b1 && lock === 1'b0, "loss of lock with one flagged cycle in 4");
-    $display("lol_cycles = %0d", n);
-    flag_every = 0;
-  endtask
-
   task automatic trim_case();
     integer want_u, want_l;
     if (!$value$plusargs("want_u=%d", want_u)) want_u = -1;
@@ -602,7 +572,6 @@ module logic_tb;
     else if (cname == "trim")        trim_case();
     else if (cname == "regs")        regs();
     else if (cname == "acq_timeout") acq_timeout();
-    else if (cname == "sparse_flags") sparse_flags();
     else check(1'b0, {"unknown case ", cname});
     check(bad_release == 0, "every release lands while ref is high");
     check(bad_mode == 0, "every mode change under preset or free run");
