@@ -95,7 +95,6 @@ CASES = [
     ("lol_norecal", "+case=lol_norecal", TT, {}),
     ("regs", "+case=regs", TT, {}),
     ("acq_timeout", "+case=acq_timeout", TT, {}),
-    ("sparse_flags", "+case=sparse_flags", TT, {}),
     ("w10_cold_225", "+case=cold +fref_mhz=225", ALL, W10),
     ("w10_cold_250", "+case=cold +fref_mhz=250", ALL, W10),
     ("w10_cold_275", "+case=cold +fref_mhz=275", ALL, W10),

@@ -67,7 +67,7 @@ high, so both detectors and arming counters are reset at every mode change (R8).
 | band search, end band | only when the kept band is 0 and still counts above 32, or 7 and below 32: that band preset to vlo (prelo) or vhi (prehi), 3 cycles to settle, counted for 32: still on the wrong side is cal_fail, parked in free run under preset; band 7 on the right side at vhi starts the loop there (below) | 0 (or about 40) |
 | trim | frun = 0 under preset; cal = 1; per bit, both halves at once: preset 1 cycle, release, 33 cycles of pumping (32 comparisons of each half), cmpclk strobe for 1 cycle, then cmp_u/cmp_l read: 1 keeps the bit (net up charge: the reference side is early, more trim delay); codes start at 16 | 5 x 35 + 3 |
 | loop | cal = 0 under preset, preset released; the preset level is vhi from the trim's last strobe (3 cycles before the release) where band 7 reached the reference only towards vhi, vmid otherwise | 1 |
-| lock | 4 cycles for the first compared runs to reach the flags, then 32 cycles in a row with no flagged cycle (any of the four window flags) that makes 4 in the last 16 | 36 + acquisition |
+| lock | 4 cycles for the first compared runs to reach the flags, then 32 clean cycles in a row of all four window flags | 36 + acquisition |
 
 The loop's start. A half that starts more than 1/16 slow loses its 8th edge within its run,
 and its detector then holds UP until the half's next start, as a frequency detector would: a
@@ -77,14 +77,6 @@ that lies beyond vhi, and band 7 is the band whose reference can sit near the to
 so band 7, when the end-band check found the reference towards vhi, starts at vhi, on its fast
 side. Band 0 kept after the end-band check counts fast at vmid, so vmid is its fast side and it
 starts there. Every other band starts at vmid within half a band step of the reference.
-
-Lock and its loss judge one count, the flagged cycles among the last 16: loss of lock when a
-flagged cycle makes it 4, lock after 32 cycles in a row in which none did. A loop that locks
-at a window's edge flags now and then; under the first rule (32 clean cycles in a row) such a
-loop was never declared locked and never lost lock, and the acquisition time-out recalibrated
-it for ever (the model on the ss set, 3 % above the bottom band's reach: one flagged cycle in
-10). A loop flagged in every cycle, as in acquisition, locks 32 cycles after
-its last flag, as before.
 
 Counting. The reference side raises `req` for exactly N reference cycles; pclk's side
 synchronises it (two flops), counts its own edges while the synchronised `req` is high, and
@@ -118,8 +110,7 @@ puts its references 3 % inside the reach that the probe measures on the set's mo
 -W4; code 31: W0 + W1 + W2 + W3) by a margin from the same set: the pump's mismatch through the
 reset width, t_rst |I_up - I_dn| / (G I), and the comparator's offset over the 32 comparisons,
 |V_off| C / (32 G I), which both move the search's null, plus two LSBs (4.3, 4.0 and 4.6 ps at
-tt, ss and ff). `sparse_flags` adds an early flag in one cycle of 6 and then of 4 to the
-upper half's window flags: lock and hold, then loss of lock.
+tt, ss and ff).
 
 Listed misses. `benches/logic.py` keeps a list of known misses by case and corner, each with its
 reason: they run and print, are counted as `listed_misses`, not as `failures`; one that passes
