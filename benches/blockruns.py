@@ -588,11 +588,13 @@ def sweep_params(slots, iup, idn):
 
 # ---- the trim search on the detector's own path ---------------------------------------------
 
-def cal_search(corner, tstep="2p"):
+def cal_search(corner, tstep=spe.TSTEP):
     """The trim search in cal mode on each loop's path (bench spe's path deck: the upper half's,
     and the lower's with the halves' roles swapped), after the read-out's thresholds after a 0
     and after a 1, as the logic decides its bits. Returns {"u": half, "l": half, "thr", "thr1",
-    "c_loop", "wall"} with half = {"code", "trials": [(code, dv per cycle), ...], "dv_final"}."""
+    "c_loop", "wall"} with half = {"code", "trials": [(code, dv per cycle), ...], "dv_final"}.
+    At bench spe's step: at 2 ps the upper half's cycle at code 14 read +29 uV where 1 ps read
+    -22 uV (tt), 0.6 of a code's step."""
     start = time.monotonic()
     nom = spe.Bench(corner, tstep=tstep)
     thr, _, _ = nom.readout(0)

@@ -110,7 +110,7 @@ Decks of oscillators start with uic from the regulator's own operating point.
 | RG_DVDD, GI_DVDD, OC_DVDD, OC_T0 | the 250 MHz point with the vdd-side cells' vdd (refgate, level-up, combiner) alone raised 10 mV | differences over 10 mV; OC_T0 = a's fall to ckout's rise |
 | CP_IUP/IDN_LO/MID/HI, CP_C | `pump`: six pumps, each from its op at vlo, vmid or vhi, one 300 ps up or down pulse from kit inverters into (602 fF + wire) kc | C dV/dt over the pulse's middle 200 ps |
 | PFD_G, PFD_E0, PFD_TRST, PFD_DZ, PFD_Wi, PFD_ECAL, PFD_WL, PFD_WE | `detector` and `trims`: the detector driven from the flip-flop pins (kit inverters on the regulator's vreg, each pin held high 120 ps, about a's high phase, and loaded by a combiner input and a 4-unit wire as in the top), both cal muxes and level-ups, the pump and the loop capacitor. One instance sweeps e = -40 ... +40 ps at code 16, fifteen comparisons 350 ps apart; one instance for each of codes 16, 0, 17, 18, 20, 24 and one in cal mode, each with its bits static from the start and one comparison at e = 0 | everything from the up and dn pulse widths (the charge read off the pump's output drifts by up to 0.06 fC a comparison while the pump settles from its start): PFD_G and PFD_E0 from a line of width difference against e through the sweep's points with 3.5 < abs(e) <= 20.5 ps; trim weights against the code-16 instance; PFD_ECAL from the cal instance's width difference; flags read 0.25 ns after each comparison's edge, each threshold at the midpoint of the two e points where the flag changes (the sweep's end where one never sets) |
-| PFD_ECAL, PFD_E0 (moved), PFD_WL, PFD_WE (kept where the widths put them), CMP_OFF | `readout0`, `readout1`, `search`, `search_l`: bench spe's read-out (the pump preset and released, the comparator strobed, the threshold by bisection after a 0 and after a 1) and its cal-mode trim search on each loop's path deck (refgate, flip-flop pins, cal muxes, level-ups, counter, detector, pump, loop capacitor, comparator; `benches/spe.py`, the lower half's deck with the halves' names swapped and the reference inverted), one compared cycle a trial, as the logic decides its bits, at 2 ps steps | each cycle's charge (its vctrl move times 450 fF x kc) inverted through the model's charge law at that cycle's code; PFD_ECAL the mean over both halves' cycles (`blockruns.with_search_offset`); PFD_E0, PFD_WL, PFD_WE moved so that normal less cal mode and the flags' own e stay the width runs'; CMP_OFF the mean of the two thresholds as charge over CP_C |
+| PFD_ECAL, PFD_E0 (moved), PFD_WL, PFD_WE (kept where the widths put them), CMP_OFF | `readout0`, `readout1`, `search`, `search_l`: bench spe's read-out (the pump preset and released, the comparator strobed, the threshold by bisection after a 0 and after a 1) and its cal-mode trim search on each loop's path deck (refgate, flip-flop pins, cal muxes, level-ups, counter, detector, pump, loop capacitor, comparator; `benches/spe.py`, the lower half's deck with the halves' names swapped and the reference inverted), one compared cycle a trial, as the logic decides its bits, at 1 ps steps | each cycle's charge (its vctrl move times 450 fF x kc) inverted through the model's charge law at that cycle's code; PFD_ECAL the mean over both halves' cycles (`blockruns.with_search_offset`); PFD_E0, PFD_WL, PFD_WE moved so that normal less cal mode and the flags' own e stay the width runs'; CMP_OFF the mean of the two thresholds as charge over CP_C |
 | CMP_TDEC | `comparator`: the comparator, inp on the loop capacitor preset until 0.3 ns before one strobe | decision time at +10 mV, clk to out (its offset by 7 halvings over +-8 mV is printed, cmp_offset_mv) |
 
 The free-running and restarted decks run at 2 ps steps, the detector at 1 ps. Halving the
