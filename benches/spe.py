@@ -363,10 +363,9 @@ PATH_SAVE = ".save v(a_u) v(gi_l) v(up) v(dn) i(vq) v(vreg) v(vdd) v(xpfu.armd) 
 
 # The lower loop's path (pfd_l compares gi_u with a_l) is the upper's deck with the halves'
 # names swapped and the reference inverted (inverted()), so that the lower half runs while ref
-# is low; the
-# lines below keep the product's own wiring (refgate's outputs, the combiner's inputs, the
-# pumps' reference outputs). The reference current's ripple at fref is filtered over tens of
-# cycles, so its phase against the pump's pulse does not matter.
+# is low; the lines below keep the product's own wiring (refgate's outputs, the combiner's
+# inputs, the pumps' reference outputs). The lower loop compares at the reference's rise, as
+# in the product, so the pumps' reference switches at its compare as it does there.
 HALF_FIXED = ("Xrg", "Xoc", "Xsc")
 HALF_NAMES = {"ibu": "ibl", "xfu": "xfl", "xmfu": "xmfl", "xmru": "xmrl", "xlfu": "xlfl", "xlru": "xlrl",
               "xecu": "xecl", "xpfu": "xpfl", "xcpu": "xcpl", "xcmu": "xcml", "xs4u": "xs4l", "xd2l": "xd2u",
