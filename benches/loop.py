@@ -280,6 +280,9 @@ def run2_control(level, locked, out, n_max=RUN2_SETTLE_MAX, after=STEP_AFTER):
               "      break",
               "    end",
               "  end",
+              f"  if k ge {n_max}",
+              "    break",
+              "  end",
               "  let eu0 = eu",
               "  let el0 = el",
               "  let k = k + 1",
@@ -527,9 +530,9 @@ def write_step_e(path, n, e_u, e_l):
             f.write(f"{int(k)} {a * 1e12:.4f} {b * 1e12:.4f}\n")
 
 
-def print_figures(pairs, suffix=""):
+def print_figures(pairs, suffix="", prefix=""):
     for name, value in pairs:
-        print(f"{name}{suffix} = {value:.6g}")
+        print(f"{prefix}{name}{suffix} = {value:.6g}")
 
 
 def measure_run(corner, data, first, stepped, locked_cycles, run1_locked, model, band, trims):
@@ -681,6 +684,14 @@ def main(argv=None):
     print_figures([(f"run2_e_{half}_cycle{k}_ps", e * 1e12) for half, es in (("u", d_u), ("l", d_l))
                    for k, e in enumerate(es, start=1)])
     if not k_s:
+        # where it stood: the last measured-length window of the record, under names of their own
+        try:
+            vreg = float(np.mean(data["vreg"][1]))
+            print_figures(measure.measure_loop(data, args.locked, corner.vdd, vreg, upper=("gi_u", "a_u"),
+                                               lower=("gi_l", "a_l"), first=len(d_u) - args.locked + 1),
+                          prefix="at_bound_")
+        except ValueError as error:
+            print(f"loop: no figures at the bound: {error}", file=sys.stderr)
         raise ValueError(f"run 2: the settling rule (|e| <= {RUN2_E_MAX * 1e12:g} ps, moving under "
                          f"{RUN2_MOVE * 1e12:g} ps a cycle) did not hold within {RUN2_SETTLE_MAX} cycles")
     # the deck's own measures against the record's
