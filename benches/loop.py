@@ -723,6 +723,6 @@ def _errors(data, half):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (simrun.SimError, modelbench.modelsim.ModelError, ValueError) as error:
+    except (simrun.SimError, modelbench.modelsim.ModelError, blockruns.spe.BenchError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -269,6 +269,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (simrun.SimError, modelsim.ModelError, ValueError, KeyError) as error:
+    except (simrun.SimError, modelsim.ModelError, blockruns.spe.BenchError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

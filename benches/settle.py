@@ -389,6 +389,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (simrun.SimError, ValueError) as error:
+    except (simrun.SimError, blockruns.spe.BenchError, ValueError) as error:
         print(f"settle: {error}", file=sys.stderr)
         sys.exit(1)
