@@ -311,8 +311,8 @@ def run2_control(level, locked, out, n_max=RUN2_SETTLE_MAX, after=STEP_AFTER):
 def run2(corner, band, vu, vl, locked, load, trims):
     """Run 2 on transistors from vctrl vu, vl: it settles until run2_control's rule holds, then
     the measured cycles, one unstepped rise and the step. Returns (record, settled cycle k_s,
-    {half: e per cycle 1..} as the deck echoed them, wall seconds); k_s is 0 when the rule did
-    not hold within RUN2_SETTLE_MAX cycles."""
+    e_u, e_l per cycle from 1 as the deck echoed them, wall seconds, the deck's edge level);
+    k_s is 0 when the rule did not hold within RUN2_SETTLE_MAX cycles."""
     start_ic, levels = start_lines(corner, vu, vl, load)
     cycles = RUN2_SETTLE_MAX + locked + 2 + STEP_AFTER
     level = 0.5 * levels["vreg"]
