@@ -19,6 +19,20 @@ pumps. Leaf `cells/vpsel/vpsel.sch`, ports
 - Both sources run always and are steered: the up source N9 (50 fins, 1 uA/fin, 5 times N3) and
   the down source N14 feed out or the dump node vd. No switch sits in series with a source, so the
   up path is the source and one 24-fin switch in the 0.215 V between vhi and vdd at ss.
+- Steering, alike on both sources: the pump makes its own switch drives from the detector's up
+  and dn, one first inverter each (N50/N51 on up, N58/N59 on dn, 6 fins: the detector's two
+  outputs see the same load, which keeps its window flags centred). The output switch turns on
+  first and the dump switch turns off one gate later (N52/N53 into N11, N56/N57 into N13), so at
+  a pulse's start the source's current moves from vd to out with both paths briefly open, and is
+  never cut off into a node that it then dumps into out; at the pulse's end the output switch
+  opens first and the source charges its node for one gate's delay, which then goes to vd. The
+  down side's drivers are the up side's scaled to N12's 16 fins (N54-N57, 4 fins). The detector's
+  upb and dnb are not used by the pump.
+  Before, the up source's output switch was driven by the detector's delayed complement upb and
+  its dump by up, while the down source's were driven the other way round: the up source was cut
+  off for the 12-13 ps of upb's delay at each pulse's start and dumped the charge it had stored
+  into out (0.38 fC at coincident pins, the whole -9.9 ps offset at the flip-flop pins;
+  design-review U2).
 - Matching: with no pulse both currents meet at vd, and a symmetrical amplifier (N17-N25, both
   input drains on diodes) holds vd at out by setting the down source's gate ng on C1 (1 pF). The
   down current thus equals the up current on the pumping devices, at out's own voltage.
@@ -35,6 +49,33 @@ pumps. Leaf `cells/vpsel/vpsel.sch`, ports
 - Preset needs en = 1: the buffer's bias comes from the reference.
 
 ## Figures (bench `cp`, schematic transistors)
+
+The steering alike (bench cp, `signoff sim signoff/clockmult.toml cp --corner tt,ss,ff`,
+one run a corner, on the cells of the merge ed4d631; schematic). Net charge is read on the second
+pump, which the bench now drives from a detector (`pfd`) whose ref and fb pins rise together every
+4 ns at code 16, armed, in normal mode, so that up, upb, dn and dnb are the detector's own with
+their skews; the pump under test keeps its kit-inverter drivers for the currents, the mismatch and
+the preset.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| net charge a comparison, coincident detector pins (fC) | -0.004 | +0.014 | -0.019 |
+| its phase equivalent, qnet / Icp (ps) | -0.08 | +0.27 | -0.49 |
+| up / down current at vmid (uA) | 46.43 / 46.40 | 52.81 / 52.75 | 39.73 / 39.76 |
+| up - down at vlo / vmid / vhi (%) | -0.24 / 0.06 / -0.10 | -0.07 / 0.10 / 0.08 | 0.55 / -0.08 / 0.15 |
+| preset error at vlo / vmid / vhi (mV) | 0.52 / -0.09 / -0.58 | 1.17 / 0.39 / -0.37 | 0.08 / -0.71 / -1.47 |
+| preset settling to 2 mV, worst level (ns) | **4.26** | **5.04** | **4.12** |
+| leakage (nA) | 0.12 | 0.12 | 0.03 |
+| supply power of one pump, pumping (uW) | 77.6 | 83.4 | 71.3 |
+
+With the old steering the same pfd-driven reading is 0.38 fC at tt (design-review U2, a run of
+bench spe's deck read with its slope); the kit-inverter drivers with coincident edges had read
+0.008 fC there. The preset still misses its 3 ns (pending `cp_preset_settle`, unchanged by the
+steering). Untrimmed offset at the flip-flop pins, at code 16 and vmid, with these cells: see
+doc/spe.md (bench spe's `offset_ps`).
+
+## Earlier figures (bench `cp`, schematic transistors)
+
 
 On 20 nm gates with junctions (bench cp, one run a corner; the last column is the pump before
 the stacks, with junctions, in the same bench):

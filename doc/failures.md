@@ -879,3 +879,41 @@ work runs named, not committed.
   while the up source's nodes still settled. The model then took an 18.7 ps detector offset,
   beyond the trim's reach, and did not lock at 225 MHz, and the loop bench's decay ratio read
   0.46. Fix: the pulses 1.5 ns after the start (41.4 / 39.0 uA at ff).
+
+## The pump's steering, the counter's load copy and the trimmed loop (after the 20 nm redraw)
+
+- **The pump's two steering pairs were wired unlike** (design-review U2; bench spe at tt, code 16:
+  offset -9.9 ps, -10.4 at ss): the up source's output switch ran on the detector's delayed
+  complement upb and its dump on up, the down source's the other way round, so the up source was
+  cut off for upb's 12-13 ps at each pulse's start and dumped the charge it had stored into out
+  (0.38 fC at coincident pins). Bench cp had read 0.008 fC, since it drove the four pins from
+  separate inverters with coincident edges. Fix: the pump makes its own drives, alike on both
+  sources: a first inverter from up (and from dn), the output switch on it, the dump switch one
+  gate later, so that no source is cut off into out. Bench cp reads its net charge on a pump
+  driven by a detector: -0.004 / +0.014 / -0.019 fC at tt / ss / ff.
+- **With the steering alike the untrimmed offset still read +2.1 / +3.6 / +0.7 ps** (a private
+  copy of spe's search and zero runs, tt / ss / ff), and resizing the pump's new drivers moved it
+  by under 1 ps either way (first inverter 3, 6 and 12 fins: +2.8 / +2.1 / +3.3 ps at tt). The
+  rest was the detector's sides: the ref side carried a 1 fF x kc capacitor as its copy of the
+  arming counter's clock load, an estimate, and the offset moved 3.4 ps per fF of it at tt and
+  5.2 at ss (0.5 fF: +0.27 / +0.53 ps). Fix: the copy made of the counter's own kind of load, its
+  four flops' clock gates as MOS capacitors (subckt `ckrep` in spice/clockmult.spice, used by the
+  top, bench spe and run 1's counter stand-in): +1.84 / +1.68 / +1.57 ps, flat over the corners.
+- **The pump's new drivers left the detector's dn unloaded, and its early window moved to 0 ps**
+  (bench model's detector sweep at tt, ss and ff: early set at -3 ps; the model's early flag
+  then sat 1.3-1.9 ps from its lock point): the logic bench's cold starts at ff did not lock
+  (5 failures on parameter sets regenerated with those cells). Fix: the down side's drive from dn
+  through its own first inverter, as the up side's from up (the detector's up and dn load
+  alike): early at -4.5 ps at every corner, late at +9.1 / +11.1 / +7.0 ps, and the logic bench
+  at 0 failures on the regenerated sets. Offset at the pins +1.59 / +0.92 / +1.22 ps.
+- **reach_ends at ss found a loop locked at the early window's edge** (logic bench on the sets
+  before the pump's steering: locked e -1.3 ps against an early window at -1.25 ps from the
+  charge's zero; one flagged cycle in ten, so 32 clean cycles never came and the acquisition
+  time-out recalibrated without end). A lock rule that tolerates sparse flags was tried and
+  withdrawn: it declares lock while the detector flags an error beyond its window. The cause was
+  the pump's offset, which put the charge's zero 7.8 ps from the flags' centre (doc/pfd.md); with
+  the steering alike the case passes under the rule of 32 clean cycles.
+- **reach_ends at ff: a top-band start over 1/16 slow lost its 8th edge** (logic bench, ff set:
+  the detector held UP for 757 ps and threw vctrl from 0.369 to 0.577 V, past vhi 0.501 V). Fix:
+  band 7, found reachable only towards vhi by the end-band check, starts the loop at vhi, its
+  fast side (rtl/cmu_band.sv).
