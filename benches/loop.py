@@ -120,14 +120,14 @@ def settle_cycles(k_loop, e_start=E_START, least=SETTLE_MIN):
     return min(max(n, least), SETTLE_MAX)
 
 
-def ref_pwl(cycles, vdd, delay=0.0):
-    """The reference: rises at T_START + k*Tref, falls duty*Tref later, both `delay` later,
-    10 ps edges; `cycles` whole cycles."""
+def ref_pwl(cycles, vdd, rise_delay=0.0):
+    """The reference: rises at T_START + k*Tref + rise_delay, falls at T_START + k*Tref +
+    duty*Tref, 10 ps edges; `cycles` whole cycles."""
     tref = 1 / FREF
     points = [(0.0, 0.0)]
     for k in range(cycles):
-        rise = T_START + k * tref + delay
-        fall = rise + DUTY * tref
+        rise = T_START + k * tref + rise_delay
+        fall = T_START + k * tref + DUTY * tref
         points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
@@ -169,16 +169,13 @@ def loop_body(corner, band, vu, vl, cycles, start_ic, out="loop.txt", trims=(16,
 Vdd vdd 0 {{vdd}}
 Vdrv vdrv 0 {{vdd}}
 Vrefsup vrefsup 0 {{vdd}}
-* reference through the divide-by-two's driver; its rising edges step once hold falls:
-* AND(unstepped, OR(delayed, hold)), the unstepped edge through a like OR gate
+* reference through the divide-by-two's driver; from the fall of hold on (while both are low)
+* the source follows the copy whose rising edges come STEP later. Kit gates in place of the
+* selector put their own rise and fall delays into the duty (3.1 ps of high time at tt).
 Vrefa refa 0 pwl({ref_pwl(cycles + 1, corner.vdd)})
 Vrefd refd 0 pwl({ref_pwl(cycles + 1, corner.vdd, STEP)})
-Vholds holds 0 {hold}
-Rhold holds hold 2k
-Chold hold 0 5f
-Xora 0 vrefsup 0 refa refau OR2x2_ASAP7_75t_L
-Xord 0 vrefsup hold refd refdh OR2x2_ASAP7_75t_L
-Xand 0 vrefsup refdh refau refs AND2x2_ASAP7_75t_L
+Vholds hold 0 {hold}
+Brefs refs 0 v = v(hold) > {corner.vdd / 2:.4g} ? v(refa) : v(refd)
 Xrbuf 0 vrefsup refs ref BUFx4_ASAP7_75t_L
 * band preset, trims at the codes found, pump on, no preset, no cal, regulator on
 {''.join(f'Vb{b} band{b} 0 ' + ('{vdd}' if bit else '0') + chr(10) for b, bit in zip((2, 1, 0), bits))}{trim_lines(trims)}
@@ -206,27 +203,11 @@ Cpclk pclk 0 1f
 """
 
 
-# the stepping gates at t = 0: (instance, cell, B, A), inputs low or high
-STEP_GATES = (("xora", "OR2x2_ASAP7_75t_L", 0, 0), ("xord", "OR2x2_ASAP7_75t_L", 1, 0),
-              ("xand", "AND2x2_ASAP7_75t_L", 1, 0))
-
-
-def gate_start(corner, under, cell, b, a):
-    """.ic lines holding the two-input kit gate `under` (pins VSS VDD B A Y) at its own
-    operating point with its inputs low (0) or high (1). Left to the deck's own operating
-    point, KLU found none at tt (node xora.n_m2_d) and run 1 fell back to the slower solver."""
-    level = lambda x: "{vdd}" if x else "0"  # noqa: E731
-    body = f"Vdd vdd 0 {{vdd}}\nVb b 0 {level(b)}\nVa a 0 {level(a)}\nXg 0 vdd b a out {cell}\nCout out 0 1f"
-    values = simrun.operating_point(corner, f"op_{under}", body)
-    return simrun.ic_lines(values, "xg", under)
-
-
 def start_lines(corner, vu, vl, load):
     """.ic lines of the loop deck's start: blocks at their own operating points, both halves
     stopped (ref and ckout low), each vctrl preset; and the regulator's levels."""
     start_ic = freerun.kit_start(corner, "BUFx4_ASAP7_75t_L", "xrbuf", 0) + "\n" + \
         freerun.kit_start(corner, "BUFx12f_ASAP7_75t_L", "xdrv", 0)
-    start_ic += "".join("\n" + gate_start(corner, *g) for g in STEP_GATES)
     ldo_ic, levels = freerun.ldo_start(corner, "xdut.xldo", load)
     start_ic += "\n" + ldo_ic + f"\n.ic v(xdut.a_u)={levels['vreg']:.6g} v(xdut.a_l)={levels['vreg']:.6g}"
     start_ic += "\n" + freerun.cp_start(corner, "xdut.xcpu", vu, levels["vmid"])

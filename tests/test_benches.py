@@ -143,13 +143,13 @@ def test_write_step_e_columns(tmp_path):
 
 
 @pytest.mark.parametrize("delay", [0.0, 20e-12])
-def test_ref_pwl_moves_both_edges_by_its_delay(delay):
+def test_ref_pwl_moves_the_rising_edges_only(delay):
     pts = np.array(loop.ref_pwl(4, 0.7, delay).split(), float).reshape(-1, 2)
     t, v = pts[:, 0], pts[:, 1]
     rises = measure_crossings(t, v, 0.35, "rise")
     falls = measure_crossings(t, v, 0.35, "fall")
-    base = loop.T_START + TREF * np.arange(4) + delay
-    assert rises == pytest.approx(base, abs=1e-15)
+    base = loop.T_START + TREF * np.arange(4)
+    assert rises == pytest.approx(base + delay, abs=1e-15)
     assert falls == pytest.approx(base + loop.DUTY * TREF, abs=1e-15)
 
 

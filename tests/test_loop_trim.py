@@ -320,12 +320,13 @@ def test_trim_lines_set_each_halfs_bits():
         loop.trim_lines((32, 16))
 
 
-def test_loop_body_steps_the_reference_through_kit_gates():
+def test_loop_body_steps_the_reference_where_hold_falls():
     body = loop.loop_body(FakeCorner(), 3, 0.3, 0.4, 6, "", trims=(25, 24), step_from=4)
-    assert "Xand 0 vrefsup refdh refau refs AND2x2_ASAP7_75t_L" in body
+    assert "Brefs refs 0 v = v(hold) > 0.35 ? v(refa) : v(refd)" in body
+    assert "Xrbuf 0 vrefsup refs ref BUFx4_ASAP7_75t_L" in body
     hold = next(ln for ln in body.splitlines() if ln.startswith("Vholds "))
     assert f"{loop.hold_drop(4) + 5e-12:.4e} 0)" in hold
     assert "Vtl3 tl3 0 {vdd}" in body and ".control\nrun\nwrdata loop.txt" in body
     steady = loop.loop_body(FakeCorner(), 3, 0.3, 0.4, 6, "")
-    assert "Vholds holds 0 {vdd}" in steady and "Vtu4 tu4 0 {vdd}" in steady and "Vtu3 tu3 0 0" in steady
+    assert "Vholds hold 0 {vdd}" in steady and "Vtu4 tu4 0 {vdd}" in steady and "Vtu3 tu3 0 0" in steady
     assert math.isclose(loop.hold_drop(4), loop.T_START + 3.75 / loop.FREF)
