@@ -210,6 +210,28 @@ period less the one before, about 20 ps; falling edges stay). Each half's respon
 against its own last run before the step, so a static offset between model and transistors
 is not counted; bench loop prints both locked e (e_u_ps, e_u_model_ps) beside each other.
 
+### Figures of the offset from the search (bench model, tt)
+
+One run of bench model at tt (0.7 V, 25 C) on this branch after the rewired pump's merge
+(commit f765450), run folder build/signoff/model_tt3; schematic block runs, then the model in
+Icarus. The table above is the older run's; these rows replace its detector and trim rows.
+
+| figure | value | source |
+|---|---|---|
+| cal-mode offset: width run / each half's search (pfd_cal_e_width_ps, pfd_cal_e_u_ps, pfd_cal_e_l_ps) | -1.79 / -3.22 / -3.26 ps | schematic |
+| the offsets of the search's ten cycles against their mean, worst (pfd_cal_e_spread_ps) | 0.55 ps | schematic |
+| read-out threshold (CMP_OFF); the comparator's own offset | -0.40 mV; -2.19 mV | schematic |
+| trim codes: the transistors' search / the logic's search on the model, upper and lower | 14, 14 / 14, 14 | schematic / model around the RTL |
+| locked e at code 16 / at the model's codes (e_untrimmed_ps, e_after_trim_ps) | +0.19 / -1.83 ps | model |
+| supply_pp_ps; lock_us; dj_lock_ps | 1.82 ps; 1.74 us; 7.56 ps | model |
+| wall time: search / block runs / bench | 91 / 265 / 354 s |  |
+
+The trimmed model locks 1.8 ps early, as the transistor loop does at the same codes (bench
+loop, tt: e -2.02 / -2.04 ps after ten cycles of run 2): the search nulls cal mode, and the
+feedback mux's normal path is slower than its cal path (1.68 ps at tt and 2.51 ps at ss,
+`spe.tg_shifts` without mismatch, 1 ps and 0.5 ps steps within 3 fs), which the width runs'
+normal less cal mode carries.
+
 ## Not modelled
 
 The regulator's discharge, the comparator's hysteresis and kickback, the prescaler's speed
