@@ -28,13 +28,20 @@ F_LO, F_HI = 1e6, 2e9            # integration band of the output's phase noise
 CLOOP = 450e-15                  # each half's loop capacitor, times kc
 T_ON = 30e-12                    # pump on-time at lock: the pfd's reset width (plan: 20-30 ps)
 REF_RJ = 1e-12                   # assumed reference jitter, rms, white per reference edge
-Q_KICK = 0.1e-15                 # kick charge: a shift of about 1-2 ps
+KICK_SHARE = 0.005               # a kick's charge: this share of C*V at its node and bias point
 KICK_BASE = 2e-12                # triangular kick, this wide at its base
-SETTLE = 45e-12                  # a kick's shift has settled this long after it
-N_PHASES = 48                    # bias points per oscillator period for .noise
+SETTLE_T = 1.0                   # a kick's shift read from this many periods after it: the band
+                                 # capacitors behind their switches hold part of a kick for most of one
+GAP_T = 1.5                      # least spacing of the line's kicks, in periods
+N_CAP = 24                       # bias points a period for the line's node capacitances
+N_PHASES = 96                    # bias points per oscillator period for .noise: 2.6 ps, a third of
+                                 # the flip-flop's narrowest ISF peak
 N_BUF_PHASES = 20                # bias points over a buffer's edge
 DV_CTRL = 0.02                   # half-steps of the sensitivity runs (V)
 DV_REG = 0.01
+CAP_FREQ = 1e9                   # a node's capacitance read at the ring's own frequency
+CP_GAIN_FREQS = (1e6, 50.5e6, 1e8)   # the pump's response to its bias: over the loop's inputs
+F_SCREF = (1e5, 1e9)             # the reference's noise runs, 10 points a decade
 
 # the line's ring nodes (five inversions)
 RING = ("d", "n1", "d2", "a", "nd")
@@ -209,7 +216,7 @@ def twin_shift(kicked, clean, level, max_shift=50e-12):
     return t[order], np.concatenate(shifts)[order]
 
 
-def kick_shifts(times, shifts, kick_times, settle=SETTLE, before=False):
+def kick_shifts(times, shifts, kick_times, settle, before=False):
     """The shift (s) that each kick adds: the median of D over the edges between settle after
     the kick and the next kick, less the median between settle after the previous kick and
     this one (with before, also that earlier median: the kicked copy's lag at the kick).
@@ -442,6 +449,67 @@ def held_line_body(volts, vreg, vctrl, band):
     return "\n".join(lines)
 
 
+def caps_body(held):
+    """A held deck (held_line_body, held_buffer_body, held_gate_body) turned into one that
+    reads each held node's capacitance at its bias point: each holding source driven in turn
+    (ac 1 V), the imaginary part of its current over 2 pi f at CAP_FREQ (to ground and to the
+    other held nodes); the noise analysis and its summing chain dropped."""
+    lines, count, inside = [], 0, False
+    for line in held.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0].lower() == ".control":
+            inside = True
+        if inside:
+            inside = w[0].lower() != ".endc"
+            continue
+        if re.fullmatch(r"Vh\d+", w[0]):
+            if len(w) != 4:
+                raise NoiseError(f"held deck: holding source '{line}' is not 'Vh<k> net 0 volts'")
+            lines.append(f"{w[0]} {w[1]} 0 dc {w[3]} ac 0")
+            count += 1
+        elif re.fullmatch(r"Hs\d+", w[0]) or line.strip().lower() == ".options sparse":
+            # KLU solves the ac runs twenty times faster than Sparse, with the same answer
+            continue
+        else:
+            lines.append(re.sub(r"\s+ac\s+1\s*$", "", line))
+    if count == 0:
+        raise NoiseError("held deck: no holding sources")
+    lines.append(".control")
+    for k in range(count):
+        lines += [f"alter vh{k} acmag = 1", f"ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}",
+                  f"let cap{k} = -imag(i(vh{k})) / (2 * pi * {CAP_FREQ:g})", f"print cap{k}",
+                  f"alter vh{k} acmag = 0"]
+    lines.append(".endc")
+    return "\n".join(lines), count
+
+
+def run_caps(corner, name, held):
+    """Each held node's capacitance (F) at the bias point of a held deck, in the deck's order."""
+    body, count = caps_body(held)
+    text, _ = simrun.run(simrun.write_deck(corner, name, body))
+    return read_caps(text, count)
+
+
+def read_caps(text, count):
+    """The capacitances cap0..cap<count-1> (F) that a capacitance deck printed, in order.
+    Raises NoiseError for one missing, printed twice, or not positive."""
+    out = []
+    for k in range(count):
+        found = re.findall(rf"(?im)^\s*cap{k}\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise NoiseError(f"capacitance deck: cap{k} printed {len(found)} times")
+        try:
+            c = float(found[0])
+        except ValueError:
+            raise NoiseError(f"capacitance deck: cap{k} = {found[0]} is not a number") from None
+        if not c > 0:
+            raise NoiseError(f"capacitance deck: cap{k} = {c:g} F is not positive")
+        out.append(c)
+    return out
+
+
 def line_device_nodes(netlist_text):
     """{device name as .noise prints it (n.xs1.n2): ring node} for the held line deck."""
     out = {}
@@ -509,11 +577,23 @@ def twin_body(band, vctrl, tstop, kicks, out, start_ic, step="1p"):
     return "\n".join(lines)
 
 
-def run_twin(corner, name, band, vctrl, tstop, kicks, start_ic, step="1p"):
-    """Run the twin deck; returns {net: (t, v)} of both copies' nodes and vreg."""
-    deck = simrun.write_deck(corner, name, twin_body(band, vctrl, tstop, kicks, f"{name}.txt", start_ic, step),
-                             composites=["ghalf"])
-    simrun.run(deck, outputs=[f"{name}.txt"])
+def run_twin(corner, name, band, vctrl, tstop, kicks, start_ic, step="1p", steps_used=None):
+    """Run the twin deck; returns {net: (t, v)} of both copies' nodes and vreg. A run that
+    stops on a time step too small is run once more at 0.9 times the step (it stopped once at
+    tt, band 3, 13.7 ns into 44 ns, on the switched-off band capacitors' floating gates; 0.9 ps
+    ran through); the step used is appended to steps_used."""
+    for k, st in enumerate((step, f"{0.9 * float(step.rstrip('p')):.3g}p")):
+        deck = simrun.write_deck(corner, name, twin_body(band, vctrl, tstop, kicks, f"{name}.txt", start_ic, st),
+                                 composites=["ghalf"])
+        try:
+            simrun.run(deck, outputs=[f"{name}.txt"])
+            break
+        except simrun.SimError as err:
+            if k == 1 or not re.search(r"(?i)timestep too small", str(err)):
+                raise
+            deck.with_suffix(".log").rename(deck.with_suffix(".step1.log"))
+    if steps_used is not None:
+        steps_used.append(float(st.rstrip("p")))
     names = twin_nodes("k") + twin_nodes("c") + ["vreg"]
     return measure.read_wrdata(corner.dir / f"{name}.txt", names)
 
@@ -665,11 +745,17 @@ def gate_jitter(corner, vreg, step="1p"):
     ref_r = measure.crossings(*pre["ref"], vdd / 2, "rise")[-1]
     ref_f = measure.crossings(*pre["ref"], vdd / 2, "fall")[-1]
     k_up, k_low = 0, 0
+    order = GATE_UP + GATE_LOW
     for (block, node, edge), ref_edge in targets:
         lev = vdd / 2 if block == "refgate" else vreg / 2
         c = measure.crossings(*pre[gate_net(block, node, "c")], lev, edge)
         ref0 = ref_r if ref_edge == "rise" else ref_f
         delay = c[c > ref0 - 5e-12][0] - ref0
+        # the kicks' charge from the node's capacitance at its own crossing in the clean run
+        t_pre = ref0 + delay
+        volts = {(b, n): float(np.interp(t_pre, *pre[gate_net(b, n, "c")])) for b, n, _ in order}
+        caps = run_caps(corner, "noise_gate_caps", held_gate_body(volts, vreg, float(np.interp(t_pre, *pre["ref"]))))
+        q = KICK_SHARE * caps[order.index((block, node, edge))] * (vdd if block == "refgate" else vreg)
         for off in EDGE_OFFSETS:
             if ref_edge == "rise":
                 k_up += 1
@@ -678,12 +764,12 @@ def gate_jitter(corner, vreg, step="1p"):
                 k_low += 1
                 r = ref_f + k_low * GATE_PERIOD
             t = r + delay + off
-            kicks.append((t, gate_net(block, node, "k"), Q_KICK))
-            plan.append((t, block, node, edge, ref_edge, r))
+            kicks.append((t, gate_net(block, node, "k"), q))
+            plan.append((t, block, node, edge, ref_edge, r, q))
     tstop = max(p[0] for p in plan) + GATE_PERIOD
     data = run_gate(corner, "noise_gate", vreg, tstop, sorted(kicks), step)
     samples = {}
-    for t, block, node, edge, ref_edge, r in plan:
+    for t, block, node, edge, ref_edge, r, q in plan:
         out_net, out_lev = ("gik", vreg / 2) if ref_edge == "rise" else ("glk", vdd / 2)
         ok = measure.crossings(*data[out_net], out_lev, "rise")
         oc = measure.crossings(*data[out_net[:-1] + "c"], out_lev, "rise")
@@ -693,7 +779,7 @@ def gate_jitter(corner, vreg, step="1p"):
         lev = vdd / 2 if block == "refgate" else vreg / 2
         cross = measure.crossings(*data[gate_net(block, node, "c")], lev, edge)
         offset = t - cross[int(np.argmin(abs(cross - t)))]
-        samples.setdefault((block, node), []).append((offset, (ok[0] - oc[0]) / Q_KICK))
+        samples.setdefault((block, node), []).append((offset, (ok[0] - oc[0]) / q))
     dmap = gate_device_nodes(corner.netlist.read_text())
     parts = {}
     for name, group, ref_edge in (("up", GATE_UP, "rise"), ("low", GATE_LOW, "fall")):
@@ -755,10 +841,18 @@ print i(vh)
 .endc"""
 
 
-def cp_body(vdd, vout, vmid, vng, ib):
+def cp_body(vdd, vout, vmid, vng, ib, gain=False):
     """The pump with up and dn both on, as for the pfd's reset width at lock, out held at the
     lock point and ng held where the servo left it between pulses (its 1 pF holds it through
-    a pulse): the noise of the output current."""
+    a pulse): the noise of the output current, or (gain) the output current's response to its
+    bias current at CP_GAIN_FREQS, as gain0.. (A/A)."""
+    if gain:
+        lines = [f"ac lin {len(CP_GAIN_FREQS)} {CP_GAIN_FREQS[0]:g} {CP_GAIN_FREQS[-1]:g}"]
+        lines += [f"let gain{k} = mag(i(vh))[{k}]\nprint gain{k}" for k in range(len(CP_GAIN_FREQS))]
+        control, ib_line = "\n".join(lines), f"Iib ib 0 dc {ib:.6e} ac 1"
+    else:
+        control = "set filetype=ascii\nnoise v(s) Vh lin 2 1e6 1e9 1\nsetplot noise1\nwrite noise.raw"
+        ib_line = f"Iib ib 0 {ib:.6e}"
     return f"""Vdd vdd 0 {{vdd}}
 Vup up 0 {vdd:.4f}
 Vupb upb 0 0
@@ -767,18 +861,49 @@ Vdnb dnb 0 0
 Ven en 0 {{vdd}}
 Vpre preset 0 0
 Vvp vp 0 {vmid:.6f}
-Vh out 0 dc {vout:.6f} ac 1
+Vh out 0 dc {vout:.6f} ac {0 if gain else 1}
 Vng xcp.ng 0 {vng:.6f}
 Hs s 0 Vh 1
 Xcp up dn upb dnb en preset vp ib out vdd 0 cp
-Iib ib 0 {ib:.6e}
+{ib_line}
+.options sparse
+.control
+{control}
+.endc"""
+
+
+def scref_body(vdd, state, analysis):
+    """The pumps' current reference at its settled state with its switches still (ref low),
+    x held at its mean (the switched capacitor's node, ac 1 V: the input) and mb at its mean,
+    each output on a pump's bias diode: one noise analysis of the current into mb (the servo's
+    noise referred to x) or of the upper output's current (the output stage's own noise)."""
+    out = {"servo": "s1", "output": "s2"}[analysis]
+    return f"""Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vref ref 0 0
+Xsc ref en ibu ibl vdd 0 scref
+Vmu ibu du 0
+{freerun.bias_diode("Nu", "du")}
+{freerun.bias_diode("Nl", "ibl")}
+Vx xsc.x 0 dc {state["xsc.x"]:.6f} ac 1
+Vmb xsc.mb 0 dc {state["xsc.mb"]:.6f}
+Hs1 s1 0 Vmb 1
+Hs2 s2 0 Vmu 1
 .options sparse
 .control
 set filetype=ascii
-noise v(s) Vh lin 2 1e6 1e9 1
+noise v({out}) Vx dec 10 {F_SCREF[0]:g} {F_SCREF[1]:g}
 setplot noise1
 write noise.raw
 .endc"""
+
+
+def scref_cap(netlist_text, corner):
+    """The reference's switched capacitor (F): the capacitor on its node ct, at the corner's kc."""
+    found = re.findall(r"(?im)^\s*c\w*\s+ct\s+vss\s+\{\s*([\d.]+)f\s*\*\s*kc\s*\}", netlist_text)
+    if len(found) != 1:
+        raise NoiseError(f"scref: {len(found)} capacitors found on ct, expected one")
+    return float(found[0]) * 1e-15 * corner.kc
 
 
 def ldo_body(load):
@@ -797,19 +922,21 @@ write noise.raw
 
 
 # ---- the kick plan -------------------------------------------------------------------------
-GAP = 140e-12                    # least spacing of the line's kicks: a starved fall of 80 ps holds no
-                                 # other ring edge, and each window after a kick's settling needs one
 G_GUESS = 2.0                    # |d ln T/d vctrl| (1/V) to aim the first sensitivity run
+FLIP_OFFSETS = (-24e-12, -16e-12, -10e-12, -5e-12, -1e-12, 3e-12, 7e-12, 12e-12)
 LINE_TARGETS = (
     # one ISF shape pooled over the dstage outputs, 32 phases of its own falling edge
     [(STAGES[j % len(STAGES)], "fall", (j + 0.5) / 32, "phase", 1.0) for j in range(32)]
-    # the flip-flop's nodes: narrow peaks on each edge, two kicks in each
-    + [(n, edge, off, "s", 1.0) for n in FLIP for edge in ("fall", "rise") for off in (-7e-12, 3e-12)]
+    # the flip-flop's nodes, each its own: a coarse scan of the period (d's plateau while high)
+    # and the peak about each edge, which spans -25 to +12 ps of a's edges at tt
+    + [(n, "fall", (j + 0.5) / 6, "phase", 1.0) for n in FLIP for j in range(6)]
+    + [(n, edge, off, "s", 1.0) for n in FLIP for edge in ("fall", "rise") for off in FLIP_OFFSETS]
     # the linearity check: half kicks late in the cycle, where the shifts are largest, each
-    # beside a full kick at its own node and phase
+    # planned next to a full kick at its own node and phase
     + [(n, "fall", ph, "phase", f) for n, ph in zip(STAGES + STAGES, (0.85, 0.88, 0.91, 0.94))
        for f in (0.5, 1.0)])
-FLIP_WINDOW = (-17e-12, 13e-12)  # a flip-flop node's ISF is zero outside this, about each edge
+# each half kick's full partner: the next target (the same node, edge and phase)
+PAIRS = {i: i + 1 for i, tg in enumerate(LINE_TARGETS) if tg[4] == 0.5}
 EDGE_OFFSETS = (-12e-12, -6e-12, 0.0, 6e-12, 12e-12)   # kicks about a buffer node's own edge
 BUFFER_TARGETS = ([("ocomb", n, off) for n in OCOMB[:-1] for off in EDGE_OFFSETS]
                   + [("ocomb", "ckout", off) for off in (-4e-12, 0.0)]
@@ -841,50 +968,62 @@ def last_crossings(data, nets, level, t_max=np.inf):
 
 def expected_isf(phase, rise, flip):
     """A rough ISF (s/C) by phase from a node's falling edge, for planning alone: the dstage
-    outputs' plateau before each fall and dip at each rise, the flip-flop's peaks at both."""
+    outputs' plateau over their starved fall and dip at each rise, the flip-flop's peaks at
+    both (as the kicks read at tt and ff)."""
     near = lambda p, c, w: abs((p - c + 0.5) % 1.0 - 0.5) < w
     if flip:
-        return 1.5e4 if near(phase, 0.0, 0.06) else (-1.5e4 if near(phase, rise, 0.06) else 0.0)
-    if phase > 0.8 or phase < 0.05:
-        return 3e4
-    return -1e4 if near(phase, rise, 0.1) else 0.0
+        return 1.5e4 if near(phase, 0.0, 0.06) else (-1e4 if near(phase, rise, 0.06) else 0.0)
+    if phase > 0.65 or phase < 0.06:
+        return 1.2e4
+    return -0.8e4 if near(phase, rise, 0.1) else 0.0
 
 
-def plan_line_kicks(last, period, t_start, inst="xhk", a_net="ak"):
+def plan_line_kicks(last, period, t_start, charge=None, inst="xhk", a_net="ak"):
     """Kick times, nets and charges for LINE_TARGETS from the last edges of a clean run: each
-    target at its phase in the earliest period that keeps GAP from the kick before (greedy,
-    the soonest target first). The kicked copy drifts by each kick's shift: a rough ISF
-    predicts the drift, each kick's sign is chosen to pull it back toward zero, and each
-    kick's time follows the drift, so the kicks land near their phases."""
+    target at its phase in the earliest period that keeps GAP_T periods from the kick before
+    (greedy, the soonest target first; the flip-flop's nodes before the stages', while the
+    drift is small, since their ISF is read from two kicks an edge; a half kick's full partner
+    next after it). charge(net,
+    t) is the full kick's charge at that node and time (KICK_SHARE of its C*V there). The
+    kicked copy drifts by each kick's shift: a rough ISF predicts the drift, each kick's sign
+    is chosen to pull it back toward zero, and each kick's time follows the drift, so the
+    kicks land near their phases. Returns [(time, net, charge, target index)]."""
     remaining = list(range(len(LINE_TARGETS)))
-    t_prev, plan, drift = t_start - GAP, [], 0.0
+    gap = GAP_T * period
+    t_prev, plan, drift, forced = t_start - gap, [], 0.0, None
     while remaining:
         best = None
-        for i in remaining:
+        flips = [i for i in remaining if LINE_TARGETS[i][0] in FLIP]
+        for i in ([forced] if forced is not None else flips or remaining):
             node, edge, off, unit, _ = LINE_TARGETS[i]
             base = last[(ring_net(node, inst, a_net), edge)] + drift + (off * period if unit == "phase" else off)
-            t = base + math.ceil((t_prev + GAP - base) / period) * period
+            t = base + math.ceil((t_prev + gap - base) / period) * period
             if best is None or t < best[0]:
                 best = (t, i)
         t, i = best
         remaining.remove(i)
+        forced = PAIRS.get(i) if PAIRS.get(i) in remaining else None
         node, edge, off, unit, factor = LINE_TARGETS[i]
         net = ring_net(node, inst, a_net)
         fall = last[(net, "fall")] + drift
         rise = ((last[(net, "rise")] - last[(net, "fall")]) / period) % 1.0
         h = expected_isf(((t - fall) / period) % 1.0, rise, node in FLIP)
         sign = -1.0 if (drift * h > 0 or (h == 0 and len(plan) % 2)) else 1.0
-        q = sign * factor * Q_KICK
+        full = charge(net, t) if charge is not None else 0.1e-15
+        if not full > 0:
+            raise NoiseError(f"kick on {net} at {t:.4g} s: charge {full:g} C is not positive")
+        q = sign * factor * full
         plan.append((t, net, q, i))
         drift += h * q
         t_prev = t
     return plan
 
 
-def plan_buffer_kicks(last, period, t_start, vdd):
+def plan_buffer_kicks(last, period, t_start, charge=None):
     """Buffer kicks after the line's: one combiner kick on a's fall and one level-up kick on
-    a's rise in each period, each at its offset from its node's own edge. Returns
-    [(time, net, charge, target index, time of the driving edge of a)]."""
+    a's rise in each period, each at its offset from its node's own edge; charge(block, node,
+    t) is the kick's charge there (KICK_SHARE of its C*V). Returns [(time, net, charge, target
+    index, time of the driving edge of a)]."""
     oc = [i for i, tg in enumerate(BUFFER_TARGETS) if tg[0] == "ocomb"]
     lv = [i for i, tg in enumerate(BUFFER_TARGETS) if tg[0] == "lvlup"]
     plan = []
@@ -899,7 +1038,11 @@ def plan_buffer_kicks(last, period, t_start, vdd):
             net = buffer_net(block, node, "k")
             delay = (last[(net, BUFFER_EDGE[(block, node)])] - a_last) % period
             a_edge = a_last + (k0 + j) * period
-            plan.append((a_edge + delay + off, net, Q_KICK, i, a_edge))
+            t = a_edge + delay + off
+            q = charge(block, node, t) if charge is not None else 0.1e-15
+            if not q > 0:
+                raise NoiseError(f"kick on {net} at {t:.4g} s: charge {q:g} C is not positive")
+            plan.append((t, net, q, i, a_edge))
     return sorted(plan)
 
 
@@ -914,6 +1057,8 @@ def budget(m, edges=None):
       g, c_loop, cp_white, cp_flicker   |d ln T/d vctrl| (1/V), the loop capacitor (F), and the
                        pump's output noise with up and dn on, S = cp_white + cp_flicker/f (A^2/Hz)
       t_on             the pump's on-time a cycle at lock (s)
+      f_scref, s_scref the pumps' reference's noise as the pump's output sees it with up and
+                       dn on (A^2/Hz at Hz; slow: it acts as a charge t_on x its current)
       comb_var, comb_flicker   the combiner's white jitter an edge (s^2) and its delay wander
                        coefficient (s^2; S = comb_flicker/f)
       lvl_var, lvl_flicker     the same for one level-up (the pfd has two a half)
@@ -948,6 +1093,11 @@ def budget(m, edges=None):
     gain = m["g"] / m["c_loop"]
     s_cp = gain ** 2 * (m["cp_white"] * m["t_on"] / fref + m["t_on"] ** 2 * m["cp_flicker"] / fc)
     hist["cp"], _ = spread(loop, fc, dfc, s_cp, response_c(loop, fc), None, edges)
+    f_r, s_r = np.asarray(m["f_scref"], float), np.asarray(m["s_scref"], float)
+    if f_r.size < 2 or np.any(np.diff(f_r) <= 0) or np.any(s_r <= 0) or f_r[0] > fc[0] or f_r[-1] < fc[-1]:
+        raise NoiseError("the pumps' reference's noise spectrum missing, garbled or short of the band")
+    s_sc = gain ** 2 * m["t_on"] ** 2 * np.exp(np.interp(np.log(fc), np.log(f_r), np.log(s_r)))
+    hist["scref"], _ = spread(loop, fc, dfc, s_sc, response_c(loop, fc), None, edges)
 
     s_lvl = 2 * (2 * m["lvl_var"] / fref + m["lvl_flicker"] / fc)
     h_lvl, _ = spread(loop, fc, dfc, s_lvl, response_e(loop, fc), None, edges)
@@ -977,11 +1127,13 @@ def budget(m, edges=None):
 
 def figures(var):
     """The printed figures (ps rms) from the variances by source."""
-    own = var["osc"] + var["ldo"] + var["cp"] + var["buf"]
+    own = var["osc"] + var["ldo"] + var["cp"] + var["scref"] + var["buf"]
     return {"rj_ps": math.sqrt(own) * 1e12,
             "rj_osc_ps": math.sqrt(var["osc"]) * 1e12,
             "rj_ldo_ps": math.sqrt(var["ldo"]) * 1e12,
-            "rj_cp_ps": math.sqrt(var["cp"]) * 1e12,
+            "rj_cp_ps": math.sqrt(var["cp"] + var["scref"]) * 1e12,
+            "rj_cp_pump_ps": math.sqrt(var["cp"]) * 1e12,
+            "rj_scref_ps": math.sqrt(var["scref"]) * 1e12,
             "rj_buf_ps": math.sqrt(var["buf"]) * 1e12,
             "rj_comb_ps": math.sqrt(var["comb"]) * 1e12,
             "rj_lvlup_ps": math.sqrt(var["lvlup"]) * 1e12,
@@ -1034,9 +1186,10 @@ def operating_point(corner, band, vctrl, lv):
 
 
 def pump(corner, v_lock, vmid):
-    """The pump's output noise with up and dn on (white A^2/Hz, flicker A^2) and its current.
-    Its bias is the reference's settled current at 250 MHz as a noiseless source: the
-    reference's own noise is left out (it runs switched and has no operating point)."""
+    """The pump's output noise with up and dn on (white A^2/Hz, flicker A^2), its current, and
+    the largest response of its output current to its bias current over CP_GAIN_FREQS (A/A;
+    up and dn follow ib alike, so this is their difference). Its bias is the reference's
+    settled current at 250 MHz as a noiseless source here; scref_noise adds the reference's."""
     ib = freerun.scref_state(corner)["ib"]
     deck = simrun.write_deck(corner, "noise_cp_bias", cp_bias_body(corner.vdd, v_lock, vmid, ib))
     text, _ = simrun.run(deck)
@@ -1046,7 +1199,42 @@ def pump(corner, v_lock, vmid):
         raise NoiseError("the pump's bias run printed no ng or no up current")
     raw, _ = run_noise_deck(corner, "noise_cp", cp_body(corner.vdd, v_lock, vmid, float(ng[0]), ib))
     parts = device_noise(raw, 1e9, 1e6).values()
-    return sum(w for w, _ in parts), sum(a for _, a in parts), abs(float(icp[0]))
+    deck = simrun.write_deck(corner, "noise_cp_gain", cp_body(corner.vdd, v_lock, vmid, float(ng[0]), ib, gain=True))
+    text, _ = simrun.run(deck)
+    gains = []
+    for k in range(len(CP_GAIN_FREQS)):
+        found = re.findall(rf"(?im)^\s*gain{k}\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise NoiseError(f"the pump's gain run printed gain{k} {len(found)} times")
+        gains.append(float(found[0]))
+    return sum(w for w, _ in parts), sum(a for _, a in parts), abs(float(icp[0])), max(gains)
+
+
+def scref_noise(corner, gain):
+    """The pumps' reference's current noise as the pump's output sees it while up and dn are
+    on (A^2/Hz at F grid): gain^2 (S_out + (ib/(vdd - vx))^2 (S_x + 4 k T / (C_ref fref))), with
+    S_out the output stage's own noise (mb held), S_x the servo's noise referred to x (the
+    divider, the amplifier, the compensation), and 4 k T / (C_ref fref) the switched
+    capacitor's own (its equivalent resistor's), through the loop that sets ib = ratio C_ref
+    (vdd - vx) fref. The loop's part is taken at every frequency up to fref/2: an upper bound
+    above the reference's own loop bandwidth."""
+    state = freerun.scref_state(corner)
+    raw_s, _ = run_noise_deck(corner, "noise_scref_servo", scref_body(corner.vdd, state, "servo"))
+    raw_o, _ = run_noise_deck(corner, "noise_scref_out", scref_body(corner.vdd, state, "output"))
+    for raw, key in ((raw_s, "inoise_spectrum"), (raw_o, "onoise_spectrum")):
+        if key not in raw or "frequency" not in raw:
+            raise NoiseError(f"the reference's noise run wrote no {key}")
+    f = raw_o["frequency"]
+    if f.size != raw_s["frequency"].size or np.any(abs(raw_s["frequency"] / f - 1) > 1e-9):
+        raise NoiseError("the reference's two noise runs differ in frequency")
+    c_ref = scref_cap(corner.netlist.read_text(), corner)
+    transfer = state["ib"] / (corner.vdd - state["xsc.x"])
+    kt = 1.380649e-23 * (corner.temp + 273.15)
+    s_x = raw_s["inoise_spectrum"] ** 2 + 4 * kt / (c_ref * FREF)
+    s_ib = raw_o["onoise_spectrum"] ** 2 + transfer ** 2 * s_x
+    return f, gain ** 2 * s_ib, {"scref_ib_ua": state["ib"] * 1e6, "scref_transfer_us": transfer * 1e6,
+                                 "scref_cref_ff": c_ref * 1e15, "cp_ib_gain": gain,
+                                 "scref_ib_1mhz_pa": math.sqrt(float(np.interp(1e6, f, s_ib))) * 1e12}
 
 
 def regulator_noise(corner, load):
@@ -1056,16 +1244,18 @@ def regulator_noise(corner, load):
     return raw["frequency"], raw["onoise_spectrum"] ** 2
 
 
-def line_isf(data, plan, stop, period, level):
-    """ISF samples of the line's nodes from the twin run: {node: (phases of its own falling
-    edge, h s/C)} for full kicks, and the half kicks as (node, phase, h)."""
+def line_isf(data, plan, start, stop, period, level):
+    """ISF samples of the line's nodes from the twin run, its kicks between start and stop:
+    {node: (phases of its own falling edge, h s/C)} for full kicks, the half kicks as (node,
+    phase, h), and a record of every kick (time, node, phase, factor, charge, shift, the
+    kicked copy's lag before it)."""
     kicked = [data[ring_net(n, "xhk", "ak")] for n in RING]
     clean = [data[ring_net(n, "xhc", "ac")] for n in RING]
     times, shifts = twin_shift(kicked, clean, level)
-    kick_t = [k[0] for k in plan] + [stop]
-    steps, lag = kick_shifts(times, shifts, kick_t, before=True)
-    samples, halves = {}, []
-    for (t, net, q, i), step, d in zip(plan, steps[:-1], lag[:-1]):
+    kick_t = [start] + [k[0] for k in plan] + [stop]
+    steps, lag = kick_shifts(times, shifts, kick_t, settle=SETTLE_T * period, before=True)
+    samples, halves, records = {}, [], []
+    for (t, net, q, i), step, d in zip(plan, steps[1:-1], lag[1:-1]):
         node, _, _, _, factor = LINE_TARGETS[i]
         # the phase from the clean copy's edges, moved by the kicked copy's lag: a kick at an
         # edge can make the kicked node cross again
@@ -1075,7 +1265,8 @@ def line_isf(data, plan, stop, period, level):
             samples.setdefault(node, []).append((phase, step / q))
         else:
             halves.append((node, phase, step / q))
-    return samples, halves
+        records.append((t, node, phase, factor, q, step, d))
+    return samples, halves, records
 
 
 def buffer_isf(data, plan, level, vdd):
@@ -1120,14 +1311,50 @@ def nonlinearity(halves, samples, near=0.01):
     return worst
 
 
-def line_noise(corner, data, band, vctrl, period, level, samples):
-    """ISF and device noise of the line's nodes over one period of the clean copy, at
-    N_PHASES bias points: (isf, white, flicker) as line_rates takes them."""
-    falls = {n: measure.crossings(*data[ring_net(n, "xhc", "ac")], level, "fall") for n in RING}
-    rises = {n: measure.crossings(*data[ring_net(n, "xhc", "ac")], level, "rise") for n in RING}
-    t0 = falls["a"][-2]
-    tp = t0 + np.arange(N_PHASES) * period / N_PHASES
-    vreg = float(np.mean(data["vreg"][1]))
+def line_charges(corner, pre, band, vctrl, period, level):
+    """charge(net, t) for plan_line_kicks: KICK_SHARE of C*vreg at the kicked node, C its
+    capacitance at that point of the period (N_CAP held bias points of the clean copy in the
+    run `pre`, interpolated), and the table {node: C at each point} with the points' phases."""
+    vreg = 2 * level
+    t0 = measure.crossings(*pre["ac"], level, "fall")[-2]
+    tp = t0 + np.arange(N_CAP) * period / N_CAP
+    if tp[-1] > pre["ac"][0][-1]:
+        raise NoiseError("the clean run ends before one period after its last fall but one")
+    table = {n: np.zeros(N_CAP) for n in RING}
+    for k, t in enumerate(tp):
+        volts = {n: float(np.interp(t, *pre[ring_net(n, "xhc", "ac")])) for n in RING}
+        for n, c in zip(RING, run_caps(corner, "noise_line_caps", held_line_body(volts, vreg, vctrl, band))):
+            table[n][k] = c
+    node_of = {ring_net(n, "xhk", "ak"): n for n in RING}
+    phases = np.arange(N_CAP) / N_CAP
+
+    def charge(net, t):
+        return KICK_SHARE * vreg * float(periodic_interp(phases, table[node_of[net]], [(t - t0) / period])[0])
+    return charge, table
+
+
+def buffer_charges(corner, pre, period, level, vdd):
+    """charge(block, node, t) for plan_buffer_kicks: KICK_SHARE of C*V at the kicked node, V
+    its own swing (vdd or vreg), C its capacitance at the same point of a period of the clean
+    copy in the run `pre` (the buffer held there, a held deck a kick)."""
+    vreg = 2 * level
+    t_end = pre["ac"][0][-1]
+
+    def charge(block, node, t):
+        t_pre = t - math.ceil((t - t_end) / period) * period
+        nodes = OCOMB if block == "ocomb" else LVLUP
+        volts = {n: float(np.interp(t_pre, *pre[buffer_net(block, n, "c")])) for n in nodes}
+        a_v = float(np.interp(t_pre, *pre["ac"]))
+        caps = run_caps(corner, f"noise_{block}_caps", held_buffer_body(block, volts, vreg, a_v))
+        return KICK_SHARE * caps[nodes.index(node)] * (vdd if (block, node) in VDD_DOMAIN else vreg)
+    return charge
+
+
+def line_isf_grid(samples, falls, rises, tp, period):
+    """The ISF (s/C) of each ring node at the times tp, from its kicks: samples {node: [(phase
+    of its own fall, h)]}, the clean copy's falls and rises {node: times}. The dstage outputs
+    share one shape pooled on the warped scale; each flip-flop node has its own. Returns (isf,
+    pool, duty)."""
     duty = {n: ((rises[n][rises[n] > falls[n][-3]][0] - falls[n][-3]) / period) % 1.0 for n in RING}
     pool = [(float(warp(p, duty[n])), h) for n in STAGES for p, h in samples.get(n, [])]
     if len(pool) < 8:
@@ -1139,12 +1366,22 @@ def line_noise(corner, data, band, vctrl, period, level, samples):
             p, h = np.array(pool).T
             phase = warp(phase, duty[n])
         else:
-            if len(samples.get(n, [])) < 2:
-                raise NoiseError(f"node {n}: too few kicks for its ISF")
+            if len(samples.get(n, [])) < 8:
+                raise NoiseError(f"node {n}: {len(samples.get(n, []))} kicks, too few for its ISF")
             p, h = np.array(samples[n]).T
-            zeros = [c + w / period for c in (0.0, duty[n]) for w in FLIP_WINDOW]
-            p, h = np.concatenate((p, zeros)), np.concatenate((h, np.zeros(len(zeros))))
         isf[n] = periodic_interp(p, h, phase)
+    return isf, pool, duty
+
+
+def line_noise(corner, data, band, vctrl, period, level, samples):
+    """ISF and device noise of the line's nodes over one period of the clean copy, at
+    N_PHASES bias points: (isf, white, flicker) as line_rates takes them."""
+    falls = {n: measure.crossings(*data[ring_net(n, "xhc", "ac")], level, "fall") for n in RING}
+    rises = {n: measure.crossings(*data[ring_net(n, "xhc", "ac")], level, "rise") for n in RING}
+    t0 = falls["a"][-2]
+    tp = t0 + np.arange(N_PHASES) * period / N_PHASES
+    vreg = float(np.mean(data["vreg"][1]))
+    isf, pool, duty = line_isf_grid(samples, falls, rises, tp, period)
     dmap = line_device_nodes(corner.netlist.read_text())
     white = {n: np.zeros(N_PHASES) for n in RING}
     flicker = {n: {} for n in RING}
@@ -1194,7 +1431,22 @@ def buffer_noise(corner, data, block, samples, level, vdd):
     return edge_jitter(isf, white, flicker, dt)
 
 
-T_PRE = 0.8e-9                   # clean start of the twin deck (its period has settled by then)
+T_PRE = 1.2e-9                   # clean start of the twin deck
+T_SETTLE = 0.35e-9               # a's first fall is its release at t = 0: periods counted after it
+
+
+def settled_period(falls, t_settle=T_SETTLE, spread=0.01):
+    """The period (s) from the falls after t_settle; at least three, their periods within
+    `spread` of their mean, else NoiseError (the release's slow first period taken in)."""
+    falls = np.asarray(falls, float)
+    falls = falls[falls > t_settle]
+    if falls.size < 3:
+        raise NoiseError(f"{falls.size} settled falls of a in the clean run: too few for its period")
+    periods = np.diff(falls)
+    mean = float(np.mean(periods))
+    if np.max(abs(periods / mean - 1)) > spread:
+        raise NoiseError(f"the clean run's periods spread {100 * np.max(abs(periods / mean - 1)):.2f} %: not settled")
+    return mean
 
 
 def rj_budget(corner, band=None, vctrl=None, step="1p", spectrum="noise_spectrum.txt"):
@@ -1205,30 +1457,33 @@ def rj_budget(corner, band=None, vctrl=None, step="1p", spectrum="noise_spectrum
     start = time.monotonic()
     lv = regulator_levels(corner, 50e-6)
     op = operating_point(corner, band, vctrl, lv)
-    cp_white, cp_flicker, icp = pump(corner, op["v_lock"], lv["vmid"])
+    cp_white, cp_flicker, icp, cp_gain = pump(corner, op["v_lock"], lv["vmid"])
+    f_scref, s_scref, scref_figs = scref_noise(corner, cp_gain)
     k = 8 * op["g"] * T_OUT * icp / (CLOOP * corner.kc)
     f_vreg, s_vreg = regulator_noise(corner, op["i_half"])
 
     start_ic, _ = freerun.ldo_start(corner, "xldo", load=2 * op["i_half"])
-    pre = run_twin(corner, "noise_pre", op["band"], op["v_lock"], T_PRE, [], start_ic, step)
+    steps_used = []
+    pre = run_twin(corner, "noise_pre", op["band"], op["v_lock"], T_PRE, [], start_ic, step, steps_used)
     level = float(np.mean(pre["vreg"][1])) / 2
-    a_falls = measure.crossings(*pre["ac"], level, "fall")
-    if a_falls.size < 3:
-        raise NoiseError("the twin's clean run holds fewer than three falls of a")
-    period = float(np.mean(np.diff(a_falls[-3:])))
+    period = settled_period(measure.crossings(*pre["ac"], level, "fall"))
     nets = ([(ring_net(n, "xhk", "ak"), None) for n in RING]
             + [(buffer_net(b, n, "k"), corner.vdd / 2 if (b, n) in VDD_DOMAIN else None)
                for b, n in BUFFER_EDGE])
     last = last_crossings(pre, nets, level)
-    ring_plan = plan_line_kicks(last, period, T_PRE + 0.05e-9)
-    t_buf = ring_plan[-1][0] + 2 * period
-    buf_plan = plan_buffer_kicks(last, period, t_buf, corner.vdd)
+    line_q, caps = line_charges(corner, pre, op["band"], op["v_lock"], period, level)
+    # the buffers' kicks first, on edges that no line kick has moved yet
+    buf_plan = plan_buffer_kicks(last, period, T_PRE + 0.05e-9, buffer_charges(corner, pre, period, level, corner.vdd))
+    t_line = buf_plan[-1][0] + (SETTLE_T + 0.5) * period
+    ring_plan = plan_line_kicks(last, period, t_line, line_q)
+    t_stop = ring_plan[-1][0] + (SETTLE_T + 0.5) * period
     kicks = [(t, net, q) for t, net, q, _ in ring_plan] + [(t, net, q) for t, net, q, _, _ in buf_plan]
-    data = run_twin(corner, "noise_kicks", op["band"], op["v_lock"], buf_plan[-1][0] + period, kicks,
-                    start_ic, step)
+    data = run_twin(corner, "noise_kicks", op["band"], op["v_lock"], t_stop + (SETTLE_T + 0.5) * period, kicks,
+                    start_ic, step, steps_used)
     level = float(np.mean(data["vreg"][1])) / 2
 
-    samples, halves = line_isf(data, ring_plan, buf_plan[0][0] - 5e-12, period, level)
+    samples, halves, records = line_isf(data, ring_plan, buf_plan[-1][0], t_stop, period, level)
+    write_kicks(corner.dir / "noise_kicks_isf.txt", records, caps)
     isf, white, flicker, pool, duty = line_noise(corner, data, op["band"], op["v_lock"], period, level, samples)
     osc_white, coeffs = line_rates(isf, white, flicker)
     nonlin = nonlinearity(halves, samples)
@@ -1239,7 +1494,8 @@ def rj_budget(corner, band=None, vctrl=None, step="1p", spectrum="noise_spectrum
 
     m = dict(k=k, osc_white=osc_white, osc_flicker=sum(c ** 2 for c in coeffs.values()),
              s_reg=op["s_reg"], f_vreg=f_vreg, s_vreg=s_vreg, g=op["g"], c_loop=CLOOP * corner.kc,
-             cp_white=cp_white, cp_flicker=cp_flicker, t_on=T_ON, comb_var=comb_var,
+             cp_white=cp_white, cp_flicker=cp_flicker, t_on=T_ON, f_scref=f_scref, s_scref=s_scref,
+             comb_var=comb_var,
              comb_flicker=comb_flicker, lvl_var=lvl_var, lvl_flicker=lvl_flicker, gate_up=gate_up,
              gate_low=gate_low, ref_rms=REF_RJ)
     var, hist, edges = budget(m)
@@ -1254,25 +1510,37 @@ def rj_budget(corner, band=None, vctrl=None, step="1p", spectrum="noise_spectrum
                buffer_kicks=len(buf_plan), kick_nonlin_pct=100 * nonlin,
                comb_edge_fs=math.sqrt(comb_var) * 1e15, lvlup_edge_fs=math.sqrt(lvl_var) * 1e15,
                gate_up_edge_fs=math.sqrt(gate_up[0]) * 1e15, gate_low_edge_fs=math.sqrt(gate_low[0]) * 1e15,
+               twin_step_ps=steps_used[-1], line_q_min_fc=min(abs(k[2]) for k in ring_plan) * 1e15,
+               line_q_max_fc=max(abs(k[2]) for k in ring_plan) * 1e15, **scref_figs,
                wall_s=time.monotonic() - start)
     if nonlin > 0.1:
         raise NoiseError(f"a half kick's shift is {100 * nonlin:.1f} % off half the full kick's: not linear")
     return out
 
 
+def write_kicks(path, records, caps):
+    """The line's kicks as read (time, node, phase of its own fall, factor, charge, shift, h),
+    and its nodes' capacitances over a period, for review."""
+    rows = [f"{t:.6e} {n} {ph:.4f} {f:.2f} {q:.4e} {st:.4e} {st / q:.5g}" for t, n, ph, f, q, st, _ in records]
+    cap_rows = [f"# C {n}: " + " ".join(f"{c * 1e15:.2f}" for c in cs) + " fF" for n, cs in caps.items()]
+    Path(path).write_text("# time_s node phase factor charge_c shift_s isf_s_per_c\n"
+                          + "\n".join(cap_rows + rows) + "\n")
+
+
 def write_parts(path, m):
     """The measured quantities that the budget took, as `name = value` lines (SI units); the
-    vreg spectrum as its level at 1 MHz."""
+    vreg spectrum and the reference's as their levels at 1 MHz."""
     parts = {k: v for k, v in m.items() if np.isscalar(v)}
     for k in ("gate_up", "gate_low"):
         parts[f"{k}_white"], parts[f"{k}_flicker"] = m[k]
     parts["s_vreg_1mhz"] = float(np.exp(np.interp(np.log(1e6), np.log(m["f_vreg"]), np.log(m["s_vreg"]))))
+    parts["s_scref_1mhz"] = float(np.exp(np.interp(np.log(1e6), np.log(m["f_scref"]), np.log(m["s_scref"]))))
     Path(path).write_text("".join(f"{k} = {v:.6g}\n" for k, v in parts.items()))
 
 
 def write_spectrum(path, hist, edges):
     """The output's timing-noise spectrum by source (s^2/Hz in each bin), for the plot."""
-    names = ["osc", "ldo", "cp", "comb", "lvlup", "gate", "ref"]
+    names = ["osc", "ldo", "cp", "scref", "comb", "lvlup", "gate", "ref"]
     width = np.diff(edges)
     rows = [f"{lo:.6e} {hi:.6e} " + " ".join(f"{hist[n][k] / width[k]:.6e}" for n in names)
             for k, (lo, hi) in enumerate(zip(edges[:-1], edges[1:]))]
