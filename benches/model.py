@@ -193,8 +193,12 @@ def rj_figures(corner, band, vctrl):
     sys.path.insert(0, str(ROOT / "model"))
     import noise
     parts = noise.rj_budget(corner, band=band, vctrl=vctrl)
-    keys = ("rj_ps", "rj_osc_ps", "rj_cp_ps", "rj_ldo_ps", "rj_buf_ps", "rj_with_ref_ps", "ref_assumed_ps")
-    return [(key, parts[key]) for key in keys]
+    keys = ("rj_ps", "rj_osc_ps", "rj_cp_ps", "rj_ldo_ps", "rj_buf_ps", "rj_with_ref_ps", "ref_assumed_ps",
+            "rj_scref_ps")
+    # the estimate's own linearity check (at most 10 %) and its cost
+    return [(key, parts[key]) for key in keys] + [("rj_kick_nonlin_pct", parts["kick_nonlin_pct"]),
+                                                  ("rj_twin_step_ps", parts["twin_step_ps"]),
+                                                  ("wall_rj_s", parts["wall_s"])]
 
 
 def parameters(corner, folder=None, code16=False):
@@ -255,9 +259,9 @@ def main():
     try:
         for name, value in rj_figures(corner, int(lock["band_250mhz"]), lock["vctrl_lock_250_v"]):
             fig(name, value)
-    except noise.NoiseError as err:
-        # the estimate's own check failed: no rj figure, so its row reads as not measured,
-        # while the parameter set and the other rows stand
+    except (noise.NoiseError, simrun.SimError) as err:
+        # the estimate's own check failed, or one of its runs: no rj figure, so its row reads
+        # as not measured, while the parameter set and the other rows stand
         print(f"model: rj not estimated: {err}", file=sys.stderr)
     fig("wall_blocks_s", t_blocks)
     fig("wall_s", time.monotonic() - start)

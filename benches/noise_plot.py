@@ -10,9 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-SOURCES = ("osc", "ldo", "cp", "comb", "lvlup", "gate", "ref")
-OWN = ("osc", "ldo", "cp", "comb", "lvlup", "gate")
-LABELS = {"osc": "line (ISF, device noise)", "ldo": "regulator", "cp": "pump", "comb": "combiner",
+SOURCES = ("osc", "ldo", "cp", "scref", "comb", "lvlup", "gate", "ref")
+OWN = ("osc", "ldo", "cp", "scref", "comb", "lvlup", "gate")
+LABELS = {"osc": "line (ISF, device noise)", "ldo": "regulator", "cp": "pump",
+          "scref": "pump's reference (scref)", "comb": "combiner",
           "lvlup": "level-ups (via the loop)", "gate": "reference gate, g buffer", "ref": "reference, 1 ps assumed"}
 FOUT = 4e9
 
