@@ -579,9 +579,9 @@ def twin_body(band, vctrl, tstop, kicks, out, start_ic, step="1p"):
 
 def run_twin(corner, name, band, vctrl, tstop, kicks, start_ic, step="1p", steps_used=None):
     """Run the twin deck; returns {net: (t, v)} of both copies' nodes and vreg. A run that
-    stops on a time step too small is run once more at 0.9 times the step (it stopped once at
-    tt, band 3, 13.7 ns into 44 ns, on the switched-off band capacitors' floating gates; 0.9 ps
-    ran through); the step used is appended to steps_used."""
+    stops on a time step too small is run once more at 0.9 times the step (1 ps stopped at tt,
+    band 3, 13.7 ns into 44 ns, in the band sources' branches; 0.9 ps ran through); the step
+    used is appended to steps_used."""
     for k, st in enumerate((step, f"{0.9 * float(step.rstrip('p')):.3g}p")):
         deck = simrun.write_deck(corner, name, twin_body(band, vctrl, tstop, kicks, f"{name}.txt", start_ic, st),
                                  composites=["ghalf"])
@@ -1432,6 +1432,7 @@ def buffer_noise(corner, data, block, samples, level, vdd):
 
 
 T_PRE = 1.2e-9                   # clean start of the twin deck
+TWIN_STEP = "0.9p"               # 1 ps stopped at tt (band 3, 13.7 ns in) on a time step too small
 T_SETTLE = 0.35e-9               # a's first fall is its release at t = 0: periods counted after it
 
 
@@ -1449,7 +1450,7 @@ def settled_period(falls, t_settle=T_SETTLE, spread=0.01):
     return mean
 
 
-def rj_budget(corner, band=None, vctrl=None, step="1p", spectrum="noise_spectrum.txt"):
+def rj_budget(corner, band=None, vctrl=None, step=TWIN_STEP, spectrum="noise_spectrum.txt"):
     """Random jitter of the IP by source at the corner (benches/simrun.Corner; runs in
     corner.dir): an estimate from the ISF by charge kicks and .noise at the bias points, with
     the kit's empty noise cards (BSIM-CMG defaults). band and vctrl: the lock point, when the
@@ -1553,7 +1554,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="Random jitter by source at the corner (an estimate).")
     ap.add_argument("--band", type=int, default=None, help="band code at lock (found when omitted)")
     ap.add_argument("--vctrl", type=float, default=None, help="vctrl at lock (V; found when omitted)")
-    ap.add_argument("--step", default="1p", help="the twin run's step limit (1p; 0.5p to check)")
+    ap.add_argument("--step", default=TWIN_STEP, help=f"the twin run's step limit ({TWIN_STEP}; half that to check)")
     args = ap.parse_args(argv)
     corner = simrun.Corner()
     out = rj_budget(corner, args.band, args.vctrl, args.step)
