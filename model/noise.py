@@ -535,11 +535,12 @@ def buffer_net(block, node, suffix):
 
 
 def twin_nodes(suffix):
-    """The recorded nets of one copy in the twin deck: ring, combiner, level-up."""
+    """The recorded nets of one copy in the twin deck: ring, combiner, level-up and its input
+    (mf, a through its cal mux)."""
     inst = f"xh{suffix}"
     return ([ring_net(n, inst, f"a{suffix}") for n in RING]
             + [buffer_net("ocomb", n, suffix) for n in OCOMB]
-            + [buffer_net("lvlup", n, suffix) for n in LVLUP])
+            + [buffer_net("lvlup", n, suffix) for n in LVLUP] + [f"mf{suffix}"])
 
 
 def kick_source(name, net, kicks):
@@ -551,6 +552,18 @@ def kick_source(name, net, kicks):
     return f"{name} 0 {net} pwl({' '.join(points)})"
 
 
+def half_loads(s, vreg):
+    """A running half's loads as at the top level (blockruns._half_lines): a and gi each on a
+    4-unit wire and two cal muxes, a's passing it to the fb-side level-up and the arming
+    counter's clock (2 fF), a into the combiner. gi is static here (g held high), so its own
+    level-up and combiner replica are left off: they would load a node that does not move."""
+    return [f"Xmf{s} a{s} gi{s} 0 mf{s} {vreg} vdd 0 calmux", f"Xmr{s} gi{s} a{s} 0 mr{s} {vreg} vdd 0 calmux",
+            f"Cwmf{s} mf{s} 0 {{0.6f*wire_k*kc}}", f"Cwmr{s} mr{s} 0 {{0.6f*wire_k*kc}}",
+            f"Cwa{s} a{s} 0 {{0.6f*wire_k*kc}}", f"Cwgi{s} gi{s} 0 {{0.6f*wire_k*kc}}",
+            f"Xlf{s} mf{s} fb{s} {vreg} vdd 0 lvlup", f"Cfb{s} fb{s} 0 {{2f*kc}}",
+            f"Xoc{s} a{s} {vreg} ck{s} {vreg} vdd 0 ocomb", f"Cck{s} ck{s} 0 {{2f*kc}}"]
+
+
 def twin_body(band, vctrl, tstop, kicks, out, start_ic, step="1p"):
     """Two copies of the free-running upper half on one regulator, with the reference gate
     (frun high: g held high), the fb-side level-up and the output combiner as in the range
@@ -560,9 +573,7 @@ def twin_body(band, vctrl, tstop, kicks, out, start_ic, step="1p"):
              "* g is static here: one reference gate serves both copies",
              "Xrg 0 hi g gl vdd 0 refgate", f"Vc vc 0 {vctrl:.6f}", *band_lines(band)]
     for s in ("k", "c"):
-        lines += [f"Xh{s} g vc b2 b1 b0 a{s} gi{s} vreg 0 ghalf",
-                  f"Xlf{s} a{s} fb{s} vreg vdd 0 lvlup", f"Cfb{s} fb{s} 0 {{2f*kc}}",
-                  f"Xoc{s} a{s} vreg ck{s} vreg vdd 0 ocomb", f"Cck{s} ck{s} 0 {{2f*kc}}"]
+        lines += [f"Xh{s} g vc b2 b1 b0 a{s} gi{s} vreg 0 ghalf", *half_loads(s, "vreg")]
     by_net = {}
     for t, net, q in kicks:
         by_net.setdefault(net, []).append((t, q))
@@ -639,8 +650,7 @@ def free_body(points, tstop, out, loads=True):
                   f"Xh{k} g vc{k} b2_{k} b1_{k} b0_{k} a{k} gi{k} vreg{k} 0 ghalf",
                   f".ic v(a{k})={vreg:.6f}"]
         if loads:
-            lines += [f"Xlf{k} a{k} fb{k} vreg{k} vdd 0 lvlup", f"Cfb{k} fb{k} 0 {{2f*kc}}",
-                      f"Xoc{k} a{k} vreg{k} ck{k} vreg{k} vdd 0 ocomb", f"Cck{k} ck{k} 0 {{2f*kc}}"]
+            lines += half_loads(k, f"vreg{k}")
     vectors = " ".join(f"v(a{k}) i(vreg{k})" for k in range(len(points)))
     # a band load switched off leaves its capacitor's gate floating: a 10 Gohm shunt (55 pA at
     # vreg) lets the operating point converge
@@ -1344,7 +1354,7 @@ def buffer_charges(corner, pre, period, level, vdd):
         t_pre = t - math.ceil((t - t_end) / period) * period
         nodes = OCOMB if block == "ocomb" else LVLUP
         volts = {n: float(np.interp(t_pre, *pre[buffer_net(block, n, "c")])) for n in nodes}
-        a_v = float(np.interp(t_pre, *pre["ac"]))
+        a_v = float(np.interp(t_pre, *pre["ac" if block == "ocomb" else "mfc"]))
         caps = run_caps(corner, f"noise_{block}_caps", held_buffer_body(block, volts, vreg, a_v))
         return KICK_SHARE * caps[nodes.index(node)] * (vdd if (block, node) in VDD_DOMAIN else vreg)
     return charge
@@ -1421,7 +1431,7 @@ def buffer_noise(corner, data, block, samples, level, vdd):
         white[n], flicker[n] = np.zeros(N_BUF_PHASES), {}
     for k, t in enumerate(tp):
         volts = {n: float(np.interp(t, *data[buffer_net(block, n, "c")])) for n in nodes}
-        a_v = float(np.interp(t, *data["ac"]))
+        a_v = float(np.interp(t, *data["ac" if block == "ocomb" else "mfc"]))
         raw, _ = run_noise_deck(corner, f"noise_{block}", held_buffer_body(block, volts, vreg, a_v))
         for dev, (w, a) in device_noise(raw, 1e9, 1e6).items():
             node = dmap.get(dev)
