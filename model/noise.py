@@ -443,7 +443,9 @@ def held_line_body(volts, vreg, vctrl, band):
         net = "xff.nd" if node == "nd" else node
         lines += [f"Vh{k} {net} 0 {volts[node]:.6f}", f"Hs{k} s{k} {prev} Vh{k} 1"]
         prev = f"s{k}"
-    lines += [f".nodeset v(xff.gi)={vreg:.4f} v(xff.gb)=0", ".options sparse",
+    # the switched-off band capacitors' gates float: a 10 Gohm shunt, as in the twin deck (the
+    # operating point had needed ngspice's transient start at some points, 3-4 s each)
+    lines += [f".nodeset v(xff.gi)={vreg:.4f} v(xff.gb)=0", ".options sparse", ".option rshunt=1e10",
               ".control", "set filetype=ascii",
               f"noise v({prev}) Vc lin 2 1e6 1e9 1", "setplot noise1", "write noise.raw", ".endc"]
     return "\n".join(lines)
