@@ -1179,7 +1179,7 @@ def operating_point(corner, band, vctrl, lv):
     out, given = {}, vctrl is not None
     if band is None:
         per, _ = free_periods(corner, "noise_bands", [(b, lv["vmid"], lv["vreg"]) for b in range(8)],
-                              tstop=2.0e-9, skip=0.2e-9, loads=False)
+                              tstop=2.0e-9, skip=0.2e-9)
         band = freerun.nearest_band(per, T_OUT)
         out["bands_ps"] = [t * 1e12 for t in per]
         vctrl = lv["vmid"] + math.log(per[band] / T_OUT) / G_GUESS if vctrl is None else vctrl
@@ -1193,6 +1193,10 @@ def operating_point(corner, band, vctrl, lv):
     if g <= 0 or s_reg <= 0:
         raise NoiseError(f"the line's period does not fall with vctrl or vreg (g {g:.3g}, s_reg {s_reg:.3g} 1/V)")
     v_lock = vctrl if given else min(max(vctrl + math.log(per[4] / T_OUT) / g, lv["vlo"]), lv["vhi"])
+    if not given:
+        # one more step from the first estimate: the line's law is not straight over 0.1 V
+        (t_lock,), _ = free_periods(corner, "noise_lock", [(band, v_lock, lv["vreg"])])
+        v_lock = min(max(v_lock + math.log(t_lock / T_OUT) / g, lv["vlo"]), lv["vhi"])
     out.update(band=band, vctrl=vctrl, v_lock=v_lock, g=g, s_reg=s_reg, t_free=per[4], i_half=cur[4])
     return out
 
