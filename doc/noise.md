@@ -59,6 +59,11 @@ The estimate's figures also moved for reasons other than the check: the twin's l
 line's share at tt 1.11 ps with the lighter decks at 217 ps, 0.99 ps loaded at 251 ps), and the
 flip-flop's ISF read over its whole span (+9 % on the line's share, bench noise at tt, band 1).
 
+Bench noise alone (`--out build/signoff/noise_C8`, the same code, its own band search on loaded
+halves and two steps to the lock vctrl): rj_ps 1.09 / 1.23 / 1.01 ps at tt / ss / ff, in bands
+3 / 5 / 0 (bench model's ss point is band 6), the check 0.39 / 0.39 / 0.58 %, 214-223 s a corner
+with its band search and the reference's settling run.
+
 ![phase noise by source](phase_noise.png)
 
 `doc/phase_noise.png` (by `benches/noise_plot.py` from the three runs' `noise_spectrum.txt`):
