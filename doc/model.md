@@ -227,7 +227,8 @@ Icarus. The table above is the older run's; these rows replace its detector and 
 | wall time: search / block runs / bench | 91 / 265 / 354 s |  |
 
 The trimmed model locks 1.8 ps early, as the transistor loop does at the same codes (bench
-loop, tt: e -2.02 / -2.04 ps after ten cycles of run 2): the search nulls cal mode, and the
+loop, tt, build/signoff/loop_final2: e -1.85 / -1.95 ps in run 2's seventh cycle, still
+moving 0.2 ps a cycle): the search nulls cal mode, and the
 feedback mux's normal path is slower than its cal path (1.68 ps at tt and 2.51 ps at ss,
 `spe.tg_shifts` without mismatch, 1 ps and 0.5 ps steps within 3 fs), which the width runs'
 normal less cal mode carries.
