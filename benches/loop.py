@@ -32,12 +32,15 @@ G_GUESS = 2.0        # 1/V: centres the restart fit before the fit gives g
 # Run 2 starts where run 1 ended and settles until each half's |e| <= 1.5 ps and it moves
 # under 0.3 ps a cycle (the rule judged from its second cycle on), at most RUN2_SETTLE_MAX
 # cycles; the lock rule then judges the last SETTLE_FINE settling cycles with the measured ones.
-# The bound keeps the bench under 30 minutes a corner: 7 + 11 cycles at 75 s a cycle with
-# eight runs on the machine, and about 8 minutes of fits, search and block runs.
+# The run ends as soon as the step's cycles are done, so the bound costs only where it is
+# reached; from run 1's end the rule held at cycle 7 at tt and ss (one run each), and 10 + 11
+# cycles at 55 s a cycle (four runs on the machine) and about 8 minutes of fits, search and
+# block runs keep the bench near 27 minutes a corner even there.
 RUN2_E_MAX = 1.5e-12
 RUN2_MOVE = 0.3e-12
-RUN2_SETTLE_MAX = 7
-RUN2_AGREE = 5e-15   # the deck's measures against the record's, s
+RUN2_SETTLE_MAX = 10
+RUN2_AGREE = 20e-15  # the deck's measures against the record's, s: a meas result in the deck
+                     # carries seven digits, 10 fs at times under 100 ns
 SETTLE_FINE = 2
 FIT_DV = 0.03        # V either side of the restart fit's centre
 SETTLE_MIN, SETTLE_MAX = 4, 20
