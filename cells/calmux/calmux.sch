@@ -33,7 +33,7 @@ C {lab_pin.sym} -100 -330 0 0 {name=l13 lab=selr}
 C {lab_pin.sym} -140 -300 0 0 {name=l14 lab=selb}
 C {lab_pin.sym} -100 -270 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} -100 -300 0 0 {name=l16 lab=vss}
-T {pass gates, pmos body on vreg: x while sel = 0, y while sel = 1; the ref side's copy has sel tied low. y is twice x on purpose: cal mode then sees the fb side about as early as normal mode does with a's slower edge, so the trim lands near the normal-mode null} -700 -50 0 0 0.2 0.2 {}
+T {pass gates, pmos body on vreg: x while sel = 0, y while sel = 1; the ref side's copy has sel tied low. x and y alike: the trim nulls cal mode, and the loop then locks at the cal path less the normal one (y at twice x had put it 1.7 ps early at tt, 2.5 at ss)} -700 -50 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} -600 20 0 0 {name=N5 model=nmos_lvt nfin=5 l=20n}
 C {lab_pin.sym} -580 -10 0 0 {name=l17 lab=out}
 C {lab_pin.sym} -620 20 0 0 {name=l18 lab=selb}
@@ -44,12 +44,12 @@ C {lab_pin.sym} -420 -10 0 0 {name=l21 lab=out}
 C {lab_pin.sym} -460 20 0 0 {name=l22 lab=selr}
 C {lab_pin.sym} -420 50 0 0 {name=l23 lab=x}
 C {lab_pin.sym} -420 20 0 0 {name=l24 lab=vreg}
-C {sym/nlvt.sym} -280 20 0 0 {name=N7 model=nmos_lvt nfin=10 l=20n}
+C {sym/nlvt.sym} -280 20 0 0 {name=N7 model=nmos_lvt nfin=5 l=20n}
 C {lab_pin.sym} -260 -10 0 0 {name=l25 lab=out}
 C {lab_pin.sym} -300 20 0 0 {name=l26 lab=selr}
 C {lab_pin.sym} -260 50 0 0 {name=l27 lab=y}
 C {lab_pin.sym} -260 20 0 0 {name=l28 lab=vss}
-C {sym/plvt.sym} -120 20 0 0 {name=N8 model=pmos_lvt nfin=10 l=20n}
+C {sym/plvt.sym} -120 20 0 0 {name=N8 model=pmos_lvt nfin=5 l=20n}
 C {lab_pin.sym} -100 -10 0 0 {name=l29 lab=out}
 C {lab_pin.sym} -140 20 0 0 {name=l30 lab=selb}
 C {lab_pin.sym} -100 50 0 0 {name=l31 lab=y}
