@@ -86,7 +86,7 @@ destroy all
 * (delvtrand), a stack's gates one at a time, since each draws its own. a = (vos(device) -
 * vos(none))/dvt; each device's sigma from its own nfin and l, 18 mV*sqrt(60 nm/(nfin*l)); the
 * other side's twin counts the same. Left out: the tail and the trickle (common to both sides)
-* and the NAND latch (its gates on ap/an sit on the rails: under 0.003 mV/mV of its 22 mV).
+* and the set-reset latch behind the output inverters.
 * The kit buffer's output starts at 0 V and pulses at t = 0 (uic): on the 10 kOhm source that
 * kick would still sit on inn at the 1 ns strobe, so the search holds inn through 100 Ohm.
 * The 10 kOhm case is the main run's (the +-2 mV decisions). Each run is read 1.2 ns after
@@ -97,7 +97,7 @@ let sumsq = 0
 let vos0 = 0
 let idx = 0
 set devs = ( n.xdut.n1 n.xdut.n2a n.xdut.n2b n.xdut.n2c n.xdut.n2d n.xdut.n2e n.xdut.n2f n.xdut.n2g n.xdut.n2h n.xdut.n2i n.xdut.n2j n.xdut.n2k n.xdut.n2l n.xdut.n2m n.xdut.n2n n.xdut.n2o n.xdut.n2p n.xdut.n2q n.xdut.n2r
-+ n.xdut.n4a n.xdut.n4b n.xdut.n4c n.xdut.n4d n.xdut.n4e n.xdut.n4f n.xdut.n6a n.xdut.n6b n.xdut.n6c n.xdut.n6d n.xdut.n8 n.xdut.n10 n.xdut.n22 )
++ n.xdut.n4a n.xdut.n4b n.xdut.n4c n.xdut.n6a n.xdut.n6b n.xdut.n6c n.xdut.n6d n.xdut.n8 n.xdut.n10 n.xdut.n12 n.xdut.n13 n.xdut.n22 )
 foreach d $devs
   if idx gt 0
     alter $d delvtrand = $&dvt

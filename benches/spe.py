@@ -30,6 +30,9 @@ T_FAST = 100e-12            # a's half period before its 6th rise in normal runs
 N_FAST = 11                 # those half periods; the last four (from the 6th rise) at T_HALF
 A_LEAD = 160e-12            # a's first toggle after ref's rise in normal runs
 T_SET = 5e-12               # cal and trim bits leave the shared start state (cal 1, code 16)
+LEVELS = ("vlo", "vmid", "vhi")
+# the counter's clear, the detector's feedback clock and its arm, as the normal runs save them
+ARM_VECTORS = ("clr_u", "xpfu.ckf", "xpfu.armd")
 
 
 class BenchError(RuntimeError):
@@ -162,6 +165,91 @@ def worst_abs(values):
     return float(np.max(np.abs(v)))
 
 
+def span_worst(by_level):
+    """The worst |e| over the span and its level, from {level: e} at vlo, vmid and vhi (all
+    finite); any level missing raises."""
+    missing = [lv for lv in LEVELS if lv not in by_level]
+    if missing:
+        raise BenchError("no figure at " + ", ".join(missing))
+    e = [by_level[lv] for lv in LEVELS]
+    worst = worst_abs(e)
+    return worst, LEVELS[[abs(x) for x in e].index(worst)]
+
+
+def least(values):
+    """The smallest of one or more finite values."""
+    v = np.asarray(values, float)
+    if v.size == 0 or not np.all(np.isfinite(v)):
+        raise BenchError("no least of an empty or non-finite set")
+    return float(np.min(v))
+
+
+def trim_reach(code, bits=BITS):
+    """Codes left to the nearer end of the trim bank."""
+    if int(code) != code or not 0 <= code < 2 ** bits:
+        raise BenchError(f"trim code {code} outside the bank")
+    return int(min(code, 2 ** bits - 1 - code))
+
+
+def crossings(t, v, level, rising):
+    """Times (s, interpolated) at which v crosses `level` upwards (rising) or downwards."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    below = v < level
+    k = np.nonzero(below[:-1] & ~below[1:])[0] if rising else np.nonzero(~below[:-1] & below[1:])[0]
+    return [float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])) for i in k]
+
+
+def arming_margins(t, clr, ck, arm, threshold):
+    """(hold, setup) of the detector's arming (s): hold = arm's rise less the feedback clock's
+    7th rise, setup = its 8th rise less arm's rise, the edges counted from clr's first fall
+    (the counter's clear). No clear, a clear again before the 8th rise, fewer than 8 rises or
+    no arm after the clear raise."""
+    t = np.asarray(t, float)
+    rows = [np.asarray(x, float) for x in (clr, ck, arm)]
+    if t.ndim != 1 or t.size < 2 or any(x.shape != t.shape for x in rows):
+        raise BenchError("the arming record's vectors are not one length")
+    if not all(np.all(np.isfinite(x)) for x in [t] + rows) or np.any(np.diff(t) < 0):
+        raise BenchError("the arming record is not a finite record in time")
+    clr, ck, arm = rows
+    falls = crossings(t, clr, threshold, rising=False)
+    if not falls:
+        raise BenchError("the counter's clear never falls in the record")
+    t_clr = falls[0]
+    rises = [x for x in crossings(t, ck, threshold, rising=True) if x > t_clr]
+    if len(rises) < N_EDGE:
+        raise BenchError(f"{len(rises)} feedback clock rises after the clear, not {N_EDGE}")
+    if any(t_clr < x < rises[N_EDGE - 1] for x in crossings(t, clr, threshold, rising=True)):
+        raise BenchError("the counter is cleared again before the 8th rise")
+    armed = [x for x in crossings(t, arm, threshold, rising=True) if x > t_clr]
+    if not armed:
+        raise BenchError("the arm never rises after the clear")
+    return armed[0] - rises[N_EDGE - 2], rises[N_EDGE - 1] - armed[0]
+
+
+def read_vectors(path, names):
+    """{name: array} and "time" from an ngspice wrdata file written with wr_singlescale and
+    wr_vecnames; a missing file, a missing name or a row not of numbers raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no vector file {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BenchError(f"{path.name} holds no record")
+    head = [h.lower() for h in lines[0]]
+    try:
+        data = np.array([[float(x) for x in row] for row in lines[1:]])
+    except ValueError:
+        raise BenchError(f"{path.name}: a row is not numbers") from None
+    if any(len(row) != len(head) for row in lines[1:]) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name}: rows do not match its header {lines[0]}")
+    out = {"time": data[:, 0]}
+    for name in names:
+        if name.lower() not in head[1:]:
+            raise BenchError(f"{path.name} holds no {name}")
+        out[name] = data[:, head.index(name.lower())]
+    return out
+
+
 def echoed(text, names):
     """{name: value} of the lines 'name = number' in an ngspice log, for each name; a name
     that is absent or printed without a number raises (a failed measure prints none)."""
@@ -281,7 +369,7 @@ Vrefsup vrefsup 0 {{vdd}}
 * regulator and preset level; the oscillator domain's mean draw (two running lines)
 Xldo vdd vreg vmid vlo vhi vdd 0 ldo
 Il vreg 0 0.3m
-Xvps vlo vmid vhi 0 0 vp vdd 0 vpsel
+Xvps vlo vmid vhi {prelo} {prehi} vp vdd 0 vpsel
 * reference through the kit's BUFx4, the reference gate, both flip-flops (pins a_u, gi_l)
 Vrefs refs 0 pwl({ref})
 Xrbuf 0 vrefsup refs ref BUFx4_ASAP7_75t_L
@@ -289,12 +377,12 @@ Xrg ref 0 g_u g_l vdd 0 refgate
 Xfu g_u d2_u a_u d_u gi_u vreg 0 lsff
 Xfl g_l d2_l a_l d_l gi_l vreg 0 lsff
 * a's timing from a source: a kit buffer on vreg stands in for the line up to its last stage,
-* a real delay stage at vmid in the fastest band: in the lock band its starved fall takes
-* about 80 ps at tt against a 10 ps rise, and it drops the short cal pulses; the lower half
-* stopped
+* a real delay stage at the preset level in the fastest band: in the lock band its starved
+* fall takes about 80 ps at tt against a 10 ps rise, and it drops the short cal pulses; the
+* lower half stopped
 Vd2 d2s 0 pwl({d2})
 Xd2b 0 vreg d2s d3_u BUFx2_ASAP7_75t_L
-Xs4u d3_u d2_u vmid vdd vdd vdd vreg 0 dstage
+Xs4u d3_u d2_u {vline} vdd vdd vdd vreg 0 dstage
 Xd2l 0 vreg vdd d2_l INVx2_ASAP7_75t_L
 * d feeds the line's first stage (18+12 fins of gate)
 Cdu d_u 0 {{1.5f*kc}}
@@ -354,6 +442,16 @@ def wire_lines():
     return "\n".join(lines)
 
 
+def preset_pins(level):
+    """The preset selector's pins for a level of the span (the pump preset there, the stand-in
+    line stage's vctrl on the same tap)."""
+    pins = {"vlo": ("{vdd}", "0"), "vmid": ("0", "0"), "vhi": ("0", "{vdd}")}
+    if level not in pins:
+        raise BenchError(f"no preset level {level!r}")
+    prelo, prehi = pins[level]
+    return {"prelo": prelo, "prehi": prehi, "vline": level}
+
+
 def bits_of(code):
     if not 0 <= code < 2 ** BITS:
         raise BenchError(f"trim code {code} out of range")
@@ -387,7 +485,9 @@ class Bench:
         self.after = (AFTER_SS if slow else AFTER) + AFTER_WIRE * max(0.0, corner.wire_k - 1)
         self.debug = ""
         self.arming = (math.nan, math.nan)
+        self.margins = []
         self.last_offset = 0.0
+        self.pin_offset = {}
         self.t_fast, self.n_fast, self.a_lead = T_FAST, N_FAST, A_LEAD
         self.subckts = None
         # operating points to start later decks from: "path" (every path deck starts in the
@@ -405,14 +505,15 @@ class Bench:
         text = mm.body(circuit)
         return mm.definitions() + text
 
-    def _run(self, name, body, minutes=20, op=None):
+    def _run(self, name, body, minutes=20, op=None, guess=None):
         """Run a deck; `op` names the operating point it shares with other decks: started from
-        it when known (.nodeset: a first guess only, the point is solved again), else read from
-        the log for the next."""
+        it when known (.nodeset: a first guess only, the point is solved again), else from the
+        point `guess` names, and read from the log for the next."""
         self.runs += 1
         tag = f"{name}_s{self.seed}" if self.seed is not None else name
-        if op in self.nodesets:
-            body = nodeset_lines(self.nodesets[op]) + "\n" + body
+        start = self.nodesets.get(op) or self.nodesets.get(guess)
+        if start:
+            body = nodeset_lines(start) + "\n" + body
         deck = simrun.write_deck(self.corner, tag, body, composites=("edgecnt",))
         text, wall = simrun.run(deck, minutes=minutes)
         self.wall += wall
@@ -420,12 +521,13 @@ class Bench:
             self.nodesets[op] = op_values(text)
         return text
 
-    def _path(self, ref, d2, cal, code, t_end):
+    def _path(self, ref, d2, cal, code, t_end, level="vmid"):
         """A path deck: every one starts in the search's state (cal 1, code 16) and sets its
-        own cal and code under preset, so that all share one operating point."""
+        own cal and code under preset, so that all share one operating point (one a level)."""
         pre = pwl(wave(1, [T_REL]))
         return PATH.format(ref=pwl(ref), d2=pwl(d2), pre=pre, cal=source(1, cal), bias=BIAS_L,
-                           trim=trim_lines(code, CODE_ZERO), ckl=self.ckl, wires=wire_lines()) + \
+                           trim=trim_lines(code, CODE_ZERO), ckl=self.ckl, wires=wire_lines(),
+                           **preset_pins(level)) + \
             "\n" + freerun.scref_ic(self.corner, "xsc", transform=self.body, tag=self.seed) + f"\n{PATH_SAVE}\n.tran {self.tstep} {t_end:.5e} 0 {self.tstep}\n"
 
     # -- cal mode: the whole search in one run, stopped after each compare -----------------
@@ -511,12 +613,14 @@ class Bench:
         return code, [(t, dv[t]) for t, _ in trials], dv[code], es
 
     # -- normal mode: the half's whole run, a toggling 8 times ---------------------------------
-    def normal(self, code, a_lag, name):
+    def normal(self, code, a_lag, name, level="vmid"):
         """One compare in normal mode: the upper half's whole run from ref's rise (the
         counter and detector cleared by g_u), a toggling 8 times, its 8th rise a_lag after
         ref's fall; its periods from the 6th rise on at 4 GHz, the earlier ones shortened
-        (normal_toggles), with ref's high phase shortened alike. Returns (e, dv): a's 8th rise minus gi_l's rise at the
-        pins (s) and vctrl's move over the reference cycle (V)."""
+        (normal_toggles), with ref's high phase shortened alike; the pump preset to `level`
+        and released. Returns (e, dv): a's 8th rise minus gi_l's rise at the pins (s) and
+        vctrl's move over the reference cycle (V). The arming margins, counted from the
+        counter's clear in the run's own vectors, go to self.margins."""
         t_r = T_R0
         toggles = normal_toggles(0.0, self.t_fast, self.n_fast)
         toggles = [t + t_r + self.a_lead - toggles[0] for t in toggles]
@@ -524,40 +628,42 @@ class Bench:
         t_f = t8 - a_lag
         t_end = t_f + self.after
         t0 = t_r - 20e-12
+        tag = f"{name}_s{self.seed}" if self.seed is not None else name
+        arm_file = f"{tag}_arm.txt"
         ctl = f"""
+.save {" ".join(f"v({n})" for n in ARM_VECTORS if f"v({n})" not in PATH_SAVE)}
 .control
 run
 let hr = v(vreg)[0]/2
-let hv = v(vdd)[0]/2
 meas tran ta when v(a_u)=$&hr rise=8 from={t_r:.5e}
 meas tran tg when v(gi_l)=$&hr rise=1 from={t_r + 100e-12:.5e}
 meas tran qw integ i(vq) from={t0:.5e} to={t_end:.5e}
 meas tran iw avg i(vq) from={t_end - IDLE:.5e} to={t_end:.5e}
 meas tran pu max v(up) from={t_end - IDLE:.5e} to={t_end:.5e}
 meas tran pd max v(dn) from={t_end - IDLE:.5e} to={t_end:.5e}
-meas tran tad when v(xpfu.armd)=$&hv rise=1 from={t_r:.5e}
-meas tran tk7 when v(xpfu.ckf)=$&hv rise=7 from={t_r:.5e}
-meas tran tk8 when v(xpfu.ckf)=$&hv rise=8 from={t_r:.5e}
-let hold = tad - tk7
-let setup = tk8 - tad
-echo "arm_hold_s = $&hold"
-echo "arm_setup_s = $&setup"
 let e_s = ta - tg
 let dv = (qw + iw*({TREF:.6e} - {t_end - t0:.6e}))/{self.c_loop:.6e}
 let busy = (pu gt v(vdd)[0]*0.05) or (pd gt v(vdd)[0]*0.05)
 echo "e_s = $&e_s"
 echo "dv_v = $&dv"
 echo "busy = $&busy"
+set wr_singlescale
+set wr_vecnames
+wrdata {arm_file} {" ".join(f"v({n})" for n in ARM_VECTORS)}
 {self.debug}
 .endc
 """
-        deck = self._path(wave(1, [T_F0, t_r, t_f]), wave(1, toggles), False, code, t_end)
-        v = echoed(self._run(name, self.body(deck) + ctl, op="path"),
-                   ["e_s", "dv_v", "busy", "arm_hold_s", "arm_setup_s"])
+        deck = self._path(wave(1, [T_F0, t_r, t_f]), wave(1, toggles), False, code, t_end, level)
+        op = "path" if level == "vmid" else f"path_{level}"
+        v = echoed(self._run(name, self.body(deck) + ctl, op=op, guess="path"), ["e_s", "dv_v", "busy"])
         if v["busy"] != 0:
             raise BenchError(f"{name}: the pump still switches at the end of its window")
-        self.arming = (v["arm_hold_s"], v["arm_setup_s"])
+        rec = read_vectors(self.corner.dir / arm_file, [f"v({n})" for n in ARM_VECTORS])
+        self.arming = arming_margins(rec["time"], *(rec[f"v({n})"] for n in ARM_VECTORS),
+                                     threshold=self.corner.vdd / 2)
+        self.margins.append(self.arming)
         self.last_offset = v["e_s"] - a_lag
+        self.pin_offset[level] = self.last_offset
         return v["e_s"], v["dv_v"]
 
     # -- the read-out: preset released, comparator strobed ---------------------------------
@@ -682,7 +788,7 @@ echo "ends_ok = $&ok"
         ck = wave(0, sorted([t for s_ in strobes for t in (s_, s_ + 0.25 * TREF)]))
         t_end = strobes[-1] + 0.35 * TREF
         circuit = PATH.format(ref=pwl(wave(1, ref_t)), d2=pwl(wave(1, d2_t)), pre=pwl(pre), cal="{vdd}", bias=BIAS_L,
-                              trim=trim_lines(CODE_ZERO), ckl=self.ckl, wires=wire_lines())
+                              trim=trim_lines(CODE_ZERO), ckl=self.ckl, wires=wire_lines(), **preset_pins("vmid"))
         circuit = circuit.replace("Xcmu 0 vctrl vmid cmpo vdd 0 cmp",
                                   "Vcks cks 0 pwl(" + pwl(ck) + ")\nXbc 0 vdd cks cmpclk BUFx2_ASAP7_75t_L\n"
                                   "Cw_cmpclk cmpclk 0 {0.6f*wire_k*kc}\nXcmu cmpclk vctrl vmid cmpo vdd 0 cmp")
@@ -868,34 +974,53 @@ def run_spe(corner, tstep=TSTEP):
     lag0 = pin_lag(float(np.mean(es)))
     e16 = -dv16 / slope_g
     count = iter(range(100))
-    offset, slope, _ = zero_by_runs(lambda lag: b.normal(CODE_ZERO, lag, f"normal16_{next(count)}"),
-                                    e16, lag0 + e16, slope_g)
-    hold, setup = b.arming
-    e_pred = offset - (dv_final - dv16) / slope
-    e_final, n_final = zero_near(lambda lag: b.normal(code, lag, f"normal{code}_{next(count)}"),
-                                 e_pred, e_pred - b.last_offset, slope, NEAR)
+
+    def at(c, level):
+        tag = "" if level == "vmid" else f"_{level}"
+        return lambda lag: b.normal(c, lag, f"normal{c}{tag}_{next(count)}", level)
+
+    # code 16 at vmid gives the slope that reads every other run; the stand-in stage's delay
+    # moves with the level, so a level's first run learns its pins' own offset
+    offset, e_final = {}, {}
+    offset["vmid"], slope, _ = zero_by_runs(at(CODE_ZERO, "vmid"), e16, lag0 + e16, slope_g)
+    moved = (dv_final - dv16) / slope
+    for level in LEVELS:
+        guess = offset["vmid"] - moved if level == "vmid" else e_final["vmid"]
+        lag = guess - b.pin_offset.get(level, b.pin_offset["vmid"])
+        e_final[level], _ = zero_near(at(code, level), guess, lag, slope, NEAR)
+    for level in ("vlo", "vhi"):
+        guess = e_final[level] + moved
+        offset[level], _ = zero_near(at(CODE_ZERO, level), guess, guess - b.pin_offset[level], slope, NEAR)
+    spe, worst_level = span_worst(e_final)
+    off_worst, off_level = span_worst(offset)
     cal16 = -dv16 / slope
     calf = -dv_final / slope
-    fig("spe_ps", abs(e_final), 1e12)
-    fig("spe_signed_ps", e_final, 1e12)
-    fig("offset_ps", offset, 1e12)
+    fig("spe_ps", spe, 1e12)
+    fig("spe_signed_ps", e_final[worst_level], 1e12)
+    for level in LEVELS:
+        fig(f"spe_{level}_ps", e_final[level], 1e12)
+    fig("offset_ps", offset["vmid"], 1e12)
+    for level in LEVELS:
+        fig(f"offset_{level}_ps", offset[level], 1e12)
+    fig("offset_worst_ps", offset[off_level], 1e12)
     fig("trim_code", code, fmt=".0f")
+    fig("trim_reach_codes", trim_reach(code), fmt=".0f")
     for k, (t, dv) in enumerate(trials):
         fig(f"trial{k}_code", t, fmt=".0f")
         fig(f"trial{k}_dv_uv", dv, 1e6, ".3f")
     fig("dq_per_ps_fc", slope * b.c_loop, 1e3, ".5f")
     fig("trim_lsb_cal_ps", abs(step) / slope, 1e12)
     fig("cal_offset_ps", cal16, 1e12)
-    fig("normal_minus_cal_ps", offset - cal16, 1e12)
-    fig("normal_minus_cal_final_ps", e_final - calf, 1e12)
+    fig("normal_minus_cal_ps", offset["vmid"] - cal16, 1e12)
+    fig("normal_minus_cal_final_ps", e_final["vmid"] - calf, 1e12)
     fig("readout_threshold_mv", (thr + thr1) / 2, 1e3)
     fig("readout_threshold_ps", (thr + thr1) / 2 / PUMP_CYCLES / slope, 1e12)
     fig("cmp_offset_mv", (vos + vos1) / 2, 1e3)
     fig("cmp_hysteresis_mv", vos - vos1, 1e3)
     fig("preset_release_mv", rel, 1e3)
-    fig("arm_hold_margin_ps", hold, 1e12, ".2f")
-    fig("arm_setup_margin_ps", setup, 1e12, ".2f")
-    fig("normal_runs_final", n_final, fmt=".0f")
+    fig("arm_hold_margin_ps", least([h for h, _ in b.margins]), 1e12, ".2f")
+    fig("arm_setup_margin_ps", least([st for _, st in b.margins]), 1e12, ".2f")
+    fig("normal_runs", len(b.margins), fmt=".0f")
     fig("runs", b.runs, fmt=".0f")
     fig("sim_s", b.wall, fmt=".1f")
     fig("wall_s", time.monotonic() - t_start, fmt=".1f")
@@ -944,6 +1069,7 @@ def run_spe_mm(corner, seeds, tstep="2p"):
         thr_all.append(thr_s)
         nruns.append(n)
         print(f"seed{seed}_code = {code_s}")
+        fig(f"seed{seed}_reach_codes", trim_reach(code_s), fmt=".0f")
         fig(f"seed{seed}_spe_ps", e0, 1e12)
         fig(f"seed{seed}_offset_cal_ps", offs[-1], 1e12)
         fig(f"seed{seed}_estimate_miss_ps", miss[-1], 1e12)
@@ -957,6 +1083,7 @@ def run_spe_mm(corner, seeds, tstep="2p"):
     fig("normal_cal_spread_ps", sigma(miss), 1e12)
     fig("code_min", min(codes), fmt=".0f")
     fig("code_max", max(codes), fmt=".0f")
+    fig("trim_reach_codes", min(trim_reach(c) for c in codes), fmt=".0f")
     fig("cmp_offset_sigma_mv", sigma(vos_all), 1e3)
     fig("readout_sigma_ps", sigma(thr_all) / PUMP_CYCLES / slope, 1e12)
     fig("tg_shift_sigma_ps", sigma(np.array(tg[1:]) - tg[0]), 1e12)

@@ -312,3 +312,134 @@ def test_zero_near_gives_up_on_a_falling_charge_or_too_many_runs():
         spe.zero_near(lambda lag: (lag, 1e-3), 0.0, 0.0, 0.07e9, 1e-12)
     with pytest.raises(spe.BenchError):
         spe.zero_near(lambda lag: (lag, 1e-3), 0.0, 0.0, 0.0, 1e-12)
+
+
+# ---- the span, the trim's reach, the arming margins ------------------------------------------
+
+def test_span_worst_takes_the_largest_magnitude_in_either_order():
+    assert spe.span_worst({"vlo": 1e-12, "vmid": -3e-12, "vhi": 2e-12}) == (pytest.approx(3e-12), "vmid")
+    assert spe.span_worst({"vhi": -3e-12, "vmid": 2e-12, "vlo": 1e-12}) == (pytest.approx(3e-12), "vhi")
+    assert spe.span_worst({"vlo": -4e-12, "vmid": 2e-12, "vhi": 3e-12}) == (pytest.approx(4e-12), "vlo")
+
+
+def test_span_worst_fails_on_a_missing_or_non_finite_level():
+    with pytest.raises(spe.BenchError):
+        spe.span_worst({"vlo": 1e-12, "vmid": 2e-12})
+    with pytest.raises(spe.BenchError):
+        spe.span_worst({"vlo": 1e-12, "vmid": math.nan, "vhi": 2e-12})
+    with pytest.raises(spe.BenchError):
+        spe.worst_abs([1e-12, math.inf])
+
+
+def test_least_in_both_orders_and_refuses_non_finite():
+    assert spe.least([3e-12, -1e-12, 2e-12]) == pytest.approx(-1e-12)
+    assert spe.least([-1e-12, 2e-12, 3e-12]) == pytest.approx(-1e-12)
+    for bad in ([], [1.0, math.nan]):
+        with pytest.raises(spe.BenchError):
+            spe.least(bad)
+
+
+@pytest.mark.parametrize("code, reach", [(0, 0), (31, 0), (16, 15), (15, 15), (25, 6), (3, 3)])
+def test_trim_reach_counts_codes_to_the_nearer_end(code, reach):
+    assert spe.trim_reach(code) == reach
+
+
+def test_trim_reach_refuses_codes_outside_the_bank():
+    for bad in (-1, 32, 2.5):
+        with pytest.raises(spe.BenchError):
+            spe.trim_reach(bad)
+
+
+def test_crossings_interpolate_and_keep_the_direction():
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    v = [0.0, 1.0, 1.0, 0.0, 1.0]
+    assert spe.crossings(t, v, 0.25, rising=True) == pytest.approx([0.25, 3.25])
+    assert spe.crossings(t, v, 0.25, rising=False) == pytest.approx([2.75])
+
+
+def _arm_record(rises, arm_at, clr_fall=100e-12, clr_rise_again=None, dt=1e-12, t_end=2.4e-9):
+    """A record on a 1 ps grid: clr high from 0 to clr_fall, the clock a 20 ps pulse at each
+    rise, arm rising at arm_at; levels 0 / 0.7 V with 2 ps edges."""
+    t = np.arange(0.0, t_end, dt)
+
+    def edge(t0, up):
+        x = np.clip((t - t0) / 2e-12 + 0.5, 0.0, 1.0)
+        return x if up else 1.0 - x
+    clr = 0.7 * edge(clr_fall, False)
+    if clr_rise_again is not None:
+        clr = clr + 0.7 * (edge(clr_rise_again, True) - edge(clr_rise_again + 30e-12, True))
+    ck = sum(0.7 * (edge(r, True) - edge(r + 20e-12, True)) for r in rises)
+    arm = 0.7 * edge(arm_at, True)
+    return t, clr, ck, arm
+
+
+def test_arming_margins_count_from_the_clear_not_from_an_earlier_edge():
+    # a spurious clock edge at 60 ps, before the clear falls at 100 ps, must not count
+    rises = [60e-12] + [300e-12 + k * 250e-12 for k in range(8)]
+    arm_at = rises[7] + 40e-12                 # 40 ps after the 7th rise, 210 ps before the 8th
+    t, clr, ck, arm = _arm_record(rises, arm_at)
+    hold, setup = spe.arming_margins(t, clr, ck, arm, 0.35)
+    assert hold == pytest.approx(40e-12, abs=0.1e-12)
+    assert setup == pytest.approx(210e-12, abs=0.1e-12)
+
+
+def test_arming_margins_read_a_late_arm_as_a_negative_setup():
+    rises = [300e-12 + k * 250e-12 for k in range(8)]
+    t, clr, ck, arm = _arm_record(rises, rises[7] + 15e-12)      # arm after the 8th rise
+    hold, setup = spe.arming_margins(t, clr, ck, arm, 0.35)
+    assert hold == pytest.approx(265e-12, abs=0.1e-12) and setup == pytest.approx(-15e-12, abs=0.1e-12)
+    t, clr, ck, arm = _arm_record(rises, rises[6] - 10e-12)      # arm before the 7th rise
+    hold, setup = spe.arming_margins(t, clr, ck, arm, 0.35)
+    assert hold == pytest.approx(-10e-12, abs=0.1e-12) and setup == pytest.approx(260e-12, abs=0.1e-12)
+
+
+def test_arming_margins_fail_without_a_clear_or_eight_rises():
+    rises = [300e-12 + k * 250e-12 for k in range(8)]
+    t, clr, ck, arm = _arm_record(rises, rises[6] + 40e-12)
+    with pytest.raises(spe.BenchError):
+        spe.arming_margins(t, np.zeros_like(t), ck, arm, 0.35)              # no clear fall
+    with pytest.raises(spe.BenchError):
+        spe.arming_margins(t, np.full_like(t, 0.7), ck, arm, 0.35)          # clear held
+    t7, clr7, ck7, arm7 = _arm_record(rises[:7], rises[6] + 40e-12)
+    with pytest.raises(spe.BenchError):
+        spe.arming_margins(t7, clr7, ck7, arm7, 0.35)                     # seven rises
+    t, clr, ck, arm = _arm_record(rises, rises[6] + 40e-12, clr_rise_again=1e-9)
+    with pytest.raises(spe.BenchError):
+        spe.arming_margins(t, clr, ck, arm, 0.35)                         # cleared mid-count
+    with pytest.raises(spe.BenchError):
+        spe.arming_margins(t, clr, ck, np.zeros_like(t), 0.35)            # never armed
+    bad = ck.copy()
+    bad[500] = math.nan
+    with pytest.raises(spe.BenchError):
+        spe.arming_margins(t, clr, bad, arm, 0.35)
+    with pytest.raises(spe.BenchError):
+        spe.arming_margins(t[:-1], clr, ck, arm, 0.35)
+
+
+def test_read_vectors_reads_wrdata_and_fails_on_missing_or_garbled(tmp_path):
+    text = (" time v(clr_u) v(xpfu.ckf) \n 0.000000e+00  7.0e-01  0.0e+00 \n"
+            " 1.000000e-12  6.9e-01  1.0e-03 \n 2.000000e-12  1.0e-02  2.0e-03 \n")
+    path = tmp_path / "arm.txt"
+    path.write_text(text)
+    rec = spe.read_vectors(path, ["v(clr_u)", "v(xpfu.ckf)"])
+    assert rec["time"] == pytest.approx([0.0, 1e-12, 2e-12])
+    assert rec["v(xpfu.ckf)"] == pytest.approx([0.0, 1e-3, 2e-3])
+    assert rec["v(clr_u)"][2] == pytest.approx(0.01)
+    with pytest.raises(spe.BenchError):
+        spe.read_vectors(path, ["v(xpfu.armd)"])
+    with pytest.raises(spe.BenchError):
+        spe.read_vectors(tmp_path / "none.txt", ["v(clr_u)"])
+    path.write_text(text.replace("6.9e-01", "6.9e-0x"))
+    with pytest.raises(spe.BenchError):
+        spe.read_vectors(path, ["v(clr_u)"])
+    path.write_text(text.replace(" 2.0e-03 ", ""))
+    with pytest.raises(spe.BenchError):
+        spe.read_vectors(path, ["v(clr_u)"])
+
+
+def test_preset_pins_select_each_level_and_refuse_others():
+    assert spe.preset_pins("vmid") == {"prelo": "0", "prehi": "0", "vline": "vmid"}
+    assert spe.preset_pins("vlo") == {"prelo": "{vdd}", "prehi": "0", "vline": "vlo"}
+    assert spe.preset_pins("vhi") == {"prelo": "0", "prehi": "{vdd}", "vline": "vhi"}
+    with pytest.raises(spe.BenchError):
+        spe.preset_pins("vmax")

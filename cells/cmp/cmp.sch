@@ -22,13 +22,13 @@ C {lab_pin.sym} -380 -170 0 0 {name=l1005 lab=an}
 C {lab_pin.sym} -420 -140 0 0 {name=l1006 lab=clk}
 C {lab_pin.sym} -380 -110 0 0 {name=l1007 lab=vdd}
 C {lab_pin.sym} -380 -140 0 0 {name=l1008 lab=vdd}
-T {xp/xn precharge: 2 fins, carries the trickle while clk is low (0.4 / 0.9 mV)} -260 -240 0 0 0.2 0.2 {}
-C {sym/plvt.sym} -200 -140 0 0 {name=N10 model=pmos_lvt nfin=2 l=20n}
+T {xp/xn precharge: 4 fins, carries the trickle while clk is low} -260 -240 0 0 0.2 0.2 {}
+C {sym/plvt.sym} -200 -140 0 0 {name=N10 model=pmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} -180 -170 0 0 {name=l1009 lab=xp}
 C {lab_pin.sym} -220 -140 0 0 {name=l1010 lab=clk}
 C {lab_pin.sym} -180 -110 0 0 {name=l1011 lab=vdd}
 C {lab_pin.sym} -180 -140 0 0 {name=l1012 lab=vdd}
-C {sym/plvt.sym} -100 -140 0 0 {name=N11 model=pmos_lvt nfin=2 l=20n}
+C {sym/plvt.sym} -100 -140 0 0 {name=N11 model=pmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} -80 -170 0 0 {name=l1013 lab=xn}
 C {lab_pin.sym} -120 -140 0 0 {name=l1014 lab=clk}
 C {lab_pin.sym} -80 -110 0 0 {name=l1015 lab=vdd}
@@ -74,7 +74,7 @@ C {lab_pin.sym} -1080 -30 0 0 {name=l1045 lab=n7m3}
 C {lab_pin.sym} -1120 0 0 0 {name=l1046 lab=ap}
 C {lab_pin.sym} -1080 30 0 0 {name=l1047 lab=vdd}
 C {lab_pin.sym} -1080 0 0 0 {name=l1048 lab=vdd}
-T {latch nmos: stacks of six 12-fin gates (1.5 / 2.2 mV); larger gates regenerate sooner and read worse} -1560 -380 0 0 0.2 0.2 {}
+T {latch nmos: stacks of three 12-fin gates; their gate charge couples xp onto an against the input (a six-stack read +12 mV at ff)} -1560 -380 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} -1500 -240 0 0 {name=N4a model=nmos_lvt nfin=12 l=20n sj=0}
 C {lab_pin.sym} -1480 -270 0 0 {name=l1049 lab=ap}
 C {lab_pin.sym} -1520 -240 0 0 {name=l1050 lab=an}
@@ -85,26 +85,11 @@ C {lab_pin.sym} -1480 -190 0 0 {name=l1053 lab=n4m1}
 C {lab_pin.sym} -1520 -160 0 0 {name=l1054 lab=an}
 C {lab_pin.sym} -1480 -130 0 0 {name=l1055 lab=n4m2}
 C {lab_pin.sym} -1480 -160 0 0 {name=l1056 lab=vss}
-C {sym/nlvt.sym} -1500 -80 0 0 {name=N4c model=nmos_lvt nfin=12 l=20n sj=0}
+C {sym/nlvt.sym} -1500 -80 0 0 {name=N4c model=nmos_lvt nfin=12 l=20n}
 C {lab_pin.sym} -1480 -110 0 0 {name=l1057 lab=n4m2}
 C {lab_pin.sym} -1520 -80 0 0 {name=l1058 lab=an}
-C {lab_pin.sym} -1480 -50 0 0 {name=l1059 lab=n4m3}
+C {lab_pin.sym} -1480 -50 0 0 {name=l1059 lab=xp}
 C {lab_pin.sym} -1480 -80 0 0 {name=l1060 lab=vss}
-C {sym/nlvt.sym} -1500 0 0 0 {name=N4d model=nmos_lvt nfin=12 l=20n sj=0}
-C {lab_pin.sym} -1480 -30 0 0 {name=l1061 lab=n4m3}
-C {lab_pin.sym} -1520 0 0 0 {name=l1062 lab=an}
-C {lab_pin.sym} -1480 30 0 0 {name=l1063 lab=n4m4}
-C {lab_pin.sym} -1480 0 0 0 {name=l1064 lab=vss}
-C {sym/nlvt.sym} -1500 80 0 0 {name=N4e model=nmos_lvt nfin=12 l=20n sj=0}
-C {lab_pin.sym} -1480 50 0 0 {name=l1065 lab=n4m4}
-C {lab_pin.sym} -1520 80 0 0 {name=l1066 lab=an}
-C {lab_pin.sym} -1480 110 0 0 {name=l1067 lab=n4m5}
-C {lab_pin.sym} -1480 80 0 0 {name=l1068 lab=vss}
-C {sym/nlvt.sym} -1500 160 0 0 {name=N4f model=nmos_lvt nfin=12 l=20n}
-C {lab_pin.sym} -1480 130 0 0 {name=l1069 lab=n4m5}
-C {lab_pin.sym} -1520 160 0 0 {name=l1070 lab=an}
-C {lab_pin.sym} -1480 190 0 0 {name=l1071 lab=xp}
-C {lab_pin.sym} -1480 160 0 0 {name=l1072 lab=vss}
 C {sym/nlvt.sym} -1400 -240 0 0 {name=N5a model=nmos_lvt nfin=12 l=20n sj=0}
 C {lab_pin.sym} -1380 -270 0 0 {name=l1073 lab=an}
 C {lab_pin.sym} -1420 -240 0 0 {name=l1074 lab=ap}
@@ -115,26 +100,11 @@ C {lab_pin.sym} -1380 -190 0 0 {name=l1077 lab=n5m1}
 C {lab_pin.sym} -1420 -160 0 0 {name=l1078 lab=ap}
 C {lab_pin.sym} -1380 -130 0 0 {name=l1079 lab=n5m2}
 C {lab_pin.sym} -1380 -160 0 0 {name=l1080 lab=vss}
-C {sym/nlvt.sym} -1400 -80 0 0 {name=N5c model=nmos_lvt nfin=12 l=20n sj=0}
+C {sym/nlvt.sym} -1400 -80 0 0 {name=N5c model=nmos_lvt nfin=12 l=20n}
 C {lab_pin.sym} -1380 -110 0 0 {name=l1081 lab=n5m2}
 C {lab_pin.sym} -1420 -80 0 0 {name=l1082 lab=ap}
-C {lab_pin.sym} -1380 -50 0 0 {name=l1083 lab=n5m3}
+C {lab_pin.sym} -1380 -50 0 0 {name=l1083 lab=xn}
 C {lab_pin.sym} -1380 -80 0 0 {name=l1084 lab=vss}
-C {sym/nlvt.sym} -1400 0 0 0 {name=N5d model=nmos_lvt nfin=12 l=20n sj=0}
-C {lab_pin.sym} -1380 -30 0 0 {name=l1085 lab=n5m3}
-C {lab_pin.sym} -1420 0 0 0 {name=l1086 lab=ap}
-C {lab_pin.sym} -1380 30 0 0 {name=l1087 lab=n5m4}
-C {lab_pin.sym} -1380 0 0 0 {name=l1088 lab=vss}
-C {sym/nlvt.sym} -1400 80 0 0 {name=N5e model=nmos_lvt nfin=12 l=20n sj=0}
-C {lab_pin.sym} -1380 50 0 0 {name=l1089 lab=n5m4}
-C {lab_pin.sym} -1420 80 0 0 {name=l1090 lab=ap}
-C {lab_pin.sym} -1380 110 0 0 {name=l1091 lab=n5m5}
-C {lab_pin.sym} -1380 80 0 0 {name=l1092 lab=vss}
-C {sym/nlvt.sym} -1400 160 0 0 {name=N5f model=nmos_lvt nfin=12 l=20n}
-C {lab_pin.sym} -1380 130 0 0 {name=l1093 lab=n5m5}
-C {lab_pin.sym} -1420 160 0 0 {name=l1094 lab=ap}
-C {lab_pin.sym} -1380 190 0 0 {name=l1095 lab=xn}
-C {lab_pin.sym} -1380 160 0 0 {name=l1096 lab=vss}
 T {input pair: stacks of eighteen 32-fin gates, its area sets the offset (1.4 / 1.5 mV)} -1860 -420 0 0 0.2 0.2 {}
 C {sym/nlvt.sym} -1800 -240 0 0 {name=N2a model=nmos_lvt nfin=32 l=20n sj=0}
 C {lab_pin.sym} -1780 -270 0 0 {name=l1097 lab=xp}
@@ -339,47 +309,73 @@ C {lab_pin.sym} -380 690 0 0 {name=l1253 lab=clk}
 C {lab_pin.sym} -420 720 0 0 {name=l1254 lab=inn}
 C {lab_pin.sym} -380 750 0 0 {name=l1255 lab=clk}
 C {lab_pin.sym} -380 720 0 0 {name=l1256 lab=vss}
-T {set-reset latch, two nand2 of 1 fin; ap/an on the pmos and bottom nmos (state-independent gate charge)} 200 -240 0 0 0.2 0.2 {}
+T {output: equal inverters on ap and an, then a nor set-reset latch (a latch on ap and an loads them by its state: 27 mV of hysteresis at ff)} 200 -240 0 0 0.2 0.2 {}
 C {sym/plvt.sym} 300 -120 0 0 {name=N12 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 320 -150 0 0 {name=l45 lab=out}
-C {lab_pin.sym} 280 -120 0 0 {name=l46 lab=ap}
-C {lab_pin.sym} 320 -90 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 320 -120 0 0 {name=l48 lab=vdd}
-C {sym/plvt.sym} 400 -120 0 0 {name=N13 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 420 -150 0 0 {name=l49 lab=out}
-C {lab_pin.sym} 380 -120 0 0 {name=l50 lab=outb}
-C {lab_pin.sym} 420 -90 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 420 -120 0 0 {name=l52 lab=vdd}
-C {sym/nlvt.sym} 300 -20 0 0 {name=N14 model=nmos_lvt nfin=1 l=20n sj=0}
-C {lab_pin.sym} 320 -50 0 0 {name=l53 lab=out}
-C {lab_pin.sym} 280 -20 0 0 {name=l54 lab=outb}
-C {lab_pin.sym} 320 10 0 0 {name=l55 lab=m1}
-C {lab_pin.sym} 320 -20 0 0 {name=l56 lab=vss}
-C {sym/nlvt.sym} 300 80 0 0 {name=N15 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 320 50 0 0 {name=l57 lab=m1}
-C {lab_pin.sym} 280 80 0 0 {name=l58 lab=ap}
-C {lab_pin.sym} 320 110 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 320 80 0 0 {name=l60 lab=vss}
-C {sym/plvt.sym} 550 -120 0 0 {name=N16 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 570 -150 0 0 {name=l61 lab=outb}
-C {lab_pin.sym} 530 -120 0 0 {name=l62 lab=an}
-C {lab_pin.sym} 570 -90 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 570 -120 0 0 {name=l64 lab=vdd}
-C {sym/plvt.sym} 650 -120 0 0 {name=N17 model=pmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 670 -150 0 0 {name=l65 lab=outb}
-C {lab_pin.sym} 630 -120 0 0 {name=l66 lab=out}
-C {lab_pin.sym} 670 -90 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 670 -120 0 0 {name=l68 lab=vdd}
-C {sym/nlvt.sym} 550 -20 0 0 {name=N18 model=nmos_lvt nfin=1 l=20n sj=0}
-C {lab_pin.sym} 570 -50 0 0 {name=l69 lab=outb}
-C {lab_pin.sym} 530 -20 0 0 {name=l70 lab=out}
-C {lab_pin.sym} 570 10 0 0 {name=l71 lab=m2}
-C {lab_pin.sym} 570 -20 0 0 {name=l72 lab=vss}
-C {sym/nlvt.sym} 550 80 0 0 {name=N19 model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 570 50 0 0 {name=l73 lab=m2}
-C {lab_pin.sym} 530 80 0 0 {name=l74 lab=an}
-C {lab_pin.sym} 570 110 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 570 80 0 0 {name=l76 lab=vss}
+C {lab_pin.sym} 320 -150 0 0 {name=l2001 lab=apb}
+C {lab_pin.sym} 280 -120 0 0 {name=l2002 lab=ap}
+C {lab_pin.sym} 320 -90 0 0 {name=l2003 lab=vdd}
+C {lab_pin.sym} 320 -120 0 0 {name=l2004 lab=vdd}
+C {sym/nlvt.sym} 300 -20 0 0 {name=N13 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 320 -50 0 0 {name=l2005 lab=apb}
+C {lab_pin.sym} 280 -20 0 0 {name=l2006 lab=ap}
+C {lab_pin.sym} 320 10 0 0 {name=l2007 lab=vss}
+C {lab_pin.sym} 320 -20 0 0 {name=l2008 lab=vss}
+C {sym/plvt.sym} 400 -120 0 0 {name=N14 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 420 -150 0 0 {name=l2009 lab=anb}
+C {lab_pin.sym} 380 -120 0 0 {name=l2010 lab=an}
+C {lab_pin.sym} 420 -90 0 0 {name=l2011 lab=vdd}
+C {lab_pin.sym} 420 -120 0 0 {name=l2012 lab=vdd}
+C {sym/nlvt.sym} 400 -20 0 0 {name=N15 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 420 -50 0 0 {name=l2013 lab=anb}
+C {lab_pin.sym} 380 -20 0 0 {name=l2014 lab=an}
+C {lab_pin.sym} 420 10 0 0 {name=l2015 lab=vss}
+C {lab_pin.sym} 420 -20 0 0 {name=l2016 lab=vss}
+C {sym/plvt.sym} 550 -200 0 0 {name=N16 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 570 -230 0 0 {name=l2017 lab=m1}
+C {lab_pin.sym} 530 -200 0 0 {name=l2018 lab=apb}
+C {lab_pin.sym} 570 -170 0 0 {name=l2019 lab=vdd}
+C {lab_pin.sym} 570 -200 0 0 {name=l2020 lab=vdd}
+C {sym/plvt.sym} 550 -120 0 0 {name=N17 model=pmos_lvt nfin=1 l=20n sj=0}
+C {lab_pin.sym} 570 -150 0 0 {name=l2021 lab=outb}
+C {lab_pin.sym} 530 -120 0 0 {name=l2022 lab=out}
+C {lab_pin.sym} 570 -90 0 0 {name=l2023 lab=m1}
+C {lab_pin.sym} 570 -120 0 0 {name=l2024 lab=vdd}
+C {sym/nlvt.sym} 550 -20 0 0 {name=N18 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 570 -50 0 0 {name=l2025 lab=outb}
+C {lab_pin.sym} 530 -20 0 0 {name=l2026 lab=apb}
+C {lab_pin.sym} 570 10 0 0 {name=l2027 lab=vss}
+C {lab_pin.sym} 570 -20 0 0 {name=l2028 lab=vss}
+C {sym/nlvt.sym} 650 -20 0 0 {name=N19 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 670 -50 0 0 {name=l2029 lab=outb}
+C {lab_pin.sym} 630 -20 0 0 {name=l2030 lab=out}
+C {lab_pin.sym} 670 10 0 0 {name=l2031 lab=vss}
+C {lab_pin.sym} 670 -20 0 0 {name=l2032 lab=vss}
+C {sym/plvt.sym} 750 -200 0 0 {name=N24 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 770 -230 0 0 {name=l2033 lab=m2}
+C {lab_pin.sym} 730 -200 0 0 {name=l2034 lab=anb}
+C {lab_pin.sym} 770 -170 0 0 {name=l2035 lab=vdd}
+C {lab_pin.sym} 770 -200 0 0 {name=l2036 lab=vdd}
+C {sym/plvt.sym} 750 -120 0 0 {name=N25 model=pmos_lvt nfin=1 l=20n sj=0}
+C {lab_pin.sym} 770 -150 0 0 {name=l2037 lab=out}
+C {lab_pin.sym} 730 -120 0 0 {name=l2038 lab=outb}
+C {lab_pin.sym} 770 -90 0 0 {name=l2039 lab=m2}
+C {lab_pin.sym} 770 -120 0 0 {name=l2040 lab=vdd}
+C {sym/nlvt.sym} 750 -20 0 0 {name=N26 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 770 -50 0 0 {name=l2041 lab=out}
+C {lab_pin.sym} 730 -20 0 0 {name=l2042 lab=anb}
+C {lab_pin.sym} 770 10 0 0 {name=l2043 lab=vss}
+C {lab_pin.sym} 770 -20 0 0 {name=l2044 lab=vss}
+C {sym/nlvt.sym} 850 -20 0 0 {name=N27 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 870 -50 0 0 {name=l2045 lab=out}
+C {lab_pin.sym} 830 -20 0 0 {name=l2046 lab=outb}
+C {lab_pin.sym} 870 10 0 0 {name=l2047 lab=vss}
+C {lab_pin.sym} 870 -20 0 0 {name=l2048 lab=vss}
+C {capa.sym} 740 340 0 0 {name=C11 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} 740 310 0 0 {name=l2101 lab=apb}
+C {lab_pin.sym} 740 370 0 0 {name=l2102 lab=vss}
+C {capa.sym} 800 340 0 0 {name=C12 m=1 value="\{0.15f*wire_k*kc\}"}
+C {lab_pin.sym} 800 310 0 0 {name=l2103 lab=anb}
+C {lab_pin.sym} 800 370 0 0 {name=l2104 lab=vss}
 T {wire loads; c10: inn's hold cap, equal to vctrl's, so the strobe kick is common mode} 200 200 0 0 0.2 0.2 {}
 C {capa.sym} 200 340 0 0 {name=C1 m=1 value="\{0.15f*wire_k*kc\}"}
 C {lab_pin.sym} 200 310 0 0 {name=l77 lab=sc}
