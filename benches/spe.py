@@ -335,16 +335,6 @@ def source(start, end, high="{vdd}", at=None, edge=EDGE):
 
 # ---- the decks ----------------------------------------------------------------------------
 
-def ck_load():
-    """The top level's estimate of the arming counter's clock load (F), replicated on the
-    ref side: read from spice/clockmult.spice, so the bench follows the product."""
-    text = (simrun.ROOT / "spice" / "clockmult.spice").read_text()
-    m = re.search(r"(?im)^\.param\s+ck_load\s*=\s*(\S+)", text)
-    if not m:
-        raise BenchError("spice/clockmult.spice has no .param ck_load")
-    return mismatch.si_value(m.group(1))
-
-
 def pwl(points, per_line=6):
     """PWL text of (time, level) points, wrapped onto continuation lines."""
     items = [f"{t:.6e} {v}" for t, v in points]
@@ -405,7 +395,7 @@ Xlfu mf_u fb_u vreg vdd 0 lvlup
 Xlru mr_u rf_u vreg vdd 0 lvlup
 Xecu fb_u g_u rstp arm_u clr_u vdd 0 edgecnt
 Xpfu rf_u fb_u arm_u clr_u cal t4 t3 t2 t1 t0 up dn upb dnb late early vdd 0 pfd
-Crep rf_u 0 {{{ckl:.4g}*kc}}
+Xcr rf_u vdd 0 ckrep
 * the pumps' current reference on the reference; the lower pump's bias diode
 Xsc ref vdd ibu ibl vdd 0 scref
 {bias}
@@ -433,6 +423,7 @@ AFTER_SS = 500e-12          # from a compare's reference fall to the end of its 
 AFTER = 400e-12             # the same at tt and ff (tt's first pulses end near 240 ps; at 220 ps they still ran)
 AFTER_WIRE = 120e-12        # more a wire_k unit (doubled wires: tt's and ss's pulses still ran)
 IDLE = 80e-12               # the window's tail that gives the idle current
+T_PAST = 20e-12             # the run goes on past its last measure (a stop on it may not step)
 GAP = 40e-12                # reference low between cal cycles
 
 
@@ -477,7 +468,6 @@ class Bench:
         self.corner = corner
         self.seed = seed
         self.tstep = tstep
-        self.ckl = ck_load()
         self.runs = 0
         self.wall = 0.0
         self.c_loop = C_LOOP * corner.kc
@@ -514,7 +504,7 @@ class Bench:
         start = self.nodesets.get(op) or self.nodesets.get(guess)
         if start:
             body = nodeset_lines(start) + "\n" + body
-        deck = simrun.write_deck(self.corner, tag, body, composites=("edgecnt",))
+        deck = simrun.write_deck(self.corner, tag, body, composites=("edgecnt", "clockmult"))
         text, wall = simrun.run(deck, minutes=minutes)
         self.wall += wall
         if op is not None and op not in self.nodesets:
@@ -526,9 +516,9 @@ class Bench:
         own cal and code under preset, so that all share one operating point (one a level)."""
         pre = pwl(wave(1, [T_REL]))
         return PATH.format(ref=pwl(ref), d2=pwl(d2), pre=pre, cal=source(1, cal), bias=BIAS_L,
-                           trim=trim_lines(code, CODE_ZERO), ckl=self.ckl, wires=wire_lines(),
+                           trim=trim_lines(code, CODE_ZERO), wires=wire_lines(),
                            **preset_pins(level)) + \
-            "\n" + freerun.scref_ic(self.corner, "xsc", transform=self.body, tag=self.seed) + f"\n{PATH_SAVE}\n.tran {self.tstep} {t_end:.5e} 0 {self.tstep}\n"
+            "\n" + freerun.scref_ic(self.corner, "xsc", transform=self.body, tag=self.seed) + f"\n{PATH_SAVE}\n.tran {self.tstep} {t_end + T_PAST:.5e} 0 {self.tstep}\n"
 
     # -- cal mode: the whole search in one run, stopped after each compare -----------------
     def search(self, threshold, a_lag, threshold1=None):
@@ -788,7 +778,7 @@ echo "ends_ok = $&ok"
         ck = wave(0, sorted([t for s_ in strobes for t in (s_, s_ + 0.25 * TREF)]))
         t_end = strobes[-1] + 0.35 * TREF
         circuit = PATH.format(ref=pwl(wave(1, ref_t)), d2=pwl(wave(1, d2_t)), pre=pwl(pre), cal="{vdd}", bias=BIAS_L,
-                              trim=trim_lines(CODE_ZERO), ckl=self.ckl, wires=wire_lines(), **preset_pins("vmid"))
+                              trim=trim_lines(CODE_ZERO), wires=wire_lines(), **preset_pins("vmid"))
         circuit = circuit.replace("Xcmu 0 vctrl vmid cmpo vdd 0 cmp",
                                   "Vcks cks 0 pwl(" + pwl(ck) + ")\nXbc 0 vdd cks cmpclk BUFx2_ASAP7_75t_L\n"
                                   "Cw_cmpclk cmpclk 0 {0.6f*wire_k*kc}\nXcmu cmpclk vctrl vmid cmpo vdd 0 cmp")
