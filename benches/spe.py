@@ -418,13 +418,14 @@ HALF_NETS = "d_u d_l d2_u d2_l d3_u".split()
 T_REL = 20e-12              # preset and reset released
 T_F0 = 40e-12               # ref starts high (the op then converges) and falls once, cleared
 T_R0 = 100e-12              # the first reference rise (g_u: the counter's and detector's clear)
-H_CAL = 150e-12             # reference high in a cal cycle (the clear ends near 120 ps at ss)
+# cal cycles at the reference's own period and duty: the switched-capacitor reference fills
+# and empties once a reference edge pair, and at 590 ps cycles its current grew trial by trial
+H_CAL = TREF / 2            # reference high in a cal cycle
 AFTER_SS = 500e-12          # from a compare's reference fall to the end of its window (ss: pulses end near 330 ps)
 AFTER = 400e-12             # the same at tt and ff (tt's first pulses end near 240 ps; at 220 ps they still ran)
 AFTER_WIRE = 120e-12        # more a wire_k unit (doubled wires: tt's and ss's pulses still ran)
 IDLE = 80e-12               # the window's tail that gives the idle current
 T_PAST = 20e-12             # the run goes on past its last measure (a stop on it may not step)
-GAP = 40e-12                # reference low between cal cycles
 
 
 def wire_lines():
@@ -530,7 +531,7 @@ class Bench:
         a sixth cycle runs at the code found if no trial ran it. Returns (code, [(trial code,
         dv), ...], dv at the code found, e of the cycles)."""
         thr1 = threshold if threshold1 is None else threshold1
-        period = H_CAL + self.after + GAP
+        period = TREF
         t_r = [T_R0 + k * period for k in range(BITS + 1)]
         t_f = [t + H_CAL for t in t_r]
         stops = [t + self.after for t in t_f]
@@ -974,7 +975,7 @@ def run_spe(corner, tstep=TSTEP):
     offset, e_final = {}, {}
     offset["vmid"], slope, _ = zero_by_runs(at(CODE_ZERO, "vmid"), e16, lag0 + e16, slope_g)
     moved = (dv_final - dv16) / slope
-    for level in LEVELS:
+    for level in ("vmid", "vlo", "vhi"):
         guess = offset["vmid"] - moved if level == "vmid" else e_final["vmid"]
         lag = guess - b.pin_offset.get(level, b.pin_offset["vmid"])
         e_final[level], _ = zero_near(at(code, level), guess, lag, slope, NEAR)

@@ -443,3 +443,58 @@ def test_preset_pins_select_each_level_and_refuse_others():
     assert spe.preset_pins("vhi") == {"prelo": "0", "prehi": "{vdd}", "vline": "vhi"}
     with pytest.raises(spe.BenchError):
         spe.preset_pins("vmax")
+
+
+class _FakeBench:
+    """The path as straight lines: cal charge a cycle -S (cal_off + (c - 16) lsb); a normal run
+    at a level reads e = lag + pins[level] and charge S (e - off[level] - (c - 16) lsb)."""
+    S, LSB, CAL = 0.13e9, 1.2e-12, -9.6e-12
+
+    def __init__(self, off, pins):
+        self.off, self.pins = off, pins
+        self.margins, self.pin_offset, self.last_offset = [], {}, 0.0
+        self.c_loop, self.runs, self.wall, self.levels = 450e-15, 0, 0.0, []
+
+    def readout(self, prior=0, steps=7, span=12e-3, center=0.0):
+        return 0.0, 0.0, 0.0
+
+    def search(self, threshold, a_lag, threshold1=None):
+        dv = lambda c: -self.S * (self.CAL + (c - 16) * self.LSB)    # noqa: E731
+        code, trials = spe.sar(lambda c: spe.keeps_bit(dv(c), threshold))
+        return code, [(t, dv(t)) for t, _ in trials], dv(code), [-8e-12] * 5
+
+    def normal(self, code, a_lag, name, level="vmid"):
+        e = a_lag + self.pins[level]
+        self.levels.append(level)
+        self.margins.append((40e-12 - len(self.margins) * 1e-12, 210e-12))
+        self.pin_offset[level] = self.last_offset = e - a_lag
+        return e, self.S * (e - self.off[level] - (code - 16) * self.LSB)
+
+
+def _figures(text):
+    return {m[0]: float(m[1]) for m in (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("off, worst", [({"vlo": -10.6e-12, "vmid": -9.9e-12, "vhi": -7.5e-12}, "vlo"),
+                                        ({"vlo": -9.0e-12, "vmid": -9.9e-12, "vhi": -12.5e-12}, "vhi")])
+def test_run_spe_reads_every_level_at_the_code_found(monkeypatch, capsys, off, worst):
+    # pins at vmid as pin_lag puts them (a's lag 38 ps lands on gi_l); the others 10 ps apart
+    fake = _FakeBench(off, {"vlo": -28e-12, "vmid": -38e-12, "vhi": -48e-12})
+    monkeypatch.setattr(spe, "Bench", lambda corner, tstep=None: fake)
+    spe.run_spe(None)
+    got = _figures(capsys.readouterr().out)
+    code = int(got["trim_code"])
+    assert code == 23                           # cal null at 16 + 9.6 / 1.2 = 24, still early below it
+    zero = {lv: off[lv] + (code - 16) * fake.LSB for lv in spe.LEVELS}
+    for lv in spe.LEVELS:
+        assert got[f"spe_{lv}_ps"] == pytest.approx(zero[lv] * 1e12, abs=2e-4)
+        assert got[f"offset_{lv}_ps"] == pytest.approx(off[lv] * 1e12, abs=2e-4)
+    assert got["spe_ps"] == pytest.approx(abs(zero[worst]) * 1e12, abs=2e-4)
+    assert got["spe_signed_ps"] == pytest.approx(zero[worst] * 1e12, abs=2e-4)
+    assert got["offset_ps"] == pytest.approx(off["vmid"] * 1e12, abs=2e-4)
+    assert got["offset_worst_ps"] == pytest.approx(min(off.values()) * 1e12, abs=2e-4)
+    assert got["trim_reach_codes"] == 8
+    assert set(fake.levels) == set(spe.LEVELS) and got["normal_runs"] == len(fake.levels) <= 9
+    # the least margin over the runs, not the last run's
+    assert got["arm_hold_margin_ps"] == pytest.approx(40 - (len(fake.levels) - 1), abs=0.01)
+    assert got["arm_setup_margin_ps"] == pytest.approx(210, abs=0.01)
