@@ -486,7 +486,8 @@ class Bench:
         self.nodesets = dict(nodesets or {})
         if seed is not None:
             self.subckts = mismatch.parse_subckts(corner.netlist.read_text()
-                                                  + (simrun.ROOT / "spice" / "edgecnt.spice").read_text())
+                                                  + (simrun.ROOT / "spice" / "edgecnt.spice").read_text()
+                                                  + (simrun.ROOT / "spice" / "clockmult.spice").read_text())
 
     def body(self, circuit):
         """The circuit text, each IP instance given its own mismatched copy under a seed."""
@@ -613,7 +614,9 @@ class Bench:
         vctrl's move over the reference cycle (V). The arming margins, counted from the
         counter's clear in the run's own vectors, go to self.margins."""
         t_r = T_R0
-        toggles = normal_toggles(0.0, self.t_fast, self.n_fast)
+        # at vlo the stand-in stage, starved most, drops 100 ps half periods at ss
+        fast = T_HALF if level == "vlo" else self.t_fast
+        toggles = normal_toggles(0.0, fast, self.n_fast)
         toggles = [t + t_r + self.a_lead - toggles[0] for t in toggles]
         t8 = toggles[-1]
         t_f = t8 - a_lag

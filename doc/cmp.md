@@ -1,23 +1,53 @@
 # cmp: clocked comparator (trim read-out)
 
-**On 20 nm gates with junctions** (bench cmp, schematic, tt / ss / ff, the cell of this commit;
-work runs, not committed). The input pair is eighteen 32-fin gates a side in series, the latch
-six 12-fin (nmos) and four 2-fin (pmos) gates; an always-on 1-fin trickle holds the pair's
-inner nodes between strobes, and 96-fin gates on inp and inn with source and drain on clk give
-back the strobe's kick. 72 transistors. The bench moves each gate of a stack by its own draw and
-reads each decision 1.2 ns after the strobe.
+**The cell of this commit** (bench cmp, schematic, tt / ss / ff, run `signoff sim
+signoff/clockmult.toml cmp --corner tt,ss,ff -j 1 --out build/signoff/cmp1`; work runs, not
+committed). The input pair is eighteen 32-fin gates a side in series, the latch three 12-fin
+(nmos) and four 2-fin (pmos) gates, the xp/xn precharge 4 fins; an always-on 1-fin trickle holds
+the pair's inner nodes between strobes, and 96-fin gates on inp and inn with source and drain on
+clk give back the strobe's kick. ap and an drive two equal 1-fin inverters, and those a NOR
+set-reset latch. 62 transistors. The bench moves each gate of a stack by its own draw and reads
+each decision 1.2 ns after the strobe.
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| offset sigma | 2.19 mV | 3.34 mV | 2.11 mV | 2.5 mV (missed at ss: pending `cmp_sigma_ss`) |
-| resolves +-2 mV | yes | yes | yes | yes |
-| decision time at +10 mV | 545 ps | 662 ps | 435 ps | within clk's 2 ns high half |
-| kick (peak) | 0.60 (1.52) fC | 0.74 (1.60) fC | 0.69 (1.67) fC | small |
-| power | 6.0 uW | 5.4 uW | 7.3 uW | |
+| offset sigma (`offset_sigma_mv`) | 1.74 mV | 2.22 mV | 1.70 mV | 2.5 mV |
+| resolves +-2 mV (`resolves_2mv`) | yes | yes | yes | yes |
+| decision time at +10 mV (`t_decide_ps`) | 365 ps | 447 ps | 295 ps | within clk's 2 ns high half |
+| kick (peak) (`kick_fc`, `kick_peak_fc`) | 0.65 (1.44) fC | 0.85 (1.54) fC | 0.72 (1.57) fC | small |
+| power (`power_uw`) | 5.6 uW | 5.1 uW | 6.8 uW | |
+| systematic offset in this bench (`offset_sys_mv`) | -2.11 mV | -1.62 mV | -2.84 mV | |
+| vdd current with clk low (`leak_clk_low_na`) | 9.1 uA | 7.9 uA | 11.2 uA | |
+| the cell before (six-gate latch stack, 2-fin precharge, NAND latch on ap/an): sigma / decision | 2.19 mV / 545 ps | 3.34 mV / 662 ps | 2.11 mV / 435 ps | |
 
-At ss the latch is read before the pair has built up its difference: the latch's share of the
-sigma is 2.22 mV (nmos) and 1.72 mV (pmos) there, against 1.48 mV for the pair. The text below
-describes the cell before the redraw (19 transistors, a 500 nm pair).
+Why the cell changed (bench spe, read-out at ff: "threshold outside +-12 mV"; doc/spe.md). Two
+faults, both in the cell, met together at ff:
+- Hysteresis. The NAND latch hung on ap and an loaded them by its own state: as ap and an fell
+  together through mid-rail, the pmos of the side holding 0 turned on into its low output. In the
+  read-out deck at ff the threshold read +14.6 mV after a 0 and -13.0 mV after a 1 (span +-60 mV,
+  10 halvings; scratch runs of the bench's read-out deck). Equal inverters on ap and an take the
+  state off them: +11.7 mV after either state.
+- The latch stack's gate charge. The latch nmos gates sit on ap and an and their channels on xp
+  and xn, so the pair's differential fall on xp and xn couples onto an and ap against the input
+  before the latch conducts: in the read-out deck at ff, at +5 mV in, ap - an built up to +24 mV
+  the wrong way in the 300 ps after the strobe, and the latch resolved 500-600 ps after it on
+  whichever drive was then ahead. That left +11.7 mV of threshold where ideal sources on inp and
+  inn read under 2 mV. Three gates in place of six halve that charge: -0.39 mV at ff (-0.29 mV at
+  tt and ss), the same after a 0 and after a 1. Without the xp/xn precharge the threshold also
+  came to zero, but the trickle then ran through the 1-fin ap/an precharge, whose mismatch alone
+  gave 4 mV of sigma (bench cmp at tt, 4.42 mV in all).
+- The shorter stack also decides sooner (365 against 545 ps at tt) and reads the pair's
+  difference better at ss (2.22 against 3.34 mV of sigma). The 4-fin precharge took the xp/xn
+  precharge's share at ss from 1.33 to 0.97 mV (scratch runs of bench cmp at ss: 2.54 mV with
+  2 fins, 2.22 mV with 4).
+- At the crossing ff, 0.665 V, 105 C (scratch run of bench cmp): resolves +-2 mV, sigma 2.43 mV,
+  where the cell before missed +2 mV (`crossings` in signoff/pending).
+
+The clk-low current was 9.1 uA at tt in the cell before too (not looked into here). The largest shares of the
+sigma at tt: the latch nmos 0.78 mV (its middle gate), the pair's top gates 0.50 mV each, the
+xp/xn precharge 0.43 mV; the output inverters 0.05 mV each.
+
+The text below describes the cell before the 20 nm redraw (19 transistors, a 500 nm pair).
 
 Leaf `cells/cmp/cmp.sch`, ports `clk inp inn out vdd vss` (vdd domain). Compares vctrl (inp)
 with vmid (inn) on the rising edge of clk; out = 1 when inp > inn, held until the next strobe.
@@ -60,4 +90,4 @@ The output latch has no reset; with its state left to the operating point it set
 and moved the decision (-1.49 mV at ss in bench spe). The read-out runs start it at its last
 decision: the offset moves with that state by 0.37 mV at ss and not at all at tt (bench `spe`).
 
-Not run: ss and ff corners of bench cmp, doubled wire loads.
+Not run: doubled wire loads.
