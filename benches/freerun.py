@@ -229,22 +229,33 @@ def ref_clock(fref, net="ref", drive="vdd"):
             f"Xrcb_{net} 0 {drive} {net}_b {net} INVx2_ASAP7_75t_L"]
 
 
-def scref_state(corner, fref=FREF, transform=None, tag=None):
+def scref_deck(fref=FREF, settle=SCREF_SETTLE, start=None):
+    """The settling run's body: the reference at fref on its two bias diodes for `settle`,
+    its slow nodes' and its upper output's means over the last cycle measured; from `start`
+    ({node: volts} under xsc, a settled state of the same cell) where given, else from its
+    operating point."""
+    t_from = settle - 1 / fref
+    meas = "\n".join(f".meas tran m_{n} avg v(xsc.{n}) from={t_from:.5e} to={settle:.5e}" for n in SCREF_NODES)
+    lines = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", *ref_clock(fref),
+             "Xsc ref en ibu ibl vdd 0 scref",
+             "Vmu ibu du 0", bias_diode("Nu", "du"), bias_diode("Nl", "ibl"),
+             f".tran 1p {settle:.5e} 0 5p",
+             f".meas tran m_ib avg i(vmu) from={t_from:.5e} to={settle:.5e}"]
+    if start is not None:
+        lines.append(simrun.ic_lines({k: v for k, v in start.items() if k.startswith("xsc.")}, "xsc", "xsc"))
+    return "\n".join(lines) + "\n" + meas
+
+
+def scref_state(corner, fref=FREF, transform=None, tag=None, start=None, settle=SCREF_SETTLE):
     """The reference's settled state at fref: {node: volts} of its slow nodes (mean over the
     last cycle, named under the instance xsc) and 'ib', the mean current of each output (A),
     each output on a pump's bias diode. `transform` (tagged `tag`) rewrites the deck's body as
-    the caller's deck is rewritten, e.g. a mismatch seed's draws."""
+    the caller's deck is rewritten, e.g. a mismatch seed's draws. With `start` (a settled state
+    of the cell without the transform) the run starts there and settles for `settle`."""
     key = (corner.name, str(corner.dir), round(fref), tag)
     if key in _scref_states:
         return _scref_states[key]
-    t_end = SCREF_SETTLE
-    t_from = t_end - 1 / fref
-    meas = "\n".join(f".meas tran m_{n} avg v(xsc.{n}) from={t_from:.5e} to={t_end:.5e}" for n in SCREF_NODES)
-    body = "\n".join(["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", *ref_clock(fref),
-                      "Xsc ref en ibu ibl vdd 0 scref",
-                      "Vmu ibu du 0", bias_diode("Nu", "du"), bias_diode("Nl", "ibl"),
-                      f".tran 1p {t_end:.5e} 0 5p",
-                      f".meas tran m_ib avg i(vmu) from={t_from:.5e} to={t_end:.5e}"]) + "\n" + meas
+    body = scref_deck(fref, settle, start)
     if transform is not None:
         body = transform(body)
     name = f"scref_{fref / 1e6:.0f}" + (f"_{tag}" if tag is not None else "")

@@ -55,6 +55,30 @@ def sar(decide, bits=BITS):
     return code, trials
 
 
+def boundary_search(decide, first, guess, bits=BITS, max_trials=8):
+    """The code where a monotonic decision turns: the largest code decided true (0 where none
+    is), which is where the logic's successive approximation ends on such a decision. Trials at
+    `first`, then at `guess` and next to the boundary found, until a code decided true sits next
+    to one decided false; more than max_trials raise. Each trial lies between the codes already
+    decided, so a decision that is not monotonic is not seen here: the bank's steps are (bench
+    pfd). Returns (code, [(trial, kept), ...])."""
+    lo, hi = -1, 2 ** bits          # largest code kept, smallest code dropped, so far
+    trials = []
+    nxt = first
+    while hi > max(lo, 0) + 1:
+        if len(trials) >= max_trials:
+            raise BenchError(f"no boundary after {max_trials} trials: {trials}")
+        nxt = min(max(nxt, lo + 1), hi - 1)
+        kept = bool(decide(nxt))
+        trials.append((nxt, kept))
+        if kept:
+            lo = nxt
+        else:
+            hi = nxt
+        nxt = guess if len(trials) == 1 else (lo + 1 if kept else hi - 1)
+    return max(lo, 0), trials
+
+
 def keeps_bit(dv_cycle, threshold, cycles=PUMP_CYCLES):
     """The comparator's decision after `cycles` pumped cycles: vctrl moved by cycles*dv_cycle
     from its released level, against the read-out threshold (V, the comparator's offset less
@@ -425,6 +449,7 @@ AFTER_SS = 500e-12          # from a compare's reference fall to the end of its 
 AFTER = 400e-12             # the same at tt and ff (tt's first pulses end near 240 ps; at 220 ps they still ran)
 AFTER_WIRE = 120e-12        # more a wire_k unit (doubled wires: tt's and ss's pulses still ran)
 IDLE = 80e-12               # the window's tail that gives the idle current
+SCREF_WARM = 120e-9         # from the nominal state: seed 1's ib within 0.01 % of 400 ns from its op, tt
 T_PAST = 20e-12             # the run goes on past its last measure (a stop on it may not step)
 
 
@@ -488,6 +513,9 @@ class Bench:
             self.subckts = mismatch.parse_subckts(corner.netlist.read_text()
                                                   + (simrun.ROOT / "spice" / "edgecnt.spice").read_text()
                                                   + (simrun.ROOT / "spice" / "clockmult.spice").read_text())
+            # the seed's reference settles from the nominal one's state
+            freerun.scref_state(corner, transform=self.body, tag=seed, start=freerun.scref_state(corner),
+                                settle=SCREF_WARM)
 
     def body(self, circuit):
         """The circuit text, each IP instance given its own mismatched copy under a seed."""
@@ -603,6 +631,61 @@ class Bench:
             dv[code] = last[f"cycle_{BITS}_dv"]
         es = [v[f"cycle_{k}_e"] for k in range(BITS)]
         return code, [(t, dv[t]) for t, _ in trials], dv[code], es
+
+    # -- cal mode, one trial a run ---------------------------------------------------------------
+    def cal_trial(self, code, a_lag, name):
+        """One compare in cal mode at `code` from the shared operating point, timed as the
+        search's first cycle. Returns (dv, e): vctrl's move over the reference cycle (V) and a's
+        rise less gi_l's at the pins (s)."""
+        t_r, t_f = T_R0, T_R0 + H_CAL
+        t0, t1 = t_f - 40e-12, t_f + self.after
+        ref = wave(1, [T_F0, t_r, t_f])
+        d2 = wave(1, [t_r + 50e-12, t_f + a_lag])
+        ctl = f"""
+.control
+run
+let hr = v(vreg)[0]/2
+meas tran qw integ i(vq) from={t0:.5e} to={t1:.5e}
+meas tran iw avg i(vq) from={t1 - IDLE:.5e} to={t1:.5e}
+meas tran pu max v(up) from={t1 - IDLE:.5e} to={t1:.5e}
+meas tran pd max v(dn) from={t1 - IDLE:.5e} to={t1:.5e}
+meas tran ta when v(a_u)=$&hr rise=1 from={t_f - 90e-12:.5e}
+meas tran tg when v(gi_l)=$&hr rise=1 from={t_f - 40e-12:.5e}
+let dv = (qw + iw*({TREF:.6e} - {t1 - t0:.6e}))/{self.c_loop:.6e}
+let e_s = ta - tg
+let busy = (pu gt v(vdd)[0]*0.05) or (pd gt v(vdd)[0]*0.05)
+echo "dv_v = $&dv"
+echo "e_s = $&e_s"
+echo "busy = $&busy"
+{self.debug}
+.endc
+"""
+        deck = self._path(ref, d2, True, code, t1)
+        v = echoed(self._run(name, self.body(deck) + ctl, op="path"), ["dv_v", "e_s", "busy"])
+        if v["busy"] != 0:
+            raise BenchError(f"{name}: the pump still switches at the end of its window")
+        return v["dv_v"], v["e_s"]
+
+    def boundary(self, threshold, a_lag, step):
+        """The trim code by cal trials one a run (boundary_search): code 16, then the code that
+        code 16's charge and `step` (vctrl's move a cycle per code, V, from a search) predict,
+        then next to the boundary. Returns (code, {trial: dv}, dv at the code, e of the trials)."""
+        dv, es = {}, []
+
+        def decide(c):
+            dv[c], e = self.cal_trial(c, a_lag, f"cal{c}")
+            es.append(e)
+            return keeps_bit(dv[c], threshold)
+        first = CODE_ZERO
+        decide(first)
+        if not step > 0:
+            raise BenchError(f"no code predicted with a step of {step} V a code")
+        guess = math.ceil(first + (dv[first] - threshold / PUMP_CYCLES) / step) - 1
+        code, _ = boundary_search(lambda c: keeps_bit(dv[c], threshold) if c in dv else decide(c),
+                                  first, guess)
+        if code not in dv:
+            decide(code)
+        return code, dv, dv[code], es
 
     # -- normal mode: the half's whole run, a toggling 8 times ---------------------------------
     def normal(self, code, a_lag, name, level="vmid"):
@@ -1021,11 +1104,11 @@ def run_spe(corner, tstep=TSTEP):
 
 
 def run_spe_mm(corner, seeds, tstep="2p"):
-    """Per seed: the read-out threshold, the search in cal mode, then normal-mode runs at the
-    code found, placed at the seed's own estimate and read with the slope found without
-    mismatch (a second run where the first lands over 1.5 ps from its zero, read with the two
-    runs' secant). The offset before
-    trim is the cal-mode estimate (cal charge at code 16 plus the normal-minus-cal difference
+    """Per seed: the read-out threshold, the trim code from cal trials one a run (Bench.boundary:
+    the code where the logic's search ends, in three runs where the search takes five cycles of
+    4 ns), then normal-mode runs at the code found, placed at the seed's own estimate and read
+    with the slope found without mismatch (a second run where the first lands over 1.5 ps from
+    its zero, read with the two runs' secant). The offset before trim is the cal-mode estimate (cal charge at code 16 plus the normal-minus-cal difference
     without mismatch and the seed's mux shift); normal_cal_spread_ps is how far that estimate
     misses the normal-mode zero at the code found."""
     t_start = time.monotonic()
@@ -1048,9 +1131,9 @@ def run_spe_mm(corner, seeds, tstep="2p"):
     for k, seed in enumerate(seeds):
         b = Bench(corner, seed=seed, tstep=tstep, nodesets=nom.nodesets)
         thr_s, _, vos_s = b.readout(0)
-        code_s, trials_s, dvf_s, es_s = b.search(thr_s, A_LAG_CAL)
+        code_s, dv_s, dvf_s, es_s = b.boundary(thr_s, A_LAG_CAL, step)
         tg_k = tg[k + 1] - tg[0]
-        offs.append(normal_skew(trials_s[0][1], slope, nmc, tg_k))
+        offs.append(normal_skew(dv_s[CODE_ZERO], slope, nmc, tg_k))
         guess = normal_skew(dvf_s, slope, nmc, tg_k)
         shift = shift_nom + float(np.mean(es_s)) - es_nom
         names = iter("abc")

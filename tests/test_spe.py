@@ -498,3 +498,51 @@ def test_run_spe_reads_every_level_at_the_code_found(monkeypatch, capsys, off, w
     # the least margin over the runs, not the last run's
     assert got["arm_hold_margin_ps"] == pytest.approx(40 - (len(fake.levels) - 1), abs=0.01)
     assert got["arm_setup_margin_ps"] == pytest.approx(210, abs=0.01)
+
+
+@pytest.mark.parametrize("null", [0.4, 1.0, 5.5, 13.2, 16.0, 16.7, 24.9, 30.5, 31.6])
+@pytest.mark.parametrize("miss", [-3, -1, 0, 1, 4])
+def test_boundary_search_ends_where_the_logics_search_ends(null, miss):
+    decide = lambda c: c < null     # noqa: E731
+    want, _ = spe.sar(decide)
+    code, trials = spe.boundary_search(decide, 16, want + miss)
+    assert code == want
+    assert trials[0][0] == 16
+    if miss == 0:
+        assert len(trials) <= 3
+
+
+def test_boundary_search_stops_after_its_trials_when_the_guess_is_far():
+    # null at 25.5, guess 12: one code a trial from 13 up would take 13 trials
+    with pytest.raises(spe.BenchError):
+        spe.boundary_search(lambda c: c < 25.5, 16, 12, max_trials=6)
+    assert spe.boundary_search(lambda c: c < 25.5, 16, 12, max_trials=12)[0] == 25
+
+
+def test_scref_deck_starts_from_a_state_only_when_given():
+    import freerun
+    cold = freerun.scref_deck(250e6, 400e-9)
+    assert ".ic" not in cold and ".tran 1p 4.00000e-07 0 5p" in cold
+    assert "from=3.96000e-07 to=4.00000e-07" in cold
+    warm = freerun.scref_deck(250e6, 120e-9, {"xsc.x": 0.342, "xsc.mb": 0.241, "ib": 9.5e-6})
+    assert ".tran 1p 1.20000e-07 0 5p" in warm and "from=1.16000e-07 to=1.20000e-07" in warm
+    assert "v(xsc.x)=0.342" in warm and "v(xsc.mb)=0.241" in warm and "ib" not in warm.split(".ic")[1]
+
+
+@pytest.mark.parametrize("null, step_err", [(14.6, 1.0), (14.6, 1.3), (9.2, 0.8), (16.4, 1.0)])
+def test_bench_boundary_predicts_from_code_16_and_ends_where_the_search_does(null, step_err):
+    b = spe.Bench.__new__(spe.Bench)
+    step = 110e-6
+    runs = []
+
+    def trial(code, a_lag, name):
+        runs.append(code)
+        return step * (null - code), -8e-12
+    b.cal_trial = trial
+    code, dv, dv_code, es = b.boundary(-0.3e-3, 30e-12, step * step_err)
+    want, _ = spe.sar(lambda c: spe.keeps_bit(step * (null - c), -0.3e-3))
+    assert code == want and dv_code == pytest.approx(step * (null - code))
+    assert runs[0] == 16 and len(runs) == len(set(runs)) and len(es) == len(runs)
+    assert dv[16] == pytest.approx(step * (null - 16))
+    if step_err == 1.0:
+        assert len(runs) <= 3
