@@ -58,8 +58,10 @@ def sar(decide, bits=BITS):
 def boundary_search(decide, first, guess, bits=BITS, max_trials=8):
     """The code where a monotonic decision turns: the largest code decided true (0 where none
     is), which is where the logic's successive approximation ends on such a decision. Trials at
-    `first`, then at `guess` and next to the boundary found, until a code decided true sits next
-    to one decided false; more than max_trials raise. Each trial lies between the codes already
+    `first`, then at `guess` (a code, or guess(lo, hi) of the largest code kept and the smallest
+    dropped so far), each brought between the codes already decided, until a code decided true
+    sits next to one decided false; with a fixed guess the trials after it step next to the
+    boundary found. More than max_trials raise. Each trial lies between the codes already
     decided, so a decision that is not monotonic is not seen here: the bank's steps are (bench
     pfd). Returns (code, [(trial, kept), ...])."""
     lo, hi = -1, 2 ** bits          # largest code kept, smallest code dropped, so far
@@ -75,8 +77,31 @@ def boundary_search(decide, first, guess, bits=BITS, max_trials=8):
             lo = nxt
         else:
             hi = nxt
-        nxt = guess if len(trials) == 1 else (lo + 1 if kept else hi - 1)
+        if callable(guess):
+            nxt = guess(lo, hi)
+        else:
+            nxt = guess if len(trials) == 1 else (lo + 1 if kept else hi - 1)
     return max(lo, 0), trials
+
+
+def turn_code(dv, lo, hi, level, step):
+    """The largest code whose charge a cycle is predicted above `level` (V), from the charges
+    measured ({code: dv}): the secant of lo's and hi's (the largest code kept and the smallest
+    dropped) where both were run, else of the two runs nearest the turn on the one side run, or
+    of one run and `step` (V a code, charge falling as the code grows)."""
+    if lo in dv and hi in dv and hi > lo:
+        a, b = lo, hi
+    else:
+        side = sorted((c for c in dv if c <= lo), reverse=True) if lo in dv else sorted(c for c in dv if c >= hi)
+        if not side:
+            raise BenchError("no charge measured to predict the code from")
+        if len(side) < 2 or dv[side[0]] == dv[side[1]]:
+            return math.ceil(side[0] + (dv[side[0]] - level) / step) - 1
+        a, b = side[1], side[0]
+    crossing = a + (dv[a] - level) * (b - a) / (dv[a] - dv[b])
+    if not math.isfinite(crossing):
+        raise BenchError(f"no code predicted from {dv}")
+    return math.ceil(crossing) - 1
 
 
 def keeps_bit(dv_cycle, threshold, cycles=PUMP_CYCLES):
@@ -667,24 +692,26 @@ echo "busy = $&busy"
         return v["dv_v"], v["e_s"]
 
     def boundary(self, threshold, a_lag, step):
-        """The trim code by cal trials one a run (boundary_search): code 16, then the code that
-        code 16's charge and `step` (vctrl's move a cycle per code, V, from a search) predict,
-        then next to the boundary. Returns (code, {trial: dv}, dv at the code, e of the trials)."""
-        dv, es = {}, []
-
-        def decide(c):
-            dv[c], e = self.cal_trial(c, a_lag, f"cal{c}")
-            es.append(e)
-            return keeps_bit(dv[c], threshold)
-        first = CODE_ZERO
-        decide(first)
+        """The trim code by cal trials one a run (boundary_search): code 16, then where the
+        charges measured so far put the turn (the secant of the nearest kept and dropped
+        trials, or one of them and `step`, vctrl's move a cycle per code from a search), until
+        the codes either side of it are run. Returns (code, {trial: dv}, dv at the code, e of
+        the trials)."""
         if not step > 0:
             raise BenchError(f"no code predicted with a step of {step} V a code")
-        guess = math.ceil(first + (dv[first] - threshold / PUMP_CYCLES) / step) - 1
-        code, _ = boundary_search(lambda c: keeps_bit(dv[c], threshold) if c in dv else decide(c),
-                                  first, guess)
-        if code not in dv:
-            decide(code)
+        dv, es = {}, []
+        level = threshold / PUMP_CYCLES
+
+        def decide(c):
+            if c not in dv:
+                dv[c], e = self.cal_trial(c, a_lag, f"cal{c}")
+                es.append(e)
+            return keeps_bit(dv[c], threshold)
+
+        def guess(lo, hi):
+            return turn_code(dv, lo, hi, level, step)
+        code, _ = boundary_search(decide, CODE_ZERO, guess)
+        decide(code)
         return code, dv, dv[code], es
 
     # -- normal mode: the half's whole run, a toggling 8 times ---------------------------------

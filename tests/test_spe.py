@@ -546,3 +546,32 @@ def test_bench_boundary_predicts_from_code_16_and_ends_where_the_search_does(nul
     assert dv[16] == pytest.approx(step * (null - 16))
     if step_err == 1.0:
         assert len(runs) <= 3
+
+
+def test_turn_code_reads_the_secant_or_one_side_and_the_step():
+    dv = {16: -200e-6, 8: 700e-6}
+    # secant: 700 uV at 8, -200 uV at 16: 0 V at 8 + 700/900*8 = 14.2, so 14 is the last above
+    assert spe.turn_code(dv, 8, 16, 0.0, 110e-6) == 14
+    assert spe.turn_code(dv, 8, 16, 300e-6, 110e-6) == 11          # 300 uV at 11.6
+    assert spe.turn_code({16: -200e-6}, -1, 16, 0.0, 100e-6) == 13   # 16 - 2 = 14: 13 last above
+    assert spe.turn_code({16: 250e-6}, 16, 32, 0.0, 100e-6) == 18    # 0 V at 18.5
+    with pytest.raises(spe.BenchError):
+        spe.turn_code({}, -1, 32, 0.0, 100e-6)
+
+
+@pytest.mark.parametrize("null", [1.3, 5.5, 9.7, 14.6, 16.4, 22.2, 29.8])
+def test_bench_boundary_finds_far_codes_in_few_runs_on_a_bending_charge(null):
+    # the charge saturates away from the null: the nominal step misjudges far codes by 2x or more
+    b = spe.Bench.__new__(spe.Bench)
+    runs = []
+
+    def charge(c):
+        return 600e-6 * math.tanh((null - c) / 5.0)
+
+    def trial(code, a_lag, name):
+        runs.append(code)
+        return charge(code), -8e-12
+    b.cal_trial = trial
+    code, dv, dv_code, es = b.boundary(0.0, 30e-12, 120e-6)
+    want, _ = spe.sar(lambda c: spe.keeps_bit(charge(c), 0.0))
+    assert code == want and len(runs) == len(set(runs)) <= 6
