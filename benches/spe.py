@@ -188,6 +188,15 @@ def zero_near(run, e_guess, lag_guess, slope, near, max_runs=3):
     return float(e0), len(pts)
 
 
+def code_offset(e_code, code, lsb, zero=CODE_ZERO):
+    """Skew (s) before trim, from the normal-mode zero at the code found and the bank's steps
+    from code 16 to it (lsb, s a code): the estimate that does not read a large offset's charge,
+    which bends away from the zero, with the small-signal slope."""
+    if not lsb > 0:
+        raise BenchError(f"lsb {lsb} is not positive")
+    return e_code + (zero - code) * lsb
+
+
 def normal_skew(dv_cal, slope, normal_minus_cal, tg_shift=0.0):
     """Skew (s) at zero net charge in normal mode at a code, from vctrl's move per cycle in
     cal mode at that code (V), the slope (V/s), the normal-minus-cal difference measured at
@@ -1155,6 +1164,8 @@ def run_spe_mm(corner, seeds, tstep="2p"):
     tg, _ = tg_shifts(corner, [None] + seeds)
     comb = combiner_skew_sigma(corner, seeds)
     offs, spes, miss, codes, vos_all, thr_all, nruns = [], [], [], [], [], [], []
+    offs_code = []
+    lsb = step / slope
     for k, seed in enumerate(seeds):
         b = Bench(corner, seed=seed, tstep=tstep, nodesets=nom.nodesets)
         thr_s, _, vos_s = b.readout(0)
@@ -1167,6 +1178,7 @@ def run_spe_mm(corner, seeds, tstep="2p"):
         e0, n = zero_near(lambda lag: b.normal(code_s, lag, f"normal{code_s}_{next(names)}"),
                           guess, guess - shift, slope, NEAR_MM)
         spes.append(e0)
+        offs_code.append(code_offset(e0, code_s, lsb))
         miss.append(guess - e0)
         codes.append(code_s)
         vos_all.append(vos_s)
@@ -1176,11 +1188,15 @@ def run_spe_mm(corner, seeds, tstep="2p"):
         fig(f"seed{seed}_reach_codes", trim_reach(code_s), fmt=".0f")
         fig(f"seed{seed}_spe_ps", e0, 1e12)
         fig(f"seed{seed}_offset_cal_ps", offs[-1], 1e12)
+        fig(f"seed{seed}_offset_code_ps", offs_code[-1], 1e12)
         fig(f"seed{seed}_estimate_miss_ps", miss[-1], 1e12)
         fig(f"seed{seed}_cmp_offset_mv", vos_s, 1e3)
         fig(f"seed{seed}_tg_shift_ps", tg_k, 1e12)
     fig("spe_worst_ps", worst_abs(spes), 1e12)
     fig("offset_sigma_ps", sigma(offs), 1e12)
+    fig("offset_code_sigma_ps", sigma(offs_code), 1e12)
+    fig("offset_code_mean_ps", float(np.mean(offs_code)), 1e12)
+    fig("trim_lsb_cal_ps", lsb, 1e12)
     fig("offset_mean_ps", float(np.mean(offs)), 1e12)
     fig("spe_mean_ps", float(np.mean(spes)), 1e12)
     fig("spe_sigma_ps", sigma(spes), 1e12)

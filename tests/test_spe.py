@@ -575,3 +575,11 @@ def test_bench_boundary_finds_far_codes_in_few_runs_on_a_bending_charge(null):
     code, dv, dv_code, es = b.boundary(0.0, 30e-12, 120e-6)
     want, _ = spe.sar(lambda c: spe.keeps_bit(charge(c), 0.0))
     assert code == want and len(runs) == len(set(runs)) <= 6
+
+
+def test_code_offset_adds_the_banks_steps_with_their_sign():
+    # zero at -2.1 ps at code 1: fifteen 1.08 ps steps below 16 moved it down from +14.1 ps
+    assert spe.code_offset(-2.1e-12, 1, 1.08e-12) == pytest.approx(14.1e-12, abs=1e-18)
+    assert spe.code_offset(0.9e-12, 22, 1.08e-12) == pytest.approx(-5.58e-12, abs=1e-18)
+    with pytest.raises(spe.BenchError):
+        spe.code_offset(0.0, 16, 0.0)
