@@ -47,8 +47,8 @@ def _upper_path(ref, d2, t_end):
     """The upper half's path deck as the template gives it, for the search's state."""
     return spe.PATH.format(ref=spe.pwl(ref), d2=spe.pwl(d2), pre=spe.pwl(spe.wave(1, [spe.T_REL])),
                            cal=spe.source(1, True), bias=spe.BIAS_L, trim=spe.trim_lines(16, 16),
-                           wires=spe.wire_lines()) + \
-        f"\n.ic v(xsc.x)=0.1\n{spe.PATH_SAVE}\n.tran 1p {t_end:.5e} 0 1p\n"
+                           wires=spe.wire_lines(), **spe.preset_pins("vmid")) + \
+        f"\n.ic v(xsc.x)=0.1\n{spe.PATH_SAVE}\n.tran 1p {t_end + spe.T_PAST:.5e} 0 1p\n"
 
 
 def test_the_upper_half_deck_is_the_template_unchanged(decks, monkeypatch):

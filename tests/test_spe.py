@@ -312,3 +312,274 @@ def test_zero_near_gives_up_on_a_falling_charge_or_too_many_runs():
         spe.zero_near(lambda lag: (lag, 1e-3), 0.0, 0.0, 0.07e9, 1e-12)
     with pytest.raises(spe.BenchError):
         spe.zero_near(lambda lag: (lag, 1e-3), 0.0, 0.0, 0.0, 1e-12)
+
+
+# ---- the span, the trim's reach, the arming margins ------------------------------------------
+
+def test_span_worst_takes_the_largest_magnitude_in_either_order():
+    assert spe.span_worst({"vlo": 1e-12, "vmid": -3e-12, "vhi": 2e-12}) == (pytest.approx(3e-12), "vmid")
+    assert spe.span_worst({"vhi": -3e-12, "vmid": 2e-12, "vlo": 1e-12}) == (pytest.approx(3e-12), "vhi")
+    assert spe.span_worst({"vlo": -4e-12, "vmid": 2e-12, "vhi": 3e-12}) == (pytest.approx(4e-12), "vlo")
+
+
+def test_span_worst_fails_on_a_missing_or_non_finite_level():
+    with pytest.raises(spe.BenchError):
+        spe.span_worst({"vlo": 1e-12, "vmid": 2e-12})
+    with pytest.raises(spe.BenchError):
+        spe.span_worst({"vlo": 1e-12, "vmid": math.nan, "vhi": 2e-12})
+    with pytest.raises(spe.BenchError):
+        spe.worst_abs([1e-12, math.inf])
+
+
+def test_least_in_both_orders_and_refuses_non_finite():
+    assert spe.least([3e-12, -1e-12, 2e-12]) == pytest.approx(-1e-12)
+    assert spe.least([-1e-12, 2e-12, 3e-12]) == pytest.approx(-1e-12)
+    for bad in ([], [1.0, math.nan]):
+        with pytest.raises(spe.BenchError):
+            spe.least(bad)
+
+
+@pytest.mark.parametrize("code, reach", [(0, 0), (31, 0), (16, 15), (15, 15), (25, 6), (3, 3)])
+def test_trim_reach_counts_codes_to_the_nearer_end(code, reach):
+    assert spe.trim_reach(code) == reach
+
+
+def test_trim_reach_refuses_codes_outside_the_bank():
+    for bad in (-1, 32, 2.5):
+        with pytest.raises(spe.BenchError):
+            spe.trim_reach(bad)
+
+
+def test_crossings_interpolate_and_keep_the_direction():
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    v = [0.0, 1.0, 1.0, 0.0, 1.0]
+    assert spe.crossings(t, v, 0.25, rising=True) == pytest.approx([0.25, 3.25])
+    assert spe.crossings(t, v, 0.25, rising=False) == pytest.approx([2.75])
+
+
+def _arm_record(rises, arm_at, clr_fall=100e-12, clr_rise_again=None, dt=1e-12, t_end=2.4e-9):
+    """A record on a 1 ps grid: clr high from 0 to clr_fall, the clock a 20 ps pulse at each
+    rise, arm rising at arm_at; levels 0 / 0.7 V with 2 ps edges."""
+    t = np.arange(0.0, t_end, dt)
+
+    def edge(t0, up):
+        x = np.clip((t - t0) / 2e-12 + 0.5, 0.0, 1.0)
+        return x if up else 1.0 - x
+    clr = 0.7 * edge(clr_fall, False)
+    if clr_rise_again is not None:
+        clr = clr + 0.7 * (edge(clr_rise_again, True) - edge(clr_rise_again + 30e-12, True))
+    ck = sum(0.7 * (edge(r, True) - edge(r + 20e-12, True)) for r in rises)
+    arm = 0.7 * edge(arm_at, True)
+    return t, clr, ck, arm
+
+
+def test_arming_margins_count_from_the_clear_not_from_an_earlier_edge():
+    # a spurious clock edge at 60 ps, before the clear falls at 100 ps, must not count
+    rises = [60e-12] + [300e-12 + k * 250e-12 for k in range(8)]
+    arm_at = rises[7] + 40e-12                 # 40 ps after the 7th rise, 210 ps before the 8th
+    t, clr, ck, arm = _arm_record(rises, arm_at)
+    hold, setup = spe.arming_margins(t, clr, ck, arm, 0.35)
+    assert hold == pytest.approx(40e-12, abs=0.1e-12)
+    assert setup == pytest.approx(210e-12, abs=0.1e-12)
+
+
+def test_arming_margins_read_a_late_arm_as_a_negative_setup():
+    rises = [300e-12 + k * 250e-12 for k in range(8)]
+    t, clr, ck, arm = _arm_record(rises, rises[7] + 15e-12)      # arm after the 8th rise
+    hold, setup = spe.arming_margins(t, clr, ck, arm, 0.35)
+    assert hold == pytest.approx(265e-12, abs=0.1e-12) and setup == pytest.approx(-15e-12, abs=0.1e-12)
+    t, clr, ck, arm = _arm_record(rises, rises[6] - 10e-12)      # arm before the 7th rise
+    hold, setup = spe.arming_margins(t, clr, ck, arm, 0.35)
+    assert hold == pytest.approx(-10e-12, abs=0.1e-12) and setup == pytest.approx(260e-12, abs=0.1e-12)
+
+
+def test_arming_margins_fail_without_a_clear_or_eight_rises():
+    rises = [300e-12 + k * 250e-12 for k in range(8)]
+    t, clr, ck, arm = _arm_record(rises, rises[6] + 40e-12)
+    with pytest.raises(spe.BenchError):
+        spe.arming_margins(t, np.zeros_like(t), ck, arm, 0.35)              # no clear fall
+    with pytest.raises(spe.BenchError):
+        spe.arming_margins(t, np.full_like(t, 0.7), ck, arm, 0.35)          # clear held
+    t7, clr7, ck7, arm7 = _arm_record(rises[:7], rises[6] + 40e-12)
+    with pytest.raises(spe.BenchError):
+        spe.arming_margins(t7, clr7, ck7, arm7, 0.35)                     # seven rises
+    t, clr, ck, arm = _arm_record(rises, rises[6] + 40e-12, clr_rise_again=1e-9)
+    with pytest.raises(spe.BenchError):
+        spe.arming_margins(t, clr, ck, arm, 0.35)                         # cleared mid-count
+    with pytest.raises(spe.BenchError):
+        spe.arming_margins(t, clr, ck, np.zeros_like(t), 0.35)            # never armed
+    bad = ck.copy()
+    bad[500] = math.nan
+    with pytest.raises(spe.BenchError):
+        spe.arming_margins(t, clr, bad, arm, 0.35)
+    with pytest.raises(spe.BenchError):
+        spe.arming_margins(t[:-1], clr, ck, arm, 0.35)
+
+
+def test_read_vectors_reads_wrdata_and_fails_on_missing_or_garbled(tmp_path):
+    text = (" time v(clr_u) v(xpfu.ckf) \n 0.000000e+00  7.0e-01  0.0e+00 \n"
+            " 1.000000e-12  6.9e-01  1.0e-03 \n 2.000000e-12  1.0e-02  2.0e-03 \n")
+    path = tmp_path / "arm.txt"
+    path.write_text(text)
+    rec = spe.read_vectors(path, ["v(clr_u)", "v(xpfu.ckf)"])
+    assert rec["time"] == pytest.approx([0.0, 1e-12, 2e-12])
+    assert rec["v(xpfu.ckf)"] == pytest.approx([0.0, 1e-3, 2e-3])
+    assert rec["v(clr_u)"][2] == pytest.approx(0.01)
+    with pytest.raises(spe.BenchError):
+        spe.read_vectors(path, ["v(xpfu.armd)"])
+    with pytest.raises(spe.BenchError):
+        spe.read_vectors(tmp_path / "none.txt", ["v(clr_u)"])
+    path.write_text(text.replace("6.9e-01", "6.9e-0x"))
+    with pytest.raises(spe.BenchError):
+        spe.read_vectors(path, ["v(clr_u)"])
+    path.write_text(text.replace(" 2.0e-03 ", ""))
+    with pytest.raises(spe.BenchError):
+        spe.read_vectors(path, ["v(clr_u)"])
+
+
+def test_preset_pins_select_each_level_and_refuse_others():
+    assert spe.preset_pins("vmid") == {"prelo": "0", "prehi": "0", "vline": "vmid"}
+    assert spe.preset_pins("vlo") == {"prelo": "{vdd}", "prehi": "0", "vline": "vlo"}
+    assert spe.preset_pins("vhi") == {"prelo": "0", "prehi": "{vdd}", "vline": "vhi"}
+    with pytest.raises(spe.BenchError):
+        spe.preset_pins("vmax")
+
+
+class _FakeBench:
+    """The path as straight lines: cal charge a cycle -S (cal_off + (c - 16) lsb); a normal run
+    at a level reads e = lag + pins[level] and charge S (e - off[level] - (c - 16) lsb)."""
+    S, LSB, CAL = 0.13e9, 1.2e-12, -9.6e-12
+
+    def __init__(self, off, pins):
+        self.off, self.pins = off, pins
+        self.margins, self.pin_offset, self.last_offset = [], {}, 0.0
+        self.c_loop, self.runs, self.wall, self.levels = 450e-15, 0, 0.0, []
+
+    def readout(self, prior=0, steps=7, span=12e-3, center=0.0):
+        return 0.0, 0.0, 0.0
+
+    def search(self, threshold, a_lag, threshold1=None):
+        dv = lambda c: -self.S * (self.CAL + (c - 16) * self.LSB)    # noqa: E731
+        code, trials = spe.sar(lambda c: spe.keeps_bit(dv(c), threshold))
+        return code, [(t, dv(t)) for t, _ in trials], dv(code), [-8e-12] * 5
+
+    def normal(self, code, a_lag, name, level="vmid"):
+        e = a_lag + self.pins[level]
+        self.levels.append(level)
+        self.margins.append((40e-12 - len(self.margins) * 1e-12, 210e-12))
+        self.pin_offset[level] = self.last_offset = e - a_lag
+        return e, self.S * (e - self.off[level] - (code - 16) * self.LSB)
+
+
+def _figures(text):
+    return {m[0]: float(m[1]) for m in (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("off, worst", [({"vlo": -10.6e-12, "vmid": -9.9e-12, "vhi": -7.5e-12}, "vlo"),
+                                        ({"vlo": -9.0e-12, "vmid": -9.9e-12, "vhi": -12.5e-12}, "vhi")])
+def test_run_spe_reads_every_level_at_the_code_found(monkeypatch, capsys, off, worst):
+    # pins at vmid as pin_lag puts them (a's lag 38 ps lands on gi_l); the others 10 ps apart
+    fake = _FakeBench(off, {"vlo": -28e-12, "vmid": -38e-12, "vhi": -48e-12})
+    monkeypatch.setattr(spe, "Bench", lambda corner, tstep=None: fake)
+    spe.run_spe(None)
+    got = _figures(capsys.readouterr().out)
+    code = int(got["trim_code"])
+    assert code == 23                           # cal null at 16 + 9.6 / 1.2 = 24, still early below it
+    zero = {lv: off[lv] + (code - 16) * fake.LSB for lv in spe.LEVELS}
+    for lv in spe.LEVELS:
+        assert got[f"spe_{lv}_ps"] == pytest.approx(zero[lv] * 1e12, abs=2e-4)
+        assert got[f"offset_{lv}_ps"] == pytest.approx(off[lv] * 1e12, abs=2e-4)
+    assert got["spe_ps"] == pytest.approx(abs(zero[worst]) * 1e12, abs=2e-4)
+    assert got["spe_signed_ps"] == pytest.approx(zero[worst] * 1e12, abs=2e-4)
+    assert got["offset_ps"] == pytest.approx(off["vmid"] * 1e12, abs=2e-4)
+    assert got["offset_worst_ps"] == pytest.approx(min(off.values()) * 1e12, abs=2e-4)
+    assert got["trim_reach_codes"] == 8
+    assert set(fake.levels) == set(spe.LEVELS) and got["normal_runs"] == len(fake.levels) <= 9
+    # the least margin over the runs, not the last run's
+    assert got["arm_hold_margin_ps"] == pytest.approx(40 - (len(fake.levels) - 1), abs=0.01)
+    assert got["arm_setup_margin_ps"] == pytest.approx(210, abs=0.01)
+
+
+@pytest.mark.parametrize("null", [0.4, 1.0, 5.5, 13.2, 16.0, 16.7, 24.9, 30.5, 31.6])
+@pytest.mark.parametrize("miss", [-3, -1, 0, 1, 4])
+def test_boundary_search_ends_where_the_logics_search_ends(null, miss):
+    decide = lambda c: c < null     # noqa: E731
+    want, _ = spe.sar(decide)
+    code, trials = spe.boundary_search(decide, 16, want + miss)
+    assert code == want
+    assert trials[0][0] == 16
+    if miss == 0:
+        assert len(trials) <= 3
+
+
+def test_boundary_search_stops_after_its_trials_when_the_guess_is_far():
+    # null at 25.5, guess 12: one code a trial from 13 up would take 13 trials
+    with pytest.raises(spe.BenchError):
+        spe.boundary_search(lambda c: c < 25.5, 16, 12, max_trials=6)
+    assert spe.boundary_search(lambda c: c < 25.5, 16, 12, max_trials=12)[0] == 25
+
+
+def test_scref_deck_starts_from_a_state_only_when_given():
+    import freerun
+    cold = freerun.scref_deck(250e6, 400e-9)
+    assert ".ic" not in cold and ".tran 1p 4.00000e-07 0 5p" in cold
+    assert "from=3.96000e-07 to=4.00000e-07" in cold
+    warm = freerun.scref_deck(250e6, 120e-9, {"xsc.x": 0.342, "xsc.mb": 0.241, "ib": 9.5e-6})
+    assert ".tran 1p 1.20000e-07 0 5p" in warm and "from=1.16000e-07 to=1.20000e-07" in warm
+    assert "v(xsc.x)=0.342" in warm and "v(xsc.mb)=0.241" in warm and "ib" not in warm.split(".ic")[1]
+
+
+@pytest.mark.parametrize("null, step_err", [(14.6, 1.0), (14.6, 1.3), (9.2, 0.8), (16.4, 1.0)])
+def test_bench_boundary_predicts_from_code_16_and_ends_where_the_search_does(null, step_err):
+    b = spe.Bench.__new__(spe.Bench)
+    step = 110e-6
+    runs = []
+
+    def trial(code, a_lag, name):
+        runs.append(code)
+        return step * (null - code), -8e-12
+    b.cal_trial = trial
+    code, dv, dv_code, es = b.boundary(-0.3e-3, 30e-12, step * step_err)
+    want, _ = spe.sar(lambda c: spe.keeps_bit(step * (null - c), -0.3e-3))
+    assert code == want and dv_code == pytest.approx(step * (null - code))
+    assert runs[0] == 16 and len(runs) == len(set(runs)) and len(es) == len(runs)
+    assert dv[16] == pytest.approx(step * (null - 16))
+    if step_err == 1.0:
+        assert len(runs) <= 3
+
+
+def test_turn_code_reads_the_secant_or_one_side_and_the_step():
+    dv = {16: -200e-6, 8: 700e-6}
+    # secant: 700 uV at 8, -200 uV at 16: 0 V at 8 + 700/900*8 = 14.2, so 14 is the last above
+    assert spe.turn_code(dv, 8, 16, 0.0, 110e-6) == 14
+    assert spe.turn_code(dv, 8, 16, 300e-6, 110e-6) == 11          # 300 uV at 11.6
+    assert spe.turn_code({16: -200e-6}, -1, 16, 0.0, 100e-6) == 13   # 16 - 2 = 14: 13 last above
+    assert spe.turn_code({16: 250e-6}, 16, 32, 0.0, 100e-6) == 18    # 0 V at 18.5
+    with pytest.raises(spe.BenchError):
+        spe.turn_code({}, -1, 32, 0.0, 100e-6)
+
+
+@pytest.mark.parametrize("null", [1.3, 5.5, 9.7, 14.6, 16.4, 22.2, 29.8])
+def test_bench_boundary_finds_far_codes_in_few_runs_on_a_bending_charge(null):
+    # the charge saturates away from the null: the nominal step misjudges far codes by 2x or more
+    b = spe.Bench.__new__(spe.Bench)
+    runs = []
+
+    def charge(c):
+        return 600e-6 * math.tanh((null - c) / 5.0)
+
+    def trial(code, a_lag, name):
+        runs.append(code)
+        return charge(code), -8e-12
+    b.cal_trial = trial
+    code, dv, dv_code, es = b.boundary(0.0, 30e-12, 120e-6)
+    want, _ = spe.sar(lambda c: spe.keeps_bit(charge(c), 0.0))
+    assert code == want and len(runs) == len(set(runs)) <= 6
+
+
+def test_code_offset_adds_the_banks_steps_with_their_sign():
+    # zero at -2.1 ps at code 1: fifteen 1.08 ps steps below 16 moved it down from +14.1 ps
+    assert spe.code_offset(-2.1e-12, 1, 1.08e-12) == pytest.approx(14.1e-12, abs=1e-18)
+    assert spe.code_offset(0.9e-12, 22, 1.08e-12) == pytest.approx(-5.58e-12, abs=1e-18)
+    with pytest.raises(spe.BenchError):
+        spe.code_offset(0.0, 16, 0.0)
