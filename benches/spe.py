@@ -496,7 +496,7 @@ def wire_lines():
 def preset_pins(level):
     """The preset selector's pins for a level of the span (the pump preset there, the stand-in
     line stage's vctrl on the same tap)."""
-    pins = {"vlo": ("{vdd}", "0"), "vmid": ("0", "0"), "vhi": ("0", "{vdd}")}
+    pins = {"vlo": ("vdd", "0"), "vmid": ("0", "0"), "vhi": ("0", "vdd")}
     if level not in pins:
         raise BenchError(f"no preset level {level!r}")
     prelo, prehi = pins[level]

@@ -439,10 +439,21 @@ def test_read_vectors_reads_wrdata_and_fails_on_missing_or_garbled(tmp_path):
 
 def test_preset_pins_select_each_level_and_refuse_others():
     assert spe.preset_pins("vmid") == {"prelo": "0", "prehi": "0", "vline": "vmid"}
-    assert spe.preset_pins("vlo") == {"prelo": "{vdd}", "prehi": "0", "vline": "vlo"}
-    assert spe.preset_pins("vhi") == {"prelo": "0", "prehi": "{vdd}", "vline": "vhi"}
+    assert spe.preset_pins("vlo") == {"prelo": "vdd", "prehi": "0", "vline": "vlo"}
+    assert spe.preset_pins("vhi") == {"prelo": "0", "prehi": "vdd", "vline": "vhi"}
     with pytest.raises(spe.BenchError):
         spe.preset_pins("vmax")
+
+
+@pytest.mark.parametrize("level", ["vlo", "vmid", "vhi"])
+def test_the_selector_pins_are_nets_of_the_deck(level):
+    # a parameter in braces on a subcircuit's pin is a floating node of that name, not vdd
+    deck = spe.PATH.format(ref="0", d2="0", pre="0", cal="0", bias=spe.BIAS_L, trim="",
+                           wires="", **spe.preset_pins(level))
+    line = next(l for l in deck.splitlines() if l.startswith("Xvps"))
+    pins = line.split()[4:6]
+    assert pins == {"vlo": ["vdd", "0"], "vmid": ["0", "0"], "vhi": ["0", "vdd"]}[level]
+    assert not any("{" in p for p in line.split())
 
 
 class _FakeBench:

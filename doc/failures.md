@@ -917,3 +917,48 @@ work runs named, not committed.
   the detector held UP for 757 ps and threw vctrl from 0.369 to 0.577 V, past vhi 0.501 V). Fix:
   band 7, found reachable only towards vhi by the end-band check, starts the loop at vhi, its
   fast side (rtl/cmu_band.sv).
+- **The cal mux's y gate at twice x left the trimmed loop off its null** (bench loop with the
+  cal-mode search, tt and ss, the 20 nm cells): the trim nulls cal mode, and the loop then locks
+  at the cal path less the normal one; with y at 10 fins and x at 5 the locked e sat at -1.9 ps
+  at tt and -3.2 / -3.8 ps at ss. The 5 + 10 sizing had been chosen on the cells before the
+  redraw, where it brought normal minus cal to 0.32 ps. Fix: y as x, 5 fins: run 2's e settles
+  to +0.45 / +0.35 ps at tt and +0.11 / -0.22 ps at ss by cycle 7.
+- **The loop's reference step by kit gates moved the reference's duty** (bench loop, tt): the
+  step of the rising edges made by kit gates on the reference driver's supply added their rise
+  and fall delays, 3.1 ps, to the reference's high time. Fix: a selector between the reference
+  and its stepped copy ahead of the reference buffer.
+- **The loop's cal-mode search at 2 ps steps** (bench loop, tt): a trial's charge moved 0.6 of a
+  code's step between runs. Fix: the search at bench spe's 1 ps step.
+- **Run 2 settling for a fixed count** (design-review U9) was replaced by one transient that
+  settles until |e| <= 1.5 ps and the move is under 0.3 ps a cycle, bounded by a count; at a
+  bound of 7 cycles the rule held at cycle 7 at tt and ss, with no room, so the bound is 10.
+- **The deck's e against the record's within 5 fs failed both runs** (bench loop, tt and ss):
+  a measure result in the deck carries seven digits, 10 fs at times under 100 ns, so the deck's
+  edge times and the vectors' part by more than 5 fs. Fix: 20 fs.
+- **Bench spe's cal cycles at 590 ps carried the earlier trials' charge** (tt): the search ended
+  two codes off. Fix: cal cycles at the reference's own period and duty.
+- **At vlo the starved stand-in stage dropped 100 ps half periods at ss** (bench spe). Fix: a
+  toggles at 4 GHz throughout.
+- **A read-out ending at its last measure** failed when the measure's edge fell on the run's end;
+  every path run goes 20 ps past its last measure.
+- **Bench spe's vlo and vhi runs put a floating node on the preset selector** (bench spe, tt, ss,
+  ff): the selector's pins were written as `{vdd}`, which on a subcircuit's pin is a node of that
+  name, not the supply. At vlo the floating gate happened to settle; at vhi ngspice found no
+  operating point at any corner ("timestep too small" at the regulator's enable). Fix: the pins
+  are the vdd net; a test reads the selector's pins from the deck at each level.
+- **The comparator's threshold outside +-12 mV** (bench spe at ff, spe_mm at tt; design-review U6):
+  the 20 nm comparator's offset and hysteresis put the read-out's threshold beyond its window.
+  Fix: inverters before a NOR latch and a three-gate latch stack, no hysteresis (doc/cmp.md).
+- **Bench spe_mm's trim search took seven runs on a seed at code 1** (one code a run). Fix: each
+  trial after the first placed by the secant of the charges run so far.
+- **The noise estimate's half-kick check read 10.4 / 27.2 % at tt / ff** (design-review U7): the
+  kicks were one size on every node. Fix: each node's kick sized from its own charge swing, and
+  the check passes at every corner (bench model on the merged cells: linearity 0.49 / 0.17 /
+  1.42 % at tt / ss / ff against 10 %).
+- **The noise decks' halves ran lighter than the top level's** (bench model, tt: 217 ps against
+  251 ps at the lock point): a and gi carried the level-up alone. Fix: each half loaded as the
+  top level loads it, its wires and cal muxes included.
+- **The twin run stopped at tt in band 3 on a time step too small** at 1 ps steps (its rerun cost
+  54 s). Fix: 0.9 ps steps.
+- **Bench noise's first lock-point guess left the twin at 226 ps at ff**: the band was chosen on
+  unloaded halves. Fix: the band chosen on loaded halves and vctrl one step nearer.
