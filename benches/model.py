@@ -60,7 +60,9 @@ def block_runs(corner, supply=False, cal=None):
     insts = []
     for b in sorted(set(keep)):
         vs = [vlock[f] for f, kb in zip(FREFS, keep) if kb == b]
-        for v in (min(vs) - 0.025, max(vs) + 0.025):
+        # the lock points themselves and 25 mV past them: the law's curvature where the band
+        # holds two lock frequencies
+        for v in (min(vs) - 0.025, *vs, max(vs) + 0.025):
             insts.append({"band": b, "vctrl": min(max(v, lo_v), hi_v)})
     b250, v250 = keep[1], min(max(vlock[250e6], lo_v), hi_v)
     n_nom = len(insts)
@@ -113,6 +115,9 @@ def block_runs(corner, supply=False, cal=None):
     for k, (f, m, ph) in enumerate(zip(blockruns.FREQS, reg["mag"], reg["ph"])):
         p.update({f"LDO_F{k}": f, f"LDO_M{k}": m, f"LDO_P{k}": ph})
     p.update(modelparams.fit_bands(fits, t_free, g_ends))
+    for b in fits:
+        if min(modelparams.law_g(p, b, v) for v in (vlo, vhi)) <= 0:
+            raise ValueError(f"band {b}'s restarted law turns over inside vlo..vhi")
     p.update({k: v for k, v in det.items() if k.startswith("PFD_")})
 
     figs = [("vreg_v", vreg), ("vmid_v", vmid), ("vlo_v", vlo), ("vhi_v", vhi), ("ldo_k", reg["k"]),
@@ -122,8 +127,8 @@ def block_runs(corner, supply=False, cal=None):
     figs += [("f_free_b0_vlo_ghz", 1e-9 / slow[3]), ("f_free_b7_vhi_ghz", 1e-9 / fast[5])]
     for f, b in zip(FREFS, keep):
         figs.append((f"band_{f / 1e6:.0f}mhz", b))
-    for b, (t0, g) in fits.items():
-        figs += [(f"t_run_b{b}_ps", t0 * 1e12), (f"g_run_b{b}_per_v", g),
+    for b, (t0, g, h) in fits.items():
+        figs += [(f"t_run_b{b}_ps", t0 * 1e12), (f"g_run_b{b}_per_v", g), (f"h_run_b{b}_per_v2", h),
                  (f"restart_ratio_b{b}", t0 / t_free[b])]
     figs += [("half_svreg_per_v", p["HALF_SVREG"]), ("l_minus_half_ps", p["HALF_DL"] * 1e12),
              ("t_ref_to_g_ps", p["RG_T0"] * 1e12), ("t_g_to_gi_ps", p["GI_T0"] * 1e12),
@@ -147,9 +152,9 @@ def block_runs(corner, supply=False, cal=None):
         figs += [(f"trim_w{i}_ps", p[f"PFD_W{i}"] * 1e12) for i in range(5)]
         figs += [("cmp_offset_mv", cmp["CMP_OFF"] * 1e3), ("cmp_decision_ps", p["CMP_TDEC"] * 1e12)]
     t250 = 1 / (N_MULT * 250e6)
-    figs.append(("k_loop_250", 8 * p[f"GR_B{b250}"] * t250 * det["kq"] / p["CP_C"]))
-    t0, g = fits[b250]
-    figs.append(("vctrl_lock_250_v", vmid + math.log(t0 / t250) / g))
+    v_lock = modelsim.vctrl_for(p, b250, t250)
+    figs.append(("k_loop_250", 8 * modelparams.law_g(p, b250, v_lock) * t250 * det["kq"] / p["CP_C"]))
+    figs.append(("vctrl_lock_250_v", v_lock))
     return p, figs, walls
 
 

@@ -7,10 +7,12 @@ runs' results into the parameter dict; `svh_text` writes it; `read_svh` reads on
 import math
 import re
 
+import numpy as np
+
 NAMES = (
     ["VDD0", "VREG0", "LDO_K"] + [f"LDO_{x}{k}" for x in "FMP" for k in range(5)]
     + ["LDO_TSU", "LDO_RMID", "LDO_RLO", "LDO_RHI", "VC0"]
-    + [f"{x}_B{b}" for x in ("TF", "GF", "TR", "GR") for b in range(8)]
+    + [f"{x}_B{b}" for x in ("TF", "GF", "TR", "GR", "HR") for b in range(8)]
     + ["HALF_SVREG", "HALF_DL", "GI_T0", "GI_DVREG", "GI_DVDD", "RG_T0", "RG_DVDD",
        "OC_T0", "OC_DVDD", "OC_DVREG", "ARM_LAT", "CP_C",
        "CP_IUP_LO", "CP_IUP_MID", "CP_IUP_HI", "CP_IDN_LO", "CP_IDN_MID", "CP_IDN_HI", "CP_FREF",
@@ -19,17 +21,18 @@ NAMES = (
 
 
 def fit_bands(fits, t_free, g_ends):
-    """The eight bands' laws. fits: {band: (T at vc0, g)} of the restarted halves; t_free:
-    the free-running period at vc0 of each band; g_ends: {0: g, 7: g} of the free-running
-    halves between vc0 and the span's ends. Bands without a restarted fit take the mean
-    restarted/free ratio of the fitted bands; g is interpolated over the band code between
-    the bands where it was measured (the fitted bands and the two ends). Returns
-    {name: value} for TF_Bb, GF_Bb, TR_Bb, GR_Bb."""
+    """The eight bands' laws. fits: {band: (T at vc0, g at vc0, h)} of the restarted halves
+    (ln T = ln T0 - g x - h x^2, x = vctrl - vc0); t_free: the free-running period at vc0 of
+    each band; g_ends: {0: g, 7: g} of the free-running halves between vc0 and the span's ends.
+    Bands without a restarted fit take the mean restarted/free ratio of the fitted bands and no
+    curvature; g is interpolated over the band code between the bands where it was measured
+    (the fitted bands and the two ends). Returns {name: value} for TF_Bb, GF_Bb, TR_Bb, GR_Bb,
+    HR_Bb."""
     if not fits:
         raise ValueError("no restarted half was fitted")
     ratio = sum(fits[b][0] / t_free[b] for b in fits) / len(fits)
     known = dict(g_ends)
-    known.update({b: g for b, (_, g) in fits.items()})
+    known.update({b: f[1] for b, f in fits.items()})
     codes = sorted(known)
     out = {}
     for b in range(8):
@@ -38,6 +41,7 @@ def fit_bands(fits, t_free, g_ends):
         out[f"GF_B{b}"] = known.get(b, g) if b in g_ends else g
         out[f"TR_B{b}"] = fits[b][0] if b in fits else t_free[b] * ratio
         out[f"GR_B{b}"] = fits[b][1] if b in fits else g
+        out[f"HR_B{b}"] = fits[b][2] if b in fits else 0.0
     return out
 
 
@@ -53,18 +57,24 @@ def _interp(x, xs, ys):
 
 
 def law_fit(points, vc0):
-    """Least-squares ln T = ln T0 - g (v - vc0) over [(v, T), ...]: returns (T0, g)."""
+    """Least-squares ln T = ln T0 - g x - h x^2, x = v - vc0, over [(v, T), ...]: returns
+    (T0, g, h), h = 0 from two points. A band that holds two lock frequencies spans about
+    0.1 V, where one exponential's g misses the local slope at either end by 10-15 %."""
     if len(points) < 2:
         raise ValueError("a period law needs two vctrl points")
-    n = len(points)
-    xs = [v - vc0 for v, _ in points]
-    ys = [math.log(t) for _, t in points]
-    mx, my = sum(xs) / n, sum(ys) / n
-    sxx = sum((x - mx) ** 2 for x in xs)
-    if sxx == 0:
+    xs = np.array([v - vc0 for v, _ in points])
+    ys = np.log([t for _, t in points])
+    if np.ptp(xs) == 0:
         raise ValueError("the vctrl points of a law are all equal")
-    b = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
-    return math.exp(my - b * mx), -b
+    deg = 2 if len(set(np.round(xs, 9))) >= 3 else 1
+    c = np.polyfit(xs, ys, deg)
+    h = -float(c[0]) if deg == 2 else 0.0
+    return float(np.exp(c[-1])), -float(c[-2]), h
+
+
+def law_g(p, band, vctrl):
+    """The restarted law's local gain -d ln T / dv (1/V) of `band` at `vctrl`."""
+    return p[f"GR_B{band}"] + 2 * p[f"HR_B{band}"] * (vctrl - p["VC0"])
 
 
 def svh_text(params, head):

@@ -18,7 +18,8 @@ from its own bench.
 
 R: the review of the plan. C: the second review of the plan (notes below the table).
 L: the review of the first lock, and of the work that follows it (L6-L13). T and P: the review
-of the signed-off design and of the revised plan (architecture 5); "CI run 5" is the whole
+of the signed-off design and of the revised plan (architecture 5); U: the review of the 20 nm
+redraw (architecture 6); "CI run 5" is the whole
 .ci/run on a clean clone at 5df0308, with run 1 in ngspice, the lock proof that can fail and
 the 450 fF loop capacitor.
 
@@ -642,6 +643,97 @@ the 450 fF loop capacitor.
      - tests/test_params_fresh.py asserts no build/ path is hashed.
      - a clean clone's pytest in CI run 5.
      - answered
+   * - U1
+     - Met rows listed instead of mended: CI run 8 missed lock at ff, dj, spur_2fref, spe at ff,
+       spe_mismatch, rj and logic_failures on the 20 nm cells, and signoff/pending listed them.
+     - S
+     - Each row mended (U2-U9 below) and taken out of signoff/pending; none is listed again.
+     - CI (.ci/run on a clean clone), SIGNOFF PASS.
+     - @U1@
+     - @U1S@
+   * - U2
+     - The pump's steering pairs wired unlike: the up source cut off for upb's 12-13 ps and
+       dumping its charge into out (0.38 fC at coincident pins; offset -9.9 ps at tt).
+     - S
+     - Both sources steered alike by the pump's own drivers (output switch on first, dump off one
+       gate later), the detector's up and dn loaded alike; the counter's clock load copied on the
+       ref side by its flops' clock gates (ckrep). Bench cp driven by a pfd.
+     - Bench cp (net charge from the detector's own outputs); bench spe, row offset_untrimmed
+       (+-3 ps).
+     - net charge -0.004 / +0.014 / -0.019 fC (bench cp, tt / ss / ff, work runs); untrimmed
+       offset +1.56 / +0.96 / +1.24 ps (bench spe, tt / ss / ff, work runs on 9eb01de;
+       schematic)
+     - answered
+   * - U3
+     - The offset moves with vctrl and spe read it at vmid alone (-8.0 / -9.9 / -7.4 ps at vhi /
+       vmid / vlo at tt).
+     - S
+     - spe_ps is the worst of normal-mode e at vlo, vmid and vhi at the code found, the pump
+       preset to each through the preset selector.
+     - Bench spe at tt, ss and ff; a test of the selector's pins at each level.
+     - spe 3.58 / 2.55 / 4.05 ps, worst at vlo (vlo / vmid / vhi at tt: +3.58 / +1.56 / -0.51
+       ps; bench spe, work runs on 9eb01de; schematic)
+     - answered
+   * - U4
+     - The arming margins counted one edge off: the window opened after the cal release, so
+       "rise 7" was a's 6th rise (setup -38.6 ps printed at tt, 210 ps real).
+     - S
+     - Edges counted in Python from clr_u's fall in each normal run's vectors; rows arm_hold and
+       arm_setup (at least 1 ps).
+     - tests/test_spe.py (edge count on a known wave); bench spe at tt, ss and ff.
+     - hold 38.6 / 77.7 / 15.1 ps, setup 210.3 / 170.9 / 234.0 ps (bench spe, tt / ss / ff, work
+       runs on 9eb01de; schematic)
+     - answered
+   * - U5
+     - The trim's reach not budgeted: a part 2 sigma early could not be trimmed; spe_mm printed
+       no code or reach.
+     - S
+     - spe_mm prints each seed's code and its distance to the bank's ends; row trim_reach (at
+       least 2 codes). The plan's budget, offset + 4 sigma inside the reach, is not met:
+       the offset sigma over seeds is 5.34 ps (6.20 from the codes), so 4 sigma is 21 ps against
+       a reach of -18.3 / +17.1 ps (pending trim_reach_budget).
+     - Bench spe_mm, tt, seeds 1-20.
+     - least reach 2 codes (seed 13 at code 2, offset +17.1 ps from its code); spe_mismatch
+       3.69 ps worst (bench spe_mm, tt, work run on 9eb01de; schematic)
+     - partly (row met at its bound; budget open)
+   * - U6
+     - Read-outs that could not read: spe at ff and spe_mm at tt ended "threshold outside
+       +-12 mV".
+     - S
+     - Found in the comparator: hysteresis from the NOR latch on ap/an and the six-gate latch
+       stack's gate charge; inverters before a NOR latch and a three-gate stack (doc/cmp.md).
+     - Bench spe at tt, ss and ff; bench spe_mm over seeds 1-20; bench cmp.
+     - read-out threshold -0.33 / -0.40 / -0.29 mV (bench spe, tt / ss / ff); all 20 seeds read
+       (bench spe_mm); comparator sigma 1.74 / 2.22 / 1.70 mV (bench cmp, work runs; schematic)
+     - answered
+   * - U7
+     - The random-jitter estimate failed its own half-kick check (10.4 % at tt, 27.2 % at ff).
+     - S
+     - Kicks sized from each node's own charge swing; the noise decks load each half as the top
+       level does; a known-answer test on a ring worked by hand.
+     - tests/test_noise.py; bench model at tt, ss and ff.
+     - rj 1.13 / 1.26 / 1.06 ps at tt / ss / ff, half-kick check 0.28 / 0.78 / 1.24 % (bench
+       model, make model-params on 9eb01de; estimate)
+     - answered
+   * - U8
+     - Logic cases tied to old figures: trim_0 and w10_trim_0's 18 ps now inside the reach;
+       reach_ends at ss and ff neither locked nor flagged cal_fail.
+     - S
+     - Cases past the bank's ends take the reach from the set they run on (trim_past_*); trim_0 and
+       w10_trim_0 kept as listed misses; the top band starts at vhi; the pump's steering alike
+       put the charge's zero back inside the window.
+     - make logic on the three regenerated sets.
+     - 0 failures, 63 cases, 2 listed misses (make logic on 0aa1e27's sets; model)
+     - answered
+   * - U9
+     - Run 2 settled for a fixed three cycles: at ff with codes forced to 24 it still moved
+       0.68 ps a cycle and failed the lock rule.
+     - S
+     - Run 2 settles in one transient until |e| <= 1.5 ps and the move is under 0.3 ps a cycle,
+       bounded by 10 cycles; the bench fails at the bound.
+     - Bench loop at tt, ss and ff at its trimmed codes.
+     - @U9@
+     - @U9S@
 
 The model keeps the detector's state, and bench logic has a case with a short reference half
 (row C1).

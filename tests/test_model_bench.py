@@ -173,22 +173,42 @@ def test_bands_for_keeps_the_nearest_on_a_log_scale():
 
 def test_law_fit_recovers_the_law_and_its_sign():
     pts = [(v, 250 * PS * math.exp(-2.0 * (v - 0.35))) for v in (0.31, 0.34, 0.40)]
-    t0, g = modelparams.law_fit(pts, 0.35)
+    t0, g, h = modelparams.law_fit(pts, 0.35)
     assert t0 == pytest.approx(250 * PS)
     assert g == pytest.approx(2.0)
+    assert h == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(ValueError):
         modelparams.law_fit(pts[:1], 0.35)
+    with pytest.raises(ValueError):
+        modelparams.law_fit([(0.35, 250 * PS), (0.35, 251 * PS)], 0.35)
+
+
+@pytest.mark.parametrize("h", [4.0, -3.0])
+def test_law_fit_recovers_the_curvature_and_the_local_gain(h):
+    law = lambda v: 250 * PS * math.exp(-2.0 * (v - 0.35) - h * (v - 0.35) ** 2)
+    pts = [(v, law(v)) for v in (0.27, 0.30, 0.37, 0.40)]
+    t0, g, hf = modelparams.law_fit(pts, 0.35)
+    assert (t0, g, hf) == (pytest.approx(250 * PS), pytest.approx(2.0), pytest.approx(h))
+    p = {"VC0": 0.35, "TR_B2": t0, "GR_B2": g, "HR_B2": hf}
+    # the local gain at 0.40 V: 2.4 with h = 4, 1.7 with h = -3, where one exponential fitted
+    # over the same points would give a single slope
+    assert modelparams.law_g(p, 2, 0.40) == pytest.approx(2.0 + 2 * h * 0.05)
+    for v in (0.28, 0.35, 0.39):
+        assert modelsim.vctrl_for(p, 2, law(v)) == pytest.approx(v, abs=1e-9)
+    # two points give no curvature
+    assert modelparams.law_fit(pts[:2], 0.35)[2] == 0.0
 
 
 def test_fit_bands_fills_unfitted_bands():
     t_free = [400 * PS / 1.15 ** b for b in range(8)]
-    fits = {3: (t_free[3] * 1.01, 2.2), 4: (t_free[4] * 1.03, 2.0)}
+    fits = {3: (t_free[3] * 1.01, 2.2, 3.0), 4: (t_free[4] * 1.03, 2.0, 0.0)}
     out = modelparams.fit_bands(fits, t_free, {0: 1.6, 7: 2.6})
     assert out["TR_B4"] == fits[4][0]
     assert out["TR_B6"] == pytest.approx(t_free[6] * 1.02)       # the mean ratio
     assert out["GR_B1"] == pytest.approx(1.6 + (2.2 - 1.6) / 3)  # between band 0 and band 3
     assert out["GR_B5"] == pytest.approx(2.0 + (2.6 - 2.0) / 3)
     assert out["GF_B7"] == 2.6 and out["TF_B2"] == t_free[2]
+    assert out["HR_B3"] == 3.0 and out["HR_B4"] == 0.0 and out["HR_B6"] == 0.0
 
 
 def full_params():
