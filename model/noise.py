@@ -586,7 +586,7 @@ def twin_body(band, vctrl, tstop, kicks, out, start_ic, step="1p"):
     lines += [start_ic, f".ic v(ak)={{0.55*vdd/0.7}} v(ac)={{0.55*vdd/0.7}}"]
     vectors = " ".join(f"v({n})" for n in twin_nodes("k") + twin_nodes("c"))
     # the switched-off band capacitors' gates float: a 10 Gohm shunt, as in free_body
-    lines += [".option rshunt=1e10", f".tran {step} {tstop:.5e}", ".control", "run", f"wrdata {out} {vectors} v(vreg)", ".endc"]
+    lines += [".option rshunt=1e10", f".tran {step} {tstop:.5e}", ".control", "run", "set numdgt=16", f"wrdata {out} {vectors} v(vreg)", ".endc"]
     return "\n".join(lines)
 
 
@@ -656,7 +656,7 @@ def free_body(points, tstop, out, loads=True):
     vectors = " ".join(f"v(a{k}) i(vreg{k})" for k in range(len(points)))
     # a band load switched off leaves its capacitor's gate floating: a 10 Gohm shunt (55 pA at
     # vreg) lets the operating point converge
-    lines += [".option rshunt=1e10", f".tran 1p {tstop:.4e}", ".control", "run", f"wrdata {out} {vectors}", ".endc"]
+    lines += [".option rshunt=1e10", f".tran 1p {tstop:.4e}", ".control", "run", "set numdgt=16", f"wrdata {out} {vectors}", ".endc"]
     return "\n".join(lines)
 
 
@@ -712,7 +712,7 @@ def gate_body(vreg, vdd, tstop, kicks, out, step="1p"):
     for k, (net, ks) in enumerate(sorted(by_net.items())):
         lines.append(kick_source(f"Ik{k}", net, ks))
     vectors = " ".join(f"v({x})" for x in gate_nodes("k") + gate_nodes("c")) + " v(ref)"
-    lines += [f".tran {step} {tstop:.5e}", ".control", "run", f"wrdata {out} {vectors}", ".endc"]
+    lines += [f".tran {step} {tstop:.5e}", ".control", "run", "set numdgt=16", f"wrdata {out} {vectors}", ".endc"]
     return "\n".join(lines)
 
 
