@@ -127,7 +127,7 @@ def block_runs(corner, supply=False, cal=None):
     figs += [("f_free_b0_vlo_ghz", 1e-9 / slow[3]), ("f_free_b7_vhi_ghz", 1e-9 / fast[5])]
     for f, b in zip(FREFS, keep):
         figs.append((f"band_{f / 1e6:.0f}mhz", b))
-    for b, (t0, g, h) in fits.items():
+    for b, (t0, g, h, _, _) in fits.items():
         figs += [(f"t_run_b{b}_ps", t0 * 1e12), (f"g_run_b{b}_per_v", g), (f"h_run_b{b}_per_v2", h),
                  (f"restart_ratio_b{b}", t0 / t_free[b])]
     figs += [("half_svreg_per_v", p["HALF_SVREG"]), ("l_minus_half_ps", p["HALF_DL"] * 1e12),

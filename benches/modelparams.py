@@ -12,7 +12,7 @@ import numpy as np
 NAMES = (
     ["VDD0", "VREG0", "LDO_K"] + [f"LDO_{x}{k}" for x in "FMP" for k in range(5)]
     + ["LDO_TSU", "LDO_RMID", "LDO_RLO", "LDO_RHI", "VC0"]
-    + [f"{x}_B{b}" for x in ("TF", "GF", "TR", "GR", "HR") for b in range(8)]
+    + [f"{x}_B{b}" for x in ("TF", "GF", "TR", "GR", "HR", "XL", "XH") for b in range(8)]
     + ["HALF_SVREG", "HALF_DL", "GI_T0", "GI_DVREG", "GI_DVDD", "RG_T0", "RG_DVDD",
        "OC_T0", "OC_DVDD", "OC_DVREG", "ARM_LAT", "CP_C",
        "CP_IUP_LO", "CP_IUP_MID", "CP_IUP_HI", "CP_IDN_LO", "CP_IDN_MID", "CP_IDN_HI", "CP_FREF",
@@ -21,13 +21,14 @@ NAMES = (
 
 
 def fit_bands(fits, t_free, g_ends):
-    """The eight bands' laws. fits: {band: (T at vc0, g at vc0, h)} of the restarted halves
-    (ln T = ln T0 - g x - h x^2, x = vctrl - vc0); t_free: the free-running period at vc0 of
+    """The eight bands' laws. fits: {band: (T at vc0, g at vc0, h, x_lo, x_hi)} of the
+    restarted halves (ln T = ln T0 - g x - h x^2, x = vctrl - vc0, inside the fitted points
+    x_lo..x_hi, and along its tangent beyond them); t_free: the free-running period at vc0 of
     each band; g_ends: {0: g, 7: g} of the free-running halves between vc0 and the span's ends.
     Bands without a restarted fit take the mean restarted/free ratio of the fitted bands and no
     curvature; g is interpolated over the band code between the bands where it was measured
     (the fitted bands and the two ends). Returns {name: value} for TF_Bb, GF_Bb, TR_Bb, GR_Bb,
-    HR_Bb."""
+    HR_Bb, XL_Bb, XH_Bb."""
     if not fits:
         raise ValueError("no restarted half was fitted")
     ratio = sum(fits[b][0] / t_free[b] for b in fits) / len(fits)
@@ -42,6 +43,7 @@ def fit_bands(fits, t_free, g_ends):
         out[f"TR_B{b}"] = fits[b][0] if b in fits else t_free[b] * ratio
         out[f"GR_B{b}"] = fits[b][1] if b in fits else g
         out[f"HR_B{b}"] = fits[b][2] if b in fits else 0.0
+        out[f"XL_B{b}"], out[f"XH_B{b}"] = fits[b][3:5] if b in fits else (0.0, 0.0)
     return out
 
 
@@ -58,8 +60,10 @@ def _interp(x, xs, ys):
 
 def law_fit(points, vc0):
     """Least-squares ln T = ln T0 - g x - h x^2, x = v - vc0, over [(v, T), ...]: returns
-    (T0, g, h), h = 0 from two points. A band that holds two lock frequencies spans about
-    0.1 V, where one exponential's g misses the local slope at either end by 10-15 %."""
+    (T0, g, h, x_lo, x_hi), h = 0 from two points, x_lo..x_hi the points' span. A band that
+    holds two lock frequencies spans about 0.1 V, where one exponential's g misses the local
+    slope at either end by 10-15 %; beyond the points the law goes on along its tangent, since
+    the line's g falls again towards the span's ends (0.84 /V at vlo against 2.2 at vmid, ff)."""
     if len(points) < 2:
         raise ValueError("a period law needs two vctrl points")
     xs = np.array([v - vc0 for v, _ in points])
@@ -69,12 +73,22 @@ def law_fit(points, vc0):
     deg = 2 if len(set(np.round(xs, 9))) >= 3 else 1
     c = np.polyfit(xs, ys, deg)
     h = -float(c[0]) if deg == 2 else 0.0
-    return float(np.exp(c[-1])), -float(c[-2]), h
+    return float(np.exp(c[-1])), -float(c[-2]), h, float(xs.min()), float(xs.max())
+
+
+def law_lnt(p, band, vctrl):
+    """ln(T / T0) of the restarted law of `band` at `vctrl`."""
+    g, h = p[f"GR_B{band}"], p.get(f"HR_B{band}", 0.0)
+    x = vctrl - p["VC0"]
+    xc = min(max(x, p.get(f"XL_B{band}", x)), p.get(f"XH_B{band}", x))
+    return -g * xc - h * xc * xc - (g + 2 * h * xc) * (x - xc)
 
 
 def law_g(p, band, vctrl):
     """The restarted law's local gain -d ln T / dv (1/V) of `band` at `vctrl`."""
-    return p[f"GR_B{band}"] + 2 * p[f"HR_B{band}"] * (vctrl - p["VC0"])
+    x = vctrl - p["VC0"]
+    xc = min(max(x, p.get(f"XL_B{band}", x)), p.get(f"XH_B{band}", x))
+    return p[f"GR_B{band}"] + 2 * p.get(f"HR_B{band}", 0.0) * xc
 
 
 def svh_text(params, head):

@@ -111,14 +111,17 @@ def e_lock(p, code):
 
 def vctrl_for(p, band, period):
     """vctrl (V) at which a restarted half of `band` runs at `period` (s), at vreg0."""
-    g, h, y = p[f"GR_B{band}"], p.get(f"HR_B{band}", 0.0), math.log(p[f"TR_B{band}"] / period)
-    if h == 0.0:
-        return p["VC0"] + y / g
-    # h x^2 + g x - y = 0, the root nearer vc0; none where the law turns over before the period
-    disc = g * g + 4 * h * y
-    if disc < 0:
+    y = math.log(period / p[f"TR_B{band}"])
+    lo, hi = p["VC0"] - 1.0, p["VC0"] + 1.0
+    if not modelparams.law_lnt(p, band, hi) <= y <= modelparams.law_lnt(p, band, lo):
         raise ValueError(f"band {band}'s law does not reach {period * 1e12:.1f} ps")
-    return p["VC0"] + 2 * y / (g + math.sqrt(disc))
+    for _ in range(80):
+        mid = 0.5 * (lo + hi)
+        if modelparams.law_lnt(p, band, mid) > y:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
 
 
 def lock_point(p, band, fref, duty, trim_u=16, trim_l=16):

@@ -732,8 +732,10 @@ the 450 fF loop capacitor.
      - Run 2 settles in one transient until |e| <= 1.5 ps and the move is under 0.3 ps a cycle,
        bounded by 10 cycles; the bench fails at the bound.
      - Bench loop at tt, ss and ff at its trimmed codes.
-     - @U9@
-     - @U9S@
+     - locked 1 / 1 / 1 at tt / ss / ff at codes 16/16, 16/17, 16/16; run 2 settled in 7 / 7 / 6
+       cycles; DJ 5.42 / 6.49 / 8.14 ps; decay ratio 0.877 / 0.937 / 0.861 (bench loop, work runs
+       on 0336b64; schematic and model)
+     - answered
 
 The model keeps the detector's state, and bench logic has a case with a short reference half
 (row C1).

@@ -2,7 +2,8 @@
 // One gated-oscillator half. gi = g buffered into vreg. gi rising restarts the half: a falls
 // L = T/2 + dL later, then toggles every T/2, each half period timed at its start by
 //   T = T_band * exp(-g_band x - h_band x^2 + s_vreg (vreg - vreg0)),  x = vctrl - vc0,
-// the restarted law for a run's first eight periods, the free-running law (h = 0) after them.
+// along its tangent beyond the fitted span xl..xh; the restarted law for a run's first eight
+// periods, the free-running law (h = 0) after them.
 // gi falling ends the half period under way (a late rise still comes) and a stops at 1.
 // If gi falls while a is high, the line holds a pulse of d = AND(gi, a) as wide as the time
 // since d rose: one wider than a quarter of T/2 comes out of the line as a runt on a, a
@@ -15,19 +16,20 @@ module ghalf (input logic g, input real vctrl, vreg, vdd, input logic [2:0] band
 
   // period (s) at the present vctrl and vreg
   function automatic real period(input bit restarted);
-    real t0, gb, hb, x;
+    real t0, gb, hb, xl, xh, x, xc;
     case (band)
-      3'd0: begin t0 = restarted ? TR_B0 : TF_B0; gb = restarted ? GR_B0 : GF_B0; hb = restarted ? HR_B0 : 0.0; end
-      3'd1: begin t0 = restarted ? TR_B1 : TF_B1; gb = restarted ? GR_B1 : GF_B1; hb = restarted ? HR_B1 : 0.0; end
-      3'd2: begin t0 = restarted ? TR_B2 : TF_B2; gb = restarted ? GR_B2 : GF_B2; hb = restarted ? HR_B2 : 0.0; end
-      3'd3: begin t0 = restarted ? TR_B3 : TF_B3; gb = restarted ? GR_B3 : GF_B3; hb = restarted ? HR_B3 : 0.0; end
-      3'd4: begin t0 = restarted ? TR_B4 : TF_B4; gb = restarted ? GR_B4 : GF_B4; hb = restarted ? HR_B4 : 0.0; end
-      3'd5: begin t0 = restarted ? TR_B5 : TF_B5; gb = restarted ? GR_B5 : GF_B5; hb = restarted ? HR_B5 : 0.0; end
-      3'd6: begin t0 = restarted ? TR_B6 : TF_B6; gb = restarted ? GR_B6 : GF_B6; hb = restarted ? HR_B6 : 0.0; end
-      default: begin t0 = restarted ? TR_B7 : TF_B7; gb = restarted ? GR_B7 : GF_B7; hb = restarted ? HR_B7 : 0.0; end
+      3'd0: begin t0 = restarted ? TR_B0 : TF_B0; gb = restarted ? GR_B0 : GF_B0; hb = restarted ? HR_B0 : 0.0; xl = restarted ? XL_B0 : 0.0; xh = restarted ? XH_B0 : 0.0; end
+      3'd1: begin t0 = restarted ? TR_B1 : TF_B1; gb = restarted ? GR_B1 : GF_B1; hb = restarted ? HR_B1 : 0.0; xl = restarted ? XL_B1 : 0.0; xh = restarted ? XH_B1 : 0.0; end
+      3'd2: begin t0 = restarted ? TR_B2 : TF_B2; gb = restarted ? GR_B2 : GF_B2; hb = restarted ? HR_B2 : 0.0; xl = restarted ? XL_B2 : 0.0; xh = restarted ? XH_B2 : 0.0; end
+      3'd3: begin t0 = restarted ? TR_B3 : TF_B3; gb = restarted ? GR_B3 : GF_B3; hb = restarted ? HR_B3 : 0.0; xl = restarted ? XL_B3 : 0.0; xh = restarted ? XH_B3 : 0.0; end
+      3'd4: begin t0 = restarted ? TR_B4 : TF_B4; gb = restarted ? GR_B4 : GF_B4; hb = restarted ? HR_B4 : 0.0; xl = restarted ? XL_B4 : 0.0; xh = restarted ? XH_B4 : 0.0; end
+      3'd5: begin t0 = restarted ? TR_B5 : TF_B5; gb = restarted ? GR_B5 : GF_B5; hb = restarted ? HR_B5 : 0.0; xl = restarted ? XL_B5 : 0.0; xh = restarted ? XH_B5 : 0.0; end
+      3'd6: begin t0 = restarted ? TR_B6 : TF_B6; gb = restarted ? GR_B6 : GF_B6; hb = restarted ? HR_B6 : 0.0; xl = restarted ? XL_B6 : 0.0; xh = restarted ? XH_B6 : 0.0; end
+      default: begin t0 = restarted ? TR_B7 : TF_B7; gb = restarted ? GR_B7 : GF_B7; hb = restarted ? HR_B7 : 0.0; xl = restarted ? XL_B7 : 0.0; xh = restarted ? XH_B7 : 0.0; end
     endcase
     x = vctrl - VC0;
-    return t0 * $exp(-gb * x - hb * x * x + HALF_SVREG * (vreg - VREG0));
+    xc = (x < xl) ? xl : (x > xh) ? xh : x;
+    return t0 * $exp(-gb * xc - hb * xc * xc - (gb + 2.0 * hb * xc) * (x - xc) + HALF_SVREG * (vreg - VREG0));
   endfunction
 
   // gi: g through the flip-flop's buffer into vreg

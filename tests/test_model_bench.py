@@ -173,7 +173,8 @@ def test_bands_for_keeps_the_nearest_on_a_log_scale():
 
 def test_law_fit_recovers_the_law_and_its_sign():
     pts = [(v, 250 * PS * math.exp(-2.0 * (v - 0.35))) for v in (0.31, 0.34, 0.40)]
-    t0, g, h = modelparams.law_fit(pts, 0.35)
+    t0, g, h, xl, xh = modelparams.law_fit(pts, 0.35)
+    assert (xl, xh) == (pytest.approx(-0.04), pytest.approx(0.05))
     assert t0 == pytest.approx(250 * PS)
     assert g == pytest.approx(2.0)
     assert h == pytest.approx(0.0, abs=1e-9)
@@ -187,21 +188,26 @@ def test_law_fit_recovers_the_law_and_its_sign():
 def test_law_fit_recovers_the_curvature_and_the_local_gain(h):
     law = lambda v: 250 * PS * math.exp(-2.0 * (v - 0.35) - h * (v - 0.35) ** 2)
     pts = [(v, law(v)) for v in (0.27, 0.30, 0.37, 0.40)]
-    t0, g, hf = modelparams.law_fit(pts, 0.35)
+    t0, g, hf, xl, xh = modelparams.law_fit(pts, 0.35)
     assert (t0, g, hf) == (pytest.approx(250 * PS), pytest.approx(2.0), pytest.approx(h))
-    p = {"VC0": 0.35, "TR_B2": t0, "GR_B2": g, "HR_B2": hf}
+    p = {"VC0": 0.35, "TR_B2": t0, "GR_B2": g, "HR_B2": hf, "XL_B2": xl, "XH_B2": xh}
     # the local gain at 0.40 V: 2.4 with h = 4, 1.7 with h = -3, where one exponential fitted
     # over the same points would give a single slope
     assert modelparams.law_g(p, 2, 0.40) == pytest.approx(2.0 + 2 * h * 0.05)
     for v in (0.28, 0.35, 0.39):
         assert modelsim.vctrl_for(p, 2, law(v)) == pytest.approx(v, abs=1e-9)
+    # beyond the points (0.27-0.40 V) the law goes on along its tangent at the end
+    g_lo = 2.0 + 2 * h * (0.27 - 0.35)
+    assert modelparams.law_g(p, 2, 0.20) == pytest.approx(g_lo)
+    assert math.exp(modelparams.law_lnt(p, 2, 0.20)) * t0 == pytest.approx(law(0.27) * math.exp(g_lo * 0.07))
+    assert modelsim.vctrl_for(p, 2, law(0.27) * math.exp(g_lo * 0.07)) == pytest.approx(0.20, abs=1e-9)
     # two points give no curvature
     assert modelparams.law_fit(pts[:2], 0.35)[2] == 0.0
 
 
 def test_fit_bands_fills_unfitted_bands():
     t_free = [400 * PS / 1.15 ** b for b in range(8)]
-    fits = {3: (t_free[3] * 1.01, 2.2, 3.0), 4: (t_free[4] * 1.03, 2.0, 0.0)}
+    fits = {3: (t_free[3] * 1.01, 2.2, 3.0, -0.05, 0.04), 4: (t_free[4] * 1.03, 2.0, 0.0, -0.03, 0.03)}
     out = modelparams.fit_bands(fits, t_free, {0: 1.6, 7: 2.6})
     assert out["TR_B4"] == fits[4][0]
     assert out["TR_B6"] == pytest.approx(t_free[6] * 1.02)       # the mean ratio
@@ -209,6 +215,7 @@ def test_fit_bands_fills_unfitted_bands():
     assert out["GR_B5"] == pytest.approx(2.0 + (2.6 - 2.0) / 3)
     assert out["GF_B7"] == 2.6 and out["TF_B2"] == t_free[2]
     assert out["HR_B3"] == 3.0 and out["HR_B4"] == 0.0 and out["HR_B6"] == 0.0
+    assert (out["XL_B3"], out["XH_B3"], out["XL_B6"], out["XH_B6"]) == (-0.05, 0.04, 0.0, 0.0)
 
 
 def full_params():

@@ -35,7 +35,7 @@ def params(**changes):
         p[f"TF_B{b}"] = 250 * PS * 1.15 ** (4 - b)
         p[f"TR_B{b}"] = p[f"TF_B{b}"]
         p[f"GF_B{b}"] = p[f"GR_B{b}"] = 2.0
-        p[f"HR_B{b}"] = 0.0
+        p[f"HR_B{b}"] = p[f"XL_B{b}"] = p[f"XH_B{b}"] = 0.0
     p.update(changes)
     return p
 

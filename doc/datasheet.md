@@ -128,35 +128,45 @@ released again from preset). yosys `synth` (`make rtl-lint`): 1028 generic cells
 
 | figure | limit | tt | ss | ff | run / source |
 |---|---|---|---|---|---|
-| locked: run 1's lock rule, run 2's cycles before the step, both halves' step corrections (`locked`) | 1 | 1 | 1 | 1 | loop (two-run path, CI run 7) / schematic |
-| DJ, pk-pk period spread over 5 locked cycles, code 16 (`dj_pp_ps`) | 10 ps (stretch 7) | 4.38 ps | 2.58 ps | 3.03 ps | loop run 2 (CI run 7) / schematic |
-| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -35.1 / -36.1 dBc | -32.2 / -43.2 dBc | -35.6 / -39.7 dBc | loop run 2 (CI run 7) / schematic |
-| power, the IP's vdd (`power_mw`) | 8 mW | 0.305 mW | 0.286 mW | 0.351 mW | loop run 2 (CI run 7) / schematic |
-| mean e at the pins, upper / lower, code 16 | | -3.50 / -3.42 ps | -1.21 / -1.33 ps | -2.46 / -2.26 ps | loop run 2 (CI run 7) / schematic |
-| model against transistors, +20 ps reference step, 4 cycles (`agree_pct`) | 20 % | 6.4 % | 6.4 % | 7.3 % | loop run 2 (CI run 7) / both |
-| the model's loop gain per cycle over the transistors' (`decay_ratio`, project row) | 0.8-1.25 | 0.880 | 0.864 | 0.898 | loop run 2 (CI run 7) / both |
-| loop gain per cycle from the step response, upper / lower | | 0.53 / 0.46 | 0.40 / 0.34 | 0.54 / 0.48 | loop run 2 (CI run 7) / schematic |
+| locked: run 1's lock rule, run 2's cycles before the step, both halves' step corrections (`locked`) | 1 | 1 | 1 | 1 | loop (@RUN@) / schematic |
+| trim codes found by the cal-mode search on transistors, upper / lower; the model's | | 16 / 16; 16 / 16 | 16 / 17; 16 / 16 | 16 / 16; 16 / 16 | loop (@RUN@) / schematic, model |
+| DJ, pk-pk period spread over 5 locked cycles, at the codes found (`dj_pp_ps`) | 10 ps (stretch 7) | 5.42 ps | 6.49 ps | 8.14 ps | loop run 2 (@RUN@) / schematic |
+| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -34.5 / -38.7 dBc | -32.9 / -35.6 dBc | -34.9 / -35.5 dBc | loop run 2 (@RUN@) / schematic |
+| power, the IP's vdd (`power_mw`) | 8 mW | 0.353 mW | 0.326 mW | 0.409 mW | loop run 2 (@RUN@) / schematic |
+| mean e at the pins, upper / lower | | +0.29 / +0.31 ps | -0.38 / +0.62 ps | -0.21 / -0.00 ps | loop run 2 (@RUN@) / schematic |
+| start latency less a's high phase, L - H2, upper / lower (lsff's budget 1 ps) | | +3.67 / +3.68 ps | +4.39 / +4.40 ps | +5.07 / +5.09 ps | loop run 2 (@RUN@) / schematic |
+| model against transistors, +20 ps reference step, 4 cycles (`agree_pct`) | 20 % | 5.3 % | 2.8 % | 5.7 % | loop run 2 (@RUN@) / both |
+| the model's loop gain per cycle over the transistors' (`decay_ratio`, project row) | 0.8-1.25 | 0.877 | 0.937 | 0.861 | loop run 2 (@RUN@) / both |
+| loop gain per cycle from the step response, upper / lower; the model's | | 0.46 / 0.47; 0.43 / 0.41 | 0.34 / 0.33; 0.32 / 0.31 | 0.52 / 0.53; 0.49 / 0.46 | loop run 2 (@RUN@) / both |
+| the model's trim code within one of the transistors' (`trim_code_diff`, project row) | <= 1 | 0 | 1 | 0 | loop (@RUN@) / both |
 | K = 8 g T Icp / C in the lock band, least / greatest of 225, 250, 275 MHz (project rows) | >= 0.28 / <= 0.52 | 0.432 / 0.468 | 0.294 / 0.357 | 0.469 / 0.503 | range (CI run 7) / schematic |
-| lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | 1.73 us | 1.73 us | 1.91 us | model (CI run 7) / model |
-| supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | 0.81 ps | 1.46 ps | 0.44 ps | model (CI run 7) / model |
-| random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | 0.96 ps | 1.18 ps | 0.78 ps | model (noise.py, CI run 7) / estimate |
-| DJ per % of reference duty error (`dj_per_duty_ps`) | reported | 9.18 ps | 8.38 ps | 8.65 ps | model (CI run 7) / model |
-| area (`area_um2`) | reported | 101802 um2 | | | model (CI run 7) / netlists |
+| lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | @LT@ | @LS@ | @LF@ | model (@RUN@) / model |
+| supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | @ST@ | @SS@ | @SF@ | model (@RUN@) / model |
+| random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | @RT@ | @RS@ | @RF@ | model (noise.py, @RUN@) / estimate |
+| DJ per % of reference duty error (`dj_per_duty_ps`) | reported | @DT@ | @DS@ | @DF@ | model (@RUN@) / model |
+| area (`area_um2`) | reported | @AREA@ | | | model (@RUN@) / netlists |
 
-"CI run 7" is the sign-off run of `.ci/run` on a clean clone at commit 1732acb (this machine, 8
-cores, empty HOME), which ended SIGNOFF PASS. The loop takes the specification's two-run path.
-Run 1, in ngspice: every block on transistors except each half with its arming counter and the
-prescaler, stand-ins fitted at the corner to restarted halves on transistors, which emit only
-the edges the detector and counters use, so the time step floats; from +-30 ps for the cycles
-that K needs, then 3 runs judged by the lock rule. Run 2, transistors alone, from run 1's last
-vctrl: three settling cycles (the last two judged), five measured, one unstepped, then four
-after a +20 ps step of the rising reference edges, all at 1.25 ps steps; the trims are held at
-code 16 (DJ after trim is not run). The band that 4 GHz takes is 2 / 4 / 0 (g 2.01 / 1.57 /
-2.04 /V from the restart fit), K 0.44 / 0.33 / 0.48 with the pump's own current (bench loop).
-The pumps' current follows the reference frequency (switched-capacitor reference) and the loop
-capacitor is 450 fF x kc, so K moves only with the line's gain g. Lock transients:
-[lock_model_tt.png](lock_model_tt.png) (model, from reset), [lock_tt_run2.png](lock_tt_run2.png)
-(transistors, run 2 with the step), both drawn from CI run 7's folders. With every wire load doubled see the margins below.
+"@RUN@" is the sign-off run of `.ci/run` on a clean clone at commit @COMMIT@ (this machine, 8
+cores, empty HOME). The loop takes the specification's two-run path at the trim codes that its
+own cal-mode search finds: first the search on transistors (the detector path of bench spe, both
+halves, five trials each from code 16, one compared cycle a trial at the reference's own
+period), then run 1 in ngspice with every block on transistors except each half with its arming
+counter and the prescaler (stand-ins fitted at the corner to restarted halves on transistors,
+which emit only the edges the detector and counters use, so the time step floats): from +-30 ps
+for the cycles that K needs, then 3 runs judged by the lock rule. Run 2, transistors alone, from
+run 1's last vctrl, in one transient: it settles until each half's |e| <= 1.5 ps and moves under
+0.3 ps a cycle (at most 10 cycles; 6-7 were needed), the last two settling cycles judged with
+five measured ones and one unstepped, then four after a +20 ps step of the rising reference
+edges, all at 1.25 ps steps. The band that 4 GHz takes is 3 / 5 / 0 (g 2.04 / 1.61 / 2.21 /V from
+the restart fit), K 0.43 / 0.31 / 0.50 with the pump's own current. The model takes the
+restarted line's law with a curvature term per band, fitted at the band's lock points (at ff
+band 0 holds both 225 and 250 MHz, where one exponential had put g at 1.92 /V and the decay
+ratio at 0.75). DJ is now held by the start latency's excess L - H2 (+3.7 to +5.1 ps, every
+handover), which the NAND/AND flip-flop is to take (signoff/pending, lsff_flipflop and
+line_start). Lock transients: [lock_model_tt.png](lock_model_tt.png) (model, from reset),
+[lock_tt_run2.png](lock_tt_run2.png) (transistors, run 2 with the step), both drawn from CI run
+7's folders, on the cells before the 20 nm redraw. With every wire load doubled see the margins
+below.
 
 ## Margins with every wire load doubled (make wires2x, doc/margins.md)
 
@@ -246,8 +256,9 @@ ff not run. Sized for 0.2-0.5 mA, it runs at a sixth of that; a loop sized for i
 
 A cal mux sits ahead of each level-up (the ref side's copy, select tied low, passes gi), so in
 cal both level-ups see one gi edge and the trim nulls them; its pass gates are 5 fins on x and
-10 on y, so that cal mode sees the fb side about as normal mode does; its normal path against
-its cal path 0.13 ps sigma (spe_mm, tt, CI run 3). Each flag is a master-slave flop clocked by up & dn at the start of
+5 on y: the trim nulls cal mode and the loop locks at the cal path less the normal one, which
+with y at twice x left the trimmed loop at -1.9 ps at tt and -3.2 / -3.8 ps at ss (bench loop,
+work runs; doc/failures.md). Each flag is a master-slave flop clocked by up & dn at the start of
 the reset, its data up or dn through a gate-cap delay; it changes 4-10 ps after the later
 output's pulse ends (not during it) and holds for the reference period.
 
@@ -272,34 +283,34 @@ ff at 0.665 V 105 C) were run on the resistor-referenced pump only (doc/cp.md: p
 3.67 ns at ss / 0 C against the 3 ns budget, pending crossings). While preset, each pump's buffer
 adds about 0.14 mA at tt.
 
-### Comparator `cmp` (bench cmp, tt, schematic; doc/cmp.md)
+### Comparator `cmp` (bench cmp, schematic; doc/cmp.md)
 
-Resolves +-2 mV; decision at 10 mV 192 ps; kickback 1.79 fC (3.0 mV), net 0.0002 fC; 1.14 uW at
-250 MHz strobes; offset sigma 2.10 mV from device sensitivities, 1.54 mV over seeds 1-20 with
-the product's loads (spe_mm, tt); budget 2.5 mV. ss and ff not run.
+Inverters on the pair's outputs before a NOR set-reset latch, a three-gate latch stack, 62
+transistors. Resolves +-2 mV at tt, ss and ff; offset sigma 1.74 / 2.22 / 1.70 mV at tt / ss / ff
+(budget 2.5 mV); decision at +10 mV 365 / 447 / 295 ps; 5.6 / 5.1 / 6.8 uW (bench cmp, work runs
+on this cell, doc/cmp.md). In bench spe's read-out the threshold sits at -0.33 / -0.40 / -0.29 mV
+(tt / ss / ff), where the cell before read beyond +-12 mV at ff.
 
 ## Static phase error at the flip-flop pins (benches spe, spe_mm, schematic; doc/spe.md)
 
-| figure (CI run 3) | limit | tt | ss | ff |
+| figure (@RUN@) | limit | tt | ss | ff |
 |---|---|---|---|---|
-| `spe_ps` after trim | 5 ps | 0.68 ps | 0.32 ps | 0.84 ps |
-| `offset_ps` at code 16, before trim | | -3.46 ps | -1.89 ps | -3.38 ps |
-| code found | | 20 | 18 | 20 |
-| normal minus cal mode at the code found | | 0.62 ps | 0.81 ps | 1.17 ps |
-| arming hold / setup margin at the fb flop | | 26.7 / 222.1 ps | 55.3 / 193.1 ps | 9.0 / 239.9 ps |
+| `spe_ps`, the worst of normal-mode e at vlo, vmid and vhi at the code found | 5 ps | 3.58 ps | 2.55 ps | 4.05 ps |
+| the same at vlo / vmid / vhi | | +3.58 / +1.56 / -0.51 ps | +2.55 / +0.96 / -0.68 ps | +4.05 / +1.24 / -2.00 ps |
+| `offset_ps` at code 16 before trim, vmid (project row, +-3 ps) | +-3 ps | +1.56 ps | +0.96 ps | +1.24 ps |
+| code found (cal mode) | | 16 | 16 | 16 |
+| normal minus cal mode at the code found | | 1.79 ps | 1.67 ps | 1.69 ps |
+| arming hold / setup margin at the fb flop, counted from clr_u's fall (project rows, >= 1 ps) | 1 ps | 38.6 / 210.3 ps | 77.7 / 170.9 ps | 15.1 / 234.0 ps |
+| read-out threshold | | -0.33 mV | -0.40 mV | -0.29 mV |
 
-Seeds 1-20 at tt (spe_mm, CI run 3; every transistor of the path with its delvtrand): worst
-error after trim **3.56 ps** (limit 5 ps), mean +0.55 ps, sigma 1.73 ps; offset before trim
-sigma 4.06 ps; what the trim leaves: the read-out threshold 1.03 ps sigma (comparator offset
-1.50 mV sigma with its product loads), the cal-mode estimate's miss of the normal-mode zero
-1.21 ps sigma, of which the cal mux's normal against cal path 0.13 ps sigma; the combiner's
-input skew 0.69 / 0.30 ps sigma at ckout's rise / fall (the model adds it to DJ as
-`dj_lock_skew_ps`: 5.29 / 8.79 / 4.23 ps at tt / ss / ff, model). Before the pump's preset
-buffer and the cal mux were reworked the worst seed read 7.26 ps (CI run 2); the three attempts
-are in doc/failures.md (spe, cp). 5 ps lies about 2.6 sigma above the mean: seeds past the 20
-are not covered. The literal search (`make spe-literal`, tt, on the cells before the detector's
-flag rework) ends at code 19, the short search at 20; they part by 0.9 mV, within 0.3 ps of the
-null. Not run: seeds at ss and ff, the lower loop, the literal search on today's cells.
+The offset moves with the level the loop locks at: from vlo to vhi by -4.1 / -3.3 / -6.1 ps at
+tt / ss / ff, the largest part of spe_ps. Seeds 1-20 at tt (spe_mm, @RUN@; every transistor of
+the path with its delvtrand): worst error after trim **3.69 ps** (limit 5 ps); offset before trim
+sigma 5.34 ps (6.20 ps from the codes found and the bank's steps); codes 2-24, the least
+distance to either end of the bank 2 codes (seed 13, code 2; project row trim_reach, at least 2,
+met at its bound). The plan's budget, offset + 4 sigma inside the reach (-18.3 / +17.1 ps), is
+not met (signoff/pending, trim_reach_budget). Not run: seeds at ss and ff, the lower loop, the
+literal search on today's cells.
 
 ## Random jitter by source (bench model's model/noise.py, estimate; doc/noise.md)
 

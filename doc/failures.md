@@ -962,3 +962,16 @@ work runs named, not committed.
   54 s). Fix: 0.9 ps steps.
 - **Bench noise's first lock-point guess left the twin at 226 ps at ff**: the band was chosen on
   unloaded halves. Fix: the band chosen on loaded halves and vctrl one step nearer.
+- **The decay ratio at ff fell to 0.746** (bench loop, ff, at the trimmed codes; the row asks
+  0.8-1.25 and CI run 7 had met it): the model's loop gain per cycle read 0.40-0.42 against the
+  transistors' 0.52-0.53. The model's restarted law was one exponential per band, fitted over
+  both of band 0's lock points (225 and 250 MHz, about 0.1 V apart): g 1.92 /V, where the loop's
+  restart fit at the 250 MHz lock point reads 2.21 /V. Fix: a curvature term per band (HR_Bb),
+  fitted at the lock points and 25 mV past them: 0.877 / 0.937 / 0.861 at tt / ss / ff. The
+  pump's block run still reads the down current 13 % under the loop's own figure at ff (36.5
+  against 42.1 uA; a 300 ps pulse's slope against the pump held at its operating point), which
+  the lower half's ratio carries; not looked into further.
+- **The model bench at ff stopped on a time that did not increase** (make model-params after the
+  law's change: noise_kicks.txt, a step under 1e-18 s at a kick, printed equal at ngspice's
+  10 digits). Fix: the noise decks write 16 digits; the reader still refuses a time that does
+  not increase.

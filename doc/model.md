@@ -35,10 +35,10 @@ vreg. With en low vreg is 0 at once (the discharge is not modelled).
 When gi rises (and a is high), a falls L = T/2 + HALF_DL later, then toggles every T/2; each
 half period is timed at its start by
 
-    T = T_b exp(-g_b (vctrl - VC0) + HALF_SVREG (vreg - VREG0))
+    T = T_b exp(-g_b x - h_b x^2 + HALF_SVREG (vreg - VREG0)),   x = vctrl - VC0
 
-with (T_b, g_b) = (TR_Bb, GR_Bb), the restarted law, for a run's first eight periods, and
-(TF_Bb, GF_Bb), the free-running law, after them (a half held running by frun). So the period
+with (T_b, g_b, h_b) = (TR_Bb, GR_Bb, HR_Bb), the restarted law, for a run's first eight periods,
+and (TF_Bb, GF_Bb, 0), the free-running law, after them (a half held running by frun). So the period
 modulation of a supply ripple accumulates over a run and the restart clears it. When gi falls,
 a half period under way ends (a late 8th rise still comes) and a stops at 1. If gi falls
 while a is high, d = AND(gi, a) leaves a pulse in the line as wide as the time since d rose: a
@@ -104,7 +104,7 @@ Decks of oscillators start with uic from the regulator's own operating point.
 |---|---|---|
 | VREG0, LDO_RMID/RLO/RHI, LDO_K, LDO_F/M/Pk, LDO_TSU | `regulator`: the ldo alone, 0.1 mA load stepped on with en (from a kit inverter) | op at the corner's vdd; d vreg/d vdd from ops at vdd +-1 %; .ac of vdd to vreg at five frequencies; start-up = en's rise to the last exit from +-1 % of the final vreg (transient to 250 ns, 50 ps steps) |
 | TF_Bb, GF_B0, GF_B7 | `free_slow`, `free_fast`: free-running upper halves (frun holds g high), each with its regulator, level-up and combiner; every band at vmid, band 0 at vlo, band 7 at vhi | mean period of a after 0.45 ns (2 ps steps) |
-| TR_Bb, GR_Bb (bands the loop keeps at 225, 250, 275 MHz) | `realigned`: halves stopped 0.35 ns, then restarted by a reference edge through the kit's BUFx4 and held running 8.6 periods, one run each; vctrl on the 450 fF x kc loop capacitor (floating, as between pump pulses); two vctrl points per band spanning the lock points, one more at the 250 MHz lock point | T_run = (8th rise - 1st fall) / 7.5; least squares ln T against vctrl; other bands: the free-running period times the mean restarted/free ratio, g interpolated over the band code |
+| TR_Bb, GR_Bb (bands the loop keeps at 225, 250, 275 MHz) | `realigned`: halves stopped 0.35 ns, then restarted by a reference edge through the kit's BUFx4 and held running 8.6 periods, one run each; vctrl on the 450 fF x kc loop capacitor (floating, as between pump pulses); per band the lock points themselves and 25 mV past the outer ones, one more at the 250 MHz lock point | T_run = (8th rise - 1st fall) / 7.5; least squares ln T against vctrl, a parabola where a band has three points (HR_Bb; the local gain at vctrl is GR_Bb + 2 HR_Bb x): at ff band 0 holds 225 and 250 MHz, about 0.1 V apart, and one exponential put g at 1.92 /V against the 2.21 /V of the loop's restart fit at 250 MHz, the decay ratio at 0.75 (bench loop, ff); other bands: the free-running period times the mean restarted/free ratio, g interpolated over the band code |
 | HALF_DL, GI_T0, RG_T0, ARM_LAT | the same run, the 250 MHz point with the arming counter itself as the level-up's load | L - T/2 = 1st fall - gi rise - T/2; ref to g, g to gi; a's 7th level-up rise to arm |
 | HALF_SVREG, GI_DVREG, OC_DVREG | the 250 MHz point with the regulator's vdd alone raised 20 mV (vreg +16 mV) | differences against the nominal point, over the measured vreg step |
 | RG_DVDD, GI_DVDD, OC_DVDD, OC_T0 | the 250 MHz point with the vdd-side cells' vdd (refgate, level-up, combiner) alone raised 10 mV | differences over 10 mV; OC_T0 = a's fall to ckout's rise |
