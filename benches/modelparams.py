@@ -39,7 +39,7 @@ def fit_bands(fits, t_free, g_ends):
     for b in range(8):
         g = float(_interp(b, codes, [known[c] for c in codes]))
         out[f"TF_B{b}"] = t_free[b]
-        out[f"GF_B{b}"] = known.get(b, g) if b in g_ends else g
+        out[f"GF_B{b}"] = g_ends[b] if b in g_ends else g
         out[f"TR_B{b}"] = fits[b][0] if b in fits else t_free[b] * ratio
         out[f"GR_B{b}"] = fits[b][1] if b in fits else g
         out[f"HR_B{b}"] = fits[b][2] if b in fits else 0.0

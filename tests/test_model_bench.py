@@ -216,6 +216,10 @@ def test_fit_bands_fills_unfitted_bands():
     assert out["GF_B7"] == 2.6 and out["TF_B2"] == t_free[2]
     assert out["HR_B3"] == 3.0 and out["HR_B4"] == 0.0 and out["HR_B6"] == 0.0
     assert (out["XL_B3"], out["XH_B3"], out["XL_B6"], out["XH_B6"]) == (-0.05, 0.04, 0.0, 0.0)
+    # an end band's free-running law keeps the free-running halves' own g out to the span's end,
+    # even where its restarted law was fitted (its local g at the lock points differs)
+    out = modelparams.fit_bands({0: (t_free[0] * 0.99, 2.2, 3.0, -0.1, 0.03)}, t_free, {0: 1.6, 7: 2.6})
+    assert out["GF_B0"] == 1.6 and out["GR_B0"] == 2.2
 
 
 def full_params():

@@ -408,19 +408,14 @@ driver BUFx12f).
 ## Not built, not met
 
 `signoff/pending` is the list, printed by CI; in short:
-- Every device is drawable: l = 20 nm, stacks, junctions from nfin (Devices, above). On these
-  cells the rows that the loop bench judges with both trims held at code 16 miss: DJ 15.6-16.8
-  ps (<= 10), the spur at 2 fref -24.7 to -26.3 dBc (<= -28) and, at ff, the lock rule (the
-  halves' untrimmed e of -8 ps sits on the detector's early window). Their causes: the 20 nm
-  pump's untrimmed offset (about -10 ps at tt and ss, within the trim's reach) and the line's
-  start latency, 3.4-4.7 ps past a's high phase. The loop at its trimmed codes and the NAND/AND
-  flip-flop come next.
-- spe's read-out at ff and under mismatch at tt finds the comparator's threshold outside its
-  +-12 mV search (the pump's preset error and kick, the comparator's offset); rj is not
-  estimated at tt and ff (the estimate's linearity check reads 10.4 and 27.2 %); five logic
-  cases miss (two trim cases whose offset is now within the trim's reach, three reach_ends).
+- Every row of the specification is met at tt, ss and ff in @RUN@ (the stretch DJ of 7 ps is
+  missed at ff, 8.14 ps). DJ after trim is held by the line's start latency, L - H2 +3.7 to +5.1
+  ps at every handover; the NAND/AND flip-flop comes next (lsff_flipflop, line_start).
+- The trim bank's budget: offset + 4 sigma (21 ps over seeds 1-20 at tt) exceeds the bank's
+  reach (-18.3 / +17.1 ps); the row trim_reach (at least 2 codes) is met at its bound
+  (trim_reach_budget).
 - Block budgets missed: the detector's reset width at ss (41.6 ps), the pump's preset settling
-  (3.9-4.9 ns), the comparator's offset sigma at ss (3.34 mV).
+  (3.9-4.9 ns), the noise estimate's shares of the line, the pump and the buffers (noise_line).
 - Parts not built: the NAND/AND flip-flop, the output gate, driven band plates, the regulator
   at its real load, the level-ups' cost. The crossings and doubled-wire sweeps ran on older
   cells.

@@ -59,6 +59,30 @@ latency is matched in another branch, so that e = 0 also leaves no excess on the
 
 ## Bench spe, per corner
 
+**On the 20 nm cells** (the pump's steering alike, the counter's clock load copied by gates, the
+cal mux at 5 + 5 fins, the redrawn comparator; bench spe, work runs on 9eb01de, one corner a run,
+schematic transistors; the table after this one is the cells before the redraw):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `spe_ps`, worst of vlo / vmid / vhi at the code found | 3.58 ps | 2.55 ps | 4.05 ps |
+| `spe_vlo_ps` / `spe_vmid_ps` / `spe_vhi_ps` | +3.58 / +1.56 / -0.51 ps | +2.55 / +0.96 / -0.68 ps | +4.05 / +1.24 / -2.00 ps |
+| `offset_ps` (code 16, vmid; project row offset_untrimmed, +-3 ps) | +1.56 ps | +0.96 ps | +1.24 ps |
+| `offset_vlo_ps` / `offset_vhi_ps` | +3.61 / -0.60 ps | +2.58 / -0.68 ps | +4.04 / -2.06 ps |
+| code found (`trim_code`) | 16 | 16 | 16 |
+| trim LSB seen in cal (`trim_lsb_cal_ps`) | 1.07 ps | 1.17 ps | 0.86 ps |
+| normal minus cal at the code found (`normal_minus_cal_final_ps`) | 1.79 ps | 1.67 ps | 1.69 ps |
+| read-out threshold (`readout_threshold_mv`) | -0.33 mV | -0.40 mV | -0.29 mV |
+| arming hold / setup margin from clr_u's fall (rows arm_hold, arm_setup) | 38.6 / 210.3 ps | 77.7 / 170.9 ps | 15.1 / 234.0 ps |
+| ngspice runs / wall time, eight runs on the machine | 12 / 383 s | 13 / 423 s | 12 / 390 s |
+
+The pump is preset to each level through the preset selector, whose pins the deck ties to the
+vdd net (written as a braced parameter they had been a floating node, and at vhi ngspice found
+no operating point; doc/failures.md). The offset falls by 4-6 ps from vlo to vhi, so the code
+found at vmid leaves the loop's error largest when it locks near vlo. Bench spe_mm on the same
+cells (tt, seeds 1-20): worst error after trim 3.69 ps, offset before trim sigma 5.34 ps (6.20 ps
+from the codes), codes 2-24, least reach 2 codes (seed 13).
+
 | figure (bench spe, schematic transistors) | tt 0.7 V 25 C | ss 0.665 V 105 C | ff 0.735 V 0 C |
 |---|---|---|---|
 | `spe_ps` (after trim, at the pins) | 0.68 ps | 0.32 ps | 0.84 ps |
