@@ -649,8 +649,9 @@ the 450 fF loop capacitor.
      - S
      - Each row mended (U2-U9 below) and taken out of signoff/pending; none is listed again.
      - CI (.ci/run on a clean clone), SIGNOFF PASS.
-     - @U1@
-     - @U1S@
+     - SIGNOFF PASS, spec 38 of 38 items, faults 4 of 4 (CI run 9, .ci/run on a clean clone
+       of 95a286a; schematic and model); signoff/pending lists no row of the specification
+     - answered
    * - U2
      - The pump's steering pairs wired unlike: the up source cut off for upb's 12-13 ps and
        dumping its charge into out (0.38 fC at coincident pins; offset -9.9 ps at tt).

@@ -36,55 +36,60 @@ faults passed. The pumps' current comes from a switched-capacitor reference (Icp
 vdd/2 fref, scref), so K holds 0.29-0.50 over corners and 225-275 MHz; the loop capacitor is
 450 fF x kc.
 
-**The table below is CI run 8's**: `bash .ci/run` on a clean clone of 3fb0941 (empty HOME, 8 cores),
-on the cells redrawn at 20 nm with junctions (schematic unless a row says model or routed). It
-ended `SIGNOFF OPEN clockmult`: 26 of 33 spec items and 4 of 4 faults passed, every miss on a
-`signoff/pending` row with its cause; `make test` took 157.6 CPU-minutes (9452 s user, 63 s
-system) and 48.5 min of wall time, the longest bench at a corner the loop at ff (20.6 min).
+**The table below is CI run 9's**: `bash .ci/run` on a clean clone of 95a286a (empty HOME, 8 cores,
+alone), on the cells redrawn at 20 nm with junctions, the pump's steering wired alike and the
+loop at its trimmed codes (schematic unless a row says model or routed). It ended
+`SIGNOFF PASS clockmult` (spec 38 of 38 items, faults 4 of 4); `make test` took **247.5 CPU-minutes**
+(14736 s user, 116 s system) and 69.5 min of wall time, the longest bench at a corner the loop
+(37.4 / 37.0 / 36.2 min at tt / ss / ff). Both are over the budget of 180 CPU-minutes and 30
+minutes a bench and corner (signoff/pending, signoff_cost).
 
-The loop takes the specification's two-run path. Run 1, in ngspice: every block on transistors
-except each half, its arming counter and the prescaler, which are stand-ins fitted at the corner
-to restarted halves on transistors and emit only the edges that the detector and counters use,
-so the time step floats; from +-30 ps for the cycles that K needs, then 3 runs judged by the lock
-rule. Run 2, transistors alone, from run 1's last vctrl: three settling cycles (the last two
-judged), five measured, one unstepped, then four after a +20 ps step of the rising reference
-edges, all at 1.25 ps steps. locked = run 1's lock rule, the lock rule over run 2's cycles
-before the step, and each half's correction of the step (first response 0.5-1.5 steps with its
-sign, every cycle toward zero, half gone by the fourth).
+The loop takes the specification's two-run path at the trim codes that its own cal-mode search
+finds on transistors (five trials a half from code 16, one compared cycle a trial). Run 1, in
+ngspice: every block on transistors except each half, its arming counter and the prescaler,
+which are stand-ins fitted at the corner to restarted halves on transistors and emit only the
+edges that the detector and counters use, so the time step floats; from +-30 ps for the cycles
+that K needs, then 3 runs judged by the lock rule. Run 2, transistors alone, from run 1's last
+vctrl, in one transient: it settles until each half's |e| <= 1.5 ps and moves under 0.3 ps a
+cycle (at most 10 cycles), then five measured cycles, one unstepped, and four after a +20 ps step
+of the rising reference edges, all at 1.25 ps steps. locked = run 1's lock rule, the lock rule
+over run 2's cycles before the step, and each half's correction of the step.
 
 | row (limit) | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|
-| lock: run 1's lock rule, run 2's cycles before the step, both halves' step corrections (1) | **1** | **1** | **0** | loop (two-run path) | schematic (run 1 with fitted stand-ins for the halves, counters and prescaler; run 2 all transistors) |
-| DJ, pk-pk period over 5 locked cycles, trims at code 16 (<= 10 ps; stretch 7) | 16.80 ps | 15.91 ps | 15.59 ps | loop run 2 | schematic |
-| spur at 250 / 500 MHz (<= -28 dBc; stretch -31) | -34.4 / -24.7 dBc | -31.9 / -24.7 dBc | -34.9 / -26.3 dBc | loop run 2 | schematic |
-| power, the IP's own supply (<= 8 mW) | 0.354 mW | 0.326 mW | 0.414 mW | loop run 2 | schematic |
-| model agreement on a +20 ps rising-edge step, 4 cycles (<= 20 %) | 5.6 % | 4.3 % | 6.9 % | loop run 2 | schematic and model |
-| decay ratio: the model's loop gain per cycle over the transistors', worst half (project row, 0.8-1.25) | 0.918 | 1.087 | 0.855 | loop run 2 | schematic and model |
-| loop gain per cycle from the step response, upper / lower | 0.53 / 0.46 | 0.40 / 0.34 | 0.54 / 0.48 | loop run 2 | schematic |
-| e at the flip-flop pins, upper / lower, trims at code 16 | -10.95 / -11.03 ps | -9.74 / -9.87 ps | -7.97 / -7.84 ps | loop run 2 | schematic |
-| K = 8 g T Icp / C in the lock band, least / greatest over 225, 250, 275 MHz (project rows, >= 0.28 / <= 0.52) | 0.415 / 0.452 | 0.293 / 0.322 | 0.469 / 0.497 | range | schematic |
-| static phase error after trim (<= 5 ps) | not measured | not measured | not measured | spe | schematic |
-| offset before trim (stretch, no limit) | not measured | not measured | not measured | spe | schematic |
-| static phase error after trim, worst of 20 seeds (<= 5 ps) | not measured | | | spe_mm | schematic |
-| offset sigma before trim, 20 seeds (stretch) | not measured | | | spe_mm | schematic |
-| supply jitter, 20 mV pk-pk at 10 MHz on vdd (<= 6 ps) | 1.81 ps | 2.70 ps | 1.19 ps | model | model |
-| random jitter, 1 MHz-2 GHz (<= 4 ps) | not measured | not measured | not measured | model (noise.py) | estimate |
-| lock time from reset, band search and trim, worst of 225/250/275 MHz (<= 2 us) | 1.74 us | 1.80 us | 1.92 us | model | model |
-| DJ per % of reference duty (stretch) | 5.01 ps | 8.00 ps | 5.00 ps | model | model |
-| area, devices and capacitors (stretch) | 101815 um2 | | | model | schematic netlist |
-| logic bench: failures (0), cases (>= 10), cal_fail flagged (1), unknown outputs after reset (0) | 5, 51, 1, 0 | | | logic (three corners' parameter sets) | model |
-| fmin, slowest band at vlo (<= 3.6 GHz) | 2.48 GHz | 1.94 GHz | 3.13 GHz | range | schematic |
-| fmax, fastest band at vhi (>= 4.4 GHz) | 7.76 GHz | 5.79 GHz | 10.42 GHz | range | schematic |
-| least band overlap (>= 10 %) | 39.7 % | 38.2 % | 37.4 % | range | schematic |
-| the same with wire loads doubled: fmin, fmax, overlap | 2.31, 7.07 GHz, 40.5 % | 1.78, 5.17 GHz, 39.0 % | 2.97, 9.70 GHz, 38.0 % | range, wire_k 2 | schematic |
-| band drift: a band kept at 0 C run at 105 C and the reverse, 225 and 275 MHz, least reach past 16 x fref (project row, >= 6 %) | 14.2 % | 9.1 % | 12.2 % | range | schematic |
-| start latency less a's high phase (budget 1 ps) | +3.42 ps | +4.08 ps | +4.67 ps | range | schematic |
-| arming latency (< T/4 = 57 ps at 4.4 GHz) | 30.0 ps | 45.0 ps | 21.1 ps | range | schematic |
-| prescaler: counts at 1.2 x the fastest band's top; highest counted | 9.3; 22.6 GHz | 6.9; 15.0 GHz | 12.5; >= 31.3 GHz | range | schematic |
-| logic through the stock OpenROAD flow, timed at its slow and fast Liberty corners with a 5 % derate: worst setup slack (>= 0) | slow 0.460, fast 0.721 ns | | | flow | routed |
-| the same, worst hold slack (>= 0) | slow 0.055, fast 0.016 ns | | | flow | routed |
+| lock: run 1's lock rule, run 2's cycles before the step, both halves' step corrections (1) | **1** | **1** | **1** | loop (two-run path) | schematic (run 1 with fitted stand-ins for the halves, counters and prescaler; run 2 all transistors) |
+| trim codes found by the loop's cal-mode search, upper / lower; the model's (project row: within 1) | 16 / 16; 16 / 16 | 16 / 17; 16 / 16 | 16 / 16; 16 / 16 | loop | schematic and model |
+| DJ after trim, pk-pk period over 5 locked cycles (<= 10 ps; stretch 7) | 5.42 ps | 6.49 ps | 8.14 ps | loop run 2 | schematic |
+| spur at 250 / 500 MHz after trim (<= -28 dBc; stretch -31) | -34.5 / -38.7 dBc | -32.9 / -35.6 dBc | -34.9 / -35.5 dBc | loop run 2 | schematic |
+| power, the IP's own supply (<= 8 mW) | 0.353 mW | 0.326 mW | 0.409 mW | loop run 2 | schematic |
+| model agreement on a +20 ps rising-edge step, 4 cycles (<= 20 %) | 5.3 % | 2.8 % | 5.7 % | loop run 2 | schematic and model |
+| decay ratio: the model's loop gain per cycle over the transistors', worst half (project row, 0.8-1.25) | 0.877 | 0.937 | 0.861 | loop run 2 | schematic and model |
+| loop gain per cycle from the step response, upper / lower | 0.46 / 0.47 | 0.34 / 0.33 | 0.52 / 0.53 | loop run 2 | schematic |
+| e at the flip-flop pins after trim, upper / lower | +0.29 / +0.31 ps | -0.38 / +0.62 ps | -0.21 / -0.00 ps | loop run 2 | schematic |
+| start latency less a's high phase in the loop, upper (lsff budget 1 ps) | +3.67 ps | +4.39 ps | +5.07 ps | loop run 2 | schematic |
+| K = 8 g T Icp / C in the lock band, least / greatest over 225, 250, 275 MHz (project rows, >= 0.28 / <= 0.52) | 0.415 / 0.454 | 0.293 / 0.337 | 0.465 / 0.508 | range | schematic |
+| static phase error after trim, worst of vlo / vmid / vhi (<= 5 ps) | 3.58 ps | 2.55 ps | 4.05 ps | spe | schematic |
+| offset before trim at vmid (project row, +-3 ps) | +1.56 ps | +0.96 ps | +1.24 ps | spe | schematic |
+| arming hold / setup margin from the counter's clear (project rows, >= 1 ps) | 38.6 / 210.3 ps | 77.7 / 170.9 ps | 15.1 / 234.0 ps | spe | schematic |
+| static phase error after trim, worst of 20 seeds (<= 5 ps) | 3.69 ps | | | spe_mm | schematic |
+| offset sigma before trim, 20 seeds; least reach of a seed's code to the bank's ends (project row, >= 2 codes) | 5.34 ps; 2 codes | | | spe_mm | schematic |
+| supply jitter, 20 mV pk-pk at 10 MHz on vdd (<= 6 ps) | 1.80 ps | 2.62 ps | 1.22 ps | model | model |
+| random jitter, 1 MHz-2 GHz (<= 4 ps) | 1.12 ps | 1.26 ps | 1.05 ps | model (noise.py) | estimate |
+| lock time from reset, band search and trim, worst of 225/250/275 MHz (<= 2 us) | 1.73 us | 1.76 us | 1.92 us | model | model |
+| DJ per % of reference duty (stretch) | 4.99 ps | 6.07 ps | 5.00 ps | model | model |
+| area, devices and capacitors (stretch) | 101814 um2 | | | model | schematic netlist |
+| logic bench: failures (0), cases (>= 10), cal_fail flagged (1), unknown outputs after reset (0) | 0, 63 (2 listed misses), 1, 0 | | | logic (three corners' parameter sets) | model |
+| fmin, slowest band at vlo (<= 3.6 GHz) | 2.54 GHz | 1.98 GHz | 3.21 GHz | range | schematic |
+| fmax, fastest band at vhi (>= 4.4 GHz) | 7.94 GHz | 5.92 GHz | 10.66 GHz | range | schematic |
+| least band overlap (>= 10 %) | 40.0 % | 38.6 % | 37.9 % | range | schematic |
+| the same with wire loads doubled: fmin, fmax, overlap | 2.36, 7.21 GHz, 40.7 % | 1.81, 5.26 GHz, 39.3 % | 3.03, 9.89 GHz, 38.4 % | range, wire_k 2 | schematic |
+| band drift: a band kept at 0 C run at 105 C and the reverse, 225 and 275 MHz, least reach past 16 x fref (project row, >= 6 %) | 12.1 % | 7.1 % | 9.8 % | range | schematic |
+| start latency less a's high phase (budget 1 ps) | +3.41 ps | +4.12 ps | +4.83 ps | range | schematic |
+| arming latency (< T/4 = 57 ps at 4.4 GHz) | 29.9 ps | 45.0 ps | 21.1 ps | range | schematic |
+| logic through the stock OpenROAD flow, timed at its slow and fast Liberty corners with a 5 % derate: worst setup slack (>= 0) | slow 0.455, fast 0.723 ns | | | flow | routed |
+| the same, worst hold slack (>= 0) | slow 0.053, fast 0.017 ns | | | flow | routed |
 | derate the flow's timer applied (>= 5 %); violations after routing (0) | 5.00 %; 0 | | | flow | routed |
-| logic: cells placed (without fill, tap); standard-cell area; die | 1550; 192.6 um2; 25.2 x 25.2 um | | | flow | routed |
+| logic: cells placed (without fill, tap) | 1542 | | | flow | routed |
 
 Margins with every wire load doubled, row by row: [doc/margins.md](doc/margins.md) (`make
 wires2x`); each block at four crossings of the corners: [doc/crossings.md](doc/crossings.md)
@@ -140,17 +145,16 @@ goals` (92 min 43 s); its figures equal CI run 3's, value for value. No row stan
 row needs an `out_of_reach` record. What `signoff/pending` still lists are the project's own
 margins and costs (keys with no colon), which the sign-off does not judge.
 
-Cost of the sign-off: CI run 7 (1732acb, alone on this 8-core machine, empty HOME, at most
-four benches at once): `make test` took 42.5 min of wall time and **154.1 CPU-minutes** (9186 s
-user, 60 s system; the tests' 20 s included), within the 180 aimed at. The longest bench at a
-corner: the loop 23.3 / 18.5 / 20.4 min at tt / ss / ff (run 1 1.6-3.9 min, run 2 12.6-13.2 min
-for 14 reference cycles at 1.25 ps steps, the rest the restart fit, the band choice and the
-model's block runs), spe_mm 23.0 (20 seeds, each with the reference settled on its own), within
-30; then range 7.6 / 6.5 / 5.9 (1.8 each at wire_k 2), flow 5.1, model 4.1-4.3, spe 2.4-2.6,
-supply 2.3, logic 0.9; the fault reruns 5.9 (flow), 4.7 (band bit), 2.2 (regulator on bench
-supply) and 1.4 (logic) min. On 2 cores that is about 77 minutes of CPU a core, within the
-120-minute limit (times from the run folders' files). CI run 5, with eight benches at once and
-the resistor-referenced pump, took 210.7 CPU-minutes.
+Cost of the sign-off: CI run 9 (95a286a, alone on this 8-core machine, empty HOME, at most four
+benches at once): `make test` took 69.5 min of wall time and **247.5 CPU-minutes** (14736 s user,
+116 s system; the tests' 34 s included), **over** the 180 aimed at. The longest bench at a
+corner: the loop 37.4 / 37.0 / 36.2 min at tt / ss / ff (its own cal-mode search 5.4-5.9 min, run 1
+2.2-3.0 min, run 2 settling to its rule and the step, the restart fit and the model's block
+runs), over the 30 aimed at; then spe_mm 28.5 (20 seeds), model 11.6-13.3 (its own search and the
+noise estimate), range 6.5-7.2, spe 7.1-7.3, flow 5.2; the fault reruns 5.1 min. On 2 cores that
+is about 124 minutes of CPU a core, past the two-hour limit: the cost is an open item
+(signoff/pending, signoff_cost), not yet cut. CI run 7, on the cells before the 20 nm redraw,
+took 154.1 CPU-minutes.
 
 ## Layout of the repository
 

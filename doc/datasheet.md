@@ -128,25 +128,25 @@ released again from preset). yosys `synth` (`make rtl-lint`): 1028 generic cells
 
 | figure | limit | tt | ss | ff | run / source |
 |---|---|---|---|---|---|
-| locked: run 1's lock rule, run 2's cycles before the step, both halves' step corrections (`locked`) | 1 | 1 | 1 | 1 | loop (@RUN@) / schematic |
-| trim codes found by the cal-mode search on transistors, upper / lower; the model's | | 16 / 16; 16 / 16 | 16 / 17; 16 / 16 | 16 / 16; 16 / 16 | loop (@RUN@) / schematic, model |
-| DJ, pk-pk period spread over 5 locked cycles, at the codes found (`dj_pp_ps`) | 10 ps (stretch 7) | 5.42 ps | 6.49 ps | 8.14 ps | loop run 2 (@RUN@) / schematic |
-| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -34.5 / -38.7 dBc | -32.9 / -35.6 dBc | -34.9 / -35.5 dBc | loop run 2 (@RUN@) / schematic |
-| power, the IP's vdd (`power_mw`) | 8 mW | 0.353 mW | 0.326 mW | 0.409 mW | loop run 2 (@RUN@) / schematic |
-| mean e at the pins, upper / lower | | +0.29 / +0.31 ps | -0.38 / +0.62 ps | -0.21 / -0.00 ps | loop run 2 (@RUN@) / schematic |
-| start latency less a's high phase, L - H2, upper / lower (lsff's budget 1 ps) | | +3.67 / +3.68 ps | +4.39 / +4.40 ps | +5.07 / +5.09 ps | loop run 2 (@RUN@) / schematic |
-| model against transistors, +20 ps reference step, 4 cycles (`agree_pct`) | 20 % | 5.3 % | 2.8 % | 5.7 % | loop run 2 (@RUN@) / both |
-| the model's loop gain per cycle over the transistors' (`decay_ratio`, project row) | 0.8-1.25 | 0.877 | 0.937 | 0.861 | loop run 2 (@RUN@) / both |
-| loop gain per cycle from the step response, upper / lower; the model's | | 0.46 / 0.47; 0.43 / 0.41 | 0.34 / 0.33; 0.32 / 0.31 | 0.52 / 0.53; 0.49 / 0.46 | loop run 2 (@RUN@) / both |
-| the model's trim code within one of the transistors' (`trim_code_diff`, project row) | <= 1 | 0 | 1 | 0 | loop (@RUN@) / both |
-| K = 8 g T Icp / C in the lock band, least / greatest of 225, 250, 275 MHz (project rows) | >= 0.28 / <= 0.52 | 0.432 / 0.468 | 0.294 / 0.357 | 0.469 / 0.503 | range (CI run 7) / schematic |
-| lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | @LT@ | @LS@ | @LF@ | model (@RUN@) / model |
-| supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | @ST@ | @SS@ | @SF@ | model (@RUN@) / model |
-| random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | @RT@ | @RS@ | @RF@ | model (noise.py, @RUN@) / estimate |
-| DJ per % of reference duty error (`dj_per_duty_ps`) | reported | @DT@ | @DS@ | @DF@ | model (@RUN@) / model |
-| area (`area_um2`) | reported | @AREA@ | | | model (@RUN@) / netlists |
+| locked: run 1's lock rule, run 2's cycles before the step, both halves' step corrections (`locked`) | 1 | 1 | 1 | 1 | loop (CI run 9) / schematic |
+| trim codes found by the cal-mode search on transistors, upper / lower; the model's | | 16 / 16; 16 / 16 | 16 / 17; 16 / 16 | 16 / 16; 16 / 16 | loop (CI run 9) / schematic, model |
+| DJ, pk-pk period spread over 5 locked cycles, at the codes found (`dj_pp_ps`) | 10 ps (stretch 7) | 5.42 ps | 6.49 ps | 8.14 ps | loop run 2 (CI run 9) / schematic |
+| spur at fref / 2 fref (`spur_fref_dbc`, `spur_2fref_dbc`) | -28 dBc (stretch -31) | -34.5 / -38.7 dBc | -32.9 / -35.6 dBc | -34.9 / -35.5 dBc | loop run 2 (CI run 9) / schematic |
+| power, the IP's vdd (`power_mw`) | 8 mW | 0.353 mW | 0.326 mW | 0.409 mW | loop run 2 (CI run 9) / schematic |
+| mean e at the pins, upper / lower | | +0.29 / +0.31 ps | -0.38 / +0.62 ps | -0.21 / -0.00 ps | loop run 2 (CI run 9) / schematic |
+| start latency less a's high phase, L - H2, upper / lower (lsff's budget 1 ps) | | +3.67 / +3.68 ps | +4.39 / +4.40 ps | +5.07 / +5.09 ps | loop run 2 (CI run 9) / schematic |
+| model against transistors, +20 ps reference step, 4 cycles (`agree_pct`) | 20 % | 5.3 % | 2.8 % | 5.7 % | loop run 2 (CI run 9) / both |
+| the model's loop gain per cycle over the transistors' (`decay_ratio`, project row) | 0.8-1.25 | 0.877 | 0.937 | 0.861 | loop run 2 (CI run 9) / both |
+| loop gain per cycle from the step response, upper / lower; the model's | | 0.46 / 0.47; 0.43 / 0.41 | 0.34 / 0.33; 0.32 / 0.31 | 0.52 / 0.53; 0.49 / 0.46 | loop run 2 (CI run 9) / both |
+| the model's trim code within one of the transistors' (`trim_code_diff`, project row) | <= 1 | 0 | 1 | 0 | loop (CI run 9) / both |
+| K = 8 g T Icp / C in the lock band, least / greatest of 225, 250, 275 MHz (project rows) | >= 0.28 / <= 0.52 | 0.415 / 0.454 | 0.293 / 0.337 | 0.465 / 0.508 | range (CI run 9) / schematic |
+| lock from reset, worst of 225 / 250 / 275 MHz (`lock_us`) | 2 us | 1.73 us | 1.76 us | 1.92 us | model (CI run 9) / model |
+| supply jitter, 20 mV pk-pk 10 MHz on vdd (`supply_pp_ps`) | 6 ps | 1.80 ps | 2.62 ps | 1.22 ps | model (CI run 9) / model |
+| random jitter 1 MHz-2 GHz, clean reference (`rj_ps`) | 4 ps rms | 1.12 ps | 1.26 ps | 1.05 ps | model (noise.py, CI run 9) / estimate |
+| DJ per % of reference duty error (`dj_per_duty_ps`) | reported | 4.99 ps | 6.07 ps | 5.00 ps | model (CI run 9) / model |
+| area (`area_um2`) | reported | 101814 um2 | | | model (CI run 9) / netlists |
 
-"@RUN@" is the sign-off run of `.ci/run` on a clean clone at commit @COMMIT@ (this machine, 8
+"CI run 9" is the sign-off run of `.ci/run` on a clean clone at commit 95a286a (this machine, 8
 cores, empty HOME). The loop takes the specification's two-run path at the trim codes that its
 own cal-mode search finds: first the search on transistors (the detector path of bench spe, both
 halves, five trials each from code 16, one compared cycle a trial at the reference's own
@@ -267,12 +267,16 @@ output's pulse ends (not during it) and holds for the reference period.
 The pumps' current comes from a switched-capacitor reference: 65.5 fF x kc filled to vdd and
 emptied into a node held at vdd/2 once a reference cycle, so Icp = 8 C_ref vdd/2 fref (about
 50 uA at 250 MHz) and the loop gain K = 8 g T Icp / C does not move with kr, kc or fref. Bench cp
-at each corner (reference at 250 MHz, schematic, one run each on the merged cells):
+at each corner (reference at 250 MHz, schematic; the table is from the cells before the
+steering was wired alike, except its net-charge row). With both sources steered alike by the
+pump's own drivers and the pump driven by a detector, its net charge at coincident pins is
+-0.004 / +0.014 / -0.019 fC at tt / ss / ff (bench cp, work runs, doc/cp.md), where the steering
+wired unlike had stored 0.38 fC:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | up - down at vlo / vmid / vhi (limit 2 %) | 0.09 / -0.12 / -0.16 % | 0.18 / 0.06 / 0.05 % | 0.08 / -0.47 / -0.81 % |
-| net charge, 25 ps up and dn together | 0.0078 fC | 0.030 fC | -0.015 fC |
+| net charge, up and dn from a detector with coincident pins | -0.004 fC | +0.014 fC | -0.019 fC |
 | leakage (limit 20 nA at 105 C) | 0.081 nA | 0.024 nA | 0.036 nA |
 | up current at vmid | 50.0 uA | 57.0 uA | 42.7 uA |
 | preset settling to 2 mV, worst level (budget 3 ns) | 2.18 ns | 2.08 ns | 2.25 ns |
@@ -293,7 +297,7 @@ on this cell, doc/cmp.md). In bench spe's read-out the threshold sits at -0.33 /
 
 ## Static phase error at the flip-flop pins (benches spe, spe_mm, schematic; doc/spe.md)
 
-| figure (@RUN@) | limit | tt | ss | ff |
+| figure (CI run 9) | limit | tt | ss | ff |
 |---|---|---|---|---|
 | `spe_ps`, the worst of normal-mode e at vlo, vmid and vhi at the code found | 5 ps | 3.58 ps | 2.55 ps | 4.05 ps |
 | the same at vlo / vmid / vhi | | +3.58 / +1.56 / -0.51 ps | +2.55 / +0.96 / -0.68 ps | +4.05 / +1.24 / -2.00 ps |
@@ -304,7 +308,7 @@ on this cell, doc/cmp.md). In bench spe's read-out the threshold sits at -0.33 /
 | read-out threshold | | -0.33 mV | -0.40 mV | -0.29 mV |
 
 The offset moves with the level the loop locks at: from vlo to vhi by -4.1 / -3.3 / -6.1 ps at
-tt / ss / ff, the largest part of spe_ps. Seeds 1-20 at tt (spe_mm, @RUN@; every transistor of
+tt / ss / ff, the largest part of spe_ps. Seeds 1-20 at tt (spe_mm, CI run 9; every transistor of
 the path with its delvtrand): worst error after trim **3.69 ps** (limit 5 ps); offset before trim
 sigma 5.34 ps (6.20 ps from the codes found and the bank's steps); codes 2-24, the least
 distance to either end of the bank 2 codes (seed 13, code 2; project row trim_reach, at least 2,
@@ -315,19 +319,20 @@ literal search on today's cells.
 ## Random jitter by source (bench model's model/noise.py, estimate; doc/noise.md)
 
 Estimates from charge-kick ISFs and `.noise` at the cycle's bias points on schematic
-transistors, BSIM-CMG's default noise parameters; ps rms, 1 MHz-2 GHz, 250 MHz reference; from
-each corner's `noise_spectrum.txt` of bench model in CI run 3. Phase noise by source:
-[phase_noise.png](phase_noise.png).
+transistors, BSIM-CMG's default noise parameters; ps rms, 1 MHz-2 GHz, 250 MHz reference; bench
+model in CI run 9. Phase noise by source: [phase_noise.png](phase_noise.png) (doc/noise.md's runs).
 
 | source (target) | tt | ss | ff |
 |---|---|---|---|
-| IP's own, clean reference (1), row `rj_ps` | 0.93 | 1.13 | 0.78 |
-| line (0.8) / regulator (0.5) / pump (0.3) | 0.83 / 0.084 / 0.34 | 1.04 / 0.065 / 0.27 | 0.66 / 0.054 / 0.39 |
-| combiner / level-ups / reference gate and g buffer (0.2 together) | 0.12 / 0.027 / 0.18 | 0.18 / 0.031 / 0.28 | 0.083 / 0.025 / 0.13 |
-| with 1.0 ps rms on each reference edge | 1.41 | 1.53 | 1.36 |
+| IP's own, clean reference (1), row `rj_ps` | 1.12 | 1.26 | 1.05 |
+| line (0.8) / regulator (0.5) / pump with its reference (0.3) | 1.03 / 0.16 / 0.32 | 1.16 / 0.10 / 0.27 | 0.95 / 0.16 / 0.36 |
+| buffers (0.2) | 0.26 | 0.38 | 0.19 |
+| with 1.0 ps rms on each reference edge | 1.56 | 1.64 | 1.53 |
+| the estimate's half-kick check (at most 10 %) | 1.07 % | 0.42 % | 0.29 % |
 
-The line's share is over its 0.8 ps at tt and ss, the pump's over its 0.3 ps at tt and ff, the
-buffers' over 0.2 ps at ss; the whole is a quarter of the 4 ps row (pending noise_line).
+The line's share is over its 0.8 ps at every corner, the pump's over its 0.3 ps at tt and ff,
+the buffers' over 0.2 ps at tt and ss; the whole is about a third of the 4 ps row (pending
+noise_line).
 
 ## Model (model/, doc/model.md) and logic bench
 
@@ -339,8 +344,10 @@ while lock is flagged, one armed edge a run. Not modelled: the regulator's disch
 comparator's hysteresis and kickback, the prescaler's speed limit, noise, mismatch.
 
 Bench logic (`make logic`, the RTL around the model, and the reset test), at the sets written
-from bench model's model3 runs: 51 cases, 0 failures, calfail_flagged 1, x_after_reset 0; lock
-390-414 reference cycles (1.43-1.76 us) from reset at 225-275 MHz at the tt, ss and ff sets. The
+from bench model's model3 runs (make model-params on 95a286a's sources): 63 cases, 0 failures,
+2 listed misses (trim_0 and w10_trim_0 at tt, whose 18 ps offset now lies inside the bank's
+reach; trim_past_0 and trim_past_31 take the bank's ends from the set), calfail_flagged 1,
+x_after_reset 0 (CI run 9). The
 model's detector parameters come from the up and dn widths, its pump presets only while enabled,
 and its trim weights are monotonic at every corner; its detector runs read the flag window at
 -4.5 / +11.0 ps (tt), -4.5 / +11.0 ps (ss), -7.0 / +9.0 ps (ff) in pin e (bench pfd: 8-12 ps at
@@ -408,7 +415,7 @@ driver BUFx12f).
 ## Not built, not met
 
 `signoff/pending` is the list, printed by CI; in short:
-- Every row of the specification is met at tt, ss and ff in @RUN@ (the stretch DJ of 7 ps is
+- Every row of the specification is met at tt, ss and ff in CI run 9 (the stretch DJ of 7 ps is
   missed at ff, 8.14 ps). DJ after trim is held by the line's start latency, L - H2 +3.7 to +5.1
   ps at every handover; the NAND/AND flip-flop comes next (lsff_flipflop, line_start).
 - The trim bank's budget: offset + 4 sigma (21 ps over seeds 1-20 at tt) exceeds the bank's
@@ -421,4 +428,6 @@ driver BUFx12f).
   cells.
 - The sequencer holds cpen = 1 from its ldo step on, since the pump's preset buffer takes
   its bias from the pump's reference (doc/failures.md, logic).
+- The sign-off's cost: 247.5 CPU-minutes and 36-37 min of the loop bench a corner in CI run 9,
+  over the 180 and 30 aimed at (signoff_cost).
 - The analog blocks are not laid out; the logic is (bench flow).

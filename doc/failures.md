@@ -975,3 +975,8 @@ work runs named, not committed.
   law's change: noise_kicks.txt, a step under 1e-18 s at a kick, printed equal at ngspice's
   10 digits). Fix: the noise decks write 16 digits; the reader still refuses a time that does
   not increase.
+- **The sign-off's cost went over its budget** (CI run 9, 95a286a: 247.5 CPU-minutes against 180,
+  bench loop 36-37 min a corner against 30). Cause: each bench now runs what it needs itself,
+  the loop and the model each their own cal-mode search on transistors (about 5 min a corner
+  each), run 2 settles to its rule, spe reads vlo and vhi too, and spe_mm's 20 seeds run their
+  own search. Not cut yet (signoff/pending, signoff_cost).
