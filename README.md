@@ -29,12 +29,9 @@ composites on the kit's transistors, with stated wire loads, in ngspice), **mode
 real-number model in Icarus, its parameters from block runs on schematic transistors at the
 same corner; `model/noise.py` for RJ, an estimate) or **routed** (the logic, placed and routed
 by the kit's stock OpenROAD flow and timed by it). The analog blocks are not laid out. Corners: tt 0.7 V
-25 C; ss 0.665 V 105 C, R and C x1.2; ff 0.735 V 0 C, x0.8. The paragraph below describes CI
-run 7: the sign-off run of `bash .ci/run` on a clean clone at commit 1732acb on this machine (8
-cores, empty HOME, alone), which ended `SIGNOFF PASS clockmult` with 33 of 33 rows and 4 of 4
-faults passed. The pumps' current comes from a switched-capacitor reference (Icp = 8 C_ref
-vdd/2 fref, scref), so K holds 0.29-0.50 over corners and 225-275 MHz; the loop capacitor is
-450 fF x kc.
+25 C; ss 0.665 V 105 C, R and C x1.2; ff 0.735 V 0 C, x0.8. The pumps' current comes from a switched-capacitor
+reference (Icp = 8 C_ref vdd/2 fref, scref), so K holds 0.29-0.51 over corners and 225-275 MHz;
+the loop capacitor is 450 fF x kc.
 
 **The table below is CI run 9's**: `bash .ci/run` on a clean clone of 95a286a (empty HOME, 8 cores,
 alone), on the cells redrawn at 20 nm with junctions, the pump's steering wired alike and the
