@@ -23,7 +23,8 @@ Rclk clk clkg 1k
 Sclk clkg 0 0 en swoff
 .model swoff sw vt=-0.35 vh=0.05 ron=1 roff=1e12
 Gsw vload 0 clkg 0 {ipk}
-* Tap loads: a preset switch and a comparator gate on each, 2 fF; Iz* inject 1 A ac for the impedance runs.
+* Tap loads, 2 fF each: a preset switch's. The top's vmid also carries both comparators' inn
+* (450 fF x kc each), not loaded here. Iz* inject 1 A ac for the impedance runs.
 Cmid vmid 0 {2f*kc}
 Clo vlo 0 {2f*kc}
 Chi vhi 0 {2f*kc}

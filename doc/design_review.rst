@@ -737,6 +737,14 @@ the 450 fF loop capacitor.
        cycles; DJ 5.42 / 6.49 / 8.14 ps; decay ratio 0.877 / 0.937 / 0.861 (bench loop, work runs
        on 0336b64; schematic and model)
      - answered
+   * - U10
+     - Bench ldo loads vmid with 2 fF; the top's two comparators add about 0.9 pF, the sense lags
+       and vreg overshoots after en.
+     - m
+     - None yet.
+     - Work run: ldo with both cmp on vmid, tt.
+     - +5.9 % at 128 ns, within 1 % after 542 ns (schematic)
+     - open (pending ldo_startup_top)
 
 The model keeps the detector's state, and bench logic has a case with a short reference half
 (row C1).

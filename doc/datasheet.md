@@ -48,7 +48,7 @@ rows, the 4 faults caught; the release run's figures equal CI run 3's.
 |---|---|
 | supply vdd | 0.7 V +-5 % (one rail; the oscillator runs on vreg, about 0.55 V, from the on-chip regulator) |
 | temperature | 0-105 C |
-| reference ref | 225-275 MHz, duty 50 +-0.05 %, vdd level, from a kit BUFx4 with 10 ps source edges in every bench; each % of duty error adds 9.08 / 7.20 / 8.86 ps pk-pk of DJ at tt / ss / ff (row `dj_per_duty_ps`, model, CI run 3), since a duty error moves the handover between the halves |
+| reference ref | 225-275 MHz, duty 50 +-0.05 %, vdd level, from a kit BUFx4 with 10 ps source edges in every bench; a duty error moves the handover between the halves and adds DJ (`dj_per_duty_ps` in the loop table) |
 | output ckout | 16 x ref, 3.6-4.4 GHz; load: the link's clock driver (kit BUFx12f into 20 fF in the benches) |
 | after power-up | the regulator's filtered reference needs about 15 us from vdd before ldo_en (doc/ldo.md); ldo_en rises 3 reference cycles after rst_n is released |
 
@@ -111,7 +111,7 @@ both detectors and arming counters.
 | step | controls | reference cycles |
 |---|---|---|
 | reset release | synchroniser, one cycle in reset | 3 |
-| ldo | ldo_en = 1, frun = 0, preset = 1 at vmid (halves restart at every edge) | 32 |
+| ldo | ldo_en = 1, frun = 0, preset = 1 at vmid (halves restart at every edge); with both comparators on vmid vreg is not yet within 1 % at its end (Regulator, below) | 32 |
 | band search, SAR | frun = 1, preset at vmid; band 4, then 2 or 6, then the last bit; 16-cycle counts, a count below 16 keeps the bit | 3 x about 21 |
 | band search, brackets | c and c + 1 counted 32 cycles each; the nearer in frequency ratio kept (c + 1 when n_c n_c+1 <= 32 x 32) | 2 x about 37 |
 | end band | only band 0 still above 32 or band 7 still below: preset to vlo (prelo) or vhi (prehi), counted again; still wrong is cal_fail, parked in free run under preset | 0 or about 40 |
@@ -206,12 +206,20 @@ wires). Pending: wires2x.
 |---|---|---|
 | vreg; vlo / vmid / vhi | 0.5536 V; 0.2265 / 0.3523 / 0.4781 V | 0.5277 V; 0.2159 / 0.3358 / 0.4558 V |
 | PSRR at 10 MHz (.ac); at 1 MHz | -50.2 dB; -27.6 dB | -52.9 dB; -31.1 dB |
-| start-up, en to within 1 % (sequencer allows 128 ns) | 43.1 ns | 85.6 ns |
+| start-up, en to within 1 %, 2 fF on vmid (sequencer allows 128 ns) | 43.1 ns | 85.6 ns |
 | quiescent current; supply power with the load | 41.8 uA; 0.061 mW | 44.3 uA; 0.059 mW |
 | 20 uA load step: shift, settling to 10 % | -0.64 mV, 56 ns | -1.70 mV, 173 ns |
 | line regulation (vreg follows vdd by design: reference vdd/2) | 1.00 %/% | 1.01 %/% |
 
 ff not run. Sized for 0.2-0.5 mA, it runs at a sixth of that; a loop sized for it is open.
+The start-up row holds for the bench's 2 fF on vmid only. In the top vmid also carries both
+comparators' inn (a 450 fF x kc hold capacitor each, and the input stacks' gates) behind the
+divider's 6.4 kohm: the delayed sense lets the pass device overcharge the 1 nF, which then
+decays only at the load current. A work run at tt (bench ldo's circuit and 45 uA load, both
+comparators on vmid with clk low, en stepped after 3 us low; schematic) read vreg +6.8 % at
+the peak, +5.9 % at 128 ns and within 1 % after 542 ns: vreg is still high when the band
+search starts, and the sequencer's 128 ns allowance is not met (the whole top was not run for
+this). Pending: ldo_startup_top.
 
 ### Halves, reference gate, combiner, counters (schematic)
 

@@ -37,7 +37,7 @@ tt / ss / ff in bench loop's restart fit). ff was not run.
 |---|---|---|---|
 | vreg_v | 0.5536 V | 0.5277 V | mean, 180-240 ns |
 | vmid_v / vlo_v / vhi_v | 0.3523 / 0.2265 / 0.4781 V | 0.3358 / 0.2159 / 0.4558 V | |
-| startup_ns | 43.1 ns | 85.6 ns | en rise to vreg within 1 % for good (limit 128 ns) |
+| startup_ns | 43.1 ns | 85.6 ns | en rise to vreg within 1 % for good (limit 128 ns), with 2 fF on vmid; not met in the top (below) |
 | psrr_10meg_db | -50.2 dB | -52.9 dB | .ac, 45 uA load (target -26 dB at ss/0.665 V) |
 | psrr_tran_db | -50.2 dB | -48.6 dB | 20 mV pk-pk 10 MHz ripple, two cycles read from the transient |
 | psrr_1meg_db | -27.6 dB | -31.1 dB | inside the loop; the reference passes vdd at low frequency by design |
@@ -56,6 +56,17 @@ settles in 56 ns at tt and 173 ns at ss (14 and 43 reference cycles), and load r
 32 mV/mA at tt and 85 mV/mA at ss. A locked loop holds the load steady, so this costs nothing
 in lock, but a deck must start the regulator at its real load (bench loop does, from its restart
 fit) or vreg creeps for tens of cycles. Sizing the loop for this load is open.
+
+Start-up in the top. The bench loads each tap with 2 fF; in the top vmid also carries both
+comparators' inn, a 450 fF x kc hold capacitor each and the input stacks' gates, behind the
+divider's 6.4 kohm. The sense then lags vreg, the OTA keeps the pass device on until vreg has
+overshot, and the pass device cannot sink the excess from the 1 nF, which decays at the load
+current alone. A work run at tt (this bench's circuit, 45 uA dc load, vmid loaded by two `cmp`
+instances with clk low and inp at 0.35 V plus 0.6 fF of wire, en stepped after 3 us low;
+schematic) read: peak +6.8 %, +5.9 % at 128 ns, within 1 % after 542 ns; the same run with
+2 fF read +0.07 %, within 1 % after 43 ns. So vreg is still several percent high when the band
+search starts and the sequencer's 128 ns allowance is not met (pending ldo_startup_top). ss and
+ff were not run so, nor the whole top.
 
 Loop gain at the planned 0.35 mA (sizing runs on the same circuit, ac with the loop broken at the
 vmid input, wire loads left out): 50 dB, unity gain 23 MHz, phase margin 74 degrees at tt;

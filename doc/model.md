@@ -26,7 +26,9 @@ defaults to the corner's VDD0, RIP_PP to 0).
 sin(2 pi f t + arg H(f))], with |H| and arg H measured at 10 kHz, 100 kHz, 1, 10 and 100 MHz and
 interpolated (dB and phase linear in log f). After ldo_en rises, env = 1 - exp(-t/tau), tau =
 LDO_TSU / ln 100 (LDO_TSU: en to within 1 %). vmid, vlo, vhi = LDO_RMID, LDO_RLO, LDO_RHI times
-vreg. With en low vreg is 0 at once (the discharge is not modelled).
+vreg. With en low vreg is 0 at once (the discharge is not modelled). LDO_TSU is measured with
+2 fF on each tap: the overshoot that both comparators' load on vmid gives in the top (doc/ldo.md)
+is not modelled.
 
 **Reference gate** (`refgate.sv`). g_u = ref + frun, g_l = !ref . !frun, after RG_T0 + RG_DVDD
 (vdd - VDD0).
@@ -133,13 +135,13 @@ the committed sets' hash then matched; make model-params on 2917fb5, after a cha
 | supply_pp_ps: 20 mV pk-pk at 10 MHz on vdd, loop locked, worst of 225/250/275 MHz (limit 6 ps) | 0.813 | 1.456 | 0.444 | model |
 | rj_ps, 1 MHz-2 GHz at the 250 MHz lock point (limit 4 ps; estimate, model/noise.py) | 0.96 | 1.18 | 0.78 | estimate |
 | lock_us: from reset, band search and trim, worst of 225/250/275 MHz (limit 2 us) | 1.73 | 1.73 | 1.91 | model around the RTL |
-| dj_per_duty_ps: DJ(51 %) - DJ(50 %) at 250 MHz | 9.18 | 8.38 | 8.65 | model |
+| dj_per_duty_ps: DJ(51 %) - DJ(50 %) at 250 MHz | the datasheet's loop table (CI run 9) | | | model |
 | dj_lock_ps; with the combiner's 6 sigma skew (dj_lock_skew_ps) | 1.07; 5.19 | 1.86; 7.62 | 1.59; 4.44 | model |
 | area_um2 (devices and ideal capacitors) | 101802 | 101802 | 101802 | netlists |
 | K a cycle at 250 MHz, 8 g T G Icp / C | 0.466 | 0.343 | 0.489 | schematic parameters |
 | trim code the model's search finds; locked e then | 15, -0.37 ps | 14, -1.10 ps | 15, -0.34 ps | model |
 | vreg; PSRR at 10 MHz; at dc | 0.552 V; -46.6 dB; -2.0 dB | 0.526 V; -47.7 dB; -2.0 dB | 0.580 V; -43.9 dB; -2.0 dB | schematic (regulator) |
-| regulator start-up to 1 % | 43.0 ns | 83.1 ns | 24.6 ns | schematic |
+| regulator start-up to 1 %, 2 fF on vmid (the top's comparators left out: doc/ldo.md) | 43.0 ns | 83.1 ns | 24.6 ns | schematic |
 | bands kept at 225 / 250 / 275 MHz | 1 / 2 / 3 | 3 / 4 / 5 | 0 / 0 / 1 | schematic (free-running) |
 | L - T/2; arming latency | -0.15 ps; 24.3 ps | -0.56 ps; 36.8 ps | -0.51 ps; 17.1 ps | schematic |
 | ref to g; g to gi; a to ckout | 15.6; 24.7; 31.0 ps | 23.5; 35.4; 42.7 ps | 11.0; 18.3; 23.6 ps | schematic |
