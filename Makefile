@@ -82,9 +82,11 @@ params-fresh: $(PY)
 pytest: $(PY)
 	$(PY) -m pytest -q tests
 
-# at most four benches at once: under eight at once the shared cache cost bench range 2.8
-# times its CPU time alone (9.5 against 3.4 min at tt), so CPU time grew with the cores used
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# at most six benches at once: under eight at once the shared cache cost bench range 2.8
+# times its CPU time alone (9.5 against 3.4 min at tt), so CPU time grows with the cores used;
+# four at once kept CPU time least, but where bench range ran 1.7-1.9 times CI run 9's time
+# (11.3-13.0 min a corner) the whole at four at once would pass two hours
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 test: netlists pytest
 	signoff run signoff/clockmult.toml -j $(JOBS)
 
