@@ -551,13 +551,15 @@ the 450 fF loop capacitor.
        after the step (was 4-8, 10 and 8: 24-28 cycles); the loop's model block runs at trim
        code 16 alone; the regulator's fault on the short bench supply (row supply_ripple, tt);
        counters.sp's measures checked. The trim bank was already one device a bit (958 devices
-       in the loop deck, doc/datasheet.md). ``make test`` runs at most four benches at once
-       (eight at once cost range 2.8 times its CPU time alone on the shared cache); the flow's
+       in the loop deck, doc/datasheet.md). ``make test`` ran at most four benches at once
+       (eight at once cost range 2.8 times its CPU time alone on the shared cache), six since
+       CI run 10 for the wall time; the flow's
        router reuses global routing's pin access and places at density 0.40 (13 % less CPU,
        the same slacks, doc/failures.md, flow).
      - ``time make test`` in .ci/run (user and system CPU); signoff's per-bench wall times.
-     - 154.1 CPU-minutes, 42.5 min wall on 8 cores at four benches at once; the longest bench the loop at tt, 23.3 min; spe_mm 23.0 (CI run 7).
-     - answered: within 180 CPU-minutes and 30 minutes a bench
+     - 154.1 CPU-minutes, the loop at tt 23.3 min (CI run 7); 423.7 CPU-minutes, 105 min wall,
+       the loop 60.1-62.9 min a corner (CI run 10, daf9d1a, six at once, a slower machine)
+     - open (pending signoff_cost): met in CI run 7, over since the redraw and the trimmed loop
    * - T11
      - K spread 0.17-0.53 (3.1 times), since Icp/C went as 1/(kr kc).
      - m

@@ -39,7 +39,8 @@ loop at its trimmed codes (schematic unless a row says model or routed). It ende
 `SIGNOFF PASS clockmult` (spec 38 of 38 items, faults 4 of 4); `make test` took **247.5 CPU-minutes**
 (14736 s user, 116 s system) and 69.5 min of wall time, the longest bench at a corner the loop
 (37.4 / 37.0 / 36.2 min at tt / ss / ff). Both are over the budget of 180 CPU-minutes and 30
-minutes a bench and corner (signoff/pending, signoff_cost).
+minutes a bench and corner (signoff/pending, signoff_cost). CI run 10 (daf9d1a, a slower 8-core
+machine, six benches at once) printed every figure of the table equal to CI run 9's.
 
 The loop takes the specification's two-run path at the trim codes that its own cal-mode search
 finds on transistors (five trials a half from code 16, one compared cycle a trial). Run 1, in
@@ -130,7 +131,7 @@ four crossings of the corners; writes [doc/crossings.md](doc/crossings.md)).
 ## Sign-off
 
 The project needs **`signoff`**, this machine's sign-off command (`signoff help`). It is the
-project's sign-off: `make test` runs `signoff run signoff/clockmult.toml -j 4`, whose last line is
+project's sign-off: `make test` runs `signoff run signoff/clockmult.toml -j N` (N the cores, at most 6), whose last line is
 the verdict. **Only `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending` with its reason; it is not a sign-off.
 
@@ -142,16 +143,19 @@ goals` (92 min 43 s); its figures equal CI run 3's, value for value. No row stan
 row needs an `out_of_reach` record. What `signoff/pending` still lists are the project's own
 margins and costs (keys with no colon), which the sign-off does not judge.
 
-Cost of the sign-off: CI run 9 (95a286a, alone on this 8-core machine, empty HOME, at most four
-benches at once): `make test` took 69.5 min of wall time and **247.5 CPU-minutes** (14736 s user,
-116 s system; the tests' 34 s included), **over** the 180 aimed at. The longest bench at a
-corner: the loop 37.4 / 37.0 / 36.2 min at tt / ss / ff (its own cal-mode search 5.4-5.9 min, run 1
-2.2-3.0 min, run 2 settling to its rule and the step, the restart fit and the model's block
-runs), over the 30 aimed at; then spe_mm 28.5 (20 seeds), model 11.6-13.3 (its own search and the
-noise estimate), range 6.5-7.2, spe 7.1-7.3, flow 5.2; the fault reruns 5.1 min. On 2 cores that
-is about 124 minutes of CPU a core, past the two-hour limit: the cost is an open item
-(signoff/pending, signoff_cost), not yet cut. CI run 7, on the cells before the 20 nm redraw,
-took 154.1 CPU-minutes.
+Cost of the sign-off: CI run 10 (`.ci/run` on a clean clone of daf9d1a, alone on an 8-core
+machine, empty HOME, at most six benches at once): `SIGNOFF PASS clockmult`, spec 38 of 38, faults
+4 of 4; `make test` took 105.0 min of wall time and **423.7 CPU-minutes** (25293 s user, 126 s
+system; the tests included), the whole of `.ci/run` about 105 minutes, **over** the 180
+CPU-minutes aimed at. The longest bench at a corner: the loop 60.1 / 60.9 / 62.9 min at tt / ss /
+ff (at tt: restart fit 4.5, its own cal-mode search 8.7, the model's block runs 5.0, run 1 3.8,
+run 2 38.0 min), over the 30 aimed at; then spe_mm 49.7 (20 seeds), model 20.6-21.9, spe
+13.1-14.7, range 10.8-11.2, flow 9.5; the fault reruns 9.2 min. On that machine each bench ran
+1.7-2.1 times its CI run 9 time (69.5 min of wall time, 247.5 CPU-minutes at four at once), so
+the benches' time-outs are above the budget (loop and spe_mm 120 min, model 45) and `make test`
+runs at most six benches at once. The cost is an open item (signoff/pending, signoff_cost), not
+yet cut; on 2 cores the sign-off would not end within two hours. CI run 7, on the cells before
+the 20 nm redraw, took 154.1 CPU-minutes.
 
 ## Layout of the repository
 

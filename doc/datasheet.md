@@ -436,6 +436,7 @@ driver BUFx12f).
   cells.
 - The sequencer holds cpen = 1 from its ldo step on, since the pump's preset buffer takes
   its bias from the pump's reference (doc/failures.md, logic).
-- The sign-off's cost: 247.5 CPU-minutes and 36-37 min of the loop bench a corner in CI run 9,
-  over the 180 and 30 aimed at (signoff_cost).
+- The sign-off's cost: 423.7 CPU-minutes and 60.1-62.9 min of the loop bench a corner in CI
+  run 10 (a slower machine than CI run 9's 247.5 and 36-37), over the 180 and 30 aimed at
+  (signoff_cost).
 - The analog blocks are not laid out; the logic is (bench flow).

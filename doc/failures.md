@@ -984,3 +984,8 @@ work runs named, not committed.
   the loop and the model each their own cal-mode search on transistors (about 5 min a corner
   each), run 2 settles to its rule, spe reads vlo and vhi too, and spe_mm's 20 seeds run their
   own search. Not cut yet (signoff/pending, signoff_cost).
+- **Bench model passed its 20 min time-out at tt on a slower machine** (make model-params, three
+  at once: the noise estimate still running at 20 min; bench range then took 11.3-13.0 min a
+  corner against 6.5-7.2 in CI run 9). Cause: the benches' time-outs sat just above CI run 9's
+  times. Fix: time-outs raised (loop and spe_mm 120, model 45 min) and six benches at once; CI
+  run 10 then ended in 105 min, the loop 60.1-62.9 min a corner. The cost itself stays open.
