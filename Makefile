@@ -85,7 +85,7 @@ pytest: $(PY)
 # at most six benches at once: under eight at once the shared cache cost bench range 2.8
 # times its CPU time alone (9.5 against 3.4 min at tt), so CPU time grows with the cores used;
 # four at once kept CPU time least, but where bench range ran 1.7-1.9 times CI run 9's time
-# (11.3-13.0 min a corner) the whole at four at once would pass two hours
+# (11.3-13.0 min a corner) four at once would take about two hours (estimated, not run whole)
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 test: netlists pytest
 	signoff run signoff/clockmult.toml -j $(JOBS)

@@ -213,13 +213,9 @@ wires). Pending: wires2x.
 
 ff not run. Sized for 0.2-0.5 mA, it runs at a sixth of that; a loop sized for it is open.
 The start-up row holds for the bench's 2 fF on vmid only. In the top vmid also carries both
-comparators' inn (a 450 fF x kc hold capacitor each, and the input stacks' gates) behind the
-divider's 6.4 kohm: the delayed sense lets the pass device overcharge the 1 nF, which then
-decays only at the load current. A work run at tt (bench ldo's circuit and 45 uA load, both
-comparators on vmid with clk low, en stepped after 3 us low; schematic) read vreg +6.8 % at
-the peak, +5.9 % at 128 ns and within 1 % after 542 ns: vreg is still high when the band
-search starts, and the sequencer's 128 ns allowance is not met (the whole top was not run for
-this). Pending: ldo_startup_top.
+comparators' inn (450 fF x kc each): vreg then overshoots after en and is still several percent
+high when the band search starts, so the sequencer's 128 ns allowance is not met (work run at
+tt, doc/ldo.md; pending ldo_startup_top).
 
 ### Halves, reference gate, combiner, counters (schematic)
 

@@ -414,8 +414,7 @@ schematic transistors at tt unless a line says otherwise; the run is named.
   starts at the line's measured current. Open: a loop sized for this load.
 - **The start-up met 128 ns only on the bench's 2 fF taps.** In the top both comparators' inn
   (450 fF x kc each) sit on vmid behind the divider's 6.4 kohm: the sense lags, vreg overshoots
-  and the 1 nF drains only at the load current (+5.9 % at 128 ns, within 1 % after 542 ns; work
-  run at tt). Open: pending ldo_startup_top.
+  and the 1 nF drains only at the load current (doc/ldo.md). Open: pending ldo_startup_top.
 
 ## Measurement code
 - **A file's layout was guessed from its column count**: a two-vector file read with three names
